@@ -1,0 +1,4 @@
+pub mod characterise;
+pub mod kit;
+pub mod liberty;
+pub mod spice;

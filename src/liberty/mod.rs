@@ -1,0 +1,4 @@
+pub mod expr;
+pub mod parse;
+pub mod view;
+pub mod write;

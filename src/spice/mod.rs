@@ -1,0 +1,4 @@
+pub mod deck;
+pub mod ffi;
+pub mod netlist;
+pub mod session;
