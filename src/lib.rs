@@ -1,4 +1,5 @@
 pub mod characterise;
 pub mod kit;
 pub mod liberty;
+pub mod pending;
 pub mod spice;

@@ -1,3 +1,97 @@
-fn main() {
-    println!("Hello, world!");
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+use acleak::characterise::run::{self, Options};
+use acleak::kit::project_root;
+
+#[derive(Parser)]
+#[command(name = "acleak", about = "Static leakage of standard cells in every input state, through libngspice")]
+struct Cli {
+    #[command(subcommand)]
+    command: Commands,
+}
+
+#[derive(Subcommand)]
+enum Commands {
+    /// Characterise cells of a kit at its corners and write Liberty (default: both kits' sample)
+    Characterise {
+        /// kit name, a file under kits/ (repeat for several)
+        #[arg(long = "kit")]
+        kits: Vec<String>,
+        /// corner name as the shipped Liberty calls it (default: the kit's sample corners)
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        /// cell name, short or full (default: the kit's sample cells)
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+        /// worker processes (default: the core count)
+        #[arg(short = 'j', long = "jobs")]
+        jobs: Option<usize>,
+    },
+    /// One worker process: simulate the cells of a job file (started by `characterise`)
+    Worker { job: PathBuf },
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    match cli.command {
+        Commands::Worker { job } => match run::worker_main(&job) {
+            Ok(()) => ExitCode::SUCCESS,
+            Err(err) => {
+                eprintln!("acleak worker: {err:#}");
+                ExitCode::FAILURE
+            }
+        },
+        Commands::Characterise { kits, corners, cells, jobs } => {
+            let kits = if kits.is_empty() { vec!["sky130hd".to_string(), "sg13g2".to_string()] } else { kits };
+            let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+            let worker_exe = match std::env::current_exe() {
+                Ok(exe) => exe,
+                Err(err) => {
+                    eprintln!("acleak: cannot find its own executable: {err}");
+                    return ExitCode::FAILURE;
+                }
+            };
+            let mut failed = false;
+            for kit in kits {
+                let options = Options {
+                    root: project_root(),
+                    kit: kit.clone(),
+                    corners: corners.clone(),
+                    cells: cells.clone(),
+                    jobs,
+                    worker_exe: worker_exe.clone(),
+                };
+                match run::characterise(&options) {
+                    Ok(outcomes) => {
+                        for outcome in outcomes {
+                            println!(
+                                "{kit} {}: {} cells written to {} ({} workers, {} model loads)",
+                                outcome.corner,
+                                outcome.written,
+                                outcome.liberty.display(),
+                                outcome.workers,
+                                outcome.model_loads
+                            );
+                            for failure in &outcome.failures {
+                                failed = true;
+                                eprintln!("{kit} {}: {} failed: {} (log {})", outcome.corner, failure.cell, failure.reason, failure.log);
+                            }
+                        }
+                    }
+                    Err(err) => {
+                        eprintln!("acleak: {err:#}");
+                        failed = true;
+                    }
+                }
+            }
+            if failed {
+                ExitCode::FAILURE
+            } else {
+                ExitCode::SUCCESS
+            }
+        }
+    }
 }

@@ -1,1 +1,220 @@
+pub mod corner;
+pub mod lef;
+pub mod models;
 
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+
+#[derive(Debug, thiserror::Error)]
+pub enum KitError {
+    #[error("{file}: cannot read kit file: {source}")]
+    Read { file: PathBuf, source: std::io::Error },
+    #[error("{file}: {message}")]
+    Format { file: PathBuf, message: String },
+    #[error("unknown kit `{name}`: no file {file}")]
+    Unknown { name: String, file: PathBuf },
+    #[error("{file}: {what} {path} does not exist")]
+    Missing { file: PathBuf, what: String, path: PathBuf },
+    #[error("{0}")]
+    Other(String),
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct KitFile {
+    name: String,
+    signoff_kit: String,
+    cell_prefix: String,
+    library_prefix: String,
+    netlist: String,
+    lef: String,
+    verilog: String,
+    liberty: String,
+    models: ModelsFile,
+    #[serde(default)]
+    supplies: SuppliesFile,
+    sample: SampleFile,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ModelsFile {
+    library: String,
+    #[serde(default)]
+    osdi: Vec<String>,
+    sections: BTreeMap<String, String>,
+}
+
+#[derive(Debug, Clone, Default, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct SuppliesFile {
+    #[serde(default)]
+    power: Vec<String>,
+    #[serde(default)]
+    ground: Vec<String>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct SampleFile {
+    corners: Vec<String>,
+    cells: Vec<String>,
+}
+
+/// A process kit as described by its data file under `kits/`.
+#[derive(Debug, Clone)]
+pub struct Kit {
+    pub name: String,
+    pub file: PathBuf,
+    pub signoff_kit: String,
+    pub cell_prefix: String,
+    pub library_prefix: String,
+    pub netlist: PathBuf,
+    pub lef: PathBuf,
+    pub verilog: PathBuf,
+    liberty_pattern: String,
+    pub model_library: PathBuf,
+    pub osdi: Vec<PathBuf>,
+    pub sections: BTreeMap<String, String>,
+    pub power_ports: Vec<String>,
+    pub ground_ports: Vec<String>,
+    pub sample_corners: Vec<String>,
+    pub sample_cells: Vec<String>,
+}
+
+/// Replace `$NAME` and `${NAME}` with the environment's value.
+pub fn expand_env(text: &str, file: &Path) -> Result<String, KitError> {
+    let mut out = String::new();
+    let mut rest = text;
+    while let Some(start) = rest.find('$') {
+        out.push_str(&rest[..start]);
+        let after = &rest[start + 1..];
+        let (name, tail) = if let Some(inner) = after.strip_prefix('{') {
+            let end = inner.find('}').ok_or_else(|| KitError::Format {
+                file: file.to_path_buf(),
+                message: format!("unclosed ${{ in `{text}`"),
+            })?;
+            (&inner[..end], &inner[end + 1..])
+        } else {
+            let end = after
+                .find(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
+                .unwrap_or(after.len());
+            (&after[..end], &after[end..])
+        };
+        if name.is_empty() {
+            return Err(KitError::Format { file: file.to_path_buf(), message: format!("bare $ in `{text}`") });
+        }
+        let value = std::env::var(name).map_err(|_| KitError::Format {
+            file: file.to_path_buf(),
+            message: format!("`{text}` needs the environment variable {name}, which is not set"),
+        })?;
+        out.push_str(&value);
+        rest = tail;
+    }
+    out.push_str(rest);
+    Ok(out)
+}
+
+impl Kit {
+    /// Load `kits/NAME.toml` below the project root.
+    pub fn by_name(root: &Path, name: &str) -> Result<Kit, KitError> {
+        let file = root.join("kits").join(format!("{name}.toml"));
+        if !file.exists() {
+            return Err(KitError::Unknown { name: name.to_string(), file });
+        }
+        Kit::load(&file)
+    }
+
+    pub fn load(file: &Path) -> Result<Kit, KitError> {
+        let text = std::fs::read_to_string(file)
+            .map_err(|source| KitError::Read { file: file.to_path_buf(), source })?;
+        let raw: KitFile = toml::from_str(&text).map_err(|err| KitError::Format {
+            file: file.to_path_buf(),
+            message: err.to_string().trim_end().replace('\n', " "),
+        })?;
+        let path = |value: &str| -> Result<PathBuf, KitError> { Ok(PathBuf::from(expand_env(value, file)?)) };
+        let osdi = raw.models.osdi.iter().map(|p| path(p)).collect::<Result<Vec<_>, _>>()?;
+        if raw.models.sections.is_empty() {
+            return Err(KitError::Format { file: file.to_path_buf(), message: "models.sections is empty".into() });
+        }
+        Ok(Kit {
+            name: raw.name,
+            file: file.to_path_buf(),
+            signoff_kit: raw.signoff_kit,
+            cell_prefix: raw.cell_prefix,
+            library_prefix: raw.library_prefix,
+            netlist: path(&raw.netlist)?,
+            lef: path(&raw.lef)?,
+            verilog: path(&raw.verilog)?,
+            liberty_pattern: expand_env(&raw.liberty, file)?,
+            model_library: path(&raw.models.library)?,
+            osdi,
+            sections: raw.models.sections,
+            power_ports: raw.supplies.power,
+            ground_ports: raw.supplies.ground,
+            sample_corners: raw.sample.corners,
+            sample_cells: raw.sample.cells,
+        })
+    }
+
+    /// Every file that the kit names must exist before any run starts.
+    pub fn check_files(&self) -> Result<(), KitError> {
+        let mut wanted: Vec<(&str, &Path)> = vec![
+            ("netlist", &self.netlist),
+            ("LEF", &self.lef),
+            ("model library", &self.model_library),
+        ];
+        for osdi in &self.osdi {
+            wanted.push(("OSDI model", osdi));
+        }
+        for (what, path) in wanted {
+            if !path.is_file() {
+                return Err(KitError::Missing { file: self.file.clone(), what: what.into(), path: path.to_path_buf() });
+            }
+        }
+        Ok(())
+    }
+
+    pub fn liberty(&self, corner: &str) -> PathBuf {
+        PathBuf::from(self.liberty_pattern.replace("{corner}", corner))
+    }
+
+    /// Full cell name from a short one (`nand3_1`); a full name passes through.
+    pub fn cell_name(&self, short: &str) -> String {
+        if short.starts_with(&self.cell_prefix) {
+            short.to_string()
+        } else {
+            format!("{}{}", self.cell_prefix, short)
+        }
+    }
+
+    pub fn short_name<'a>(&self, cell: &'a str) -> &'a str {
+        cell.strip_prefix(self.cell_prefix.as_str()).unwrap_or(cell)
+    }
+
+    /// Model section for a corner name such as `tt_025C_1v80` or `typ_1p20V_25C`.
+    pub fn section(&self, corner: &str) -> Result<&str, KitError> {
+        let key = corner.split('_').next().unwrap_or(corner);
+        self.sections.get(key).map(String::as_str).ok_or_else(|| KitError::Format {
+            file: self.file.clone(),
+            message: format!(
+                "corner `{corner}`: no model section for `{key}` (known: {})",
+                self.sections.keys().cloned().collect::<Vec<_>>().join(", ")
+            ),
+        })
+    }
+}
+
+/// Project root: the folder holding `kits/`, from ACLEAK_ROOT, the working folder or the build's source.
+pub fn project_root() -> PathBuf {
+    if let Ok(root) = std::env::var("ACLEAK_ROOT") {
+        return PathBuf::from(root);
+    }
+    let cwd = std::env::current_dir().unwrap_or_else(|_| PathBuf::from("."));
+    if cwd.join("kits").is_dir() {
+        return cwd;
+    }
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}

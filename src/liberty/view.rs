@@ -1,1 +1,505 @@
+// Typed views of a parsed Liberty library
 
+use std::path::{Path, PathBuf};
+
+use serde::{Deserialize, Serialize};
+
+use super::parse::{read_file, AttrValue, Attribute, Group, LibertyError};
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Header {
+    pub name: String,
+    pub leakage_power_unit: PowerUnit,
+    pub capacitive_load_unit: CapUnit,
+    pub time_unit: Option<String>,
+    pub voltage_unit: Option<String>,
+    pub current_unit: Option<String>,
+    pub pulling_resistance_unit: Option<String>,
+    pub voltage_map: Vec<(String, f64)>,
+    pub operating_conditions: Vec<OperatingConditions>,
+    pub default_operating_conditions: Option<String>,
+    pub nom_voltage: Option<f64>,
+    pub nom_temperature: Option<f64>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PowerUnit {
+    pub text: String,
+    pub watts: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct CapUnit {
+    pub text: String,
+    pub farads: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct OperatingConditions {
+    pub name: String,
+    pub process: Option<f64>,
+    pub temperature: f64,
+    pub voltage: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct CellView {
+    pub name: String,
+    pub area: Option<f64>,
+    pub pg_pins: Vec<PgPin>,
+    pub pins: Vec<PinView>,
+    pub ff: Option<FfView>,
+    pub latch: bool,
+    pub leakage: Vec<LeakageView>,
+    pub cell_leakage_power: Option<f64>,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PgPin {
+    pub name: String,
+    pub pg_type: String,
+    pub voltage_name: Option<String>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PinView {
+    pub name: String,
+    pub direction: String,
+    pub function: Option<String>,
+    pub three_state: Option<String>,
+    pub capacitance: Option<f64>,
+    pub clock: bool,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct FfView {
+    pub outputs: (String, String),
+    pub clocked_on: Option<String>,
+    pub next_state: Option<String>,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+    pub clear_preset_var1: Option<String>,
+    pub clear_preset_var2: Option<String>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct LeakageView {
+    pub when: Option<String>,
+    pub value: f64,
+    pub related_pg_pin: Option<String>,
+    pub line: usize,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Library {
+    pub file: PathBuf,
+    pub header: Header,
+    pub cells: Vec<CellView>,
+}
+
+impl Library {
+    pub fn read(path: &Path) -> Result<Library, LibertyError> {
+        let group = read_file(path)?;
+        Library::from_group(&group, path)
+    }
+
+    pub fn from_group(group: &Group, file: &Path) -> Result<Library, LibertyError> {
+        let reader = Reader { file };
+        if group.kind != "library" {
+            return Err(LibertyError::NotLibrary {
+                file: file.to_path_buf(),
+                line: group.line,
+                kind: group.kind.clone(),
+            });
+        }
+        let header = reader.header(group)?;
+        let cells = group
+            .groups_of("cell")
+            .map(|cell| reader.cell(cell))
+            .collect::<Result<Vec<_>, _>>()?;
+        Ok(Library {
+            file: file.to_path_buf(),
+            header,
+            cells,
+        })
+    }
+
+    pub fn cell(&self, name: &str) -> Option<&CellView> {
+        self.cells.iter().find(|cell| cell.name == name)
+    }
+}
+
+impl CellView {
+    pub fn pin(&self, name: &str) -> Option<&PinView> {
+        self.pins.iter().find(|pin| pin.name == name)
+    }
+
+    pub fn pg_pin(&self, name: &str) -> Option<&PgPin> {
+        self.pg_pins.iter().find(|pin| pin.name == name)
+    }
+}
+
+impl PowerUnit {
+    /// Reads `1nW`, `10uW`, `100pW` and the like.
+    pub fn parse(text: &str) -> Option<PowerUnit> {
+        let (scale, unit) = split_unit(text)?;
+        let prefix = unit.strip_suffix('W').or_else(|| unit.strip_suffix('w'))?;
+        let watts = apply_prefix(scale, prefix)?;
+        Some(PowerUnit {
+            text: text.to_string(),
+            watts,
+        })
+    }
+}
+
+impl CapUnit {
+    /// Reads the two items of `capacitive_load_unit (1,pf)`.
+    pub fn parse(scale_text: &str, unit: &str) -> Option<CapUnit> {
+        let scale = parse_number(scale_text)?;
+        if scale <= 0.0 {
+            return None;
+        }
+        let unit = unit.trim();
+        let prefix = unit.strip_suffix('f').or_else(|| unit.strip_suffix('F'))?;
+        let prefix = match prefix {
+            "M" => "m",
+            "U" => "u",
+            "N" => "n",
+            "P" => "p",
+            "F" => "f",
+            other => other,
+        };
+        let farads = apply_prefix(scale, prefix)?;
+        Some(CapUnit {
+            text: format!("{},{unit}", scale_text.trim()),
+            farads,
+        })
+    }
+}
+
+fn split_unit(text: &str) -> Option<(f64, &str)> {
+    let text = text.trim();
+    let split = text
+        .find(|c: char| !(c.is_ascii_digit() || c == '.' || c == '+' || c == '-'))
+        .unwrap_or(text.len());
+    let scale = parse_number(&text[..split])?;
+    if scale <= 0.0 {
+        return None;
+    }
+    Some((scale, text[split..].trim_start()))
+}
+
+/// Scales by an SI prefix. Dividing by the exact power of ten keeps `10uW`
+/// equal to the literal 1e-5, where multiplying by 1e-6 would not.
+fn apply_prefix(value: f64, prefix: &str) -> Option<f64> {
+    let exponent: i32 = match prefix {
+        "" => 0,
+        "k" | "K" => 3,
+        "m" => -3,
+        "u" => -6,
+        "n" => -9,
+        "p" => -12,
+        "f" => -15,
+        "a" => -18,
+        _ => return None,
+    };
+    let power = 10f64.powi(exponent.abs());
+    Some(if exponent < 0 {
+        value / power
+    } else {
+        value * power
+    })
+}
+
+/// Finite decimal number; `inf` and `nan`, which Rust would accept, are not.
+pub fn parse_number(text: &str) -> Option<f64> {
+    let text = text.trim();
+    let looks_numeric = !text.is_empty()
+        && text
+            .chars()
+            .all(|c| c.is_ascii_digit() || matches!(c, '.' | '+' | '-' | 'e' | 'E'));
+    if !looks_numeric {
+        return None;
+    }
+    text.parse::<f64>().ok().filter(|value| value.is_finite())
+}
+
+struct Reader<'a> {
+    file: &'a Path,
+}
+
+impl Reader<'_> {
+    fn header(&self, library: &Group) -> Result<Header, LibertyError> {
+        let name = self.group_name(library)?;
+
+        // Units
+        let leakage_power_unit = {
+            let attribute = self.required(library, "leakage_power_unit")?;
+            let text = self.simple_text(attribute)?;
+            PowerUnit::parse(text).ok_or_else(|| self.unknown_unit(attribute, text))?
+        };
+        let capacitive_load_unit = {
+            let attribute = self.required(library, "capacitive_load_unit")?;
+            match &attribute.value {
+                AttrValue::Complex(items) if items.len() == 2 => {
+                    CapUnit::parse(&items[0], &items[1])
+                        .ok_or_else(|| self.unknown_unit(attribute, &items.join(",")))?
+                }
+                _ => {
+                    return Err(self.bad_value(
+                        attribute.line,
+                        "`capacitive_load_unit` must be written as (scale, unit)".to_string(),
+                    ))
+                }
+            }
+        };
+
+        // Supplies and corners
+        let voltage_map = library
+            .attributes
+            .iter()
+            .filter(|attribute| attribute.name == "voltage_map")
+            .map(|attribute| match &attribute.value {
+                AttrValue::Complex(items) if items.len() == 2 => {
+                    Ok((items[0].clone(), self.number_text(attribute, &items[1])?))
+                }
+                _ => Err(self.bad_value(
+                    attribute.line,
+                    "`voltage_map` must be written as (name, voltage)".to_string(),
+                )),
+            })
+            .collect::<Result<Vec<_>, _>>()?;
+        let operating_conditions = library
+            .groups_of("operating_conditions")
+            .map(|group| {
+                Ok(OperatingConditions {
+                    name: self.group_name(group)?,
+                    process: self.optional_number(group, "process")?,
+                    temperature: self.required_number(group, "temperature")?,
+                    voltage: self.required_number(group, "voltage")?,
+                })
+            })
+            .collect::<Result<Vec<_>, LibertyError>>()?;
+
+        Ok(Header {
+            name,
+            leakage_power_unit,
+            capacitive_load_unit,
+            time_unit: self.optional_text(library, "time_unit")?,
+            voltage_unit: self.optional_text(library, "voltage_unit")?,
+            current_unit: self.optional_text(library, "current_unit")?,
+            pulling_resistance_unit: self.optional_text(library, "pulling_resistance_unit")?,
+            voltage_map,
+            operating_conditions,
+            default_operating_conditions: self
+                .optional_text(library, "default_operating_conditions")?,
+            nom_voltage: self.optional_number(library, "nom_voltage")?,
+            nom_temperature: self.optional_number(library, "nom_temperature")?,
+        })
+    }
+
+    fn cell(&self, cell: &Group) -> Result<CellView, LibertyError> {
+        let pg_pins = cell
+            .groups_of("pg_pin")
+            .map(|group| {
+                Ok(PgPin {
+                    name: self.group_name(group)?,
+                    pg_type: self.required_text(group, "pg_type")?,
+                    voltage_name: self.optional_text(group, "voltage_name")?,
+                })
+            })
+            .collect::<Result<Vec<_>, LibertyError>>()?;
+
+        // Pins, also those inside bus and bundle groups
+        let mut pins = Vec::new();
+        for group in &cell.groups {
+            match group.kind.as_str() {
+                "pin" => self.pins(group, &mut pins)?,
+                "bus" | "bundle" => {
+                    for pin in group.groups_of("pin") {
+                        self.pins(pin, &mut pins)?;
+                    }
+                }
+                _ => {}
+            }
+        }
+
+        let ff = cell
+            .groups_of("ff")
+            .next()
+            .map(|group| self.ff(group))
+            .transpose()?;
+        let leakage = cell
+            .groups_of("leakage_power")
+            .map(|group| {
+                Ok(LeakageView {
+                    when: self.optional_text(group, "when")?,
+                    value: self.required_number(group, "value")?,
+                    related_pg_pin: self.optional_text(group, "related_pg_pin")?,
+                    line: group.line,
+                })
+            })
+            .collect::<Result<Vec<_>, LibertyError>>()?;
+
+        Ok(CellView {
+            name: self.group_name(cell)?,
+            area: self.optional_number(cell, "area")?,
+            pg_pins,
+            pins,
+            ff,
+            latch: cell.groups_of("latch").next().is_some(),
+            leakage,
+            cell_leakage_power: self.optional_number(cell, "cell_leakage_power")?,
+            line: cell.line,
+        })
+    }
+
+    /// One view per name, because `pin (A, B)` declares two pins.
+    fn pins(&self, group: &Group, pins: &mut Vec<PinView>) -> Result<(), LibertyError> {
+        if group.args.is_empty() {
+            return Err(self.bad_value(group.line, "`pin` group without a name".to_string()));
+        }
+        let direction = self.required_text(group, "direction")?;
+        let function = self.optional_text(group, "function")?;
+        let three_state = self.optional_text(group, "three_state")?;
+        let capacitance = self.optional_number(group, "capacitance")?;
+        let clock = match group.attr("clock") {
+            None => false,
+            Some(attribute) => match self.simple_text(attribute)? {
+                "true" => true,
+                "false" => false,
+                other => {
+                    return Err(self.bad_value(
+                        attribute.line,
+                        format!("`clock` must be true or false, found `{other}`"),
+                    ))
+                }
+            },
+        };
+        for name in &group.args {
+            pins.push(PinView {
+                name: name.clone(),
+                direction: direction.clone(),
+                function: function.clone(),
+                three_state: three_state.clone(),
+                capacitance,
+                clock,
+                line: group.line,
+            });
+        }
+        Ok(())
+    }
+
+    fn ff(&self, group: &Group) -> Result<FfView, LibertyError> {
+        let [stored, inverted] = group.args.as_slice() else {
+            return Err(self.bad_value(
+                group.line,
+                format!("`ff` names {} variables, expected 2", group.args.len()),
+            ));
+        };
+        Ok(FfView {
+            outputs: (stored.clone(), inverted.clone()),
+            clocked_on: self.optional_text(group, "clocked_on")?,
+            next_state: self.optional_text(group, "next_state")?,
+            clear: self.optional_text(group, "clear")?,
+            preset: self.optional_text(group, "preset")?,
+            clear_preset_var1: self.optional_text(group, "clear_preset_var1")?,
+            clear_preset_var2: self.optional_text(group, "clear_preset_var2")?,
+        })
+    }
+
+    // Attribute access
+
+    fn group_name(&self, group: &Group) -> Result<String, LibertyError> {
+        match group.name() {
+            Some(name) if !name.is_empty() => Ok(name.to_string()),
+            _ => Err(self.bad_value(group.line, format!("`{}` group without a name", group.kind))),
+        }
+    }
+
+    fn required<'g>(&self, group: &'g Group, name: &str) -> Result<&'g Attribute, LibertyError> {
+        group
+            .attr(name)
+            .ok_or_else(|| LibertyError::MissingAttribute {
+                file: self.file.to_path_buf(),
+                line: group.line,
+                group: describe(group),
+                attribute: name.to_string(),
+            })
+    }
+
+    fn simple_text<'g>(&self, attribute: &'g Attribute) -> Result<&'g str, LibertyError> {
+        attribute.value.as_simple().ok_or_else(|| {
+            self.bad_value(
+                attribute.line,
+                format!(
+                    "`{}` must be a simple attribute (`name : value;`)",
+                    attribute.name
+                ),
+            )
+        })
+    }
+
+    fn optional_text(&self, group: &Group, name: &str) -> Result<Option<String>, LibertyError> {
+        group
+            .attr(name)
+            .map(|attribute| self.simple_text(attribute).map(str::to_string))
+            .transpose()
+    }
+
+    fn required_text(&self, group: &Group, name: &str) -> Result<String, LibertyError> {
+        let attribute = self.required(group, name)?;
+        self.simple_text(attribute).map(str::to_string)
+    }
+
+    fn number_text(&self, attribute: &Attribute, text: &str) -> Result<f64, LibertyError> {
+        parse_number(text).ok_or_else(|| LibertyError::BadNumber {
+            file: self.file.to_path_buf(),
+            line: attribute.line,
+            attribute: attribute.name.clone(),
+            text: text.to_string(),
+        })
+    }
+
+    fn optional_number(&self, group: &Group, name: &str) -> Result<Option<f64>, LibertyError> {
+        group
+            .attr(name)
+            .map(|attribute| {
+                let text = self.simple_text(attribute)?;
+                self.number_text(attribute, text)
+            })
+            .transpose()
+    }
+
+    fn required_number(&self, group: &Group, name: &str) -> Result<f64, LibertyError> {
+        let attribute = self.required(group, name)?;
+        let text = self.simple_text(attribute)?;
+        self.number_text(attribute, text)
+    }
+
+    fn unknown_unit(&self, attribute: &Attribute, text: &str) -> LibertyError {
+        LibertyError::UnknownUnit {
+            file: self.file.to_path_buf(),
+            line: attribute.line,
+            attribute: attribute.name.clone(),
+            text: text.to_string(),
+        }
+    }
+
+    fn bad_value(&self, line: usize, message: String) -> LibertyError {
+        LibertyError::BadValue {
+            file: self.file.to_path_buf(),
+            line,
+            message,
+        }
+    }
+}
+
+fn describe(group: &Group) -> String {
+    match group.name() {
+        Some(name) => format!("{} `{name}`", group.kind),
+        None => format!("group `{}`", group.kind),
+    }
+}

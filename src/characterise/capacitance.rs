@@ -1,0 +1,183 @@
+use std::collections::BTreeMap;
+
+use super::job::CellJob;
+use super::results::{PinCapacitance, SideCapacitance};
+use crate::liberty::expr::parse_expr;
+
+/// Input edges of a capacitance run, in seconds: rise at 1 ns, fall at 6 ns, each 100 ps rail to rail.
+pub const RISE_AT: f64 = 1e-9;
+pub const FALL_AT: f64 = 6e-9;
+pub const RAMP: f64 = 100e-12;
+pub const STOP: f64 = 11e-9;
+pub const RISE_WINDOW: (f64, f64) = (0.5e-9, 5.5e-9);
+pub const FALL_WINDOW: (f64, f64) = (5.5e-9, 10.5e-9);
+
+/// One pin driven through both edges with the other inputs held at a side state.
+#[derive(Debug, Clone)]
+pub struct Measurement {
+    pub pin: String,
+    pub side: BTreeMap<String, bool>,
+    pub static_output: bool,
+}
+
+/// Side states of every input that keep all outputs static; where none does, every side state.
+pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
+    let functions = cell
+        .outputs
+        .iter()
+        .map(|o| parse_expr(&o.function).map_err(|e| format!("{}: function of {}: {e}", cell.name, o.name)))
+        .collect::<Result<Vec<_>, _>>()?;
+    let mut plan = Vec::new();
+    for pin in &cell.inputs {
+        let others: Vec<&String> = cell.inputs.iter().filter(|p| *p != pin).collect();
+        let mut sides = Vec::new();
+        for index in 0..1usize << others.len() {
+            let side: BTreeMap<String, bool> =
+                others.iter().enumerate().map(|(bit, name)| ((*name).clone(), index >> bit & 1 == 1)).collect();
+            let mut still = true;
+            for function in &functions {
+                let at = |level: bool| {
+                    function.eval(&|name: &str| if name == pin { Some(level) } else { side.get(name).copied() })
+                };
+                if at(false)? != at(true)? {
+                    still = false;
+                }
+            }
+            sides.push((side, still));
+        }
+        let any_static = sides.iter().any(|(_, still)| *still);
+        for (side, still) in sides {
+            if still || !any_static {
+                plan.push(Measurement { pin: pin.clone(), side, static_output: still });
+            }
+        }
+    }
+    Ok(plan)
+}
+
+pub fn ramp_pwl(vdd: f64) -> String {
+    format!(
+        "[ 0 0 {:e} 0 {:e} {vdd} {:e} {vdd} {:e} 0 {:e} 0 ]",
+        RISE_AT,
+        RISE_AT + RAMP,
+        FALL_AT,
+        FALL_AT + RAMP,
+        STOP
+    )
+}
+
+pub fn flat_pwl(level: f64) -> String {
+    format!("[ 0 {level} {:e} {level} ]", STOP)
+}
+
+/// Trapezoidal integral of y over [from, to], interpolating at the window's edges.
+pub fn integrate(time: &[f64], y: &[f64], from: f64, to: f64) -> Result<f64, String> {
+    if time.len() != y.len() || time.len() < 2 {
+        return Err(format!("cannot integrate {} points against {} times", y.len(), time.len()));
+    }
+    if time[0] > from || time[time.len() - 1] < to {
+        return Err(format!("window {from:e} to {to:e} s lies outside the run ({:e} to {:e} s)", time[0], time[time.len() - 1]));
+    }
+    let at = |t: f64, i: usize| y[i] + (y[i + 1] - y[i]) * (t - time[i]) / (time[i + 1] - time[i]);
+    let mut total = 0.0;
+    for i in 0..time.len() - 1 {
+        let (t0, t1) = (time[i], time[i + 1]);
+        if t1 <= from || t0 >= to || t1 <= t0 {
+            continue;
+        }
+        let a = t0.max(from);
+        let b = t1.min(to);
+        total += 0.5 * (at(a, i) + at(b, i)) * (b - a);
+    }
+    Ok(total)
+}
+
+/// Capacitance of each edge from the charge the pin's source delivered (branch current positive into the source).
+pub fn edge_capacitance(time: &[f64], branch: &[f64], vdd: f64) -> Result<(f64, f64), String> {
+    let delivered: Vec<f64> = branch.iter().map(|i| -i).collect();
+    let rise = integrate(time, &delivered, RISE_WINDOW.0, RISE_WINDOW.1)? / vdd;
+    let fall = -integrate(time, &delivered, FALL_WINDOW.0, FALL_WINDOW.1)? / vdd;
+    Ok((rise, fall))
+}
+
+/// Mean per edge over the side states, and the larger mean as the pin's capacitance.
+pub fn summarise(pin: &str, measured: Vec<(Measurement, f64, f64)>) -> Result<PinCapacitance, String> {
+    if measured.is_empty() {
+        return Err(format!("pin {pin}: no capacitance run"));
+    }
+    let count = measured.len() as f64;
+    let rise_mean = measured.iter().map(|m| m.1).sum::<f64>() / count;
+    let fall_mean = measured.iter().map(|m| m.2).sum::<f64>() / count;
+    let static_output = measured.iter().all(|m| m.0.static_output);
+    let sides = measured
+        .into_iter()
+        .map(|(m, rise, fall)| SideCapacitance {
+            side: m.side.iter().map(|(n, v)| if *v { n.clone() } else { format!("!{n}") }).collect::<Vec<_>>().join("&"),
+            rise,
+            fall,
+        })
+        .collect();
+    Ok(PinCapacitance { pin: pin.into(), static_output, sides, rise_mean, fall_mean, capacitance: rise_mean.max(fall_mean) })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterise::job::OutputJob;
+
+    fn cell(inputs: &[&str], function: &str) -> CellJob {
+        CellJob {
+            name: "test".into(),
+            subckt: String::new(),
+            ports: vec![],
+            inputs: inputs.iter().map(|s| s.to_string()).collect(),
+            outputs: vec![OutputJob { name: "Y".into(), function: function.into() }],
+            supplies: vec![],
+            supplies_from_pg_pin: true,
+            vdd: 1.8,
+            area: 1.0,
+        }
+    }
+
+    #[test]
+    fn static_side_states() {
+        let plan = plan(&cell(&["A", "B", "C"], "!(A&B&C)")).unwrap();
+        // per pin, 3 of 4 side states leave the output high
+        assert_eq!(plan.len(), 9);
+        assert!(plan.iter().all(|m| m.static_output));
+        let inverter = plan_inverter();
+        assert_eq!(inverter.len(), 1);
+        assert!(!inverter[0].static_output);
+    }
+
+    fn plan_inverter() -> Vec<Measurement> {
+        plan(&cell(&["A"], "!A")).unwrap()
+    }
+
+    #[test]
+    fn charge_of_a_known_current() {
+        // 1 uA for 1 ns into the pin during the rise window, 2 uA out during the fall window
+        let time = vec![0.0, 1e-9, 1e-9 + 1e-15, 2e-9, 2e-9 + 1e-15, 7e-9, 7e-9 + 1e-15, 8e-9, 8e-9 + 1e-15, 11e-9];
+        let delivered = [0.0, 0.0, 1e-6, 1e-6, 0.0, 0.0, -2e-6, -2e-6, 0.0, 0.0];
+        let branch: Vec<f64> = delivered.iter().map(|i| -i).collect();
+        let (rise, fall) = edge_capacitance(&time, &branch, 1.0).unwrap();
+        assert!((rise - 1e-15).abs() < 1e-20, "{rise}");
+        assert!((fall - 2e-15).abs() < 1e-20, "{fall}");
+    }
+
+    #[test]
+    fn window_outside_run_fails() {
+        assert!(integrate(&[0.0, 1e-9], &[1.0, 1.0], 0.5e-9, 5.5e-9).is_err());
+        assert!(integrate(&[0.0], &[1.0], 0.0, 0.0).is_err());
+    }
+
+    #[test]
+    fn larger_mean_wins_in_either_order() {
+        let m = |pin: &str| Measurement { pin: pin.into(), side: BTreeMap::new(), static_output: true };
+        let a = summarise("A", vec![(m("A"), 2e-15, 1e-15), (m("A"), 2e-15, 1e-15)]).unwrap();
+        assert_eq!(a.capacitance, 2e-15);
+        let b = summarise("A", vec![(m("A"), 1e-15, 2e-15), (m("A"), 1e-15, 2e-15)]).unwrap();
+        assert_eq!(b.capacitance, 2e-15);
+        assert!(summarise("A", vec![]).is_err());
+    }
+}

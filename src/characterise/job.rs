@@ -1,0 +1,38 @@
+use std::path::PathBuf;
+
+use serde::{Deserialize, Serialize};
+
+use crate::kit::corner::{Corner, Supply};
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct OutputJob {
+    pub name: String,
+    pub function: String,
+}
+
+/// What a worker needs of one cell, prepared by the main process.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct CellJob {
+    pub name: String,
+    pub subckt: String,
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<OutputJob>,
+    pub supplies: Vec<Supply>,
+    pub supplies_from_pg_pin: bool,
+    pub vdd: f64,
+    pub area: f64,
+}
+
+/// One worker's share of a corner.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Job {
+    pub kit: String,
+    pub corner: Corner,
+    pub worker: usize,
+    pub run_dir: PathBuf,
+    pub template: String,
+    pub model_lines: Vec<String>,
+    pub osdi: Vec<PathBuf>,
+    pub cells: Vec<CellJob>,
+}

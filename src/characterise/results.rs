@@ -1,0 +1,90 @@
+use std::collections::BTreeMap;
+
+use serde::{Deserialize, Serialize};
+
+use crate::kit::corner::{Corner, Supply};
+
+/// The accepted operating point of one state.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct StateResult {
+    pub index: usize,
+    pub when: String,
+    pub inputs: BTreeMap<String, bool>,
+    /// DC power delivered by every source of the cell, in watts
+    pub power: f64,
+    /// the same state at ten times the gmin
+    pub power_check: f64,
+    pub gmin: f64,
+    /// branch current of each source, positive into the cell, in amperes
+    pub currents: BTreeMap<String, f64>,
+    pub current_sum: f64,
+    pub outputs: BTreeMap<String, f64>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct SideCapacitance {
+    pub side: String,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct PinCapacitance {
+    pub pin: String,
+    /// true when every side state kept the output static
+    pub static_output: bool,
+    pub sides: Vec<SideCapacitance>,
+    pub rise_mean: f64,
+    pub fall_mean: f64,
+    /// the larger of the two means, in farads
+    pub capacitance: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct FunctionResult {
+    pub output: String,
+    pub shipped: String,
+    pub measured: String,
+    pub agrees: bool,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct CellResult {
+    pub cell: String,
+    pub area: f64,
+    pub vdd: f64,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub supplies: Vec<Supply>,
+    pub supplies_from_pg_pin: bool,
+    pub states: Vec<StateResult>,
+    pub capacitance: Vec<PinCapacitance>,
+    pub functions: Vec<FunctionResult>,
+    pub log: String,
+}
+
+impl CellResult {
+    pub fn mean_power(&self) -> f64 {
+        self.states.iter().map(|s| s.power).sum::<f64>() / self.states.len().max(1) as f64
+    }
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct CellFailure {
+    pub cell: String,
+    pub reason: String,
+    pub log: String,
+}
+
+/// What a worker writes, and what the main process merges.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct WorkerOutput {
+    pub kit: String,
+    pub corner: Corner,
+    pub worker: usize,
+    pub model_loads: usize,
+    pub cells: Vec<CellResult>,
+    pub failures: Vec<CellFailure>,
+    /// set when the group as a whole could not be simulated (ngspice exited or an `.op` failed for all)
+    pub group_error: Option<String>,
+}

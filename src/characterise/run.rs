@@ -1,0 +1,277 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use super::job::{CellJob, Job, OutputJob};
+use super::results::{CellFailure, CellResult, WorkerOutput};
+use crate::kit::corner::{Corner, SupplyRole};
+use crate::kit::lef::Lef;
+use crate::kit::{models, Kit};
+use crate::liberty::view::Library;
+use crate::liberty::write;
+use crate::spice::netlist::Netlist;
+
+/// A crashed single-cell worker is started again at most this often.
+pub const RESTARTS: usize = 2;
+
+pub struct Options {
+    pub root: PathBuf,
+    pub kit: String,
+    pub corners: Vec<String>,
+    pub cells: Vec<String>,
+    pub jobs: usize,
+    pub worker_exe: PathBuf,
+}
+
+/// Outcome of one corner: where its files went and which cells failed.
+pub struct CornerOutcome {
+    pub corner: String,
+    pub liberty: PathBuf,
+    pub results: PathBuf,
+    pub written: usize,
+    pub failures: Vec<CellFailure>,
+    pub model_loads: usize,
+    pub workers: usize,
+}
+
+/// Merged results of a corner, as written to `build/results/KIT/CORNER.json`.
+#[derive(serde::Serialize, serde::Deserialize)]
+pub struct CornerResults {
+    pub kit: String,
+    pub corner: Corner,
+    pub model_loads: usize,
+    pub workers: usize,
+    pub cells: Vec<CellResult>,
+    pub failures: Vec<CellFailure>,
+}
+
+pub fn characterise(options: &Options) -> Result<Vec<CornerOutcome>> {
+    let kit = Kit::by_name(&options.root, &options.kit)?;
+    kit.check_files()?;
+    let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };
+    let cells = if options.cells.is_empty() { kit.sample_cells.clone() } else { options.cells.clone() };
+    let template_path = options.root.join("decks/worker.sp");
+    let template = std::fs::read_to_string(&template_path).with_context(|| format!("{}: cannot read deck template", template_path.display()))?;
+    let netlist = Netlist::read(&kit.netlist)?;
+    let lef = Lef::read(&kit.lef)?;
+
+    let mut outcomes = Vec::new();
+    for corner_name in &corners {
+        outcomes.push(run_corner(options, &kit, corner_name, &cells, &template, &netlist, &lef)?);
+    }
+    Ok(outcomes)
+}
+
+fn run_corner(
+    options: &Options,
+    kit: &Kit,
+    corner_name: &str,
+    cells: &[String],
+    template: &str,
+    netlist: &Netlist,
+    lef: &Lef,
+) -> Result<CornerOutcome> {
+    let build = options.root.join("build");
+    let liberty_out = build.join("lib").join(&kit.name).join(corner_name).join(format!("acleak_{}_{corner_name}.lib", kit.name));
+    let results_out = build.join("results").join(&kit.name).join(format!("{corner_name}.json"));
+    // a stale library from an earlier run must not outlive a failed one
+    let _ = std::fs::remove_file(&liberty_out);
+
+    let shipped_path = kit.liberty(corner_name);
+    if !shipped_path.is_file() {
+        bail!("corner `{corner_name}` of kit {}: no shipped Liberty {}", kit.name, shipped_path.display());
+    }
+    let shipped = Library::read(&shipped_path)?;
+    let corner = Corner::from_header(kit, shipped_path.clone(), &shipped.header)?;
+    if corner.name != corner_name {
+        bail!("{}: library is for corner `{}`, not `{corner_name}`", shipped_path.display(), corner.name);
+    }
+    let model_lines = models::section_lines(&kit.model_library, &corner.section)?;
+
+    let mut jobs = Vec::new();
+    for short in cells {
+        jobs.push(cell_job(kit, &corner, &shipped, netlist, lef, short)?);
+    }
+    let run_root = build.join("run").join(&kit.name).join(corner_name);
+    let _ = std::fs::remove_dir_all(&run_root);
+    let base = Job {
+        kit: kit.name.clone(),
+        corner: corner.clone(),
+        worker: 0,
+        run_dir: PathBuf::new(),
+        template: template.to_string(),
+        model_lines,
+        osdi: kit.osdi.clone(),
+        cells: Vec::new(),
+    };
+
+    let workers = options.jobs.clamp(1, jobs.len().max(1));
+    let mut groups: Vec<Vec<CellJob>> = vec![Vec::new(); workers];
+    for (index, job) in jobs.into_iter().enumerate() {
+        groups[index % workers].push(job);
+    }
+    eprintln!("{} {corner_name}: {} cells on {workers} workers", kit.name, cells.len());
+
+    let mut next_worker = 0;
+    let mut merged: Vec<CellResult> = Vec::new();
+    let mut failures: Vec<CellFailure> = Vec::new();
+    let mut model_loads = 0;
+    let mut started = 0;
+    let mut queue: Vec<(Vec<CellJob>, usize)> = groups.into_iter().map(|g| (g, 0)).collect();
+    while !queue.is_empty() {
+        let batch: Vec<(Vec<CellJob>, usize)> = queue.drain(..queue.len().min(workers)).collect();
+        let mut running = Vec::new();
+        for (group, attempt) in batch {
+            let mut job = base.clone();
+            job.worker = next_worker;
+            job.run_dir = run_root.join(format!("worker-{next_worker}"));
+            job.cells = group.clone();
+            next_worker += 1;
+            started += 1;
+            running.push((spawn(options, &job)?, job, group, attempt));
+        }
+        for (child, job, group, attempt) in running {
+            let output = wait(child, &job);
+            model_loads += output.as_ref().map(|o| o.model_loads).unwrap_or(0);
+            let (cells_done, failed, group_error) = match output {
+                Ok(out) => (out.cells, out.failures, out.group_error),
+                Err(reason) => (Vec::new(), Vec::new(), Some(reason)),
+            };
+            merged.extend(cells_done);
+            let log = job.run_dir.join("ngspice.log").display().to_string();
+            if let Some(reason) = group_error {
+                if group.len() > 1 {
+                    // one cell may have taken the whole group down: each cell again, alone
+                    queue.extend(group.into_iter().map(|cell| (vec![cell], 0)));
+                } else if attempt < RESTARTS {
+                    queue.push((group, attempt + 1));
+                } else {
+                    failures.extend(group.into_iter().map(|cell| CellFailure { cell: cell.name, reason: reason.clone(), log: log.clone() }));
+                }
+                continue;
+            }
+            if group.len() > 1 {
+                let again: Vec<&str> = failed.iter().map(|f| f.cell.as_str()).collect();
+                queue.extend(group.iter().filter(|c| again.contains(&c.name.as_str())).map(|c| (vec![c.clone()], 0)));
+            } else {
+                failures.extend(failed);
+            }
+        }
+    }
+
+    let order: BTreeMap<String, usize> = cells.iter().enumerate().map(|(i, c)| (kit.cell_name(c), i)).collect();
+    merged.sort_by_key(|c| order.get(&c.cell).copied().unwrap_or(usize::MAX));
+    failures.sort_by_key(|f| order.get(&f.cell).copied().unwrap_or(usize::MAX));
+
+    let results = CornerResults {
+        kit: kit.name.clone(),
+        corner: corner.clone(),
+        model_loads,
+        workers: started,
+        cells: merged,
+        failures: failures.clone(),
+    };
+    write_atomic(&results_out, &serde_json::to_string_pretty(&results)?)?;
+    let text = write::library(&write::Units { header: &shipped.header, corner: &corner }, &kit.name, &results.cells)
+        .map_err(|e| anyhow!("{}: {e}", liberty_out.display()))?;
+    if !results.cells.is_empty() {
+        write_atomic(&liberty_out, &text)?;
+    }
+    Ok(CornerOutcome {
+        corner: corner_name.to_string(),
+        liberty: liberty_out,
+        results: results_out,
+        written: results.cells.len(),
+        failures,
+        model_loads,
+        workers: started,
+    })
+}
+
+fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, lef: &Lef, short: &str) -> Result<CellJob> {
+    let name = kit.cell_name(short);
+    let view = shipped
+        .cell(&name)
+        .ok_or_else(|| anyhow!("unknown cell `{short}`: {} has no cell {name}", shipped.file.display()))?;
+    let subckt = netlist.cell(&name)?;
+    let supplies = corner.supplies(kit, view, subckt)?;
+    let inputs: Vec<String> = view.pins.iter().filter(|p| p.direction == "input").map(|p| p.name.clone()).collect();
+    let mut outputs = Vec::new();
+    for pin in view.pins.iter().filter(|p| p.direction == "output") {
+        let function = pin
+            .function
+            .clone()
+            .ok_or_else(|| anyhow!("{}:{}: output {} of {name} has no function", shipped.file.display(), pin.line, pin.name))?;
+        outputs.push(OutputJob { name: pin.name.clone(), function });
+    }
+    if outputs.is_empty() {
+        bail!("{}: cell {name} has no output pin", shipped.file.display());
+    }
+    if view.ff.is_some() || view.latch || view.pins.iter().any(|p| p.three_state.is_some()) {
+        bail!("{name}: stored states and three-state outputs are not characterised yet");
+    }
+    for port in &subckt.ports {
+        let known = supplies.pins.iter().any(|s| &s.port == port) || view.pins.iter().any(|p| &p.name == port);
+        if !known {
+            bail!("{}:{}: port {port} of {name} is neither a Liberty pin nor a supply", subckt.file.display(), subckt.line);
+        }
+    }
+    let vdd = supplies
+        .pins
+        .iter()
+        .find(|s| s.role == SupplyRole::Power)
+        .map(|s| s.voltage)
+        .ok_or_else(|| anyhow!("{name}: no primary power pin"))?;
+    let area = lef.area(&name).ok_or_else(|| anyhow!("{}: no MACRO {name}", kit.lef.display()))?;
+    Ok(CellJob {
+        name,
+        subckt: subckt.render(),
+        ports: subckt.ports.clone(),
+        inputs,
+        outputs,
+        supplies: supplies.pins,
+        supplies_from_pg_pin: supplies.from_pg_pin,
+        vdd,
+        area,
+    })
+}
+
+fn spawn(options: &Options, job: &Job) -> Result<std::process::Child> {
+    std::fs::create_dir_all(&job.run_dir)?;
+    let file = job.run_dir.join("job.json");
+    std::fs::write(&file, serde_json::to_string_pretty(job)?)?;
+    Command::new(&options.worker_exe)
+        .arg("worker")
+        .arg(&file)
+        .spawn()
+        .with_context(|| format!("cannot start worker {}", options.worker_exe.display()))
+}
+
+fn wait(mut child: std::process::Child, job: &Job) -> std::result::Result<WorkerOutput, String> {
+    let status = child.wait().map_err(|e| e.to_string())?;
+    let file = job.run_dir.join("result.json");
+    let text = std::fs::read_to_string(&file)
+        .map_err(|_| format!("worker {} exited with {status} and wrote no {}", job.worker, file.display()))?;
+    serde_json::from_str(&text).map_err(|e| format!("{}: {e}", file.display()))
+}
+
+pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    let temporary = path.with_extension("partial");
+    std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
+    std::fs::rename(&temporary, path).with_context(|| format!("cannot write {}", path.display()))?;
+    Ok(())
+}
+
+/// Worker entry: read a job, simulate, write `result.json` beside it.
+pub fn worker_main(job_file: &Path) -> Result<()> {
+    let text = std::fs::read_to_string(job_file).with_context(|| format!("{}: cannot read job", job_file.display()))?;
+    let job: Job = serde_json::from_str(&text).with_context(|| format!("{}: garbled job", job_file.display()))?;
+    let output = super::worker::run(&job);
+    write_atomic(&job.run_dir.join("result.json"), &serde_json::to_string_pretty(&output)?)?;
+    Ok(())
+}

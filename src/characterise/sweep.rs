@@ -1,0 +1,138 @@
+use std::collections::BTreeMap;
+
+use super::job::CellJob;
+use crate::spice::deck::{options, Instance};
+use crate::spice::session::{error_lines, Session};
+
+/// gmin ladder of every leakage run, tightest first; each rung is checked at the next.
+pub const LADDER: [f64; 5] = [1e-18, 1e-17, 1e-16, 1e-15, 1e-14];
+pub const CHECK_FACTOR: f64 = 10.0;
+
+/// An output must sit within this share of the supply from the rail its function gives.
+pub const RAIL_SHARE: f64 = 0.10;
+
+/// gmin sensitivity: 1 % of the state, or 1 fA times the supply voltage.
+pub const GMIN_RELATIVE: f64 = 0.01;
+pub const GMIN_ABSOLUTE_AMPS: f64 = 1e-15;
+
+/// Sanity check of the source currents' sum: 1 fA or 0.1 % of the largest current.
+pub const SUM_ABSOLUTE_AMPS: f64 = 1e-15;
+pub const SUM_RELATIVE: f64 = 1e-3;
+
+pub fn rail_error(output: &str, expected: bool, voltage: f64, vdd: f64) -> Option<String> {
+    let (rail, ok) = if expected {
+        (vdd, voltage >= vdd * (1.0 - RAIL_SHARE))
+    } else {
+        (0.0, voltage <= vdd * RAIL_SHARE)
+    };
+    (!ok).then(|| format!("output {output} at {voltage:.4} V, more than 10 % of {vdd} V from its rail {rail} V"))
+}
+
+pub fn gmin_stable(power: f64, power_check: f64, vdd: f64) -> bool {
+    let bound = (GMIN_RELATIVE * power.abs()).max(GMIN_ABSOLUTE_AMPS * vdd);
+    (power_check - power).abs() < bound
+}
+
+pub fn current_sum_ok(currents: &BTreeMap<String, f64>) -> bool {
+    let sum: f64 = currents.values().sum();
+    let largest = currents.values().fold(0.0f64, |acc, c| acc.max(c.abs()));
+    sum.abs() <= SUM_ABSOLUTE_AMPS.max(SUM_RELATIVE * largest)
+}
+
+/// Power delivered at DC by the sources, from ngspice branch currents (positive into the source's + node).
+pub fn delivered_power(voltages: &BTreeMap<String, f64>, branch: &BTreeMap<String, f64>) -> f64 {
+    branch.iter().map(|(port, current)| -voltages.get(port).copied().unwrap_or(0.0) * current).sum()
+}
+
+/// One cell's reading at one operating point.
+#[derive(Debug, Clone)]
+pub struct CellPoint {
+    pub power: f64,
+    /// current into the cell from each source
+    pub currents: BTreeMap<String, f64>,
+    pub outputs: BTreeMap<String, f64>,
+}
+
+/// Run one `.op` at `gmin` and read every listed cell, or say why the point is not usable.
+pub fn operating_point(
+    session: &mut Session,
+    gmin: f64,
+    cells: &[(&CellJob, &Instance, &BTreeMap<String, f64>)],
+) -> Result<Vec<CellPoint>, String> {
+    session.command("destroy all").map_err(|e| e.to_string())?;
+    session.command(&format!("option {}", options(gmin))).map_err(|e| e.to_string())?;
+    let lines = session.command("op").map_err(|e| e.to_string())?;
+    let errors = error_lines(&lines);
+    if !errors.is_empty() {
+        return Err(format!("op at gmin {gmin:e} failed: {}", errors.join(" | ")));
+    }
+    let plot = session.current_plot().map_err(|e| e.to_string())?;
+    if !plot.starts_with("op") {
+        return Err(format!("op at gmin {gmin:e} made no new plot (current plot {plot})"));
+    }
+    let mut points = Vec::with_capacity(cells.len());
+    for (cell, instance, voltages) in cells {
+        let mut branch = BTreeMap::new();
+        for supply in &cell.supplies {
+            let name = format!("{}#branch", instance.source(&supply.port));
+            branch.insert(supply.port.clone(), session.scalar(&name).map_err(|e| e.to_string())?);
+        }
+        for input in &cell.inputs {
+            let name = format!("{}#branch", instance.source(input));
+            branch.insert(input.clone(), session.scalar(&name).map_err(|e| e.to_string())?);
+        }
+        let mut outputs = BTreeMap::new();
+        for output in &cell.outputs {
+            outputs.insert(output.name.clone(), session.scalar(&instance.node(&output.name)).map_err(|e| e.to_string())?);
+        }
+        let power = delivered_power(voltages, &branch);
+        let currents = branch.into_iter().map(|(port, current)| (port, -current)).collect();
+        points.push(CellPoint { power, currents, outputs });
+    }
+    Ok(points)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn rail_limits() {
+        assert!(rail_error("Y", true, 1.8 * 0.9001, 1.8).is_none());
+        assert!(rail_error("Y", true, 1.8 * 0.8999, 1.8).is_some());
+        assert!(rail_error("Y", false, 1.8 * 0.0999, 1.8).is_none());
+        assert!(rail_error("Y", false, 1.8 * 0.1001, 1.8).is_some());
+    }
+
+    #[test]
+    fn gmin_limits() {
+        // relative part: 1 % of 1 nW
+        assert!(gmin_stable(1e-9, 1e-9 * 1.0099, 1.8));
+        assert!(!gmin_stable(1e-9, 1e-9 * 1.0101, 1.8));
+        assert!(!gmin_stable(1e-9, 1e-9 * 0.9899, 1.8));
+        // absolute part: 1 fA at 1.8 V is 1.8 fW
+        assert!(gmin_stable(1e-15, 1e-15 + 1.79e-15, 1.8));
+        assert!(!gmin_stable(1e-15, 1e-15 + 1.81e-15, 1.8));
+        assert!(!gmin_stable(1e-15 + 1.81e-15, 1e-15, 1.8));
+    }
+
+    #[test]
+    fn current_sum_limits() {
+        let currents = |values: &[f64]| -> BTreeMap<String, f64> {
+            values.iter().enumerate().map(|(i, v)| (format!("s{i}"), *v)).collect()
+        };
+        assert!(current_sum_ok(&currents(&[1e-9, -1e-9 + 0.99e-12])));
+        assert!(!current_sum_ok(&currents(&[1e-9, -1e-9 + 1.01e-12])));
+        assert!(current_sum_ok(&currents(&[1e-13, -1e-13 + 0.99e-15])));
+        assert!(!current_sum_ok(&currents(&[1e-13, -1e-13 + 1.01e-15])));
+    }
+
+    #[test]
+    fn power_sign() {
+        let voltages: BTreeMap<String, f64> = [("VPWR".to_string(), 1.8), ("A".to_string(), 1.8), ("VGND".to_string(), 0.0)].into();
+        // ngspice reports current leaving the + node of a delivering source as negative
+        let branch: BTreeMap<String, f64> =
+            [("VPWR".to_string(), -1e-12), ("A".to_string(), -2e-12), ("VGND".to_string(), 3e-12)].into();
+        assert!((delivered_power(&voltages, &branch) - 5.4e-12).abs() < 1e-24);
+    }
+}

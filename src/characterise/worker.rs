@@ -1,0 +1,342 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use super::capacitance::{self, Measurement};
+use super::function::minimise;
+use super::job::{CellJob, Job};
+use super::results::{CellFailure, CellResult, FunctionResult, PinCapacitance, StateResult, WorkerOutput};
+use super::states;
+use super::sweep::{self, CellPoint, CHECK_FACTOR, LADDER};
+use crate::liberty::expr::{parse_expr, Expr};
+use crate::spice::deck::{self, DeckInput, Instance, SourceSpec};
+use crate::spice::session::{error_lines, Session};
+
+struct Live<'a> {
+    job: &'a CellJob,
+    instance: Instance,
+    functions: Vec<Expr>,
+    voltages: BTreeMap<String, f64>,
+    states: Vec<StateResult>,
+    capacitance: Vec<PinCapacitance>,
+    failed: Option<String>,
+}
+
+/// Run one worker's share in this process: one deck, one model load, every state of every cell.
+pub fn run(job: &Job) -> WorkerOutput {
+    let mut output = WorkerOutput {
+        kit: job.kit.clone(),
+        corner: job.corner.clone(),
+        worker: job.worker,
+        model_loads: 0,
+        cells: Vec::new(),
+        failures: Vec::new(),
+        group_error: None,
+    };
+    let log = job.run_dir.join("ngspice.log");
+    let log_name = log.display().to_string();
+    if let Err(err) = std::fs::create_dir_all(&job.run_dir) {
+        output.group_error = Some(format!("{}: {err}", job.run_dir.display()));
+        return output;
+    }
+    let _ = std::fs::remove_file(&log);
+    match simulate(job, &log, &mut output) {
+        Ok(cells) => {
+            for cell in cells {
+                match cell {
+                    Ok(result) => output.cells.push(result),
+                    Err((name, reason)) => output.failures.push(CellFailure { cell: name, reason, log: log_name.clone() }),
+                }
+            }
+        }
+        Err(reason) => output.group_error = Some(format!("{reason} (log {log_name})")),
+    }
+    output
+}
+
+type CellOutcome = Result<CellResult, (String, String)>;
+
+fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<CellOutcome>, String> {
+    let mut session = Session::start(Some(log)).map_err(|e| format!("cannot start ngspice: {e}"))?;
+    for osdi in &job.osdi {
+        let lines = session.command(&format!("osdi {}", osdi.display())).map_err(|e| e.to_string())?;
+        let errors = error_lines(&lines);
+        if !errors.is_empty() {
+            return Err(format!("osdi {}: {}", osdi.display(), errors.join(" | ")));
+        }
+    }
+
+    let mut live = Vec::new();
+    for (index, cell) in job.cells.iter().enumerate() {
+        let mut sources: Vec<SourceSpec> =
+            cell.supplies.iter().map(|s| SourceSpec { port: s.port.clone(), voltage: s.voltage, input: false }).collect();
+        sources.extend(cell.inputs.iter().map(|p| SourceSpec { port: p.clone(), voltage: 0.0, input: true }));
+        let functions = cell
+            .outputs
+            .iter()
+            .map(|o| parse_expr(&o.function).map_err(|e| format!("{}: function of {}: {e}", cell.name, o.name)))
+            .collect::<Result<Vec<_>, _>>()?;
+        let voltages = sources.iter().map(|s| (s.port.clone(), s.voltage)).collect();
+        live.push(Live {
+            job: cell,
+            instance: Instance { index, cell: cell.name.clone(), ports: cell.ports.clone(), sources },
+            functions,
+            voltages,
+            states: Vec::new(),
+            capacitance: Vec::new(),
+            failed: None,
+        });
+    }
+
+    let instances: Vec<Instance> = live.iter().map(|l| l.instance.clone()).collect();
+    let subckts: Vec<String> = job.cells.iter().map(|c| c.subckt.clone()).collect();
+    let lines = deck::render(
+        &job.template,
+        &DeckInput {
+            kit: &job.kit,
+            corner: &job.corner.name,
+            model_lines: &job.model_lines,
+            temperature: job.corner.temperature,
+            gmin: LADDER[0],
+            subckts: &subckts,
+            instances: &instances,
+        },
+    )?;
+    std::fs::write(job.run_dir.join("deck.sp"), lines.join("\n") + "\n").map_err(|e| e.to_string())?;
+    let printed = session.load_circuit(&lines).map_err(|e| format!("deck did not load: {e}"))?;
+    let errors = error_lines(&printed);
+    if !errors.is_empty() {
+        return Err(format!("deck did not load: {}", errors.join(" | ")));
+    }
+    output.model_loads += 1;
+
+    sweep_states(&mut session, &mut live, job.worker)?;
+    measure_capacitance(&mut session, &mut live, job.worker)?;
+
+    let log_name = log.display().to_string();
+    Ok(live.into_iter().map(|cell| finish(cell, &log_name)).collect())
+}
+
+fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
+    let most = live.iter().map(|l| states::count(&l.job.inputs)).max().unwrap_or(0);
+    for index in 0..most {
+        eprintln!("worker {worker}: state {}/{most}", index + 1);
+        let active: Vec<usize> = (0..live.len())
+            .filter(|&i| live[i].failed.is_none() && index < states::count(&live[i].job.inputs))
+            .collect();
+        if active.is_empty() {
+            continue;
+        }
+        for &i in &active {
+            let cell = &mut live[i];
+            let assignment = states::assignment(&cell.job.inputs, index);
+            for (pin, high) in &assignment {
+                let level = if *high { cell.job.vdd } else { 0.0 };
+                cell.voltages.insert(pin.clone(), level);
+                session
+                    .command(&format!("alter @{}[dc] = {level}", cell.instance.source(pin)))
+                    .map_err(|e| e.to_string())?;
+            }
+        }
+
+        let mut pending = active.clone();
+        let mut reasons: BTreeMap<usize, String> = BTreeMap::new();
+        let mut carried: Option<Result<BTreeMap<usize, CellPoint>, String>> = None;
+        for &gmin in LADDER.iter() {
+            let first = match carried.take() {
+                Some(points) => points,
+                None => read_point(session, gmin, live, &pending),
+            };
+            let check = read_point(session, gmin * CHECK_FACTOR, live, &pending);
+            if session.is_dead() {
+                return Err("ngspice exited".into());
+            }
+            let mut still = Vec::new();
+            match (&first, &check) {
+                (Ok(points), Ok(checks)) => {
+                    for &i in &pending {
+                        match accept(&live[i], index, gmin, &points[&i], &checks[&i]) {
+                            Ok(state) => live[i].states.push(state),
+                            Err(reason) => {
+                                reasons.insert(i, reason);
+                                still.push(i);
+                            }
+                        }
+                    }
+                }
+                (Err(reason), _) | (_, Err(reason)) => {
+                    for &i in &pending {
+                        reasons.insert(i, reason.clone());
+                    }
+                    still = pending.clone();
+                }
+            }
+            pending = still;
+            if pending.is_empty() {
+                break;
+            }
+            // the check point of this rung is the first point of the next
+            carried = Some(check);
+        }
+        for i in pending {
+            let cell = &mut live[i];
+            let when = states::when(&cell.job.inputs, index);
+            cell.failed = Some(format!(
+                "state {when} failed on every gmin rung up to {:e}: {}",
+                LADDER[LADDER.len() - 1],
+                reasons.get(&i).cloned().unwrap_or_default()
+            ));
+        }
+    }
+    Ok(())
+}
+
+fn read_point(session: &mut Session, gmin: f64, live: &[Live], pending: &[usize]) -> Result<BTreeMap<usize, CellPoint>, String> {
+    let cells: Vec<_> = pending.iter().map(|&i| (live[i].job, &live[i].instance, &live[i].voltages)).collect();
+    let points = sweep::operating_point(session, gmin, &cells)?;
+    Ok(pending.iter().copied().zip(points).collect())
+}
+
+fn accept(cell: &Live, index: usize, gmin: f64, point: &CellPoint, check: &CellPoint) -> Result<StateResult, String> {
+    let assignment = states::assignment(&cell.job.inputs, index);
+    let when = states::when(&cell.job.inputs, index);
+    for (output, function) in cell.job.outputs.iter().zip(&cell.functions) {
+        let expected = function.eval(&|name: &str| assignment.get(name).copied())?;
+        let voltage = point.outputs[&output.name];
+        if let Some(problem) = sweep::rail_error(&output.name, expected, voltage, cell.job.vdd) {
+            return Err(format!("{when}: {problem}"));
+        }
+    }
+    if !sweep::gmin_stable(point.power, check.power, cell.job.vdd) {
+        return Err(format!(
+            "{when}: {:.6e} W at gmin {gmin:e} against {:.6e} W at ten times that",
+            point.power, check.power
+        ));
+    }
+    if !sweep::current_sum_ok(&point.currents) {
+        return Err(format!("{when}: source currents sum to {:e} A", point.currents.values().sum::<f64>()));
+    }
+    Ok(StateResult {
+        index,
+        when,
+        inputs: assignment,
+        power: point.power,
+        power_check: check.power,
+        gmin,
+        currents: point.currents.clone(),
+        current_sum: point.currents.values().sum(),
+        outputs: point.outputs.clone(),
+    })
+}
+
+fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
+    let mut plans: Vec<Vec<Measurement>> = Vec::new();
+    for cell in live.iter_mut() {
+        match capacitance::plan(cell.job) {
+            Ok(plan) => plans.push(plan),
+            Err(reason) => {
+                cell.failed.get_or_insert(reason);
+                plans.push(Vec::new());
+            }
+        }
+    }
+    let mut measured: Vec<Vec<(Measurement, f64, f64)>> = vec![Vec::new(); live.len()];
+    let runs = plans.iter().map(Vec::len).max().unwrap_or(0);
+    for run in 0..runs {
+        eprintln!("worker {worker}: capacitance run {}/{runs}", run + 1);
+        for (i, cell) in live.iter().enumerate() {
+            let step = plans[i].get(run).filter(|_| cell.failed.is_none());
+            for pin in &cell.job.inputs {
+                let wave = match step {
+                    Some(m) if &m.pin == pin => capacitance::ramp_pwl(cell.job.vdd),
+                    Some(m) => capacitance::flat_pwl(if m.side[pin] { cell.job.vdd } else { 0.0 }),
+                    None => capacitance::flat_pwl(0.0),
+                };
+                session
+                    .command(&format!("alter @{}[pwl] = {wave}", cell.instance.source(pin)))
+                    .map_err(|e| e.to_string())?;
+            }
+        }
+        session.command("destroy all").map_err(|e| e.to_string())?;
+        session.command(&format!("option {}", deck::options(LADDER[0]))).map_err(|e| e.to_string())?;
+        let lines = session
+            .command(&format!("tran {:e} {:e} 0 {:e}", capacitance::RAMP / 50.0, capacitance::STOP, capacitance::RAMP / 5.0))
+            .map_err(|e| e.to_string())?;
+        if session.is_dead() {
+            return Err("ngspice exited during a capacitance run".into());
+        }
+        let errors = error_lines(&lines);
+        let plot = session.current_plot().map_err(|e| e.to_string())?;
+        if !errors.is_empty() || !plot.starts_with("tran") {
+            let reason = format!("capacitance run {} failed: {} (plot {plot})", run + 1, errors.join(" | "));
+            for (i, cell) in live.iter_mut().enumerate() {
+                if plans[i].get(run).is_some() {
+                    cell.failed.get_or_insert(reason.clone());
+                }
+            }
+            continue;
+        }
+        let time = session.vector("time").map_err(|e| e.to_string())?;
+        for (i, cell) in live.iter_mut().enumerate() {
+            let Some(step) = plans[i].get(run).filter(|_| cell.failed.is_none()) else { continue };
+            let branch = session.vector(&format!("{}#branch", cell.instance.source(&step.pin))).map_err(|e| e.to_string())?;
+            match capacitance::edge_capacitance(&time, &branch, cell.job.vdd) {
+                Ok((rise, fall)) => measured[i].push((step.clone(), rise, fall)),
+                Err(reason) => {
+                    cell.failed.get_or_insert(format!("pin {}: {reason}", step.pin));
+                }
+            }
+        }
+    }
+    for (i, cell) in live.iter_mut().enumerate() {
+        if cell.failed.is_some() {
+            continue;
+        }
+        let mut pins = Vec::new();
+        for pin in &cell.job.inputs {
+            let mine: Vec<_> = measured[i].iter().filter(|m| &m.0.pin == pin).cloned().collect();
+            match capacitance::summarise(pin, mine) {
+                Ok(result) => pins.push(result),
+                Err(reason) => {
+                    cell.failed = Some(reason);
+                    break;
+                }
+            }
+        }
+        cell.capacitance = pins;
+    }
+    Ok(())
+}
+
+fn finish(cell: Live, log: &str) -> CellOutcome {
+    let name = cell.job.name.clone();
+    if let Some(reason) = cell.failed {
+        return Err((name, reason));
+    }
+    let mut functions = Vec::new();
+    for (output, shipped) in cell.job.outputs.iter().zip(&cell.functions) {
+        let mut table = vec![false; states::count(&cell.job.inputs)];
+        for state in &cell.states {
+            table[state.index] = state.outputs[&output.name] > cell.job.vdd / 2.0;
+        }
+        let measured = minimise(&cell.job.inputs, &table);
+        let shipped_table = shipped.truth_table(&cell.job.inputs).map_err(|e| (name.clone(), e))?;
+        let agrees = shipped_table == table;
+        functions.push(FunctionResult { output: output.name.clone(), shipped: output.function.clone(), measured, agrees });
+    }
+    if let Some(bad) = functions.iter().find(|f| !f.agrees) {
+        return Err((name, format!("output {}: simulated function {} differs from the shipped {}", bad.output, bad.measured, bad.shipped)));
+    }
+    Ok(CellResult {
+        cell: name,
+        area: cell.job.area,
+        vdd: cell.job.vdd,
+        inputs: cell.job.inputs.clone(),
+        outputs: cell.job.outputs.iter().map(|o| o.name.clone()).collect(),
+        supplies: cell.job.supplies.clone(),
+        supplies_from_pg_pin: cell.job.supplies_from_pg_pin,
+        states: cell.states,
+        capacitance: cell.capacitance,
+        functions,
+        log: log.to_string(),
+    })
+}

@@ -1,0 +1,3 @@
+// Checks of written Liberty against simulations of their own
+
+pub mod states;

@@ -1,0 +1,470 @@
+// Liberty reader against the shipped libraries of both kits and garbled cases
+
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::Instant;
+
+use acleak::liberty::parse::{parse_str, read_file, AttrValue, Group, LibertyError};
+use acleak::liberty::view::Library;
+
+fn pdk_root() -> PathBuf {
+    match std::env::var_os("PDK_ROOT") {
+        Some(root) if !root.is_empty() => PathBuf::from(root),
+        _ => panic!("PDK_ROOT is not set, so the shipped Liberty files cannot be found"),
+    }
+}
+
+fn kit_libraries(folder: &str, expected: usize) -> Vec<PathBuf> {
+    let folder = pdk_root().join(folder);
+    let entries = std::fs::read_dir(&folder)
+        .unwrap_or_else(|err| panic!("cannot list {}: {err}", folder.display()));
+    let mut files: Vec<PathBuf> = entries
+        .map(|entry| entry.expect("directory entry").path())
+        .filter(|path| path.extension().is_some_and(|ext| ext == "lib"))
+        .collect();
+    files.sort();
+    assert!(
+        files.len() >= expected,
+        "{} holds {} Liberty files, expected {expected}",
+        folder.display(),
+        files.len()
+    );
+    files
+}
+
+fn sky130_libraries() -> Vec<PathBuf> {
+    kit_libraries("sky130A/libs.ref/sky130_fd_sc_hd/lib", 18)
+}
+
+fn sg13g2_libraries() -> Vec<PathBuf> {
+    kit_libraries("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib", 6)
+}
+
+fn is_ccsnoise(path: &Path) -> bool {
+    path.to_string_lossy().ends_with("_ccsnoise.lib")
+}
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases/liberty")
+        .join(name)
+}
+
+// Shipped libraries
+
+/// Reads a file, builds its views and checks them against the raw tree.
+fn check_library(path: &Path) {
+    let started = Instant::now();
+    let group = read_file(path).unwrap_or_else(|err| panic!("{err}"));
+    let library = Library::from_group(&group, path).unwrap_or_else(|err| panic!("{err}"));
+
+    let raw_cells: Vec<&Group> = group.groups_of("cell").collect();
+    assert!(!raw_cells.is_empty(), "{}: no cells", path.display());
+    assert_eq!(raw_cells.len(), library.cells.len(), "{}", path.display());
+
+    // decap, fill and tap cells have no signal pins
+    let total_pins: usize = library.cells.iter().map(|cell| cell.pins.len()).sum();
+    assert!(
+        total_pins > library.cells.len(),
+        "{}: too few pins",
+        path.display()
+    );
+
+    for (raw, cell) in raw_cells.iter().zip(&library.cells) {
+        let context = format!("{}: cell {}", path.display(), cell.name);
+        assert_eq!(raw.line, cell.line, "{context}");
+        assert_eq!(
+            raw.groups_of("leakage_power").count(),
+            cell.leakage.len(),
+            "{context}"
+        );
+        assert_eq!(
+            raw.groups_of("pg_pin").count(),
+            cell.pg_pins.len(),
+            "{context}"
+        );
+        let raw_pins: usize = raw
+            .groups
+            .iter()
+            .flat_map(|group| match group.kind.as_str() {
+                "pin" => vec![group],
+                "bus" | "bundle" => group.groups_of("pin").collect(),
+                _ => Vec::new(),
+            })
+            .map(|pin| pin.args.len())
+            .sum();
+        assert_eq!(raw_pins, cell.pins.len(), "{context}");
+        for pin in &cell.pins {
+            assert!(
+                ["input", "output", "inout", "internal"].contains(&pin.direction.as_str()),
+                "{context}: pin {} has direction `{}`",
+                pin.name,
+                pin.direction
+            );
+        }
+    }
+    eprintln!(
+        "{}: {} cells in {:.2} s",
+        path.file_name().unwrap_or_default().to_string_lossy(),
+        library.cells.len(),
+        started.elapsed().as_secs_f64()
+    );
+}
+
+/// Four files at a time from a shared queue, to bound memory.
+fn check_all(files: &[PathBuf]) {
+    let started = Instant::now();
+    let next = AtomicUsize::new(0);
+    std::thread::scope(|scope| {
+        let workers: Vec<_> = (0..4)
+            .map(|_| {
+                scope.spawn(|| {
+                    while let Some(path) = files.get(next.fetch_add(1, Ordering::Relaxed)) {
+                        check_library(path);
+                    }
+                })
+            })
+            .collect();
+        for worker in workers {
+            if let Err(panic) = worker.join() {
+                std::panic::resume_unwind(panic);
+            }
+        }
+    });
+    eprintln!(
+        "{} files in {:.2} s",
+        files.len(),
+        started.elapsed().as_secs_f64()
+    );
+}
+
+#[test]
+fn every_shipped_library_reads() {
+    let mut files: Vec<PathBuf> = sky130_libraries()
+        .into_iter()
+        .filter(|path| !is_ccsnoise(path))
+        .collect();
+    assert_eq!(files.len(), 16, "sky130_fd_sc_hd files without CCS noise");
+    files.extend(sg13g2_libraries());
+    check_all(&files);
+}
+
+#[test]
+fn ccsnoise_libraries_read() {
+    let files: Vec<PathBuf> = sky130_libraries()
+        .into_iter()
+        .filter(|path| is_ccsnoise(path))
+        .collect();
+    assert_eq!(files.len(), 2, "sky130_fd_sc_hd CCS noise files");
+    check_all(&files);
+}
+
+fn line_of(path: &Path, needle: &str) -> usize {
+    let text = std::fs::read_to_string(path).expect("shipped library");
+    let index = text
+        .find(needle)
+        .unwrap_or_else(|| panic!("{} holds no `{needle}`", path.display()));
+    text[..index].matches('\n').count() + 1
+}
+
+#[test]
+fn sky130_typical_corner_facts() {
+    let path =
+        pdk_root().join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+    let library = Library::read(&path).unwrap_or_else(|err| panic!("{err}"));
+    let header = &library.header;
+
+    assert_eq!(header.name, "sky130_fd_sc_hd__tt_025C_1v80");
+    assert_eq!(header.leakage_power_unit.text, "1nW");
+    assert_eq!(header.leakage_power_unit.watts, 1e-9);
+    assert_eq!(header.capacitive_load_unit.farads, 1e-12);
+    assert_eq!(header.time_unit.as_deref(), Some("1ns"));
+    assert_eq!(
+        header.default_operating_conditions.as_deref(),
+        Some("tt_025C_1v80")
+    );
+    let corner = &header.operating_conditions[0];
+    assert_eq!(
+        (corner.voltage, corner.temperature, corner.process),
+        (1.8, 25.0, Some(1.0))
+    );
+    assert!(header.voltage_map.contains(&("VPWR".to_string(), 1.8)));
+    assert!(header.voltage_map.contains(&("VGND".to_string(), 0.0)));
+
+    let nand3 = library.cell("sky130_fd_sc_hd__nand3_1").expect("nand3_1");
+    assert_eq!(
+        nand3.line,
+        line_of(&path, "cell (\"sky130_fd_sc_hd__nand3_1\")")
+    );
+    assert_eq!(nand3.leakage.len(), 8);
+    assert_eq!(nand3.pg_pins.len(), 4);
+    assert_eq!(
+        nand3.pg_pin("VPWR").map(|pin| pin.pg_type.as_str()),
+        Some("primary_power")
+    );
+    assert_eq!(
+        nand3.pin("Y").and_then(|pin| pin.function.as_deref()),
+        Some("(!A) | (!B) | (!C)")
+    );
+    assert!(nand3
+        .leakage
+        .iter()
+        .any(|state| state.when.as_deref() == Some("A&B&C")));
+
+    let flop = library.cell("sky130_fd_sc_hd__dfrtp_1").expect("dfrtp_1");
+    let ff = flop.ff.as_ref().expect("ff group");
+    assert_eq!(ff.outputs, ("IQ".to_string(), "IQ_N".to_string()));
+    assert_eq!(ff.clear.as_deref(), Some("!RESET_B"));
+    assert!(flop.pin("CLK").is_some_and(|pin| pin.clock));
+    assert!(library
+        .cell("sky130_fd_sc_hd__dlxtp_1")
+        .is_some_and(|cell| cell.latch && cell.ff.is_none()));
+}
+
+#[test]
+fn sg13g2_typical_corner_facts() {
+    let path =
+        pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+    let library = Library::read(&path).unwrap_or_else(|err| panic!("{err}"));
+    let header = &library.header;
+
+    assert_eq!(header.leakage_power_unit.text, "1pW");
+    assert_eq!(header.leakage_power_unit.watts, 1e-12);
+    assert_eq!(header.capacitive_load_unit.text, "1,pf");
+    assert_eq!(header.capacitive_load_unit.farads, 1e-12);
+    assert!(header.voltage_map.is_empty());
+    assert_eq!(header.nom_voltage, Some(1.2));
+    assert_eq!(header.operating_conditions[0].voltage, 1.2);
+
+    let nand3 = library.cell("sg13g2_nand3_1").expect("sg13g2_nand3_1");
+    assert!(nand3.pg_pins.is_empty());
+    assert_eq!(nand3.leakage.len(), 8);
+    assert_eq!(
+        nand3.pin("Y").and_then(|pin| pin.function.as_deref()),
+        Some("!(A*B*C)")
+    );
+    assert_eq!(nand3.line, line_of(&path, "cell (sg13g2_nand3_1)"));
+}
+
+// Syntax corners on a small library of our own
+
+#[test]
+fn small_library_tree_and_views() {
+    let path = case("small.lib");
+    let group = read_file(&path).unwrap_or_else(|err| panic!("{err}"));
+    assert_eq!(
+        (group.kind.as_str(), group.name(), group.line),
+        ("library", Some("small"), 2)
+    );
+    assert_eq!(
+        group.attr("technology").map(|attr| &attr.value),
+        Some(&AttrValue::Complex(vec!["cmos".into()]))
+    );
+    assert_eq!(group.simple("delay_model"), Some("table_lookup"));
+
+    // semicolons left out at the end of a line
+    assert_eq!(group.simple("nom_temperature"), Some("25"));
+    assert_eq!(group.attr("voltage_map").map(|attr| attr.line), Some(13));
+
+    // brace on the next line
+    let template = group
+        .groups_of("lu_table_template")
+        .next()
+        .expect("template");
+    assert_eq!(
+        (template.line, template.simple("variable_1")),
+        (22, Some("input_net_transition"))
+    );
+
+    // continued table values and quoted string
+    let and2 = group.groups_of("cell").next().expect("and2");
+    let rise = and2
+        .groups_of("pin")
+        .nth(1)
+        .and_then(|pin| pin.groups_of("timing").next())
+        .and_then(|timing| timing.groups_of("cell_rise").next())
+        .expect("cell_rise");
+    assert_eq!(
+        rise.complex("values"),
+        Some(&["0.1, 0.2".to_string(), "0.3, 0.4".to_string()][..])
+    );
+    let dff = group.groups_of("cell").nth(1).expect("dff");
+    let table = dff
+        .groups_of("statetable")
+        .next()
+        .and_then(|table| table.simple("table"));
+    assert_eq!(table, Some("L - : - : N ,               H L : - : L "));
+
+    let library = Library::from_group(&group, &path).unwrap_or_else(|err| panic!("{err}"));
+    let header = &library.header;
+    assert_eq!(header.leakage_power_unit.watts, 1e-5);
+    assert_eq!(header.capacitive_load_unit.farads, 1e-15);
+    assert_eq!(
+        header.voltage_map,
+        vec![("VDD".to_string(), 1.5), ("VSS".to_string(), 0.0)]
+    );
+    assert_eq!(header.nom_temperature, Some(25.0));
+
+    let and2 = library.cell("and2").expect("and2");
+    let names: Vec<&str> = and2.pins.iter().map(|pin| pin.name.as_str()).collect();
+    assert_eq!(names, ["A", "B", "Y"]);
+    assert_eq!(and2.leakage[0].related_pg_pin.as_deref(), Some("VDD"));
+    assert_eq!((and2.leakage[1].value, and2.leakage[1].line), (3.5, 37));
+
+    let dff = library.cell("dff").expect("dff");
+    let names: Vec<&str> = dff.pins.iter().map(|pin| pin.name.as_str()).collect();
+    assert_eq!(names, ["Q[0]", "Q[1]", "CLK", "D"]);
+    assert!(dff.pin("CLK").is_some_and(|pin| pin.clock));
+    assert!(dff.pin("D").is_some_and(|pin| !pin.clock));
+}
+
+// Garbled inputs
+
+fn expect_error(name: &str, line: usize, words: &str) -> LibertyError {
+    let path = case(name);
+    let err = Library::read(&path).expect_err(name);
+    let message = err.to_string();
+    assert!(
+        message.starts_with(&format!("{}:{line}: ", path.display())),
+        "{name}: expected line {line}, got: {message}"
+    );
+    assert_eq!(err.line(), Some(line), "{message}");
+    assert!(
+        message.contains(words),
+        "{name}: `{words}` missing from: {message}"
+    );
+    err
+}
+
+#[test]
+fn cut_file_names_the_unclosed_group() {
+    expect_error(
+        "cut_mid_group.lib",
+        9,
+        "group `pin` opened here is never closed",
+    );
+}
+
+#[test]
+fn extra_brace_names_its_line() {
+    expect_error("extra_brace.lib", 9, "unbalanced braces");
+
+    let text = "library (x) {\n  a : 1;\n}\n}\n";
+    let err = parse_str(text, Path::new("stray.lib")).expect_err("stray brace");
+    assert_eq!(
+        err.to_string(),
+        "stray.lib:4: unbalanced braces: `}` closes no open group"
+    );
+}
+
+#[test]
+fn unknown_and_missing_units_fail() {
+    let err = expect_error("unknown_unit.lib", 3, "`1qW`");
+    assert!(matches!(err, LibertyError::UnknownUnit { .. }));
+    let err = expect_error("missing_unit.lib", 2, "leakage_power_unit");
+    assert!(matches!(err, LibertyError::MissingAttribute { .. }));
+}
+
+#[test]
+fn garbled_number_fails() {
+    let err = expect_error("bad_number.lib", 7, "`0.00x3`");
+    assert!(matches!(err, LibertyError::BadNumber { .. }));
+}
+
+#[test]
+fn garbage_token_fails() {
+    expect_error("garbage.lib", 6, "`@@@`");
+}
+
+#[test]
+fn top_group_must_be_library() {
+    expect_error("not_library.lib", 2, "top group is `cell`");
+}
+
+#[test]
+fn missing_file_is_named() {
+    let path = case("absent.lib");
+    let err = Library::read(&path).expect_err("absent file");
+    assert!(matches!(err, LibertyError::Read { .. }));
+    assert!(
+        err.to_string().starts_with(&path.display().to_string()),
+        "{err}"
+    );
+}
+
+#[test]
+fn lexical_faults_name_their_line() {
+    let cases = [
+        ("library (x) {\n  a : \"open;\n}\n", 2, "never closed"),
+        (
+            "library (x) {\n\n  /* open\n}\n",
+            3,
+            "comment is never closed",
+        ),
+        (
+            "library (x) {\n  a (1, 2\n",
+            2,
+            "argument list of `a` is never closed",
+        ),
+        ("library (x) {\n  a : 1 2 \"b\";\n}\n", 2, "expected `;`"),
+        ("library (x) {\n  a : ;\n}\n", 2, "`a` has no value"),
+        ("library (x) {\n  a (1) b;\n}\n", 2, "expected `;` or `{`"),
+        (
+            "library (x) {\n  a 1;\n}\n",
+            2,
+            "expected `:` or `(` after `a`",
+        ),
+        (
+            "a : 1;\nlibrary (x) {\n}\n",
+            1,
+            "outside the `library` group",
+        ),
+        ("/* nothing */\n", 1, "no `library` group"),
+    ];
+    for (text, line, words) in cases {
+        let err = parse_str(text, Path::new("lexical.lib")).expect_err(text);
+        let message = err.to_string();
+        assert!(
+            message.starts_with(&format!("lexical.lib:{line}: ")),
+            "{text:?}: {message}"
+        );
+        assert!(message.contains(words), "{text:?}: {message}");
+    }
+}
+
+#[test]
+fn hostile_input_never_panics() {
+    let text = std::fs::read_to_string(case("small.lib")).expect("small.lib");
+    let file = Path::new("small.lib");
+    let closing = text.rfind('}').expect("closing brace");
+
+    // every truncation before the last brace is an error on an existing line
+    for cut in (0..closing).filter(|&cut| text.is_char_boundary(cut)) {
+        let head = &text[..cut];
+        let err = parse_str(head, file).expect_err("truncated library");
+        let lines = head.matches('\n').count() + 1;
+        assert!(
+            err.line().is_some_and(|line| line >= 1 && line <= lines),
+            "cut at {cut}: {err}"
+        );
+    }
+
+    // single-byte damage anywhere: any answer but a panic
+    for (index, _) in text.char_indices() {
+        for replacement in ["{", "}", "\"", "(", ")", ";", "\\", "/*"] {
+            let damaged = format!("{}{replacement}{}", &text[..index], &text[index + 1..]);
+            if let Ok(group) = parse_str(&damaged, file) {
+                let _ = Library::from_group(&group, file);
+            }
+        }
+    }
+
+    // nesting far past any real library
+    let deep = format!(
+        "library (x) {{\n{}{}}}\n",
+        "g () {\n".repeat(100_000),
+        "}\n".repeat(100_000)
+    );
+    let err = parse_str(&deep, file).expect_err("deep nesting");
+    assert!(err.to_string().contains("nest deeper"), "{err}");
+}
