@@ -215,3 +215,20 @@ fn floor_holds_below_twenty_times_a_picoampere() {
     assert!(ratio(1.0e-12 + 1.19e-12, 1.0e-12, vdd) < 1.0);
     assert!(ratio(1.0e-12 - 1.21e-12, 1.0e-12, vdd) > 1.0);
 }
+
+#[test]
+fn subckt_ports_follow_continuation_lines() {
+    let netlist = "* cells\n.SUBCKT nokit_and2 A B\n* inner comment\n+ X VDD VSS w=1\nm1 X A VDD VDD p\n.ends\n";
+    let (line, ports) = states::subckt_ports(netlist, "nokit_and2").unwrap();
+    assert_eq!(line, 2);
+    assert_eq!(ports, ["A", "B", "X", "VDD", "VSS"]);
+
+    let missing = states::subckt_ports(netlist, "nokit_or2").unwrap_err();
+    assert!(missing.contains("no `.subckt nokit_or2`"), "{missing}");
+    let twice = format!("{netlist}{netlist}");
+    let duplicate = states::subckt_ports(&twice, "nokit_and2").unwrap_err();
+    assert!(
+        duplicate.contains("more than once (lines 2, 8)"),
+        "{duplicate}"
+    );
+}

@@ -19,13 +19,9 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::liberty::expr::{parse_expr, Expr};
 use crate::liberty::view::{CellView, Library, PgPin, PinView};
 
-/// Share of the reference that an error may reach.
+// Bound and rail
 pub const RELATIVE_BOUND: f64 = 0.05;
-
-/// Current floor of the bound, multiplied by the supply voltage.
 pub const FLOOR_AMPS: f64 = 1e-12;
-
-/// Distance from its rail, as a share of vdd, that an output may stand.
 pub const RAIL_SHARE: f64 = 0.1;
 
 const MAX_INPUTS: usize = 16;
@@ -555,7 +551,7 @@ fn output(
     })
 }
 
-/// Input levels of the one assignment that satisfies `when`.
+// input levels of the one assignment that satisfies `when`
 fn minterm(
     liberty: &Path,
     line: usize,
@@ -704,25 +700,24 @@ fn deck_text(
 
 // Log
 
-/// The lines of one state, between its `begin` and `end` markers.
+// Lines of one state, between its begin and end markers
 #[derive(Debug, Default, Clone)]
-pub struct StateLog {
-    pub begun: bool,
-    pub ended: bool,
-    pub plot: Option<String>,
-    pub lines: Vec<String>,
+struct StateLog {
+    begun: bool,
+    ended: bool,
+    plot: Option<String>,
+    lines: Vec<String>,
 }
 
 #[derive(Debug, Default, Clone)]
-pub struct DeckLog {
-    pub states: Vec<StateLog>,
-    /// Lines outside every state, such as those of the circuit's parse
-    pub outside: Vec<String>,
-    pub done: bool,
+struct DeckLog {
+    states: Vec<StateLog>,
+    // lines outside every state, such as those of the circuit's parse
+    outside: Vec<String>,
+    done: bool,
 }
 
-/// Splits an ngspice log of a states deck at its markers.
-pub fn split_log(text: &str, count: usize) -> DeckLog {
+fn split_log(text: &str, count: usize) -> DeckLog {
     let mut log = DeckLog {
         states: vec![StateLog::default(); count],
         ..DeckLog::default()
@@ -766,9 +761,9 @@ pub fn split_log(text: &str, count: usize) -> DeckLog {
     log
 }
 
-/// Lines that report an error or a failed convergence aid. A failed gmin or source step
-/// counts even where a later aid found the point, because the reference takes no rescue.
-pub fn error_lines(lines: &[String]) -> Vec<String> {
+// A failed gmin or source step counts even where a later aid found the point,
+// because the reference takes no rescue.
+fn error_lines(lines: &[String]) -> Vec<String> {
     const MARKS: [&str; 5] = [
         "error:",
         "simulation(s) aborted",
@@ -786,9 +781,9 @@ pub fn error_lines(lines: &[String]) -> Vec<String> {
         .collect()
 }
 
-/// The first `Error` line, else the first error line, with the two lines after it, which
-/// name the deck line and the cause.
-pub fn error_context(lines: &[String]) -> Option<String> {
+// The first `Error` line is reported with the two lines after it, which name the
+// deck line and the cause.
+fn error_context(lines: &[String]) -> Option<String> {
     let errors = error_lines(lines);
     let anchor = errors
         .iter()
@@ -810,8 +805,7 @@ pub fn error_context(lines: &[String]) -> Option<String> {
     Some(context.join(" | "))
 }
 
-/// The printed values of one state, in the order of `vectors`.
-pub fn state_values(state: &StateLog, vectors: &[String]) -> Result<Vec<f64>, String> {
+fn state_values(state: &StateLog, vectors: &[String]) -> Result<Vec<f64>, String> {
     vectors
         .iter()
         .map(|vector| {
