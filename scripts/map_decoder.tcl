@@ -3,12 +3,17 @@
 yosys -import
 
 foreach name {ACLEAK_LIBERTY ACLEAK_VERILOG ACLEAK_NETLIST} {
-    if {![info exists ::env($name)]} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "map_decoder.tcl: $name is not set"
     }
 }
 set liberty $::env(ACLEAK_LIBERTY)
+set netlist $::env(ACLEAK_NETLIST)
 set top decoder4to16
+
+if {![file isfile $liberty]} {
+    error "map_decoder.tcl: Liberty file $liberty not found"
+}
 
 read_liberty -lib $liberty
 read_verilog $::env(ACLEAK_VERILOG)
@@ -19,6 +24,7 @@ abc -liberty $liberty -script "+strash;dch;map,-a;topo"
 opt_clean -purge
 
 # every cell must come from the library
-select -assert-none t:\$_* t:\$lut t:\$and t:\$or t:\$not t:\$xor t:\$mux
-tee -o [file rootname $::env(ACLEAK_NETLIST)].stat stat -liberty $liberty
-write_verilog -noattr -noexpr $::env(ACLEAK_NETLIST)
+select -assert-none t:\$*
+
+tee -o [file rootname $netlist].stat stat -liberty $liberty
+write_verilog -noattr -noexpr $netlist

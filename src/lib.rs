@@ -3,3 +3,4 @@ pub mod kit;
 pub mod liberty;
 pub mod pending;
 pub mod spice;
+pub mod verify;

@@ -32,11 +32,44 @@ enum Commands {
     },
     /// One worker process: simulate the cells of a job file (started by `characterise`)
     Worker { job: PathBuf },
+    /// Checks of a written Liberty against simulations of their own
+    Verify {
+        #[command(subcommand)]
+        check: VerifyCommands,
+    },
+    /// Read signoff/pending and fail on a row that holds an accuracy check open
+    Pending {
+        #[arg(default_value = "signoff/pending")]
+        file: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum VerifyCommands {
+    /// Every leakage state of a written Liberty against a batch `ngspice -b` `.op` of the same state
+    States(acleak::verify::states::StatesArgs),
 }
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
+        Commands::Verify { check: VerifyCommands::States(args) } => match acleak::verify::states::main(&args) {
+            Ok(_) => ExitCode::SUCCESS,
+            Err(err) => {
+                eprintln!("acleak verify states: {err:#}");
+                ExitCode::FAILURE
+            }
+        },
+        Commands::Pending { file } => match acleak::pending::check_file(&file) {
+            Ok(rows) => {
+                println!("{}: {} rows, none holds an accuracy check open", file.display(), rows.len());
+                ExitCode::SUCCESS
+            }
+            Err(err) => {
+                eprintln!("acleak pending: {err}");
+                ExitCode::FAILURE
+            }
+        },
         Commands::Worker { job } => match run::worker_main(&job) {
             Ok(()) => ExitCode::SUCCESS,
             Err(err) => {

@@ -5,7 +5,10 @@ use acleak::verify::states::{self, bound, ratio, worst, Compared, StatesArgs};
 use tempfile::TempDir;
 
 const NAND3_LIB: &str = "sg13g2_nand3_1.lib";
+// A&B&C, well above the floor, and the same 5.5 % and 4.5 % higher
 const NAND3_ABC: &str = "value : 238.586;";
+const NAND3_ABC_PAST: &str = "value : 251.708;";
+const NAND3_ABC_INSIDE: &str = "value : 249.322;";
 
 fn case(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -80,7 +83,7 @@ fn written_values_pass() {
 #[test]
 fn value_past_its_bound_fails() {
     let dir = TempDir::new().unwrap();
-    let args = sg13g2(&dir, nand3_with(&dir, NAND3_ABC, "value : 251.708;"));
+    let args = sg13g2(&dir, nand3_with(&dir, NAND3_ABC, NAND3_ABC_PAST));
     let message = failure(&args);
     assert!(message.contains("in 1 states"), "{message}");
     assert!(
@@ -92,7 +95,7 @@ fn value_past_its_bound_fails() {
 #[test]
 fn value_inside_its_bound_passes() {
     let dir = TempDir::new().unwrap();
-    let args = sg13g2(&dir, nand3_with(&dir, NAND3_ABC, "value : 249.322;"));
+    let args = sg13g2(&dir, nand3_with(&dir, NAND3_ABC, NAND3_ABC_INSIDE));
     let summary = states::main(&args).unwrap();
     assert_eq!(summary.worst.when, "A&B&C");
     assert!(summary.worst_ratio() > 0.85 && summary.worst_ratio() < 1.0);
@@ -218,15 +221,16 @@ fn floor_holds_below_twenty_times_a_picoampere() {
 
 #[test]
 fn subckt_ports_follow_continuation_lines() {
-    let netlist = "* cells\n.SUBCKT nokit_and2 A B\n* inner comment\n+ X VDD VSS w=1\nm1 X A VDD VDD p\n.ends\n";
-    let (line, ports) = states::subckt_ports(netlist, "nokit_and2").unwrap();
+    let netlist =
+        "* cells\n.SUBCKT and2 A B\n* inner comment\n+ X VDD VSS w=1\nm1 X A VDD VDD p\n.ends\n";
+    let (line, ports) = states::subckt_ports(netlist, "and2").unwrap();
     assert_eq!(line, 2);
     assert_eq!(ports, ["A", "B", "X", "VDD", "VSS"]);
 
-    let missing = states::subckt_ports(netlist, "nokit_or2").unwrap_err();
-    assert!(missing.contains("no `.subckt nokit_or2`"), "{missing}");
+    let missing = states::subckt_ports(netlist, "or2").unwrap_err();
+    assert!(missing.contains("no `.subckt or2`"), "{missing}");
     let twice = format!("{netlist}{netlist}");
-    let duplicate = states::subckt_ports(&twice, "nokit_and2").unwrap_err();
+    let duplicate = states::subckt_ports(&twice, "and2").unwrap_err();
     assert!(
         duplicate.contains("more than once (lines 2, 8)"),
         "{duplicate}"

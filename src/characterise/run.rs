@@ -64,6 +64,122 @@ pub fn characterise(options: &Options) -> Result<Vec<CornerOutcome>> {
     Ok(outcomes)
 }
 
+/// A corner ready to run: the shipped library, the corner, the job template and one job per cell.
+pub struct Prepared {
+    pub shipped: Library,
+    pub corner: Corner,
+    pub base: Job,
+    pub cells: Vec<CellJob>,
+}
+
+pub fn prepare(root: &Path, kit: &Kit, corner_name: &str, cells: &[String]) -> Result<Prepared> {
+    let template_path = root.join("decks/worker.sp");
+    let template = std::fs::read_to_string(&template_path).with_context(|| format!("{}: cannot read deck template", template_path.display()))?;
+    let netlist = Netlist::read(&kit.netlist)?;
+    let lef = Lef::read(&kit.lef)?;
+    prepare_with(root, kit, corner_name, cells, &template, &netlist, &lef)
+}
+
+fn prepare_with(
+    root: &Path,
+    kit: &Kit,
+    corner_name: &str,
+    cells: &[String],
+    template: &str,
+    netlist: &Netlist,
+    lef: &Lef,
+) -> Result<Prepared> {
+    let shipped_path = kit.liberty(corner_name);
+    if !shipped_path.is_file() {
+        bail!("corner `{corner_name}` of kit {}: no shipped Liberty {}", kit.name, shipped_path.display());
+    }
+    let shipped = Library::read(&shipped_path)?;
+    let corner = Corner::from_header(kit, shipped_path.clone(), &shipped.header)?;
+    if corner.name != corner_name {
+        bail!("{}: library is for corner `{}`, not `{corner_name}`", shipped_path.display(), corner.name);
+    }
+    let model_lines = models::section_lines(&kit.model_library, &corner.section)?;
+    let mut jobs = Vec::new();
+    for short in cells {
+        jobs.push(cell_job(kit, &corner, &shipped, netlist, lef, short)?);
+    }
+    let base = Job {
+        kit: kit.name.clone(),
+        corner: corner.clone(),
+        worker: 0,
+        run_dir: root.join("build").join("run").join(&kit.name).join(corner_name),
+        template: template.to_string(),
+        model_lines,
+        osdi: kit.osdi.clone(),
+        cells: Vec::new(),
+    };
+    Ok(Prepared { shipped, corner, base, cells: jobs })
+}
+
+/// Results of a set of cells, after every retry.
+pub struct Merged {
+    pub cells: Vec<CellResult>,
+    pub failures: Vec<CellFailure>,
+    pub model_loads: usize,
+    pub workers: usize,
+}
+
+/// Run cells in groups of worker processes. A group with a failed cell, or whose worker died,
+/// is split, and each of its open cells runs again alone; a cell fails only when it fails alone.
+pub fn run_groups(worker_exe: &Path, base: &Job, cells: Vec<CellJob>, workers: usize) -> Result<Merged> {
+    let run_root = base.run_dir.clone();
+    let _ = std::fs::remove_dir_all(&run_root);
+    let workers = workers.clamp(1, cells.len().max(1));
+    let mut groups: Vec<Vec<CellJob>> = vec![Vec::new(); workers];
+    for (index, job) in cells.into_iter().enumerate() {
+        groups[index % workers].push(job);
+    }
+
+    let mut next_worker = 0;
+    let mut merged = Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0 };
+    let mut queue: Vec<(Vec<CellJob>, usize)> = groups.into_iter().filter(|g| !g.is_empty()).map(|g| (g, 0)).collect();
+    while !queue.is_empty() {
+        let batch: Vec<(Vec<CellJob>, usize)> = queue.drain(..queue.len().min(workers)).collect();
+        let mut running = Vec::new();
+        for (group, attempt) in batch {
+            let mut job = base.clone();
+            job.worker = next_worker;
+            job.run_dir = run_root.join(format!("worker-{next_worker}"));
+            job.cells = group.clone();
+            next_worker += 1;
+            merged.workers += 1;
+            running.push((spawn(worker_exe, &job)?, job, group, attempt));
+        }
+        for (child, job, group, attempt) in running {
+            let output = wait(child, &job);
+            merged.model_loads += output.as_ref().map(|o| o.model_loads).unwrap_or(0);
+            let (done, failed, group_error) = match output {
+                Ok(out) => (out.cells, out.failures, out.group_error),
+                Err(reason) => (Vec::new(), Vec::new(), Some(reason)),
+            };
+            merged.cells.extend(done);
+            let log = job.run_dir.join("ngspice.log").display().to_string();
+            if let Some(reason) = group_error {
+                if group.len() > 1 {
+                    queue.extend(group.into_iter().map(|cell| (vec![cell], 0)));
+                } else if attempt < RESTARTS {
+                    queue.push((group, attempt + 1));
+                } else {
+                    merged.failures.extend(group.into_iter().map(|cell| CellFailure { cell: cell.name, reason: reason.clone(), log: log.clone() }));
+                }
+                continue;
+            }
+            if group.len() > 1 {
+                let again: Vec<&str> = failed.iter().map(|f| f.cell.as_str()).collect();
+                queue.extend(group.iter().filter(|c| again.contains(&c.name.as_str())).map(|c| (vec![c.clone()], 0)));
+            } else {
+                merged.failures.extend(failed);
+            }
+        }
+    }
+    Ok(merged)
+}
+
 fn run_corner(
     options: &Options,
     kit: &Kit,
@@ -79,102 +195,25 @@ fn run_corner(
     // a stale library from an earlier run must not outlive a failed one
     let _ = std::fs::remove_file(&liberty_out);
 
-    let shipped_path = kit.liberty(corner_name);
-    if !shipped_path.is_file() {
-        bail!("corner `{corner_name}` of kit {}: no shipped Liberty {}", kit.name, shipped_path.display());
-    }
-    let shipped = Library::read(&shipped_path)?;
-    let corner = Corner::from_header(kit, shipped_path.clone(), &shipped.header)?;
-    if corner.name != corner_name {
-        bail!("{}: library is for corner `{}`, not `{corner_name}`", shipped_path.display(), corner.name);
-    }
-    let model_lines = models::section_lines(&kit.model_library, &corner.section)?;
-
-    let mut jobs = Vec::new();
-    for short in cells {
-        jobs.push(cell_job(kit, &corner, &shipped, netlist, lef, short)?);
-    }
-    let run_root = build.join("run").join(&kit.name).join(corner_name);
-    let _ = std::fs::remove_dir_all(&run_root);
-    let base = Job {
-        kit: kit.name.clone(),
-        corner: corner.clone(),
-        worker: 0,
-        run_dir: PathBuf::new(),
-        template: template.to_string(),
-        model_lines,
-        osdi: kit.osdi.clone(),
-        cells: Vec::new(),
-    };
-
-    let workers = options.jobs.clamp(1, jobs.len().max(1));
-    let mut groups: Vec<Vec<CellJob>> = vec![Vec::new(); workers];
-    for (index, job) in jobs.into_iter().enumerate() {
-        groups[index % workers].push(job);
-    }
-    eprintln!("{} {corner_name}: {} cells on {workers} workers", kit.name, cells.len());
-
-    let mut next_worker = 0;
-    let mut merged: Vec<CellResult> = Vec::new();
-    let mut failures: Vec<CellFailure> = Vec::new();
-    let mut model_loads = 0;
-    let mut started = 0;
-    let mut queue: Vec<(Vec<CellJob>, usize)> = groups.into_iter().map(|g| (g, 0)).collect();
-    while !queue.is_empty() {
-        let batch: Vec<(Vec<CellJob>, usize)> = queue.drain(..queue.len().min(workers)).collect();
-        let mut running = Vec::new();
-        for (group, attempt) in batch {
-            let mut job = base.clone();
-            job.worker = next_worker;
-            job.run_dir = run_root.join(format!("worker-{next_worker}"));
-            job.cells = group.clone();
-            next_worker += 1;
-            started += 1;
-            running.push((spawn(options, &job)?, job, group, attempt));
-        }
-        for (child, job, group, attempt) in running {
-            let output = wait(child, &job);
-            model_loads += output.as_ref().map(|o| o.model_loads).unwrap_or(0);
-            let (cells_done, failed, group_error) = match output {
-                Ok(out) => (out.cells, out.failures, out.group_error),
-                Err(reason) => (Vec::new(), Vec::new(), Some(reason)),
-            };
-            merged.extend(cells_done);
-            let log = job.run_dir.join("ngspice.log").display().to_string();
-            if let Some(reason) = group_error {
-                if group.len() > 1 {
-                    // one cell may have taken the whole group down: each cell again, alone
-                    queue.extend(group.into_iter().map(|cell| (vec![cell], 0)));
-                } else if attempt < RESTARTS {
-                    queue.push((group, attempt + 1));
-                } else {
-                    failures.extend(group.into_iter().map(|cell| CellFailure { cell: cell.name, reason: reason.clone(), log: log.clone() }));
-                }
-                continue;
-            }
-            if group.len() > 1 {
-                let again: Vec<&str> = failed.iter().map(|f| f.cell.as_str()).collect();
-                queue.extend(group.iter().filter(|c| again.contains(&c.name.as_str())).map(|c| (vec![c.clone()], 0)));
-            } else {
-                failures.extend(failed);
-            }
-        }
-    }
+    let prepared = prepare_with(&options.root, kit, corner_name, cells, template, netlist, lef)?;
+    eprintln!("{} {corner_name}: {} cells on {} workers", kit.name, cells.len(), options.jobs.clamp(1, cells.len().max(1)));
+    let mut merged = run_groups(&options.worker_exe, &prepared.base, prepared.cells, options.jobs)?;
 
     let order: BTreeMap<String, usize> = cells.iter().enumerate().map(|(i, c)| (kit.cell_name(c), i)).collect();
-    merged.sort_by_key(|c| order.get(&c.cell).copied().unwrap_or(usize::MAX));
-    failures.sort_by_key(|f| order.get(&f.cell).copied().unwrap_or(usize::MAX));
+    merged.cells.sort_by_key(|c| order.get(&c.cell).copied().unwrap_or(usize::MAX));
+    merged.failures.sort_by_key(|f| order.get(&f.cell).copied().unwrap_or(usize::MAX));
 
+    let corner = prepared.corner;
     let results = CornerResults {
         kit: kit.name.clone(),
         corner: corner.clone(),
-        model_loads,
-        workers: started,
-        cells: merged,
-        failures: failures.clone(),
+        model_loads: merged.model_loads,
+        workers: merged.workers,
+        cells: merged.cells,
+        failures: merged.failures.clone(),
     };
     write_atomic(&results_out, &serde_json::to_string_pretty(&results)?)?;
-    let text = write::library(&write::Units { header: &shipped.header, corner: &corner }, &kit.name, &results.cells)
+    let text = write::library(&write::Units { header: &prepared.shipped.header, corner: &corner }, &kit.name, &results.cells)
         .map_err(|e| anyhow!("{}: {e}", liberty_out.display()))?;
     if !results.cells.is_empty() {
         write_atomic(&liberty_out, &text)?;
@@ -184,9 +223,9 @@ fn run_corner(
         liberty: liberty_out,
         results: results_out,
         written: results.cells.len(),
-        failures,
-        model_loads,
-        workers: started,
+        failures: merged.failures,
+        model_loads: merged.model_loads,
+        workers: merged.workers,
     })
 }
 
@@ -238,15 +277,15 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
     })
 }
 
-fn spawn(options: &Options, job: &Job) -> Result<std::process::Child> {
+fn spawn(worker_exe: &Path, job: &Job) -> Result<std::process::Child> {
     std::fs::create_dir_all(&job.run_dir)?;
     let file = job.run_dir.join("job.json");
     std::fs::write(&file, serde_json::to_string_pretty(job)?)?;
-    Command::new(&options.worker_exe)
+    Command::new(worker_exe)
         .arg("worker")
         .arg(&file)
         .spawn()
-        .with_context(|| format!("cannot start worker {}", options.worker_exe.display()))
+        .with_context(|| format!("cannot start worker {}", worker_exe.display()))
 }
 
 fn wait(mut child: std::process::Child, job: &Job) -> std::result::Result<WorkerOutput, String> {

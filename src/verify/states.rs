@@ -1085,8 +1085,15 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     let cells: Vec<&CellView> = if args.cells.is_empty() {
         library.cells.iter().collect()
     } else {
-        args.cells
-            .iter()
+        // a cell named twice would run two decks on the same files
+        let mut names: Vec<&String> = Vec::new();
+        for name in &args.cells {
+            if !names.contains(&name) {
+                names.push(name);
+            }
+        }
+        names
+            .into_iter()
             .map(|name| {
                 library
                     .cell(name)
