@@ -57,6 +57,9 @@ type CellOutcome = Result<CellResult, (String, String)>;
 
 fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<CellOutcome>, String> {
     let mut session = Session::start(Some(log)).map_err(|e| format!("cannot start ngspice: {e}"))?;
+    // ngspice's OpenMP device loops default to two threads, which spin against each other when
+    // the workers already fill the cores, so every worker runs single-threaded
+    session.command("set num_threads=1").map_err(|e| e.to_string())?;
     for osdi in &job.osdi {
         let lines = session.command(&format!("osdi {}", osdi.display())).map_err(|e| e.to_string())?;
         let errors = error_lines(&lines);
