@@ -265,7 +265,6 @@ fn failed_run_removes_stale_liberty() {
 }
 
 #[test]
-#[ignore = "known miss: a run that fails at the kit file check leaves the earlier Liberty of the corner in place"]
 fn failed_kit_check_removes_stale_liberty() {
     let project = Project::new();
     let good = project.run(&["--kit", "sg13g2", "--corner", "typ_1p20V_25C", "--cell", "inv_1"]);

@@ -329,7 +329,6 @@ fn lef_last_macro_without_end() {
 }
 
 #[test]
-#[ignore = "known miss: a MACRO without END is accepted when another MACRO follows it"]
 fn lef_inner_macro_without_end() {
     let text = GOOD_LEF.replace("END small_inv_1\n", "");
     let err = Lef::parse(&text, Path::new("cells.lef")).expect_err("MACRO without END read");

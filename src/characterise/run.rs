@@ -48,6 +48,25 @@ pub struct CornerResults {
 }
 
 pub fn characterise(options: &Options) -> Result<Vec<CornerOutcome>> {
+    let outcome = characterise_kit(options);
+    if outcome.is_err() {
+        // a failed run leaves no library or results of what it was asked for
+        let lib = options.root.join("build/lib").join(&options.kit);
+        let results = options.root.join("build/results").join(&options.kit);
+        if options.corners.is_empty() {
+            let _ = std::fs::remove_dir_all(&lib);
+            let _ = std::fs::remove_dir_all(&results);
+        } else {
+            for corner in &options.corners {
+                let _ = std::fs::remove_dir_all(lib.join(corner));
+                let _ = std::fs::remove_file(results.join(format!("{corner}.json")));
+            }
+        }
+    }
+    outcome
+}
+
+fn characterise_kit(options: &Options) -> Result<Vec<CornerOutcome>> {
     let kit = Kit::by_name(&options.root, &options.kit)?;
     kit.check_files()?;
     let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };

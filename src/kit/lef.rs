@@ -24,11 +24,30 @@ impl Lef {
     pub fn parse(text: &str, file: &Path) -> Result<Lef, LefError> {
         let mut sizes = BTreeMap::new();
         let mut macro_name: Option<(String, usize)> = None;
+        let mut in_properties = false;
         for (index, line) in text.lines().enumerate() {
             let number = index + 1;
             let words: Vec<&str> = line.split_whitespace().collect();
+            // property definitions name MACRO too, as a statement
             match words.as_slice() {
-                ["MACRO", name, ..] => macro_name = Some((name.to_string(), number)),
+                ["PROPERTYDEFINITIONS", ..] => in_properties = true,
+                ["END", "PROPERTYDEFINITIONS", ..] => in_properties = false,
+                _ => {}
+            }
+            if in_properties {
+                continue;
+            }
+            match words.as_slice() {
+                ["MACRO", name, ..] => {
+                    if let Some((open, line)) = &macro_name {
+                        return Err(LefError::Format {
+                            file: file.to_path_buf(),
+                            line: *line,
+                            message: format!("MACRO {open} has no END before MACRO {name} at line {number}"),
+                        });
+                    }
+                    macro_name = Some((name.to_string(), number));
+                }
                 ["SIZE", width, "BY", height, ..] => {
                     if let Some((name, _)) = &macro_name {
                         let parse = |word: &str| {
@@ -53,5 +72,18 @@ impl Lef {
 
     pub fn area(&self, cell: &str) -> Option<f64> {
         self.sizes.get(cell).map(|(width, height)| width * height)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn property_definitions_are_not_macros() {
+        let text = "PROPERTYDEFINITIONS\n  MACRO CatenaDesignType STRING ;\nEND PROPERTYDEFINITIONS\nMACRO inv\n  SIZE 0.48 BY 3.78 ;\nEND inv\n";
+        let lef = Lef::parse(text, Path::new("cells.lef")).unwrap();
+        assert_eq!(lef.sizes.len(), 1);
+        assert!((lef.area("inv").unwrap() - 0.48 * 3.78).abs() < 1e-12);
     }
 }
