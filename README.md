@@ -1,0 +1,61 @@
+# acleak
+
+acleak measures the static leakage of standard cells in every input state and writes it as Liberty. It drives ngspice through the libngspice shared API, loads a kit's models once per worker process, sweeps every state of every cell with `.op`, and writes one library per kit and corner with the cell functions, measured input pin capacitance and one `leakage_power` group per state. Two open kits are characterised side by side: sky130_fd_sc_hd and sg13g2_stdcell.
+
+## Running it
+
+    cargo build --release
+    ./target/release/acleak characterise
+
+With no arguments this characterises the sample of both kits at their typical corners and writes
+
+| output | holds |
+|---|---|
+| `build/lib/KIT/CORNER/acleak_KIT_CORNER.lib` | the library |
+| `build/results/KIT/CORNER.json` | every state with its power, source currents, accepted gmin and the worker's ngspice log |
+| `build/run/KIT/CORNER/worker-N/` | each worker's job, deck and ngspice log |
+
+`--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), and `-j` sets the number of worker processes (default: the core count). A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails is reported with its ngspice log and left out of the library, and the command exits non-zero.
+
+The test command is
+
+    cargo test --release
+
+It needs `PDK_ROOT` pointing at the kits, ngspice 45 with libngspice and `pkg-config`, Yosys and Icarus Verilog. The tests run the kits' real cells, so they take about a minute.
+
+## Cells
+
+| sky130_fd_sc_hd | sg13g2_stdcell |
+|---|---|
+| nand3_1 | sg13g2_nand3_1 |
+| a221oi_1 | sg13g2_a221oi_1 |
+| mux2i_1 | none, the kit has only mux2_1 |
+| inv_1 | sg13g2_inv_1 |
+| nand2_1 | sg13g2_nand2_1 |
+| nor2_1 | sg13g2_nor2_1 |
+
+The three-state buffers and flip-flops are not characterised yet. `signoff/pending` lists every part of the specification that is still open.
+
+## Sign-off
+
+The project is signed off with the machine's `signoff` command, a tool the project needs and does not own:
+
+    signoff run signoff/sky130hd.toml
+    signoff run signoff/sg13g2.toml
+
+Each run reads the written libraries with OpenSTA and Yosys, simulates logic, pin capacitance and three leakage states again in ngspice, and compares the committed samples under `liberty/` with fresh ones. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` builds, tests, characterises the sample afresh, prints `signoff/pending` and runs both sign-offs.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `src/liberty/` | Liberty grammar, header and cell views, boolean expressions, writer |
+| `src/spice/` | libngspice bindings, the session, kit netlist reader, deck rendering |
+| `src/kit/` | kit files, corners from Liberty headers, model sections, LEF areas |
+| `src/characterise/` | states, the gmin ladder and acceptance, pin capacitance, function, worker and scheduling |
+| `src/verify/` | `acleak verify states`, a batch `ngspice -b` check of written states |
+| `decks/` | SPICE deck templates |
+| `scripts/` | Yosys Tcl |
+| `kits/` | kit data files |
+| `signoff/` | sign-off configurations and the pending list |
+| `doc/` | method, results and the design review table |
