@@ -69,6 +69,9 @@ fn broken_cell_fails_alone_and_spares_its_group() {
     assert!(done.contains(&"sg13g2_inv_1") && done.contains(&"sg13g2_nor2_1"), "{done:?}");
     assert_eq!(merged.failures.len(), 1, "{:?}", merged.failures.iter().map(|f| &f.cell).collect::<Vec<_>>());
     assert_eq!(merged.failures[0].cell, "sg13g2_nand2_1");
-    // the group of three, then each of its cells alone
+    // in the shared deck the broken cell took the whole group down, so each cell ran again alone
+    let group: acleak::characterise::results::WorkerOutput =
+        serde_json::from_str(&std::fs::read_to_string(job.run_dir.join("worker-0/result.json")).unwrap()).unwrap();
+    assert_eq!(group.failures.len(), 3);
     assert_eq!(merged.workers, 4);
 }
