@@ -27,8 +27,8 @@ fn state_reads_the_same_after_reset() {
             model_lines: &job.model_lines,
             temperature: job.corner.temperature,
             gmin: LADDER[0],
-            subckts: &[cell.subckt.clone()],
-            instances: &[instance.clone()],
+            subckts: std::slice::from_ref(&cell.subckt),
+            instances: std::slice::from_ref(&instance),
         },
     )
     .unwrap();

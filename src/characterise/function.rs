@@ -127,7 +127,7 @@ mod tests {
         let t = table(5, |v| !((v[0] && v[1]) || (v[2] && v[3]) || v[4]));
         let sop = minimise(&names(&["A1", "A2", "B1", "B2", "C1"]), &t);
         assert_eq!(sop.matches('|').count(), 3, "{sop}");
-        for i in 0..32usize {
+        for (i, expected) in t.iter().enumerate() {
             let v: Vec<bool> = (0..5).map(|b| i >> b & 1 == 1).collect();
             let value = sop.split(" | ").any(|term| {
                 term.trim_matches(|c| c == '(' || c == ')').split('&').all(|lit| {
@@ -136,7 +136,7 @@ mod tests {
                     v[index] != neg
                 })
             });
-            assert_eq!(value, t[i], "state {i} of {sop}");
+            assert_eq!(value, *expected, "state {i} of {sop}");
         }
     }
 

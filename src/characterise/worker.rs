@@ -122,7 +122,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
 fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
     let most = live.iter().map(|l| states::count(&l.job.inputs)).max().unwrap_or(0);
     for index in 0..most {
-        eprintln!("worker {worker}: state {}/{most}", index + 1);
+        progress(worker, "states", index + 1, most);
         let active: Vec<usize> = (0..live.len())
             .filter(|&i| live[i].failed.is_none() && index < states::count(&live[i].job.inputs))
             .collect();
@@ -193,6 +193,14 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
     Ok(())
 }
 
+/// A progress line at every quarter of a phase.
+fn progress(worker: usize, phase: &str, done: usize, total: usize) {
+    let step = total.div_ceil(4).max(1);
+    if done == total || done.is_multiple_of(step) {
+        eprintln!("worker {worker}: {phase} {done}/{total}");
+    }
+}
+
 fn read_point(session: &mut Session, gmin: f64, live: &[Live], pending: &[usize]) -> Result<BTreeMap<usize, CellPoint>, String> {
     let cells: Vec<_> = pending.iter().map(|&i| (live[i].job, &live[i].instance, &live[i].voltages)).collect();
     let points = sweep::operating_point(session, gmin, &cells)?;
@@ -245,7 +253,7 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
     let mut measured: Vec<Vec<(Measurement, f64, f64)>> = vec![Vec::new(); live.len()];
     let runs = plans.iter().map(Vec::len).max().unwrap_or(0);
     for run in 0..runs {
-        eprintln!("worker {worker}: capacitance run {}/{runs}", run + 1);
+        progress(worker, "capacitance runs", run + 1, runs);
         for (i, cell) in live.iter().enumerate() {
             let step = plans[i].get(run).filter(|_| cell.failed.is_none());
             for pin in &cell.job.inputs {
