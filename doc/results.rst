@@ -1,0 +1,80 @@
+Results
+=======
+
+Every figure below names the command that made it. All were run on commit ``fdc53c0`` on the development machine (8 cores, ngspice 45), with ``PDK_ROOT`` at the installed kits.
+
+Characterisation of the sample
+------------------------------
+
+The sample is the six sky130_fd_sc_hd cells at tt_025C_1v80 and the five sg13g2_stdcell cells at typ_1p20V_25C listed in the README. Time and peak memory come from GNU time, and two cores are taken with ``taskset``::
+
+    taskset -c 0,1 /usr/bin/time -f "%e s, %M KB" ./target/release/acleak characterise --kit KIT -j 2
+    /usr/bin/time -f "%e s, %M KB" ./target/release/acleak characterise --kit KIT -j 8
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Cores
+     - Workers
+     - Model loads
+     - Wall time
+     - Peak memory of one process
+   * - sky130hd
+     - 2
+     - 2
+     - 2
+     - 7.1 s
+     - 57 MB
+   * - sky130hd
+     - 8
+     - 6
+     - 6
+     - 5.6 s
+     - 57 MB
+   * - sg13g2
+     - 2
+     - 2
+     - 2
+     - 9.5 s
+     - 17 MB
+   * - sg13g2
+     - 8
+     - 5
+     - 5
+     - 7.7 s
+     - 16 MB
+
+There is one model load per worker and corner, as the command prints. With ``-j 8`` each cell has a worker of its own, so a221oi_1 sets the time: its 32 states are quick, and its 59 capacitance runs (every pin over every static side state) take most of it.
+
+Cells that share a deck also share ngspice's convergence and time steps, so a written value can move with the grouping. Between ``-j 1`` and ``-j 8`` the largest change was 0.22 % (sky130hd) and under 0.001 % (sg13g2), inside the 1 % that signoff's ``rebuilt`` check allows.
+
+Written states against batch ngspice
+------------------------------------
+
+``cargo test --release --test written_states -- --nocapture`` runs ``acleak verify states`` on every state of the committed samples, with batch ``ngspice -b`` decks on the kits' plain netlists and the same model sections. The bound of a state is 5 % of the reference or 1 pA times the supply voltage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - States compared
+     - Worst ratio to the bound
+   * - sky130hd tt_025C_1v80
+     - 58
+     - 0.0001 (a221oi_1 ``!A1&A2&B1&B2&!C1``)
+   * - sg13g2 typ_1p20V_25C
+     - 50
+     - 0.0001 (a221oi_1 ``A1&A2&!B1&!B2&C1``)
+
+The 1 pA floor blunts this check on sky130 at tt_025C_1v80: 31 of its 58 states lie below 1.8 pW. No sg13g2 state at typ_1p20V_25C does (the least is 37.9 pW).
+
+Pin capacitance by a second method
+----------------------------------
+
+``cargo test --release --test capacitance_method -- --nocapture`` charges pin A of sg13g2 nand3_1 (B and C low) with a constant 1 µA in a batch ngspice run and takes C = I t / ΔV at the crossing of the supply. Charge over swing gives 2.234 fF for the rise in that side state and constant-current charging 2.250 fF, 0.7 % apart against a 10 % tolerance.
+
+Sign-off
+--------
+
+``.ci/run`` on a clean clone with an empty HOME, restricted to two cores with ``taskset -c 0,1``, passed in 180 s: 93 s to build, 51 s of tests, 17 s to characterise both kits, then ``signoff run`` in 12 s for sky130hd and 7 s for sg13g2. Both ended in SIGNOFF PASS. The checks that ran are liberty, logic (against both the Liberty function and the kit's Verilog), arcs (pin capacitance and three leakage states per cell, each within a factor of 1.35 of signoff's own ngspice runs) and rebuilt. The libraries have no timing arcs, so signoff notes them as left out and its reference check has nothing to compare.
