@@ -1,11 +1,12 @@
 // Liberty boolean expressions: shipped functions and states, precedence, faults
 
 use std::collections::{BTreeSet, HashMap};
-use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
+use std::path::Path;
 
 use acleak::liberty::expr::{parse_expr, Expr};
 use acleak::liberty::view::{CellView, Library};
+
+mod common;
 
 fn var(name: &str) -> Box<Expr> {
     Box::new(Expr::Var(name.to_string()))
@@ -36,30 +37,6 @@ fn names(list: &[&str]) -> Vec<String> {
 }
 
 // Shipped libraries
-
-fn pdk_root() -> PathBuf {
-    match std::env::var_os("PDK_ROOT") {
-        Some(root) if !root.is_empty() => PathBuf::from(root),
-        _ => panic!("PDK_ROOT is not set, so the shipped Liberty files cannot be found"),
-    }
-}
-
-fn libraries(folder: &str, expected: usize) -> Vec<PathBuf> {
-    let folder = pdk_root().join(folder);
-    let mut files: Vec<PathBuf> = std::fs::read_dir(&folder)
-        .unwrap_or_else(|err| panic!("cannot list {}: {err}", folder.display()))
-        .map(|entry| entry.expect("directory entry").path())
-        .filter(|path| path.extension().is_some_and(|ext| ext == "lib"))
-        .collect();
-    files.sort();
-    assert!(
-        files.len() >= expected,
-        "{} holds {} Liberty files, expected {expected}",
-        folder.display(),
-        files.len()
-    );
-    files
-}
 
 /// Parses one expression of a cell and checks that it evaluates over every
 /// assignment of its own variables and survives printing.
@@ -152,32 +129,11 @@ fn check_library(path: &Path) {
     );
 }
 
-/// Four files at a time from a shared queue, to bound memory.
-fn check_all(files: &[PathBuf]) {
-    let next = AtomicUsize::new(0);
-    std::thread::scope(|scope| {
-        let workers: Vec<_> = (0..4)
-            .map(|_| {
-                scope.spawn(|| {
-                    while let Some(path) = files.get(next.fetch_add(1, Ordering::Relaxed)) {
-                        check_library(path);
-                    }
-                })
-            })
-            .collect();
-        for worker in workers {
-            if let Err(panic) = worker.join() {
-                std::panic::resume_unwind(panic);
-            }
-        }
-    });
-}
-
 #[test]
 fn every_shipped_expression_parses_and_evaluates() {
-    let mut files = libraries("sky130A/libs.ref/sky130_fd_sc_hd/lib", 18);
-    files.extend(libraries("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib", 6));
-    check_all(&files);
+    let mut files = common::sky130_libraries();
+    files.extend(common::sg13g2_libraries());
+    common::each_in_parallel(&files, check_library);
 }
 
 // Precedence, from loosest to tightest: `+` `|`, `&` `*`, `^`, juxtaposition, `!` `'`

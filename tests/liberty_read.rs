@@ -1,44 +1,12 @@
 // Liberty reader against the shipped libraries of both kits and garbled cases
 
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
 
 use acleak::liberty::parse::{parse_str, read_file, AttrValue, Group, LibertyError};
 use acleak::liberty::view::Library;
 
-fn pdk_root() -> PathBuf {
-    match std::env::var_os("PDK_ROOT") {
-        Some(root) if !root.is_empty() => PathBuf::from(root),
-        _ => panic!("PDK_ROOT is not set, so the shipped Liberty files cannot be found"),
-    }
-}
-
-fn kit_libraries(folder: &str, expected: usize) -> Vec<PathBuf> {
-    let folder = pdk_root().join(folder);
-    let entries = std::fs::read_dir(&folder)
-        .unwrap_or_else(|err| panic!("cannot list {}: {err}", folder.display()));
-    let mut files: Vec<PathBuf> = entries
-        .map(|entry| entry.expect("directory entry").path())
-        .filter(|path| path.extension().is_some_and(|ext| ext == "lib"))
-        .collect();
-    files.sort();
-    assert!(
-        files.len() >= expected,
-        "{} holds {} Liberty files, expected {expected}",
-        folder.display(),
-        files.len()
-    );
-    files
-}
-
-fn sky130_libraries() -> Vec<PathBuf> {
-    kit_libraries("sky130A/libs.ref/sky130_fd_sc_hd/lib", 18)
-}
-
-fn sg13g2_libraries() -> Vec<PathBuf> {
-    kit_libraries("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib", 6)
-}
+mod common;
 
 fn is_ccsnoise(path: &Path) -> bool {
     path.to_string_lossy().ends_with("_ccsnoise.lib")
@@ -111,47 +79,26 @@ fn check_library(path: &Path) {
     );
 }
 
-/// Four files at a time from a shared queue, to bound memory.
 fn check_all(files: &[PathBuf]) {
     let started = Instant::now();
-    let next = AtomicUsize::new(0);
-    std::thread::scope(|scope| {
-        let workers: Vec<_> = (0..4)
-            .map(|_| {
-                scope.spawn(|| {
-                    while let Some(path) = files.get(next.fetch_add(1, Ordering::Relaxed)) {
-                        check_library(path);
-                    }
-                })
-            })
-            .collect();
-        for worker in workers {
-            if let Err(panic) = worker.join() {
-                std::panic::resume_unwind(panic);
-            }
-        }
-    });
-    eprintln!(
-        "{} files in {:.2} s",
-        files.len(),
-        started.elapsed().as_secs_f64()
-    );
+    common::each_in_parallel(files, check_library);
+    eprintln!("{} files in {:.2} s", files.len(), started.elapsed().as_secs_f64());
 }
 
 #[test]
 fn every_shipped_library_reads() {
-    let mut files: Vec<PathBuf> = sky130_libraries()
+    let mut files: Vec<PathBuf> = common::sky130_libraries()
         .into_iter()
         .filter(|path| !is_ccsnoise(path))
         .collect();
     assert_eq!(files.len(), 16, "sky130_fd_sc_hd files without CCS noise");
-    files.extend(sg13g2_libraries());
+    files.extend(common::sg13g2_libraries());
     check_all(&files);
 }
 
 #[test]
 fn ccsnoise_libraries_read() {
-    let files: Vec<PathBuf> = sky130_libraries()
+    let files: Vec<PathBuf> = common::sky130_libraries()
         .into_iter()
         .filter(|path| is_ccsnoise(path))
         .collect();
@@ -170,7 +117,7 @@ fn line_of(path: &Path, needle: &str) -> usize {
 #[test]
 fn sky130_typical_corner_facts() {
     let path =
-        pdk_root().join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+        common::pdk_root().join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
     let library = Library::read(&path).unwrap_or_else(|err| panic!("{err}"));
     let header = &library.header;
 
@@ -224,7 +171,7 @@ fn sky130_typical_corner_facts() {
 #[test]
 fn sg13g2_typical_corner_facts() {
     let path =
-        pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+        common::pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
     let library = Library::read(&path).unwrap_or_else(|err| panic!("{err}"));
     let header = &library.header;
 

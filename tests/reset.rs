@@ -3,8 +3,8 @@ use std::path::PathBuf;
 
 use acleak::characterise::run::prepare;
 use acleak::characterise::sweep::{self, LADDER};
+use acleak::characterise::worker;
 use acleak::kit::Kit;
-use acleak::spice::deck::{self, DeckInput, Instance, SourceSpec};
 use acleak::spice::session::Session;
 
 #[test]
@@ -14,24 +14,8 @@ fn state_reads_the_same_after_reset() {
     let prepared = prepare(&root, &kit, "tt_025C_1v80", &["nand3_1".to_string()]).unwrap();
     let job = prepared.base;
     let cell = &prepared.cells[0];
-    let mut sources: Vec<SourceSpec> =
-        cell.supplies.iter().map(|s| SourceSpec { port: s.port.clone(), voltage: s.voltage, input: false }).collect();
-    sources.extend(cell.inputs.iter().map(|p| SourceSpec { port: p.clone(), voltage: 0.0, input: true }));
-    let voltages = sources.iter().map(|s| (s.port.clone(), s.voltage)).collect();
-    let instance = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources };
-    let lines = deck::render(
-        &job.template,
-        &DeckInput {
-            kit: &job.kit,
-            corner: &job.corner.name,
-            model_lines: &job.model_lines,
-            temperature: job.corner.temperature,
-            gmin: LADDER[0],
-            subckts: std::slice::from_ref(&cell.subckt),
-            instances: std::slice::from_ref(&instance),
-        },
-    )
-    .unwrap();
+    let (instance, voltages) = worker::instance(0, cell);
+    let lines = worker::deck_lines(&job, std::slice::from_ref(cell), std::slice::from_ref(&instance)).unwrap();
     let mut session = Session::start(None).unwrap();
     session.load_circuit(&lines).unwrap();
     let cells = [(cell, &instance, &voltages)];

@@ -321,13 +321,30 @@ fn quit_ends_the_session() {
     session.load_circuit(&deck(&VOLTAGE_LOOP)).unwrap();
     assert!(session.command("quit").unwrap().is_empty());
 
-    assert!(session.is_dead());
     assert!(matches!(
         session.command("op"),
         Err(SessionError::Dead { quit: true, .. })
     ));
+    assert_dead(session);
+}
+
+/// Every call on a dead instance fails, and so does a new start in the same process.
+fn assert_dead(mut session: Session) {
+    assert!(session.is_dead());
+    assert!(matches!(
+        session.command("op"),
+        Err(SessionError::Dead { .. })
+    ));
     assert!(matches!(
         session.load_circuit(&deck(&DIVIDER)),
+        Err(SessionError::Dead { .. })
+    ));
+    assert!(matches!(
+        session.current_plot(),
+        Err(SessionError::Dead { .. })
+    ));
+    assert!(matches!(
+        session.vector("a"),
         Err(SessionError::Dead { .. })
     ));
     drop(session);
@@ -361,24 +378,7 @@ fn missing_include_kills_the_instance() {
         .iter()
         .any(|line| line.contains("absent.lib")));
 
-    assert!(session.is_dead());
-    assert!(matches!(
-        session.command("op"),
-        Err(SessionError::Dead { .. })
-    ));
-    assert!(matches!(
-        session.current_plot(),
-        Err(SessionError::Dead { .. })
-    ));
-    assert!(matches!(
-        session.vector("a"),
-        Err(SessionError::Dead { .. })
-    ));
-    drop(session);
-    assert!(matches!(
-        Session::start(None),
-        Err(SessionError::Dead { .. })
-    ));
+    assert_dead(session);
 }
 
 #[test]

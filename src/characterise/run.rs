@@ -71,14 +71,11 @@ fn characterise_kit(options: &Options) -> Result<Vec<CornerOutcome>> {
     kit.check_files()?;
     let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };
     let cells = if options.cells.is_empty() { kit.sample_cells.clone() } else { options.cells.clone() };
-    let template_path = options.root.join("decks/worker.sp");
-    let template = std::fs::read_to_string(&template_path).with_context(|| format!("{}: cannot read deck template", template_path.display()))?;
-    let netlist = Netlist::read(&kit.netlist)?;
-    let lef = Lef::read(&kit.lef)?;
+    let sources = KitSources::read(&options.root, &kit)?;
 
     let mut outcomes = Vec::new();
     for corner_name in &corners {
-        outcomes.push(run_corner(options, &kit, corner_name, &cells, &template, &netlist, &lef)?);
+        outcomes.push(run_corner(options, &kit, corner_name, &cells, &sources)?);
     }
     Ok(outcomes)
 }
@@ -91,23 +88,27 @@ pub struct Prepared {
     pub cells: Vec<CellJob>,
 }
 
-pub fn prepare(root: &Path, kit: &Kit, corner_name: &str, cells: &[String]) -> Result<Prepared> {
-    let template_path = root.join("decks/worker.sp");
-    let template = std::fs::read_to_string(&template_path).with_context(|| format!("{}: cannot read deck template", template_path.display()))?;
-    let netlist = Netlist::read(&kit.netlist)?;
-    let lef = Lef::read(&kit.lef)?;
-    prepare_with(root, kit, corner_name, cells, &template, &netlist, &lef)
+/// What every corner of a kit reads: the worker deck template, the kit's netlist and its LEF.
+pub struct KitSources {
+    pub template: String,
+    pub netlist: Netlist,
+    pub lef: Lef,
 }
 
-fn prepare_with(
-    root: &Path,
-    kit: &Kit,
-    corner_name: &str,
-    cells: &[String],
-    template: &str,
-    netlist: &Netlist,
-    lef: &Lef,
-) -> Result<Prepared> {
+impl KitSources {
+    pub fn read(root: &Path, kit: &Kit) -> Result<KitSources> {
+        let template_path = root.join("decks/worker.sp");
+        let template = std::fs::read_to_string(&template_path)
+            .with_context(|| format!("{}: cannot read deck template", template_path.display()))?;
+        Ok(KitSources { template, netlist: Netlist::read(&kit.netlist)?, lef: Lef::read(&kit.lef)? })
+    }
+}
+
+pub fn prepare(root: &Path, kit: &Kit, corner_name: &str, cells: &[String]) -> Result<Prepared> {
+    prepare_with(root, kit, corner_name, cells, &KitSources::read(root, kit)?)
+}
+
+fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String], sources: &KitSources) -> Result<Prepared> {
     let shipped_path = kit.liberty(corner_name);
     if !shipped_path.is_file() {
         bail!("corner `{corner_name}` of kit {}: no shipped Liberty {}", kit.name, shipped_path.display());
@@ -120,14 +121,14 @@ fn prepare_with(
     let model_lines = models::section_lines(&kit.model_library, &corner.section)?;
     let mut jobs = Vec::new();
     for short in cells {
-        jobs.push(cell_job(kit, &corner, &shipped, netlist, lef, short)?);
+        jobs.push(cell_job(kit, &corner, &shipped, &sources.netlist, &sources.lef, short)?);
     }
     let base = Job {
         kit: kit.name.clone(),
         corner: corner.clone(),
         worker: 0,
         run_dir: root.join("build").join("run").join(&kit.name).join(corner_name),
-        template: template.to_string(),
+        template: sources.template.clone(),
         model_lines,
         osdi: kit.osdi.clone(),
         cells: Vec::new(),
@@ -199,22 +200,14 @@ pub fn run_groups(worker_exe: &Path, base: &Job, cells: Vec<CellJob>, workers: u
     Ok(merged)
 }
 
-fn run_corner(
-    options: &Options,
-    kit: &Kit,
-    corner_name: &str,
-    cells: &[String],
-    template: &str,
-    netlist: &Netlist,
-    lef: &Lef,
-) -> Result<CornerOutcome> {
+fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String], sources: &KitSources) -> Result<CornerOutcome> {
     let build = options.root.join("build");
     let liberty_out = build.join("lib").join(&kit.name).join(corner_name).join(format!("acleak_{}_{corner_name}.lib", kit.name));
     let results_out = build.join("results").join(&kit.name).join(format!("{corner_name}.json"));
     // a stale library from an earlier run must not outlive a failed one
     let _ = std::fs::remove_file(&liberty_out);
 
-    let prepared = prepare_with(&options.root, kit, corner_name, cells, template, netlist, lef)?;
+    let prepared = prepare_with(&options.root, kit, corner_name, cells, sources)?;
     eprintln!("{} {corner_name}: {} cells on {} workers", kit.name, cells.len(), options.jobs.clamp(1, cells.len().max(1)));
     let mut merged = run_groups(&options.worker_exe, &prepared.base, prepared.cells, options.jobs)?;
 

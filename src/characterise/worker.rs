@@ -55,6 +55,32 @@ pub fn run(job: &Job) -> WorkerOutput {
 
 type CellOutcome = Result<CellResult, (String, String)>;
 
+/// A cell's instance in the worker deck, with its sources at their first state (every input low).
+pub fn instance(index: usize, cell: &CellJob) -> (Instance, BTreeMap<String, f64>) {
+    let mut sources: Vec<SourceSpec> =
+        cell.supplies.iter().map(|s| SourceSpec { port: s.port.clone(), voltage: s.voltage, input: false }).collect();
+    sources.extend(cell.inputs.iter().map(|p| SourceSpec { port: p.clone(), voltage: 0.0, input: true }));
+    let voltages = sources.iter().map(|s| (s.port.clone(), s.voltage)).collect();
+    (Instance { index, cell: cell.name.clone(), ports: cell.ports.clone(), sources }, voltages)
+}
+
+/// The worker deck of a job, for these cells and instances.
+pub fn deck_lines(job: &Job, cells: &[CellJob], instances: &[Instance]) -> Result<Vec<String>, String> {
+    let subckts: Vec<String> = cells.iter().map(|c| c.subckt.clone()).collect();
+    deck::render(
+        &job.template,
+        &DeckInput {
+            kit: &job.kit,
+            corner: &job.corner.name,
+            model_lines: &job.model_lines,
+            temperature: job.corner.temperature,
+            gmin: LADDER[0],
+            subckts: &subckts,
+            instances,
+        },
+    )
+}
+
 fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<CellOutcome>, String> {
     let mut session = Session::start(Some(log)).map_err(|e| format!("cannot start ngspice: {e}"))?;
     // ngspice's OpenMP device loops default to two threads, which spin against each other when
@@ -70,18 +96,15 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
 
     let mut live = Vec::new();
     for (index, cell) in job.cells.iter().enumerate() {
-        let mut sources: Vec<SourceSpec> =
-            cell.supplies.iter().map(|s| SourceSpec { port: s.port.clone(), voltage: s.voltage, input: false }).collect();
-        sources.extend(cell.inputs.iter().map(|p| SourceSpec { port: p.clone(), voltage: 0.0, input: true }));
         let functions = cell
             .outputs
             .iter()
             .map(|o| parse_expr(&o.function).map_err(|e| format!("{}: function of {}: {e}", cell.name, o.name)))
             .collect::<Result<Vec<_>, _>>()?;
-        let voltages = sources.iter().map(|s| (s.port.clone(), s.voltage)).collect();
+        let (instance, voltages) = instance(index, cell);
         live.push(Live {
             job: cell,
-            instance: Instance { index, cell: cell.name.clone(), ports: cell.ports.clone(), sources },
+            instance,
             functions,
             voltages,
             states: Vec::new(),
@@ -91,19 +114,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
     }
 
     let instances: Vec<Instance> = live.iter().map(|l| l.instance.clone()).collect();
-    let subckts: Vec<String> = job.cells.iter().map(|c| c.subckt.clone()).collect();
-    let lines = deck::render(
-        &job.template,
-        &DeckInput {
-            kit: &job.kit,
-            corner: &job.corner.name,
-            model_lines: &job.model_lines,
-            temperature: job.corner.temperature,
-            gmin: LADDER[0],
-            subckts: &subckts,
-            instances: &instances,
-        },
-    )?;
+    let lines = deck_lines(job, &job.cells, &instances)?;
     std::fs::write(job.run_dir.join("deck.sp"), lines.join("\n") + "\n").map_err(|e| e.to_string())?;
     let printed = session.load_circuit(&lines).map_err(|e| format!("deck did not load: {e}"))?;
     let errors = error_lines(&printed);

@@ -1,0 +1,54 @@
+// Helpers shared by the tests that read every shipped Liberty file
+#![allow(dead_code)]
+
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+pub fn pdk_root() -> PathBuf {
+    match std::env::var_os("PDK_ROOT") {
+        Some(root) if !root.is_empty() => PathBuf::from(root),
+        _ => panic!("PDK_ROOT is not set, so the shipped Liberty files cannot be found"),
+    }
+}
+
+/// The `.lib` files of a kit folder below PDK_ROOT, sorted; fewer than `expected` fails.
+pub fn kit_libraries(folder: &str, expected: usize) -> Vec<PathBuf> {
+    let folder = pdk_root().join(folder);
+    let entries = std::fs::read_dir(&folder).unwrap_or_else(|err| panic!("cannot list {}: {err}", folder.display()));
+    let mut files: Vec<PathBuf> = entries
+        .map(|entry| entry.expect("directory entry").path())
+        .filter(|path| path.extension().is_some_and(|ext| ext == "lib"))
+        .collect();
+    files.sort();
+    assert!(files.len() >= expected, "{} holds {} Liberty files, expected {expected}", folder.display(), files.len());
+    files
+}
+
+pub fn sky130_libraries() -> Vec<PathBuf> {
+    kit_libraries("sky130A/libs.ref/sky130_fd_sc_hd/lib", 18)
+}
+
+pub fn sg13g2_libraries() -> Vec<PathBuf> {
+    kit_libraries("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib", 6)
+}
+
+/// Four files at a time from a shared queue, to bound memory.
+pub fn each_in_parallel(files: &[PathBuf], check: fn(&Path)) {
+    let next = AtomicUsize::new(0);
+    std::thread::scope(|scope| {
+        let workers: Vec<_> = (0..4)
+            .map(|_| {
+                scope.spawn(|| {
+                    while let Some(path) = files.get(next.fetch_add(1, Ordering::Relaxed)) {
+                        check(path);
+                    }
+                })
+            })
+            .collect();
+        for worker in workers {
+            if let Err(panic) = worker.join() {
+                std::panic::resume_unwind(panic);
+            }
+        }
+    });
+}
