@@ -58,11 +58,11 @@ pub fn library(units: &Units, kit: &str, cells: &[CellResult]) -> Result<String,
     }
     let _ = writeln!(out, "  leakage_power_unit : \"{}\";", corner.leakage_unit);
     let _ = writeln!(out, "  capacitive_load_unit (1, {cap_unit});");
-    let _ = writeln!(out, "  nom_process : 1;");
+    let _ = writeln!(out, "  nom_process : {};", number(corner.process));
     let _ = writeln!(out, "  nom_temperature : {};", number(corner.temperature));
     let _ = writeln!(out, "  nom_voltage : {};", number(corner.voltage));
     let _ = writeln!(out, "  operating_conditions ({}) {{", corner.name);
-    let _ = writeln!(out, "    process : 1;");
+    let _ = writeln!(out, "    process : {};", number(corner.process));
     let _ = writeln!(out, "    temperature : {};", number(corner.temperature));
     let _ = writeln!(out, "    voltage : {};", number(corner.voltage));
     let _ = writeln!(out, "  }}");
