@@ -10,7 +10,8 @@ pub struct Row {
 
 /// Checks whose miss is an accuracy gate: such a miss leaves the part out, it never waits on the list.
 const ACCURACY_CHECKS: [&str; 3] = ["arcs", "reference", "spec"];
-const ACCURACY_FIGURES: [&str; 3] = ["states.worst_ratio", "states.kit_median_pct", "decoder.worst_error_pct"];
+/// Spec rows and figures of the states and decoder benches (`states.worst_ratio`, `decoder.worst_error_pct`).
+const ACCURACY_SPECS: [&str; 2] = ["states", "decoder"];
 
 pub fn parse(text: &str, file: &Path) -> Result<Vec<Row>, String> {
     let mut rows = Vec::new();
@@ -43,7 +44,7 @@ pub fn accuracy_gate(row: &Row) -> Option<String> {
         return None;
     }
     let item = parts.get(2).copied().unwrap_or("*");
-    if check == "spec" && !item.contains('*') && !ACCURACY_FIGURES.iter().any(|f| f.ends_with(item) || item.starts_with(f)) {
+    if check == "spec" && !item.contains('*') && !ACCURACY_SPECS.iter().any(|bench| item.starts_with(bench)) {
         return None;
     }
     Some(format!("line {}: `{}` holds the accuracy check {check} open; a miss must leave the part out instead", row.line, row.key))
@@ -76,7 +77,7 @@ mod tests {
 
     #[test]
     fn accuracy_rows_fail() {
-        for key in ["sg13g2:arcs", "sky130hd:reference:tt", "sg13g2:spec", "sg13g2:spec:states.worst_ratio", "x:spec:*"] {
+        for key in ["sg13g2:arcs", "sky130hd:reference:tt", "sg13g2:spec", "sg13g2:spec:states.worst_ratio", "sky130hd:spec:decoder_worst_error_pct", "x:spec:*"] {
             let list = rows(&format!("{key}  measured 1.2\n"));
             assert!(accuracy_gate(&list[0]).is_some(), "{key}");
         }
