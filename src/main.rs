@@ -24,8 +24,11 @@ enum Commands {
         #[arg(long = "corner")]
         corners: Vec<String>,
         /// cell name, short or full (default: the kit's sample cells)
-        #[arg(long = "cell")]
+        #[arg(long = "cell", conflicts_with = "all")]
         cells: Vec<String>,
+        /// every cell of the shipped library that acleak can characterise
+        #[arg(long)]
+        all: bool,
         /// worker processes (default: the core count)
         #[arg(short = 'j', long = "jobs")]
         jobs: Option<usize>,
@@ -77,7 +80,7 @@ fn main() -> ExitCode {
                 ExitCode::FAILURE
             }
         },
-        Commands::Characterise { kits, corners, cells, jobs } => {
+        Commands::Characterise { kits, corners, cells, all, jobs } => {
             let kits = if kits.is_empty() { vec!["sky130hd".to_string(), "sg13g2".to_string()] } else { kits };
             let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
             let worker_exe = match std::env::current_exe() {
@@ -96,6 +99,7 @@ fn main() -> ExitCode {
                     cells: cells.clone(),
                     jobs,
                     worker_exe: worker_exe.clone(),
+                    all,
                 };
                 match run::characterise(&options) {
                     Ok(outcomes) => {
@@ -108,6 +112,10 @@ fn main() -> ExitCode {
                                 outcome.workers,
                                 outcome.model_loads
                             );
+                            if !outcome.skipped.is_empty() {
+                                let names: Vec<&str> = outcome.skipped.iter().map(|(cell, _)| cell.as_str()).collect();
+                                println!("{kit} {}: {} cells not characterised yet: {}", outcome.corner, names.len(), names.join(" "));
+                            }
                             for failure in &outcome.failures {
                                 failed = true;
                                 eprintln!("{kit} {}: {} failed: {} (log {})", outcome.corner, failure.cell, failure.reason, failure.log);

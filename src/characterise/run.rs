@@ -23,6 +23,8 @@ pub struct Options {
     pub cells: Vec<String>,
     pub jobs: usize,
     pub worker_exe: PathBuf,
+    /// every cell of the shipped library that can be characterised
+    pub all: bool,
 }
 
 /// Outcome of one corner: where its files went and which cells failed.
@@ -34,6 +36,8 @@ pub struct CornerOutcome {
     pub failures: Vec<CellFailure>,
     pub model_loads: usize,
     pub workers: usize,
+    /// cells of an `--all` run left out, with the reason
+    pub skipped: Vec<(String, String)>,
 }
 
 /// Merged results of a corner, as written to `build/results/KIT/CORNER.json`.
@@ -48,36 +52,71 @@ pub struct CornerResults {
 }
 
 pub fn characterise(options: &Options) -> Result<Vec<CornerOutcome>> {
-    let outcome = characterise_kit(options);
+    let kit = Kit::by_name(&options.root, &options.kit);
+    let corners = match &kit {
+        Ok(kit) if options.corners.is_empty() => kit.sample_corners.clone(),
+        _ => options.corners.clone(),
+    };
+    let outcome = kit.map_err(anyhow::Error::from).and_then(|kit| characterise_kit(options, &kit, &corners));
     if outcome.is_err() {
-        // a failed run leaves no library or results of what it was asked for
+        // a failed run leaves no library or results of the corners it was asked for, and only of those
         let lib = options.root.join("build/lib").join(&options.kit);
         let results = options.root.join("build/results").join(&options.kit);
-        if options.corners.is_empty() {
-            let _ = std::fs::remove_dir_all(&lib);
-            let _ = std::fs::remove_dir_all(&results);
-        } else {
-            for corner in &options.corners {
-                let _ = std::fs::remove_dir_all(lib.join(corner));
-                let _ = std::fs::remove_file(results.join(format!("{corner}.json")));
-            }
+        for corner in &corners {
+            let _ = std::fs::remove_dir_all(lib.join(corner));
+            let _ = std::fs::remove_file(results.join(format!("{corner}.json")));
         }
     }
     outcome
 }
 
-fn characterise_kit(options: &Options) -> Result<Vec<CornerOutcome>> {
-    let kit = Kit::by_name(&options.root, &options.kit)?;
+fn characterise_kit(options: &Options, kit: &Kit, corners: &[String]) -> Result<Vec<CornerOutcome>> {
     kit.check_files()?;
-    let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };
-    let cells = if options.cells.is_empty() { kit.sample_cells.clone() } else { options.cells.clone() };
-    let sources = KitSources::read(&options.root, &kit)?;
+    let sources = KitSources::read(&options.root, kit)?;
 
     let mut outcomes = Vec::new();
-    for corner_name in &corners {
-        outcomes.push(run_corner(options, &kit, corner_name, &cells, &sources)?);
+    for corner_name in corners {
+        let (cells, skipped) = if options.all {
+            every_cell(kit, corner_name)?
+        } else {
+            let asked = if options.cells.is_empty() { &kit.sample_cells } else { &options.cells };
+            (unique_cells(kit, asked), Vec::new())
+        };
+        let mut outcome = run_corner(options, kit, corner_name, &cells, &sources)?;
+        outcome.skipped = skipped;
+        outcomes.push(outcome);
     }
     Ok(outcomes)
+}
+
+/// Full names in the order given, each once (`nand3_1` and `sg13g2_nand3_1` are one cell).
+pub fn unique_cells(kit: &Kit, asked: &[String]) -> Vec<String> {
+    let mut cells: Vec<String> = Vec::new();
+    for short in asked {
+        let name = kit.cell_name(short);
+        if !cells.contains(&name) {
+            cells.push(name);
+        }
+    }
+    cells
+}
+
+/// Every cell of the shipped library at a corner that acleak can characterise, and the others with the reason.
+pub fn every_cell(kit: &Kit, corner_name: &str) -> Result<(Vec<String>, Vec<(String, String)>)> {
+    let shipped_path = kit.liberty(corner_name);
+    if !shipped_path.is_file() {
+        bail!("corner `{corner_name}` of kit {}: no shipped Liberty {}", kit.name, shipped_path.display());
+    }
+    let shipped = Library::read(&shipped_path)?;
+    let mut cells = Vec::new();
+    let mut skipped = Vec::new();
+    for cell in &shipped.cells {
+        match cell.not_characterised() {
+            Some(reason) => skipped.push((cell.name.clone(), reason.to_string())),
+            None => cells.push(cell.name.clone()),
+        }
+    }
+    Ok((cells, skipped))
 }
 
 /// A corner ready to run: the shipped library, the corner, the job template and one job per cell.
@@ -238,6 +277,7 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
         failures: merged.failures,
         model_loads: merged.model_loads,
         workers: merged.workers,
+        skipped: Vec::new(),
     })
 }
 
@@ -260,8 +300,8 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
     if outputs.is_empty() {
         bail!("{}: cell {name} has no output pin", shipped.file.display());
     }
-    if view.ff.is_some() || view.latch || view.pins.iter().any(|p| p.three_state.is_some()) {
-        bail!("{name}: stored states and three-state outputs are not characterised yet");
+    if let Some(reason) = view.not_characterised() {
+        bail!("{name}: {reason}");
     }
     for port in &subckt.ports {
         let known = supplies.pins.iter().any(|s| &s.port == port) || view.pins.iter().any(|p| &p.name == port);

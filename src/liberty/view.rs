@@ -50,6 +50,7 @@ pub struct CellView {
     pub pins: Vec<PinView>,
     pub ff: Option<FfView>,
     pub latch: bool,
+    pub statetable: bool,
     pub leakage: Vec<LeakageView>,
     pub cell_leakage_power: Option<f64>,
     pub line: usize,
@@ -132,6 +133,17 @@ impl Library {
 }
 
 impl CellView {
+    /// Why the characteriser cannot take this cell yet, if it cannot.
+    pub fn not_characterised(&self) -> Option<&'static str> {
+        if self.ff.is_some() || self.latch || self.statetable {
+            Some("stored states are not characterised yet")
+        } else if self.pins.iter().any(|p| p.three_state.is_some()) {
+            Some("three-state outputs are not characterised yet")
+        } else {
+            None
+        }
+    }
+
     pub fn pin(&self, name: &str) -> Option<&PinView> {
         self.pins.iter().find(|pin| pin.name == name)
     }
@@ -350,6 +362,7 @@ impl Reader<'_> {
             pins,
             ff,
             latch: cell.groups_of("latch").next().is_some(),
+            statetable: cell.groups_of("statetable").next().is_some(),
             leakage,
             cell_leakage_power: self.optional_number(cell, "cell_leakage_power")?,
             line: cell.line,
