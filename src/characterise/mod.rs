@@ -1,6 +1,7 @@
 pub mod capacitance;
 pub mod function;
 pub mod job;
+pub mod liberty;
 pub mod results;
 pub mod run;
 pub mod states;

@@ -5,6 +5,7 @@ use std::process::Command;
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::job::{CellJob, Job, OutputJob};
+use super::liberty;
 use super::results::{CellFailure, CellResult, WorkerOutput};
 use crate::kit::corner::{Corner, SupplyRole};
 use crate::kit::lef::Lef;
@@ -225,8 +226,9 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
         failures: merged.failures.clone(),
     };
     write_atomic(&results_out, &serde_json::to_string_pretty(&results)?)?;
-    let text = write::library(&write::Units { header: &prepared.shipped.header, corner: &corner }, &kit.name, &results.cells)
+    let model = liberty::library(&kit.name, &corner, &prepared.shipped.header, &results.cells)
         .map_err(|e| anyhow!("{}: {e}", liberty_out.display()))?;
+    let text = write::library(&model);
     if !results.cells.is_empty() {
         write_atomic(&liberty_out, &text)?;
     }

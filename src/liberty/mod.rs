@@ -1,4 +1,5 @@
 pub mod expr;
+pub mod model;
 pub mod parse;
 pub mod view;
 pub mod write;

@@ -1,16 +1,116 @@
 use std::fmt::Write as _;
 
-use crate::characterise::results::CellResult;
-use crate::kit::corner::{Corner, SupplyRole};
+use super::model::{Cell, LeakagePower, Library, OperatingConditions, PgPin, Pin};
 
-use super::view::Header;
+pub fn library(library: &Library) -> String {
+    let mut out = String::new();
+    if let Some(comment) = &library.comment {
+        let _ = writeln!(out, "/* {comment} */");
+    }
+    let _ = writeln!(out, "library ({}) {{", library.name);
+    let _ = writeln!(out, "  delay_model : table_lookup;");
 
-/// Units of the written library, taken from the shipped header.
-pub struct Units<'a> {
-    pub header: &'a Header,
-    pub corner: &'a Corner,
+    // units
+    for (key, value) in [
+        ("time_unit", &library.time_unit),
+        ("voltage_unit", &library.voltage_unit),
+        ("current_unit", &library.current_unit),
+        ("pulling_resistance_unit", &library.pulling_resistance_unit),
+    ] {
+        if let Some(value) = value {
+            let _ = writeln!(out, "  {key} : \"{value}\";");
+        }
+    }
+    let _ = writeln!(out, "  leakage_power_unit : \"{}\";", library.leakage_power_unit);
+    let (scale, unit) = &library.capacitive_load_unit;
+    let _ = writeln!(out, "  capacitive_load_unit ({}, {unit});", number(*scale));
+
+    // corner
+    let _ = writeln!(out, "  nom_process : {};", number(library.nom_process));
+    let _ = writeln!(out, "  nom_temperature : {};", number(library.nom_temperature));
+    let _ = writeln!(out, "  nom_voltage : {};", number(library.nom_voltage));
+    operating_conditions(&mut out, &library.operating_conditions);
+    let _ = writeln!(out, "  default_operating_conditions : {};", library.default_operating_conditions);
+    for (rail, voltage) in &library.voltage_map {
+        let _ = writeln!(out, "  voltage_map ({rail}, {});", number(*voltage));
+    }
+
+    for each in &library.cells {
+        cell(&mut out, each);
+    }
+    let _ = writeln!(out, "}}");
+    out
 }
 
+fn operating_conditions(out: &mut String, conditions: &OperatingConditions) {
+    let _ = writeln!(out, "  operating_conditions ({}) {{", conditions.name);
+    let _ = writeln!(out, "    process : {};", number(conditions.process));
+    let _ = writeln!(out, "    temperature : {};", number(conditions.temperature));
+    let _ = writeln!(out, "    voltage : {};", number(conditions.voltage));
+    let _ = writeln!(out, "  }}");
+}
+
+fn cell(out: &mut String, cell: &Cell) {
+    let _ = writeln!(out, "  cell ({}) {{", cell.name);
+    let _ = writeln!(out, "    area : {};", number(cell.area));
+    let _ = writeln!(out, "    cell_leakage_power : {};", number(cell.cell_leakage_power));
+    for each in &cell.pg_pins {
+        pg_pin(out, each);
+    }
+    for each in &cell.leakage_power {
+        leakage_power(out, each);
+    }
+    for each in &cell.pins {
+        pin(out, each);
+    }
+    let _ = writeln!(out, "  }}");
+}
+
+fn pg_pin(out: &mut String, pg_pin: &PgPin) {
+    let _ = writeln!(out, "    pg_pin ({}) {{", pg_pin.name);
+    let _ = writeln!(out, "      pg_type : {};", pg_pin.pg_type.as_str());
+    let _ = writeln!(out, "      voltage_name : {};", pg_pin.voltage_name);
+    if let Some(connection) = &pg_pin.physical_connection {
+        let _ = writeln!(out, "      physical_connection : {connection};");
+    }
+    let _ = writeln!(out, "    }}");
+}
+
+fn leakage_power(out: &mut String, leakage: &LeakagePower) {
+    let _ = writeln!(out, "    leakage_power () {{");
+    if let Some(when) = &leakage.when {
+        let _ = writeln!(out, "      when : \"{when}\";");
+    }
+    let _ = writeln!(out, "      value : {};", number(leakage.value));
+    let _ = writeln!(out, "      related_pg_pin : {};", leakage.related_pg_pin);
+    let _ = writeln!(out, "    }}");
+}
+
+fn pin(out: &mut String, pin: &Pin) {
+    let _ = writeln!(out, "    pin ({}) {{", pin.name);
+    let _ = writeln!(out, "      direction : {};", pin.direction.as_str());
+    if let Some(clock) = pin.clock {
+        let _ = writeln!(out, "      clock : {clock};");
+    }
+    if let Some(function) = &pin.function {
+        let _ = writeln!(out, "      function : \"{function}\";");
+    }
+    if let Some(three_state) = &pin.three_state {
+        let _ = writeln!(out, "      three_state : \"{three_state}\";");
+    }
+    if let Some(capacitance) = pin.capacitance {
+        let _ = writeln!(out, "      capacitance : {};", number(capacitance));
+    }
+    if let Some(power) = &pin.related_power_pin {
+        let _ = writeln!(out, "      related_power_pin : {power};");
+    }
+    if let Some(ground) = &pin.related_ground_pin {
+        let _ = writeln!(out, "      related_ground_pin : {ground};");
+    }
+    let _ = writeln!(out, "    }}");
+}
+
+// Plain decimals from 1e-3 to 1e5 with six significant digits, exponent form with seven outside
 fn number(value: f64) -> String {
     if value == 0.0 {
         return "0".into();
@@ -25,126 +125,6 @@ fn number(value: f64) -> String {
         return trimmed.to_string();
     }
     format!("{}e{exponent}", mantissa.trim_end_matches('0').trim_end_matches('.'))
-}
-
-fn capacitive_unit(farads: f64) -> Result<&'static str, String> {
-    let units = [(1e-12, "pf"), (1e-15, "ff")];
-    units
-        .iter()
-        .find(|(scale, _)| ((farads / scale) - 1.0).abs() < 1e-9)
-        .map(|(_, name)| *name)
-        .ok_or_else(|| format!("capacitive_load_unit of {farads:e} F is neither 1pf nor 1ff"))
-}
-
-/// The Liberty text of one kit and corner.
-pub fn library(units: &Units, kit: &str, cells: &[CellResult]) -> Result<String, String> {
-    let corner = units.corner;
-    let header = units.header;
-    let name = format!("acleak_{kit}_{}", corner.name);
-    let cap_unit = capacitive_unit(corner.capacitance_unit_farads)?;
-    let mut out = String::new();
-    let _ = writeln!(out, "/* Generated by acleak from its own ngspice runs; rebuild with `acleak characterise --kit {kit} --corner {}`. */", corner.name);
-    let _ = writeln!(out, "library ({name}) {{");
-    let _ = writeln!(out, "  delay_model : table_lookup;");
-    for (key, value) in [
-        ("time_unit", &header.time_unit),
-        ("voltage_unit", &header.voltage_unit),
-        ("current_unit", &header.current_unit),
-        ("pulling_resistance_unit", &header.pulling_resistance_unit),
-    ] {
-        if let Some(value) = value {
-            let _ = writeln!(out, "  {key} : \"{value}\";");
-        }
-    }
-    let _ = writeln!(out, "  leakage_power_unit : \"{}\";", corner.leakage_unit);
-    let _ = writeln!(out, "  capacitive_load_unit (1, {cap_unit});");
-    let _ = writeln!(out, "  nom_process : {};", number(corner.process));
-    let _ = writeln!(out, "  nom_temperature : {};", number(corner.temperature));
-    let _ = writeln!(out, "  nom_voltage : {};", number(corner.voltage));
-    let _ = writeln!(out, "  operating_conditions ({}) {{", corner.name);
-    let _ = writeln!(out, "    process : {};", number(corner.process));
-    let _ = writeln!(out, "    temperature : {};", number(corner.temperature));
-    let _ = writeln!(out, "    voltage : {};", number(corner.voltage));
-    let _ = writeln!(out, "  }}");
-    let _ = writeln!(out, "  default_operating_conditions : {};", corner.name);
-
-    // voltage_map as shipped, or from the corner where the kit ships none
-    let mut map: Vec<(String, f64)> = corner.voltage_map.clone();
-    if map.is_empty() {
-        for cell in cells {
-            for supply in &cell.supplies {
-                if !map.iter().any(|(n, _)| n == &supply.port) {
-                    map.push((supply.port.clone(), supply.voltage));
-                }
-            }
-        }
-    }
-    for (rail, voltage) in &map {
-        let _ = writeln!(out, "  voltage_map ({rail}, {});", number(*voltage));
-    }
-
-    for cell in cells {
-        write_cell(&mut out, cell, corner)?;
-    }
-    let _ = writeln!(out, "}}");
-    Ok(out)
-}
-
-fn write_cell(out: &mut String, cell: &CellResult, corner: &Corner) -> Result<(), String> {
-    let power = cell
-        .supplies
-        .iter()
-        .find(|s| s.role == SupplyRole::Power)
-        .ok_or_else(|| format!("{}: no primary power pin", cell.cell))?;
-    let ground = cell.supplies.iter().find(|s| s.role == SupplyRole::Ground);
-    let unit = corner.leakage_unit_watts;
-    let _ = writeln!(out, "  cell ({}) {{", cell.cell);
-    let _ = writeln!(out, "    area : {};", number(cell.area));
-    let _ = writeln!(out, "    cell_leakage_power : {};", number(cell.mean_power() / unit));
-    for supply in &cell.supplies {
-        let pg_type = match supply.role {
-            SupplyRole::Power => "primary_power",
-            SupplyRole::Ground => "primary_ground",
-            SupplyRole::Nwell => "nwell",
-            SupplyRole::Pwell => "pwell",
-        };
-        let _ = writeln!(out, "    pg_pin ({}) {{", supply.port);
-        let _ = writeln!(out, "      pg_type : {pg_type};");
-        let _ = writeln!(out, "      voltage_name : {};", supply.port);
-        if matches!(supply.role, SupplyRole::Nwell | SupplyRole::Pwell) {
-            let _ = writeln!(out, "      physical_connection : device_layer;");
-        }
-        let _ = writeln!(out, "    }}");
-    }
-    for state in &cell.states {
-        let _ = writeln!(out, "    leakage_power () {{");
-        let _ = writeln!(out, "      when : \"{}\";", state.when);
-        let _ = writeln!(out, "      value : {};", number(state.power / unit));
-        let _ = writeln!(out, "      related_pg_pin : {};", power.port);
-        let _ = writeln!(out, "    }}");
-    }
-    for pin in &cell.capacitance {
-        let _ = writeln!(out, "    pin ({}) {{", pin.pin);
-        let _ = writeln!(out, "      direction : input;");
-        let _ = writeln!(out, "      capacitance : {};", number(pin.capacitance / corner.capacitance_unit_farads));
-        let _ = writeln!(out, "      related_power_pin : {};", power.port);
-        if let Some(ground) = ground {
-            let _ = writeln!(out, "      related_ground_pin : {};", ground.port);
-        }
-        let _ = writeln!(out, "    }}");
-    }
-    for function in &cell.functions {
-        let _ = writeln!(out, "    pin ({}) {{", function.output);
-        let _ = writeln!(out, "      direction : output;");
-        let _ = writeln!(out, "      function : \"{}\";", function.measured);
-        let _ = writeln!(out, "      related_power_pin : {};", power.port);
-        if let Some(ground) = ground {
-            let _ = writeln!(out, "      related_ground_pin : {};", ground.port);
-        }
-        let _ = writeln!(out, "    }}");
-    }
-    let _ = writeln!(out, "  }}");
-    Ok(())
 }
 
 #[cfg(test)]
