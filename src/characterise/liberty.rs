@@ -121,3 +121,150 @@ fn cell_model(cell: &CellResult, corner: &Corner) -> Result<Cell, String> {
         pins,
     })
 }
+
+#[cfg(test)]
+mod tests {
+    use std::collections::BTreeMap;
+    use std::path::{Path, PathBuf};
+
+    use super::library;
+    use crate::characterise::results::{CellResult, FunctionResult, PinCapacitance, StateResult};
+    use crate::kit::corner::{Corner, Supply, SupplyRole};
+    use crate::liberty::model::{Direction, PgType};
+    use crate::liberty::parse::parse_str;
+    use crate::liberty::view::{Header, Library};
+    use crate::liberty::write;
+
+    fn header() -> Header {
+        let text = r#"library (shipped) {
+          time_unit : "1ns";
+          leakage_power_unit : "1fW";
+          capacitive_load_unit (1, ff);
+          operating_conditions (typ) { temperature : 25; voltage : 1.2; }
+        }"#;
+        let file = Path::new("shipped.lib");
+        Library::from_group(&parse_str(text, file).unwrap(), file).unwrap().header
+    }
+
+    fn corner(voltage_map: Vec<(String, f64)>) -> Corner {
+        Corner {
+            name: "typ".into(),
+            library: "shipped".into(),
+            liberty: PathBuf::from("shipped.lib"),
+            section: "mos_tt".into(),
+            process: 1.0,
+            temperature: 25.0,
+            voltage: 1.2,
+            leakage_unit: "1fW".into(),
+            leakage_unit_watts: 1e-15,
+            capacitance_unit: "1,ff".into(),
+            capacitance_unit_farads: 1e-15,
+            voltage_map,
+        }
+    }
+
+    fn supply(port: &str, role: SupplyRole, voltage: f64) -> Supply {
+        Supply { port: port.into(), role, voltage }
+    }
+
+    fn state(when: &str, power: f64) -> StateResult {
+        StateResult {
+            index: 0,
+            when: when.into(),
+            inputs: BTreeMap::new(),
+            power,
+            power_check: power,
+            gmin: 1e-18,
+            currents: BTreeMap::new(),
+            current_sum: 0.0,
+            outputs: BTreeMap::new(),
+        }
+    }
+
+    fn cell(name: &str, states: Vec<StateResult>) -> CellResult {
+        CellResult {
+            cell: name.into(),
+            area: 5.0,
+            vdd: 1.2,
+            inputs: Vec::new(),
+            outputs: Vec::new(),
+            supplies: vec![supply("VDD", SupplyRole::Power, 1.2), supply("VSS", SupplyRole::Ground, 0.0)],
+            supplies_from_pg_pin: false,
+            states,
+            capacitance: Vec::new(),
+            functions: Vec::new(),
+            log: String::new(),
+        }
+    }
+
+    #[test]
+    fn states_pins_and_units() {
+        let mut tie = cell("tie", vec![state("", 0.0)]);
+        tie.functions.push(FunctionResult { output: "HI".into(), shipped: "1".into(), measured: "1".into(), agrees: true });
+        let mut inverter = cell("inv", vec![state("A", 135.02e-12), state("!A", 20e-12)]);
+        inverter.supplies.push(supply("VPB", SupplyRole::Nwell, 1.2));
+        inverter.capacitance.push(PinCapacitance {
+            pin: "A".into(),
+            static_output: true,
+            sides: Vec::new(),
+            rise_mean: 1.5e-15,
+            fall_mean: 1.6e-15,
+            capacitance: 1.6e-15,
+        });
+        inverter.functions.push(FunctionResult { output: "Y".into(), shipped: "!A".into(), measured: "!A".into(), agrees: true });
+
+        let model = library("kit", &corner(Vec::new()), &header(), &[tie, inverter]).unwrap();
+        assert_eq!(model.name, "acleak_kit_typ");
+        assert_eq!(model.capacitive_load_unit, (1.0, "ff".to_string()));
+        assert_eq!(model.voltage_map, [("VDD".to_string(), 1.2), ("VSS".to_string(), 0.0), ("VPB".to_string(), 1.2)]);
+
+        let tie = &model.cells[0];
+        assert_eq!(tie.leakage_power.len(), 1);
+        assert_eq!(tie.leakage_power[0].when, None);
+        assert_eq!(tie.leakage_power[0].value, 0.0);
+        assert_eq!(tie.pins.len(), 1);
+
+        let inverter = &model.cells[1];
+        assert_eq!(inverter.leakage_power[0].when.as_deref(), Some("A"));
+        assert!((inverter.leakage_power[0].value - 135020.0).abs() < 1e-6);
+        assert!((inverter.cell_leakage_power - 77510.0).abs() < 1e-6);
+        assert_eq!(inverter.pg_pins[2].pg_type, PgType::Nwell);
+        assert_eq!(inverter.pg_pins[2].physical_connection.as_deref(), Some("device_layer"));
+        assert_eq!(inverter.pg_pins[0].physical_connection, None);
+        let pins: Vec<_> = inverter.pins.iter().map(|pin| (pin.name.as_str(), pin.direction)).collect();
+        assert_eq!(pins, [("A", Direction::Input), ("Y", Direction::Output)]);
+        assert!((inverter.pins[0].capacitance.unwrap() - 1.6).abs() < 1e-9);
+        assert_eq!(inverter.pins[1].function.as_deref(), Some("!A"));
+        assert_eq!(inverter.pins[1].related_ground_pin.as_deref(), Some("VSS"));
+
+        // written in fW, so 135.02 pW keeps the zero of 135020
+        let text = write::library(&model);
+        let file = Path::new("written.lib");
+        let written = Library::from_group(&parse_str(&text, file).unwrap(), file).unwrap();
+        assert_eq!(written.cells[1].leakage[0].value, 135020.0);
+        assert_eq!(written.cells[1].cell_leakage_power, Some(77510.0));
+    }
+
+    #[test]
+    fn shipped_voltage_map_is_kept() {
+        let shipped = vec![("VPWR".to_string(), 1.8), ("VGND".to_string(), 0.0)];
+        let model = library("kit", &corner(shipped.clone()), &header(), &[cell("inv", vec![state("A", 1e-12)])]).unwrap();
+        assert_eq!(model.voltage_map, shipped);
+    }
+
+    #[test]
+    fn refuses_a_cell_without_power_pin() {
+        let mut grounded = cell("grounded", vec![state("A", 1e-12)]);
+        grounded.supplies.retain(|supply| supply.role != SupplyRole::Power);
+        let error = library("kit", &corner(Vec::new()), &header(), &[grounded]).unwrap_err();
+        assert!(error.contains("grounded: no primary power pin"), "{error}");
+    }
+
+    #[test]
+    fn refuses_a_capacitance_unit_other_than_pf_or_ff() {
+        let mut odd = corner(Vec::new());
+        odd.capacitance_unit_farads = 1e-13;
+        let error = library("kit", &odd, &header(), &[]).unwrap_err();
+        assert!(error.contains("neither 1pf nor 1ff"), "{error}");
+    }
+}

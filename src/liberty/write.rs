@@ -120,11 +120,18 @@ fn number(value: f64) -> String {
     let exponent: i32 = exponent.parse().unwrap_or(0);
     if (-3..=5).contains(&exponent) {
         let digits = (5 - exponent).max(0) as usize;
-        let plain = format!("{value:.digits$}");
-        let trimmed = plain.trim_end_matches('0').trim_end_matches('.');
-        return trimmed.to_string();
+        return trim_fraction(&format!("{value:.digits$}")).to_string();
     }
-    format!("{}e{exponent}", mantissa.trim_end_matches('0').trim_end_matches('.'))
+    format!("{}e{exponent}", trim_fraction(mantissa))
+}
+
+// Zeros are trimmed only after a decimal point, because 135020 and 100000 end in zeros of their own
+fn trim_fraction(text: &str) -> &str {
+    if text.contains('.') {
+        text.trim_end_matches('0').trim_end_matches('.')
+    } else {
+        text
+    }
 }
 
 #[cfg(test)]
@@ -140,5 +147,8 @@ mod tests {
         assert_eq!(number(1.8), "1.8");
         assert_eq!(number(-40.0), "-40");
         assert_eq!(number(0.0021), "0.0021");
+        assert_eq!(number(135020.0), "135020");
+        assert_eq!(number(100000.0), "100000");
+        assert_eq!(number(999999.6), "1000000");
     }
 }

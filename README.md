@@ -21,7 +21,7 @@ The test command is
 
     cargo test --release
 
-It needs `PDK_ROOT` pointing at the kits, ngspice 45 with libngspice and `pkg-config`, Yosys and Icarus Verilog. The tests run the kits' real cells, so they take about a minute.
+It needs `PDK_ROOT` pointing at the kits, ngspice 45 with libngspice and `pkg-config`, Yosys, Icarus Verilog and OpenSTA (`sta`). The tests run the kits' real cells, so they take about a minute.
 
 ## Cells
 
