@@ -49,10 +49,10 @@ Each run reads the written libraries with OpenSTA and Yosys, simulates logic, pi
 
 | path | holds |
 |---|---|
-| `src/liberty/` | Liberty grammar, header and cell views, boolean expressions, writer |
+| `src/liberty/` | Liberty grammar, header and cell views, boolean expressions, the model of a written library and its writer |
 | `src/spice/` | libngspice bindings, the session, kit netlist reader, deck rendering |
 | `src/kit/` | kit files, corners from Liberty headers, model sections, LEF areas |
-| `src/characterise/` | states, the gmin ladder and acceptance, pin capacitance, function, worker and scheduling |
+| `src/characterise/` | states, the gmin ladder and acceptance, pin capacitance, function, worker and scheduling, results into the Liberty model |
 | `src/verify/` | `acleak verify states`, a batch `ngspice -b` check of written states |
 | `decks/` | SPICE deck templates |
 | `scripts/` | Yosys Tcl |
