@@ -146,6 +146,148 @@ fn state_without_operating_point_fails() {
     assert!(message.contains("relay A: ngspice: Error"), "{message}");
 }
 
+// States missing or written twice
+
+#[test]
+fn complete_library_passes() {
+    let dir = TempDir::new().unwrap();
+    let summary = states::main(&sg13g2(&dir, case("sg13g2_small.lib"))).unwrap();
+    let states: Vec<String> = summary
+        .compared
+        .iter()
+        .map(|row| format!("{} {}", row.cell, row.when))
+        .collect();
+    assert_eq!(
+        states,
+        [
+            "sg13g2_inv_1 !A",
+            "sg13g2_inv_1 A",
+            "sg13g2_nand2_1 !A&!B",
+            "sg13g2_nand2_1 A&!B",
+            "sg13g2_nand2_1 !A&B",
+            "sg13g2_nand2_1 A&B",
+            "sg13g2_nor2_1 !A&!B",
+            "sg13g2_nor2_1 A&!B",
+            "sg13g2_nor2_1 !A&B",
+            "sg13g2_nor2_1 A&B",
+        ]
+    );
+    assert!(summary.worst_ratio() < 1.0);
+}
+
+#[test]
+fn cut_library_names_every_missing_state() {
+    let dir = TempDir::new().unwrap();
+    let message = failure(&sg13g2(&dir, case("cut.lib")));
+    assert!(message.contains("cut.lib: "), "{message}");
+    let missing = [
+        "sg13g2_inv_1 A",
+        "sg13g2_nand2_1 A&!B",
+        "sg13g2_nand2_1 !A&B",
+        "sg13g2_nand2_1 A&B",
+        "sg13g2_nor2_1 A&!B",
+        "sg13g2_nor2_1 !A&B",
+        "sg13g2_nor2_1 A&B",
+    ];
+    for state in missing {
+        assert!(
+            message.contains(&format!("  {state}: no group covers it\n"))
+                || message.ends_with(&format!("  {state}: no group covers it")),
+            "{state} in {message}"
+        );
+    }
+    assert_eq!(message.matches("no group covers it").count(), 7, "{message}");
+}
+
+#[test]
+fn two_groups_on_one_state_fail() {
+    let dir = TempDir::new().unwrap();
+    let message = failure(&sg13g2(&dir, case("two_groups_one_state.lib")));
+    assert!(
+        message.contains("sg13g2_nand2_1 A&B: covered by 2 groups (\"A&B\" at line 47, \"B&A\" at line 52)"),
+        "{message}"
+    );
+    assert_eq!(message.matches("covered by").count(), 1, "{message}");
+}
+
+#[test]
+fn one_when_written_twice_fails() {
+    let dir = TempDir::new().unwrap();
+    let message = failure(&sg13g2(&dir, case("when_twice.lib")));
+    assert!(
+        message.contains("sg13g2_nand2_1 A&B: covered by 2 groups (\"A&B\" at line 47, \"A&B\" at line 52)"),
+        "{message}"
+    );
+}
+
+#[test]
+fn cell_written_twice_fails() {
+    let dir = TempDir::new().unwrap();
+    let message = failure(&sg13g2(&dir, case("cell_twice.lib")));
+    assert!(
+        message.contains("sg13g2_inv_1: written twice (lines 21, 156)"),
+        "{message}"
+    );
+
+    // even when another cell is checked
+    let mut args = sg13g2(&dir, case("cell_twice.lib"));
+    args.cells = vec!["sg13g2_nand2_1".to_string()];
+    let message = failure(&args);
+    assert!(message.contains("sg13g2_inv_1: written twice"), "{message}");
+}
+
+// Cells without an output or without an input
+
+fn supply(dir: &TempDir, liberty: PathBuf) -> StatesArgs {
+    StatesArgs {
+        header: Some(write(dir.path(), "header.sp", ".temp 25\n")),
+        netlist: Some(case("supply.sp")),
+        vdd: Some(1.2),
+        dir: Some(dir.path().join("run")),
+        max_ratio: Some(1.0),
+        ..StatesArgs::new(liberty)
+    }
+}
+
+#[test]
+fn cells_without_output_or_input_pass() {
+    let dir = TempDir::new().unwrap();
+    let summary = states::main(&supply(&dir, case("supply.lib"))).unwrap();
+    let states: Vec<(&str, &str)> = summary
+        .compared
+        .iter()
+        .map(|row| (row.cell.as_str(), row.when.as_str()))
+        .collect();
+    assert_eq!(
+        states,
+        [
+            ("bleeder", "!SHORT"),
+            ("bleeder", "SHORT"),
+            ("tiehi", ""),
+            ("decap", ""),
+        ]
+    );
+    assert!(summary.worst_ratio() < 1e-3, "{}", summary.worst_ratio());
+}
+
+#[test]
+fn cell_without_input_takes_one_group() {
+    let dir = TempDir::new().unwrap();
+    let text = fs::read_to_string(case("supply.lib")).unwrap();
+    let group = "    leakage_power () {\n      value : 720;\n      related_pg_pin : VDD;\n    }\n";
+    assert!(text.contains(group));
+    let twice = write(
+        dir.path(),
+        "supply.lib",
+        &text.replacen(group, &format!("{group}{group}"), 1),
+    );
+    let message = failure(&supply(&dir, twice));
+    assert!(
+        message.contains("decap: covered by 2 groups (no when at line 57, no when at line 61)"),
+        "{message}"
+    );
+}
+
 // Inputs
 
 #[test]
