@@ -47,13 +47,13 @@ enum Commands {
 #[derive(Subcommand)]
 enum VerifyCommands {
     /// Every leakage state of a written Liberty against a batch `ngspice -b` `.op` of the same state
-    States(acleak::verify::states::StatesArgs),
+    States(acleak::verify::leakage::StatesArgs),
 }
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
-        Commands::Verify { check: VerifyCommands::States(args) } => match acleak::verify::states::main(&args) {
+        Commands::Verify { check: VerifyCommands::States(args) } => match acleak::verify::leakage::main(&args) {
             Ok(_) => ExitCode::SUCCESS,
             Err(err) => {
                 eprintln!("acleak verify states: {err:#}");

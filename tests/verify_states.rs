@@ -1,7 +1,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use acleak::verify::states::{self, bound, ratio, worst, Compared, StatesArgs};
+use acleak::verify::leakage::{self, bound, ratio, worst, Compared, StatesArgs};
 use tempfile::TempDir;
 
 const NAND3_LIB: &str = "sg13g2_nand3_1.lib";
@@ -51,7 +51,7 @@ fn nand3_with(dir: &TempDir, from: &str, to: &str) -> PathBuf {
 }
 
 fn failure(args: &StatesArgs) -> String {
-    match states::main(args) {
+    match leakage::main(args) {
         Ok(summary) => panic!(
             "the bench passed with worst ratio {}",
             summary.worst_ratio()
@@ -75,7 +75,7 @@ fn row(when: &str, ratio: f64) -> Compared {
 #[test]
 fn written_values_pass() {
     let dir = TempDir::new().unwrap();
-    let summary = states::main(&sg13g2(&dir, case(NAND3_LIB))).unwrap();
+    let summary = leakage::main(&sg13g2(&dir, case(NAND3_LIB))).unwrap();
     assert_eq!(summary.compared.len(), 8);
     assert!(summary.worst_ratio() < 1.0);
 }
@@ -96,7 +96,7 @@ fn value_past_its_bound_fails() {
 fn value_inside_its_bound_passes() {
     let dir = TempDir::new().unwrap();
     let args = sg13g2(&dir, nand3_with(&dir, NAND3_ABC, NAND3_ABC_INSIDE));
-    let summary = states::main(&args).unwrap();
+    let summary = leakage::main(&args).unwrap();
     assert_eq!(summary.worst.when, "A&B&C");
     assert!(summary.worst_ratio() > 0.85 && summary.worst_ratio() < 1.0);
 }
@@ -151,7 +151,7 @@ fn state_without_operating_point_fails() {
 #[test]
 fn complete_library_passes() {
     let dir = TempDir::new().unwrap();
-    let summary = states::main(&sg13g2(&dir, case("sg13g2_small.lib"))).unwrap();
+    let summary = leakage::main(&sg13g2(&dir, case("sg13g2_small.lib"))).unwrap();
     let states: Vec<String> = summary
         .compared
         .iter()
@@ -190,13 +190,14 @@ fn cut_library_names_every_missing_state() {
         "sg13g2_nor2_1 A&B",
     ];
     for state in missing {
-        assert!(
-            message.contains(&format!("  {state}: no group covers it\n"))
-                || message.ends_with(&format!("  {state}: no group covers it")),
-            "{state} in {message}"
-        );
+        let line = format!("  {state}: no group covers it");
+        assert!(message.lines().any(|found| found == line), "{message}");
     }
-    assert_eq!(message.matches("no group covers it").count(), 7, "{message}");
+    assert_eq!(
+        message.matches("no group covers it").count(),
+        7,
+        "{message}"
+    );
 }
 
 #[test]
@@ -204,7 +205,9 @@ fn two_groups_on_one_state_fail() {
     let dir = TempDir::new().unwrap();
     let message = failure(&sg13g2(&dir, case("two_groups_one_state.lib")));
     assert!(
-        message.contains("sg13g2_nand2_1 A&B: covered by 2 groups (\"A&B\" at line 47, \"B&A\" at line 52)"),
+        message.contains(
+            "sg13g2_nand2_1 A&B: covered by 2 groups (\"A&B\" at line 47, \"B&A\" at line 52)"
+        ),
         "{message}"
     );
     assert_eq!(message.matches("covered by").count(), 1, "{message}");
@@ -215,7 +218,9 @@ fn one_when_written_twice_fails() {
     let dir = TempDir::new().unwrap();
     let message = failure(&sg13g2(&dir, case("when_twice.lib")));
     assert!(
-        message.contains("sg13g2_nand2_1 A&B: covered by 2 groups (\"A&B\" at line 47, \"A&B\" at line 52)"),
+        message.contains(
+            "sg13g2_nand2_1 A&B: covered by 2 groups (\"A&B\" at line 47, \"A&B\" at line 52)"
+        ),
         "{message}"
     );
 }
@@ -225,7 +230,7 @@ fn cell_written_twice_fails() {
     let dir = TempDir::new().unwrap();
     let message = failure(&sg13g2(&dir, case("cell_twice.lib")));
     assert!(
-        message.contains("sg13g2_inv_1: written twice (lines 21, 156)"),
+        message.contains("sg13g2_inv_1: written twice (lines 21, 155)"),
         "{message}"
     );
 
@@ -252,7 +257,7 @@ fn supply(dir: &TempDir, liberty: PathBuf) -> StatesArgs {
 #[test]
 fn cells_without_output_or_input_pass() {
     let dir = TempDir::new().unwrap();
-    let summary = states::main(&supply(&dir, case("supply.lib"))).unwrap();
+    let summary = leakage::main(&supply(&dir, case("supply.lib"))).unwrap();
     let states: Vec<(&str, &str)> = summary
         .compared
         .iter()
@@ -365,14 +370,14 @@ fn floor_holds_below_twenty_times_a_picoampere() {
 fn subckt_ports_follow_continuation_lines() {
     let netlist =
         "* cells\n.SUBCKT and2 A B\n* inner comment\n+ X VDD VSS w=1\nm1 X A VDD VDD p\n.ends\n";
-    let (line, ports) = states::subckt_ports(netlist, "and2").unwrap();
+    let (line, ports) = leakage::subckt_ports(netlist, "and2").unwrap();
     assert_eq!(line, 2);
     assert_eq!(ports, ["A", "B", "X", "VDD", "VSS"]);
 
-    let missing = states::subckt_ports(netlist, "or2").unwrap_err();
+    let missing = leakage::subckt_ports(netlist, "or2").unwrap_err();
     assert!(missing.contains("no `.subckt or2`"), "{missing}");
     let twice = format!("{netlist}{netlist}");
-    let duplicate = states::subckt_ports(&twice, "and2").unwrap_err();
+    let duplicate = leakage::subckt_ports(&twice, "and2").unwrap_err();
     assert!(
         duplicate.contains("more than once (lines 2, 8)"),
         "{duplicate}"

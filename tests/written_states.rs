@@ -4,7 +4,7 @@ use std::path::PathBuf;
 use acleak::kit::corner::Corner;
 use acleak::kit::{models, Kit};
 use acleak::liberty::view::Library;
-use acleak::verify::states::{self, StatesArgs};
+use acleak::verify::leakage::{self, StatesArgs};
 
 fn check(kit_name: &str, corner_name: &str) {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
@@ -25,7 +25,7 @@ fn check(kit_name: &str, corner_name: &str) {
     args.dir = Some(scratch.path().join("run"));
     args.osdi = kit.osdi.clone();
     args.max_ratio = Some(1.0);
-    let summary = states::main(&args).unwrap_or_else(|err| panic!("{kit_name} {corner_name}: {err:#}"));
+    let summary = leakage::main(&args).unwrap_or_else(|err| panic!("{kit_name} {corner_name}: {err:#}"));
     // every state of every written cell, nand3_1 among them
     let written = Library::read(&args.liberty).unwrap();
     let states: usize = written.cells.iter().map(|c| c.leakage.len()).sum();

@@ -1,3 +1,3 @@
 // Checks of written Liberty against simulations of their own
 
-pub mod states;
+pub mod leakage;

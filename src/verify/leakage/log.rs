@@ -1,0 +1,201 @@
+// Reading a deck's log and judging each state on its own stretch of it
+
+use std::collections::HashSet;
+
+use super::deck::CellRun;
+use super::plan::CellPlan;
+use super::RAIL_SHARE;
+
+// ngspice prints 1e38 and the like for a node it could not solve
+const LARGEST_VALUE: f64 = 1e30;
+
+// Lines of one state, between its begin and end markers
+#[derive(Debug, Default, Clone)]
+pub(super) struct StateLog {
+    begun: bool,
+    ended: bool,
+    plot: Option<String>,
+    lines: Vec<String>,
+}
+
+#[derive(Debug, Default, Clone)]
+pub(super) struct DeckLog {
+    states: Vec<StateLog>,
+    // lines outside every state, such as those of the circuit's parse
+    pub(super) outside: Vec<String>,
+    pub(super) done: bool,
+}
+
+pub(super) fn split_log(text: &str, count: usize) -> DeckLog {
+    let mut log = DeckLog {
+        states: vec![StateLog::default(); count],
+        ..DeckLog::default()
+    };
+    let mut current: Option<usize> = None;
+    for line in text.lines() {
+        let trimmed = line.trim();
+        if trimmed == "@done" {
+            log.done = true;
+            current = None;
+            continue;
+        }
+        if let Some(marker) = trimmed.strip_prefix("@state ") {
+            let mut words = marker.split_whitespace();
+            let index = words
+                .next()
+                .and_then(|word| word.parse::<usize>().ok())
+                .filter(|index| (1..=count).contains(index));
+            if let Some(index) = index {
+                let state = &mut log.states[index - 1];
+                match words.next() {
+                    Some("begin") => {
+                        state.begun = true;
+                        current = Some(index - 1);
+                    }
+                    Some("plot") => state.plot = words.next().map(str::to_string),
+                    Some("end") => {
+                        state.ended = true;
+                        current = None;
+                    }
+                    _ => state.lines.push(line.to_string()),
+                }
+                continue;
+            }
+        }
+        match current {
+            Some(index) => log.states[index].lines.push(line.to_string()),
+            None => log.outside.push(line.to_string()),
+        }
+    }
+    log
+}
+
+// Kept apart from spice::session::error_lines because a bug shared with the
+// characteriser would pass both. Any line here rejects the state, and a failed gmin or
+// source step counts even where a later aid found the point, because the reference has
+// no gmin ladder to fall back on.
+fn error_lines(lines: &[String]) -> Vec<String> {
+    const MARKS: [&str; 5] = [
+        "error:",
+        "simulation(s) aborted",
+        "stepping failed",
+        "timestep too small",
+        "doanalyses",
+    ];
+    lines
+        .iter()
+        .filter(|line| {
+            let lower = line.trim().to_ascii_lowercase();
+            lower.starts_with("error") || MARKS.iter().any(|mark| lower.contains(mark))
+        })
+        .map(|line| line.trim().to_string())
+        .collect()
+}
+
+// The first `Error` line is reported with the two lines after it, which name the
+// deck line and the cause.
+pub(super) fn error_context(lines: &[String]) -> Option<String> {
+    let errors = error_lines(lines);
+    let anchor = errors
+        .iter()
+        .find(|line| line.to_ascii_lowercase().starts_with("error"))
+        .or(errors.first())?;
+    let start = lines
+        .iter()
+        .position(|line| line.trim() == anchor.as_str())?;
+    let context: Vec<String> = lines[start..]
+        .iter()
+        .map(|line| line.trim())
+        .filter(|line| !line.is_empty() && !line.starts_with("Note:"))
+        .take(3)
+        .map(|line| match line.char_indices().nth(160) {
+            Some((cut, _)) => format!("{}...", &line[..cut]),
+            None => line.to_string(),
+        })
+        .collect();
+    Some(context.join(" | "))
+}
+
+fn state_values(state: &StateLog, vectors: &[String]) -> Result<Vec<f64>, String> {
+    vectors
+        .iter()
+        .map(|vector| {
+            let line = state
+                .lines
+                .iter()
+                .find(|line| {
+                    line.split_once(" = ")
+                        .is_some_and(|(name, _)| name.trim().eq_ignore_ascii_case(vector))
+                })
+                .ok_or_else(|| format!("ngspice printed no value of {vector}"))?;
+            let text = line.split_once(" = ").map_or("", |(_, value)| value.trim());
+            let value = text
+                .parse::<f64>()
+                .map_err(|_| format!("cannot read the value of {vector} in `{}`", line.trim()))?;
+            if !value.is_finite() || value.abs() >= LARGEST_VALUE {
+                return Err(format!("{vector} = {text} is not a solved value"));
+            }
+            Ok(value)
+        })
+        .collect()
+}
+
+pub(super) fn judge(
+    plan: &CellPlan,
+    index: usize,
+    run: &CellRun,
+    earlier_plots: &mut HashSet<String>,
+    vdd: f64,
+) -> Result<f64, String> {
+    if !run.deck_errors.is_empty() {
+        return Err(format!("the deck failed: {}", run.deck_errors.join("; ")));
+    }
+    let state = &run.log.states[index];
+    if !state.begun {
+        return Err("ngspice never reached this state".to_string());
+    }
+    if let Some(error) = error_context(&state.lines) {
+        return Err(format!("ngspice: {error}"));
+    }
+    let plot = state
+        .plot
+        .clone()
+        .ok_or("no plot was named after the .op")?;
+    if !earlier_plots.insert(plot.clone()) {
+        return Err(format!(
+            "the .op opened no plot of its own ({plot} is an earlier state's)"
+        ));
+    }
+    if !state.ended {
+        return Err("the log stops inside this state".to_string());
+    }
+
+    let values = state_values(state, &plan.vectors())?;
+    let (voltages, currents) = values.split_at(plan.outputs.len());
+    let plan_state = &plan.states[index];
+
+    for ((output, volts), rail) in plan.outputs.iter().zip(voltages).zip(&plan_state.rails) {
+        let Some(high) = rail else { continue };
+        let target = if *high { vdd } else { 0.0 };
+        if (volts - target).abs() > RAIL_SHARE * vdd {
+            return Err(format!(
+                "output {} at {volts:.4} V, off the {} rail that the function gives ({target} V within {:.3} V)",
+                output.port,
+                if *high { "high" } else { "low" },
+                RAIL_SHARE * vdd
+            ));
+        }
+    }
+
+    // ngspice counts a source's current positive into its + node
+    let power: f64 = -plan
+        .sources
+        .iter()
+        .zip(currents)
+        .map(|(source, amps)| plan.level(source, plan_state, vdd) * amps)
+        .sum::<f64>();
+    if power <= 0.0 {
+        return Err(format!("the reference power {power:e} W is not positive"));
+    }
+    Ok(power)
+}
