@@ -185,8 +185,8 @@ impl CellStates<'_> {
         format!("{name} {}", literals.join("&"))
     }
 
-    /// A group must hold in exactly one state, and every state must have exactly one
-    /// group. Each fault is one indented line naming the cell and the state.
+    /// Every group must hold in one state and every state must have one group. Each
+    /// fault is an indented line naming the cell and the state.
     pub(super) fn faults(&self) -> Vec<String> {
         let groups = &self.cell.leakage;
         let total = 1usize << self.inputs.len();
@@ -230,7 +230,6 @@ impl CellStates<'_> {
     }
 }
 
-/// Cells of the library written more than once, one indented line each.
 pub(super) fn repeated_cells(library: &Library) -> Vec<String> {
     let mut names: Vec<(&str, Vec<usize>)> = Vec::new();
     for cell in &library.cells {
