@@ -1,7 +1,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use acleak::verify::states::{self, bound, ratio, worst, Compared, StatesArgs};
+use acleak::verify::leakage::{self, bound, ratio, worst, Compared, StatesArgs};
 use tempfile::TempDir;
 
 const NAND3_LIB: &str = "sg13g2_nand3_1.lib";
@@ -51,7 +51,7 @@ fn nand3_with(dir: &TempDir, from: &str, to: &str) -> PathBuf {
 }
 
 fn failure(args: &StatesArgs) -> String {
-    match states::main(args) {
+    match leakage::main(args) {
         Ok(summary) => panic!(
             "the bench passed with worst ratio {}",
             summary.worst_ratio()
@@ -75,7 +75,7 @@ fn row(when: &str, ratio: f64) -> Compared {
 #[test]
 fn written_values_pass() {
     let dir = TempDir::new().unwrap();
-    let summary = states::main(&sg13g2(&dir, case(NAND3_LIB))).unwrap();
+    let summary = leakage::main(&sg13g2(&dir, case(NAND3_LIB))).unwrap();
     assert_eq!(summary.compared.len(), 8);
     assert!(summary.worst_ratio() < 1.0);
 }
@@ -96,7 +96,7 @@ fn value_past_its_bound_fails() {
 fn value_inside_its_bound_passes() {
     let dir = TempDir::new().unwrap();
     let args = sg13g2(&dir, nand3_with(&dir, NAND3_ABC, NAND3_ABC_INSIDE));
-    let summary = states::main(&args).unwrap();
+    let summary = leakage::main(&args).unwrap();
     assert_eq!(summary.worst.when, "A&B&C");
     assert!(summary.worst_ratio() > 0.85 && summary.worst_ratio() < 1.0);
 }
@@ -144,6 +144,153 @@ fn state_without_operating_point_fails() {
     let message = failure(&args);
     assert!(message.contains("1 of 2 states rejected"), "{message}");
     assert!(message.contains("relay A: ngspice: Error"), "{message}");
+}
+
+// States missing or written twice
+
+#[test]
+fn complete_library_passes() {
+    let dir = TempDir::new().unwrap();
+    let summary = leakage::main(&sg13g2(&dir, case("sg13g2_small.lib"))).unwrap();
+    let states: Vec<String> = summary
+        .compared
+        .iter()
+        .map(|row| format!("{} {}", row.cell, row.when))
+        .collect();
+    assert_eq!(
+        states,
+        [
+            "sg13g2_inv_1 !A",
+            "sg13g2_inv_1 A",
+            "sg13g2_nand2_1 !A&!B",
+            "sg13g2_nand2_1 A&!B",
+            "sg13g2_nand2_1 !A&B",
+            "sg13g2_nand2_1 A&B",
+            "sg13g2_nor2_1 !A&!B",
+            "sg13g2_nor2_1 A&!B",
+            "sg13g2_nor2_1 !A&B",
+            "sg13g2_nor2_1 A&B",
+        ]
+    );
+    assert!(summary.worst_ratio() < 1.0);
+}
+
+#[test]
+fn cut_library_names_every_missing_state() {
+    let dir = TempDir::new().unwrap();
+    let message = failure(&sg13g2(&dir, case("cut.lib")));
+    assert!(message.contains("cut.lib: "), "{message}");
+    let missing = [
+        "sg13g2_inv_1 A",
+        "sg13g2_nand2_1 A&!B",
+        "sg13g2_nand2_1 !A&B",
+        "sg13g2_nand2_1 A&B",
+        "sg13g2_nor2_1 A&!B",
+        "sg13g2_nor2_1 !A&B",
+        "sg13g2_nor2_1 A&B",
+    ];
+    for state in missing {
+        let line = format!("  {state}: no group covers it");
+        assert!(message.lines().any(|found| found == line), "{message}");
+    }
+    assert_eq!(
+        message.matches("no group covers it").count(),
+        7,
+        "{message}"
+    );
+}
+
+#[test]
+fn two_groups_on_one_state_fail() {
+    let dir = TempDir::new().unwrap();
+    let message = failure(&sg13g2(&dir, case("two_groups_one_state.lib")));
+    assert!(
+        message.contains(
+            "sg13g2_nand2_1 A&B: covered by 2 groups (\"A&B\" at line 47, \"B&A\" at line 52)"
+        ),
+        "{message}"
+    );
+    assert_eq!(message.matches("covered by").count(), 1, "{message}");
+}
+
+#[test]
+fn one_when_written_twice_fails() {
+    let dir = TempDir::new().unwrap();
+    let message = failure(&sg13g2(&dir, case("when_twice.lib")));
+    assert!(
+        message.contains(
+            "sg13g2_nand2_1 A&B: covered by 2 groups (\"A&B\" at line 47, \"A&B\" at line 52)"
+        ),
+        "{message}"
+    );
+}
+
+#[test]
+fn cell_written_twice_fails() {
+    let dir = TempDir::new().unwrap();
+    let message = failure(&sg13g2(&dir, case("cell_twice.lib")));
+    assert!(
+        message.contains("sg13g2_inv_1: written twice (lines 21, 155)"),
+        "{message}"
+    );
+
+    // even when another cell is checked
+    let mut args = sg13g2(&dir, case("cell_twice.lib"));
+    args.cells = vec!["sg13g2_nand2_1".to_string()];
+    let message = failure(&args);
+    assert!(message.contains("sg13g2_inv_1: written twice"), "{message}");
+}
+
+// Cells without an output or without an input
+
+fn supply(dir: &TempDir, liberty: PathBuf) -> StatesArgs {
+    StatesArgs {
+        header: Some(write(dir.path(), "header.sp", ".temp 25\n")),
+        netlist: Some(case("supply.sp")),
+        vdd: Some(1.2),
+        dir: Some(dir.path().join("run")),
+        max_ratio: Some(1.0),
+        ..StatesArgs::new(liberty)
+    }
+}
+
+#[test]
+fn cells_without_output_or_input_pass() {
+    let dir = TempDir::new().unwrap();
+    let summary = leakage::main(&supply(&dir, case("supply.lib"))).unwrap();
+    let states: Vec<(&str, &str)> = summary
+        .compared
+        .iter()
+        .map(|row| (row.cell.as_str(), row.when.as_str()))
+        .collect();
+    assert_eq!(
+        states,
+        [
+            ("bleeder", "!SHORT"),
+            ("bleeder", "SHORT"),
+            ("tiehi", ""),
+            ("decap", ""),
+        ]
+    );
+    assert!(summary.worst_ratio() < 1e-3, "{}", summary.worst_ratio());
+}
+
+#[test]
+fn cell_without_input_takes_one_group() {
+    let dir = TempDir::new().unwrap();
+    let text = fs::read_to_string(case("supply.lib")).unwrap();
+    let group = "    leakage_power () {\n      value : 720;\n      related_pg_pin : VDD;\n    }\n";
+    assert!(text.contains(group));
+    let twice = write(
+        dir.path(),
+        "supply.lib",
+        &text.replacen(group, &format!("{group}{group}"), 1),
+    );
+    let message = failure(&supply(&dir, twice));
+    assert!(
+        message.contains("decap: covered by 2 groups (no when at line 57, no when at line 61)"),
+        "{message}"
+    );
 }
 
 // Inputs
@@ -223,14 +370,14 @@ fn floor_holds_below_twenty_times_a_picoampere() {
 fn subckt_ports_follow_continuation_lines() {
     let netlist =
         "* cells\n.SUBCKT and2 A B\n* inner comment\n+ X VDD VSS w=1\nm1 X A VDD VDD p\n.ends\n";
-    let (line, ports) = states::subckt_ports(netlist, "and2").unwrap();
+    let (line, ports) = leakage::subckt_ports(netlist, "and2").unwrap();
     assert_eq!(line, 2);
     assert_eq!(ports, ["A", "B", "X", "VDD", "VSS"]);
 
-    let missing = states::subckt_ports(netlist, "or2").unwrap_err();
+    let missing = leakage::subckt_ports(netlist, "or2").unwrap_err();
     assert!(missing.contains("no `.subckt or2`"), "{missing}");
     let twice = format!("{netlist}{netlist}");
-    let duplicate = states::subckt_ports(&twice, "and2").unwrap_err();
+    let duplicate = leakage::subckt_ports(&twice, "and2").unwrap_err();
     assert!(
         duplicate.contains("more than once (lines 2, 8)"),
         "{duplicate}"
