@@ -104,13 +104,14 @@ fn main() -> ExitCode {
                 match run::characterise(&options) {
                     Ok(outcomes) => {
                         for outcome in outcomes {
+                            let target = if outcome.liberty.is_file() {
+                                format!("written to {}", outcome.liberty.display())
+                            } else {
+                                format!("in {} only, no library at this corner", outcome.results.display())
+                            };
                             println!(
-                                "{kit} {}: {} cells written to {} ({} workers, {} model loads)",
-                                outcome.corner,
-                                outcome.written,
-                                outcome.liberty.display(),
-                                outcome.workers,
-                                outcome.model_loads
+                                "{kit} {}: {} cells {target} ({} workers, {} model loads)",
+                                outcome.corner, outcome.written, outcome.workers, outcome.model_loads
                             );
                             if !outcome.skipped.is_empty() {
                                 let names: Vec<&str> = outcome.skipped.iter().map(|(cell, _)| cell.as_str()).collect();

@@ -268,7 +268,7 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
     let model = liberty::library(&kit.name, &corner, &prepared.shipped.header, &results.cells)
         .map_err(|e| anyhow!("{}: {e}", liberty_out.display()))?;
     let text = write::library(&model);
-    if !results.cells.is_empty() {
+    if !results.cells.is_empty() && kit.writes_library(corner_name) {
         write_atomic(&liberty_out, &text)?;
     }
     Ok(CornerOutcome {

@@ -60,6 +60,8 @@ struct SuppliesFile {
 #[serde(deny_unknown_fields)]
 struct SampleFile {
     corners: Vec<String>,
+    #[serde(default)]
+    left_out: Vec<String>,
     cells: Vec<String>,
 }
 
@@ -81,6 +83,8 @@ pub struct Kit {
     pub power_ports: Vec<String>,
     pub ground_ports: Vec<String>,
     pub sample_corners: Vec<String>,
+    /// corners that are characterised and audited but get no library
+    pub left_out_corners: Vec<String>,
     pub sample_cells: Vec<String>,
 }
 
@@ -155,6 +159,7 @@ impl Kit {
             power_ports: raw.supplies.power,
             ground_ports: raw.supplies.ground,
             sample_corners: raw.sample.corners,
+            left_out_corners: raw.sample.left_out,
             sample_cells: raw.sample.cells,
         })
     }
@@ -175,6 +180,10 @@ impl Kit {
             }
         }
         Ok(())
+    }
+
+    pub fn writes_library(&self, corner: &str) -> bool {
+        !self.left_out_corners.iter().any(|name| name == corner)
     }
 
     pub fn liberty(&self, corner: &str) -> PathBuf {
