@@ -282,13 +282,14 @@ fn failed_kit_check_removes_stale_liberty() {
 #[test]
 fn failed_run_keeps_corners_it_was_not_asked_for() {
     let project = Project::new();
-    let other = project.run(&["--kit", "sg13g2", "--corner", "slow_1p08V_125C", "--cell", "inv_1"]);
+    // typ_1p50V_25C is shipped but is no sample corner
+    let other = project.run(&["--kit", "sg13g2", "--corner", "typ_1p50V_25C", "--cell", "inv_1"]);
     assert!(other.status.success(), "good run failed:\n{}", String::from_utf8_lossy(&other.stderr));
     let sample = project.run(&["--kit", "sg13g2", "--cell", "inv_1"]);
     assert!(sample.status.success(), "good run failed:\n{}", String::from_utf8_lossy(&sample.stderr));
-    let slow = project.path().join("build/lib/sg13g2/slow_1p08V_125C/acleak_sg13g2_slow_1p08V_125C.lib");
+    let other_corner = project.path().join("build/lib/sg13g2/typ_1p50V_25C/acleak_sg13g2_typ_1p50V_25C.lib");
     let typical = project.path().join("build/lib/sg13g2/typ_1p20V_25C/acleak_sg13g2_typ_1p20V_25C.lib");
-    assert!(slow.is_file() && typical.is_file(), "good runs wrote {:?}", project.liberty_files());
+    assert!(other_corner.is_file() && typical.is_file(), "good runs wrote {:?}", project.liberty_files());
 
     // no --corner: the run is asked for the sample corners only
     let missing = project.path().join("models/missing.lib");
@@ -296,8 +297,8 @@ fn failed_run_keeps_corners_it_was_not_asked_for() {
     let bad = project.run(&["--kit", "sg13g2", "--cell", "inv_1"]);
     assert!(!bad.status.success(), "a run with a missing model library passed");
     assert!(!typical.exists(), "{} outlived the failed run", typical.display());
-    assert!(slow.is_file(), "the failed run removed {}, a corner it was not asked for", slow.display());
-    assert!(project.path().join("build/results/sg13g2/slow_1p08V_125C.json").is_file());
+    assert!(other_corner.is_file(), "the failed run removed {}, a corner it was not asked for", other_corner.display());
+    assert!(project.path().join("build/results/sg13g2/typ_1p50V_25C.json").is_file());
 }
 
 #[test]

@@ -37,8 +37,8 @@ pub struct CornerOutcome {
     pub failures: Vec<CellFailure>,
     pub model_loads: usize,
     pub workers: usize,
-    /// cells of an `--all` run left out, with the reason
-    pub skipped: Vec<(String, String)>,
+    /// cells of an `--all` run left out
+    pub skipped: Skipped,
 }
 
 /// Merged results of a corner, as written to `build/results/KIT/CORNER.json`.
@@ -102,8 +102,11 @@ pub fn unique_cells(kit: &Kit, asked: &[String]) -> Vec<String> {
     cells
 }
 
+/// Cells left out of a run, each with the reason.
+pub type Skipped = Vec<(String, String)>;
+
 /// Every cell of the shipped library at a corner that acleak can characterise, and the others with the reason.
-pub fn every_cell(kit: &Kit, corner_name: &str) -> Result<(Vec<String>, Vec<(String, String)>)> {
+pub fn every_cell(kit: &Kit, corner_name: &str) -> Result<(Vec<String>, Skipped)> {
     let shipped_path = kit.liberty(corner_name);
     if !shipped_path.is_file() {
         bail!("corner `{corner_name}` of kit {}: no shipped Liberty {}", kit.name, shipped_path.display());
