@@ -57,6 +57,9 @@ fn non_converging_state_is_rejected() {
     assert_eq!(output.failures.len(), 1);
     let reason = &output.failures[0].reason;
     assert!(reason.contains("failed on every gmin rung"), "{reason}");
+    for gmin in LADDER {
+        assert!(reason.contains(&format!("gmin {gmin:e}: ")), "no reason for rung {gmin:e}: {reason}");
+    }
 }
 
 #[test]

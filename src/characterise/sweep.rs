@@ -15,10 +15,6 @@ pub const RAIL_SHARE: f64 = 0.10;
 pub const GMIN_RELATIVE: f64 = 0.01;
 pub const GMIN_ABSOLUTE_AMPS: f64 = 1e-15;
 
-/// Sanity check of the source currents' sum: 1 fA or 0.1 % of the largest current.
-pub const SUM_ABSOLUTE_AMPS: f64 = 1e-15;
-pub const SUM_RELATIVE: f64 = 1e-3;
-
 pub fn rail_error(output: &str, expected: bool, voltage: f64, vdd: f64) -> Option<String> {
     let (rail, ok) = if expected {
         (vdd, voltage >= vdd * (1.0 - RAIL_SHARE))
@@ -31,12 +27,6 @@ pub fn rail_error(output: &str, expected: bool, voltage: f64, vdd: f64) -> Optio
 pub fn gmin_stable(power: f64, power_check: f64, vdd: f64) -> bool {
     let bound = (GMIN_RELATIVE * power.abs()).max(GMIN_ABSOLUTE_AMPS * vdd);
     (power_check - power).abs() < bound
-}
-
-pub fn current_sum_ok(currents: &BTreeMap<String, f64>) -> bool {
-    let sum: f64 = currents.values().sum();
-    let largest = currents.values().fold(0.0f64, |acc, c| acc.max(c.abs()));
-    sum.abs() <= SUM_ABSOLUTE_AMPS.max(SUM_RELATIVE * largest)
 }
 
 /// Power delivered at DC by the sources, from ngspice branch currents (positive into the source's + node).
@@ -114,17 +104,6 @@ mod tests {
         assert!(gmin_stable(1e-15, 1e-15 + 1.79e-15, 1.8));
         assert!(!gmin_stable(1e-15, 1e-15 + 1.81e-15, 1.8));
         assert!(!gmin_stable(1e-15 + 1.81e-15, 1e-15, 1.8));
-    }
-
-    #[test]
-    fn current_sum_limits() {
-        let currents = |values: &[f64]| -> BTreeMap<String, f64> {
-            values.iter().enumerate().map(|(i, v)| (format!("s{i}"), *v)).collect()
-        };
-        assert!(current_sum_ok(&currents(&[1e-9, -1e-9 + 0.99e-12])));
-        assert!(!current_sum_ok(&currents(&[1e-9, -1e-9 + 1.01e-12])));
-        assert!(current_sum_ok(&currents(&[1e-13, -1e-13 + 0.99e-15])));
-        assert!(!current_sum_ok(&currents(&[1e-13, -1e-13 + 1.01e-15])));
     }
 
     #[test]

@@ -153,7 +153,7 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
         }
 
         let mut pending = active.clone();
-        let mut reasons: BTreeMap<usize, String> = BTreeMap::new();
+        let mut reasons: BTreeMap<usize, Vec<String>> = BTreeMap::new();
         let mut carried: Option<Result<BTreeMap<usize, CellPoint>, String>> = None;
         for &gmin in LADDER.iter() {
             let first = match carried.take() {
@@ -171,7 +171,7 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
                         match accept(&live[i], index, gmin, &points[&i], &checks[&i]) {
                             Ok(state) => live[i].states.push(state),
                             Err(reason) => {
-                                reasons.insert(i, reason);
+                                reasons.entry(i).or_default().push(format!("gmin {gmin:e}: {reason}"));
                                 still.push(i);
                             }
                         }
@@ -179,7 +179,7 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
                 }
                 (Err(reason), _) | (_, Err(reason)) => {
                     for &i in &pending {
-                        reasons.insert(i, reason.clone());
+                        reasons.entry(i).or_default().push(format!("gmin {gmin:e}: {reason}"));
                     }
                     still = pending.clone();
                 }
@@ -194,11 +194,8 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
         for i in pending {
             let cell = &mut live[i];
             let when = states::when(&cell.job.inputs, index);
-            cell.failed = Some(format!(
-                "state {when} failed on every gmin rung up to {:e}: {}",
-                LADDER[LADDER.len() - 1],
-                reasons.get(&i).cloned().unwrap_or_default()
-            ));
+            let tried = reasons.remove(&i).unwrap_or_default();
+            cell.failed = Some(format!("state {when} failed on every gmin rung ({})", tried.join("; ")));
         }
     }
     Ok(())
@@ -225,17 +222,11 @@ fn accept(cell: &Live, index: usize, gmin: f64, point: &CellPoint, check: &CellP
         let expected = function.eval(&|name: &str| assignment.get(name).copied())?;
         let voltage = point.outputs[&output.name];
         if let Some(problem) = sweep::rail_error(&output.name, expected, voltage, cell.job.vdd) {
-            return Err(format!("{when}: {problem}"));
+            return Err(problem);
         }
     }
     if !sweep::gmin_stable(point.power, check.power, cell.job.vdd) {
-        return Err(format!(
-            "{when}: {:.6e} W at gmin {gmin:e} against {:.6e} W at ten times that",
-            point.power, check.power
-        ));
-    }
-    if !sweep::current_sum_ok(&point.currents) {
-        return Err(format!("{when}: source currents sum to {:e} A", point.currents.values().sum::<f64>()));
+        return Err(format!("{:.6e} W against {:.6e} W at ten times the gmin", point.power, check.power));
     }
     Ok(StateResult {
         index,
@@ -361,4 +352,61 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
         functions,
         log: log.to_string(),
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterise::job::OutputJob;
+    use crate::kit::corner::{Supply, SupplyRole};
+
+    fn inverter() -> CellJob {
+        let supply = |port: &str, role, voltage| Supply { port: port.to_string(), role, voltage };
+        CellJob {
+            name: "inv".to_string(),
+            subckt: String::new(),
+            ports: ["A", "VGND", "VPWR", "Y"].map(String::from).to_vec(),
+            inputs: vec!["A".to_string()],
+            outputs: vec![OutputJob { name: "Y".to_string(), function: "!A".to_string() }],
+            supplies: vec![supply("VGND", SupplyRole::Ground, 0.0), supply("VPWR", SupplyRole::Power, 1.8)],
+            supplies_from_pg_pin: true,
+            vdd: 1.8,
+            area: 1.0,
+        }
+    }
+
+    fn point(power: f64, currents: &[(&str, f64)], output: f64) -> CellPoint {
+        CellPoint {
+            power,
+            currents: currents.iter().map(|(port, current)| (port.to_string(), *current)).collect(),
+            outputs: [("Y".to_string(), output)].into(),
+        }
+    }
+
+    #[test]
+    fn large_current_sum_is_kept_not_refused() {
+        let job = inverter();
+        let (instance, voltages) = instance(0, &job);
+        let cell = Live {
+            job: &job,
+            instance,
+            functions: vec![parse_expr("!A").unwrap()],
+            voltages,
+            states: Vec::new(),
+            capacitance: Vec::new(),
+            failed: None,
+        };
+
+        // half of the VPWR current goes nowhere
+        let currents = [("A", 0.0), ("VGND", -0.5e-12), ("VPWR", 1e-12)];
+        let state = accept(&cell, 0, 1e-18, &point(1.8e-12, &currents, 1.8), &point(1.8e-12, &currents, 1.8)).unwrap();
+        assert!((state.current_sum - 0.5e-12).abs() < 1e-24, "{}", state.current_sum);
+        assert_eq!(state.gmin, 1e-18);
+
+        // the other checks still refuse
+        let low = point(1.8e-12, &currents, 0.9);
+        assert!(accept(&cell, 0, 1e-18, &low, &low).unwrap_err().contains("output Y"));
+        let moved = point(1.9e-12, &currents, 1.8);
+        assert!(accept(&cell, 0, 1e-18, &point(1.8e-12, &currents, 1.8), &moved).unwrap_err().contains("ten times the gmin"));
+    }
 }
