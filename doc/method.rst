@@ -43,10 +43,43 @@ ngspice's default gmin of 1e-12 hides leakage, so every state starts at gmin 1e-
      - within 10 % of the supply
    * - the same state at ten times the gmin
      - within 1 % or 1 fA times the supply voltage
-   * - the sum of the cell's source currents, a sanity check only
-     - within 1 fA or 0.1 % of the largest source current
 
-The rung of the check point is the first point of the next rung, so a climb costs one ``.op`` per rung. A state that fails the last rung makes the cell fail with its reasons and the worker's log, and the cell gets no value.
+The rung of the check point is the first point of the next rung, so a climb costs one ``.op`` per rung. A state that fails the last rung makes the cell fail with the reason from every rung and the worker's log, and the cell gets no value.
+
+The source currents of every state are also summed and kept in the results as ``current_sum``. The sum is a record, not a check. On small cells it is rounding of about 7e-17 A, but on large sky130 cells it reaches several femtoamperes and does not move with abstol, vntol or gmin. When we used it as a check it refused 17 of the 334 combinational sky130_fd_sc_hd cells on every rung.
+
+Where the sum goes
+~~~~~~~~~~~~~~~~~~
+
+We traced the sum on clkinv_16 ``!A`` at tt_025C_1v80. The cell has 24 pfet_01v8_hvt with their bulk on VPB and 16 nfet_01v8 on VNB, and with A low every pfet has drain, source and bulk at 1.8 V. The deck ``decks/clkinv16_residual.sp`` uses the kit's plain netlist and the ``tt`` section of the combined library, and gives every figure here::
+
+   ngspice -b decks/clkinv16_residual.sp
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - VPB delivers
+     - Sum into the cell
+     - P
+   * - as characterised
+     - 4.01 fA
+     - 3.94 fA
+     - 1.16525 pW
+   * - every potential 1.8 V lower
+     - 8.3e-22 A
+     - 0.23 fA
+     - 1.15774 pW
+   * - pfet body resistors at 50 kOhm
+     - 9.2e-19 A
+     - -0.08 fA
+     - 1.15802 pW
+
+The sum sits in the VPB source. The pfets report junction and substrate currents below 1e-22 A and no GIDL or gate current, so the n-well should carry nothing, yet VPB delivers 4.01 fA. The sky130 cards set ``rbodymod = 1``, which joins each bulk terminal to three internal body nodes through 50 Ohm resistors. Those 72 resistors put terms of about 36 mA (0.02 S times 1.8 V) into the VPB row of the matrix, and the solved branch current is their difference. The body nodes themselves sit only 4 to 7 double-precision steps (2.2e-16 V each) above VPB, which accounts for 0.45 fA through the resistors. The rest is rounding in the branch current. Moving every potential down by 1.8 V puts the n-well at 0 V, where those terms vanish, and raising the body resistors shrinks them a thousandfold. Neither change alters the physics of the state, and both remove the VPB current.
+
+VNB takes a real 160.4 fA. It is 10 fA from each of the 16 nfet junctions at Y, which is what BSIM4 falls back to for a junction with no area or perimeter, and the plain netlist gives none.
+
+The rounding enters P through the VPB term, so the written ``!A`` is 0.6 % above the shifted run. That is well inside the 5 % states bound, and a batch ``.op`` of the plain netlist reads the same 1.16525 pW because it solves the same matrix. We write P as ngspice gives it and keep the sum in the results, so a large one can still be found.
 
 Pin capacitance
 ---------------
