@@ -64,7 +64,6 @@ pub fn instance(index: usize, cell: &CellJob) -> (Instance, BTreeMap<String, f64
     (Instance { index, cell: cell.name.clone(), ports: cell.ports.clone(), sources }, voltages)
 }
 
-/// The worker deck of a job, for these cells and instances.
 pub fn deck_lines(job: &Job, cells: &[CellJob], instances: &[Instance]) -> Result<Vec<String>, String> {
     let subckts: Vec<String> = cells.iter().map(|c| c.subckt.clone()).collect();
     deck::render(
