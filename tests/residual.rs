@@ -2,7 +2,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use acleak::verify::states::{self, StatesArgs};
+use acleak::verify::leakage::{self as states, StatesArgs};
 use tempfile::TempDir;
 
 // Every one of these was refused on its source-current sum at every gmin rung
@@ -107,7 +107,7 @@ fn clkinv_16_low_input_matches_a_plain_op() {
     let row = summary.compared.iter().find(|r| r.when == "!A").expect("!A compared");
 
     // 5 % of the reference, or 1 fA times the supply where larger
-    let bound = (0.05 * row.reference_watts.abs()).max(1e-15 * VDD);
+    let bound = (0.05 * row.reference_watts.abs()).max(1e-15_f64 * VDD);
     let error = (row.acleak_watts - row.reference_watts).abs();
     assert!(row.reference_watts > 1e-12 && row.reference_watts < 2e-12, "reference {:e} W", row.reference_watts);
     assert!(error <= bound, "{:e} W written against {:e} W from the plain op", row.acleak_watts, row.reference_watts);
