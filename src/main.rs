@@ -110,7 +110,11 @@ fn main() -> ExitCode {
                             );
                             for failure in &outcome.failures {
                                 failed = true;
-                                eprintln!("{kit} {}: {} failed: {} (log {})", outcome.corner, failure.cell, failure.reason, failure.log);
+                                if failure.log.is_empty() {
+                                    eprintln!("{kit} {}: {} refused: {}", outcome.corner, failure.cell, failure.reason);
+                                } else {
+                                    eprintln!("{kit} {}: {} failed: {} (log {})", outcome.corner, failure.cell, failure.reason, failure.log);
+                                }
                             }
                         }
                     }

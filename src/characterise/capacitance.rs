@@ -129,6 +129,7 @@ mod tests {
         CellJob {
             name: "test".into(),
             subckt: String::new(),
+            used_subckts: Vec::new(),
             ports: vec![],
             inputs: inputs.iter().map(|s| s.to_string()).collect(),
             outputs: vec![OutputJob { name: "Y".into(), function: function.into() }],

@@ -15,6 +15,9 @@ pub struct OutputJob {
 pub struct CellJob {
     pub name: String,
     pub subckt: String,
+    /// kit subcircuits that `subckt` instantiates, each before its first user
+    #[serde(default)]
+    pub used_subckts: Vec<String>,
     pub ports: Vec<String>,
     pub inputs: Vec<String>,
     pub outputs: Vec<OutputJob>,

@@ -9,9 +9,9 @@ use super::results::{CellFailure, CellResult, WorkerOutput};
 use crate::kit::corner::{Corner, SupplyRole};
 use crate::kit::lef::Lef;
 use crate::kit::{models, Kit};
-use crate::liberty::view::Library;
+use crate::liberty::view::{CellView, Library};
 use crate::liberty::write;
-use crate::spice::netlist::Netlist;
+use crate::spice::netlist::{spice_number, Netlist, Subckt};
 
 /// A crashed single-cell worker is started again at most this often.
 pub const RESTARTS: usize = 2;
@@ -80,12 +80,14 @@ fn characterise_kit(options: &Options) -> Result<Vec<CornerOutcome>> {
     Ok(outcomes)
 }
 
-/// A corner ready to run: the shipped library, the corner, the job template and one job per cell.
+/// A corner ready to run: the shipped library, the corner, the job template, one job per cell
+/// that can run and the cells refused before any simulation.
 pub struct Prepared {
     pub shipped: Library,
     pub corner: Corner,
     pub base: Job,
     pub cells: Vec<CellJob>,
+    pub refused: Vec<CellFailure>,
 }
 
 /// What every corner of a kit reads: the worker deck template, the kit's netlist and its LEF.
@@ -120,8 +122,12 @@ fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String], sou
     }
     let model_lines = models::section_lines(&kit.model_library, &corner.section)?;
     let mut jobs = Vec::new();
+    let mut refused = Vec::new();
     for short in cells {
-        jobs.push(cell_job(kit, &corner, &shipped, &sources.netlist, &sources.lef, short)?);
+        match cell_job(kit, &corner, &shipped, &sources.netlist, &sources.lef, short) {
+            Ok(job) => jobs.push(job),
+            Err(reason) => refused.push(CellFailure { cell: kit.cell_name(short), reason, log: String::new() }),
+        }
     }
     let base = Job {
         kit: kit.name.clone(),
@@ -133,7 +139,7 @@ fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String], sou
         osdi: kit.osdi.clone(),
         cells: Vec::new(),
     };
-    Ok(Prepared { shipped, corner, base, cells: jobs })
+    Ok(Prepared { shipped, corner, base, cells: jobs, refused })
 }
 
 /// Results of a set of cells, after every retry.
@@ -208,8 +214,19 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
     let _ = std::fs::remove_file(&liberty_out);
 
     let prepared = prepare_with(&options.root, kit, corner_name, cells, sources)?;
-    eprintln!("{} {corner_name}: {} cells on {} workers", kit.name, cells.len(), options.jobs.clamp(1, cells.len().max(1)));
-    let mut merged = run_groups(&options.worker_exe, &prepared.base, prepared.cells, options.jobs)?;
+    let runnable = prepared.cells.len();
+    eprintln!(
+        "{} {corner_name}: {runnable} cells on {} workers, {} refused",
+        kit.name,
+        options.jobs.clamp(1, runnable.max(1)),
+        prepared.refused.len()
+    );
+    let mut merged = if runnable == 0 {
+        Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0 }
+    } else {
+        run_groups(&options.worker_exe, &prepared.base, prepared.cells, options.jobs)?
+    };
+    merged.failures.extend(prepared.refused);
 
     let order: BTreeMap<String, usize> = cells.iter().enumerate().map(|(i, c)| (kit.cell_name(c), i)).collect();
     merged.cells.sort_by_key(|c| order.get(&c.cell).copied().unwrap_or(usize::MAX));
@@ -241,44 +258,57 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
     })
 }
 
-fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, lef: &Lef, short: &str) -> Result<CellJob> {
+fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, lef: &Lef, short: &str) -> Result<CellJob, String> {
     let name = kit.cell_name(short);
     let view = shipped
         .cell(&name)
-        .ok_or_else(|| anyhow!("unknown cell `{short}`: {} has no cell {name}", shipped.file.display()))?;
-    let subckt = netlist.cell(&name)?;
-    let supplies = corner.supplies(kit, view, subckt)?;
+        .ok_or_else(|| format!("unknown cell `{short}`: {} has no cell {name}", shipped.file.display()))?;
+    if view.ff.is_some() || view.latch || view.statetable || view.pins.iter().any(|p| p.three_state.is_some()) {
+        return Err(format!("{name}: stored states and three-state outputs are not characterised yet"));
+    }
+    if let Some(reason) = multi_supply(view) {
+        return Err(format!("{}:{}: {name}: {reason}", shipped.file.display(), view.line));
+    }
+
+    let subckts = netlist.closure(&name).map_err(|e| e.to_string())?;
+    let subckt = *subckts.last().ok_or_else(|| format!("{name}: no subcircuit"))?;
+    let supplies = corner.supplies(kit, view, subckt).map_err(|e| e.to_string())?;
     let inputs: Vec<String> = view.pins.iter().filter(|p| p.direction == "input").map(|p| p.name.clone()).collect();
     let mut outputs = Vec::new();
     for pin in view.pins.iter().filter(|p| p.direction == "output") {
         let function = pin
             .function
             .clone()
-            .ok_or_else(|| anyhow!("{}:{}: output {} of {name} has no function", shipped.file.display(), pin.line, pin.name))?;
+            .ok_or_else(|| format!("{}:{}: output {} of {name} has no function", shipped.file.display(), pin.line, pin.name))?;
         outputs.push(OutputJob { name: pin.name.clone(), function });
     }
-    if outputs.is_empty() {
-        bail!("{}: cell {name} has no output pin", shipped.file.display());
+    if let Some(pin) = view.pins.iter().find(|p| p.direction != "input" && p.direction != "output") {
+        return Err(format!("{}:{}: pin {} of {name} has direction `{}`", shipped.file.display(), pin.line, pin.name, pin.direction));
     }
-    if view.ff.is_some() || view.latch || view.pins.iter().any(|p| p.three_state.is_some()) {
-        bail!("{name}: stored states and three-state outputs are not characterised yet");
-    }
+
+    // ports and Liberty pins must match both ways
     for port in &subckt.ports {
         let known = supplies.pins.iter().any(|s| &s.port == port) || view.pins.iter().any(|p| &p.name == port);
         if !known {
-            bail!("{}:{}: port {port} of {name} is neither a Liberty pin nor a supply", subckt.file.display(), subckt.line);
+            return Err(format!("{}:{}: port {port} of {name} is neither a Liberty pin nor a supply", subckt.file.display(), subckt.line));
         }
     }
+    if let Some(pin) = view.pins.iter().find(|p| !subckt.ports.contains(&p.name)) {
+        return Err(format!("{}:{}: pin {} of {name} is not a port of its subcircuit", shipped.file.display(), pin.line, pin.name));
+    }
+
     let vdd = supplies
         .pins
         .iter()
         .find(|s| s.role == SupplyRole::Power)
         .map(|s| s.voltage)
-        .ok_or_else(|| anyhow!("{name}: no primary power pin"))?;
-    let area = lef.area(&name).ok_or_else(|| anyhow!("{}: no MACRO {name}", kit.lef.display()))?;
+        .ok_or_else(|| format!("{name}: no primary power pin"))?;
+    let area = lef.area(&name).ok_or_else(|| format!("{}: no MACRO {name}", kit.lef.display()))?;
+    check_device_areas(&subckts, area)?;
     Ok(CellJob {
         name,
         subckt: subckt.render(),
+        used_subckts: subckts[..subckts.len() - 1].iter().map(|s| s.render()).collect(),
         ports: subckt.ports.clone(),
         inputs,
         outputs,
@@ -287,6 +317,45 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
         vdd,
         area,
     })
+}
+
+/// Why a cell has supplies in more than one domain, if it has: two power pins
+/// (`primary_power` or `backup_power`) with different `voltage_name`.
+pub fn multi_supply(view: &CellView) -> Option<String> {
+    let powers: Vec<(&str, &str)> = view
+        .pg_pins
+        .iter()
+        .filter(|pg| pg.pg_type == "primary_power" || pg.pg_type == "backup_power")
+        .map(|pg| (pg.name.as_str(), pg.voltage_name.as_deref().unwrap_or(&pg.name)))
+        .collect();
+    let (first, first_domain) = *powers.first()?;
+    let (other, other_domain) = *powers.iter().find(|(_, domain)| *domain != first_domain)?;
+    Some(format!(
+        "power pins {first} (voltage_name {first_domain}) and {other} (voltage_name {other_domain}) are separate supply domains; \
+         multi-supply cells are not characterised yet"
+    ))
+}
+
+/// A device drawn larger than its whole cell points at the netlist, not at the cell.
+/// ngspice takes a diode's `area` as written (its `scale` option does not apply), and the
+/// diode models of both kits read it in square microns, the unit of the LEF outline.
+pub fn check_device_areas(subckts: &[&Subckt], cell_area: f64) -> Result<(), String> {
+    let cell = subckts.last().map(|s| s.name.as_str()).unwrap_or_default();
+    for subckt in subckts {
+        for device in &subckt.devices {
+            let Some((_, text)) = device.params.iter().find(|(key, _)| key.eq_ignore_ascii_case("area")) else { continue };
+            let where_ = format!("{}:{}", subckt.file.display(), subckt.line);
+            let area = spice_number(text)
+                .ok_or_else(|| format!("{where_}: device {} of {}: cannot read area={text}", device.name, subckt.name))?;
+            if area > cell_area {
+                return Err(format!(
+                    "{where_}: device {} of {} has area={text}, which ngspice reads as {area:e} um^2, larger than the {cell_area} um^2 of cell {cell} in the LEF; the netlist's area is not in the unit the simulator reads",
+                    device.name, subckt.name
+                ));
+            }
+        }
+    }
+    Ok(())
 }
 
 fn spawn(worker_exe: &Path, job: &Job) -> Result<std::process::Child> {

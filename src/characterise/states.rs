@@ -9,11 +9,8 @@ pub fn count(inputs: &[String]) -> usize {
     1usize << inputs.len()
 }
 
-/// Complete `when` of a state, in the pin order given (`A&!B&C`).
+/// Complete `when` of a state, in the pin order given (`A&!B&C`); empty for a cell with no input.
 pub fn when(inputs: &[String], index: usize) -> String {
-    if inputs.is_empty() {
-        return "1".into();
-    }
     inputs
         .iter()
         .enumerate()

@@ -44,6 +44,15 @@ pub fn delivered_power(voltages: &BTreeMap<String, f64>, branch: &BTreeMap<Strin
     branch.iter().map(|(port, current)| -voltages.get(port).copied().unwrap_or(0.0) * current).sum()
 }
 
+/// A cell that draws nothing sums to -0 from negated zeros; it is reported as 0.
+fn plain_zero(value: f64) -> f64 {
+    if value == 0.0 {
+        0.0
+    } else {
+        value
+    }
+}
+
 /// One cell's reading at one operating point.
 #[derive(Debug, Clone)]
 pub struct CellPoint {
@@ -85,8 +94,8 @@ pub fn operating_point(
         for output in &cell.outputs {
             outputs.insert(output.name.clone(), session.scalar(&instance.node(&output.name)).map_err(|e| e.to_string())?);
         }
-        let power = delivered_power(voltages, &branch);
-        let currents = branch.into_iter().map(|(port, current)| (port, -current)).collect();
+        let power = plain_zero(delivered_power(voltages, &branch));
+        let currents = branch.into_iter().map(|(port, current)| (port, plain_zero(-current))).collect();
         points.push(CellPoint { power, currents, outputs });
     }
     Ok(points)

@@ -66,7 +66,14 @@ pub fn instance(index: usize, cell: &CellJob) -> (Instance, BTreeMap<String, f64
 
 /// The worker deck of a job, for these cells and instances.
 pub fn deck_lines(job: &Job, cells: &[CellJob], instances: &[Instance]) -> Result<Vec<String>, String> {
-    let subckts: Vec<String> = cells.iter().map(|c| c.subckt.clone()).collect();
+    // a subcircuit that several cells use goes in once
+    let mut subckts: Vec<String> = Vec::new();
+    for text in cells.iter().flat_map(|c| c.used_subckts.iter().chain(std::iter::once(&c.subckt))) {
+        let heading = text.lines().next().unwrap_or_default();
+        if !subckts.iter().any(|s| s.lines().next().unwrap_or_default() == heading) {
+            subckts.push(text.clone());
+        }
+    }
     deck::render(
         &job.template,
         &DeckInput {

@@ -50,6 +50,8 @@ pub struct CellView {
     pub pins: Vec<PinView>,
     pub ff: Option<FfView>,
     pub latch: bool,
+    #[serde(default)]
+    pub statetable: bool,
     pub leakage: Vec<LeakageView>,
     pub cell_leakage_power: Option<f64>,
     pub line: usize,
@@ -350,6 +352,7 @@ impl Reader<'_> {
             pins,
             ff,
             latch: cell.groups_of("latch").next().is_some(),
+            statetable: cell.groups_of("statetable").next().is_some(),
             leakage,
             cell_leakage_power: self.optional_number(cell, "cell_leakage_power")?,
             line: cell.line,

@@ -118,7 +118,10 @@ fn write_cell(out: &mut String, cell: &CellResult, corner: &Corner) -> Result<()
     }
     for state in &cell.states {
         let _ = writeln!(out, "    leakage_power () {{");
-        let _ = writeln!(out, "      when : \"{}\";", state.when);
+        // a cell with no input has one state and no condition
+        if !state.when.is_empty() {
+            let _ = writeln!(out, "      when : \"{}\";", state.when);
+        }
         let _ = writeln!(out, "      value : {};", number(state.power / unit));
         let _ = writeln!(out, "      related_pg_pin : {};", power.port);
         let _ = writeln!(out, "    }}");

@@ -9,6 +9,8 @@ pub enum NetlistError {
     Format { file: PathBuf, line: usize, message: String },
     #[error("{file}: no subcircuit `{name}`")]
     NoCell { file: PathBuf, name: String },
+    #[error("{file}:{line}: subcircuit `{name}` instantiates itself through {path}")]
+    Cycle { file: PathBuf, line: usize, name: String, path: String },
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -115,6 +117,74 @@ impl Netlist {
     pub fn cell(&self, name: &str) -> Result<&Subckt, NetlistError> {
         self.subckts.get(name).ok_or_else(|| NetlistError::NoCell { file: self.file.clone(), name: name.into() })
     }
+
+    /// The cell and every subcircuit of this file that it instantiates, at any depth, each once
+    /// and before its first user. X devices naming no subcircuit here belong to the models.
+    pub fn closure(&self, name: &str) -> Result<Vec<&Subckt>, NetlistError> {
+        let mut order = Vec::new();
+        self.visit(self.cell(name)?, &mut Vec::new(), &mut order)?;
+        Ok(order)
+    }
+
+    fn visit<'a>(&'a self, subckt: &'a Subckt, path: &mut Vec<String>, order: &mut Vec<&'a Subckt>) -> Result<(), NetlistError> {
+        if order.iter().any(|done| done.name == subckt.name) {
+            return Ok(());
+        }
+        if path.contains(&subckt.name) {
+            path.push(subckt.name.clone());
+            return Err(NetlistError::Cycle {
+                file: subckt.file.clone(),
+                line: subckt.line,
+                name: subckt.name.clone(),
+                path: path.join(" > "),
+            });
+        }
+        path.push(subckt.name.clone());
+        for device in &subckt.devices {
+            if device.name.to_ascii_lowercase().starts_with('x') {
+                if let Some(inner) = self.subckts.get(&device.model) {
+                    self.visit(inner, path, order)?;
+                }
+            }
+        }
+        path.pop();
+        order.push(subckt);
+        Ok(())
+    }
+}
+
+/// A SPICE number with its scale suffix (`4.347e+11`, `870000u`, `1.2meg`); None for an expression.
+pub fn spice_number(text: &str) -> Option<f64> {
+    let lower = text.trim().to_ascii_lowercase();
+    let end = lower
+        .char_indices()
+        .find(|&(index, c)| {
+            !(c.is_ascii_digit() || c == '.' || c == '+' || c == '-' || (c == 'e' && lower[index + 1..].starts_with(|n: char| n.is_ascii_digit() || n == '+' || n == '-')))
+        })
+        .map(|(index, _)| index)
+        .unwrap_or(lower.len());
+    let mantissa: f64 = lower[..end].parse().ok()?;
+    let suffix = &lower[end..];
+    let factor = if suffix.starts_with("meg") {
+        1e6
+    } else if suffix.starts_with("mil") {
+        25.4e-6
+    } else {
+        match suffix.chars().next() {
+            None => 1.0,
+            Some('t') => 1e12,
+            Some('g') => 1e9,
+            Some('k') => 1e3,
+            Some('m') => 1e-3,
+            Some('u') => 1e-6,
+            Some('n') => 1e-9,
+            Some('p') => 1e-12,
+            Some('f') => 1e-15,
+            Some('a') => 1e-18,
+            Some(_) => return None,
+        }
+    };
+    Some(mantissa * factor)
 }
 
 fn parse_device(words: &[&str]) -> Result<Device, String> {

@@ -965,8 +965,9 @@ fn judge(
         .zip(currents)
         .map(|(source, amps)| plan.level(source, plan_state, vdd) * amps)
         .sum::<f64>();
-    if power <= 0.0 {
-        return Err(format!("the reference power {power:e} W is not positive"));
+    // exactly zero is a real answer (a tie cell draws nothing); a negative sum is not
+    if power < 0.0 || !power.is_finite() {
+        return Err(format!("the reference power {power:e} W is negative or not a number"));
     }
     Ok(power)
 }
