@@ -348,8 +348,10 @@ pub fn check_device_areas(subckts: &[&Subckt], cell_area: f64) -> Result<(), Str
             let area = spice_number(text)
                 .ok_or_else(|| format!("{where_}: device {} of {}: cannot read area={text}", device.name, subckt.name))?;
             if area > cell_area {
+                let outline = (cell_area * 1e6).round() / 1e6;
                 return Err(format!(
-                    "{where_}: device {} of {} has area={text}, which ngspice reads as {area:e} um^2, larger than the {cell_area} um^2 of cell {cell} in the LEF; the netlist's area is not in the unit the simulator reads",
+                    "{where_}: device {} of {} has area={text}, which ngspice takes as {area:e} um^2 with no scale, \
+                     larger than the {outline} um^2 of cell {cell} in the LEF, so the netlist's area is not in the unit the model reads",
                     device.name, subckt.name
                 ));
             }

@@ -41,4 +41,11 @@ mod tests {
         assert!(assignment(&inputs, 6)["B"]);
         assert!(!assignment(&inputs, 6)["A"]);
     }
+
+    #[test]
+    fn no_input_is_one_state_without_condition() {
+        assert_eq!(count(&[]), 1);
+        assert_eq!(when(&[], 0), "");
+        assert!(assignment(&[], 0).is_empty());
+    }
 }

@@ -245,3 +245,31 @@ impl Subckt {
         out
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn numbers_with_suffixes() {
+        assert_eq!(spice_number("4.347e+11"), Some(4.347e11));
+        assert_eq!(spice_number("2"), Some(2.0));
+        assert!((spice_number("870000u").unwrap() - 0.87).abs() < 1e-12);
+        assert!((spice_number("1.2meg").unwrap() - 1.2e6).abs() < 1e-6);
+        assert!((spice_number("0.4347p").unwrap() - 0.4347e-12).abs() < 1e-24);
+        assert!((spice_number("3.5e-2m").unwrap() - 3.5e-5).abs() < 1e-18);
+        assert_eq!(spice_number("{w*l}"), None);
+        assert_eq!(spice_number("0.43x7"), None);
+        assert_eq!(spice_number(""), None);
+    }
+
+    #[test]
+    fn closure_puts_each_subcircuit_once_before_its_users() {
+        let text = ".subckt top A\nX1 A m mid\nX2 m n mid\nX3 n leaf\nX4 n 0 nfet\n.ends\n\
+                    .subckt mid A B\nX1 A leaf\n.ends\n.subckt leaf A\n.ends\n";
+        let netlist = Netlist::parse(text, Path::new("tree.spice")).unwrap();
+        let order: Vec<&str> = netlist.closure("top").unwrap().iter().map(|s| s.name.as_str()).collect();
+        assert_eq!(order, ["leaf", "mid", "top"]);
+        assert!(matches!(netlist.closure("none"), Err(NetlistError::NoCell { .. })));
+    }
+}

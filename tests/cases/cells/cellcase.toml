@@ -1,0 +1,18 @@
+# Small cells on the sky130 devices, for the cells beyond logic gates
+name = "cellcase"
+signoff_kit = "sky130hd"
+cell_prefix = "cc_"
+library_prefix = "cells_"
+netlist = "tests/cases/cells/cells.spice"
+lef = "tests/cases/cells/cells.lef"
+verilog = "tests/cases/cells/cells.spice"
+liberty = "tests/cases/cells/cells_{corner}.lib"
+
+[models]
+library = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+osdi = []
+sections = { tt = "tt" }
+
+[sample]
+corners = ["tt_025C_1v80"]
+cells = ["inv", "tie", "hold", "diode", "buf4"]
