@@ -48,7 +48,7 @@ pub fn run(job: &Job) -> WorkerOutput {
                 }
             }
         }
-        Err(reason) => output.group_error = Some(format!("{reason} (log {log_name})")),
+        Err(reason) => output.group_error = Some(reason),
     }
     output
 }
