@@ -62,3 +62,58 @@ Liberty
 -------
 
 The library has the shipped header's units, ``operating_conditions`` and ``voltage_map``, and per cell the LEF area, the ``pg_pin`` groups, the pins with their functions and measured capacitance, and one ``leakage_power`` group per state. Each ``when`` names every input, so the groups are complete and disjoint. ``related_pg_pin`` is the primary power pin, because OpenSTA weights conditional groups by the probability of their ``when`` and split groups would count a state twice. ``cell_leakage_power`` is the mean of the states.
+
+Cells of every kind
+-------------------
+
+A cell has one state per combination of its inputs, whether or not it has an output. sky130 ``diode_2`` and ``lpflow_bleeder_1`` have one input and no output, so each has two states, and the input still gets a capacitance. A cell with no input (decap, fill and tie cells, ``macro_sparecell``) has one state, which is written as a single ``leakage_power`` group without ``when``. Outputs with constant functions (``conb_1`` HI is ``1`` and LO is ``0``) are checked at their rails like any other output.
+
+A state can draw exactly nothing. ``conb_1`` holds its outputs through resistors with no load, so every source current is 0 A and the state is written and reported as 0. A sum of negated zeros is stored as 0, not -0. Nothing in the characteriser divides by a state's power, and the states bench measures against a bound with a floor, so a zero is never a divisor.
+
+A cell whose subcircuit instantiates other cells of the kit netlist (``macro_sparecell`` uses ``nand2_2``, ``nor2_2``, ``inv_2`` and ``conb_1``) brings them into the deck. Every subcircuit that a worker's cells need goes in once, before its first user, and a subcircuit that contains itself is refused.
+
+A cell that cannot be characterised is refused on its own, with its reason, before any simulation. The rest of the corner runs, and the command exits non-zero. A cell is refused when
+
+* the shipped Liberty has no such cell, or the cell has an ``ff``, ``latch`` or ``statetable`` group, a three-state pin or an ``inout`` pin,
+* it has two power pins (``primary_power`` or ``backup_power``) with different ``voltage_name``, because the input levels and the related power pin then depend on the domain (sky130 level shifters and the KAPWR cells),
+* its subcircuit ports and Liberty pins differ, or
+* a device in it, or in a subcircuit it uses, has an ``area`` larger than the cell's own outline in the LEF.
+
+The last rule catches a netlist whose area is written in another unit, as in ``diode_2`` below.
+
+Diode area in the sky130 netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``diode_2`` contains one device, ``XD0 VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 perim=2.64e+06 area=4.347e+11``. The model passes ``area`` to a level 3 diode whose saturation current is ``js = 2.75e-15`` per unit of area. We ran the device alone at tt, 25 °C, reverse biased at 1.8 V:
+
+.. code-block:: sh
+
+   cat > diode_2.sp <<END
+   * diode_2 device alone
+   .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+   .temp 25
+   .option gmin=1e-18 abstol=1e-15 reltol=1e-4
+   xd vnb dio sky130_fd_pr__diode_pw2nd_05v5 area=4.347e+11 perim=2.64e+06
+   vnb vnb 0 0
+   vd dio 0 1.8
+   .control
+   op
+   print -vd#branch
+   .endc
+   .end
+   END
+   ngspice -b diode_2.sp
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device parameters
+     - Current from the 1.8 V source
+   * - ``area=4.347e+11 perim=2.64e+06`` (as the netlist writes them)
+     - 6.917e-4 A
+   * - ``area=0.4347 perim=2.64``
+     - 1.474e-15 A
+
+The current is proportional to the number written, so ngspice 45 takes the area as written. A plain level 3 diode (``js=1e-3``, ``area=1``) draws the same 1.000e-3 A with and without ``.option scale=1e-6``, which shows that ngspice applies no ``scale`` to a diode's area. The sky130 decks still need ``.option scale=1.0u`` for the MOS devices, whose widths the same netlist writes with a factor of 1e6 and a ``u`` suffix (``w=870000u`` reads as 0.87 and is scaled to 0.87 µm).
+
+The diode area carries the same factor per length, so 1e12 for an area, but no suffix. 4.347e+11 is the drawn 0.4347 µm² in units of 1e-12 µm², and ngspice reads 1e12 times the area that the model expects. The diode is then larger than the whole cell (2.5024 µm² in the LEF), which is how acleak recognises the case, and ``diode_2`` is refused with the device, its area and the cell area in the reason. Written as ``area=0.4347 perim=2.64`` the device draws 1.474 fA, or 2.65 fW at 1.8 V. We do not write that figure, because the netlist is the kit's and acleak does not edit it.
