@@ -331,8 +331,8 @@ pub fn multi_supply(view: &CellView) -> Option<String> {
     let (first, first_domain) = *powers.first()?;
     let (other, other_domain) = *powers.iter().find(|(_, domain)| *domain != first_domain)?;
     Some(format!(
-        "power pins {first} (voltage_name {first_domain}) and {other} (voltage_name {other_domain}) are separate supply domains; \
-         multi-supply cells are not characterised yet"
+        "power pins {first} (voltage_name {first_domain}) and {other} (voltage_name {other_domain}) are separate supply domains, \
+         and multi-supply cells are not characterised yet"
     ))
 }
 

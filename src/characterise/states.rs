@@ -9,7 +9,7 @@ pub fn count(inputs: &[String]) -> usize {
     1usize << inputs.len()
 }
 
-/// Complete `when` of a state, in the pin order given (`A&!B&C`); empty for a cell with no input.
+/// Complete `when` of a state in the pin order given (`A&!B&C`), empty for a cell with no input.
 pub fn when(inputs: &[String], index: usize) -> String {
     inputs
         .iter()

@@ -44,7 +44,7 @@ pub fn delivered_power(voltages: &BTreeMap<String, f64>, branch: &BTreeMap<Strin
     branch.iter().map(|(port, current)| -voltages.get(port).copied().unwrap_or(0.0) * current).sum()
 }
 
-/// A cell that draws nothing sums to -0 from negated zeros; it is reported as 0.
+/// A cell that draws nothing sums negated zeros to -0, which is reported as 0.
 fn plain_zero(value: f64) -> f64 {
     if value == 0.0 {
         0.0

@@ -153,7 +153,7 @@ impl Netlist {
     }
 }
 
-/// A SPICE number with its scale suffix (`4.347e+11`, `870000u`, `1.2meg`); None for an expression.
+/// A SPICE number with its scale suffix (`870000u`, `1.2meg`), or None for an expression.
 pub fn spice_number(text: &str) -> Option<f64> {
     let lower = text.trim().to_ascii_lowercase();
     let end = lower

@@ -965,7 +965,7 @@ fn judge(
         .zip(currents)
         .map(|(source, amps)| plan.level(source, plan_state, vdd) * amps)
         .sum::<f64>();
-    // exactly zero is a real answer (a tie cell draws nothing); a negative sum is not
+    // A tie cell draws exactly nothing, so zero is a real answer. A negative sum is not.
     if power < 0.0 || !power.is_finite() {
         return Err(format!("the reference power {power:e} W is negative or not a number"));
     }
