@@ -9,11 +9,8 @@ pub fn count(inputs: &[String]) -> usize {
     1usize << inputs.len()
 }
 
-/// Complete `when` of a state, in the pin order given (`A&!B&C`).
+/// Complete `when` of a state in the pin order given (`A&!B&C`), empty for a cell with no input.
 pub fn when(inputs: &[String], index: usize) -> String {
-    if inputs.is_empty() {
-        return "1".into();
-    }
     inputs
         .iter()
         .enumerate()
@@ -43,5 +40,12 @@ mod tests {
         assert_eq!(unique.len(), 8);
         assert!(assignment(&inputs, 6)["B"]);
         assert!(!assignment(&inputs, 6)["A"]);
+    }
+
+    #[test]
+    fn no_input_is_one_state_without_condition() {
+        assert_eq!(count(&[]), 1);
+        assert_eq!(when(&[], 0), "");
+        assert!(assignment(&[], 0).is_empty());
     }
 }

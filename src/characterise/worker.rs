@@ -48,7 +48,7 @@ pub fn run(job: &Job) -> WorkerOutput {
                 }
             }
         }
-        Err(reason) => output.group_error = Some(format!("{reason} (log {log_name})")),
+        Err(reason) => output.group_error = Some(reason),
     }
     output
 }
@@ -65,7 +65,14 @@ pub fn instance(index: usize, cell: &CellJob) -> (Instance, BTreeMap<String, f64
 }
 
 pub fn deck_lines(job: &Job, cells: &[CellJob], instances: &[Instance]) -> Result<Vec<String>, String> {
-    let subckts: Vec<String> = cells.iter().map(|c| c.subckt.clone()).collect();
+    // a subcircuit that several cells use goes in once
+    let mut subckts: Vec<String> = Vec::new();
+    for text in cells.iter().flat_map(|c| c.used_subckts.iter().chain(std::iter::once(&c.subckt))) {
+        let heading = text.lines().next().unwrap_or_default();
+        if !subckts.iter().any(|s| s.lines().next().unwrap_or_default() == heading) {
+            subckts.push(text.clone());
+        }
+    }
     deck::render(
         &job.template,
         &DeckInput {
@@ -227,6 +234,10 @@ fn accept(cell: &Live, index: usize, gmin: f64, point: &CellPoint, check: &CellP
     if !sweep::gmin_stable(point.power, check.power, cell.job.vdd) {
         return Err(format!("{:.6e} W against {:.6e} W at ten times the gmin", point.power, check.power));
     }
+    // rounding of either sign below the resolution is kept as simulated; a cell never delivers power
+    if point.power < -sweep::GMIN_ABSOLUTE_AMPS * cell.job.vdd {
+        return Err(format!("{:.6e} W is negative beyond the resolution of {:e} W", point.power, sweep::GMIN_ABSOLUTE_AMPS * cell.job.vdd));
+    }
     Ok(StateResult {
         index,
         when,
@@ -364,6 +375,7 @@ mod tests {
         CellJob {
             name: "inv".to_string(),
             subckt: String::new(),
+            used_subckts: Vec::new(),
             ports: ["A", "VGND", "VPWR", "Y"].map(String::from).to_vec(),
             inputs: vec!["A".to_string()],
             outputs: vec![OutputJob { name: "Y".to_string(), function: "!A".to_string() }],
@@ -407,5 +419,27 @@ mod tests {
         assert!(accept(&cell, 0, 1e-18, &low, &low).unwrap_err().contains("output Y"));
         let moved = point(1.9e-12, &currents, 1.8);
         assert!(accept(&cell, 0, 1e-18, &point(1.8e-12, &currents, 1.8), &moved).unwrap_err().contains("ten times the gmin"));
+    }
+
+    #[test]
+    fn negative_power_past_the_resolution_is_refused() {
+        let job = inverter();
+        let (instance, voltages) = instance(0, &job);
+        let cell = Live {
+            job: &job,
+            instance,
+            functions: vec![parse_expr("!A").unwrap()],
+            voltages,
+            states: Vec::new(),
+            capacitance: Vec::new(),
+            failed: None,
+        };
+        let currents = [("A", 0.0), ("VGND", 0.0), ("VPWR", 0.0)];
+
+        // resolution at 1.8 V is 1.8 fW
+        let inside = point(-1.79e-15, &currents, 1.8);
+        assert_eq!(accept(&cell, 0, 1e-18, &inside, &inside).unwrap().power, -1.79e-15);
+        let beyond = point(-1.81e-15, &currents, 1.8);
+        assert!(accept(&cell, 0, 1e-18, &beyond, &beyond).unwrap_err().contains("negative"));
     }
 }

@@ -45,6 +45,15 @@ struct ModelsFile {
     #[serde(default)]
     osdi: Vec<String>,
     sections: BTreeMap<String, String>,
+    #[serde(default)]
+    extra: Vec<ExtraFile>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ExtraFile {
+    library: String,
+    sections: BTreeMap<String, String>,
 }
 
 #[derive(Debug, Clone, Default, Deserialize)]
@@ -80,6 +89,8 @@ pub struct Kit {
     pub model_library: PathBuf,
     pub osdi: Vec<PathBuf>,
     pub sections: BTreeMap<String, String>,
+    /// further model libraries whose sections the cells need (sg13g2's antenna diodes)
+    pub extra_models: Vec<(PathBuf, BTreeMap<String, String>)>,
     pub power_ports: Vec<String>,
     pub ground_ports: Vec<String>,
     pub sample_corners: Vec<String>,
@@ -143,6 +154,10 @@ impl Kit {
         if raw.models.sections.is_empty() {
             return Err(KitError::Format { file: file.to_path_buf(), message: "models.sections is empty".into() });
         }
+        let mut extra_models = Vec::new();
+        for extra in &raw.models.extra {
+            extra_models.push((path(&extra.library)?, extra.sections.clone()));
+        }
         Ok(Kit {
             name: raw.name,
             file: file.to_path_buf(),
@@ -156,6 +171,7 @@ impl Kit {
             model_library: path(&raw.models.library)?,
             osdi,
             sections: raw.models.sections,
+            extra_models,
             power_ports: raw.supplies.power,
             ground_ports: raw.supplies.ground,
             sample_corners: raw.sample.corners,
@@ -173,6 +189,9 @@ impl Kit {
         ];
         for osdi in &self.osdi {
             wanted.push(("OSDI model", osdi));
+        }
+        for (library, _) in &self.extra_models {
+            wanted.push(("model library", library));
         }
         for (what, path) in wanted {
             if !path.is_file() {
@@ -201,6 +220,20 @@ impl Kit {
 
     pub fn short_name<'a>(&self, cell: &'a str) -> &'a str {
         cell.strip_prefix(self.cell_prefix.as_str()).unwrap_or(cell)
+    }
+
+    /// Model lines of a corner: the main section expanded, then each further library's section.
+    pub fn model_lines(&self, corner: &str) -> Result<Vec<String>, KitError> {
+        let key = corner.split('_').next().unwrap_or(corner);
+        let mut lines = models::section_lines(&self.model_library, self.section(corner)?).map_err(|e| KitError::Other(e.to_string()))?;
+        for (library, sections) in &self.extra_models {
+            let section = sections.get(key).ok_or_else(|| KitError::Format {
+                file: self.file.clone(),
+                message: format!("corner `{corner}`: {} has no section for `{key}`", library.display()),
+            })?;
+            lines.extend(models::section_lines(library, section).map_err(|e| KitError::Other(e.to_string()))?);
+        }
+        Ok(lines)
     }
 
     /// Model section for a corner name such as `tt_025C_1v80` or `typ_1p20V_25C`.

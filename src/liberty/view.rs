@@ -50,6 +50,7 @@ pub struct CellView {
     pub pins: Vec<PinView>,
     pub ff: Option<FfView>,
     pub latch: bool,
+    #[serde(default)]
     pub statetable: bool,
     pub leakage: Vec<LeakageView>,
     pub cell_leakage_power: Option<f64>,
