@@ -2,6 +2,7 @@
 use std::path::{Path, PathBuf};
 
 use acleak::characterise::job::{CellJob, Job};
+use acleak::characterise::liberty;
 use acleak::characterise::results::CellResult;
 use acleak::characterise::run::{self, check_device_areas, multi_supply, prepare, Options, Prepared};
 use acleak::characterise::worker;
@@ -79,7 +80,7 @@ fn cells_without_inputs_have_one_state() {
     assert!(hold.functions.is_empty());
 
     // one leakage group, with no `when`
-    let text = write::library(&write::Units { header: &shipped, corner: &corner }, "cellcase", &cells).unwrap();
+    let text = write::library(&liberty::library("cellcase", &corner, &shipped, &cells).unwrap());
     let file = scratch.path().join("written.lib");
     std::fs::write(&file, &text).unwrap();
     let written = Library::read(&file).unwrap();
@@ -106,7 +107,7 @@ fn zero_draw_is_written_as_zero() {
     assert!(json.contains("\"power\":0.0"), "{json}");
     assert!(!json.contains("-0.0"), "{json}");
 
-    let text = write::library(&write::Units { header: &shipped, corner: &corner }, "cellcase", &cells).unwrap();
+    let text = write::library(&liberty::library("cellcase", &corner, &shipped, &cells).unwrap());
     assert!(text.contains("cell_leakage_power : 0;"), "{text}");
     assert!(text.contains("value : 0;"), "{text}");
 }
@@ -284,12 +285,13 @@ fn refused_cells_leave_the_others_running() {
         cells: names(&["nosuch", "inv", "diode_over", "shift", "tie"]),
         jobs: 2,
         worker_exe: worker_exe().to_path_buf(),
+        all: false,
     };
     let outcomes = run::characterise(&options).unwrap();
     let outcome = &outcomes[0];
     let refused: Vec<&str> = outcome.failures.iter().map(|f| f.cell.as_str()).collect();
     assert_eq!(refused, ["cc_nosuch", "cc_diode_over", "cc_shift"]);
-    assert!(outcome.failures[0].reason.contains("unknown cell `nosuch`"), "{}", outcome.failures[0].reason);
+    assert!(outcome.failures[0].reason.contains("unknown cell `cc_nosuch`"), "{}", outcome.failures[0].reason);
     assert_eq!(outcome.written, 2);
     let written = Library::read(&outcome.liberty).unwrap();
     let cells: Vec<&str> = written.cells.iter().map(|c| c.name.as_str()).collect();

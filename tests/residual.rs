@@ -55,6 +55,13 @@ fn copy_folder(from: &Path, to: &Path) {
 
 // A scratch project root with the crate's own kits and decks, characterised at tt_025C_1v80
 fn characterise(cells: &[&str]) -> (TempDir, PathBuf) {
+    let (root, liberty, output) = characterise_run(cells);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "exit status {}; stderr:\n{stderr}", output.status);
+    (root, liberty)
+}
+
+fn characterise_run(cells: &[&str]) -> (TempDir, PathBuf, std::process::Output) {
     let root = tempfile::tempdir().expect("temporary folder");
     for folder in ["kits", "decks"] {
         copy_folder(&crate_folder().join(folder), &root.path().join(folder));
@@ -65,10 +72,8 @@ fn characterise(cells: &[&str]) -> (TempDir, PathBuf) {
         command.args(["--cell", cell]);
     }
     let output = command.env("ACLEAK_ROOT", root.path()).output().expect("acleak starts");
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "exit status {}; stderr:\n{stderr}", output.status);
     let liberty = root.path().join(format!("build/lib/sky130hd/{CORNER}/acleak_sky130hd_{CORNER}.lib"));
-    (root, liberty)
+    (root, liberty, output)
 }
 
 fn results(root: &Path) -> serde_json::Value {
@@ -113,14 +118,23 @@ fn clkinv_16_low_input_matches_a_plain_op() {
     assert!(error <= bound, "{:e} W written against {:e} W from the plain op", row.acleak_watts, row.reference_watts);
 }
 
+// lpflow_clkinvkapwr_16 has KAPWR beside VPWR, and multi-supply cells wait for the lpflow work
+const MULTI_SUPPLY: &str = "lpflow_clkinvkapwr_16";
+
 #[test]
 fn seventeen_large_cells_written_in_one_run() {
-    let (root, liberty) = characterise(&CELLS);
+    let (root, liberty, output) = characterise_run(&CELLS);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "the multi-supply cell was not refused; stderr:\n{stderr}");
+    let refusal = stderr.lines().find(|line| line.contains(MULTI_SUPPLY)).unwrap_or("");
+    assert!(refusal.contains("KAPWR") && refusal.contains("multi-supply"), "stderr:\n{stderr}");
+
     let text = std::fs::read_to_string(&liberty).unwrap_or_else(|err| panic!("{}: {err}", liberty.display()));
-    for cell in CELLS {
+    for cell in CELLS.iter().filter(|cell| **cell != MULTI_SUPPLY) {
         let group = format!("cell (sky130_fd_sc_hd__{cell})");
-        assert!(text.contains(&group), "{cell} missing from {}", liberty.display());
+        assert!(text.contains(&group), "{cell} missing from {}; stderr:\n{stderr}", liberty.display());
     }
     let results = results(root.path());
-    assert_eq!(results["cells"].as_array().map(Vec::len), Some(CELLS.len()));
+    assert_eq!(results["cells"].as_array().map(Vec::len), Some(CELLS.len() - 1));
+    assert_eq!(results["failures"].as_array().map(Vec::len), Some(1));
 }

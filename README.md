@@ -15,13 +15,13 @@ With no arguments this characterises the sample of both kits at their typical co
 | `build/results/KIT/CORNER.json` | every state with its power, source currents, accepted gmin and the worker's ngspice log |
 | `build/run/KIT/CORNER/worker-N/` | each worker's job, deck and ngspice log |
 
-`--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), and `-j` sets the number of worker processes (default: the core count). A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails is reported with its ngspice log and left out of the library, and the command exits non-zero.
+`--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), `--all` takes every cell of the shipped library that acleak can characterise and names the others, and `-j` sets the number of worker processes (default: the core count). A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails in simulation is reported with its ngspice log, a cell refused before simulation (a multi-supply cell, a device larger than its cell) with its reason, and either is left out of the library while the rest of the run goes on. The command then exits non-zero.
 
 The test command is
 
     cargo test --release
 
-It needs `PDK_ROOT` pointing at the kits, ngspice 45 with libngspice and `pkg-config`, Yosys, Icarus Verilog and OpenSTA (`sta`). The tests run the kits' real cells, so they take about a minute.
+It needs `PDK_ROOT` pointing at the kits, ngspice 45 with libngspice and `pkg-config`, Yosys, Icarus Verilog and OpenSTA (`sta`). The tests run the kits' real cells, so they take a few minutes.
 
 ## Cells
 
