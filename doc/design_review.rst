@@ -18,8 +18,8 @@ Faults of the design
    * - 1
      - sky130 tt_025C_1v80 nand3_1 ``!A&!B&!C`` (about 56 fW). The source currents sum to rounding at any abstol, so a KCL test judged against abstol rejects good points and passes bad ones.
      - high
-     - Convergence is judged by ngspice's own status (a usable new plot, no error or failed stepping) and by the gmin check. abstol stays fixed and off the ladder. The current sum is only a sanity check against 1 fA or 0.1 % of the largest current.
-     - ``tests/convergence.rs``: ``low_state_accepted_at_the_tight_rung`` (accepted at 1e-18) and ``non_converging_state_is_rejected`` (a cell with no operating point fails on every rung and gives no number). ``sweep::tests::current_sum_limits`` tests the sanity check at its limits.
+     - Convergence is judged by ngspice's own status (a usable new plot, no error or failed stepping) and by the gmin check. abstol stays fixed and off the ladder. The source-current sum is recorded with every state and is never a reason to reject it.
+     - ``tests/convergence.rs``: ``low_state_accepted_at_the_tight_rung`` (accepted at 1e-18) and ``non_converging_state_is_rejected`` (a cell with no operating point fails on every rung with each rung's reason and gives no number). ``worker::tests::large_current_sum_is_kept_not_refused`` shows that the sum is recorded and never refuses a state.
    * - 2
      - ``reset`` puts options set by command back to their defaults, so gmin falls back to 1e-12 and that state reads 3.37 pW instead of 58 fW.
      - high
@@ -103,3 +103,58 @@ Cases of the second review
      - The decoder gate is drawn at random and never checks 7 of the 32 vectors.
      - Not simulated, since the decoder study is not built.
      - Not built yet. The rule stands in the ``acleak:decoder-study`` row: the bench gates on all 32 vectors and the draw of 25 serves the ranking only.
+
+Cases of the first code review
+------------------------------
+
+The landed tool was run on cells and inputs outside the sample. Its values agreed with an independent batch ``.op`` on 18 cells it had never run (worst ratio 2.6e-4), but the cases below gave a wrong number, rejected good states or lost files. Each was fixed at its cause, and each test failed on the landed code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Test
+   * - 1
+     - The Liberty writer formatted a value with exponent 5 without decimals and then trimmed its zeros, so 135020 was written as 13502 and 100000 as 1. With a 1fW header, 8 of the 32 sg13g2 a221oi_1 states and ``cell_leakage_power`` came out ten times too low, and the run exited 0.
+     - high
+     - Zeros are trimmed only after a decimal point.
+     - ``tests/liberty_write.rs``: ``numbers_survive_the_round_trip`` writes eight mantissas at every exponent from -20 to 20 and reads them back with acleak's own reader to six significant digits. It failed on 7 values before the fix.
+   * - 2
+     - sky130 clkinv_16 ``!A`` at tt_025C_1v80 sums to -3.9 fA of source current (0.6 % of the VPWR current) at every abstol, vntol and gmin. The sum refused 17 of the 334 combinational hd cells on every rung, and only the last rung's reason was shown. The residual is rounding in the VPB branch current: the cards set ``rbodymod=1``, and 72 body resistors of 50 Ω meet the VPB net, each carrying about 36 mA in its row of the matrix (``doc/method.rst``, Where the sum goes).
+     - high
+     - The sum is recorded with every state and is never a reason to reject it. A failed state lists the reason of every rung.
+     - ``tests/residual.rs``: ``clkinv_16_low_input_matches_a_plain_op`` (accepted at 1e-18, within 5 % or 1 fA times vdd of a batch ``.op``) and ``seventeen_large_cells_written_in_one_run`` (16 written, lpflow_clkinvkapwr_16 refused as multi-supply). ``worker::tests::large_current_sum_is_kept_not_refused``.
+   * - 3
+     - A failed run with no ``--corner`` removed the whole ``build/lib/KIT`` and ``build/results/KIT``, so ``acleak characterise --cell mux2i_1`` deleted an sg13g2 library of a corner that it never ran.
+     - medium
+     - A failed run removes the library and results of the corners it was asked for (the sample corners when none is named), and nothing else.
+     - ``tests/bad_input.rs``: ``failed_run_keeps_corners_it_was_not_asked_for``.
+   * - 4
+     - ``--kit sg13g2 --cell nand3_1 --cell sg13g2_nand3_1`` wrote two ``cell (sg13g2_nand3_1)`` groups.
+     - medium
+     - Cell names are made unique after they are expanded.
+     - ``tests/bad_input.rs``: ``cell_asked_twice_is_written_once``. ``tests/cell_selection.rs``: ``short_and_full_names_are_one_cell``, in both orders.
+   * - 5
+     - ``acleak verify states`` passed a written sg13g2 library cut to one ``leakage_power`` group per cell (45 of 50 states gone, "5 states of 5 cells", worst ratio 0), and a library with a cell written twice.
+     - high
+     - Before any simulation the check evaluates every ``when`` on every input combination. It fails, naming cell and state, on a state without a group, a state that two groups cover (one ``when`` written twice included), a group that is not one state, and a cell written twice. A cell without inputs has one state, written as one group without ``when``.
+     - ``tests/verify_states.rs``: ``cut_library_names_every_missing_state``, ``two_groups_on_one_state_fail``, ``one_when_written_twice_fails``, ``cell_written_twice_fails``, ``cell_without_input_takes_one_group``, with ``complete_library_passes`` as the passing case.
+   * - 6
+     - Cells beyond the sample. decap_12 stopped the whole run before anything was simulated ("no output pin"). diode_2 ``DIODE`` read 0.69 mA from the netlist's ``area=4.347e+11``, which ngspice takes as square microns because its ``scale`` option does not apply to a diode's area. macro_sparecell failed with "unknown subckt". lpflow_lsbuf_lh_isowell_4 ``!A`` left X at 0.48 V, because the net that carries the sources of its NMOS pull-downs has no device to VGND in the kit netlist.
+     - high
+     - States are counted over the inputs, so a cell without outputs has them all and a cell without inputs has one, without ``when``. A state of exactly zero is written as 0. Every kit subcircuit that a cell instantiates goes into the deck once. A cell that cannot be characterised is refused alone with its reason (a device larger than the cell's LEF outline, power pins of separate supply domains, ports that do not match the pins, stored states), and the run goes on. A power more negative than 1 fA times vdd is refused, and rounding within it is written as simulated (decap cells read about -6e-17 W).
+     - ``tests/cells.rs`` (a small kit in ``tests/cases/cells/``: tie and decap cells, a diode just under and just over its cell's area, nested subcircuits and rings, multi-supply pins in both orders, a run with three refused cells and two written). ``worker::tests::negative_power_past_the_resolution_is_refused``. The multi-supply lpflow cells stand on the ``acleak:lpflow`` row.
+   * - 7
+     - The ``acleak:function-verilog`` row asked acleak to repeat signoff's logic check, which simulates the written function against the kit's Verilog on every run.
+     - low
+     - The row is removed. acleak compares its function with the shipped Liberty function only.
+     - The signoff runs in CI.
+   * - 8
+     - ``src/verify/states.rs`` was 1.2k lines and repeated a template filler, an error scan and a subcircuit reader from ``src/spice/``. The Liberty writer imported ``characterise::results`` while ``characterise`` imported the writer.
+     - low
+     - The check is split into ``src/verify/leakage/`` (plan, deck, log, report), and each copy that remains says why the check keeps its own: a bug shared with the characteriser would pass both. The writer writes from a model in Liberty's own terms (``src/liberty/model.rs``) with one function per group, and ``src/characterise/liberty.rs`` fills it, so ``src/liberty/`` imports nothing from ``src/characterise/``.
+     - ``tests/liberty_write.rs``: ``edge_cells_read_back`` and ``edge_cells_read_by_opensta`` (a cell without inputs, a cell without outputs and a zero value, read without warning).
