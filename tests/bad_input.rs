@@ -5,16 +5,8 @@ use std::process::{Command, Output};
 
 use tempfile::TempDir;
 
-fn crate_folder() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn pdk_root() -> PathBuf {
-    match std::env::var_os("PDK_ROOT") {
-        Some(root) if !root.is_empty() => PathBuf::from(root),
-        _ => panic!("PDK_ROOT is not set, so the kit files cannot be found"),
-    }
-}
+mod common;
+use common::{copy_folder, crate_folder, pdk_root};
 
 fn case(name: &str) -> PathBuf {
     crate_folder().join("tests/cases/bad").join(name)
@@ -27,20 +19,6 @@ fn line_of(file: &Path, needle: &str) -> usize {
         .position(|line| line.contains(needle))
         .map(|index| index + 1)
         .unwrap_or_else(|| panic!("{}: no line holds `{needle}`", file.display()))
-}
-
-fn copy_folder(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap_or_else(|err| panic!("{}: {err}", to.display()));
-    let entries = std::fs::read_dir(from).unwrap_or_else(|err| panic!("{}: {err}", from.display()));
-    for entry in entries {
-        let path = entry.expect("directory entry").path();
-        let target = to.join(path.file_name().expect("file name"));
-        if path.is_dir() {
-            copy_folder(&path, &target);
-        } else {
-            std::fs::copy(&path, &target).unwrap_or_else(|err| panic!("{}: {err}", path.display()));
-        }
-    }
 }
 
 fn files_below(folder: &Path) -> Vec<PathBuf> {

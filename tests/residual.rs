@@ -5,6 +5,9 @@ use std::process::Command;
 use acleak::verify::leakage::{self as states, StatesArgs};
 use tempfile::TempDir;
 
+mod common;
+use common::{copy_folder, crate_folder, pdk_root};
+
 // Every one of these was refused on its source-current sum at every gmin rung
 const CELLS: [&str; 17] = [
     "a2111oi_4",
@@ -28,30 +31,6 @@ const CELLS: [&str; 17] = [
 
 const CORNER: &str = "tt_025C_1v80";
 const VDD: f64 = 1.8;
-
-fn crate_folder() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn pdk_root() -> PathBuf {
-    match std::env::var_os("PDK_ROOT") {
-        Some(root) if !root.is_empty() => PathBuf::from(root),
-        _ => panic!("PDK_ROOT is not set, so the kit files cannot be found"),
-    }
-}
-
-fn copy_folder(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap_or_else(|err| panic!("{}: {err}", to.display()));
-    for entry in std::fs::read_dir(from).unwrap_or_else(|err| panic!("{}: {err}", from.display())) {
-        let path = entry.expect("directory entry").path();
-        let target = to.join(path.file_name().expect("file name"));
-        if path.is_dir() {
-            copy_folder(&path, &target);
-        } else {
-            std::fs::copy(&path, &target).unwrap_or_else(|err| panic!("{}: {err}", path.display()));
-        }
-    }
-}
 
 // A scratch project root with the crate's own kits and decks, characterised at tt_025C_1v80
 fn characterise(cells: &[&str]) -> (TempDir, PathBuf) {

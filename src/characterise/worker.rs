@@ -386,6 +386,19 @@ mod tests {
         }
     }
 
+    fn live(job: &CellJob) -> Live<'_> {
+        let (instance, voltages) = instance(0, job);
+        Live {
+            job,
+            instance,
+            functions: vec![parse_expr("!A").unwrap()],
+            voltages,
+            states: Vec::new(),
+            capacitance: Vec::new(),
+            failed: None,
+        }
+    }
+
     fn point(power: f64, currents: &[(&str, f64)], output: f64) -> CellPoint {
         CellPoint {
             power,
@@ -397,16 +410,7 @@ mod tests {
     #[test]
     fn large_current_sum_is_kept_not_refused() {
         let job = inverter();
-        let (instance, voltages) = instance(0, &job);
-        let cell = Live {
-            job: &job,
-            instance,
-            functions: vec![parse_expr("!A").unwrap()],
-            voltages,
-            states: Vec::new(),
-            capacitance: Vec::new(),
-            failed: None,
-        };
+        let cell = live(&job);
 
         // half of the VPWR current goes nowhere
         let currents = [("A", 0.0), ("VGND", -0.5e-12), ("VPWR", 1e-12)];
@@ -424,16 +428,7 @@ mod tests {
     #[test]
     fn negative_power_past_the_resolution_is_refused() {
         let job = inverter();
-        let (instance, voltages) = instance(0, &job);
-        let cell = Live {
-            job: &job,
-            instance,
-            functions: vec![parse_expr("!A").unwrap()],
-            voltages,
-            states: Vec::new(),
-            capacitance: Vec::new(),
-            failed: None,
-        };
+        let cell = live(&job);
         let currents = [("A", 0.0), ("VGND", 0.0), ("VPWR", 0.0)];
 
         // resolution at 1.8 V is 1.8 fW

@@ -1,4 +1,4 @@
-// Helpers shared by the tests that read every shipped Liberty file
+// Helpers shared by the integration tests
 #![allow(dead_code)]
 
 use std::path::{Path, PathBuf};
@@ -7,7 +7,25 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 pub fn pdk_root() -> PathBuf {
     match std::env::var_os("PDK_ROOT") {
         Some(root) if !root.is_empty() => PathBuf::from(root),
-        _ => panic!("PDK_ROOT is not set, so the shipped Liberty files cannot be found"),
+        _ => panic!("PDK_ROOT is not set, so the kit files cannot be found"),
+    }
+}
+
+pub fn crate_folder() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+pub fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap_or_else(|err| panic!("{}: {err}", to.display()));
+    let entries = std::fs::read_dir(from).unwrap_or_else(|err| panic!("{}: {err}", from.display()));
+    for entry in entries {
+        let path = entry.expect("directory entry").path();
+        let target = to.join(path.file_name().expect("file name"));
+        if path.is_dir() {
+            copy_folder(&path, &target);
+        } else {
+            std::fs::copy(&path, &target).unwrap_or_else(|err| panic!("{}: {err}", path.display()));
+        }
     }
 }
 
