@@ -5,6 +5,7 @@ use std::process::Command;
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::job::{CellJob, Job, OutputJob};
+use super::{capacitance, states};
 use super::liberty;
 use super::results::{CellFailure, CellResult, WorkerOutput};
 use crate::kit::corner::{Corner, SupplyRole};
@@ -193,24 +194,65 @@ pub struct Merged {
     pub workers: usize,
 }
 
-/// Run cells in groups of worker processes. A group with a failed cell, or whose worker died,
-/// is split, and each of its open cells runs again alone; a cell fails only when it fails alone.
+/// Groups a worker deck may hold per worker process, so that groups of unlike size still share the cores.
+pub const GROUPS_PER_WORKER: usize = 3;
+
+/// Work of a cell in a shared deck: its states and its capacitance runs.
+pub fn work(cell: &CellJob) -> (usize, usize) {
+    let runs = capacitance::plan(cell).map(|plan| plan.len()).unwrap_or(0);
+    (states::count(&cell.inputs), runs)
+}
+
+/// Cells in groups of like work. Every `.op` and every transient of a deck simulates all of its
+/// cells, so a group costs its cell count times its largest state and run counts, and a cell with
+/// 130 capacitance runs must not share a deck with cells that need ten.
+pub fn plan_groups(mut cells: Vec<(CellJob, (usize, usize))>, workers: usize) -> Vec<Vec<CellJob>> {
+    cells.sort_by(|(a, (a_states, a_runs)), (b, (b_states, b_runs))| {
+        (b_runs, b_states).cmp(&(a_runs, a_states)).then_with(|| a.name.cmp(&b.name))
+    });
+    let own: usize = cells.iter().map(|(_, (states, runs))| states + runs).sum();
+    let largest = cells.iter().map(|(_, (states, runs))| states + runs).max().unwrap_or(0);
+    let target = (own / (workers.max(1) * GROUPS_PER_WORKER)).max(largest).max(1);
+
+    let mut groups: Vec<Vec<CellJob>> = Vec::new();
+    let mut current: Vec<CellJob> = Vec::new();
+    let (mut most_states, mut most_runs) = (0, 0);
+    for (cell, (states, runs)) in cells {
+        let (next_states, next_runs) = (most_states.max(states), most_runs.max(runs));
+        if !current.is_empty() && (current.len() + 1) * (next_states + next_runs) > target {
+            groups.push(std::mem::take(&mut current));
+            (most_states, most_runs) = (states, runs);
+        } else {
+            (most_states, most_runs) = (next_states, next_runs);
+        }
+        current.push(cell);
+    }
+    if !current.is_empty() {
+        groups.push(current);
+    }
+    groups
+}
+
+/// Run cells in groups of worker processes, at most `workers` at a time, largest groups first.
+/// A group with a failed cell, or whose worker died, is split, and each of its open cells runs
+/// again alone; a cell fails only when it fails alone.
 pub fn run_groups(worker_exe: &Path, base: &Job, cells: Vec<CellJob>, workers: usize) -> Result<Merged> {
     let run_root = base.run_dir.clone();
     let _ = std::fs::remove_dir_all(&run_root);
-    let workers = workers.clamp(1, cells.len().max(1));
-    let mut groups: Vec<Vec<CellJob>> = vec![Vec::new(); workers];
-    for (index, job) in cells.into_iter().enumerate() {
-        groups[index % workers].push(job);
-    }
+    let workers = workers.max(1);
+    let sized = cells.into_iter().map(|cell| {
+        let size = work(&cell);
+        (cell, size)
+    });
+    let groups = plan_groups(sized.collect(), workers);
 
     let mut next_worker = 0;
     let mut merged = Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0 };
-    let mut queue: Vec<(Vec<CellJob>, usize)> = groups.into_iter().filter(|g| !g.is_empty()).map(|g| (g, 0)).collect();
-    while !queue.is_empty() {
-        let batch: Vec<(Vec<CellJob>, usize)> = queue.drain(..queue.len().min(workers)).collect();
-        let mut running = Vec::new();
-        for (group, attempt) in batch {
+    let mut queue: std::collections::VecDeque<(Vec<CellJob>, usize)> = groups.into_iter().map(|g| (g, 0)).collect();
+    let mut running: Vec<(std::process::Child, Job, Vec<CellJob>, usize)> = Vec::new();
+    while !queue.is_empty() || !running.is_empty() {
+        while running.len() < workers {
+            let Some((group, attempt)) = queue.pop_front() else { break };
             let mut job = base.clone();
             job.worker = next_worker;
             job.run_dir = run_root.join(format!("worker-{next_worker}"));
@@ -219,31 +261,37 @@ pub fn run_groups(worker_exe: &Path, base: &Job, cells: Vec<CellJob>, workers: u
             merged.workers += 1;
             running.push((spawn(worker_exe, &job)?, job, group, attempt));
         }
-        for (child, job, group, attempt) in running {
-            let output = wait(child, &job);
-            merged.model_loads += output.as_ref().map(|o| o.model_loads).unwrap_or(0);
-            let (done, failed, group_error) = match output {
-                Ok(out) => (out.cells, out.failures, out.group_error),
-                Err(reason) => (Vec::new(), Vec::new(), Some(reason)),
-            };
-            merged.cells.extend(done);
-            let log = job.run_dir.join("ngspice.log").display().to_string();
-            if let Some(reason) = group_error {
-                if group.len() > 1 {
-                    queue.extend(group.into_iter().map(|cell| (vec![cell], 0)));
-                } else if attempt < RESTARTS {
-                    queue.push((group, attempt + 1));
-                } else {
-                    merged.failures.extend(group.into_iter().map(|cell| CellFailure { cell: cell.name, reason: reason.clone(), log: log.clone() }));
-                }
-                continue;
-            }
+
+        // poll, because groups finish in any order
+        let finished = running.iter_mut().position(|(child, ..)| !matches!(child.try_wait(), Ok(None)));
+        let Some(index) = finished else {
+            std::thread::sleep(std::time::Duration::from_millis(50));
+            continue;
+        };
+        let (child, job, group, attempt) = running.swap_remove(index);
+        let output = wait(child, &job);
+        merged.model_loads += output.as_ref().map(|o| o.model_loads).unwrap_or(0);
+        let (done, failed, group_error) = match output {
+            Ok(out) => (out.cells, out.failures, out.group_error),
+            Err(reason) => (Vec::new(), Vec::new(), Some(reason)),
+        };
+        merged.cells.extend(done);
+        let log = job.run_dir.join("ngspice.log").display().to_string();
+        if let Some(reason) = group_error {
             if group.len() > 1 {
-                let again: Vec<&str> = failed.iter().map(|f| f.cell.as_str()).collect();
-                queue.extend(group.iter().filter(|c| again.contains(&c.name.as_str())).map(|c| (vec![c.clone()], 0)));
+                queue.extend(group.into_iter().map(|cell| (vec![cell], 0)));
+            } else if attempt < RESTARTS {
+                queue.push_back((group, attempt + 1));
             } else {
-                merged.failures.extend(failed);
+                merged.failures.extend(group.into_iter().map(|cell| CellFailure { cell: cell.name, reason: reason.clone(), log: log.clone() }));
             }
+            continue;
+        }
+        if group.len() > 1 {
+            let again: Vec<&str> = failed.iter().map(|f| f.cell.as_str()).collect();
+            queue.extend(group.iter().filter(|c| again.contains(&c.name.as_str())).map(|c| (vec![c.clone()], 0)));
+        } else {
+            merged.failures.extend(failed);
         }
     }
     Ok(merged)
@@ -441,4 +489,78 @@ pub fn worker_main(job_file: &Path) -> Result<()> {
     let output = super::worker::run(&job);
     write_atomic(&job.run_dir.join("result.json"), &serde_json::to_string_pretty(&output)?)?;
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn cell(name: &str) -> CellJob {
+        CellJob {
+            name: name.into(),
+            subckt: String::new(),
+            used_subckts: Vec::new(),
+            ports: Vec::new(),
+            inputs: Vec::new(),
+            outputs: Vec::new(),
+            supplies: Vec::new(),
+            supplies_from_pg_pin: false,
+            vdd: 1.8,
+            area: 1.0,
+        }
+    }
+
+    fn sizes() -> Vec<(CellJob, (usize, usize))> {
+        let mut list = vec![(cell("big"), (32, 130)), (cell("inv"), (2, 2))];
+        list.extend((0..30).map(|i| (cell(&format!("nand{i}")), (4, 6))));
+        list.extend((0..6).map(|i| (cell(&format!("aoi{i}")), (32, 59))));
+        list
+    }
+
+    fn names(groups: &[Vec<CellJob>]) -> Vec<Vec<String>> {
+        groups.iter().map(|g| g.iter().map(|c| c.name.clone()).collect()).collect()
+    }
+
+    #[test]
+    fn every_cell_in_exactly_one_group() {
+        let groups = plan_groups(sizes(), 4);
+        let mut all: Vec<String> = names(&groups).concat();
+        all.sort();
+        let mut expected: Vec<String> = sizes().into_iter().map(|(c, _)| c.name).collect();
+        expected.sort();
+        assert_eq!(all, expected);
+    }
+
+    #[test]
+    fn unlike_cells_do_not_share_a_deck() {
+        let groups = names(&plan_groups(sizes(), 4));
+        let with_big = groups.iter().find(|g| g.contains(&"big".to_string())).unwrap();
+        assert_eq!(with_big, &vec!["big".to_string()]);
+        let with_inv = groups.iter().find(|g| g.contains(&"inv".to_string())).unwrap();
+        assert!(!with_inv.iter().any(|name| name.starts_with("aoi")), "{with_inv:?}");
+        // largest work first
+        assert_eq!(groups[0], vec!["big".to_string()]);
+    }
+
+    #[test]
+    fn order_given_does_not_change_the_groups() {
+        let forward = names(&plan_groups(sizes(), 4));
+        let mut reversed_sizes = sizes();
+        reversed_sizes.reverse();
+        assert_eq!(names(&plan_groups(reversed_sizes, 4)), forward);
+    }
+
+    #[test]
+    fn group_cost_stays_within_the_target() {
+        let list = sizes();
+        let own: usize = list.iter().map(|(_, (s, r))| s + r).sum();
+        let largest = list.iter().map(|(_, (s, r))| s + r).max().unwrap();
+        let target = (own / (4 * GROUPS_PER_WORKER)).max(largest);
+        let lookup: BTreeMap<String, (usize, usize)> = list.iter().map(|(c, size)| (c.name.clone(), *size)).collect();
+        for group in plan_groups(sizes(), 4) {
+            let most_states = group.iter().map(|c| lookup[&c.name].0).max().unwrap();
+            let most_runs = group.iter().map(|c| lookup[&c.name].1).max().unwrap();
+            assert!(group.len() == 1 || group.len() * (most_states + most_runs) <= target, "{:?}", names(&[group]));
+        }
+    }
 }
