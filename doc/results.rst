@@ -49,6 +49,64 @@ There is one model load per worker and corner, as the command prints. With ``-j 
 
 Cells that share a deck also share ngspice's convergence and time steps, so a written value can move with the grouping. Between ``-j 1`` and ``-j 8`` the largest change was 0.22 % (sky130hd) and under 0.001 % (sg13g2), inside the 1 % that signoff's ``rebuilt`` check allows.
 
+Every combinational cell of both kits
+-------------------------------------
+
+``--all`` takes every cell of the shipped library at the corner that has no ``ff``, ``latch`` or ``statetable`` group and no three-state pin, and names the others. Both runs went on a machine that other jobs were loading at the same time (load average about 18 on 8 cores), so their wall times are upper bounds::
+
+    /usr/bin/time -v ./target/release/acleak characterise --kit sky130hd --corner tt_025C_1v80 --all -j 6   # on 502d4ef
+    /usr/bin/time -v ./target/release/acleak characterise --kit sg13g2 --corner typ_1p20V_25C --all -j 3    # on c4bacf3
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit and corner
+     - Cells shipped
+     - Left for later (stored or three-state)
+     - Written
+     - States
+     - Refused or failed
+     - Wall time
+     - Peak memory of one process
+   * - sky130hd tt_025C_1v80
+     - 428
+     - 82
+     - 322
+     - 4445
+     - 24
+     - 11 min 23 s
+     - 1.1 GB
+   * - sg13g2 typ_1p20V_25C
+     - 84
+     - 22
+     - 60
+     - 434
+     - 2
+     - 10 min 30 s
+     - 38 MB
+
+Every cell that was not written is named below with its reason, and each stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Reason
+   * - sky130hd diode_2
+     - Refused: device XD0 has ``area=4.347e+11``, which ngspice takes in square microns as written, far larger than the cell's 2.5 µm² (method, Diode area).
+   * - sky130hd lpflow_clkbufkapwr_1, 2, 4, 8 and 16, lpflow_clkinvkapwr_1, 2, 4, 8 and 16, lpflow_decapkapwr_3, 4, 6, 8 and 12, lpflow_isobufsrckapwr_16
+     - Refused: power pins KAPWR and VPWR belong to separate supply domains, and multi-supply cells come with the lpflow work.
+   * - sky130hd lpflow_lsbuf_lh_hl_isowell_tap_1, 2 and 4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1, 2 and 4
+     - Refused as multi-supply (LOWLVPWR or a second VPWR domain).
+   * - sg13g2 sighold
+     - Refused: pin SH is ``inout``.
+   * - sg13g2 antennanp
+     - Failed: its two states converge, but its first capacitance transient stops with "Timestep too small" at the internal node of its diode during the falling ramp.
+
+Every other cell was written, the 17 large sky130 cells that the source-current sum used to refuse among them. Each decap cell has one state that reads between -2.2e-17 and -3.7e-17 W, which is rounding below the run's resolution of 1 fA times vdd, and is written as simulated. conb_1 and the sg13g2 fill cells read exactly 0 W.
+
+The grouping of cells into decks sets most of the time. Every transient of a deck simulates all of its cells, so since 502d4ef the cells are dealt into groups of like work (states and capacitance runs), and a pool of ``-j`` worker processes starts the next group as one finishes. The sg13g2 run above still used the earlier round-robin grouping.
+
 Written states against batch ngspice
 ------------------------------------
 
