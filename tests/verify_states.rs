@@ -1,7 +1,11 @@
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::process::Command;
 
-use acleak::verify::leakage::{self, bound, ratio, worst, Compared, StatesArgs};
+use acleak::verify::leakage::{
+    self, bound, error_pct, median_magnitude, past_bound, past_bound_line, ratio, shipped_cover,
+    worst, Compared, Coverage, StatesArgs,
+};
 use tempfile::TempDir;
 
 const NAND3_LIB: &str = "sg13g2_nand3_1.lib";
@@ -67,6 +71,7 @@ fn row(when: &str, ratio: f64) -> Compared {
         acleak_watts: 0.0,
         reference_watts: 0.0,
         ratio,
+        shipped: None,
     }
 }
 
@@ -353,17 +358,114 @@ fn worst_is_the_same_in_both_orders() {
 }
 
 #[test]
-fn floor_holds_below_twenty_times_a_picoampere() {
+fn floor_holds_below_twenty_four_femtowatts() {
     let vdd = 1.2;
 
-    // 5 % of the reference meets 1 pA times vdd at 24 pW
-    assert_eq!(bound(23.9e-12, vdd), 1e-12 * vdd);
-    assert!((bound(24.1e-12, vdd) - 0.05 * 24.1e-12).abs() < 1e-24);
+    // 5 % of the reference meets 1 fA times vdd at 24 fW
+    assert_eq!(bound(23.9e-15, vdd), 1e-15 * vdd);
+    assert!((bound(24.1e-15, vdd) - 0.05 * 24.1e-15).abs() < 1e-27);
 
-    // under the floor, an error of 1.2 pW is the edge
-    assert!(ratio(1.0e-12 + 1.21e-12, 1.0e-12, vdd) > 1.0);
-    assert!(ratio(1.0e-12 + 1.19e-12, 1.0e-12, vdd) < 1.0);
-    assert!(ratio(1.0e-12 - 1.21e-12, 1.0e-12, vdd) > 1.0);
+    // under the floor, an error of 1.2 fW is the edge
+    assert!(ratio(1.0e-15 + 1.21e-15, 1.0e-15, vdd) > 1.0);
+    assert!(ratio(1.0e-15 + 1.19e-15, 1.0e-15, vdd) < 1.0);
+    assert!(ratio(1.0e-15 - 1.21e-15, 1.0e-15, vdd) > 1.0);
+
+    // a cold-corner state doubled or zeroed is past bound
+    assert!(ratio(2.0 * 16e-15, 16e-15, vdd) > 1.0);
+    assert!(ratio(0.0, 16e-15, vdd) > 1.0);
+}
+
+#[test]
+fn ratio_just_past_one_is_past_bound() {
+    let rows = [
+        row("!A&!B&!C", 0.9999),
+        row("A&B&C", 1.0001),
+        row("A&B&!C", 1.0),
+        row("!A&B&C", 2.5),
+    ];
+    let past: Vec<&str> = past_bound(&rows).iter().map(|row| row.when.as_str()).collect();
+    assert_eq!(past, ["A&B&C", "!A&B&C"]);
+    assert_eq!(
+        past_bound_line(&rows),
+        "past bound: 2 of 4 states: sg13g2_nand3_1 A&B&C, sg13g2_nand3_1 !A&B&C"
+    );
+    assert_eq!(
+        past_bound_line(&rows[..1]),
+        "past bound: 0 of 1 states"
+    );
+}
+
+// Kit median
+
+#[test]
+fn kit_median_either_side_of_fifty() {
+    let past = [-50.1, 20.0, 50.1, -70.0, 50.1];
+    let inside = [-49.9, 20.0, 49.9, -70.0, 49.9];
+    assert!(median_magnitude(&past).unwrap() > 50.0);
+    assert!(median_magnitude(&inside).unwrap() <= 50.0);
+    assert_eq!(median_magnitude(&past).unwrap(), 50.1);
+    assert_eq!(median_magnitude(&inside).unwrap(), 49.9);
+
+    // an even count takes the mean of the middle two
+    let past = [-10.0, 50.0, -50.2, 80.0];
+    let inside = [80.0, -49.8, 50.0, -10.0];
+    assert!((median_magnitude(&past).unwrap() - 50.1).abs() < 1e-12);
+    assert!((median_magnitude(&inside).unwrap() - 49.9).abs() < 1e-12);
+    assert!(median_magnitude(&[]).is_none());
+}
+
+#[test]
+fn shipped_error_is_against_acleak() {
+    assert_eq!(error_pct(2e-12, 1e-12), Some(100.0));
+    assert_eq!(error_pct(0.5e-12, 1e-12), Some(-50.0));
+    assert_eq!(error_pct(3.24e-12, 0.0), None);
+    assert_eq!(median_magnitude(&[100.0, -50.0, -50.0]), Some(50.0));
+}
+
+fn cover(cell: &str, state: &[(&str, bool)]) -> Coverage {
+    let library = acleak::liberty::view::Library::read(&case("shipped_when.lib")).unwrap();
+    shipped_cover(&library, cell, state).unwrap()
+}
+
+#[test]
+fn shipped_when_with_output_pins_and_or_terms() {
+    let unit = 1e-12;
+    let state = |a, b| [("A", a), ("B", b)];
+
+    // one group each, the middle one ORed
+    assert_eq!(cover("nand2", &state(false, false)), Coverage::One(10.0 * unit));
+    assert_eq!(cover("nand2", &state(true, false)), Coverage::One(20.0 * unit));
+    assert_eq!(cover("nand2", &state(false, true)), Coverage::One(20.0 * unit));
+    assert_eq!(cover("nand2", &state(true, true)), Coverage::One(30.0 * unit));
+
+    // Y takes the function's value, so !A&!B&!Y never holds
+    assert_eq!(cover("nor2", &state(false, false)), Coverage::Uncovered);
+    assert_eq!(cover("nor2", &state(true, false)), Coverage::One(60.0 * unit));
+    assert_eq!(cover("nor2", &state(false, true)), Coverage::Uncovered);
+    assert_eq!(cover("nor2", &state(true, true)), Coverage::Several(2));
+}
+
+#[test]
+fn garbled_shipped_when_fails_naming_the_file() {
+    let dir = TempDir::new().unwrap();
+    let text = fs::read_to_string(case("shipped_when.lib")).unwrap();
+    let file = write(
+        dir.path(),
+        "shipped.lib",
+        &text.replacen("\"A&B&!Y\"", "\"A&&B\"", 1),
+    );
+    let library = acleak::liberty::view::Library::read(&file).unwrap();
+    let message = format!(
+        "{:#}",
+        shipped_cover(&library, "nand2", &[("A", true), ("B", true)]).unwrap_err()
+    );
+    assert!(message.contains("shipped.lib:"), "{message}");
+
+    let message = format!(
+        "{:#}",
+        shipped_cover(&library, "nand3", &[("A", true)]).unwrap_err()
+    );
+    assert!(message.contains("shipped.lib: no cell nand3"), "{message}");
 }
 
 #[test]
@@ -381,5 +483,215 @@ fn subckt_ports_follow_continuation_lines() {
     assert!(
         duplicate.contains("more than once (lines 2, 8)"),
         "{duplicate}"
+    );
+}
+
+// Kit mode through the command line
+
+const SIGNOFF_NAMES: [&str; 6] = [
+    "SIGNOFF_CORNER",
+    "SIGNOFF_VDD",
+    "SIGNOFF_TEMP",
+    "SIGNOFF_HEADER",
+    "SIGNOFF_NETLIST",
+    "SIGNOFF_DIR",
+];
+
+fn copy_folder(from: &Path, to: &Path) {
+    fs::create_dir_all(to).unwrap();
+    for entry in fs::read_dir(from).unwrap() {
+        let path = entry.unwrap().path();
+        let target = to.join(path.file_name().unwrap());
+        if path.is_dir() {
+            copy_folder(&path, &target);
+        } else {
+            fs::copy(&path, &target).unwrap();
+        }
+    }
+}
+
+// A project root of its own, so that its build folder starts empty
+fn project() -> TempDir {
+    let root = TempDir::new().unwrap();
+    let crate_folder = Path::new(env!("CARGO_MANIFEST_DIR"));
+    for folder in ["kits", "decks"] {
+        copy_folder(&crate_folder.join(folder), &root.path().join(folder));
+    }
+    root
+}
+
+fn acleak(root: &Path, args: &[&str]) -> Command {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_acleak"));
+    command.args(args).current_dir(root).env("ACLEAK_ROOT", root);
+    for name in SIGNOFF_NAMES {
+        command.env_remove(name);
+    }
+    command
+}
+
+fn outcome(command: &mut Command) -> (bool, String, String) {
+    let output = command.output().expect("acleak starts");
+    (
+        output.status.success(),
+        String::from_utf8_lossy(&output.stdout).into_owned(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+    )
+}
+
+fn figure(stdout: &str, name: &str) -> f64 {
+    let prefix = format!("{name} = ");
+    let line = stdout
+        .lines()
+        .find(|line| line.starts_with(&prefix))
+        .unwrap_or_else(|| panic!("no figure {name}:\n{stdout}"));
+    line[prefix.len()..].trim().parse().unwrap()
+}
+
+// The subcircuits of the named cells only, as signoff hands them over
+fn netlist_of(cells: &[&str], to: &Path) {
+    let text = fs::read_to_string(
+        pdk().join("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"),
+    )
+    .unwrap();
+    let mut out = String::new();
+    let mut inside = false;
+    for line in text.lines() {
+        let lower = line.trim().to_ascii_lowercase();
+        if lower.starts_with(".subckt") {
+            let name = line.split_whitespace().nth(1).unwrap_or("");
+            inside = cells.contains(&name);
+        }
+        if inside {
+            out.push_str(line);
+            out.push('\n');
+        }
+        if lower.starts_with(".ends") {
+            inside = false;
+        }
+    }
+    fs::write(to, out).unwrap();
+}
+
+#[test]
+fn kit_mode_passes_on_a_fresh_library() {
+    let root = project();
+    let corner = "typ_1p20V_25C";
+    let (ok, _, stderr) = outcome(&mut acleak(
+        root.path(),
+        &["characterise", "--kit", "sg13g2", "--corner", corner, "-j", "3"],
+    ));
+    assert!(ok, "{stderr}");
+
+    // outside signoff, with a header of its own
+    let (ok, stdout, stderr) = outcome(&mut acleak(
+        root.path(),
+        &["verify", "states", "--kit", "sg13g2", "--corner", corner, "-j", "3"],
+    ));
+    assert!(ok, "{stdout}\n{stderr}");
+    let own = root.path().join("build/verify/states/sg13g2").join(corner);
+    let header = fs::read_to_string(own.join("header.sp")).unwrap();
+    assert!(header.contains(".temp 25"), "{header}");
+    let worst = figure(&stdout, "worst_ratio");
+    let median = figure(&stdout, "kit_median_pct");
+    assert!(worst < 1.0, "{stdout}");
+    assert!(median > 0.0 && median < 50.0, "{stdout}");
+    assert!(stdout.contains("past bound: 0 of 50 states\n"), "{stdout}");
+    assert!(stdout.contains("states under the 1 pA floor: "), "{stdout}");
+
+    // as signoff runs it
+    let cells = [
+        "sg13g2_nand3_1",
+        "sg13g2_a221oi_1",
+        "sg13g2_inv_1",
+        "sg13g2_nand2_1",
+        "sg13g2_nor2_1",
+    ];
+    let run = root.path().join("signoff_run");
+    fs::create_dir_all(&run).unwrap();
+    let models = pdk().join("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib");
+    let signoff_header = run.join("header.sp");
+    fs::write(
+        &signoff_header,
+        format!(
+            ".lib \"{}\" mos_tt\n.temp 25\n.param vdd=1.2\n",
+            models.display()
+        ),
+    )
+    .unwrap();
+    let signoff_netlist = run.join("cells.spice");
+    netlist_of(&cells, &signoff_netlist);
+    let (ok, stdout, stderr) = outcome(
+        acleak(root.path(), &["verify", "states", "--kit", "sg13g2", "-j", "3"])
+            .env("SIGNOFF_CORNER", corner)
+            .env("SIGNOFF_VDD", "1.2")
+            .env("SIGNOFF_TEMP", "25")
+            .env("SIGNOFF_HEADER", &signoff_header)
+            .env("SIGNOFF_NETLIST", &signoff_netlist)
+            .env("SIGNOFF_DIR", &run),
+    );
+    assert!(ok, "{stdout}\n{stderr}");
+    assert!(run.join("sg13g2_a221oi_1.log").is_file());
+    assert!(figure(&stdout, "worst_ratio") < 1.0, "{stdout}");
+    assert_eq!(figure(&stdout, "kit_median_pct"), median, "{stdout}");
+}
+
+#[test]
+fn kit_mode_without_a_written_library_fails() {
+    let root = project();
+    let (ok, stdout, stderr) = outcome(&mut acleak(
+        root.path(),
+        &["verify", "states", "--kit", "sg13g2", "--corner", "typ_1p20V_25C"],
+    ));
+    assert!(!ok, "{stdout}");
+    assert!(
+        stderr.contains("acleak_sg13g2_typ_1p20V_25C.lib: no such file"),
+        "{stderr}"
+    );
+}
+
+#[test]
+fn kit_mode_needs_a_corner_and_a_known_kit() {
+    let root = project();
+    let (ok, _, stderr) = outcome(&mut acleak(
+        root.path(),
+        &["verify", "states", "--kit", "sg13g2"],
+    ));
+    assert!(!ok);
+    assert!(stderr.contains("SIGNOFF_CORNER"), "{stderr}");
+
+    let (ok, _, stderr) = outcome(&mut acleak(
+        root.path(),
+        &["verify", "states", "--kit", "nokit", "--corner", "typ_1p20V_25C"],
+    ));
+    assert!(!ok);
+    assert!(stderr.contains("nokit"), "{stderr}");
+}
+
+#[test]
+fn left_out_corner_results_missing_or_garbled_fail() {
+    let root = project();
+    let args = [
+        "verify",
+        "states",
+        "--kit",
+        "sky130hd",
+        "--corner",
+        "tt_100C_1v80",
+    ];
+    let (ok, _, stderr) = outcome(&mut acleak(root.path(), &args));
+    assert!(!ok);
+    assert!(
+        stderr.contains("build/results/sky130hd/tt_100C_1v80.json: cannot read"),
+        "{stderr}"
+    );
+
+    let results = root.path().join("build/results/sky130hd");
+    fs::create_dir_all(&results).unwrap();
+    fs::write(results.join("tt_100C_1v80.json"), "{\"kit\": \"sky130hd\",").unwrap();
+    let (ok, _, stderr) = outcome(&mut acleak(root.path(), &args));
+    assert!(!ok);
+    assert!(
+        stderr.contains("tt_100C_1v80.json: garbled"),
+        "{stderr}"
     );
 }

@@ -1,13 +1,15 @@
 // The states bench checks every leakage state of a written Liberty against a batch
-// `ngspice -b` `.op` of the same state on the kit's plain netlist. We first make sure
-// that the library holds every state of a cell once, then write one deck per cell with
-// one `.op` per state and run the decks as processes of their own. Nothing here is
-// shared with the characteriser, so a bug there cannot also hide here.
+// `ngspice -b` `.op` of the same state on the kit's plain netlist, and scores the shipped
+// Liberty of the corner against the same written states. We first make sure that the
+// library holds every state of a cell once, then write one deck per cell with one `.op`
+// per state and run the decks as processes of their own. Nothing here is shared with
+// the characteriser, so a bug there cannot also hide here.
 
 mod deck;
 mod log;
 mod plan;
 mod report;
+mod shipped;
 
 use std::collections::HashSet;
 use std::fs;
@@ -18,25 +20,42 @@ use std::time::Instant;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::liberty::view::{CellView, Library};
+use crate::characterise::run::CornerResults;
+use crate::kit::corner::Corner;
+use crate::kit::{models, project_root, Kit};
+use crate::liberty::view::{CellView, Header, Library};
 
 use deck::{run_cell, CellRun};
 use log::judge;
 use plan::{cell_states, plan_cell, repeated_cells};
 use report::{print_rows, rejections, Row};
+use shipped::{read_shipped, ShippedCell};
 
 pub use plan::subckt_ports;
+pub use shipped::{error_pct, median_magnitude, shipped_cover, Coverage};
 
 // Bound and rail
 pub const RELATIVE_BOUND: f64 = 0.05;
-pub const FLOOR_AMPS: f64 = 1e-12;
+pub const FLOOR_AMPS: f64 = 1e-15;
 pub const RAIL_SHARE: f64 = 0.1;
+
+// The specification's own floor, which we only count against
+pub const SPEC_FLOOR_AMPS: f64 = 1e-12;
 
 #[derive(Debug, Clone, clap::Args)]
 pub struct StatesArgs {
-    /// Written Liberty file
+    /// Kit name, a file under kits/; sets every input below that is not given
     #[arg(long)]
-    pub liberty: PathBuf,
+    pub kit: Option<String>,
+    /// Corner as the shipped Liberty names it (default: $SIGNOFF_CORNER)
+    #[arg(long, requires = "kit")]
+    pub corner: Option<String>,
+    /// Written Liberty file (default with --kit: acleak's library of the corner)
+    #[arg(long, required_unless_present = "kit")]
+    pub liberty: Option<PathBuf>,
+    /// Shipped Liberty to score against the written one (default with --kit: the kit's)
+    #[arg(long, conflicts_with = "kit")]
+    pub shipped: Option<PathBuf>,
     /// SPICE lines with the models and `.temp` (default: $SIGNOFF_HEADER)
     #[arg(long)]
     pub header: Option<PathBuf>,
@@ -58,9 +77,6 @@ pub struct StatesArgs {
     /// Exit non-zero when the worst ratio exceeds this
     #[arg(long)]
     pub max_ratio: Option<f64>,
-    /// Name under which the worst ratio is printed
-    #[arg(long, default_value = "states.worst_ratio")]
-    pub figure: String,
     /// ngspice processes at once (default: the core count)
     #[arg(short = 'j', long)]
     pub jobs: Option<usize>,
@@ -69,7 +85,17 @@ pub struct StatesArgs {
 impl StatesArgs {
     pub fn new(liberty: impl Into<PathBuf>) -> StatesArgs {
         StatesArgs {
-            liberty: liberty.into(),
+            liberty: Some(liberty.into()),
+            ..StatesArgs::kit_mode(None, None)
+        }
+    }
+
+    pub fn kit_mode(kit: Option<&str>, corner: Option<&str>) -> StatesArgs {
+        StatesArgs {
+            kit: kit.map(str::to_string),
+            corner: corner.map(str::to_string),
+            liberty: None,
+            shipped: None,
             header: None,
             netlist: None,
             vdd: None,
@@ -77,7 +103,6 @@ impl StatesArgs {
             osdi: Vec::new(),
             cells: Vec::new(),
             max_ratio: None,
-            figure: "states.worst_ratio".to_string(),
             jobs: None,
         }
     }
@@ -90,12 +115,26 @@ pub struct Compared {
     pub acleak_watts: f64,
     pub reference_watts: f64,
     pub ratio: f64,
+    /// None where no shipped Liberty is scored
+    pub shipped: Option<Coverage>,
+}
+
+impl Compared {
+    pub fn error_pct(&self) -> Option<f64> {
+        match self.shipped {
+            Some(Coverage::One(watts)) => error_pct(watts, self.acleak_watts),
+            _ => None,
+        }
+    }
 }
 
 #[derive(Debug, Clone)]
 pub struct Summary {
     pub compared: Vec<Compared>,
     pub worst: Compared,
+    pub kit_median_pct: Option<f64>,
+    /// figures carry `left_out_` at a corner without a written library
+    pub left_out: bool,
     pub decks: usize,
     pub seconds: f64,
 }
@@ -106,7 +145,7 @@ impl Summary {
     }
 }
 
-/// The error a state may reach: 5 % of the reference, or 1 pA times vdd where that is larger.
+/// The error a state may reach: 5 % of the reference, or 1 fA times vdd where that is larger.
 pub fn bound(reference_watts: f64, vdd: f64) -> f64 {
     (RELATIVE_BOUND * reference_watts.abs()).max(FLOOR_AMPS * vdd)
 }
@@ -124,15 +163,37 @@ pub fn worst(rows: &[Compared]) -> Option<&Compared> {
         })
 }
 
+pub fn past_bound(rows: &[Compared]) -> Vec<&Compared> {
+    rows.iter().filter(|row| row.ratio > 1.0).collect()
+}
+
+/// The line that the fault entries match, states in library order.
+pub fn past_bound_line(rows: &[Compared]) -> String {
+    let past = past_bound(rows);
+    let mut line = format!("past bound: {} of {} states", past.len(), rows.len());
+    if !past.is_empty() {
+        let names: Vec<String> = past
+            .iter()
+            .map(|row| format!("{} {}", row.cell, row.when))
+            .collect();
+        line.push_str(": ");
+        line.push_str(&names.join(", "));
+    }
+    line
+}
+
 // Settings
 
 struct Settings {
     liberty: PathBuf,
+    shipped: Option<Library>,
+    left_out: bool,
     header: PathBuf,
     netlist: PathBuf,
     vdd: f64,
     dir: PathBuf,
     osdi: Vec<PathBuf>,
+    cells: Vec<String>,
     jobs: usize,
 }
 
@@ -142,7 +203,71 @@ fn env_path(name: &str) -> Option<PathBuf> {
         .map(PathBuf::from)
 }
 
+fn env_vdd() -> Result<Option<f64>> {
+    let Ok(text) = std::env::var("SIGNOFF_VDD") else {
+        return Ok(None);
+    };
+    let vdd = text
+        .trim()
+        .parse::<f64>()
+        .map_err(|_| anyhow!("SIGNOFF_VDD `{text}` is not a number"))?;
+    Ok(Some(vdd))
+}
+
 fn settings(args: &StatesArgs) -> Result<Settings> {
+    let settings = match &args.kit {
+        Some(name) => kit_settings(args, name)?,
+        None => explicit_settings(args)?,
+    };
+    if !(settings.vdd.is_finite() && settings.vdd > 0.0) {
+        bail!("supply voltage {} V is not a positive number", settings.vdd);
+    }
+
+    let files = [
+        (&settings.liberty, "Liberty"),
+        (&settings.header, "model header"),
+        (&settings.netlist, "netlist"),
+    ];
+    for (file, role) in files
+        .into_iter()
+        .chain(settings.osdi.iter().map(|file| (file, "OSDI model")))
+    {
+        if !file.is_file() {
+            bail!("{}: no such file (the {role})", file.display());
+        }
+    }
+
+    // The decks run in the working folder, so every file they name is made absolute
+    fs::create_dir_all(&settings.dir).with_context(|| {
+        format!(
+            "{}: cannot create the working folder",
+            settings.dir.display()
+        )
+    })?;
+    Ok(Settings {
+        header: absolute(&settings.header)?,
+        netlist: absolute(&settings.netlist)?,
+        dir: absolute(&settings.dir)?,
+        osdi: settings
+            .osdi
+            .iter()
+            .map(|file| absolute(file))
+            .collect::<Result<_>>()?,
+        ..settings
+    })
+}
+
+fn jobs(args: &StatesArgs) -> usize {
+    args.jobs
+        .unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |count| count.get()))
+        .max(1)
+}
+
+fn explicit_settings(args: &StatesArgs) -> Result<Settings> {
+    let liberty = args
+        .liberty
+        .clone()
+        .ok_or_else(|| anyhow!("no Liberty: give --liberty or --kit"))?;
     let header = args
         .header
         .clone()
@@ -155,81 +280,191 @@ fn settings(args: &StatesArgs) -> Result<Settings> {
         .ok_or_else(|| anyhow!("no netlist: give --netlist or set SIGNOFF_NETLIST"))?;
     let vdd = match args.vdd {
         Some(vdd) => vdd,
-        None => {
-            let text = std::env::var("SIGNOFF_VDD")
-                .map_err(|_| anyhow!("no supply voltage: give --vdd or set SIGNOFF_VDD"))?;
-            text.trim()
-                .parse::<f64>()
-                .map_err(|_| anyhow!("SIGNOFF_VDD `{text}` is not a number"))?
-        }
+        None => env_vdd()?
+            .ok_or_else(|| anyhow!("no supply voltage: give --vdd or set SIGNOFF_VDD"))?,
     };
-    if !(vdd.is_finite() && vdd > 0.0) {
-        bail!("supply voltage {vdd} V is not a positive number");
-    }
     let dir = args
         .dir
         .clone()
         .or_else(|| env_path("SIGNOFF_DIR"))
-        .unwrap_or_else(|| crate::kit::project_root().join("build/verify/states"));
-
-    let files = [
-        (&args.liberty, "Liberty"),
-        (&header, "model header"),
-        (&netlist, "netlist"),
-    ];
-    for (file, role) in files
-        .into_iter()
-        .chain(args.osdi.iter().map(|file| (file, "OSDI model")))
-    {
-        if !file.is_file() {
-            bail!("{}: no such file (the {role})", file.display());
-        }
-    }
-
-    let jobs = args
-        .jobs
-        .unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |count| count.get()))
-        .max(1);
+        .unwrap_or_else(|| project_root().join("build/verify/states"));
+    let shipped = args.shipped.as_deref().map(read_shipped).transpose()?;
     Ok(Settings {
-        liberty: args.liberty.clone(),
-        header: absolute(&header)?,
-        netlist: absolute(&netlist)?,
+        liberty,
+        shipped,
+        left_out: false,
+        header,
+        netlist,
         vdd,
         dir,
-        osdi: args
-            .osdi
-            .iter()
-            .map(|file| absolute(file))
-            .collect::<Result<_>>()?,
-        jobs,
+        osdi: args.osdi.clone(),
+        cells: args.cells.clone(),
+        jobs: jobs(args),
     })
 }
 
-// The decks run in the working folder, so every file they name is made absolute
+fn kit_settings(args: &StatesArgs, name: &str) -> Result<Settings> {
+    let root = project_root();
+    let kit = Kit::by_name(&root, name)?;
+    let corner_name = match &args.corner {
+        Some(corner) => corner.clone(),
+        None => std::env::var("SIGNOFF_CORNER")
+            .ok()
+            .filter(|corner| !corner.is_empty())
+            .ok_or_else(|| anyhow!("no corner: give --corner or set SIGNOFF_CORNER"))?,
+    };
+
+    // Corner from the shipped header
+    let shipped = read_shipped(&kit.liberty(&corner_name))?;
+    let corner = Corner::from_header(&kit, shipped.file.clone(), &shipped.header)?;
+    if corner.name != corner_name {
+        bail!(
+            "{}: library is for corner `{}`, not `{corner_name}`",
+            shipped.file.display(),
+            corner.name
+        );
+    }
+
+    let dir = args
+        .dir
+        .clone()
+        .or_else(|| env_path("SIGNOFF_DIR"))
+        .unwrap_or_else(|| {
+            root.join("build/verify/states")
+                .join(&kit.name)
+                .join(&corner.name)
+        });
+    fs::create_dir_all(&dir)
+        .with_context(|| format!("{}: cannot create the working folder", dir.display()))?;
+
+    // acleak's values
+    let left_out = !kit.writes_library(&corner.name);
+    let liberty = match &args.liberty {
+        Some(file) => file.clone(),
+        None if left_out => {
+            let results = root
+                .join("build/results")
+                .join(&kit.name)
+                .join(format!("{}.json", corner.name));
+            liberty_from_results(&results, &kit, &corner, &shipped.header, &dir)?
+        }
+        None => {
+            let file = root
+                .join("build/lib")
+                .join(&kit.name)
+                .join(&corner.name)
+                .join(format!("acleak_{}_{}.lib", kit.name, corner.name));
+            if !file.is_file() {
+                bail!(
+                    "{}: no such file (acleak's Liberty; run `acleak characterise --kit {} --corner {}` first)",
+                    file.display(),
+                    kit.name,
+                    corner.name
+                );
+            }
+            file
+        }
+    };
+
+    let header = match args.header.clone().or_else(|| env_path("SIGNOFF_HEADER")) {
+        Some(file) => file,
+        None => write_header(&kit, &corner, &dir)?,
+    };
+    let netlist = args
+        .netlist
+        .clone()
+        .or_else(|| env_path("SIGNOFF_NETLIST"))
+        .unwrap_or_else(|| kit.netlist.clone());
+    let vdd = match args.vdd {
+        Some(vdd) => vdd,
+        None => env_vdd()?.unwrap_or(corner.voltage),
+    };
+    Ok(Settings {
+        liberty,
+        shipped: Some(shipped),
+        left_out,
+        header,
+        netlist,
+        vdd,
+        dir,
+        osdi: kit.osdi.iter().chain(&args.osdi).cloned().collect(),
+        cells: args.cells.iter().map(|cell| kit.cell_name(cell)).collect(),
+        jobs: jobs(args),
+    })
+}
+
+// Models and temperature of the corner, for runs outside signoff
+fn write_header(kit: &Kit, corner: &Corner, dir: &Path) -> Result<PathBuf> {
+    let mut lines = models::section_lines(&kit.model_library, &corner.section)?;
+    lines.push(format!(".temp {}", corner.temperature));
+    lines.push(format!(".param vdd={}", corner.voltage));
+    let file = dir.join("header.sp");
+    fs::write(&file, lines.join("\n") + "\n")
+        .with_context(|| format!("{}: cannot write the model header", file.display()))?;
+    Ok(file)
+}
+
+/// A corner that gets no library still has acleak's results, which are written as
+/// Liberty into the bench folder.
+pub fn liberty_from_results(
+    results: &Path,
+    kit: &Kit,
+    corner: &Corner,
+    header: &Header,
+    dir: &Path,
+) -> Result<PathBuf> {
+    let text = fs::read_to_string(results).with_context(|| {
+        format!(
+            "{}: cannot read acleak's results (run `acleak characterise --kit {} --corner {}` first)",
+            results.display(),
+            kit.name,
+            corner.name
+        )
+    })?;
+    let merged: CornerResults = serde_json::from_str(&text)
+        .with_context(|| format!("{}: garbled results", results.display()))?;
+    if merged.kit != kit.name || merged.corner.name != corner.name {
+        bail!(
+            "{}: results of {} {}, not {} {}",
+            results.display(),
+            merged.kit,
+            merged.corner.name,
+            kit.name,
+            corner.name
+        );
+    }
+    let model = crate::characterise::liberty::library(&kit.name, corner, header, &merged.cells)
+        .map_err(|error| anyhow!("{}: {error}", results.display()))?;
+    let file = dir.join(format!("acleak_{}_{}.lib", kit.name, corner.name));
+    fs::write(&file, crate::liberty::write::library(&model))
+        .with_context(|| format!("{}: cannot write", file.display()))?;
+    Ok(file)
+}
+
 fn absolute(file: &Path) -> Result<PathBuf> {
     fs::canonicalize(file).with_context(|| format!("{}: cannot resolve the path", file.display()))
 }
 
-/// Prints one line per state and the figure. Fails on a library that misses or repeats
-/// a state or a cell, on any rejected state, on nothing compared, and on a worst ratio
-/// above `max_ratio`.
+/// Prints one line per state, the figures and the states past their bound. Fails on a
+/// library that misses or repeats a state or a cell, on any rejected state, on nothing
+/// compared, and on a worst ratio above `max_ratio`.
 pub fn main(args: &StatesArgs) -> Result<Summary> {
     let start = Instant::now();
     let settings = settings(args)?;
     let library = Library::read(&settings.liberty)?;
     let netlist_text = fs::read_to_string(&settings.netlist)
         .with_context(|| format!("{}: cannot read the netlist", settings.netlist.display()))?;
-    let template_path = crate::kit::project_root().join("decks/states.sp");
+    let template_path = project_root().join("decks/states.sp");
     let template = fs::read_to_string(&template_path)
         .with_context(|| format!("{}: cannot read the deck template", template_path.display()))?;
 
     // Cells to check
-    let cells: Vec<&CellView> = if args.cells.is_empty() {
+    let cells: Vec<&CellView> = if settings.cells.is_empty() {
         library.cells.iter().collect()
     } else {
         // a cell named twice would run two decks on the same files
         let mut names: Vec<&String> = Vec::new();
-        for name in &args.cells {
+        for name in &settings.cells {
             if !names.contains(&name) {
                 names.push(name);
             }
@@ -279,19 +514,17 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
         );
     }
 
-    // Plans
+    // Plans and the shipped cells
     let mut plans = Vec::new();
+    let mut shipped_cells = Vec::new();
     for table in &tables {
         let (line, ports) = subckt_ports(&netlist_text, &table.cell.name)
             .map_err(|error| anyhow!("{}: {error}", settings.netlist.display()))?;
         plans.push(plan_cell(&library, table, ports, line, &settings)?);
+        if let Some(shipped) = &settings.shipped {
+            shipped_cells.push(ShippedCell::new(shipped, &table.cell.name)?);
+        }
     }
-    fs::create_dir_all(&settings.dir).with_context(|| {
-        format!(
-            "{}: cannot create the working folder",
-            settings.dir.display()
-        )
-    })?;
 
     // One ngspice process per cell, several at once
     let next = AtomicUsize::new(0);
@@ -314,11 +547,23 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     // Judge every state
     let mut rows = Vec::new();
     let mut deck_seconds = Vec::new();
-    for (plan, run) in plans.iter().zip(runs) {
+    for (number, (plan, run)) in plans.iter().zip(runs).enumerate() {
         let run = run.ok_or_else(|| anyhow!("{}: the deck was never run", plan.name))??;
         deck_seconds.push(run.seconds);
         let mut plots = HashSet::new();
         for (index, state) in plan.states.iter().enumerate() {
+            let shipped = match shipped_cells.get(number) {
+                Some(cell) => {
+                    let levels: Vec<(&str, bool)> = plan
+                        .inputs
+                        .iter()
+                        .map(String::as_str)
+                        .zip(state.inputs.iter().copied())
+                        .collect();
+                    Some(cell.cover(&levels)?)
+                }
+                None => None,
+            };
             rows.push(match judge(plan, index, &run, &mut plots, settings.vdd) {
                 Ok(reference) => Row::Compared(Compared {
                     cell: plan.name.clone(),
@@ -326,6 +571,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
                     acleak_watts: state.acleak_watts,
                     reference_watts: reference,
                     ratio: ratio(state.acleak_watts, reference, settings.vdd),
+                    shipped,
                 }),
                 Err(reason) => Row::Rejected {
                     cell: plan.name.clone(),
@@ -355,19 +601,62 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     let worst = worst(&compared)
         .cloned()
         .ok_or_else(|| anyhow!("compared nothing"))?;
+    let total = compared.len();
 
+    // Counts
+    let under = compared
+        .iter()
+        .filter(|row| row.reference_watts < SPEC_FLOOR_AMPS * settings.vdd)
+        .count();
+    println!("states under the 1 pA floor: {under} of {total}");
     let seconds = start.elapsed().as_secs_f64();
     let slowest = deck_seconds.iter().cloned().fold(0.0, f64::max);
-    println!("{} = {:.4}", args.figure, worst.ratio);
     println!(
         "worst state: {} {} (ratio {:.4})",
         worst.cell, worst.when, worst.ratio
     );
     println!(
-        "{} states of {} cells in {seconds:.1} s, slowest deck {slowest:.1} s",
-        compared.len(),
+        "{total} states of {} cells in {seconds:.1} s, slowest deck {slowest:.1} s",
         plans.len()
     );
+
+    // Kit median, over states that one shipped group covers
+    let kit_median_pct = match &settings.shipped {
+        Some(shipped) => {
+            let count = |wanted: fn(&Compared) -> bool| compared.iter().filter(|row| wanted(row)).count();
+            let uncovered = count(|row| row.shipped == Some(Coverage::Uncovered));
+            let several = count(|row| matches!(row.shipped, Some(Coverage::Several(_))));
+            let zero = count(|row| matches!(row.shipped, Some(Coverage::One(_))) && row.acleak_watts == 0.0);
+            println!("states no shipped group covers: {uncovered} of {total}");
+            println!("states several shipped groups cover: {several} of {total}");
+            println!("states with an acleak value of exactly zero: {zero} of {total}");
+            let errors: Vec<f64> = compared.iter().filter_map(Compared::error_pct).collect();
+            println!(
+                "kit median over {} of {total} states against {}",
+                errors.len(),
+                shipped.file.display()
+            );
+            let median = median_magnitude(&errors).ok_or_else(|| {
+                anyhow!(
+                    "{}: no state is covered by exactly one shipped group, so there is no kit median",
+                    shipped.file.display()
+                )
+            })?;
+            Some(median)
+        }
+        None => {
+            println!("kit median: no shipped Liberty given");
+            None
+        }
+    };
+
+    // Figures and the states past their bound
+    let prefix = if settings.left_out { "left_out_" } else { "" };
+    println!("{prefix}worst_ratio = {:.4}", worst.ratio);
+    if let Some(median) = kit_median_pct {
+        println!("{prefix}kit_median_pct = {median:.4}");
+    }
+    println!("{}", past_bound_line(&compared));
 
     if let Some(limit) = args.max_ratio {
         if worst.ratio > limit {
@@ -387,6 +676,8 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     Ok(Summary {
         compared,
         worst,
+        kit_median_pct,
+        left_out: settings.left_out,
         decks: plans.len(),
         seconds,
     })

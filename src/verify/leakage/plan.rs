@@ -291,6 +291,7 @@ pub(super) struct StatePlan {
 
 pub(super) struct CellPlan {
     pub(super) name: String,
+    pub(super) inputs: Vec<String>,
     pub(super) ports: Vec<String>,
     pub(super) sources: Vec<Source>,
     pub(super) outputs: Vec<Output>,
@@ -412,6 +413,7 @@ pub(super) fn plan_cell(
 
     Ok(CellPlan {
         name: cell.name.clone(),
+        inputs: inputs.iter().map(|input| input.to_string()).collect(),
         ports,
         sources,
         outputs,

@@ -1,7 +1,7 @@
 // Table of states and the summary of rejections
 
 use super::plan::CellPlan;
-use super::Compared;
+use super::{Compared, Coverage};
 
 pub(super) enum Row {
     Compared(Compared),
@@ -36,8 +36,8 @@ pub(super) fn print_rows(rows: &[Row]) {
         .max(4);
 
     println!(
-        "{:cell_width$}  {:when_width$}  {:>12}  {:>12}  {:>8}",
-        "cell", "when", "acleak_W", "reference_W", "ratio"
+        "{:cell_width$}  {:when_width$}  {:>12}  {:>12}  {:>8}  {:>12}  {:>9}",
+        "cell", "when", "acleak_W", "reference_W", "ratio", "shipped_W", "error_pct"
     );
     for row in rows {
         match row {
@@ -47,8 +47,17 @@ pub(super) fn print_rows(rows: &[Row]) {
                 } else {
                     ""
                 };
+                let shipped = match &compared.shipped {
+                    Some(Coverage::One(watts)) => format!("{watts:.4e}"),
+                    Some(Coverage::Uncovered) => "uncovered".to_string(),
+                    Some(Coverage::Several(count)) => format!("{count} groups"),
+                    None => "-".to_string(),
+                };
+                let error = compared
+                    .error_pct()
+                    .map_or("-".to_string(), |pct| format!("{pct:.2}"));
                 println!(
-                    "{:cell_width$}  {:when_width$}  {:>12.4e}  {:>12.4e}  {:>8.4}{mark}",
+                    "{:cell_width$}  {:when_width$}  {:>12.4e}  {:>12.4e}  {:>8.4}  {shipped:>12}  {error:>9}{mark}",
                     compared.cell,
                     compared.when,
                     compared.acleak_watts,
