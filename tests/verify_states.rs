@@ -695,3 +695,53 @@ fn left_out_corner_results_missing_or_garbled_fail() {
         "{stderr}"
     );
 }
+
+#[test]
+fn cell_missing_from_the_netlist_fails() {
+    let dir = TempDir::new().unwrap();
+    let mut args = sg13g2(&dir, case(NAND3_LIB));
+    args.netlist = Some(case("relay.sp"));
+    let message = failure(&args);
+    assert!(message.contains("relay.sp: no `.subckt sg13g2_nand3_1`"), "{message}");
+}
+
+// Printed past a bound, failed only under --max-ratio
+#[test]
+fn past_bound_line_precedes_the_failure() {
+    let dir = TempDir::new().unwrap();
+    let root = project();
+    let liberty = nand3_with(&dir, NAND3_ABC, NAND3_ABC_PAST);
+    let args = sg13g2(&dir, liberty.clone());
+    let mut line: Vec<String> = vec![
+        "verify".into(),
+        "states".into(),
+        "--liberty".into(),
+        liberty.display().to_string(),
+        "--header".into(),
+        args.header.unwrap().display().to_string(),
+        "--netlist".into(),
+        args.netlist.unwrap().display().to_string(),
+        "--vdd".into(),
+        "1.2".into(),
+        "--dir".into(),
+        args.dir.unwrap().display().to_string(),
+    ];
+    for file in &args.osdi {
+        line.push("--osdi".into());
+        line.push(file.display().to_string());
+    }
+    let words: Vec<&str> = line.iter().map(String::as_str).collect();
+    let expected = "past bound: 1 of 8 states: sg13g2_nand3_1 A&B&C\n";
+
+    let (ok, stdout, stderr) = outcome(&mut acleak(root.path(), &words));
+    assert!(ok, "{stdout}\n{stderr}");
+    assert!(stdout.ends_with(expected), "{stdout}");
+    assert!(figure(&stdout, "worst_ratio") > 1.0, "{stdout}");
+
+    line.extend(["--max-ratio".to_string(), "1".to_string()]);
+    let words: Vec<&str> = line.iter().map(String::as_str).collect();
+    let (ok, stdout, stderr) = outcome(&mut acleak(root.path(), &words));
+    assert!(!ok, "{stdout}");
+    assert!(stdout.ends_with(expected), "{stdout}");
+    assert!(stderr.contains("exceeds 1 in 1 states"), "{stderr}");
+}

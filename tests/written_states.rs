@@ -27,7 +27,7 @@ fn check(kit_name: &str, corner_name: &str) {
     args.max_ratio = Some(1.0);
     let summary = leakage::main(&args).unwrap_or_else(|err| panic!("{kit_name} {corner_name}: {err:#}"));
     // every state of every written cell, nand3_1 among them
-    let written = Library::read(&args.liberty).unwrap();
+    let written = Library::read(args.liberty.as_ref().unwrap()).unwrap();
     let states: usize = written.cells.iter().map(|c| c.leakage.len()).sum();
     assert_eq!(summary.compared.len(), states);
     let nand3 = kit.cell_name("nand3_1");
