@@ -52,22 +52,63 @@ Cells that share a deck also share ngspice's convergence and time steps, so a wr
 Written states against batch ngspice
 ------------------------------------
 
-``cargo test --release --test written_states -- --nocapture`` runs ``acleak verify states`` on every state of the committed samples, with batch ``ngspice -b`` decks on the kits' plain netlists and the same model sections. The bound of a state is 5 % of the reference or 1 pA times the supply voltage.
+``acleak verify states --kit KIT --corner CORNER -j 3`` checks every state of acleak's library at a corner against a batch ``ngspice -b`` ``.op`` on the kit's plain netlist, and scores the kit's shipped Liberty against the same states. Outside signoff it writes its own model header from the kit's model section and the corner's temperature. The bound of a state is 5 % of the reference or 1 fA times the supply voltage, whichever is larger. The kit median is the median magnitude of (shipped minus acleak) divided by acleak, over the states that exactly one shipped group covers.
+
+The figures below were measured after ``./target/release/acleak characterise -j 3`` on the sample cells. Every state was covered by exactly one shipped group, none had a zero value, and no state was past its bound. The time is the wall time of the whole command.
 
 .. list-table::
    :header-rows: 1
 
-   * - Kit
-     - States compared
-     - Worst ratio to the bound
-   * - sky130hd tt_025C_1v80
-     - 58
-     - 0.0001 (a221oi_1 ``!A1&A2&B1&B2&!C1``)
+   * - Kit and corner
+     - States
+     - Worst ratio
+     - Kit median
+     - Under 1 pA times vdd
+     - Time
    * - sg13g2 typ_1p20V_25C
      - 50
-     - 0.0001 (a221oi_1 ``A1&A2&!B1&!B2&C1``)
+     - 0.0001
+     - 3.65 %
+     - 0
+     - 0.3 s
+   * - sg13g2 slow_1p08V_125C
+     - 50
+     - 0.0001
+     - 0.65 %
+     - 0
+     - 0.3 s
+   * - sg13g2 fast_1p65V_m40C
+     - 50
+     - 0.0001
+     - 0.75 %
+     - 0
+     - 0.3 s
+   * - sky130hd tt_025C_1v80
+     - 58
+     - 0.0588
+     - 39.3 %
+     - 31
+     - 1.7 s
+   * - sky130hd ss_n40C_1v60
+     - 58
+     - 0.0276
+     - 20.7 %
+     - 58
+     - 1.6 s
+   * - sky130hd ff_n40C_1v95
+     - 58
+     - 0.1793
+     - 37.3 %
+     - 31
+     - 1.7 s
+   * - sky130hd tt_100C_1v80 (no library)
+     - 58
+     - 0.0037
+     - 4529 %
+     - 5
+     - 2.1 s
 
-The 1 pA floor blunts this check on sky130 at tt_025C_1v80: 31 of its 58 states lie below 1.8 pW. No sg13g2 state at typ_1p20V_25C does (the least is 37.9 pW).
+At tt_100C_1v80 the kit file writes no library, so the bench builds acleak's Liberty from ``build/results/sky130hd/tt_100C_1v80.json`` and prints ``left_out_worst_ratio`` and ``left_out_kit_median_pct``. The last column shows why the specification's 1 pA floor is not used for the bound. Every sky130 state at ss_n40C_1v60 lies under it, so a doubled or zeroed table would pass there.
 
 Pin capacitance by a second method
 ----------------------------------

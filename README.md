@@ -43,7 +43,13 @@ The project is signed off with the machine's `signoff` command, a tool the proje
     signoff run signoff/sky130hd.toml
     signoff run signoff/sg13g2.toml
 
-Each run reads the written libraries with OpenSTA and Yosys, simulates logic, pin capacitance and three leakage states again in ngspice, and compares the committed samples under `liberty/` with fresh ones. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` builds, tests, characterises the sample afresh, prints `signoff/pending` and runs both sign-offs.
+Each run reads the written libraries with OpenSTA and Yosys, simulates logic, pin capacitance and three leakage states again in ngspice, and compares the committed samples under `liberty/` with fresh ones. Only a run whose last line is SIGNOFF PASS is signed off.
+
+The states bench also runs on its own after a corner has been characterised:
+
+    ./target/release/acleak verify states --kit sg13g2 --corner typ_1p20V_25C -j 3
+
+It prints one line per state, then `worst_ratio`, `kit_median_pct` and the states past their bound, and exits non-zero when a reference run fails. Under signoff it takes the corner, header, netlist, supply and folder from the `SIGNOFF_*` variables. `.ci/run` builds, tests, characterises the sample afresh, prints `signoff/pending` and runs both sign-offs.
 
 ## Layout
 
@@ -53,7 +59,7 @@ Each run reads the written libraries with OpenSTA and Yosys, simulates logic, pi
 | `src/spice/` | libngspice bindings, the session, kit netlist reader, deck rendering |
 | `src/kit/` | kit files, corners from Liberty headers, model sections, LEF areas |
 | `src/characterise/` | states, the gmin ladder and acceptance, pin capacitance, function, worker and scheduling, results into the Liberty model |
-| `src/verify/` | `acleak verify states`, a batch `ngspice -b` check of written states |
+| `src/verify/` | `acleak verify states`, a batch `ngspice -b` check of written states and the kit median of the shipped Liberty |
 | `decks/` | SPICE deck templates |
 | `scripts/` | Yosys Tcl |
 | `kits/` | kit data files |
