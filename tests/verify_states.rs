@@ -383,16 +383,16 @@ fn ratio_just_past_one_is_past_bound() {
         row("A&B&!C", 1.0),
         row("!A&B&C", 2.5),
     ];
-    let past: Vec<&str> = past_bound(&rows).iter().map(|row| row.when.as_str()).collect();
+    let past: Vec<&str> = past_bound(&rows)
+        .iter()
+        .map(|row| row.when.as_str())
+        .collect();
     assert_eq!(past, ["A&B&C", "!A&B&C"]);
     assert_eq!(
         past_bound_line(&rows),
         "past bound: 2 of 4 states: sg13g2_nand3_1 A&B&C, sg13g2_nand3_1 !A&B&C"
     );
-    assert_eq!(
-        past_bound_line(&rows[..1]),
-        "past bound: 0 of 1 states"
-    );
+    assert_eq!(past_bound_line(&rows[..1]), "past bound: 0 of 1 states");
 }
 
 // Kit median
@@ -433,14 +433,29 @@ fn shipped_when_with_output_pins_and_or_terms() {
     let state = |a, b| [("A", a), ("B", b)];
 
     // one group each, the middle one ORed
-    assert_eq!(cover("nand2", &state(false, false)), Coverage::One(10.0 * unit));
-    assert_eq!(cover("nand2", &state(true, false)), Coverage::One(20.0 * unit));
-    assert_eq!(cover("nand2", &state(false, true)), Coverage::One(20.0 * unit));
-    assert_eq!(cover("nand2", &state(true, true)), Coverage::One(30.0 * unit));
+    assert_eq!(
+        cover("nand2", &state(false, false)),
+        Coverage::One(10.0 * unit)
+    );
+    assert_eq!(
+        cover("nand2", &state(true, false)),
+        Coverage::One(20.0 * unit)
+    );
+    assert_eq!(
+        cover("nand2", &state(false, true)),
+        Coverage::One(20.0 * unit)
+    );
+    assert_eq!(
+        cover("nand2", &state(true, true)),
+        Coverage::One(30.0 * unit)
+    );
 
     // Y takes the function's value, so !A&!B&!Y never holds
     assert_eq!(cover("nor2", &state(false, false)), Coverage::Uncovered);
-    assert_eq!(cover("nor2", &state(true, false)), Coverage::One(60.0 * unit));
+    assert_eq!(
+        cover("nor2", &state(true, false)),
+        Coverage::One(60.0 * unit)
+    );
     assert_eq!(cover("nor2", &state(false, true)), Coverage::Uncovered);
     assert_eq!(cover("nor2", &state(true, true)), Coverage::Several(2));
 }
@@ -522,7 +537,10 @@ fn project() -> TempDir {
 
 fn acleak(root: &Path, args: &[&str]) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_acleak"));
-    command.args(args).current_dir(root).env("ACLEAK_ROOT", root);
+    command
+        .args(args)
+        .current_dir(root)
+        .env("ACLEAK_ROOT", root);
     for name in SIGNOFF_NAMES {
         command.env_remove(name);
     }
@@ -578,14 +596,24 @@ fn kit_mode_passes_on_a_fresh_library() {
     let corner = "typ_1p20V_25C";
     let (ok, _, stderr) = outcome(&mut acleak(
         root.path(),
-        &["characterise", "--kit", "sg13g2", "--corner", corner, "-j", "3"],
+        &[
+            "characterise",
+            "--kit",
+            "sg13g2",
+            "--corner",
+            corner,
+            "-j",
+            "3",
+        ],
     ));
     assert!(ok, "{stderr}");
 
     // outside signoff, with a header of its own
     let (ok, stdout, stderr) = outcome(&mut acleak(
         root.path(),
-        &["verify", "states", "--kit", "sg13g2", "--corner", corner, "-j", "3"],
+        &[
+            "verify", "states", "--kit", "sg13g2", "--corner", corner, "-j", "3",
+        ],
     ));
     assert!(ok, "{stdout}\n{stderr}");
     let own = root.path().join("build/verify/states/sg13g2").join(corner);
@@ -621,13 +649,16 @@ fn kit_mode_passes_on_a_fresh_library() {
     let signoff_netlist = run.join("cells.spice");
     netlist_of(&cells, &signoff_netlist);
     let (ok, stdout, stderr) = outcome(
-        acleak(root.path(), &["verify", "states", "--kit", "sg13g2", "-j", "3"])
-            .env("SIGNOFF_CORNER", corner)
-            .env("SIGNOFF_VDD", "1.2")
-            .env("SIGNOFF_TEMP", "25")
-            .env("SIGNOFF_HEADER", &signoff_header)
-            .env("SIGNOFF_NETLIST", &signoff_netlist)
-            .env("SIGNOFF_DIR", &run),
+        acleak(
+            root.path(),
+            &["verify", "states", "--kit", "sg13g2", "-j", "3"],
+        )
+        .env("SIGNOFF_CORNER", corner)
+        .env("SIGNOFF_VDD", "1.2")
+        .env("SIGNOFF_TEMP", "25")
+        .env("SIGNOFF_HEADER", &signoff_header)
+        .env("SIGNOFF_NETLIST", &signoff_netlist)
+        .env("SIGNOFF_DIR", &run),
     );
     assert!(ok, "{stdout}\n{stderr}");
     assert!(run.join("sg13g2_a221oi_1.log").is_file());
@@ -640,7 +671,14 @@ fn kit_mode_without_a_written_library_fails() {
     let root = project();
     let (ok, stdout, stderr) = outcome(&mut acleak(
         root.path(),
-        &["verify", "states", "--kit", "sg13g2", "--corner", "typ_1p20V_25C"],
+        &[
+            "verify",
+            "states",
+            "--kit",
+            "sg13g2",
+            "--corner",
+            "typ_1p20V_25C",
+        ],
     ));
     assert!(!ok, "{stdout}");
     assert!(
@@ -661,7 +699,14 @@ fn kit_mode_needs_a_corner_and_a_known_kit() {
 
     let (ok, _, stderr) = outcome(&mut acleak(
         root.path(),
-        &["verify", "states", "--kit", "nokit", "--corner", "typ_1p20V_25C"],
+        &[
+            "verify",
+            "states",
+            "--kit",
+            "nokit",
+            "--corner",
+            "typ_1p20V_25C",
+        ],
     ));
     assert!(!ok);
     assert!(stderr.contains("nokit"), "{stderr}");
@@ -690,10 +735,7 @@ fn left_out_corner_results_missing_or_garbled_fail() {
     fs::write(results.join("tt_100C_1v80.json"), "{\"kit\": \"sky130hd\",").unwrap();
     let (ok, _, stderr) = outcome(&mut acleak(root.path(), &args));
     assert!(!ok);
-    assert!(
-        stderr.contains("tt_100C_1v80.json: garbled"),
-        "{stderr}"
-    );
+    assert!(stderr.contains("tt_100C_1v80.json: garbled"), "{stderr}");
 }
 
 #[test]
@@ -702,7 +744,10 @@ fn cell_missing_from_the_netlist_fails() {
     let mut args = sg13g2(&dir, case(NAND3_LIB));
     args.netlist = Some(case("relay.sp"));
     let message = failure(&args);
-    assert!(message.contains("relay.sp: no `.subckt sg13g2_nand3_1`"), "{message}");
+    assert!(
+        message.contains("relay.sp: no `.subckt sg13g2_nand3_1`"),
+        "{message}"
+    );
 }
 
 // Printed past a bound, failed only under --max-ratio

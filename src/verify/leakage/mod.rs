@@ -280,8 +280,9 @@ fn explicit_settings(args: &StatesArgs) -> Result<Settings> {
         .ok_or_else(|| anyhow!("no netlist: give --netlist or set SIGNOFF_NETLIST"))?;
     let vdd = match args.vdd {
         Some(vdd) => vdd,
-        None => env_vdd()?
-            .ok_or_else(|| anyhow!("no supply voltage: give --vdd or set SIGNOFF_VDD"))?,
+        None => {
+            env_vdd()?.ok_or_else(|| anyhow!("no supply voltage: give --vdd or set SIGNOFF_VDD"))?
+        }
     };
     let dir = args
         .dir
@@ -623,10 +624,13 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     // Kit median, over states that one shipped group covers
     let kit_median_pct = match &settings.shipped {
         Some(shipped) => {
-            let count = |wanted: fn(&Compared) -> bool| compared.iter().filter(|row| wanted(row)).count();
+            let count =
+                |wanted: fn(&Compared) -> bool| compared.iter().filter(|row| wanted(row)).count();
             let uncovered = count(|row| row.shipped == Some(Coverage::Uncovered));
             let several = count(|row| matches!(row.shipped, Some(Coverage::Several(_))));
-            let zero = count(|row| matches!(row.shipped, Some(Coverage::One(_))) && row.acleak_watts == 0.0);
+            let zero = count(|row| {
+                matches!(row.shipped, Some(Coverage::One(_))) && row.acleak_watts == 0.0
+            });
             println!("states no shipped group covers: {uncovered} of {total}");
             println!("states several shipped groups cover: {several} of {total}");
             println!("states with an acleak value of exactly zero: {zero} of {total}");

@@ -107,7 +107,6 @@ impl ShippedCell {
     }
 }
 
-/// Coverage of one state of `cell` in a shipped library.
 pub fn shipped_cover(library: &Library, cell: &str, state: &[(&str, bool)]) -> Result<Coverage> {
     ShippedCell::new(library, cell)?.cover(state)
 }
