@@ -48,7 +48,7 @@ pub fn run(job: &Job) -> WorkerOutput {
                 }
             }
         }
-        Err(reason) => output.group_error = Some(format!("{reason} (log {log_name})")),
+        Err(reason) => output.group_error = Some(reason),
     }
     output
 }
@@ -64,9 +64,15 @@ pub fn instance(index: usize, cell: &CellJob) -> (Instance, BTreeMap<String, f64
     (Instance { index, cell: cell.name.clone(), ports: cell.ports.clone(), sources }, voltages)
 }
 
-/// The worker deck of a job, for these cells and instances.
 pub fn deck_lines(job: &Job, cells: &[CellJob], instances: &[Instance]) -> Result<Vec<String>, String> {
-    let subckts: Vec<String> = cells.iter().map(|c| c.subckt.clone()).collect();
+    // a subcircuit that several cells use goes in once
+    let mut subckts: Vec<String> = Vec::new();
+    for text in cells.iter().flat_map(|c| c.used_subckts.iter().chain(std::iter::once(&c.subckt))) {
+        let heading = text.lines().next().unwrap_or_default();
+        if !subckts.iter().any(|s| s.lines().next().unwrap_or_default() == heading) {
+            subckts.push(text.clone());
+        }
+    }
     deck::render(
         &job.template,
         &DeckInput {
@@ -153,7 +159,7 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
         }
 
         let mut pending = active.clone();
-        let mut reasons: BTreeMap<usize, String> = BTreeMap::new();
+        let mut reasons: BTreeMap<usize, Vec<String>> = BTreeMap::new();
         let mut carried: Option<Result<BTreeMap<usize, CellPoint>, String>> = None;
         for &gmin in LADDER.iter() {
             let first = match carried.take() {
@@ -171,7 +177,7 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
                         match accept(&live[i], index, gmin, &points[&i], &checks[&i]) {
                             Ok(state) => live[i].states.push(state),
                             Err(reason) => {
-                                reasons.insert(i, reason);
+                                reasons.entry(i).or_default().push(format!("gmin {gmin:e}: {reason}"));
                                 still.push(i);
                             }
                         }
@@ -179,7 +185,7 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
                 }
                 (Err(reason), _) | (_, Err(reason)) => {
                     for &i in &pending {
-                        reasons.insert(i, reason.clone());
+                        reasons.entry(i).or_default().push(format!("gmin {gmin:e}: {reason}"));
                     }
                     still = pending.clone();
                 }
@@ -194,11 +200,8 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
         for i in pending {
             let cell = &mut live[i];
             let when = states::when(&cell.job.inputs, index);
-            cell.failed = Some(format!(
-                "state {when} failed on every gmin rung up to {:e}: {}",
-                LADDER[LADDER.len() - 1],
-                reasons.get(&i).cloned().unwrap_or_default()
-            ));
+            let tried = reasons.remove(&i).unwrap_or_default();
+            cell.failed = Some(format!("state {when} failed on every gmin rung ({})", tried.join("; ")));
         }
     }
     Ok(())
@@ -225,17 +228,15 @@ fn accept(cell: &Live, index: usize, gmin: f64, point: &CellPoint, check: &CellP
         let expected = function.eval(&|name: &str| assignment.get(name).copied())?;
         let voltage = point.outputs[&output.name];
         if let Some(problem) = sweep::rail_error(&output.name, expected, voltage, cell.job.vdd) {
-            return Err(format!("{when}: {problem}"));
+            return Err(problem);
         }
     }
     if !sweep::gmin_stable(point.power, check.power, cell.job.vdd) {
-        return Err(format!(
-            "{when}: {:.6e} W at gmin {gmin:e} against {:.6e} W at ten times that",
-            point.power, check.power
-        ));
+        return Err(format!("{:.6e} W against {:.6e} W at ten times the gmin", point.power, check.power));
     }
-    if !sweep::current_sum_ok(&point.currents) {
-        return Err(format!("{when}: source currents sum to {:e} A", point.currents.values().sum::<f64>()));
+    // rounding of either sign below the resolution is kept as simulated; a cell never delivers power
+    if point.power < -sweep::GMIN_ABSOLUTE_AMPS * cell.job.vdd {
+        return Err(format!("{:.6e} W is negative beyond the resolution of {:e} W", point.power, sweep::GMIN_ABSOLUTE_AMPS * cell.job.vdd));
     }
     Ok(StateResult {
         index,
@@ -361,4 +362,84 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
         functions,
         log: log.to_string(),
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterise::job::OutputJob;
+    use crate::kit::corner::{Supply, SupplyRole};
+
+    fn inverter() -> CellJob {
+        let supply = |port: &str, role, voltage| Supply { port: port.to_string(), role, voltage };
+        CellJob {
+            name: "inv".to_string(),
+            subckt: String::new(),
+            used_subckts: Vec::new(),
+            ports: ["A", "VGND", "VPWR", "Y"].map(String::from).to_vec(),
+            inputs: vec!["A".to_string()],
+            outputs: vec![OutputJob { name: "Y".to_string(), function: "!A".to_string() }],
+            supplies: vec![supply("VGND", SupplyRole::Ground, 0.0), supply("VPWR", SupplyRole::Power, 1.8)],
+            supplies_from_pg_pin: true,
+            vdd: 1.8,
+            area: 1.0,
+        }
+    }
+
+    fn point(power: f64, currents: &[(&str, f64)], output: f64) -> CellPoint {
+        CellPoint {
+            power,
+            currents: currents.iter().map(|(port, current)| (port.to_string(), *current)).collect(),
+            outputs: [("Y".to_string(), output)].into(),
+        }
+    }
+
+    #[test]
+    fn large_current_sum_is_kept_not_refused() {
+        let job = inverter();
+        let (instance, voltages) = instance(0, &job);
+        let cell = Live {
+            job: &job,
+            instance,
+            functions: vec![parse_expr("!A").unwrap()],
+            voltages,
+            states: Vec::new(),
+            capacitance: Vec::new(),
+            failed: None,
+        };
+
+        // half of the VPWR current goes nowhere
+        let currents = [("A", 0.0), ("VGND", -0.5e-12), ("VPWR", 1e-12)];
+        let state = accept(&cell, 0, 1e-18, &point(1.8e-12, &currents, 1.8), &point(1.8e-12, &currents, 1.8)).unwrap();
+        assert!((state.current_sum - 0.5e-12).abs() < 1e-24, "{}", state.current_sum);
+        assert_eq!(state.gmin, 1e-18);
+
+        // the other checks still refuse
+        let low = point(1.8e-12, &currents, 0.9);
+        assert!(accept(&cell, 0, 1e-18, &low, &low).unwrap_err().contains("output Y"));
+        let moved = point(1.9e-12, &currents, 1.8);
+        assert!(accept(&cell, 0, 1e-18, &point(1.8e-12, &currents, 1.8), &moved).unwrap_err().contains("ten times the gmin"));
+    }
+
+    #[test]
+    fn negative_power_past_the_resolution_is_refused() {
+        let job = inverter();
+        let (instance, voltages) = instance(0, &job);
+        let cell = Live {
+            job: &job,
+            instance,
+            functions: vec![parse_expr("!A").unwrap()],
+            voltages,
+            states: Vec::new(),
+            capacitance: Vec::new(),
+            failed: None,
+        };
+        let currents = [("A", 0.0), ("VGND", 0.0), ("VPWR", 0.0)];
+
+        // resolution at 1.8 V is 1.8 fW
+        let inside = point(-1.79e-15, &currents, 1.8);
+        assert_eq!(accept(&cell, 0, 1e-18, &inside, &inside).unwrap().power, -1.79e-15);
+        let beyond = point(-1.81e-15, &currents, 1.8);
+        assert!(accept(&cell, 0, 1e-18, &beyond, &beyond).unwrap_err().contains("negative"));
+    }
 }

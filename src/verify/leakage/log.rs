@@ -4,7 +4,7 @@ use std::collections::HashSet;
 
 use super::deck::CellRun;
 use super::plan::CellPlan;
-use super::RAIL_SHARE;
+use super::{FLOOR_AMPS, RAIL_SHARE};
 
 // ngspice prints 1e38 and the like for a node it could not solve
 const LARGEST_VALUE: f64 = 1e30;
@@ -194,8 +194,10 @@ pub(super) fn judge(
         .zip(currents)
         .map(|(source, amps)| plan.level(source, plan_state, vdd) * amps)
         .sum::<f64>();
-    if power <= 0.0 {
-        return Err(format!("the reference power {power:e} W is not positive"));
+    // A tie cell draws exactly nothing and a decap draws rounding of either sign, so only a
+    // negative power beyond the floor is refused
+    if !power.is_finite() || power < -FLOOR_AMPS * vdd {
+        return Err(format!("the reference power {power:e} W is negative beyond the floor of {:e} W", FLOOR_AMPS * vdd));
     }
     Ok(power)
 }
