@@ -22,7 +22,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::characterise::run::CornerResults;
 use crate::kit::corner::Corner;
-use crate::kit::{models, project_root, Kit};
+use crate::kit::{project_root, Kit};
 use crate::liberty::view::{CellView, Header, Library};
 
 use deck::{run_cell, CellRun};
@@ -396,7 +396,7 @@ fn kit_settings(args: &StatesArgs, name: &str) -> Result<Settings> {
 
 // Models and temperature of the corner, for runs outside signoff
 fn write_header(kit: &Kit, corner: &Corner, dir: &Path) -> Result<PathBuf> {
-    let mut lines = models::section_lines(&kit.model_library, &corner.section)?;
+    let mut lines = kit.model_lines(&corner.name)?;
     lines.push(format!(".temp {}", corner.temperature));
     lines.push(format!(".param vdd={}", corner.voltage));
     let file = dir.join("header.sp");
