@@ -29,32 +29,32 @@ Faults of the design
      - tt_100C_1v80 nand3_1 ``A&B&C`` ships 68 times the simulated value, which is under a 100 % bound when measured against the shipped value.
      - high
      - Errors are measured against the simulated value.
-     - Not built yet: ``acleak:audit`` and ``acleak:histogram``.
+     - The states bench's kit median: ``tests/verify_states.rs`` ``shipped_error_is_against_acleak`` (a shipped value twice acleak's scores 100 %, half scores 50 %) and ``kit_median_either_side_of_fifty`` (medians of 50.1 % and 49.9 % from errors of both signs). The audit findings and histogram are not built yet: ``acleak:audit`` and ``acleak:histogram``.
    * - 4
      - A corner that misses the kit median and is taken out of the configuration is never measured again, and a pending row under a signoff key covers nothing.
      - high
      - The corner keeps its ``[[corner]]`` without ``lib`` and the benches print its figures under unbound names.
-     - Not built yet: ``acleak:states-bench`` and ``acleak:corners:sky130hd``.
+     - ``signoff/sky130hd.toml`` keeps tt_100C_1v80 without ``lib``. The kit file leaves it out of the written libraries, the states bench builds acleak's values there from the corner's results, and two stretch rows make signoff run the bench at that corner and print ``states.left_out_worst_ratio`` (0.0041) and ``states.left_out_kit_median_pct`` (4529 %) without gating. Missing or garbled results fail the bench naming the file (``tests/verify_states.rs``).
    * - 5
      - At ss_n40C_1v28 every nand3_1 state lies under the floor, so a reference ``.op`` that failed and printed zero or an old value passes. ``ngspice -b`` exits 0 after a failed ``.op``.
      - medium
      - The states check reads its log per state (its own plot, no error or stepping line, outputs at their rails) and fails when it compared nothing.
-     - ``tests/verify_states.rs`` for ``acleak verify states``: a state that cannot converge, an output off its rail and a garbled header each fail it. As a signoff bench it is not built yet: ``acleak:states-bench``.
+     - ``tests/verify_states.rs``: a state that cannot converge, an output off its rail and a garbled header each fail the bench. Its floor is 1 fA times vdd, and ``floor_holds_below_twenty_four_femtowatts`` shows a doubled or zeroed 16 fW state past bound. It runs in signoff as the ``states`` bench at every corner, and prints how many states lie under the specification's 1 pA floor (58 of 58 at sky130 ss_n40C_1v60).
    * - 6
      - signoff refuses a command bench that never reads ``$SIGNOFF_NETLIST``, and a decoder study at one corner prints nothing at the others.
      - medium
      - The kit median is computed inside the states bench, and the decoder study runs at every written corner.
-     - Not built yet: ``acleak:states-bench`` and ``acleak:decoder-study``.
+     - The states bench reads ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and prints ``kit_median_pct`` in the signoff runs of CI (``kit_mode_passes_on_a_fresh_library`` runs it with the ``SIGNOFF_*`` variables set). The decoder study is not built yet: ``acleak:decoder-study``.
    * - 7
      - Doubling the bottom NMOS length of sg13g2 nand3_1 moves every state with C high, so one worst figure fails whatever happens on the named state.
      - medium
      - The states bench prints a line per state, and each fault entry names its states.
-     - Not built yet: the three ``acleak:fault:*`` rows.
+     - The bench prints one line per state and a line ``past bound: N of M states: CELL WHEN, ...``. The ``a221oi_when_permuted`` fault of ``signoff/sg13g2.toml`` holds that line for the 6 of 32 states predicted from the clean table, and ``tests/faults.rs`` keeps it equal to the prediction. The nand3_1 length fault is not built yet: ``acleak:fault:nand3-bottom-length``.
    * - 8
      - The sky130 100 °C corners miss the kit median by far (4529 % at tt_100C_1v80).
      - medium
      - CI runs tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95, and tt_100C_1v80 as a corner expected to be left out.
-     - Not built yet: ``acleak:corners:sky130hd``.
+     - The CI run of ``.ci/run``: the kit medians are 39.3 %, 20.7 % and 37.3 % at the three written corners, and tt_100C_1v80 prints 4529 % under its unbound name.
    * - 9
      - At sg13g2 nand3_1 ``!A&!B&!C`` the gate part is 64.5 of 66.7 pW, so the second method of the split cannot see a wrong subthreshold part.
      - medium
@@ -94,7 +94,7 @@ Cases of the second review
    * - 2
      - The 1 pA floor lets a doubled or zeroed table pass at cold corners, and calls every cold state tied.
      - ``acleak characterise --kit sky130hd --corner ss_n40C_1v60 --cell nand3_1``: the states lie between 16 fW and 1.28 pW, all under the 1.6 pW floor. The case holds.
-     - The gmin check of the sweep now uses 1 fA times the supply voltage (``sweep::tests::gmin_limits``). The states bench floor and the minimum-vector rule are not built yet, and the rule stands in the ``acleak:states-bench`` row.
+     - The gmin check of the sweep and the states bench both use 1 fA times the supply voltage (``sweep::tests::gmin_limits``, ``floor_holds_below_twenty_four_femtowatts``). The minimum-vector rule comes with the audit, and stands in the ``acleak:audit`` row.
    * - 3
      - One cell that fails to converge, or that makes ngspice exit, loses every cell of its worker.
      - ``tests/convergence.rs``: ``broken_cell_fails_alone_and_spares_its_group`` runs sg13g2 inv_1, nand2_1 and nor2_1 in one worker, with nand2_1 given an input that has no operating point. In the shared deck every cell of the group fails, so the case holds for the plan.

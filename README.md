@@ -23,6 +23,16 @@ The test command is
 
 It needs `PDK_ROOT` pointing at the kits, ngspice 45 with libngspice and `pkg-config`, Yosys, Icarus Verilog and OpenSTA (`sta`). The tests run the kits' real cells, so they take a few minutes.
 
+## Corners
+
+With no `--corner`, each kit runs the corners of its kit file, and signoff checks every one of them.
+
+| kit | corner | library |
+|---|---|---|
+| sky130hd | tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 | written |
+| sky130hd | tt_100C_1v80 | none: characterised and compared, but the shipped tables there miss the kit median whatever acleak measures (nand3_1 `A&B&C` ships 2.64 nW against 38.7 pW simulated, and the kit median is 4529 %) |
+| sg13g2 | typ_1p20V_25C, slow_1p08V_125C, fast_1p65V_m40C | written |
+
 ## Cells
 
 | sky130_fd_sc_hd | sg13g2_stdcell |
@@ -43,7 +53,7 @@ The project is signed off with the machine's `signoff` command, a tool the proje
     signoff run signoff/sky130hd.toml
     signoff run signoff/sg13g2.toml
 
-Each run reads the written libraries with OpenSTA and Yosys, simulates logic, pin capacitance and three leakage states again in ngspice, and compares the committed samples under `liberty/` with fresh ones. Only a run whose last line is SIGNOFF PASS is signed off.
+Each run reads the written libraries with OpenSTA and Yosys, simulates logic, pin capacitance and three leakage states again in ngspice, and compares the committed samples under `liberty/` with fresh ones. It also runs acleak's states bench (`acleak verify states --kit KIT`) at every corner, which compares every written state with a batch `ngspice -b` `.op` (at most 5 % or 1 fA times vdd apart) and the shipped tables with the written ones (a median error of at most 50 %), and it plants the faults under `tests/faults/` in a copy of the project and checks that each one is caught. Only a run whose last line is SIGNOFF PASS is signed off.
 
 The states bench also runs on its own after a corner has been characterised:
 
