@@ -23,6 +23,16 @@ The test command is
 
 It needs `PDK_ROOT` pointing at the kits, ngspice 45 with libngspice and `pkg-config`, Yosys, Icarus Verilog and OpenSTA (`sta`). The tests run the kits' real cells, so they take a few minutes.
 
+## Corners
+
+With no `--corner`, each kit runs the corners of its kit file, and signoff checks every one of them.
+
+| kit | corner | library |
+|---|---|---|
+| sky130hd | tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 | written |
+| sky130hd | tt_100C_1v80 | none: characterised and compared, but the shipped tables there miss the kit median whatever acleak measures (nand3_1 `A&B&C` ships 2.64 nW against 38.7 pW simulated, and the kit median is 4529 %) |
+| sg13g2 | typ_1p20V_25C, slow_1p08V_125C, fast_1p65V_m40C | written |
+
 ## Cells
 
 | sky130_fd_sc_hd | sg13g2_stdcell |
@@ -43,7 +53,13 @@ The project is signed off with the machine's `signoff` command, a tool the proje
     signoff run signoff/sky130hd.toml
     signoff run signoff/sg13g2.toml
 
-Each run reads the written libraries with OpenSTA and Yosys, simulates logic, pin capacitance and three leakage states again in ngspice, and compares the committed samples under `liberty/` with fresh ones. Only a run whose last line is SIGNOFF PASS is signed off. `.ci/run` builds, tests, characterises the sample afresh, prints `signoff/pending` and runs both sign-offs.
+Each run reads the written libraries with OpenSTA and Yosys, simulates logic, pin capacitance and three leakage states again in ngspice, and compares the committed samples under `liberty/` with fresh ones. It also runs acleak's states bench (`acleak verify states --kit KIT`) at every corner, which compares every written state with a batch `ngspice -b` `.op` (at most 5 % or 1 fA times vdd apart) and the shipped tables with the written ones (a median error of at most 50 %), and it plants the faults under `tests/faults/` in a copy of the project and checks that each one is caught. Only a run whose last line is SIGNOFF PASS is signed off.
+
+The states bench also runs on its own after a corner has been characterised:
+
+    ./target/release/acleak verify states --kit sg13g2 --corner typ_1p20V_25C -j 3
+
+It prints one line per state, then `worst_ratio`, `kit_median_pct` and the states past their bound, and exits non-zero when a reference run fails. Under signoff it takes the corner, header, netlist, supply and folder from the `SIGNOFF_*` variables. `.ci/run` builds, tests, characterises the sample afresh, prints `signoff/pending` and runs both sign-offs.
 
 ## Layout
 
@@ -53,7 +69,7 @@ Each run reads the written libraries with OpenSTA and Yosys, simulates logic, pi
 | `src/spice/` | libngspice bindings, the session, kit netlist reader, deck rendering |
 | `src/kit/` | kit files, corners from Liberty headers, model sections, LEF areas |
 | `src/characterise/` | states, the gmin ladder and acceptance, pin capacitance, function, worker and scheduling, results into the Liberty model |
-| `src/verify/` | `acleak verify states`, a batch `ngspice -b` check of written states |
+| `src/verify/` | `acleak verify states`, a batch `ngspice -b` check of written states and the kit median of the shipped Liberty |
 | `decks/` | SPICE deck templates |
 | `scripts/` | Yosys Tcl |
 | `kits/` | kit data files |
