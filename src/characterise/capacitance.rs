@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use super::job::CellJob;
 use super::results::{PinCapacitance, SideCapacitance};
-use crate::liberty::expr::parse_expr;
+use crate::liberty::expr::{parse_expr, Expr};
 
 /// Input edges of a capacitance run, in seconds: rise at 1 ns, fall at 6 ns, each 100 ps rail to rail.
 pub const RISE_AT: f64 = 1e-9;
@@ -27,6 +27,11 @@ pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
         .iter()
         .map(|o| parse_expr(&o.function).map_err(|e| format!("{}: function of {}: {e}", cell.name, o.name)))
         .collect::<Result<Vec<_>, _>>()?;
+    let three_states = cell
+        .outputs
+        .iter()
+        .map(|o| o.three_state.as_deref().map(parse_expr).transpose().map_err(|e| format!("{}: three_state of {}: {e}", cell.name, o.name)))
+        .collect::<Result<Vec<_>, _>>()?;
     let mut plan = Vec::new();
     for pin in &cell.inputs {
         let others: Vec<&String> = cell.inputs.iter().filter(|p| *p != pin).collect();
@@ -35,11 +40,16 @@ pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
             let side: BTreeMap<String, bool> =
                 others.iter().enumerate().map(|(bit, name)| ((*name).clone(), index >> bit & 1 == 1)).collect();
             let mut still = true;
-            for function in &functions {
-                let at = |level: bool| {
-                    function.eval(&|name: &str| if name == pin { Some(level) } else { side.get(name).copied() })
+            for (function, three_state) in functions.iter().zip(&three_states) {
+                let at = |expr: &Expr, level: bool| {
+                    expr.eval(&|name: &str| if name == pin { Some(level) } else { side.get(name).copied() })
                 };
-                if at(false)? != at(true)? {
+                // a three-state output disabled at both levels is as good as static
+                let disabled = match three_state {
+                    Some(expr) => at(expr, false)? && at(expr, true)?,
+                    None => false,
+                };
+                if !disabled && at(function, false)? != at(function, true)? {
                     still = false;
                 }
             }
@@ -132,7 +142,7 @@ mod tests {
             used_subckts: Vec::new(),
             ports: vec![],
             inputs: inputs.iter().map(|s| s.to_string()).collect(),
-            outputs: vec![OutputJob { name: "Y".into(), function: function.into() }],
+            outputs: vec![OutputJob { name: "Y".into(), function: function.into(), three_state: None }],
             supplies: vec![],
             supplies_from_pg_pin: true,
             vdd: 1.8,
@@ -149,6 +159,24 @@ mod tests {
         let inverter = plan_inverter();
         assert_eq!(inverter.len(), 1);
         assert!(!inverter[0].static_output);
+    }
+
+    #[test]
+    fn three_state_output_disabled_counts_as_static() {
+        let mut ebufn = cell(&["A", "TE_B"], "A");
+        ebufn.outputs[0].three_state = Some("TE_B".into());
+        let plan = plan(&ebufn).unwrap();
+        let sides: Vec<(&str, String)> = plan
+            .iter()
+            .map(|m| (m.pin.as_str(), m.side.iter().map(|(n, v)| if *v { n.clone() } else { format!("!{n}") }).collect()))
+            .collect();
+        // A only with the driver off, TE_B at either level of A
+        assert_eq!(sides, [("A", "TE_B".to_string()), ("TE_B", "!A".to_string()), ("TE_B", "A".to_string())]);
+        assert!(plan.iter().all(|m| m.static_output));
+
+        // without three_state, A has no static side state
+        let plain = super::plan(&cell(&["A", "TE_B"], "A")).unwrap();
+        assert!(plain.iter().filter(|m| m.pin == "A").all(|m| !m.static_output));
     }
 
     fn plan_inverter() -> Vec<Measurement> {

@@ -8,6 +8,9 @@ use crate::kit::corner::{Corner, Supply};
 pub struct OutputJob {
     pub name: String,
     pub function: String,
+    /// shipped `three_state`, true where the output is disabled
+    #[serde(default)]
+    pub three_state: Option<String>,
 }
 
 /// What a worker needs of one cell, prepared by the main process.

@@ -109,6 +109,10 @@ fn cell_model(cell: &CellResult, corner: &Corner) -> Result<Cell, String> {
     for output in &cell.functions {
         let mut pin = Pin::new(&output.output, Direction::Output);
         pin.function = Some(output.measured.clone());
+        if let Some(three_state) = cell.three_state.iter().find(|t| t.output == output.output) {
+            pin.three_state = Some(three_state.measured.clone());
+            pin.capacitance = Some(three_state.capacitance.capacitance / corner.capacitance_unit_farads);
+        }
         pins.push(related(pin));
     }
 
@@ -128,7 +132,7 @@ mod tests {
     use std::path::{Path, PathBuf};
 
     use super::library;
-    use crate::characterise::results::{CellResult, FunctionResult, PinCapacitance, StateResult};
+    use crate::characterise::results::{CellResult, FunctionResult, PinCapacitance, StateResult, ThreeStateResult};
     use crate::kit::corner::{Corner, Supply, SupplyRole};
     use crate::liberty::model::{Direction, PgType};
     use crate::liberty::parse::parse_str;
@@ -178,6 +182,8 @@ mod tests {
             currents: BTreeMap::new(),
             current_sum: 0.0,
             outputs: BTreeMap::new(),
+            floating: BTreeMap::new(),
+            held: Vec::new(),
         }
     }
 
@@ -193,6 +199,7 @@ mod tests {
             states,
             capacitance: Vec::new(),
             functions: Vec::new(),
+            three_state: Vec::new(),
             log: String::new(),
         }
     }
@@ -243,6 +250,41 @@ mod tests {
         let written = Library::from_group(&parse_str(&text, file).unwrap(), file).unwrap();
         assert_eq!(written.cells[1].leakage[0].value, 135020.0);
         assert_eq!(written.cells[1].cell_leakage_power, Some(77510.0));
+    }
+
+    #[test]
+    fn three_state_output_gets_its_condition_and_capacitance() {
+        let mut ebufn = cell("ebufn", vec![state("!A&!TE_B", 1e-12), state("A&!TE_B", 1e-12), state("!A&TE_B", 2e-12), state("A&TE_B", 2e-12)]);
+        ebufn.functions.push(FunctionResult { output: "Z".into(), shipped: "(A)".into(), measured: "A".into(), agrees: true });
+        let capacitance = PinCapacitance {
+            pin: "Z".into(),
+            static_output: true,
+            sides: Vec::new(),
+            rise_mean: 2.5e-15,
+            fall_mean: 2.4e-15,
+            capacitance: 2.5e-15,
+        };
+        ebufn.three_state.push(ThreeStateResult {
+            output: "Z".into(),
+            shipped: "(TE_B)".into(),
+            measured: "TE_B".into(),
+            agrees: true,
+            capacitance,
+        });
+        let model = library("kit", &corner(Vec::new()), &header(), &[ebufn]).unwrap();
+        let z = &model.cells[0].pins[0];
+        assert_eq!(z.direction, Direction::Output);
+        assert_eq!(z.function.as_deref(), Some("A"));
+        assert_eq!(z.three_state.as_deref(), Some("TE_B"));
+        assert!((z.capacitance.unwrap() - 2.5).abs() < 1e-9);
+
+        let text = write::library(&model);
+        let file = Path::new("written.lib");
+        let written = Library::from_group(&parse_str(&text, file).unwrap(), file).unwrap();
+        let pin = written.cells[0].pin("Z").unwrap();
+        assert_eq!(pin.three_state.as_deref(), Some("TE_B"));
+        assert_eq!(pin.capacitance, Some(2.5));
+        assert_eq!(written.cells[0].leakage.len(), 4);
     }
 
     #[test]

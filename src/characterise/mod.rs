@@ -6,4 +6,5 @@ pub mod results;
 pub mod run;
 pub mod states;
 pub mod sweep;
+pub mod three_state;
 pub mod worker;

@@ -19,6 +19,23 @@ pub struct StateResult {
     pub currents: BTreeMap<String, f64>,
     pub current_sum: f64,
     pub outputs: BTreeMap<String, f64>,
+    /// voltage of each three-state output that floats in this state
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub floating: BTreeMap<String, f64>,
+    /// the same state with the three-state outputs held at 0 V and at vdd
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub held: Vec<HeldState>,
+}
+
+/// A state read on a copy of the cell whose three-state outputs a source holds at one rail.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct HeldState {
+    pub rail: f64,
+    /// DC power of every source of the copy, the holding sources among them
+    pub power: f64,
+    pub power_check: f64,
+    /// positive into the cell; an output's entry is the current its holding source pushes in
+    pub currents: BTreeMap<String, f64>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -48,6 +65,16 @@ pub struct FunctionResult {
     pub agrees: bool,
 }
 
+/// A three-state output: where it floats, against the shipped `three_state`, and its capacitance with the driver off.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct ThreeStateResult {
+    pub output: String,
+    pub shipped: String,
+    pub measured: String,
+    pub agrees: bool,
+    pub capacitance: PinCapacitance,
+}
+
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct CellResult {
     pub cell: String,
@@ -60,6 +87,8 @@ pub struct CellResult {
     pub states: Vec<StateResult>,
     pub capacitance: Vec<PinCapacitance>,
     pub functions: Vec<FunctionResult>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub three_state: Vec<ThreeStateResult>,
     pub log: String,
 }
 

@@ -10,6 +10,7 @@ use super::results::{CellFailure, CellResult, WorkerOutput};
 use crate::kit::corner::{Corner, SupplyRole};
 use crate::kit::lef::Lef;
 use crate::kit::Kit;
+use crate::liberty::expr::parse_expr;
 use crate::liberty::view::{CellView, Library};
 use crate::liberty::write;
 use crate::spice::netlist::{spice_number, Netlist, Subckt};
@@ -325,7 +326,10 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
             .function
             .clone()
             .ok_or_else(|| format!("{}:{}: output {} of {name} has no function", shipped.file.display(), pin.line, pin.name))?;
-        outputs.push(OutputJob { name: pin.name.clone(), function });
+        if let Some(text) = &pin.three_state {
+            parse_expr(text).map_err(|e| format!("{}:{}: three_state of {} of {name}: {e}", shipped.file.display(), pin.line, pin.name))?;
+        }
+        outputs.push(OutputJob { name: pin.name.clone(), function, three_state: pin.three_state.clone() });
     }
     if let Some(pin) = view.pins.iter().find(|p| p.direction != "input" && p.direction != "output") {
         return Err(format!("{}:{}: pin {} of {name} has direction `{}`", shipped.file.display(), pin.line, pin.name, pin.direction));

@@ -72,13 +72,9 @@ pub fn operating_point(
     let mut points = Vec::with_capacity(cells.len());
     for (cell, instance, voltages) in cells {
         let mut branch = BTreeMap::new();
-        for supply in &cell.supplies {
-            let name = format!("{}#branch", instance.source(&supply.port));
-            branch.insert(supply.port.clone(), session.scalar(&name).map_err(|e| e.to_string())?);
-        }
-        for input in &cell.inputs {
-            let name = format!("{}#branch", instance.source(input));
-            branch.insert(input.clone(), session.scalar(&name).map_err(|e| e.to_string())?);
+        for source in &instance.sources {
+            let name = format!("{}#branch", instance.source(&source.port));
+            branch.insert(source.port.clone(), session.scalar(&name).map_err(|e| e.to_string())?);
         }
         let mut outputs = BTreeMap::new();
         for output in &cell.outputs {

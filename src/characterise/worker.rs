@@ -7,6 +7,7 @@ use super::job::{CellJob, Job};
 use super::results::{CellFailure, CellResult, FunctionResult, PinCapacitance, StateResult, WorkerOutput};
 use super::states;
 use super::sweep::{self, CellPoint, CHECK_FACTOR, LADDER};
+use super::three_state::{self, Held};
 use crate::liberty::expr::{parse_expr, Expr};
 use crate::spice::deck::{self, DeckInput, Instance, SourceSpec};
 use crate::spice::session::{error_lines, Session};
@@ -18,7 +19,15 @@ struct Live<'a> {
     voltages: BTreeMap<String, f64>,
     states: Vec<StateResult>,
     capacitance: Vec<PinCapacitance>,
+    held: Option<Held>,
+    output_capacitance: Vec<PinCapacitance>,
     failed: Option<String>,
+}
+
+/// One cell at one operating point, with its held copies in copy order.
+struct Reading {
+    point: CellPoint,
+    held: Vec<CellPoint>,
 }
 
 /// Run one worker's share in this process: one deck, one model load, every state of every cell.
@@ -101,6 +110,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
     }
 
     let mut live = Vec::new();
+    let mut next_index = job.cells.len();
     for (index, cell) in job.cells.iter().enumerate() {
         let functions = cell
             .outputs
@@ -108,6 +118,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
             .map(|o| parse_expr(&o.function).map_err(|e| format!("{}: function of {}: {e}", cell.name, o.name)))
             .collect::<Result<Vec<_>, _>>()?;
         let (instance, voltages) = instance(index, cell);
+        let held = three_state::held(cell, &instance, &mut next_index);
         live.push(Live {
             job: cell,
             instance,
@@ -115,11 +126,16 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
             voltages,
             states: Vec::new(),
             capacitance: Vec::new(),
+            held,
+            output_capacitance: Vec::new(),
             failed: None,
         });
     }
 
-    let instances: Vec<Instance> = live.iter().map(|l| l.instance.clone()).collect();
+    let mut instances: Vec<Instance> = live.iter().map(|l| l.instance.clone()).collect();
+    for held in live.iter().filter_map(|l| l.held.as_ref()) {
+        instances.extend(held.copies.iter().map(|c| c.instance.clone()));
+    }
     let lines = deck_lines(job, &job.cells, &instances)?;
     std::fs::write(job.run_dir.join("deck.sp"), lines.join("\n") + "\n").map_err(|e| e.to_string())?;
     let printed = session.load_circuit(&lines).map_err(|e| format!("deck did not load: {e}"))?;
@@ -155,12 +171,18 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
                 session
                     .command(&format!("alter @{}[dc] = {level}", cell.instance.source(pin)))
                     .map_err(|e| e.to_string())?;
+                for copy in cell.held.iter_mut().flat_map(|h| h.copies.iter_mut()) {
+                    copy.voltages.insert(pin.clone(), level);
+                    session
+                        .command(&format!("alter @{}[dc] = {level}", copy.instance.source(pin)))
+                        .map_err(|e| e.to_string())?;
+                }
             }
         }
 
         let mut pending = active.clone();
         let mut reasons: BTreeMap<usize, Vec<String>> = BTreeMap::new();
-        let mut carried: Option<Result<BTreeMap<usize, CellPoint>, String>> = None;
+        let mut carried: Option<Result<BTreeMap<usize, Reading>, String>> = None;
         for &gmin in LADDER.iter() {
             let first = match carried.take() {
                 Some(points) => points,
@@ -215,16 +237,37 @@ fn progress(worker: usize, phase: &str, done: usize, total: usize) {
     }
 }
 
-fn read_point(session: &mut Session, gmin: f64, live: &[Live], pending: &[usize]) -> Result<BTreeMap<usize, CellPoint>, String> {
-    let cells: Vec<_> = pending.iter().map(|&i| (live[i].job, &live[i].instance, &live[i].voltages)).collect();
-    let points = sweep::operating_point(session, gmin, &cells)?;
-    Ok(pending.iter().copied().zip(points).collect())
+fn read_point(session: &mut Session, gmin: f64, live: &[Live], pending: &[usize]) -> Result<BTreeMap<usize, Reading>, String> {
+    let mut cells = Vec::new();
+    for &i in pending {
+        cells.push((live[i].job, &live[i].instance, &live[i].voltages));
+        for copy in live[i].held.iter().flat_map(|h| &h.copies) {
+            cells.push((live[i].job, &copy.instance, &copy.voltages));
+        }
+    }
+    let mut points = sweep::operating_point(session, gmin, &cells)?.into_iter();
+    let mut readings = BTreeMap::new();
+    for &i in pending {
+        let copies = live[i].held.as_ref().map_or(0, |h| h.copies.len());
+        let point = points.next().ok_or("fewer points than cells")?;
+        let held = points.by_ref().take(copies).collect();
+        readings.insert(i, Reading { point, held });
+    }
+    Ok(readings)
 }
 
-fn accept(cell: &Live, index: usize, gmin: f64, point: &CellPoint, check: &CellPoint) -> Result<StateResult, String> {
+fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Reading) -> Result<StateResult, String> {
+    let (point, check) = (&reading.point, &checked.point);
     let assignment = states::assignment(&cell.job.inputs, index);
     let when = states::when(&cell.job.inputs, index);
+    let floating = match &cell.held {
+        Some(held) => three_state::floating(held, &reading.held, cell.job.vdd)?,
+        None => BTreeMap::new(),
+    };
     for (output, function) in cell.job.outputs.iter().zip(&cell.functions) {
+        if floating.get(&output.name) == Some(&true) {
+            continue;
+        }
         let expected = function.eval(&|name: &str| assignment.get(name).copied())?;
         let voltage = point.outputs[&output.name];
         if let Some(problem) = sweep::rail_error(&output.name, expected, voltage, cell.job.vdd) {
@@ -238,6 +281,10 @@ fn accept(cell: &Live, index: usize, gmin: f64, point: &CellPoint, check: &CellP
     if point.power < -sweep::GMIN_ABSOLUTE_AMPS * cell.job.vdd {
         return Err(format!("{:.6e} W is negative beyond the resolution of {:e} W", point.power, sweep::GMIN_ABSOLUTE_AMPS * cell.job.vdd));
     }
+    let held = match &cell.held {
+        Some(held) => three_state::held_states(held, &reading.held, &checked.held, cell.job.vdd)?,
+        None => Vec::new(),
+    };
     Ok(StateResult {
         index,
         when,
@@ -248,13 +295,16 @@ fn accept(cell: &Live, index: usize, gmin: f64, point: &CellPoint, check: &CellP
         currents: point.currents.clone(),
         current_sum: point.currents.values().sum(),
         outputs: point.outputs.clone(),
+        floating: floating.iter().filter(|(_, floats)| **floats).map(|(output, _)| (output.clone(), point.outputs[output])).collect(),
+        held,
     })
 }
 
 fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
     let mut plans: Vec<Vec<Measurement>> = Vec::new();
     for cell in live.iter_mut() {
-        match capacitance::plan(cell.job) {
+        let outputs = three_state::plan(cell.job);
+        match capacitance::plan(cell.job).and_then(|inputs| Ok([inputs, outputs?].concat())) {
             Ok(plan) => plans.push(plan),
             Err(reason) => {
                 cell.failed.get_or_insert(reason);
@@ -277,6 +327,11 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
                 session
                     .command(&format!("alter @{}[pwl] = {wave}", cell.instance.source(pin)))
                     .map_err(|e| e.to_string())?;
+            }
+            if let Some(held) = &cell.held {
+                for (source, wave) in three_state::held_waves(cell.job, held, &plans[i], step) {
+                    session.command(&format!("alter @{source}[pwl] = {wave}")).map_err(|e| e.to_string())?;
+                }
             }
         }
         session.command("destroy all").map_err(|e| e.to_string())?;
@@ -301,7 +356,11 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
         let time = session.vector("time").map_err(|e| e.to_string())?;
         for (i, cell) in live.iter_mut().enumerate() {
             let Some(step) = plans[i].get(run).filter(|_| cell.failed.is_none()) else { continue };
-            let branch = session.vector(&format!("{}#branch", cell.instance.source(&step.pin))).map_err(|e| e.to_string())?;
+            let ramped = match &cell.held {
+                Some(held) if held.outputs.contains(&step.pin) => &held.low().instance,
+                _ => &cell.instance,
+            };
+            let branch = session.vector(&format!("{}#branch", ramped.source(&step.pin))).map_err(|e| e.to_string())?;
             match capacitance::edge_capacitance(&time, &branch, cell.job.vdd) {
                 Ok((rise, fall)) => measured[i].push((step.clone(), rise, fall)),
                 Err(reason) => {
@@ -326,6 +385,16 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
             }
         }
         cell.capacitance = pins;
+        for output in three_state::outputs(cell.job) {
+            let mine: Vec<_> = measured[i].iter().filter(|m| m.0.pin == output.name).cloned().collect();
+            match capacitance::summarise(&output.name, mine) {
+                Ok(result) => cell.output_capacitance.push(result),
+                Err(reason) => {
+                    cell.failed = Some(reason);
+                    break;
+                }
+            }
+        }
     }
     Ok(())
 }
@@ -336,7 +405,21 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
         return Err((name, reason));
     }
     let mut functions = Vec::new();
+    let mut three_states = Vec::new();
     for (output, shipped) in cell.job.outputs.iter().zip(&cell.functions) {
+        if output.three_state.is_some() {
+            let capacitance = cell
+                .output_capacitance
+                .iter()
+                .find(|c| c.pin == output.name)
+                .cloned()
+                .ok_or_else(|| (name.clone(), format!("output {}: no capacitance run", output.name)))?;
+            let (function, three_state) =
+                three_state::output_result(cell.job, output, shipped, &cell.states, capacitance).map_err(|e| (name.clone(), e))?;
+            functions.push(function);
+            three_states.push(three_state);
+            continue;
+        }
         let mut table = vec![false; states::count(&cell.job.inputs)];
         for state in &cell.states {
             table[state.index] = state.outputs[&output.name] > cell.job.vdd / 2.0;
@@ -349,6 +432,12 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
     if let Some(bad) = functions.iter().find(|f| !f.agrees) {
         return Err((name, format!("output {}: simulated function {} differs from the shipped {}", bad.output, bad.measured, bad.shipped)));
     }
+    if let Some(bad) = three_states.iter().find(|t| !t.agrees) {
+        return Err((
+            name,
+            format!("output {}: simulated three_state {} differs from the shipped {}", bad.output, bad.measured, bad.shipped),
+        ));
+    }
     Ok(CellResult {
         cell: name,
         area: cell.job.area,
@@ -360,6 +449,7 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
         states: cell.states,
         capacitance: cell.capacitance,
         functions,
+        three_state: three_states,
         log: log.to_string(),
     })
 }
@@ -378,7 +468,7 @@ mod tests {
             used_subckts: Vec::new(),
             ports: ["A", "VGND", "VPWR", "Y"].map(String::from).to_vec(),
             inputs: vec!["A".to_string()],
-            outputs: vec![OutputJob { name: "Y".to_string(), function: "!A".to_string() }],
+            outputs: vec![OutputJob { name: "Y".to_string(), function: "!A".to_string(), three_state: None }],
             supplies: vec![supply("VGND", SupplyRole::Ground, 0.0), supply("VPWR", SupplyRole::Power, 1.8)],
             supplies_from_pg_pin: true,
             vdd: 1.8,
@@ -386,12 +476,13 @@ mod tests {
         }
     }
 
-    fn point(power: f64, currents: &[(&str, f64)], output: f64) -> CellPoint {
-        CellPoint {
+    fn point(power: f64, currents: &[(&str, f64)], output: f64) -> Reading {
+        let point = CellPoint {
             power,
             currents: currents.iter().map(|(port, current)| (port.to_string(), *current)).collect(),
             outputs: [("Y".to_string(), output)].into(),
-        }
+        };
+        Reading { point, held: Vec::new() }
     }
 
     #[test]
@@ -405,6 +496,8 @@ mod tests {
             voltages,
             states: Vec::new(),
             capacitance: Vec::new(),
+            held: None,
+            output_capacitance: Vec::new(),
             failed: None,
         };
 
@@ -432,6 +525,8 @@ mod tests {
             voltages,
             states: Vec::new(),
             capacitance: Vec::new(),
+            held: None,
+            output_capacitance: Vec::new(),
             failed: None,
         };
         let currents = [("A", 0.0), ("VGND", 0.0), ("VPWR", 0.0)];

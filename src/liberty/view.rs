@@ -138,8 +138,6 @@ impl CellView {
     pub fn not_characterised(&self) -> Option<&'static str> {
         if self.ff.is_some() || self.latch || self.statetable {
             Some("stored states are not characterised yet")
-        } else if self.pins.iter().any(|p| p.three_state.is_some()) {
-            Some("three-state outputs are not characterised yet")
         } else {
             None
         }
