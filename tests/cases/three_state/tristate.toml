@@ -1,0 +1,18 @@
+# sky130_fd_sc_hd three-state buffers against a Liberty with a wrong or garbled three_state
+name = "tristate"
+signoff_kit = "sky130hd"
+cell_prefix = "sky130_fd_sc_hd__"
+library_prefix = "tristate_"
+netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+verilog = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"
+liberty = "tests/cases/three_state/tristate_{corner}.lib"
+
+[models]
+library = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+osdi = []
+sections = { tt = "tt" }
+
+[sample]
+corners = ["tt_025C_1v80"]
+cells = ["ebufn_2"]
