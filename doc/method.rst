@@ -91,10 +91,62 @@ Function
 
 The outputs of the accepted states, read at half the supply, form each output's truth table. It is minimised into a sum of products (prime implicants, essential primes first) and written as the pin's ``function``. A table that differs from the shipped function fails the cell.
 
+Three-state outputs
+-------------------
+
+A cell whose shipped Liberty gives an output a ``three_state`` gets two more instances in the worker deck. Each is a copy of the cell with sources of its own and one more source that holds every three-state output at a rail, 0 V in the first copy and the supply in the second. The copies follow the cell's input levels and are solved in the same ``.op``, so they cost no extra runs.
+
+In every state we read the current that each holding source pushes into the output. An output floats in a state when that current is at most vdd / 10 MΩ at both rails (180 nA at 1.8 V, 120 nA at 1.2 V). Otherwise it is driven. At every sample corner the disabled ebufn_2 of both kits takes at most 1.2 nA into a held output, and the enabled one conducts at least 51 µA against the opposite rail, so the limit sits about a hundred times from either side. sky130 ebufn_2 at tt_025C_1v80 reads
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Z floating
+     - P, Z floating
+     - P, Z at 0 V
+     - Into Z at 0 V
+     - P, Z at 1.8 V
+     - Into Z at 1.8 V
+   * - ``!A&!TE_B``
+     - driven
+     - 5.593 pW
+     - 5.593 pW
+     - -3.03 pA
+     - 634 µW
+     - 352 µA
+   * - ``A&!TE_B``
+     - driven
+     - 3.115 pW
+     - 218 µW
+     - -121 µA
+     - 3.115 pW
+     - 0.25 pA
+   * - ``!A&TE_B``
+     - 0.432 V
+     - 2.858 pW
+     - 8.117 pW
+     - -3.03 pA
+     - 3.088 pW
+     - 0.23 pA
+   * - ``A&TE_B``
+     - 1.485 V
+     - 5.310 pW
+     - 5.541 pW
+     - -0.19 pA
+     - 5.316 pW
+     - 0.07 pA
+
+A floating output is accepted without the rail check, and its voltage is kept under ``floating`` in the results. A driven output must sit at the rail its function gives, as any other output does. The states where the output floats are minimised into the written ``three_state``, which must equal the shipped one, or the cell fails (``output Z: simulated three_state TE_B differs from the shipped (!TE_B)``). The function is judged on the driven states only. In the floating states it is a don't-care, and we fill those entries from the shipped function before minimising, so that ebufn_2 is written as ``A`` and not as whatever the floating voltages happen to spell.
+
+The written leakage of a disabled state is that of the floating output, because the cell's own view has nothing on the net. The results also keep both held copies of every state under ``held``, with their power (the holding source included) and source currents, for a report of the disabled state with a bus keeper or another driver on the net. The held copies must pass the same gmin check as the state.
+
+The output's capacitance is measured on the copy held at 0 V. Its holding source ramps the output through the same rise and fall as an input pin gets, with the inputs in each state where the shipped ``three_state`` holds, and the charge it delivers gives the output's ``capacitance`` as for an input. For the input pins, an output that is disabled at both levels of the pin counts as static, so pin A of ebufn_2 is measured with TE_B high and TE_B with A at either level. In every other capacitance run the copies sit in a disabled state, so no holding source fights a driver.
+
 Liberty
 -------
 
-The library has the shipped header's units, ``operating_conditions`` and ``voltage_map``, and per cell the LEF area, the ``pg_pin`` groups, the pins with their functions and measured capacitance, and one ``leakage_power`` group per state. Each ``when`` names every input, so the groups are complete and disjoint. ``related_pg_pin`` is the primary power pin, because OpenSTA weights conditional groups by the probability of their ``when`` and split groups would count a state twice. ``cell_leakage_power`` is the mean of the states.
+The library has the shipped header's units, ``operating_conditions`` and ``voltage_map``, and per cell the LEF area, the ``pg_pin`` groups, the pins with their functions, ``three_state`` conditions and measured capacitance, and one ``leakage_power`` group per state. Each ``when`` names every input, so the groups are complete and disjoint. ``related_pg_pin`` is the primary power pin, because OpenSTA weights conditional groups by the probability of their ``when`` and split groups would count a state twice. ``cell_leakage_power`` is the mean of the states.
 
 Cells of every kind
 -------------------
@@ -107,7 +159,7 @@ A cell whose subcircuit instantiates other cells of the kit netlist (``macro_spa
 
 A cell that cannot be characterised is refused on its own, with its reason, before any simulation. The rest of the corner runs, and the command exits non-zero. A cell is refused when
 
-* the shipped Liberty has no such cell, or the cell has an ``ff``, ``latch`` or ``statetable`` group, a three-state pin or an ``inout`` pin,
+* the shipped Liberty has no such cell, or the cell has an ``ff``, ``latch`` or ``statetable`` group or an ``inout`` pin,
 * it has two power pins (``primary_power`` or ``backup_power``) with different ``voltage_name``, because the input levels and the related power pin then depend on the domain (sky130 level shifters and the KAPWR cells),
 * its subcircuit ports and Liberty pins differ, or
 * a device in it, or in a subcircuit it uses, has an ``area`` larger than the cell's own outline in the LEF.

@@ -33,8 +33,9 @@ It needs `PDK_ROOT` pointing at the kits, ngspice 45 with libngspice and `pkg-co
 | inv_1 | sg13g2_inv_1 |
 | nand2_1 | sg13g2_nand2_1 |
 | nor2_1 | sg13g2_nor2_1 |
+| ebufn_2 | sg13g2_ebufn_2 |
 
-The three-state buffers and flip-flops are not characterised yet. `signoff/pending` lists every part of the specification that is still open.
+A three-state output is written with the leakage of its floating state, and the results also give each state with the output held at either rail. The flip-flops are not characterised yet. `signoff/pending` lists every part of the specification that is still open.
 
 ## Sign-off
 
