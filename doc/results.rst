@@ -54,7 +54,7 @@ Written states against batch ngspice
 
 ``acleak verify states --kit KIT --corner CORNER -j 3`` checks every state of acleak's library at a corner against a batch ``ngspice -b`` ``.op`` on the kit's plain netlist, and scores the kit's shipped Liberty against the same states. Outside signoff it writes its own model header from the kit's model section and the corner's temperature. The bound of a state is 5 % of the reference or 1 fA times the supply voltage, whichever is larger. The kit median is the median magnitude of (shipped minus acleak) divided by acleak, over the states that exactly one shipped group covers.
 
-The figures below were measured after ``./target/release/acleak characterise -j 3`` on the sample cells. Every state was covered by exactly one shipped group, none had a zero value, and no state was past its bound. The time is the wall time of the whole command.
+The figures below were measured on commit ``e5b6d24`` after ``./target/release/acleak characterise -j 3`` on the sample cells, ebufn_2 among them. Every state was covered by exactly one shipped group, none had a zero value, and no state was past its bound. The time is the wall time of the whole command.
 
 .. list-table::
    :header-rows: 1
@@ -66,47 +66,49 @@ The figures below were measured after ``./target/release/acleak characterise -j 
      - Under 1 pA times vdd
      - Time
    * - sg13g2 typ_1p20V_25C
-     - 50
+     - 54
      - 0.0001
-     - 3.65 %
+     - 3.80 %
      - 0
-     - 0.3 s
+     - 0.4 s
    * - sg13g2 slow_1p08V_125C
-     - 50
+     - 54
      - 0.0001
-     - 0.65 %
+     - 0.66 %
      - 0
-     - 0.3 s
+     - 0.4 s
    * - sg13g2 fast_1p65V_m40C
-     - 50
+     - 54
      - 0.0001
      - 0.75 %
      - 0
-     - 0.3 s
+     - 0.4 s
    * - sky130hd tt_025C_1v80
-     - 58
-     - 0.0588
-     - 39.3 %
+     - 62
+     - 0.0157
+     - 34.1 %
      - 31
-     - 1.7 s
+     - 2.3 s
    * - sky130hd ss_n40C_1v60
-     - 58
+     - 62
      - 0.0276
-     - 20.7 %
-     - 58
-     - 1.6 s
+     - 20.5 %
+     - 62
+     - 2.0 s
    * - sky130hd ff_n40C_1v95
-     - 58
+     - 62
      - 0.1793
      - 37.3 %
      - 31
-     - 1.7 s
+     - 2.7 s
    * - sky130hd tt_100C_1v80 (no library)
-     - 58
-     - 0.0037
-     - 4529 %
+     - 62
+     - 0.0009
+     - 4316 %
      - 5
-     - 2.1 s
+     - 2.8 s
+
+Adding ebufn_2 moved the sky130 tt_025C_1v80 median from 39.3 % to 34.1 %, because its shipped states lie 2 to 28 % from ours.
 
 At tt_100C_1v80 the kit file writes no library, so the bench builds acleak's Liberty from ``build/results/sky130hd/tt_100C_1v80.json`` and prints ``left_out_worst_ratio`` and ``left_out_kit_median_pct``. The last column shows why the specification's 1 pA floor is not used for the bound. Every sky130 state at ss_n40C_1v60 lies under it, so a doubled or zeroed table would pass there.
 
@@ -114,6 +116,77 @@ Pin capacitance by a second method
 ----------------------------------
 
 ``cargo test --release --test capacitance_method -- --nocapture`` charges pin A of sg13g2 nand3_1 (B and C low) with a constant 1 µA in a batch ngspice run and takes C = I t / ΔV at the crossing of the supply. Charge over swing gives 2.234 fF for the rise in that side state and constant-current charging 2.250 fF, 0.7 % apart against a 10 % tolerance.
+
+Three-state buffers
+-------------------
+
+ebufn_2 of both kits was characterised with the rest of the sample by ``./target/release/acleak characterise -j 3`` on commit ``e5b6d24``, and the figures below are read from the ``floating``, ``held`` and ``three_state`` entries of ``build/results/KIT/CORNER.json``. The fourth column is the largest current into Z over both disabled states and both held rails. The fifth is the smallest current that an enabled driver pushes against the opposite rail. The float limit sits at least 90 times above the first and 300 times below the second at every corner, and at every corner the simulated ``three_state`` is ``TE_B`` and the function ``A``, equal to the shipped ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit and corner
+     - Z floating, ``!A&TE_B``
+     - Z floating, ``A&TE_B``
+     - Largest into Z, disabled
+     - Smallest against the rail, enabled
+     - Float limit
+     - Z capacitance, driver off
+   * - sky130hd tt_025C_1v80
+     - 0.432 V
+     - 1.485 V
+     - 3.0 pA
+     - 121 µA
+     - 180 nA
+     - 2.90 fF
+   * - sky130hd ss_n40C_1v60
+     - 0.265 V
+     - 1.590 V
+     - 0.53 pA
+     - 51 µA
+     - 160 nA
+     - 2.61 fF
+   * - sky130hd ff_n40C_1v95
+     - 0.663 V
+     - 1.936 V
+     - 10 pA
+     - 163 µA
+     - 195 nA
+     - 2.82 fF
+   * - sky130hd tt_100C_1v80
+     - 0.174 V
+     - 1.706 V
+     - 13 pA
+     - 135 µA
+     - 180 nA
+     - 3.05 fF
+   * - sg13g2 typ_1p20V_25C
+     - 0.631 V
+     - 1.082 V
+     - 77 pA
+     - 220 µA
+     - 120 nA
+     - 5.13 fF
+   * - sg13g2 slow_1p08V_125C
+     - 0.891 V
+     - 1.071 V
+     - 1.15 nA
+     - 125 µA
+     - 108 nA
+     - 5.11 fF
+   * - sg13g2 fast_1p65V_m40C
+     - 1.106 V
+     - 0.873 V
+     - 0.84 nA
+     - 672 µA
+     - 165 nA
+     - 5.26 fF
+
+The shipped sky130 tt_025C_1v80 library gives Z 2.754 fF and sg13g2 typ_1p20V_25C 5.951 fF.
+
+``cargo test --release --test three_state output_capacitance -- --nocapture`` charges Z of sg13g2 ebufn_2 with the driver off (A low, TE_B high) from a constant 1 µA in a batch ngspice run. The output starts from 0.049 V, where a 1 GΩ resistor to ground holds it, and C = I t / ΔV is taken from there to the crossing of the supply. Charge over swing gives 4.523 fF for the rise in that state and constant-current charging 4.377 fF, 3.3 % apart against a 10 % tolerance.
+
+``signoff run signoff/sky130hd.toml --only logic,liberty,arcs -j 3`` and the same for sg13g2 passed with ebufn_2 in ``[library] cells``. Logic agreed in all 10 steps of Z against both the Liberty and the Verilog at every written corner, and the capacitance of A and TE_B and the two enabled leakage states were within the arcs bound. signoff does not compare an output's capacitance in kind models, so Z rests on the test above.
 
 Sign-off
 --------

@@ -515,6 +515,39 @@ mod tests {
     }
 
     #[test]
+    fn floating_output_is_accepted_only_while_the_held_copies_stay_at_leakage() {
+        let mut job = inverter();
+        job.inputs.push("TE_B".into());
+        job.ports.push("TE_B".into());
+        job.outputs[0] = OutputJob { name: "Y".into(), function: "!A".into(), three_state: Some("TE_B".into()) };
+        let (instance, voltages) = instance(0, &job);
+        let held = three_state::held(&job, &instance, &mut 1);
+        let cell = Live {
+            job: &job,
+            instance,
+            functions: vec![parse_expr("!A").unwrap()],
+            voltages,
+            states: Vec::new(),
+            capacitance: Vec::new(),
+            held,
+            output_capacitance: Vec::new(),
+            failed: None,
+        };
+        let copy = |into: f64| CellPoint { power: 1e-12, currents: [("Y".to_string(), into)].into(), outputs: BTreeMap::new() };
+        let reading = |low: f64, high: f64| Reading { point: point(1e-12, &[], 0.9).point, held: vec![copy(low), copy(high)] };
+
+        // Y at mid-rail in A&TE_B (index 3), inside the 180 nA limit at both rails
+        let floating = reading(-179e-9, 1e-12);
+        let state = accept(&cell, 3, 1e-18, &floating, &floating).unwrap();
+        assert_eq!(state.floating["Y"], 0.9);
+        assert_eq!(state.held.len(), 2);
+
+        // just past the limit at 0 V, so Y is driven and off its rail
+        let pulled = reading(-181e-9, 1e-12);
+        assert!(accept(&cell, 3, 1e-18, &pulled, &pulled).unwrap_err().contains("output Y at 0.9000 V"));
+    }
+
+    #[test]
     fn negative_power_past_the_resolution_is_refused() {
         let job = inverter();
         let (instance, voltages) = instance(0, &job);
