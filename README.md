@@ -43,8 +43,9 @@ With no `--corner`, each kit runs the corners of its kit file, and signoff check
 | inv_1 | sg13g2_inv_1 |
 | nand2_1 | sg13g2_nand2_1 |
 | nor2_1 | sg13g2_nor2_1 |
+| ebufn_2 | sg13g2_ebufn_2 |
 
-The three-state buffers and flip-flops are not characterised yet. `signoff/pending` lists every part of the specification that is still open.
+A three-state output is written with the leakage of its floating state, and the results also give each state with the output held at either rail. The flip-flops are not characterised yet. `signoff/pending` lists every part of the specification that is still open.
 
 ## Sign-off
 
