@@ -24,12 +24,13 @@ fn short_and_full_names_are_one_cell() {
 }
 
 #[test]
-fn all_takes_combinational_cells_and_names_the_rest() {
+fn all_takes_logic_and_flip_flops_and_names_the_rest() {
     let (cells, skipped) = every_cell(&kit("sg13g2"), "typ_1p20V_25C").expect("shipped library");
     assert!(cells.contains(&"sg13g2_nand3_1".to_string()), "{cells:?}");
     assert!(cells.contains(&"sg13g2_a221oi_1".to_string()), "{cells:?}");
+    assert!(cells.contains(&"sg13g2_dfrbpq_1".to_string()), "{cells:?}");
     let skipped_names: Vec<&str> = skipped.iter().map(|(cell, _)| cell.as_str()).collect();
-    for stored in ["sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_ebufn_2"] {
+    for stored in ["sg13g2_dlhq_1", "sg13g2_ebufn_2"] {
         assert!(skipped_names.contains(&stored), "{stored} not named among {skipped_names:?}");
         assert!(!cells.iter().any(|cell| cell == stored), "{stored} taken");
     }

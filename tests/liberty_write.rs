@@ -95,6 +95,7 @@ fn numbers_survive_the_round_trip() {
             pg_pins: supplies(),
             leakage_power: vec![leakage(Some("A"), value), leakage(Some("!A"), value)],
             pins: Vec::new(),
+            ff: None,
         })
         .collect();
     let text = write::library(&header(cells));
@@ -124,6 +125,7 @@ fn edge_cells() -> Library {
         pg_pins: supplies(),
         leakage_power: vec![leakage(None, 0.0)],
         pins: vec![high, low],
+        ff: None,
     };
 
     let mut input = pin("DIODE", Direction::Input);
@@ -135,6 +137,7 @@ fn edge_cells() -> Library {
         pg_pins: supplies(),
         leakage_power: vec![leakage(Some("DIODE"), 9.4), leakage(Some("!DIODE"), 3.3)],
         pins: vec![input],
+        ff: None,
     };
 
     header(vec![tie, diode])

@@ -137,6 +137,7 @@ mod tests {
             supplies_from_pg_pin: true,
             vdd: 1.8,
             area: 1.0,
+            stored: None,
         }
     }
 

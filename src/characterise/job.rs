@@ -2,6 +2,7 @@ use std::path::PathBuf;
 
 use serde::{Deserialize, Serialize};
 
+use super::stored::StoredJob;
 use crate::kit::corner::{Corner, Supply};
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -25,6 +26,8 @@ pub struct CellJob {
     pub supplies_from_pg_pin: bool,
     pub vdd: f64,
     pub area: f64,
+    #[serde(default)]
+    pub stored: Option<StoredJob>,
 }
 
 /// One worker's share of a corner.

@@ -1,6 +1,6 @@
 use super::results::CellResult;
 use crate::kit::corner::{Corner, SupplyRole};
-use crate::liberty::model::{Cell, Direction, LeakagePower, Library, OperatingConditions, PgPin, PgType, Pin};
+use crate::liberty::model::{Cell, Direction, Ff, LeakagePower, Library, OperatingConditions, PgPin, PgType, Pin};
 use crate::liberty::view::Header;
 
 pub fn library(kit: &str, corner: &Corner, header: &Header, cells: &[CellResult]) -> Result<Library, String> {
@@ -104,12 +104,35 @@ fn cell_model(cell: &CellResult, corner: &Corner) -> Result<Cell, String> {
     for input in &cell.capacitance {
         let mut pin = Pin::new(&input.pin, Direction::Input);
         pin.capacitance = Some(input.capacitance / corner.capacitance_unit_farads);
+        if cell.stored.as_ref().is_some_and(|stored| stored.clocks.contains(&input.pin)) {
+            pin.clock = Some(true);
+        }
         pins.push(related(pin));
     }
     for output in &cell.functions {
         let mut pin = Pin::new(&output.output, Direction::Output);
         pin.function = Some(output.measured.clone());
         pins.push(related(pin));
+    }
+
+    // a flip-flop keeps the kit's ff group and output functions
+    let mut ff = None;
+    if let Some(stored) = &cell.stored {
+        for (name, function) in &stored.functions {
+            let mut pin = Pin::new(name, Direction::Output);
+            pin.function = Some(function.clone());
+            pins.push(related(pin));
+        }
+        let group = &stored.ff;
+        ff = Some(Ff {
+            variables: group.outputs.clone(),
+            clocked_on: group.clocked_on.clone(),
+            next_state: group.next_state.clone(),
+            clear: group.clear.clone(),
+            preset: group.preset.clone(),
+            clear_preset_var1: group.clear_preset_var1.clone(),
+            clear_preset_var2: group.clear_preset_var2.clone(),
+        });
     }
 
     Ok(Cell {
@@ -119,6 +142,7 @@ fn cell_model(cell: &CellResult, corner: &Corner) -> Result<Cell, String> {
         pg_pins,
         leakage_power,
         pins,
+        ff,
     })
 }
 
@@ -178,6 +202,7 @@ mod tests {
             currents: BTreeMap::new(),
             current_sum: 0.0,
             outputs: BTreeMap::new(),
+            nodes: BTreeMap::new(),
         }
     }
 
@@ -194,6 +219,7 @@ mod tests {
             capacitance: Vec::new(),
             functions: Vec::new(),
             log: String::new(),
+            stored: None,
         }
     }
 

@@ -5,5 +5,6 @@ pub mod liberty;
 pub mod results;
 pub mod run;
 pub mod states;
+pub mod stored;
 pub mod sweep;
 pub mod worker;

@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 
 use serde::{Deserialize, Serialize};
 
+use super::stored::StoredResult;
 use crate::kit::corner::{Corner, Supply};
 
 /// The accepted operating point of one state.
@@ -19,6 +20,9 @@ pub struct StateResult {
     pub currents: BTreeMap<String, f64>,
     pub current_sum: f64,
     pub outputs: BTreeMap<String, f64>,
+    /// internal nets of a flip-flop at the accepted point
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub nodes: BTreeMap<String, f64>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -61,6 +65,8 @@ pub struct CellResult {
     pub capacitance: Vec<PinCapacitance>,
     pub functions: Vec<FunctionResult>,
     pub log: String,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub stored: Option<StoredResult>,
 }
 
 impl CellResult {

@@ -7,6 +7,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use super::job::{CellJob, Job, OutputJob};
 use super::liberty;
 use super::results::{CellFailure, CellResult, WorkerOutput};
+use super::stored::StoredJob;
 use crate::kit::corner::{Corner, SupplyRole};
 use crate::kit::lef::Lef;
 use crate::kit::Kit;
@@ -350,6 +351,10 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
         .ok_or_else(|| format!("{name}: no primary power pin"))?;
     let area = lef.area(&name).ok_or_else(|| format!("{}: no MACRO {name}", kit.lef.display()))?;
     check_device_areas(&subckts, area)?;
+    let stored = match view.ff {
+        Some(_) => Some(StoredJob::from_view(view, &inputs, subckt).map_err(|e| format!("{}:{}: {e}", shipped.file.display(), view.line))?),
+        None => None,
+    };
     Ok(CellJob {
         name,
         subckt: subckt.render(),
@@ -361,6 +366,7 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
         supplies_from_pg_pin: supplies.from_pg_pin,
         vdd,
         area,
+        stored,
     })
 }
 

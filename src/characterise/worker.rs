@@ -6,6 +6,7 @@ use super::function::minimise;
 use super::job::{CellJob, Job};
 use super::results::{CellFailure, CellResult, FunctionResult, PinCapacitance, StateResult, WorkerOutput};
 use super::states;
+use super::stored::{self, StoredCell, StoredResult};
 use super::sweep::{self, CellPoint, CHECK_FACTOR, LADDER};
 use crate::liberty::expr::{parse_expr, Expr};
 use crate::spice::deck::{self, DeckInput, Instance, SourceSpec};
@@ -61,7 +62,8 @@ pub fn instance(index: usize, cell: &CellJob) -> (Instance, BTreeMap<String, f64
         cell.supplies.iter().map(|s| SourceSpec { port: s.port.clone(), voltage: s.voltage, input: false }).collect();
     sources.extend(cell.inputs.iter().map(|p| SourceSpec { port: p.clone(), voltage: 0.0, input: true }));
     let voltages = sources.iter().map(|s| (s.port.clone(), s.voltage)).collect();
-    (Instance { index, cell: cell.name.clone(), ports: cell.ports.clone(), sources }, voltages)
+    let nodesets = cell.stored.as_ref().map(|s| s.nodes.clone()).unwrap_or_default();
+    (Instance { index, cell: cell.name.clone(), ports: cell.ports.clone(), sources, nodesets }, voltages)
 }
 
 pub fn deck_lines(job: &Job, cells: &[CellJob], instances: &[Instance]) -> Result<Vec<String>, String> {
@@ -130,18 +132,28 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
     output.model_loads += 1;
 
     sweep_states(&mut session, &mut live, job.worker)?;
+    sweep_stored(&mut session, &mut live, job.worker)?;
     measure_capacitance(&mut session, &mut live, job.worker)?;
 
     let log_name = log.display().to_string();
     Ok(live.into_iter().map(|cell| finish(cell, &log_name)).collect())
 }
 
+/// Input states of a logic cell; flip-flops have their own sweep.
+fn logic_states(job: &CellJob) -> usize {
+    if job.stored.is_some() {
+        0
+    } else {
+        states::count(&job.inputs)
+    }
+}
+
 fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
-    let most = live.iter().map(|l| states::count(&l.job.inputs)).max().unwrap_or(0);
+    let most = live.iter().map(|l| logic_states(l.job)).max().unwrap_or(0);
     for index in 0..most {
         progress(worker, "states", index + 1, most);
         let active: Vec<usize> = (0..live.len())
-            .filter(|&i| live[i].failed.is_none() && index < states::count(&live[i].job.inputs))
+            .filter(|&i| live[i].failed.is_none() && index < logic_states(live[i].job))
             .collect();
         if active.is_empty() {
             continue;
@@ -207,6 +219,32 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
     Ok(())
 }
 
+fn sweep_stored(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
+    let mut cells = Vec::new();
+    let mut refused = Vec::new();
+    for (i, cell) in live.iter().enumerate() {
+        let Some(stored) = &cell.job.stored else { continue };
+        match StoredCell::new(cell.job, stored, &cell.instance) {
+            Ok(flop) => cells.push((i, flop)),
+            Err(reason) => refused.push((i, reason)),
+        }
+    }
+    if cells.is_empty() && refused.is_empty() {
+        return Ok(());
+    }
+    let (owners, mut flops): (Vec<usize>, Vec<StoredCell>) = cells.into_iter().unzip();
+    stored::sweep(session, &mut flops, worker)?;
+    let outcomes: Vec<_> = owners.into_iter().zip(flops).map(|(i, flop)| (i, flop.results, flop.failed)).collect();
+    for (i, results, failed) in outcomes {
+        live[i].states = results;
+        live[i].failed = failed;
+    }
+    for (i, reason) in refused {
+        live[i].failed.get_or_insert(reason);
+    }
+    Ok(())
+}
+
 /// A progress line at every quarter of a phase.
 fn progress(worker: usize, phase: &str, done: usize, total: usize) {
     let step = total.div_ceil(4).max(1);
@@ -248,13 +286,18 @@ fn accept(cell: &Live, index: usize, gmin: f64, point: &CellPoint, check: &CellP
         currents: point.currents.clone(),
         current_sum: point.currents.values().sum(),
         outputs: point.outputs.clone(),
+        nodes: BTreeMap::new(),
     })
 }
 
 fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
     let mut plans: Vec<Vec<Measurement>> = Vec::new();
     for cell in live.iter_mut() {
-        match capacitance::plan(cell.job) {
+        let plan = match &cell.job.stored {
+            Some(stored) => stored.plan(&cell.job.inputs),
+            None => capacitance::plan(cell.job),
+        };
+        match plan {
             Ok(plan) => plans.push(plan),
             Err(reason) => {
                 cell.failed.get_or_insert(reason);
@@ -336,7 +379,14 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
         return Err((name, reason));
     }
     let mut functions = Vec::new();
-    for (output, shipped) in cell.job.outputs.iter().zip(&cell.functions) {
+    let mut stored_result = None;
+    if let Some(stored) = &cell.job.stored {
+        let (_, unreachable) = stored.states(&cell.job.inputs).map_err(|e| (name.clone(), e))?;
+        let (clock, _) = stored.clock(&cell.job.inputs).map_err(|e| (name.clone(), e))?;
+        stored_result =
+            Some(StoredResult { ff: stored.ff.clone(), functions: stored.functions.clone(), clocks: vec![clock], unreachable });
+    }
+    for (output, shipped) in cell.job.outputs.iter().zip(&cell.functions).filter(|_| cell.job.stored.is_none()) {
         let mut table = vec![false; states::count(&cell.job.inputs)];
         for state in &cell.states {
             table[state.index] = state.outputs[&output.name] > cell.job.vdd / 2.0;
@@ -361,6 +411,7 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
         capacitance: cell.capacitance,
         functions,
         log: log.to_string(),
+        stored: stored_result,
     })
 }
 
@@ -383,6 +434,7 @@ mod tests {
             supplies_from_pg_pin: true,
             vdd: 1.8,
             area: 1.0,
+            stored: None,
         }
     }
 

@@ -37,6 +37,19 @@ pub struct Cell {
     pub pg_pins: Vec<PgPin>,
     pub leakage_power: Vec<LeakagePower>,
     pub pins: Vec<Pin>,
+    pub ff: Option<Ff>,
+}
+
+/// `ff (IQ, IQ_N)` group, attributes as the kit ships them.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Ff {
+    pub variables: (String, String),
+    pub clocked_on: Option<String>,
+    pub next_state: Option<String>,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+    pub clear_preset_var1: Option<String>,
+    pub clear_preset_var2: Option<String>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]

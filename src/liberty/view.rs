@@ -136,8 +136,8 @@ impl Library {
 impl CellView {
     /// Why the characteriser cannot take this cell yet, if it cannot.
     pub fn not_characterised(&self) -> Option<&'static str> {
-        if self.ff.is_some() || self.latch || self.statetable {
-            Some("stored states are not characterised yet")
+        if self.latch || self.statetable {
+            Some("latches and state tables are not characterised yet")
         } else if self.pins.iter().any(|p| p.three_state.is_some()) {
             Some("three-state outputs are not characterised yet")
         } else {

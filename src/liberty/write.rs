@@ -1,6 +1,6 @@
 use std::fmt::Write as _;
 
-use super::model::{Cell, LeakagePower, Library, OperatingConditions, PgPin, Pin};
+use super::model::{Cell, Ff, LeakagePower, Library, OperatingConditions, PgPin, Pin};
 
 pub fn library(library: &Library) -> String {
     let mut out = String::new();
@@ -60,6 +60,9 @@ fn cell(out: &mut String, cell: &Cell) {
     for each in &cell.leakage_power {
         leakage_power(out, each);
     }
+    if let Some(group) = &cell.ff {
+        ff(out, group);
+    }
     for each in &cell.pins {
         pin(out, each);
     }
@@ -83,6 +86,24 @@ fn leakage_power(out: &mut String, leakage: &LeakagePower) {
     }
     let _ = writeln!(out, "      value : {};", number(leakage.value));
     let _ = writeln!(out, "      related_pg_pin : {};", leakage.related_pg_pin);
+    let _ = writeln!(out, "    }}");
+}
+
+fn ff(out: &mut String, ff: &Ff) {
+    let (stored, inverted) = &ff.variables;
+    let _ = writeln!(out, "    ff ({stored}, {inverted}) {{");
+    for (key, value) in [
+        ("clocked_on", &ff.clocked_on),
+        ("next_state", &ff.next_state),
+        ("clear", &ff.clear),
+        ("preset", &ff.preset),
+        ("clear_preset_var1", &ff.clear_preset_var1),
+        ("clear_preset_var2", &ff.clear_preset_var2),
+    ] {
+        if let Some(value) = value {
+            let _ = writeln!(out, "      {key} : \"{value}\";");
+        }
+    }
     let _ = writeln!(out, "    }}");
 }
 

@@ -26,6 +26,9 @@ pub struct Instance {
     pub cell: String,
     pub ports: Vec<String>,
     pub sources: Vec<SourceSpec>,
+    /// internal nets of a flip-flop, each with a `.nodeset` parameter
+    #[serde(default)]
+    pub nodesets: Vec<String>,
 }
 
 impl Instance {
@@ -39,6 +42,15 @@ impl Instance {
 
     pub fn param(&self, port: &str) -> String {
         format!("c{}_{}", self.index, port.to_ascii_lowercase())
+    }
+
+    /// An internal net of the instance as ngspice names it (`x_c0.a_1108_47#`).
+    pub fn internal(&self, node: &str) -> String {
+        format!("x_c{}.{}", self.index, node.to_ascii_lowercase())
+    }
+
+    pub fn nodeset_param(&self, position: usize) -> String {
+        format!("c{}_node{position}", self.index)
     }
 
     fn render(&self, out: &mut String) {
@@ -62,6 +74,15 @@ impl Instance {
         }
         let nodes: Vec<String> = self.ports.iter().map(|p| self.node(p)).collect();
         let _ = writeln!(out, "x_c{} {} {}", self.index, nodes.join(" "), self.cell);
+
+        // stored-state guesses, set per state by alterparam and reset
+        if !self.nodesets.is_empty() {
+            let params: Vec<String> = (0..self.nodesets.len()).map(|k| format!("{}=0", self.nodeset_param(k))).collect();
+            let _ = writeln!(out, ".param {}", params.join(" "));
+            for (position, node) in self.nodesets.iter().enumerate() {
+                let _ = writeln!(out, ".nodeset v({})={{{}}}", self.internal(node), self.nodeset_param(position));
+            }
+        }
     }
 }
 

@@ -1,0 +1,677 @@
+// Flip-flop states: written by a transient, held by .nodeset, read by .op.
+//
+// Each state is first clocked in with a short transient in the worker's own session. The
+// internal nets of the instance are read at its end and become the values of the instance's
+// `.nodeset` parameters, together with the input levels, through `alterparam` and `reset`. The
+// `.op` ladder then runs as for logic states, and a state counts only if Q and every internal
+// net still hold what the transient wrote.
+
+use std::collections::BTreeMap;
+
+use serde::{Deserialize, Serialize};
+
+use super::capacitance::Measurement;
+use super::job::CellJob;
+use super::results::StateResult;
+use super::sweep::{self, CellPoint, CHECK_FACTOR, LADDER};
+use crate::liberty::expr::{parse_expr, Expr};
+use crate::liberty::view::{CellView, FfView};
+use crate::spice::deck::{options, Instance};
+use crate::spice::netlist::Subckt;
+use crate::spice::session::{error_lines, Session};
+
+// Write transient, in seconds
+pub const EDGE_AT: f64 = 1e-9;
+pub const CLOCK_AT: f64 = 3e-9;
+pub const DATA_AT: f64 = 5e-9;
+pub const STOP: f64 = 10e-9;
+pub const RAMP: f64 = 100e-12;
+
+/// The write holds the state's levels for a whole second. A stack net between two off devices
+/// is kicked by the edges and then moved by leakage alone, so 5 ns after the edges sky130
+/// dfrtp_1 still had a_1462_47# at -0.26 V against 0.026 V at DC. The hold costs few steps,
+/// but a maximum step above SETTLE / 50 made the edges fail with "timestep too small".
+pub const SETTLE: f64 = 1.0;
+
+/// An internal net must settle within this share of vdd from its written value.
+pub const NODE_SHARE: f64 = 0.10;
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct StoredJob {
+    pub ff: FfView,
+    /// output pin holding the stored value, named in every `when`
+    pub output: String,
+    /// output pins with their shipped function (`IQ` or `IQ_N`)
+    pub functions: Vec<(String, String)>,
+    /// `when` variables in the kit's own order
+    pub order: Vec<String>,
+    /// internal nets of the cell's subcircuit
+    pub nodes: Vec<String>,
+}
+
+/// One reachable state: input levels and the stored value.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StoredState {
+    pub index: usize,
+    pub when: String,
+    pub inputs: BTreeMap<String, bool>,
+    pub value: bool,
+}
+
+/// What the results keep of a flip-flop beside its states.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct StoredResult {
+    pub ff: FfView,
+    pub functions: Vec<(String, String)>,
+    pub clocks: Vec<String>,
+    pub unreachable: Vec<String>,
+}
+
+impl StoredJob {
+    pub fn from_view(view: &CellView, inputs: &[String], subckt: &Subckt) -> Result<StoredJob, String> {
+        let ff = view.ff.clone().ok_or_else(|| format!("{}: no ff group", view.name))?;
+        let (stored, inverted) = &ff.outputs;
+        let mut functions = Vec::new();
+        for pin in view.pins.iter().filter(|p| p.direction == "output") {
+            let function = pin.function.clone().unwrap_or_default();
+            if &function != stored && &function != inverted {
+                return Err(format!(
+                    "{}: output {} has function `{function}`, and only the ff variables {stored} and {inverted} are characterised",
+                    view.name, pin.name
+                ));
+            }
+            functions.push((pin.name.clone(), function));
+        }
+        let output = functions
+            .iter()
+            .find(|(_, function)| function == stored)
+            .map(|(pin, _)| pin.clone())
+            .ok_or_else(|| format!("{}: no output carries {stored}", view.name))?;
+
+        // the kit's variable order, where its `when` are plain products over the same pins
+        let mut expected: Vec<String> = inputs.to_vec();
+        expected.push(output.clone());
+        let mut order = expected.clone();
+        if let Some(when) = view.leakage.iter().find_map(|l| l.when.as_deref()) {
+            let names: Vec<String> = when.split('&').map(|w| w.trim().trim_start_matches('!').to_string()).collect();
+            let mut sorted = names.clone();
+            sorted.sort();
+            let mut wanted = expected.clone();
+            wanted.sort();
+            if sorted == wanted {
+                order = names;
+            }
+        }
+
+        let job = StoredJob { ff, output, functions, order, nodes: subckt.internal_nodes() };
+        job.clock(inputs)?;
+        Ok(job)
+    }
+
+    /// Clock pin and whether its rising edge is the active one.
+    pub fn clock(&self, inputs: &[String]) -> Result<(String, bool), String> {
+        let text = self.ff.clocked_on.as_deref().ok_or("ff group has no clocked_on")?;
+        let expr = parse_expr(text).map_err(|e| format!("clocked_on: {e}"))?;
+        let (pin, rising) = match &expr {
+            Expr::Var(name) => (name.clone(), true),
+            Expr::Not(inner) => match inner.as_ref() {
+                Expr::Var(name) => (name.clone(), false),
+                _ => return Err(format!("clocked_on `{text}` is not a single pin")),
+            },
+            _ => return Err(format!("clocked_on `{text}` is not a single pin")),
+        };
+        if !inputs.contains(&pin) {
+            return Err(format!("clocked_on `{text}` names no input pin"));
+        }
+        Ok((pin, rising))
+    }
+
+    /// The value that clear or preset force at these levels, if either is asserted.
+    pub fn forced(&self, levels: &BTreeMap<String, bool>) -> Result<Option<bool>, String> {
+        let asserted = |text: &Option<String>| -> Result<bool, String> {
+            match text {
+                None => Ok(false),
+                Some(text) => {
+                    let expr = parse_expr(text).map_err(|e| e.to_string())?;
+                    expr.eval(&|name: &str| levels.get(name).copied())
+                }
+            }
+        };
+        match (asserted(&self.ff.clear)?, asserted(&self.ff.preset)?) {
+            (false, false) => Ok(None),
+            (true, false) => Ok(Some(false)),
+            (false, true) => Ok(Some(true)),
+            (true, true) => match self.ff.clear_preset_var1.as_deref() {
+                Some("L") => Ok(Some(false)),
+                Some("H") => Ok(Some(true)),
+                other => Err(format!("clear and preset together give clear_preset_var1 {other:?}, which is not characterised")),
+            },
+        }
+    }
+
+    fn when(&self, inputs: &BTreeMap<String, bool>, value: bool) -> String {
+        self.order
+            .iter()
+            .map(|name| {
+                let high = if name == &self.output { value } else { inputs[name] };
+                if high { name.clone() } else { format!("!{name}") }
+            })
+            .collect::<Vec<_>>()
+            .join("&")
+    }
+
+    /// Reachable states in index order (bit i drives `inputs[i]`, the top bit is the stored value),
+    /// and the `when` of the states that clear or preset rule out.
+    pub fn states(&self, inputs: &[String]) -> Result<(Vec<StoredState>, Vec<String>), String> {
+        let mut reachable = Vec::new();
+        let mut unreachable = Vec::new();
+        for index in 0..2usize << inputs.len() {
+            let levels = super::states::assignment(inputs, index);
+            let value = index >> inputs.len() & 1 == 1;
+            let when = self.when(&levels, value);
+            match self.forced(&levels)? {
+                Some(forced) if forced != value => unreachable.push(when),
+                _ => reachable.push(StoredState { index, when, inputs: levels, value }),
+            }
+        }
+        Ok((reachable, unreachable))
+    }
+
+    /// Level each output must hold when the stored value is `value`.
+    pub fn output_levels(&self, value: bool) -> Vec<(String, bool)> {
+        self.functions.iter().map(|(pin, function)| (pin.clone(), (function == &self.ff.outputs.0) == value)).collect()
+    }
+
+    /// Input levels that load `value` on the active clock edge with clear and preset released,
+    /// the one nearest the state's own levels.
+    fn loading_levels(&self, inputs: &[String], state: &StoredState) -> Result<BTreeMap<String, bool>, String> {
+        let (clock, rising) = self.clock(inputs)?;
+        let next = parse_expr(self.ff.next_state.as_deref().ok_or("ff group has no next_state")?).map_err(|e| format!("next_state: {e}"))?;
+        let (stored, inverted) = &self.ff.outputs;
+        let mut best: Option<(usize, BTreeMap<String, bool>)> = None;
+        for index in 0..1usize << inputs.len() {
+            let levels = super::states::assignment(inputs, index);
+            if levels[&clock] != rising {
+                continue;
+            }
+            if self.forced(&levels)?.is_some() {
+                continue;
+            }
+            // a next_state that reads the stored value must load it from the opposite one
+            let loads = next.eval(&|name: &str| {
+                if name == stored {
+                    Some(!state.value)
+                } else if name == inverted {
+                    Some(state.value)
+                } else {
+                    levels.get(name).copied()
+                }
+            })?;
+            if loads != state.value {
+                continue;
+            }
+            let distance = inputs.iter().filter(|pin| **pin != clock && levels[*pin] != state.inputs[*pin]).count();
+            if best.as_ref().is_none_or(|(least, _)| distance < *least) {
+                best = Some((distance, levels));
+            }
+        }
+        best.map(|(_, levels)| levels).ok_or_else(|| format!("state {}: no input levels load {}", state.when, state.value as u8))
+    }
+
+    /// PWL of every input for the write transient of a state: one active clock edge with the
+    /// loading levels, then the clock and the other pins move to the state's levels.
+    pub fn write_waves(&self, inputs: &[String], state: &StoredState, vdd: f64) -> Result<BTreeMap<String, String>, String> {
+        let (clock, rising) = self.clock(inputs)?;
+        let loading = self.loading_levels(inputs, state)?;
+        let volts = |high: bool| if high { vdd } else { 0.0 };
+        let mut waves = BTreeMap::new();
+        for pin in inputs {
+            let mut points: Vec<(f64, f64)> = Vec::new();
+            if pin == &clock {
+                let idle = volts(!rising);
+                let active = volts(rising);
+                let last = volts(state.inputs[pin]);
+                points.extend([(0.0, idle), (EDGE_AT, idle), (EDGE_AT + RAMP, active), (CLOCK_AT, active), (CLOCK_AT + RAMP, last)]);
+            } else {
+                let first = volts(loading[pin]);
+                let last = volts(state.inputs[pin]);
+                points.extend([(0.0, first), (DATA_AT, first), (DATA_AT + RAMP, last)]);
+            }
+            points.push((STOP, points.last().map(|p| p.1).unwrap_or(0.0)));
+            let text: Vec<String> = points.iter().map(|(t, v)| format!("{t:.3e} {v}")).collect();
+            waves.insert(pin.clone(), format!("[ {} ]", text.join(" ")));
+        }
+        Ok(waves)
+    }
+
+    /// Side states for input capacitance that hold the stored value through both edges of the pin.
+    /// The ramp starts low, so the side must force the value at that level.
+    pub fn plan(&self, inputs: &[String]) -> Result<Vec<Measurement>, String> {
+        let (clock, rising) = self.clock(inputs)?;
+        let next = self.ff.next_state.as_deref().map(parse_expr).transpose().map_err(|e| format!("next_state: {e}"))?;
+        let mut plan = Vec::new();
+        for pin in inputs {
+            let others: Vec<&String> = inputs.iter().filter(|p| *p != pin).collect();
+            for index in 0..1usize << others.len() {
+                let side: BTreeMap<String, bool> =
+                    others.iter().enumerate().map(|(bit, name)| ((*name).clone(), index >> bit & 1 == 1)).collect();
+                let at = |level: bool| {
+                    let mut levels = side.clone();
+                    levels.insert(pin.clone(), level);
+                    levels
+                };
+                let Some(held) = self.forced(&at(false))? else { continue };
+                let still = match self.forced(&at(true))? {
+                    Some(value) => value == held,
+                    None if pin == &clock && rising => match &next {
+                        Some(next) => {
+                            let levels = at(true);
+                            let (stored, inverted) = &self.ff.outputs;
+                            next.eval(&|name: &str| {
+                                if name == stored {
+                                    Some(held)
+                                } else if name == inverted {
+                                    Some(!held)
+                                } else {
+                                    levels.get(name).copied()
+                                }
+                            })? == held
+                        }
+                        None => false,
+                    },
+                    None => true,
+                };
+                if still {
+                    plan.push(Measurement { pin: pin.clone(), side, static_output: true });
+                }
+            }
+            if !plan.iter().any(|m| &m.pin == pin) {
+                return Err(format!("pin {pin}: no side state holds the stored value while it ramps"));
+            }
+        }
+        Ok(plan)
+    }
+}
+
+/// Why a settled point is not the written state, if it is not: an output off its rail, or an
+/// internal net more than 10 % of vdd away from its written value.
+pub fn check(
+    state: &StoredState,
+    outputs: &[(String, bool)],
+    settled: &CellPoint,
+    written: &BTreeMap<String, f64>,
+    nodes: &BTreeMap<String, f64>,
+    vdd: f64,
+) -> Result<(), String> {
+    for (pin, high) in outputs {
+        let voltage = settled.outputs.get(pin).copied().ok_or_else(|| format!("state {}: output {pin} was not read", state.when))?;
+        if let Some(problem) = sweep::rail_error(pin, *high, voltage, vdd) {
+            return Err(format!("state {}: {problem}", state.when));
+        }
+    }
+    for (node, was) in written {
+        let now = nodes.get(node).copied().ok_or_else(|| format!("state {}: node {node} was not read", state.when))?;
+        if (now - was).abs() > NODE_SHARE * vdd {
+            return Err(format!(
+                "state {}: node {node} settled at {now:.4} V but was written at {was:.4} V, more than 10 % of {vdd} V apart",
+                state.when
+            ));
+        }
+    }
+    Ok(())
+}
+
+/// A flip-flop of a worker deck and its progress through the sweep.
+pub struct StoredCell<'a> {
+    pub job: &'a CellJob,
+    pub stored: &'a StoredJob,
+    pub instance: &'a Instance,
+    pub states: Vec<StoredState>,
+    pub results: Vec<StateResult>,
+    pub failed: Option<String>,
+}
+
+impl<'a> StoredCell<'a> {
+    pub fn new(job: &'a CellJob, stored: &'a StoredJob, instance: &'a Instance) -> Result<StoredCell<'a>, String> {
+        let (states, _) = stored.states(&job.inputs)?;
+        Ok(StoredCell { job, stored, instance, states, results: Vec::new(), failed: None })
+    }
+
+    fn voltages(&self, state: &StoredState) -> BTreeMap<String, f64> {
+        let mut voltages: BTreeMap<String, f64> = self.job.supplies.iter().map(|s| (s.port.clone(), s.voltage)).collect();
+        for (pin, high) in &state.inputs {
+            voltages.insert(pin.clone(), if *high { self.job.vdd } else { 0.0 });
+        }
+        voltages
+    }
+}
+
+fn run(session: &mut Session, command: &str) -> Result<Vec<String>, String> {
+    session.command(command).map_err(|e| e.to_string())
+}
+
+/// Clock the state of every listed cell in with one transient, and read each cell's internal
+/// nets at its end. A cell whose outputs did not take the written value is an error of its own.
+pub fn write(session: &mut Session, cells: &[(&StoredCell, &StoredState)]) -> Result<Vec<Result<BTreeMap<String, f64>, String>>, String> {
+    for (cell, state) in cells {
+        for (pin, wave) in cell.stored.write_waves(&cell.job.inputs, state, cell.job.vdd)? {
+            run(session, &format!("alter @{}[pwl] = {wave}", cell.instance.source(&pin)))?;
+        }
+    }
+    run(session, "destroy all")?;
+    run(session, &format!("option {}", options(LADDER[0])))?;
+    let lines = run(session, &format!("tran {:e} {:e} 0 {:e}", RAMP / 10.0, SETTLE, SETTLE / 50.0))?;
+    let errors = error_lines(&lines);
+    let plot = session.current_plot().map_err(|e| e.to_string())?;
+    if !errors.is_empty() || !plot.starts_with("tran") {
+        return Err(format!("write transient failed: {} (plot {plot})", errors.join(" | ")));
+    }
+    let last = |session: &Session, name: &str| -> Result<f64, String> {
+        let values = session.vector(name).map_err(|e| e.to_string())?;
+        values.last().copied().ok_or_else(|| format!("vector {name} is empty"))
+    };
+    let mut written = Vec::new();
+    for (cell, state) in cells {
+        let mut nodes = BTreeMap::new();
+        for node in &cell.stored.nodes {
+            nodes.insert(node.clone(), last(session, &cell.instance.internal(node))?);
+        }
+        let mut outcome = Ok(nodes);
+        for (pin, high) in cell.stored.output_levels(state.value) {
+            let voltage = last(session, &cell.instance.node(&pin))?;
+            if let Some(problem) = sweep::rail_error(&pin, high, voltage, cell.job.vdd) {
+                outcome = Err(format!("state {}: the write transient left {problem}", state.when));
+                break;
+            }
+        }
+        written.push(outcome);
+    }
+    Ok(written)
+}
+
+/// Set the input levels and the written nets as parameters, then `reset` so the deck takes them.
+/// Options set by command do not survive the `reset`; every `.op` below issues them again.
+pub fn hold(session: &mut Session, cells: &[(&StoredCell, &StoredState, &BTreeMap<String, f64>)]) -> Result<(), String> {
+    for (cell, state, written) in cells {
+        let mut params: Vec<(String, f64)> =
+            state.inputs.iter().map(|(pin, high)| (cell.instance.param(pin), if *high { cell.job.vdd } else { 0.0 })).collect();
+        for (position, node) in cell.stored.nodes.iter().enumerate() {
+            let value = written.get(node).ok_or_else(|| format!("state {}: no written value of node {node}", state.when))?;
+            params.push((cell.instance.nodeset_param(position), *value));
+        }
+        for (name, value) in params {
+            let lines = run(session, &format!("alterparam {name}={value:e}"))?;
+            let errors = error_lines(&lines);
+            if !errors.is_empty() {
+                return Err(format!("{}: nodeset parameter {name} was not set: {}", cell.job.name, errors.join(" | ")));
+            }
+        }
+    }
+    let lines = run(session, "reset")?;
+    let errors = error_lines(&lines);
+    if !errors.is_empty() {
+        return Err(format!("reset failed: {}", errors.join(" | ")));
+    }
+    Ok(())
+}
+
+/// One `.op` at `gmin` with every listed cell read, internal nets included.
+pub fn settle(session: &mut Session, gmin: f64, cells: &[(&StoredCell, &StoredState)]) -> Result<Vec<(CellPoint, BTreeMap<String, f64>)>, String> {
+    let voltages: Vec<BTreeMap<String, f64>> = cells.iter().map(|(cell, state)| cell.voltages(state)).collect();
+    let list: Vec<_> = cells.iter().zip(&voltages).map(|((cell, _), v)| (cell.job, cell.instance, v)).collect();
+    let points = sweep::operating_point(session, gmin, &list)?;
+    let mut out = Vec::new();
+    for ((cell, _), point) in cells.iter().zip(points) {
+        let mut nodes = BTreeMap::new();
+        for node in &cell.stored.nodes {
+            nodes.insert(node.clone(), session.scalar(&cell.instance.internal(node)).map_err(|e| e.to_string())?);
+        }
+        out.push((point, nodes));
+    }
+    Ok(out)
+}
+
+fn accept(
+    cell: &StoredCell,
+    state: &StoredState,
+    gmin: f64,
+    written: &BTreeMap<String, f64>,
+    first: &(CellPoint, BTreeMap<String, f64>),
+    again: &(CellPoint, BTreeMap<String, f64>),
+) -> Result<StateResult, String> {
+    let vdd = cell.job.vdd;
+    let outputs = cell.stored.output_levels(state.value);
+    check(state, &outputs, &first.0, written, &first.1, vdd)?;
+    check(state, &outputs, &again.0, written, &again.1, vdd)?;
+    let (point, check_point) = (&first.0, &again.0);
+    if !sweep::gmin_stable(point.power, check_point.power, vdd) {
+        return Err(format!("{:.6e} W against {:.6e} W at ten times the gmin", point.power, check_point.power));
+    }
+    if point.power < -sweep::GMIN_ABSOLUTE_AMPS * vdd {
+        return Err(format!("{:.6e} W is negative beyond the resolution of {:e} W", point.power, sweep::GMIN_ABSOLUTE_AMPS * vdd));
+    }
+    Ok(StateResult {
+        index: state.index,
+        when: state.when.clone(),
+        inputs: state.inputs.clone(),
+        power: point.power,
+        power_check: check_point.power,
+        gmin,
+        currents: point.currents.clone(),
+        current_sum: point.currents.values().sum(),
+        outputs: point.outputs.clone(),
+        nodes: first.1.clone(),
+    })
+}
+
+/// Every reachable state of every flip-flop in the deck: write, hold, then the gmin ladder.
+pub fn sweep(session: &mut Session, cells: &mut [StoredCell], worker: usize) -> Result<(), String> {
+    let most = cells.iter().map(|c| c.states.len()).max().unwrap_or(0);
+    for step in 0..most {
+        if most > 0 && (step + 1 == most || (step + 1) % most.div_ceil(4).max(1) == 0) {
+            eprintln!("worker {worker}: stored states {}/{most}", step + 1);
+        }
+        let active: Vec<usize> = (0..cells.len()).filter(|&i| cells[i].failed.is_none() && step < cells[i].states.len()).collect();
+        if active.is_empty() {
+            continue;
+        }
+
+        // write
+        let pairs: Vec<(&StoredCell, &StoredState)> = active.iter().map(|&i| (&cells[i], &cells[i].states[step])).collect();
+        let written = write(session, &pairs)?;
+        if session.is_dead() {
+            return Err("ngspice exited during a write transient".into());
+        }
+        let mut held = Vec::new();
+        let mut failures = Vec::new();
+        for (&i, outcome) in active.iter().zip(written) {
+            match outcome {
+                Ok(nodes) => held.push((i, nodes)),
+                Err(reason) => failures.push((i, reason)),
+            }
+        }
+
+        // hold
+        let triples: Vec<_> = held.iter().map(|(i, nodes)| (&cells[*i], &cells[*i].states[step], nodes)).collect();
+        hold(session, &triples)?;
+
+        // gmin ladder, each rung checked at ten times its gmin
+        let mut pending: Vec<usize> = (0..held.len()).collect();
+        let mut reasons: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+        let mut carried = None;
+        let mut accepted = Vec::new();
+        for &gmin in LADDER.iter() {
+            let pairs: Vec<(&StoredCell, &StoredState)> = pending.iter().map(|&k| (&cells[held[k].0], &cells[held[k].0].states[step])).collect();
+            let first = match carried.take() {
+                Some(points) => points,
+                None => settle(session, gmin, &pairs),
+            };
+            let again = settle(session, gmin * CHECK_FACTOR, &pairs);
+            if session.is_dead() {
+                return Err("ngspice exited".into());
+            }
+            let mut still = Vec::new();
+            match (&first, &again) {
+                (Ok(first), Ok(again)) => {
+                    for (slot, &k) in pending.iter().enumerate() {
+                        let cell = &cells[held[k].0];
+                        match accept(cell, &cell.states[step], gmin, &held[k].1, &first[slot], &again[slot]) {
+                            Ok(result) => accepted.push((held[k].0, result)),
+                            Err(reason) => {
+                                reasons.entry(k).or_default().push(format!("gmin {gmin:e}: {reason}"));
+                                still.push(k);
+                            }
+                        }
+                    }
+                }
+                (Err(reason), _) | (_, Err(reason)) => {
+                    for &k in &pending {
+                        reasons.entry(k).or_default().push(format!("gmin {gmin:e}: {reason}"));
+                    }
+                    still = pending.clone();
+                }
+            }
+            // the rung's check point opens the next rung, for the cells still pending
+            carried = match again {
+                Ok(points) if still.len() == pending.len() => Some(Ok(points)),
+                Ok(points) => {
+                    let kept = pending.iter().zip(points).filter(|(k, _)| still.contains(k)).map(|(_, p)| p).collect();
+                    Some(Ok(kept))
+                }
+                Err(reason) => Some(Err(reason)),
+            };
+            pending = still;
+            if pending.is_empty() {
+                break;
+            }
+        }
+        for (i, result) in accepted {
+            cells[i].results.push(result);
+        }
+        for k in pending {
+            let (i, _) = held[k];
+            let tried = reasons.remove(&k).unwrap_or_default();
+            failures.push((i, format!("state {} failed on every gmin rung ({})", cells[i].states[step].when, tried.join("; "))));
+        }
+        for (i, reason) in failures {
+            cells[i].failed.get_or_insert(reason);
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterise::sweep::CellPoint;
+
+    fn flop(clear: Option<&str>, preset: Option<&str>) -> StoredJob {
+        StoredJob {
+            ff: FfView {
+                outputs: ("IQ".into(), "IQ_N".into()),
+                clocked_on: Some("CLK".into()),
+                next_state: Some("D".into()),
+                clear: clear.map(String::from),
+                preset: preset.map(String::from),
+                clear_preset_var1: None,
+                clear_preset_var2: None,
+            },
+            output: "Q".into(),
+            functions: vec![("Q".into(), "IQ".into())],
+            order: ["RESET_B", "CLK", "D", "Q"].map(String::from).to_vec(),
+            nodes: vec!["a".into(), "b".into()],
+        }
+    }
+
+    fn inputs() -> Vec<String> {
+        ["CLK", "D", "RESET_B"].map(String::from).to_vec()
+    }
+
+    #[test]
+    fn twelve_states_and_four_out_of_reach() {
+        let (states, unreachable) = flop(Some("!RESET_B"), None).states(&inputs()).unwrap();
+        assert_eq!(states.len(), 12);
+        assert_eq!(unreachable.len(), 4);
+        assert!(unreachable.iter().all(|w| w.starts_with("!RESET_B") && w.ends_with("&Q")), "{unreachable:?}");
+        assert_eq!(states[0].when, "!RESET_B&!CLK&!D&!Q");
+        assert!(states.iter().any(|s| s.when == "RESET_B&CLK&D&!Q"));
+        let again: Vec<String> = flop(Some("!RESET_B"), None).states(&inputs()).unwrap().0.into_iter().map(|s| s.when).collect();
+        assert_eq!(again, states.iter().map(|s| s.when.clone()).collect::<Vec<_>>());
+    }
+
+    #[test]
+    fn write_clocks_the_value_in_then_moves_to_the_state() {
+        let job = flop(Some("!RESET_B"), None);
+        let (states, _) = job.states(&inputs()).unwrap();
+        let state = states.iter().find(|s| s.when == "RESET_B&!CLK&!D&Q").unwrap();
+        let waves = job.write_waves(&inputs(), state, 1.8).unwrap();
+        assert!(waves["CLK"].starts_with("[ 0.000e0 0 1.000e-9 0 1.100e-9 1.8 3.000e-9 1.8 3.100e-9 0 "), "{}", waves["CLK"]);
+        assert!(waves["D"].starts_with("[ 0.000e0 1.8 5.000e-9 1.8 5.100e-9 0 "), "{}", waves["D"]);
+        assert!(waves["RESET_B"].starts_with("[ 0.000e0 1.8 5.000e-9 1.8"), "{}", waves["RESET_B"]);
+
+        // a state with the clear asserted is loaded with the clear released, then cleared
+        let cleared = states.iter().find(|s| s.when == "!RESET_B&CLK&D&!Q").unwrap();
+        let waves = job.write_waves(&inputs(), cleared, 1.8).unwrap();
+        assert!(waves["RESET_B"].starts_with("[ 0.000e0 1.8 5.000e-9 1.8 5.100e-9 0 "), "{}", waves["RESET_B"]);
+        assert!(waves["D"].starts_with("[ 0.000e0 0 "), "{}", waves["D"]);
+    }
+
+    #[test]
+    fn clear_and_preset_together_need_their_variable() {
+        let mut job = flop(Some("!RESET_B"), Some("!SET_B"));
+        let levels: BTreeMap<String, bool> = [("RESET_B".to_string(), false), ("SET_B".to_string(), false)].into();
+        assert!(job.forced(&levels).is_err());
+        job.ff.clear_preset_var1 = Some("L".into());
+        assert_eq!(job.forced(&levels).unwrap(), Some(false));
+        job.ff.clear_preset_var1 = Some("H".into());
+        assert_eq!(job.forced(&levels).unwrap(), Some(true));
+    }
+
+    #[test]
+    fn capacitance_sides_hold_the_stored_value() {
+        let plan = flop(Some("!RESET_B"), None).plan(&inputs()).unwrap();
+        let sides = |pin: &str| plan.iter().filter(|m| m.pin == pin).count();
+        // CLK and D ramp with the clear asserted, RESET_B over every level of CLK and D
+        assert_eq!((sides("CLK"), sides("D"), sides("RESET_B")), (2, 2, 4));
+        assert!(plan.iter().filter(|m| m.pin != "RESET_B").all(|m| !m.side["RESET_B"]));
+
+        let error = flop(None, None).plan(&inputs()).unwrap_err();
+        assert!(error.contains("pin CLK"), "{error}");
+    }
+
+    #[test]
+    fn clocked_on_must_be_one_pin() {
+        let mut job = flop(Some("!RESET_B"), None);
+        job.ff.clocked_on = Some("CLK&GATE".into());
+        assert!(job.clock(&inputs()).unwrap_err().contains("not a single pin"));
+        job.ff.clocked_on = Some("!CLK_N".into());
+        assert!(job.clock(&inputs()).unwrap_err().contains("names no input"));
+    }
+
+    fn point(q: f64) -> CellPoint {
+        CellPoint { power: 1e-12, currents: BTreeMap::new(), outputs: [("Q".to_string(), q)].into() }
+    }
+
+    #[test]
+    fn acceptance_limits() {
+        let job = flop(Some("!RESET_B"), None);
+        let (states, _) = job.states(&inputs()).unwrap();
+        let state = states.iter().find(|s| s.when == "RESET_B&!CLK&D&Q").unwrap();
+        let outputs = job.output_levels(true);
+        let written: BTreeMap<String, f64> = [("a".to_string(), 1.8), ("b".to_string(), 0.0)].into();
+        let near = |a: f64, b: f64| -> BTreeMap<String, f64> { [("a".to_string(), a), ("b".to_string(), b)].into() };
+
+        // 10 % of 1.8 V is 0.18 V, on either side of the written value
+        assert!(check(state, &outputs, &point(1.8), &written, &near(1.8 - 0.179, 0.179), 1.8).is_ok());
+        let low = check(state, &outputs, &point(1.8), &written, &near(1.8 - 0.181, 0.0), 1.8).unwrap_err();
+        assert!(low.contains("RESET_B&!CLK&D&Q") && low.contains("node a"), "{low}");
+        let high = check(state, &outputs, &point(1.8), &written, &near(1.8, 0.181), 1.8).unwrap_err();
+        assert!(high.contains("node b"), "{high}");
+
+        // Q off its rail names the state and the pin
+        let flipped = check(state, &outputs, &point(0.0), &written, &near(1.8, 0.0), 1.8).unwrap_err();
+        assert!(flipped.contains("RESET_B&!CLK&D&Q") && flipped.contains("output Q"), "{flipped}");
+        let missing = check(state, &outputs, &point(1.8), &written, &near(1.8, 0.0).into_iter().take(1).collect(), 1.8).unwrap_err();
+        assert!(missing.contains("node b was not read"), "{missing}");
+    }
+}
