@@ -86,6 +86,25 @@ Pin capacitance
 
 Each input is driven through a rise at 1 ns and a fall at 6 ns, each 100 ps from rail to rail, while the other inputs sit in a side state. The side states used are those that keep every output static. Where no side state does (an inverter), all of them are used. The charge that the pin's source delivers is integrated from 0.5 to 5.5 ns for the rise and from 5.5 to 10.5 ns for the fall, and divided by the supply voltage. ``capacitance`` is the larger of the rise mean and the fall mean over the side states. The pulse waveforms are set with ``alter @source[pwl]``, and all cells of a worker are measured in the same transient run.
 
+Stored states
+-------------
+
+A flip-flop's state includes the value it holds, so sky130 ``dfrtp_1`` has a state for every level of CLK, D and RESET_B with Q high and with Q low. States that the clear rules out (``!RESET_B`` with Q high) are not simulated, and the results list them as unreachable, which leaves 12 states for ``dfrtp_1`` and for sg13g2 ``dfrbpq_1``. The ``when`` names Q and follows the variable order of the shipped table (``RESET_B&CLK&D&!Q`` for sky130, ``!CLK&D&RESET_B&Q`` for sg13g2).
+
+A cold ``.op`` does not know what was stored. On ``dfrtp_1`` at tt_025C_1v80 it lands on Q high whenever CLK is high and on Q low whenever CLK is low, so ``RESET_B&CLK&!D&!Q`` and ``RESET_B&!CLK&D&Q`` come out with the wrong value. We therefore write each state before we solve it:
+
+1. A transient in the worker's own session clocks the value in. The clock rises at 1 ns with D at the value and the clear released, returns to the state's level at 3 ns, and the other inputs move to the state's levels at 5 ns (a state with the clear asserted is cleared at that point).
+2. The internal nets of the instance are read at the end of the transient. Every net has a ``.nodeset`` line in the deck with its own parameter (``c0_node3``), and ``alterparam`` sets those parameters to the read voltages and the input parameters to the state's levels.
+3. ``reset`` makes the deck take the new parameters, and the ``.op`` ladder runs as for logic cells, with the options issued again before every ``.op``.
+
+The state is accepted when Q sits at its rail and every internal net is within 10 % of the supply of the voltage the transient left it at, on both points of the rung. A state that lands elsewhere fails the cell with the state and the net named.
+
+The transient holds the state's levels for a whole second of simulated time, which costs only a few steps. A net between two off devices in a stack is kicked by the clock and data edges and afterwards moves only by leakage. With a 5 ns hold, ``a_1462_47#`` of ``dfrtp_1`` was still at -0.26 V when the ``.op`` put it at 0.026 V, and the state was refused for a net that stores nothing. After a second every net is at its DC level within the 10 %, at every sample corner of both kits. A maximum step above 1/50 of the run made the clock edges fail with "timestep too small", so the step is capped there.
+
+The ``.nodeset`` lines are checked in the rendered deck before it is loaded, because a missing line lets the ``.op`` run cold without a word from ngspice. An ``alterparam`` that ngspice refuses fails the cell with the parameter named.
+
+Input capacitance of a flip-flop uses side states that hold the stored value through both edges of the ramped pin. The ramp starts low, so the side must force Q at that level. For ``dfrtp_1`` this means RESET_B low while CLK or D ramps (two sides each) and any level of CLK and D while RESET_B ramps with Q held low (four sides).
+
 Function
 --------
 
@@ -94,7 +113,7 @@ The outputs of the accepted states, read at half the supply, form each output's 
 Liberty
 -------
 
-The library has the shipped header's units, ``operating_conditions`` and ``voltage_map``, and per cell the LEF area, the ``pg_pin`` groups, the pins with their functions and measured capacitance, and one ``leakage_power`` group per state. Each ``when`` names every input, so the groups are complete and disjoint. ``related_pg_pin`` is the primary power pin, because OpenSTA weights conditional groups by the probability of their ``when`` and split groups would count a state twice. ``cell_leakage_power`` is the mean of the states.
+The library has the shipped header's units, ``operating_conditions`` and ``voltage_map``, and per cell the LEF area, the ``pg_pin`` groups, the pins with their functions and measured capacitance, and one ``leakage_power`` group per state. A flip-flop keeps the kit's ``ff`` group and output functions (``IQ``), and its clock pin is written with ``clock : true``. Each ``when`` names every input, so the groups are complete and disjoint. ``related_pg_pin`` is the primary power pin, because OpenSTA weights conditional groups by the probability of their ``when`` and split groups would count a state twice. ``cell_leakage_power`` is the mean of the states.
 
 Cells of every kind
 -------------------
@@ -107,7 +126,8 @@ A cell whose subcircuit instantiates other cells of the kit netlist (``macro_spa
 
 A cell that cannot be characterised is refused on its own, with its reason, before any simulation. The rest of the corner runs, and the command exits non-zero. A cell is refused when
 
-* the shipped Liberty has no such cell, or the cell has an ``ff``, ``latch`` or ``statetable`` group, a three-state pin or an ``inout`` pin,
+* the shipped Liberty has no such cell, or the cell has a ``latch`` or ``statetable`` group, a three-state pin or an ``inout`` pin,
+* it is a flip-flop whose ``clocked_on`` is not a single pin, or with an output whose function is not one of its ``ff`` variables,
 * it has two power pins (``primary_power`` or ``backup_power``) with different ``voltage_name``, because the input levels and the related power pin then depend on the domain (sky130 level shifters and the KAPWR cells),
 * its subcircuit ports and Liberty pins differ, or
 * a device in it, or in a subcircuit it uses, has an ``area`` larger than the cell's own outline in the LEF.

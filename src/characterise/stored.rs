@@ -321,6 +321,52 @@ pub fn check(
     Ok(())
 }
 
+/// Every internal net of every flip-flop must carry its `.nodeset` line and a parameter with a
+/// numeric default, or the `.op` would run cold without a word from ngspice.
+pub fn check_deck(lines: &[String], instances: &[Instance], file: &std::path::Path) -> Result<(), String> {
+    let mut params: BTreeMap<String, String> = BTreeMap::new();
+    let mut nodesets: BTreeMap<String, String> = BTreeMap::new();
+    for (number, line) in lines.iter().enumerate() {
+        let lower = line.trim().to_ascii_lowercase();
+        if let Some(rest) = lower.strip_prefix(".param ") {
+            for word in rest.split_whitespace() {
+                if let Some((name, value)) = word.split_once('=') {
+                    params.insert(name.to_string(), value.to_string());
+                }
+            }
+        } else if let Some(rest) = lower.strip_prefix(".nodeset ") {
+            let parsed = rest
+                .trim()
+                .strip_prefix("v(")
+                .and_then(|r| r.split_once(")={"))
+                .and_then(|(node, r)| r.strip_suffix('}').map(|param| (node.to_string(), param.to_string())));
+            match parsed {
+                Some((node, param)) if !param.is_empty() && !param.contains(['{', '}', ' ']) => {
+                    nodesets.insert(node, param);
+                }
+                _ => return Err(format!("{}:{}: cannot read nodeset line `{line}`", file.display(), number + 1)),
+            }
+        }
+    }
+    for instance in instances {
+        for (position, node) in instance.nodesets.iter().enumerate() {
+            let net = instance.internal(node);
+            let param = instance.nodeset_param(position);
+            match nodesets.get(&net) {
+                Some(found) if *found == param => {}
+                Some(found) => return Err(format!("{}: nodeset of {net} reads parameter {found}, expected {param}", file.display())),
+                None => return Err(format!("{}: no nodeset line for {net} of {}", file.display(), instance.cell)),
+            }
+            match params.get(&param) {
+                Some(value) if value.parse::<f64>().is_ok() => {}
+                Some(value) => return Err(format!("{}: nodeset parameter {param} has value `{value}`, not a number", file.display())),
+                None => return Err(format!("{}: nodeset parameter {param} of {net} is not defined", file.display())),
+            }
+        }
+    }
+    Ok(())
+}
+
 /// A flip-flop of a worker deck and its progress through the sweep.
 pub struct StoredCell<'a> {
     pub job: &'a CellJob,
@@ -466,6 +512,7 @@ fn accept(
 
 /// Every reachable state of every flip-flop in the deck: write, hold, then the gmin ladder.
 pub fn sweep(session: &mut Session, cells: &mut [StoredCell], worker: usize) -> Result<(), String> {
+    let started = std::time::Instant::now();
     let most = cells.iter().map(|c| c.states.len()).max().unwrap_or(0);
     for step in 0..most {
         if most > 0 && (step + 1 == most || (step + 1) % most.div_ceil(4).max(1) == 0) {
@@ -557,6 +604,8 @@ pub fn sweep(session: &mut Session, cells: &mut [StoredCell], worker: usize) -> 
             cells[i].failed.get_or_insert(reason);
         }
     }
+    let total: usize = cells.iter().map(|c| c.results.len()).sum();
+    eprintln!("worker {worker}: {total} stored states in {:.2} s", started.elapsed().as_secs_f64());
     Ok(())
 }
 

@@ -123,7 +123,9 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
 
     let instances: Vec<Instance> = live.iter().map(|l| l.instance.clone()).collect();
     let lines = deck_lines(job, &job.cells, &instances)?;
-    std::fs::write(job.run_dir.join("deck.sp"), lines.join("\n") + "\n").map_err(|e| e.to_string())?;
+    let deck_file = job.run_dir.join("deck.sp");
+    std::fs::write(&deck_file, lines.join("\n") + "\n").map_err(|e| e.to_string())?;
+    stored::check_deck(&lines, &instances, &deck_file)?;
     let printed = session.load_circuit(&lines).map_err(|e| format!("deck did not load: {e}"))?;
     let errors = error_lines(&printed);
     if !errors.is_empty() {

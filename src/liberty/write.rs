@@ -60,11 +60,11 @@ fn cell(out: &mut String, cell: &Cell) {
     for each in &cell.leakage_power {
         leakage_power(out, each);
     }
-    if let Some(group) = &cell.ff {
-        ff(out, group);
-    }
     for each in &cell.pins {
         pin(out, each);
+    }
+    if let Some(group) = &cell.ff {
+        ff(out, group);
     }
     let _ = writeln!(out, "  }}");
 }
