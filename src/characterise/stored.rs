@@ -367,6 +367,9 @@ pub fn check_deck(lines: &[String], instances: &[Instance], file: &std::path::Pa
     Ok(())
 }
 
+/// Voltage of each internal net, by its name in the subcircuit.
+pub type Nodes = BTreeMap<String, f64>;
+
 /// A flip-flop of a worker deck and its progress through the sweep.
 pub struct StoredCell<'a> {
     pub job: &'a CellJob,
@@ -398,7 +401,7 @@ fn run(session: &mut Session, command: &str) -> Result<Vec<String>, String> {
 
 /// Clock the state of every listed cell in with one transient, and read each cell's internal
 /// nets at its end. A cell whose outputs did not take the written value is an error of its own.
-pub fn write(session: &mut Session, cells: &[(&StoredCell, &StoredState)]) -> Result<Vec<Result<BTreeMap<String, f64>, String>>, String> {
+pub fn write(session: &mut Session, cells: &[(&StoredCell, &StoredState)]) -> Result<Vec<Result<Nodes, String>>, String> {
     for (cell, state) in cells {
         for (pin, wave) in cell.stored.write_waves(&cell.job.inputs, state, cell.job.vdd)? {
             run(session, &format!("alter @{}[pwl] = {wave}", cell.instance.source(&pin)))?;
@@ -462,7 +465,7 @@ pub fn hold(session: &mut Session, cells: &[(&StoredCell, &StoredState, &BTreeMa
 }
 
 /// One `.op` at `gmin` with every listed cell read, internal nets included.
-pub fn settle(session: &mut Session, gmin: f64, cells: &[(&StoredCell, &StoredState)]) -> Result<Vec<(CellPoint, BTreeMap<String, f64>)>, String> {
+pub fn settle(session: &mut Session, gmin: f64, cells: &[(&StoredCell, &StoredState)]) -> Result<Vec<(CellPoint, Nodes)>, String> {
     let voltages: Vec<BTreeMap<String, f64>> = cells.iter().map(|(cell, state)| cell.voltages(state)).collect();
     let list: Vec<_> = cells.iter().zip(&voltages).map(|((cell, _), v)| (cell.job, cell.instance, v)).collect();
     let points = sweep::operating_point(session, gmin, &list)?;
@@ -482,8 +485,8 @@ fn accept(
     state: &StoredState,
     gmin: f64,
     written: &BTreeMap<String, f64>,
-    first: &(CellPoint, BTreeMap<String, f64>),
-    again: &(CellPoint, BTreeMap<String, f64>),
+    first: &(CellPoint, Nodes),
+    again: &(CellPoint, Nodes),
 ) -> Result<StateResult, String> {
     let vdd = cell.job.vdd;
     let outputs = cell.stored.output_levels(state.value);

@@ -34,7 +34,7 @@ It needs `PDK_ROOT` pointing at the kits, ngspice 45 with libngspice and `pkg-co
 | nand2_1 | sg13g2_nand2_1 |
 | nor2_1 | sg13g2_nor2_1 |
 
-The three-state buffers and flip-flops are not characterised yet. `signoff/pending` lists every part of the specification that is still open.
+The flip-flops dfrtp_1 and sg13g2_dfrbpq_1 are characterised when named with `--cell`. Each has 12 reachable states with Q in every `when`. A state is clocked in by a transient and held by `.nodeset` for its `.op`, and the written cell keeps the kit's `ff` group. They join the sample once the states bench checks stored states. The three-state buffers are not characterised yet. `signoff/pending` lists every part of the specification that is still open.
 
 ## Sign-off
 
