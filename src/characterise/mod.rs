@@ -5,6 +5,7 @@ pub mod liberty;
 pub mod results;
 pub mod run;
 pub mod states;
+pub mod stored;
 pub mod sweep;
 pub mod three_state;
 pub mod worker;

@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 
 use serde::{Deserialize, Serialize};
 
+use super::stored::StoredResult;
 use crate::kit::corner::{Corner, Supply};
 
 /// The accepted operating point of one state.
@@ -19,6 +20,9 @@ pub struct StateResult {
     pub currents: BTreeMap<String, f64>,
     pub current_sum: f64,
     pub outputs: BTreeMap<String, f64>,
+    /// internal nets of a flip-flop at the accepted point
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub nodes: BTreeMap<String, f64>,
     /// voltage of each three-state output that floats in this state
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
     pub floating: BTreeMap<String, f64>,
@@ -90,6 +94,8 @@ pub struct CellResult {
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub three_state: Vec<ThreeStateResult>,
     pub log: String,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub stored: Option<StoredResult>,
 }
 
 impl CellResult {

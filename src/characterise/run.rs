@@ -8,6 +8,7 @@ use super::job::{CellJob, Job, OutputJob};
 use super::{capacitance, states};
 use super::liberty;
 use super::results::{CellFailure, CellResult, WorkerOutput};
+use super::stored::StoredJob;
 use crate::kit::corner::{Corner, SupplyRole};
 use crate::kit::lef::Lef;
 use crate::kit::Kit;
@@ -402,6 +403,10 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
         .ok_or_else(|| format!("{name}: no primary power pin"))?;
     let area = lef.area(&name).ok_or_else(|| format!("{}: no MACRO {name}", kit.lef.display()))?;
     check_device_areas(&subckts, area)?;
+    let stored = match view.ff {
+        Some(_) => Some(StoredJob::from_view(view, &inputs, subckt).map_err(|e| format!("{}:{}: {e}", shipped.file.display(), view.line))?),
+        None => None,
+    };
     Ok(CellJob {
         name,
         subckt: subckt.render(),
@@ -413,6 +418,7 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
         supplies_from_pg_pin: supplies.from_pg_pin,
         vdd,
         area,
+        stored,
     })
 }
 
@@ -511,6 +517,7 @@ mod tests {
             supplies_from_pg_pin: false,
             vdd: 1.8,
             area: 1.0,
+            stored: None,
         }
     }
 

@@ -62,7 +62,7 @@ pub fn held(cell: &CellJob, main: &Instance, next_index: &mut usize) -> Option<H
             let mut sources = main.sources.clone();
             sources.extend(names.iter().map(|name| SourceSpec { port: name.clone(), voltage: rail, input: true }));
             let voltages = sources.iter().map(|s| (s.port.clone(), s.voltage)).collect();
-            let instance = Instance { index: *next_index, cell: main.cell.clone(), ports: main.ports.clone(), sources };
+            let instance = Instance { index: *next_index, cell: main.cell.clone(), ports: main.ports.clone(), sources, nodesets: Vec::new() };
             *next_index += 1;
             HeldCopy { rail, instance, voltages }
         })
@@ -212,6 +212,7 @@ mod tests {
             supplies_from_pg_pin: true,
             vdd: 1.8,
             area: 1.0,
+            stored: None,
         }
     }
 
@@ -229,6 +230,7 @@ mod tests {
             outputs: [("Z".to_string(), output)].into(),
             floating: if floats { [("Z".to_string(), output)].into() } else { BTreeMap::new() },
             held: Vec::new(),
+            nodes: BTreeMap::new(),
         }
     }
 
@@ -259,6 +261,7 @@ mod tests {
             cell: cell.name.clone(),
             ports: cell.ports.clone(),
             sources: vec![SourceSpec { port: "VPWR".into(), voltage: 1.8, input: false }],
+            nodesets: Vec::new(),
         };
         let mut next = 3;
         let held = held(&cell, &main, &mut next).unwrap();
@@ -276,7 +279,7 @@ mod tests {
     #[test]
     fn floating_reads_the_output_current_of_each_copy() {
         let cell = ebufn();
-        let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new() };
+        let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new(), nodesets: Vec::new() };
         let held = held(&cell, &main, &mut 1).unwrap();
         let point = |into: f64| CellPoint { power: 0.0, currents: [("Z".to_string(), into)].into(), outputs: BTreeMap::new() };
         assert!(floating(&held, &[point(1e-12), point(-1e-12)], 1.8).unwrap()["Z"]);
@@ -288,7 +291,7 @@ mod tests {
     #[test]
     fn held_copies_are_checked_at_ten_times_the_gmin() {
         let cell = ebufn();
-        let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new() };
+        let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new(), nodesets: Vec::new() };
         let held = held(&cell, &main, &mut 1).unwrap();
         let point = |power: f64| CellPoint { power, currents: BTreeMap::new(), outputs: BTreeMap::new() };
         let states = held_states(&held, &[point(1e-9), point(2e-9)], &[point(1e-9), point(2e-9)], 1.8).unwrap();
@@ -312,7 +315,7 @@ mod tests {
     #[test]
     fn only_the_low_copy_ramps_and_only_on_an_output_run() {
         let cell = ebufn();
-        let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new() };
+        let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new(), nodesets: Vec::new() };
         let held = held(&cell, &main, &mut 1).unwrap();
         let mut plan = plan(&cell).unwrap();
         plan.insert(0, Measurement { pin: "A".into(), side: [("TE_B".to_string(), false)].into(), static_output: false });

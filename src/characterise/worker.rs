@@ -6,6 +6,7 @@ use super::function::minimise;
 use super::job::{CellJob, Job};
 use super::results::{CellFailure, CellResult, FunctionResult, PinCapacitance, StateResult, WorkerOutput};
 use super::states;
+use super::stored::{self, StoredCell, StoredResult};
 use super::sweep::{self, CellPoint, CHECK_FACTOR, LADDER};
 use super::three_state::{self, Held};
 use crate::liberty::expr::{parse_expr, Expr};
@@ -70,7 +71,8 @@ pub fn instance(index: usize, cell: &CellJob) -> (Instance, BTreeMap<String, f64
         cell.supplies.iter().map(|s| SourceSpec { port: s.port.clone(), voltage: s.voltage, input: false }).collect();
     sources.extend(cell.inputs.iter().map(|p| SourceSpec { port: p.clone(), voltage: 0.0, input: true }));
     let voltages = sources.iter().map(|s| (s.port.clone(), s.voltage)).collect();
-    (Instance { index, cell: cell.name.clone(), ports: cell.ports.clone(), sources }, voltages)
+    let nodesets = cell.stored.as_ref().map(|s| s.nodes.clone()).unwrap_or_default();
+    (Instance { index, cell: cell.name.clone(), ports: cell.ports.clone(), sources, nodesets }, voltages)
 }
 
 pub fn deck_lines(job: &Job, cells: &[CellJob], instances: &[Instance]) -> Result<Vec<String>, String> {
@@ -137,7 +139,9 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
         instances.extend(held.copies.iter().map(|c| c.instance.clone()));
     }
     let lines = deck_lines(job, &job.cells, &instances)?;
-    std::fs::write(job.run_dir.join("deck.sp"), lines.join("\n") + "\n").map_err(|e| e.to_string())?;
+    let deck_file = job.run_dir.join("deck.sp");
+    std::fs::write(&deck_file, lines.join("\n") + "\n").map_err(|e| e.to_string())?;
+    stored::check_deck(&lines, &instances, &deck_file)?;
     let printed = session.load_circuit(&lines).map_err(|e| format!("deck did not load: {e}"))?;
     let errors = error_lines(&printed);
     if !errors.is_empty() {
@@ -146,18 +150,28 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
     output.model_loads += 1;
 
     sweep_states(&mut session, &mut live, job.worker)?;
+    sweep_stored(&mut session, &mut live, job.worker)?;
     measure_capacitance(&mut session, &mut live, job.worker)?;
 
     let log_name = log.display().to_string();
     Ok(live.into_iter().map(|cell| finish(cell, &log_name)).collect())
 }
 
+/// Input states of a logic cell; flip-flops have their own sweep.
+fn logic_states(job: &CellJob) -> usize {
+    if job.stored.is_some() {
+        0
+    } else {
+        states::count(&job.inputs)
+    }
+}
+
 fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
-    let most = live.iter().map(|l| states::count(&l.job.inputs)).max().unwrap_or(0);
+    let most = live.iter().map(|l| logic_states(l.job)).max().unwrap_or(0);
     for index in 0..most {
         progress(worker, "states", index + 1, most);
         let active: Vec<usize> = (0..live.len())
-            .filter(|&i| live[i].failed.is_none() && index < states::count(&live[i].job.inputs))
+            .filter(|&i| live[i].failed.is_none() && index < logic_states(live[i].job))
             .collect();
         if active.is_empty() {
             continue;
@@ -225,6 +239,32 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
             let tried = reasons.remove(&i).unwrap_or_default();
             cell.failed = Some(format!("state {when} failed on every gmin rung ({})", tried.join("; ")));
         }
+    }
+    Ok(())
+}
+
+fn sweep_stored(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
+    let mut cells = Vec::new();
+    let mut refused = Vec::new();
+    for (i, cell) in live.iter().enumerate() {
+        let Some(stored) = &cell.job.stored else { continue };
+        match StoredCell::new(cell.job, stored, &cell.instance) {
+            Ok(flop) => cells.push((i, flop)),
+            Err(reason) => refused.push((i, reason)),
+        }
+    }
+    if cells.is_empty() && refused.is_empty() {
+        return Ok(());
+    }
+    let (owners, mut flops): (Vec<usize>, Vec<StoredCell>) = cells.into_iter().unzip();
+    stored::sweep(session, &mut flops, worker)?;
+    let outcomes: Vec<_> = owners.into_iter().zip(flops).map(|(i, flop)| (i, flop.results, flop.failed)).collect();
+    for (i, results, failed) in outcomes {
+        live[i].states = results;
+        live[i].failed = failed;
+    }
+    for (i, reason) in refused {
+        live[i].failed.get_or_insert(reason);
     }
     Ok(())
 }
@@ -297,14 +337,18 @@ fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Rea
         outputs: point.outputs.clone(),
         floating: floating.iter().filter(|(_, floats)| **floats).map(|(output, _)| (output.clone(), point.outputs[output])).collect(),
         held,
+        nodes: BTreeMap::new(),
     })
 }
 
 fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
     let mut plans: Vec<Vec<Measurement>> = Vec::new();
     for cell in live.iter_mut() {
-        let outputs = three_state::plan(cell.job);
-        match capacitance::plan(cell.job).and_then(|inputs| Ok([inputs, outputs?].concat())) {
+        let plan = match &cell.job.stored {
+            Some(stored) => stored.plan(&cell.job.inputs),
+            None => three_state::plan(cell.job).and_then(|outputs| Ok([capacitance::plan(cell.job)?, outputs].concat())),
+        };
+        match plan {
             Ok(plan) => plans.push(plan),
             Err(reason) => {
                 cell.failed.get_or_insert(reason);
@@ -405,8 +449,15 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
         return Err((name, reason));
     }
     let mut functions = Vec::new();
+    let mut stored_result = None;
+    if let Some(stored) = &cell.job.stored {
+        let (_, unreachable) = stored.states(&cell.job.inputs).map_err(|e| (name.clone(), e))?;
+        let (clock, _) = stored.clock(&cell.job.inputs).map_err(|e| (name.clone(), e))?;
+        stored_result =
+            Some(StoredResult { ff: stored.ff.clone(), functions: stored.functions.clone(), clocks: vec![clock], unreachable });
+    }
     let mut three_states = Vec::new();
-    for (output, shipped) in cell.job.outputs.iter().zip(&cell.functions) {
+    for (output, shipped) in cell.job.outputs.iter().zip(&cell.functions).filter(|_| cell.job.stored.is_none()) {
         if output.three_state.is_some() {
             let capacitance = cell
                 .output_capacitance
@@ -451,6 +502,7 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
         functions,
         three_state: three_states,
         log: log.to_string(),
+        stored: stored_result,
     })
 }
 
@@ -473,6 +525,7 @@ mod tests {
             supplies_from_pg_pin: true,
             vdd: 1.8,
             area: 1.0,
+            stored: None,
         }
     }
 

@@ -45,7 +45,7 @@ With no `--corner`, each kit runs the corners of its kit file, and signoff check
 | nor2_1 | sg13g2_nor2_1 |
 | ebufn_2 | sg13g2_ebufn_2 |
 
-A three-state output is written with the leakage of its floating state, and the results also give each state with the output held at either rail. The flip-flops are not characterised yet. `signoff/pending` lists every part of the specification that is still open.
+A three-state output is written with the leakage of its floating state, and the results also give each state with the output held at either rail. The flip-flops dfrtp_1 and sg13g2_dfrbpq_1 have 12 reachable states each, with Q in every `when`. A state is clocked in by a transient and held by `.nodeset` for its `.op`, and the written cell keeps the kit's `ff` group. `signoff/pending` lists every part of the specification that is still open.
 
 ## Sign-off
 
