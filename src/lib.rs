@@ -3,4 +3,5 @@ pub mod kit;
 pub mod liberty;
 pub mod pending;
 pub mod spice;
+pub mod study;
 pub mod verify;

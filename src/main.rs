@@ -40,6 +40,8 @@ enum Commands {
         #[command(subcommand)]
         check: VerifyCommands,
     },
+    /// Decoder study: map, table sums, OpenSTA and a flat .op per vector, ranked (the decoder bench under signoff)
+    Decoder(acleak::study::DecoderArgs),
     /// Read signoff/pending and fail on a row that holds an accuracy check open
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -60,6 +62,13 @@ fn main() -> ExitCode {
             Ok(_) => ExitCode::SUCCESS,
             Err(err) => {
                 eprintln!("acleak verify states: {err:#}");
+                ExitCode::FAILURE
+            }
+        },
+        Commands::Decoder(args) => match acleak::study::main(&args) {
+            Ok(()) => ExitCode::SUCCESS,
+            Err(err) => {
+                eprintln!("acleak decoder: {err:#}");
                 ExitCode::FAILURE
             }
         },
