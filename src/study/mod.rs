@@ -175,6 +175,24 @@ pub fn case_file(root: &Path, kit: &str, corner: &str) -> PathBuf {
     root.join(CASES).join(format!("decoder4to16_{kit}_{corner}.v"))
 }
 
+/// The largest difference of the table sum from OpenSTA, refused past the tolerance
+pub fn table_check(rows: &[VectorRow]) -> Result<f64> {
+    let mut worst = 0.0;
+    for row in rows {
+        let pct = row.table_pct();
+        if !(pct <= TABLE_TOLERANCE_PCT) {
+            bail!(
+                "vector {}: the table sum {:e} W differs from OpenSTA's {:e} W by {pct:.4} %, more than {TABLE_TOLERANCE_PCT} %",
+                vectors::label(row.vector),
+                row.table,
+                row.sta
+            );
+        }
+        worst = f64::max(worst, pct);
+    }
+    Ok(worst)
+}
+
 // One corner
 
 pub struct Outcome {
@@ -270,7 +288,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
             row.error_pct()
         );
     }
-    let worst_table_pct = rows.iter().map(VectorRow::table_pct).fold(0.0, f64::max);
+    let worst_table_pct = table_check(&rows);
     let worst_error_pct = report::worst(&rows).map(VectorRow::error_pct).ok_or_else(|| anyhow!("no vector compared"))?;
 
     // Ranking
@@ -308,10 +326,8 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
         power.seconds,
         report_folder.display()
     );
+    let worst_table_pct = worst_table_pct?;
     println!("{} {corner}: table sum off OpenSTA by at most {worst_table_pct:.4} %", kit.name);
-    if worst_table_pct > TABLE_TOLERANCE_PCT {
-        bail!("the table sum differs from OpenSTA by {worst_table_pct:.4} %, more than {TABLE_TOLERANCE_PCT} %");
-    }
     if !inputs.bench {
         println!("{} {corner}: worst_error_pct {worst_error_pct:.4}", kit.name);
     }
