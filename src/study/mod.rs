@@ -180,7 +180,7 @@ pub fn table_check(rows: &[VectorRow]) -> Result<f64> {
     let mut worst = 0.0;
     for row in rows {
         let pct = row.table_pct();
-        if !(pct <= TABLE_TOLERANCE_PCT) {
+        if pct.is_nan() || pct > TABLE_TOLERANCE_PCT {
             bail!(
                 "vector {}: the table sum {:e} W differs from OpenSTA's {:e} W by {pct:.4} %, more than {TABLE_TOLERANCE_PCT} %",
                 vectors::label(row.vector),

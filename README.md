@@ -61,6 +61,12 @@ The states bench also runs on its own after a corner has been characterised:
 
 It prints one line per state, then `worst_ratio`, `kit_median_pct` and the states past their bound, and exits non-zero when a reference run fails. Under signoff it takes the corner, header, netlist, supply and folder from the `SIGNOFF_*` variables. `.ci/run` builds, tests, characterises the sample afresh, prints `signoff/pending` and runs both sign-offs.
 
+## Decoder study
+
+    ./target/release/acleak decoder
+
+maps `tests/cases/decoder4to16.v` onto acleak's library of every written corner with `scripts/map_decoder.tcl`, and takes the leakage of all 32 vectors from the tables, from OpenSTA (`scripts/decoder_power.tcl`) and from a flat ngspice `.op` of the kit's subcircuits. It ranks 25 of the vectors (all-zero, all-one and 23 drawn with a fixed seed) and writes `build/report/KIT/CORNER/decoder.md` and `decoder.svg`. The mapped netlist of each kit's first corner is kept under `tests/cases/decoder/`. Under signoff the same command is the `decoder` bench, and it prints `worst_error_pct`, the largest error of OpenSTA against the flat `.op`.
+
 ## Layout
 
 | path | holds |
@@ -69,9 +75,10 @@ It prints one line per state, then `worst_ratio`, `kit_median_pct` and the state
 | `src/spice/` | libngspice bindings, the session, kit netlist reader, deck rendering |
 | `src/kit/` | kit files, corners from Liberty headers, model sections, LEF areas |
 | `src/characterise/` | states, the gmin ladder and acceptance, pin capacitance, function, worker and scheduling, results into the Liberty model |
+| `src/study/` | the decoder study: mapped netlist and table sums, OpenSTA, the flat netlist and the ranking of vectors |
 | `src/verify/` | `acleak verify states`, a batch `ngspice -b` check of written states and the kit median of the shipped Liberty |
 | `decks/` | SPICE deck templates |
-| `scripts/` | Yosys Tcl |
+| `scripts/` | Yosys and OpenSTA Tcl |
 | `kits/` | kit data files |
 | `signoff/` | sign-off configurations and the pending list |
 | `doc/` | method, results and the design review table |
