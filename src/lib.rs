@@ -1,3 +1,4 @@
+pub mod audit;
 pub mod characterise;
 pub mod kit;
 pub mod liberty;

@@ -33,6 +33,8 @@ enum Commands {
         #[arg(short = 'j', long = "jobs")]
         jobs: Option<usize>,
     },
+    /// Audit the shipped Liberty of each corner against acleak's results
+    Audit(acleak::audit::AuditArgs),
     /// One worker process: simulate the cells of a job file (started by `characterise`)
     Worker { job: PathBuf },
     /// Checks of a written Liberty against simulations of their own
@@ -60,6 +62,18 @@ fn main() -> ExitCode {
             Ok(_) => ExitCode::SUCCESS,
             Err(err) => {
                 eprintln!("acleak verify states: {err:#}");
+                ExitCode::FAILURE
+            }
+        },
+        Commands::Audit(args) => match acleak::audit::main(&project_root(), &args) {
+            Ok(files) => {
+                for file in files {
+                    println!("{}", file.display());
+                }
+                ExitCode::SUCCESS
+            }
+            Err(err) => {
+                eprintln!("acleak audit: {err:#}");
                 ExitCode::FAILURE
             }
         },
@@ -113,6 +127,13 @@ fn main() -> ExitCode {
                                 "{kit} {}: {} cells {target} ({} workers, {} model loads)",
                                 outcome.corner, outcome.written, outcome.workers, outcome.model_loads
                             );
+                            match &outcome.audit {
+                                Ok(report) => println!("{kit} {}: audit in {}", outcome.corner, report.display()),
+                                Err(reason) => {
+                                    failed = true;
+                                    eprintln!("{kit} {}: audit failed: {reason}", outcome.corner);
+                                }
+                            }
                             if !outcome.skipped.is_empty() {
                                 let names: Vec<&str> = outcome.skipped.iter().map(|(cell, _)| cell.as_str()).collect();
                                 println!("{kit} {}: {} cells not characterised yet: {}", outcome.corner, names.len(), names.join(" "));

@@ -44,6 +44,9 @@ sections = { tt = "mos_tt", ss = "mos_ss" }
 power = ["VDD"]
 ground = ["VSS"]
 
+[audit]
+bound_pct = { combinational = 50, three_state = 50, sequential = 50 }
+
 [sample]
 corners = ["tt_025C_1v80"]
 cells = ["inv_1"]
@@ -107,6 +110,38 @@ fn kit_file_without_sample() {
     let file = write(folder.path(), "small.toml", cut);
     let err = Kit::load(&file).expect_err("kit without sample read");
     assert_names(&err.to_string(), &[&file.display().to_string(), "sample"]);
+}
+
+#[test]
+fn kit_file_without_audit_bounds() {
+    let folder = tempfile::tempdir().expect("temporary folder");
+    let cut = GOOD_KIT.replace("[audit]\nbound_pct = { combinational = 50, three_state = 50, sequential = 50 }\n", "");
+    let file = write(folder.path(), "small.toml", &cut);
+    let err = Kit::load(&file).expect_err("kit without audit read");
+    assert_names(&err.to_string(), &[&file.display().to_string(), "audit"]);
+
+    let file = write(folder.path(), "small.toml", &GOOD_KIT.replace("three_state = 50, ", ""));
+    let err = Kit::load(&file).expect_err("kit without a class bound read");
+    assert_names(&err.to_string(), &[&file.display().to_string(), "three_state"]);
+}
+
+#[test]
+fn kit_audit_bound_past_a_hundred() {
+    let folder = tempfile::tempdir().expect("temporary folder");
+    for (value, accepted) in [("100", true), ("100.1", false), ("0", false), ("-5", false)] {
+        let text = GOOD_KIT.replace("sequential = 50", &format!("sequential = {value}"));
+        let file = write(folder.path(), "small.toml", &text);
+        match Kit::load(&file) {
+            Ok(kit) => {
+                assert!(accepted, "bound {value} read");
+                assert_eq!(kit.audit_bounds.sequential, 100.0);
+            }
+            Err(err) => {
+                assert!(!accepted, "bound {value} refused: {err}");
+                assert_names(&err.to_string(), &[&file.display().to_string(), "audit.bound_pct.sequential"]);
+            }
+        }
+    }
 }
 
 #[test]

@@ -39,6 +39,8 @@ pub struct CornerOutcome {
     pub workers: usize,
     /// cells of an `--all` run left out
     pub skipped: Skipped,
+    /// the corner's audit report, or why the audit failed
+    pub audit: std::result::Result<PathBuf, String>,
 }
 
 /// Merged results of a corner, as written to `build/results/KIT/CORNER.json`.
@@ -291,6 +293,11 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
     if !results.cells.is_empty() && kit.writes_library(corner_name) {
         write_atomic(&liberty_out, &text)?;
     }
+
+    // audit of the shipped tables; its failure leaves the results in place
+    let audit = crate::audit::after_characterise(&options.root, kit, corner_name)
+        .map(|_| build.join("report").join(&kit.name).join(corner_name).join("audit.md"))
+        .map_err(|error| format!("{error:#}"));
     Ok(CornerOutcome {
         corner: corner_name.to_string(),
         liberty: liberty_out,
@@ -300,6 +307,7 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
         model_loads: merged.model_loads,
         workers: merged.workers,
         skipped: Vec::new(),
+        audit,
     })
 }
 

@@ -36,6 +36,22 @@ struct KitFile {
     #[serde(default)]
     supplies: SuppliesFile,
     sample: SampleFile,
+    audit: AuditFile,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct AuditFile {
+    bound_pct: ClassBounds,
+}
+
+/// Bound of the shipped error of each cell class, in percent of the simulated value.
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize, serde::Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct ClassBounds {
+    pub combinational: f64,
+    pub three_state: f64,
+    pub sequential: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -97,6 +113,7 @@ pub struct Kit {
     /// corners that are characterised and audited but get no library
     pub left_out_corners: Vec<String>,
     pub sample_cells: Vec<String>,
+    pub audit_bounds: ClassBounds,
 }
 
 /// Replace `$NAME` and `${NAME}` with the environment's value.
@@ -154,6 +171,15 @@ impl Kit {
         if raw.models.sections.is_empty() {
             return Err(KitError::Format { file: file.to_path_buf(), message: "models.sections is empty".into() });
         }
+        let bounds = raw.audit.bound_pct;
+        for (class, value) in [("combinational", bounds.combinational), ("three_state", bounds.three_state), ("sequential", bounds.sequential)] {
+            if !(value > 0.0 && value <= 100.0) {
+                return Err(KitError::Format {
+                    file: file.to_path_buf(),
+                    message: format!("audit.bound_pct.{class} is {value}, outside 0 to 100 %"),
+                });
+            }
+        }
         let mut extra_models = Vec::new();
         for extra in &raw.models.extra {
             extra_models.push((path(&extra.library)?, extra.sections.clone()));
@@ -177,6 +203,7 @@ impl Kit {
             sample_corners: raw.sample.corners,
             left_out_corners: raw.sample.left_out,
             sample_cells: raw.sample.cells,
+            audit_bounds: bounds,
         })
     }
 

@@ -1,3 +1,4 @@
+pub mod cover;
 pub mod expr;
 pub mod model;
 pub mod parse;

@@ -16,3 +16,7 @@ sections = { tt = "tt" }
 [sample]
 corners = ["tt_025C_1v80"]
 cells = ["inv", "tie", "hold", "diode", "buf4"]
+
+# Bound of the shipped error per cell class, against the simulated value
+[audit]
+bound_pct = { combinational = 50, three_state = 50, sequential = 50 }

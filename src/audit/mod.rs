@@ -1,0 +1,461 @@
+// The audit reads the shipped Liberty of a corner beside acleak's results for the same
+// corner and says what is wrong in the shipped tables, most costly first. Every state of
+// every characterised cell is matched to the shipped groups by evaluating each `when`
+// (outputs from the shipped function), and each measurement below then works on that
+// matched view. The reports go to `build/report/KIT/CORNER/`, with a histogram per kit.
+
+pub mod cell_leakage;
+pub mod coverage;
+pub mod findings;
+pub mod histogram;
+pub mod minimum;
+pub mod pg_pin;
+pub mod report;
+pub mod temperature;
+pub mod unit;
+pub mod value;
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::Serialize;
+
+use crate::characterise::results::CellResult;
+use crate::characterise::run::CornerResults;
+use crate::kit::corner::{Supply, SupplyRole};
+use crate::kit::Kit;
+use crate::liberty::cover::CellConditions;
+use crate::liberty::view::{CellView, Library, PgPin};
+
+use findings::{rank, Finding};
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize)]
+#[serde(rename_all = "snake_case")]
+pub enum CellClass {
+    Combinational,
+    ThreeState,
+    Sequential,
+}
+
+impl CellClass {
+    pub fn label(self) -> &'static str {
+        match self {
+            CellClass::Combinational => "combinational",
+            CellClass::ThreeState => "three-state",
+            CellClass::Sequential => "sequential",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct GroupAudit {
+    pub when: String,
+    pub line: usize,
+    pub watts: f64,
+    pub related_pg_pin: Option<String>,
+    /// index of an earlier group that holds in exactly the same states
+    pub copy_of: Option<usize>,
+    pub states: Vec<usize>,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct StateAudit {
+    pub when: String,
+    pub inputs: BTreeMap<String, bool>,
+    pub simulated: f64,
+    /// every shipped group that holds, copies included
+    pub groups: Vec<usize>,
+    /// the shipped value, where one group (or copies of one) holds
+    pub shipped: Option<f64>,
+    pub currents: BTreeMap<String, f64>,
+    /// subthreshold part from the results, once the split writes it
+    pub subthreshold: Option<f64>,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct CellAudit {
+    pub cell: String,
+    pub short: String,
+    pub class: CellClass,
+    pub bound_pct: f64,
+    pub vdd: f64,
+    pub states: Vec<StateAudit>,
+    pub groups: Vec<GroupAudit>,
+    pub pg_pins: Vec<PgPin>,
+    /// in the library's unit
+    pub cell_leakage_power: Option<f64>,
+    pub supplies: Vec<Supply>,
+    pub inputs: Vec<String>,
+}
+
+impl CellAudit {
+    pub fn error_pct(&self, state: &StateAudit) -> Option<f64> {
+        findings::error_pct(state.shipped?, state.simulated)
+    }
+
+    /// Power that one source delivers in a state, in watts.
+    pub fn source_power(&self, state: &StateAudit, source: &str) -> f64 {
+        let current = state.currents.get(source).copied().unwrap_or(0.0);
+        let volts = match self.supplies.iter().find(|supply| supply.port == source) {
+            Some(supply) => supply.voltage,
+            None if state.inputs.get(source) == Some(&true) => self.vdd,
+            None => 0.0,
+        };
+        volts * current
+    }
+
+    pub fn nwell_ports(&self) -> Vec<&str> {
+        self.supplies.iter().filter(|supply| supply.role == SupplyRole::Nwell).map(|supply| supply.port.as_str()).collect()
+    }
+}
+
+/// The shipped and simulated view of one corner, and what the audit found there.
+#[derive(Debug, Clone, Serialize)]
+pub struct CornerAudit {
+    pub kit: String,
+    pub corner: String,
+    pub liberty: PathBuf,
+    pub results: PathBuf,
+    pub writes_library: bool,
+    pub temperature: f64,
+    pub voltage: f64,
+    pub section: String,
+    pub unit: String,
+    pub unit_watts: f64,
+    pub cells: Vec<CellAudit>,
+    pub findings: Vec<Finding>,
+}
+
+impl CornerAudit {
+    pub fn errors(&self) -> histogram::Errors {
+        histogram::Errors::of(self)
+    }
+}
+
+/// When text of an input state, inputs in the cell's order (`A&!B`).
+pub fn state_text(order: &[String], inputs: &BTreeMap<String, bool>) -> String {
+    let terms: Vec<String> =
+        order.iter().map(|name| if inputs.get(name) == Some(&true) { name.clone() } else { format!("!{name}") }).collect();
+    if terms.is_empty() {
+        "1".to_string()
+    } else {
+        terms.join("&")
+    }
+}
+
+pub fn results_file(results_dir: &Path, kit: &str, corner: &str) -> PathBuf {
+    results_dir.join(kit).join(format!("{corner}.json"))
+}
+
+pub fn read_results(file: &Path) -> Result<(CornerResults, serde_json::Value)> {
+    if !file.is_file() {
+        bail!("{}: no such file (acleak's results of the corner; run acleak characterise first)", file.display());
+    }
+    let text = std::fs::read_to_string(file).with_context(|| format!("{}: cannot read results", file.display()))?;
+    let results: CornerResults = serde_json::from_str(&text).map_err(|error| anyhow!("{}: garbled results: {error}", file.display()))?;
+    let raw: serde_json::Value = serde_json::from_str(&text).map_err(|error| anyhow!("{}: garbled results: {error}", file.display()))?;
+    Ok((results, raw))
+}
+
+pub fn read_shipped(file: &Path) -> Result<Library> {
+    if !file.is_file() {
+        bail!("{}: no such file (the shipped Liberty)", file.display());
+    }
+    Ok(Library::read(file)?)
+}
+
+/// Audit one corner of a kit from the shipped Liberty and a results file.
+pub fn audit_corner(kit: &Kit, corner: &str, results_file: &Path) -> Result<CornerAudit> {
+    let liberty = kit.liberty(corner);
+    let shipped = read_shipped(&liberty)?;
+    let (results, raw) = read_results(results_file)?;
+    if results.kit != kit.name || results.corner.name != corner {
+        bail!(
+            "{}: results are for {} {}, not {} {corner}",
+            results_file.display(),
+            results.kit,
+            results.corner.name,
+            kit.name
+        );
+    }
+    audit_library(kit, corner, &shipped, &results, &raw, results_file)
+}
+
+pub fn audit_library(
+    kit: &Kit,
+    corner: &str,
+    shipped: &Library,
+    results: &CornerResults,
+    raw: &serde_json::Value,
+    results_file: &Path,
+) -> Result<CornerAudit> {
+    let unit_watts = shipped.header.leakage_power_unit.watts;
+    let mut cells = Vec::new();
+    for (index, result) in results.cells.iter().enumerate() {
+        let view = shipped.cell(&result.cell).ok_or_else(|| {
+            anyhow!("{}: no cell {}, which {} holds", shipped.file.display(), result.cell, results_file.display())
+        })?;
+        let raw_states = raw.pointer(&format!("/cells/{index}/states")).and_then(|states| states.as_array());
+        cells.push(audit_cell(kit, shipped, view, result, raw_states, results_file)?);
+    }
+
+    let mut audit = CornerAudit {
+        kit: kit.name.clone(),
+        corner: corner.to_string(),
+        liberty: shipped.file.clone(),
+        results: results_file.to_path_buf(),
+        writes_library: kit.writes_library(corner),
+        temperature: results.corner.temperature,
+        voltage: results.corner.voltage,
+        section: results.corner.section.clone(),
+        unit: shipped.header.leakage_power_unit.text.clone(),
+        unit_watts,
+        cells,
+        findings: Vec::new(),
+    };
+    audit.findings = corner_findings(&audit);
+    Ok(audit)
+}
+
+fn corner_findings(audit: &CornerAudit) -> Vec<Finding> {
+    let scaled = unit::findings(audit);
+    let mut all = scaled.findings;
+    for cell in &audit.cells {
+        all.extend(coverage::findings(audit, cell));
+        if !scaled.cells.contains(&cell.cell) {
+            all.extend(value::findings(audit, cell));
+        }
+        all.extend(value::zero_findings(audit, cell));
+        all.extend(pg_pin::findings(audit, cell));
+        all.extend(cell_leakage::findings(audit, cell));
+        all.extend(minimum::findings(audit, cell));
+    }
+    rank(&mut all);
+    all
+}
+
+fn cell_class(view: &CellView) -> CellClass {
+    if view.ff.is_some() || view.latch || view.statetable {
+        CellClass::Sequential
+    } else if view.pins.iter().any(|pin| pin.three_state.is_some()) {
+        CellClass::ThreeState
+    } else {
+        CellClass::Combinational
+    }
+}
+
+fn audit_cell(
+    kit: &Kit,
+    shipped: &Library,
+    view: &CellView,
+    result: &CellResult,
+    raw_states: Option<&Vec<serde_json::Value>>,
+    results_file: &Path,
+) -> Result<CellAudit> {
+    let file = shipped.file.display().to_string();
+    let conditions = CellConditions::new(view, &file).map_err(|error| anyhow!(error))?;
+    let class = cell_class(view);
+    let bounds = kit.audit_bounds;
+    let bound_pct = match class {
+        CellClass::Combinational => bounds.combinational,
+        CellClass::ThreeState => bounds.three_state,
+        CellClass::Sequential => bounds.sequential,
+    };
+    complete_states(result, results_file)?;
+
+    // groups and the states in which each holds
+    let unit = shipped.header.leakage_power_unit.watts;
+    let mut groups: Vec<GroupAudit> = view
+        .leakage
+        .iter()
+        .zip(&conditions.groups)
+        .map(|(group, condition)| GroupAudit {
+            when: condition.text.clone(),
+            line: condition.line,
+            watts: group.value * unit,
+            related_pg_pin: group.related_pg_pin.clone(),
+            copy_of: None,
+            states: Vec::new(),
+        })
+        .collect();
+    let mut holding = Vec::new();
+    for (index, state) in result.states.iter().enumerate() {
+        let groups_here = conditions
+            .holding(&state.inputs)
+            .map_err(|error| anyhow!("{file}: {} state {}: {error}", result.cell, state.when))?;
+        for &group in &groups_here {
+            groups[group].states.push(index);
+        }
+        holding.push(groups_here);
+    }
+    for later in 0..groups.len() {
+        let copy = (0..later).find(|&earlier| {
+            groups[earlier].copy_of.is_none()
+                && groups[earlier].states == groups[later].states
+                && (!groups[later].states.is_empty() || groups[earlier].when == groups[later].when)
+        });
+        groups[later].copy_of = copy;
+    }
+
+    let mut states = Vec::new();
+    for (index, (state, groups_here)) in result.states.iter().zip(holding).enumerate() {
+        let mut roots: Vec<usize> = groups_here.iter().map(|&group| groups[group].copy_of.unwrap_or(group)).collect();
+        roots.sort_unstable();
+        roots.dedup();
+        let shipped_value = match roots.as_slice() {
+            [root] => Some(groups[*root].watts),
+            _ => None,
+        };
+        let subthreshold = raw_states.and_then(|states| states.get(index)).and_then(subthreshold_of);
+        states.push(StateAudit {
+            when: state.when.clone(),
+            inputs: state.inputs.clone(),
+            simulated: state.power,
+            groups: groups_here,
+            shipped: shipped_value,
+            currents: state.currents.clone(),
+            subthreshold,
+        });
+    }
+
+    Ok(CellAudit {
+        cell: result.cell.clone(),
+        short: kit.short_name(&result.cell).to_string(),
+        class,
+        bound_pct,
+        vdd: result.vdd,
+        states,
+        groups,
+        pg_pins: view.pg_pins.clone(),
+        cell_leakage_power: view.cell_leakage_power,
+        supplies: result.supplies.clone(),
+        inputs: result.inputs.clone(),
+    })
+}
+
+/// The split of the current is a later part. Its subthreshold power is read when a state
+/// carries it, as `subthreshold` or `split.subthreshold` in watts.
+fn subthreshold_of(state: &serde_json::Value) -> Option<f64> {
+    state.get("subthreshold").or_else(|| state.pointer("/split/subthreshold")).and_then(|value| value.as_f64())
+}
+
+/// Every input combination once, or the results file is named with the state it lacks.
+fn complete_states(result: &CellResult, results_file: &Path) -> Result<()> {
+    let count = result.inputs.len();
+    if count > 20 {
+        bail!("{}: {} has {count} inputs, too many to audit state by state", results_file.display(), result.cell);
+    }
+    let mut seen = vec![false; 1 << count];
+    for state in &result.states {
+        let mut row = 0usize;
+        for (bit, name) in result.inputs.iter().enumerate() {
+            match state.inputs.get(name) {
+                Some(true) => row |= 1 << bit,
+                Some(false) => {}
+                None => bail!("{}: {} state `{}` gives no level for input {name}", results_file.display(), result.cell, state.when),
+            }
+        }
+        if std::mem::replace(&mut seen[row], true) {
+            bail!("{}: {} holds state `{}` twice", results_file.display(), result.cell, state.when);
+        }
+    }
+    if let Some(row) = seen.iter().position(|present| !present) {
+        let inputs: BTreeMap<String, bool> =
+            result.inputs.iter().enumerate().map(|(bit, name)| (name.clone(), row >> bit & 1 == 1)).collect();
+        bail!(
+            "{}: {} lacks state `{}` ({} of {} states present)",
+            results_file.display(),
+            result.cell,
+            state_text(&result.inputs, &inputs),
+            result.states.len(),
+            1usize << count
+        );
+    }
+    Ok(())
+}
+
+/// Options of `acleak audit`.
+#[derive(Debug, Clone, clap::Args)]
+pub struct AuditArgs {
+    /// kit name, a file under kits/ (repeat for several; default: both kits)
+    #[arg(long = "kit")]
+    pub kits: Vec<String>,
+    /// corner as the shipped Liberty names it (default: the kit's sample corners)
+    #[arg(long = "corner")]
+    pub corners: Vec<String>,
+    /// folder of acleak's results, KIT/CORNER.json below it (default: build/results)
+    #[arg(long)]
+    pub results: Option<PathBuf>,
+    /// folder for the reports (default: build/report)
+    #[arg(long)]
+    pub report: Option<PathBuf>,
+}
+
+/// Audit the corners asked for, write each corner's report, each kit's histogram over its
+/// written corners and the report of both kits. Returns the files written.
+pub fn main(root: &Path, args: &AuditArgs) -> Result<Vec<PathBuf>> {
+    let kit_names = if args.kits.is_empty() { vec!["sky130hd".to_string(), "sg13g2".to_string()] } else { args.kits.clone() };
+    let results_dir = args.results.clone().unwrap_or_else(|| root.join("build/results"));
+    let report_dir = args.report.clone().unwrap_or_else(|| root.join("build/report"));
+
+    let mut kits = Vec::new();
+    for name in &kit_names {
+        let kit = Kit::by_name(root, name)?;
+        let corners = if args.corners.is_empty() { kit.sample_corners.clone() } else { args.corners.clone() };
+        let mut audits = Vec::new();
+        for corner in &corners {
+            audits.push(audit_corner(&kit, corner, &results_file(&results_dir, &kit.name, corner))?);
+        }
+        kits.push((kit, audits));
+    }
+    write_all(&report_dir, &kits)
+}
+
+/// The audit at the end of `characterise`: the corner just run, then the kit's histogram and
+/// the report of both kits over every sample corner whose results exist.
+pub fn after_characterise(root: &Path, kit: &Kit, corner: &str) -> Result<Vec<PathBuf>> {
+    let results_dir = root.join("build/results");
+    let mut names: Vec<String> = ["sky130hd", "sg13g2"]
+        .iter()
+        .filter(|name| **name == kit.name || root.join("kits").join(format!("{name}.toml")).is_file())
+        .map(|name| name.to_string())
+        .collect();
+    if !names.contains(&kit.name) {
+        names.insert(0, kit.name.clone());
+    }
+
+    let mut kits = Vec::new();
+    for name in names {
+        let this = if name == kit.name { kit.clone() } else { Kit::by_name(root, &name)? };
+        let mut corners = this.sample_corners.clone();
+        if this.name == kit.name && !corners.iter().any(|known| known == corner) {
+            corners.push(corner.to_string());
+        }
+        let mut audits = Vec::new();
+        for each in &corners {
+            let file = results_file(&results_dir, &this.name, each);
+            let just_run = this.name == kit.name && each == corner;
+            if just_run || file.is_file() {
+                audits.push(audit_corner(&this, each, &file)?);
+            }
+        }
+        kits.push((this, audits));
+    }
+    write_all(&root.join("build/report"), &kits)
+}
+
+fn write_all(report_dir: &Path, kits: &[(Kit, Vec<CornerAudit>)]) -> Result<Vec<PathBuf>> {
+    let mut written = Vec::new();
+    for (kit, audits) in kits {
+        for audit in audits {
+            let comparisons = temperature::comparisons(audit, audits);
+            written.extend(report::write_corner(report_dir, audit, &comparisons)?);
+        }
+        if !audits.is_empty() {
+            written.extend(report::write_kit(report_dir, kit, audits)?);
+        }
+    }
+    written.extend(report::write_summary(report_dir, kits)?);
+    Ok(written)
+}

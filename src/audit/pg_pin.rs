@@ -1,0 +1,89 @@
+// related_pg_pin of each group, and cells without pg_pin
+
+use super::findings::{error_pct, Finding, Kind};
+use super::{CellAudit, CornerAudit};
+use crate::kit::corner::SupplyRole;
+
+fn is_power(pg_type: &str) -> bool {
+    pg_type == "primary_power" || pg_type == "backup_power"
+}
+
+fn is_supply(pg_type: &str) -> bool {
+    matches!(pg_type, "primary_power" | "primary_ground" | "backup_power" | "backup_ground")
+}
+
+/// What is wrong with a group's `related_pg_pin`, if anything.
+pub fn problem(cell: &CellAudit, related: Option<&str>) -> Option<String> {
+    match related {
+        Some(name) => match cell.pg_pins.iter().find(|pin| pin.name == name) {
+            None => Some(format!("names {name}, which is no pg_pin of the cell")),
+            Some(pin) if !is_supply(&pin.pg_type) => Some(format!("names {name}, a {} pin, not a power or ground pin", pin.pg_type)),
+            Some(_) => None,
+        },
+        None => {
+            let powers = cell.pg_pins.iter().filter(|pin| is_power(&pin.pg_type)).count();
+            (powers >= 2).then(|| format!("is left out, and the cell has {powers} power pins"))
+        }
+    }
+}
+
+pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
+    let share = 1.0 / cell.states.len().max(1) as f64;
+    let mut found = Vec::new();
+    let base = |kind, state: String| Finding {
+        kind,
+        kit: audit.kit.clone(),
+        corner: audit.corner.clone(),
+        cell: cell.cell.clone(),
+        state,
+        shipped: None,
+        simulated: None,
+        error_pct: None,
+        change: String::new(),
+        detail: String::new(),
+        cost: 0.0,
+    };
+
+    if cell.pg_pins.is_empty() {
+        let supplies: Vec<String> = cell
+            .supplies
+            .iter()
+            .map(|supply| {
+                let pg_type = match supply.role {
+                    SupplyRole::Power => "primary_power",
+                    SupplyRole::Ground => "primary_ground",
+                    SupplyRole::Nwell => "nwell",
+                    SupplyRole::Pwell => "pwell",
+                };
+                format!("{} ({pg_type})", supply.port)
+            })
+            .collect();
+        let mut finding = base(Kind::NoPgPin, String::new());
+        finding.change = format!("add pg_pin groups {}", supplies.join(" and "));
+        finding.detail = "the supplies were taken from the subcircuit ports".to_string();
+        found.push(finding);
+        return found;
+    }
+
+    let primary = cell.pg_pins.iter().find(|pin| pin.pg_type == "primary_power").or_else(|| cell.pg_pins.iter().find(|pin| is_power(&pin.pg_type)));
+    for group in &cell.groups {
+        let Some(problem) = problem(cell, group.related_pg_pin.as_deref()) else { continue };
+        let simulated = if group.states.is_empty() {
+            None
+        } else {
+            Some(group.states.iter().map(|&index| cell.states[index].simulated).sum::<f64>() / group.states.len() as f64)
+        };
+        let mut finding = base(Kind::RelatedPgPin, group.when.clone());
+        finding.shipped = Some(group.watts);
+        finding.simulated = simulated;
+        finding.error_pct = simulated.and_then(|simulated| error_pct(group.watts, simulated));
+        finding.change = match primary {
+            Some(pin) => format!("set `related_pg_pin` of the group at line {} to {}", group.line, pin.name),
+            None => format!("add a primary_power pg_pin and name it in the group at line {}", group.line),
+        };
+        finding.detail = format!("related_pg_pin {problem}");
+        finding.cost = group.watts.abs() * group.states.len() as f64 * share;
+        found.push(finding);
+    }
+    found
+}

@@ -1,0 +1,367 @@
+// audit.md, audit.json and the histograms
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, Result};
+use serde::Serialize;
+
+use super::findings::{percent, power, Finding, Kind};
+use super::histogram::{self, Errors};
+use super::minimum::{minimum_vector, MinimumVector};
+use super::temperature::{verdict, Comparison};
+use super::CornerAudit;
+use crate::characterise::run::write_atomic;
+use crate::kit::Kit;
+
+#[derive(Serialize)]
+struct CornerJson<'a> {
+    kit: &'a str,
+    corner: &'a str,
+    liberty: &'a Path,
+    results: &'a Path,
+    writes_library: bool,
+    unit: &'a str,
+    counts: BTreeMap<Kind, usize>,
+    findings: &'a [Finding],
+    histogram: HistogramJson,
+    minimum_vectors: Vec<MinimumVector>,
+    temperature: &'a [Comparison],
+}
+
+#[derive(Serialize)]
+struct HistogramJson {
+    edges_pct: Vec<f64>,
+    counts: Vec<usize>,
+    median_pct: Option<f64>,
+    states: usize,
+    zero_states: Vec<String>,
+    cells: Vec<String>,
+}
+
+impl HistogramJson {
+    fn of(errors: &Errors) -> HistogramJson {
+        HistogramJson {
+            edges_pct: histogram::EDGES.to_vec(),
+            counts: histogram::counts(&errors.errors_pct),
+            median_pct: errors.median(),
+            states: errors.errors_pct.len(),
+            zero_states: errors.zero_states.clone(),
+            cells: errors.cells.clone(),
+        }
+    }
+}
+
+pub fn counts(findings: &[Finding]) -> BTreeMap<Kind, usize> {
+    let mut counts: BTreeMap<Kind, usize> = Kind::ALL.iter().map(|kind| (*kind, 0)).collect();
+    for finding in findings {
+        *counts.entry(finding.kind).or_default() += 1;
+    }
+    counts
+}
+
+fn cell_text(text: &str) -> String {
+    text.replace('|', "\\|")
+}
+
+fn optional_power(value: Option<f64>) -> String {
+    value.map(power).unwrap_or_default()
+}
+
+pub fn write_corner(report_dir: &Path, audit: &CornerAudit, comparisons: &[Comparison]) -> Result<Vec<PathBuf>> {
+    let folder = report_dir.join(&audit.kit).join(&audit.corner);
+    let errors = audit.errors();
+    let vectors: Vec<MinimumVector> = audit.cells.iter().filter_map(minimum_vector).collect();
+    let title = format!("{} {}", audit.kit, audit.corner);
+
+    let json = CornerJson {
+        kit: &audit.kit,
+        corner: &audit.corner,
+        liberty: &audit.liberty,
+        results: &audit.results,
+        writes_library: audit.writes_library,
+        unit: &audit.unit,
+        counts: counts(&audit.findings),
+        findings: &audit.findings,
+        histogram: HistogramJson::of(&errors),
+        minimum_vectors: vectors.clone(),
+        temperature: comparisons,
+    };
+    let markdown = corner_markdown(audit, &errors, &vectors, comparisons);
+    let files = [
+        (folder.join("audit.md"), markdown),
+        (folder.join("audit.json"), serde_json::to_string_pretty(&json)?),
+        (folder.join("histogram.txt"), histogram::text(&title, &errors)),
+        (folder.join("histogram.svg"), histogram::svg(&title, &errors).map_err(|error| anyhow!("{}: {error}", folder.join("histogram.svg").display()))?),
+    ];
+    let mut written = Vec::new();
+    for (path, text) in files {
+        write_atomic(&path, &text)?;
+        written.push(path);
+    }
+    Ok(written)
+}
+
+fn corner_markdown(audit: &CornerAudit, errors: &Errors, vectors: &[MinimumVector], comparisons: &[Comparison]) -> String {
+    let states: usize = audit.cells.iter().map(|cell| cell.states.len()).sum();
+    let mut out = String::new();
+    let _ = writeln!(out, "# Audit of {} {}\n", audit.kit, audit.corner);
+    let _ = writeln!(
+        out,
+        "We read the shipped library `{}` (leakage_power_unit {}) against acleak's results `{}`, {} cells and {states} states at {} °C and {} V.",
+        audit.liberty.display(),
+        audit.unit,
+        audit.results.display(),
+        audit.cells.len(),
+        audit.temperature,
+        audit.voltage
+    );
+    let mut bounds: Vec<String> = audit.cells.iter().map(|cell| format!("{} % for {} cells", cell.bound_pct, cell.class.label())).collect();
+    bounds.sort();
+    bounds.dedup();
+    let _ = writeln!(out, "The error is (shipped minus simulated) divided by simulated, and the class bound is {}.", bounds.join(" and "));
+    if !audit.writes_library {
+        let _ = writeln!(
+            out,
+            "\nNo library is written at this corner. It runs as an audit case that promises no library, because the shipped tables here miss the kit median whatever acleak measures."
+        );
+    }
+
+    let _ = writeln!(out, "\n## Findings\n");
+    let _ = writeln!(
+        out,
+        "{} findings, most costly first. The cost is the leakage a finding misstates times the share of the cell's states it concerns.\n",
+        audit.findings.len()
+    );
+    let _ = writeln!(out, "| # | Finding | Cell | State | Shipped | Simulated | Error | Change | Note | Cost |");
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
+    for (index, finding) in audit.findings.iter().enumerate() {
+        let _ = writeln!(
+            out,
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            index + 1,
+            finding.kind.label(),
+            finding.cell,
+            cell_text(&finding.state),
+            optional_power(finding.shipped),
+            optional_power(finding.simulated),
+            percent(finding.error_pct),
+            cell_text(&finding.change),
+            cell_text(&finding.detail),
+            power(finding.cost)
+        );
+    }
+
+    let _ = writeln!(out, "\n## Findings by kind\n");
+    let _ = writeln!(out, "| Finding | Count |\n|---|---|");
+    for (kind, count) in counts(&audit.findings) {
+        let _ = writeln!(out, "| {} | {count} |", kind.label());
+    }
+
+    let _ = writeln!(out, "\n## Error of the shipped states\n");
+    let _ = writeln!(out, "The histogram is in `histogram.txt` and `histogram.svg` beside this file.\n");
+    let _ = writeln!(out, "| Bin (%) | States |\n|---|---|");
+    for (index, count) in histogram::counts(&errors.errors_pct).iter().enumerate() {
+        let _ = writeln!(out, "| {} | {count} |", histogram::bin_label(index));
+    }
+    let _ = writeln!(out, "\n{}", histogram::summary(errors).replace('\n', ".\n\n"));
+
+    let _ = writeln!(out, "\n## Minimum vectors\n");
+    let _ = writeln!(
+        out,
+        "A state is named only when it leaks less than all-zero by more than the states bound (5 % or 1 fA times the supply). States within that bound of the least are listed together.\n"
+    );
+    let _ = writeln!(out, "| Cell | All-zero | Least | Lower than all-zero | Shipped minimum | Least subthreshold part |");
+    let _ = writeln!(out, "|---|---|---|---|---|---|");
+    for vector in vectors {
+        let _ = writeln!(
+            out,
+            "| {} | {} | {} at {} | {} | {} | {} |",
+            vector.cell,
+            power(vector.all_zero_watts),
+            vector.least.join(", "),
+            power(vector.least_watts),
+            if vector.lower_than_all_zero { "yes" } else { "no" },
+            vector.shipped_least.join(", "),
+            vector.least_subthreshold.clone().unwrap_or_else(|| "not available until the split exists".to_string())
+        );
+    }
+
+    for comparison in comparisons {
+        let _ = writeln!(out, "\n## Growth with temperature from {}\n", comparison.cold_corner);
+        let _ = writeln!(out, "{}\n", verdict(comparison));
+        let _ = writeln!(
+            out,
+            "| Cell | State | Shipped cold | Shipped hot | Table growth | Simulated cold | Simulated hot | Model growth | n-well cold | n-well hot |"
+        );
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
+        for row in &comparison.rows {
+            let amps = |value: Option<f64>| value.map(|value| power(value).replace('W', "A")).unwrap_or_default();
+            let _ = writeln!(
+                out,
+                "| {} | {} | {} | {} | {:.3} | {} | {} | {:.3} | {} | {} |",
+                row.cell,
+                row.state,
+                power(row.shipped_cold),
+                power(row.shipped_hot),
+                row.table_growth,
+                power(row.simulated_cold),
+                power(row.simulated_hot),
+                row.model_growth,
+                amps(row.nwell_cold),
+                amps(row.nwell_hot)
+            );
+        }
+    }
+    out
+}
+
+/// The kit's histogram over its written corners.
+pub fn write_kit(report_dir: &Path, kit: &Kit, audits: &[CornerAudit]) -> Result<Vec<PathBuf>> {
+    let written: Vec<&CornerAudit> = audits.iter().filter(|audit| audit.writes_library).collect();
+    let mut errors = Errors::default();
+    for audit in &written {
+        errors.extend(&audit.errors());
+    }
+    let corners: Vec<&str> = written.iter().map(|audit| audit.corner.as_str()).collect();
+    let title = format!("{} over {}", kit.name, if corners.is_empty() { "no written corner".to_string() } else { corners.join(", ") });
+    let folder = report_dir.join(&kit.name);
+    let svg = histogram::svg(&title, &errors).map_err(|error| anyhow!("{}: {error}", folder.join("histogram.svg").display()))?;
+    let files = [(folder.join("histogram.txt"), histogram::text(&title, &errors)), (folder.join("histogram.svg"), svg)];
+    let mut paths = Vec::new();
+    for (path, text) in files {
+        write_atomic(&path, &text)?;
+        paths.push(path);
+    }
+    Ok(paths)
+}
+
+/// Cell function from a short name: the drive suffix goes (`nand3_1` is nand3).
+pub fn function_of(short: &str) -> &str {
+    match short.rsplit_once('_') {
+        Some((function, drive)) if !drive.is_empty() && drive.chars().all(|c| c.is_ascii_digit()) => function,
+        _ => short,
+    }
+}
+
+const FIRST_FUNCTIONS: [&str; 5] = ["nand3", "a221oi", "inv", "nand2", "nor2"];
+
+/// Findings by kind per kit and corner, the median per kit, and both kits side by side per cell function.
+pub fn write_summary(report_dir: &Path, kits: &[(Kit, Vec<CornerAudit>)]) -> Result<Vec<PathBuf>> {
+    let mut out = String::from("# Audit of the shipped Liberty\n\n");
+    let _ = writeln!(
+        out,
+        "Each kit's medians are taken over its written corners, and a corner with no library is shown on its own. Each corner's findings are in `KIT/CORNER/audit.md`.\n"
+    );
+
+    // findings by kind
+    let columns: Vec<(&Kit, &CornerAudit)> = kits.iter().flat_map(|(kit, audits)| audits.iter().map(move |audit| (kit, audit))).collect();
+    let _ = writeln!(out, "## Findings by kind\n");
+    let header: Vec<String> = columns.iter().map(|(kit, audit)| format!("{} {}", kit.name, audit.corner)).collect();
+    let _ = writeln!(out, "| Finding | {} |", header.join(" | "));
+    let _ = writeln!(out, "|---|{}", "---|".repeat(columns.len()));
+    let corner_counts: Vec<BTreeMap<Kind, usize>> = columns.iter().map(|(_, audit)| counts(&audit.findings)).collect();
+    for kind in Kind::ALL {
+        let cells: Vec<String> = corner_counts.iter().map(|counts| counts[&kind].to_string()).collect();
+        let _ = writeln!(out, "| {} | {} |", kind.label(), cells.join(" | "));
+    }
+
+    // medians
+    let _ = writeln!(out, "\n## Median error\n");
+    let _ = writeln!(out, "| Kit | Corners | Cells | States | Median error magnitude | Zero states left out |\n|---|---|---|---|---|---|");
+    for (kit, audits) in kits {
+        for audit in audits {
+            let errors = audit.errors();
+            let library = if audit.writes_library { "" } else { " (no library)" };
+            let _ = writeln!(out, "| {} | {}{library} | {} | {} | {} | {} |", kit.name, audit.corner, errors.cells.len(), errors.errors_pct.len(), median_text(&errors), errors.zero_states.len());
+        }
+        let mut errors = Errors::default();
+        let written: Vec<&str> = audits.iter().filter(|audit| audit.writes_library).map(|audit| audit.corner.as_str()).collect();
+        for audit in audits.iter().filter(|audit| audit.writes_library) {
+            errors.extend(&audit.errors());
+        }
+        let _ = writeln!(
+            out,
+            "| {} | every written corner ({}) | {} | {} | {} | {} |",
+            kit.name,
+            written.len(),
+            errors.cells.len(),
+            errors.errors_pct.len(),
+            median_text(&errors),
+            errors.zero_states.len()
+        );
+    }
+
+    // both kits per function
+    let _ = writeln!(out, "\n## Kits side by side\n");
+    let _ = writeln!(out, "Each kit's cells of one function over its written corners: the states scored, the median error magnitude and the findings.\n");
+    let mut functions: Vec<String> = Vec::new();
+    let mut per_kit: Vec<BTreeMap<String, (Vec<String>, Errors, usize)>> = Vec::new();
+    for (_, audits) in kits {
+        let mut table: BTreeMap<String, (Vec<String>, Errors, usize)> = BTreeMap::new();
+        for audit in audits.iter().filter(|audit| audit.writes_library) {
+            for cell in &audit.cells {
+                let function = function_of(&cell.short).to_string();
+                let entry = table.entry(function.clone()).or_insert_with(|| (Vec::new(), Errors::default(), 0));
+                if !entry.0.contains(&cell.short) {
+                    entry.0.push(cell.short.clone());
+                }
+                for state in &cell.states {
+                    if state.shipped.is_none() {
+                        continue;
+                    }
+                    match cell.error_pct(state) {
+                        Some(error) => entry.1.errors_pct.push(error),
+                        None => entry.1.zero_states.push(state.when.clone()),
+                    }
+                }
+                entry.2 += audit.findings.iter().filter(|finding| finding.cell == cell.cell).count();
+                if !functions.contains(&function) {
+                    functions.push(function);
+                }
+            }
+        }
+        per_kit.push(table);
+    }
+    functions.sort_by_key(|function| (FIRST_FUNCTIONS.iter().position(|first| first == function).unwrap_or(FIRST_FUNCTIONS.len()), function.clone()));
+    let names: Vec<String> = kits.iter().map(|(kit, _)| format!("{0} cells | {0} states | {0} median | {0} findings", kit.name)).collect();
+    let _ = writeln!(out, "| Function | {} |", names.join(" | "));
+    let _ = writeln!(out, "|---|{}", "---|".repeat(4 * kits.len()));
+    for function in &functions {
+        let mut row = vec![function.clone()];
+        for table in &per_kit {
+            match table.get(function) {
+                Some((cells, errors, findings)) => {
+                    row.push(cells.join(", "));
+                    row.push(errors.errors_pct.len().to_string());
+                    row.push(median_text(errors));
+                    row.push(findings.to_string());
+                }
+                None => row.extend(["none".to_string(), String::new(), String::new(), String::new()]),
+            }
+        }
+        let _ = writeln!(out, "| {} |", row.join(" | "));
+    }
+
+    let path = report_dir.join("audit.md");
+    write_atomic(&path, &out)?;
+    Ok(vec![path])
+}
+
+fn median_text(errors: &Errors) -> String {
+    errors.median().map(|median| format!("{median:.1} %")).unwrap_or_default()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::function_of;
+
+    #[test]
+    fn drive_suffix_goes() {
+        assert_eq!(function_of("nand3_1"), "nand3");
+        assert_eq!(function_of("clkinv_16"), "clkinv");
+        assert_eq!(function_of("a2111oi_0"), "a2111oi");
+        assert_eq!(function_of("conb"), "conb");
+    }
+}

@@ -1,0 +1,90 @@
+// Shipped values against the simulated ones
+
+use super::findings::{library_value, power, Finding, Kind};
+use super::{CellAudit, CornerAudit};
+
+/// Past the bound means strictly larger in magnitude, so a bound of 50 % passes -50 % and +50 %.
+pub fn past_bound(error_pct: f64, bound_pct: f64) -> bool {
+    error_pct.abs() > bound_pct
+}
+
+pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
+    let share = 1.0 / cell.states.len().max(1) as f64;
+    let mut found = Vec::new();
+    for state in &cell.states {
+        let (Some(shipped), Some(error)) = (state.shipped, cell.error_pct(state)) else { continue };
+        if !past_bound(error, cell.bound_pct) {
+            continue;
+        }
+
+        // a group over several states cannot take one state's value
+        let group = state.groups[0];
+        let group = cell.groups[group].copy_of.unwrap_or(group);
+        let group = &cell.groups[group];
+        let change = if group.states.len() == 1 {
+            format!("replace the value of `{}` by {}", group.when, library_value(state.simulated, audit.unit_watts))
+        } else {
+            format!(
+                "split `{}` (line {}) into one group per state, with `{}` at {}",
+                group.when,
+                group.line,
+                state.when,
+                library_value(state.simulated, audit.unit_watts)
+            )
+        };
+        found.push(Finding {
+            kind: Kind::OutOfBound,
+            kit: audit.kit.clone(),
+            corner: audit.corner.clone(),
+            cell: cell.cell.clone(),
+            state: state.when.clone(),
+            shipped: Some(shipped),
+            simulated: Some(state.simulated),
+            error_pct: Some(error),
+            change,
+            detail: String::new(),
+            cost: (shipped - state.simulated).abs() * share,
+        });
+    }
+    found
+}
+
+/// A state that simulates to exactly zero has no error, so it is reported alone and kept
+/// out of every ratio.
+pub fn zero_findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
+    let share = 1.0 / cell.states.len().max(1) as f64;
+    cell.states
+        .iter()
+        .filter(|state| state.simulated == 0.0)
+        .map(|state| Finding {
+            kind: Kind::ZeroSimulated,
+            kit: audit.kit.clone(),
+            corner: audit.corner.clone(),
+            cell: cell.cell.clone(),
+            state: state.when.clone(),
+            shipped: state.shipped,
+            simulated: Some(0.0),
+            error_pct: None,
+            change: match state.shipped {
+                Some(shipped) if shipped != 0.0 => {
+                    format!("none from this run: the netlist draws exactly 0 W here, against {} shipped", power(shipped))
+                }
+                _ => "none: both values are zero or the state is not covered".to_string(),
+            },
+            detail: "left out of the histogram and the median".to_string(),
+            cost: state.shipped.unwrap_or(0.0).abs() * share,
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::past_bound;
+
+    #[test]
+    fn bound_edges_on_both_sides() {
+        for (error, past) in [(50.1, true), (-50.1, true), (49.9, false), (-49.9, false), (50.0, false)] {
+            assert_eq!(past_bound(error, 50.0), past, "{error}");
+        }
+    }
+}

@@ -1,0 +1,63 @@
+// Which leakage groups of a cell hold in a given input state
+
+use std::collections::BTreeMap;
+
+use super::expr::{parse_expr, Expr};
+use super::view::CellView;
+
+pub struct GroupCondition {
+    pub when: Expr,
+    /// the `when` as written, empty for a group without one
+    pub text: String,
+    pub line: usize,
+}
+
+/// The `when` of every leakage group and the function of every output, parsed once.
+pub struct CellConditions {
+    pub groups: Vec<GroupCondition>,
+    outputs: Vec<(String, Expr)>,
+}
+
+impl CellConditions {
+    /// Errors carry `file:line` of the expression that does not parse.
+    pub fn new(cell: &CellView, file: &str) -> Result<CellConditions, String> {
+        let parse = |line: usize, text: &str| parse_expr(text).map_err(|error| format!("{file}:{line}: {}: {error}", cell.name));
+
+        let mut outputs = Vec::new();
+        for pin in cell.pins.iter().filter(|pin| pin.direction == "output") {
+            if let Some(function) = &pin.function {
+                outputs.push((pin.name.clone(), parse(pin.line, function)?));
+            }
+        }
+
+        // a group without `when` holds in every state
+        let mut groups = Vec::new();
+        for group in &cell.leakage {
+            let text = group.when.clone().unwrap_or_default();
+            let when = if text.trim().is_empty() { Expr::Const(true) } else { parse(group.line, &text)? };
+            groups.push(GroupCondition { when, text, line: group.line });
+        }
+        Ok(CellConditions { groups, outputs })
+    }
+
+    /// Indices of the groups that hold. Output pins named in a `when` take the value of
+    /// their function on the state, as the sg13g2 tables need.
+    pub fn holding(&self, inputs: &BTreeMap<String, bool>) -> Result<Vec<usize>, String> {
+        let input = |name: &str| inputs.get(name).copied();
+        let mut levels: Vec<(&str, bool)> = Vec::new();
+        for (pin, function) in &self.outputs {
+            let level = function.eval(&input).map_err(|error| format!("function of {pin}: {error}"))?;
+            levels.push((pin, level));
+        }
+        let value = |name: &str| input(name).or_else(|| levels.iter().find(|(pin, _)| *pin == name).map(|(_, level)| *level));
+
+        let mut holding = Vec::new();
+        for (index, group) in self.groups.iter().enumerate() {
+            let holds = group.when.eval(&value).map_err(|error| format!("when \"{}\": {error}", group.text))?;
+            if holds {
+                holding.push(index);
+            }
+        }
+        Ok(holding)
+    }
+}
