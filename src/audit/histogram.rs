@@ -67,7 +67,7 @@ pub fn bin_label(index: usize) -> String {
     match (index, EDGES.get(index + 1)) {
         (0, Some(upper)) => format!("below {upper}"),
         (_, Some(upper)) => format!("{} to {upper}", EDGES[index]),
-        (_, None) => format!("{} and above", EDGES[index]),
+        (_, None) => format!("{} up", EDGES[index]),
     }
 }
 
@@ -111,14 +111,14 @@ pub fn svg(title: &str, errors: &Errors) -> Result<String, String> {
     let median = errors.median().map(|median| format!("median |error| {median:.1} %")).unwrap_or_else(|| "no state".to_string());
     let mut text = String::new();
     {
-        let root = SVGBackend::with_string(&mut text, (900, 480)).into_drawing_area();
+        let root = SVGBackend::with_string(&mut text, (1100, 480)).into_drawing_area();
         root.fill(&WHITE).map_err(|error| error.to_string())?;
         let mut chart = ChartBuilder::on(&root)
             .caption(format!("{title}, {median}, {} states", errors.errors_pct.len()), ("sans-serif", 20))
             .margin(16)
-            .x_label_area_size(70)
+            .x_label_area_size(50)
             .y_label_area_size(50)
-            .build_cartesian_2d((0..EDGES.len() as u32).into_segmented(), 0u32..highest + highest / 10 + 1)
+            .build_cartesian_2d((0..EDGES.len() as u32 - 1).into_segmented(), 0u32..highest + highest / 10 + 1)
             .map_err(|error| error.to_string())?;
         chart
             .configure_mesh()
@@ -128,7 +128,7 @@ pub fn svg(title: &str, errors: &Errors) -> Result<String, String> {
                 SegmentValue::CenterOf(index) if (*index as usize) < EDGES.len() => bin_label(*index as usize),
                 _ => String::new(),
             })
-            .x_label_style(("sans-serif", 12).into_font().transform(FontTransform::Rotate90))
+            .x_label_style(("sans-serif", 11))
             .x_desc("error of the shipped value, % of simulated")
             .y_desc("states")
             .draw()
@@ -169,6 +169,7 @@ mod tests {
         assert_eq!(counts(&errors.errors_pct), vec![0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0, 0]);
         let text = text("k c", &errors);
         assert!(text.contains("median of the error magnitude: 40.0 % over 5 states"), "{text}");
+        assert_eq!(bin_label(11), "10000 up");
         assert!(text.contains("states left out with a simulated value of exactly zero: 1 (conb_1 1)"), "{text}");
     }
 
