@@ -43,9 +43,15 @@ pub fn minimum_vector(cell: &CellAudit) -> Option<MinimumVector> {
     if cell.inputs.is_empty() || cell.states.len() < 2 {
         return None;
     }
+    // a state that simulates to exactly zero is reported on its own and takes no part here
     let all_zero = cell.states.iter().position(|state| state.inputs.values().all(|level| !level))?;
+    let candidates: Vec<usize> = (0..cell.states.len()).filter(|&index| cell.states[index].simulated != 0.0).collect();
+    if !candidates.contains(&all_zero) {
+        return None;
+    }
     let simulated: Vec<f64> = cell.states.iter().map(|state| state.simulated).collect();
-    let least = tied_least(&simulated, cell.vdd);
+    let candidate_values: Vec<f64> = candidates.iter().map(|&index| simulated[index]).collect();
+    let least: Vec<usize> = tied_least(&candidate_values, cell.vdd).into_iter().map(|position| candidates[position]).collect();
     let least_watts = least.iter().map(|&index| simulated[index]).fold(f64::INFINITY, f64::min);
 
     let shipped: Vec<(usize, f64)> = cell.states.iter().enumerate().filter_map(|(index, state)| Some((index, state.shipped?))).collect();

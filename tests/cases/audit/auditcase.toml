@@ -1,0 +1,21 @@
+# Small cells for the audit cases, with hand-written results; nothing here is simulated
+name = "auditcase"
+signoff_kit = "sky130hd"
+cell_prefix = "ac_"
+library_prefix = "cases_"
+netlist = "tests/cases/cells/cells.spice"
+lef = "tests/cases/cells/cells.lef"
+verilog = "tests/cases/cells/cells.spice"
+liberty = "tests/cases/audit/{corner}.lib"
+
+[models]
+library = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+osdi = []
+sections = { tt = "tt" }
+
+[audit]
+bound_pct = { combinational = 50, three_state = 50, sequential = 50 }
+
+[sample]
+corners = ["clean"]
+cells = ["inv_1", "nand2_1", "nor2_1"]
