@@ -150,3 +150,54 @@ Diode area in the sky130 netlist
 The current is proportional to the number written, so ngspice 45 takes the area as written. A plain level 3 diode (``js=1e-3``, ``area=1``) draws the same 1.000e-3 A with and without ``.option scale=1e-6``, which shows that ngspice applies no ``scale`` to a diode's area. The sky130 decks still need ``.option scale=1.0u`` for the MOS devices, whose widths the same netlist writes with a factor of 1e6 and a ``u`` suffix (``w=870000u`` reads as 0.87 and is scaled to 0.87 µm).
 
 The diode area carries the same factor per length, so 1e12 for an area, but no suffix. 4.347e+11 is the drawn 0.4347 µm² in units of 1e-12 µm², and ngspice reads 1e12 times the area that the model expects. The diode is then larger than the whole cell (2.5024 µm² in the LEF), which is how acleak recognises the case, and ``diode_2`` is refused with the device, its area and the cell area in the reason. Written as ``area=0.4347 perim=2.64`` the device draws 1.474 fA, or 2.65 fW at 1.8 V. We do not write that figure, because the netlist is the kit's and acleak does not edit it.
+
+Audit of the shipped tables
+---------------------------
+
+``acleak audit`` reads the shipped Liberty of a corner beside our results for it (``build/results/KIT/CORNER.json``) and says what is wrong in the shipped tables, most costly first. It also runs at the end of ``characterise`` for every corner just characterised. We match each simulated state to the shipped groups by evaluating every ``when`` on it. Output pins named in a ``when`` take the value of the shipped function, because sg13g2 writes its conditions with the output and with OR-ed terms (sg13g2_a221oi_1 ships 27 groups for its 32 states, one of them covering six). A cell without inputs ships its one state as ``cell_leakage_power`` alone, and we read it that way.
+
+The error of a shipped value is (shipped minus simulated) divided by simulated. A table twice too high is then 100 % off and one half too low 50 % off. The bound of each cell class is set in the ``[audit]`` table of the kit file (``bound_pct``, at most 100), and it is 50 % for every class in both kits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Rule
+     - Change proposed
+   * - missing state
+     - no ``when`` holds in a state
+     - add a group for the state with the simulated value
+   * - duplicated state
+     - two different groups hold in one state, or one group is repeated (it holds in exactly the same states as an earlier one)
+     - narrow the ``when`` of the overlapping groups, or delete the repeat
+   * - value out of bound
+     - the error is larger in magnitude than the class bound (at 50 %, +50.1 % and -50.1 % are out, +49.9 % and -49.9 % are in)
+     - replace the value, or split a group that covers several states
+   * - wrong related_pg_pin
+     - the pin is not a ``pg_pin`` of the cell, is a well pin, or is left out on a cell with two or more power pins
+     - name the primary power pin
+   * - unit mismatch
+     - the median ratio of shipped to simulated is nearest a power of 1000 other than 1, and dividing by that power brings every state of the cell within the bound. When every cell shows the same power, one finding names the header unit instead
+     - divide the cell's values by the power, or change ``leakage_power_unit``
+   * - cell_leakage_power is not the mean
+     - it differs by more than 0.1 % from the mean of the shipped states, counted per state (a group over six states counts six times)
+     - set it to that mean
+   * - minimum vector
+     - a state leaks less than all-zero by more than the states bound (5 % of the all-zero value or 1 fA times the supply, whichever is larger). States within that bound of the least are named together
+     - name the state as the cell's minimum-leakage vector
+   * - no pg_pin
+     - the cell has no ``pg_pin``, so the supplies came from the subcircuit ports
+     - add the groups for the supplies we used
+   * - zero simulated value
+     - the state simulates to exactly 0 W and ships a nonzero value
+     - none from our run, since no error can be given
+
+A scaled table is a unit mismatch only when one factor explains it. At sky130 ss_100C_1v60 a221oi_1 ships between 121 and 3300 times the simulated values with the right unit, so its states come out as values out of bound.
+
+A finding is ranked by the leakage it misstates times the share of the cell's states it concerns. For a value out of bound that is the difference between the two values over the number of states, for a missing state the simulated value, for overlapping groups the sum that a timer would add up against the simulated value, and for a minimum vector the gap to all-zero. A missing ``pg_pin`` misstates no leakage and comes last.
+
+The histogram bins the error of every state that one group covers, per corner (``build/report/KIT/CORNER/histogram.txt`` and ``.svg``) and per kit over its written corners (``build/report/KIT/``), and prints the median of the error magnitude with the cells it covers. States that simulate to exactly zero are left out and counted. ``build/report/audit.md`` counts the findings by kind per kit and corner and closes with both kits side by side per cell function.
+
+For the minimum vector the report also names the shipped table's own minimum and the state with the least subthreshold part. The second needs the split of the current, and until the results carry it the report says that it is not available.
+
+Where a kit has a colder corner with the same model section and supply, the audit compares each state's growth with temperature in the shipped tables and in the models, and splits the states by whether the n-well delivers more than half of the cold power.

@@ -21,7 +21,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     };
 
     // states that no group covers
-    for state in cell.states.iter().filter(|state| state.groups.is_empty()) {
+    for state in cell.states.iter().filter(|state| state.groups.is_empty() && state.shipped.is_none()) {
         let mut finding = base(Kind::MissingState, &state.when);
         finding.simulated = Some(state.simulated);
         finding.change = format!("add a group for `{}` with value {}", state.when, library_value(state.simulated, audit.unit_watts));

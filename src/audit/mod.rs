@@ -307,9 +307,14 @@ fn audit_cell(
             [root] => Some(groups[*root].watts),
             _ => None,
         };
+        // a cell without inputs ships its one state as cell_leakage_power alone
+        let shipped_value = match (shipped_value, view.cell_leakage_power) {
+            (None, Some(value)) if result.inputs.is_empty() && groups.is_empty() => Some(value * unit),
+            (value, _) => value,
+        };
         let subthreshold = raw_states.and_then(|states| states.get(index)).and_then(subthreshold_of);
         states.push(StateAudit {
-            when: state.when.clone(),
+            when: if state.when.is_empty() { "(no input)".to_string() } else { state.when.clone() },
             inputs: state.inputs.clone(),
             simulated: state.power,
             groups: groups_here,

@@ -55,7 +55,7 @@ pub fn zero_findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     let share = 1.0 / cell.states.len().max(1) as f64;
     cell.states
         .iter()
-        .filter(|state| state.simulated == 0.0)
+        .filter(|state| state.simulated == 0.0 && state.shipped.is_some_and(|shipped| shipped != 0.0))
         .map(|state| Finding {
             kind: Kind::ZeroSimulated,
             kit: audit.kit.clone(),
@@ -65,12 +65,7 @@ pub fn zero_findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             shipped: state.shipped,
             simulated: Some(0.0),
             error_pct: None,
-            change: match state.shipped {
-                Some(shipped) if shipped != 0.0 => {
-                    format!("none from this run: the netlist draws exactly 0 W here, against {} shipped", power(shipped))
-                }
-                _ => "none: both values are zero or the state is not covered".to_string(),
-            },
+            change: format!("none from this run: the netlist draws exactly 0 W here, against {} shipped", power(state.shipped.unwrap_or(0.0))),
             detail: "left out of the histogram and the median".to_string(),
             cost: state.shipped.unwrap_or(0.0).abs() * share,
         })

@@ -14,8 +14,16 @@ With no arguments this characterises the sample of both kits at their typical co
 | `build/lib/KIT/CORNER/acleak_KIT_CORNER.lib` | the library |
 | `build/results/KIT/CORNER.json` | every state with its power, source currents, accepted gmin and the worker's ngspice log |
 | `build/run/KIT/CORNER/worker-N/` | each worker's job, deck and ngspice log |
+| `build/report/KIT/CORNER/` | the audit of the shipped Liberty (`audit.md`, `audit.json`) and the histogram of its error (`histogram.txt`, `histogram.svg`) |
+| `build/report/KIT/`, `build/report/audit.md` | each kit's histogram over its written corners, and the findings and medians of both kits side by side |
 
 `--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), `--all` takes every cell of the shipped library that acleak can characterise and names the others, and `-j` sets the number of worker processes (default: the core count). A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails in simulation is reported with its ngspice log, a cell refused before simulation (a multi-supply cell, a device larger than its cell) with its reason, and either is left out of the library while the rest of the run goes on. The command then exits non-zero.
+
+The audit of the shipped tables runs at the end of `characterise`, and on its own over results already written:
+
+    ./target/release/acleak audit --kit sky130hd --corner tt_025C_1v80
+
+It reads the kit's shipped Liberty and `build/results/KIT/CORNER.json` (`--results` and `--report` move the two folders) and lists what is wrong in the shipped tables, most costly first, with the change that would fix each entry. `doc/method.rst` gives the rules.
 
 The test command is
 
@@ -30,7 +38,7 @@ With no `--corner`, each kit runs the corners of its kit file, and signoff check
 | kit | corner | library |
 |---|---|---|
 | sky130hd | tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 | written |
-| sky130hd | tt_100C_1v80 | none: characterised and compared, but the shipped tables there miss the kit median whatever acleak measures (nand3_1 `A&B&C` ships 2.64 nW against 38.7 pW simulated, and the kit median is 4529 %) |
+| sky130hd | tt_100C_1v80 | none: characterised, compared and audited, but the shipped tables there miss the kit median whatever acleak measures (nand3_1 `A&B&C` ships 2.64 nW against 38.7 pW simulated, and the kit median is 4529 %) |
 | sg13g2 | typ_1p20V_25C, slow_1p08V_125C, fast_1p65V_m40C | written |
 
 ## Cells
@@ -69,6 +77,7 @@ It prints one line per state, then `worst_ratio`, `kit_median_pct` and the state
 | `src/spice/` | libngspice bindings, the session, kit netlist reader, deck rendering |
 | `src/kit/` | kit files, corners from Liberty headers, model sections, LEF areas |
 | `src/characterise/` | states, the gmin ladder and acceptance, pin capacitance, function, worker and scheduling, results into the Liberty model |
+| `src/audit/` | the audit of the shipped Liberty, one module per finding, the histogram and the minimum vector |
 | `src/verify/` | `acleak verify states`, a batch `ngspice -b` check of written states and the kit median of the shipped Liberty |
 | `decks/` | SPICE deck templates |
 | `scripts/` | Yosys Tcl |
