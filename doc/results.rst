@@ -119,3 +119,97 @@ Sign-off
 --------
 
 ``.ci/run`` on a clean clone with an empty HOME, restricted to two cores with ``taskset -c 0,1``, passed in 180 s: 93 s to build, 51 s of tests, 17 s to characterise both kits, then ``signoff run`` in 12 s for sky130hd and 7 s for sg13g2. Both ended in SIGNOFF PASS. The checks that ran are liberty, logic (against both the Liberty function and the kit's Verilog), arcs (pin capacitance and three leakage states per cell, each within a factor of 1.35 of signoff's own ngspice runs) and rebuilt. The libraries have no timing arcs, so signoff notes them as left out and its reference check has nothing to compare.
+
+Audit of the shipped tables
+---------------------------
+
+The findings below come from the audit that ``./target/release/acleak characterise -j 2`` runs at the end of each corner, on the sample cells listed in the README. ``./target/release/acleak audit`` over the same results gives the same reports. The median is that of the error magnitude of every shipped state that one group covers, against our simulated value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit and corner
+     - States
+     - Median error
+     - Out of bound
+     - Minimum vector
+     - cell_leakage_power not the mean
+     - No pg_pin
+   * - sky130hd tt_025C_1v80
+     - 58
+     - 39.3 %
+     - 26
+     - 2
+     - 0
+     - 0
+   * - sky130hd ss_n40C_1v60
+     - 58
+     - 20.7 %
+     - 18
+     - 0
+     - 0
+     - 0
+   * - sky130hd ff_n40C_1v95
+     - 58
+     - 37.3 %
+     - 20
+     - 0
+     - 0
+     - 0
+   * - sky130hd tt_100C_1v80 (no library)
+     - 58
+     - 4529 %
+     - 52
+     - 4
+     - 0
+     - 0
+   * - sg13g2 typ_1p20V_25C
+     - 50
+     - 3.65 %
+     - 0
+     - 4
+     - 1
+     - 5
+   * - sg13g2 slow_1p08V_125C
+     - 50
+     - 0.65 %
+     - 0
+     - 1
+     - 1
+     - 5
+   * - sg13g2 fast_1p65V_m40C
+     - 50
+     - 0.75 %
+     - 2
+     - 3
+     - 1
+     - 5
+
+No corner of the sample has a missing or duplicated state, a wrong ``related_pg_pin``, a unit mismatch or a state that simulates to zero. Over its three written corners the sky130hd median is 37.2 % (174 states) and the sg13g2 median 1.7 % (150 states). The cell_leakage_power finding on sg13g2 is a221oi_1 at every corner: the shipped value is the mean of its 27 groups (157.856 at typ_1p20V_25C), while the mean over its 32 states is 157.365, because one group covers six states.
+
+The paper asks which vector leaks least. These sample cells have a minimum vector other than all-zero, by more than the states bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit and corner
+     - Cells and their least states
+   * - sky130hd tt_025C_1v80
+     - a221oi_1 (B1&B2 high with C1 low, the four states of A1 and A2 tied), nor2_1 (``A&!B``)
+   * - sky130hd tt_100C_1v80
+     - a221oi_1 (``A1&A2&B1&B2&!C1``), mux2i_1 (``!A0&!A1&S`` tied with ``A0&A1&S``), inv_1 (``A``), nor2_1 (``A&B``)
+   * - sg13g2 typ_1p20V_25C
+     - nand3_1 (``A&B&!C``), a221oi_1 (``A1&A2&!B1&!B2&C1``), nand2_1 (``A&!B``), nor2_1 (``A&B``)
+   * - sg13g2 slow_1p08V_125C
+     - nor2_1 (``A&B``)
+   * - sg13g2 fast_1p65V_m40C
+     - nand3_1 (``A&B&!C``), a221oi_1 (``A1&!A2&B1&!B2&!C1``), nand2_1 (``A&!B``)
+
+At sky130hd ss_n40C_1v60 and ff_n40C_1v95 every sample cell leaks least at all-zero or within the bound of it.
+
+At tt_100C_1v80 the audit compares each state with tt_025C_1v80. The shipped ``A&B&C`` of nand3_1 grows from 7.21 pW to 2.64 nW (366 times) and our value from 8.17 pW to 38.7 pW (4.7 times), with the n-well current at 4.53 pA at both temperatures. In 35 of the 58 states the n-well delivers more than half of the power at 25 °C. In those states the tables grow 366 times at the median and the models 4.7 times, while the power outside the n-well grows 1273 times and the n-well current changes by a factor of 1.01. In the other 23 states the tables grow 81 times and the models 62 times. The gap therefore lies in how the n-well current changes with temperature, and these runs cannot tell whether the tables or the models' well terms are wrong.
+
+Whole kits
+~~~~~~~~~~
+
+The whole combinational set of sg13g2 at typ_1p20V_25C (60 cells and 434 states from ``acleak characterise --kit sg13g2 --corner typ_1p20V_25C --all``, in which antennanp failed a capacitance run and sighold was refused) was audited with ``acleak audit --kit sg13g2 --corner typ_1p20V_25C --results DIR --report DIR``. Its median error is 5.4 % over 430 states, which includes the two decap cells and the two tie cells, whose one state ships as ``cell_leakage_power``. Without those four states it is the 5.5 % over 426 states that the review measured. The four fill cells simulate to exactly 0 W, ship 0, and are left out of the median. The audit finds 40 cells with a minimum vector other than all-zero, ``cell_leakage_power`` off the mean of the states on a221oi_1, nor3_1 and nor3_2 (by 0.3 %, 1.0 % and 1.2 %, each written as the mean of its groups), and no ``pg_pin`` on all 60 cells. There is no missing or duplicated state and no value out of bound.

@@ -8,7 +8,9 @@ use acleak::kit::Kit;
 use acleak::liberty::view::Library;
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/audit").join(name)
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases/audit")
+        .join(name)
 }
 
 fn kit() -> Kit {
@@ -17,14 +19,26 @@ fn kit() -> Kit {
 
 fn audit(library: &str) -> CornerAudit {
     let shipped = Library::read(&case(library)).unwrap_or_else(|err| panic!("{err}"));
-    let (results, raw) = read_results(&case("results.json")).unwrap_or_else(|err| panic!("{err:#}"));
-    audit_library(&kit(), "tt_025C_1v80", &shipped, &results, &raw, &case("results.json")).unwrap_or_else(|err| panic!("{err:#}"))
+    let (results, raw) =
+        read_results(&case("results.json")).unwrap_or_else(|err| panic!("{err:#}"));
+    audit_library(
+        &kit(),
+        "tt_025C_1v80",
+        &shipped,
+        &results,
+        &raw,
+        &case("results.json"),
+    )
+    .unwrap_or_else(|err| panic!("{err:#}"))
 }
 
 /// Kind, cell and state of every finding, sorted.
 fn found(audit: &CornerAudit) -> Vec<(Kind, String, String)> {
-    let mut found: Vec<(Kind, String, String)> =
-        audit.findings.iter().map(|finding| (finding.kind, finding.cell.clone(), finding.state.clone())).collect();
+    let mut found: Vec<(Kind, String, String)> = audit
+        .findings
+        .iter()
+        .map(|finding| (finding.kind, finding.cell.clone(), finding.state.clone()))
+        .collect();
     found.sort();
     found
 }
@@ -39,20 +53,30 @@ fn clean_library_gives_no_finding() {
     assert_eq!(found(&audit), vec![]);
     let errors = audit.errors();
     assert_eq!(errors.errors_pct.len(), 10);
-    assert!((errors.median().unwrap() - 10.0).abs() < 1e-9, "{:?}", errors.median());
+    assert!(
+        (errors.median().unwrap() - 10.0).abs() < 1e-9,
+        "{:?}",
+        errors.median()
+    );
 }
 
 #[test]
 fn state_left_out() {
     let audit = audit("missing_state.lib");
     assert_eq!(found(&audit), one(Kind::MissingState, "ac_nand2_1", "A&B"));
-    assert_eq!(audit.findings[0].change, "add a group for `A&B` with value 30 (30 pW)");
+    assert_eq!(
+        audit.findings[0].change,
+        "add a group for `A&B` with value 30 (30 pW)"
+    );
 }
 
 #[test]
 fn two_groups_on_one_state() {
     let audit = audit("two_groups_one_state.lib");
-    assert_eq!(found(&audit), one(Kind::DuplicatedState, "ac_nand2_1", "A&B"));
+    assert_eq!(
+        found(&audit),
+        one(Kind::DuplicatedState, "ac_nand2_1", "A&B")
+    );
     let finding = &audit.findings[0];
     let shipped = finding.shipped.expect("summed value");
     assert!((shipped - 41.8e-12).abs() < 1e-24, "{shipped}");
@@ -63,48 +87,91 @@ fn two_groups_on_one_state() {
 fn group_written_twice() {
     let audit = audit("when_twice.lib");
     assert_eq!(found(&audit), one(Kind::DuplicatedState, "ac_inv_1", "A"));
-    assert!(audit.findings[0].change.starts_with("delete the group `A`"), "{}", audit.findings[0].change);
+    assert!(
+        audit.findings[0].change.starts_with("delete the group `A`"),
+        "{}",
+        audit.findings[0].change
+    );
 }
 
 #[test]
 fn related_pg_pin_on_a_well() {
     let audit = audit("related_well.lib");
     assert_eq!(found(&audit), one(Kind::RelatedPgPin, "ac_nand2_1", "A&B"));
-    assert!(audit.findings[0].detail.contains("nwell"), "{}", audit.findings[0].detail);
-    assert!(audit.findings[0].change.ends_with("to VPWR"), "{}", audit.findings[0].change);
+    assert!(
+        audit.findings[0].detail.contains("nwell"),
+        "{}",
+        audit.findings[0].detail
+    );
+    assert!(
+        audit.findings[0].change.ends_with("to VPWR"),
+        "{}",
+        audit.findings[0].change
+    );
 }
 
 #[test]
 fn related_pg_pin_that_does_not_exist() {
     let audit = audit("related_missing.lib");
     assert_eq!(found(&audit), one(Kind::RelatedPgPin, "ac_nand2_1", "!A&B"));
-    assert!(audit.findings[0].detail.contains("VDDX"), "{}", audit.findings[0].detail);
+    assert!(
+        audit.findings[0].detail.contains("VDDX"),
+        "{}",
+        audit.findings[0].detail
+    );
 }
 
 #[test]
 fn table_scaled_by_a_thousand() {
     let audit = audit("scaled_1000.lib");
-    assert_eq!(found(&audit), one(Kind::UnitMismatch, "ac_nand2_1", "every state"));
-    assert!(audit.findings[0].change.contains("by 1000"), "{}", audit.findings[0].change);
+    assert_eq!(
+        found(&audit),
+        one(Kind::UnitMismatch, "ac_nand2_1", "every state")
+    );
+    assert!(
+        audit.findings[0].change.contains("by 1000"),
+        "{}",
+        audit.findings[0].change
+    );
 }
 
 #[test]
 fn every_table_scaled_points_at_the_header() {
     let audit = audit("scaled_1000_all.lib");
     assert_eq!(found(&audit), one(Kind::UnitMismatch, "(library)", ""));
-    assert!(audit.findings[0].change.contains("`leakage_power_unit` to 1fW"), "{}", audit.findings[0].change);
+    assert!(
+        audit.findings[0]
+            .change
+            .contains("`leakage_power_unit` to 1fW"),
+        "{}",
+        audit.findings[0].change
+    );
 }
 
 #[test]
 fn scattered_factors_are_values_not_a_unit() {
     let audit = audit("scaled_scattered.lib");
     let states = ["!A&!B", "!A&B", "A&!B", "A&B"];
-    let expected: Vec<(Kind, String, String)> =
-        states.iter().map(|state| (Kind::OutOfBound, "ac_nand2_1".to_string(), state.to_string())).collect();
+    let expected: Vec<(Kind, String, String)> = states
+        .iter()
+        .map(|state| {
+            (
+                Kind::OutOfBound,
+                "ac_nand2_1".to_string(),
+                state.to_string(),
+            )
+        })
+        .collect();
     assert_eq!(found(&audit), expected);
     // most costly first: A&B misstates the most leakage
     assert_eq!(audit.findings[0].state, "A&B");
-    assert!(audit.findings[0].change.starts_with("replace the value of `A&B` by 30 (30 pW)"), "{}", audit.findings[0].change);
+    assert!(
+        audit.findings[0]
+            .change
+            .starts_with("replace the value of `A&B` by 30 (30 pW)"),
+        "{}",
+        audit.findings[0].change
+    );
 }
 
 #[test]
@@ -125,7 +192,15 @@ fn zero_simulated_state_stays_out_of_the_median() {
     let shipped = Library::read(&case("clean.lib")).unwrap();
     let (mut results, raw) = read_results(&case("results.json")).unwrap();
     results.cells[0].states[1].power = 0.0;
-    let audit = audit_library(&kit(), "tt_025C_1v80", &shipped, &results, &raw, &case("results.json")).unwrap();
+    let audit = audit_library(
+        &kit(),
+        "tt_025C_1v80",
+        &shipped,
+        &results,
+        &raw,
+        &case("results.json"),
+    )
+    .unwrap();
     assert_eq!(found(&audit), one(Kind::ZeroSimulated, "ac_inv_1", "A"));
     let errors = audit.errors();
     assert_eq!(errors.errors_pct.len(), 9);
@@ -139,49 +214,90 @@ fn minimum_vector_other_than_all_zero() {
     // nand2 all-zero is 5 pW and its bound 0.25 pW, so !A&B at 4.76 pW is inside and at 4.74 pW outside
     for (least, named) in [(4.76e-12, false), (4.74e-12, true)] {
         results.cells[1].states[2].power = least;
-        let audit = audit_library(&kit(), "tt_025C_1v80", &shipped, &results, &raw, &case("results.json")).unwrap();
-        let minimum: Vec<_> = audit.findings.iter().filter(|finding| finding.kind == Kind::MinimumVector).collect();
+        let audit = audit_library(
+            &kit(),
+            "tt_025C_1v80",
+            &shipped,
+            &results,
+            &raw,
+            &case("results.json"),
+        )
+        .unwrap();
+        let minimum: Vec<_> = audit
+            .findings
+            .iter()
+            .filter(|finding| finding.kind == Kind::MinimumVector)
+            .collect();
         assert_eq!(minimum.len(), usize::from(named), "{least}");
         if named {
             assert_eq!(minimum[0].state, "!A&B");
-            assert!(minimum[0].detail.contains("not available until the split"), "{}", minimum[0].detail);
-            assert!(minimum[0].detail.contains("own minimum is !A&!B"), "{}", minimum[0].detail);
+            assert!(
+                minimum[0].detail.contains("not available until the split"),
+                "{}",
+                minimum[0].detail
+            );
+            assert!(
+                minimum[0].detail.contains("own minimum is !A&!B"),
+                "{}",
+                minimum[0].detail
+            );
         }
     }
 }
 
 #[test]
 fn missing_shipped_liberty_names_the_file() {
-    let err = audit_corner(&kit(), "nofile", &case("results.json")).expect_err("missing Liberty audited");
+    let err =
+        audit_corner(&kit(), "nofile", &case("results.json")).expect_err("missing Liberty audited");
     let text = format!("{err:#}");
-    assert!(text.contains(&kit().liberty("nofile").display().to_string()), "{text}");
+    assert!(
+        text.contains(&kit().liberty("nofile").display().to_string()),
+        "{text}"
+    );
 }
 
 #[test]
 fn garbled_shipped_liberty_names_the_file() {
-    let err = audit_corner(&kit(), "garbled", &case("results.json")).expect_err("garbled Liberty audited");
+    let err = audit_corner(&kit(), "garbled", &case("results.json"))
+        .expect_err("garbled Liberty audited");
     let text = format!("{err:#}");
-    assert!(text.contains(&kit().liberty("garbled").display().to_string()), "{text}");
+    assert!(
+        text.contains(&kit().liberty("garbled").display().to_string()),
+        "{text}"
+    );
 }
 
 #[test]
 fn results_lacking_a_state_name_the_file_and_state() {
     let folder = tempfile::tempdir().unwrap();
-    let mut raw: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(case("results.json")).unwrap()).unwrap();
+    let mut raw: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(case("results.json")).unwrap()).unwrap();
     raw["corner"]["name"] = "clean".into();
     raw["cells"][1]["states"].as_array_mut().unwrap().remove(3);
     let file = folder.path().join("clean.json");
     std::fs::write(&file, serde_json::to_string(&raw).unwrap()).unwrap();
     let err = audit_corner(&kit(), "clean", &file).expect_err("results without a state audited");
     let text = format!("{err:#}");
-    assert!(text.contains(&file.display().to_string()) && text.contains("lacks state `A&B`"), "{text}");
+    assert!(
+        text.contains(&file.display().to_string()) && text.contains("lacks state `A&B`"),
+        "{text}"
+    );
 
     std::fs::write(&file, "{ \"kit\": ").unwrap();
-    let text = format!("{:#}", audit_corner(&kit(), "clean", &file).expect_err("garbled results audited"));
-    assert!(text.contains(&file.display().to_string()) && text.contains("garbled"), "{text}");
+    let text = format!(
+        "{:#}",
+        audit_corner(&kit(), "clean", &file).expect_err("garbled results audited")
+    );
+    assert!(
+        text.contains(&file.display().to_string()) && text.contains("garbled"),
+        "{text}"
+    );
 
     let absent = folder.path().join("absent.json");
-    let text = format!("{:#}", audit_corner(&kit(), "clean", &absent).expect_err("absent results audited"));
+    let text = format!(
+        "{:#}",
+        audit_corner(&kit(), "clean", &absent).expect_err("absent results audited")
+    );
     assert!(text.contains(&absent.display().to_string()), "{text}");
 }
 
@@ -191,11 +307,21 @@ fn reports_are_written() {
     let audit = audit("scaled_scattered.lib");
     let files = acleak::audit::report::write_corner(folder.path(), &audit, &[]).unwrap();
     assert_eq!(files.len(), 4);
-    let markdown = std::fs::read_to_string(folder.path().join("auditcase/tt_025C_1v80/audit.md")).unwrap();
-    assert!(markdown.contains("| 1 | value out of bound | ac_nand2_1 | A&B |"), "{markdown}");
-    let svg = std::fs::read_to_string(folder.path().join("auditcase/tt_025C_1v80/histogram.svg")).unwrap();
-    assert!(svg.starts_with("<svg") && svg.contains("median |error|"), "{svg}");
-    let json: serde_json::Value =
-        serde_json::from_str(&std::fs::read_to_string(folder.path().join("auditcase/tt_025C_1v80/audit.json")).unwrap()).unwrap();
+    let markdown =
+        std::fs::read_to_string(folder.path().join("auditcase/tt_025C_1v80/audit.md")).unwrap();
+    assert!(
+        markdown.contains("| 1 | value out of bound | ac_nand2_1 | A&B |"),
+        "{markdown}"
+    );
+    let svg = std::fs::read_to_string(folder.path().join("auditcase/tt_025C_1v80/histogram.svg"))
+        .unwrap();
+    assert!(
+        svg.starts_with("<svg") && svg.contains("median |error|"),
+        "{svg}"
+    );
+    let json: serde_json::Value = serde_json::from_str(
+        &std::fs::read_to_string(folder.path().join("auditcase/tt_025C_1v80/audit.json")).unwrap(),
+    )
+    .unwrap();
     assert_eq!(json["counts"]["out_of_bound"], 4);
 }

@@ -84,9 +84,22 @@ pub fn power(watts: f64) -> String {
     if watts == 0.0 {
         return "0 W".to_string();
     }
-    let prefixes = [(1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, "")];
+    let prefixes = [
+        (1e-18, "a"),
+        (1e-15, "f"),
+        (1e-12, "p"),
+        (1e-9, "n"),
+        (1e-6, "u"),
+        (1e-3, "m"),
+        (1.0, ""),
+    ];
     let size = watts.abs();
-    let (scale, prefix) = prefixes.iter().rev().find(|(scale, _)| size >= scale * 0.9995).copied().unwrap_or(prefixes[0]);
+    let (scale, prefix) = prefixes
+        .iter()
+        .rev()
+        .find(|(scale, _)| size >= scale * 0.9995)
+        .copied()
+        .unwrap_or(prefixes[0]);
     format!("{} {prefix}W", significant(watts / scale, 3))
 }
 

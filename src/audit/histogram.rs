@@ -6,7 +6,9 @@ use serde::Serialize;
 use super::CornerAudit;
 
 /// Lower edges of the bins in percent. The first bin is open below and the last above.
-pub const EDGES: [f64; 12] = [-100.0, -75.0, -50.0, -25.0, 0.0, 25.0, 50.0, 100.0, 200.0, 500.0, 1000.0, 10000.0];
+pub const EDGES: [f64; 12] = [
+    -100.0, -75.0, -50.0, -25.0, 0.0, 25.0, 50.0, 100.0, 200.0, 500.0, 1000.0, 10000.0,
+];
 
 /// Errors of every shipped state that one group covers, and the states left out.
 #[derive(Debug, Clone, Default, Serialize)]
@@ -28,7 +30,9 @@ impl Errors {
                 }
                 match cell.error_pct(state) {
                     Some(error) => errors.errors_pct.push(error),
-                    None => errors.zero_states.push(format!("{} {}", cell.short, state.when)),
+                    None => errors
+                        .zero_states
+                        .push(format!("{} {}", cell.short, state.when)),
                 }
             }
         }
@@ -52,7 +56,10 @@ impl Errors {
 
 /// Bin of an error: the last lower edge at or below it, or the first bin below every edge.
 pub fn bin(error_pct: f64) -> usize {
-    EDGES.iter().rposition(|edge| error_pct >= *edge).unwrap_or(0)
+    EDGES
+        .iter()
+        .rposition(|edge| error_pct >= *edge)
+        .unwrap_or(0)
 }
 
 pub fn counts(errors: &[f64]) -> Vec<usize> {
@@ -75,7 +82,8 @@ pub fn bin_label(index: usize) -> String {
 pub fn text(title: &str, errors: &Errors) -> String {
     let counts = counts(&errors.errors_pct);
     let widest = counts.iter().copied().max().unwrap_or(0).max(1);
-    let mut out = format!("{title}\nerror of the shipped value against the simulated one, in percent\n\n");
+    let mut out =
+        format!("{title}\nerror of the shipped value against the simulated one, in percent\n\n");
     for (index, count) in counts.iter().enumerate() {
         let bar = "#".repeat((count * 50).div_ceil(widest));
         out.push_str(&format!("{:>18}  {count:>5}  {bar}\n", bin_label(index)));
@@ -97,7 +105,10 @@ pub fn summary(errors: &Errors) -> String {
         errors.cells.len(),
         errors.cells.join(" ")
     );
-    line.push_str(&format!("\nstates left out with a simulated value of exactly zero: {}", errors.zero_states.len()));
+    line.push_str(&format!(
+        "\nstates left out with a simulated value of exactly zero: {}",
+        errors.zero_states.len()
+    ));
     if !errors.zero_states.is_empty() {
         line.push_str(&format!(" ({})", errors.zero_states.join(", ")));
     }
@@ -108,24 +119,35 @@ pub fn summary(errors: &Errors) -> String {
 pub fn svg(title: &str, errors: &Errors) -> Result<String, String> {
     let counts = counts(&errors.errors_pct);
     let highest = counts.iter().copied().max().unwrap_or(0).max(1) as u32;
-    let median = errors.median().map(|median| format!("median |error| {median:.1} %")).unwrap_or_else(|| "no state".to_string());
+    let median = errors
+        .median()
+        .map(|median| format!("median |error| {median:.1} %"))
+        .unwrap_or_else(|| "no state".to_string());
     let mut text = String::new();
     {
         let root = SVGBackend::with_string(&mut text, (1100, 480)).into_drawing_area();
         root.fill(&WHITE).map_err(|error| error.to_string())?;
         let mut chart = ChartBuilder::on(&root)
-            .caption(format!("{title}, {median}, {} states", errors.errors_pct.len()), ("sans-serif", 20))
+            .caption(
+                format!("{title}, {median}, {} states", errors.errors_pct.len()),
+                ("sans-serif", 20),
+            )
             .margin(16)
             .x_label_area_size(50)
             .y_label_area_size(50)
-            .build_cartesian_2d((0..EDGES.len() as u32 - 1).into_segmented(), 0u32..highest + highest / 10 + 1)
+            .build_cartesian_2d(
+                (0..EDGES.len() as u32 - 1).into_segmented(),
+                0u32..highest + highest / 10 + 1,
+            )
             .map_err(|error| error.to_string())?;
         chart
             .configure_mesh()
             .disable_x_mesh()
             .x_labels(EDGES.len())
             .x_label_formatter(&|value| match value {
-                SegmentValue::CenterOf(index) if (*index as usize) < EDGES.len() => bin_label(*index as usize),
+                SegmentValue::CenterOf(index) if (*index as usize) < EDGES.len() => {
+                    bin_label(*index as usize)
+                }
                 _ => String::new(),
             })
             .x_label_style(("sans-serif", 11))
@@ -136,7 +158,13 @@ pub fn svg(title: &str, errors: &Errors) -> Result<String, String> {
         chart
             .draw_series(counts.iter().enumerate().map(|(index, count)| {
                 let index = index as u32;
-                Rectangle::new([(SegmentValue::Exact(index), 0), (SegmentValue::Exact(index + 1), *count as u32)], BLUE.mix(0.6).filled())
+                Rectangle::new(
+                    [
+                        (SegmentValue::Exact(index), 0),
+                        (SegmentValue::Exact(index + 1), *count as u32),
+                    ],
+                    BLUE.mix(0.6).filled(),
+                )
             }))
             .map_err(|error| error.to_string())?;
         root.present().map_err(|error| error.to_string())?;
@@ -164,19 +192,38 @@ mod tests {
     #[test]
     fn five_states_by_hand() {
         // |error| sorted: 10, 20, 40, 150, 300, so the median is 40 %
-        let errors = Errors { errors_pct: vec![-40.0, 150.0, 10.0, -20.0, 300.0], zero_states: vec!["conb_1 1".into()], cells: vec!["x".into()] };
+        let errors = Errors {
+            errors_pct: vec![-40.0, 150.0, 10.0, -20.0, 300.0],
+            zero_states: vec!["conb_1 1".into()],
+            cells: vec!["x".into()],
+        };
         assert_eq!(errors.median(), Some(40.0));
-        assert_eq!(counts(&errors.errors_pct), vec![0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0, 0]);
+        assert_eq!(
+            counts(&errors.errors_pct),
+            vec![0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0, 0]
+        );
         let text = text("k c", &errors);
-        assert!(text.contains("median of the error magnitude: 40.0 % over 5 states"), "{text}");
+        assert!(
+            text.contains("median of the error magnitude: 40.0 % over 5 states"),
+            "{text}"
+        );
         assert_eq!(bin_label(11), "10000 up");
-        assert!(text.contains("states left out with a simulated value of exactly zero: 1 (conb_1 1)"), "{text}");
+        assert!(
+            text.contains("states left out with a simulated value of exactly zero: 1 (conb_1 1)"),
+            "{text}"
+        );
     }
 
     #[test]
     fn median_of_unequal_values_in_both_orders() {
-        let forward = Errors { errors_pct: vec![10.0, -60.0, 30.0, 80.0], ..Errors::default() };
-        let backward = Errors { errors_pct: vec![80.0, 30.0, -60.0, 10.0], ..Errors::default() };
+        let forward = Errors {
+            errors_pct: vec![10.0, -60.0, 30.0, 80.0],
+            ..Errors::default()
+        };
+        let backward = Errors {
+            errors_pct: vec![80.0, 30.0, -60.0, 10.0],
+            ..Errors::default()
+        };
         assert_eq!(forward.median(), Some(45.0));
         assert_eq!(backward.median(), Some(45.0));
     }

@@ -14,9 +14,13 @@ pub fn states_bound(reference: f64, vdd: f64) -> f64 {
 /// Indices of the least value and of every value within the states bound of it, in the
 /// order given. Ties are decided by the bound, never by the order.
 pub fn tied_least(values: &[f64], vdd: f64) -> Vec<usize> {
-    let Some(least) = values.iter().copied().min_by(f64::total_cmp) else { return Vec::new() };
+    let Some(least) = values.iter().copied().min_by(f64::total_cmp) else {
+        return Vec::new();
+    };
     let bound = states_bound(least, vdd);
-    (0..values.len()).filter(|&index| values[index] - least <= bound).collect()
+    (0..values.len())
+        .filter(|&index| values[index] - least <= bound)
+        .collect()
 }
 
 /// True when `candidate` is lower than `all_zero` by more than the bound of all-zero.
@@ -44,25 +48,53 @@ pub fn minimum_vector(cell: &CellAudit) -> Option<MinimumVector> {
         return None;
     }
     // a state that simulates to exactly zero is reported on its own and takes no part here
-    let all_zero = cell.states.iter().position(|state| state.inputs.values().all(|level| !level))?;
-    let candidates: Vec<usize> = (0..cell.states.len()).filter(|&index| cell.states[index].simulated != 0.0).collect();
+    let all_zero = cell
+        .states
+        .iter()
+        .position(|state| state.inputs.values().all(|level| !level))?;
+    let candidates: Vec<usize> = (0..cell.states.len())
+        .filter(|&index| cell.states[index].simulated != 0.0)
+        .collect();
     if !candidates.contains(&all_zero) {
         return None;
     }
     let simulated: Vec<f64> = cell.states.iter().map(|state| state.simulated).collect();
     let candidate_values: Vec<f64> = candidates.iter().map(|&index| simulated[index]).collect();
-    let least: Vec<usize> = tied_least(&candidate_values, cell.vdd).into_iter().map(|position| candidates[position]).collect();
-    let least_watts = least.iter().map(|&index| simulated[index]).fold(f64::INFINITY, f64::min);
+    let least: Vec<usize> = tied_least(&candidate_values, cell.vdd)
+        .into_iter()
+        .map(|position| candidates[position])
+        .collect();
+    let least_watts = least
+        .iter()
+        .map(|&index| simulated[index])
+        .fold(f64::INFINITY, f64::min);
 
-    let shipped: Vec<(usize, f64)> = cell.states.iter().enumerate().filter_map(|(index, state)| Some((index, state.shipped?))).collect();
+    let shipped: Vec<(usize, f64)> = cell
+        .states
+        .iter()
+        .enumerate()
+        .filter_map(|(index, state)| Some((index, state.shipped?)))
+        .collect();
     let shipped_values: Vec<f64> = shipped.iter().map(|(_, value)| *value).collect();
-    let shipped_least = tied_least(&shipped_values, cell.vdd).into_iter().map(|position| cell.states[shipped[position].0].when.clone()).collect();
+    let shipped_least = tied_least(&shipped_values, cell.vdd)
+        .into_iter()
+        .map(|position| cell.states[shipped[position].0].when.clone())
+        .collect();
 
-    let subthreshold: Vec<Option<f64>> = cell.states.iter().map(|state| state.subthreshold).collect();
+    let subthreshold: Vec<Option<f64>> =
+        cell.states.iter().map(|state| state.subthreshold).collect();
     let least_subthreshold = if subthreshold.iter().all(Option::is_some) {
-        let values: Vec<f64> = subthreshold.iter().map(|value| value.unwrap_or(0.0)).collect();
+        let values: Vec<f64> = subthreshold
+            .iter()
+            .map(|value| value.unwrap_or(0.0))
+            .collect();
         let tied = tied_least(&values, cell.vdd);
-        Some(tied.iter().map(|&index| cell.states[index].when.clone()).collect::<Vec<_>>().join(", "))
+        Some(
+            tied.iter()
+                .map(|&index| cell.states[index].when.clone())
+                .collect::<Vec<_>>()
+                .join(", "),
+        )
     } else {
         None
     };
@@ -71,7 +103,10 @@ pub fn minimum_vector(cell: &CellAudit) -> Option<MinimumVector> {
         cell: cell.cell.clone(),
         all_zero: cell.states[all_zero].when.clone(),
         all_zero_watts: simulated[all_zero],
-        least: least.iter().map(|&index| cell.states[index].when.clone()).collect(),
+        least: least
+            .iter()
+            .map(|&index| cell.states[index].when.clone())
+            .collect(),
         least_watts,
         lower_than_all_zero: lower_than_all_zero(least_watts, simulated[all_zero], cell.vdd),
         shipped_least,
@@ -80,17 +115,33 @@ pub fn minimum_vector(cell: &CellAudit) -> Option<MinimumVector> {
 }
 
 pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
-    let Some(vector) = minimum_vector(cell) else { return Vec::new() };
+    let Some(vector) = minimum_vector(cell) else {
+        return Vec::new();
+    };
     if !vector.lower_than_all_zero {
         return Vec::new();
     }
     let first = &vector.least[0];
-    let state = cell.states.iter().find(|state| &state.when == first).expect("least state is a state of the cell");
+    let state = cell
+        .states
+        .iter()
+        .find(|state| &state.when == first)
+        .expect("least state is a state of the cell");
     let subthreshold = match &vector.least_subthreshold {
         Some(states) => format!("the least subthreshold part is at {states}"),
-        None => "the least subthreshold part is not available until the split of the current exists".to_string(),
+        None => {
+            "the least subthreshold part is not available until the split of the current exists"
+                .to_string()
+        }
     };
-    let tied = if vector.least.len() > 1 { format!(", tied within the states bound with {}", vector.least[1..].join(", ")) } else { String::new() };
+    let tied = if vector.least.len() > 1 {
+        format!(
+            ", tied within the states bound with {}",
+            vector.least[1..].join(", ")
+        )
+    } else {
+        String::new()
+    };
     vec![Finding {
         kind: Kind::MinimumVector,
         kit: audit.kit.clone(),

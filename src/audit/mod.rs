@@ -106,7 +106,11 @@ impl CellAudit {
     }
 
     pub fn nwell_ports(&self) -> Vec<&str> {
-        self.supplies.iter().filter(|supply| supply.role == SupplyRole::Nwell).map(|supply| supply.port.as_str()).collect()
+        self.supplies
+            .iter()
+            .filter(|supply| supply.role == SupplyRole::Nwell)
+            .map(|supply| supply.port.as_str())
+            .collect()
     }
 }
 
@@ -135,8 +139,16 @@ impl CornerAudit {
 
 /// When text of an input state, inputs in the cell's order (`A&!B`).
 pub fn state_text(order: &[String], inputs: &BTreeMap<String, bool>) -> String {
-    let terms: Vec<String> =
-        order.iter().map(|name| if inputs.get(name) == Some(&true) { name.clone() } else { format!("!{name}") }).collect();
+    let terms: Vec<String> = order
+        .iter()
+        .map(|name| {
+            if inputs.get(name) == Some(&true) {
+                name.clone()
+            } else {
+                format!("!{name}")
+            }
+        })
+        .collect();
     if terms.is_empty() {
         "1".to_string()
     } else {
@@ -150,11 +162,17 @@ pub fn results_file(results_dir: &Path, kit: &str, corner: &str) -> PathBuf {
 
 pub fn read_results(file: &Path) -> Result<(CornerResults, serde_json::Value)> {
     if !file.is_file() {
-        bail!("{}: no such file (acleak's results of the corner; run acleak characterise first)", file.display());
+        bail!(
+            "{}: no such file (acleak's results of the corner; run acleak characterise first)",
+            file.display()
+        );
     }
-    let text = std::fs::read_to_string(file).with_context(|| format!("{}: cannot read results", file.display()))?;
-    let results: CornerResults = serde_json::from_str(&text).map_err(|error| anyhow!("{}: garbled results: {error}", file.display()))?;
-    let raw: serde_json::Value = serde_json::from_str(&text).map_err(|error| anyhow!("{}: garbled results: {error}", file.display()))?;
+    let text = std::fs::read_to_string(file)
+        .with_context(|| format!("{}: cannot read results", file.display()))?;
+    let results: CornerResults = serde_json::from_str(&text)
+        .map_err(|error| anyhow!("{}: garbled results: {error}", file.display()))?;
+    let raw: serde_json::Value = serde_json::from_str(&text)
+        .map_err(|error| anyhow!("{}: garbled results: {error}", file.display()))?;
     Ok((results, raw))
 }
 
@@ -194,10 +212,24 @@ pub fn audit_library(
     let mut cells = Vec::new();
     for (index, result) in results.cells.iter().enumerate() {
         let view = shipped.cell(&result.cell).ok_or_else(|| {
-            anyhow!("{}: no cell {}, which {} holds", shipped.file.display(), result.cell, results_file.display())
+            anyhow!(
+                "{}: no cell {}, which {} holds",
+                shipped.file.display(),
+                result.cell,
+                results_file.display()
+            )
         })?;
-        let raw_states = raw.pointer(&format!("/cells/{index}/states")).and_then(|states| states.as_array());
-        cells.push(audit_cell(kit, shipped, view, result, raw_states, results_file)?);
+        let raw_states = raw
+            .pointer(&format!("/cells/{index}/states"))
+            .and_then(|states| states.as_array());
+        cells.push(audit_cell(
+            kit,
+            shipped,
+            view,
+            result,
+            raw_states,
+            results_file,
+        )?);
     }
 
     let mut audit = CornerAudit {
@@ -300,7 +332,10 @@ fn audit_cell(
 
     let mut states = Vec::new();
     for (index, (state, groups_here)) in result.states.iter().zip(holding).enumerate() {
-        let mut roots: Vec<usize> = groups_here.iter().map(|&group| groups[group].copy_of.unwrap_or(group)).collect();
+        let mut roots: Vec<usize> = groups_here
+            .iter()
+            .map(|&group| groups[group].copy_of.unwrap_or(group))
+            .collect();
         roots.sort_unstable();
         roots.dedup();
         let shipped_value = match roots.as_slice() {
@@ -309,12 +344,20 @@ fn audit_cell(
         };
         // a cell without inputs ships its one state as cell_leakage_power alone
         let shipped_value = match (shipped_value, view.cell_leakage_power) {
-            (None, Some(value)) if result.inputs.is_empty() && groups.is_empty() => Some(value * unit),
+            (None, Some(value)) if result.inputs.is_empty() && groups.is_empty() => {
+                Some(value * unit)
+            }
             (value, _) => value,
         };
-        let subthreshold = raw_states.and_then(|states| states.get(index)).and_then(subthreshold_of);
+        let subthreshold = raw_states
+            .and_then(|states| states.get(index))
+            .and_then(subthreshold_of);
         states.push(StateAudit {
-            when: if state.when.is_empty() { "(no input)".to_string() } else { state.when.clone() },
+            when: if state.when.is_empty() {
+                "(no input)".to_string()
+            } else {
+                state.when.clone()
+            },
             inputs: state.inputs.clone(),
             simulated: state.power,
             groups: groups_here,
@@ -342,14 +385,21 @@ fn audit_cell(
 /// The split of the current is a later part. Its subthreshold power is read when a state
 /// carries it, as `subthreshold` or `split.subthreshold` in watts.
 fn subthreshold_of(state: &serde_json::Value) -> Option<f64> {
-    state.get("subthreshold").or_else(|| state.pointer("/split/subthreshold")).and_then(|value| value.as_f64())
+    state
+        .get("subthreshold")
+        .or_else(|| state.pointer("/split/subthreshold"))
+        .and_then(|value| value.as_f64())
 }
 
 /// Every input combination once, or the results file is named with the state it lacks.
 fn complete_states(result: &CellResult, results_file: &Path) -> Result<()> {
     let count = result.inputs.len();
     if count > 20 {
-        bail!("{}: {} has {count} inputs, too many to audit state by state", results_file.display(), result.cell);
+        bail!(
+            "{}: {} has {count} inputs, too many to audit state by state",
+            results_file.display(),
+            result.cell
+        );
     }
     let mut seen = vec![false; 1 << count];
     for state in &result.states {
@@ -358,16 +408,30 @@ fn complete_states(result: &CellResult, results_file: &Path) -> Result<()> {
             match state.inputs.get(name) {
                 Some(true) => row |= 1 << bit,
                 Some(false) => {}
-                None => bail!("{}: {} state `{}` gives no level for input {name}", results_file.display(), result.cell, state.when),
+                None => bail!(
+                    "{}: {} state `{}` gives no level for input {name}",
+                    results_file.display(),
+                    result.cell,
+                    state.when
+                ),
             }
         }
         if std::mem::replace(&mut seen[row], true) {
-            bail!("{}: {} holds state `{}` twice", results_file.display(), result.cell, state.when);
+            bail!(
+                "{}: {} holds state `{}` twice",
+                results_file.display(),
+                result.cell,
+                state.when
+            );
         }
     }
     if let Some(row) = seen.iter().position(|present| !present) {
-        let inputs: BTreeMap<String, bool> =
-            result.inputs.iter().enumerate().map(|(bit, name)| (name.clone(), row >> bit & 1 == 1)).collect();
+        let inputs: BTreeMap<String, bool> = result
+            .inputs
+            .iter()
+            .enumerate()
+            .map(|(bit, name)| (name.clone(), row >> bit & 1 == 1))
+            .collect();
         bail!(
             "{}: {} lacks state `{}` ({} of {} states present)",
             results_file.display(),
@@ -400,17 +464,35 @@ pub struct AuditArgs {
 /// Audit the corners asked for, write each corner's report, each kit's histogram over its
 /// written corners and the report of both kits. Returns the files written.
 pub fn main(root: &Path, args: &AuditArgs) -> Result<Vec<PathBuf>> {
-    let kit_names = if args.kits.is_empty() { vec!["sky130hd".to_string(), "sg13g2".to_string()] } else { args.kits.clone() };
-    let results_dir = args.results.clone().unwrap_or_else(|| root.join("build/results"));
-    let report_dir = args.report.clone().unwrap_or_else(|| root.join("build/report"));
+    let kit_names = if args.kits.is_empty() {
+        vec!["sky130hd".to_string(), "sg13g2".to_string()]
+    } else {
+        args.kits.clone()
+    };
+    let results_dir = args
+        .results
+        .clone()
+        .unwrap_or_else(|| root.join("build/results"));
+    let report_dir = args
+        .report
+        .clone()
+        .unwrap_or_else(|| root.join("build/report"));
 
     let mut kits = Vec::new();
     for name in &kit_names {
         let kit = Kit::by_name(root, name)?;
-        let corners = if args.corners.is_empty() { kit.sample_corners.clone() } else { args.corners.clone() };
+        let corners = if args.corners.is_empty() {
+            kit.sample_corners.clone()
+        } else {
+            args.corners.clone()
+        };
         let mut audits = Vec::new();
         for corner in &corners {
-            audits.push(audit_corner(&kit, corner, &results_file(&results_dir, &kit.name, corner))?);
+            audits.push(audit_corner(
+                &kit,
+                corner,
+                &results_file(&results_dir, &kit.name, corner),
+            )?);
         }
         kits.push((kit, audits));
     }
@@ -423,7 +505,9 @@ pub fn after_characterise(root: &Path, kit: &Kit, corner: &str) -> Result<Vec<Pa
     let results_dir = root.join("build/results");
     let mut names: Vec<String> = ["sky130hd", "sg13g2"]
         .iter()
-        .filter(|name| **name == kit.name || root.join("kits").join(format!("{name}.toml")).is_file())
+        .filter(|name| {
+            **name == kit.name || root.join("kits").join(format!("{name}.toml")).is_file()
+        })
         .map(|name| name.to_string())
         .collect();
     if !names.contains(&kit.name) {
@@ -432,7 +516,11 @@ pub fn after_characterise(root: &Path, kit: &Kit, corner: &str) -> Result<Vec<Pa
 
     let mut kits = Vec::new();
     for name in names {
-        let this = if name == kit.name { kit.clone() } else { Kit::by_name(root, &name)? };
+        let this = if name == kit.name {
+            kit.clone()
+        } else {
+            Kit::by_name(root, &name)?
+        };
         let mut corners = this.sample_corners.clone();
         if this.name == kit.name && !corners.iter().any(|known| known == corner) {
             corners.push(corner.to_string());

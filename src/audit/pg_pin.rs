@@ -9,7 +9,10 @@ fn is_power(pg_type: &str) -> bool {
 }
 
 fn is_supply(pg_type: &str) -> bool {
-    matches!(pg_type, "primary_power" | "primary_ground" | "backup_power" | "backup_ground")
+    matches!(
+        pg_type,
+        "primary_power" | "primary_ground" | "backup_power" | "backup_ground"
+    )
 }
 
 /// What is wrong with a group's `related_pg_pin`, if anything.
@@ -17,11 +20,18 @@ pub fn problem(cell: &CellAudit, related: Option<&str>) -> Option<String> {
     match related {
         Some(name) => match cell.pg_pins.iter().find(|pin| pin.name == name) {
             None => Some(format!("names {name}, which is no pg_pin of the cell")),
-            Some(pin) if !is_supply(&pin.pg_type) => Some(format!("names {name}, a {} pin, not a power or ground pin", pin.pg_type)),
+            Some(pin) if !is_supply(&pin.pg_type) => Some(format!(
+                "names {name}, a {} pin, not a power or ground pin",
+                pin.pg_type
+            )),
             Some(_) => None,
         },
         None => {
-            let powers = cell.pg_pins.iter().filter(|pin| is_power(&pin.pg_type)).count();
+            let powers = cell
+                .pg_pins
+                .iter()
+                .filter(|pin| is_power(&pin.pg_type))
+                .count();
             (powers >= 2).then(|| format!("is left out, and the cell has {powers} power pins"))
         }
     }
@@ -65,21 +75,40 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         return found;
     }
 
-    let primary = cell.pg_pins.iter().find(|pin| pin.pg_type == "primary_power").or_else(|| cell.pg_pins.iter().find(|pin| is_power(&pin.pg_type)));
+    let primary = cell
+        .pg_pins
+        .iter()
+        .find(|pin| pin.pg_type == "primary_power")
+        .or_else(|| cell.pg_pins.iter().find(|pin| is_power(&pin.pg_type)));
     for group in &cell.groups {
-        let Some(problem) = problem(cell, group.related_pg_pin.as_deref()) else { continue };
+        let Some(problem) = problem(cell, group.related_pg_pin.as_deref()) else {
+            continue;
+        };
         let simulated = if group.states.is_empty() {
             None
         } else {
-            Some(group.states.iter().map(|&index| cell.states[index].simulated).sum::<f64>() / group.states.len() as f64)
+            Some(
+                group
+                    .states
+                    .iter()
+                    .map(|&index| cell.states[index].simulated)
+                    .sum::<f64>()
+                    / group.states.len() as f64,
+            )
         };
         let mut finding = base(Kind::RelatedPgPin, group.when.clone());
         finding.shipped = Some(group.watts);
         finding.simulated = simulated;
         finding.error_pct = simulated.and_then(|simulated| error_pct(group.watts, simulated));
         finding.change = match primary {
-            Some(pin) => format!("set `related_pg_pin` of the group at line {} to {}", group.line, pin.name),
-            None => format!("add a primary_power pg_pin and name it in the group at line {}", group.line),
+            Some(pin) => format!(
+                "set `related_pg_pin` of the group at line {} to {}",
+                group.line, pin.name
+            ),
+            None => format!(
+                "add a primary_power pg_pin and name it in the group at line {}",
+                group.line
+            ),
         };
         finding.detail = format!("related_pg_pin {problem}");
         finding.cost = group.watts.abs() * group.states.len() as f64 * share;

@@ -69,7 +69,11 @@ fn optional_power(value: Option<f64>) -> String {
     value.map(power).unwrap_or_default()
 }
 
-pub fn write_corner(report_dir: &Path, audit: &CornerAudit, comparisons: &[Comparison]) -> Result<Vec<PathBuf>> {
+pub fn write_corner(
+    report_dir: &Path,
+    audit: &CornerAudit,
+    comparisons: &[Comparison],
+) -> Result<Vec<PathBuf>> {
     let folder = report_dir.join(&audit.kit).join(&audit.corner);
     let errors = audit.errors();
     let vectors: Vec<MinimumVector> = audit.cells.iter().filter_map(minimum_vector).collect();
@@ -91,9 +95,19 @@ pub fn write_corner(report_dir: &Path, audit: &CornerAudit, comparisons: &[Compa
     let markdown = corner_markdown(audit, &errors, &vectors, comparisons);
     let files = [
         (folder.join("audit.md"), markdown),
-        (folder.join("audit.json"), serde_json::to_string_pretty(&json)?),
-        (folder.join("histogram.txt"), histogram::text(&title, &errors)),
-        (folder.join("histogram.svg"), histogram::svg(&title, &errors).map_err(|error| anyhow!("{}: {error}", folder.join("histogram.svg").display()))?),
+        (
+            folder.join("audit.json"),
+            serde_json::to_string_pretty(&json)?,
+        ),
+        (
+            folder.join("histogram.txt"),
+            histogram::text(&title, &errors),
+        ),
+        (
+            folder.join("histogram.svg"),
+            histogram::svg(&title, &errors)
+                .map_err(|error| anyhow!("{}: {error}", folder.join("histogram.svg").display()))?,
+        ),
     ];
     let mut written = Vec::new();
     for (path, text) in files {
@@ -103,7 +117,12 @@ pub fn write_corner(report_dir: &Path, audit: &CornerAudit, comparisons: &[Compa
     Ok(written)
 }
 
-fn corner_markdown(audit: &CornerAudit, errors: &Errors, vectors: &[MinimumVector], comparisons: &[Comparison]) -> String {
+fn corner_markdown(
+    audit: &CornerAudit,
+    errors: &Errors,
+    vectors: &[MinimumVector],
+    comparisons: &[Comparison],
+) -> String {
     let states: usize = audit.cells.iter().map(|cell| cell.states.len()).sum();
     let mut out = String::new();
     let _ = writeln!(out, "# Audit of {} {}\n", audit.kit, audit.corner);
@@ -117,10 +136,18 @@ fn corner_markdown(audit: &CornerAudit, errors: &Errors, vectors: &[MinimumVecto
         audit.temperature,
         audit.voltage
     );
-    let mut bounds: Vec<String> = audit.cells.iter().map(|cell| format!("{} % for {} cells", cell.bound_pct, cell.class.label())).collect();
+    let mut bounds: Vec<String> = audit
+        .cells
+        .iter()
+        .map(|cell| format!("{} % for {} cells", cell.bound_pct, cell.class.label()))
+        .collect();
     bounds.sort();
     bounds.dedup();
-    let _ = writeln!(out, "The error is (shipped minus simulated) divided by simulated, and the class bound is {}.", bounds.join(" and "));
+    let _ = writeln!(
+        out,
+        "The error is (shipped minus simulated) divided by simulated, and the class bound is {}.",
+        bounds.join(" and ")
+    );
     if !audit.writes_library {
         let _ = writeln!(
             out,
@@ -134,7 +161,10 @@ fn corner_markdown(audit: &CornerAudit, errors: &Errors, vectors: &[MinimumVecto
         "{} findings, most costly first. The cost is the leakage a finding misstates times the share of the cell's states it concerns.\n",
         audit.findings.len()
     );
-    let _ = writeln!(out, "| # | Finding | Cell | State | Shipped | Simulated | Error | Change | Note | Cost |");
+    let _ = writeln!(
+        out,
+        "| # | Finding | Cell | State | Shipped | Simulated | Error | Change | Note | Cost |"
+    );
     let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
     for (index, finding) in audit.findings.iter().enumerate() {
         let _ = writeln!(
@@ -160,12 +190,19 @@ fn corner_markdown(audit: &CornerAudit, errors: &Errors, vectors: &[MinimumVecto
     }
 
     let _ = writeln!(out, "\n## Error of the shipped states\n");
-    let _ = writeln!(out, "The histogram is in `histogram.txt` and `histogram.svg` beside this file.\n");
+    let _ = writeln!(
+        out,
+        "The histogram is in `histogram.txt` and `histogram.svg` beside this file.\n"
+    );
     let _ = writeln!(out, "| Bin (%) | States |\n|---|---|");
     for (index, count) in histogram::counts(&errors.errors_pct).iter().enumerate() {
         let _ = writeln!(out, "| {} | {count} |", histogram::bin_label(index));
     }
-    let _ = writeln!(out, "\n{}", histogram::summary(errors).replace('\n', ".\n\n"));
+    let _ = writeln!(
+        out,
+        "\n{}",
+        histogram::summary(errors).replace('\n', ".\n\n")
+    );
 
     let _ = writeln!(out, "\n## Minimum vectors\n");
     let _ = writeln!(
@@ -182,14 +219,25 @@ fn corner_markdown(audit: &CornerAudit, errors: &Errors, vectors: &[MinimumVecto
             power(vector.all_zero_watts),
             vector.least.join(", "),
             power(vector.least_watts),
-            if vector.lower_than_all_zero { "yes" } else { "no" },
+            if vector.lower_than_all_zero {
+                "yes"
+            } else {
+                "no"
+            },
             vector.shipped_least.join(", "),
-            vector.least_subthreshold.clone().unwrap_or_else(|| "not available until the split exists".to_string())
+            vector
+                .least_subthreshold
+                .clone()
+                .unwrap_or_else(|| "not available until the split exists".to_string())
         );
     }
 
     for comparison in comparisons {
-        let _ = writeln!(out, "\n## Growth with temperature from {}\n", comparison.cold_corner);
+        let _ = writeln!(
+            out,
+            "\n## Growth with temperature from {}\n",
+            comparison.cold_corner
+        );
         let _ = writeln!(out, "{}\n", verdict(comparison));
         let _ = writeln!(
             out,
@@ -197,7 +245,11 @@ fn corner_markdown(audit: &CornerAudit, errors: &Errors, vectors: &[MinimumVecto
         );
         let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
         for row in &comparison.rows {
-            let amps = |value: Option<f64>| value.map(|value| power(value).replace('W', "A")).unwrap_or_default();
+            let amps = |value: Option<f64>| {
+                value
+                    .map(|value| power(value).replace('W', "A"))
+                    .unwrap_or_default()
+            };
             let _ = writeln!(
                 out,
                 "| {} | {} | {} | {} | {:.3} | {} | {} | {:.3} | {} | {} |",
@@ -225,10 +277,25 @@ pub fn write_kit(report_dir: &Path, kit: &Kit, audits: &[CornerAudit]) -> Result
         errors.extend(&audit.errors());
     }
     let corners: Vec<&str> = written.iter().map(|audit| audit.corner.as_str()).collect();
-    let title = format!("{} over {}", kit.name, if corners.is_empty() { "no written corner".to_string() } else { corners.join(", ") });
+    let title = format!(
+        "{} over {}",
+        kit.name,
+        if corners.is_empty() {
+            "no written corner".to_string()
+        } else {
+            corners.join(", ")
+        }
+    );
     let folder = report_dir.join(&kit.name);
-    let svg = histogram::svg(&title, &errors).map_err(|error| anyhow!("{}: {error}", folder.join("histogram.svg").display()))?;
-    let files = [(folder.join("histogram.txt"), histogram::text(&title, &errors)), (folder.join("histogram.svg"), svg)];
+    let svg = histogram::svg(&title, &errors)
+        .map_err(|error| anyhow!("{}: {error}", folder.join("histogram.svg").display()))?;
+    let files = [
+        (
+            folder.join("histogram.txt"),
+            histogram::text(&title, &errors),
+        ),
+        (folder.join("histogram.svg"), svg),
+    ];
     let mut paths = Vec::new();
     for (path, text) in files {
         write_atomic(&path, &text)?;
@@ -240,10 +307,17 @@ pub fn write_kit(report_dir: &Path, kit: &Kit, audits: &[CornerAudit]) -> Result
 /// Cell function from a short name: the drive suffix goes (`nand3_1` is nand3).
 pub fn function_of(short: &str) -> &str {
     match short.rsplit_once('_') {
-        Some((function, drive)) if !drive.is_empty() && drive.chars().all(|c| c.is_ascii_digit()) => function,
+        Some((function, drive))
+            if !drive.is_empty() && drive.chars().all(|c| c.is_ascii_digit()) =>
+        {
+            function
+        }
         _ => short,
     }
 }
+
+/// Per cell function: its cells, their errors and their findings.
+type FunctionTable = BTreeMap<String, (Vec<String>, Errors, usize)>;
 
 const FIRST_FUNCTIONS: [&str; 5] = ["nand3", "a221oi", "inv", "nand2", "nor2"];
 
@@ -256,14 +330,26 @@ pub fn write_summary(report_dir: &Path, kits: &[(Kit, Vec<CornerAudit>)]) -> Res
     );
 
     // findings by kind
-    let columns: Vec<(&Kit, &CornerAudit)> = kits.iter().flat_map(|(kit, audits)| audits.iter().map(move |audit| (kit, audit))).collect();
+    let columns: Vec<(&Kit, &CornerAudit)> = kits
+        .iter()
+        .flat_map(|(kit, audits)| audits.iter().map(move |audit| (kit, audit)))
+        .collect();
     let _ = writeln!(out, "## Findings by kind\n");
-    let header: Vec<String> = columns.iter().map(|(kit, audit)| format!("{} {}", kit.name, audit.corner)).collect();
+    let header: Vec<String> = columns
+        .iter()
+        .map(|(kit, audit)| format!("{} {}", kit.name, audit.corner))
+        .collect();
     let _ = writeln!(out, "| Finding | {} |", header.join(" | "));
     let _ = writeln!(out, "|---|{}", "---|".repeat(columns.len()));
-    let corner_counts: Vec<BTreeMap<Kind, usize>> = columns.iter().map(|(_, audit)| counts(&audit.findings)).collect();
+    let corner_counts: Vec<BTreeMap<Kind, usize>> = columns
+        .iter()
+        .map(|(_, audit)| counts(&audit.findings))
+        .collect();
     for kind in Kind::ALL {
-        let cells: Vec<String> = corner_counts.iter().map(|counts| counts[&kind].to_string()).collect();
+        let cells: Vec<String> = corner_counts
+            .iter()
+            .map(|counts| counts[&kind].to_string())
+            .collect();
         let _ = writeln!(out, "| {} | {} |", kind.label(), cells.join(" | "));
     }
 
@@ -273,11 +359,28 @@ pub fn write_summary(report_dir: &Path, kits: &[(Kit, Vec<CornerAudit>)]) -> Res
     for (kit, audits) in kits {
         for audit in audits {
             let errors = audit.errors();
-            let library = if audit.writes_library { "" } else { " (no library)" };
-            let _ = writeln!(out, "| {} | {}{library} | {} | {} | {} | {} |", kit.name, audit.corner, errors.cells.len(), errors.errors_pct.len(), median_text(&errors), errors.zero_states.len());
+            let library = if audit.writes_library {
+                ""
+            } else {
+                " (no library)"
+            };
+            let _ = writeln!(
+                out,
+                "| {} | {}{library} | {} | {} | {} | {} |",
+                kit.name,
+                audit.corner,
+                errors.cells.len(),
+                errors.errors_pct.len(),
+                median_text(&errors),
+                errors.zero_states.len()
+            );
         }
         let mut errors = Errors::default();
-        let written: Vec<&str> = audits.iter().filter(|audit| audit.writes_library).map(|audit| audit.corner.as_str()).collect();
+        let written: Vec<&str> = audits
+            .iter()
+            .filter(|audit| audit.writes_library)
+            .map(|audit| audit.corner.as_str())
+            .collect();
         for audit in audits.iter().filter(|audit| audit.writes_library) {
             errors.extend(&audit.errors());
         }
@@ -297,13 +400,15 @@ pub fn write_summary(report_dir: &Path, kits: &[(Kit, Vec<CornerAudit>)]) -> Res
     let _ = writeln!(out, "\n## Kits side by side\n");
     let _ = writeln!(out, "Each kit's cells of one function over its written corners: the states scored, the median error magnitude and the findings.\n");
     let mut functions: Vec<String> = Vec::new();
-    let mut per_kit: Vec<BTreeMap<String, (Vec<String>, Errors, usize)>> = Vec::new();
+    let mut per_kit: Vec<FunctionTable> = Vec::new();
     for (_, audits) in kits {
-        let mut table: BTreeMap<String, (Vec<String>, Errors, usize)> = BTreeMap::new();
+        let mut table: FunctionTable = BTreeMap::new();
         for audit in audits.iter().filter(|audit| audit.writes_library) {
             for cell in &audit.cells {
                 let function = function_of(&cell.short).to_string();
-                let entry = table.entry(function.clone()).or_insert_with(|| (Vec::new(), Errors::default(), 0));
+                let entry = table
+                    .entry(function.clone())
+                    .or_insert_with(|| (Vec::new(), Errors::default(), 0));
                 if !entry.0.contains(&cell.short) {
                     entry.0.push(cell.short.clone());
                 }
@@ -316,7 +421,11 @@ pub fn write_summary(report_dir: &Path, kits: &[(Kit, Vec<CornerAudit>)]) -> Res
                         None => entry.1.zero_states.push(state.when.clone()),
                     }
                 }
-                entry.2 += audit.findings.iter().filter(|finding| finding.cell == cell.cell).count();
+                entry.2 += audit
+                    .findings
+                    .iter()
+                    .filter(|finding| finding.cell == cell.cell)
+                    .count();
                 if !functions.contains(&function) {
                     functions.push(function);
                 }
@@ -324,8 +433,24 @@ pub fn write_summary(report_dir: &Path, kits: &[(Kit, Vec<CornerAudit>)]) -> Res
         }
         per_kit.push(table);
     }
-    functions.sort_by_key(|function| (FIRST_FUNCTIONS.iter().position(|first| first == function).unwrap_or(FIRST_FUNCTIONS.len()), function.clone()));
-    let names: Vec<String> = kits.iter().map(|(kit, _)| format!("{0} cells | {0} states | {0} median | {0} findings", kit.name)).collect();
+    functions.sort_by_key(|function| {
+        (
+            FIRST_FUNCTIONS
+                .iter()
+                .position(|first| first == function)
+                .unwrap_or(FIRST_FUNCTIONS.len()),
+            function.clone(),
+        )
+    });
+    let names: Vec<String> = kits
+        .iter()
+        .map(|(kit, _)| {
+            format!(
+                "{0} cells | {0} states | {0} median | {0} findings",
+                kit.name
+            )
+        })
+        .collect();
     let _ = writeln!(out, "| Function | {} |", names.join(" | "));
     let _ = writeln!(out, "|---|{}", "---|".repeat(4 * kits.len()));
     for function in &functions {
@@ -338,7 +463,12 @@ pub fn write_summary(report_dir: &Path, kits: &[(Kit, Vec<CornerAudit>)]) -> Res
                     row.push(median_text(errors));
                     row.push(findings.to_string());
                 }
-                None => row.extend(["none".to_string(), String::new(), String::new(), String::new()]),
+                None => row.extend([
+                    "none".to_string(),
+                    String::new(),
+                    String::new(),
+                    String::new(),
+                ]),
             }
         }
         let _ = writeln!(out, "| {} |", row.join(" | "));
@@ -350,7 +480,10 @@ pub fn write_summary(report_dir: &Path, kits: &[(Kit, Vec<CornerAudit>)]) -> Res
 }
 
 fn median_text(errors: &Errors) -> String {
-    errors.median().map(|median| format!("{median:.1} %")).unwrap_or_default()
+    errors
+        .median()
+        .map(|median| format!("{median:.1} %"))
+        .unwrap_or_default()
 }
 
 #[cfg(test)]

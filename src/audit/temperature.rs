@@ -48,8 +48,14 @@ fn nwell(cell: &CellAudit, state: &StateAudit) -> Option<(f64, f64)> {
     if ports.is_empty() {
         return None;
     }
-    let current = ports.iter().map(|port| state.currents.get(*port).copied().unwrap_or(0.0)).sum::<f64>();
-    let power = ports.iter().map(|port| cell.source_power(state, port)).sum::<f64>();
+    let current = ports
+        .iter()
+        .map(|port| state.currents.get(*port).copied().unwrap_or(0.0))
+        .sum::<f64>();
+    let power = ports
+        .iter()
+        .map(|port| cell.source_power(state, port))
+        .sum::<f64>();
     Some((current, power))
 }
 
@@ -68,7 +74,11 @@ fn median(mut values: Vec<f64>) -> Option<f64> {
 pub fn comparisons(hot: &CornerAudit, audits: &[CornerAudit]) -> Vec<Comparison> {
     audits
         .iter()
-        .filter(|cold| cold.section == hot.section && (cold.voltage - hot.voltage).abs() < 1e-9 && cold.temperature < hot.temperature)
+        .filter(|cold| {
+            cold.section == hot.section
+                && (cold.voltage - hot.voltage).abs() < 1e-9
+                && cold.temperature < hot.temperature
+        })
         .map(|cold| compare(cold, hot))
         .collect()
 }
@@ -76,17 +86,30 @@ pub fn comparisons(hot: &CornerAudit, audits: &[CornerAudit]) -> Vec<Comparison>
 pub fn compare(cold: &CornerAudit, hot: &CornerAudit) -> Comparison {
     let mut rows = Vec::new();
     for hot_cell in &hot.cells {
-        let Some(cold_cell) = cold.cells.iter().find(|cell| cell.cell == hot_cell.cell) else { continue };
+        let Some(cold_cell) = cold.cells.iter().find(|cell| cell.cell == hot_cell.cell) else {
+            continue;
+        };
         for hot_state in &hot_cell.states {
-            let Some(cold_state) = cold_cell.states.iter().find(|state| state.inputs == hot_state.inputs) else { continue };
-            let (Some(shipped_cold), Some(shipped_hot)) = (cold_state.shipped, hot_state.shipped) else { continue };
+            let Some(cold_state) = cold_cell
+                .states
+                .iter()
+                .find(|state| state.inputs == hot_state.inputs)
+            else {
+                continue;
+            };
+            let (Some(shipped_cold), Some(shipped_hot)) = (cold_state.shipped, hot_state.shipped)
+            else {
+                continue;
+            };
             if cold_state.simulated == 0.0 || shipped_cold == 0.0 {
                 continue;
             }
             let well_cold = nwell(cold_cell, cold_state);
             let well_hot = nwell(hot_cell, hot_state);
             let outside_nwell_growth = match (well_cold, well_hot) {
-                (Some((_, cold_power)), Some((_, hot_power))) if cold_state.simulated - cold_power > 0.0 => {
+                (Some((_, cold_power)), Some((_, hot_power)))
+                    if cold_state.simulated - cold_power > 0.0 =>
+                {
                     Some((hot_state.simulated - hot_power) / (cold_state.simulated - cold_power))
                 }
                 _ => None,
@@ -106,7 +129,10 @@ pub fn compare(cold: &CornerAudit, hot: &CornerAudit) -> Comparison {
             });
         }
     }
-    let led = |row: &GrowthRow| row.nwell_cold.is_some_and(|current| current * hot.voltage > 0.5 * row.simulated_cold);
+    let led = |row: &GrowthRow| {
+        row.nwell_cold
+            .is_some_and(|current| current * hot.voltage > 0.5 * row.simulated_cold)
+    };
     let all: Vec<&GrowthRow> = rows.iter().collect();
     let nwell_led: Vec<&GrowthRow> = rows.iter().filter(|row| led(row)).collect();
     let others: Vec<&GrowthRow> = rows.iter().filter(|row| !led(row)).collect();
@@ -126,18 +152,33 @@ fn growth(rows: &[&GrowthRow]) -> Growth {
         states: rows.len(),
         table: median(rows.iter().map(|row| row.table_growth).collect()),
         model: median(rows.iter().map(|row| row.model_growth).collect()),
-        outside_nwell: median(rows.iter().filter_map(|row| row.outside_nwell_growth).collect()),
-        nwell_current: median(rows.iter().filter_map(|row| Some(row.nwell_hot? / row.nwell_cold?)).collect()),
+        outside_nwell: median(
+            rows.iter()
+                .filter_map(|row| row.outside_nwell_growth)
+                .collect(),
+        ),
+        nwell_current: median(
+            rows.iter()
+                .filter_map(|row| Some(row.nwell_hot? / row.nwell_cold?))
+                .collect(),
+        ),
     }
 }
 
 fn times(value: Option<f64>) -> String {
-    value.map(|value| super::findings::significant(value, 3)).unwrap_or_default()
+    value
+        .map(|value| super::findings::significant(value, 3))
+        .unwrap_or_default()
 }
 
 /// Where the gap between the tables and the models lies, in a few sentences.
 pub fn verdict(comparison: &Comparison) -> String {
-    let Growth { states, table, model, .. } = comparison.all;
+    let Growth {
+        states,
+        table,
+        model,
+        ..
+    } = comparison.all;
     if states == 0 {
         return "No state is in both corners, so nothing was compared.".to_string();
     }
@@ -164,7 +205,12 @@ pub fn verdict(comparison: &Comparison) -> String {
         times(led.nwell_current)
     ));
     if others.states > 0 {
-        text.push_str(&format!(" In the other {} states the tables grow {} times and the models {}.", others.states, times(others.table), times(others.model)));
+        text.push_str(&format!(
+            " In the other {} states the tables grow {} times and the models {}.",
+            others.states,
+            times(others.table),
+            times(others.model)
+        ));
     }
     text.push_str(
         " The gap therefore lies in the temperature dependence of the n-well current. These runs cannot tell whether the tables or the models' well terms are wrong there.",

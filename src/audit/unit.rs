@@ -30,15 +30,23 @@ pub fn shared_power(pairs: &[(f64, f64)], bound_pct: f64) -> Option<i32> {
         return None;
     }
     let scale = 1000f64.powi(power);
-    let explained = pairs.iter().filter(|(_, simulated)| *simulated != 0.0).all(|(shipped, simulated)| {
-        let error = (shipped / scale - simulated) / simulated * 100.0;
-        !past_bound(error, bound_pct)
-    });
+    let explained =
+        pairs
+            .iter()
+            .filter(|(_, simulated)| *simulated != 0.0)
+            .all(|(shipped, simulated)| {
+                let error = (shipped / scale - simulated) / simulated * 100.0;
+                !past_bound(error, bound_pct)
+            });
     explained.then_some(power)
 }
 
 fn pairs(cell: &CellAudit) -> Vec<(f64, f64)> {
-    cell.states.iter().filter_map(|state| Some((state.shipped?, state.simulated))).filter(|(_, simulated)| *simulated != 0.0).collect()
+    cell.states
+        .iter()
+        .filter_map(|state| Some((state.shipped?, state.simulated)))
+        .filter(|(_, simulated)| *simulated != 0.0)
+        .collect()
 }
 
 /// Unit text for a power in watts (`1pW`, `100nW`).
@@ -62,12 +70,21 @@ pub fn findings(audit: &CornerAudit) -> UnitFindings {
     }
     let cost = |cell: &CellAudit| {
         let states = cell.states.len().max(1) as f64;
-        pairs(cell).iter().map(|(shipped, simulated)| (shipped - simulated).abs()).sum::<f64>() / states
+        pairs(cell)
+            .iter()
+            .map(|(shipped, simulated)| (shipped - simulated).abs())
+            .sum::<f64>()
+            / states
     };
-    let mut result = UnitFindings { findings: Vec::new(), cells: scaled.iter().map(|(cell, _)| cell.cell.clone()).collect() };
+    let mut result = UnitFindings {
+        findings: Vec::new(),
+        cells: scaled.iter().map(|(cell, _)| cell.cell.clone()).collect(),
+    };
 
     // one factor over every cell of the library points at the header
-    let library_wide = measured > 0 && scaled.len() == measured && scaled.iter().all(|(_, power)| *power == scaled[0].1);
+    let library_wide = measured > 0
+        && scaled.len() == measured
+        && scaled.iter().all(|(_, power)| *power == scaled[0].1);
     if library_wide {
         let power = scaled[0].1;
         let factor = 1000f64.powi(power);
@@ -92,7 +109,8 @@ pub fn findings(audit: &CornerAudit) -> UnitFindings {
         let factor = 1000f64.powi(power);
         let pairs = pairs(cell);
         let shipped = pairs.iter().map(|(shipped, _)| shipped).sum::<f64>() / pairs.len() as f64;
-        let simulated = pairs.iter().map(|(_, simulated)| simulated).sum::<f64>() / pairs.len() as f64;
+        let simulated =
+            pairs.iter().map(|(_, simulated)| simulated).sum::<f64>() / pairs.len() as f64;
         result.findings.push(Finding {
             kind: Kind::UnitMismatch,
             kit: audit.kit.clone(),
@@ -102,8 +120,15 @@ pub fn findings(audit: &CornerAudit) -> UnitFindings {
             shipped: Some(shipped),
             simulated: Some(simulated),
             error_pct: super::findings::error_pct(shipped, simulated),
-            change: format!("divide every leakage value of the cell and its `cell_leakage_power` by {}", significant(factor, 3)),
-            detail: format!("the states agree within {} % once divided by {}", cell.bound_pct, significant(factor, 3)),
+            change: format!(
+                "divide every leakage value of the cell and its `cell_leakage_power` by {}",
+                significant(factor, 3)
+            ),
+            detail: format!(
+                "the states agree within {} % once divided by {}",
+                cell.bound_pct,
+                significant(factor, 3)
+            ),
             cost: cost(cell),
         });
     }
@@ -118,7 +143,10 @@ mod tests {
     fn exact_thousand_is_a_unit() {
         let pairs = [(38.7e-9, 38.7e-12), (0.92e-9, 0.92e-12), (7.1e-9, 7.0e-12)];
         assert_eq!(shared_power(&pairs, 50.0), Some(1));
-        let down: Vec<(f64, f64)> = pairs.iter().map(|(shipped, simulated)| (simulated / 1e3, *simulated)).collect();
+        let down: Vec<(f64, f64)> = pairs
+            .iter()
+            .map(|(_, simulated)| (simulated / 1e3, *simulated))
+            .collect();
         assert_eq!(shared_power(&down, 50.0), Some(-1));
     }
 
@@ -131,7 +159,12 @@ mod tests {
 
     #[test]
     fn factors_just_inside_and_outside_the_bound() {
-        for (factor, expected) in [(1499.0, Some(1)), (1501.0, None), (501.0, Some(1)), (499.0, None)] {
+        for (factor, expected) in [
+            (1499.0, Some(1)),
+            (1501.0, None),
+            (501.0, Some(1)),
+            (499.0, None),
+        ] {
             let pairs = [(1e-12 * factor, 1e-12), (2e-12 * 1000.0, 2e-12)];
             assert_eq!(shared_power(&pairs, 50.0), expected, "factor {factor}");
         }
@@ -139,7 +172,10 @@ mod tests {
 
     #[test]
     fn table_within_bound_is_no_unit() {
-        assert_eq!(shared_power(&[(1.2e-12, 1e-12), (0.8e-12, 1e-12)], 50.0), None);
+        assert_eq!(
+            shared_power(&[(1.2e-12, 1e-12), (0.8e-12, 1e-12)], 50.0),
+            None
+        );
     }
 
     #[test]

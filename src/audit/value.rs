@@ -12,7 +12,9 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     let share = 1.0 / cell.states.len().max(1) as f64;
     let mut found = Vec::new();
     for state in &cell.states {
-        let (Some(shipped), Some(error)) = (state.shipped, cell.error_pct(state)) else { continue };
+        let (Some(shipped), Some(error)) = (state.shipped, cell.error_pct(state)) else {
+            continue;
+        };
         if !past_bound(error, cell.bound_pct) {
             continue;
         }
@@ -22,7 +24,11 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         let group = cell.groups[group].copy_of.unwrap_or(group);
         let group = &cell.groups[group];
         let change = if group.states.len() == 1 {
-            format!("replace the value of `{}` by {}", group.when, library_value(state.simulated, audit.unit_watts))
+            format!(
+                "replace the value of `{}` by {}",
+                group.when,
+                library_value(state.simulated, audit.unit_watts)
+            )
         } else {
             format!(
                 "split `{}` (line {}) into one group per state, with `{}` at {}",
@@ -55,7 +61,9 @@ pub fn zero_findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     let share = 1.0 / cell.states.len().max(1) as f64;
     cell.states
         .iter()
-        .filter(|state| state.simulated == 0.0 && state.shipped.is_some_and(|shipped| shipped != 0.0))
+        .filter(|state| {
+            state.simulated == 0.0 && state.shipped.is_some_and(|shipped| shipped != 0.0)
+        })
         .map(|state| Finding {
             kind: Kind::ZeroSimulated,
             kit: audit.kit.clone(),
@@ -65,7 +73,10 @@ pub fn zero_findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             shipped: state.shipped,
             simulated: Some(0.0),
             error_pct: None,
-            change: format!("none from this run: the netlist draws exactly 0 W here, against {} shipped", power(state.shipped.unwrap_or(0.0))),
+            change: format!(
+                "none from this run: the netlist draws exactly 0 W here, against {} shipped",
+                power(state.shipped.unwrap_or(0.0))
+            ),
             detail: "left out of the histogram and the median".to_string(),
             cost: state.shipped.unwrap_or(0.0).abs() * share,
         })
@@ -78,7 +89,13 @@ mod tests {
 
     #[test]
     fn bound_edges_on_both_sides() {
-        for (error, past) in [(50.1, true), (-50.1, true), (49.9, false), (-49.9, false), (50.0, false)] {
+        for (error, past) in [
+            (50.1, true),
+            (-50.1, true),
+            (49.9, false),
+            (-49.9, false),
+            (50.0, false),
+        ] {
             assert_eq!(past_bound(error, 50.0), past, "{error}");
         }
     }

@@ -21,7 +21,9 @@ pub struct CellConditions {
 impl CellConditions {
     /// Errors carry `file:line` of the expression that does not parse.
     pub fn new(cell: &CellView, file: &str) -> Result<CellConditions, String> {
-        let parse = |line: usize, text: &str| parse_expr(text).map_err(|error| format!("{file}:{line}: {}: {error}", cell.name));
+        let parse = |line: usize, text: &str| {
+            parse_expr(text).map_err(|error| format!("{file}:{line}: {}: {error}", cell.name))
+        };
 
         let mut outputs = Vec::new();
         for pin in cell.pins.iter().filter(|pin| pin.direction == "output") {
@@ -34,8 +36,16 @@ impl CellConditions {
         let mut groups = Vec::new();
         for group in &cell.leakage {
             let text = group.when.clone().unwrap_or_default();
-            let when = if text.trim().is_empty() { Expr::Const(true) } else { parse(group.line, &text)? };
-            groups.push(GroupCondition { when, text, line: group.line });
+            let when = if text.trim().is_empty() {
+                Expr::Const(true)
+            } else {
+                parse(group.line, &text)?
+            };
+            groups.push(GroupCondition {
+                when,
+                text,
+                line: group.line,
+            });
         }
         Ok(CellConditions { groups, outputs })
     }
@@ -46,14 +56,26 @@ impl CellConditions {
         let input = |name: &str| inputs.get(name).copied();
         let mut levels: Vec<(&str, bool)> = Vec::new();
         for (pin, function) in &self.outputs {
-            let level = function.eval(&input).map_err(|error| format!("function of {pin}: {error}"))?;
+            let level = function
+                .eval(&input)
+                .map_err(|error| format!("function of {pin}: {error}"))?;
             levels.push((pin, level));
         }
-        let value = |name: &str| input(name).or_else(|| levels.iter().find(|(pin, _)| *pin == name).map(|(_, level)| *level));
+        let value = |name: &str| {
+            input(name).or_else(|| {
+                levels
+                    .iter()
+                    .find(|(pin, _)| *pin == name)
+                    .map(|(_, level)| *level)
+            })
+        };
 
         let mut holding = Vec::new();
         for (index, group) in self.groups.iter().enumerate() {
-            let holds = group.when.eval(&value).map_err(|error| format!("when \"{}\": {error}", group.text))?;
+            let holds = group
+                .when
+                .eval(&value)
+                .map_err(|error| format!("when \"{}\": {error}", group.text))?;
             if holds {
                 holding.push(index);
             }
