@@ -19,24 +19,19 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             continue;
         }
 
-        // a group over several states cannot take one state's value
-        let group = state.groups[0];
-        let group = cell.groups[group].copy_of.unwrap_or(group);
-        let group = &cell.groups[group];
-        let change = if group.states.len() == 1 {
-            format!(
-                "replace the value of `{}` by {}",
-                group.when,
-                library_value(state.simulated, audit.unit_watts)
-            )
-        } else {
-            format!(
-                "split `{}` (line {}) into one group per state, with `{}` at {}",
-                group.when,
-                group.line,
-                state.when,
-                library_value(state.simulated, audit.unit_watts)
-            )
+        // a cell without inputs ships its one state as cell_leakage_power, and a group over
+        // several states cannot take one state's value
+        let value = library_value(state.simulated, audit.unit_watts);
+        let change = match state.groups.first() {
+            None => format!("set `cell_leakage_power` to {value}"),
+            Some(&first) => {
+                let group = &cell.groups[cell.groups[first].copy_of.unwrap_or(first)];
+                if group.states.len() == 1 {
+                    format!("replace the value of `{}` by {value}", group.when)
+                } else {
+                    format!("split `{}` (line {}) into one group per state, with `{}` at {value}", group.when, group.line, state.when)
+                }
+            }
         };
         found.push(Finding {
             kind: Kind::OutOfBound,
