@@ -72,6 +72,7 @@ fn row(when: &str, ratio: f64) -> Compared {
         reference_watts: 0.0,
         ratio,
         shipped: None,
+        floating: Vec::new(),
     }
 }
 

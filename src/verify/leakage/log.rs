@@ -140,13 +140,13 @@ fn state_values(state: &StateLog, vectors: &[String]) -> Result<Vec<f64>, String
         .collect()
 }
 
-pub(super) fn judge(
-    plan: &CellPlan,
+// A state's own stretch of the log, once ngspice ran it cleanly into a new plot
+fn clean_state<'a>(
+    run: &'a CellRun,
     index: usize,
-    run: &CellRun,
     earlier_plots: &mut HashSet<String>,
-    vdd: f64,
-) -> Result<f64, String> {
+    analysis: &str,
+) -> Result<&'a StateLog, String> {
     if !run.deck_errors.is_empty() {
         return Err(format!("the deck failed: {}", run.deck_errors.join("; ")));
     }
@@ -160,25 +160,30 @@ pub(super) fn judge(
     let plot = state
         .plot
         .clone()
-        .ok_or("no plot was named after the .op")?;
+        .ok_or(format!("no plot was named after the {analysis}"))?;
     if !earlier_plots.insert(plot.clone()) {
         return Err(format!(
-            "the .op opened no plot of its own ({plot} is an earlier state's)"
+            "the {analysis} opened no plot of its own ({plot} is an earlier state's)"
         ));
     }
     if !state.ended {
         return Err("the log stops inside this state".to_string());
     }
+    Ok(state)
+}
 
-    let values = state_values(state, &plan.vectors())?;
-    let (voltages, currents) = values.split_at(plan.outputs.len());
-    let plan_state = &plan.states[index];
-
-    for ((output, volts), rail) in plan.outputs.iter().zip(voltages).zip(&plan_state.rails) {
+fn off_rail(
+    plan: &CellPlan,
+    index: usize,
+    voltages: &[f64],
+    vdd: f64,
+) -> Option<String> {
+    let rails = &plan.states[index].rails;
+    for ((output, volts), rail) in plan.outputs.iter().zip(voltages).zip(rails) {
         let Some(high) = rail else { continue };
         let target = if *high { vdd } else { 0.0 };
         if (volts - target).abs() > RAIL_SHARE * vdd {
-            return Err(format!(
+            return Some(format!(
                 "output {} at {volts:.4} V, off the {} rail that the function gives ({target} V within {:.3} V)",
                 output.port,
                 if *high { "high" } else { "low" },
@@ -186,6 +191,85 @@ pub(super) fn judge(
             ));
         }
     }
+    None
+}
+
+/// Node values at the end of a state's write transient, outputs first. The outputs must
+/// already sit at the rails of the state.
+pub(super) fn judge_write(
+    plan: &CellPlan,
+    index: usize,
+    run: &CellRun,
+    earlier_plots: &mut HashSet<String>,
+    vdd: f64,
+) -> Result<Vec<f64>, String> {
+    let state = clean_state(run, index, earlier_plots, "write transient")
+        .map_err(|reason| format!("write transient: {reason}"))?;
+    let ends: Vec<String> = plan
+        .nodes()
+        .iter()
+        .map(|node| format!("{node}[length(time)-1]"))
+        .collect();
+    let values = state_values(state, &ends).map_err(|reason| format!("write transient: {reason}"))?;
+    if let Some(reason) = off_rail(plan, index, &values[..plan.outputs.len()], vdd) {
+        return Err(format!("write transient left {reason}"));
+    }
+    Ok(values)
+}
+
+pub(super) struct Judged {
+    pub(super) watts: f64,
+    // outputs that float in this state, with their voltage
+    pub(super) floating: Vec<(String, f64)>,
+}
+
+pub(super) fn judge(
+    plan: &CellPlan,
+    index: usize,
+    run: &CellRun,
+    earlier_plots: &mut HashSet<String>,
+    vdd: f64,
+) -> Result<Judged, String> {
+    let state = clean_state(run, index, earlier_plots, ".op")?;
+    let written = match run.written.get(index) {
+        Some(Ok(values)) => Some(values),
+        Some(Err(reason)) => return Err(reason.clone()),
+        None => None,
+    };
+
+    let values = state_values(state, &plan.vectors())?;
+    let (voltages, rest) = values.split_at(plan.outputs.len());
+    let (currents, nets) = rest.split_at(plan.sources.len());
+    let plan_state = &plan.states[index];
+
+    // Outputs at their rails, and every net of a stored cell where the write left it
+    let mut faults: Vec<String> = off_rail(plan, index, voltages, vdd).into_iter().collect();
+    if let Some(written) = written {
+        let share = RAIL_SHARE * vdd;
+        for ((net, volts), wrote) in plan
+            .nets
+            .iter()
+            .zip(nets)
+            .zip(&written[plan.outputs.len()..])
+        {
+            if (volts - wrote).abs() > share {
+                faults.push(format!(
+                    "node xdut.{net} at {volts:.4} V, not the {wrote:.4} V that the write left (within {share:.3} V)"
+                ));
+            }
+        }
+    }
+    if !faults.is_empty() {
+        return Err(faults.join("; "));
+    }
+    let floating = plan
+        .outputs
+        .iter()
+        .zip(voltages)
+        .zip(&plan_state.rails)
+        .filter(|(_, rail)| rail.is_none())
+        .map(|((output, volts), _)| (output.port.clone(), *volts))
+        .collect();
 
     // ngspice counts a source's current positive into its + node
     let power: f64 = -plan
@@ -199,5 +283,8 @@ pub(super) fn judge(
     if !power.is_finite() || power < -FLOOR_AMPS * vdd {
         return Err(format!("the reference power {power:e} W is negative beyond the floor of {:e} W", FLOOR_AMPS * vdd));
     }
-    Ok(power)
+    Ok(Judged {
+        watts: power,
+        floating,
+    })
 }

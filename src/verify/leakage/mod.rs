@@ -25,13 +25,13 @@ use crate::kit::corner::Corner;
 use crate::kit::{project_root, Kit};
 use crate::liberty::view::{CellView, Header, Library};
 
-use deck::{run_cell, CellRun};
+use deck::{run_cell, CellRun, Template, Templates};
 use log::judge;
 use plan::{cell_states, plan_cell, repeated_cells};
 use report::{print_rows, rejections, Row};
 use shipped::{read_shipped, ShippedCell};
 
-pub use plan::subckt_ports;
+pub use plan::{subckt_nets, subckt_ports};
 pub use shipped::{error_pct, median_magnitude, shipped_cover, Coverage};
 
 // Bound and rail
@@ -117,6 +117,8 @@ pub struct Compared {
     pub ratio: f64,
     /// None where no shipped Liberty is scored
     pub shipped: Option<Coverage>,
+    /// outputs that three_state lets float, with their voltage
+    pub floating: Vec<(String, f64)>,
 }
 
 impl Compared {
@@ -455,9 +457,12 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     let library = Library::read(&settings.liberty)?;
     let netlist_text = fs::read_to_string(&settings.netlist)
         .with_context(|| format!("{}: cannot read the netlist", settings.netlist.display()))?;
-    let template_path = project_root().join("decks/states.sp");
-    let template = fs::read_to_string(&template_path)
-        .with_context(|| format!("{}: cannot read the deck template", template_path.display()))?;
+    let decks = project_root().join("decks");
+    let templates = Templates {
+        states: Template::read(decks.join("states.sp"))?,
+        write: Template::read(decks.join("states_write.sp"))?,
+        stored: Template::read(decks.join("states_stored.sp"))?,
+    };
 
     // Cells to check
     let cells: Vec<&CellView> = if settings.cells.is_empty() {
@@ -519,9 +524,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     let mut plans = Vec::new();
     let mut shipped_cells = Vec::new();
     for table in &tables {
-        let (line, ports) = subckt_ports(&netlist_text, &table.cell.name)
-            .map_err(|error| anyhow!("{}: {error}", settings.netlist.display()))?;
-        plans.push(plan_cell(&library, table, ports, line, &settings)?);
+        plans.push(plan_cell(&library, table, &netlist_text, &settings)?);
         if let Some(shipped) = &settings.shipped {
             shipped_cells.push(ShippedCell::new(shipped, &table.cell.name)?);
         }
@@ -536,7 +539,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
             scope.spawn(|| loop {
                 let index = next.fetch_add(1, Ordering::SeqCst);
                 let Some(plan) = plans.get(index) else { break };
-                let run = run_cell(plan, &template, &template_path, &settings);
+                let run = run_cell(plan, &templates, &settings);
                 runs.lock().unwrap_or_else(|poisoned| poisoned.into_inner())[index] = Some(run);
             });
         }
@@ -561,18 +564,19 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
                         .map(String::as_str)
                         .zip(state.inputs.iter().copied())
                         .collect();
-                    Some(cell.cover(&levels)?)
+                    Some(cell.cover(&levels, state.stored)?)
                 }
                 None => None,
             };
             rows.push(match judge(plan, index, &run, &mut plots, settings.vdd) {
-                Ok(reference) => Row::Compared(Compared {
+                Ok(judged) => Row::Compared(Compared {
                     cell: plan.name.clone(),
                     when: state.when.clone(),
                     acleak_watts: state.acleak_watts,
-                    reference_watts: reference,
-                    ratio: ratio(state.acleak_watts, reference, settings.vdd),
+                    reference_watts: judged.watts,
+                    ratio: ratio(state.acleak_watts, judged.watts, settings.vdd),
                     shipped,
+                    floating: judged.floating,
                 }),
                 Err(reason) => Row::Rejected {
                     cell: plan.name.clone(),

@@ -11,14 +11,19 @@ use crate::liberty::view::{CellView, LeakageView, Library, PgPin, PinView};
 
 const MAX_INPUTS: usize = 16;
 
-// Subcircuit ports
+// Subcircuit ports and nets
 
 // The bench reads ports with its own code instead of spice::netlist, because a misread
 // subcircuit shared with the characteriser would pass both. It also takes every device
 // kind (the test cells are made of R and B devices), where the kit reader takes X and M.
 
-/// Ports of `.subckt NAME` in a SPICE netlist, with the line where it starts.
-pub fn subckt_ports(text: &str, cell: &str) -> Result<(usize, Vec<String>), String> {
+struct Subckt {
+    line: usize,
+    ports: Vec<String>,
+    body: Vec<(usize, String)>,
+}
+
+fn find_subckt(text: &str, cell: &str) -> Result<Subckt, String> {
     let mut logical: Vec<(usize, String)> = Vec::new();
     for (index, raw) in text.lines().enumerate() {
         let line = raw
@@ -38,13 +43,20 @@ pub fn subckt_ports(text: &str, cell: &str) -> Result<(usize, Vec<String>), Stri
         }
     }
 
-    let mut found: Vec<(usize, Vec<String>)> = Vec::new();
+    let mut found: Vec<Subckt> = Vec::new();
+    let mut inside: Option<usize> = None;
     for (line, text) in &logical {
         let mut words = text.split_whitespace();
-        let is_subckt = words
-            .next()
-            .is_some_and(|word| word.eq_ignore_ascii_case(".subckt"));
-        if !is_subckt
+        let first = words.next().unwrap_or("");
+        if first.eq_ignore_ascii_case(".ends") {
+            inside = None;
+            continue;
+        }
+        if let Some(index) = inside {
+            found[index].body.push((*line, text.clone()));
+            continue;
+        }
+        if !first.eq_ignore_ascii_case(".subckt")
             || !words
                 .next()
                 .is_some_and(|name| name.eq_ignore_ascii_case(cell))
@@ -55,14 +67,19 @@ pub fn subckt_ports(text: &str, cell: &str) -> Result<(usize, Vec<String>), Stri
             .take_while(|word| !word.contains('=') && !word.eq_ignore_ascii_case("params:"))
             .map(str::to_string)
             .collect();
-        found.push((*line, ports));
+        found.push(Subckt {
+            line: *line,
+            ports,
+            body: Vec::new(),
+        });
+        inside = Some(found.len() - 1);
     }
 
     match found.len() {
         0 => Err(format!("no `.subckt {cell}`")),
         1 => Ok(found.remove(0)),
         _ => {
-            let lines: Vec<String> = found.iter().map(|(line, _)| line.to_string()).collect();
+            let lines: Vec<String> = found.iter().map(|found| found.line.to_string()).collect();
             Err(format!(
                 "`.subckt {cell}` is defined more than once (lines {})",
                 lines.join(", ")
@@ -71,16 +88,218 @@ pub fn subckt_ports(text: &str, cell: &str) -> Result<(usize, Vec<String>), Stri
     }
 }
 
+/// Ports of `.subckt NAME` in a SPICE netlist, with the line where it starts.
+pub fn subckt_ports(text: &str, cell: &str) -> Result<(usize, Vec<String>), String> {
+    find_subckt(text, cell).map(|subckt| (subckt.line, subckt.ports))
+}
+
+/// Nets of `.subckt NAME` that are not its ports, in the order they first appear.
+pub fn subckt_nets(text: &str, cell: &str) -> Result<Vec<String>, String> {
+    let subckt = find_subckt(text, cell)?;
+    let mut nets: Vec<String> = Vec::new();
+    for (line, device) in &subckt.body {
+        let words: Vec<&str> = device.split_whitespace().collect();
+        let name = words[0];
+        let fields = words
+            .iter()
+            .skip(1)
+            .take_while(|word| !word.contains('=') && !word.eq_ignore_ascii_case("params:"))
+            .count();
+        let count = match name.chars().next().map(|letter| letter.to_ascii_lowercase()) {
+            // the last field names the subcircuit
+            Some('x') => fields.saturating_sub(1),
+            Some('m') | Some('e') | Some('g') => 4,
+            Some('q') => 3,
+            Some('r' | 'c' | 'l' | 'd' | 'v' | 'i' | 'b' | 'f' | 'h') => 2,
+            _ => {
+                return Err(format!(
+                    "line {line}: device `{name}` of {cell} is of a kind whose nets the bench cannot read"
+                ))
+            }
+        };
+        if fields < count {
+            return Err(format!(
+                "line {line}: device `{name}` of {cell} has {fields} nets, fewer than {count}"
+            ));
+        }
+        for net in &words[1..=count] {
+            let is_port = subckt
+                .ports
+                .iter()
+                .any(|port| port.eq_ignore_ascii_case(net));
+            let known = nets.iter().any(|seen| seen.eq_ignore_ascii_case(net));
+            if !is_port && !known && *net != "0" {
+                nets.push(net.to_string());
+            }
+        }
+    }
+    Ok(nets)
+}
+
+// Stored value of a flip-flop
+
+pub(super) struct Storage {
+    variables: (String, String),
+    // the output pin that carries the stored value, else its variable
+    pub(super) name: String,
+    clocked_on: Expr,
+    next_state: Expr,
+    clear: Option<Expr>,
+    preset: Option<Expr>,
+    // value of the stored variable where clear and preset both hold
+    both: Option<bool>,
+    outputs: Vec<(String, Expr)>,
+}
+
+impl Storage {
+    fn read(liberty: &Path, cell: &CellView) -> Result<Option<Storage>> {
+        let at = format!("{}:{}", liberty.display(), cell.line);
+        if cell.latch || cell.statetable {
+            bail!(
+                "{at}: {} holds its state in a latch or statetable group, which the bench cannot write",
+                cell.name
+            );
+        }
+        let Some(ff) = &cell.ff else {
+            return Ok(None);
+        };
+        let parse = |what: &str, text: &str| {
+            parse_expr(text).map_err(|error| {
+                anyhow!("{at}: {what} of the ff group of {}: {error}", cell.name)
+            })
+        };
+        let required = |what: &str, text: &Option<String>| match text {
+            Some(text) => parse(what, text),
+            None => Err(anyhow!(
+                "{at}: the ff group of {} has no {what}, so the bench cannot write its state",
+                cell.name
+            )),
+        };
+        let clocked_on = required("clocked_on", &ff.clocked_on)?;
+        let next_state = required("next_state", &ff.next_state)?;
+        let clear = ff.clear.as_deref().map(|text| parse("clear", text)).transpose()?;
+        let preset = ff.preset.as_deref().map(|text| parse("preset", text)).transpose()?;
+        let both = match ff.clear_preset_var1.as_deref().map(str::trim) {
+            Some("L") => Some(false),
+            Some("H") => Some(true),
+            _ => None,
+        };
+
+        let (stored, inverted) = &ff.outputs;
+        let mut outputs = Vec::new();
+        for pin in cell.pins.iter().filter(|pin| pin.direction == "output") {
+            if let Some(function) = &pin.function {
+                let expr = parse_at(liberty, pin.line, &format!("function of {}", pin.name), function)?;
+                outputs.push((pin.name.clone(), expr));
+            }
+        }
+        let name = outputs
+            .iter()
+            .find(|(_, function)| *function == Expr::Var(stored.clone()))
+            .map_or_else(|| stored.clone(), |(pin, _)| pin.clone());
+        Ok(Some(Storage {
+            variables: (stored.clone(), inverted.clone()),
+            name,
+            clocked_on,
+            next_state,
+            clear,
+            preset,
+            both,
+            outputs,
+        }))
+    }
+
+    fn is_variable(&self, name: &str) -> bool {
+        name == self.variables.0 || name == self.variables.1
+    }
+
+    fn value(&self, name: &str, stored: bool) -> Option<bool> {
+        if name == self.variables.0 {
+            Some(stored)
+        } else if name == self.variables.1 {
+            Some(!stored)
+        } else {
+            None
+        }
+    }
+
+    // Clear forces the stored value low and preset forces it high
+    fn reachable(&self, input: &dyn Fn(&str) -> Option<bool>, stored: bool) -> Result<bool, String> {
+        let holds = |expr: &Option<Expr>| expr.as_ref().map_or(Ok(false), |expr| expr.eval(input));
+        Ok(match (holds(&self.clear)?, holds(&self.preset)?) {
+            (true, true) => match self.both {
+                Some(value) => stored == value,
+                None => {
+                    return Err(
+                        "clear and preset both hold and clear_preset_var1 is not L or H, so the stored value is unknown"
+                            .to_string(),
+                    )
+                }
+            },
+            (true, false) => !stored,
+            (false, true) => stored,
+            (false, false) => true,
+        })
+    }
+
+    /// Input levels before and after a clock edge that takes `stored` in, with clear and
+    /// preset released. The clock inputs alone change between the two.
+    pub(super) fn write_levels(
+        &self,
+        inputs: &[&str],
+        stored: bool,
+    ) -> Result<(Vec<bool>, Vec<bool>), String> {
+        let clocks = self.clocked_on.vars();
+        let released = |levels: &[bool]| -> Result<bool, String> {
+            let value = lookup(inputs, levels);
+            let on = |expr: &Option<Expr>| expr.as_ref().map_or(Ok(false), |expr| expr.eval(&value));
+            Ok(!on(&self.clear)? && !on(&self.preset)? && self.next_state.eval(&value)? == stored)
+        };
+        let total = 1usize << inputs.len();
+        for before in 0..total {
+            let hold = levels(inputs.len(), before);
+            if !released(&hold)? || self.clocked_on.eval(&lookup(inputs, &hold))? {
+                continue;
+            }
+            for after in 0..total {
+                let edge = levels(inputs.len(), after);
+                let clocks_only = inputs
+                    .iter()
+                    .zip(hold.iter().zip(&edge))
+                    .all(|(input, (from, to))| from == to || clocks.contains(*input));
+                if clocks_only
+                    && released(&edge)?
+                    && self.clocked_on.eval(&lookup(inputs, &edge))?
+                {
+                    return Ok((hold, edge));
+                }
+            }
+        }
+        Err(format!(
+            "no input levels clock {} in with clear and preset released",
+            u8::from(stored)
+        ))
+    }
+
+    pub(super) fn is_clock(&self, input: &str) -> bool {
+        self.clocked_on.vars().contains(input)
+    }
+}
+
 // States of a cell
 
 pub(super) struct CellStates<'a> {
     pub(super) cell: &'a CellView,
     inputs: Vec<&'a str>,
-    // rows of the input table where each group's `when` holds
+    storage: Option<Storage>,
+    // reachable rows where each group's `when` holds, and how many unreachable ones
     holds: Vec<Vec<usize>>,
+    unreachable: Vec<usize>,
+    reachable: Vec<usize>,
 }
 
-// Row bit k is input k, as acleak numbers its states
+// Row bit k is input k, as acleak numbers its states, and the bit above the inputs is
+// the stored value
 fn levels(count: usize, row: usize) -> Vec<bool> {
     (0..count).map(|bit| row >> bit & 1 == 1).collect()
 }
@@ -98,7 +317,35 @@ fn parse_at(liberty: &Path, line: usize, what: &str, text: &str) -> Result<Expr>
     parse_expr(text).map_err(|error| anyhow!("{}:{line}: {what}: {error}", liberty.display()))
 }
 
-/// Evaluates every `when` of the cell on every combination of its input pins. A group
+impl CellStates<'_> {
+    fn stored(&self, row: usize) -> Option<bool> {
+        self.storage
+            .as_ref()
+            .map(|_| row >> self.inputs.len() & 1 == 1)
+    }
+
+    // Inputs, stored variables, and for a `when` the outputs by their function
+    fn value(&self, row: usize, name: &str, outputs: bool) -> Option<bool> {
+        let levels = levels(self.inputs.len(), row);
+        let base = |name: &str| {
+            lookup(&self.inputs, &levels)(name).or_else(|| {
+                let storage = self.storage.as_ref()?;
+                storage.value(name, self.stored(row)?)
+            })
+        };
+        base(name).or_else(|| {
+            if !outputs {
+                return None;
+            }
+            let storage = self.storage.as_ref()?;
+            let (_, function) = storage.outputs.iter().find(|(pin, _)| pin == name)?;
+            function.eval(&base).ok()
+        })
+    }
+}
+
+/// Evaluates every `when` of the cell on every reachable state: each combination of its
+/// input pins, and for a flip-flop each stored value that clear and preset allow. A group
 /// without `when` holds in every row, which is right only for a cell without inputs.
 pub(super) fn cell_states<'a>(liberty: &Path, cell: &'a CellView) -> Result<CellStates<'a>> {
     let inputs: Vec<&str> = cell
@@ -116,8 +363,38 @@ pub(super) fn cell_states<'a>(liberty: &Path, cell: &'a CellView) -> Result<Cell
             inputs.len()
         );
     }
+    let storage = Storage::read(liberty, cell)?;
+    let mut table = CellStates {
+        cell,
+        inputs,
+        storage,
+        holds: Vec::new(),
+        unreachable: Vec::new(),
+        reachable: Vec::new(),
+    };
 
-    let mut holds = Vec::new();
+    // Reachable rows
+    let bits = table.inputs.len() + usize::from(table.storage.is_some());
+    for row in 0..1usize << bits {
+        let reachable = match (&table.storage, table.stored(row)) {
+            (Some(storage), Some(stored)) => storage
+                .reachable(&|name| table.value(row, name, false), stored)
+                .map_err(|error| {
+                    anyhow!(
+                        "{}:{}: {} at {}: {error}",
+                        liberty.display(),
+                        cell.line,
+                        cell.name,
+                        table.state_name(row)
+                    )
+                })?,
+            _ => true,
+        };
+        if reachable {
+            table.reachable.push(row);
+        }
+    }
+
     for group in &cell.leakage {
         let here = format!("{}:{}", liberty.display(), group.line);
         let when = group.when.as_deref().unwrap_or("");
@@ -126,34 +403,41 @@ pub(super) fn cell_states<'a>(liberty: &Path, cell: &'a CellView) -> Result<Cell
         } else {
             parse_at(liberty, group.line, "when", when)?
         };
-        if let Some(name) = expr
-            .vars()
-            .into_iter()
-            .find(|name| !inputs.contains(&name.as_str()))
-        {
+        let known = |name: &str| match &table.storage {
+            None => table.inputs.contains(&name),
+            Some(storage) => {
+                table.inputs.contains(&name)
+                    || storage.is_variable(name)
+                    || storage.outputs.iter().any(|(pin, _)| pin == name)
+            }
+        };
+        if let Some(name) = expr.vars().into_iter().find(|name| !known(name)) {
+            let what = match table.storage {
+                None => "an input pin",
+                Some(_) => "an input pin, a stored variable or an output",
+            };
             bail!(
-                "{here}: when \"{when}\" of {} names {name}, which is not an input pin",
+                "{here}: when \"{when}\" of {} names {name}, which is not {what}",
                 cell.name
             );
         }
 
         let mut rows = Vec::new();
-        for row in 0..1usize << inputs.len() {
-            let levels = levels(inputs.len(), row);
-            if expr
-                .eval(&lookup(&inputs, &levels))
-                .map_err(|error| anyhow!("{here}: when \"{when}\": {error}"))?
-            {
-                rows.push(row);
+        let mut unreachable = 0;
+        for row in 0..1usize << bits {
+            let holds = expr
+                .eval(&|name| table.value(row, name, true))
+                .map_err(|error| anyhow!("{here}: when \"{when}\": {error}"))?;
+            match (holds, table.reachable.contains(&row)) {
+                (true, true) => rows.push(row),
+                (true, false) => unreachable += 1,
+                _ => {}
             }
         }
-        holds.push(rows);
+        table.holds.push(rows);
+        table.unreachable.push(unreachable);
     }
-    Ok(CellStates {
-        cell,
-        inputs,
-        holds,
-    })
+    Ok(table)
 }
 
 fn describe(group: &LeakageView) -> String {
@@ -164,56 +448,72 @@ fn describe(group: &LeakageView) -> String {
 }
 
 impl CellStates<'_> {
-    // The state as acleak writes its `when`, first input first
+    // The state as acleak writes its `when`, first input first and the stored value last
     fn state_name(&self, row: usize) -> String {
         let name = self.cell.name.as_str();
-        if self.inputs.is_empty() {
-            return name.to_string();
-        }
-        let literals: Vec<String> = self
+        let literal = |name: &str, high: bool| {
+            if high {
+                name.to_string()
+            } else {
+                format!("!{name}")
+            }
+        };
+        let mut literals: Vec<String> = self
             .inputs
             .iter()
             .zip(levels(self.inputs.len(), row))
-            .map(|(input, high)| {
-                if high {
-                    input.to_string()
-                } else {
-                    format!("!{input}")
-                }
-            })
+            .map(|(input, high)| literal(input, high))
             .collect();
+        if let (Some(storage), Some(stored)) = (&self.storage, self.stored(row)) {
+            literals.push(literal(&storage.name, stored));
+        }
+        if literals.is_empty() {
+            return name.to_string();
+        }
         format!("{name} {}", literals.join("&"))
     }
 
-    /// Every group must hold in one state and every state must have one group. Each
-    /// fault is an indented line naming the cell and the state.
+    /// Every group must hold in one reachable state and every reachable state must have
+    /// one group. Each fault is an indented line naming the cell and the state.
     pub(super) fn faults(&self) -> Vec<String> {
         let groups = &self.cell.leakage;
-        let total = 1usize << self.inputs.len();
+        let total = self.reachable.len();
         let mut faults = Vec::new();
+        let (variables, states) = match &self.storage {
+            None => (self.inputs.join(" "), "input states"),
+            Some(storage) => (
+                format!("{} {}", self.inputs.join(" "), storage.name),
+                "reachable states",
+            ),
+        };
 
         // Groups that are not one state
-        for (group, rows) in groups.iter().zip(&self.holds) {
-            if rows.len() != 1 {
+        for ((group, rows), unreachable) in groups.iter().zip(&self.holds).zip(&self.unreachable) {
+            if rows.is_empty() && *unreachable > 0 {
                 faults.push(format!(
-                    "  {}: {} is not a complete minterm of {}: it holds in {} of {total} input states",
+                    "  {}: {} holds only in states that clear or preset make unreachable",
+                    self.cell.name,
+                    describe(group)
+                ));
+            } else if rows.len() != 1 {
+                faults.push(format!(
+                    "  {}: {} is not a complete minterm of {variables}: it holds in {} of {total} {states}",
                     self.cell.name,
                     describe(group),
-                    self.inputs.join(" "),
                     rows.len()
                 ));
             }
         }
 
         // States with no group or several
-        let mut covers: Vec<Vec<&LeakageView>> = vec![Vec::new(); total];
-        for (group, rows) in groups.iter().zip(&self.holds) {
-            for row in rows {
-                covers[*row].push(group);
-            }
-        }
-        for (row, holders) in covers.iter().enumerate() {
-            let state = self.state_name(row);
+        for row in &self.reachable {
+            let holders: Vec<&LeakageView> = groups
+                .iter()
+                .zip(&self.holds)
+                .filter(|(_, rows)| rows.contains(row))
+                .map(|(group, _)| group)
+                .collect();
+            let state = self.state_name(*row);
             match holders.len() {
                 0 => faults.push(format!("  {state}: no group covers it")),
                 1 => {}
@@ -272,7 +572,7 @@ pub(super) struct Output {
 
 impl Output {
     // None where three_state lets the output float
-    fn rail(&self, value: &dyn Fn(&str) -> Option<bool>) -> Result<Option<bool>, String> {
+    pub(super) fn rail(&self, value: &dyn Fn(&str) -> Option<bool>) -> Result<Option<bool>, String> {
         let floating = match &self.three_state {
             Some(expr) => expr.eval(value)?,
             None => false,
@@ -287,6 +587,9 @@ pub(super) struct StatePlan {
     pub(super) acleak_watts: f64,
     pub(super) inputs: Vec<bool>,
     pub(super) rails: Vec<Option<bool>>,
+    pub(super) stored: Option<bool>,
+    // input levels of each step of the write transient, empty without a stored value
+    pub(super) write: Vec<Vec<bool>>,
 }
 
 pub(super) struct CellPlan {
@@ -296,29 +599,49 @@ pub(super) struct CellPlan {
     pub(super) sources: Vec<Source>,
     pub(super) outputs: Vec<Output>,
     pub(super) states: Vec<StatePlan>,
+    // internal nets of a cell with a stored value, each set by `.nodeset` and checked
+    pub(super) nets: Vec<String>,
 }
 
 impl CellPlan {
     pub(super) fn level(&self, source: &Source, state: &StatePlan, vdd: f64) -> f64 {
+        self.level_at(source, &state.inputs, vdd)
+    }
+
+    pub(super) fn is_stored(&self) -> bool {
+        !self.nets.is_empty()
+    }
+
+    pub(super) fn level_at(&self, source: &Source, levels: &[bool], vdd: f64) -> f64 {
         match source.level {
             Level::Fixed(volts) => volts,
-            Level::Input(index) if state.inputs[index] => vdd,
+            Level::Input(index) if levels[index] => vdd,
             Level::Input(_) => 0.0,
         }
     }
 
-    pub(super) fn vectors(&self) -> Vec<String> {
-        let voltages = self
+    /// Outputs, then the cell's internal nets as instance `xdut` names them.
+    pub(super) fn nodes(&self) -> Vec<String> {
+        let outputs = self
             .outputs
             .iter()
             .map(|output| format!("v({})", output.port));
+        let nets = self.nets.iter().map(|net| format!("v(xdut.{net})"));
+        outputs.chain(nets).map(|name| name.to_ascii_lowercase()).collect()
+    }
+
+    pub(super) fn vectors(&self) -> Vec<String> {
         let currents = self
             .sources
             .iter()
-            .map(|source| format!("i({})", source_name(&source.port)));
-        voltages
+            .map(|source| format!("i({})", source_name(&source.port)).to_ascii_lowercase());
+        let nodes = self.nodes();
+        let (outputs, nets) = nodes.split_at(self.outputs.len());
+        outputs
+            .iter()
+            .cloned()
             .chain(currents)
-            .map(|name| name.to_ascii_lowercase())
+            .chain(nets.iter().cloned())
             .collect()
     }
 }
@@ -331,15 +654,17 @@ pub(super) fn source_name(port: &str) -> String {
 pub(super) fn plan_cell(
     library: &Library,
     table: &CellStates,
-    ports: Vec<String>,
-    netlist_line: usize,
+    netlist_text: &str,
     settings: &Settings,
 ) -> Result<CellPlan> {
     let cell = table.cell;
     let inputs = &table.inputs;
     let liberty = settings.liberty.as_path();
     let at = format!("{}:{}", liberty.display(), cell.line);
-    let netlist_at = format!("{}:{netlist_line}", settings.netlist.display());
+    let netlist = settings.netlist.display();
+    let (netlist_line, ports) = subckt_ports(netlist_text, &cell.name)
+        .map_err(|error| anyhow!("{netlist}: {error}"))?;
+    let netlist_at = format!("{netlist}:{netlist_line}");
 
     // Ports to sources and outputs
     let mut sources = Vec::new();
@@ -362,7 +687,7 @@ pub(super) fn plan_cell(
                 level: Level::Input(index),
             });
         } else if let Some(pin) = cell.pins.iter().find(|pin| same(&pin.name)) {
-            outputs.push(output(liberty, cell, pin, port, inputs)?);
+            outputs.push(output(liberty, cell, pin, port, table)?);
         } else {
             bail!(
                 "{netlist_at}: port {port} of {} is neither a pin nor a pg_pin of the cell in {}",
@@ -389,25 +714,46 @@ pub(super) fn plan_cell(
         );
     }
 
+    // Internal nets of a stored cell
+    let nets = match table.storage {
+        Some(_) => {
+            let nets = subckt_nets(netlist_text, &cell.name)
+                .map_err(|error| anyhow!("{netlist}: {error}"))?;
+            if nets.is_empty() {
+                bail!("{netlist_at}: {} stores a value but has no internal net", cell.name);
+            }
+            nets
+        }
+        None => Vec::new(),
+    };
+
     // One state per group
     let unit = library.header.leakage_power_unit.watts;
     let mut states = Vec::new();
     for (group, rows) in cell.leakage.iter().zip(&table.holds) {
         let here = format!("{}:{}", liberty.display(), group.line);
-        let levels = levels(inputs.len(), rows[0]);
+        let row = rows[0];
+        let levels = levels(inputs.len(), row);
         let rails = outputs
             .iter()
             .map(|output| {
                 output
-                    .rail(&lookup(inputs, &levels))
+                    .rail(&|name| table.value(row, name, false))
                     .map_err(|error| anyhow!("{here}: {error}"))
             })
             .collect::<Result<_>>()?;
+        let write = match (&table.storage, table.stored(row)) {
+            (Some(storage), Some(stored)) => write_steps(storage, inputs, &levels, stored)
+                .map_err(|error| anyhow!("{here}: {} \"{}\": {error}", cell.name, group.when.as_deref().unwrap_or("")))?,
+            _ => Vec::new(),
+        };
         states.push(StatePlan {
             when: group.when.clone().unwrap_or_default(),
             acleak_watts: group.value * unit,
             inputs: levels,
             rails,
+            stored: table.stored(row),
+            write,
         });
     }
 
@@ -418,7 +764,32 @@ pub(super) fn plan_cell(
         sources,
         outputs,
         states,
+        nets,
     })
+}
+
+// The stored value is clocked in, the other inputs then move to the state with the clock
+// still active, and the clock inputs move last. A clock that only falls or stays after
+// the edge cannot take in a new value on the way.
+fn write_steps(
+    storage: &Storage,
+    inputs: &[&str],
+    state: &[bool],
+    stored: bool,
+) -> Result<Vec<Vec<bool>>, String> {
+    let (hold, edge) = storage.write_levels(inputs, stored)?;
+    let data: Vec<bool> = inputs
+        .iter()
+        .enumerate()
+        .map(|(index, input)| {
+            if storage.is_clock(input) {
+                edge[index]
+            } else {
+                state[index]
+            }
+        })
+        .collect();
+    Ok(vec![hold, edge, data, state.to_vec()])
 }
 
 fn supply_volts(
@@ -463,7 +834,7 @@ fn output(
     cell: &CellView,
     pin: &PinView,
     port: &str,
-    inputs: &[&str],
+    table: &CellStates,
 ) -> Result<Output> {
     let at = format!("{}:{}", liberty.display(), pin.line);
     if pin.direction != "output" {
@@ -500,15 +871,21 @@ fn output(
         })
         .transpose()?;
 
-    // Stored states would need their own transient, which this bench does not run
+    let known = |name: &str| {
+        table.inputs.contains(&name)
+            || table
+                .storage
+                .as_ref()
+                .is_some_and(|storage| storage.is_variable(name))
+    };
     for expr in std::iter::once(&function).chain(three_state.as_ref()) {
-        if let Some(name) = expr
-            .vars()
-            .into_iter()
-            .find(|name| !inputs.contains(&name.as_str()))
-        {
+        if let Some(name) = expr.vars().into_iter().find(|name| !known(name)) {
+            let why = match &table.storage {
+                Some(_) => "neither an input pin nor a variable of its ff group",
+                None => "not an input pin, and the cell has no ff group that stores it",
+            };
             bail!(
-                "{at}: `{expr}` of {}/{} names {name}, which is not an input pin",
+                "{at}: `{expr}` of {}/{} names {name}, which is {why}",
                 cell.name,
                 pin.name
             );

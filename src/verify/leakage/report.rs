@@ -56,8 +56,13 @@ pub(super) fn print_rows(rows: &[Row]) {
                 let error = compared
                     .error_pct()
                     .map_or("-".to_string(), |pct| format!("{pct:.2}"));
+                let floating: String = compared
+                    .floating
+                    .iter()
+                    .map(|(port, volts)| format!("  {port} floats at {volts:.4} V"))
+                    .collect();
                 println!(
-                    "{:cell_width$}  {:when_width$}  {:>12.4e}  {:>12.4e}  {:>8.4}  {shipped:>12}  {error:>9}{mark}",
+                    "{:cell_width$}  {:when_width$}  {:>12.4e}  {:>12.4e}  {:>8.4}  {shipped:>12}  {error:>9}{floating}{mark}",
                     compared.cell,
                     compared.when,
                     compared.acleak_watts,

@@ -26,6 +26,7 @@ pub(super) struct ShippedCell {
     file: String,
     groups: Vec<Group>,
     outputs: Vec<(String, Expr)>,
+    variables: Option<(String, String)>,
 }
 
 impl ShippedCell {
@@ -62,16 +63,27 @@ impl ShippedCell {
             file,
             groups,
             outputs,
+            variables: cell.ff.as_ref().map(|ff| ff.outputs.clone()),
         })
     }
 
-    // Output pins in a `when` take the value of their function on the state
-    pub(super) fn cover(&self, state: &[(&str, bool)]) -> Result<Coverage> {
+    // Output pins in a `when` take the value of their function on the state, and the
+    // variables of the shipped ff group take the stored value
+    pub(super) fn cover(&self, state: &[(&str, bool)], stored: Option<bool>) -> Result<Coverage> {
         let input = |name: &str| {
-            state
+            let level = state
                 .iter()
                 .find(|(input, _)| *input == name)
-                .map(|(_, level)| *level)
+                .map(|(_, level)| *level);
+            level.or_else(|| {
+                let (variable, inverted) = self.variables.as_ref()?;
+                let stored = stored?;
+                match name {
+                    _ if name == variable => Some(stored),
+                    _ if name == inverted => Some(!stored),
+                    _ => None,
+                }
+            })
         };
         let mut levels: Vec<(String, bool)> = Vec::new();
         for (pin, function) in &self.outputs {
@@ -108,7 +120,7 @@ impl ShippedCell {
 }
 
 pub fn shipped_cover(library: &Library, cell: &str, state: &[(&str, bool)]) -> Result<Coverage> {
-    ShippedCell::new(library, cell)?.cover(state)
+    ShippedCell::new(library, cell)?.cover(state, None)
 }
 
 /// Error of a shipped value against acleak's in percent, none where acleak's is zero.
