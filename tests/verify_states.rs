@@ -791,3 +791,291 @@ fn past_bound_line_precedes_the_failure() {
     assert!(stdout.ends_with(expected), "{stdout}");
     assert!(stderr.contains("exceeds 1 in 1 states"), "{stderr}");
 }
+
+// Three-state outputs
+
+fn tbuf(dir: &TempDir, liberty: PathBuf) -> StatesArgs {
+    StatesArgs {
+        header: Some(write(dir.path(), "header.sp", ".temp 25\n")),
+        netlist: Some(case("tbuf.sp")),
+        vdd: Some(1.2),
+        dir: Some(dir.path().join("run")),
+        max_ratio: Some(1.0),
+        ..StatesArgs::new(liberty)
+    }
+}
+
+fn tbuf_with(dir: &TempDir, from: &str, to: &str) -> PathBuf {
+    let text = fs::read_to_string(case("tbuf.lib")).unwrap();
+    assert!(text.contains(from), "{from} is not in tbuf.lib");
+    write(dir.path(), "tbuf.lib", &text.replacen(from, to, 1))
+}
+
+#[test]
+fn disabled_output_floats_and_enabled_output_holds_its_rail() {
+    let dir = TempDir::new().unwrap();
+    let summary = leakage::main(&tbuf(&dir, case("tbuf.lib"))).unwrap();
+    let floating: Vec<(&str, Vec<(String, f64)>)> = summary
+        .compared
+        .iter()
+        .map(|row| (row.when.as_str(), row.floating.clone()))
+        .collect();
+    assert_eq!(floating.len(), 4);
+    for (when, outputs) in &floating {
+        if when.ends_with("!EN_B") {
+            assert!(outputs.is_empty(), "{when}: {outputs:?}");
+        } else {
+            // between two equal resistors
+            assert_eq!(outputs.len(), 1, "{when}");
+            assert_eq!(outputs[0].0, "Z");
+            assert!((outputs[0].1 - 0.6).abs() < 1e-3, "{when}: {outputs:?}");
+        }
+    }
+    assert!(summary.worst_ratio() < 1.0);
+}
+
+#[test]
+fn output_without_three_state_must_hold_its_rail() {
+    let dir = TempDir::new().unwrap();
+    let liberty = tbuf_with(&dir, "      three_state : \"EN_B\";\n", "");
+    let message = failure(&tbuf(&dir, liberty));
+    assert!(message.contains("2 of 4 states rejected"), "{message}");
+    assert!(
+        message.contains("tbuf !A&EN_B: output Z at 0.6000 V, off the low rail"),
+        "{message}"
+    );
+    assert!(
+        message.contains("tbuf A&EN_B: output Z at 0.6000 V, off the high rail"),
+        "{message}"
+    );
+}
+
+#[test]
+fn enabled_output_off_its_rail_fails() {
+    let dir = TempDir::new().unwrap();
+    let liberty = tbuf_with(&dir, "function : \"A\";", "function : \"!A\";");
+    let message = failure(&tbuf(&dir, liberty));
+    assert!(message.contains("2 of 4 states rejected"), "{message}");
+    assert!(message.contains("tbuf !A&!EN_B: output Z at 0.0000 V"), "{message}");
+    assert!(message.contains("tbuf A&!EN_B: output Z at 1.2000 V"), "{message}");
+}
+
+// Stored states
+
+const DFRBPQ_LIB: &str = "sg13g2_dfrbpq_1.lib";
+
+fn shipped(kit: &str) -> PathBuf {
+    match kit {
+        "sky130hd" => pdk().join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
+        _ => pdk().join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"),
+    }
+}
+
+// sky130 tt_025C_1v80 with the kit's plain netlist
+fn sky130(dir: &TempDir, liberty: PathBuf) -> StatesArgs {
+    let models = pdk().join("sky130A/libs.tech/combined/sky130.lib.spice");
+    let header = format!(".lib \"{}\" tt\n.temp 25\n", models.display());
+    StatesArgs {
+        header: Some(write(dir.path(), "header.sp", &header)),
+        netlist: Some(pdk().join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")),
+        vdd: Some(1.8),
+        dir: Some(dir.path().join("run")),
+        max_ratio: Some(1.0),
+        ..StatesArgs::new(liberty)
+    }
+}
+
+fn dfrbpq_with(dir: &TempDir, from: &str, to: &str) -> PathBuf {
+    let text = fs::read_to_string(case(DFRBPQ_LIB)).unwrap();
+    assert!(text.contains(from), "{from} is not in {DFRBPQ_LIB}");
+    write(dir.path(), DFRBPQ_LIB, &text.replacen(from, to, 1))
+}
+
+fn every_state_once(summary: &leakage::Summary) {
+    assert_eq!(summary.compared.len(), 12);
+    for row in &summary.compared {
+        assert!(
+            matches!(row.shipped, Some(Coverage::One(_))),
+            "{} {}: {:?}",
+            row.cell,
+            row.when,
+            row.shipped
+        );
+    }
+    assert!(summary.worst_ratio() < 1.0, "{}", summary.worst_ratio());
+}
+
+#[test]
+fn sky130_flip_flop_writes_all_twelve_states() {
+    let dir = TempDir::new().unwrap();
+    let args = StatesArgs {
+        shipped: Some(shipped("sky130hd")),
+        ..sky130(&dir, case("sky130_dfrtp_1.lib"))
+    };
+    let summary = leakage::main(&args).unwrap();
+    every_state_once(&summary);
+    let run = dir.path().join("run");
+    assert!(run.join("sky130_fd_sc_hd__dfrtp_1.write.log").is_file());
+    let deck = fs::read_to_string(run.join("sky130_fd_sc_hd__dfrtp_1.sp")).unwrap();
+    assert!(deck.contains(".nodeset v(xdut.a_1283_21#)="), "{deck}");
+}
+
+#[test]
+fn sg13g2_flip_flop_writes_all_twelve_states() {
+    let dir = TempDir::new().unwrap();
+    let args = StatesArgs {
+        shipped: Some(shipped("sg13g2")),
+        ..sg13g2(&dir, case(DFRBPQ_LIB))
+    };
+    let summary = leakage::main(&args).unwrap();
+    every_state_once(&summary);
+}
+
+// A cold .op lands on the other stored value in four of the twelve states
+#[test]
+fn operating_point_without_nodesets_is_rejected_naming_the_nodes() {
+    let dir = TempDir::new().unwrap();
+    let root = project();
+    let template = root.path().join("decks/states_stored.sp");
+    let text = fs::read_to_string(&template).unwrap();
+    assert!(text.contains("\n{nodesets}\n"));
+    fs::write(&template, text.replacen("\n{nodesets}\n", "\n", 1)).unwrap();
+
+    let args = sg13g2(&dir, case(DFRBPQ_LIB));
+    let mut line: Vec<String> = vec![
+        "verify".into(),
+        "states".into(),
+        "--liberty".into(),
+        case(DFRBPQ_LIB).display().to_string(),
+        "--header".into(),
+        args.header.unwrap().display().to_string(),
+        "--netlist".into(),
+        args.netlist.unwrap().display().to_string(),
+        "--vdd".into(),
+        "1.2".into(),
+        "--dir".into(),
+        args.dir.unwrap().display().to_string(),
+    ];
+    for file in &args.osdi {
+        line.push("--osdi".into());
+        line.push(file.display().to_string());
+    }
+    let words: Vec<&str> = line.iter().map(String::as_str).collect();
+    let (ok, stdout, stderr) = outcome(&mut acleak(root.path(), &words));
+    assert!(!ok, "{stdout}");
+    assert!(stderr.contains("4 of 12 states rejected"), "{stderr}");
+    let rejected = [
+        ("!CLK&!D&RESET_B&!Q", "output Q at 1.2000 V, off the low rail"),
+        ("CLK&!D&RESET_B&Q", "output Q at 0.0000 V, off the high rail"),
+        ("!CLK&D&RESET_B&Q", "output Q at 0.0000 V, off the high rail"),
+        ("CLK&D&RESET_B&Q", "output Q at 0.0000 V, off the high rail"),
+    ];
+    for (when, reason) in rejected {
+        let start = format!("  sg13g2_dfrbpq_1 {when}: {reason}");
+        let found = stderr.lines().find(|line| line.starts_with(&start));
+        let found = found.unwrap_or_else(|| panic!("{start}\n{stderr}"));
+        assert!(found.contains("node xdut.net2 at "), "{found}");
+    }
+}
+
+#[test]
+fn missing_stored_state_fails() {
+    let dir = TempDir::new().unwrap();
+    let group = "      when : \"CLK&D&RESET_B&Q\";";
+    let liberty = dfrbpq_with(&dir, group, "      when : \"CLK&D&RESET_B&!Q\";");
+    let message = failure(&sg13g2(&dir, liberty));
+    assert!(
+        message.contains("  sg13g2_dfrbpq_1 CLK&D&RESET_B&Q: no group covers it"),
+        "{message}"
+    );
+    assert!(
+        message.contains("sg13g2_dfrbpq_1 CLK&D&RESET_B&!Q: covered by 2 groups"),
+        "{message}"
+    );
+}
+
+#[test]
+fn unreachable_state_written_as_a_state_fails() {
+    let dir = TempDir::new().unwrap();
+    let group = "      when : \"CLK&D&RESET_B&Q\";";
+    let liberty = dfrbpq_with(&dir, group, "      when : \"CLK&D&!RESET_B&Q\";");
+    let message = failure(&sg13g2(&dir, liberty));
+    assert!(
+        message.contains(
+            "sg13g2_dfrbpq_1: \"CLK&D&!RESET_B&Q\" at line 83 holds only in states that clear or preset make unreachable"
+        ),
+        "{message}"
+    );
+    assert!(
+        message.contains("  sg13g2_dfrbpq_1 CLK&D&RESET_B&Q: no group covers it"),
+        "{message}"
+    );
+}
+
+#[test]
+fn stored_state_without_q_is_not_one_state() {
+    let dir = TempDir::new().unwrap();
+    let group = "      when : \"CLK&D&RESET_B&Q\";";
+    let liberty = dfrbpq_with(&dir, group, "      when : \"CLK&D&RESET_B\";");
+    let message = failure(&sg13g2(&dir, liberty));
+    assert!(
+        message.contains("is not a complete minterm of CLK D RESET_B Q: it holds in 2 of 12 reachable states"),
+        "{message}"
+    );
+}
+
+#[test]
+fn missing_ff_group_fails() {
+    let dir = TempDir::new().unwrap();
+    let group = "    ff (IQ,IQN) {\n      clear : \"!RESET_B\";\n      clocked_on : \"CLK\";\n      next_state : \"D\";\n    }\n";
+    let liberty = dfrbpq_with(&dir, group, "");
+    let message = failure(&sg13g2(&dir, liberty));
+    assert!(message.contains("sg13g2_dfrbpq_1.lib:"), "{message}");
+    assert!(
+        message.contains("names Q, which is not an input pin, and the cell has no ff group that stores it"),
+        "{message}"
+    );
+}
+
+#[test]
+fn garbled_ff_group_fails_naming_the_file() {
+    let dir = TempDir::new().unwrap();
+
+    let liberty = dfrbpq_with(&dir, "ff (IQ,IQN)", "ff (IQ)");
+    let message = failure(&sg13g2(&dir, liberty));
+    assert!(message.contains("sg13g2_dfrbpq_1.lib:"), "{message}");
+    assert!(message.contains("`ff` names 1 variables, expected 2"), "{message}");
+
+    let liberty = dfrbpq_with(&dir, "      clocked_on : \"CLK\";\n", "");
+    let message = failure(&sg13g2(&dir, liberty));
+    assert!(
+        message.contains("sg13g2_dfrbpq_1.lib:19: the ff group of sg13g2_dfrbpq_1 has no clocked_on"),
+        "{message}"
+    );
+
+    let liberty = dfrbpq_with(&dir, "next_state : \"D\";", "next_state : \"D&\";");
+    let message = failure(&sg13g2(&dir, liberty));
+    assert!(
+        message.contains("sg13g2_dfrbpq_1.lib:19: next_state of the ff group of sg13g2_dfrbpq_1:"),
+        "{message}"
+    );
+
+    // a next state that is never high cannot be written
+    let liberty = dfrbpq_with(&dir, "next_state : \"D\";", "next_state : \"D&!D\";");
+    let message = failure(&sg13g2(&dir, liberty));
+    assert!(
+        message.contains("no input levels clock 1 in with clear and preset released"),
+        "{message}"
+    );
+}
+
+#[test]
+fn subckt_nets_leave_out_the_ports() {
+    let netlist = "* cells\n.subckt dff D CLK Q VDD VSS\nX1 n1 D VDD VDD p w=1\n+ l=1\nM2 Q n1 VSS VSS n\nr1 n2 0 1k\nb1 n2 Q i = v(n1)\n.ends\n";
+    let nets = leakage::subckt_nets(netlist, "dff").unwrap();
+    assert_eq!(nets, ["n1", "n2"]);
+
+    let odd = "* cells\n.subckt dff D Q\nK1 L1 L2 0.5\n.ends\n";
+    let message = leakage::subckt_nets(odd, "dff").unwrap_err();
+    assert!(message.contains("line 3: device `K1`"), "{message}");
+}

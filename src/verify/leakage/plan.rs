@@ -412,7 +412,12 @@ pub(super) fn cell_states<'a>(liberty: &Path, cell: &'a CellView) -> Result<Cell
             }
         };
         if let Some(name) = expr.vars().into_iter().find(|name| !known(name)) {
+            let is_output = cell
+                .pins
+                .iter()
+                .any(|pin| pin.name == *name && pin.direction == "output");
             let what = match table.storage {
+                None if is_output => "an input pin, and the cell has no ff group that stores it",
                 None => "an input pin",
                 Some(_) => "an input pin, a stored variable or an output",
             };
