@@ -856,8 +856,14 @@ fn enabled_output_off_its_rail_fails() {
     let liberty = tbuf_with(&dir, "function : \"A\";", "function : \"!A\";");
     let message = failure(&tbuf(&dir, liberty));
     assert!(message.contains("2 of 4 states rejected"), "{message}");
-    assert!(message.contains("tbuf !A&!EN_B: output Z at 0.0000 V"), "{message}");
-    assert!(message.contains("tbuf A&!EN_B: output Z at 1.2000 V"), "{message}");
+    assert!(
+        message.contains("tbuf !A&!EN_B: output Z at 0.0000 V"),
+        "{message}"
+    );
+    assert!(
+        message.contains("tbuf A&!EN_B: output Z at 1.2000 V"),
+        "{message}"
+    );
 }
 
 // Stored states
@@ -866,7 +872,9 @@ const DFRBPQ_LIB: &str = "sg13g2_dfrbpq_1.lib";
 
 fn shipped(kit: &str) -> PathBuf {
     match kit {
-        "sky130hd" => pdk().join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
+        "sky130hd" => {
+            pdk().join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+        }
         _ => pdk().join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"),
     }
 }
@@ -965,9 +973,18 @@ fn operating_point_without_nodesets_is_rejected_naming_the_nodes() {
     assert!(!ok, "{stdout}");
     assert!(stderr.contains("4 of 12 states rejected"), "{stderr}");
     let rejected = [
-        ("!CLK&!D&RESET_B&!Q", "output Q at 1.2000 V, off the low rail"),
-        ("CLK&!D&RESET_B&Q", "output Q at 0.0000 V, off the high rail"),
-        ("!CLK&D&RESET_B&Q", "output Q at 0.0000 V, off the high rail"),
+        (
+            "!CLK&!D&RESET_B&!Q",
+            "output Q at 1.2000 V, off the low rail",
+        ),
+        (
+            "CLK&!D&RESET_B&Q",
+            "output Q at 0.0000 V, off the high rail",
+        ),
+        (
+            "!CLK&D&RESET_B&Q",
+            "output Q at 0.0000 V, off the high rail",
+        ),
         ("CLK&D&RESET_B&Q", "output Q at 0.0000 V, off the high rail"),
     ];
     for (when, reason) in rejected {
@@ -1019,7 +1036,9 @@ fn stored_state_without_q_is_not_one_state() {
     let liberty = dfrbpq_with(&dir, group, "      when : \"CLK&D&RESET_B\";");
     let message = failure(&sg13g2(&dir, liberty));
     assert!(
-        message.contains("is not a complete minterm of CLK D RESET_B Q: it holds in 2 of 12 reachable states"),
+        message.contains(
+            "is not a complete minterm of CLK D RESET_B Q: it holds in 2 of 12 reachable states"
+        ),
         "{message}"
     );
 }
@@ -1032,7 +1051,9 @@ fn missing_ff_group_fails() {
     let message = failure(&sg13g2(&dir, liberty));
     assert!(message.contains("sg13g2_dfrbpq_1.lib:"), "{message}");
     assert!(
-        message.contains("names Q, which is not an input pin, and the cell has no ff group that stores it"),
+        message.contains(
+            "names Q, which is not an input pin, and the cell has no ff group that stores it"
+        ),
         "{message}"
     );
 }
@@ -1044,12 +1065,16 @@ fn garbled_ff_group_fails_naming_the_file() {
     let liberty = dfrbpq_with(&dir, "ff (IQ,IQN)", "ff (IQ)");
     let message = failure(&sg13g2(&dir, liberty));
     assert!(message.contains("sg13g2_dfrbpq_1.lib:"), "{message}");
-    assert!(message.contains("`ff` names 1 variables, expected 2"), "{message}");
+    assert!(
+        message.contains("`ff` names 1 variables, expected 2"),
+        "{message}"
+    );
 
     let liberty = dfrbpq_with(&dir, "      clocked_on : \"CLK\";\n", "");
     let message = failure(&sg13g2(&dir, liberty));
     assert!(
-        message.contains("sg13g2_dfrbpq_1.lib:19: the ff group of sg13g2_dfrbpq_1 has no clocked_on"),
+        message
+            .contains("sg13g2_dfrbpq_1.lib:19: the ff group of sg13g2_dfrbpq_1 has no clocked_on"),
         "{message}"
     );
 
@@ -1078,4 +1103,49 @@ fn subckt_nets_leave_out_the_ports() {
     let odd = "* cells\n.subckt dff D Q\nK1 L1 L2 0.5\n.ends\n";
     let message = leakage::subckt_nets(odd, "dff").unwrap_err();
     assert!(message.contains("line 3: device `K1`"), "{message}");
+}
+
+#[test]
+fn preset_makes_the_low_stored_value_unreachable() {
+    let dir = TempDir::new().unwrap();
+    let liberty = dfrbpq_with(&dir, "clear : \"!RESET_B\";", "preset : \"!RESET_B\";");
+    let message = failure(&sg13g2(&dir, liberty));
+    assert_eq!(message.matches("make unreachable").count(), 4, "{message}");
+    assert!(
+        message.contains("  sg13g2_dfrbpq_1 !CLK&!D&!RESET_B&Q: no group covers it"),
+        "{message}"
+    );
+    assert_eq!(
+        message.matches("no group covers it").count(),
+        4,
+        "{message}"
+    );
+}
+
+#[test]
+fn clear_and_preset_together_need_clear_preset_var1() {
+    let dir = TempDir::new().unwrap();
+    let both = "clear : \"!RESET_B\";\n      preset : \"!D\";";
+    let liberty = dfrbpq_with(&dir, "clear : \"!RESET_B\";", both);
+    let message = failure(&sg13g2(&dir, liberty));
+    assert!(
+        message.contains("sg13g2_dfrbpq_1 !CLK&!D&!RESET_B&!Q: clear and preset both hold and clear_preset_var1 is not L or H"),
+        "{message}"
+    );
+
+    // with clear winning, a low D forces Q high only while RESET_B is high
+    let liberty = dfrbpq_with(
+        &dir,
+        "clear : \"!RESET_B\";",
+        &format!("{both}\n      clear_preset_var1 : L;"),
+    );
+    let message = failure(&sg13g2(&dir, liberty));
+    assert!(
+        message.contains("\"!CLK&!D&RESET_B&!Q\" at line 48 holds only in states that clear or preset make unreachable"),
+        "{message}"
+    );
+    assert!(
+        !message.contains("\"!CLK&!D&!RESET_B&!Q\" at line"),
+        "{message}"
+    );
 }

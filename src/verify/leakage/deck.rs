@@ -134,7 +134,12 @@ fn supplies(plan: &CellPlan) -> String {
     let mut lines = String::new();
     for source in &plan.sources {
         if let Level::Fixed(volts) = source.level {
-            let _ = writeln!(lines, "{} {} 0 dc {volts}", source_name(&source.port), source.port);
+            let _ = writeln!(
+                lines,
+                "{} {} 0 dc {volts}",
+                source_name(&source.port),
+                source.port
+            );
         }
     }
     lines
@@ -165,7 +170,11 @@ fn write_text(
     for (index, source) in input_sources(plan) {
         let mut points = vec![format!("0 {{w_{index}_0}}")];
         for (step, levels) in first.write.iter().enumerate() {
-            let _ = writeln!(params, ".param w_{index}_{step}={}", volts(levels[index], vdd));
+            let _ = writeln!(
+                params,
+                ".param w_{index}_{step}={}",
+                volts(levels[index], vdd)
+            );
             if step > 0 {
                 let start = STEP_STARTS[step];
                 points.push(format!("{start:e} {{w_{index}_{}}}", step - 1));
@@ -192,7 +201,11 @@ fn write_text(
         let _ = writeln!(states, "* state {number}: {}", state.when);
         for (index, _) in input_sources(plan) {
             for (step, levels) in state.write.iter().enumerate() {
-                let _ = writeln!(states, "alterparam w_{index}_{step}={}", volts(levels[index], vdd));
+                let _ = writeln!(
+                    states,
+                    "alterparam w_{index}_{step}={}",
+                    volts(levels[index], vdd)
+                );
             }
         }
         let _ = writeln!(states, "reset");
@@ -222,8 +235,8 @@ fn write_text(
     )
 }
 
-// `written` holds the node values at the end of each state's write, or nothing where
-// the write failed; that state is still run so that the deck keeps one block per state
+// A state whose write failed still gets its block, with every nodeset at 0 V, so that
+// the log keeps one block per state
 fn stored_text(
     plan: &CellPlan,
     written: &[Result<Vec<f64>, String>],
@@ -247,7 +260,11 @@ fn stored_text(
     let mut params = String::new();
     let mut sources = supplies(plan);
     for (index, source) in input_sources(plan) {
-        let _ = writeln!(params, ".param in_{index}={}", volts(first.inputs[index], vdd));
+        let _ = writeln!(
+            params,
+            ".param in_{index}={}",
+            volts(first.inputs[index], vdd)
+        );
         let _ = writeln!(
             sources,
             "{} {} 0 dc {{in_{index}}}",
@@ -267,7 +284,11 @@ fn stored_text(
         let number = index + 1;
         let _ = writeln!(states, "* state {number}: {}", state.when);
         for (input, _) in input_sources(plan) {
-            let _ = writeln!(states, "alterparam in_{input}={}", volts(state.inputs[input], vdd));
+            let _ = writeln!(
+                states,
+                "alterparam in_{input}={}",
+                volts(state.inputs[input], vdd)
+            );
         }
         for (node, value) in values(index).iter().enumerate() {
             let _ = writeln!(states, "alterparam ns_{node}={value:e}");
@@ -330,22 +351,35 @@ pub(super) struct CellRun {
     pub(super) written: Vec<Result<Vec<f64>, String>>,
 }
 
-pub(super) fn run_cell(plan: &CellPlan, templates: &Templates, settings: &Settings) -> Result<CellRun> {
+pub(super) fn run_cell(
+    plan: &CellPlan,
+    templates: &Templates,
+    settings: &Settings,
+) -> Result<CellRun> {
     if !plan.is_stored() {
-        let deck = deck_text(plan, &templates.states.text, &templates.states.path, settings)?;
+        let deck = deck_text(
+            plan,
+            &templates.states.text,
+            &templates.states.path,
+            settings,
+        )?;
         return run_deck(&plan.name, deck, plan.states.len(), settings);
     }
 
     // Write each state, then start every .op from what the write left
     let write = &templates.write;
     let deck = write_text(plan, &write.text, &write.path, settings)?;
-    let write_run = run_deck(&format!("{}.write", plan.name), deck, plan.states.len(), settings)?;
+    let write_run = run_deck(
+        &format!("{}.write", plan.name),
+        deck,
+        plan.states.len(),
+        settings,
+    )?;
     let mut plots = std::collections::HashSet::new();
     let written: Vec<Result<Vec<f64>, String>> = (0..plan.states.len())
         .map(|index| {
-            judge_write(plan, index, &write_run, &mut plots, settings.vdd).map_err(|reason| {
-                format!("{reason} (log {})", write_run.log_path.display())
-            })
+            judge_write(plan, index, &write_run, &mut plots, settings.vdd)
+                .map_err(|reason| format!("{reason} (log {})", write_run.log_path.display()))
         })
         .collect();
 

@@ -172,12 +172,7 @@ fn clean_state<'a>(
     Ok(state)
 }
 
-fn off_rail(
-    plan: &CellPlan,
-    index: usize,
-    voltages: &[f64],
-    vdd: f64,
-) -> Option<String> {
+fn off_rail(plan: &CellPlan, index: usize, voltages: &[f64], vdd: f64) -> Option<String> {
     let rails = &plan.states[index].rails;
     for ((output, volts), rail) in plan.outputs.iter().zip(voltages).zip(rails) {
         let Some(high) = rail else { continue };
@@ -210,7 +205,8 @@ pub(super) fn judge_write(
         .iter()
         .map(|node| format!("{node}[length(time)-1]"))
         .collect();
-    let values = state_values(state, &ends).map_err(|reason| format!("write transient: {reason}"))?;
+    let values =
+        state_values(state, &ends).map_err(|reason| format!("write transient: {reason}"))?;
     if let Some(reason) = off_rail(plan, index, &values[..plan.outputs.len()], vdd) {
         return Err(format!("write transient left {reason}"));
     }
@@ -281,7 +277,10 @@ pub(super) fn judge(
     // A tie cell draws exactly nothing and a decap draws rounding of either sign, so only a
     // negative power beyond the floor is refused
     if !power.is_finite() || power < -FLOOR_AMPS * vdd {
-        return Err(format!("the reference power {power:e} W is negative beyond the floor of {:e} W", FLOOR_AMPS * vdd));
+        return Err(format!(
+            "the reference power {power:e} W is negative beyond the floor of {:e} W",
+            FLOOR_AMPS * vdd
+        ));
     }
     Ok(Judged {
         watts: power,

@@ -2,8 +2,9 @@
 // `ngspice -b` `.op` of the same state on the kit's plain netlist, and scores the shipped
 // Liberty of the corner against the same written states. We first make sure that the
 // library holds every state of a cell once, then write one deck per cell with one `.op`
-// per state and run the decks as processes of their own. Nothing here is shared with
-// the characteriser, so a bug there cannot also hide here.
+// per state and run the decks as processes of their own. A flip-flop gets a transient
+// deck first, which writes each state, and its `.op` starts from the nodes the write left.
+// Nothing here is shared with the characteriser, so a bug there cannot also hide here.
 
 mod deck;
 mod log;

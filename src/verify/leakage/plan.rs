@@ -164,9 +164,8 @@ impl Storage {
             return Ok(None);
         };
         let parse = |what: &str, text: &str| {
-            parse_expr(text).map_err(|error| {
-                anyhow!("{at}: {what} of the ff group of {}: {error}", cell.name)
-            })
+            parse_expr(text)
+                .map_err(|error| anyhow!("{at}: {what} of the ff group of {}: {error}", cell.name))
         };
         let required = |what: &str, text: &Option<String>| match text {
             Some(text) => parse(what, text),
@@ -177,8 +176,16 @@ impl Storage {
         };
         let clocked_on = required("clocked_on", &ff.clocked_on)?;
         let next_state = required("next_state", &ff.next_state)?;
-        let clear = ff.clear.as_deref().map(|text| parse("clear", text)).transpose()?;
-        let preset = ff.preset.as_deref().map(|text| parse("preset", text)).transpose()?;
+        let clear = ff
+            .clear
+            .as_deref()
+            .map(|text| parse("clear", text))
+            .transpose()?;
+        let preset = ff
+            .preset
+            .as_deref()
+            .map(|text| parse("preset", text))
+            .transpose()?;
         let both = match ff.clear_preset_var1.as_deref().map(str::trim) {
             Some("L") => Some(false),
             Some("H") => Some(true),
@@ -189,7 +196,12 @@ impl Storage {
         let mut outputs = Vec::new();
         for pin in cell.pins.iter().filter(|pin| pin.direction == "output") {
             if let Some(function) = &pin.function {
-                let expr = parse_at(liberty, pin.line, &format!("function of {}", pin.name), function)?;
+                let expr = parse_at(
+                    liberty,
+                    pin.line,
+                    &format!("function of {}", pin.name),
+                    function,
+                )?;
                 outputs.push((pin.name.clone(), expr));
             }
         }
@@ -223,8 +235,11 @@ impl Storage {
         }
     }
 
-    // Clear forces the stored value low and preset forces it high
-    fn reachable(&self, input: &dyn Fn(&str) -> Option<bool>, stored: bool) -> Result<bool, String> {
+    fn reachable(
+        &self,
+        input: &dyn Fn(&str) -> Option<bool>,
+        stored: bool,
+    ) -> Result<bool, String> {
         let holds = |expr: &Option<Expr>| expr.as_ref().map_or(Ok(false), |expr| expr.eval(input));
         Ok(match (holds(&self.clear)?, holds(&self.preset)?) {
             (true, true) => match self.both {
@@ -252,7 +267,8 @@ impl Storage {
         let clocks = self.clocked_on.vars();
         let released = |levels: &[bool]| -> Result<bool, String> {
             let value = lookup(inputs, levels);
-            let on = |expr: &Option<Expr>| expr.as_ref().map_or(Ok(false), |expr| expr.eval(&value));
+            let on =
+                |expr: &Option<Expr>| expr.as_ref().map_or(Ok(false), |expr| expr.eval(&value));
             Ok(!on(&self.clear)? && !on(&self.preset)? && self.next_state.eval(&value)? == stored)
         };
         let total = 1usize << inputs.len();
@@ -577,7 +593,10 @@ pub(super) struct Output {
 
 impl Output {
     // None where three_state lets the output float
-    pub(super) fn rail(&self, value: &dyn Fn(&str) -> Option<bool>) -> Result<Option<bool>, String> {
+    pub(super) fn rail(
+        &self,
+        value: &dyn Fn(&str) -> Option<bool>,
+    ) -> Result<Option<bool>, String> {
         let floating = match &self.three_state {
             Some(expr) => expr.eval(value)?,
             None => false,
@@ -632,7 +651,10 @@ impl CellPlan {
             .iter()
             .map(|output| format!("v({})", output.port));
         let nets = self.nets.iter().map(|net| format!("v(xdut.{net})"));
-        outputs.chain(nets).map(|name| name.to_ascii_lowercase()).collect()
+        outputs
+            .chain(nets)
+            .map(|name| name.to_ascii_lowercase())
+            .collect()
     }
 
     pub(super) fn vectors(&self) -> Vec<String> {
@@ -667,8 +689,8 @@ pub(super) fn plan_cell(
     let liberty = settings.liberty.as_path();
     let at = format!("{}:{}", liberty.display(), cell.line);
     let netlist = settings.netlist.display();
-    let (netlist_line, ports) = subckt_ports(netlist_text, &cell.name)
-        .map_err(|error| anyhow!("{netlist}: {error}"))?;
+    let (netlist_line, ports) =
+        subckt_ports(netlist_text, &cell.name).map_err(|error| anyhow!("{netlist}: {error}"))?;
     let netlist_at = format!("{netlist}:{netlist_line}");
 
     // Ports to sources and outputs
@@ -725,7 +747,10 @@ pub(super) fn plan_cell(
             let nets = subckt_nets(netlist_text, &cell.name)
                 .map_err(|error| anyhow!("{netlist}: {error}"))?;
             if nets.is_empty() {
-                bail!("{netlist_at}: {} stores a value but has no internal net", cell.name);
+                bail!(
+                    "{netlist_at}: {} stores a value but has no internal net",
+                    cell.name
+                );
             }
             nets
         }
@@ -749,7 +774,13 @@ pub(super) fn plan_cell(
             .collect::<Result<_>>()?;
         let write = match (&table.storage, table.stored(row)) {
             (Some(storage), Some(stored)) => write_steps(storage, inputs, &levels, stored)
-                .map_err(|error| anyhow!("{here}: {} \"{}\": {error}", cell.name, group.when.as_deref().unwrap_or("")))?,
+                .map_err(|error| {
+                    anyhow!(
+                        "{here}: {} \"{}\": {error}",
+                        cell.name,
+                        group.when.as_deref().unwrap_or("")
+                    )
+                })?,
             _ => Vec::new(),
         };
         states.push(StatePlan {
