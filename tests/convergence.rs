@@ -67,7 +67,7 @@ fn broken_cell_fails_alone_and_spares_its_group() {
     let scratch = tempfile::tempdir().unwrap();
     let (job, mut cells) = prepared("sg13g2", "typ_1p20V_25C", &["inv_1", "nand2_1", "nor2_1"], scratch.path());
     break_cell(&mut cells[1]);
-    let merged = run::run_groups(worker(), &job, cells, 1).unwrap();
+    let merged = run::run_planned(worker(), &job, vec![cells], 1).unwrap();
     let done: Vec<&str> = merged.cells.iter().map(|c| c.cell.as_str()).collect();
     assert!(done.contains(&"sg13g2_inv_1") && done.contains(&"sg13g2_nor2_1"), "{done:?}");
     assert_eq!(merged.failures.len(), 1, "{:?}", merged.failures.iter().map(|f| &f.cell).collect::<Vec<_>>());

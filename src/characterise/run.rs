@@ -241,14 +241,19 @@ pub fn plan_groups(mut cells: Vec<(CellJob, (usize, usize))>, workers: usize) ->
 /// A group with a failed cell, or whose worker died, is split, and each of its open cells runs
 /// again alone; a cell fails only when it fails alone.
 pub fn run_groups(worker_exe: &Path, base: &Job, cells: Vec<CellJob>, workers: usize) -> Result<Merged> {
-    let run_root = base.run_dir.clone();
-    let _ = std::fs::remove_dir_all(&run_root);
-    let workers = workers.max(1);
     let sized = cells.into_iter().map(|cell| {
         let size = work(&cell);
         (cell, size)
     });
-    let groups = plan_groups(sized.collect(), workers);
+    let groups = plan_groups(sized.collect(), workers.max(1));
+    run_planned(worker_exe, base, groups, workers)
+}
+
+/// Run groups as given, at most `workers` at a time.
+pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, workers: usize) -> Result<Merged> {
+    let run_root = base.run_dir.clone();
+    let _ = std::fs::remove_dir_all(&run_root);
+    let workers = workers.max(1);
 
     let mut next_worker = 0;
     let mut merged = Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0 };

@@ -16,3 +16,6 @@ sections = { tt = "tt" }
 [sample]
 corners = ["tt_025C_1v80"]
 cells = ["ebufn_2"]
+
+[audit]
+bound_pct = { combinational = 50, three_state = 50, sequential = 50 }
