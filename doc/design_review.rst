@@ -29,7 +29,7 @@ Faults of the design
      - tt_100C_1v80 nand3_1 ``A&B&C`` ships 68 times the simulated value, which is under a 100 % bound when measured against the shipped value.
      - high
      - Errors are measured against the simulated value.
-     - The states bench's kit median: ``tests/verify_states.rs`` ``shipped_error_is_against_acleak`` (a shipped value twice acleak's scores 100 %, half scores 50 %) and ``kit_median_either_side_of_fifty`` (medians of 50.1 % and 49.9 % from errors of both signs). The audit findings and histogram are not built yet: ``acleak:audit`` and ``acleak:histogram``.
+     - The states bench's kit median: ``tests/verify_states.rs`` ``shipped_error_is_against_acleak`` (a shipped value twice acleak's scores 100 %, half scores 50 %) and ``kit_median_either_side_of_fifty`` (medians of 50.1 % and 49.9 % from errors of both signs). The audit measures every error against the simulated value too: ``findings::tests::error_is_against_the_simulated_value_with_both_signs``, ``value::tests::bound_edges_on_both_sides`` (±50.1 % flagged, ±49.9 % not) and ``histogram::tests::five_states_by_hand`` (histogram and median exact).
    * - 4
      - A corner that misses the kit median and is taken out of the configuration is never measured again, and a pending row under a signoff key covers nothing.
      - high
@@ -44,7 +44,7 @@ Faults of the design
      - signoff refuses a command bench that never reads ``$SIGNOFF_NETLIST``, and a decoder study at one corner prints nothing at the others.
      - medium
      - The kit median is computed inside the states bench, and the decoder study runs at every written corner.
-     - The states bench reads ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and prints ``kit_median_pct`` in the signoff runs of CI (``kit_mode_passes_on_a_fresh_library`` runs it with the ``SIGNOFF_*`` variables set). The decoder study is not built yet: ``acleak:decoder-study``.
+     - The states bench reads ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and prints ``kit_median_pct`` in the signoff runs of CI (``kit_mode_passes_on_a_fresh_library`` runs it with the ``SIGNOFF_*`` variables set). The decoder bench reads them too and prints its figure at every corner, tt_100C_1v80 included as ``left_out_worst_error_pct``.
    * - 7
      - Doubling the bottom NMOS length of sg13g2 nand3_1 moves every state with C high, so one worst figure fails whatever happens on the named state.
      - medium
@@ -64,17 +64,17 @@ Faults of the design
      - At sky130 ss_100C_1v60 a221oi_1 ships 121 to 3300 times the simulated values with a correct unit.
      - medium
      - A unit mismatch needs one shared factor near a power of 1000 that brings the states within bound.
-     - Not built yet: ``acleak:audit``.
+     - ``unit::tests::scattered_factors_are_not_a_unit`` and ``tests/audit.rs`` ``scattered_factors_are_values_not_a_unit`` (121 to 3300: values out of bound, no unit finding), ``table_scaled_by_a_thousand`` (one unit finding) and ``factors_just_inside_and_outside_the_bound`` (1499 and 501 taken as a unit, 1501 and 499 not).
    * - 11
      - At ss_n40C_1v28 nand3_1 two states lie 0.05 % under all-zero, and which one is named depends on enumeration order.
      - medium
      - Another vector is named only below the states bound, and states within it form a tied set.
-     - Not built yet: ``acleak:audit``.
+     - ``minimum::tests``: unequal values in both orders, an exact tie, gaps of 4.99 % and 5.01 %, the 1 fA times vdd floor at 16 fW, and the 12.9385 against 12.9452 fW case not named. ``tests/audit.rs`` ``minimum_vector_other_than_all_zero`` (0.24 pW under a 0.25 pW bound not named, 0.26 pW named).
    * - 12
      - ``report_power`` prints three significant digits, up to 0.18 % off.
      - low
      - Read ``report_power -digits 8``.
-     - Not built yet: ``acleak:decoder-study``.
+     - ``tests/decoder_study.rs``: ``sky130hd_table_sum_equals_opensta``, ``sg13g2_table_sum_equals_opensta`` and ``table_sum_tolerance_edges``. The decoder bench fails past 0.1 % between the table sum and OpenSTA, and the worst measured difference is under 0.0001 %.
 
 Cases of the second review
 --------------------------
@@ -90,7 +90,7 @@ Cases of the second review
    * - 1
      - The corner planned to be left out keeps a row on the pending list that no work can clear, so no release could be cut.
      - ``acleak characterise --kit sky130hd --corner tt_100C_1v80 --cell nand3_1``: ``A&B&C`` reads 38.7 pW against 2642 pW shipped, and ``!A&!B&!C`` 0.92 pW against 6.0 pW. The case holds.
-     - Not built yet. The rule stands in the ``acleak:corners:sky130hd`` row: tt_100C_1v80 is to run as an audit case that promises no library.
+     - Fixed. tt_100C_1v80 runs as an audit case with no library and stands on no pending row (README, Corners). Its audit compares each state's growth with temperature against tt_025C_1v80 and gives the n-well part of each state.
    * - 2
      - The 1 pA floor lets a doubled or zeroed table pass at cold corners, and calls every cold state tied.
      - ``acleak characterise --kit sky130hd --corner ss_n40C_1v60 --cell nand3_1``: the states lie between 16 fW and 1.28 pW, all under the 1.6 pW floor. The case holds.
@@ -101,8 +101,8 @@ Cases of the second review
      - Fixed. A group with a failed cell or a dead worker is split, and each open cell runs again alone. Only nand2_1 fails, and inv_1 and nor2_1 are written.
    * - 4
      - The decoder gate is drawn at random and never checks 7 of the 32 vectors.
-     - Not simulated, since the decoder study is not built.
-     - Not built yet. The rule stands in the ``acleak:decoder-study`` row: the bench gates on all 32 vectors and the draw of 25 serves the ranking only.
+     - ``signoff run signoff/KIT.toml --only spec -v`` with the decoder bench at every corner.
+     - Fixed. The bench takes the worst error of OpenSTA against the flat ``.op`` over all 32 vectors, and the seeded 25 only rank (``seeded_draw_is_fixed_without_repeats_or_extremes``). The worst error is 0.27 % (sky130 ss_n40C_1v60) against a limit of 10 %.
 
 Cases of the first code review
 ------------------------------
@@ -158,3 +158,31 @@ The landed tool was run on cells and inputs outside the sample. Its values agree
      - low
      - The check is split into ``src/verify/leakage/`` (plan, deck, log, report), and each copy that remains says why the check keeps its own: a bug shared with the characteriser would pass both. The writer writes from a model in Liberty's own terms (``src/liberty/model.rs``) with one function per group, and ``src/characterise/liberty.rs`` fills it, so ``src/liberty/`` imports nothing from ``src/characterise/``.
      - ``tests/liberty_write.rs``: ``edge_cells_read_back`` and ``edge_cells_read_by_opensta`` (a cell without inputs, a cell without outputs and a zero value, read without warning).
+
+Cases found while building the three-state and stored states
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Test
+   * - 1
+     - sg13g2 ebufn_2 at fast_1p65V_m40C floats at 1.106 V in ``!A&TE_B`` and 0.873 V in ``A&TE_B``, both above half the supply. Read like a driven output, that makes Z high with A low, and the function differs from the shipped one. The rail check also refused every floating state.
+     - medium
+     - Whether Z floats is decided by holding it at each rail in copies of the cell solved in the same ``.op``, with a limit of vdd / 10 MΩ. ``three_state`` is read from those states and checked against the shipped one, and the function is judged on the driven states only.
+     - ``three_state::tests::function_from_driven_states_and_three_state_from_floating_ones``, ``worker::tests::floating_output_is_accepted_only_while_the_held_copies_stay_at_leakage``, and ``tests/three_state.rs`` ``inverted_three_state_fails_the_cell`` and ``float_limit_just_past_each_rail``.
+   * - 2
+     - After the write edges a stack net between two off devices moves only by leakage, so with a 5 ns hold dfrtp_1 ``!RESET_B&!CLK&!D&!Q`` left a_1462_47# at -0.26 V against 0.026 V at DC, and the net check refused a correct state. The states bench saw the same with a 10 ms hold (0.32 V against 0 V).
+     - medium
+     - The write transient holds the state's levels for 1 s with the maximum step at 1/50 of the run in the characteriser, and 100 ms in the bench. The largest gap between a written and an ``.op`` node voltage is then 11 mV on sky130 and 8 mV on sg13g2, against limits of 180 and 120 mV.
+     - ``tests/stored.rs`` ``sky130_dfrtp_1_at_typical`` and ``sg13g2_dfrbpq_1_at_typical``. ``tests/verify_states.rs`` ``sky130_flip_flop_writes_all_twelve_states``.
+   * - 3
+     - A cold ``.op`` of dfrtp_1 and dfrbpq_1 lands on the opposite stored value in 4 of 12 states on each kit, with every node at a rail, so a rail check on Q alone cannot tell which value was meant. A ``.nodeset`` line missing from the deck lets the ``.op`` run cold without a word from ngspice.
+     - high
+     - Each state's ``.nodeset`` comes from its own write transient, and every internal net is compared with it. The characteriser checks the deck for every ``.nodeset`` line and parameter before loading, and refuses an ``alterparam`` that ngspice rejects.
+     - ``tests/stored.rs``: the cold ``.op`` cases, ``missing_or_garbled_nodeset_fails`` and ``nodeset_parameter_missing_from_the_session_fails``. ``tests/verify_states.rs`` ``operating_point_without_nodesets_is_rejected_naming_the_nodes``.

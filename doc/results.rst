@@ -246,6 +246,32 @@ The shipped sky130 tt_025C_1v80 library gives Z 2.754 fF and sg13g2 typ_1p20V_25
 
 ``signoff run signoff/sky130hd.toml --only logic,liberty,arcs -j 3`` and the same for sg13g2 passed with ebufn_2 in ``[library] cells``. Logic agreed in all 10 steps of Z against both the Liberty and the Verilog at every written corner, and the capacitance of A and TE_B and the two enabled leakage states were within the arcs bound. signoff does not compare an output's capacitance in kind models, so Z rests on the test above.
 
+Stored states
+-------------
+
+Each state of a flip-flop costs a write transient, a ``reset`` and the ``.op`` ladder. The time per state is the stored sweep of one cell divided by its 12 states, from one worker on a machine that other jobs shared::
+
+    ./target/release/acleak characterise --kit sky130hd --corner tt_025C_1v80 --cell dfrtp_1 -j 1
+    ./target/release/acleak characterise --kit sg13g2 --corner typ_1p20V_25C --cell dfrbpq_1 -j 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Stored sweep
+     - Per state
+     - States bench, per state
+   * - sky130hd dfrtp_1
+     - 1.70 s
+     - 0.14 s
+     - 1.5 to 1.7 s
+   * - sg13g2 dfrbpq_1
+     - 2.19 s
+     - 0.18 s
+     - 0.34 to 0.52 s
+
+The states bench runs two batch decks per stored state (the write transient and the ``.op`` with its ``.nodeset`` lines), and most of its sky130 time is the model load of each deck. Its figures come from ``acleak verify states`` on ``tests/cases/verify/sky130_dfrtp_1.lib`` and ``sg13g2_dfrbpq_1.lib`` with ``-j 1``, run twice. A cold ``.op`` without the ``.nodeset`` lines lands on the opposite stored value in 4 of the 12 states on each kit, so every state is written first.
+
 Sign-off
 --------
 
