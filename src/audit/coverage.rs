@@ -64,6 +64,25 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         found.push(finding);
     }
 
+    // groups that hold only where clear or preset rule the state out
+    for group in cell
+        .groups
+        .iter()
+        .filter(|group| group.states.is_empty() && group.copy_of.is_none())
+    {
+        let Some(first) = group.unreachable.first() else {
+            continue;
+        };
+        let mut finding = base(Kind::UnreachableState, &group.when);
+        finding.shipped = Some(group.watts);
+        finding.change = format!("delete the group `{}` at line {}", group.when, group.line);
+        finding.detail = format!(
+            "the group holds only in `{first}`, which clear or preset rule out, so no state of the cell has this value"
+        );
+        finding.cost = group.watts.abs() * share;
+        found.push(finding);
+    }
+
     // states that two or more different groups cover
     for state in &cell.states {
         let mut roots: Vec<usize> = state

@@ -7,6 +7,7 @@ use serde::Serialize;
 pub enum Kind {
     MissingState,
     DuplicatedState,
+    UnreachableState,
     OutOfBound,
     RelatedPgPin,
     UnitMismatch,
@@ -17,9 +18,10 @@ pub enum Kind {
 }
 
 impl Kind {
-    pub const ALL: [Kind; 9] = [
+    pub const ALL: [Kind; 10] = [
         Kind::MissingState,
         Kind::DuplicatedState,
+        Kind::UnreachableState,
         Kind::OutOfBound,
         Kind::RelatedPgPin,
         Kind::UnitMismatch,
@@ -33,6 +35,7 @@ impl Kind {
         match self {
             Kind::MissingState => "missing state",
             Kind::DuplicatedState => "duplicated state",
+            Kind::UnreachableState => "unreachable state",
             Kind::OutOfBound => "value out of bound",
             Kind::RelatedPgPin => "wrong related_pg_pin",
             Kind::UnitMismatch => "unit mismatch",

@@ -48,10 +48,9 @@ pub fn minimum_vector(cell: &CellAudit) -> Option<MinimumVector> {
         return None;
     }
     // a state that simulates to exactly zero is reported on its own and takes no part here
-    let all_zero = cell
-        .states
-        .iter()
-        .position(|state| state.inputs.values().all(|level| !level))?;
+    let all_zero = cell.states.iter().position(|state| {
+        state.inputs.values().all(|level| !level) && state.stored != Some(true)
+    })?;
     let candidates: Vec<usize> = (0..cell.states.len())
         .filter(|&index| cell.states[index].simulated != 0.0)
         .collect();

@@ -57,12 +57,16 @@ pub struct GroupAudit {
     /// index of an earlier group that holds in exactly the same states
     pub copy_of: Option<usize>,
     pub states: Vec<usize>,
+    /// states that clear or preset rule out and in which the group holds
+    pub unreachable: Vec<String>,
 }
 
 #[derive(Debug, Clone, Serialize)]
 pub struct StateAudit {
     pub when: String,
     pub inputs: BTreeMap<String, bool>,
+    /// the value a flip-flop holds in this state
+    pub stored: Option<bool>,
     pub simulated: f64,
     /// every shipped group that holds, copies included
     pub groups: Vec<usize>,
@@ -294,7 +298,7 @@ fn audit_cell(
         CellClass::ThreeState => bounds.three_state,
         CellClass::Sequential => bounds.sequential,
     };
-    complete_states(result, results_file)?;
+    let stored = complete_states(result, results_file)?;
 
     // groups and the states in which each holds
     let unit = shipped.header.leakage_power_unit.watts;
@@ -309,17 +313,28 @@ fn audit_cell(
             related_pg_pin: group.related_pg_pin.clone(),
             copy_of: None,
             states: Vec::new(),
+            unreachable: Vec::new(),
         })
         .collect();
     let mut holding = Vec::new();
-    for (index, state) in result.states.iter().enumerate() {
+    for (index, (state, stored)) in result.states.iter().zip(&stored).enumerate() {
         let groups_here = conditions
-            .holding(&state.inputs)
+            .holding(&state.inputs, *stored)
             .map_err(|error| anyhow!("{file}: {} state {}: {error}", result.cell, state.when))?;
         for &group in &groups_here {
             groups[group].states.push(index);
         }
         holding.push(groups_here);
+    }
+
+    // groups written for states that the flip-flop cannot reach
+    for (when, inputs, value) in unreachable_states(result, results_file)? {
+        let groups_here = conditions
+            .holding(&inputs, Some(value))
+            .map_err(|error| anyhow!("{file}: {} state {when}: {error}", result.cell))?;
+        for group in groups_here {
+            groups[group].unreachable.push(when.clone());
+        }
     }
     for later in 0..groups.len() {
         let copy = (0..later).find(|&earlier| {
@@ -331,7 +346,9 @@ fn audit_cell(
     }
 
     let mut states = Vec::new();
-    for (index, (state, groups_here)) in result.states.iter().zip(holding).enumerate() {
+    for (index, ((state, groups_here), stored)) in
+        result.states.iter().zip(holding).zip(stored).enumerate()
+    {
         let mut roots: Vec<usize> = groups_here
             .iter()
             .map(|&group| groups[group].copy_of.unwrap_or(group))
@@ -359,6 +376,7 @@ fn audit_cell(
                 state.when.clone()
             },
             inputs: state.inputs.clone(),
+            stored,
             simulated: state.power,
             groups: groups_here,
             shipped: shipped_value,
@@ -391,8 +409,111 @@ fn subthreshold_of(state: &serde_json::Value) -> Option<f64> {
         .and_then(|value| value.as_f64())
 }
 
-/// Every input combination once, or the results file is named with the state it lacks.
-fn complete_states(result: &CellResult, results_file: &Path) -> Result<()> {
+/// Value each state of a flip-flop holds, read from its stored output at a rail.
+fn stored_values(result: &CellResult, results_file: &Path) -> Result<Vec<Option<bool>>> {
+    let Some(stored) = &result.stored else {
+        return Ok(vec![None; result.states.len()]);
+    };
+    let (pin, inverted) = stored_pin(result, results_file)?;
+    let mut values = Vec::new();
+    for state in &result.states {
+        let volts = state.outputs.get(&pin).copied().ok_or_else(|| {
+            anyhow!(
+                "{}: {} state `{}` gives no voltage for {pin}, which holds {}",
+                results_file.display(),
+                result.cell,
+                state.when,
+                stored.ff.outputs.0
+            )
+        })?;
+        let high = if volts >= 0.9 * result.vdd {
+            true
+        } else if volts <= 0.1 * result.vdd {
+            false
+        } else {
+            bail!(
+                "{}: {} state `{}` has {pin} at {volts} V, at neither rail",
+                results_file.display(),
+                result.cell,
+                state.when
+            );
+        };
+        values.push(Some(high != inverted));
+    }
+    Ok(values)
+}
+
+/// Output pin that carries the stored value, and whether it carries it inverted.
+fn stored_pin(result: &CellResult, results_file: &Path) -> Result<(String, bool)> {
+    let stored = result.stored.as_ref().expect("a flip-flop");
+    let (variable, inverted) = &stored.ff.outputs;
+    let find = |wanted: &String| {
+        stored
+            .functions
+            .iter()
+            .find(|(_, function)| function == wanted)
+            .map(|(pin, _)| pin.clone())
+    };
+    match (find(variable), find(inverted)) {
+        (Some(pin), _) => Ok((pin, false)),
+        (None, Some(pin)) => Ok((pin, true)),
+        (None, None) => bail!(
+            "{}: {} has no output with function {variable} or {inverted}",
+            results_file.display(),
+            result.cell
+        ),
+    }
+}
+
+/// The states a flip-flop's results list as unreachable, each with its input levels and
+/// stored value. The `when` names the inputs and the stored output pin.
+fn unreachable_states(
+    result: &CellResult,
+    results_file: &Path,
+) -> Result<Vec<(String, BTreeMap<String, bool>, bool)>> {
+    let Some(stored) = &result.stored else {
+        return Ok(Vec::new());
+    };
+    let (pin, inverted) = stored_pin(result, results_file)?;
+    let mut states = Vec::new();
+    for when in &stored.unreachable {
+        let mut inputs = BTreeMap::new();
+        let mut value = None;
+        for literal in when.split('&') {
+            let literal = literal.trim();
+            let (name, high) = match literal.strip_prefix('!') {
+                Some(name) => (name.trim(), false),
+                None => (literal, true),
+            };
+            if name == pin {
+                value = Some(high != inverted);
+            } else if result.inputs.iter().any(|input| input == name) {
+                inputs.insert(name.to_string(), high);
+            } else {
+                bail!(
+                    "{}: {} unreachable state `{when}` names `{name}`, which is neither an input nor {pin}",
+                    results_file.display(),
+                    result.cell
+                );
+            }
+        }
+        match value {
+            Some(value) if inputs.len() == result.inputs.len() => {
+                states.push((when.clone(), inputs, value))
+            }
+            _ => bail!(
+                "{}: {} unreachable state `{when}` does not give every input and {pin}",
+                results_file.display(),
+                result.cell
+            ),
+        }
+    }
+    Ok(states)
+}
+
+/// Every state once, or the results file is named with the state it lacks. A state is its
+/// input levels and, in a flip-flop, its stored value; the unreachable ones are left out.
+fn complete_states(result: &CellResult, results_file: &Path) -> Result<Vec<Option<bool>>> {
     let count = result.inputs.len();
     if count > 20 {
         bail!(
@@ -401,20 +522,43 @@ fn complete_states(result: &CellResult, results_file: &Path) -> Result<()> {
             result.cell
         );
     }
-    let mut seen = vec![false; 1 << count];
-    for state in &result.states {
-        let mut row = 0usize;
+    let stored = stored_values(result, results_file)?;
+    let row_of = |inputs: &BTreeMap<String, bool>, value: Option<bool>, when: &str| {
+        let mut row = usize::from(value == Some(true)) << count;
         for (bit, name) in result.inputs.iter().enumerate() {
-            match state.inputs.get(name) {
+            match inputs.get(name) {
                 Some(true) => row |= 1 << bit,
                 Some(false) => {}
                 None => bail!(
-                    "{}: {} state `{}` gives no level for input {name}",
+                    "{}: {} state `{when}` gives no level for input {name}",
                     results_file.display(),
-                    result.cell,
-                    state.when
+                    result.cell
                 ),
             }
+        }
+        Ok(row)
+    };
+
+    // rows of a flip-flop run over both stored values
+    let rows = if result.stored.is_some() {
+        2 << count
+    } else {
+        1 << count
+    };
+    let mut seen = vec![false; rows];
+    let mut unreachable = vec![false; rows];
+    for (when, inputs, value) in unreachable_states(result, results_file)? {
+        unreachable[row_of(&inputs, Some(value), &when)?] = true;
+    }
+    for (state, value) in result.states.iter().zip(&stored) {
+        let row = row_of(&state.inputs, *value, &state.when)?;
+        if unreachable[row] {
+            bail!(
+                "{}: {} holds state `{}`, which it also lists as unreachable",
+                results_file.display(),
+                result.cell,
+                state.when
+            );
         }
         if std::mem::replace(&mut seen[row], true) {
             bail!(
@@ -425,23 +569,30 @@ fn complete_states(result: &CellResult, results_file: &Path) -> Result<()> {
             );
         }
     }
-    if let Some(row) = seen.iter().position(|present| !present) {
+    let expected = rows - unreachable.iter().filter(|&&out| out).count();
+    if let Some(row) = (0..rows).find(|&row| !seen[row] && !unreachable[row]) {
         let inputs: BTreeMap<String, bool> = result
             .inputs
             .iter()
             .enumerate()
             .map(|(bit, name)| (name.clone(), row >> bit & 1 == 1))
             .collect();
+        let mut text = state_text(&result.inputs, &inputs);
+        if result.stored.is_some() {
+            let (pin, inverted) = stored_pin(result, results_file)?;
+            let high = (row >> count & 1 == 1) != inverted;
+            text = format!("{text}&{}{pin}", if high { "" } else { "!" });
+        }
         bail!(
             "{}: {} lacks state `{}` ({} of {} states present)",
             results_file.display(),
             result.cell,
-            state_text(&result.inputs, &inputs),
+            text,
             result.states.len(),
-            1usize << count
+            expected
         );
     }
-    Ok(())
+    Ok(stored)
 }
 
 /// Options of `acleak audit`.
@@ -496,11 +647,14 @@ pub fn main(root: &Path, args: &AuditArgs) -> Result<Vec<PathBuf>> {
         }
         kits.push((kit, audits));
     }
-    write_all(&report_dir, &kits)
+    write_all(&report_dir, &kits, &[])
 }
 
 /// The audit at the end of `characterise`: the corner just run, then the kit's histogram and
-/// the report of both kits over every sample corner whose results exist.
+/// the report of both kits over every sample corner whose results exist. Only the corner just
+/// run can fail the run. Another corner whose results cannot be audited (an older file, or
+/// one of the other kit) is left out of the reports and named in a warning on stderr and in
+/// the report of both kits.
 pub fn after_characterise(root: &Path, kit: &Kit, corner: &str) -> Result<Vec<PathBuf>> {
     let results_dir = root.join("build/results");
     let mut names: Vec<String> = ["sky130hd", "sg13g2"]
@@ -514,12 +668,26 @@ pub fn after_characterise(root: &Path, kit: &Kit, corner: &str) -> Result<Vec<Pa
         names.insert(0, kit.name.clone());
     }
 
+    // the corner just run
+    let mut own = Some(audit_corner(
+        kit,
+        corner,
+        &results_file(&results_dir, &kit.name, corner),
+    )?);
+
     let mut kits = Vec::new();
+    let mut warnings = Vec::new();
     for name in names {
         let this = if name == kit.name {
             kit.clone()
         } else {
-            Kit::by_name(root, &name)?
+            match Kit::by_name(root, &name) {
+                Ok(other) => other,
+                Err(error) => {
+                    warnings.push(format!("kit {name} is left out of the report: {error:#}"));
+                    continue;
+                }
+            }
         };
         let mut corners = this.sample_corners.clone();
         if this.name == kit.name && !corners.iter().any(|known| known == corner) {
@@ -527,18 +695,35 @@ pub fn after_characterise(root: &Path, kit: &Kit, corner: &str) -> Result<Vec<Pa
         }
         let mut audits = Vec::new();
         for each in &corners {
+            if this.name == kit.name && each == corner {
+                audits.extend(own.take());
+                continue;
+            }
             let file = results_file(&results_dir, &this.name, each);
-            let just_run = this.name == kit.name && each == corner;
-            if just_run || file.is_file() {
-                audits.push(audit_corner(&this, each, &file)?);
+            if !file.is_file() {
+                continue;
+            }
+            match audit_corner(&this, each, &file) {
+                Ok(audit) => audits.push(audit),
+                Err(error) => warnings.push(format!(
+                    "{} {each} is left out of the report: {error:#}",
+                    this.name
+                )),
             }
         }
         kits.push((this, audits));
     }
-    write_all(&root.join("build/report"), &kits)
+    for warning in &warnings {
+        eprintln!("warning: audit after {} {corner}: {warning}", kit.name);
+    }
+    write_all(&root.join("build/report"), &kits, &warnings)
 }
 
-fn write_all(report_dir: &Path, kits: &[(Kit, Vec<CornerAudit>)]) -> Result<Vec<PathBuf>> {
+fn write_all(
+    report_dir: &Path,
+    kits: &[(Kit, Vec<CornerAudit>)],
+    warnings: &[String],
+) -> Result<Vec<PathBuf>> {
     let mut written = Vec::new();
     for (kit, audits) in kits {
         for audit in audits {
@@ -549,6 +734,6 @@ fn write_all(report_dir: &Path, kits: &[(Kit, Vec<CornerAudit>)]) -> Result<Vec<
             written.extend(report::write_kit(report_dir, kit, audits)?);
         }
     }
-    written.extend(report::write_summary(report_dir, kits)?);
+    written.extend(report::write_summary(report_dir, kits, warnings)?);
     Ok(written)
 }

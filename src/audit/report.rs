@@ -322,12 +322,23 @@ type FunctionTable = BTreeMap<String, (Vec<String>, Errors, usize)>;
 const FIRST_FUNCTIONS: [&str; 5] = ["nand3", "a221oi", "inv", "nand2", "nor2"];
 
 /// Findings by kind per kit and corner, the median per kit, and both kits side by side per cell function.
-pub fn write_summary(report_dir: &Path, kits: &[(Kit, Vec<CornerAudit>)]) -> Result<Vec<PathBuf>> {
+pub fn write_summary(
+    report_dir: &Path,
+    kits: &[(Kit, Vec<CornerAudit>)],
+    warnings: &[String],
+) -> Result<Vec<PathBuf>> {
     let mut out = String::from("# Audit of the shipped Liberty\n\n");
     let _ = writeln!(
         out,
         "Each kit's medians are taken over its written corners, and a corner with no library is shown on its own. Each corner's findings are in `KIT/CORNER/audit.md`.\n"
     );
+    if !warnings.is_empty() {
+        let _ = writeln!(out, "## Corners left out\n");
+        for warning in warnings {
+            let _ = writeln!(out, "- warning: {}", cell_text(warning));
+        }
+        let _ = writeln!(out);
+    }
 
     // findings by kind
     let columns: Vec<(&Kit, &CornerAudit)> = kits

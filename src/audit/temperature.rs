@@ -93,7 +93,7 @@ pub fn compare(cold: &CornerAudit, hot: &CornerAudit) -> Comparison {
             let Some(cold_state) = cold_cell
                 .states
                 .iter()
-                .find(|state| state.inputs == hot_state.inputs)
+                .find(|state| state.inputs == hot_state.inputs && state.stored == hot_state.stored)
             else {
                 continue;
             };

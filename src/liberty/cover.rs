@@ -16,6 +16,8 @@ pub struct GroupCondition {
 pub struct CellConditions {
     pub groups: Vec<GroupCondition>,
     outputs: Vec<(String, Expr)>,
+    /// the variables of the cell's ff group (`IQ`, `IQ_N`)
+    variables: Option<(String, String)>,
 }
 
 impl CellConditions {
@@ -47,13 +49,32 @@ impl CellConditions {
                 line: group.line,
             });
         }
-        Ok(CellConditions { groups, outputs })
+        Ok(CellConditions {
+            groups,
+            outputs,
+            variables: cell.ff.as_ref().map(|ff| ff.outputs.clone()),
+        })
     }
 
     /// Indices of the groups that hold. Output pins named in a `when` take the value of
-    /// their function on the state, as the sg13g2 tables need.
-    pub fn holding(&self, inputs: &BTreeMap<String, bool>) -> Result<Vec<usize>, String> {
-        let input = |name: &str| inputs.get(name).copied();
+    /// their function on the state, as the sg13g2 tables need. In a flip-flop the ff
+    /// variables take the stored value, so Q follows it through `function : "IQ"`.
+    pub fn holding(
+        &self,
+        inputs: &BTreeMap<String, bool>,
+        stored: Option<bool>,
+    ) -> Result<Vec<usize>, String> {
+        let input = |name: &str| {
+            inputs.get(name).copied().or_else(|| {
+                let (variable, inverted) = self.variables.as_ref()?;
+                let stored = stored?;
+                match name {
+                    _ if name == variable => Some(stored),
+                    _ if name == inverted => Some(!stored),
+                    _ => None,
+                }
+            })
+        };
         let mut levels: Vec<(&str, bool)> = Vec::new();
         for (pin, function) in &self.outputs {
             let level = function
