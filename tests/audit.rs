@@ -325,3 +325,183 @@ fn reports_are_written() {
     .unwrap();
     assert_eq!(json["counts"]["out_of_bound"], 4);
 }
+
+fn stored_audit(library: &str, results: &acleak::characterise::run::CornerResults) -> CornerAudit {
+    let shipped = Library::read(&case(library)).unwrap_or_else(|err| panic!("{err}"));
+    let (_, raw) = read_results(&case("stored.json")).unwrap_or_else(|err| panic!("{err:#}"));
+    audit_library(
+        &kit(),
+        "tt_025C_1v80",
+        &shipped,
+        results,
+        &raw,
+        &case("stored.json"),
+    )
+    .unwrap_or_else(|err| panic!("{err:#}"))
+}
+
+fn stored_results() -> acleak::characterise::run::CornerResults {
+    read_results(&case("stored.json"))
+        .unwrap_or_else(|err| panic!("{err:#}"))
+        .0
+}
+
+#[test]
+fn flip_flop_groups_match_by_the_stored_value() {
+    let audit = stored_audit("stored_clean.lib", &stored_results());
+    assert_eq!(found(&audit), vec![]);
+    let flop = &audit.cells[0];
+    assert_eq!(flop.states.len(), 12);
+    for state in &flop.states {
+        let stored = state.stored.expect("stored value");
+        assert_eq!(
+            state.when.ends_with("&Q") && !state.when.ends_with("&!Q"),
+            stored
+        );
+        let shipped = state
+            .shipped
+            .unwrap_or_else(|| panic!("{} unmatched", state.when));
+        assert!(
+            (shipped / state.simulated - 1.1).abs() < 1e-9,
+            "{} {shipped}",
+            state.when
+        );
+    }
+    assert!(flop.groups.iter().all(|group| group.states.len() == 1));
+    let errors = audit.errors();
+    assert_eq!(errors.errors_pct.len(), 16);
+}
+
+#[test]
+fn flip_flop_state_left_out() {
+    let audit = stored_audit("stored_missing.lib", &stored_results());
+    assert_eq!(
+        found(&audit),
+        one(Kind::MissingState, "ac_dfrtp_1", "RESET_B&CLK&D&Q")
+    );
+}
+
+#[test]
+fn group_for_a_state_that_clear_rules_out() {
+    let audit = stored_audit("stored_unreachable.lib", &stored_results());
+    assert_eq!(
+        found(&audit),
+        one(Kind::UnreachableState, "ac_dfrtp_1", "!RESET_B&CLK&D&Q")
+    );
+    assert!(
+        audit.findings[0]
+            .change
+            .starts_with("delete the group `!RESET_B&CLK&D&Q` at line"),
+        "{}",
+        audit.findings[0].change
+    );
+}
+
+#[test]
+fn floating_outputs_audit_cleanly() {
+    let mut results = stored_results();
+    results.cells.remove(0);
+    let audit = stored_audit("stored_clean.lib", &results);
+    let buffer = &audit.cells[0];
+    assert_eq!(buffer.class, acleak::audit::CellClass::ThreeState);
+    assert!(buffer.states.iter().all(|state| state.shipped.is_some()));
+    // `A&!TE_B&Z` holds where Z is driven high and nowhere else
+    assert_eq!(buffer.groups[1].when, "A&!TE_B&Z");
+    assert_eq!(buffer.groups[1].states, vec![1]);
+    assert!(audit
+        .findings
+        .iter()
+        .all(|finding| finding.cell != "ac_ebufn_2"));
+}
+
+#[test]
+fn flip_flop_results_with_a_wrong_state_name_the_file() {
+    let shipped = Library::read(&case("stored_clean.lib")).unwrap();
+    let (_, raw) = read_results(&case("stored.json")).unwrap();
+    let file = case("stored.json").display().to_string();
+    let fails = |results: &acleak::characterise::run::CornerResults| {
+        let err = audit_library(
+            &kit(),
+            "tt_025C_1v80",
+            &shipped,
+            results,
+            &raw,
+            &case("stored.json"),
+        )
+        .expect_err("wrong results audited");
+        let text = format!("{err:#}");
+        assert!(text.contains(&file), "{text}");
+        text
+    };
+
+    // state 11 is RESET_B&CLK&D&Q
+    let mut results = stored_results();
+    results.cells[0].states.remove(11);
+    let text = fails(&results);
+    assert!(text.contains("lacks state `CLK&D&RESET_B&Q`"), "{text}");
+
+    let mut results = stored_results();
+    results.cells[0].states[7].outputs.insert("Q".into(), 1.8);
+    let text = fails(&results);
+    assert!(text.contains("against its `when`"), "{text}");
+    results.cells[0].states[7].when = "RESET_B&CLK&D&Q".into();
+    let text = fails(&results);
+    assert!(text.contains("`RESET_B&CLK&D&Q` twice"), "{text}");
+
+    let mut results = stored_results();
+    results.cells[0].states[7].outputs.insert("Q".into(), 0.9);
+    let text = fails(&results);
+    assert!(text.contains("at neither rail"), "{text}");
+
+    let mut results = stored_results();
+    results.cells[0].states[0].outputs.insert("Q".into(), 1.8);
+    results.cells[0].states[0].when = "!RESET_B&!CLK&!D&Q".into();
+    let text = fails(&results);
+    assert!(text.contains("also lists as unreachable"), "{text}");
+
+    let mut results = stored_results();
+    results.cells[0].states[0].outputs.clear();
+    let text = fails(&results);
+    assert!(text.contains("gives no voltage for Q"), "{text}");
+}
+
+#[test]
+fn other_corner_that_cannot_be_audited_only_warns() {
+    let root = tempfile::tempdir().unwrap();
+    let kits = root.path().join("kits");
+    std::fs::create_dir_all(&kits).unwrap();
+    let text = std::fs::read_to_string(case("auditcase.toml"))
+        .unwrap()
+        .replace(
+            "tests/cases/audit/{corner}.lib",
+            &format!("{}/{{corner}}.lib", case("").display()),
+        )
+        .replace(
+            "corners = [\"clean\"]",
+            "corners = [\"clean\", \"mean_off\"]",
+        );
+    std::fs::write(kits.join("auditcase.toml"), text).unwrap();
+    let kit = Kit::by_name(root.path(), "auditcase").unwrap();
+
+    let results = root.path().join("build/results/auditcase");
+    std::fs::create_dir_all(&results).unwrap();
+    let mut raw: serde_json::Value =
+        serde_json::from_str(&std::fs::read_to_string(case("results.json")).unwrap()).unwrap();
+    raw["corner"]["name"] = "clean".into();
+    std::fs::write(results.join("clean.json"), raw.to_string()).unwrap();
+    std::fs::write(results.join("mean_off.json"), "{ \"kit\": ").unwrap();
+
+    acleak::audit::after_characterise(root.path(), &kit, "clean")
+        .unwrap_or_else(|err| panic!("{err:#}"));
+    let summary = std::fs::read_to_string(root.path().join("build/report/audit.md")).unwrap();
+    assert!(
+        summary.contains("warning: auditcase mean_off is left out")
+            && summary.contains("mean_off.json: garbled results"),
+        "{summary}"
+    );
+
+    let err = acleak::audit::after_characterise(root.path(), &kit, "mean_off")
+        .expect_err("garbled results of the corner just run audited");
+    let text = format!("{err:#}");
+    assert!(text.contains("mean_off.json: garbled results"), "{text}");
+}

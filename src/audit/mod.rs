@@ -438,6 +438,19 @@ fn stored_values(result: &CellResult, results_file: &Path) -> Result<Vec<Option<
                 state.when
             );
         };
+        let named = state
+            .when
+            .split('&')
+            .map(str::trim)
+            .find(|literal| literal.trim_start_matches('!') == pin);
+        if named.is_some_and(|literal| literal.starts_with('!') == high) {
+            bail!(
+                "{}: {} state `{}` has {pin} at {volts} V, against its `when`",
+                results_file.display(),
+                result.cell,
+                state.when
+            );
+        }
         values.push(Some(high != inverted));
     }
     Ok(values)
