@@ -228,6 +228,10 @@ Audit of the shipped tables
 
 ``acleak audit`` reads the shipped Liberty of a corner beside our results for it (``build/results/KIT/CORNER.json``) and says what is wrong in the shipped tables, most costly first. It also runs at the end of ``characterise`` for every corner just characterised. We match each simulated state to the shipped groups by evaluating every ``when`` on it. Output pins named in a ``when`` take the value of the shipped function, because sg13g2 writes its conditions with the output and with OR-ed terms (sg13g2_a221oi_1 ships 27 groups for its 32 states, one of them covering six). A cell without inputs ships its one state as ``cell_leakage_power`` alone, and we read it that way.
 
+A flip-flop state is its input levels and its stored value. We read the stored value from the output that carries the ff variable (Q at its rail, as the results give it), and while the ``when`` are evaluated the ff variables take that value, so Q follows it through ``function : "IQ"``. The dfrtp_1 results then hold 12 states, each once, and the four states that clear rules out (``!RESET_B&Q``) are listed in the results but not simulated. A shipped group that holds only in such a state is reported as an unreachable state. The disabled states of a three-state buffer are audited like the others. Their output floats, and a ``when`` that names it (Z) still takes the value of the shipped function, so every group can be evaluated in every state.
+
+The audit at the end of ``characterise`` also rebuilds the reports of every other sample corner that has results, of both kits. Only the corner just characterised can fail the run. When another corner's results cannot be audited (an older file, for example), that corner is left out of the reports and a warning naming it is printed on stderr and at the top of ``build/report/audit.md``.
+
 The error of a shipped value is (shipped minus simulated) divided by simulated. A table twice too high is then 100 % off and one half too low 50 % off. The bound of each cell class is set in the ``[audit]`` table of the kit file (``bound_pct``, at most 100), and it is 50 % for every class in both kits.
 
 .. list-table::
@@ -242,6 +246,9 @@ The error of a shipped value is (shipped minus simulated) divided by simulated. 
    * - duplicated state
      - two different groups hold in one state, or one group is repeated (it holds in exactly the same states as an earlier one)
      - narrow the ``when`` of the overlapping groups, or delete the repeat
+   * - unreachable state
+     - a group holds only in states that clear or preset rule out (``!RESET_B&CLK&D&Q`` in dfrtp_1)
+     - delete the group
    * - value out of bound
      - the error is larger in magnitude than the class bound (at 50 %, +50.1 % and -50.1 % are out, +49.9 % and -49.9 % are in)
      - replace the value, or split a group that covers several states
@@ -266,7 +273,7 @@ The error of a shipped value is (shipped minus simulated) divided by simulated. 
 
 A scaled table is a unit mismatch only when one factor explains it. At sky130 ss_100C_1v60 a221oi_1 ships between 121 and 3300 times the simulated values with the right unit, so its states come out as values out of bound.
 
-A finding is ranked by the leakage it misstates times the share of the cell's states it concerns. For a value out of bound that is the difference between the two values over the number of states, for a missing state the simulated value, for overlapping groups the sum that a timer would add up against the simulated value, and for a minimum vector the gap to all-zero. A missing ``pg_pin`` misstates no leakage and comes last.
+A finding is ranked by the leakage it misstates times the share of the cell's states it concerns. For a value out of bound that is the difference between the two values over the number of states, for a missing state the simulated value, for overlapping groups the sum that a timer would add up against the simulated value, for an unreachable state the value of the group over the number of states, and for a minimum vector the gap to all-zero. A missing ``pg_pin`` misstates no leakage and comes last.
 
 The histogram bins the error of every state that one group covers, per corner (``build/report/KIT/CORNER/histogram.txt`` and ``.svg``) and per kit over its written corners (``build/report/KIT/``), and prints the median of the error magnitude with the cells it covers. States that simulate to exactly zero are left out and counted. ``build/report/audit.md`` counts the findings by kind per kit and corner and closes with both kits side by side per cell function.
 
