@@ -624,7 +624,7 @@ fn kit_mode_passes_on_a_fresh_library() {
     let median = figure(&stdout, "kit_median_pct");
     assert!(worst < 1.0, "{stdout}");
     assert!(median > 0.0 && median < 50.0, "{stdout}");
-    assert!(stdout.contains("past bound: 0 of 54 states\n"), "{stdout}");
+    assert!(stdout.contains("past bound: 0 of 66 states\n"), "{stdout}");
     assert!(stdout.contains("states under the 1 pA floor: "), "{stdout}");
 
     // as signoff runs it
@@ -635,6 +635,7 @@ fn kit_mode_passes_on_a_fresh_library() {
         "sg13g2_nand2_1",
         "sg13g2_nor2_1",
         "sg13g2_ebufn_2",
+        "sg13g2_dfrbpq_1",
     ];
     let run = root.path().join("signoff_run");
     fs::create_dir_all(&run).unwrap();
