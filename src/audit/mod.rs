@@ -478,12 +478,15 @@ fn stored_pin(result: &CellResult, results_file: &Path) -> Result<(String, bool)
     }
 }
 
+/// `when`, input levels and stored value
+type UnreachableState = (String, BTreeMap<String, bool>, bool);
+
 /// The states a flip-flop's results list as unreachable, each with its input levels and
 /// stored value. The `when` names the inputs and the stored output pin.
 fn unreachable_states(
     result: &CellResult,
     results_file: &Path,
-) -> Result<Vec<(String, BTreeMap<String, bool>, bool)>> {
+) -> Result<Vec<UnreachableState>> {
     let Some(stored) = &result.stored else {
         return Ok(Vec::new());
     };
