@@ -186,3 +186,9 @@ Cases found while building the three-state and stored states
      - high
      - Each state's ``.nodeset`` comes from its own write transient, and every internal net is compared with it. The characteriser checks the deck for every ``.nodeset`` line and parameter before loading, and refuses an ``alterparam`` that ngspice rejects.
      - ``tests/stored.rs``: the cold ``.op`` cases, ``missing_or_garbled_nodeset_fails`` and ``nodeset_parameter_missing_from_the_session_fails``. ``tests/verify_states.rs`` ``operating_point_without_nodesets_is_rejected_naming_the_nodes``.
+   * - 4
+     - After the flip-flops joined the sample, every characterise run ended with "sky130_fd_sc_hd__dfrtp_1 holds state ``RESET_B&!CLK&!D&Q`` twice". The audit identified a state by its inputs alone, and its hook after characterise audited every sample corner of both kits again, so one bad file failed every corner.
+     - high
+     - A state is its inputs and the stored value read from Q, the ff variables take that value in every ``when``, and the unreachable states are left out. A group that holds only in unreachable states is its own finding. Only the corner just run can fail its run, and the others are named in a warning.
+     - ``tests/audit.rs``: the ``flip_flop_*`` tests, ``group_for_a_state_that_clear_rules_out``, ``floating_outputs_audit_cleanly`` (which passed before the fix too, so it guards rather than proves) and ``other_corner_that_cannot_be_audited_only_warns``.
+
