@@ -7,7 +7,7 @@ acleak measures the static leakage of standard cells in every input state and wr
     cargo build --release
     ./target/release/acleak characterise
 
-With no arguments this characterises the sample of both kits at their typical corners and writes
+With no arguments this characterises the sample cells of both kits at the corners of their kit files and writes
 
 | output | holds |
 |---|---|
@@ -52,6 +52,7 @@ With no `--corner`, each kit runs the corners of its kit file, and signoff check
 | nand2_1 | sg13g2_nand2_1 |
 | nor2_1 | sg13g2_nor2_1 |
 | ebufn_2 | sg13g2_ebufn_2 |
+| dfrtp_1 | sg13g2_dfrbpq_1 |
 
 A three-state output is written with the leakage of its floating state, and the results also give each state with the output held at either rail. The flip-flops dfrtp_1 and sg13g2_dfrbpq_1 have 12 reachable states each, with Q in every `when`. A state is clocked in by a transient and held by `.nodeset` for its `.op`, and the written cell keeps the kit's `ff` group. `signoff/pending` lists every part of the specification that is still open.
 
