@@ -50,6 +50,11 @@ bound_pct = { combinational = 50, three_state = 50, sequential = 50 }
 [sample]
 corners = ["tt_025C_1v80"]
 cells = ["inv_1"]
+
+[devices]
+family = "psp"
+letter = "n"
+models = ["nmos", "pmos"]
 "#;
 
 #[test]

@@ -4,6 +4,7 @@ use serde::{Deserialize, Serialize};
 
 use super::stored::StoredJob;
 use crate::kit::corner::{Corner, Supply};
+use crate::kit::Devices;
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct OutputJob {
@@ -44,4 +45,9 @@ pub struct Job {
     pub model_lines: Vec<String>,
     pub osdi: Vec<PathBuf>,
     pub cells: Vec<CellJob>,
+    #[serde(default)]
+    pub devices: Option<Devices>,
+    /// set where the cards switch gate current off, with the switches that do it
+    #[serde(default)]
+    pub gate_off: Option<String>,
 }

@@ -4,6 +4,7 @@ pub mod job;
 pub mod liberty;
 pub mod results;
 pub mod run;
+pub mod split;
 pub mod states;
 pub mod stored;
 pub mod sweep;

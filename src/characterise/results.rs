@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 
 use serde::{Deserialize, Serialize};
 
+use super::split::Split;
 use super::stored::StoredResult;
 use crate::kit::corner::{Corner, Supply};
 
@@ -29,6 +30,8 @@ pub struct StateResult {
     /// the same state with the three-state outputs held at 0 V and at vdd
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub held: Vec<HeldState>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub split: Option<Split>,
 }
 
 /// A state read on a copy of the cell whose three-state outputs a source holds at one rail.
@@ -96,6 +99,9 @@ pub struct CellResult {
     pub log: String,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub stored: Option<StoredResult>,
+    /// why the states carry no split (a device the split does not know)
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub split_missing: Option<String>,
 }
 
 impl CellResult {

@@ -186,6 +186,8 @@ fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String], sou
         model_lines,
         osdi: kit.osdi.clone(),
         cells: Vec::new(),
+        devices: Some(kit.devices.clone()),
+        gate_off: None,
     };
     Ok(Prepared { shipped, corner, base, cells: jobs, refused })
 }

@@ -512,6 +512,7 @@ fn accept(
         nodes: first.1.clone(),
         floating: BTreeMap::new(),
         held: Vec::new(),
+        split: None,
     })
 }
 

@@ -5,6 +5,7 @@ use super::capacitance::{self, Measurement};
 use super::function::minimise;
 use super::job::{CellJob, Job};
 use super::results::{CellFailure, CellResult, FunctionResult, PinCapacitance, StateResult, WorkerOutput};
+use super::split::{self, Leaf, Split};
 use super::states;
 use super::stored::{self, StoredCell, StoredResult};
 use super::sweep::{self, CellPoint, CHECK_FACTOR, LADDER};
@@ -23,12 +24,14 @@ struct Live<'a> {
     held: Option<Held>,
     output_capacitance: Vec<PinCapacitance>,
     failed: Option<String>,
+    leaves: Result<Vec<Leaf>, String>,
 }
 
 /// One cell at one operating point, with its held copies in copy order.
 struct Reading {
     point: CellPoint,
     held: Vec<CellPoint>,
+    split: Option<Result<Split, String>>,
 }
 
 /// Run one worker's share in this process: one deck, one model load, every state of every cell.
@@ -121,6 +124,10 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
             .collect::<Result<Vec<_>, _>>()?;
         let (instance, voltages) = instance(index, cell);
         let held = three_state::held(cell, &instance, &mut next_index);
+        let leaves = match &job.devices {
+            Some(devices) => split::leaves(cell, &instance, devices),
+            None => Err("the job names no MOS devices".to_string()),
+        };
         live.push(Live {
             job: cell,
             instance,
@@ -131,6 +138,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
             held,
             output_capacitance: Vec::new(),
             failed: None,
+            leaves,
         });
     }
 
@@ -149,7 +157,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
     }
     output.model_loads += 1;
 
-    sweep_states(&mut session, &mut live, job.worker)?;
+    sweep_states(&mut session, &mut live, job)?;
     sweep_stored(&mut session, &mut live, job.worker)?;
     measure_capacitance(&mut session, &mut live, job.worker)?;
 
@@ -166,7 +174,8 @@ fn logic_states(job: &CellJob) -> usize {
     }
 }
 
-fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
+fn sweep_states(session: &mut Session, live: &mut [Live], job: &Job) -> Result<(), String> {
+    let worker = job.worker;
     let most = live.iter().map(|l| logic_states(l.job)).max().unwrap_or(0);
     for index in 0..most {
         progress(worker, "states", index + 1, most);
@@ -200,9 +209,9 @@ fn sweep_states(session: &mut Session, live: &mut [Live], worker: usize) -> Resu
         for &gmin in LADDER.iter() {
             let first = match carried.take() {
                 Some(points) => points,
-                None => read_point(session, gmin, live, &pending),
+                None => read_point(session, gmin, live, &pending, job),
             };
-            let check = read_point(session, gmin * CHECK_FACTOR, live, &pending);
+            let check = read_point(session, gmin * CHECK_FACTOR, live, &pending, job);
             if session.is_dead() {
                 return Err("ngspice exited".into());
             }
@@ -277,7 +286,13 @@ fn progress(worker: usize, phase: &str, done: usize, total: usize) {
     }
 }
 
-fn read_point(session: &mut Session, gmin: f64, live: &[Live], pending: &[usize]) -> Result<BTreeMap<usize, Reading>, String> {
+fn read_point(
+    session: &mut Session,
+    gmin: f64,
+    live: &[Live],
+    pending: &[usize],
+    job: &Job,
+) -> Result<BTreeMap<usize, Reading>, String> {
     let mut cells = Vec::new();
     for &i in pending {
         cells.push((live[i].job, &live[i].instance, &live[i].voltages));
@@ -291,7 +306,13 @@ fn read_point(session: &mut Session, gmin: f64, live: &[Live], pending: &[usize]
         let copies = live[i].held.as_ref().map_or(0, |h| h.copies.len());
         let point = points.next().ok_or("fewer points than cells")?;
         let held = points.by_ref().take(copies).collect();
-        readings.insert(i, Reading { point, held });
+        let split = match (&job.devices, &live[i].leaves) {
+            (Some(devices), Ok(leaves)) => {
+                Some(split::read(session, devices.family, leaves, live[i].job.vdd, job.gate_off.as_deref()))
+            }
+            _ => None,
+        };
+        readings.insert(i, Reading { point, held, split });
     }
     Ok(readings)
 }
@@ -325,6 +346,15 @@ fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Rea
         Some(held) => three_state::held_states(held, &reading.held, &checked.held, cell.job.vdd)?,
         None => Vec::new(),
     };
+    let split = match &reading.split {
+        Some(Ok(split)) => {
+            let mut split = split.clone();
+            split.residual = split.power.total() - point.power;
+            Some(split)
+        }
+        Some(Err(reason)) => return Err(reason.clone()),
+        None => None,
+    };
     Ok(StateResult {
         index,
         when,
@@ -338,6 +368,7 @@ fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Rea
         floating: floating.iter().filter(|(_, floats)| **floats).map(|(output, _)| (output.clone(), point.outputs[output])).collect(),
         held,
         nodes: BTreeMap::new(),
+        split,
     })
 }
 
@@ -503,6 +534,11 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
         three_state: three_states,
         log: log.to_string(),
         stored: stored_result,
+        split_missing: match (cell.leaves, &cell.job.stored) {
+            (Err(reason), _) => Some(reason),
+            (Ok(_), Some(_)) => Some("stored states are not split".into()),
+            (Ok(_), None) => None,
+        },
     })
 }
 
@@ -541,6 +577,7 @@ mod tests {
             held: None,
             output_capacitance: Vec::new(),
             failed: None,
+            leaves: Err("no devices".into()),
         }
     }
 
@@ -550,7 +587,7 @@ mod tests {
             currents: currents.iter().map(|(port, current)| (port.to_string(), *current)).collect(),
             outputs: [("Y".to_string(), output)].into(),
         };
-        Reading { point, held: Vec::new() }
+        Reading { point, held: Vec::new(), split: None }
     }
 
     #[test]
@@ -589,9 +626,10 @@ mod tests {
             held,
             output_capacitance: Vec::new(),
             failed: None,
+            leaves: Err("no devices".into()),
         };
         let copy = |into: f64| CellPoint { power: 1e-12, currents: [("Y".to_string(), into)].into(), outputs: BTreeMap::new() };
-        let reading = |low: f64, high: f64| Reading { point: point(1e-12, &[], 0.9).point, held: vec![copy(low), copy(high)] };
+        let reading = |low: f64, high: f64| Reading { point: point(1e-12, &[], 0.9).point, held: vec![copy(low), copy(high)], split: None };
 
         // Y at mid-rail in A&TE_B (index 3), inside the 180 nA limit at both rails
         let floating = reading(-179e-9, 1e-12);

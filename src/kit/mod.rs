@@ -37,6 +37,24 @@ struct KitFile {
     supplies: SuppliesFile,
     sample: SampleFile,
     audit: AuditFile,
+    devices: Devices,
+}
+
+/// How the kit's MOS wrappers reach the model: the family of the card and the leaf's letter.
+#[derive(Debug, Clone, PartialEq, Deserialize, serde::Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Devices {
+    pub family: Family,
+    pub letter: String,
+    /// subcircuit names of the kit's MOS wrappers, matched as prefixes
+    pub models: Vec<String>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize, serde::Serialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Family {
+    Bsim4,
+    Psp,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -114,6 +132,7 @@ pub struct Kit {
     pub left_out_corners: Vec<String>,
     pub sample_cells: Vec<String>,
     pub audit_bounds: ClassBounds,
+    pub devices: Devices,
 }
 
 /// Replace `$NAME` and `${NAME}` with the environment's value.
@@ -204,6 +223,7 @@ impl Kit {
             left_out_corners: raw.sample.left_out,
             sample_cells: raw.sample.cells,
             audit_bounds: bounds,
+            devices: raw.devices,
         })
     }
 

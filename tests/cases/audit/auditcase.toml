@@ -19,3 +19,8 @@ bound_pct = { combinational = 50, three_state = 50, sequential = 50 }
 [sample]
 corners = ["clean"]
 cells = ["inv_1", "nand2_1", "nor2_1"]
+
+[devices]
+family = "bsim4"
+letter = "m"
+models = ["sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_"]

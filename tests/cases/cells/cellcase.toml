@@ -20,3 +20,8 @@ cells = ["inv", "tie", "hold", "diode", "buf4"]
 # Bound of the shipped error per cell class, against the simulated value
 [audit]
 bound_pct = { combinational = 50, three_state = 50, sequential = 50 }
+
+[devices]
+family = "bsim4"
+letter = "m"
+models = ["sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_"]

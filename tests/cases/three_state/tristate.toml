@@ -19,3 +19,8 @@ cells = ["ebufn_2"]
 
 [audit]
 bound_pct = { combinational = 50, three_state = 50, sequential = 50 }
+
+[devices]
+family = "bsim4"
+letter = "m"
+models = ["sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_"]
