@@ -208,6 +208,7 @@ mod tests {
             outputs: BTreeMap::new(),
             floating: BTreeMap::new(),
             held: Vec::new(),
+            split: None,
             nodes: BTreeMap::new(),
         }
     }
@@ -227,6 +228,7 @@ mod tests {
             three_state: Vec::new(),
             log: String::new(),
             stored: None,
+            split_missing: None,
         }
     }
 

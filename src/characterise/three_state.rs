@@ -230,6 +230,7 @@ mod tests {
             outputs: [("Z".to_string(), output)].into(),
             floating: if floats { [("Z".to_string(), output)].into() } else { BTreeMap::new() },
             held: Vec::new(),
+            split: None,
             nodes: BTreeMap::new(),
         }
     }
