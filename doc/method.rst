@@ -81,6 +81,33 @@ VNB takes a real 160.4 fA. It is 10 fA from each of the 16 nfet junctions at Y, 
 
 The rounding enters P through the VPB term, so the written ``!A`` is 0.6 % above the shifted run. That is well inside the 5 % states bound, and a batch ``.op`` of the plain netlist reads the same 1.16525 pW because it solves the same matrix. We write P as ngspice gives it and keep the sum in the results, so a large one can still be found.
 
+Splitting the current
+---------------------
+
+Every MOS leaf reports its branch currents at the accepted ``.op`` through the same session, as device vectors such as ``@n.x_c0.xn2.nsg13_lv_nmos[ids]`` (PSP through OSDI) or ``@m.x_c0.x2.msky130_fd_pr__nfet_01v8[id]`` (BSIM4). Each branch current times the voltage across that branch is its power, and by Tellegen the branches of all devices add up to P. We sum them into three parts, as in the gate-leakage paper's Nand3 figure (Rao, Burns and Brown, "Circuit Techniques for Gate and Sub-Threshold Leakage Minimization in Future CMOS Technologies", section 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - PSP quantities
+     - BSIM4 quantities
+   * - subthreshold
+     - ``ids`` times ``vds``
+     - ``id`` times the drop across the channel
+   * - gate
+     - ``igs``, ``igd``, ``igb``
+     - ``igs``, ``igd``, ``igb``, ``igcs``, ``igcd``
+   * - junction
+     - ``idb``, ``isb`` (junctions, GIDL, GISL and avalanche)
+     - ``ibd``, ``ibs``, ``isub``, ``igidl``, ``igisl``
+
+Both models report currents and voltages with NMOS polarity, so a PMOS needs no sign of its own. BSIM4 swaps drain and source when ``vds`` is negative and reports ``id`` and ``isub`` for the swapped device, so their drops are taken the same way. A quantity that ngspice does not return fails the state with the device and vector named. It is never counted as zero. A cell that contains a device other than a kit MOS wrapper (a diode) keeps its states without a split, and ``split_missing`` in its results says why. Stored states of flip-flops are not split yet.
+
+The flags report (``build/report/KIT/CORNER/flags.md``) lists the tunnelling and GIDL switches of every MOS card that the corner's model section reaches, read from the card text (BSIM4 ``igcmod``, ``igbmod``, ``gidlmod``, PSP ``swigate``, ``swgidl``). A switch that a card does not set is reported with the model's default and marked so. Where every card has its gate switches at 0 (sky130 today), the gate part is written as exactly zero with that reason, and a gate current read there fails the state.
+
+Each state carries ``residual``, the sum of the parts minus P. On sg13g2 it is below 1e-4 of P. On sky130 it equals the sources' own current sum times the supply voltage (within 4e-6 of P on a221oi_1), so the devices close and the gap is the rounding in the VPB branch current traced above. a221oi_1 at tt_025C_1v80 has states where that gap is 0.13 % of P, past the 0.1 % that the split must meet.
+
 Pin capacitance
 ---------------
 

@@ -461,3 +461,68 @@ Whole kits
 The whole combinational set of sg13g2 at typ_1p20V_25C (60 cells and 434 states from ``acleak characterise --kit sg13g2 --corner typ_1p20V_25C --all``, in which antennanp failed a capacitance run and sighold was refused) was audited with ``acleak audit --kit sg13g2 --corner typ_1p20V_25C --results DIR --report DIR``. Its median error is 5.4 % over 430 states, which includes the two decap cells and the two tie cells, whose one state ships as ``cell_leakage_power``. Without those four states it is the 5.5 % over 426 states that the review measured. The four fill cells simulate to exactly 0 W, ship 0, and are left out of the median. The audit finds 40 cells with a minimum vector other than all-zero, ``cell_leakage_power`` off the mean of the states on a221oi_1, nor3_1 and nor3_2 (by 0.3 %, 1.0 % and 1.2 %, each written as the mean of its groups), and no ``pg_pin`` on all 60 cells. There is no missing or duplicated state and no value out of bound.
 
 The combinational set of sky130hd at tt_025C_1v80 (``acleak characterise --kit sky130hd --corner tt_025C_1v80 --all -j 6``, 322 cells and 4445 states written, 24 cells failed or refused) was audited the same way. Its median error is 55.6 % over 4444 states, and conb_1, whose one state simulates to exactly 0 W against 3.24 pW shipped, is left out. The review's 53 % over 4092 states came from an earlier run with another set of cells, and neither set was chosen by its error. The audit finds 2442 states out of bound, 138 of the 315 cells with two or more states leak least at a vector other than all-zero, and there is no missing or duplicated state, wrong ``related_pg_pin``, unit mismatch or ``cell_leakage_power`` off the mean.
+
+Parts of the nand3_1 leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both nand3_1 cells were run at their typical corner with ``acleak characterise --kit sg13g2 --corner typ_1p20V_25C --cell sg13g2_nand3_1 -j 1`` and ``acleak characterise --kit sky130hd --corner tt_025C_1v80 --cell nand3_1 -j 1``. The parts come from the split described in the method, in pW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - sg13g2 P
+     - subthreshold
+     - gate
+     - junction
+     - sky130 P
+   * - ``!A&!B&!C``
+     - 66.67
+     - 2.15
+     - 64.51
+     - 0.00
+     - 0.0558
+   * - ``A&!B&!C``
+     - 46.75
+     - 3.84
+     - 42.91
+     - 0.00
+     - 0.0920
+   * - ``!A&B&!C``
+     - 49.85
+     - 1.20
+     - 48.64
+     - 0.00
+     - 0.0775
+   * - ``A&B&!C``
+     - 37.95
+     - 16.37
+     - 21.58
+     - 0.00
+     - 0.2385
+   * - ``!A&!B&C``
+     - 71.46
+     - 3.84
+     - 67.61
+     - 0.00
+     - 0.0586
+   * - ``A&!B&C``
+     - 62.59
+     - 16.67
+     - 45.91
+     - 0.00
+     - 0.2083
+   * - ``!A&B&C``
+     - 89.21
+     - 18.51
+     - 70.70
+     - 0.00
+     - 0.2217
+   * - ``A&B&C``
+     - 238.59
+     - 161.67
+     - 76.30
+     - 0.61
+     - 8.1737
+
+On sg13g2 the vector with all but the bottom device on (``A&B&!C``) leaks least, 37.95 pW against 66.67 pW with every input low. Gate tunnelling dominates every state but ``A&B&C``, and turning the upper devices on moves their gate current onto the one device that is off, which is the paper's argument in section 3. On sky130 the cards carry no gate current, the gate part is exactly zero, and all-off is the least at 0.0558 pW, just under ``!A&!B&C`` at 0.0586 pW. The sky130 ``A&B&C`` state is almost all junction (8.15 of 8.17 pW), the n-well of the three PMOS at Y.

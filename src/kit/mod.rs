@@ -1,4 +1,5 @@
 pub mod corner;
+pub mod flags;
 pub mod lef;
 pub mod models;
 

@@ -1,0 +1,210 @@
+//! Tunnelling and GIDL switches of every MOS card a corner's model section reaches.
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use serde::Serialize;
+
+use super::{Family, Kit};
+use crate::kit::models::section_lines;
+use crate::spice::netlist::spice_number;
+
+/// Switches read per family, each with the model's default where a card leaves it out.
+pub fn switches(family: Family) -> &'static [(&'static str, f64)] {
+    match family {
+        Family::Bsim4 => &[("igcmod", 0.0), ("igbmod", 0.0), ("gidlmod", 0.0)],
+        Family::Psp => &[("swigate", 0.0), ("swgidl", 0.0)],
+    }
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct Switch {
+    pub name: String,
+    pub value: f64,
+    /// false where the card does not set it and the model's default stands
+    pub set: bool,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct Card {
+    pub model: String,
+    pub file: PathBuf,
+    pub line: usize,
+    pub switches: Vec<Switch>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct Flags {
+    pub kit: String,
+    pub corner: String,
+    pub cards: Vec<Card>,
+}
+
+impl Flags {
+    /// Why the gate part is zero by construction, or None where any card tunnels.
+    pub fn gate_off(&self, family: Family) -> Option<String> {
+        let gate: &[&str] = match family {
+            Family::Bsim4 => &["igcmod", "igbmod"],
+            Family::Psp => &["swigate"],
+        };
+        let off = !self.cards.is_empty()
+            && self.cards.iter().all(|card| card.switches.iter().filter(|s| gate.contains(&s.name.as_str())).all(|s| s.value == 0.0));
+        off.then(|| format!("every MOS card of {} {} has {} = 0", self.kit, self.corner, gate.join(" = ")))
+    }
+}
+
+/// Scan the corner's model section, following every include, for the family's MOS cards.
+pub fn scan(kit: &Kit, corner: &str) -> Result<Flags, String> {
+    let section = kit.section(corner).map_err(|e| e.to_string())?;
+    let lines = section_lines(&kit.model_library, section).map_err(|e| e.to_string())?;
+    let mut cards = Vec::new();
+    let mut seen = Vec::new();
+    scan_lines(kit.devices.family, &lines, &kit.model_library, &mut seen, &mut cards)?;
+    if cards.is_empty() {
+        return Err(format!("{}: section {section} reaches no MOS card", kit.model_library.display()));
+    }
+    Ok(Flags { kit: kit.name.clone(), corner: corner.to_string(), cards })
+}
+
+fn scan_file(family: Family, file: &Path, seen: &mut Vec<PathBuf>, cards: &mut Vec<Card>) -> Result<(), String> {
+    if seen.iter().any(|f| f == file) {
+        return Ok(());
+    }
+    seen.push(file.to_path_buf());
+    let text = std::fs::read_to_string(file).map_err(|e| format!("{}: cannot read model file: {e}", file.display()))?;
+    let lines: Vec<String> = text.lines().map(String::from).collect();
+    scan_lines(family, &lines, file, seen, cards)
+}
+
+fn scan_lines(family: Family, lines: &[String], file: &Path, seen: &mut Vec<PathBuf>, cards: &mut Vec<Card>) -> Result<(), String> {
+    let folder = file.parent().unwrap_or(Path::new("."));
+
+    // join continuations, keeping each card's first line
+    let mut logical: Vec<(usize, String)> = Vec::new();
+    for (index, raw) in lines.iter().enumerate() {
+        let line = raw.split(['$', ';']).next().unwrap_or("").trim();
+        if line.starts_with('*') || line.is_empty() {
+            continue;
+        }
+        match (line.strip_prefix('+'), logical.last_mut()) {
+            (Some(rest), Some((_, previous))) => {
+                previous.push(' ');
+                previous.push_str(rest);
+            }
+            _ => logical.push((index + 1, line.to_string())),
+        }
+    }
+
+    for (line, text) in logical {
+        let lower = text.to_ascii_lowercase();
+        let words: Vec<&str> = text.split_whitespace().collect();
+        if lower.starts_with(".include") || lower.starts_with(".inc ") {
+            let name = words.get(1).map(|w| w.trim_matches(|c| c == '"' || c == '\'')).unwrap_or("");
+            let path = if Path::new(name).is_absolute() { PathBuf::from(name) } else { folder.join(name) };
+            scan_file(family, &path, seen, cards)?;
+        } else if lower.starts_with(".lib") && words.len() == 3 {
+            let name = words[1].trim_matches(|c| c == '"' || c == '\'');
+            let path = if Path::new(name).is_absolute() { PathBuf::from(name) } else { folder.join(name) };
+            let inner = section_lines(&path, words[2]).map_err(|e| e.to_string())?;
+            scan_lines(family, &inner, &path, seen, cards)?;
+        } else if lower.starts_with(".model") {
+            if let Some(card) = card(family, &text, file, line)? {
+                cards.push(card);
+            }
+        }
+    }
+    Ok(())
+}
+
+/// One `.model` card, or None where it is not a MOS card of the family.
+pub fn card(family: Family, text: &str, file: &Path, line: usize) -> Result<Option<Card>, String> {
+    let spaced = text.replace('=', " = ").replace(['(', ')'], " ");
+    let words: Vec<&str> = spaced.split_whitespace().collect();
+    let (Some(model), Some(kind)) = (words.get(1), words.get(2)) else {
+        return Err(format!("{}:{line}: .model without a name and type", file.display()));
+    };
+    let kind = kind.to_ascii_lowercase();
+    let mos = match family {
+        Family::Bsim4 => kind == "nmos" || kind == "pmos",
+        Family::Psp => kind.starts_with("psp"),
+    };
+    if !mos {
+        return Ok(None);
+    }
+    let mut values: BTreeMap<String, &str> = BTreeMap::new();
+    let mut index = 3;
+    while index + 2 < words.len() + 1 {
+        if words.get(index + 1) == Some(&"=") {
+            if let Some(value) = words.get(index + 2) {
+                values.insert(words[index].to_ascii_lowercase(), value);
+            }
+            index += 3;
+        } else {
+            index += 1;
+        }
+    }
+    let mut switches_read = Vec::new();
+    for (name, default) in switches(family) {
+        let switch = match values.get(*name) {
+            Some(text) => {
+                let value = spice_number(text.trim_matches('\'')).ok_or_else(|| {
+                    format!("{}:{line}: card {model}: {name} = {text} is not a number", file.display())
+                })?;
+                Switch { name: name.to_string(), value, set: true }
+            }
+            None => Switch { name: name.to_string(), value: *default, set: false },
+        };
+        switches_read.push(switch);
+    }
+    Ok(Some(Card { model: model.to_string(), file: file.to_path_buf(), line, switches: switches_read }))
+}
+
+/// The report of one kit and corner, one row per distinct setting.
+pub fn report(flags: &Flags, family: Family) -> String {
+    let mut rows: BTreeMap<String, Vec<&str>> = BTreeMap::new();
+    for card in &flags.cards {
+        let key = card
+            .switches
+            .iter()
+            .map(|s| if s.set { format!("{} = {}", s.name, s.value) } else { format!("{} = {} (not set, model default)", s.name, s.value) })
+            .collect::<Vec<_>>()
+            .join(", ");
+        rows.entry(key).or_default().push(&card.model);
+    }
+    let mut out = format!("# Tunnelling and GIDL switches, {} {}\n\n", flags.kit, flags.corner);
+    out.push_str(&format!("{} MOS cards were read from the model section.\n\n", flags.cards.len()));
+    match flags.gate_off(family) {
+        Some(reason) => out.push_str(&format!("Gate current is off: {reason}, so the gate part of every state is exactly zero.\n\n")),
+        None => out.push_str("Gate current is on in at least one card, so the gate part is measured.\n\n"),
+    }
+    out.push_str("| switches | cards |\n|---|---|\n");
+    for (key, models) in rows {
+        let shown = if models.len() > 4 { format!("{} and {} more", models[..4].join(", "), models.len() - 4) } else { models.join(", ") };
+        out.push_str(&format!("| {key} | {shown} |\n"));
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn psp_card_with_and_without_switches() {
+        let file = Path::new("cards.lib");
+        let card = card(Family::Psp, ".model n psp103va type = 1 swigate = 1.0 level=103", file, 4).unwrap().unwrap();
+        assert_eq!(card.switches[0], Switch { name: "swigate".into(), value: 1.0, set: true });
+        assert_eq!(card.switches[1], Switch { name: "swgidl".into(), value: 0.0, set: false });
+    }
+
+    #[test]
+    fn garbled_switch_names_file_and_line() {
+        let err = card(Family::Psp, ".model n psp103va swigate = on", Path::new("cards.lib"), 12).unwrap_err();
+        assert!(err.contains("cards.lib:12") && err.contains("swigate"), "{err}");
+    }
+
+    #[test]
+    fn other_cards_are_skipped() {
+        assert!(card(Family::Bsim4, ".model d1 d is=1e-14", Path::new("x"), 1).unwrap().is_none());
+    }
+}
