@@ -526,3 +526,26 @@ Both nand3_1 cells were run at their typical corner with ``acleak characterise -
      - 8.1737
 
 On sg13g2 the vector with all but the bottom device on (``A&B&!C``) leaks least, 37.95 pW against 66.67 pW with every input low. Gate tunnelling dominates every state but ``A&B&C``, and turning the upper devices on moves their gate current onto the one device that is off, which is the paper's argument in section 3. On sky130 the cards carry no gate current, the gate part is exactly zero, and all-off is the least at 0.0558 pW, just under ``!A&!B&C`` at 0.0586 pW. The sky130 ``A&B&C`` state is almost all junction (8.15 of 8.17 pW), the n-well of the three PMOS at Y.
+
+Gate part by a second method
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We checked the split once against a run with the gate current removed from the models. The test ``cargo test --release --test split second_method_nand3 -- --nocapture`` characterises sg13g2_nand3_1 at typ_1p20V_25C twice. The second run points the kit at a scratch copy of ``cornerMOSlv.lib``, ``sg13g2_moslv_mod.lib`` and ``sg13g2_moslv_parm.lib`` in which every ``swigate`` is set to 0. The power of ``A&B&C`` without gate current stands in for the subthreshold and junction parts, and the difference of the two runs for the gate part. Each must come within 10 % of the split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``A&B&C`` (pW)
+     - Split
+     - Second method
+     - Difference
+   * - subthreshold and junction
+     - 162.280
+     - 162.284
+     - 0.003 %
+   * - gate
+     - 76.302
+     - 76.302
+     - 0.0003 %
+
+With ``swigate = 0`` the split of the same run reads a gate part of exactly zero, and the flags scan of the copy reports gate current off.

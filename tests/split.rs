@@ -10,14 +10,24 @@ fn root() -> PathBuf {
 }
 
 fn characterise(kit: &str, corner: &str) -> CornerResults {
+    let cells = Kit::by_name(&root(), kit).unwrap().sample_cells;
+    characterise_with(kit, corner, cells, None)
+}
+
+/// Characterise `cells` in a scratch project, optionally with the kit's model library moved.
+fn characterise_with(kit: &str, corner: &str, cells: Vec<String>, library: Option<&Path>) -> CornerResults {
     let project = tempfile::tempdir().unwrap();
     for folder in ["kits", "decks"] {
         std::fs::create_dir_all(project.path().join(folder)).unwrap();
     }
     let kit_file = format!("kits/{kit}.toml");
-    std::fs::copy(root().join(&kit_file), project.path().join(&kit_file)).unwrap();
+    let mut kit_text = std::fs::read_to_string(root().join(&kit_file)).unwrap();
+    if let Some(library) = library {
+        let line = kit_text.lines().find(|l| l.starts_with("library = ")).expect("models library line").to_string();
+        kit_text = kit_text.replace(&line, &format!("library = {:?}", library.display().to_string()));
+    }
+    std::fs::write(project.path().join(&kit_file), kit_text).unwrap();
     std::fs::copy(root().join("decks/worker.sp"), project.path().join("decks/worker.sp")).unwrap();
-    let cells = Kit::by_name(&root(), kit).unwrap().sample_cells;
     let options = Options {
         root: project.path().to_path_buf(),
         kit: kit.into(),
@@ -113,4 +123,86 @@ fn garbled_swigate_in_a_card_copy_names_file_and_line() {
     kit.model_library = file.clone();
     let err = acleak::kit::flags::scan(&kit, "typ_1p20V_25C").unwrap_err();
     assert!(err.contains(&format!("{}:1", cards.display())) && err.contains("swigate"), "{err}");
+}
+
+/// Copy the lv MOS files of the sg13g2 corner library into `folder` with every `swigate` at 0.
+fn cards_without_gate_current(folder: &Path) -> PathBuf {
+    let kit = Kit::by_name(&root(), "sg13g2").unwrap();
+    let models = kit.model_library.parent().unwrap();
+    for name in ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib"] {
+        std::fs::copy(models.join(name), folder.join(name)).unwrap();
+    }
+    let parameters = std::fs::read_to_string(models.join("sg13g2_moslv_parm.lib")).unwrap();
+    let mut switched = 0;
+    let mut text = String::new();
+    for line in parameters.lines() {
+        if !line.to_ascii_lowercase().contains("swigate") {
+            text.push_str(line);
+            text.push('\n');
+            continue;
+        }
+        let mut words: Vec<String> = line.split_whitespace().map(String::from).collect();
+        for index in 0..words.len().saturating_sub(2) {
+            if words[index].eq_ignore_ascii_case("swigate") && words[index + 1] == "=" {
+                words[index + 2] = "0.0".into();
+                switched += 1;
+            }
+        }
+        text.push_str(&words.join(" "));
+        text.push('\n');
+    }
+    assert!(switched >= 2, "sg13g2_moslv_parm.lib: expected swigate on the nmos and pmos cards, found {switched}");
+    std::fs::write(folder.join("sg13g2_moslv_parm.lib"), text).unwrap();
+    folder.join("cornerMOSlv.lib")
+}
+
+fn nand3_state(results: &CornerResults, when: &str) -> acleak::characterise::results::StateResult {
+    let cell = results.cells.iter().find(|c| c.cell == "sg13g2_nand3_1").expect("sg13g2_nand3_1 in the results");
+    cell.states.iter().find(|s| s.when == when).unwrap_or_else(|| panic!("no state {when}")).clone()
+}
+
+/// Both parts of the second method must come within 10 % of the split.
+fn second_method_misses(split_rest: f64, split_gate: f64, without_gate: f64, with_gate: f64) -> Vec<String> {
+    let gate = with_gate - without_gate;
+    let mut missed = Vec::new();
+    if (without_gate - split_rest).abs() > 0.1 * split_rest.abs() {
+        missed.push(format!("power without gate current {without_gate:.4e} W against subthreshold and junction {split_rest:.4e} W"));
+    }
+    if (gate - split_gate).abs() > 0.1 * split_gate.abs() {
+        missed.push(format!("gate part by difference {gate:.4e} W against the split's {split_gate:.4e} W"));
+    }
+    missed
+}
+
+#[test]
+fn second_method_limits_in_both_directions() {
+    assert!(second_method_misses(100.0, 50.0, 100.0, 150.0).is_empty());
+    assert!(second_method_misses(100.0, 50.0, 109.9, 159.8).is_empty());
+    assert_eq!(second_method_misses(100.0, 50.0, 110.1, 160.0).len(), 1);
+    assert_eq!(second_method_misses(100.0, 50.0, 89.9, 139.8).len(), 1);
+    assert_eq!(second_method_misses(100.0, 50.0, 100.0, 155.1).len(), 1);
+    assert_eq!(second_method_misses(100.0, 50.0, 100.0, 144.9).len(), 1);
+}
+
+#[test]
+fn second_method_nand3_with_gate_current_switched_off() {
+    let cells = vec!["nand3_1".to_string()];
+    let clean = characterise_with("sg13g2", "typ_1p20V_25C", cells.clone(), None);
+    let scratch = tempfile::tempdir().unwrap();
+    let library = cards_without_gate_current(scratch.path());
+    let off = characterise_with("sg13g2", "typ_1p20V_25C", cells, Some(&library));
+
+    let state = nand3_state(&clean, "A&B&C");
+    let split = state.split.as_ref().expect("split of A&B&C");
+    let without = nand3_state(&off, "A&B&C");
+    let off_split = without.split.as_ref().expect("split with swigate = 0");
+    assert_eq!(off_split.power.gate, 0.0);
+    assert!(off_split.gate_off.is_some());
+
+    let rest = split.power.subthreshold + split.power.junction;
+    println!("A&B&C P {:.6e} W, swigate = 0 P {:.6e} W", state.power, without.power);
+    println!("subthreshold and junction: split {rest:.6e} W, swigate = 0 {:.6e} W", without.power);
+    println!("gate: split {:.6e} W, by difference {:.6e} W", split.power.gate, state.power - without.power);
+    let missed = second_method_misses(rest, split.power.gate, without.power, state.power);
+    assert!(missed.is_empty(), "{missed:#?}");
 }
