@@ -1,5 +1,4 @@
-// The fault patches: each applies to the tree as it is, says what it is, and the
-// a221oi_1 entry's `says` is the failing set predicted from the clean table
+// Fault patches and the states their `says` lines name
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -98,4 +97,16 @@ fn permuted_when_fault_names_the_predicted_states() {
     let predicted = predicted_line(&clean, "sg13g2_a221oi_1", 1.2);
     assert!(predicted.starts_with("past bound: 6 of 32 states"), "{predicted}");
     assert_eq!(fault_says(&repo("signoff/sg13g2.toml"), "a221oi_when_permuted"), predicted);
+}
+
+#[test]
+fn nand3_length_fault_names_the_state_with_only_the_bottom_device_off() {
+    let says = fault_says(&repo("signoff/sg13g2.toml"), "nand3_bottom_length");
+    assert!(says.starts_with("past bound: "), "{says}");
+    let named: Vec<&str> = says.split_once(" states: ").map(|(_, list)| list.split(", ").collect()).unwrap_or_default();
+    assert!(named.contains(&"sg13g2_nand3_1 A&B&!C"), "{says}");
+    assert!(named.iter().all(|state| state.starts_with("sg13g2_nand3_1 ")), "{says}");
+
+    let patch = std::fs::read_to_string(repo("tests/faults/nand3_bottom_length.patch")).expect("patch text");
+    assert!(patch.contains("nand3_1") && patch.contains("Some(\"C\")"), "the patch no longer picks the device driven by C");
 }
