@@ -2,6 +2,7 @@ pub mod capacitance;
 pub mod function;
 pub mod job;
 pub mod liberty;
+pub mod plot;
 pub mod results;
 pub mod run;
 pub mod split;

@@ -360,6 +360,12 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
         write_atomic(&liberty_out, &text)?;
     }
 
+    // split charts beside the audit
+    let report = build.join("report").join(&kit.name).join(corner_name);
+    for reason in super::plot::write_all(&report, &kit.name, corner_name, &results.cells).map_err(anyhow::Error::msg)? {
+        eprintln!("{} {corner_name}: no split chart for {reason}", kit.name);
+    }
+
     // audit of the shipped tables; its failure leaves the results in place
     let audit = crate::audit::after_characterise(&options.root, kit, corner_name)
         .map(|_| build.join("report").join(&kit.name).join(corner_name).join("audit.md"))
