@@ -50,4 +50,7 @@ pub struct Job {
     /// set where the cards switch gate current off, with the switches that do it
     #[serde(default)]
     pub gate_off: Option<String>,
+    /// tunnelling and GIDL switches of each MOS card as the card text sets them, by model name
+    #[serde(default)]
+    pub switches: Vec<(String, Vec<(String, f64)>)>,
 }

@@ -188,12 +188,14 @@ fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String], sou
         cells: Vec::new(),
         devices: Some(kit.devices.clone()),
         gate_off: None,
+        switches: Vec::new(),
     };
     let mut base = base;
 
     // switches of the cards, reported beside the audit
     let flags = crate::kit::flags::scan(kit, corner_name).map_err(anyhow::Error::msg)?;
     base.gate_off = flags.gate_off(kit.devices.family);
+    base.switches = flags.by_model();
     let report = root.join("build").join("report").join(&kit.name).join(corner_name);
     std::fs::create_dir_all(&report).with_context(|| report.display().to_string())?;
     std::fs::write(report.join("flags.md"), crate::kit::flags::report(&flags, kit.devices.family))

@@ -157,6 +157,27 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
     }
     output.model_loads += 1;
 
+    // switches of every instantiated model against the card text
+    if let Some(devices) = &job.devices {
+        if crate::kit::flags::showmod_confirms(devices.family) && !job.switches.is_empty() {
+            let names: Vec<&str> = crate::kit::flags::switches(devices.family).iter().map(|(name, _)| *name).collect();
+            for cell in live.iter_mut() {
+                let Ok(leaves) = &cell.leaves else { continue };
+                let mut confirmed = Ok(());
+                for leaf in leaves {
+                    let shown = session.command(&format!("showmod {} : {}", leaf.path, names.join(" "))).map_err(|e| e.to_string())?;
+                    confirmed = crate::kit::flags::confirm(&leaf.path, &shown, devices.family, &job.switches);
+                    if confirmed.is_err() {
+                        break;
+                    }
+                }
+                if let Err(reason) = confirmed {
+                    cell.leaves = Err(reason);
+                }
+            }
+        }
+    }
+
     sweep_states(&mut session, &mut live, job)?;
     sweep_stored(&mut session, &mut live, job.worker)?;
     measure_capacitance(&mut session, &mut live, job.worker)?;

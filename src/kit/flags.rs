@@ -53,6 +53,61 @@ impl Flags {
     }
 }
 
+impl Flags {
+    /// Switch values of every card, by lower-case model name.
+    pub fn by_model(&self) -> Vec<(String, Vec<(String, f64)>)> {
+        self.cards
+            .iter()
+            .map(|card| (card.model.to_ascii_lowercase(), card.switches.iter().map(|s| (s.name.clone(), s.value)).collect()))
+            .collect()
+    }
+}
+
+/// ngspice 45 prints `?????????` for the gidlmod of a BSIM4 instance, so only PSP is confirmed.
+pub fn showmod_confirms(family: Family) -> bool {
+    family == Family::Psp
+}
+
+/// Model name and the named values in what `showmod DEVICE : NAMES` printed.
+pub fn showmod_values(printed: &[String], names: &[&str]) -> Result<(String, BTreeMap<String, String>), String> {
+    let mut model = None;
+    let mut values = BTreeMap::new();
+    for line in printed {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["model", name] if model.is_none() => model = Some(name.rsplit(':').next().unwrap_or(name).to_ascii_lowercase()),
+            ["device", ..] if model.is_some() => break,
+            [name, value] if model.is_some() && names.iter().any(|n| n.eq_ignore_ascii_case(name)) => {
+                values.insert(name.to_ascii_lowercase(), value.to_string());
+            }
+            _ => {}
+        }
+    }
+    let model = model.ok_or("showmod printed no model line")?;
+    Ok((model, values))
+}
+
+/// Compare the instantiated model of `device` with the card text; both must agree exactly.
+pub fn confirm(device: &str, printed: &[String], family: Family, cards: &[(String, Vec<(String, f64)>)]) -> Result<(), String> {
+    let names: Vec<&str> = switches(family).iter().map(|(name, _)| *name).collect();
+    let (model, shown) = showmod_values(printed, &names).map_err(|e| format!("showmod {device}: {e}"))?;
+    // showmod cuts long model names short, so every card the printed name begins must agree
+    let candidates: Vec<&(String, Vec<(String, f64)>)> = cards.iter().filter(|(name, _)| name.starts_with(&model)).collect();
+    if candidates.is_empty() {
+        return Err(format!("showmod {device}: model {model} is not among the cards the flags scan read"));
+    }
+    for (card, text) in candidates {
+        for (name, value) in text {
+            let printed = shown.get(name).ok_or_else(|| format!("showmod {device}: no {name} for model {model}"))?;
+            let read = spice_number(printed).ok_or_else(|| format!("showmod {device}: {name} of model {model} reads `{printed}`"))?;
+            if read != *value {
+                return Err(format!("showmod {device}: model {model} has {name} = {read}, the card text of {card} gives {value}"));
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Scan the corner's model section, following every include, for the family's MOS cards.
 pub fn scan(kit: &Kit, corner: &str) -> Result<Flags, String> {
     let section = kit.section(corner).map_err(|e| e.to_string())?;
@@ -177,6 +232,11 @@ pub fn report(flags: &Flags, family: Family) -> String {
         Some(reason) => out.push_str(&format!("Gate current is off: {reason}, so the gate part of every state is exactly zero.\n\n")),
         None => out.push_str("Gate current is on in at least one card, so the gate part is measured.\n\n"),
     }
+    if showmod_confirms(family) {
+        out.push_str("Each characterised device is checked with `showmod` against this table, and a cell whose model disagrees gets no split.\n\n");
+    } else {
+        out.push_str("These switches are read from the card text only. `showmod` prints no gidlmod value for a BSIM4 instance, so they are not checked against the instantiated model.\n\n");
+    }
     out.push_str("| switches | cards |\n|---|---|\n");
     for (key, models) in rows {
         let shown = if models.len() > 4 { format!("{} and {} more", models[..4].join(", "), models.len() - 4) } else { models.join(", ") };
@@ -201,6 +261,57 @@ mod tests {
     fn garbled_switch_names_file_and_line() {
         let err = card(Family::Psp, ".model n psp103va swigate = on", Path::new("cards.lib"), 12).unwrap_err();
         assert!(err.contains("cards.lib:12") && err.contains("swigate"), "{err}");
+    }
+
+    fn printed(text: &str) -> Vec<String> {
+        text.lines().map(String::from).collect()
+    }
+
+    const SHOWMOD: &str = " PSP103VA models (A simulator independent device loaded with OSDI)
+      model x_c0.xn2:sg13g2_lv_nmos_psp
+
+    swigate                     1
+     swgidl                     1
+
+ PSP103VA: A simulator independent device loaded with OSDI
+     device    n.x_c0.xn2.nsg13_lv_nmos
+      model x_c0.xn2:sg13g2_lv_nmos_psp
+    swigate             ?????????";
+
+    #[test]
+    fn showmod_agrees_with_the_card_text() {
+        let cards = vec![("sg13g2_lv_nmos_psp".to_string(), vec![("swigate".to_string(), 1.0), ("swgidl".to_string(), 1.0)])];
+        confirm("n.x_c0.xn2.nsg13_lv_nmos", &printed(SHOWMOD), Family::Psp, &cards).unwrap();
+    }
+
+    #[test]
+    fn showmod_against_other_text_fails() {
+        let device = "n.x_c0.xn2.nsg13_lv_nmos";
+        let off = vec![("sg13g2_lv_nmos_psp".to_string(), vec![("swigate".to_string(), 0.0), ("swgidl".to_string(), 1.0)])];
+        let err = confirm(device, &printed(SHOWMOD), Family::Psp, &off).unwrap_err();
+        assert!(err.contains("swigate = 1, the card text of sg13g2_lv_nmos_psp gives 0"), "{err}");
+
+        // a cut name reaching two cards that disagree
+        let cut = printed(&SHOWMOD.replace(":sg13g2_lv_nmos_psp", ":sg13g2_lv_nm"));
+        let two = vec![
+            ("sg13g2_lv_nmos_psp".to_string(), vec![("swigate".to_string(), 1.0)]),
+            ("sg13g2_lv_nmos_rf".to_string(), vec![("swigate".to_string(), 0.0)]),
+        ];
+        let err = confirm(device, &cut, Family::Psp, &two).unwrap_err();
+        assert!(err.contains("sg13g2_lv_nmos_rf gives 0"), "{err}");
+        confirm(device, &cut, Family::Psp, &two[..1]).unwrap();
+
+        let other = vec![("sg13g2_lv_pmos_psp".to_string(), vec![("swigate".to_string(), 1.0)])];
+        let err = confirm(device, &printed(SHOWMOD), Family::Psp, &other).unwrap_err();
+        assert!(err.contains("sg13g2_lv_nmos_psp is not among the cards"), "{err}");
+
+        let garbled = printed(&SHOWMOD.replace("swigate                     1", "swigate  ?????????"));
+        let on = vec![("sg13g2_lv_nmos_psp".to_string(), vec![("swigate".to_string(), 1.0)])];
+        let err = confirm(device, &garbled, Family::Psp, &on).unwrap_err();
+        assert!(err.contains("reads `?????????`"), "{err}");
+
+        let err = confirm(device, &printed("no such device"), Family::Psp, &on).unwrap_err();
+        assert!(err.contains("no model line"), "{err}");
     }
 
     #[test]
