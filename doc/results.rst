@@ -554,3 +554,8 @@ Split charts
 ~~~~~~~~~~~~
 
 Every characterise run writes one chart per cell to ``build/report/KIT/CORNER/split_CELL.svg``, with the states along the x axis and the subthreshold, gate and junction parts stacked in pW, as in the paper's Nand3 figure. A cell gets no chart when any of its states lacks a split or a device current, and the run prints the reason instead. The flip-flops get no chart for that reason, because their stored states are not split yet. For sg13g2_nand3_1 at typ_1p20V_25C the chart shows the gate part on top of a thin subthreshold part in every state but ``A&B&C``, the same figures as the table above.
+
+Length fault of the nand3_1 bottom device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault doubles the length of XN2 of sg13g2_nand3_1 (the NMOS driven by C, source on VSS) in the subcircuit that acleak writes into its deck. We ran ``acleak characterise --kit sg13g2 --corner typ_1p20V_25C --cell sg13g2_nand3_1 -j 1`` with and without the patch, and ``acleak verify states --kit sg13g2 --corner typ_1p20V_25C --cell sg13g2_nand3_1 --max-ratio 1`` on the faulty library. The longer device raises ``A&B&!C`` from 37.95 to 101.15 pW (ratio 33.3 against the bound), and the states bench puts 7 of the 8 states past the bound. Only all-low stays within it. Every state with C high moves by 85.7 pW through the larger gate area, and ``A&!B&!C`` and ``!A&B&!C`` move by 7.0 and 16.5 pW.
