@@ -159,8 +159,8 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
 
     // switches of every instantiated model against the card text
     if let Some(devices) = &job.devices {
-        if crate::kit::flags::showmod_confirms(devices.family) && !job.switches.is_empty() {
-            let names: Vec<&str> = crate::kit::flags::switches(devices.family).iter().map(|(name, _)| *name).collect();
+        if !job.switches.is_empty() {
+            let names = crate::kit::flags::showmod_switches(devices.family);
             for cell in live.iter_mut() {
                 let Ok(leaves) = &cell.leaves else { continue };
                 let mut confirmed = Ok(());

@@ -63,9 +63,13 @@ impl Flags {
     }
 }
 
-/// ngspice 45 prints `?????????` for the gidlmod of a BSIM4 instance, so only PSP is confirmed.
-pub fn showmod_confirms(family: Family) -> bool {
-    family == Family::Psp
+/// Switches that `showmod` can print. ngspice 45 prints `?????????` for the gidlmod of a BSIM4
+/// instance, so that one rests on the card text alone.
+pub fn showmod_switches(family: Family) -> &'static [&'static str] {
+    match family {
+        Family::Bsim4 => &["igcmod", "igbmod"],
+        Family::Psp => &["swigate", "swgidl"],
+    }
 }
 
 /// Model name and the named values in what `showmod DEVICE : NAMES` printed.
@@ -89,15 +93,15 @@ pub fn showmod_values(printed: &[String], names: &[&str]) -> Result<(String, BTr
 
 /// Compare the instantiated model of `device` with the card text; both must agree exactly.
 pub fn confirm(device: &str, printed: &[String], family: Family, cards: &[(String, Vec<(String, f64)>)]) -> Result<(), String> {
-    let names: Vec<&str> = switches(family).iter().map(|(name, _)| *name).collect();
-    let (model, shown) = showmod_values(printed, &names).map_err(|e| format!("showmod {device}: {e}"))?;
+    let names = showmod_switches(family);
+    let (model, shown) = showmod_values(printed, names).map_err(|e| format!("showmod {device}: {e}"))?;
     // showmod cuts long model names short, so every card the printed name begins must agree
     let candidates: Vec<&(String, Vec<(String, f64)>)> = cards.iter().filter(|(name, _)| name.starts_with(&model)).collect();
     if candidates.is_empty() {
         return Err(format!("showmod {device}: model {model} is not among the cards the flags scan read"));
     }
     for (card, text) in candidates {
-        for (name, value) in text {
+        for (name, value) in text.iter().filter(|(name, _)| names.contains(&name.as_str())) {
             let printed = shown.get(name).ok_or_else(|| format!("showmod {device}: no {name} for model {model}"))?;
             let read = spice_number(printed).ok_or_else(|| format!("showmod {device}: {name} of model {model} reads `{printed}`"))?;
             if read != *value {
@@ -232,11 +236,19 @@ pub fn report(flags: &Flags, family: Family) -> String {
         Some(reason) => out.push_str(&format!("Gate current is off: {reason}, so the gate part of every state is exactly zero.\n\n")),
         None => out.push_str("Gate current is on in at least one card, so the gate part is measured.\n\n"),
     }
-    if showmod_confirms(family) {
-        out.push_str("Each characterised device is checked with `showmod` against this table, and a cell whose model disagrees gets no split.\n\n");
-    } else {
-        out.push_str("These switches are read from the card text only. `showmod` prints no gidlmod value for a BSIM4 instance, so they are not checked against the instantiated model.\n\n");
+    let checked = showmod_switches(family);
+    out.push_str(&format!(
+        "The {} of each characterised device are checked with `showmod` against this table, and a cell whose model disagrees gets no split.",
+        checked.join(" and ")
+    ));
+    let unchecked: Vec<&str> = switches(family).iter().map(|(name, _)| *name).filter(|name| !checked.contains(name)).collect();
+    if !unchecked.is_empty() {
+        out.push_str(&format!(
+            " ngspice prints no {} for an instantiated model, so that switch rests on the card text alone.",
+            unchecked.join(" or ")
+        ));
     }
+    out.push_str("\n\n");
     out.push_str("| switches | cards |\n|---|---|\n");
     for (key, models) in rows {
         let shown = if models.len() > 4 { format!("{} and {} more", models[..4].join(", "), models.len() - 4) } else { models.join(", ") };
@@ -312,6 +324,20 @@ mod tests {
 
         let err = confirm(device, &printed("no such device"), Family::Psp, &on).unwrap_err();
         assert!(err.contains("no model line"), "{err}");
+    }
+
+    #[test]
+    fn bsim4_gidlmod_rests_on_the_text() {
+        let shown = printed("      model x_c0.x0:phighvt_model\n    igcmod                     0\n    igbmod                     0\n   gidlmod             ?????????");
+        let cards = vec![
+            ("phighvt_model.1".to_string(), vec![("igcmod".to_string(), 0.0), ("igbmod".to_string(), 0.0), ("gidlmod".to_string(), 0.0)]),
+            ("phighvt_model.2".to_string(), vec![("igcmod".to_string(), 0.0), ("igbmod".to_string(), 0.0), ("gidlmod".to_string(), 0.0)]),
+        ];
+        confirm("m.x_c0.x0.msky130_fd_pr__pfet_01v8_hvt", &shown, Family::Bsim4, &cards).unwrap();
+        let mut on = cards.clone();
+        on[1].1[0].1 = 1.0;
+        let err = confirm("m.x_c0.x0.msky130_fd_pr__pfet_01v8_hvt", &shown, Family::Bsim4, &on).unwrap_err();
+        assert!(err.contains("igcmod = 0, the card text of phighvt_model.2 gives 1"), "{err}");
     }
 
     #[test]
