@@ -54,7 +54,8 @@ pub fn bars(cell: &CellResult) -> Result<Vec<(String, Parts)>, String> {
 pub fn svg(title: &str, bars: &[(String, Parts)]) -> Result<String, String> {
     let top = bars.iter().map(|(_, p)| p.subthreshold.max(0.0) + p.gate.max(0.0) + p.junction.max(0.0)).fold(0.0, f64::max);
     let bottom = bars.iter().map(|(_, p)| p.subthreshold.min(0.0) + p.gate.min(0.0) + p.junction.min(0.0)).fold(0.0, f64::min);
-    let top = if top > 0.0 { top * 1.1 } else { 1.0 };
+    // headroom for the legend above the tallest bar
+    let top = if top > 0.0 { top * 1.35 } else { 1.0 };
     let count = bars.len() as u32;
     let width = (160 + 70 * count).max(640);
 
@@ -86,10 +87,12 @@ pub fn svg(title: &str, bars: &[(String, Parts)]) -> Result<String, String> {
                 let value = values[part];
                 let below: f64 = values[..part].iter().filter(|v| (**v >= 0.0) == (value >= 0.0)).sum();
                 let index = index as u32;
-                Rectangle::new(
+                let mut block = Rectangle::new(
                     [(SegmentValue::Exact(index), below), (SegmentValue::Exact(index + 1), below + value)],
                     colour.filled(),
-                )
+                );
+                block.set_margin(0, 0, 6, 6);
+                block
             });
             let name = Parts::default().named()[part].0;
             chart
