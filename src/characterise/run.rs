@@ -186,7 +186,20 @@ fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String], sou
         model_lines,
         osdi: kit.osdi.clone(),
         cells: Vec::new(),
+        devices: Some(kit.devices.clone()),
+        gate_off: None,
+        switches: Vec::new(),
     };
+    let mut base = base;
+
+    // switches of the cards, reported beside the audit
+    let flags = crate::kit::flags::scan(kit, corner_name).map_err(anyhow::Error::msg)?;
+    base.gate_off = flags.gate_off(kit.devices.family);
+    base.switches = flags.by_model();
+    let report = root.join("build").join("report").join(&kit.name).join(corner_name);
+    std::fs::create_dir_all(&report).with_context(|| report.display().to_string())?;
+    std::fs::write(report.join("flags.md"), crate::kit::flags::report(&flags, kit.devices.family))
+        .with_context(|| report.display().to_string())?;
     Ok(Prepared { shipped, corner, base, cells: jobs, refused })
 }
 
@@ -347,6 +360,12 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
     let text = write::library(&model);
     if !results.cells.is_empty() && kit.writes_library(corner_name) {
         write_atomic(&liberty_out, &text)?;
+    }
+
+    // split charts beside the audit
+    let report = build.join("report").join(&kit.name).join(corner_name);
+    for reason in super::plot::write_all(&report, &kit.name, corner_name, &results.cells).map_err(anyhow::Error::msg)? {
+        eprintln!("{} {corner_name}: no split chart for {reason}", kit.name);
     }
 
     // audit of the shipped tables; its failure leaves the results in place
