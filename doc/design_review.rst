@@ -49,7 +49,7 @@ Faults of the design
      - Doubling the bottom NMOS length of sg13g2 nand3_1 moves every state with C high, so one worst figure fails whatever happens on the named state.
      - medium
      - The states bench prints a line per state, and each fault entry names its states.
-     - The bench prints one line per state and a line ``past bound: N of M states: CELL WHEN, ...``. The ``a221oi_when_permuted`` fault of ``signoff/sg13g2.toml`` holds that line for the 6 of 32 states predicted from the clean table, and ``tests/faults.rs`` keeps it equal to the prediction. The nand3_1 length fault is not built yet: ``acleak:fault:nand3-bottom-length``.
+     - The bench prints one line per state and a line ``past bound: N of M states: CELL WHEN, ...``. The ``a221oi_when_permuted`` fault of ``signoff/sg13g2.toml`` holds that line for the 6 of 32 states predicted from the clean table, and ``tests/faults.rs`` keeps it equal to the prediction. The ``nand3_bottom_length`` fault of the same file (``tests/faults/nand3_bottom_length.patch``) holds the line for 7 of 8 states, ``A&B&!C`` among them, and signoff's faults check catches it. ``tests/faults.rs`` ``nand3_length_fault_names_the_state_with_only_the_bottom_device_off`` keeps ``A&B&!C`` in it.
    * - 8
      - The sky130 100 °C corners miss the kit median by far (4529 % at tt_100C_1v80).
      - medium
@@ -59,7 +59,7 @@ Faults of the design
      - At sg13g2 nand3_1 ``!A&!B&!C`` the gate part is 64.5 of 66.7 pW, so the second method of the split cannot see a wrong subthreshold part.
      - medium
      - The split is checked at ``A&B&C``, both parts within 10 %.
-     - Not built yet: ``acleak:split``.
+     - ``tests/split.rs`` ``second_method_nand3_with_gate_current_switched_off``: with ``swigate = 0`` in a copy of the cards the power is 162.284 pW against 162.280 pW of subthreshold and junction parts, and the gate part by difference is 76.302 pW against 76.302 pW. A second test checks just past both 10 % limits in both directions.
    * - 10
      - At sky130 ss_100C_1v60 a221oi_1 ships 121 to 3300 times the simulated values with a correct unit.
      - medium
