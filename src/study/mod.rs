@@ -21,7 +21,7 @@ use crate::kit::corner::Corner;
 use crate::kit::{project_root, Kit};
 use crate::liberty::view::Library;
 use crate::spice::netlist::Netlist;
-use crate::verify::leakage::liberty_from_results;
+use crate::verify::leakage::acleak_liberty;
 
 use netlist::{Logic, Mapped};
 use report::{Study, VectorRow};
@@ -85,25 +85,7 @@ fn inputs(root: &Path, kit_name: &str, corner_name: &str, bench: bool) -> Result
 
     // acleak's library, or one made from its results where the corner writes none
     let left_out = !kit.writes_library(&corner.name);
-    let liberty = if left_out {
-        let results = root.join("build/results").join(&kit.name).join(format!("{}.json", corner.name));
-        liberty_from_results(&results, &kit, &corner, &shipped_header, &folder)?
-    } else {
-        let file = root
-            .join("build/lib")
-            .join(&kit.name)
-            .join(&corner.name)
-            .join(format!("acleak_{}_{}.lib", kit.name, corner.name));
-        if !file.is_file() {
-            bail!(
-                "{}: no such file (acleak's Liberty; run `acleak characterise --kit {} --corner {}` first)",
-                file.display(),
-                kit.name,
-                corner.name
-            );
-        }
-        file
-    };
+    let liberty = acleak_liberty(root, &kit, &corner, &shipped_header, &folder)?;
 
     let (header, netlist, vdd) = if bench {
         let header = env_value("SIGNOFF_HEADER").ok_or_else(|| anyhow!("SIGNOFF_HEADER is not set"))?;

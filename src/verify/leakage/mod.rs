@@ -345,29 +345,7 @@ fn kit_settings(args: &StatesArgs, name: &str) -> Result<Settings> {
     let left_out = !kit.writes_library(&corner.name);
     let liberty = match &args.liberty {
         Some(file) => file.clone(),
-        None if left_out => {
-            let results = root
-                .join("build/results")
-                .join(&kit.name)
-                .join(format!("{}.json", corner.name));
-            liberty_from_results(&results, &kit, &corner, &shipped.header, &dir)?
-        }
-        None => {
-            let file = root
-                .join("build/lib")
-                .join(&kit.name)
-                .join(&corner.name)
-                .join(format!("acleak_{}_{}.lib", kit.name, corner.name));
-            if !file.is_file() {
-                bail!(
-                    "{}: no such file (acleak's Liberty; run `acleak characterise --kit {} --corner {}` first)",
-                    file.display(),
-                    kit.name,
-                    corner.name
-                );
-            }
-            file
-        }
+        None => acleak_liberty(&root, &kit, &corner, &shipped.header, &dir)?,
     };
 
     let header = match args.header.clone().or_else(|| env_path("SIGNOFF_HEADER")) {
@@ -405,6 +383,29 @@ fn write_header(kit: &Kit, corner: &Corner, dir: &Path) -> Result<PathBuf> {
     let file = dir.join("header.sp");
     fs::write(&file, lines.join("\n") + "\n")
         .with_context(|| format!("{}: cannot write the model header", file.display()))?;
+    Ok(file)
+}
+
+/// acleak's Liberty of a corner, or one written into `folder` from the corner's results where
+/// the kit leaves the corner out of the written libraries.
+pub fn acleak_liberty(root: &Path, kit: &Kit, corner: &Corner, header: &Header, folder: &Path) -> Result<PathBuf> {
+    if !kit.writes_library(&corner.name) {
+        let results = root.join("build/results").join(&kit.name).join(format!("{}.json", corner.name));
+        return liberty_from_results(&results, kit, corner, header, folder);
+    }
+    let file = root
+        .join("build/lib")
+        .join(&kit.name)
+        .join(&corner.name)
+        .join(format!("acleak_{}_{}.lib", kit.name, corner.name));
+    if !file.is_file() {
+        bail!(
+            "{}: no such file (acleak's Liberty; run `acleak characterise --kit {} --corner {}` first)",
+            file.display(),
+            kit.name,
+            corner.name
+        );
+    }
     Ok(file)
 }
 
