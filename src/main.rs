@@ -29,6 +29,9 @@ enum Commands {
         /// every cell of the shipped library that acleak can characterise
         #[arg(long)]
         all: bool,
+        /// with --all, leave out flip-flops and three-state cells
+        #[arg(long, requires = "all")]
+        combinational: bool,
         /// worker processes (default: the core count)
         #[arg(short = 'j', long = "jobs")]
         jobs: Option<usize>,
@@ -55,6 +58,25 @@ enum Commands {
 enum VerifyCommands {
     /// Every leakage state of a written Liberty against a batch `ngspice -b` `.op` of the same state
     States(acleak::verify::leakage::StatesArgs),
+}
+
+fn summary(kit: &str, outcome: &run::CornerOutcome) {
+    let corner = &outcome.corner;
+    println!("{kit} {corner}: summary");
+    println!("  cells written      {}", outcome.written);
+    println!("  cells failed       {}", outcome.failures.len());
+    for failure in &outcome.failures {
+        let first = failure.reason.split("; ").next().unwrap_or_default();
+        println!("    {}: {first}", failure.cell);
+    }
+    if outcome.not_combinational > 0 {
+        println!("  left out           {} sequential or three-state cells (--combinational)", outcome.not_combinational);
+    }
+    println!("  workers            {}", outcome.workers);
+    println!("  model loads        {}", outcome.model_loads);
+    println!("  wall time          {:.1} s", outcome.wall);
+    let seconds = outcome.seconds;
+    println!("  worker time        {:.1} s loading, {:.1} s states sweep, {:.1} s capacitance", seconds.load, seconds.states, seconds.capacitance);
 }
 
 fn main() -> ExitCode {
@@ -103,7 +125,7 @@ fn main() -> ExitCode {
                 ExitCode::FAILURE
             }
         },
-        Commands::Characterise { kits, corners, cells, all, jobs } => {
+        Commands::Characterise { kits, corners, cells, all, combinational, jobs } => {
             let kits = if kits.is_empty() { vec!["sky130hd".to_string(), "sg13g2".to_string()] } else { kits };
             let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
             let worker_exe = match std::env::current_exe() {
@@ -123,6 +145,7 @@ fn main() -> ExitCode {
                     jobs,
                     worker_exe: worker_exe.clone(),
                     all,
+                    combinational,
                 };
                 match run::characterise(&options) {
                     Ok(outcomes) => {
@@ -132,10 +155,7 @@ fn main() -> ExitCode {
                             } else {
                                 format!("in {} only, no library at this corner", outcome.results.display())
                             };
-                            println!(
-                                "{kit} {}: {} cells {target} ({} workers, {} model loads)",
-                                outcome.corner, outcome.written, outcome.workers, outcome.model_loads
-                            );
+                            println!("{kit} {}: {} cells {target}", outcome.corner, outcome.written);
                             match &outcome.audit {
                                 Ok(report) => println!("{kit} {}: audit in {}", outcome.corner, report.display()),
                                 Err(reason) => {
@@ -155,6 +175,7 @@ fn main() -> ExitCode {
                                     eprintln!("{kit} {}: {} failed: {} (log {})", outcome.corner, failure.cell, failure.reason, failure.log);
                                 }
                             }
+                            summary(&kit, &outcome);
                         }
                     }
                     Err(err) => {

@@ -4,13 +4,14 @@ use super::job::CellJob;
 use super::results::{PinCapacitance, SideCapacitance};
 use crate::liberty::expr::{parse_expr, Expr};
 
-/// Input edges of a capacitance run, in seconds: rise at 1 ns, fall at 6 ns, each 100 ps rail to rail.
-pub const RISE_AT: f64 = 1e-9;
-pub const FALL_AT: f64 = 6e-9;
+/// Edges of a capacitance run, in seconds. The charge has settled 1.3 ns after a 100 ps edge, and a longer
+/// window only adds the pin's DC leakage to the charge.
+pub const RISE_AT: f64 = 0.2e-9;
+pub const FALL_AT: f64 = 1.7e-9;
 pub const RAMP: f64 = 100e-12;
-pub const STOP: f64 = 11e-9;
-pub const RISE_WINDOW: (f64, f64) = (0.5e-9, 5.5e-9);
-pub const FALL_WINDOW: (f64, f64) = (5.5e-9, 10.5e-9);
+pub const STOP: f64 = 3.2e-9;
+pub const RISE_WINDOW: (f64, f64) = (0.1e-9, 1.6e-9);
+pub const FALL_WINDOW: (f64, f64) = (1.6e-9, 3.1e-9);
 
 /// One pin driven through both edges with the other inputs held at a side state.
 #[derive(Debug, Clone)]
@@ -186,8 +187,10 @@ mod tests {
 
     #[test]
     fn charge_of_a_known_current() {
-        // 1 uA for 1 ns into the pin during the rise window, 2 uA out during the fall window
-        let time = vec![0.0, 1e-9, 1e-9 + 1e-15, 2e-9, 2e-9 + 1e-15, 7e-9, 7e-9 + 1e-15, 8e-9, 8e-9 + 1e-15, 11e-9];
+        // 1 uA for 1 ns into the pin from the rise, 2 uA out for 1 ns from the fall
+        let edge = 1e-15;
+        let (rise_end, fall_end) = (RISE_AT + 1e-9, FALL_AT + 1e-9);
+        let time = vec![0.0, RISE_AT, RISE_AT + edge, rise_end, rise_end + edge, FALL_AT, FALL_AT + edge, fall_end, fall_end + edge, STOP];
         let delivered = [0.0, 0.0, 1e-6, 1e-6, 0.0, 0.0, -2e-6, -2e-6, 0.0, 0.0];
         let branch: Vec<f64> = delivered.iter().map(|i| -i).collect();
         let (rise, fall) = edge_capacitance(&time, &branch, 1.0).unwrap();

@@ -122,4 +122,24 @@ pub struct WorkerOutput {
     pub failures: Vec<CellFailure>,
     /// set when the group as a whole could not be simulated (ngspice exited or an `.op` failed for all)
     pub group_error: Option<String>,
+    #[serde(default)]
+    pub seconds: PhaseSeconds,
+}
+
+/// Wall time of a worker's phases, in seconds.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Serialize, Deserialize)]
+pub struct PhaseSeconds {
+    /// deck render and load, the models among it
+    pub load: f64,
+    /// combinational and stored states
+    pub states: f64,
+    pub capacitance: f64,
+}
+
+impl std::ops::AddAssign for PhaseSeconds {
+    fn add_assign(&mut self, other: PhaseSeconds) {
+        self.load += other.load;
+        self.states += other.states;
+        self.capacitance += other.capacitance;
+    }
 }

@@ -7,7 +7,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use super::job::{CellJob, Job, OutputJob};
 use super::{capacitance, states};
 use super::liberty;
-use super::results::{CellFailure, CellResult, WorkerOutput};
+use super::results::{CellFailure, CellResult, PhaseSeconds, WorkerOutput};
 use super::stored::StoredJob;
 use crate::kit::corner::{Corner, SupplyRole};
 use crate::kit::lef::Lef;
@@ -29,6 +29,8 @@ pub struct Options {
     pub worker_exe: PathBuf,
     /// every cell of the shipped library that can be characterised
     pub all: bool,
+    /// with `all`, leave out flip-flops and three-state cells
+    pub combinational: bool,
 }
 
 /// Outcome of one corner: where its files went and which cells failed.
@@ -40,8 +42,13 @@ pub struct CornerOutcome {
     pub failures: Vec<CellFailure>,
     pub model_loads: usize,
     pub workers: usize,
+    /// worker phase times summed over every worker
+    pub seconds: PhaseSeconds,
+    pub wall: f64,
     /// cells of an `--all` run left out
     pub skipped: Skipped,
+    /// sequential and three-state cells left out by `--combinational`
+    pub not_combinational: usize,
     /// the corner's audit report, or why the audit failed
     pub audit: std::result::Result<PathBuf, String>,
 }
@@ -82,14 +89,23 @@ fn characterise_kit(options: &Options, kit: &Kit, corners: &[String]) -> Result<
 
     let mut outcomes = Vec::new();
     for corner_name in corners {
-        let (cells, skipped) = if options.all {
-            every_cell(kit, corner_name)?
+        let (cells, skipped, not_combinational) = if options.all {
+            let (cells, skipped) = every_cell(kit, corner_name)?;
+            if options.combinational {
+                let logic = combinational_cells(kit, corner_name)?;
+                let kept: Vec<String> = cells.iter().filter(|c| logic.contains(*c)).cloned().collect();
+                let left = cells.len() - kept.len();
+                (kept, skipped, left)
+            } else {
+                (cells, skipped, 0)
+            }
         } else {
             let asked = if options.cells.is_empty() { &kit.sample_cells } else { &options.cells };
-            (unique_cells(kit, asked), Vec::new())
+            (unique_cells(kit, asked), Vec::new(), 0)
         };
         let mut outcome = run_corner(options, kit, corner_name, &cells, &sources)?;
         outcome.skipped = skipped;
+        outcome.not_combinational = not_combinational;
         outcomes.push(outcome);
     }
     Ok(outcomes)
@@ -126,6 +142,17 @@ pub fn every_cell(kit: &Kit, corner_name: &str) -> Result<(Vec<String>, Skipped)
         }
     }
     Ok((cells, skipped))
+}
+
+/// Cells of the shipped library with neither an `ff` group nor a three-state output.
+pub fn combinational_cells(kit: &Kit, corner_name: &str) -> Result<Vec<String>> {
+    let shipped = Library::read(&kit.liberty(corner_name))?;
+    Ok(shipped
+        .cells
+        .iter()
+        .filter(|cell| cell.ff.is_none() && !cell.latch && !cell.statetable && cell.pins.iter().all(|p| p.three_state.is_none()))
+        .map(|cell| cell.name.clone())
+        .collect())
 }
 
 /// A corner ready to run: the shipped library, the corner, the job template, one job per cell
@@ -196,6 +223,13 @@ pub struct Merged {
     pub failures: Vec<CellFailure>,
     pub model_loads: usize,
     pub workers: usize,
+    pub seconds: PhaseSeconds,
+}
+
+impl Merged {
+    fn empty() -> Merged {
+        Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0, seconds: PhaseSeconds::default() }
+    }
 }
 
 /// Groups a worker deck may hold per worker process, so that groups of unlike size still share the cores.
@@ -249,6 +283,8 @@ pub fn run_groups(worker_exe: &Path, base: &Job, cells: Vec<CellJob>, workers: u
     run_planned(worker_exe, base, groups, workers)
 }
 
+type Running = (std::process::Child, Job, Vec<CellJob>, usize);
+
 /// Run groups as given, at most `workers` at a time.
 pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, workers: usize) -> Result<Merged> {
     let run_root = base.run_dir.clone();
@@ -256,9 +292,10 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
     let workers = workers.max(1);
 
     let mut next_worker = 0;
-    let mut merged = Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0 };
+    let mut merged = Merged::empty();
+    let mut progress = Progress::new(&groups);
     let mut queue: std::collections::VecDeque<(Vec<CellJob>, usize)> = groups.into_iter().map(|g| (g, 0)).collect();
-    let mut running: Vec<(std::process::Child, Job, Vec<CellJob>, usize)> = Vec::new();
+    let mut running: Vec<Running> = Vec::new();
     while !queue.is_empty() || !running.is_empty() {
         while running.len() < workers {
             let Some((group, attempt)) = queue.pop_front() else { break };
@@ -269,6 +306,7 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
             next_worker += 1;
             merged.workers += 1;
             running.push((spawn(worker_exe, &job)?, job, group, attempt));
+            progress.update(&merged, &queue, &running);
         }
 
         // poll, because groups finish in any order
@@ -280,6 +318,9 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
         let (child, job, group, attempt) = running.swap_remove(index);
         let output = wait(child, &job);
         merged.model_loads += output.as_ref().map(|o| o.model_loads).unwrap_or(0);
+        if let Ok(out) = &output {
+            merged.seconds += out.seconds;
+        }
         let (done, failed, group_error) = match output {
             Ok(out) => (out.cells, out.failures, out.group_error),
             Err(reason) => (Vec::new(), Vec::new(), Some(reason)),
@@ -294,6 +335,7 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
             } else {
                 merged.failures.extend(group.into_iter().map(|cell| CellFailure { cell: cell.name, reason: reason.clone(), log: log.clone() }));
             }
+            progress.update(&merged, &queue, &running);
             continue;
         }
         if group.len() > 1 {
@@ -302,7 +344,9 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
         } else {
             merged.failures.extend(failed);
         }
+        progress.update(&merged, &queue, &running);
     }
+    progress.finish();
     Ok(merged)
 }
 
@@ -321,8 +365,9 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
         options.jobs.clamp(1, runnable.max(1)),
         prepared.refused.len()
     );
+    let started = std::time::Instant::now();
     let mut merged = if runnable == 0 {
-        Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0 }
+        Merged::empty()
     } else {
         run_groups(&options.worker_exe, &prepared.base, prepared.cells, options.jobs)?
     };
@@ -361,7 +406,10 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
         failures: merged.failures,
         model_loads: merged.model_loads,
         workers: merged.workers,
+        seconds: merged.seconds,
+        wall: started.elapsed().as_secs_f64(),
         skipped: Vec::new(),
+        not_combinational: 0,
         audit,
     })
 }
@@ -476,13 +524,85 @@ pub fn check_device_areas(subckts: &[&Subckt], cell_area: f64) -> Result<(), Str
     Ok(())
 }
 
+/// Work left in cells and in states plus capacitance runs, and the time left by the rate so far.
+struct Progress {
+    cells: usize,
+    work: usize,
+    sizes: BTreeMap<String, usize>,
+    started: std::time::Instant,
+    printed: Option<std::time::Instant>,
+    terminal: bool,
+    width: usize,
+}
+
+impl Progress {
+    fn new(groups: &[Vec<CellJob>]) -> Progress {
+        use std::io::IsTerminal;
+        let sizes: BTreeMap<String, usize> = groups
+            .iter()
+            .flatten()
+            .map(|cell| {
+                let (states, runs) = work(cell);
+                (cell.name.clone(), states + runs)
+            })
+            .collect();
+        Progress {
+            cells: sizes.len(),
+            work: sizes.values().sum(),
+            sizes,
+            started: std::time::Instant::now(),
+            printed: None,
+            terminal: std::io::stderr().is_terminal(),
+            width: 0,
+        }
+    }
+
+    fn line(&self, merged: &Merged, open: usize) -> String {
+        let finished: Vec<&str> = merged.cells.iter().map(|c| c.cell.as_str()).chain(merged.failures.iter().map(|f| f.cell.as_str())).collect();
+        let done_work: usize = finished.iter().map(|name| self.sizes.get(*name).copied().unwrap_or(0)).sum();
+        let elapsed = self.started.elapsed().as_secs_f64();
+        let left = if done_work == 0 || open == 0 {
+            "--".to_string()
+        } else {
+            let seconds = elapsed * (self.work.saturating_sub(done_work)) as f64 / done_work as f64;
+            format!("{:.0} s", seconds)
+        };
+        format!("{}/{} cells done, {} failed, {elapsed:.0} s, about {left} left", merged.cells.len(), self.cells, merged.failures.len())
+    }
+
+    fn update(&mut self, merged: &Merged, queue: &std::collections::VecDeque<(Vec<CellJob>, usize)>, running: &[Running]) {
+        let open = queue.iter().map(|(group, _)| group.len()).sum::<usize>() + running.iter().map(|(.., group, _)| group.len()).sum::<usize>();
+        let text = self.line(merged, open);
+        if self.terminal {
+            eprint!("\r{text:<width$}", width = self.width);
+            self.width = text.len();
+            return;
+        }
+
+        // a log gets a line at most every five seconds, and the last one always
+        if open == 0 || self.printed.is_none_or(|at| at.elapsed().as_secs() >= 5) {
+            eprintln!("{text}");
+            self.printed = Some(std::time::Instant::now());
+        }
+    }
+
+    fn finish(&self) {
+        if self.terminal && self.width > 0 {
+            eprintln!();
+        }
+    }
+}
+
 fn spawn(worker_exe: &Path, job: &Job) -> Result<std::process::Child> {
     std::fs::create_dir_all(&job.run_dir)?;
     let file = job.run_dir.join("job.json");
     std::fs::write(&file, serde_json::to_string_pretty(job)?)?;
+    // the worker's own phase lines go to its folder, so that the progress line stays one line
+    let messages = std::fs::File::create(job.run_dir.join("worker.log"))?;
     Command::new(worker_exe)
         .arg("worker")
         .arg(&file)
+        .stderr(messages)
         .spawn()
         .with_context(|| format!("cannot start worker {}", worker_exe.display()))
 }
@@ -491,7 +611,7 @@ fn wait(mut child: std::process::Child, job: &Job) -> std::result::Result<Worker
     let status = child.wait().map_err(|e| e.to_string())?;
     let file = job.run_dir.join("result.json");
     let text = std::fs::read_to_string(&file)
-        .map_err(|_| format!("worker {} exited with {status} and wrote no {}", job.worker, file.display()))?;
+        .map_err(|_| format!("worker {} exited with {status} and wrote no {} (messages in {})", job.worker, file.display(), job.run_dir.join("worker.log").display()))?;
     serde_json::from_str(&text).map_err(|e| format!("{}: {e}", file.display()))
 }
 

@@ -4,7 +4,7 @@ use std::path::Path;
 use super::capacitance::{self, Measurement};
 use super::function::minimise;
 use super::job::{CellJob, Job};
-use super::results::{CellFailure, CellResult, FunctionResult, PinCapacitance, StateResult, WorkerOutput};
+use super::results::{CellFailure, CellResult, FunctionResult, PhaseSeconds, PinCapacitance, StateResult, WorkerOutput};
 use super::states;
 use super::stored::{self, StoredCell, StoredResult};
 use super::sweep::{self, CellPoint, CHECK_FACTOR, LADDER};
@@ -41,6 +41,7 @@ pub fn run(job: &Job) -> WorkerOutput {
         cells: Vec::new(),
         failures: Vec::new(),
         group_error: None,
+        seconds: PhaseSeconds::default(),
     };
     let log = job.run_dir.join("ngspice.log");
     let log_name = log.display().to_string();
@@ -99,6 +100,12 @@ pub fn deck_lines(job: &Job, cells: &[CellJob], instances: &[Instance]) -> Resul
 }
 
 fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<CellOutcome>, String> {
+    let mut clock = std::time::Instant::now();
+    let mut lap = || {
+        let seconds = clock.elapsed().as_secs_f64();
+        clock = std::time::Instant::now();
+        seconds
+    };
     let mut session = Session::start(Some(log)).map_err(|e| format!("cannot start ngspice: {e}"))?;
     // ngspice's OpenMP device loops default to two threads, which spin against each other when
     // the workers already fill the cores, so every worker runs single-threaded
@@ -148,10 +155,14 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
         return Err(format!("deck did not load: {}", errors.join(" | ")));
     }
     output.model_loads += 1;
+    output.seconds.load = lap();
 
     sweep_states(&mut session, &mut live, job.worker)?;
     sweep_stored(&mut session, &mut live, job.worker)?;
+    output.seconds.states = lap();
+
     measure_capacitance(&mut session, &mut live, job.worker)?;
+    output.seconds.capacitance = lap();
 
     let log_name = log.display().to_string();
     Ok(live.into_iter().map(|cell| finish(cell, &log_name)).collect())
