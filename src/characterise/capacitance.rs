@@ -66,6 +66,14 @@ pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
     Ok(plan)
 }
 
+/// For each transient of a deck, the cells measured in it and the plan entry each one runs.
+pub fn schedule(counts: &[usize]) -> Vec<Vec<(usize, usize)>> {
+    let transients = counts.iter().copied().max().unwrap_or(0);
+    (0..transients)
+        .map(|run| counts.iter().enumerate().filter(|(_, count)| run < **count).map(|(cell, _)| (cell, run)).collect())
+        .collect()
+}
+
 pub fn ramp_pwl(vdd: f64) -> String {
     format!(
         "[ 0 0 {:e} 0 {:e} {vdd} {:e} {vdd} {:e} 0 {:e} 0 ]",
@@ -196,6 +204,20 @@ mod tests {
         let (rise, fall) = edge_capacitance(&time, &branch, 1.0).unwrap();
         assert!((rise - 1e-15).abs() < 1e-20, "{rise}");
         assert!((fall - 2e-15).abs() < 1e-20, "{fall}");
+    }
+
+    #[test]
+    fn schedule_runs_every_measurement_once() {
+        for counts in [vec![3, 1, 0, 2], vec![0, 1, 2, 3], vec![1, 3]] {
+            let transients = schedule(&counts);
+            assert_eq!(transients.len(), *counts.iter().max().unwrap());
+            let mut seen: Vec<(usize, usize)> = transients.concat();
+            seen.sort();
+            let expected: Vec<(usize, usize)> =
+                counts.iter().enumerate().flat_map(|(cell, count)| (0..*count).map(move |run| (cell, run))).collect();
+            assert_eq!(seen, expected, "{counts:?}");
+        }
+        assert!(schedule(&[]).is_empty());
     }
 
     #[test]

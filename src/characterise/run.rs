@@ -5,7 +5,6 @@ use std::process::Command;
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::job::{CellJob, Job, OutputJob};
-use super::{capacitance, states};
 use super::liberty;
 use super::results::{CellFailure, CellResult, PhaseSeconds, WorkerOutput};
 use super::stored::StoredJob;
@@ -235,40 +234,70 @@ impl Merged {
 /// Groups a worker deck may hold per worker process, so that groups of unlike size still share the cores.
 pub const GROUPS_PER_WORKER: usize = 3;
 
-/// Work of a cell in a shared deck: its states and its capacitance runs.
-pub fn work(cell: &CellJob) -> (usize, usize) {
-    let runs = capacitance::plan(cell).map(|plan| plan.len()).unwrap_or(0);
-    (states::count(&cell.inputs), runs)
+/// Work of a cell in a shared deck: its states, its capacitance runs and its devices.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Work {
+    pub states: usize,
+    pub runs: usize,
+    pub devices: usize,
 }
 
-/// Cells in groups of like work. Every `.op` and every transient of a deck simulates all of its
-/// cells, so a group costs its cell count times its largest state and run counts, and a cell with
-/// 130 capacitance runs must not share a deck with cells that need ten.
-pub fn plan_groups(mut cells: Vec<(CellJob, (usize, usize))>, workers: usize) -> Vec<Vec<CellJob>> {
-    cells.sort_by(|(a, (a_states, a_runs)), (b, (b_states, b_runs))| {
-        (b_runs, b_states).cmp(&(a_runs, a_states)).then_with(|| a.name.cmp(&b.name))
+impl Work {
+    /// Cost per device in capacitance transients. An `.op` costs about an eighth of a transient,
+    /// and loading a device about two, which is what keeps a deck of 70 tap and buffer cells from
+    /// taking a minute to load at the end of a run.
+    fn per_device(states: usize, runs: usize) -> usize {
+        8 * runs + states + 16
+    }
+
+    pub fn cost(&self) -> usize {
+        self.devices * Work::per_device(self.states, self.runs)
+    }
+}
+
+pub fn work(cell: &CellJob) -> Work {
+    let runs = super::worker::measurements(cell).map(|plan| plan.len()).unwrap_or(0);
+    let devices = std::iter::once(&cell.subckt)
+        .chain(&cell.used_subckts)
+        .flat_map(|text| text.lines())
+        .filter(|line| line.starts_with(['X', 'x', 'M', 'm', 'R', 'r', 'C', 'c', 'D', 'd']))
+        .count();
+    Work { states: super::states::count(&cell.inputs), runs, devices: devices.max(1) }
+}
+
+/// Cells in groups of like work, largest group first. Every `.op` and every transient of a deck
+/// simulates all of its cells, so a group costs its devices times its largest state and run
+/// counts, and a cell with 130 capacitance runs must not share a deck with cells that need ten.
+pub fn plan_groups(mut cells: Vec<(CellJob, Work)>, workers: usize) -> Vec<Vec<CellJob>> {
+    cells.sort_by(|(a, a_work), (b, b_work)| {
+        (b_work.runs, b_work.states).cmp(&(a_work.runs, a_work.states)).then_with(|| a.name.cmp(&b.name))
     });
-    let own: usize = cells.iter().map(|(_, (states, runs))| states + runs).sum();
-    let largest = cells.iter().map(|(_, (states, runs))| states + runs).max().unwrap_or(0);
+    let own: usize = cells.iter().map(|(_, work)| work.cost()).sum();
+    let largest = cells.iter().map(|(_, work)| work.cost()).max().unwrap_or(0);
     let target = (own / (workers.max(1) * GROUPS_PER_WORKER)).max(largest).max(1);
 
-    let mut groups: Vec<Vec<CellJob>> = Vec::new();
+    let mut groups: Vec<(usize, Vec<CellJob>)> = Vec::new();
     let mut current: Vec<CellJob> = Vec::new();
-    let (mut most_states, mut most_runs) = (0, 0);
-    for (cell, (states, runs)) in cells {
-        let (next_states, next_runs) = (most_states.max(states), most_runs.max(runs));
-        if !current.is_empty() && (current.len() + 1) * (next_states + next_runs) > target {
-            groups.push(std::mem::take(&mut current));
-            (most_states, most_runs) = (states, runs);
+    let mut cost = 0;
+    let (mut devices, mut most_states, mut most_runs) = (0, 0, 0);
+    for (cell, work) in cells {
+        let (next_states, next_runs) = (most_states.max(work.states), most_runs.max(work.runs));
+        let next_cost = (devices + work.devices) * Work::per_device(next_states, next_runs);
+        if !current.is_empty() && next_cost > target {
+            groups.push((cost, std::mem::take(&mut current)));
+            (devices, most_states, most_runs) = (work.devices, work.states, work.runs);
+            cost = work.cost();
         } else {
-            (most_states, most_runs) = (next_states, next_runs);
+            (devices, most_states, most_runs) = (devices + work.devices, next_states, next_runs);
+            cost = next_cost;
         }
         current.push(cell);
     }
     if !current.is_empty() {
-        groups.push(current);
+        groups.push((cost, current));
     }
-    groups
+    groups.sort_by(|a, b| b.0.cmp(&a.0));
+    groups.into_iter().map(|(_, group)| group).collect()
 }
 
 /// Run cells in groups of worker processes, at most `workers` at a time, largest groups first.
@@ -542,8 +571,7 @@ impl Progress {
             .iter()
             .flatten()
             .map(|cell| {
-                let (states, runs) = work(cell);
-                (cell.name.clone(), states + runs)
+                (cell.name.clone(), work(cell).cost())
             })
             .collect();
         Progress {
@@ -637,6 +665,7 @@ pub fn worker_main(job_file: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::characterise::capacitance;
 
     fn cell(name: &str) -> CellJob {
         CellJob {
@@ -654,15 +683,24 @@ mod tests {
         }
     }
 
-    fn sizes() -> Vec<(CellJob, (usize, usize))> {
-        let mut list = vec![(cell("big"), (32, 130)), (cell("inv"), (2, 2))];
-        list.extend((0..30).map(|i| (cell(&format!("nand{i}")), (4, 6))));
-        list.extend((0..6).map(|i| (cell(&format!("aoi{i}")), (32, 59))));
+    fn sized(name: &str, states: usize, runs: usize, devices: usize) -> (CellJob, Work) {
+        (cell(name), Work { states, runs, devices })
+    }
+
+    fn sizes() -> Vec<(CellJob, Work)> {
+        let mut list = vec![sized("big", 32, 130, 30), sized("inv", 2, 1, 2)];
+        list.extend((0..30).map(|i| sized(&format!("nand{i}"), 4, 6, 4)));
+        list.extend((0..6).map(|i| sized(&format!("aoi{i}"), 32, 59, 10)));
+        list.extend((0..70).map(|i| sized(&format!("tap{i}"), 1, 0, 20)));
         list
     }
 
     fn names(groups: &[Vec<CellJob>]) -> Vec<Vec<String>> {
         groups.iter().map(|g| g.iter().map(|c| c.name.clone()).collect()).collect()
+    }
+
+    fn lookup() -> BTreeMap<String, Work> {
+        sizes().into_iter().map(|(c, work)| (c.name, work)).collect()
     }
 
     #[test]
@@ -676,14 +714,53 @@ mod tests {
     }
 
     #[test]
+    fn every_measurement_exactly_once_in_either_order() {
+        let works = lookup();
+        let mut reversed = sizes();
+        reversed.reverse();
+        for list in [sizes(), reversed] {
+            let mut seen: Vec<(String, usize)> = Vec::new();
+            for group in plan_groups(list, 4) {
+                let counts: Vec<usize> = group.iter().map(|c| works[&c.name].runs).collect();
+                for transient in capacitance::schedule(&counts) {
+                    seen.extend(transient.into_iter().map(|(cell, run)| (group[cell].name.clone(), run)));
+                }
+            }
+            seen.sort();
+            let mut expected: Vec<(String, usize)> =
+                works.iter().flat_map(|(name, work)| (0..work.runs).map(move |run| (name.clone(), run))).collect();
+            expected.sort();
+            assert_eq!(seen, expected);
+        }
+    }
+
+    #[test]
     fn unlike_cells_do_not_share_a_deck() {
         let groups = names(&plan_groups(sizes(), 4));
         let with_big = groups.iter().find(|g| g.contains(&"big".to_string())).unwrap();
         assert_eq!(with_big, &vec!["big".to_string()]);
         let with_inv = groups.iter().find(|g| g.contains(&"inv".to_string())).unwrap();
         assert!(!with_inv.iter().any(|name| name.starts_with("aoi")), "{with_inv:?}");
-        // largest work first
-        assert_eq!(groups[0], vec!["big".to_string()]);
+    }
+
+    #[test]
+    fn many_small_cells_are_split() {
+        let groups = names(&plan_groups(sizes(), 4));
+        let taps: Vec<usize> = groups.iter().map(|g| g.iter().filter(|n| n.starts_with("tap")).count()).filter(|n| *n > 0).collect();
+        assert!(taps.len() > 1, "{taps:?}");
+    }
+
+    #[test]
+    fn largest_group_first() {
+        let works = lookup();
+        let cost = |group: &Vec<CellJob>| {
+            let devices: usize = group.iter().map(|c| works[&c.name].devices).sum();
+            let states = group.iter().map(|c| works[&c.name].states).max().unwrap();
+            let runs = group.iter().map(|c| works[&c.name].runs).max().unwrap();
+            devices * Work::per_device(states, runs)
+        };
+        let costs: Vec<usize> = plan_groups(sizes(), 4).iter().map(cost).collect();
+        assert!(costs.windows(2).all(|pair| pair[0] >= pair[1]), "{costs:?}");
     }
 
     #[test]
@@ -697,14 +774,23 @@ mod tests {
     #[test]
     fn group_cost_stays_within_the_target() {
         let list = sizes();
-        let own: usize = list.iter().map(|(_, (s, r))| s + r).sum();
-        let largest = list.iter().map(|(_, (s, r))| s + r).max().unwrap();
+        let own: usize = list.iter().map(|(_, work)| work.cost()).sum();
+        let largest = list.iter().map(|(_, work)| work.cost()).max().unwrap();
         let target = (own / (4 * GROUPS_PER_WORKER)).max(largest);
-        let lookup: BTreeMap<String, (usize, usize)> = list.iter().map(|(c, size)| (c.name.clone(), *size)).collect();
+        let works = lookup();
         for group in plan_groups(sizes(), 4) {
-            let most_states = group.iter().map(|c| lookup[&c.name].0).max().unwrap();
-            let most_runs = group.iter().map(|c| lookup[&c.name].1).max().unwrap();
-            assert!(group.len() == 1 || group.len() * (most_states + most_runs) <= target, "{:?}", names(&[group]));
+            let devices: usize = group.iter().map(|c| works[&c.name].devices).sum();
+            let states = group.iter().map(|c| works[&c.name].states).max().unwrap();
+            let runs = group.iter().map(|c| works[&c.name].runs).max().unwrap();
+            assert!(group.len() == 1 || devices * Work::per_device(states, runs) <= target, "{:?}", names(&[group]));
         }
+    }
+
+    #[test]
+    fn devices_counted_from_the_netlist() {
+        let mut job = cell("nand2");
+        job.subckt = ".subckt nand2 A B Y VPWR VGND\nX0 Y A VPWR VPWR pfet w=1\nX1 Y B VPWR VPWR pfet w=1\nXn Y A n1 VGND nfet w=1\n.ends".into();
+        assert_eq!(work(&job).devices, 3);
+        assert_eq!(work(&cell("empty")).devices, 1);
     }
 }

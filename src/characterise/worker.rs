@@ -352,14 +352,18 @@ fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Rea
     })
 }
 
+/// Capacitance runs of a cell: its input pins, and a three-state output with the driver off.
+pub fn measurements(cell: &CellJob) -> Result<Vec<Measurement>, String> {
+    match &cell.stored {
+        Some(stored) => stored.plan(&cell.inputs),
+        None => three_state::plan(cell).and_then(|outputs| Ok([capacitance::plan(cell)?, outputs].concat())),
+    }
+}
+
 fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
     let mut plans: Vec<Vec<Measurement>> = Vec::new();
     for cell in live.iter_mut() {
-        let plan = match &cell.job.stored {
-            Some(stored) => stored.plan(&cell.job.inputs),
-            None => three_state::plan(cell.job).and_then(|outputs| Ok([capacitance::plan(cell.job)?, outputs].concat())),
-        };
-        match plan {
+        match measurements(cell.job) {
             Ok(plan) => plans.push(plan),
             Err(reason) => {
                 cell.failed.get_or_insert(reason);
@@ -368,11 +372,14 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
         }
     }
     let mut measured: Vec<Vec<(Measurement, f64, f64)>> = vec![Vec::new(); live.len()];
-    let runs = plans.iter().map(Vec::len).max().unwrap_or(0);
-    for run in 0..runs {
+    let counts: Vec<usize> = plans.iter().map(Vec::len).collect();
+    let transients = capacitance::schedule(&counts);
+    let runs = transients.len();
+    for (run, measured_here) in transients.iter().enumerate() {
         progress(worker, "capacitance runs", run + 1, runs);
+        let entry = |i: usize| measured_here.iter().find(|(cell, _)| *cell == i).map(|(_, entry)| *entry);
         for (i, cell) in live.iter().enumerate() {
-            let step = plans[i].get(run).filter(|_| cell.failed.is_none());
+            let step = entry(i).and_then(|k| plans[i].get(k)).filter(|_| cell.failed.is_none());
             for pin in &cell.job.inputs {
                 let wave = match step {
                     Some(m) if &m.pin == pin => capacitance::ramp_pwl(cell.job.vdd),
@@ -401,16 +408,15 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
         let plot = session.current_plot().map_err(|e| e.to_string())?;
         if !errors.is_empty() || !plot.starts_with("tran") {
             let reason = format!("capacitance run {} failed: {} (plot {plot})", run + 1, errors.join(" | "));
-            for (i, cell) in live.iter_mut().enumerate() {
-                if plans[i].get(run).is_some() {
-                    cell.failed.get_or_insert(reason.clone());
-                }
+            for &(i, _) in measured_here {
+                live[i].failed.get_or_insert(reason.clone());
             }
             continue;
         }
         let time = session.vector("time").map_err(|e| e.to_string())?;
-        for (i, cell) in live.iter_mut().enumerate() {
-            let Some(step) = plans[i].get(run).filter(|_| cell.failed.is_none()) else { continue };
+        for &(i, k) in measured_here {
+            let cell = &mut live[i];
+            let Some(step) = plans[i].get(k).filter(|_| cell.failed.is_none()) else { continue };
             let ramped = match &cell.held {
                 Some(held) if held.outputs.contains(&step.pin) => &held.low().instance,
                 _ => &cell.instance,
