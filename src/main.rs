@@ -75,6 +75,7 @@ fn summary(kit: &str, outcome: &run::CornerOutcome) {
     println!("  workers            {}", outcome.workers);
     println!("  model loads        {}", outcome.model_loads);
     println!("  wall time          {:.1} s", outcome.wall);
+    println!("  largest worker     {:.0} MB peak", outcome.peak_kb as f64 / 1024.0);
     let seconds = outcome.seconds;
     println!("  worker time        {:.1} s loading, {:.1} s states sweep, {:.1} s capacitance", seconds.load, seconds.states, seconds.capacitance);
 }

@@ -124,6 +124,9 @@ pub struct WorkerOutput {
     pub group_error: Option<String>,
     #[serde(default)]
     pub seconds: PhaseSeconds,
+    /// peak resident memory of the worker process, in kB (VmHWM)
+    #[serde(default)]
+    pub peak_kb: u64,
 }
 
 /// Wall time of a worker's phases, in seconds.

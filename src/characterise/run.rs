@@ -44,6 +44,8 @@ pub struct CornerOutcome {
     /// worker phase times summed over every worker
     pub seconds: PhaseSeconds,
     pub wall: f64,
+    /// largest peak memory of one worker, in kB
+    pub peak_kb: u64,
     /// cells of an `--all` run left out
     pub skipped: Skipped,
     /// sequential and three-state cells left out by `--combinational`
@@ -223,16 +225,21 @@ pub struct Merged {
     pub model_loads: usize,
     pub workers: usize,
     pub seconds: PhaseSeconds,
+    pub peak_kb: u64,
 }
 
 impl Merged {
     fn empty() -> Merged {
-        Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0, seconds: PhaseSeconds::default() }
+        Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0, seconds: PhaseSeconds::default(), peak_kb: 0 }
     }
 }
 
 /// Groups a worker deck may hold per worker process, so that groups of unlike size still share the cores.
 pub const GROUPS_PER_WORKER: usize = 3;
+
+/// Devices a deck may hold. A sky130 device takes about 0.8 MB once elaborated, and this keeps a
+/// worker under 300 MB; a larger cell still runs alone.
+pub const MAX_DEVICES: usize = 250;
 
 /// Work of a cell in a shared deck: its states, its capacitance runs and its devices.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -243,11 +250,10 @@ pub struct Work {
 }
 
 impl Work {
-    /// Cost per device in capacitance transients. An `.op` costs about an eighth of a transient,
-    /// and loading a device about two, which is what keeps a deck of 70 tap and buffer cells from
-    /// taking a minute to load at the end of a run.
+    /// Cost per device in eighths of a capacitance transient. An `.op` costs about an eighth of a
+    /// transient, and loading a device about four transients.
     fn per_device(states: usize, runs: usize) -> usize {
-        8 * runs + states + 16
+        8 * runs + states + 32
     }
 
     pub fn cost(&self) -> usize {
@@ -283,7 +289,7 @@ pub fn plan_groups(mut cells: Vec<(CellJob, Work)>, workers: usize) -> Vec<Vec<C
     for (cell, work) in cells {
         let (next_states, next_runs) = (most_states.max(work.states), most_runs.max(work.runs));
         let next_cost = (devices + work.devices) * Work::per_device(next_states, next_runs);
-        if !current.is_empty() && next_cost > target {
+        if !current.is_empty() && (next_cost > target || devices + work.devices > MAX_DEVICES) {
             groups.push((cost, std::mem::take(&mut current)));
             (devices, most_states, most_runs) = (work.devices, work.states, work.runs);
             cost = work.cost();
@@ -349,6 +355,7 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
         merged.model_loads += output.as_ref().map(|o| o.model_loads).unwrap_or(0);
         if let Ok(out) = &output {
             merged.seconds += out.seconds;
+            merged.peak_kb = merged.peak_kb.max(out.peak_kb);
         }
         let (done, failed, group_error) = match output {
             Ok(out) => (out.cells, out.failures, out.group_error),
@@ -437,6 +444,7 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
         workers: merged.workers,
         seconds: merged.seconds,
         wall: started.elapsed().as_secs_f64(),
+        peak_kb: merged.peak_kb,
         skipped: Vec::new(),
         not_combinational: 0,
         audit,
@@ -784,6 +792,25 @@ mod tests {
             let runs = group.iter().map(|c| works[&c.name].runs).max().unwrap();
             assert!(group.len() == 1 || devices * Work::per_device(states, runs) <= target, "{:?}", names(&[group]));
         }
+    }
+
+    #[test]
+    fn deck_size_is_capped() {
+        let works = lookup();
+        let mut list = sizes();
+        list.push(sized("huge", 2, 1, MAX_DEVICES + 1));
+        for group in plan_groups(list, 1) {
+            let devices: usize = group.iter().map(|c| works.get(&c.name).map_or(MAX_DEVICES + 1, |w| w.devices)).sum();
+            assert!(group.len() == 1 || devices <= MAX_DEVICES, "{devices} devices in {:?}", names(&[group]));
+        }
+
+        // exactly at the cap the cells share a deck, one device more and they do not
+        let pair = |second: usize| {
+            let heavy = sized("heavy", 2, 1000, 4);
+            plan_groups(vec![heavy, sized("a", 2, 1, MAX_DEVICES - 10), sized("b", 2, 1, second)], 1).len() - 1
+        };
+        assert_eq!(pair(10), 1);
+        assert_eq!(pair(11), 2);
     }
 
     #[test]

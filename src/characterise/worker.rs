@@ -42,6 +42,7 @@ pub fn run(job: &Job) -> WorkerOutput {
         failures: Vec::new(),
         group_error: None,
         seconds: PhaseSeconds::default(),
+        peak_kb: 0,
     };
     let log = job.run_dir.join("ngspice.log");
     let log_name = log.display().to_string();
@@ -61,7 +62,14 @@ pub fn run(job: &Job) -> WorkerOutput {
         }
         Err(reason) => output.group_error = Some(reason),
     }
+    output.peak_kb = peak_memory_kb();
     output
+}
+
+fn peak_memory_kb() -> u64 {
+    let status = std::fs::read_to_string("/proc/self/status").unwrap_or_default();
+    let line = status.lines().find(|line| line.starts_with("VmHWM:")).unwrap_or_default();
+    line.split_whitespace().nth(1).and_then(|kb| kb.parse().ok()).unwrap_or(0)
 }
 
 type CellOutcome = Result<CellResult, (String, String)>;
