@@ -278,9 +278,9 @@ pub fn plan_groups(mut cells: Vec<(CellJob, Work)>, workers: usize) -> Vec<Vec<C
     cells.sort_by(|(a, a_work), (b, b_work)| {
         (b_work.runs, b_work.states).cmp(&(a_work.runs, a_work.states)).then_with(|| a.name.cmp(&b.name))
     });
+    // a cell above the target still runs, alone
     let own: usize = cells.iter().map(|(_, work)| work.cost()).sum();
-    let largest = cells.iter().map(|(_, work)| work.cost()).max().unwrap_or(0);
-    let target = (own / (workers.max(1) * GROUPS_PER_WORKER)).max(largest).max(1);
+    let target = (own / (workers.max(1) * GROUPS_PER_WORKER)).max(1);
 
     let mut groups: Vec<(usize, Vec<CellJob>)> = Vec::new();
     let mut current: Vec<CellJob> = Vec::new();
@@ -783,8 +783,7 @@ mod tests {
     fn group_cost_stays_within_the_target() {
         let list = sizes();
         let own: usize = list.iter().map(|(_, work)| work.cost()).sum();
-        let largest = list.iter().map(|(_, work)| work.cost()).max().unwrap();
-        let target = (own / (4 * GROUPS_PER_WORKER)).max(largest);
+        let target = own / (4 * GROUPS_PER_WORKER);
         let works = lookup();
         for group in plan_groups(sizes(), 4) {
             let devices: usize = group.iter().map(|c| works[&c.name].devices).sum();
