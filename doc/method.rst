@@ -13,9 +13,11 @@ The model section is expanded into the deck as the ``.include`` lines it holds, 
 Workers
 -------
 
-The cells of a corner are split over ``-j`` worker processes. Each worker owns one libngspice instance, one run folder (``build/run/KIT/CORNER/worker-N/``) and one deck with every one of its cells, so the models are loaded once per worker. ngspice is told ``set num_threads=1`` before the deck is loaded. Its OpenMP loops default to two threads, and on two cores with two workers they spin against each other: the sky130 sample took 87 s that way and 7 s single-threaded.
+The cells of a corner are split into groups, and a pool of ``-j`` worker processes takes the groups one at a time, largest first. Each worker owns one libngspice instance, one run folder (``build/run/KIT/CORNER/worker-N/``) and one deck with every cell of its group, so the models are loaded once per worker. ngspice is told ``set num_threads=1`` before the deck is loaded. Its OpenMP loops default to two threads, and on two cores with two workers they spin against each other: the sky130 sample took 87 s that way and 7 s single-threaded.
 
 In the deck every cell instance has its own supply, well and input sources, each holding a ``.param`` value. A state is set by ``alter`` on the input sources, and one ``.op`` then solves every cell of the worker at once.
+
+Every ``.op`` and every transient of a deck simulates all of its cells, including those that have nothing left to measure. The cost of a group is therefore its device count times its largest state and capacitance-run counts, plus the load of its devices, and we sort the cells by their run and state counts and cut the list wherever a group would pass its share of the total (the total over three groups per worker). A cell with 130 capacitance runs (a2111o_1 and its kin) thus never shares a deck with an inverter, and the whole run costs close to the sum of what each cell needs on its own. We weigh the parts in eighths of a transient: a state is one, a capacitance run eight and loading a device 32. The ratios are rough. A sky130 worker of ten cells run alone loaded a device in about two transients' time, and in the shared whole-kit run the large decks loaded slower still, so the load weight was set to four transients. A deck also holds at most 250 devices, because a sky130 device takes about 0.8 MB once ngspice has elaborated it. Without the cap the whole combinational run peaked at 770 MB in one worker, and its largest deck held 904 devices. A cell larger than the cap runs alone.
 
 A group whose worker dies, or in which a cell fails, is split: each cell that did not finish runs again in a worker of its own. A cell is reported as failed only when it fails alone, and a worker that dies alone is started again at most twice.
 
@@ -84,7 +86,9 @@ The rounding enters P through the VPB term, so the written ``!A`` is 0.6 % above
 Pin capacitance
 ---------------
 
-Each input is driven through a rise at 1 ns and a fall at 6 ns, each 100 ps from rail to rail, while the other inputs sit in a side state. The side states used are those that keep every output static. Where no side state does (an inverter), all of them are used. The charge that the pin's source delivers is integrated from 0.5 to 5.5 ns for the rise and from 5.5 to 10.5 ns for the fall, and divided by the supply voltage. ``capacitance`` is the larger of the rise mean and the fall mean over the side states. The pulse waveforms are set with ``alter @source[pwl]``, and all cells of a worker are measured in the same transient run.
+Each input is driven through a rise at 0.2 ns and a fall at 1.7 ns, each 100 ps from rail to rail, while the other inputs sit in a side state. The side states used are those that keep every output static. Where no side state does (an inverter), all of them are used. The charge that the pin's source delivers is integrated from 0.1 to 1.6 ns for the rise and from 1.6 to 3.1 ns for the fall, and divided by the supply voltage. ``capacitance`` is the larger of the rise mean and the fall mean over the side states. The pulse waveforms are set with ``alter @source[pwl]``. Transient k of a deck carries the k-th run of every cell that has one, and a cell with fewer runs sits with its inputs low for the rest.
+
+The run is 3.2 ns long. Until the scaling work it was 11 ns, with 4.4 ns after each edge, and capacitance took most of a whole-kit run. Most of the charge has arrived by the end of the edge. What follows is a slow tail from nets between two off devices, which move only by leakage, and from the pin's own DC current. A longer window adds more of that tail, and neither window reaches a settled value. We keep 1.3 ns after each edge. On the sample, with ``-j 3``, every pin capacitance is within 1 % of the 11 ns value except sg13g2 nor2_1 A at typ_1p20V_25C, which drops by 1.0 % (2.7987 to 2.7706 fF). Its 11 ns fall edge read 2.7987 fF and its rise 2.7765 fF, while both edges read 2.767 to 2.771 fF in the 3.2 ns run, so the part left out is the tail that made the two edges disagree. The output pin Z of ebufn_2 moves by up to 0.89 % (sg13g2 slow_1p08V_125C), and every other pin by at most 0.5 %. With 0.8 ns after each edge, nor2_1 A dropped by 1.1 % and ebufn_2 Z by 1.2 %, and with a maximum step of 50 ps in place of 20 ps the values moved by 0.7 %, so both are kept as they are.
 
 Stored states
 -------------

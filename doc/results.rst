@@ -52,7 +52,7 @@ Cells that share a deck also share ngspice's convergence and time steps, so a wr
 Every combinational cell of both kits
 -------------------------------------
 
-``--all`` takes every cell of the shipped library at the corner that has no ``ff``, ``latch`` or ``statetable`` group and no three-state pin, and names the others. Both runs went on a machine that other jobs were loading at the same time (load average about 18 on 8 cores), so their wall times are upper bounds::
+The runs below took every cell of the shipped library at the corner that has no ``ff``, ``latch`` or ``statetable`` group and no three-state pin, which ``--all --combinational`` does today. ``--all`` alone also takes flip-flops and three-state cells. Both runs went on a machine that other jobs were loading at the same time (load average about 18 on 8 cores), so their wall times are upper bounds::
 
     /usr/bin/time -v ./target/release/acleak characterise --kit sky130hd --corner tt_025C_1v80 --all -j 6   # on 502d4ef
     /usr/bin/time -v ./target/release/acleak characterise --kit sg13g2 --corner typ_1p20V_25C --all -j 3    # on c4bacf3
@@ -106,6 +106,71 @@ Every cell that was not written is named below with its reason, and each stands 
 Every other cell was written, the 17 large sky130 cells that the source-current sum used to refuse among them. Each decap cell has one state that reads between -2.2e-17 and -3.7e-17 W, which is rounding below the run's resolution of 1 fA times vdd, and is written as simulated. conb_1 and the sg13g2 fill cells read exactly 0 W.
 
 The grouping of cells into decks sets most of the time. Every transient of a deck simulates all of its cells, so since 502d4ef the cells are dealt into groups of like work (states and capacitance runs), and a pool of ``-j`` worker processes starts the next group as one finishes. The sg13g2 run above still used the earlier round-robin grouping.
+
+Cost of a whole kit
+-------------------
+
+A whole-kit run now costs about the sum of what each cell needs on its own (method, Workers and Pin capacitance). Every run below was made on commit ``44a969c`` with 8 workers, while another job ran ngspice on the same 8 cores. The load average over each run is given, so every wall time is an upper bound. The worker time is the sum over workers that the command prints at its end, and the memory is the peak of the largest worker::
+
+    /usr/bin/time -v ./target/release/acleak characterise --kit sky130hd --corner tt_025C_1v80 --all --combinational -j 8
+    /usr/bin/time -v ./target/release/acleak characterise --kit sg13g2 --corner typ_1p20V_25C --all --combinational -j 8
+    /usr/bin/time -v ./target/release/acleak characterise --kit sky130hd --corner tt_025C_1v80 --all -j 8
+    ./target/release/acleak characterise --kit sky130hd --corner tt_025C_1v80 -j 8 --cell ...   # the first 100 of the 322, in library order
+    scripts/batch_ratio.sh 8
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cells written
+     - Workers
+     - Wall time
+     - Worker time (load, states, capacitance)
+     - Largest worker
+     - Load average
+   * - sky130hd, 10 cells of ``scripts/batch_ratio.sh``
+     - 10
+     - 8
+     - 4.3 s
+     - not printed
+     - not printed
+     - 30
+   * - sky130hd, first 100 combinational cells
+     - 100
+     - 30
+     - 53.3 s
+     - 67 s, 24 s, 318 s
+     - 219 MB
+     - 10 to 16
+   * - sky130hd, every combinational cell
+     - 322
+     - 36
+     - 155.0 s
+     - 171 s, 84 s, 956 s
+     - 245 MB
+     - 10 to 26
+   * - sg13g2, every combinational cell
+     - 60
+     - 37
+     - 19.8 s
+     - 4 s, 16 s, 53 s
+     - 33 MB
+     - 9 to 11
+   * - sky130hd ``--all``
+     - 363
+     - 71
+     - 406.5 s
+     - 163 s, 1436 s, 801 s
+     - 438 MB
+     - 11 to 28
+
+The goals are 60 s for sky130hd and 15 s for sg13g2, and neither was met on this machine. On sky130hd the 1211 s of worker time over 8 cores is 151 s, so the wall time is set by the total work and not by one late group. Capacitance is 79 % of it. How far the other job slowed us is not known exactly. One sky130hd group of ten cells took 49 s in the shared run and 13.5 s when it was run again alone (``acleak worker`` on its ``job.json``). Before this work, the same combinational sky130hd run took 923 s with 757 MB in one worker, and 11 min 23 s with ``-j 6`` after the first grouping by work. The sg13g2 run is held up by antennanp, whose failed transient fails every cell measured in it, so all 41 cells of its group are run again alone. Memory is held under 300 MB by the device cap.
+
+``--all`` adds the 82 flip-flops and three-state cells, and their stored states make the states sweep the larger part. Of the 41 cells not written, 24 are refused as before and 17 are flip-flops without a clear (dfxtp, dfxbp, edfx, sdfx and sedfx), which fail with "pin CLK: no side state holds the stored value while it ramps". The 438 MB worker held mux2 and ebufn cells, whose two held copies the device cap did not count. A three-state cell now counts three times its devices, which was not measured again.
+
+From 100 to 322 cells the worker time grows from 410 s to 1211 s, 3.0 times for 3.2 times the cells, so the cost follows the work. The ten cells of the ratio run include a2111o_1, whose 130-odd runs set their time.
+
+``scripts/batch_ratio.sh`` runs the ten cells once through acleak and once through the states bench with a header that holds the kit's plain ``.lib`` section, one ``ngspice -b`` deck per cell with all of its states, on the same 8 cores one after the other. acleak took 4.3 s, and did capacitance as well, against 40.0 s for the batch decks, a ratio of 9.4.
 
 Written states against batch ngspice
 ------------------------------------

@@ -268,7 +268,10 @@ pub fn work(cell: &CellJob) -> Work {
         .flat_map(|text| text.lines())
         .filter(|line| line.starts_with(['X', 'x', 'M', 'm', 'R', 'r', 'C', 'c', 'D', 'd']))
         .count();
-    Work { states: super::states::count(&cell.inputs), runs, devices: devices.max(1) }
+
+    // a three-state cell brings two held copies into the deck
+    let copies = if cell.outputs.iter().any(|o| o.three_state.is_some()) { 3 } else { 1 };
+    Work { states: super::states::count(&cell.inputs), runs, devices: (devices * copies).max(1) }
 }
 
 /// Cells in groups of like work, largest group first. Every `.op` and every transient of a deck
@@ -818,5 +821,8 @@ mod tests {
         job.subckt = ".subckt nand2 A B Y VPWR VGND\nX0 Y A VPWR VPWR pfet w=1\nX1 Y B VPWR VPWR pfet w=1\nXn Y A n1 VGND nfet w=1\n.ends".into();
         assert_eq!(work(&job).devices, 3);
         assert_eq!(work(&cell("empty")).devices, 1);
+
+        job.outputs.push(OutputJob { name: "Z".into(), function: "A".into(), three_state: Some("B".into()) });
+        assert_eq!(work(&job).devices, 9);
     }
 }

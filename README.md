@@ -17,7 +17,7 @@ With no arguments this characterises the sample of both kits at their typical co
 | `build/report/KIT/CORNER/` | the audit of the shipped Liberty (`audit.md`, `audit.json`) and the histogram of its error (`histogram.txt`, `histogram.svg`) |
 | `build/report/KIT/`, `build/report/audit.md` | each kit's histogram over its written corners, and the findings and medians of both kits side by side |
 
-`--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), `--all` takes every cell of the shipped library that acleak can characterise and names the others, and `-j` sets the number of worker processes (default: the core count). A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails in simulation is reported with its ngspice log, a cell refused before simulation (a multi-supply cell, a device larger than its cell) with its reason, and either is left out of the library while the rest of the run goes on. The command then exits non-zero.
+`--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), `--all` takes every cell of the shipped library that acleak can characterise and names the others (`--all --combinational` leaves out flip-flops and three-state cells), and `-j` sets the number of worker processes (default: the core count). While it runs, the command shows the cells done, the cells failed and an estimate of the time left, on one line in a terminal and as a line every five seconds in a log. It ends each corner with a summary of the cells written and failed (each with its first reason), the model loads, the largest worker's peak memory and the worker time spent loading, in the states sweep and in capacitance. A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails in simulation is reported with its ngspice log, a cell refused before simulation (a multi-supply cell, a device larger than its cell) with its reason, and either is left out of the library while the rest of the run goes on. The command then exits non-zero.
 
 The audit of the shipped tables runs at the end of `characterise`, and on its own over results already written:
 
