@@ -164,7 +164,7 @@ A whole-kit run now costs about the sum of what each cell needs on its own (meth
      - 438 MB
      - 11 to 28
 
-The goals are 60 s for sky130hd and 15 s for sg13g2, and neither was met on this machine. On sky130hd the 1211 s of worker time over 8 cores is 151 s, so the wall time is set by the total work and not by one late group. Capacitance is 79 % of it. How far the other job slowed us is not known exactly. One sky130hd group of ten cells took 49 s in the shared run and 13.5 s when it was run again alone (``acleak worker`` on its ``job.json``). Before this work, the same combinational sky130hd run took 923 s with 757 MB in one worker, and 11 min 23 s with ``-j 6`` after the first grouping by work. The sg13g2 run is held up by antennanp, whose failed transient fails every cell measured in it, so all 41 cells of its group are run again alone. Memory is held under 300 MB by the device cap.
+The goals are 60 s for sky130hd and 15 s for sg13g2, and neither was met on this machine. On sky130hd the 1211 s of worker time over 8 cores is 151 s, so the wall time is set by the total work and not by one late group. Capacitance is 79 % of it. How far the other job slowed us is not known exactly. One sky130hd group of ten cells took 49 s in the shared run and 13.5 s when it was run again alone (``acleak worker`` on its ``job.json``). Before this work, the same combinational sky130hd run took 923 s with 757 MB in one worker, and 11 min 23 s with ``-j 6`` after the first grouping by work. The sg13g2 run is held up by antennanp, whose failed transient fails every cell measured in it, so every cell of its group runs again alone. Memory is held under 300 MB by the device cap.
 
 ``--all`` adds the 82 flip-flops and three-state cells, and their stored states make the states sweep the larger part. Of the 41 cells not written, 24 are refused as before and 17 are flip-flops without a clear (dfxtp, dfxbp, edfx, sdfx and sedfx), which fail with "pin CLK: no side state holds the stored value while it ramps". The 438 MB worker held mux2 and ebufn cells, whose two held copies the device cap did not count. A three-state cell now counts three times its devices, which was not measured again.
 

@@ -2,7 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
-use acleak::characterise::run::{every_cell, unique_cells};
+use acleak::characterise::run::{combinational_cells, every_cell, unique_cells};
 use acleak::kit::Kit;
 
 fn kit(name: &str) -> Kit {
@@ -48,4 +48,21 @@ fn all_takes_logic_three_state_cells_and_flip_flops_and_names_the_rest() {
 fn all_at_an_unknown_corner_fails() {
     let error = every_cell(&kit("sg13g2"), "nocorner_1p20V_25C").expect_err("no such corner");
     assert!(error.to_string().contains("nocorner_1p20V_25C"), "{error}");
+}
+
+#[test]
+fn combinational_leaves_out_flip_flops_and_three_state_cells() {
+    let sky130 = kit("sky130hd");
+    let logic = combinational_cells(&sky130, "tt_025C_1v80").expect("shipped library");
+    let has = |short: &str| logic.contains(&sky130.cell_name(short));
+    assert!(has("nand3_1") && has("a2111o_1") && has("decap_3"));
+    assert!(!has("ebufn_2") && !has("dfrtp_1") && !has("dlclkp_1"));
+
+    let (cells, _) = every_cell(&sky130, "tt_025C_1v80").expect("shipped library");
+    let taken = cells.iter().filter(|cell| logic.contains(cell)).count();
+    assert_eq!(taken, logic.len());
+    assert_eq!(cells.len() - taken, 58);
+
+    let error = combinational_cells(&kit("sg13g2"), "nocorner_1p20V_25C").expect_err("no such corner");
+    assert!(format!("{error:#}").contains("nocorner_1p20V_25C"), "{error:#}");
 }

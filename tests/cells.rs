@@ -286,6 +286,7 @@ fn refused_cells_leave_the_others_running() {
         jobs: 2,
         worker_exe: worker_exe().to_path_buf(),
         all: false,
+        combinational: false,
     };
     let outcomes = run::characterise(&options).unwrap();
     let outcome = &outcomes[0];

@@ -33,6 +33,7 @@ fn characterise(kit: &str, corner: &str) -> (CellResult, Library, f64) {
         jobs: 1,
         worker_exe: worker_exe().to_path_buf(),
         all: false,
+        combinational: false,
     };
     let outcome = run::characterise(&options).unwrap().remove(0);
     assert!(outcome.failures.is_empty(), "{:?}", outcome.failures);

@@ -578,13 +578,7 @@ struct Progress {
 impl Progress {
     fn new(groups: &[Vec<CellJob>]) -> Progress {
         use std::io::IsTerminal;
-        let sizes: BTreeMap<String, usize> = groups
-            .iter()
-            .flatten()
-            .map(|cell| {
-                (cell.name.clone(), work(cell).cost())
-            })
-            .collect();
+        let sizes: BTreeMap<String, usize> = groups.iter().flatten().map(|cell| (cell.name.clone(), work(cell).cost())).collect();
         Progress {
             cells: sizes.len(),
             work: sizes.values().sum(),
@@ -603,8 +597,8 @@ impl Progress {
         let left = if done_work == 0 || open == 0 {
             "--".to_string()
         } else {
-            let seconds = elapsed * (self.work.saturating_sub(done_work)) as f64 / done_work as f64;
-            format!("{:.0} s", seconds)
+            let seconds = elapsed * self.work.saturating_sub(done_work) as f64 / done_work as f64;
+            format!("{seconds:.0} s")
         };
         format!("{}/{} cells done, {} failed, {elapsed:.0} s, about {left} left", merged.cells.len(), self.cells, merged.failures.len())
     }
