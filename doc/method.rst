@@ -88,7 +88,7 @@ Pin capacitance
 
 Each input is driven through a rise at 0.2 ns and a fall at 1.7 ns, each 100 ps from rail to rail, while the other inputs sit in a side state. The side states used are those that keep every output static. Where no side state does (an inverter), all of them are used. The charge that the pin's source delivers is integrated from 0.1 to 1.6 ns for the rise and from 1.6 to 3.1 ns for the fall, and divided by the supply voltage. ``capacitance`` is the larger of the rise mean and the fall mean over the side states. The pulse waveforms are set with ``alter @source[pwl]``. Transient k of a deck carries the k-th run of every cell that has one, and a cell with fewer runs sits with its inputs low for the rest.
 
-The run is 3.2 ns long. Until the scaling work it was 11 ns, with 4.4 ns after each edge, and capacitance took most of a whole-kit run. Most of the charge has arrived by the end of the edge. What follows is a slow tail from nets between two off devices, which move only by leakage, and from the pin's own DC current. A longer window adds more of that tail, and neither window reaches a settled value. We keep 1.3 ns after each edge. On the sample, with ``-j 3``, every pin capacitance is within 1 % of the 11 ns value except sg13g2 nor2_1 A at typ_1p20V_25C, which drops by 1.0 % (2.7987 to 2.7706 fF). Its 11 ns fall edge read 2.7987 fF and its rise 2.7765 fF, while both edges read 2.767 to 2.771 fF in the 3.2 ns run, so the part left out is the tail that made the two edges disagree. The output pin Z of ebufn_2 moves by up to 0.89 % (sg13g2 slow_1p08V_125C), and every other pin by at most 0.5 %. With 0.8 ns after each edge, nor2_1 A dropped by 1.1 % and ebufn_2 Z by 1.2 %, and with a maximum step of 50 ps in place of 20 ps the values moved by 0.7 %, so both are kept as they are.
+The run is 3.2 ns long. Until the scaling work it was 11 ns, with 4.4 ns after each edge, and capacitance took most of a whole-kit run. Most of the charge has arrived by the end of the edge. What follows is a slow tail from nets between two off devices, which move only by leakage, and from the pin's own DC current. A longer window adds more of that tail, and neither window reaches a settled value. We keep 1.3 ns after each edge. On the sample, with ``-j 3``, every pin capacitance is within 1 % of the 11 ns value except sg13g2 nor2_1 A at typ_1p20V_25C, which drops by 1.0 % (2.7987 to 2.7706 fF). Its 11 ns fall edge read 2.7987 fF and its rise 2.7765 fF, while both edges read 2.767 to 2.771 fF in the 3.2 ns run, so the part left out is the tail that made the two edges disagree. The output pin Z of ebufn_2 moves by up to 0.89 % (sg13g2 slow_1p08V_125C), and every other pin by at most 0.54 % (sg13g2 nand2_1 A). With 0.8 ns after each edge, nor2_1 A dropped by 1.1 % and ebufn_2 Z by 1.2 %, and with a maximum step of 50 ps in place of 20 ps the values moved by 0.7 %, so both are kept as they are.
 
 Stored states
 -------------
