@@ -305,7 +305,7 @@ pub fn plan_groups(mut cells: Vec<(CellJob, Work)>, workers: usize) -> Vec<Vec<C
     if !current.is_empty() {
         groups.push((cost, current));
     }
-    groups.sort_by(|a, b| b.0.cmp(&a.0));
+    groups.sort_by_key(|(cost, _)| std::cmp::Reverse(*cost));
     groups.into_iter().map(|(_, group)| group).collect()
 }
 
