@@ -5,9 +5,8 @@ use std::process::Command;
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::job::{CellJob, Job, OutputJob};
-use super::{capacitance, states};
 use super::liberty;
-use super::results::{CellFailure, CellResult, WorkerOutput};
+use super::results::{CellFailure, CellResult, PhaseSeconds, WorkerOutput};
 use super::stored::StoredJob;
 use crate::kit::corner::{Corner, SupplyRole};
 use crate::kit::lef::Lef;
@@ -29,6 +28,8 @@ pub struct Options {
     pub worker_exe: PathBuf,
     /// every cell of the shipped library that can be characterised
     pub all: bool,
+    /// with `all`, leave out flip-flops and three-state cells
+    pub combinational: bool,
 }
 
 /// Outcome of one corner: where its files went and which cells failed.
@@ -40,8 +41,15 @@ pub struct CornerOutcome {
     pub failures: Vec<CellFailure>,
     pub model_loads: usize,
     pub workers: usize,
+    /// worker phase times summed over every worker
+    pub seconds: PhaseSeconds,
+    pub wall: f64,
+    /// largest peak memory of one worker, in kB
+    pub peak_kb: u64,
     /// cells of an `--all` run left out
     pub skipped: Skipped,
+    /// sequential and three-state cells left out by `--combinational`
+    pub not_combinational: usize,
     /// the corner's audit report, or why the audit failed
     pub audit: std::result::Result<PathBuf, String>,
 }
@@ -82,14 +90,23 @@ fn characterise_kit(options: &Options, kit: &Kit, corners: &[String]) -> Result<
 
     let mut outcomes = Vec::new();
     for corner_name in corners {
-        let (cells, skipped) = if options.all {
-            every_cell(kit, corner_name)?
+        let (cells, skipped, not_combinational) = if options.all {
+            let (cells, skipped) = every_cell(kit, corner_name)?;
+            if options.combinational {
+                let logic = combinational_cells(kit, corner_name)?;
+                let kept: Vec<String> = cells.iter().filter(|c| logic.contains(*c)).cloned().collect();
+                let left = cells.len() - kept.len();
+                (kept, skipped, left)
+            } else {
+                (cells, skipped, 0)
+            }
         } else {
             let asked = if options.cells.is_empty() { &kit.sample_cells } else { &options.cells };
-            (unique_cells(kit, asked), Vec::new())
+            (unique_cells(kit, asked), Vec::new(), 0)
         };
         let mut outcome = run_corner(options, kit, corner_name, &cells, &sources)?;
         outcome.skipped = skipped;
+        outcome.not_combinational = not_combinational;
         outcomes.push(outcome);
     }
     Ok(outcomes)
@@ -126,6 +143,17 @@ pub fn every_cell(kit: &Kit, corner_name: &str) -> Result<(Vec<String>, Skipped)
         }
     }
     Ok((cells, skipped))
+}
+
+/// Cells of the shipped library with neither an `ff` group nor a three-state output.
+pub fn combinational_cells(kit: &Kit, corner_name: &str) -> Result<Vec<String>> {
+    let shipped = Library::read(&kit.liberty(corner_name))?;
+    Ok(shipped
+        .cells
+        .iter()
+        .filter(|cell| cell.ff.is_none() && !cell.latch && !cell.statetable && cell.pins.iter().all(|p| p.three_state.is_none()))
+        .map(|cell| cell.name.clone())
+        .collect())
 }
 
 /// A corner ready to run: the shipped library, the corner, the job template, one job per cell
@@ -209,45 +237,89 @@ pub struct Merged {
     pub failures: Vec<CellFailure>,
     pub model_loads: usize,
     pub workers: usize,
+    pub seconds: PhaseSeconds,
+    pub peak_kb: u64,
+}
+
+impl Merged {
+    fn empty() -> Merged {
+        Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0, seconds: PhaseSeconds::default(), peak_kb: 0 }
+    }
 }
 
 /// Groups a worker deck may hold per worker process, so that groups of unlike size still share the cores.
 pub const GROUPS_PER_WORKER: usize = 3;
 
-/// Work of a cell in a shared deck: its states and its capacitance runs.
-pub fn work(cell: &CellJob) -> (usize, usize) {
-    let runs = capacitance::plan(cell).map(|plan| plan.len()).unwrap_or(0);
-    (states::count(&cell.inputs), runs)
+/// Devices a deck may hold. A sky130 device takes about 0.8 MB once elaborated, and this keeps a
+/// worker under 300 MB; a larger cell still runs alone.
+pub const MAX_DEVICES: usize = 250;
+
+/// Work of a cell in a shared deck: its states, its capacitance runs and its devices.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Work {
+    pub states: usize,
+    pub runs: usize,
+    pub devices: usize,
 }
 
-/// Cells in groups of like work. Every `.op` and every transient of a deck simulates all of its
-/// cells, so a group costs its cell count times its largest state and run counts, and a cell with
-/// 130 capacitance runs must not share a deck with cells that need ten.
-pub fn plan_groups(mut cells: Vec<(CellJob, (usize, usize))>, workers: usize) -> Vec<Vec<CellJob>> {
-    cells.sort_by(|(a, (a_states, a_runs)), (b, (b_states, b_runs))| {
-        (b_runs, b_states).cmp(&(a_runs, a_states)).then_with(|| a.name.cmp(&b.name))
-    });
-    let own: usize = cells.iter().map(|(_, (states, runs))| states + runs).sum();
-    let largest = cells.iter().map(|(_, (states, runs))| states + runs).max().unwrap_or(0);
-    let target = (own / (workers.max(1) * GROUPS_PER_WORKER)).max(largest).max(1);
+impl Work {
+    /// Cost per device in eighths of a capacitance transient. An `.op` costs about an eighth of a
+    /// transient, and loading a device about four transients.
+    fn per_device(states: usize, runs: usize) -> usize {
+        8 * runs + states + 32
+    }
 
-    let mut groups: Vec<Vec<CellJob>> = Vec::new();
+    pub fn cost(&self) -> usize {
+        self.devices * Work::per_device(self.states, self.runs)
+    }
+}
+
+pub fn work(cell: &CellJob) -> Work {
+    let runs = super::worker::measurements(cell).map(|plan| plan.len()).unwrap_or(0);
+    let devices = std::iter::once(&cell.subckt)
+        .chain(&cell.used_subckts)
+        .flat_map(|text| text.lines())
+        .filter(|line| line.starts_with(['X', 'x', 'M', 'm', 'R', 'r', 'C', 'c', 'D', 'd']))
+        .count();
+
+    // a three-state cell brings two held copies into the deck
+    let copies = if cell.outputs.iter().any(|o| o.three_state.is_some()) { 3 } else { 1 };
+    Work { states: super::states::count(&cell.inputs), runs, devices: (devices * copies).max(1) }
+}
+
+/// Cells in groups of like work, largest group first. Every `.op` and every transient of a deck
+/// simulates all of its cells, so a group costs its devices times its largest state and run
+/// counts, and a cell with 130 capacitance runs must not share a deck with cells that need ten.
+pub fn plan_groups(mut cells: Vec<(CellJob, Work)>, workers: usize) -> Vec<Vec<CellJob>> {
+    cells.sort_by(|(a, a_work), (b, b_work)| {
+        (b_work.runs, b_work.states).cmp(&(a_work.runs, a_work.states)).then_with(|| a.name.cmp(&b.name))
+    });
+    // a cell above the target still runs, alone
+    let own: usize = cells.iter().map(|(_, work)| work.cost()).sum();
+    let target = (own / (workers.max(1) * GROUPS_PER_WORKER)).max(1);
+
+    let mut groups: Vec<(usize, Vec<CellJob>)> = Vec::new();
     let mut current: Vec<CellJob> = Vec::new();
-    let (mut most_states, mut most_runs) = (0, 0);
-    for (cell, (states, runs)) in cells {
-        let (next_states, next_runs) = (most_states.max(states), most_runs.max(runs));
-        if !current.is_empty() && (current.len() + 1) * (next_states + next_runs) > target {
-            groups.push(std::mem::take(&mut current));
-            (most_states, most_runs) = (states, runs);
+    let mut cost = 0;
+    let (mut devices, mut most_states, mut most_runs) = (0, 0, 0);
+    for (cell, work) in cells {
+        let (next_states, next_runs) = (most_states.max(work.states), most_runs.max(work.runs));
+        let next_cost = (devices + work.devices) * Work::per_device(next_states, next_runs);
+        if !current.is_empty() && (next_cost > target || devices + work.devices > MAX_DEVICES) {
+            groups.push((cost, std::mem::take(&mut current)));
+            (devices, most_states, most_runs) = (work.devices, work.states, work.runs);
+            cost = work.cost();
         } else {
-            (most_states, most_runs) = (next_states, next_runs);
+            (devices, most_states, most_runs) = (devices + work.devices, next_states, next_runs);
+            cost = next_cost;
         }
         current.push(cell);
     }
     if !current.is_empty() {
-        groups.push(current);
+        groups.push((cost, current));
     }
-    groups
+    groups.sort_by_key(|(cost, _)| std::cmp::Reverse(*cost));
+    groups.into_iter().map(|(_, group)| group).collect()
 }
 
 /// Run cells in groups of worker processes, at most `workers` at a time, largest groups first.
@@ -262,6 +334,8 @@ pub fn run_groups(worker_exe: &Path, base: &Job, cells: Vec<CellJob>, workers: u
     run_planned(worker_exe, base, groups, workers)
 }
 
+type Running = (std::process::Child, Job, Vec<CellJob>, usize);
+
 /// Run groups as given, at most `workers` at a time.
 pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, workers: usize) -> Result<Merged> {
     let run_root = base.run_dir.clone();
@@ -269,9 +343,10 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
     let workers = workers.max(1);
 
     let mut next_worker = 0;
-    let mut merged = Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0 };
+    let mut merged = Merged::empty();
+    let mut progress = Progress::new(&groups);
     let mut queue: std::collections::VecDeque<(Vec<CellJob>, usize)> = groups.into_iter().map(|g| (g, 0)).collect();
-    let mut running: Vec<(std::process::Child, Job, Vec<CellJob>, usize)> = Vec::new();
+    let mut running: Vec<Running> = Vec::new();
     while !queue.is_empty() || !running.is_empty() {
         while running.len() < workers {
             let Some((group, attempt)) = queue.pop_front() else { break };
@@ -282,6 +357,7 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
             next_worker += 1;
             merged.workers += 1;
             running.push((spawn(worker_exe, &job)?, job, group, attempt));
+            progress.update(&merged, &queue, &running);
         }
 
         // poll, because groups finish in any order
@@ -293,6 +369,10 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
         let (child, job, group, attempt) = running.swap_remove(index);
         let output = wait(child, &job);
         merged.model_loads += output.as_ref().map(|o| o.model_loads).unwrap_or(0);
+        if let Ok(out) = &output {
+            merged.seconds += out.seconds;
+            merged.peak_kb = merged.peak_kb.max(out.peak_kb);
+        }
         let (done, failed, group_error) = match output {
             Ok(out) => (out.cells, out.failures, out.group_error),
             Err(reason) => (Vec::new(), Vec::new(), Some(reason)),
@@ -307,6 +387,7 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
             } else {
                 merged.failures.extend(group.into_iter().map(|cell| CellFailure { cell: cell.name, reason: reason.clone(), log: log.clone() }));
             }
+            progress.update(&merged, &queue, &running);
             continue;
         }
         if group.len() > 1 {
@@ -315,7 +396,9 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
         } else {
             merged.failures.extend(failed);
         }
+        progress.update(&merged, &queue, &running);
     }
+    progress.finish();
     Ok(merged)
 }
 
@@ -334,8 +417,9 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
         options.jobs.clamp(1, runnable.max(1)),
         prepared.refused.len()
     );
+    let started = std::time::Instant::now();
     let mut merged = if runnable == 0 {
-        Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0 }
+        Merged::empty()
     } else {
         run_groups(&options.worker_exe, &prepared.base, prepared.cells, options.jobs)?
     };
@@ -380,7 +464,11 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
         failures: merged.failures,
         model_loads: merged.model_loads,
         workers: merged.workers,
+        seconds: merged.seconds,
+        wall: started.elapsed().as_secs_f64(),
+        peak_kb: merged.peak_kb,
         skipped: Vec::new(),
+        not_combinational: 0,
         audit,
     })
 }
@@ -495,13 +583,78 @@ pub fn check_device_areas(subckts: &[&Subckt], cell_area: f64) -> Result<(), Str
     Ok(())
 }
 
+/// Work left in cells and in states plus capacitance runs, and the time left by the rate so far.
+struct Progress {
+    cells: usize,
+    work: usize,
+    sizes: BTreeMap<String, usize>,
+    started: std::time::Instant,
+    printed: Option<std::time::Instant>,
+    terminal: bool,
+    width: usize,
+}
+
+impl Progress {
+    fn new(groups: &[Vec<CellJob>]) -> Progress {
+        use std::io::IsTerminal;
+        let sizes: BTreeMap<String, usize> = groups.iter().flatten().map(|cell| (cell.name.clone(), work(cell).cost())).collect();
+        Progress {
+            cells: sizes.len(),
+            work: sizes.values().sum(),
+            sizes,
+            started: std::time::Instant::now(),
+            printed: None,
+            terminal: std::io::stderr().is_terminal(),
+            width: 0,
+        }
+    }
+
+    fn line(&self, merged: &Merged, open: usize) -> String {
+        let finished: Vec<&str> = merged.cells.iter().map(|c| c.cell.as_str()).chain(merged.failures.iter().map(|f| f.cell.as_str())).collect();
+        let done_work: usize = finished.iter().map(|name| self.sizes.get(*name).copied().unwrap_or(0)).sum();
+        let elapsed = self.started.elapsed().as_secs_f64();
+        let left = if done_work == 0 || open == 0 {
+            "--".to_string()
+        } else {
+            let seconds = elapsed * self.work.saturating_sub(done_work) as f64 / done_work as f64;
+            format!("{seconds:.0} s")
+        };
+        format!("{}/{} cells done, {} failed, {elapsed:.0} s, about {left} left", merged.cells.len(), self.cells, merged.failures.len())
+    }
+
+    fn update(&mut self, merged: &Merged, queue: &std::collections::VecDeque<(Vec<CellJob>, usize)>, running: &[Running]) {
+        let open = queue.iter().map(|(group, _)| group.len()).sum::<usize>() + running.iter().map(|(.., group, _)| group.len()).sum::<usize>();
+        let text = self.line(merged, open);
+        if self.terminal {
+            eprint!("\r{text:<width$}", width = self.width);
+            self.width = text.len();
+            return;
+        }
+
+        // a log gets a line at most every five seconds, and the last one always
+        if open == 0 || self.printed.is_none_or(|at| at.elapsed().as_secs() >= 5) {
+            eprintln!("{text}");
+            self.printed = Some(std::time::Instant::now());
+        }
+    }
+
+    fn finish(&self) {
+        if self.terminal && self.width > 0 {
+            eprintln!();
+        }
+    }
+}
+
 fn spawn(worker_exe: &Path, job: &Job) -> Result<std::process::Child> {
     std::fs::create_dir_all(&job.run_dir)?;
     let file = job.run_dir.join("job.json");
     std::fs::write(&file, serde_json::to_string_pretty(job)?)?;
+    // the worker's own phase lines go to its folder, so that the progress line stays one line
+    let messages = std::fs::File::create(job.run_dir.join("worker.log"))?;
     Command::new(worker_exe)
         .arg("worker")
         .arg(&file)
+        .stderr(messages)
         .spawn()
         .with_context(|| format!("cannot start worker {}", worker_exe.display()))
 }
@@ -510,7 +663,7 @@ fn wait(mut child: std::process::Child, job: &Job) -> std::result::Result<Worker
     let status = child.wait().map_err(|e| e.to_string())?;
     let file = job.run_dir.join("result.json");
     let text = std::fs::read_to_string(&file)
-        .map_err(|_| format!("worker {} exited with {status} and wrote no {}", job.worker, file.display()))?;
+        .map_err(|_| format!("worker {} exited with {status} and wrote no {} (messages in {})", job.worker, file.display(), job.run_dir.join("worker.log").display()))?;
     serde_json::from_str(&text).map_err(|e| format!("{}: {e}", file.display()))
 }
 
@@ -536,6 +689,7 @@ pub fn worker_main(job_file: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::characterise::capacitance;
 
     fn cell(name: &str) -> CellJob {
         CellJob {
@@ -553,15 +707,24 @@ mod tests {
         }
     }
 
-    fn sizes() -> Vec<(CellJob, (usize, usize))> {
-        let mut list = vec![(cell("big"), (32, 130)), (cell("inv"), (2, 2))];
-        list.extend((0..30).map(|i| (cell(&format!("nand{i}")), (4, 6))));
-        list.extend((0..6).map(|i| (cell(&format!("aoi{i}")), (32, 59))));
+    fn sized(name: &str, states: usize, runs: usize, devices: usize) -> (CellJob, Work) {
+        (cell(name), Work { states, runs, devices })
+    }
+
+    fn sizes() -> Vec<(CellJob, Work)> {
+        let mut list = vec![sized("big", 32, 130, 30), sized("inv", 2, 1, 2)];
+        list.extend((0..30).map(|i| sized(&format!("nand{i}"), 4, 6, 4)));
+        list.extend((0..6).map(|i| sized(&format!("aoi{i}"), 32, 59, 10)));
+        list.extend((0..70).map(|i| sized(&format!("tap{i}"), 1, 0, 20)));
         list
     }
 
     fn names(groups: &[Vec<CellJob>]) -> Vec<Vec<String>> {
         groups.iter().map(|g| g.iter().map(|c| c.name.clone()).collect()).collect()
+    }
+
+    fn lookup() -> BTreeMap<String, Work> {
+        sizes().into_iter().map(|(c, work)| (c.name, work)).collect()
     }
 
     #[test]
@@ -575,14 +738,53 @@ mod tests {
     }
 
     #[test]
+    fn every_measurement_exactly_once_in_either_order() {
+        let works = lookup();
+        let mut reversed = sizes();
+        reversed.reverse();
+        for list in [sizes(), reversed] {
+            let mut seen: Vec<(String, usize)> = Vec::new();
+            for group in plan_groups(list, 4) {
+                let counts: Vec<usize> = group.iter().map(|c| works[&c.name].runs).collect();
+                for transient in capacitance::schedule(&counts) {
+                    seen.extend(transient.into_iter().map(|(cell, run)| (group[cell].name.clone(), run)));
+                }
+            }
+            seen.sort();
+            let mut expected: Vec<(String, usize)> =
+                works.iter().flat_map(|(name, work)| (0..work.runs).map(move |run| (name.clone(), run))).collect();
+            expected.sort();
+            assert_eq!(seen, expected);
+        }
+    }
+
+    #[test]
     fn unlike_cells_do_not_share_a_deck() {
         let groups = names(&plan_groups(sizes(), 4));
         let with_big = groups.iter().find(|g| g.contains(&"big".to_string())).unwrap();
         assert_eq!(with_big, &vec!["big".to_string()]);
         let with_inv = groups.iter().find(|g| g.contains(&"inv".to_string())).unwrap();
         assert!(!with_inv.iter().any(|name| name.starts_with("aoi")), "{with_inv:?}");
-        // largest work first
-        assert_eq!(groups[0], vec!["big".to_string()]);
+    }
+
+    #[test]
+    fn many_small_cells_are_split() {
+        let groups = names(&plan_groups(sizes(), 4));
+        let taps: Vec<usize> = groups.iter().map(|g| g.iter().filter(|n| n.starts_with("tap")).count()).filter(|n| *n > 0).collect();
+        assert!(taps.len() > 1, "{taps:?}");
+    }
+
+    #[test]
+    fn largest_group_first() {
+        let works = lookup();
+        let cost = |group: &Vec<CellJob>| {
+            let devices: usize = group.iter().map(|c| works[&c.name].devices).sum();
+            let states = group.iter().map(|c| works[&c.name].states).max().unwrap();
+            let runs = group.iter().map(|c| works[&c.name].runs).max().unwrap();
+            devices * Work::per_device(states, runs)
+        };
+        let costs: Vec<usize> = plan_groups(sizes(), 4).iter().map(cost).collect();
+        assert!(costs.windows(2).all(|pair| pair[0] >= pair[1]), "{costs:?}");
     }
 
     #[test]
@@ -596,14 +798,44 @@ mod tests {
     #[test]
     fn group_cost_stays_within_the_target() {
         let list = sizes();
-        let own: usize = list.iter().map(|(_, (s, r))| s + r).sum();
-        let largest = list.iter().map(|(_, (s, r))| s + r).max().unwrap();
-        let target = (own / (4 * GROUPS_PER_WORKER)).max(largest);
-        let lookup: BTreeMap<String, (usize, usize)> = list.iter().map(|(c, size)| (c.name.clone(), *size)).collect();
+        let own: usize = list.iter().map(|(_, work)| work.cost()).sum();
+        let target = own / (4 * GROUPS_PER_WORKER);
+        let works = lookup();
         for group in plan_groups(sizes(), 4) {
-            let most_states = group.iter().map(|c| lookup[&c.name].0).max().unwrap();
-            let most_runs = group.iter().map(|c| lookup[&c.name].1).max().unwrap();
-            assert!(group.len() == 1 || group.len() * (most_states + most_runs) <= target, "{:?}", names(&[group]));
+            let devices: usize = group.iter().map(|c| works[&c.name].devices).sum();
+            let states = group.iter().map(|c| works[&c.name].states).max().unwrap();
+            let runs = group.iter().map(|c| works[&c.name].runs).max().unwrap();
+            assert!(group.len() == 1 || devices * Work::per_device(states, runs) <= target, "{:?}", names(&[group]));
         }
+    }
+
+    #[test]
+    fn deck_size_is_capped() {
+        let works = lookup();
+        let mut list = sizes();
+        list.push(sized("huge", 2, 1, MAX_DEVICES + 1));
+        for group in plan_groups(list, 1) {
+            let devices: usize = group.iter().map(|c| works.get(&c.name).map_or(MAX_DEVICES + 1, |w| w.devices)).sum();
+            assert!(group.len() == 1 || devices <= MAX_DEVICES, "{devices} devices in {:?}", names(&[group]));
+        }
+
+        // exactly at the cap the cells share a deck, one device more and they do not
+        let pair = |second: usize| {
+            let heavy = sized("heavy", 2, 1000, 4);
+            plan_groups(vec![heavy, sized("a", 2, 1, MAX_DEVICES - 10), sized("b", 2, 1, second)], 1).len() - 1
+        };
+        assert_eq!(pair(10), 1);
+        assert_eq!(pair(11), 2);
+    }
+
+    #[test]
+    fn devices_counted_from_the_netlist() {
+        let mut job = cell("nand2");
+        job.subckt = ".subckt nand2 A B Y VPWR VGND\nX0 Y A VPWR VPWR pfet w=1\nX1 Y B VPWR VPWR pfet w=1\nXn Y A n1 VGND nfet w=1\n.ends".into();
+        assert_eq!(work(&job).devices, 3);
+        assert_eq!(work(&cell("empty")).devices, 1);
+
+        job.outputs.push(OutputJob { name: "Z".into(), function: "A".into(), three_state: Some("B".into()) });
+        assert_eq!(work(&job).devices, 9);
     }
 }

@@ -4,7 +4,7 @@ use std::path::Path;
 use super::capacitance::{self, Measurement};
 use super::function::minimise;
 use super::job::{CellJob, Job};
-use super::results::{CellFailure, CellResult, FunctionResult, PinCapacitance, StateResult, WorkerOutput};
+use super::results::{CellFailure, CellResult, FunctionResult, PhaseSeconds, PinCapacitance, StateResult, WorkerOutput};
 use super::split::{self, Leaf, Split};
 use super::states;
 use super::stored::{self, StoredCell, StoredResult};
@@ -44,6 +44,8 @@ pub fn run(job: &Job) -> WorkerOutput {
         cells: Vec::new(),
         failures: Vec::new(),
         group_error: None,
+        seconds: PhaseSeconds::default(),
+        peak_kb: 0,
     };
     let log = job.run_dir.join("ngspice.log");
     let log_name = log.display().to_string();
@@ -63,7 +65,14 @@ pub fn run(job: &Job) -> WorkerOutput {
         }
         Err(reason) => output.group_error = Some(reason),
     }
+    output.peak_kb = peak_memory_kb();
     output
+}
+
+fn peak_memory_kb() -> u64 {
+    let status = std::fs::read_to_string("/proc/self/status").unwrap_or_default();
+    let line = status.lines().find(|line| line.starts_with("VmHWM:")).unwrap_or_default();
+    line.split_whitespace().nth(1).and_then(|kb| kb.parse().ok()).unwrap_or(0)
 }
 
 type CellOutcome = Result<CellResult, (String, String)>;
@@ -102,6 +111,12 @@ pub fn deck_lines(job: &Job, cells: &[CellJob], instances: &[Instance]) -> Resul
 }
 
 fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<CellOutcome>, String> {
+    let mut clock = std::time::Instant::now();
+    let mut lap = || {
+        let seconds = clock.elapsed().as_secs_f64();
+        clock = std::time::Instant::now();
+        seconds
+    };
     let mut session = Session::start(Some(log)).map_err(|e| format!("cannot start ngspice: {e}"))?;
     // ngspice's OpenMP device loops default to two threads, which spin against each other when
     // the workers already fill the cores, so every worker runs single-threaded
@@ -156,6 +171,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
         return Err(format!("deck did not load: {}", errors.join(" | ")));
     }
     output.model_loads += 1;
+    output.seconds.load = lap();
 
     // switches of every instantiated model against the card text
     if let Some(devices) = &job.devices {
@@ -180,7 +196,10 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
 
     sweep_states(&mut session, &mut live, job)?;
     sweep_stored(&mut session, &mut live, job.worker)?;
+    output.seconds.states = lap();
+
     measure_capacitance(&mut session, &mut live, job.worker)?;
+    output.seconds.capacitance = lap();
 
     let log_name = log.display().to_string();
     Ok(live.into_iter().map(|cell| finish(cell, &log_name)).collect())
@@ -393,14 +412,18 @@ fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Rea
     })
 }
 
+/// Capacitance runs of a cell: its input pins, and a three-state output with the driver off.
+pub fn measurements(cell: &CellJob) -> Result<Vec<Measurement>, String> {
+    match &cell.stored {
+        Some(stored) => stored.plan(&cell.inputs),
+        None => three_state::plan(cell).and_then(|outputs| Ok([capacitance::plan(cell)?, outputs].concat())),
+    }
+}
+
 fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
     let mut plans: Vec<Vec<Measurement>> = Vec::new();
     for cell in live.iter_mut() {
-        let plan = match &cell.job.stored {
-            Some(stored) => stored.plan(&cell.job.inputs),
-            None => three_state::plan(cell.job).and_then(|outputs| Ok([capacitance::plan(cell.job)?, outputs].concat())),
-        };
-        match plan {
+        match measurements(cell.job) {
             Ok(plan) => plans.push(plan),
             Err(reason) => {
                 cell.failed.get_or_insert(reason);
@@ -409,11 +432,14 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
         }
     }
     let mut measured: Vec<Vec<(Measurement, f64, f64)>> = vec![Vec::new(); live.len()];
-    let runs = plans.iter().map(Vec::len).max().unwrap_or(0);
-    for run in 0..runs {
+    let counts: Vec<usize> = plans.iter().map(Vec::len).collect();
+    let transients = capacitance::schedule(&counts);
+    let runs = transients.len();
+    for (run, measured_here) in transients.iter().enumerate() {
         progress(worker, "capacitance runs", run + 1, runs);
+        let entry = |i: usize| measured_here.iter().find(|(cell, _)| *cell == i).map(|(_, entry)| *entry);
         for (i, cell) in live.iter().enumerate() {
-            let step = plans[i].get(run).filter(|_| cell.failed.is_none());
+            let step = entry(i).and_then(|k| plans[i].get(k)).filter(|_| cell.failed.is_none());
             for pin in &cell.job.inputs {
                 let wave = match step {
                     Some(m) if &m.pin == pin => capacitance::ramp_pwl(cell.job.vdd),
@@ -442,16 +468,15 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
         let plot = session.current_plot().map_err(|e| e.to_string())?;
         if !errors.is_empty() || !plot.starts_with("tran") {
             let reason = format!("capacitance run {} failed: {} (plot {plot})", run + 1, errors.join(" | "));
-            for (i, cell) in live.iter_mut().enumerate() {
-                if plans[i].get(run).is_some() {
-                    cell.failed.get_or_insert(reason.clone());
-                }
+            for &(i, _) in measured_here {
+                live[i].failed.get_or_insert(reason.clone());
             }
             continue;
         }
         let time = session.vector("time").map_err(|e| e.to_string())?;
-        for (i, cell) in live.iter_mut().enumerate() {
-            let Some(step) = plans[i].get(run).filter(|_| cell.failed.is_none()) else { continue };
+        for &(i, k) in measured_here {
+            let cell = &mut live[i];
+            let Some(step) = plans[i].get(k).filter(|_| cell.failed.is_none()) else { continue };
             let ramped = match &cell.held {
                 Some(held) if held.outputs.contains(&step.pin) => &held.low().instance,
                 _ => &cell.instance,
