@@ -104,6 +104,32 @@ Cases of the second review
      - ``signoff run signoff/KIT.toml --only spec -v`` with the decoder bench at every corner.
      - Fixed. The bench takes the worst error of OpenSTA against the flat ``.op`` over all 32 vectors, and the seeded 25 only rank (``seeded_draw_is_fixed_without_repeats_or_extremes``). The worst error is 0.27 % (sky130 ss_n40C_1v60) against a limit of 10 %.
 
+Cases of the review after the first landing
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 62
+
+   * - #
+     - Case
+     - Outcome
+   * - 13
+     - The kit median depends on the cells in it (39 % on the six sky130 sample cells, 53 % on the whole logic set in that review's run).
+     - The states bench takes the median over every cell CI writes, a set the kit files fix. The audit prints the whole-kit median of a whole-kit run (55.6 % over 4444 sky130 states and 5.4 % over 430 sg13g2 states, doc/results.rst).
+   * - 14
+     - Capacitance cost at whole-kit scale.
+     - Open on the ``acleak:scaling`` row. Cells are grouped by their devices and work, transients are 3.2 ns, and 322 combinational sky130 cells took 155 s on 8 shared cores against a goal of 60 s.
+   * - 15
+     - The audit-only corner stands on no pending row.
+     - Kept as decided. The README's corner table and the audit say that tt_100C_1v80 has no library, and why.
+   * - 16
+     - Cells without outputs, zero and absurd values.
+     - Fixed: case 6 of the first code review below.
+   * - 17
+     - The tie bound of the minimum vector.
+     - The audit uses the states bound with its 1 fA times vdd floor (``minimum::tests``).
+
 Cases of the first code review
 ------------------------------
 
