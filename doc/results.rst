@@ -105,6 +105,8 @@ Every cell that was not written is named below with its reason, and each stands 
 
 Every other cell was written, the 17 large sky130 cells that the source-current sum used to refuse among them. Each decap cell has one state that reads between -2.2e-17 and -3.7e-17 W, which is rounding below the run's resolution of 1 fA times vdd, and is written as simulated. conb_1 and the sg13g2 fill cells read exactly 0 W.
 
+The states bench then ran on both whole-kit libraries, copied out of the build folder, with ``acleak verify states --kit KIT --corner CORNER --liberty FILE -j 4`` (``-j 2`` for sg13g2). Every written state agreed with its batch ``.op``: the worst ratio was 0.226 over 4445 sky130 states and 0.0001 over 434 sg13g2 states, with none past its bound. The kit median of the shipped tables is 55.5 % over 4438 sky130 states and 5.45 % over 426 sg13g2 states, so a whole sky130 hd library at tt_025C_1v80 misses the 50 % that a signed-off library must meet, as the architecture expected. The bench took 59 s for the sky130 library.
+
 The grouping of cells into decks sets most of the time. Every transient of a deck simulates all of its cells, so since 502d4ef the cells are dealt into groups of like work (states and capacitance runs), and a pool of ``-j`` worker processes starts the next group as one finishes. The sg13g2 run above still used the earlier round-robin grouping.
 
 Cost of a whole kit
