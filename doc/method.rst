@@ -289,7 +289,7 @@ The error of a shipped value is (shipped minus simulated) divided by simulated. 
      - the pin is not a ``pg_pin`` of the cell, is a well pin, or is left out on a cell with two or more power pins
      - name the primary power pin
    * - unit mismatch
-     - the median ratio of shipped to simulated is nearest a power of 1000 other than 1, and dividing by that power brings every state of the cell within the bound. When every cell shows the same power, one finding names the header unit instead
+     - the median ratio of shipped to simulated is nearest a power of 1000 other than 1, and dividing by that power brings every state of the cell within the bound. When every cell shows the same power, one finding names the header unit instead. A header whose ``leakage_power_unit`` is missing or unknown is read with its values in watts and is always a finding, which names the unit that brings every cell within its bound where one power of 1000 does
      - divide the cell's values by the power, or change ``leakage_power_unit``
    * - cell_leakage_power is not the mean
      - it differs by more than 0.1 % from the mean of the shipped states, counted per state (a group over six states counts six times)

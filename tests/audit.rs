@@ -505,3 +505,33 @@ fn other_corner_that_cannot_be_audited_only_warns() {
     let text = format!("{err:#}");
     assert!(text.contains("mean_off.json: garbled results"), "{text}");
 }
+
+// The header's unit
+
+fn audit_with_header(case_file: &str) -> CornerAudit {
+    let folder = tempfile::tempdir().unwrap();
+    std::fs::copy(case(case_file), folder.path().join("tt_025C_1v80.lib")).unwrap();
+    let text = std::fs::read_to_string(case("auditcase.toml")).unwrap();
+    let pattern = format!("liberty = \"{}/{{corner}}.lib\"", folder.path().display());
+    let kit_file = folder.path().join("auditcase.toml");
+    std::fs::write(&kit_file, text.replace("liberty = \"tests/cases/audit/{corner}.lib\"", &pattern)).unwrap();
+    let kit = Kit::load(&kit_file).unwrap_or_else(|err| panic!("{err}"));
+    audit_corner(&kit, "tt_025C_1v80", &case("results.json")).unwrap_or_else(|err| panic!("{err:#}"))
+}
+
+#[test]
+fn header_without_a_unit_is_a_finding() {
+    let audit = audit_with_header("unit_missing.lib");
+    assert_eq!(found(&audit), one(Kind::UnitMismatch, "(library)", ""));
+    assert_eq!(audit.findings[0].change, "set `leakage_power_unit` to 1pW, the unit the values are written in");
+    assert!(audit.findings[0].detail.contains("leakage_power_unit is missing"), "{}", audit.findings[0].detail);
+}
+
+#[test]
+fn header_with_an_unknown_unit_is_a_finding() {
+    let audit = audit_with_header("unit_unknown.lib");
+    assert_eq!(found(&audit), one(Kind::UnitMismatch, "(library)", ""));
+    assert!(audit.findings[0].detail.contains("`1qW` is unknown"), "{}", audit.findings[0].detail);
+    // the same file with its unit gives nothing
+    assert_eq!(found(&audit_with_header("clean.lib")), vec![]);
+}

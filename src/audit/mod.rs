@@ -131,6 +131,8 @@ pub struct CornerAudit {
     pub section: String,
     pub unit: String,
     pub unit_watts: f64,
+    /// what is wrong with the shipped `leakage_power_unit`, whose values are then read as watts
+    pub header_unit: Option<String>,
     pub cells: Vec<CellAudit>,
     pub findings: Vec<Finding>,
 }
@@ -181,16 +183,39 @@ pub fn read_results(file: &Path) -> Result<(CornerResults, serde_json::Value)> {
 }
 
 pub fn read_shipped(file: &Path) -> Result<Library> {
+    Ok(read_shipped_unit(file)?.0)
+}
+
+/// The shipped Liberty, read with its values in watts where its `leakage_power_unit` is
+/// missing or unknown, and what is wrong with that unit. Every other fault of the file fails.
+pub fn read_shipped_unit(file: &Path) -> Result<(Library, Option<String>)> {
     if !file.is_file() {
         bail!("{}: no such file (the shipped Liberty)", file.display());
     }
-    Ok(Library::read(file)?)
+    let error = match Library::read(file) {
+        Ok(library) => return Ok((library, None)),
+        Err(error) => error,
+    };
+    let Ok(mut group) = crate::liberty::parse::read_file(file) else { return Err(error.into()) };
+    let problem = match group.attr("leakage_power_unit").map(|attribute| attribute.value.as_simple()) {
+        None => "is missing".to_string(),
+        Some(Some(text)) if crate::liberty::view::PowerUnit::parse(text).is_none() => format!("`{text}` is unknown"),
+        _ => return Err(error.into()),
+    };
+    group.attributes.retain(|attribute| attribute.name != "leakage_power_unit");
+    group.attributes.push(crate::liberty::parse::Attribute {
+        name: "leakage_power_unit".to_string(),
+        value: crate::liberty::parse::AttrValue::Simple("1W".to_string()),
+        line: group.line,
+    });
+    let library = Library::from_group(&group, file).map_err(|_| error)?;
+    Ok((library, Some(format!("leakage_power_unit {problem}"))))
 }
 
 /// Audit one corner of a kit from the shipped Liberty and a results file.
 pub fn audit_corner(kit: &Kit, corner: &str, results_file: &Path) -> Result<CornerAudit> {
     let liberty = kit.liberty(corner);
-    let shipped = read_shipped(&liberty)?;
+    let (shipped, header_unit) = read_shipped_unit(&liberty)?;
     let (results, raw) = read_results(results_file)?;
     if results.kit != kit.name || results.corner.name != corner {
         bail!(
@@ -201,7 +226,12 @@ pub fn audit_corner(kit: &Kit, corner: &str, results_file: &Path) -> Result<Corn
             kit.name
         );
     }
-    audit_library(kit, corner, &shipped, &results, &raw, results_file)
+    let mut audit = audit_library(kit, corner, &shipped, &results, &raw, results_file)?;
+    if header_unit.is_some() {
+        audit.header_unit = header_unit;
+        audit.findings = corner_findings(&audit);
+    }
+    Ok(audit)
 }
 
 pub fn audit_library(
@@ -247,6 +277,7 @@ pub fn audit_library(
         section: results.corner.section.clone(),
         unit: shipped.header.leakage_power_unit.text.clone(),
         unit_watts,
+        header_unit: None,
         cells,
         findings: Vec::new(),
     };

@@ -85,6 +85,39 @@ pub fn findings(audit: &CornerAudit) -> UnitFindings {
     let library_wide = measured > 0
         && scaled.len() == measured
         && scaled.iter().all(|(_, power)| *power == scaled[0].1);
+
+    // a header without a known unit is a finding whatever the values show
+    if let Some(problem) = &audit.header_unit {
+        let explained = library_wide.then(|| unit_text(audit.unit_watts / 1000f64.powi(scaled[0].1)));
+        let (change, detail) = match &explained {
+            Some(unit) => (
+                format!("set `leakage_power_unit` to {unit}, the unit the values are written in"),
+                format!("the header's {problem}; read as {unit}, every one of {measured} cells agrees with simulation within its bound"),
+            ),
+            None => (
+                "give the header a `leakage_power_unit`".to_string(),
+                format!("the header's {problem}, and no power of 1000 brings every cell within its bound"),
+            ),
+        };
+        result.findings.push(Finding {
+            kind: Kind::UnitMismatch,
+            kit: audit.kit.clone(),
+            corner: audit.corner.clone(),
+            cell: "(library)".to_string(),
+            state: String::new(),
+            shipped: None,
+            simulated: None,
+            error_pct: None,
+            change,
+            detail,
+            cost: scaled.iter().map(|(cell, _)| cost(cell)).sum(),
+        });
+        if explained.is_none() {
+            result.cells.clear();
+        }
+        return result;
+    }
+
     if library_wide {
         let power = scaled[0].1;
         let factor = 1000f64.powi(power);
