@@ -344,7 +344,25 @@ The states bench runs two batch decks per stored state (the write transient and 
 Sign-off
 --------
 
-``.ci/run`` on a clean clone with an empty HOME, restricted to two cores with ``taskset -c 0,1``, passed in 180 s: 93 s to build, 51 s of tests, 17 s to characterise both kits, then ``signoff run`` in 12 s for sky130hd and 7 s for sg13g2. Both ended in SIGNOFF PASS. The checks that ran are liberty, logic (against both the Liberty function and the kit's Verilog), arcs (pin capacitance and three leakage states per cell, each within a factor of 1.35 of signoff's own ngspice runs) and rebuilt. The libraries have no timing arcs, so signoff notes them as left out and its reference check has nothing to compare.
+``.ci/run`` on a clean clone of af96907 with an empty HOME, restricted to two cores with ``taskset -c 0,1``, passed in 1046 s (17 min 26 s) and ended in SIGNOFF PASS for both kits. The steps took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time on two cores
+   * - build, with the crates fetched into an empty cargo home
+     - 116 s
+   * - ``cargo test --release`` (324 tests)
+     - 244 s
+   * - characterise the sample of both kits at all seven corners
+     - 36 s
+   * - ``signoff run signoff/sky130hd.toml``
+     - 254 s
+   * - ``signoff run signoff/sg13g2.toml``
+     - 396 s
+
+Each sign-off runs liberty, logic (against both the Liberty function and the kit's Verilog), arcs (pin capacitance and three leakage states per cell, each within a factor of 1.35 of signoff's own ngspice runs), rebuilt, the spec rows of the states and decoder benches at every corner, and the faults. Most of the sign-off time is the faults, each of which rebuilds acleak and characterises again in a copy of the project: two on sky130hd and four on sg13g2. The libraries have no timing arcs, so signoff notes them as left out and its reference check has nothing to compare.
 
 Decoder study
 -------------
