@@ -55,6 +55,23 @@ pub fn unit_text(watts: f64) -> String {
     text.replace(' ', "")
 }
 
+// A finding on the library header rather than on one cell
+fn header_finding(audit: &CornerAudit, change: String, detail: String, cost: f64) -> Finding {
+    Finding {
+        kind: Kind::UnitMismatch,
+        kit: audit.kit.clone(),
+        corner: audit.corner.clone(),
+        cell: "(library)".to_string(),
+        state: String::new(),
+        shipped: None,
+        simulated: None,
+        error_pct: None,
+        change,
+        detail,
+        cost,
+    }
+}
+
 pub fn findings(audit: &CornerAudit) -> UnitFindings {
     let mut scaled: Vec<(&CellAudit, i32)> = Vec::new();
     let mut measured = 0;
@@ -99,19 +116,7 @@ pub fn findings(audit: &CornerAudit) -> UnitFindings {
                 format!("the header's {problem}, and no power of 1000 brings every cell within its bound"),
             ),
         };
-        result.findings.push(Finding {
-            kind: Kind::UnitMismatch,
-            kit: audit.kit.clone(),
-            corner: audit.corner.clone(),
-            cell: "(library)".to_string(),
-            state: String::new(),
-            shipped: None,
-            simulated: None,
-            error_pct: None,
-            change,
-            detail,
-            cost: scaled.iter().map(|(cell, _)| cost(cell)).sum(),
-        });
+        result.findings.push(header_finding(audit, change, detail, scaled.iter().map(|(cell, _)| cost(cell)).sum()));
         if explained.is_none() {
             result.cells.clear();
         }
@@ -122,19 +127,12 @@ pub fn findings(audit: &CornerAudit) -> UnitFindings {
         let power = scaled[0].1;
         let factor = 1000f64.powi(power);
         let unit = unit_text(audit.unit_watts / factor);
-        result.findings.push(Finding {
-            kind: Kind::UnitMismatch,
-            kit: audit.kit.clone(),
-            corner: audit.corner.clone(),
-            cell: "(library)".to_string(),
-            state: String::new(),
-            shipped: None,
-            simulated: None,
-            error_pct: None,
-            change: format!("set `leakage_power_unit` to {unit}, the unit the values are written in"),
-            detail: format!("every one of {measured} cells ships {} times the simulated values, within its bound once rescaled", significant(factor, 3)),
-            cost: scaled.iter().map(|(cell, _)| cost(cell)).sum(),
-        });
+        let change = format!("set `leakage_power_unit` to {unit}, the unit the values are written in");
+        let detail = format!(
+            "every one of {measured} cells ships {} times the simulated values, within its bound once rescaled",
+            significant(factor, 3)
+        );
+        result.findings.push(header_finding(audit, change, detail, scaled.iter().map(|(cell, _)| cost(cell)).sum()));
         return result;
     }
 
