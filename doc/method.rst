@@ -104,7 +104,7 @@ Every MOS leaf reports its branch currents at the accepted ``.op`` through the s
      - ``idb``, ``isb`` (junctions, GIDL, GISL and avalanche)
      - ``ibd``, ``ibs``, ``isub``, ``igidl``, ``igisl``
 
-Both models report currents and voltages with NMOS polarity, so a PMOS needs no sign of its own. BSIM4 swaps drain and source when ``vds`` is negative and reports ``id`` and ``isub`` for the swapped device, so their drops are taken the same way. A quantity that ngspice does not return fails the state with the device and vector named. It is never counted as zero. A cell that contains a device other than a kit MOS wrapper (a diode) keeps its states without a split, and ``split_missing`` in its results says why. Stored states of flip-flops are not split yet.
+Both models report currents and voltages with NMOS polarity, so a PMOS needs no sign of its own. BSIM4 swaps drain and source when ``vds`` is negative and reports ``id`` and ``isub`` for the swapped device, so their drops are taken the same way. A quantity that ngspice does not return fails the state with the device and vector named. It is never counted as zero. A cell that contains a device other than a kit MOS wrapper (a diode) keeps its states without a split, and ``split_missing`` in its results says why. A flip-flop's states are split the same way at the ``.op`` that holds each written state.
 
 The flags report (``build/report/KIT/CORNER/flags.md``) lists the tunnelling and GIDL switches of every MOS card that the corner's model section reaches, read from the card text (BSIM4 ``igcmod``, ``igbmod``, ``gidlmod``, PSP ``swigate``, ``swgidl``). A switch that a card does not set is reported with the model's default and marked so. Where every card has its gate switches at 0 (sky130 today), the gate part is written as exactly zero with that reason, and a gate current read there fails the state.
 

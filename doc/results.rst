@@ -640,7 +640,7 @@ With ``swigate = 0`` the split of the same run reads a gate part of exactly zero
 Split charts
 ~~~~~~~~~~~~
 
-Every characterise run writes one chart per cell to ``build/report/KIT/CORNER/split_CELL.svg``, with the states along the x axis and the subthreshold, gate and junction parts stacked in pW, as in the paper's Nand3 figure. A cell gets no chart when any of its states lacks a split or a device current, and the run prints the reason instead. The flip-flops get no chart for that reason, because their stored states are not split yet. For sg13g2_nand3_1 at typ_1p20V_25C the chart shows the gate part on top of a thin subthreshold part in every state but ``A&B&C``, the same figures as the table above.
+Every characterise run writes one chart per cell to ``build/report/KIT/CORNER/split_CELL.svg``, with the states along the x axis and the subthreshold, gate and junction parts stacked in pW, as in the paper's Nand3 figure. A cell gets no chart when any of its states lacks a split or a device current, and the run prints the reason instead. For sg13g2_nand3_1 at typ_1p20V_25C the chart shows the gate part on top of a thin subthreshold part in every state but ``A&B&C``, the same figures as the table above.
 
 Length fault of the nand3_1 bottom device
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

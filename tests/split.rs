@@ -47,10 +47,6 @@ fn characterise_with(kit: &str, corner: &str, cells: Vec<String>, library: Optio
 fn misses(results: &CornerResults, gate_off: bool) -> Vec<String> {
     let mut missed = Vec::new();
     for cell in &results.cells {
-        if cell.stored.is_some() {
-            assert!(cell.split_missing.is_some(), "{}", cell.cell);
-            continue;
-        }
         assert!(cell.split_missing.is_none(), "{}: {:?}", cell.cell, cell.split_missing);
         for state in &cell.states {
             let split = state.split.as_ref().unwrap_or_else(|| panic!("{} {}: no split", cell.cell, state.when));

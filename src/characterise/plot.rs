@@ -200,8 +200,8 @@ mod tests {
     #[test]
     fn a_cell_without_split_is_refused_with_its_reason() {
         let mut result = cell(vec![state("!A&!B", &["XN0"])]);
-        result.split_missing = Some("stored states are not split".into());
+        result.split_missing = Some("device XD0 is a diode, which the split does not read".into());
         let err = bars(&result).unwrap_err();
-        assert!(err.contains("stored states are not split"), "{err}");
+        assert!(err.contains("device XD0 is a diode"), "{err}");
     }
 }

@@ -13,6 +13,7 @@ use serde::{Deserialize, Serialize};
 use super::capacitance::Measurement;
 use super::job::CellJob;
 use super::results::StateResult;
+use super::split;
 use super::sweep::{self, CellPoint, CHECK_FACTOR, LADDER};
 use crate::liberty::expr::{parse_expr, Expr};
 use crate::liberty::view::{CellView, FfView};
@@ -370,11 +371,24 @@ pub fn check_deck(lines: &[String], instances: &[Instance], file: &std::path::Pa
 /// Voltage of each internal net, by its name in the subcircuit.
 pub type Nodes = BTreeMap<String, f64>;
 
+/// The MOS leaves of a flip-flop's instance and how to read them.
+#[derive(Clone, Copy)]
+pub struct SplitSource<'a> {
+    pub family: crate::kit::Family,
+    pub leaves: &'a [split::Leaf],
+    pub gate_off: Option<&'a str>,
+}
+
+/// One settled point of a flip-flop: the sources, the internal nets and the split where read.
+pub type Settled = (CellPoint, Nodes, Option<Result<split::Split, String>>);
+
 /// A flip-flop of a worker deck and its progress through the sweep.
 pub struct StoredCell<'a> {
     pub job: &'a CellJob,
     pub stored: &'a StoredJob,
     pub instance: &'a Instance,
+    /// where the device currents of the split are read, for cells that have one
+    pub split: Option<SplitSource<'a>>,
     pub states: Vec<StoredState>,
     pub results: Vec<StateResult>,
     pub failed: Option<String>,
@@ -383,7 +397,7 @@ pub struct StoredCell<'a> {
 impl<'a> StoredCell<'a> {
     pub fn new(job: &'a CellJob, stored: &'a StoredJob, instance: &'a Instance) -> Result<StoredCell<'a>, String> {
         let (states, _) = stored.states(&job.inputs)?;
-        Ok(StoredCell { job, stored, instance, states, results: Vec::new(), failed: None })
+        Ok(StoredCell { job, stored, instance, split: None, states, results: Vec::new(), failed: None })
     }
 
     fn voltages(&self, state: &StoredState) -> BTreeMap<String, f64> {
@@ -465,7 +479,7 @@ pub fn hold(session: &mut Session, cells: &[(&StoredCell, &StoredState, &BTreeMa
 }
 
 /// One `.op` at `gmin` with every listed cell read, internal nets included.
-pub fn settle(session: &mut Session, gmin: f64, cells: &[(&StoredCell, &StoredState)]) -> Result<Vec<(CellPoint, Nodes)>, String> {
+pub fn settle(session: &mut Session, gmin: f64, cells: &[(&StoredCell, &StoredState)]) -> Result<Vec<Settled>, String> {
     let voltages: Vec<BTreeMap<String, f64>> = cells.iter().map(|(cell, state)| cell.voltages(state)).collect();
     let list: Vec<_> = cells.iter().zip(&voltages).map(|((cell, _), v)| (cell.job, cell.instance, v)).collect();
     let points = sweep::operating_point(session, gmin, &list)?;
@@ -475,7 +489,8 @@ pub fn settle(session: &mut Session, gmin: f64, cells: &[(&StoredCell, &StoredSt
         for node in &cell.stored.nodes {
             nodes.insert(node.clone(), session.scalar(&cell.instance.internal(node)).map_err(|e| e.to_string())?);
         }
-        out.push((point, nodes));
+        let parts = cell.split.map(|source| split::read(session, source.family, source.leaves, cell.job.vdd, source.gate_off));
+        out.push((point, nodes, parts));
     }
     Ok(out)
 }
@@ -485,8 +500,8 @@ fn accept(
     state: &StoredState,
     gmin: f64,
     written: &BTreeMap<String, f64>,
-    first: &(CellPoint, Nodes),
-    again: &(CellPoint, Nodes),
+    first: &Settled,
+    again: &Settled,
 ) -> Result<StateResult, String> {
     let vdd = cell.job.vdd;
     let outputs = cell.stored.output_levels(state.value);
@@ -499,6 +514,15 @@ fn accept(
     if point.power < -sweep::GMIN_ABSOLUTE_AMPS * vdd {
         return Err(format!("{:.6e} W is negative beyond the resolution of {:e} W", point.power, sweep::GMIN_ABSOLUTE_AMPS * vdd));
     }
+    let split = match &first.2 {
+        Some(Ok(split)) => {
+            let mut split = split.clone();
+            split.residual = split.power.total() - point.power;
+            Some(split)
+        }
+        Some(Err(reason)) => return Err(reason.clone()),
+        None => None,
+    };
     Ok(StateResult {
         index: state.index,
         when: state.when.clone(),
@@ -512,7 +536,7 @@ fn accept(
         nodes: first.1.clone(),
         floating: BTreeMap::new(),
         held: Vec::new(),
-        split: None,
+        split,
     })
 }
 

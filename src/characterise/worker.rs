@@ -195,7 +195,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
     }
 
     sweep_states(&mut session, &mut live, job)?;
-    sweep_stored(&mut session, &mut live, job.worker)?;
+    sweep_stored(&mut session, &mut live, job, job.worker)?;
     output.seconds.states = lap();
 
     measure_capacitance(&mut session, &mut live, job.worker)?;
@@ -292,13 +292,18 @@ fn sweep_states(session: &mut Session, live: &mut [Live], job: &Job) -> Result<(
     Ok(())
 }
 
-fn sweep_stored(session: &mut Session, live: &mut [Live], worker: usize) -> Result<(), String> {
+fn sweep_stored(session: &mut Session, live: &mut [Live], job: &Job, worker: usize) -> Result<(), String> {
     let mut cells = Vec::new();
     let mut refused = Vec::new();
     for (i, cell) in live.iter().enumerate() {
         let Some(stored) = &cell.job.stored else { continue };
         match StoredCell::new(cell.job, stored, &cell.instance) {
-            Ok(flop) => cells.push((i, flop)),
+            Ok(mut flop) => {
+                if let (Some(devices), Ok(leaves)) = (&job.devices, &cell.leaves) {
+                    flop.split = Some(stored::SplitSource { family: devices.family, leaves, gate_off: job.gate_off.as_deref() });
+                }
+                cells.push((i, flop))
+            }
             Err(reason) => refused.push((i, reason)),
         }
     }
@@ -582,8 +587,7 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
         stored: stored_result,
         split_missing: match (cell.leaves, &cell.job.stored) {
             (Err(reason), _) => Some(reason),
-            (Ok(_), Some(_)) => Some("stored states are not split".into()),
-            (Ok(_), None) => None,
+            (Ok(_), _) => None,
         },
     })
 }
