@@ -96,7 +96,7 @@ pub fn markdown(study: &Study) -> String {
     let _ = writeln!(text, "\n## Every vector\n");
     let _ = writeln!(
         text,
-        "The subthreshold, gate and junction parts are not given because acleak does not split the current yet.\n"
+        "The subthreshold, gate and junction parts are not given, because the flat run of the decoder does not read its device currents yet.\n"
     );
     let _ = writeln!(text, "| vector | table (pW) | OpenSTA (pW) | flat (pW) | OpenSTA against flat (%) | table against OpenSTA (%) | gmin |");
     let _ = writeln!(text, "|---|---|---|---|---|---|---|");
