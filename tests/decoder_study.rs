@@ -62,7 +62,7 @@ fn unequal_vectors_rank_in_both_orders() {
 
 #[test]
 fn table_sum_tolerance_edges() {
-    let row = |table: f64| VectorRow { vector: 1, table, sta: 1e-11, flat: 1e-11, gmin: 1e-18 };
+    let row = |table: f64| VectorRow { vector: 1, table, sta: 1e-11, flat: 1e-11, gmin: 1e-18, parts: None };
     assert!(table_check(&[row(1e-11 * 1.000999)]).is_ok());
     assert!(table_check(&[row(1e-11 * 0.999001)]).is_ok());
     let err = table_check(&[row(1e-11), row(1e-11 * 1.001001)]).unwrap_err().to_string();
@@ -155,7 +155,7 @@ fn sta_against_tables(kit: &str, corner: &str, liberty: &str) {
     let rows: Vec<VectorRow> = vectors::every()
         .into_iter()
         .zip(sums.iter().zip(&run.totals))
-        .map(|(vector, (table, sta))| VectorRow { vector, table: *table, sta: *sta, flat: *sta, gmin: 0.0 })
+        .map(|(vector, (table, sta))| VectorRow { vector, table: *table, sta: *sta, flat: *sta, gmin: 0.0, parts: None })
         .collect();
     let worst = table_check(&rows).unwrap_or_else(|err| panic!("{kit} {corner}: {err}"));
     println!("{kit} {corner}: table sum within {worst:.6} % of OpenSTA over 32 vectors in {:.2} s", run.seconds);
@@ -191,4 +191,33 @@ fn sky130hd_committed_netlist_is_fresh() {
 #[test]
 fn sg13g2_committed_netlist_is_fresh() {
     committed_is_fresh("sg13g2", "typ_1p20V_25C", SG13G2_LIBERTY);
+}
+
+// Device leaves of the flat deck, for the parts of each vector
+
+#[test]
+fn flat_deck_names_every_mos_leaf_of_every_instance() {
+    let kit = acleak::kit::Kit::by_name(&repo("."), "sky130hd").unwrap();
+    let mapped = Mapped::read(&committed("sky130hd", "tt_025C_1v80")).unwrap_or_else(|err| panic!("{err:#}"));
+    let cells = acleak::spice::netlist::Netlist::read(&kit.netlist).unwrap();
+    let leaves = acleak::study::flat::leaves(&mapped, &cells, &kit.devices).unwrap_or_else(|err| panic!("{err:#}"));
+
+    // two devices in an inverter, four in nand2 and nor2, six in nand3
+    let expected: usize = mapped
+        .instances
+        .iter()
+        .map(|instance| match instance.cell.trim_start_matches("sky130_fd_sc_hd__") {
+            "inv_1" => 2,
+            "nand2_1" | "nor2_1" => 4,
+            "nand3_1" => 6,
+            other => panic!("unexpected cell {other}"),
+        })
+        .sum();
+    assert_eq!(leaves.len(), expected);
+    assert!(leaves.iter().all(|leaf| leaf.path.starts_with("m.x") && leaf.path.contains(".msky130_fd_pr__")), "{:?}", leaves[0]);
+
+    // a cell that the kit netlist lacks fails naming it
+    let empty = acleak::spice::netlist::Netlist::parse("", Path::new("empty.spice")).unwrap();
+    let err = acleak::study::flat::leaves(&mapped, &empty, &kit.devices).unwrap_err().to_string();
+    assert!(err.contains("no subcircuit"), "{err}");
 }

@@ -170,7 +170,7 @@ fn opposite_nodeset_is_rejected() {
 
     // held as written, the point is the state
     stored::hold(&mut bench.session, &[(&cell, &state, &written)]).unwrap();
-    let (point, nodes) = stored::settle(&mut bench.session, LADDER[0], &[(&cell, &state)]).unwrap().remove(0);
+    let (point, nodes, _) = stored::settle(&mut bench.session, LADDER[0], &[(&cell, &state)]).unwrap().remove(0);
     stored::check(&state, &outputs, &point, &written, &nodes, job.vdd).unwrap();
 
     // the slave latch guessed at its other value lands there, and the check names the state
@@ -178,7 +178,7 @@ fn opposite_nodeset_is_rejected() {
     let opposite: BTreeMap<String, f64> =
         written.iter().map(|(node, v)| (node.clone(), if slave.contains(&node.as_str()) { job.vdd - v } else { *v })).collect();
     stored::hold(&mut bench.session, &[(&cell, &state, &opposite)]).unwrap();
-    let (point, nodes) = stored::settle(&mut bench.session, LADDER[0], &[(&cell, &state)]).unwrap().remove(0);
+    let (point, nodes, _) = stored::settle(&mut bench.session, LADDER[0], &[(&cell, &state)]).unwrap().remove(0);
     let error = stored::check(&state, &outputs, &point, &written, &nodes, job.vdd).unwrap_err();
     assert!(error.starts_with("state RESET_B&!CLK&D&Q: "), "{error}");
     assert!(error.contains("output Q") || error.contains("node "), "{error}");
@@ -199,7 +199,7 @@ fn stored_state_reads_the_same_after_reset() {
     let before = cells[0].results[0].power;
 
     session.command("reset").unwrap();
-    let (point, _) = stored::settle(&mut session, LADDER[0], &[(&cells[0], &state)]).unwrap().remove(0);
+    let (point, _, _) = stored::settle(&mut session, LADDER[0], &[(&cells[0], &state)]).unwrap().remove(0);
     assert!((point.power - before).abs() <= 1e-3 * before, "{before} W before reset, {} W after", point.power);
     assert!(sweep::rail_error("Q", true, point.outputs["Q"], job.vdd).is_none());
 }

@@ -93,6 +93,13 @@ pub fn leaves(cell: &CellJob, instance: &Instance, devices: &Devices) -> Result<
     Ok(found)
 }
 
+/// Every MOS leaf below one instance of a kit subcircuit, `path` being the instance as ngspice names it.
+pub fn leaves_below(netlist: &Netlist, subckt: &Subckt, path: &str, label: &str, devices: &Devices) -> Result<Vec<Leaf>, String> {
+    let mut found = Vec::new();
+    walk(netlist, subckt, path, label, devices, &mut found)?;
+    Ok(found)
+}
+
 fn walk(netlist: &Netlist, subckt: &Subckt, path: &str, name: &str, devices: &Devices, found: &mut Vec<Leaf>) -> Result<(), String> {
     for device in &subckt.devices {
         let here = format!("{path}.{}", device.name.to_ascii_lowercase());

@@ -7,6 +7,8 @@ use std::time::Instant;
 use anyhow::{anyhow, bail, Result};
 
 use super::netlist::{Logic, Mapped};
+use crate::characterise::split::{self, Leaf, Parts};
+use crate::kit::Devices;
 use crate::spice::netlist::Netlist;
 use crate::spice::session::{error_lines, Session};
 
@@ -28,6 +30,22 @@ pub struct Setup<'a> {
     pub vdd: f64,
     pub power_ports: &'a [String],
     pub ground_ports: &'a [String],
+    /// the kit's MOS wrappers, whose device currents give the parts of each vector
+    pub devices: Option<&'a Devices>,
+}
+
+/// MOS leaves of every instance of the flat deck, for the parts of each vector.
+pub fn leaves(mapped: &Mapped, kit_cells: &Netlist, devices: &Devices) -> Result<Vec<Leaf>> {
+    let mut all = Vec::new();
+    for instance in &mapped.instances {
+        let subckt = kit_cells
+            .subckts
+            .get(&instance.cell)
+            .ok_or_else(|| anyhow!("{}: no subcircuit {} (instance {})", kit_cells.file.display(), instance.cell, instance.name))?;
+        let path = format!("x{}", node(&instance.name)).to_ascii_lowercase();
+        all.extend(split::leaves_below(kit_cells, subckt, &path, &instance.name, devices).map_err(|reason| anyhow!("instance {}: {reason}", instance.name))?);
+    }
+    Ok(all)
 }
 
 /// SPICE node of a Verilog net: `A[0]` is `n_a_0`, `_07_` is `n__07_`.
@@ -117,18 +135,21 @@ pub fn deck(mapped: &Mapped, logic: &Logic, kit_cells: &Netlist, setup: &Setup, 
 pub struct Point {
     pub watts: f64,
     pub gmin: f64,
+    /// subthreshold, gate and junction parts, where the kit's devices are known
+    pub parts: Option<Parts>,
 }
 
 pub struct Flat {
     session: Session,
     vdd: f64,
     inputs: Vec<String>,
+    parts: Option<(crate::kit::Family, Vec<Leaf>)>,
     pub load_seconds: f64,
 }
 
 impl Flat {
     /// Starts the process's ngspice, loads the OSDI models and the deck once.
-    pub fn load(lines: &[String], mapped: &Mapped, setup: &Setup, log: &Path) -> Result<Flat> {
+    pub fn load(lines: &[String], mapped: &Mapped, setup: &Setup, leaves: Option<Vec<Leaf>>, log: &Path) -> Result<Flat> {
         let start = Instant::now();
         let mut session = Session::start(Some(log)).map_err(|err| anyhow!("cannot start ngspice: {err}"))?;
         session.command("set num_threads=1")?;
@@ -146,11 +167,12 @@ impl Flat {
             session,
             vdd: setup.vdd,
             inputs: mapped.inputs.clone(),
+            parts: setup.devices.zip(leaves).map(|(devices, leaves)| (devices.family, leaves)),
             load_seconds: start.elapsed().as_secs_f64(),
         })
     }
 
-    fn op(&mut self, gmin: f64, values: &BTreeMap<String, bool>) -> Result<f64, String> {
+    fn op(&mut self, gmin: f64, values: &BTreeMap<String, bool>) -> Result<(f64, Option<Parts>), String> {
         let session = &mut self.session;
         session.command("destroy all").map_err(|err| err.to_string())?;
         session
@@ -183,7 +205,13 @@ impl Flat {
                 watts -= self.vdd * current;
             }
         }
-        Ok(watts)
+
+        // a device current that ngspice does not return fails the vector
+        let parts = match &self.parts {
+            Some((family, leaves)) => Some(split::read(session, *family, leaves, self.vdd, None)?.power),
+            None => None,
+        };
+        Ok((watts, parts))
     }
 
     /// Leakage of one vector, accepted at the first rung that the next rung confirms
@@ -194,16 +222,16 @@ impl Flat {
         }
         let mut reasons = Vec::new();
         for gmin in LADDER {
-            let point = self.op(gmin, values).and_then(|watts| {
-                let check = self.op(gmin * CHECK_FACTOR, values)?;
+            let point = self.op(gmin, values).and_then(|(watts, parts)| {
+                let (check, _) = self.op(gmin * CHECK_FACTOR, values)?;
                 if gmin_stable(watts, check, self.vdd) {
-                    Ok(watts)
+                    Ok((watts, parts))
                 } else {
                     Err(format!("{watts:e} W at gmin {gmin:e} against {check:e} W at ten times that"))
                 }
             });
             match point {
-                Ok(watts) => return Ok(Point { watts, gmin }),
+                Ok((watts, parts)) => return Ok(Point { watts, gmin, parts }),
                 Err(reason) => reasons.push(reason),
             }
         }

@@ -235,6 +235,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
         vdd: inputs.vdd,
         power_ports: &kit.power_ports,
         ground_ports: &kit.ground_ports,
+        devices: Some(&kit.devices),
     };
     let title = format!("acleak decoder flat netlist, {} {corner}", kit.name);
     let deck = flat::deck(&mapped, &logic, &kit_cells, &setup, &title)?;
@@ -245,7 +246,8 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
         fs::remove_file(&log)?;
     }
     let start = Instant::now();
-    let mut session = flat::Flat::load(&deck, &mapped, &setup, &log)?;
+    let leaves = flat::leaves(&mapped, &kit_cells, &kit.devices)?;
+    let mut session = flat::Flat::load(&deck, &mapped, &setup, Some(leaves), &log)?;
     let mut points = Vec::new();
     for (name, values) in &nets {
         points.push(session.vector(name, values)?);
@@ -256,7 +258,14 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
     let rows: Vec<VectorRow> = vectors::every()
         .into_iter()
         .zip(table.iter().zip(&power.totals).zip(&points))
-        .map(|(vector, ((table, sta), point))| VectorRow { vector, table: *table, sta: *sta, flat: point.watts, gmin: point.gmin })
+        .map(|(vector, ((table, sta), point))| VectorRow {
+            vector,
+            table: *table,
+            sta: *sta,
+            flat: point.watts,
+            gmin: point.gmin,
+            parts: point.parts,
+        })
         .collect();
     for row in &rows {
         println!(

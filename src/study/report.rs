@@ -15,6 +15,8 @@ pub struct VectorRow {
     pub sta: f64,
     pub flat: f64,
     pub gmin: f64,
+    /// subthreshold, gate and junction parts of the flat .op
+    pub parts: Option<crate::characterise::split::Parts>,
 }
 
 impl VectorRow {
@@ -96,14 +98,18 @@ pub fn markdown(study: &Study) -> String {
     let _ = writeln!(text, "\n## Every vector\n");
     let _ = writeln!(
         text,
-        "The subthreshold, gate and junction parts are not given, because the flat run of the decoder does not read its device currents yet.\n"
+        "The subthreshold, gate and junction parts come from the device currents of the flat `.op`.\n"
     );
-    let _ = writeln!(text, "| vector | table (pW) | OpenSTA (pW) | flat (pW) | OpenSTA against flat (%) | table against OpenSTA (%) | gmin |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    let _ = writeln!(text, "| vector | table (pW) | OpenSTA (pW) | flat (pW) | subthreshold (pW) | gate (pW) | junction (pW) | OpenSTA against flat (%) | table against OpenSTA (%) | gmin |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|");
     for row in study.rows {
+        let parts = match &row.parts {
+            Some(parts) => format!("{} | {} | {}", picowatts(parts.subthreshold), picowatts(parts.gate), picowatts(parts.junction)),
+            None => "not read | not read | not read".to_string(),
+        };
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {:.2} | {:.4} | {:e} |",
+            "| {} | {} | {} | {} | {parts} | {:.2} | {:.4} | {:e} |",
             label(row.vector),
             picowatts(row.table),
             picowatts(row.sta),
@@ -195,7 +201,7 @@ mod tests {
     use super::*;
 
     fn row(vector: u32, sta: f64, flat: f64) -> VectorRow {
-        VectorRow { vector, table: sta, sta, flat, gmin: 1e-18 }
+        VectorRow { vector, table: sta, sta, flat, gmin: 1e-18, parts: None }
     }
 
     #[test]
