@@ -415,7 +415,7 @@ Decoder study
      - 14
      - 12
 
-Without header or footer switches the least-leakage vector is not one of the paper's. On sky130 it is EN=0 A=1100 at every written corner, with all-zero 4.0 % and all-one 2.6 % below the mean of the other 24 at tt_025C_1v80. On sg13g2 at typ_1p20V_25C it is also EN=0 A=1100, and all-zero lands fourth at 5.6 % below the mean while all-one lies 3.4 % above it. Only at slow_1p08V_125C does all-zero come first (23 % below the mean). The paper's 50 % (all-zero, header only) and 40 % (all-one, footer only) need the sleep switches, which come with the lpflow work, so they are printed beside ours for comparison only. Each corner's table and bar chart are in ``build/report/KIT/CORNER/decoder.md`` and ``decoder.svg``. Since bcbe352 the table also gives each vector's subthreshold, gate and junction parts from the device currents of the flat ``.op``. At sg13g2 typ_1p20V_25C the all-zero vector splits into 628.2 pW subthreshold, 1285.3 pW gate and 3.7 pW junction, and the parts of every vector sum to the flat power within 0.002 % (``acleak decoder`` after ``acleak characterise -j 8``).
+Without header or footer switches the least-leakage vector is not one of the paper's. On sky130 it is EN=0 A=1100 at every written corner, with all-zero 4.0 % and all-one 2.6 % below the mean of the other 24 at tt_025C_1v80. On sg13g2 at typ_1p20V_25C it is also EN=0 A=1100, and all-zero lands fourth at 5.6 % below the mean while all-one lies 3.4 % above it. Only at slow_1p08V_125C does all-zero come first (23 % below the mean). The paper's 50 % (all-zero, header only) and 40 % (all-one, footer only) need the sleep switches, which come with the lpflow work, so they are printed beside ours for comparison only. Each corner's table and bar chart are in ``build/report/KIT/CORNER/decoder.md`` and ``decoder.svg``. Since de9f3fb the table also gives each vector's subthreshold, gate and junction parts from the device currents of the flat ``.op``. At sg13g2 typ_1p20V_25C the all-zero vector splits into 628.2 pW subthreshold, 1285.3 pW gate and 3.7 pW junction, and the parts of every vector sum to the flat power within 0.002 % (``acleak decoder`` after ``acleak characterise -j 8``).
 
 The time of each part was taken from the command's own lines, run on two cores as ``taskset -c 0,1 /usr/bin/time -f "%e s, %M KB" ./target/release/acleak decoder``. The whole command took 70 s for the six corners with a peak of 136 MB in one process.
 
