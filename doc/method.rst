@@ -108,7 +108,7 @@ Both models report currents and voltages with NMOS polarity, so a PMOS needs no 
 
 The flags report (``build/report/KIT/CORNER/flags.md``) lists the tunnelling and GIDL switches of every MOS card that the corner's model section reaches, read from the card text (BSIM4 ``igcmod``, ``igbmod``, ``gidlmod``, PSP ``swigate``, ``swgidl``). A switch that a card does not set is reported with the model's default and marked so. Where every card has its gate switches at 0 (sky130 today), the gate part is written as exactly zero with that reason, and a gate current read there fails the state.
 
-Each worker also runs ``showmod`` on every MOS device of its cells after the deck is loaded and compares the switches with the card text, exactly. ngspice cuts long model names short in that listing (sky130 devices show as ``phighvt_model`` and so on), so every card whose name begins with the printed name must agree. A cell whose devices disagree gets no split, and the run names the device and the two values. ngspice prints ``?????????`` for the ``gidlmod`` of a BSIM4 instance, so on sky130 only ``igcmod`` and ``igbmod`` are checked and ``gidlmod`` rests on the card text, as the flags report says.
+Each worker also runs ``showmod`` on every MOS device of its cells after the deck is loaded and compares the switches with the card text, exactly. ngspice cuts long model names short in that listing (sky130 devices show as ``phighvt_model`` and so on), so every card whose name begins with the printed name must agree. A cell whose devices disagree gets no split, and the run names the device and the two values. ngspice prints ``?????????`` for the ``gidlmod`` of a sky130 instance, and its full ``showmod`` listing has no such line: the cards are BSIM4 version 4.5, which ngspice runs as BSIM4v5, a model without ``gidlmod``. The check therefore asks for the model's ``version`` too, and takes an unreadable ``gidlmod`` only from a model before version 4.6. There the card's ``gidlmod`` does not act, and GIDL follows ``agidl``, ``bgidl``, ``cgidl`` and ``egidl`` alone, as the flags report says.
 
 Each state carries ``residual``, the sum of the parts minus P. On sg13g2 it is below 1e-4 of P. On sky130 it equals the sources' own current sum times the supply voltage (within 4e-6 of P on a221oi_1), so the devices close and the gap is the rounding in the VPB branch current traced above. a221oi_1 at tt_025C_1v80 has states where that gap is 0.13 % of P, past the 0.1 % that the split must meet.
 

@@ -63,14 +63,17 @@ impl Flags {
     }
 }
 
-/// Switches that `showmod` can print. ngspice 45 prints `?????????` for the gidlmod of a BSIM4
-/// instance, so that one rests on the card text alone.
+/// What `showmod` is asked for: the switches, and for BSIM4 the model version, because a BSIM4
+/// model before version 4.6 (ngspice's BSIM4v5) has no gidlmod and prints `?????????` for it.
 pub fn showmod_switches(family: Family) -> &'static [&'static str] {
     match family {
-        Family::Bsim4 => &["igcmod", "igbmod"],
+        Family::Bsim4 => &["igcmod", "igbmod", "gidlmod", "version"],
         Family::Psp => &["swigate", "swgidl"],
     }
 }
+
+/// First BSIM4 version whose model has a gidlmod parameter.
+pub const GIDLMOD_SINCE: f64 = 4.6;
 
 /// Model name and the named values in what `showmod DEVICE : NAMES` printed.
 pub fn showmod_values(printed: &[String], names: &[&str]) -> Result<(String, BTreeMap<String, String>), String> {
@@ -100,9 +103,16 @@ pub fn confirm(device: &str, printed: &[String], family: Family, cards: &[(Strin
     if candidates.is_empty() {
         return Err(format!("showmod {device}: model {model} is not among the cards the flags scan read"));
     }
+    let version = shown.get("version").and_then(|text| spice_number(text));
     for (card, text) in candidates {
         for (name, value) in text.iter().filter(|(name, _)| names.contains(&name.as_str())) {
             let printed = shown.get(name).ok_or_else(|| format!("showmod {device}: no {name} for model {model}"))?;
+
+            // an older BSIM4 has no gidlmod, so the card's value does not act
+            let older = version.is_some_and(|version| version < GIDLMOD_SINCE);
+            if family == Family::Bsim4 && name == "gidlmod" && printed == "?????????" && older {
+                continue;
+            }
             let read = spice_number(printed).ok_or_else(|| format!("showmod {device}: {name} of model {model} reads `{printed}`"))?;
             if read != *value {
                 return Err(format!("showmod {device}: model {model} has {name} = {read}, the card text of {card} gives {value}"));
@@ -236,16 +246,18 @@ pub fn report(flags: &Flags, family: Family) -> String {
         Some(reason) => out.push_str(&format!("Gate current is off: {reason}, so the gate part of every state is exactly zero.\n\n")),
         None => out.push_str("Gate current is on in at least one card, so the gate part is measured.\n\n"),
     }
-    let checked = showmod_switches(family);
+    let checked: Vec<&str> = showmod_switches(family).iter().copied().filter(|name| *name != "version").collect();
+    let listed = match checked.split_last() {
+        Some((last, rest)) if !rest.is_empty() => format!("{} and {last}", rest.join(", ")),
+        _ => checked.join(""),
+    };
     out.push_str(&format!(
-        "The {} of each characterised device are checked with `showmod` against this table, and a cell whose model disagrees gets no split.",
-        checked.join(" and ")
+        "The {listed} of each characterised device are checked with `showmod` against this table, and a cell whose model disagrees gets no split."
     ));
-    let unchecked: Vec<&str> = switches(family).iter().map(|(name, _)| *name).filter(|name| !checked.contains(name)).collect();
-    if !unchecked.is_empty() {
+    if family == Family::Bsim4 {
         out.push_str(&format!(
-            " ngspice prints no {} for an instantiated model, so that switch rests on the card text alone.",
-            unchecked.join(" or ")
+            " A BSIM4 model before version {GIDLMOD_SINCE} (ngspice's BSIM4v5) has no gidlmod. Where `showmod` finds none on such a model, \
+             the card's gidlmod does not act, and GIDL follows agidl, bgidl, cgidl and egidl alone."
         ));
     }
     out.push_str("\n\n");
@@ -327,8 +339,8 @@ mod tests {
     }
 
     #[test]
-    fn bsim4_gidlmod_rests_on_the_text() {
-        let shown = printed("      model x_c0.x0:phighvt_model\n    igcmod                     0\n    igbmod                     0\n   gidlmod             ?????????");
+    fn bsim4_gidlmod_absent_from_an_older_model() {
+        let shown = printed("      model x_c0.x0:phighvt_model\n    igcmod                     0\n    igbmod                     0\n   gidlmod             ?????????\n   version                   4.5");
         let cards = vec![
             ("phighvt_model.1".to_string(), vec![("igcmod".to_string(), 0.0), ("igbmod".to_string(), 0.0), ("gidlmod".to_string(), 0.0)]),
             ("phighvt_model.2".to_string(), vec![("igcmod".to_string(), 0.0), ("igbmod".to_string(), 0.0), ("gidlmod".to_string(), 0.0)]),
@@ -338,6 +350,20 @@ mod tests {
         on[1].1[0].1 = 1.0;
         let err = confirm("m.x_c0.x0.msky130_fd_pr__pfet_01v8_hvt", &shown, Family::Bsim4, &on).unwrap_err();
         assert!(err.contains("igcmod = 0, the card text of phighvt_model.2 gives 1"), "{err}");
+
+        // a model from 4.6 on has gidlmod, so an unreadable one fails, as does a missing version
+        for newer in ["   version                   4.6", "   version                   4.8"] {
+            let shown = printed(&format!("      model x_c0.x0:phighvt_model\n    igcmod                     0\n    igbmod                     0\n   gidlmod             ?????????\n{newer}"));
+            let err = confirm("m.x_c0.x0.msky130_fd_pr__pfet_01v8_hvt", &shown, Family::Bsim4, &cards).unwrap_err();
+            assert!(err.contains("gidlmod of model phighvt_model reads `?????????`"), "{err}");
+        }
+        let unversioned = printed("      model x_c0.x0:phighvt_model\n    igcmod                     0\n    igbmod                     0\n   gidlmod             ?????????");
+        assert!(confirm("m.x_c0.x0.msky130_fd_pr__pfet_01v8_hvt", &unversioned, Family::Bsim4, &cards).is_err());
+
+        // where the model has gidlmod, it must agree with the card
+        let with = printed("      model x_c0.x0:phighvt_model\n    igcmod                     0\n    igbmod                     0\n   gidlmod                     1\n   version                   4.8");
+        let err = confirm("m.x_c0.x0.msky130_fd_pr__pfet_01v8_hvt", &with, Family::Bsim4, &cards).unwrap_err();
+        assert!(err.contains("gidlmod = 1"), "{err}");
     }
 
     #[test]
