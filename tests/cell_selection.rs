@@ -31,7 +31,7 @@ fn all_takes_logic_three_state_cells_and_flip_flops_and_names_the_rest() {
     assert!(cells.contains(&"sg13g2_ebufn_2".to_string()), "{cells:?}");
     assert!(cells.contains(&"sg13g2_dfrbpq_1".to_string()), "{cells:?}");
     let skipped_names: Vec<&str> = skipped.iter().map(|(cell, _)| cell.as_str()).collect();
-    for stored in ["sg13g2_dlhq_1"] {
+    for stored in ["sg13g2_dlhq_1", "sg13g2_dllr_1", "sg13g2_lgcp_1"] {
         assert!(skipped_names.contains(&stored), "{stored} not named among {skipped_names:?}");
         assert!(!cells.iter().any(|cell| cell == stored), "{stored} taken");
     }

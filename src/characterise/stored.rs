@@ -587,27 +587,11 @@ pub fn sweep(session: &mut Session, cells: &mut [StoredCell], worker: usize) -> 
             if session.is_dead() {
                 return Err("ngspice exited".into());
             }
-            let mut still = Vec::new();
-            match (&first, &again) {
-                (Ok(first), Ok(again)) => {
-                    for (slot, &k) in pending.iter().enumerate() {
-                        let cell = &cells[held[k].0];
-                        match accept(cell, &cell.states[step], gmin, &held[k].1, &first[slot], &again[slot]) {
-                            Ok(result) => accepted.push((held[k].0, result)),
-                            Err(reason) => {
-                                reasons.entry(k).or_default().push(format!("gmin {gmin:e}: {reason}"));
-                                still.push(k);
-                            }
-                        }
-                    }
-                }
-                (Err(reason), _) | (_, Err(reason)) => {
-                    for &k in &pending {
-                        reasons.entry(k).or_default().push(format!("gmin {gmin:e}: {reason}"));
-                    }
-                    still = pending.clone();
-                }
-            }
+            let (taken, still) = sweep::judge_rung(gmin, &pending, (&first, &again), &mut reasons, |first, again, slot, k| {
+                let cell = &cells[held[k].0];
+                accept(cell, &cell.states[step], gmin, &held[k].1, &first[slot], &again[slot])
+            });
+            accepted.extend(taken.into_iter().map(|(k, result)| (held[k].0, result)));
             // the rung's check point opens the next rung, for the cells still pending
             carried = match again {
                 Ok(points) if still.len() == pending.len() => Some(Ok(points)),

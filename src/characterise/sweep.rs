@@ -87,9 +87,60 @@ pub fn operating_point(
     Ok(points)
 }
 
+/// Judge one gmin rung. Each pending state is accepted, or keeps the rung's reason and stays
+/// pending; where either `.op` of the rung failed, every state keeps that failure.
+pub fn judge_rung<K: Copy + Ord, A, B, T>(
+    gmin: f64,
+    pending: &[K],
+    points: (&Result<A, String>, &Result<B, String>),
+    reasons: &mut BTreeMap<K, Vec<String>>,
+    mut accept: impl FnMut(&A, &B, usize, K) -> Result<T, String>,
+) -> (Vec<(K, T)>, Vec<K>) {
+    let mut accepted = Vec::new();
+    let mut still = Vec::new();
+    match points {
+        (Ok(first), Ok(check)) => {
+            for (slot, &key) in pending.iter().enumerate() {
+                match accept(first, check, slot, key) {
+                    Ok(result) => accepted.push((key, result)),
+                    Err(reason) => {
+                        reasons.entry(key).or_default().push(format!("gmin {gmin:e}: {reason}"));
+                        still.push(key);
+                    }
+                }
+            }
+        }
+        (Err(reason), _) | (_, Err(reason)) => {
+            for &key in pending {
+                reasons.entry(key).or_default().push(format!("gmin {gmin:e}: {reason}"));
+            }
+            still = pending.to_vec();
+        }
+    }
+    (accepted, still)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn rung_keeps_each_reason_and_the_failure_of_the_op() {
+        let mut reasons = BTreeMap::new();
+        let points: Result<Vec<f64>, String> = Ok(vec![1.0, 2.0]);
+        let (accepted, still) = judge_rung(1e-18, &[7usize, 9], (&points, &points), &mut reasons, |first, _, slot, key| {
+            if first[slot] > 1.5 { Err(format!("state {key} too high")) } else { Ok(first[slot]) }
+        });
+        assert_eq!(accepted, vec![(7, 1.0)]);
+        assert_eq!(still, vec![9]);
+        assert_eq!(reasons[&9], vec!["gmin 1e-18: state 9 too high".to_string()]);
+
+        let failed: Result<Vec<f64>, String> = Err("op failed".into());
+        let (accepted, still) = judge_rung(1e-17, &[9usize], (&points, &failed), &mut reasons, |_, _, _, _| Ok(0.0));
+        assert!(accepted.is_empty());
+        assert_eq!(still, vec![9]);
+        assert_eq!(reasons[&9].last().unwrap(), "gmin 1e-17: op failed");
+    }
 
     #[test]
     fn rail_limits() {

@@ -255,25 +255,11 @@ fn sweep_states(session: &mut Session, live: &mut [Live], job: &Job) -> Result<(
             if session.is_dead() {
                 return Err("ngspice exited".into());
             }
-            let mut still = Vec::new();
-            match (&first, &check) {
-                (Ok(points), Ok(checks)) => {
-                    for &i in &pending {
-                        match accept(&live[i], index, gmin, &points[&i], &checks[&i]) {
-                            Ok(state) => live[i].states.push(state),
-                            Err(reason) => {
-                                reasons.entry(i).or_default().push(format!("gmin {gmin:e}: {reason}"));
-                                still.push(i);
-                            }
-                        }
-                    }
-                }
-                (Err(reason), _) | (_, Err(reason)) => {
-                    for &i in &pending {
-                        reasons.entry(i).or_default().push(format!("gmin {gmin:e}: {reason}"));
-                    }
-                    still = pending.clone();
-                }
+            let (accepted, still) = sweep::judge_rung(gmin, &pending, (&first, &check), &mut reasons, |points, checks, _, i| {
+                accept(&live[i], index, gmin, &points[&i], &checks[&i])
+            });
+            for (i, state) in accepted {
+                live[i].states.push(state);
             }
             pending = still;
             if pending.is_empty() {
