@@ -298,3 +298,25 @@ fn refused_cells_leave_the_others_running() {
     let cells: Vec<&str> = written.cells.iter().map(|c| c.name.as_str()).collect();
     assert_eq!(cells, ["cc_inv", "cc_tie"]);
 }
+
+// A transient that one cell stops
+
+#[test]
+fn a_cell_that_stops_the_capacitance_transient_fails_alone() {
+    // sg13g2_antennanp's capacitance transient stops with "Timestep too small", or stalls, in every
+    // deck so far (signoff/pending); the two gates measured in the same transient are measured
+    // again alone inside the worker, so only the antenna cell runs again in a worker of its own
+    let kit = Kit::by_name(&root(), "sg13g2").unwrap();
+    let prepared = prepare(&root(), &kit, "typ_1p20V_25C", &names(&["antennanp", "inv_1", "nand2_1"])).unwrap();
+    assert_eq!(prepared.cells.len(), 3);
+    let scratch = tempfile::tempdir().unwrap();
+    let mut base: Job = prepared.base;
+    base.run_dir = scratch.path().to_path_buf();
+    let merged = run::run_planned(worker_exe(), &base, vec![prepared.cells], 1).unwrap();
+    let written: Vec<&str> = merged.cells.iter().map(|c| c.cell.as_str()).collect();
+    assert_eq!(written, ["sg13g2_inv_1", "sg13g2_nand2_1"], "{:?}", merged.failures);
+    assert_eq!(merged.failures.len(), 1);
+    assert_eq!(merged.failures[0].cell, "sg13g2_antennanp");
+    assert!(merged.failures[0].reason.contains("capacitance run 1"), "{}", merged.failures[0].reason);
+    assert_eq!(merged.model_loads, 2);
+}

@@ -20,12 +20,12 @@ fn state_reads_the_same_after_reset() {
     session.load_circuit(&lines).unwrap();
     let cells = [(cell, &instance, &voltages)];
 
-    let before = sweep::operating_point(&mut session, LADDER[0], &cells).unwrap()[0].power;
+    let before = sweep::operating_point(&mut session, LADDER[0], &cells, &[]).unwrap().cells[0].power;
     session.command("reset").unwrap();
-    let after = sweep::operating_point(&mut session, LADDER[0], &cells).unwrap()[0].power;
+    let after = sweep::operating_point(&mut session, LADDER[0], &cells, &[]).unwrap().cells[0].power;
     assert!((after - before).abs() <= 1e-3 * before, "{before} W before reset, {after} W after");
 
     // at ngspice's default gmin the same state reads far higher, so a dropped option would show
-    let loose = sweep::operating_point(&mut session, 1e-12, &cells).unwrap()[0].power;
+    let loose = sweep::operating_point(&mut session, 1e-12, &cells, &[]).unwrap().cells[0].power;
     assert!(loose > 10.0 * before, "{loose} W at gmin 1e-12 against {before} W");
 }

@@ -104,6 +104,43 @@ fn divider_op_reads_back() {
 }
 
 #[test]
+fn capture_keeps_the_saved_device_quantities_of_an_op() {
+    let _engine = engine();
+    let mut session = Session::start(None).unwrap();
+    session.load_circuit(&deck(&DIVIDER)).unwrap();
+    session.command("save all @r1[i] @r2[p]").unwrap();
+    session.capture_start();
+    session.command("op").unwrap();
+    let values = session.capture_take();
+    println!("{values:?}");
+    assert!((values["@r1[i]"] - 0.25e-3).abs() < 1e-15, "{values:?}");
+    assert!((values["@r2[p]"] - 0.75 * 0.25e-3).abs() < 1e-15, "{values:?}");
+    // the capture is off until the next start
+    session.command("op").unwrap();
+    assert!(session.capture_take().is_empty());
+    session.command("delete all").unwrap();
+}
+
+#[test]
+fn transient_is_stopped_just_past_the_point_limit() {
+    use acleak::characterise::sweep::{transient, TRANSIENT_POINTS};
+    // a 1 ps maximum step over an RC with no breakpoints: 0.990 ns takes 998 points and
+    // 0.995 ns would take 1003
+    assert_eq!(TRANSIENT_POINTS, 1000);
+    let _engine = engine();
+    let mut session = Session::start(None).unwrap();
+    session.load_circuit(&deck(&["points", "v1 a 0 1", "r1 a b 1k", "c1 b 0 1p", ".end"])).unwrap();
+    transient(&mut session, "tran 1e-12 0.990e-9 0 1e-12").unwrap();
+    assert_eq!(session.vector("time").unwrap().len(), 998);
+    let err = transient(&mut session, "tran 1e-12 0.995e-9 0 1e-12").unwrap_err();
+    assert!(err.contains("more than 1000 time points"), "{err}");
+    // the stop does not outlive its transient
+    transient(&mut session, "tran 1e-12 0.990e-9 0 1e-12").unwrap();
+    session.command("tran 1e-12 1.2e-9 0 1e-12").unwrap();
+    assert!(session.vector("time").unwrap().len() > 1100);
+}
+
+#[test]
 fn second_start_is_refused() {
     let _engine = engine();
     let session = Session::start(None).unwrap();

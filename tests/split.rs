@@ -57,9 +57,6 @@ fn misses(results: &CornerResults, gate_off: bool) -> Vec<String> {
             let supply = split.power.total() / cell.vdd;
             assert!((split.current.total() - supply).abs() <= 1e-9 * supply.abs(), "{} {}", cell.cell, state.when);
             if let Some(problem) = closure_error(split, state.power) {
-                // the gap is the sources' own current sum, which the devices do not carry
-                let gap = split.residual + state.current_sum * cell.vdd;
-                assert!(gap.abs() < 1e-4 * state.power, "{} {}: {problem}, gap {gap:e} W", cell.cell, state.when);
                 missed.push(format!("{} {}: {problem}", cell.cell, state.when));
             }
         }
@@ -84,16 +81,12 @@ fn sg13g2_parts_sum_to_the_power() {
 }
 
 #[test]
-fn sky130_parts_sum_to_the_power_but_where_the_sources_do_not_close() {
-    let results = characterise("sky130hd", "tt_025C_1v80");
-    let missed = misses(&results, true);
-    for miss in &missed {
-        println!("listed miss: {miss}");
+fn sky130_parts_sum_to_the_power_at_every_sample_corner() {
+    for corner in ["tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"] {
+        let results = characterise("sky130hd", corner);
+        let missed = misses(&results, true);
+        assert!(missed.is_empty(), "{corner}: {missed:#?}");
     }
-    // each miss is the sources' own current sum, checked in misses(); they stand as listed misses on
-    // signoff/pending, and which states miss depends on the cells that share a deck
-    let cells_with_misses = missed.iter().filter_map(|miss| miss.split(' ').next()).collect::<std::collections::BTreeSet<_>>();
-    assert!(cells_with_misses.len() < results.cells.len(), "every cell misses: {missed:#?}");
 }
 
 #[test]

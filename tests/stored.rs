@@ -134,8 +134,8 @@ fn cold_op_misses_a_written_state() {
             let state = state(&cell, when);
             let voltages = levels(&mut cold, &state);
             cold.session.command("reset").unwrap();
-            let point = sweep::operating_point(&mut cold.session, LADDER[0], &[(&job, &instance, &voltages)]).unwrap();
-            let q = point[0].outputs["Q"];
+            let point = sweep::operating_point(&mut cold.session, LADDER[0], &[(&job, &instance, &voltages)], &[]).unwrap();
+            let q = point.cells[0].outputs["Q"];
             assert!(sweep::rail_error("Q", state.value, q, job.vdd).is_some(), "cold .op of {when} holds Q at {q} V");
         }
     }

@@ -152,15 +152,58 @@ pub fn branch_parts(family: Family, q: &[f64]) -> Parts {
     }
 }
 
-/// Read every leaf at the current operating point and split the cell's power.
-pub fn read(session: &Session, family: Family, leaves: &[Leaf], vdd: f64, gate_off: Option<&str>) -> Result<Split, String> {
+/// The vector name of one device quantity (`@m.x_c0.x2.msky130_fd_pr__nfet_01v8[id]`).
+pub fn quantity_name(leaf: &Leaf, quantity: &str) -> String {
+    format!("@{}[{quantity}]", leaf.path)
+}
+
+/// `save` commands that make ngspice send every quantity of these leaves with each point, after
+/// `save all`, which keeps the node voltages and branch currents. Each command stays within
+/// ngspice's command length.
+pub fn save_commands(family: Family, leaves: &[Leaf]) -> Vec<String> {
+    let mut commands = vec!["save all".to_string()];
+    let mut line = String::from("save");
+    for leaf in leaves {
+        for quantity in quantities(family) {
+            let name = quantity_name(leaf, quantity);
+            if line.len() + 1 + name.len() > crate::spice::session::COMMAND_LIMIT {
+                commands.push(std::mem::replace(&mut line, String::from("save")));
+            }
+            line.push(' ');
+            line.push_str(&name);
+        }
+    }
+    if line != "save" {
+        commands.push(line);
+    }
+    commands
+}
+
+/// The quantities of one operating point as ngspice sent them, by name in lower case.
+pub fn sent(values: &std::collections::HashMap<String, f64>) -> impl Fn(&str) -> Result<f64, String> + '_ {
+    move |name| values.get(name).copied().ok_or_else(|| "ngspice did not send it with the operating point".to_string())
+}
+
+/// The quantities asked of the session one at a time, for a deck that saves none.
+pub fn asked(session: &Session) -> impl Fn(&str) -> Result<f64, String> + '_ {
+    move |name| session.scalar(name).map_err(|e| e.to_string())
+}
+
+/// Read every leaf at an operating point and split the cell's power.
+pub fn read(
+    lookup: impl Fn(&str) -> Result<f64, String>,
+    family: Family,
+    leaves: &[Leaf],
+    vdd: f64,
+    gate_off: Option<&str>,
+) -> Result<Split, String> {
     let mut power = Parts::default();
     let mut devices = Vec::with_capacity(leaves.len());
     for leaf in leaves {
         let mut values = Vec::new();
         for quantity in quantities(family) {
-            let name = format!("@{}[{quantity}]", leaf.path);
-            let value = session.scalar(&name).map_err(|e| format!("device {} has no {quantity} ({name}): {e}", leaf.name))?;
+            let name = quantity_name(leaf, quantity);
+            let value = lookup(&name).map_err(|e| format!("device {} has no {quantity} ({name}): {e}", leaf.name))?;
             if !value.is_finite() {
                 return Err(format!("device {}: {quantity} is {value}", leaf.name));
             }

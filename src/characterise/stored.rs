@@ -423,7 +423,8 @@ pub fn write(session: &mut Session, cells: &[(&StoredCell, &StoredState)]) -> Re
     }
     run(session, "destroy all")?;
     run(session, &format!("option {}", options(LADDER[0])))?;
-    let lines = run(session, &format!("tran {:e} {:e} 0 {:e}", RAMP / 10.0, SETTLE, SETTLE / 50.0))?;
+    let lines = sweep::transient(session, &format!("tran {:e} {:e} 0 {:e}", RAMP / 10.0, SETTLE, SETTLE / 50.0))
+        .map_err(|reason| format!("write transient failed: {reason}"))?;
     let errors = error_lines(&lines);
     let plot = session.current_plot().map_err(|e| e.to_string())?;
     if !errors.is_empty() || !plot.starts_with("tran") {
@@ -482,15 +483,22 @@ pub fn hold(session: &mut Session, cells: &[(&StoredCell, &StoredState, &BTreeMa
 pub fn settle(session: &mut Session, gmin: f64, cells: &[(&StoredCell, &StoredState)]) -> Result<Vec<Settled>, String> {
     let voltages: Vec<BTreeMap<String, f64>> = cells.iter().map(|(cell, state)| cell.voltages(state)).collect();
     let list: Vec<_> = cells.iter().zip(&voltages).map(|((cell, _), v)| (cell.job, cell.instance, v)).collect();
-    let points = sweep::operating_point(session, gmin, &list)?;
+    let mut saves = Vec::new();
+    if let Some(family) = cells.iter().find_map(|(cell, _)| cell.split.map(|source| source.family)) {
+        let leaves: Vec<split::Leaf> = cells.iter().filter_map(|(cell, _)| cell.split.map(|s| s.leaves)).flatten().cloned().collect();
+        saves = split::save_commands(family, &leaves);
+    }
+    let point = sweep::operating_point(session, gmin, &list, &saves)?;
     let mut out = Vec::new();
-    for ((cell, _), point) in cells.iter().zip(points) {
+    for ((cell, _), cell_point) in cells.iter().zip(point.cells) {
         let mut nodes = BTreeMap::new();
         for node in &cell.stored.nodes {
             nodes.insert(node.clone(), session.scalar(&cell.instance.internal(node)).map_err(|e| e.to_string())?);
         }
-        let parts = cell.split.map(|source| split::read(session, source.family, source.leaves, cell.job.vdd, source.gate_off));
-        out.push((point, nodes, parts));
+        let parts = cell
+            .split
+            .map(|source| split::read(split::sent(&point.sent), source.family, source.leaves, cell.job.vdd, source.gate_off));
+        out.push((cell_point, nodes, parts));
     }
     Ok(out)
 }

@@ -1,4 +1,4 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, HashMap};
 
 use super::job::CellJob;
 use crate::spice::deck::{options, Instance};
@@ -30,8 +30,19 @@ pub fn gmin_stable(power: f64, power_check: f64, vdd: f64) -> bool {
 }
 
 /// Power delivered at DC by the sources, from ngspice branch currents (positive into the source's + node).
-pub fn delivered_power(voltages: &BTreeMap<String, f64>, branch: &BTreeMap<String, f64>) -> f64 {
-    branch.iter().map(|(port, current)| -voltages.get(port).copied().unwrap_or(0.0) * current).sum()
+///
+/// P is the sum of V times I over the sources. Their currents sum to zero, so P is also the sum
+/// of (V - vdd) times I, which reads the current of every source at 0 V and none at vdd. ngspice
+/// resolves the branch current of a source at 0 V to the size of the cell's own currents, while
+/// the branch of a source at vdd carries the rounding of every large conductance on its node
+/// (doc/method.rst, Where the sum goes).
+pub fn delivered_power(voltages: &BTreeMap<String, f64>, branch: &BTreeMap<String, f64>, vdd: f64) -> Result<f64, String> {
+    let mut power = 0.0;
+    for (port, current) in branch {
+        let volts = voltages.get(port).ok_or_else(|| format!("source of port {port} has no voltage"))?;
+        power -= (volts - vdd) * current;
+    }
+    Ok(power)
 }
 
 /// A cell that draws nothing sums negated zeros to -0, which is reported as 0.
@@ -52,15 +63,35 @@ pub struct CellPoint {
     pub outputs: BTreeMap<String, f64>,
 }
 
+/// One `.op`: each listed cell's reading, and every value that ngspice sent with the point, by
+/// name in lower case (the device quantities that the deck saves among them).
+pub struct OperatingPoint {
+    pub cells: Vec<CellPoint>,
+    pub sent: HashMap<String, f64>,
+}
+
 /// Run one `.op` at `gmin` and read every listed cell, or say why the point is not usable.
+/// `saves` are the `save` commands of the device quantities to send with the point; they hold
+/// for this `.op` alone, because a `reset` drops them and a transient would save them at every
+/// time point.
 pub fn operating_point(
     session: &mut Session,
     gmin: f64,
     cells: &[(&CellJob, &Instance, &BTreeMap<String, f64>)],
-) -> Result<Vec<CellPoint>, String> {
+    saves: &[String],
+) -> Result<OperatingPoint, String> {
     session.command("destroy all").map_err(|e| e.to_string())?;
     session.command(&format!("option {}", options(gmin))).map_err(|e| e.to_string())?;
-    let lines = session.command("op").map_err(|e| e.to_string())?;
+    for command in saves {
+        session.command(command).map_err(|e| e.to_string())?;
+    }
+    session.capture_start();
+    let lines = session.command("op");
+    let sent = session.capture_take();
+    if !saves.is_empty() {
+        session.command("delete all").map_err(|e| e.to_string())?;
+    }
+    let lines = lines.map_err(|e| e.to_string())?;
     let errors = error_lines(&lines);
     if !errors.is_empty() {
         return Err(format!("op at gmin {gmin:e} failed: {}", errors.join(" | ")));
@@ -80,11 +111,30 @@ pub fn operating_point(
         for output in &cell.outputs {
             outputs.insert(output.name.clone(), session.scalar(&instance.node(&output.name)).map_err(|e| e.to_string())?);
         }
-        let power = plain_zero(delivered_power(voltages, &branch));
+        let power = plain_zero(delivered_power(voltages, &branch, cell.vdd)?);
         let currents = branch.into_iter().map(|(port, current)| (port, plain_zero(-current))).collect();
         points.push(CellPoint { power, currents, outputs });
     }
-    Ok(points)
+    Ok(OperatingPoint { cells: points, sent })
+}
+
+/// Most time points that a transient may take. Of the capacitance and write transients of every
+/// cell of both kits at their three sample corners, none took more than 251 (`acleak
+/// characterise --all`, doc/method.rst, Transients that stall); a transient still going after
+/// four times that many has stalled on steps near ngspice's least, as sg13g2_antennanp's does
+/// in some decks, and is stopped.
+pub const TRANSIENT_POINTS: usize = 1000;
+
+/// Run one transient (`tran ...`), stopped after [`TRANSIENT_POINTS`] time points.
+pub fn transient(session: &mut Session, tran: &str) -> Result<Vec<String>, String> {
+    session.command(&format!("stop after {TRANSIENT_POINTS}")).map_err(|e| e.to_string())?;
+    let lines = session.command(tran);
+    session.command("delete all").map_err(|e| e.to_string())?;
+    let lines = lines.map_err(|e| e.to_string())?;
+    if lines.iter().any(|line| line.contains("condition met: stop")) {
+        return Err(format!("the transient took more than {TRANSIENT_POINTS} time points and was stopped"));
+    }
+    Ok(lines)
 }
 
 /// Judge one gmin rung. Each pending state is accepted, or keeps the rung's reason and stays
@@ -168,6 +218,33 @@ mod tests {
         // ngspice reports current leaving the + node of a delivering source as negative
         let branch: BTreeMap<String, f64> =
             [("VPWR".to_string(), -1e-12), ("A".to_string(), -2e-12), ("VGND".to_string(), 3e-12)].into();
-        assert!((delivered_power(&voltages, &branch) - 5.4e-12).abs() < 1e-24);
+        assert!((delivered_power(&voltages, &branch, 1.8).unwrap() - 5.4e-12).abs() < 1e-24);
+    }
+
+    #[test]
+    fn power_reads_the_sources_at_zero_volts() {
+        // the same state with 4 fA of rounding on the n-well source, which sits at vdd
+        let voltages: BTreeMap<String, f64> =
+            [("VPWR".to_string(), 1.8), ("VPB".to_string(), 1.8), ("VGND".to_string(), 0.0), ("VNB".to_string(), 0.0)].into();
+        let branch: BTreeMap<String, f64> = [
+            ("VPWR".to_string(), -643.4e-15),
+            ("VPB".to_string(), -4.0e-15),
+            ("VGND".to_string(), 483.0e-15),
+            ("VNB".to_string(), 160.4e-15),
+        ]
+        .into();
+        let power = delivered_power(&voltages, &branch, 1.8).unwrap();
+        assert!((power - 1.8 * 643.4e-15).abs() < 1e-27, "{power:e}");
+        // swapping the rounding onto the ground side moves P by it
+        let moved: BTreeMap<String, f64> =
+            branch.iter().map(|(p, i)| (p.clone(), if p == "VNB" { i + 4.0e-15 } else { *i })).collect();
+        assert!((delivered_power(&voltages, &moved, 1.8).unwrap() - 1.8 * 647.4e-15).abs() < 1e-27);
+    }
+
+    #[test]
+    fn a_source_without_a_voltage_fails() {
+        let voltages: BTreeMap<String, f64> = [("VPWR".to_string(), 1.8)].into();
+        let branch: BTreeMap<String, f64> = [("VPWR".to_string(), -1e-12), ("VGND".to_string(), 1e-12)].into();
+        assert!(delivered_power(&voltages, &branch, 1.8).unwrap_err().contains("VGND"));
     }
 }

@@ -331,7 +331,19 @@ fn read_point(
             cells.push((live[i].job, &copy.instance, &copy.voltages));
         }
     }
-    let mut points = sweep::operating_point(session, gmin, &cells)?.into_iter();
+    // ngspice sends every device quantity of the split with the point, which reads them all at
+    // once where asking for each by name costs a search of the circuit
+    let saves = match &job.devices {
+        Some(devices) => {
+            let leaves: Vec<split::Leaf> =
+                pending.iter().filter_map(|&i| live[i].leaves.as_ref().ok()).flatten().cloned().collect();
+            split::save_commands(devices.family, &leaves)
+        }
+        None => Vec::new(),
+    };
+    let point = sweep::operating_point(session, gmin, &cells, &saves)?;
+    let sent = point.sent;
+    let mut points = point.cells.into_iter();
     let mut readings = BTreeMap::new();
     for &i in pending {
         let copies = live[i].held.as_ref().map_or(0, |h| h.copies.len());
@@ -339,7 +351,7 @@ fn read_point(
         let held = points.by_ref().take(copies).collect();
         let split = match (&job.devices, &live[i].leaves) {
             (Some(devices), Ok(leaves)) => {
-                Some(split::read(session, devices.family, leaves, live[i].job.vdd, job.gate_off.as_deref()))
+                Some(split::read(split::sent(&sent), devices.family, leaves, live[i].job.vdd, job.gate_off.as_deref()))
             }
             _ => None,
         };
@@ -428,56 +440,30 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
     let runs = transients.len();
     for (run, measured_here) in transients.iter().enumerate() {
         progress(worker, "capacitance runs", run + 1, runs);
-        let entry = |i: usize| measured_here.iter().find(|(cell, _)| *cell == i).map(|(_, entry)| *entry);
-        for (i, cell) in live.iter().enumerate() {
-            let step = entry(i).and_then(|k| plans[i].get(k)).filter(|_| cell.failed.is_none());
-            for pin in &cell.job.inputs {
-                let wave = match step {
-                    Some(m) if &m.pin == pin => capacitance::ramp_pwl(cell.job.vdd),
-                    Some(m) => capacitance::flat_pwl(if m.side[pin] { cell.job.vdd } else { 0.0 }),
-                    None => capacitance::flat_pwl(0.0),
-                };
-                session
-                    .command(&format!("alter @{}[pwl] = {wave}", cell.instance.source(pin)))
-                    .map_err(|e| e.to_string())?;
-            }
-            if let Some(held) = &cell.held {
-                for (source, wave) in three_state::held_waves(cell.job, held, &plans[i], step) {
-                    session.command(&format!("alter @{source}[pwl] = {wave}")).map_err(|e| e.to_string())?;
-                }
-            }
-        }
-        session.command("destroy all").map_err(|e| e.to_string())?;
-        session.command(&format!("option {}", deck::options(LADDER[0]))).map_err(|e| e.to_string())?;
-        let lines = session
-            .command(&format!("tran {:e} {:e} 0 {:e}", capacitance::RAMP / 50.0, capacitance::STOP, capacitance::RAMP / 5.0))
-            .map_err(|e| e.to_string())?;
-        if session.is_dead() {
-            return Err("ngspice exited during a capacitance run".into());
-        }
-        let errors = error_lines(&lines);
-        let plot = session.current_plot().map_err(|e| e.to_string())?;
-        if !errors.is_empty() || !plot.starts_with("tran") {
-            let reason = format!("capacitance run {} failed: {} (plot {plot})", run + 1, errors.join(" | "));
-            for &(i, _) in measured_here {
-                live[i].failed.get_or_insert(reason.clone());
-            }
+        let steps: Vec<(usize, usize)> = measured_here.iter().copied().filter(|&(i, _)| live[i].failed.is_none()).collect();
+        if steps.is_empty() {
             continue;
         }
-        let time = session.vector("time").map_err(|e| e.to_string())?;
-        for &(i, k) in measured_here {
-            let cell = &mut live[i];
-            let Some(step) = plans[i].get(k).filter(|_| cell.failed.is_none()) else { continue };
-            let ramped = match &cell.held {
-                Some(held) if held.outputs.contains(&step.pin) => &held.low().instance,
-                _ => &cell.instance,
-            };
-            let branch = session.vector(&format!("{}#branch", ramped.source(&step.pin))).map_err(|e| e.to_string())?;
-            match capacitance::edge_capacitance(&time, &branch, cell.job.vdd) {
-                Ok((rise, fall)) => measured[i].push((step.clone(), rise, fall)),
-                Err(reason) => {
-                    cell.failed.get_or_insert(format!("pin {}: {reason}", step.pin));
+        match capacitance_run(session, live, &plans, &steps) {
+            Ok(branches) => record(live, &plans, &steps, branches, &mut measured),
+            Err(reason) if steps.len() > 1 => {
+                // one cell can stop the transient of all; each measured alone fails only itself
+                for &step in &steps {
+                    match capacitance_run(session, live, &plans, &[step]) {
+                        Ok(branches) => record(live, &plans, &[step], branches, &mut measured),
+                        Err(alone) => {
+                            let cell = &mut live[step.0];
+                            cell.failed.get_or_insert(format!(
+                                "capacitance run {} failed with the cell measured alone: {alone} (with {} cells: {reason})",
+                                run + 1,
+                                steps.len()
+                            ));
+                        }
+                    }
                 }
+            }
+            Err(reason) => {
+                live[steps[0].0].failed.get_or_insert(format!("capacitance run {} failed: {reason}", run + 1));
             }
         }
     }
@@ -509,6 +495,75 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
         }
     }
     Ok(())
+}
+
+/// One capacitance transient with the listed (cell, measurement) steps ramped and every other
+/// input of the deck flat; the time points and, for each step, the current of its ramped source.
+fn capacitance_run(
+    session: &mut Session,
+    live: &[Live],
+    plans: &[Vec<Measurement>],
+    steps: &[(usize, usize)],
+) -> Result<(Vec<f64>, Vec<Vec<f64>>), String> {
+    for (i, cell) in live.iter().enumerate() {
+        let step = steps.iter().find(|(cell, _)| *cell == i).and_then(|&(_, k)| plans[i].get(k));
+        for pin in &cell.job.inputs {
+            let wave = match step {
+                Some(m) if &m.pin == pin => capacitance::ramp_pwl(cell.job.vdd),
+                Some(m) => capacitance::flat_pwl(if m.side[pin] { cell.job.vdd } else { 0.0 }),
+                None => capacitance::flat_pwl(0.0),
+            };
+            session.command(&format!("alter @{}[pwl] = {wave}", cell.instance.source(pin))).map_err(|e| e.to_string())?;
+        }
+        if let Some(held) = &cell.held {
+            for (source, wave) in three_state::held_waves(cell.job, held, &plans[i], step) {
+                session.command(&format!("alter @{source}[pwl] = {wave}")).map_err(|e| e.to_string())?;
+            }
+        }
+    }
+    session.command("destroy all").map_err(|e| e.to_string())?;
+    session.command(&format!("option {}", deck::options(LADDER[0]))).map_err(|e| e.to_string())?;
+    let tran = format!("tran {:e} {:e} 0 {:e}", capacitance::RAMP / 50.0, capacitance::STOP, capacitance::RAMP / 5.0);
+    let lines = sweep::transient(session, &tran)?;
+    if session.is_dead() {
+        return Err("ngspice exited during a capacitance run".into());
+    }
+    let errors = error_lines(&lines);
+    let plot = session.current_plot().map_err(|e| e.to_string())?;
+    if !errors.is_empty() || !plot.starts_with("tran") {
+        return Err(format!("{} (plot {plot})", errors.join(" | ")));
+    }
+    let time = session.vector("time").map_err(|e| e.to_string())?;
+    let mut branches = Vec::with_capacity(steps.len());
+    for &(i, k) in steps {
+        let cell = &live[i];
+        let pin = &plans[i][k].pin;
+        let ramped = match &cell.held {
+            Some(held) if held.outputs.contains(pin) => &held.low().instance,
+            _ => &cell.instance,
+        };
+        branches.push(session.vector(&format!("{}#branch", ramped.source(pin))).map_err(|e| e.to_string())?);
+    }
+    Ok((time, branches))
+}
+
+/// Charge over swing of each step's ramped source, or the step's cell fails with the reason.
+fn record(
+    live: &mut [Live],
+    plans: &[Vec<Measurement>],
+    steps: &[(usize, usize)],
+    (time, branches): (Vec<f64>, Vec<Vec<f64>>),
+    measured: &mut [Vec<(Measurement, f64, f64)>],
+) {
+    for (&(i, k), branch) in steps.iter().zip(branches) {
+        let step = &plans[i][k];
+        match capacitance::edge_capacitance(&time, &branch, live[i].job.vdd) {
+            Ok((rise, fall)) => measured[i].push((step.clone(), rise, fall)),
+            Err(reason) => {
+                live[i].failed.get_or_insert(format!("pin {}: {reason}", step.pin));
+            }
+        }
+    }
 }
 
 fn finish(cell: Live, log: &str) -> CellOutcome {

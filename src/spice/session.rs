@@ -1,5 +1,6 @@
 // Safe handle on the single libngspice instance of the process
 
+use std::collections::HashMap;
 use std::ffi::{CStr, CString};
 use std::fs::{File, OpenOptions};
 use std::io::{self, Write};
@@ -81,6 +82,8 @@ struct Engine {
     lines: Vec<Line>,
     progress: Option<(String, i32)>,
     log: Option<Log>,
+    /// values of the last point that ngspice sent, while a capture is on
+    capture: Option<HashMap<String, f64>>,
 }
 
 impl Engine {
@@ -105,6 +108,7 @@ static ENGINE: Mutex<Engine> = Mutex::new(Engine {
     lines: Vec::new(),
     progress: None,
     log: None,
+    capture: None,
 });
 
 // The callbacks take this lock on the calling thread while ngspice runs, so it must
@@ -152,11 +156,27 @@ unsafe extern "C" fn on_exit(
 }
 
 unsafe extern "C" fn on_data(
-    _values: *mut ffi::vecvaluesall,
+    values: *mut ffi::vecvaluesall,
     _count: c_int,
     _ident: c_int,
     _user: *mut c_void,
 ) -> c_int {
+    let mut engine = engine();
+    let Some(capture) = engine.capture.as_mut() else {
+        return 0;
+    };
+    if values.is_null() {
+        return 0;
+    }
+    let all = &*values;
+    for index in 0..usize::try_from(all.veccount).unwrap_or(0) {
+        let value = *all.vecsa.add(index);
+        if value.is_null() || (*value).name.is_null() || (*value).is_complex {
+            continue;
+        }
+        let name = CStr::from_ptr((*value).name).to_string_lossy().to_ascii_lowercase();
+        capture.insert(name, (*value).creal);
+    }
     0
 }
 
@@ -309,6 +329,7 @@ impl Session {
                 None => None,
             };
             engine.open = true;
+            engine.capture = None;
             engine.lines.clear();
             engine.progress = None;
             engine.log = log;
@@ -476,6 +497,18 @@ impl Session {
                 length: values.len(),
             }),
         }
+    }
+
+    /// From now on keep the values of every point that ngspice sends through its data callback,
+    /// by vector name in lower case; a later point overwrites an earlier one. Only the vectors
+    /// that the circuit saves are sent (`save all` and `save @device[quantity]`).
+    pub fn capture_start(&mut self) {
+        engine().capture = Some(HashMap::new());
+    }
+
+    /// The values kept since [`Session::capture_start`], which ends the capture.
+    pub fn capture_take(&mut self) -> HashMap<String, f64> {
+        engine().capture.take().unwrap_or_default()
     }
 
     pub fn is_dead(&self) -> bool {

@@ -208,7 +208,7 @@ impl Flat {
 
         // a device current that ngspice does not return fails the vector
         let parts = match &self.parts {
-            Some((family, leaves)) => Some(split::read(session, *family, leaves, self.vdd, None)?.power),
+            Some((family, leaves)) => Some(split::read(split::asked(session), *family, leaves, self.vdd, None)?.power),
             None => None,
         };
         Ok((watts, parts))

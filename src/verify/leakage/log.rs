@@ -267,12 +267,13 @@ pub(super) fn judge(
         .map(|((output, volts), _)| (output.port.clone(), *volts))
         .collect();
 
-    // ngspice counts a source's current positive into its + node
+    // ngspice counts a source's current positive into its + node. The currents sum to zero, so
+    // the power reads the sources at 0 V, whose branches ngspice resolves, as characterisation does
     let power: f64 = -plan
         .sources
         .iter()
         .zip(currents)
-        .map(|(source, amps)| plan.level(source, plan_state, vdd) * amps)
+        .map(|(source, amps)| (plan.level(source, plan_state, vdd) - vdd) * amps)
         .sum::<f64>();
     // A tie cell draws exactly nothing and a decap draws rounding of either sign, so only a
     // negative power beyond the floor is refused
