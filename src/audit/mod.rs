@@ -740,17 +740,39 @@ pub fn after_characterise(root: &Path, kit: &Kit, corner: &str) -> Result<Vec<Pa
         if this.name == kit.name && !corners.iter().any(|known| known == corner) {
             corners.push(corner.to_string());
         }
+        // the other corners read their shipped Liberty each, so they are audited side by side
+        let others: Vec<(&String, Result<CornerAudit>)> = std::thread::scope(|scope| {
+            let handles: Vec<_> = corners
+                .iter()
+                .filter(|each| !(this.name == kit.name && *each == corner))
+                .map(|each| (each, results_file(&results_dir, &this.name, each)))
+                .filter(|(_, file)| file.is_file())
+                .map(|(each, file)| (each, scope.spawn({
+                    let this = &this;
+                    move || audit_corner(this, each, &file)
+                })))
+                .collect();
+            handles
+                .into_iter()
+                .map(|(each, handle)| {
+                    let audit = handle
+                        .join()
+                        .unwrap_or_else(|_| Err(anyhow::anyhow!("the audit of {each} panicked")));
+                    (each, audit)
+                })
+                .collect()
+        });
+        let mut others = others.into_iter().peekable();
         let mut audits = Vec::new();
         for each in &corners {
             if this.name == kit.name && each == corner {
                 audits.extend(own.take());
                 continue;
             }
-            let file = results_file(&results_dir, &this.name, each);
-            if !file.is_file() {
+            let Some((_, audit)) = others.next_if(|(name, _)| *name == each) else {
                 continue;
-            }
-            match audit_corner(&this, each, &file) {
+            };
+            match audit {
                 Ok(audit) => audits.push(audit),
                 Err(error) => warnings.push(format!(
                     "{} {each} is left out of the report: {error:#}",
