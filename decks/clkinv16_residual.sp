@@ -15,12 +15,14 @@ vpwr VPWR 0 1.8
 set num_threads=1
 set numdgt=10
 
-* as characterised
+* as characterised: P from the sources at 0 V, and from those at 1.8 V
+* (every power below reads the sources at 0 V, and the second one the other rail)
 op
 let into_cell = -(va#branch + vgnd#branch + vnb#branch + vpb#branch + vpwr#branch)
 let vpb_delivers = -vpb#branch
-let power = -1.8 * (vpb#branch + vpwr#branch)
-print vgnd#branch vnb#branch vpwr#branch vpb_delivers into_cell power
+let power = 1.8 * (va#branch + vgnd#branch + vnb#branch)
+let power_from_vdd = -1.8 * (vpb#branch + vpwr#branch)
+print vgnd#branch vnb#branch vpwr#branch vpb_delivers into_cell power power_from_vdd
 
 * bulk currents of one pfet
 show m.xdut.x0.msky130_fd_pr__pfet_01v8_hvt : rbodymod rbpb rbdb rbsb ibd ibs isub igidl igisl igb
@@ -35,7 +37,7 @@ end
 let resistor_current = ulps * 2.220446049250313e-16 / 50
 print ulps resistor_current
 
-* every potential 1.8 V lower, so the n-well sits at 0 V
+* every potential 1.8 V lower, so the n-well sits at 0 V and the ground rail at -1.8 V
 alter va dc = -1.8
 alter vgnd dc = -1.8
 alter vnb dc = -1.8
@@ -44,8 +46,9 @@ alter vpwr dc = 0
 op
 let into_cell = -(va#branch + vgnd#branch + vnb#branch + vpb#branch + vpwr#branch)
 let vpb_delivers = -vpb#branch
-let power = 1.8 * (va#branch + vgnd#branch + vnb#branch)
-print vgnd#branch vnb#branch vpwr#branch vpb_delivers into_cell power
+let power = -1.8 * (vpb#branch + vpwr#branch)
+let power_from_ground = 1.8 * (va#branch + vgnd#branch + vnb#branch)
+print vgnd#branch vnb#branch vpwr#branch vpb_delivers into_cell power power_from_ground
 
 * back to the rails, with the pfet body resistors at 50 kOhm
 alter va dc = 0
@@ -63,7 +66,8 @@ end
 op
 let into_cell = -(va#branch + vgnd#branch + vnb#branch + vpb#branch + vpwr#branch)
 let vpb_delivers = -vpb#branch
-let power = -1.8 * (vpb#branch + vpwr#branch)
-print vgnd#branch vnb#branch vpwr#branch vpb_delivers into_cell power
+let power = 1.8 * (va#branch + vgnd#branch + vnb#branch)
+let power_from_vdd = -1.8 * (vpb#branch + vpwr#branch)
+print vgnd#branch vnb#branch vpwr#branch vpb_delivers into_cell power power_from_vdd
 .endc
 .end

@@ -28,9 +28,9 @@ The leakage power is
 
 .. math::
 
-   P = -\sum_k V_k I_k
+   P = -\sum_k V_k I_k = -\sum_k (V_k - V_{DD}) I_k
 
-over every source of the cell, with ngspice's branch current :math:`I_k` positive into the source's + node. Supplies, wells and inputs held high all count, so the gate current drawn from a driven input is part of P.
+over every source of the cell, with ngspice's branch current :math:`I_k` positive into the source's + node. Supplies, wells and inputs held high all count, so the gate current drawn from a driven input is part of P. The two sums are equal because the currents of a cell's sources add up to zero. We compute the second, which reads only the sources at 0 V (ground, p-well and every input held low): ngspice resolves their branch currents to the size of the cell's own currents, while the branch of a source at the supply can carry femtoamperes of rounding (see Where the sum goes below).
 
 ngspice's default gmin of 1e-12 hides leakage, so every state starts at gmin 1e-18 and climbs a ladder of five rungs up to 1e-14, while abstol (1e-15) and reltol (1e-4) stay fixed. Options are written as ``.option`` lines and issued again before every ``.op``, because ``reset`` drops options set by command. A state is accepted at the first rung where all of these hold:
 
@@ -63,30 +63,34 @@ We traced the sum on clkinv_16 ``!A`` at tt_025C_1v80. The cell has 24 pfet_01v8
    * - Run
      - VPB delivers
      - Sum into the cell
-     - P
+     - P from the sources at 0 V
+     - P from the sources at the other rail
    * - as characterised
      - 4.01 fA
      - 3.94 fA
-     - 1.16525 pW
+     - 1.1581580 pW
+     - 1.1652460 pW
    * - every potential 1.8 V lower
      - 8.3e-22 A
      - 0.23 fA
-     - 1.15774 pW
+     - 1.1581580 pW
+     - 1.1577364 pW
    * - pfet body resistors at 50 kOhm
      - 9.2e-19 A
      - -0.08 fA
-     - 1.15802 pW
+     - 1.1581580 pW
+     - 1.1580207 pW
 
-The sum sits in the VPB source. The pfets report junction and substrate currents below 1e-22 A and no GIDL or gate current, so the n-well should carry nothing, yet VPB delivers 4.01 fA. The sky130 cards set ``rbodymod = 1``, which joins each bulk terminal to three internal body nodes through 50 Ohm resistors. Those 72 resistors put terms of about 36 mA (0.02 S times 1.8 V) into the VPB row of the matrix, and the solved branch current is their difference. The body nodes themselves sit only 4 to 7 double-precision steps (2.2e-16 V each) above VPB, which accounts for 0.45 fA through the resistors. The rest is rounding in the branch current. Moving every potential down by 1.8 V puts the n-well at 0 V, where those terms vanish, and raising the body resistors shrinks them a thousandfold. Neither change alters the physics of the state, and both remove the VPB current.
+The pfets report junction and substrate currents below 1e-22 A and no GIDL or gate current, so the n-well should carry nothing, yet VPB delivers 4.01 fA. The sky130 cards set ``rbodymod = 1``, which joins each bulk terminal to three internal body nodes through 50 Ohm resistors. Those 72 resistors put terms of about 36 mA (0.02 S times 1.8 V) into the VPB row of the matrix, and the solved branch current is their difference. The body nodes themselves sit only 4 to 7 double-precision steps (2.2e-16 V each) above VPB, which accounts for 0.45 fA through the resistors, and the rest is rounding in the branch current. Moving every potential down by 1.8 V puts the n-well at 0 V, where those terms vanish, and the rounding moves to the rail that now sits at -1.8 V. Raising the body resistors shrinks the terms a thousandfold.
 
-VNB takes a real 160.4 fA. It is 10 fA from each of the 16 nfet junctions at Y, which is what BSIM4 falls back to for a junction with no area or perimeter, and the plain netlist gives none.
+In all three runs the sources at 0 V give the same P to eight digits, while the sources at the other rail move by up to 0.6 %. Neither change alters the physics of the state, so P is read from the sources at 0 V, and the sum of all source currents stays in the results as a record of the rounding. VNB takes a real 160.4 fA. It is 10 fA from each of the 16 nfet junctions at Y, which is what BSIM4 falls back to for a junction with no area or perimeter, and the plain netlist gives none.
 
-The rounding enters P through the VPB term, so the written ``!A`` is 0.6 % above the shifted run. That is well inside the 5 % states bound, and a batch ``.op`` of the plain netlist reads the same 1.16525 pW because it solves the same matrix. We write P as ngspice gives it and keep the sum in the results, so a large one can still be found.
+Until commit ``b4b5257`` P was read from the sources at the supply. The rounding then entered P, the written ``!A`` was 0.6 % above the value here, and because the rounding depends on the whole matrix, the same state moved by up to 0.18 % with the cells that shared its deck. The split below closes against P only since the change. On the committed samples the sky130 states moved by up to 0.18 % at tt_025C_1v80, 0.67 % at ff_n40C_1v95 and 0.74 % at ss_n40C_1v60, and sg13g2 states by at most 0.0007 % (``scripts/compare_sample.py`` against the samples of ``12da602``). Cells whose states leak through the same devices now agree, for example sky130 inv_1 ``!A``, nand2_1 ``!A&B`` and nand3_1 ``!A&B&C`` at ss_n40C_1v60 all read 16.09033 fW, where they read 16.109, 16.130 and 16.068 fW before. Between ``-j 1`` and ``-j 8`` on the sample, which deal the cells into different decks, every state now agrees within 0.0004 %.
 
 Splitting the current
 ---------------------
 
-Every MOS leaf reports its branch currents at the accepted ``.op`` through the same session, as device vectors such as ``@n.x_c0.xn2.nsg13_lv_nmos[ids]`` (PSP through OSDI) or ``@m.x_c0.x2.msky130_fd_pr__nfet_01v8[id]`` (BSIM4). Each branch current times the voltage across that branch is its power, and by Tellegen the branches of all devices add up to P. We sum them into three parts, as in the gate-leakage paper's Nand3 figure (Rao, Burns and Brown, "Circuit Techniques for Gate and Sub-Threshold Leakage Minimization in Future CMOS Technologies", section 3).
+Every MOS leaf reports its branch currents at the accepted ``.op`` through the same session, as device vectors such as ``@n.x_c0.xn2.nsg13_lv_nmos[ids]`` (PSP through OSDI) or ``@m.x_c0.x2.msky130_fd_pr__nfet_01v8[id]`` (BSIM4). Every ``.op`` of the sweep is preceded by ``save all`` and a ``save`` of each of these vectors, and ngspice sends them with the operating point through its data callback, so a point is read in one pass. Asked for one by one, each device vector cost about 0.2 ms, which was 22 s of the 23 s states sweep of a five-cell sky130 worker (a32o_4 and its kin). The saves are deleted after the ``.op``, because ``reset`` drops them and a transient would store them at every time point. Each branch current times the voltage across that branch is its power, and by Tellegen the branches of all devices add up to P. We sum them into three parts, as in the gate-leakage paper's Nand3 figure (Rao, Burns and Brown, "Circuit Techniques for Gate and Sub-Threshold Leakage Minimization in Future CMOS Technologies", section 3).
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +114,7 @@ The flags report (``build/report/KIT/CORNER/flags.md``) lists the tunnelling and
 
 Each worker also runs ``showmod`` on every MOS device of its cells after the deck is loaded and compares the switches with the card text, exactly. ngspice cuts long model names short in that listing (sky130 devices show as ``phighvt_model`` and so on), so every card whose name begins with the printed name must agree. A cell whose devices disagree gets no split, and the run names the device and the two values. ngspice prints ``?????????`` for the ``gidlmod`` of a sky130 instance, and its full ``showmod`` listing has no such line: the cards are BSIM4 version 4.5, which ngspice runs as BSIM4v5, a model without ``gidlmod``. The check therefore asks for the model's ``version`` too, and takes an unreadable ``gidlmod`` only from a model before version 4.6. There the card's ``gidlmod`` does not act, and GIDL follows ``agidl``, ``bgidl``, ``cgidl`` and ``egidl`` alone, as the flags report says.
 
-Each state carries ``residual``, the sum of the parts minus P. On sg13g2 it is below 1e-4 of P. On sky130 it equals the sources' own current sum times the supply voltage (within 4e-6 of P on a221oi_1), so the devices close and the gap is the rounding in the VPB branch current traced above. a221oi_1 at tt_025C_1v80 has states where that gap is 0.13 % of P, past the 0.1 % that the split must meet.
+Each state carries ``residual``, the sum of the parts minus P, and the split must close within 0.1 % of P. On the sample at every corner of both kits the largest residual is 3.5e-5 of P (sg13g2 inv_1 ``!A`` at typ_1p20V_25C) and on sky130 3.1e-5 (nand2_1 ``A&!B`` at ff_n40C_1v95), from ``acleak characterise -j 4`` on ``09ad971``. While P was read from the sources at the supply, five sky130 states at tt_025C_1v80 missed by up to 0.18 %, each by the rounding in the VPB branch current traced above.
 
 Pin capacitance
 ---------------
@@ -118,6 +122,13 @@ Pin capacitance
 Each input is driven through a rise at 0.2 ns and a fall at 1.7 ns, each 100 ps from rail to rail, while the other inputs sit in a side state. The side states used are those that keep every output static. Where no side state does (an inverter), all of them are used. The charge that the pin's source delivers is integrated from 0.1 to 1.6 ns for the rise and from 1.6 to 3.1 ns for the fall, and divided by the supply voltage. ``capacitance`` is the larger of the rise mean and the fall mean over the side states. The pulse waveforms are set with ``alter @source[pwl]``. Transient k of a deck carries the k-th run of every cell that has one, and a cell with fewer runs sits with its inputs low for the rest.
 
 The run is 3.2 ns long. Until the scaling work it was 11 ns, with 4.4 ns after each edge, and capacitance took most of a whole-kit run. Most of the charge has arrived by the end of the edge. What follows is a slow tail from nets between two off devices, which move only by leakage, and from the pin's own DC current. A longer window adds more of that tail, and neither window reaches a settled value. We keep 1.3 ns after each edge. On the sample, with ``-j 3``, every pin capacitance is within 1 % of the 11 ns value except sg13g2 nor2_1 A at typ_1p20V_25C, which drops by 1.0 % (2.7987 to 2.7706 fF). Its 11 ns fall edge read 2.7987 fF and its rise 2.7765 fF, while both edges read 2.767 to 2.771 fF in the 3.2 ns run, so the part left out is the tail that made the two edges disagree. The output pin Z of ebufn_2 moves by up to 0.89 % (sg13g2 slow_1p08V_125C), and every other pin by at most 0.54 % (sg13g2 nand2_1 A). With 0.8 ns after each edge, nor2_1 A dropped by 1.1 % and ebufn_2 Z by 1.2 %, and with a maximum step of 50 ps in place of 20 ps the values moved by 0.7 %, so both are kept as they are.
+
+Transients that stall
+~~~~~~~~~~~~~~~~~~~~~
+
+A transient is stopped after 1000 time points (ngspice's ``stop after``). Over every capacitance and write transient of ``acleak characterise --all`` for both kits at their three sample corners, the most any took was 251, and most take 160 to 210. sg13g2 antennanp is the exception: its first capacitance transient either ends with "Timestep too small" or, in some decks, crawls on at steps near the least that ngspice allows, and one such run of twelve cells had gone on for ten minutes when it was stopped by hand.
+
+Every cell of a deck is in each transient, so one cell can stop the run of all the cells measured in it. When a run with several cells fails, each of those cells is measured again in a run of its own, and only a cell that fails alone is reported with the reason of both runs. In the whole sg13g2 run at typ_1p20V_25C this costs the group that holds antennanp about 8 s for the stopped run and twelve short ones.
 
 Stored states
 -------------

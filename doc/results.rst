@@ -47,7 +47,7 @@ The sample is the six sky130_fd_sc_hd cells at tt_025C_1v80 and the five sg13g2_
 
 There is one model load per worker and corner, as the command prints. With ``-j 8`` each cell has a worker of its own, so a221oi_1 sets the time: its 32 states are quick, and its 59 capacitance runs (every pin over every static side state) take most of it.
 
-Cells that share a deck also share ngspice's convergence and time steps, so a written value can move with the grouping. Between ``-j 1`` and ``-j 8`` the largest change was 0.22 % (sky130hd) and under 0.001 % (sg13g2), inside the 1 % that signoff's ``rebuilt`` check allows.
+Cells that share a deck also share ngspice's time steps, so a pin capacitance can move with the grouping. On ``b4b5257``, between ``acleak characterise -j 1`` and ``-j 8`` over the whole sample, the largest pin change was 0.73 % (sg13g2 nor2_1 A at typ_1p20V_25C) and the largest state change 0.00035 % (sky130hd ebufn_2 ``!A&TE_B`` at tt_025C_1v80). States moved by up to 0.22 % with the grouping before P was read from the sources at 0 V (method, Where the sum goes).
 
 Every combinational cell of both kits
 -------------------------------------
@@ -552,7 +552,7 @@ The combinational set of sky130hd at tt_025C_1v80 (``acleak characterise --kit s
 Parts of the nand3_1 leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both nand3_1 cells were run at their typical corner with ``acleak characterise --kit sg13g2 --corner typ_1p20V_25C --cell sg13g2_nand3_1 -j 1`` and ``acleak characterise --kit sky130hd --corner tt_025C_1v80 --cell nand3_1 -j 1``. The parts come from the split described in the method, in pW.
+Both nand3_1 cells were run at their typical corner with ``acleak characterise --kit sg13g2 --corner typ_1p20V_25C --cell sg13g2_nand3_1 -j 1`` and ``acleak characterise --kit sky130hd --corner tt_025C_1v80 --cell nand3_1 -j 1``. The parts come from the split described in the method, in pW. The sky130 column was read again on ``09ad971``, after P moved to the sources at 0 V (method, Where the sum goes).
 
 .. list-table::
    :header-rows: 1
@@ -568,31 +568,31 @@ Both nand3_1 cells were run at their typical corner with ``acleak characterise -
      - 2.15
      - 64.51
      - 0.00
-     - 0.0558
+     - 0.0559
    * - ``A&!B&!C``
      - 46.75
      - 3.84
      - 42.91
      - 0.00
-     - 0.0920
+     - 0.0921
    * - ``!A&B&!C``
      - 49.85
      - 1.20
      - 48.64
      - 0.00
-     - 0.0775
+     - 0.0776
    * - ``A&B&!C``
      - 37.95
      - 16.37
      - 21.58
      - 0.00
-     - 0.2385
+     - 0.2386
    * - ``!A&!B&C``
      - 71.46
      - 3.84
      - 67.61
      - 0.00
-     - 0.0586
+     - 0.0587
    * - ``A&!B&C``
      - 62.59
      - 16.67
@@ -612,7 +612,7 @@ Both nand3_1 cells were run at their typical corner with ``acleak characterise -
      - 0.61
      - 8.1737
 
-On sg13g2 the vector with all but the bottom device on (``A&B&!C``) leaks least, 37.95 pW against 66.67 pW with every input low. Gate tunnelling dominates every state but ``A&B&C``, and turning the upper devices on moves their gate current onto the one device that is off, which is the paper's argument in section 3. On sky130 the cards carry no gate current, the gate part is exactly zero, and all-off is the least at 0.0558 pW, just under ``!A&!B&C`` at 0.0586 pW. The sky130 ``A&B&C`` state is almost all junction (8.15 of 8.17 pW), the n-well of the three PMOS at Y.
+On sg13g2 the vector with all but the bottom device on (``A&B&!C``) leaks least, 37.95 pW against 66.67 pW with every input low. Gate tunnelling dominates every state but ``A&B&C``, and turning the upper devices on moves their gate current onto the one device that is off, which is the paper's argument in section 3. On sky130 the cards carry no gate current, the gate part is exactly zero, and all-off is the least at 0.0559 pW, just under ``!A&!B&C`` at 0.0587 pW. The sky130 ``A&B&C`` state is almost all junction (8.15 of 8.17 pW), the n-well of the three PMOS at Y.
 
 Gate part by a second method
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
