@@ -195,10 +195,68 @@ The written leakage of a disabled state is that of the floating output, because 
 
 The output's capacitance is measured on the copy held at 0 V. Its holding source ramps the output through the same rise and fall as an input pin gets, with the inputs in each state where the shipped ``three_state`` holds, and the charge it delivers gives the output's ``capacitance`` as for an input. For the input pins, an output that is disabled at both levels of the pin counts as static, so pin A of ebufn_2 is measured with TE_B high and TE_B with A at either level. In every other capacitance run the copies sit in a disabled state, so no holding source fights a driver.
 
+Bus holders
+-----------
+
+sg13g2_sighold is a bus holder. SH, its one pin, is ``inout`` with ``driver_type : bus_hold``, and inside the cell an inverter drives an inner net from SH while a weak inverter with 0.7 µm channels drives SH back from that net. The cell has no input. Its state is the level that the keeper holds on SH, so it has two states, written ``!SH`` and ``SH`` as the kit ships them.
+
+A keeper has two stable points at DC and a metastable one between them, and a cold ``.op`` of sighold happens to land on SH low. The worker deck therefore holds four instances of a bus holder. The cell's own instance leaves SH to the keeper with a ``.nodeset`` at 0 V, and a copy does the same at the supply. Two more copies hold SH with a source, at 0 V and at the supply, as the held copies of a three-state output do. Every ``.op`` solves all four, so the states cost no more runs than any two-state cell. Both nodeset lines are checked in the rendered deck before it is loaded, as for a flip-flop. A state is read on the copy whose keeper holds the state's level, and it is accepted when, besides the checks of every state,
+
+* SH sits within 10 % of the supply from the state's rail, and
+* P equals that of the copy held at the same rail within the tolerance of the gmin check (1 % or 1 fA times the supply).
+
+The shipped ``when : "SH"`` names the level on the net, and the cell leaks the same whether the keeper holds that level alone or another driver holds it too. The holding source sits where the keeper would put SH and only takes over the current that the keeper's weak device carries, so it moves SH by a few microvolts at most. At typ_1p20V_25C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - SH left to the keeper
+     - P, left to the keeper
+     - P, SH held
+     - Into SH, held
+     - Shipped
+   * - ``!SH``
+     - 0.58 µV
+     - 178.481 pW
+     - 178.481 pW
+     - -75.8 pA
+     - 184.238 pW
+   * - ``SH``
+     - 1.199998 V
+     - 133.146 pW
+     - 133.145 pW
+     - 82.2 pA
+     - 138.903 pW
+
+We write the value with SH left to the keeper, which is the cell alone on a net that nobody drives, as for a floating three-state output. The held copies go into the results under ``held`` with their power (the holding source included) and source currents, and the voltage of SH under ``outputs``. The level of SH is given under each state's ``inputs``, so the audit matches the shipped groups as for any other pin. The states bench holds SH with a source at the level of each state, so it checks the written value against the other reading of the ``when``.
+
+SH's capacitance is measured on the copy held at 0 V, whose source ramps SH through the same edges and windows as an input pin gets. That source has to overpower the keeper. Until SH crosses the switching point of the inner inverter, the keeper's weak device pulls against the edge, so the charge over swing counts that fight as well as the capacitance that SH presents at rest. The figure is therefore the charge a driver with a 100 ps edge delivers to move the net, and it grows with a slower edge. ``decks/sighold_edges.sp`` gives, at typ_1p20V_25C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Rise
+     - Fall
+   * - 100 ps
+     - 7.30 fF
+     - 4.85 fF
+   * - 300 ps
+     - 10.71 fF
+     - 5.53 fF
+   * - 1 ns
+     - 19.53 fF
+     - 3.97 fF
+
+SH held at either rail presents 2.54 fF at 0 V and 2.43 fF at 1.2 V (an AC analysis at 1 MHz in the same deck). acleak's own run reads 7.29 fF and 4.85 fF, and we write the larger, as for any pin. The kit ships 18.2 fF (26.8 fF rise, 9.6 fF fall).
+
+A cell with an ``inout`` pin that is not a bus holder's, or with a bus holder's pin beside other pins, is still refused.
+
 Liberty
 -------
 
-The library has the shipped header's units, ``operating_conditions`` and ``voltage_map``, and per cell the LEF area, the ``pg_pin`` groups, the pins with their functions, ``three_state`` conditions and measured capacitance, and one ``leakage_power`` group per state. A flip-flop keeps the kit's ``ff`` group and output functions (``IQ``), and its clock pin is written with ``clock : true``. Each ``when`` names every input, so the groups are complete and disjoint. ``related_pg_pin`` is the primary power pin, because OpenSTA weights conditional groups by the probability of their ``when`` and split groups would count a state twice. ``cell_leakage_power`` is the mean of the states.
+The library has the shipped header's units, ``operating_conditions`` and ``voltage_map``, and per cell the LEF area, the ``pg_pin`` groups, the pins with their functions, ``three_state`` conditions and measured capacitance, and one ``leakage_power`` group per state. A bus holder's pin is written ``inout`` with ``driver_type : bus_hold`` and its capacitance. A flip-flop keeps the kit's ``ff`` group and output functions (``IQ``), and its clock pin is written with ``clock : true``. Each ``when`` names every input, so the groups are complete and disjoint. ``related_pg_pin`` is the primary power pin, because OpenSTA weights conditional groups by the probability of their ``when`` and split groups would count a state twice. ``cell_leakage_power`` is the mean of the states.
 
 Cells of every kind
 -------------------
@@ -211,7 +269,7 @@ A cell whose subcircuit instantiates other cells of the kit netlist (``macro_spa
 
 A cell that cannot be characterised is refused on its own, with its reason, before any simulation. The rest of the corner runs, and the command exits non-zero. A cell is refused when
 
-* the shipped Liberty has no such cell, or the cell has a ``latch`` or ``statetable`` group or an ``inout`` pin,
+* the shipped Liberty has no such cell, or the cell has a ``latch`` or ``statetable`` group, or an ``inout`` pin other than a bus holder's,
 * it is a flip-flop whose ``clocked_on`` is not a single pin, or with an output whose function is not one of its ``ff`` variables,
 * it has two power pins (``primary_power`` or ``backup_power``) with different ``voltage_name``, because the input levels and the related power pin then depend on the domain (sky130 level shifters and the KAPWR cells),
 * its subcircuit ports and Liberty pins differ, or

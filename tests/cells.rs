@@ -1,11 +1,12 @@
-// Cells beyond logic gates: no input, no output, zero draw, nested subcircuits, refusals
+// Cells beyond logic gates: no input, no output, zero draw, nested subcircuits, bus holders, refusals
 use std::path::{Path, PathBuf};
 
+use acleak::characterise::bus_hold;
 use acleak::characterise::job::{CellJob, Job};
 use acleak::characterise::liberty;
 use acleak::characterise::results::CellResult;
 use acleak::characterise::run::{self, check_device_areas, multi_supply, prepare, Options, Prepared};
-use acleak::characterise::worker;
+use acleak::characterise::{stored, worker};
 use acleak::kit::Kit;
 use acleak::liberty::view::Library;
 use acleak::liberty::write;
@@ -233,6 +234,120 @@ fn macro_sparecell_brings_its_cells() {
     let spare = result(&cells, "sky130_fd_sc_hd__macro_sparecell");
     assert_eq!(spare.states.len(), 1);
     assert!(spare.functions.iter().all(|f| f.agrees), "{:?}", spare.functions);
+}
+
+// Bus holders
+
+#[test]
+fn sighold_is_written_with_a_state_per_held_level() {
+    let kit = Kit::by_name(&root(), "sg13g2").unwrap();
+    let prepared = prepare(&root(), &kit, "typ_1p20V_25C", &names(&["sighold"])).unwrap();
+    assert!(prepared.refused.is_empty(), "{:?}", prepared.refused);
+    let job = &prepared.cells[0];
+    assert_eq!(job.bus_hold.as_deref(), Some("SH"));
+    assert!(job.inputs.is_empty() && job.outputs.is_empty());
+    let shipped = prepared.shipped.header.clone();
+    let corner = prepared.corner.clone();
+    let scratch = tempfile::tempdir().unwrap();
+    let cells = simulate(prepared, scratch.path());
+
+    let holder = result(&cells, "sg13g2_sighold");
+    assert_eq!(holder.inputs, ["SH"]);
+    assert_eq!(holder.bus_hold.as_deref(), Some("SH"));
+    let whens: Vec<&str> = holder.states.iter().map(|s| s.when.as_str()).collect();
+    assert_eq!(whens, ["!SH", "SH"]);
+    for state in &holder.states {
+        let high = state.inputs["SH"];
+        let rail = if high { 1.2 } else { 0.0 };
+        // the keeper holds SH within a millivolt of its rail, and the copy held there takes the same power
+        assert!((state.outputs["SH"] - rail).abs() < 1e-3, "{}: SH at {} V", state.when, state.outputs["SH"]);
+        let held: Vec<f64> = state.held.iter().map(|h| h.rail).collect();
+        assert_eq!(held, [0.0, 1.2]);
+        let same = state.held.iter().find(|h| h.rail == rail).unwrap();
+        assert!((same.power - state.power).abs() < 1e-3 * state.power, "{}: {} W against {} W held", state.when, state.power, same.power);
+        assert!(state.currents.keys().all(|port| port != "SH"), "{:?}", state.currents);
+        // the split is read on the copy of the state, or the parts would miss P by the other state
+        let split = state.split.as_ref().unwrap_or_else(|| panic!("{} has no split", state.when));
+        assert!(split.residual.abs() < 1e-4 * state.power, "{}: residual {} W", state.when, split.residual);
+    }
+    // SH low draws more than SH high, as the shipped groups have it
+    assert!(holder.states[0].power > holder.states[1].power);
+
+    // the driver of the ramp delivers more than the 2.4 fF that SH presents at rest
+    assert_eq!(holder.capacitance.len(), 1);
+    let sh = &holder.capacitance[0];
+    assert_eq!(sh.pin, "SH");
+    assert!(sh.rise_mean > 2.4e-15 && sh.fall_mean > 2.4e-15, "{sh:?}");
+
+    let text = write::library(&liberty::library("sg13g2", &corner, &shipped, &cells).unwrap());
+    let file = scratch.path().join("written.lib");
+    std::fs::write(&file, &text).unwrap();
+    let written = Library::read(&file).unwrap();
+    let view = written.cell("sg13g2_sighold").unwrap();
+    let pin = view.bus_hold_pin().expect("SH written as a bus holder's pin");
+    assert_eq!(pin.name, "SH");
+    assert_eq!(pin.function, None);
+    let groups: Vec<Option<&str>> = view.leakage.iter().map(|group| group.when.as_deref()).collect();
+    assert_eq!(groups, [Some("!SH"), Some("SH")]);
+}
+
+#[test]
+fn other_inout_pins_are_refused() {
+    let kit = case_kit();
+    let prepared = prepared(&kit, &["pad", "keep_en", "keep"]);
+    let pad = refusal(&prepared, "cc_pad");
+    assert!(pad.contains("pin PAD of cc_pad has direction `inout`") && pad.contains("driver_type : bus_hold"), "{pad}");
+    assert!(pad.contains("cells_tt_025C_1v80.lib:"), "{pad}");
+    let beside = refusal(&prepared, "cc_keep_en");
+    assert!(beside.contains("pin SH of cc_keep_en has direction `inout`"), "{beside}");
+    let ready: Vec<(&str, Option<&str>)> = prepared.cells.iter().map(|c| (c.name.as_str(), c.bus_hold.as_deref())).collect();
+    assert_eq!(ready, [("cc_keep", Some("SH"))]);
+}
+
+#[test]
+fn a_holder_that_cannot_hold_its_pin_fails() {
+    let kit = case_kit();
+    let prepared = prepared(&kit, &["keep", "pulldown"]);
+    assert!(prepared.refused.is_empty(), "{:?}", prepared.refused);
+    let scratch = tempfile::tempdir().unwrap();
+    let mut base: Job = prepared.base;
+    base.run_dir = scratch.path().to_path_buf();
+    let merged = run::run_groups(worker_exe(), &base, prepared.cells, 1).unwrap();
+
+    let keep = result(&merged.cells, "cc_keep");
+    assert_eq!(keep.states.iter().map(|s| s.when.as_str()).collect::<Vec<_>>(), ["!SH", "SH"]);
+    assert!((keep.states[1].outputs["SH"] - 1.8).abs() < 1e-3, "{:?}", keep.states[1].outputs);
+
+    let failed: Vec<&str> = merged.failures.iter().map(|f| f.cell.as_str()).collect();
+    assert_eq!(failed, ["cc_pulldown"]);
+    let reason = &merged.failures[0].reason;
+    assert!(reason.contains("state SH failed on every gmin rung") && reason.contains("pin SH left to the keeper at -0.0000 V") && reason.contains("from its rail 1.8 V"), "{reason}");
+}
+
+#[test]
+fn a_missing_or_garbled_holder_nodeset_fails() {
+    let kit = Kit::by_name(&root(), "sg13g2").unwrap();
+    let prepared = prepare(&root(), &kit, "typ_1p20V_25C", &names(&["sighold"])).unwrap();
+    let job = &prepared.cells[0];
+    let (main, _) = worker::instance(0, job);
+    let (keeper, held) = bus_hold::copies(job, &main, &mut 1, |_| Ok(Vec::new())).unwrap();
+    let mut instances = vec![main, keeper.high];
+    instances.extend(held.copies.into_iter().map(|copy| copy.instance));
+    let lines = worker::deck_lines(&prepared.base, std::slice::from_ref(job), &instances).unwrap();
+    let file = Path::new("worker-0/deck.sp");
+    stored::check_deck(&lines, &instances, file).unwrap();
+    let nodesets: Vec<&String> = lines.iter().filter(|line| line.starts_with(".nodeset")).collect();
+    assert_eq!(nodesets, [".nodeset v(c0_sh)=0", ".nodeset v(c1_sh)=1.2"]);
+
+    let edit = |from: &str, to: Option<&str>| -> Vec<String> {
+        lines.iter().filter_map(|line| if line == from { to.map(str::to_string) } else { Some(line.clone()) }).collect()
+    };
+    let missing = stored::check_deck(&edit(".nodeset v(c1_sh)=1.2", None), &instances, file).unwrap_err();
+    assert!(missing.contains("no nodeset line for c1_sh of sg13g2_sighold"), "{missing}");
+    let moved = stored::check_deck(&edit(".nodeset v(c1_sh)=1.2", Some(".nodeset v(c1_sh)=1.1")), &instances, file).unwrap_err();
+    assert!(moved.contains("nodeset of c1_sh is 1.1 V, expected 1.2 V"), "{moved}");
+    let garbled = stored::check_deck(&edit(".nodeset v(c0_sh)=0", Some(".nodeset v(c0_sh)=low")), &instances, file).unwrap_err();
+    assert!(garbled.contains("worker-0/deck.sp:") && garbled.contains("cannot read nodeset line"), "{garbled}");
 }
 
 // Supplies in more than one domain

@@ -191,6 +191,48 @@ fn sg13g2_typical_corner_facts() {
         Some("!(A*B*C)")
     );
     assert_eq!(nand3.line, line_of(&path, "cell (sg13g2_nand3_1)"));
+
+    // the kit's one bus holder
+    let holders: Vec<&str> = library.cells.iter().filter_map(|cell| cell.bus_hold_pin().map(|_| cell.name.as_str())).collect();
+    assert_eq!(holders, ["sg13g2_sighold"]);
+    let sighold = library.cell("sg13g2_sighold").unwrap();
+    assert_eq!(sighold.bus_hold_pin().map(|pin| pin.name.as_str()), Some("SH"));
+    let whens: Vec<Option<&str>> = sighold.leakage.iter().map(|group| group.when.as_deref()).collect();
+    assert_eq!(whens, [Some("SH"), Some("!SH")]);
+}
+
+#[test]
+fn bus_holder_pin_only_as_the_one_bus_hold_pin() {
+    let text = r#"library (holders) {
+      leakage_power_unit : "1pW";
+      capacitive_load_unit (1, pf);
+      cell (holder) { pin (SH) { direction : inout; driver_type : bus_hold; } }
+      cell (quoted) { pin (SH) { direction : "inout"; driver_type : "bus_hold"; } }
+      cell (pad) { pin (PAD) { direction : inout; } }
+      cell (misspelt) { pin (SH) { direction : inout; driver_type : bus_hld; } }
+      cell (input) { pin (SH) { direction : input; driver_type : bus_hold; } }
+      cell (beside) { pin (EN) { direction : input; } pin (SH) { direction : inout; driver_type : bus_hold; } }
+      cell (stored) {
+        ff (IQ, IQN) { clocked_on : "SH"; next_state : "SH"; }
+        pin (SH) { direction : inout; driver_type : bus_hold; }
+      }
+    }"#;
+    let file = Path::new("holders.lib");
+    let library = Library::from_group(&parse_str(text, file).unwrap(), file).unwrap();
+    let found: Vec<(&str, bool)> = library.cells.iter().map(|cell| (cell.name.as_str(), cell.bus_hold_pin().is_some())).collect();
+    assert_eq!(
+        found,
+        [
+            ("holder", true),
+            ("quoted", true),
+            ("pad", false),
+            ("misspelt", false),
+            ("input", false),
+            ("beside", false),
+            ("stored", false)
+        ]
+    );
+    assert_eq!(library.cell("pad").unwrap().pins[0].driver_type, None);
 }
 
 // Syntax corners on a small library of our own

@@ -1,4 +1,4 @@
-// Liberty writer, read back by acleak's own reader and by OpenSTA
+// Liberty writer, read back by acleak's own reader, by OpenSTA and by Yosys
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -112,7 +112,7 @@ fn numbers_survive_the_round_trip() {
     assert!(wrong.is_empty(), "{} of {} values changed:\n{}", wrong.len(), values.len(), wrong.join("\n"));
 }
 
-// A tie cell (no input, one state, drawing exactly zero) and a diode (no output)
+// A tie cell (no input, one state, drawing exactly zero), a diode (no output) and a bus holder
 fn edge_cells() -> Library {
     let mut high = pin("HI", Direction::Output);
     high.function = Some("1".into());
@@ -140,7 +140,20 @@ fn edge_cells() -> Library {
         ff: None,
     };
 
-    header(vec![tie, diode])
+    let mut held = pin("SH", Direction::Inout);
+    held.driver_type = Some("bus_hold".into());
+    held.capacitance = Some(0.0073);
+    let holder = Cell {
+        name: "sighold".into(),
+        area: 9.072,
+        cell_leakage_power: 155.8,
+        pg_pins: supplies(),
+        leakage_power: vec![leakage(Some("!SH"), 178.5), leakage(Some("SH"), 133.1)],
+        pins: vec![held],
+        ff: None,
+    };
+
+    header(vec![tie, diode, holder])
 }
 
 #[test]
@@ -162,6 +175,12 @@ fn edge_cells_read_back() {
     assert_eq!(diode.pins[0].capacitance, Some(0.00087));
     let states: Vec<_> = diode.leakage.iter().map(|group| (group.when.as_deref(), group.value)).collect();
     assert_eq!(states, [(Some("DIODE"), 9.4), (Some("!DIODE"), 3.3)]);
+
+    let holder = library.cell("sighold").expect("bus holder");
+    let pin = holder.bus_hold_pin().expect("SH as a bus holder's pin");
+    assert_eq!((pin.direction.as_str(), pin.driver_type.as_deref()), ("inout", Some("bus_hold")));
+    assert_eq!(pin.capacitance, Some(0.0073));
+    assert_eq!(holder.leakage.len(), 2);
 }
 
 #[test]
@@ -189,7 +208,33 @@ fn edge_cells_read_by_opensta() {
         .collect();
     assert!(complaints.is_empty(), "{context}");
     let lines: Vec<&str> = stdout.lines().collect();
-    for expected in ["cell tie", "pin HI output", "pin LO output", "cell diode", "pin DIODE input", "read_written done"] {
+    let expected = ["cell tie", "pin HI output", "pin LO output", "cell diode", "pin DIODE input", "cell sighold", "pin SH bidirect", "read_written done"];
+    for expected in expected {
         assert!(lines.contains(&expected), "missing `{expected}`\n{context}");
+    }
+}
+
+#[test]
+fn edge_cells_read_by_yosys() {
+    let folder = tempfile::tempdir().unwrap();
+    let liberty = folder.path().join("edge_cells.lib");
+    std::fs::write(&liberty, write::library(&edge_cells())).unwrap();
+    let blackboxes = folder.path().join("edge_cells.v");
+
+    let script = format!("read_liberty -lib {}; write_verilog -blackboxes -noattr {}", liberty.display(), blackboxes.display());
+    let output = Command::new("yosys")
+        .args(["-q", "-p", &script])
+        .output()
+        .unwrap_or_else(|err| panic!("cannot start yosys for {}: {err}", liberty.display()));
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    let context = format!("yosys on {}\nstdout:\n{stdout}\nstderr:\n{stderr}", liberty.display());
+    assert!(output.status.success(), "{context}");
+    assert!(!stdout.contains("Warning") && !stderr.contains("Warning"), "{context}");
+
+    let verilog = std::fs::read_to_string(&blackboxes).unwrap();
+    let declarations: Vec<&str> = verilog.lines().map(str::trim).collect();
+    for expected in ["module sighold(SH);", "inout SH;", "input DIODE;", "output HI;"] {
+        assert!(declarations.contains(&expected), "missing `{expected}` in\n{verilog}\n{context}");
     }
 }

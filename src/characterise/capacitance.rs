@@ -157,6 +157,7 @@ mod tests {
             vdd: 1.8,
             area: 1.0,
             stored: None,
+            bus_hold: None,
         }
     }
 

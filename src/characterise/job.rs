@@ -32,6 +32,16 @@ pub struct CellJob {
     pub area: f64,
     #[serde(default)]
     pub stored: Option<StoredJob>,
+    /// a bus holder's pin, left to the cell's own keeper
+    #[serde(default)]
+    pub bus_hold: Option<String>,
+}
+
+impl CellJob {
+    /// Pins whose levels make the states: the inputs, or a bus holder's pin.
+    pub fn state_pins(&self) -> Vec<String> {
+        self.inputs.iter().chain(&self.bus_hold).cloned().collect()
+    }
 }
 
 /// One worker's share of a corner.

@@ -94,7 +94,7 @@ fn cell_model(cell: &CellResult, corner: &Corner) -> Result<Cell, String> {
         })
         .collect();
 
-    // inputs, then outputs
+    // inputs and a bus holder's pin, then outputs
     let related = |mut pin: Pin| {
         pin.related_power_pin = Some(power.port.clone());
         pin.related_ground_pin = ground.map(|ground| ground.port.clone());
@@ -103,6 +103,10 @@ fn cell_model(cell: &CellResult, corner: &Corner) -> Result<Cell, String> {
     let mut pins = Vec::new();
     for input in &cell.capacitance {
         let mut pin = Pin::new(&input.pin, Direction::Input);
+        if cell.bus_hold.as_ref() == Some(&input.pin) {
+            pin.direction = Direction::Inout;
+            pin.driver_type = Some("bus_hold".into());
+        }
         pin.capacitance = Some(input.capacitance / corner.capacitance_unit_farads);
         if cell.stored.as_ref().is_some_and(|stored| stored.clocks.contains(&input.pin)) {
             pin.clock = Some(true);
@@ -229,6 +233,7 @@ mod tests {
             log: String::new(),
             stored: None,
             split_missing: None,
+            bus_hold: None,
         }
     }
 
@@ -313,6 +318,54 @@ mod tests {
         assert_eq!(pin.three_state.as_deref(), Some("TE_B"));
         assert_eq!(pin.capacitance, Some(2.5));
         assert_eq!(written.cells[0].leakage.len(), 4);
+    }
+
+    #[test]
+    fn bus_holder_pin_is_written_inout() {
+        let mut holder = cell("sighold", vec![state("!SH", 178e-12), state("SH", 133e-12)]);
+        holder.inputs = vec!["SH".into()];
+        holder.bus_hold = Some("SH".into());
+        holder.capacitance.push(PinCapacitance {
+            pin: "SH".into(),
+            static_output: true,
+            sides: Vec::new(),
+            rise_mean: 7.3e-15,
+            fall_mean: 4.9e-15,
+            capacitance: 7.3e-15,
+        });
+        let model = library("kit", &corner(Vec::new()), &header(), &[holder]).unwrap();
+        let sh = &model.cells[0].pins[0];
+        assert_eq!((sh.direction, sh.driver_type.as_deref()), (Direction::Inout, Some("bus_hold")));
+        assert_eq!(sh.function, None);
+
+        let text = write::library(&model);
+        let file = Path::new("written.lib");
+        let written = Library::from_group(&parse_str(&text, file).unwrap(), file).unwrap();
+        let cell = &written.cells[0];
+        assert_eq!(cell.bus_hold_pin().map(|pin| pin.name.as_str()), Some("SH"));
+        assert_eq!(cell.pin("SH").unwrap().capacitance, Some(7.3));
+        let groups: Vec<_> = cell.leakage.iter().map(|group| (group.when.as_deref(), group.value)).collect();
+        assert_eq!(groups, [(Some("!SH"), 178000.0), (Some("SH"), 133000.0)]);
+
+        // an input of the same name stays an input
+        let mut diode = cell_with_input();
+        diode.bus_hold = Some("OTHER".into());
+        let model = library("kit", &corner(Vec::new()), &header(), &[diode]).unwrap();
+        assert_eq!((model.cells[0].pins[0].direction, model.cells[0].pins[0].driver_type.as_deref()), (Direction::Input, None));
+    }
+
+    fn cell_with_input() -> CellResult {
+        let mut diode = cell("diode", vec![state("!A", 1e-12), state("A", 1e-12)]);
+        diode.inputs = vec!["A".into()];
+        diode.capacitance.push(PinCapacitance {
+            pin: "A".into(),
+            static_output: true,
+            sides: Vec::new(),
+            rise_mean: 1e-15,
+            fall_mean: 1e-15,
+            capacitance: 1e-15,
+        });
+        diode
     }
 
     #[test]

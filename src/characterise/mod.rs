@@ -1,3 +1,4 @@
+pub mod bus_hold;
 pub mod capacitance;
 pub mod function;
 pub mod job;

@@ -87,6 +87,7 @@ pub struct CellResult {
     pub cell: String,
     pub area: f64,
     pub vdd: f64,
+    /// pins whose levels make the states: the input pins, or a bus holder's own pin
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     pub supplies: Vec<Supply>,
@@ -102,6 +103,10 @@ pub struct CellResult {
     /// why the states carry no split (a device the split does not know)
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub split_missing: Option<String>,
+    /// a bus holder's pin, written `inout` with `driver_type : bus_hold`; its capacitance is
+    /// under `capacitance` and its level under each state's `inputs`
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub bus_hold: Option<String>,
 }
 
 impl CellResult {

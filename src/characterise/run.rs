@@ -282,9 +282,15 @@ pub fn work(cell: &CellJob) -> Work {
         .filter(|line| line.starts_with(['X', 'x', 'M', 'm', 'R', 'r', 'C', 'c', 'D', 'd']))
         .count();
 
-    // a three-state cell brings two held copies into the deck
-    let copies = if cell.outputs.iter().any(|o| o.three_state.is_some()) { 3 } else { 1 };
-    Work { states: super::states::count(&cell.inputs), runs, devices: (devices * copies).max(1) }
+    // a three-state cell brings two held copies into the deck, and a bus holder three copies
+    let copies = if cell.bus_hold.is_some() {
+        4
+    } else if cell.outputs.iter().any(|o| o.three_state.is_some()) {
+        3
+    } else {
+        1
+    };
+    Work { states: super::states::count(&cell.state_pins()), runs, devices: (devices * copies).max(1) }
 }
 
 /// Cells in groups of like work, largest group first. Every `.op` and every transient of a deck
@@ -500,8 +506,10 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
         }
         outputs.push(OutputJob { name: pin.name.clone(), function, three_state: pin.three_state.clone() });
     }
-    if let Some(pin) = view.pins.iter().find(|p| p.direction != "input" && p.direction != "output") {
-        return Err(format!("{}:{}: pin {} of {name} has direction `{}`", shipped.file.display(), pin.line, pin.name, pin.direction));
+    let bus_hold = view.bus_hold_pin().map(|pin| pin.name.clone());
+    if let Some(pin) = view.pins.iter().find(|p| p.direction != "input" && p.direction != "output" && bus_hold.is_none()) {
+        let only = if pin.direction == "inout" { ", and an inout pin is driven only as the one pin of a bus holder (driver_type : bus_hold)" } else { "" };
+        return Err(format!("{}:{}: pin {} of {name} has direction `{}`{only}", shipped.file.display(), pin.line, pin.name, pin.direction));
     }
 
     // ports and Liberty pins must match both ways
@@ -539,6 +547,7 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
         vdd,
         area,
         stored,
+        bus_hold,
     })
 }
 
@@ -704,6 +713,7 @@ mod tests {
             vdd: 1.8,
             area: 1.0,
             stored: None,
+            bus_hold: None,
         }
     }
 

@@ -323,10 +323,12 @@ pub fn check(
 }
 
 /// Every internal net of every flip-flop must carry its `.nodeset` line and a parameter with a
-/// numeric default, or the `.op` would run cold without a word from ngspice.
+/// numeric default, and a bus holder's pin its `.nodeset` voltage, or the `.op` would run cold
+/// without a word from ngspice.
 pub fn check_deck(lines: &[String], instances: &[Instance], file: &std::path::Path) -> Result<(), String> {
     let mut params: BTreeMap<String, String> = BTreeMap::new();
     let mut nodesets: BTreeMap<String, String> = BTreeMap::new();
+    let mut fixed: BTreeMap<String, f64> = BTreeMap::new();
     for (number, line) in lines.iter().enumerate() {
         let lower = line.trim().to_ascii_lowercase();
         if let Some(rest) = lower.strip_prefix(".param ") {
@@ -336,16 +338,17 @@ pub fn check_deck(lines: &[String], instances: &[Instance], file: &std::path::Pa
                 }
             }
         } else if let Some(rest) = lower.strip_prefix(".nodeset ") {
-            let parsed = rest
-                .trim()
-                .strip_prefix("v(")
-                .and_then(|r| r.split_once(")={"))
-                .and_then(|(node, r)| r.strip_suffix('}').map(|param| (node.to_string(), param.to_string())));
-            match parsed {
-                Some((node, param)) if !param.is_empty() && !param.contains(['{', '}', ' ']) => {
-                    nodesets.insert(node, param);
+            let parsed = rest.trim().strip_prefix("v(").and_then(|r| r.split_once(")="));
+            let garbled = || format!("{}:{}: cannot read nodeset line `{line}`", file.display(), number + 1);
+            let (node, value) = parsed.ok_or_else(garbled)?;
+            match value.strip_prefix('{').map(|r| r.strip_suffix('}')) {
+                Some(Some(param)) if !param.is_empty() && !param.contains(['{', '}', ' ']) => {
+                    nodesets.insert(node.to_string(), param.to_string());
                 }
-                _ => return Err(format!("{}:{}: cannot read nodeset line `{line}`", file.display(), number + 1)),
+                Some(_) => return Err(garbled()),
+                None => {
+                    fixed.insert(node.to_string(), value.parse::<f64>().map_err(|_| garbled())?);
+                }
             }
         }
     }
@@ -362,6 +365,14 @@ pub fn check_deck(lines: &[String], instances: &[Instance], file: &std::path::Pa
                 Some(value) if value.parse::<f64>().is_ok() => {}
                 Some(value) => return Err(format!("{}: nodeset parameter {param} has value `{value}`, not a number", file.display())),
                 None => return Err(format!("{}: nodeset parameter {param} of {net} is not defined", file.display())),
+            }
+        }
+        for (port, volts) in &instance.pin_nodesets {
+            let net = instance.node(port);
+            match fixed.get(&net) {
+                Some(found) if found == volts => {}
+                Some(found) => return Err(format!("{}: nodeset of {net} is {found} V, expected {volts} V", file.display())),
+                None => return Err(format!("{}: no nodeset line for {net} of {}", file.display(), instance.cell)),
             }
         }
     }

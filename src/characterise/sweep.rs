@@ -108,8 +108,8 @@ pub fn operating_point(
             branch.insert(source.port.clone(), session.scalar(&name).map_err(|e| e.to_string())?);
         }
         let mut outputs = BTreeMap::new();
-        for output in &cell.outputs {
-            outputs.insert(output.name.clone(), session.scalar(&instance.node(&output.name)).map_err(|e| e.to_string())?);
+        for pin in cell.outputs.iter().map(|o| &o.name).chain(&cell.bus_hold) {
+            outputs.insert(pin.clone(), session.scalar(&instance.node(pin)).map_err(|e| e.to_string())?);
         }
         let power = plain_zero(delivered_power(voltages, &branch, cell.vdd)?);
         let currents = branch.into_iter().map(|(port, current)| (port, plain_zero(-current))).collect();

@@ -35,7 +35,8 @@ pub struct HeldCopy {
 /// The held copies of one cell, low rail first.
 #[derive(Debug, Clone)]
 pub struct Held {
-    pub outputs: Vec<String>,
+    /// three-state outputs, or a bus holder's pin
+    pub pins: Vec<String>,
     pub copies: Vec<HeldCopy>,
 }
 
@@ -56,24 +57,36 @@ pub fn held(cell: &CellJob, main: &Instance, next_index: &mut usize) -> Option<H
     if names.is_empty() {
         return None;
     }
-    let copies = [0.0, cell.vdd]
+    Some(held_copies(main, names, cell.vdd, next_index))
+}
+
+/// Copies of `main` with each of `pins` held by a source of its own, at 0 V and at vdd.
+pub fn held_copies(main: &Instance, pins: Vec<String>, vdd: f64, next_index: &mut usize) -> Held {
+    let copies = [0.0, vdd]
         .into_iter()
         .map(|rail| {
             let mut sources = main.sources.clone();
-            sources.extend(names.iter().map(|name| SourceSpec { port: name.clone(), voltage: rail, input: true }));
+            sources.extend(pins.iter().map(|name| SourceSpec { port: name.clone(), voltage: rail, input: true }));
             let voltages = sources.iter().map(|s| (s.port.clone(), s.voltage)).collect();
-            let instance = Instance { index: *next_index, cell: main.cell.clone(), ports: main.ports.clone(), sources, nodesets: Vec::new() };
+            let instance = Instance {
+                index: *next_index,
+                cell: main.cell.clone(),
+                ports: main.ports.clone(),
+                sources,
+                nodesets: Vec::new(),
+                pin_nodesets: Vec::new(),
+            };
             *next_index += 1;
             HeldCopy { rail, instance, voltages }
         })
         .collect();
-    Some(Held { outputs: names, copies })
+    Held { pins, copies }
 }
 
 /// Which three-state outputs float, from the held copies' points (one per copy, in order).
 pub fn floating(held: &Held, points: &[CellPoint], vdd: f64) -> Result<BTreeMap<String, bool>, String> {
     let mut result = BTreeMap::new();
-    for output in &held.outputs {
+    for output in &held.pins {
         let into = |k: usize| -> Result<f64, String> {
             points
                 .get(k)
@@ -92,8 +105,11 @@ pub fn held_states(held: &Held, points: &[CellPoint], checks: &[CellPoint], vdd:
     for ((copy, point), check) in held.copies.iter().zip(points).zip(checks) {
         if !sweep::gmin_stable(point.power, check.power, vdd) {
             return Err(format!(
-                "with outputs held at {} V: {:.6e} W against {:.6e} W at ten times the gmin",
-                copy.rail, point.power, check.power
+                "with {} held at {} V: {:.6e} W against {:.6e} W at ten times the gmin",
+                held.pins.join(", "),
+                copy.rail,
+                point.power,
+                check.power
             ));
         }
         states.push(HeldState { rail: copy.rail, power: point.power, power_check: check.power, currents: point.currents.clone() });
@@ -129,8 +145,8 @@ pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
 /// a three-state output the copies take its side state and the low copy ramps the output. In every
 /// other run they sit in the first disabled state of the plan, so no holding source fights a driver.
 pub fn held_waves(cell: &CellJob, held: &Held, plan: &[Measurement], step: Option<&Measurement>) -> Vec<(String, String)> {
-    let on_output = step.filter(|m| held.outputs.contains(&m.pin));
-    let resting = plan.iter().find(|m| held.outputs.contains(&m.pin));
+    let on_output = step.filter(|m| held.pins.contains(&m.pin));
+    let resting = plan.iter().find(|m| held.pins.contains(&m.pin));
     let side = on_output.or(resting).map(|m| &m.side);
     let mut waves = Vec::new();
     for (k, copy) in held.copies.iter().enumerate() {
@@ -138,7 +154,7 @@ pub fn held_waves(cell: &CellJob, held: &Held, plan: &[Measurement], step: Optio
             let high = side.and_then(|s| s.get(pin)).copied().unwrap_or(false);
             waves.push((copy.instance.source(pin), flat_pwl(if high { cell.vdd } else { 0.0 })));
         }
-        for output in &held.outputs {
+        for output in &held.pins {
             let wave = match on_output {
                 Some(m) if &m.pin == output && k == 0 => ramp_pwl(cell.vdd),
                 _ => flat_pwl(copy.rail),
@@ -213,6 +229,7 @@ mod tests {
             vdd: 1.8,
             area: 1.0,
             stored: None,
+            bus_hold: None,
         }
     }
 
@@ -263,6 +280,7 @@ mod tests {
             ports: cell.ports.clone(),
             sources: vec![SourceSpec { port: "VPWR".into(), voltage: 1.8, input: false }],
             nodesets: Vec::new(),
+            pin_nodesets: Vec::new(),
         };
         let mut next = 3;
         let held = held(&cell, &main, &mut next).unwrap();
@@ -280,7 +298,7 @@ mod tests {
     #[test]
     fn floating_reads_the_output_current_of_each_copy() {
         let cell = ebufn();
-        let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new(), nodesets: Vec::new() };
+        let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new(), nodesets: Vec::new(), pin_nodesets: Vec::new() };
         let held = held(&cell, &main, &mut 1).unwrap();
         let point = |into: f64| CellPoint { power: 0.0, currents: [("Z".to_string(), into)].into(), outputs: BTreeMap::new() };
         assert!(floating(&held, &[point(1e-12), point(-1e-12)], 1.8).unwrap()["Z"]);
@@ -292,7 +310,7 @@ mod tests {
     #[test]
     fn held_copies_are_checked_at_ten_times_the_gmin() {
         let cell = ebufn();
-        let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new(), nodesets: Vec::new() };
+        let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new(), nodesets: Vec::new(), pin_nodesets: Vec::new() };
         let held = held(&cell, &main, &mut 1).unwrap();
         let point = |power: f64| CellPoint { power, currents: BTreeMap::new(), outputs: BTreeMap::new() };
         let states = held_states(&held, &[point(1e-9), point(2e-9)], &[point(1e-9), point(2e-9)], 1.8).unwrap();
@@ -316,7 +334,7 @@ mod tests {
     #[test]
     fn only_the_low_copy_ramps_and_only_on_an_output_run() {
         let cell = ebufn();
-        let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new(), nodesets: Vec::new() };
+        let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new(), nodesets: Vec::new(), pin_nodesets: Vec::new() };
         let held = held(&cell, &main, &mut 1).unwrap();
         let mut plan = plan(&cell).unwrap();
         plan.insert(0, Measurement { pin: "A".into(), side: [("TE_B".to_string(), false)].into(), static_output: false });

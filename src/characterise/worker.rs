@@ -1,6 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
+use super::bus_hold::{self, Keeper};
 use super::capacitance::{self, Measurement};
 use super::function::minimise;
 use super::job::{CellJob, Job};
@@ -22,9 +23,21 @@ struct Live<'a> {
     states: Vec<StateResult>,
     capacitance: Vec<PinCapacitance>,
     held: Option<Held>,
+    keeper: Option<Keeper>,
     output_capacitance: Vec<PinCapacitance>,
     failed: Option<String>,
     leaves: Result<Vec<Leaf>, String>,
+}
+
+impl Live<'_> {
+    /// The instance that a state is read on, with its MOS leaves. A bus holder's high state is
+    /// read on the copy that its keeper holds high.
+    fn read_on(&self, state: usize) -> (&Instance, &Result<Vec<Leaf>, String>) {
+        match &self.keeper {
+            Some(keeper) if Keeper::is_high(state) => (&keeper.high, &keeper.leaves),
+            _ => (&self.instance, &self.leaves),
+        }
+    }
 }
 
 /// One cell at one operating point, with its held copies in copy order.
@@ -84,7 +97,8 @@ pub fn instance(index: usize, cell: &CellJob) -> (Instance, BTreeMap<String, f64
     sources.extend(cell.inputs.iter().map(|p| SourceSpec { port: p.clone(), voltage: 0.0, input: true }));
     let voltages = sources.iter().map(|s| (s.port.clone(), s.voltage)).collect();
     let nodesets = cell.stored.as_ref().map(|s| s.nodes.clone()).unwrap_or_default();
-    (Instance { index, cell: cell.name.clone(), ports: cell.ports.clone(), sources, nodesets }, voltages)
+    let pin_nodesets = bus_hold::low_nodeset(cell);
+    (Instance { index, cell: cell.name.clone(), ports: cell.ports.clone(), sources, nodesets, pin_nodesets }, voltages)
 }
 
 pub fn deck_lines(job: &Job, cells: &[CellJob], instances: &[Instance]) -> Result<Vec<String>, String> {
@@ -138,11 +152,15 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
             .map(|o| parse_expr(&o.function).map_err(|e| format!("{}: function of {}: {e}", cell.name, o.name)))
             .collect::<Result<Vec<_>, _>>()?;
         let (instance, voltages) = instance(index, cell);
-        let held = three_state::held(cell, &instance, &mut next_index);
-        let leaves = match &job.devices {
-            Some(devices) => split::leaves(cell, &instance, devices),
+        let leaves_of = |instance: &Instance| match &job.devices {
+            Some(devices) => split::leaves(cell, instance, devices),
             None => Err("the job names no MOS devices".to_string()),
         };
+        let (keeper, held) = match bus_hold::copies(cell, &instance, &mut next_index, leaves_of) {
+            Some((keeper, held)) => (Some(keeper), Some(held)),
+            None => (None, three_state::held(cell, &instance, &mut next_index)),
+        };
+        let leaves = leaves_of(&instance);
         live.push(Live {
             job: cell,
             instance,
@@ -151,6 +169,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
             states: Vec::new(),
             capacitance: Vec::new(),
             held,
+            keeper,
             output_capacitance: Vec::new(),
             failed: None,
             leaves,
@@ -158,6 +177,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
     }
 
     let mut instances: Vec<Instance> = live.iter().map(|l| l.instance.clone()).collect();
+    instances.extend(live.iter().filter_map(|l| l.keeper.as_ref()).map(|k| k.high.clone()));
     for held in live.iter().filter_map(|l| l.held.as_ref()) {
         instances.extend(held.copies.iter().map(|c| c.instance.clone()));
     }
@@ -205,12 +225,12 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
     Ok(live.into_iter().map(|cell| finish(cell, &log_name)).collect())
 }
 
-/// Input states of a logic cell; flip-flops have their own sweep.
+/// Input states of a logic cell, or a bus holder's two; flip-flops have their own sweep.
 fn logic_states(job: &CellJob) -> usize {
     if job.stored.is_some() {
         0
     } else {
-        states::count(&job.inputs)
+        states::count(&job.state_pins())
     }
 }
 
@@ -249,9 +269,9 @@ fn sweep_states(session: &mut Session, live: &mut [Live], job: &Job) -> Result<(
         for &gmin in LADDER.iter() {
             let first = match carried.take() {
                 Some(points) => points,
-                None => read_point(session, gmin, live, &pending, job),
+                None => read_point(session, gmin, live, &pending, index, job),
             };
-            let check = read_point(session, gmin * CHECK_FACTOR, live, &pending, job);
+            let check = read_point(session, gmin * CHECK_FACTOR, live, &pending, index, job);
             if session.is_dead() {
                 return Err("ngspice exited".into());
             }
@@ -270,7 +290,7 @@ fn sweep_states(session: &mut Session, live: &mut [Live], job: &Job) -> Result<(
         }
         for i in pending {
             let cell = &mut live[i];
-            let when = states::when(&cell.job.inputs, index);
+            let when = states::when(&cell.job.state_pins(), index);
             let tried = reasons.remove(&i).unwrap_or_default();
             cell.failed = Some(format!("state {when} failed on every gmin rung ({})", tried.join("; ")));
         }
@@ -322,11 +342,12 @@ fn read_point(
     gmin: f64,
     live: &[Live],
     pending: &[usize],
+    state: usize,
     job: &Job,
 ) -> Result<BTreeMap<usize, Reading>, String> {
     let mut cells = Vec::new();
     for &i in pending {
-        cells.push((live[i].job, &live[i].instance, &live[i].voltages));
+        cells.push((live[i].job, live[i].read_on(state).0, &live[i].voltages));
         for copy in live[i].held.iter().flat_map(|h| &h.copies) {
             cells.push((live[i].job, &copy.instance, &copy.voltages));
         }
@@ -336,7 +357,7 @@ fn read_point(
     let saves = match &job.devices {
         Some(devices) => {
             let leaves: Vec<split::Leaf> =
-                pending.iter().filter_map(|&i| live[i].leaves.as_ref().ok()).flatten().cloned().collect();
+                pending.iter().filter_map(|&i| live[i].read_on(state).1.as_ref().ok()).flatten().cloned().collect();
             split::save_commands(devices.family, &leaves)
         }
         None => Vec::new(),
@@ -349,7 +370,7 @@ fn read_point(
         let copies = live[i].held.as_ref().map_or(0, |h| h.copies.len());
         let point = points.next().ok_or("fewer points than cells")?;
         let held = points.by_ref().take(copies).collect();
-        let split = match (&job.devices, &live[i].leaves) {
+        let split = match (&job.devices, live[i].read_on(state).1) {
             (Some(devices), Ok(leaves)) => {
                 Some(split::read(split::sent(&sent), devices.family, leaves, live[i].job.vdd, job.gate_off.as_deref()))
             }
@@ -362,11 +383,12 @@ fn read_point(
 
 fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Reading) -> Result<StateResult, String> {
     let (point, check) = (&reading.point, &checked.point);
-    let assignment = states::assignment(&cell.job.inputs, index);
-    let when = states::when(&cell.job.inputs, index);
-    let floating = match &cell.held {
-        Some(held) => three_state::floating(held, &reading.held, cell.job.vdd)?,
-        None => BTreeMap::new(),
+    let pins = cell.job.state_pins();
+    let assignment = states::assignment(&pins, index);
+    let when = states::when(&pins, index);
+    let floating = match (&cell.held, &cell.keeper) {
+        (Some(held), None) => three_state::floating(held, &reading.held, cell.job.vdd)?,
+        _ => BTreeMap::new(),
     };
     for (output, function) in cell.job.outputs.iter().zip(&cell.functions) {
         if floating.get(&output.name) == Some(&true) {
@@ -389,6 +411,9 @@ fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Rea
         Some(held) => three_state::held_states(held, &reading.held, &checked.held, cell.job.vdd)?,
         None => Vec::new(),
     };
+    if let Some(keeper) = &cell.keeper {
+        bus_hold::check(&keeper.pin, assignment[&keeper.pin], point, &held, cell.job.vdd)?;
+    }
     let split = match &reading.split {
         Some(Ok(split)) => {
             let mut split = split.clone();
@@ -419,7 +444,7 @@ fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Rea
 pub fn measurements(cell: &CellJob) -> Result<Vec<Measurement>, String> {
     match &cell.stored {
         Some(stored) => stored.plan(&cell.inputs),
-        None => three_state::plan(cell).and_then(|outputs| Ok([capacitance::plan(cell)?, outputs].concat())),
+        None => three_state::plan(cell).and_then(|outputs| Ok([capacitance::plan(cell)?, outputs, bus_hold::plan(cell)].concat())),
     }
 }
 
@@ -472,7 +497,7 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
             continue;
         }
         let mut pins = Vec::new();
-        for pin in &cell.job.inputs {
+        for pin in &cell.job.state_pins() {
             let mine: Vec<_> = measured[i].iter().filter(|m| &m.0.pin == pin).cloned().collect();
             match capacitance::summarise(pin, mine) {
                 Ok(result) => pins.push(result),
@@ -539,7 +564,7 @@ fn capacitance_run(
         let cell = &live[i];
         let pin = &plans[i][k].pin;
         let ramped = match &cell.held {
-            Some(held) if held.outputs.contains(pin) => &held.low().instance,
+            Some(held) if held.pins.contains(pin) => &held.low().instance,
             _ => &cell.instance,
         };
         branches.push(session.vector(&format!("{}#branch", ramped.source(pin))).map_err(|e| e.to_string())?);
@@ -616,7 +641,7 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
         cell: name,
         area: cell.job.area,
         vdd: cell.job.vdd,
-        inputs: cell.job.inputs.clone(),
+        inputs: cell.job.state_pins(),
         outputs: cell.job.outputs.iter().map(|o| o.name.clone()).collect(),
         supplies: cell.job.supplies.clone(),
         supplies_from_pg_pin: cell.job.supplies_from_pg_pin,
@@ -630,6 +655,7 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
             (Err(reason), _) => Some(reason),
             (Ok(_), _) => None,
         },
+        bus_hold: cell.job.bus_hold.clone(),
     })
 }
 
@@ -653,6 +679,7 @@ mod tests {
             vdd: 1.8,
             area: 1.0,
             stored: None,
+            bus_hold: None,
         }
     }
 
@@ -666,6 +693,7 @@ mod tests {
             states: Vec::new(),
             capacitance: Vec::new(),
             held: None,
+            keeper: None,
             output_capacitance: Vec::new(),
             failed: None,
             leaves: Err("no devices".into()),
@@ -715,6 +743,7 @@ mod tests {
             states: Vec::new(),
             capacitance: Vec::new(),
             held,
+            keeper: None,
             output_capacitance: Vec::new(),
             failed: None,
             leaves: Err("no devices".into()),

@@ -113,6 +113,8 @@ pub struct Pin {
     pub clock: Option<bool>,
     pub function: Option<String>,
     pub three_state: Option<String>,
+    /// `bus_hold` on a bus holder's pin
+    pub driver_type: Option<String>,
     pub capacitance: Option<f64>,
     pub related_power_pin: Option<String>,
     pub related_ground_pin: Option<String>,
@@ -126,6 +128,7 @@ impl Pin {
             clock: None,
             function: None,
             three_state: None,
+            driver_type: None,
             capacitance: None,
             related_power_pin: None,
             related_ground_pin: None,

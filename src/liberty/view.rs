@@ -72,6 +72,9 @@ pub struct PinView {
     pub three_state: Option<String>,
     pub capacitance: Option<f64>,
     pub clock: bool,
+    /// `bus_hold` on a bus holder's pin
+    #[serde(default)]
+    pub driver_type: Option<String>,
     pub line: usize,
 }
 
@@ -143,12 +146,26 @@ impl CellView {
         }
     }
 
+    /// The pin of a bus holder: the cell's one pin, `inout` with `driver_type : bus_hold`.
+    pub fn bus_hold_pin(&self) -> Option<&PinView> {
+        match self.pins.as_slice() {
+            [pin] if pin.is_bus_hold() && self.ff.is_none() => Some(pin),
+            _ => None,
+        }
+    }
+
     pub fn pin(&self, name: &str) -> Option<&PinView> {
         self.pins.iter().find(|pin| pin.name == name)
     }
 
     pub fn pg_pin(&self, name: &str) -> Option<&PgPin> {
         self.pg_pins.iter().find(|pin| pin.name == name)
+    }
+}
+
+impl PinView {
+    pub fn is_bus_hold(&self) -> bool {
+        self.direction == "inout" && self.driver_type.as_deref() == Some("bus_hold")
     }
 }
 
@@ -377,6 +394,7 @@ impl Reader<'_> {
         let function = self.optional_text(group, "function")?;
         let three_state = self.optional_text(group, "three_state")?;
         let capacitance = self.optional_number(group, "capacitance")?;
+        let driver_type = self.optional_text(group, "driver_type")?;
         let clock = match group.attr("clock") {
             None => false,
             Some(attribute) => match self.simple_text(attribute)? {
@@ -398,6 +416,7 @@ impl Reader<'_> {
                 three_state: three_state.clone(),
                 capacitance,
                 clock,
+                driver_type: driver_type.clone(),
                 line: group.line,
             });
         }

@@ -119,6 +119,9 @@ fn pin(out: &mut String, pin: &Pin) {
     if let Some(three_state) = &pin.three_state {
         let _ = writeln!(out, "      three_state : \"{three_state}\";");
     }
+    if let Some(driver_type) = &pin.driver_type {
+        let _ = writeln!(out, "      driver_type : {driver_type};");
+    }
     if let Some(capacitance) = pin.capacitance {
         let _ = writeln!(out, "      capacitance : {};", number(capacitance));
     }

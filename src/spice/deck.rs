@@ -29,6 +29,9 @@ pub struct Instance {
     /// internal nets of a flip-flop, each with a `.nodeset` parameter
     #[serde(default)]
     pub nodesets: Vec<String>,
+    /// ports left to the cell itself, each with a fixed `.nodeset` voltage (a bus holder's pin)
+    #[serde(default)]
+    pub pin_nodesets: Vec<(String, f64)>,
 }
 
 impl Instance {
@@ -82,6 +85,9 @@ impl Instance {
             for (position, node) in self.nodesets.iter().enumerate() {
                 let _ = writeln!(out, ".nodeset v({})={{{}}}", self.internal(node), self.nodeset_param(position));
             }
+        }
+        for (port, volts) in &self.pin_nodesets {
+            let _ = writeln!(out, ".nodeset v({})={volts}", self.node(port));
         }
     }
 }

@@ -362,12 +362,14 @@ impl CellStates<'_> {
 
 /// Evaluates every `when` of the cell on every reachable state: each combination of its
 /// input pins, and for a flip-flop each stored value that clear and preset allow. A group
-/// without `when` holds in every row, which is right only for a cell without inputs.
+/// without `when` holds in every row, which is right only for a cell without inputs. A bus
+/// holder's pin counts as an input, so the bench holds it with a source where acleak leaves it
+/// to the keeper.
 pub(super) fn cell_states<'a>(liberty: &Path, cell: &'a CellView) -> Result<CellStates<'a>> {
     let inputs: Vec<&str> = cell
         .pins
         .iter()
-        .filter(|pin| pin.direction == "input")
+        .filter(|pin| pin.direction == "input" || pin.is_bus_hold())
         .map(|pin| pin.name.as_str())
         .collect();
     if inputs.len() > MAX_INPUTS {

@@ -29,4 +29,16 @@ END cc_shift
 MACRO cc_loop
   SIZE 1.38 BY 2.72 ;
 END cc_loop
+MACRO cc_keep
+  SIZE 1.84 BY 2.72 ;
+END cc_keep
+MACRO cc_pulldown
+  SIZE 0.92 BY 2.72 ;
+END cc_pulldown
+MACRO cc_pad
+  SIZE 0.92 BY 2.72 ;
+END cc_pad
+MACRO cc_keep_en
+  SIZE 2.3 BY 2.72 ;
+END cc_keep_en
 END LIBRARY

@@ -56,3 +56,30 @@ X3 X mid VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .subckt cc_loop A VGND VPWR Y
 X1 A VGND VPWR Y cc_loop
 .ends
+
+* bus holder: an inverter and a long-channel feedback inverter on SH
+.subckt cc_keep SH VGND VPWR
+X0 net1 SH VGND VGND sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 net1 SH VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X2 SH net1 VGND VGND sky130_fd_pr__nfet_01v8 w=420000u l=1e+06u
+X3 SH net1 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=420000u l=1e+06u
+.ends
+
+* shipped as a bus holder, but only a pull-down on SH, so it cannot hold SH high
+.subckt cc_pulldown SH VGND VPWR
+X0 SH VPWR VGND VGND sky130_fd_pr__nfet_01v8 w=420000u l=1e+06u
+.ends
+
+* an inout pin that is not a bus holder's
+.subckt cc_pad PAD VGND VPWR
+X0 PAD VGND VGND VGND sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+
+* a bus holder's pin beside an input
+.subckt cc_keep_en EN SH VGND VPWR
+X0 net1 SH VGND VGND sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 net1 SH VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X2 SH net1 mid VGND sky130_fd_pr__nfet_01v8 w=420000u l=1e+06u
+X3 mid EN VGND VGND sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X4 SH net1 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=420000u l=1e+06u
+.ends

@@ -81,4 +81,29 @@ library (cells_tt_025C_1v80) {
     pin ("A") { direction : "input"; capacitance : 0.002; }
     pin ("Y") { direction : "output"; function : "(!A)"; }
   }
+  cell ("cc_keep") {
+    area : 5.0048;
+    pg_pin ("VGND") { pg_type : "primary_ground"; voltage_name : "VGND"; }
+    pg_pin ("VPWR") { pg_type : "primary_power"; voltage_name : "VPWR"; }
+    pin ("SH") { direction : "inout"; driver_type : "bus_hold"; capacitance : 0.002; }
+  }
+  cell ("cc_pulldown") {
+    area : 2.5024;
+    pg_pin ("VGND") { pg_type : "primary_ground"; voltage_name : "VGND"; }
+    pg_pin ("VPWR") { pg_type : "primary_power"; voltage_name : "VPWR"; }
+    pin ("SH") { direction : "inout"; driver_type : "bus_hold"; capacitance : 0.002; }
+  }
+  cell ("cc_pad") {
+    area : 2.5024;
+    pg_pin ("VGND") { pg_type : "primary_ground"; voltage_name : "VGND"; }
+    pg_pin ("VPWR") { pg_type : "primary_power"; voltage_name : "VPWR"; }
+    pin ("PAD") { direction : "inout"; capacitance : 0.002; }
+  }
+  cell ("cc_keep_en") {
+    area : 6.256;
+    pg_pin ("VGND") { pg_type : "primary_ground"; voltage_name : "VGND"; }
+    pg_pin ("VPWR") { pg_type : "primary_power"; voltage_name : "VPWR"; }
+    pin ("EN") { direction : "input"; capacitance : 0.002; }
+    pin ("SH") { direction : "inout"; driver_type : "bus_hold"; capacitance : 0.002; }
+  }
 }
