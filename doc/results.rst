@@ -85,7 +85,7 @@ The runs below took every cell of the shipped library at the corner that has no 
      - 10 min 30 s
      - 38 MB
 
-Every cell that was not written is named below with its reason, and each stands on ``signoff/pending``.
+Every cell that was not written is named below with its reason, and each stands on ``signoff/pending`` except sighold, which is written since (Bus holder, below).
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ Every cell that was not written is named below with its reason, and each stands 
    * - sky130hd lpflow_lsbuf_lh_hl_isowell_tap_1, 2 and 4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1, 2 and 4
      - Refused as multi-supply (LOWLVPWR or a second VPWR domain).
    * - sg13g2 sighold
-     - Refused: pin SH is ``inout``.
+     - Refused in that run: pin SH is ``inout``. Bus holders are characterised since ``a8354c3``.
    * - sg13g2 antennanp
      - Failed: its two states converge, but its first capacitance transient stops with "Timestep too small" at the internal node of its diode during the falling ramp.
 
@@ -340,6 +340,95 @@ Each state of a flip-flop costs a write transient, a ``reset`` and the ``.op`` l
      - 0.34 to 0.52 s
 
 The states bench runs two batch decks per stored state (the write transient and the ``.op`` with its ``.nodeset`` lines), and most of its sky130 time is the model load of each deck. Its figures come from ``acleak verify states`` on ``tests/cases/verify/sky130_dfrtp_1.lib`` and ``sg13g2_dfrbpq_1.lib`` with ``-j 1``, run twice. A cold ``.op`` without the ``.nodeset`` lines lands on the opposite stored value in 4 of the 12 states on each kit, so every state is written first.
+
+Bus holder
+----------
+
+sg13g2_sighold was characterised alone at each sample corner on commit ``a8354c3``, and the written library was checked with the states bench, which holds SH with a source where acleak leaves it to the keeper::
+
+    ./target/release/acleak characterise --kit sg13g2 --corner CORNER --cell sighold -j 1
+    ./target/release/acleak verify states --kit sg13g2 --corner CORNER -j 1
+
+Both states of every corner were accepted on the first gmin rung. The written value has SH left to the keeper, and the held copy is the one whose source holds SH at the state's rail. The error is that of the shipped value against the written one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - State
+     - Written
+     - SH held
+     - Bench ratio
+     - Shipped
+     - Error
+   * - typ_1p20V_25C
+     - ``!SH``
+     - 178.481 pW
+     - 178.481 pW
+     - 0.0000
+     - 184.238 pW
+     - 3.2 %
+   * - typ_1p20V_25C
+     - ``SH``
+     - 133.146 pW
+     - 133.145 pW
+     - 0.0002
+     - 138.903 pW
+     - 4.3 %
+   * - slow_1p08V_125C
+     - ``!SH``
+     - 135.800 pW
+     - 135.799 pW
+     - 0.0001
+     - 140.385 pW
+     - 3.4 %
+   * - slow_1p08V_125C
+     - ``SH``
+     - 998.721 pW
+     - 998.649 pW
+     - 0.0014
+     - 1003.38 pW
+     - 0.5 %
+   * - fast_1p65V_m40C
+     - ``!SH``
+     - 2878.47 pW
+     - 2878.49 pW
+     - 0.0001
+     - 2889.35 pW
+     - 0.4 %
+   * - fast_1p65V_m40C
+     - ``SH``
+     - 386.983 pW
+     - 386.983 pW
+     - 0.0000
+     - 397.867 pW
+     - 2.8 %
+
+The largest gap between SH left to the keeper and SH held is 7.2e-5 of P (slow_1p08V_125C ``SH``), against the 1 % that a state must meet. The capacitance of SH is that of a 100 ps edge driven against the keeper (method, Bus holders):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise
+     - Fall
+     - Written
+     - Shipped
+   * - typ_1p20V_25C
+     - 7.294 fF
+     - 4.852 fF
+     - 7.294 fF
+     - 18.19 fF
+   * - slow_1p08V_125C
+     - 6.112 fF
+     - 4.454 fF
+     - 6.112 fF
+     - 11.49 fF
+   * - fast_1p65V_m40C
+     - 8.444 fF
+     - 5.336 fF
+     - 8.444 fF
+     - 29.17 fF
 
 Sign-off
 --------
