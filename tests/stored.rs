@@ -3,7 +3,9 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::sync::{Mutex, MutexGuard};
 
+use acleak::characterise::capacitance::{self, Measurement};
 use acleak::characterise::job::CellJob;
+use acleak::characterise::results::StateResult;
 use acleak::characterise::run::{self, prepare};
 use acleak::characterise::stored::{self, StoredCell, StoredState};
 use acleak::characterise::sweep::{self, LADDER};
@@ -12,7 +14,7 @@ use acleak::kit::Kit;
 use acleak::liberty::parse::parse_str;
 use acleak::liberty::view::Library;
 use acleak::liberty::write;
-use acleak::spice::deck::Instance;
+use acleak::spice::deck::{self, Instance};
 use acleak::spice::session::Session;
 
 fn root() -> PathBuf {
@@ -78,6 +80,31 @@ fn sg13g2_dfrbpq_1_at_typical() {
     characterise("sg13g2", "typ_1p20V_25C", "dfrbpq_1");
 }
 
+#[test]
+fn sky130_dfxtp_1_without_a_clear() {
+    let kit = Kit::by_name(&root(), "sky130hd").unwrap();
+    let prepared = prepare(&root(), &kit, "tt_025C_1v80", &["dfxtp_1".to_string()]).unwrap();
+    let scratch = tempfile::tempdir().unwrap();
+    let mut base = prepared.base;
+    base.run_dir = scratch.path().to_path_buf();
+    let merged = run::run_groups(Path::new(env!("CARGO_BIN_EXE_acleak")), &base, prepared.cells, 1).unwrap();
+    assert!(merged.failures.is_empty(), "{:?}", merged.failures);
+    let result = &merged.cells[0];
+
+    // every level of CLK and D with either value, none out of reach
+    assert_eq!(result.states.len(), 8);
+    assert!(result.stored.as_ref().unwrap().unreachable.is_empty());
+
+    // CLK ramps where D already sits in Q, D under either clock level and value
+    let sides = |pin: &str| -> Vec<String> {
+        let capacitance = result.capacitance.iter().find(|c| c.pin == pin).unwrap();
+        assert!(capacitance.capacitance > 0.0 && capacitance.static_output, "{pin}: {capacitance:?}");
+        capacitance.sides.iter().map(|s| s.side.clone()).collect()
+    };
+    assert_eq!(sides("CLK"), ["!D&!Q", "D&Q"]);
+    assert_eq!(sides("D"), ["!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q"]);
+}
+
 // One flip-flop in this process's own session
 
 struct Bench {
@@ -87,8 +114,12 @@ struct Bench {
 }
 
 fn bench(with_nodesets: bool, edit: impl Fn(Vec<String>) -> Vec<String>) -> Bench {
+    bench_of("dfrtp_1", with_nodesets, edit)
+}
+
+fn bench_of(cell: &str, with_nodesets: bool, edit: impl Fn(Vec<String>) -> Vec<String>) -> Bench {
     let kit = Kit::by_name(&root(), "sky130hd").unwrap();
-    let prepared = prepare(&root(), &kit, "tt_025C_1v80", &["dfrtp_1".to_string()]).unwrap();
+    let prepared = prepare(&root(), &kit, "tt_025C_1v80", &[cell.to_string()]).unwrap();
     let job = prepared.cells[0].clone();
     let (mut instance, _) = worker::instance(0, &job);
     if !with_nodesets {
@@ -255,4 +286,70 @@ fn nodeset_parameter_missing_from_the_session_fails() {
     let written = written(&mut bench, &cell, &state);
     let error = stored::hold(&mut bench.session, &[(&cell, &state, &written)]).unwrap_err();
     assert!(error.contains("sky130_fd_sc_hd__dfrtp_1: nodeset parameter c0_node3 was not set"), "{error}");
+}
+
+// Capacitance runs of a flop without a clear, one at a time in this session
+
+fn ramp(bench: &mut Bench, written: &[StateResult], step: &Measurement) -> Result<(), String> {
+    let (job, instance) = (bench.job.clone(), bench.instance.clone());
+    let stored_job = job.stored.as_ref().unwrap();
+    if stored::open_run(&mut bench.session, &job, stored_job, &instance, written, step)? {
+        stored::reset(&mut bench.session)?;
+    }
+    for pin in &job.inputs {
+        let wave = if pin == &step.pin {
+            capacitance::ramp_pwl(job.vdd)
+        } else {
+            capacitance::flat_pwl(if step.side[pin] { job.vdd } else { 0.0 })
+        };
+        bench.session.command(&format!("alter @{}[pwl] = {wave}", instance.source(pin))).unwrap();
+    }
+    bench.session.command("destroy all").unwrap();
+    bench.session.command(&format!("option {}", deck::options(LADDER[0]))).unwrap();
+    sweep::transient(&mut bench.session, &capacitance::tran())?;
+    let time = bench.session.vector("time").map_err(|e| e.to_string())?;
+    stored::kept(&bench.session, &job, stored_job, &instance, step, &time)
+}
+
+#[test]
+fn flop_without_clear_keeps_q_only_on_its_planned_sides() {
+    let _lock = engine();
+    let mut bench = bench_of("dfxtp_1", true, |lines| lines);
+    let (job, instance) = (bench.job.clone(), bench.instance.clone());
+    let stored_job = job.stored.clone().unwrap();
+    let mut cells = [StoredCell::new(&job, &stored_job, &instance).unwrap()];
+    stored::sweep(&mut bench.session, &mut cells, 0).unwrap();
+    assert_eq!(cells[0].failed, None);
+    let written = cells[0].results.clone();
+
+    // every planned side, from either value of Q
+    let plan = stored_job.plan(&job.inputs).unwrap();
+    assert_eq!(plan.len(), 6);
+    for step in &plan {
+        ramp(&mut bench, &written, step).unwrap_or_else(|reason| panic!("{reason}"));
+    }
+
+    // with D high the rising edge loads Q, so that side is not in the plan and fails when run
+    let levels = |clk: bool, d: bool| -> BTreeMap<String, bool> { [("CLK".to_string(), clk), ("D".to_string(), d)].into() };
+    let loads = Measurement {
+        held: Some(("Q".into(), false)),
+        start: Some(stored_job.index(&job.inputs, &levels(false, true), false).unwrap()),
+        ..Measurement::logic("CLK", [("D".to_string(), true)].into(), true)
+    };
+    assert!(!plan.iter().any(|m| m.pin == "CLK" && m.side_when() == "D&!Q"));
+    let error = ramp(&mut bench, &written, &loads).unwrap_err();
+    assert!(error.starts_with("pin CLK side D&!Q: output Q at ") && error.contains("stored value moved"), "{error}");
+
+    // a run opened from the other value fails at its first point
+    let opposite = Measurement {
+        start: Some(stored_job.index(&job.inputs, &levels(false, false), true).unwrap()),
+        ..plan.iter().find(|m| m.pin == "CLK" && m.side_when() == "!D&!Q").unwrap().clone()
+    };
+    let error = ramp(&mut bench, &written, &opposite).unwrap_err();
+    assert!(error.starts_with("pin CLK side !D&!Q: output Q at ") && error.contains("at 0.000 ns"), "{error}");
+
+    // a start that was never written fails before the run
+    let unwritten: Vec<StateResult> = written.iter().filter(|s| Some(s.index) != plan[0].start).cloned().collect();
+    let error = ramp(&mut bench, &unwritten, &plan[0]).unwrap_err();
+    assert!(error.contains("was not written"), "{error}");
 }

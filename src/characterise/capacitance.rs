@@ -19,6 +19,25 @@ pub struct Measurement {
     pub pin: String,
     pub side: BTreeMap<String, bool>,
     pub static_output: bool,
+    /// output of a flip-flop that must hold this value through the run
+    pub held: Option<(String, bool)>,
+    /// stored state whose written nets open the run
+    pub start: Option<usize>,
+}
+
+impl Measurement {
+    pub fn logic(pin: &str, side: BTreeMap<String, bool>, static_output: bool) -> Measurement {
+        Measurement { pin: pin.to_string(), side, static_output, held: None, start: None }
+    }
+
+    /// Side state as a `when`, with the held output last (`!D&!Q`).
+    pub fn side_when(&self) -> String {
+        let mut terms: Vec<String> = self.side.iter().map(|(n, v)| if *v { n.clone() } else { format!("!{n}") }).collect();
+        if let Some((output, high)) = &self.held {
+            terms.push(if *high { output.clone() } else { format!("!{output}") });
+        }
+        terms.join("&")
+    }
 }
 
 /// Side states of every input that keep all outputs static; where none does, every side state.
@@ -59,7 +78,7 @@ pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
         let any_static = sides.iter().any(|(_, still)| *still);
         for (side, still) in sides {
             if still || !any_static {
-                plan.push(Measurement { pin: pin.clone(), side, static_output: still });
+                plan.push(Measurement::logic(pin, side, still));
             }
         }
     }
@@ -72,6 +91,10 @@ pub fn schedule(counts: &[usize]) -> Vec<Vec<(usize, usize)>> {
     (0..transients)
         .map(|run| counts.iter().enumerate().filter(|(_, count)| run < **count).map(|(cell, _)| (cell, run)).collect())
         .collect()
+}
+
+pub fn tran() -> String {
+    format!("tran {:e} {:e} 0 {:e}", RAMP / 50.0, STOP, RAMP / 5.0)
 }
 
 pub fn ramp_pwl(vdd: f64) -> String {
@@ -131,7 +154,7 @@ pub fn summarise(pin: &str, measured: Vec<(Measurement, f64, f64)>) -> Result<Pi
     let sides = measured
         .into_iter()
         .map(|(m, rise, fall)| SideCapacitance {
-            side: m.side.iter().map(|(n, v)| if *v { n.clone() } else { format!("!{n}") }).collect::<Vec<_>>().join("&"),
+            side: m.side_when(),
             rise,
             fall,
         })
@@ -228,7 +251,7 @@ mod tests {
 
     #[test]
     fn larger_mean_wins_in_either_order() {
-        let m = |pin: &str| Measurement { pin: pin.into(), side: BTreeMap::new(), static_output: true };
+        let m = |pin: &str| Measurement::logic(pin, BTreeMap::new(), true);
         let a = summarise("A", vec![(m("A"), 2e-15, 1e-15), (m("A"), 2e-15, 1e-15)]).unwrap();
         assert_eq!(a.capacitance, 2e-15);
         let b = summarise("A", vec![(m("A"), 1e-15, 2e-15), (m("A"), 1e-15, 2e-15)]).unwrap();

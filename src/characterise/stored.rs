@@ -245,9 +245,24 @@ impl StoredJob {
         Ok(waves)
     }
 
+    /// Index of the stored state with these input levels and this value.
+    pub fn index(&self, inputs: &[String], levels: &BTreeMap<String, bool>, value: bool) -> Result<usize, String> {
+        let mut index = (value as usize) << inputs.len();
+        for (bit, pin) in inputs.iter().enumerate() {
+            let high = levels.get(pin).copied().ok_or_else(|| format!("no level for input {pin}"))?;
+            index |= (high as usize) << bit;
+        }
+        Ok(index)
+    }
+
     /// Side states for input capacitance that hold the stored value through both edges of the pin.
-    /// The ramp starts low, so the side must force the value at that level.
+    /// A flop with a clear or preset is measured where those force Q, starting at the ramp's low
+    /// level. A flop without either is measured from a written state of each value, where nothing
+    /// the ramp does can load the other one.
     pub fn plan(&self, inputs: &[String]) -> Result<Vec<Measurement>, String> {
+        if self.ff.clear.is_none() && self.ff.preset.is_none() {
+            return self.unforced_plan(inputs);
+        }
         let (clock, rising) = self.clock(inputs)?;
         let next = self.ff.next_state.as_deref().map(parse_expr).transpose().map_err(|e| format!("next_state: {e}"))?;
         let mut plan = Vec::new();
@@ -265,25 +280,13 @@ impl StoredJob {
                 let still = match self.forced(&at(true))? {
                     Some(value) => value == held,
                     None if pin == &clock && rising => match &next {
-                        Some(next) => {
-                            let levels = at(true);
-                            let (stored, inverted) = &self.ff.outputs;
-                            next.eval(&|name: &str| {
-                                if name == stored {
-                                    Some(held)
-                                } else if name == inverted {
-                                    Some(!held)
-                                } else {
-                                    levels.get(name).copied()
-                                }
-                            })? == held
-                        }
+                        Some(next) => self.captures(next, &at(true), held)? == held,
                         None => false,
                     },
                     None => true,
                 };
                 if still {
-                    plan.push(Measurement { pin: pin.clone(), side, static_output: true });
+                    plan.push(Measurement { held: Some((self.output.clone(), held)), ..Measurement::logic(pin, side, true) });
                 }
             }
             if !plan.iter().any(|m| &m.pin == pin) {
@@ -292,6 +295,111 @@ impl StoredJob {
         }
         Ok(plan)
     }
+
+    fn unforced_plan(&self, inputs: &[String]) -> Result<Vec<Measurement>, String> {
+        let (clock, _) = self.clock(inputs)?;
+        let next = parse_expr(self.ff.next_state.as_deref().ok_or("ff group has no next_state")?).map_err(|e| format!("next_state: {e}"))?;
+        let mut plan = Vec::new();
+        for pin in inputs {
+            let others: Vec<&String> = inputs.iter().filter(|p| *p != pin).collect();
+            for index in 0..1usize << others.len() {
+                let side: BTreeMap<String, bool> =
+                    others.iter().enumerate().map(|(bit, name)| ((*name).clone(), index >> bit & 1 == 1)).collect();
+                let at = |level: bool| {
+                    let mut levels = side.clone();
+                    levels.insert(pin.clone(), level);
+                    levels
+                };
+                for value in [false, true] {
+                    // any other pin ramps with the clock still, so no edge captures anything
+                    let still = pin != &clock
+                        || (self.captures(&next, &at(false), value)? == value && self.captures(&next, &at(true), value)? == value);
+                    if still {
+                        plan.push(Measurement {
+                            held: Some((self.output.clone(), value)),
+                            start: Some(self.index(inputs, &at(false), value)?),
+                            ..Measurement::logic(pin, side.clone(), true)
+                        });
+                    }
+                }
+            }
+            if !plan.iter().any(|m| &m.pin == pin) {
+                return Err(format!("pin {pin}: no side state holds the stored value while it ramps"));
+            }
+        }
+        Ok(plan)
+    }
+
+    /// The value an active edge loads at these levels while the flop holds `held`.
+    fn captures(&self, next: &Expr, levels: &BTreeMap<String, bool>, held: bool) -> Result<bool, String> {
+        let (stored, inverted) = &self.ff.outputs;
+        next.eval(&|name: &str| {
+            if name == stored {
+                Some(held)
+            } else if name == inverted {
+                Some(!held)
+            } else {
+                levels.get(name).copied()
+            }
+        })
+    }
+}
+
+/// Set the parameters of the written state that opens a capacitance run, if the step names one.
+/// The deck takes them at the next `reset`, which the caller issues once for every cell.
+pub fn open_run(
+    session: &mut Session,
+    job: &CellJob,
+    stored: &StoredJob,
+    instance: &Instance,
+    written: &[StateResult],
+    step: &Measurement,
+) -> Result<bool, String> {
+    let Some(index) = step.start else { return Ok(false) };
+    let state = written
+        .iter()
+        .find(|s| s.index == index)
+        .ok_or_else(|| format!("pin {} side {}: stored state {index} was not written", step.pin, step.side_when()))?;
+    let params = state_params(instance, stored, &state.inputs, &state.nodes, job.vdd, &state.when)?;
+    alter_params(session, &job.name, &params)?;
+    Ok(true)
+}
+
+/// Outputs of a flop through the capacitance run just finished, checked against its held value.
+pub fn kept(session: &Session, job: &CellJob, stored: &StoredJob, instance: &Instance, step: &Measurement, time: &[f64]) -> Result<(), String> {
+    let Some((_, value)) = &step.held else { return Ok(()) };
+    let outputs = stored.output_levels(*value);
+    let mut traces = BTreeMap::new();
+    for (pin, _) in &outputs {
+        if let Ok(trace) = session.vector(&instance.node(pin)) {
+            traces.insert(pin.clone(), trace);
+        }
+    }
+    check_run(step, &outputs, time, &traces, job.vdd)
+}
+
+/// Why a capacitance run did not keep the flop at its value, if it did not: any point where an
+/// output left the rail of the held value, from the run's initial point to its end.
+pub fn check_run(
+    measurement: &Measurement,
+    outputs: &[(String, bool)],
+    time: &[f64],
+    traces: &BTreeMap<String, Vec<f64>>,
+    vdd: f64,
+) -> Result<(), String> {
+    let name = format!("pin {} side {}", measurement.pin, measurement.side_when());
+    for (pin, high) in outputs {
+        let trace = traces.get(pin).ok_or_else(|| format!("{name}: output {pin} was not read"))?;
+        if trace.is_empty() || trace.len() != time.len() {
+            return Err(format!("{name}: output {pin} has {} points against {} times", trace.len(), time.len()));
+        }
+        for (voltage, at) in trace.iter().zip(time) {
+            if let Some(problem) = sweep::rail_error(pin, *high, *voltage, vdd) {
+                return Err(format!("{name}: {problem} at {:.3} ns, so the stored value moved", at * 1e9));
+            }
+        }
+    }
+    Ok(())
 }
 
 /// Why a settled point is not the written state, if it is not: an output off its rail, or an
@@ -453,24 +561,46 @@ pub fn write(session: &mut Session, cells: &[(&StoredCell, &StoredState)]) -> Re
     Ok(written)
 }
 
+/// Input levels and written nets of one instance as deck parameters.
+pub fn state_params(
+    instance: &Instance,
+    stored: &StoredJob,
+    inputs: &BTreeMap<String, bool>,
+    written: &Nodes,
+    vdd: f64,
+    when: &str,
+) -> Result<Vec<(String, f64)>, String> {
+    let mut params: Vec<(String, f64)> = inputs.iter().map(|(pin, high)| (instance.param(pin), if *high { vdd } else { 0.0 })).collect();
+    for (position, node) in stored.nodes.iter().enumerate() {
+        let value = written.get(node).ok_or_else(|| format!("state {when}: no written value of node {node}"))?;
+        params.push((instance.nodeset_param(position), *value));
+    }
+    Ok(params)
+}
+
+/// `alterparam` each parameter of a cell; the deck takes them at the next `reset`.
+pub fn alter_params(session: &mut Session, cell: &str, params: &[(String, f64)]) -> Result<(), String> {
+    for (name, value) in params {
+        let lines = run(session, &format!("alterparam {name}={value:e}"))?;
+        let errors = error_lines(&lines);
+        if !errors.is_empty() {
+            return Err(format!("{cell}: nodeset parameter {name} was not set: {}", errors.join(" | ")));
+        }
+    }
+    Ok(())
+}
+
 /// Set the input levels and the written nets as parameters, then `reset` so the deck takes them.
 /// Options set by command do not survive the `reset`; every `.op` below issues them again.
 pub fn hold(session: &mut Session, cells: &[(&StoredCell, &StoredState, &BTreeMap<String, f64>)]) -> Result<(), String> {
     for (cell, state, written) in cells {
-        let mut params: Vec<(String, f64)> =
-            state.inputs.iter().map(|(pin, high)| (cell.instance.param(pin), if *high { cell.job.vdd } else { 0.0 })).collect();
-        for (position, node) in cell.stored.nodes.iter().enumerate() {
-            let value = written.get(node).ok_or_else(|| format!("state {}: no written value of node {node}", state.when))?;
-            params.push((cell.instance.nodeset_param(position), *value));
-        }
-        for (name, value) in params {
-            let lines = run(session, &format!("alterparam {name}={value:e}"))?;
-            let errors = error_lines(&lines);
-            if !errors.is_empty() {
-                return Err(format!("{}: nodeset parameter {name} was not set: {}", cell.job.name, errors.join(" | ")));
-            }
-        }
+        let params = state_params(cell.instance, cell.stored, &state.inputs, written, cell.job.vdd, &state.when)?;
+        alter_params(session, &cell.job.name, &params)?;
     }
+    reset(session)
+}
+
+pub fn reset(session: &mut Session) -> Result<(), String> {
     let lines = run(session, "reset")?;
     let errors = error_lines(&lines);
     if !errors.is_empty() {
@@ -706,8 +836,104 @@ mod tests {
         assert_eq!((sides("CLK"), sides("D"), sides("RESET_B")), (2, 2, 4));
         assert!(plan.iter().filter(|m| m.pin != "RESET_B").all(|m| !m.side["RESET_B"]));
 
-        let error = flop(None, None).plan(&inputs()).unwrap_err();
-        assert!(error.contains("pin CLK"), "{error}");
+        assert!(plan.iter().all(|m| m.held == Some(("Q".into(), false)) && m.start.is_none()));
+    }
+
+    fn plain(next_state: Option<&str>, inputs: &[&str]) -> (StoredJob, Vec<String>) {
+        let mut job = flop(None, None);
+        job.ff.next_state = next_state.map(String::from);
+        job.order = inputs.iter().chain(&["Q"]).map(|s| s.to_string()).collect();
+        (job, inputs.iter().map(|s| s.to_string()).collect())
+    }
+
+    fn sides(plan: &[Measurement], pin: &str) -> Vec<String> {
+        plan.iter().filter(|m| m.pin == pin).map(Measurement::side_when).collect()
+    }
+
+    #[test]
+    fn flop_without_clear_starts_from_a_written_state_of_each_value() {
+        let (job, inputs) = plain(Some("D"), &["CLK", "D"]);
+        let plan = job.plan(&inputs).unwrap();
+
+        // the clock edge loads D, so D must already be in Q; D ramps under either clock level
+        assert_eq!(sides(&plan, "CLK"), ["!D&!Q", "D&Q"]);
+        assert_eq!(sides(&plan, "D"), ["!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q"]);
+
+        // each run opens at the state with the ramped pin low, the side's levels and the held value
+        let (states, unreachable) = job.states(&inputs).unwrap();
+        assert!(unreachable.is_empty());
+        for m in &plan {
+            let state = states.iter().find(|s| Some(s.index) == m.start).unwrap();
+            let (_, value) = m.held.clone().unwrap();
+            assert_eq!(state.value, value, "{}", m.side_when());
+            assert!(!state.inputs[&m.pin]);
+            assert!(m.side.iter().all(|(pin, level)| state.inputs[pin] == *level), "{} against {}", m.side_when(), state.when);
+        }
+    }
+
+    #[test]
+    fn a_side_where_the_clock_would_move_q_is_refused() {
+        let (job, inputs) = plain(Some("D"), &["CLK", "D"]);
+        let clock = sides(&job.plan(&inputs).unwrap(), "CLK");
+        assert!(!clock.contains(&"D&!Q".to_string()) && !clock.contains(&"!D&Q".to_string()), "{clock:?}");
+
+        // an enable flop keeps Q on every edge with DE low, and loads D with DE high
+        let (job, inputs) = plain(Some("(D&DE) | (IQ&!DE)"), &["CLK", "D", "DE"]);
+        assert_eq!(sides(&job.plan(&inputs).unwrap(), "CLK"), ["!D&!DE&!Q", "!D&!DE&Q", "D&!DE&!Q", "D&!DE&Q", "!D&DE&!Q", "D&DE&Q"]);
+
+        // scan with enable, as sky130 sedfxtp: 20 clock sides, 32 for each other pin
+        let (job, inputs) = plain(Some("(D&DE&!SCE) | (IQ&!DE&!SCE) | (SCD&SCE)"), &["CLK", "D", "DE", "SCD", "SCE"]);
+        let plan = job.plan(&inputs).unwrap();
+        let counts: Vec<usize> = inputs.iter().map(|pin| sides(&plan, pin).len()).collect();
+        assert_eq!(counts, [20, 32, 32, 32, 32]);
+
+        // a toggle keeps nothing through an edge
+        let (job, inputs) = plain(Some("!IQ"), &["CLK"]);
+        let error = job.plan(&inputs).unwrap_err();
+        assert_eq!(error, "pin CLK: no side state holds the stored value while it ramps");
+    }
+
+    #[test]
+    fn missing_or_garbled_next_state_fails_the_plan() {
+        let (job, inputs) = plain(None, &["CLK", "D"]);
+        assert_eq!(job.plan(&inputs).unwrap_err(), "ff group has no next_state");
+        let (job, inputs) = plain(Some("D&("), &["CLK", "D"]);
+        assert!(job.plan(&inputs).unwrap_err().starts_with("next_state: "));
+        let (job, inputs) = plain(Some("D&E"), &["CLK", "D"]);
+        assert!(job.plan(&inputs).unwrap_err().contains('E'));
+        let (mut job, inputs) = plain(Some("D"), &["CLK", "D"]);
+        job.ff.clocked_on = None;
+        assert!(job.plan(&inputs).unwrap_err().contains("no clocked_on"));
+    }
+
+    #[test]
+    fn a_run_keeps_q_only_at_its_rail() {
+        let (mut job, inputs) = plain(Some("D"), &["CLK", "D"]);
+        job.functions.push(("Q_N".into(), "IQ_N".into()));
+        let plan = job.plan(&inputs).unwrap();
+        let step = plan.iter().find(|m| m.pin == "CLK" && m.side_when() == "!D&!Q").unwrap();
+        let outputs = job.output_levels(false);
+        let time = [0.0, 1e-9, 2e-9];
+        let traces = |q: f64, q_n: f64| -> BTreeMap<String, Vec<f64>> {
+            [("Q".to_string(), vec![0.0, q, 0.0]), ("Q_N".to_string(), vec![1.8, q_n, 1.8])].into()
+        };
+
+        // 10 % of 1.8 V on either rail, at any point of the run
+        assert!(check_run(step, &outputs, &time, &traces(0.179, 1.8 - 0.179), 1.8).is_ok());
+        let q = check_run(step, &outputs, &time, &traces(0.181, 1.8), 1.8).unwrap_err();
+        assert!(q.starts_with("pin CLK side !D&!Q: output Q at 0.1810 V") && q.contains("at 1.000 ns"), "{q}");
+        let q_n = check_run(step, &outputs, &time, &traces(0.0, 1.8 - 0.181), 1.8).unwrap_err();
+        assert!(q_n.starts_with("pin CLK side !D&!Q: output Q_N"), "{q_n}");
+
+        // a trace that is missing, empty or off the time axis fails
+        let mut missing = traces(0.0, 1.8);
+        missing.remove("Q_N");
+        assert!(check_run(step, &outputs, &time, &missing, 1.8).unwrap_err().contains("output Q_N was not read"));
+        let mut short = traces(0.0, 1.8);
+        short.get_mut("Q").unwrap().pop();
+        assert!(check_run(step, &outputs, &time, &short, 1.8).unwrap_err().contains("2 points against 3 times"));
+        let empty: BTreeMap<String, Vec<f64>> = [("Q".to_string(), vec![]), ("Q_N".to_string(), vec![])].into();
+        assert!(check_run(step, &outputs, &[], &empty, 1.8).is_err());
     }
 
     #[test]

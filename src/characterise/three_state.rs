@@ -112,7 +112,7 @@ pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
         for index in 0..states::count(&cell.inputs) {
             let side = states::assignment(&cell.inputs, index);
             if expr.eval(&|name: &str| side.get(name).copied())? {
-                plan.push(Measurement { pin: output.name.clone(), side, static_output: true });
+                plan.push(Measurement::logic(&output.name, side, true));
             }
         }
         if plan.len() == before {
@@ -319,7 +319,7 @@ mod tests {
         let main = Instance { index: 0, cell: cell.name.clone(), ports: cell.ports.clone(), sources: Vec::new(), nodesets: Vec::new() };
         let held = held(&cell, &main, &mut 1).unwrap();
         let mut plan = plan(&cell).unwrap();
-        plan.insert(0, Measurement { pin: "A".into(), side: [("TE_B".to_string(), false)].into(), static_output: false });
+        plan.insert(0, Measurement::logic("A", [("TE_B".to_string(), false)].into(), false));
         let waves = |step: usize| -> BTreeMap<String, String> { held_waves(&cell, &held, &plan, plan.get(step)).into_iter().collect() };
 
         // input run: both copies rest disabled at !A&TE_B

@@ -497,14 +497,30 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
     Ok(())
 }
 
+/// A step's ramped-source current, or why the step cannot be measured.
+type Branch = Result<Vec<f64>, String>;
+
 /// One capacitance transient with the listed (cell, measurement) steps ramped and every other
 /// input of the deck flat; the time points and, for each step, the current of its ramped source.
+/// A flip-flop whose outputs left the held value during the run gets no current.
 fn capacitance_run(
     session: &mut Session,
     live: &[Live],
     plans: &[Vec<Measurement>],
     steps: &[(usize, usize)],
-) -> Result<(Vec<f64>, Vec<Vec<f64>>), String> {
+) -> Result<(Vec<f64>, Vec<Branch>), String> {
+    // written nets of each flop without a clear; the reset drops every alter, so it goes first
+    let mut opened = false;
+    for &(i, k) in steps {
+        let (cell, step) = (&live[i], &plans[i][k]);
+        if let Some(stored) = &cell.job.stored {
+            opened |= stored::open_run(session, cell.job, stored, &cell.instance, &cell.states, step)?;
+        }
+    }
+    if opened {
+        stored::reset(session)?;
+    }
+
     for (i, cell) in live.iter().enumerate() {
         let step = steps.iter().find(|(cell, _)| *cell == i).and_then(|&(_, k)| plans[i].get(k));
         for pin in &cell.job.inputs {
@@ -523,8 +539,7 @@ fn capacitance_run(
     }
     session.command("destroy all").map_err(|e| e.to_string())?;
     session.command(&format!("option {}", deck::options(LADDER[0]))).map_err(|e| e.to_string())?;
-    let tran = format!("tran {:e} {:e} 0 {:e}", capacitance::RAMP / 50.0, capacitance::STOP, capacitance::RAMP / 5.0);
-    let lines = sweep::transient(session, &tran)?;
+    let lines = sweep::transient(session, &capacitance::tran())?;
     if session.is_dead() {
         return Err("ngspice exited during a capacitance run".into());
     }
@@ -537,12 +552,17 @@ fn capacitance_run(
     let mut branches = Vec::with_capacity(steps.len());
     for &(i, k) in steps {
         let cell = &live[i];
-        let pin = &plans[i][k].pin;
+        let step = &plans[i][k];
         let ramped = match &cell.held {
-            Some(held) if held.outputs.contains(pin) => &held.low().instance,
+            Some(held) if held.outputs.contains(&step.pin) => &held.low().instance,
             _ => &cell.instance,
         };
-        branches.push(session.vector(&format!("{}#branch", ramped.source(pin))).map_err(|e| e.to_string())?);
+        let branch = session.vector(&format!("{}#branch", ramped.source(&step.pin))).map_err(|e| e.to_string())?;
+        let kept = match &cell.job.stored {
+            Some(stored) => stored::kept(session, cell.job, stored, &cell.instance, step, &time),
+            None => Ok(()),
+        };
+        branches.push(kept.map(|()| branch));
     }
     Ok((time, branches))
 }
@@ -552,11 +572,18 @@ fn record(
     live: &mut [Live],
     plans: &[Vec<Measurement>],
     steps: &[(usize, usize)],
-    (time, branches): (Vec<f64>, Vec<Vec<f64>>),
+    (time, branches): (Vec<f64>, Vec<Branch>),
     measured: &mut [Vec<(Measurement, f64, f64)>],
 ) {
     for (&(i, k), branch) in steps.iter().zip(branches) {
         let step = &plans[i][k];
+        let branch = match branch {
+            Ok(branch) => branch,
+            Err(reason) => {
+                live[i].failed.get_or_insert(reason);
+                continue;
+            }
+        };
         match capacitance::edge_capacitance(&time, &branch, live[i].job.vdd) {
             Ok((rise, fall)) => measured[i].push((step.clone(), rise, fall)),
             Err(reason) => {
