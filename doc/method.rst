@@ -136,7 +136,35 @@ The transient holds the state's levels for a whole second of simulated time, whi
 
 The ``.nodeset`` lines are checked in the rendered deck before it is loaded, because a missing line lets the ``.op`` run cold without a word from ngspice. An ``alterparam`` that ngspice refuses fails the cell with the parameter named.
 
-Input capacitance of a flip-flop uses side states that hold the stored value through both edges of the ramped pin. The ramp starts low, so the side must force Q at that level. For ``dfrtp_1`` this means RESET_B low while CLK or D ramps (two sides each) and any level of CLK and D while RESET_B ramps with Q held low (four sides).
+Input capacitance of a flip-flop uses side states that hold the stored value through both edges of the ramped pin. A flop's side state includes that value, and the results name it last (``!CLK&!RESET_B&!Q``). Where the flop has a clear or preset, the side must force Q, and because the ramp starts low it must force Q at that level. For ``dfrtp_1`` this means RESET_B low while CLK or D ramps (two sides each) and any level of CLK and D while RESET_B ramps with Q held low (four sides).
+
+A flop without a clear or preset (sky130 dfxtp, dfxbp, edfxtp, edfxbp, sdfx and sedfx) has no pin that forces Q, so we start each run from a written state instead. Before the transient, the instance's ``.nodeset`` and input parameters are set with ``alterparam`` to the accepted state that has the ramped pin low, the side's levels and the held value, and a ``reset`` makes the deck take them. The transient is run without ``uic``, so ngspice solves its initial point with the same ``.nodeset`` lines as an ``.op``, and Q starts at the written value. The sides then follow from the ``next_state`` of the shipped ``ff`` group:
+
+* A pin other than the clock ramps with the clock still, so nothing is captured, and every side is used once with Q low and once with Q high.
+* The clock ramp makes one active edge. Its sides are those where ``next_state``, at the side's levels and with the held value, gives that value back. For ``dfxtp_1`` these are ``!D&!Q`` and ``D&Q``. An enable flop also keeps either value with DE low, and a scan flop with SCE high needs SCD at the held value in place of D.
+
+A flop whose ``next_state`` gives no such side for its clock (a toggle) fails with the pin named, as does a missing or unreadable ``next_state``. The number of runs per pin is
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - CLK
+     - Each other input
+   * - dfxtp, dfxbp
+     - 2
+     - 4 (D)
+   * - edfxtp, edfxbp
+     - 6
+     - 8 (D, DE)
+   * - sdfxtp, sdfxbp
+     - 8
+     - 16 (D, SCD, SCE)
+   * - sedfxtp, sedfxbp
+     - 20
+     - 32 (D, DE, SCD, SCE)
+
+Every capacitance run of a flip-flop, with or without a clear, is checked from its initial point to its end. At every time point each output must be within 10 % of the supply of the rail that the held value gives it (Q and Q_N). A run where an output leaves its rail fails the cell with the pin and side named, and its charge is not used. Opening the ``dfxtp_1`` CLK run for ``!D&!Q`` from the written state with Q high fails at 0 ns, and running CLK with D high from Q low, a side the plan leaves out, fails once the rising edge loads Q high.
 
 Function
 --------

@@ -170,6 +170,8 @@ The goals are 60 s for sky130hd and 15 s for sg13g2, and neither was met on this
 
 ``--all`` adds the 82 flip-flops and three-state cells, and their stored states make the states sweep the larger part. Of the 41 cells not written, 24 are refused as before and 17 are flip-flops without a clear (dfxtp, dfxbp, edfx, sdfx and sedfx), which fail with "pin CLK: no side state holds the stored value while it ramps". The 438 MB worker held mux2 and ebufn cells, whose two held copies the device cap did not count. A three-state cell now counts three times its devices, which was not measured again.
 
+Since the capacitance runs of a flop without a clear start from a written state (method, Stored states), those 17 are written too. ``acleak characterise --kit sky130hd --corner tt_025C_1v80 --all -j 2`` on commit ``0d62d42`` wrote 380 cells and refused the same 24. It took 603 s wall on 2 workers, with 38 s loading, 548 s in states and 616 s in capacitance of worker time, and 273 MB in the largest worker. The load of other jobs was not recorded. The 17 flops alone took 138 s wall with ``-j 2``, and most of their capacitance time goes to the 148 runs of each sedfx cell. Their pin capacitances in the two runs agree within 0.005 %.
+
 From 100 to 322 cells the worker time grows from 410 s to 1211 s, 3.0 times for 3.2 times the cells, so the cost follows the work. The ten cells of the ratio run include a2111o_1, whose 130-odd runs set their time.
 
 ``scripts/compare_sample.py`` compares a fresh ``build/lib`` with the committed samples under ``liberty/``, state by state within 0.1 % and pin by pin within 1 %. After ``./target/release/acleak characterise -j 3`` on commit ``bc30dad`` it finds one state and one pin past those limits. sky130hd inv_1 ``!A`` at ff_n40C_1v95 moves by 0.12 % (25.624 to 25.594 pW), and the next largest state change is 0.095 %. This is the shared convergence of a deck, since the new grouping put inv_1 with other neighbours, and it was not removed in this work. The pin is sg13g2 nor2_1 A (1.0 %), which comes from the shorter capacitance run (method, Pin capacitance). The samples under ``liberty/`` were then written again from that run, because signoff's ``rebuilt`` check failed on nor2_1 A against the old ones.

@@ -260,11 +260,13 @@ impl StoredJob {
     /// level. A flop without either is measured from a written state of each value, where nothing
     /// the ramp does can load the other one.
     pub fn plan(&self, inputs: &[String]) -> Result<Vec<Measurement>, String> {
-        if self.ff.clear.is_none() && self.ff.preset.is_none() {
-            return self.unforced_plan(inputs);
-        }
         let (clock, rising) = self.clock(inputs)?;
-        let next = self.ff.next_state.as_deref().map(parse_expr).transpose().map_err(|e| format!("next_state: {e}"))?;
+        let forcing = self.ff.clear.is_some() || self.ff.preset.is_some();
+        let next = match self.ff.next_state.as_deref() {
+            Some(text) => Some(parse_expr(text).map_err(|e| format!("next_state: {e}"))?),
+            None if forcing => None,
+            None => return Err("ff group has no next_state".into()),
+        };
         let mut plan = Vec::new();
         for pin in inputs {
             let others: Vec<&String> = inputs.iter().filter(|p| *p != pin).collect();
@@ -276,17 +278,25 @@ impl StoredJob {
                     levels.insert(pin.clone(), level);
                     levels
                 };
-                let Some(held) = self.forced(&at(false))? else { continue };
-                let still = match self.forced(&at(true))? {
-                    Some(value) => value == held,
-                    None if pin == &clock && rising => match &next {
-                        Some(next) => self.captures(next, &at(true), held)? == held,
-                        None => false,
-                    },
-                    None => true,
-                };
-                if still {
-                    plan.push(Measurement { held: Some((self.output.clone(), held)), ..Measurement::logic(pin, side, true) });
+                let (low, high) = (at(false), at(true));
+                let edge = pin == &clock;
+                if forcing {
+                    if let Some(held) = self.forced_side(&low, &high, edge && rising, next.as_ref())? {
+                        plan.push(Measurement { held: Some((self.output.clone(), held)), ..Measurement::logic(pin, side, true) });
+                    }
+                    continue;
+                }
+                let next = next.as_ref().ok_or("ff group has no next_state")?;
+                for value in [false, true] {
+                    // any other pin ramps with the clock still, so no edge captures anything
+                    if edge && (self.captures(next, &low, value)? != value || self.captures(next, &high, value)? != value) {
+                        continue;
+                    }
+                    plan.push(Measurement {
+                        held: Some((self.output.clone(), value)),
+                        start: Some(self.index(inputs, &low, value)?),
+                        ..Measurement::logic(pin, side.clone(), true)
+                    });
                 }
             }
             if !plan.iter().any(|m| &m.pin == pin) {
@@ -296,38 +306,24 @@ impl StoredJob {
         Ok(plan)
     }
 
-    fn unforced_plan(&self, inputs: &[String]) -> Result<Vec<Measurement>, String> {
-        let (clock, _) = self.clock(inputs)?;
-        let next = parse_expr(self.ff.next_state.as_deref().ok_or("ff group has no next_state")?).map_err(|e| format!("next_state: {e}"))?;
-        let mut plan = Vec::new();
-        for pin in inputs {
-            let others: Vec<&String> = inputs.iter().filter(|p| *p != pin).collect();
-            for index in 0..1usize << others.len() {
-                let side: BTreeMap<String, bool> =
-                    others.iter().enumerate().map(|(bit, name)| ((*name).clone(), index >> bit & 1 == 1)).collect();
-                let at = |level: bool| {
-                    let mut levels = side.clone();
-                    levels.insert(pin.clone(), level);
-                    levels
-                };
-                for value in [false, true] {
-                    // any other pin ramps with the clock still, so no edge captures anything
-                    let still = pin != &clock
-                        || (self.captures(&next, &at(false), value)? == value && self.captures(&next, &at(true), value)? == value);
-                    if still {
-                        plan.push(Measurement {
-                            held: Some((self.output.clone(), value)),
-                            start: Some(self.index(inputs, &at(false), value)?),
-                            ..Measurement::logic(pin, side.clone(), true)
-                        });
-                    }
-                }
-            }
-            if !plan.iter().any(|m| &m.pin == pin) {
-                return Err(format!("pin {pin}: no side state holds the stored value while it ramps"));
-            }
-        }
-        Ok(plan)
+    /// The value that clear or preset hold through a ramp from `low` to `high` levels, if they do.
+    fn forced_side(
+        &self,
+        low: &BTreeMap<String, bool>,
+        high: &BTreeMap<String, bool>,
+        rising_clock: bool,
+        next: Option<&Expr>,
+    ) -> Result<Option<bool>, String> {
+        let Some(held) = self.forced(low)? else { return Ok(None) };
+        let still = match self.forced(high)? {
+            Some(value) => value == held,
+            None if rising_clock => match next {
+                Some(next) => self.captures(next, high, held)? == held,
+                None => false,
+            },
+            None => true,
+        };
+        Ok(still.then_some(held))
     }
 
     /// The value an active edge loads at these levels while the flop holds `held`.
