@@ -75,7 +75,7 @@ pub fn check(pin: &str, high: bool, point: &CellPoint, held: &[HeldState], vdd: 
 /// The pin's capacitance run: the copy held at 0 V ramps it, so its source has to overpower
 /// the keeper on both edges.
 pub fn plan(cell: &CellJob) -> Vec<Measurement> {
-    cell.bus_hold.iter().map(|pin| Measurement { pin: pin.clone(), side: BTreeMap::new(), static_output: true }).collect()
+    cell.bus_hold.iter().map(|pin| Measurement::logic(pin, BTreeMap::new(), true)).collect()
 }
 
 #[cfg(test)]
