@@ -21,7 +21,9 @@ struct Group {
     watts: f64,
 }
 
-// The shipped cell's groups and output functions, parsed once per cell
+// The shipped cell's groups and output functions, parsed once per cell. The audit matches
+// shipped groups with a reader of its own (liberty::cover), and this one is kept apart so that
+// a fault in either shows as two medians that disagree.
 pub(super) struct ShippedCell {
     file: String,
     groups: Vec<Group>,
