@@ -119,6 +119,101 @@ Each input is driven through a rise at 0.2 ns and a fall at 1.7 ns, each 100 ps 
 
 The run is 3.2 ns long. Until the scaling work it was 11 ns, with 4.4 ns after each edge, and capacitance took most of a whole-kit run. Most of the charge has arrived by the end of the edge. What follows is a slow tail from nets between two off devices, which move only by leakage, and from the pin's own DC current. A longer window adds more of that tail, and neither window reaches a settled value. We keep 1.3 ns after each edge. On the sample, with ``-j 3``, every pin capacitance is within 1 % of the 11 ns value except sg13g2 nor2_1 A at typ_1p20V_25C, which drops by 1.0 % (2.7987 to 2.7706 fF). Its 11 ns fall edge read 2.7987 fF and its rise 2.7765 fF, while both edges read 2.767 to 2.771 fF in the 3.2 ns run, so the part left out is the tail that made the two edges disagree. The output pin Z of ebufn_2 moves by up to 0.89 % (sg13g2 slow_1p08V_125C), and every other pin by at most 0.54 % (sg13g2 nand2_1 A). With 0.8 ns after each edge, nor2_1 A dropped by 1.1 % and ebufn_2 Z by 1.2 %, and with a maximum step of 50 ps in place of 20 ps the values moved by 0.7 %, so both are kept as they are.
 
+Transients that stall
+~~~~~~~~~~~~~~~~~~~~~
+
+Every transient is stopped after 1000 time points and then fails like one that ngspice aborts. The limit is a count, so a run gives the same answer on a busy machine. One transient simulates every cell of its deck, and a single cell that stops it would fail all the others. When a capacitance run with several cells fails, we therefore repeat it once for each of its cells, with only that cell's pin ramped and the inputs of every other cell low, and a cell fails only when its own repeat fails. The failed cell then runs again in a worker of its own (Workers).
+
+sg13g2 ``antennanp`` fails this way at two of its three corners. Its pin A carries two antenna diodes, ``dantenna`` from VSS to A and ``dpantenna`` from A to VDD. Each is a subcircuit of three level 1 diodes (area, perimeter and corners), each with its own series resistance. The trouble is in the area diode of ``dantenna`` (model ``darea``, 0.6084 µm², 360 kΩ in series). Its card gives a transit time ``tt=7.009e-7`` and a soft breakdown (``bv=11.64 ibv=3.458e-7 nbv=48.9``), which sets the reverse leakage.
+
+ngspice places the breakdown exponential so that it carries ibv at -bv (at level 1, ibv is not scaled by area). With nbv = 48.9 the exponential grows by a factor of e every 1.26 V, and the knee voltage that ngspice derives comes out at -24.6 V at 25 °C. ngspice switches to the breakdown expression once the reverse bias passes both 3 n Vt and the knee. Any reverse bias passes a knee at -24.6 V, so here the breakdown expression covers the whole reverse range and meets the ordinary diode expression at -3 n Vt, where the two do not agree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - 3 n Vt
+     - Reverse current just inside
+     - Reverse current just past
+     - Charge step (tt times the difference)
+   * - -40 °C
+     - 60.82 mV
+     - 6.1e-20 A at 60.7 mV
+     - 2.459e-12 A at 61.0 mV
+     - 1.7 aC
+   * - 25 °C
+     - 77.77 mV
+     - 4.84e-19 A at 77.6 mV
+     - 3.478e-11 A at 77.8 mV
+     - 24.4 aC
+   * - 125 °C
+     - 103.86 mV
+     - 1.9e-14 A at 103.7 mV
+     - 3.785e-10 A at 104.3 mV
+     - 265 aC
+
+At 1.2 V and 25 °C the diode draws 8.497e-11 A from the breakdown expression, which is most of the leakage of state ``A``.
+
+A transient cannot follow a charge that jumps with voltage. To move the junction across -3 n Vt, the whole step must arrive within one time step. If the circuit cannot deliver it in that step, no junction voltage solves the node equation, Newton fails, and ngspice shortens the step, which only makes it worse. At 25 °C the rising edge of A drives the junction with about 1.8 µA as it crosses, so any step longer than 14 ps gets across, and the 20 ps steps do. After the falling edge, though, the junction relaxes towards 0 V through its series resistance alone. It reaches -77.77 mV 0.47 ns after the ramp with 0.216 µA of drive, which needs a step of at least 113 ps. There ngspice cuts its step from 20 ps to below 1 ps and stops at 2.272 ns with "Timestep too small" at the diode's internal node.
+
+The deck ``decks/antennanp_charge_step.sp`` holds the cell alone with the kit's models and gives every figure in this section::
+
+   ngspice -b decks/antennanp_charge_step.sp
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp of A
+     - Maximum step
+     - Other setting
+     - Result
+   * - 100 ps
+     - 20 ps
+     - as characterised
+     - "Timestep too small" at 2.272 ns, junction at -77.83 mV
+   * - 10 ps, 30 ps, 300 ps, 1 ns, 3 ns
+     - 20 ps
+     -
+     - stalled on the rising edge (0.219, 0.229, 0.296, 0.387 and 0.563 ns after 2000 points), junction at -77.771 mV
+   * - 100 ps
+     - 50, 100, 150, 200 ps
+     -
+     - "Timestep too small" at 2.260 to 2.270 ns
+   * - 100 ps
+     - 250, 300, 500 ps
+     -
+     - reaches the end
+   * - 100 ps
+     - 20 ps
+     - ``method=gear``, ``trtol`` 1 or 50, ``chgtol=1e-16``, ``itl4=1000``, ``bypass=0``, ``reltol=1e-3``, or ``reltol=1e-3 abstol=1e-12 gmin=1e-12``
+     - "Timestep too small" at 2.270 to 2.272 ns
+   * - every ramp above
+     - 20 ps
+     - ``tt = 0`` on darea (``altermod``)
+     - reaches the end
+
+With tt = 0 every ramp gets through, so the charge step is the whole cause. A slower or faster ramp only moves the crossing onto the rising edge, and no tolerance setting helps, because the node equation has no solution for a short step. Only a maximum step of 250 ps or more gets through, and only because one step happens to span the crossing. We do not use it. It would apply to every cell, and a maximum step of 50 ps already moved the sample values by 0.7 % (Pin capacitance).
+
+How the cell ends at each corner, characterised alone with ``acleak characterise --kit sg13g2 --corner CORNER --cell antennanp``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step needed after the fall
+     - Outcome
+   * - fast_1p65V_m40C
+     - 10 ps
+     - written, A at 1.527 fF
+   * - typ_1p20V_25C
+     - 113 ps
+     - "Timestep too small" at 2.272 ns in capacitance run 1
+   * - slow_1p08V_125C
+     - 921 ps
+     - stopped after 1000 time points in capacitance run 1
+
+The fast corner is sound as written, because a transient that completes delivers the whole step in its charge wherever the crossing falls. At the other two corners the cell stays failed. The diffusion charge is a sizeable part of the pin's charge there. At 25 °C the rise reads 2.0432 fC (1.703 fF) with the card as given and 1.9838 fC (1.653 fF) with tt = 0, so 2.9 % of it is tt times the breakdown current, and at 125 °C the step alone is 265 aC. The cell can be written at every corner once ngspice joins the two expressions, or once the card's breakdown gives a knee that ngspice places at a positive voltage. The kit's model files are not ours to change.
+
 Stored states
 -------------
 

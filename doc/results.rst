@@ -101,7 +101,7 @@ Every cell that was not written is named below with its reason, and each stands 
    * - sg13g2 sighold
      - Refused: pin SH is ``inout``.
    * - sg13g2 antennanp
-     - Failed: its two states converge, but its first capacitance transient stops with "Timestep too small" at the internal node of its diode during the falling ramp.
+     - Failed: its two states converge, but its first capacitance transient stops with "Timestep too small" at the internal node of its diode after the falling ramp, where the charge of the diode steps by 24.4 aC at -77.77 mV (method, Transients that stall).
 
 Every other cell was written, the 17 large sky130 cells that the source-current sum used to refuse among them. Each decap cell has one state that reads between -2.2e-17 and -3.7e-17 W, which is rounding below the run's resolution of 1 fA times vdd, and is written as simulated. conb_1 and the sg13g2 fill cells read exactly 0 W.
 

@@ -303,9 +303,10 @@ fn refused_cells_leave_the_others_running() {
 
 #[test]
 fn a_cell_that_stops_the_capacitance_transient_fails_alone() {
-    // sg13g2_antennanp's capacitance transient stops with "Timestep too small", or stalls, in every
-    // deck so far (signoff/pending); the two gates measured in the same transient are measured
-    // again alone inside the worker, so only the antenna cell runs again in a worker of its own
+    // sg13g2_antennanp's capacitance transient stops with "Timestep too small" at typ, because the
+    // charge of its darea diode steps at -3 n Vt (Method, Transients that stall); the two gates
+    // measured in the same transient are measured again alone inside the worker, so only the
+    // antenna cell runs again in a worker of its own
     let kit = Kit::by_name(&root(), "sg13g2").unwrap();
     let prepared = prepare(&root(), &kit, "typ_1p20V_25C", &names(&["antennanp", "inv_1", "nand2_1"])).unwrap();
     assert_eq!(prepared.cells.len(), 3);

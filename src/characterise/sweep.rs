@@ -120,9 +120,9 @@ pub fn operating_point(
 
 /// Most time points that a transient may take. Of the capacitance and write transients of every
 /// cell of both kits at their three sample corners, none took more than 251 (`acleak
-/// characterise --all`, doc/method.rst, Transients that stall); a transient still going after
-/// four times that many has stalled on steps near ngspice's least, as sg13g2_antennanp's does
-/// in some decks, and is stopped.
+/// characterise --all`); a transient still going after four times that many has stalled on
+/// steps near ngspice's least, as sg13g2_antennanp's does at slow_1p08V_125C and in some shared
+/// decks, and is stopped (Method, Transients that stall).
 pub const TRANSIENT_POINTS: usize = 1000;
 
 /// Run one transient (`tran ...`), stopped after [`TRANSIENT_POINTS`] time points.
