@@ -1,8 +1,9 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 
+use acleak::characterise::plan::{self, Merge};
 use acleak::characterise::run::{self, Options};
 use acleak::kit::project_root;
 
@@ -13,28 +14,49 @@ struct Cli {
     command: Commands,
 }
 
+#[derive(Args, Clone)]
+struct Selection {
+    /// kit name, a file under kits/ (repeat for several)
+    #[arg(long = "kit")]
+    kits: Vec<String>,
+    /// corner name as the shipped Liberty calls it (default: the kit's sample corners)
+    #[arg(long = "corner")]
+    corners: Vec<String>,
+    /// cell name, short or full (default: the kit's sample cells)
+    #[arg(long = "cell", conflicts_with = "all")]
+    cells: Vec<String>,
+    /// every cell of the shipped library that acleak can characterise
+    #[arg(long)]
+    all: bool,
+    /// with --all, leave out flip-flops and three-state cells
+    #[arg(long, requires = "all")]
+    combinational: bool,
+    /// worker processes, which also size the groups (default: the core count)
+    #[arg(short = 'j', long = "jobs")]
+    jobs: Option<usize>,
+}
+
 #[derive(Subcommand)]
 enum Commands {
     /// Characterise cells of a kit at its corners and write Liberty (default: both kits' sample)
-    Characterise {
-        /// kit name, a file under kits/ (repeat for several)
+    Characterise(Selection),
+    /// Write the worker jobs of a characterise run below FOLDER and print one shell command per job
+    Plan {
+        #[command(flatten)]
+        selection: Selection,
+        /// folder for the job files, one KIT/CORNER folder each
+        folder: PathBuf,
+    },
+    /// Gather the results of planned jobs and write results, Liberty and audit as characterise does
+    Merge {
+        /// kit name (default: every kit planned in FOLDER)
         #[arg(long = "kit")]
         kits: Vec<String>,
-        /// corner name as the shipped Liberty calls it (default: the kit's sample corners)
+        /// corner name (default: every corner planned in FOLDER)
         #[arg(long = "corner")]
         corners: Vec<String>,
-        /// cell name, short or full (default: the kit's sample cells)
-        #[arg(long = "cell", conflicts_with = "all")]
-        cells: Vec<String>,
-        /// every cell of the shipped library that acleak can characterise
-        #[arg(long)]
-        all: bool,
-        /// with --all, leave out flip-flops and three-state cells
-        #[arg(long, requires = "all")]
-        combinational: bool,
-        /// worker processes (default: the core count)
-        #[arg(short = 'j', long = "jobs")]
-        jobs: Option<usize>,
+        /// folder that `acleak plan` wrote
+        folder: PathBuf,
     },
     /// Audit the shipped Liberty of each corner against acleak's results
     Audit(acleak::audit::AuditArgs),
@@ -60,24 +82,169 @@ enum VerifyCommands {
     States(acleak::verify::leakage::StatesArgs),
 }
 
-fn summary(kit: &str, outcome: &run::CornerOutcome) {
+/// Where the report of a written corner goes: stdout for `characterise`, stderr for `merge`,
+/// whose stdout holds only commands for the scheduler.
+#[derive(Clone, Copy)]
+enum Out {
+    Stdout,
+    Stderr,
+}
+
+impl Out {
+    fn line(self, text: String) {
+        match self {
+            Out::Stdout => println!("{text}"),
+            Out::Stderr => eprintln!("{text}"),
+        }
+    }
+}
+
+fn summary(out: Out, kit: &str, outcome: &run::CornerOutcome) {
     let corner = &outcome.corner;
-    println!("{kit} {corner}: summary");
-    println!("  cells written      {}", outcome.written);
-    println!("  cells failed       {}", outcome.failures.len());
+    out.line(format!("{kit} {corner}: summary"));
+    out.line(format!("  cells written      {}", outcome.written));
+    out.line(format!("  cells failed       {}", outcome.failures.len()));
     for failure in &outcome.failures {
         let first = failure.reason.split("; ").next().unwrap_or_default();
-        println!("    {}: {first}", failure.cell);
+        out.line(format!("    {}: {first}", failure.cell));
     }
     if outcome.not_combinational > 0 {
-        println!("  left out           {} sequential or three-state cells (--combinational)", outcome.not_combinational);
+        out.line(format!("  left out           {} sequential or three-state cells (--combinational)", outcome.not_combinational));
     }
-    println!("  workers            {}", outcome.workers);
-    println!("  model loads        {}", outcome.model_loads);
-    println!("  wall time          {:.1} s", outcome.wall);
-    println!("  largest worker     {:.0} MB peak", outcome.peak_kb as f64 / 1024.0);
+    out.line(format!("  workers            {}", outcome.workers));
+    out.line(format!("  model loads        {}", outcome.model_loads));
+    match outcome.wall {
+        Some(wall) => out.line(format!("  wall time          {wall:.1} s")),
+        None => out.line("  wall time          not known, the jobs ran outside acleak".to_string()),
+    }
+    out.line(format!("  largest worker     {:.0} MB peak", outcome.peak_kb as f64 / 1024.0));
     let seconds = outcome.seconds;
-    println!("  worker time        {:.1} s loading, {:.1} s states sweep, {:.1} s capacitance", seconds.load, seconds.states, seconds.capacitance);
+    out.line(format!("  worker time        {:.1} s loading, {:.1} s states sweep, {:.1} s capacitance", seconds.load, seconds.states, seconds.capacitance));
+}
+
+/// Print a written corner; true where something failed.
+fn report(out: Out, kit: &str, outcome: &run::CornerOutcome) -> bool {
+    let mut failed = false;
+    let target = if outcome.liberty.is_file() {
+        format!("written to {}", outcome.liberty.display())
+    } else {
+        format!("in {} only, no library at this corner", outcome.results.display())
+    };
+    out.line(format!("{kit} {}: {} cells {target}", outcome.corner, outcome.written));
+    match &outcome.audit {
+        Ok(report) => out.line(format!("{kit} {}: audit in {}", outcome.corner, report.display())),
+        Err(reason) => {
+            failed = true;
+            eprintln!("{kit} {}: audit failed: {reason}", outcome.corner);
+        }
+    }
+    if !outcome.skipped.is_empty() {
+        let names: Vec<&str> = outcome.skipped.iter().map(|(cell, _)| cell.as_str()).collect();
+        out.line(format!("{kit} {}: {} cells not characterised yet: {}", outcome.corner, names.len(), names.join(" ")));
+    }
+    for failure in &outcome.failures {
+        failed = true;
+        if failure.log.is_empty() {
+            eprintln!("{kit} {}: {} refused: {}", outcome.corner, failure.cell, failure.reason);
+        } else {
+            eprintln!("{kit} {}: {} failed: {} (log {})", outcome.corner, failure.cell, failure.reason, failure.log);
+        }
+    }
+    summary(out, kit, outcome);
+    failed
+}
+
+fn options(selection: &Selection, kit: &str) -> Result<Options, String> {
+    let worker_exe = std::env::current_exe().map_err(|err| format!("cannot find its own executable: {err}"))?;
+    Ok(Options {
+        root: project_root(),
+        kit: kit.to_string(),
+        corners: selection.corners.clone(),
+        cells: selection.cells.clone(),
+        jobs: selection.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)),
+        worker_exe,
+        all: selection.all,
+        combinational: selection.combinational,
+    })
+}
+
+fn kits(selection: &Selection) -> Vec<String> {
+    if selection.kits.is_empty() {
+        vec!["sky130hd".to_string(), "sg13g2".to_string()]
+    } else {
+        selection.kits.clone()
+    }
+}
+
+fn exit(failed: bool) -> ExitCode {
+    if failed {
+        ExitCode::FAILURE
+    } else {
+        ExitCode::SUCCESS
+    }
+}
+
+fn plan_command(selection: &Selection, folder: &std::path::Path) -> ExitCode {
+    let mut failed = false;
+    for kit in kits(selection) {
+        let plans = options(selection, &kit).map_err(anyhow::Error::msg).and_then(|options| plan::plan(&options, folder));
+        let plans = match plans {
+            Ok(plans) => plans,
+            Err(err) => {
+                eprintln!("acleak plan: {err:#}");
+                failed = true;
+                continue;
+            }
+        };
+        for corner_plan in plans {
+            for command in corner_plan.commands() {
+                println!("{command}");
+            }
+            let corner = &corner_plan.corner;
+            for refused in &corner_plan.refused {
+                eprintln!("{kit} {corner}: {} refused: {}", refused.cell, refused.reason);
+            }
+            if !corner_plan.skipped.is_empty() {
+                let names: Vec<&str> = corner_plan.skipped.iter().map(|(cell, _)| cell.as_str()).collect();
+                eprintln!("{kit} {corner}: {} cells not characterised yet: {}", names.len(), names.join(" "));
+            }
+            let runnable = corner_plan.cells.len() - corner_plan.refused.len();
+            eprintln!("{kit} {corner}: {runnable} cells in {} jobs, {} refused", corner_plan.jobs.len(), corner_plan.refused.len());
+        }
+    }
+    exit(failed)
+}
+
+fn merge_command(kits: &[String], corners: &[String], folder: &std::path::Path) -> ExitCode {
+    let merges = match plan::merge(&project_root(), folder, kits, corners) {
+        Ok(merges) => merges,
+        Err(err) => {
+            eprintln!("acleak merge: {err:#}");
+            return ExitCode::FAILURE;
+        }
+    };
+    let mut failed = false;
+    for (kit, corner, merge) in merges {
+        match merge {
+            Ok(Merge::Written(outcome)) => failed |= report(Out::Stderr, &kit, &outcome),
+            Ok(Merge::Again { cells, commands }) => {
+                failed = true;
+                for command in commands {
+                    println!("{command}");
+                }
+                eprintln!(
+                    "{kit} {corner}: {} cells failed in a shared job and are planned again alone: {}; run the commands printed and merge again",
+                    cells.len(),
+                    cells.join(" ")
+                );
+            }
+            Err(err) => {
+                failed = true;
+                eprintln!("acleak merge: {kit} {corner}: {err:#}");
+            }
+        }
+    }
+    exit(failed)
 }
 
 fn main() -> ExitCode {
@@ -126,57 +293,16 @@ fn main() -> ExitCode {
                 ExitCode::FAILURE
             }
         },
-        Commands::Characterise { kits, corners, cells, all, combinational, jobs } => {
-            let kits = if kits.is_empty() { vec!["sky130hd".to_string(), "sg13g2".to_string()] } else { kits };
-            let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-            let worker_exe = match std::env::current_exe() {
-                Ok(exe) => exe,
-                Err(err) => {
-                    eprintln!("acleak: cannot find its own executable: {err}");
-                    return ExitCode::FAILURE;
-                }
-            };
+        Commands::Plan { selection, folder } => plan_command(&selection, &folder),
+        Commands::Merge { kits, corners, folder } => merge_command(&kits, &corners, &folder),
+        Commands::Characterise(selection) => {
             let mut failed = false;
-            for kit in kits {
-                let options = Options {
-                    root: project_root(),
-                    kit: kit.clone(),
-                    corners: corners.clone(),
-                    cells: cells.clone(),
-                    jobs,
-                    worker_exe: worker_exe.clone(),
-                    all,
-                    combinational,
-                };
-                match run::characterise(&options) {
+            for kit in kits(&selection) {
+                let outcomes = options(&selection, &kit).map_err(anyhow::Error::msg).and_then(|options| run::characterise(&options));
+                match outcomes {
                     Ok(outcomes) => {
                         for outcome in outcomes {
-                            let target = if outcome.liberty.is_file() {
-                                format!("written to {}", outcome.liberty.display())
-                            } else {
-                                format!("in {} only, no library at this corner", outcome.results.display())
-                            };
-                            println!("{kit} {}: {} cells {target}", outcome.corner, outcome.written);
-                            match &outcome.audit {
-                                Ok(report) => println!("{kit} {}: audit in {}", outcome.corner, report.display()),
-                                Err(reason) => {
-                                    failed = true;
-                                    eprintln!("{kit} {}: audit failed: {reason}", outcome.corner);
-                                }
-                            }
-                            if !outcome.skipped.is_empty() {
-                                let names: Vec<&str> = outcome.skipped.iter().map(|(cell, _)| cell.as_str()).collect();
-                                println!("{kit} {}: {} cells not characterised yet: {}", outcome.corner, names.len(), names.join(" "));
-                            }
-                            for failure in &outcome.failures {
-                                failed = true;
-                                if failure.log.is_empty() {
-                                    eprintln!("{kit} {}: {} refused: {}", outcome.corner, failure.cell, failure.reason);
-                                } else {
-                                    eprintln!("{kit} {}: {} failed: {} (log {})", outcome.corner, failure.cell, failure.reason, failure.log);
-                                }
-                            }
-                            summary(&kit, &outcome);
+                            failed |= report(Out::Stdout, &kit, &outcome);
                         }
                     }
                     Err(err) => {
@@ -185,11 +311,7 @@ fn main() -> ExitCode {
                     }
                 }
             }
-            if failed {
-                ExitCode::FAILURE
-            } else {
-                ExitCode::SUCCESS
-            }
+            exit(failed)
         }
     }
 }

@@ -3,6 +3,7 @@ pub mod capacitance;
 pub mod function;
 pub mod job;
 pub mod liberty;
+pub mod plan;
 pub mod plot;
 pub mod results;
 pub mod run;

@@ -43,7 +43,8 @@ pub struct CornerOutcome {
     pub workers: usize,
     /// worker phase times summed over every worker
     pub seconds: PhaseSeconds,
-    pub wall: f64,
+    /// wall time of the run, unknown where the jobs ran outside acleak
+    pub wall: Option<f64>,
     /// largest peak memory of one worker, in kB
     pub peak_kb: u64,
     /// cells of an `--all` run left out
@@ -73,15 +74,19 @@ pub fn characterise(options: &Options) -> Result<Vec<CornerOutcome>> {
     };
     let outcome = kit.map_err(anyhow::Error::from).and_then(|kit| characterise_kit(options, &kit, &corners));
     if outcome.is_err() {
-        // a failed run leaves no library or results of the corners it was asked for, and only of those
-        let lib = options.root.join("build/lib").join(&options.kit);
-        let results = options.root.join("build/results").join(&options.kit);
-        for corner in &corners {
-            let _ = std::fs::remove_dir_all(lib.join(corner));
-            let _ = std::fs::remove_file(results.join(format!("{corner}.json")));
-        }
+        remove_outputs(&options.root, &options.kit, &corners);
     }
     outcome
+}
+
+/// Remove the library and results of corners, so that a failed run leaves none of those it was asked for.
+pub fn remove_outputs(root: &Path, kit: &str, corners: &[String]) {
+    let lib = root.join("build/lib").join(kit);
+    let results = root.join("build/results").join(kit);
+    for corner in corners {
+        let _ = std::fs::remove_dir_all(lib.join(corner));
+        let _ = std::fs::remove_file(results.join(format!("{corner}.json")));
+    }
 }
 
 fn characterise_kit(options: &Options, kit: &Kit, corners: &[String]) -> Result<Vec<CornerOutcome>> {
@@ -90,26 +95,36 @@ fn characterise_kit(options: &Options, kit: &Kit, corners: &[String]) -> Result<
 
     let mut outcomes = Vec::new();
     for corner_name in corners {
-        let (cells, skipped, not_combinational) = if options.all {
-            let (cells, skipped) = every_cell(kit, corner_name)?;
-            if options.combinational {
-                let logic = combinational_cells(kit, corner_name)?;
-                let kept: Vec<String> = cells.iter().filter(|c| logic.contains(*c)).cloned().collect();
-                let left = cells.len() - kept.len();
-                (kept, skipped, left)
-            } else {
-                (cells, skipped, 0)
-            }
-        } else {
-            let asked = if options.cells.is_empty() { &kit.sample_cells } else { &options.cells };
-            (unique_cells(kit, asked), Vec::new(), 0)
-        };
-        let mut outcome = run_corner(options, kit, corner_name, &cells, &sources)?;
-        outcome.skipped = skipped;
-        outcome.not_combinational = not_combinational;
+        let selected = select(options, kit, corner_name)?;
+        let mut outcome = run_corner(options, kit, corner_name, &selected.cells, &sources)?;
+        outcome.skipped = selected.skipped;
+        outcome.not_combinational = selected.not_combinational;
         outcomes.push(outcome);
     }
     Ok(outcomes)
+}
+
+/// Cells a run takes at one corner, in the order asked, and those it leaves out.
+pub struct Selected {
+    pub cells: Vec<String>,
+    pub skipped: Skipped,
+    /// sequential and three-state cells left out by `--combinational`
+    pub not_combinational: usize,
+}
+
+pub fn select(options: &Options, kit: &Kit, corner_name: &str) -> Result<Selected> {
+    if !options.all {
+        let asked = if options.cells.is_empty() { &kit.sample_cells } else { &options.cells };
+        return Ok(Selected { cells: unique_cells(kit, asked), skipped: Vec::new(), not_combinational: 0 });
+    }
+    let (cells, skipped) = every_cell(kit, corner_name)?;
+    if !options.combinational {
+        return Ok(Selected { cells, skipped, not_combinational: 0 });
+    }
+    let logic = combinational_cells(kit, corner_name)?;
+    let kept: Vec<String> = cells.iter().filter(|c| logic.contains(*c)).cloned().collect();
+    let not_combinational = cells.len() - kept.len();
+    Ok(Selected { cells: kept, skipped, not_combinational })
 }
 
 /// Full names in the order given, each once (`nand3_1` and `sg13g2_nand3_1` are one cell).
@@ -186,7 +201,8 @@ pub fn prepare(root: &Path, kit: &Kit, corner_name: &str, cells: &[String]) -> R
     prepare_with(root, kit, corner_name, cells, &KitSources::read(root, kit)?)
 }
 
-fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String], sources: &KitSources) -> Result<Prepared> {
+/// The shipped library of a corner and the corner its header describes.
+pub fn shipped_corner(kit: &Kit, corner_name: &str) -> Result<(Library, Corner)> {
     let shipped_path = kit.liberty(corner_name);
     if !shipped_path.is_file() {
         bail!("corner `{corner_name}` of kit {}: no shipped Liberty {}", kit.name, shipped_path.display());
@@ -196,6 +212,11 @@ fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String], sou
     if corner.name != corner_name {
         bail!("{}: library is for corner `{}`, not `{corner_name}`", shipped_path.display(), corner.name);
     }
+    Ok((shipped, corner))
+}
+
+pub fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String], sources: &KitSources) -> Result<Prepared> {
+    let (shipped, corner) = shipped_corner(kit, corner_name)?;
     let model_lines = kit.model_lines(corner_name)?;
     let mut jobs = Vec::new();
     let mut refused = Vec::new();
@@ -242,7 +263,7 @@ pub struct Merged {
 }
 
 impl Merged {
-    fn empty() -> Merged {
+    pub fn empty() -> Merged {
         Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0, seconds: PhaseSeconds::default(), peak_kb: 0 }
     }
 }
@@ -332,12 +353,54 @@ pub fn plan_groups(mut cells: Vec<(CellJob, Work)>, workers: usize) -> Vec<Vec<C
 /// A group with a failed cell, or whose worker died, is split, and each of its open cells runs
 /// again alone; a cell fails only when it fails alone.
 pub fn run_groups(worker_exe: &Path, base: &Job, cells: Vec<CellJob>, workers: usize) -> Result<Merged> {
+    run_planned(worker_exe, base, groups(cells, workers), workers)
+}
+
+/// Cells in groups of like work for `workers` worker processes, each sized by `work`.
+pub fn groups(cells: Vec<CellJob>, workers: usize) -> Vec<Vec<CellJob>> {
     let sized = cells.into_iter().map(|cell| {
         let size = work(&cell);
         (cell, size)
     });
-    let groups = plan_groups(sized.collect(), workers.max(1));
-    run_planned(worker_exe, base, groups, workers)
+    plan_groups(sized.collect(), workers.max(1))
+}
+
+/// The job of group `index`, in its own folder below the base job's run folder.
+pub fn group_job(base: &Job, index: usize, cells: Vec<CellJob>) -> Job {
+    let mut job = base.clone();
+    job.worker = index;
+    job.run_dir = base.run_dir.join(format!("worker-{index}"));
+    job.cells = cells;
+    job
+}
+
+/// What a finished group leaves: cells done, cells failed for good, and groups to run again with their attempt.
+pub struct Settled {
+    pub done: Vec<CellResult>,
+    pub failed: Vec<CellFailure>,
+    pub again: Vec<(Vec<CellJob>, usize)>,
+}
+
+/// Sort out a finished group. A group of several cells with a group error runs every cell again
+/// alone, and one with failed cells runs those again alone. A single cell whose group failed as a
+/// whole starts again up to `RESTARTS` times.
+pub fn settle(group: Vec<CellJob>, attempt: usize, done: Vec<CellResult>, failed: Vec<CellFailure>, group_error: Option<String>, log: &str) -> Settled {
+    let mut settled = Settled { done, failed: Vec::new(), again: Vec::new() };
+    if let Some(reason) = group_error {
+        if group.len() > 1 {
+            settled.again = group.into_iter().map(|cell| (vec![cell], 0)).collect();
+        } else if attempt < RESTARTS {
+            settled.again.push((group, attempt + 1));
+        } else {
+            settled.failed = group.into_iter().map(|cell| CellFailure { cell: cell.name, reason: reason.clone(), log: log.to_string() }).collect();
+        }
+    } else if group.len() > 1 {
+        let again = group.into_iter().filter(|cell| failed.iter().any(|f| f.cell == cell.name));
+        settled.again = again.map(|cell| (vec![cell], 0)).collect();
+    } else {
+        settled.failed = failed;
+    }
+    settled
 }
 
 type Running = (std::process::Child, Job, Vec<CellJob>, usize);
@@ -356,10 +419,7 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
     while !queue.is_empty() || !running.is_empty() {
         while running.len() < workers {
             let Some((group, attempt)) = queue.pop_front() else { break };
-            let mut job = base.clone();
-            job.worker = next_worker;
-            job.run_dir = run_root.join(format!("worker-{next_worker}"));
-            job.cells = group.clone();
+            let job = group_job(base, next_worker, group.clone());
             next_worker += 1;
             merged.workers += 1;
             running.push((spawn(worker_exe, &job)?, job, group, attempt));
@@ -383,37 +443,25 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
             Ok(out) => (out.cells, out.failures, out.group_error),
             Err(reason) => (Vec::new(), Vec::new(), Some(reason)),
         };
-        merged.cells.extend(done);
         let log = job.run_dir.join("ngspice.log").display().to_string();
-        if let Some(reason) = group_error {
-            if group.len() > 1 {
-                queue.extend(group.into_iter().map(|cell| (vec![cell], 0)));
-            } else if attempt < RESTARTS {
-                queue.push_back((group, attempt + 1));
-            } else {
-                merged.failures.extend(group.into_iter().map(|cell| CellFailure { cell: cell.name, reason: reason.clone(), log: log.clone() }));
-            }
-            progress.update(&merged, &queue, &running);
-            continue;
-        }
-        if group.len() > 1 {
-            let again: Vec<&str> = failed.iter().map(|f| f.cell.as_str()).collect();
-            queue.extend(group.iter().filter(|c| again.contains(&c.name.as_str())).map(|c| (vec![c.clone()], 0)));
-        } else {
-            merged.failures.extend(failed);
-        }
+        let settled = settle(group, attempt, done, failed, group_error, &log);
+        merged.cells.extend(settled.done);
+        merged.failures.extend(settled.failed);
+        queue.extend(settled.again);
         progress.update(&merged, &queue, &running);
     }
     progress.finish();
     Ok(merged)
 }
 
+/// The library a corner's run writes.
+pub fn liberty_path(root: &Path, kit: &Kit, corner_name: &str) -> PathBuf {
+    root.join("build/lib").join(&kit.name).join(corner_name).join(format!("acleak_{}_{corner_name}.lib", kit.name))
+}
+
 fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String], sources: &KitSources) -> Result<CornerOutcome> {
-    let build = options.root.join("build");
-    let liberty_out = build.join("lib").join(&kit.name).join(corner_name).join(format!("acleak_{}_{corner_name}.lib", kit.name));
-    let results_out = build.join("results").join(&kit.name).join(format!("{corner_name}.json"));
     // a stale library from an earlier run must not outlive a failed one
-    let _ = std::fs::remove_file(&liberty_out);
+    let _ = std::fs::remove_file(liberty_path(&options.root, kit, corner_name));
 
     let prepared = prepare_with(&options.root, kit, corner_name, cells, sources)?;
     let runnable = prepared.cells.len();
@@ -430,12 +478,23 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
         run_groups(&options.worker_exe, &prepared.base, prepared.cells, options.jobs)?
     };
     merged.failures.extend(prepared.refused);
+    let mut outcome = write_corner(&options.root, kit, corner_name, cells, &prepared.shipped, prepared.corner, merged)?;
+    outcome.wall = Some(started.elapsed().as_secs_f64());
+    Ok(outcome)
+}
+
+/// Write what a corner's run gathered: the results in the order asked, the library, the split
+/// charts and the audit.
+pub fn write_corner(root: &Path, kit: &Kit, corner_name: &str, cells: &[String], shipped: &Library, corner: Corner, mut merged: Merged) -> Result<CornerOutcome> {
+    let build = root.join("build");
+    let liberty_out = liberty_path(root, kit, corner_name);
+    let results_out = build.join("results").join(&kit.name).join(format!("{corner_name}.json"));
+    let _ = std::fs::remove_file(&liberty_out);
 
     let order: BTreeMap<String, usize> = cells.iter().enumerate().map(|(i, c)| (kit.cell_name(c), i)).collect();
     merged.cells.sort_by_key(|c| order.get(&c.cell).copied().unwrap_or(usize::MAX));
     merged.failures.sort_by_key(|f| order.get(&f.cell).copied().unwrap_or(usize::MAX));
 
-    let corner = prepared.corner;
     let results = CornerResults {
         kit: kit.name.clone(),
         corner: corner.clone(),
@@ -445,7 +504,7 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
         failures: merged.failures.clone(),
     };
     write_atomic(&results_out, &serde_json::to_string_pretty(&results)?)?;
-    let model = liberty::library(&kit.name, &corner, &prepared.shipped.header, &results.cells)
+    let model = liberty::library(&kit.name, &corner, &shipped.header, &results.cells)
         .map_err(|e| anyhow!("{}: {e}", liberty_out.display()))?;
     let text = write::library(&model);
     if !results.cells.is_empty() && kit.writes_library(corner_name) {
@@ -459,8 +518,8 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
     }
 
     // audit of the shipped tables; its failure leaves the results in place
-    let audit = crate::audit::after_characterise(&options.root, kit, corner_name)
-        .map(|_| build.join("report").join(&kit.name).join(corner_name).join("audit.md"))
+    let audit = crate::audit::after_characterise(root, kit, corner_name)
+        .map(|_| report.join("audit.md"))
         .map_err(|error| format!("{error:#}"));
     Ok(CornerOutcome {
         corner: corner_name.to_string(),
@@ -471,7 +530,7 @@ fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String],
         model_loads: merged.model_loads,
         workers: merged.workers,
         seconds: merged.seconds,
-        wall: started.elapsed().as_secs_f64(),
+        wall: None,
         peak_kb: merged.peak_kb,
         skipped: Vec::new(),
         not_combinational: 0,
@@ -654,10 +713,16 @@ impl Progress {
     }
 }
 
-fn spawn(worker_exe: &Path, job: &Job) -> Result<std::process::Child> {
-    std::fs::create_dir_all(&job.run_dir)?;
+/// Write `job.json` into the job's run folder.
+pub fn write_job(job: &Job) -> Result<PathBuf> {
+    std::fs::create_dir_all(&job.run_dir).with_context(|| job.run_dir.display().to_string())?;
     let file = job.run_dir.join("job.json");
-    std::fs::write(&file, serde_json::to_string_pretty(job)?)?;
+    std::fs::write(&file, serde_json::to_string_pretty(job)?).with_context(|| format!("cannot write {}", file.display()))?;
+    Ok(file)
+}
+
+fn spawn(worker_exe: &Path, job: &Job) -> Result<std::process::Child> {
+    let file = write_job(job)?;
     // the worker's own phase lines go to its folder, so that the progress line stays one line
     let messages = std::fs::File::create(job.run_dir.join("worker.log"))?;
     Command::new(worker_exe)

@@ -1,0 +1,423 @@
+// `acleak plan` writes a run's jobs for another scheduler to run, and `acleak merge` gathers
+// their results. The groups, the job files, the rule for failed cells and the written outputs
+// are those of `characterise`, so both routes give the same results for the same groups.
+
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use super::job::{CellJob, Job};
+use super::results::{CellFailure, WorkerOutput};
+use super::run::{self, CornerOutcome, KitSources, Merged, Options, Skipped};
+use crate::kit::Kit;
+
+/// One corner of a plan, as written to `FOLDER/KIT/CORNER/plan.json`.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct CornerPlan {
+    pub kit: String,
+    pub corner: String,
+    /// full cell names in the order asked
+    pub cells: Vec<String>,
+    pub refused: Vec<CellFailure>,
+    pub skipped: Skipped,
+    pub not_combinational: usize,
+    pub worker_exe: PathBuf,
+    pub jobs: Vec<PlannedJob>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct PlannedJob {
+    pub worker: usize,
+    pub file: PathBuf,
+    pub cells: Vec<String>,
+    /// the job whose outcome sent these cells to run again
+    #[serde(default)]
+    pub again_of: Option<usize>,
+    /// restarts of a single cell whose worker failed as a whole
+    #[serde(default)]
+    pub attempt: usize,
+}
+
+impl CornerPlan {
+    pub fn commands(&self) -> Vec<String> {
+        self.jobs.iter().map(|job| command(&self.worker_exe, &job.file)).collect()
+    }
+}
+
+/// What merging one corner gave.
+pub enum Merge {
+    Written(CornerOutcome),
+    /// cells that failed in a shared job, planned again alone; merge again once the commands have run
+    Again { cells: Vec<String>, commands: Vec<String> },
+}
+
+/// The shell command of one job.
+pub fn command(worker_exe: &Path, job_file: &Path) -> String {
+    format!("{} worker {}", shell_word(&worker_exe.display().to_string()), shell_word(&job_file.display().to_string()))
+}
+
+fn shell_word(word: &str) -> String {
+    let plain = |c: char| c.is_ascii_alphanumeric() || "/._-+=:,@%".contains(c);
+    if !word.is_empty() && word.chars().all(plain) {
+        word.to_string()
+    } else {
+        format!("'{}'", word.replace('\'', r"'\''"))
+    }
+}
+
+fn names(cells: &[CellJob]) -> Vec<String> {
+    cells.iter().map(|cell| cell.name.clone()).collect()
+}
+
+/// A job file is read on other machines, so every path it holds must be absolute.
+fn check_absolute(kit: &Kit) -> Result<()> {
+    let models = std::iter::once(&kit.model_library).chain(kit.extra_models.iter().map(|(library, _)| library));
+    for path in models.chain(&kit.osdi) {
+        if !path.is_absolute() {
+            bail!("{}: {} is a relative path, and a job file needs absolute ones (set PDK_ROOT to an absolute path)", kit.file.display(), path.display());
+        }
+    }
+    Ok(())
+}
+
+/// Write the jobs of every corner that `characterise` would run with these options below `folder`.
+pub fn plan(options: &Options, folder: &Path) -> Result<Vec<CornerPlan>> {
+    let folder = std::path::absolute(folder).with_context(|| folder.display().to_string())?;
+    let kit = Kit::by_name(&options.root, &options.kit)?;
+    kit.check_files()?;
+    check_absolute(&kit)?;
+    let sources = KitSources::read(&options.root, &kit)?;
+    let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };
+
+    let mut plans = Vec::new();
+    for corner_name in &corners {
+        let selected = run::select(options, &kit, corner_name)?;
+        let prepared = run::prepare_with(&options.root, &kit, corner_name, &selected.cells, &sources)?;
+        let mut base = prepared.base;
+        base.run_dir = folder.join(&kit.name).join(corner_name);
+
+        // jobs and results of an earlier plan of this corner must not reach the next merge
+        if base.run_dir.exists() {
+            std::fs::remove_dir_all(&base.run_dir).with_context(|| format!("cannot clear {}", base.run_dir.display()))?;
+        }
+        std::fs::create_dir_all(&base.run_dir).with_context(|| base.run_dir.display().to_string())?;
+
+        let mut jobs = Vec::new();
+        for (index, group) in run::groups(prepared.cells, options.jobs).into_iter().enumerate() {
+            let job = run::group_job(&base, index, group);
+            let file = run::write_job(&job)?;
+            jobs.push(PlannedJob { worker: index, file, cells: names(&job.cells), again_of: None, attempt: 0 });
+        }
+        let plan = CornerPlan {
+            kit: kit.name.clone(),
+            corner: corner_name.clone(),
+            cells: selected.cells,
+            refused: prepared.refused,
+            skipped: selected.skipped,
+            not_combinational: selected.not_combinational,
+            worker_exe: options.worker_exe.clone(),
+            jobs,
+        };
+        write_plan(&base.run_dir, &plan)?;
+        plans.push(plan);
+    }
+    Ok(plans)
+}
+
+fn write_plan(corner_dir: &Path, plan: &CornerPlan) -> Result<()> {
+    run::write_atomic(&corner_dir.join("plan.json"), &serde_json::to_string_pretty(plan)?)
+}
+
+fn read_plan(corner_dir: &Path) -> Result<CornerPlan> {
+    let file = corner_dir.join("plan.json");
+    let text = std::fs::read_to_string(&file).with_context(|| format!("{}: cannot read plan", file.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("{}: garbled plan", file.display()))
+}
+
+/// Names of the folders in `folder`, sorted; a folder that does not exist has none.
+fn subfolders(folder: &Path) -> Vec<String> {
+    let Ok(entries) = std::fs::read_dir(folder) else { return Vec::new() };
+    let mut names: Vec<String> = entries
+        .filter_map(|entry| entry.ok())
+        .filter(|entry| entry.path().is_dir())
+        .filter_map(|entry| entry.file_name().to_str().map(str::to_string))
+        .collect();
+    names.sort();
+    names
+}
+
+/// Corners of a kit planned below `folder`.
+fn planned_corners_of(folder: &Path, kit: &str) -> Vec<String> {
+    let kit_folder = folder.join(kit);
+    subfolders(&kit_folder).into_iter().filter(|corner| kit_folder.join(corner).join("plan.json").is_file()).collect()
+}
+
+/// Kits and corners a merge takes: those planned below `folder`, narrowed to the kits and corners
+/// named. A kit or corner named but not planned fails when its plan is read.
+pub fn planned_corners(root: &Path, folder: &Path, kits: &[String], corners: &[String]) -> Result<Vec<(Kit, Vec<String>)>> {
+    if !folder.is_dir() {
+        bail!("{}: no such plan folder", folder.display());
+    }
+    let kit_names = if kits.is_empty() {
+        subfolders(folder).into_iter().filter(|kit| !planned_corners_of(folder, kit).is_empty()).collect()
+    } else {
+        kits.to_vec()
+    };
+    if kit_names.is_empty() {
+        bail!("{}: holds no plan (no KIT/CORNER/plan.json below it)", folder.display());
+    }
+
+    let mut taken = Vec::new();
+    for name in &kit_names {
+        let kit = Kit::by_name(root, name)?;
+        let planned = planned_corners_of(folder, &kit.name);
+        let chosen = match (corners.is_empty(), kits.is_empty()) {
+            (true, _) => planned,
+            (false, false) => corners.to_vec(),
+            (false, true) => corners.iter().filter(|c| planned.contains(c)).cloned().collect(),
+        };
+        if chosen.is_empty() && corners.is_empty() {
+            bail!("{}: holds no plan of kit {}", folder.display(), kit.name);
+        }
+        if !chosen.is_empty() {
+            taken.push((kit, chosen));
+        }
+    }
+    for corner in corners {
+        if !taken.iter().any(|(_, chosen)| chosen.contains(corner)) {
+            bail!("{}: holds no plan of corner {corner}", folder.display());
+        }
+    }
+    Ok(taken)
+}
+
+/// A group sent to run again that the plan has not met yet.
+struct Open {
+    from: usize,
+    cells: Vec<CellJob>,
+    attempt: usize,
+    base: Job,
+}
+
+/// Gather the results of one planned corner and write them as `characterise` does. Cells that
+/// failed in a job of several cells are planned again alone, and nothing is written until they
+/// have run.
+pub fn merge_corner(root: &Path, kit: &Kit, folder: &Path, corner_name: &str) -> Result<Merge> {
+    let folder = std::path::absolute(folder).with_context(|| folder.display().to_string())?;
+    let corner_dir = folder.join(&kit.name).join(corner_name);
+    let mut plan = read_plan(&corner_dir)?;
+    if plan.kit != kit.name || plan.corner != corner_name {
+        bail!("{}: plan of {} {}, not of {} {corner_name}", corner_dir.join("plan.json").display(), plan.kit, plan.corner, kit.name);
+    }
+    let (shipped, corner) = run::shipped_corner(kit, corner_name)?;
+
+    let mut merged = Merged::empty();
+    let mut open: Vec<Open> = Vec::new();
+    for planned in &plan.jobs {
+        let job = read_job(&plan, planned)?;
+        if let Some(from) = planned.again_of {
+            let asked = open.iter().position(|o| o.from == from && o.attempt == planned.attempt && names(&o.cells) == planned.cells);
+            let Some(index) = asked else {
+                bail!(
+                    "job worker-{} ({}) runs {} again, which job worker-{from} did not ask for, so plan the corner again",
+                    planned.worker,
+                    planned.file.display(),
+                    planned.cells.join(" ")
+                );
+            };
+            open.remove(index);
+        }
+
+        let output = read_result(&plan, planned, &job)?;
+        merged.workers += 1;
+        merged.model_loads += output.model_loads;
+        merged.seconds += output.seconds;
+        merged.peak_kb = merged.peak_kb.max(output.peak_kb);
+        let log = job.run_dir.join("ngspice.log").display().to_string();
+        let settled = run::settle(job.cells.clone(), planned.attempt, output.cells, output.failures, output.group_error, &log);
+        merged.cells.extend(settled.done);
+        merged.failures.extend(settled.failed);
+        open.extend(settled.again.into_iter().map(|(cells, attempt)| Open { from: planned.worker, cells, attempt, base: job.clone() }));
+    }
+
+    // cells to run again, each in a job of its own
+    if !open.is_empty() {
+        let first = plan.jobs.iter().map(|job| job.worker + 1).max().unwrap_or(0);
+        let (mut cells, mut commands) = (Vec::new(), Vec::new());
+        for (next, again) in (first..).zip(open) {
+            let mut base = again.base;
+            base.run_dir = corner_dir.clone();
+            let job = run::group_job(&base, next, again.cells);
+            let file = run::write_job(&job)?;
+            commands.push(command(&plan.worker_exe, &file));
+            cells.extend(names(&job.cells));
+            plan.jobs.push(PlannedJob { worker: next, file, cells: names(&job.cells), again_of: Some(again.from), attempt: again.attempt });
+        }
+        write_plan(&corner_dir, &plan)?;
+        return Ok(Merge::Again { cells, commands });
+    }
+
+    merged.failures.extend(plan.refused.clone());
+    let mut outcome = run::write_corner(root, kit, corner_name, &plan.cells, &shipped, corner, merged)?;
+    outcome.skipped = plan.skipped;
+    outcome.not_combinational = plan.not_combinational;
+    Ok(Merge::Written(outcome))
+}
+
+fn read_job(plan: &CornerPlan, planned: &PlannedJob) -> Result<Job> {
+    let file = &planned.file;
+    let name = format!("job worker-{} ({})", planned.worker, file.display());
+    let text = std::fs::read_to_string(file).with_context(|| format!("{name}: cannot read the job file"))?;
+    let job: Job = serde_json::from_str(&text).with_context(|| format!("{name}: garbled job file"))?;
+    if job.kit != plan.kit || job.corner.name != plan.corner || job.worker != planned.worker {
+        bail!("{name}: holds worker {} of {} {}, not worker {} of {} {}", job.worker, job.kit, job.corner.name, planned.worker, plan.kit, plan.corner);
+    }
+    if names(&job.cells) != planned.cells {
+        bail!("{name}: holds cells {}, but the plan gives {}", names(&job.cells).join(" "), planned.cells.join(" "));
+    }
+    if Some(job.run_dir.as_path()) != file.parent() {
+        bail!("{name}: runs in {}, not in the folder of its job file, so the plan folder has moved and must be planned again", job.run_dir.display());
+    }
+    Ok(job)
+}
+
+/// The result a job's worker wrote. A missing or garbled result, or one that is not this job's,
+/// fails the merge with the job named.
+fn read_result(plan: &CornerPlan, planned: &PlannedJob, job: &Job) -> Result<WorkerOutput> {
+    let file = job.run_dir.join("result.json");
+    let name = format!("job worker-{} ({})", planned.worker, planned.file.display());
+    let Ok(text) = std::fs::read_to_string(&file) else {
+        bail!("{name} wrote no {}; run it with: {}", file.display(), command(&plan.worker_exe, &planned.file));
+    };
+    let output: WorkerOutput = serde_json::from_str(&text).map_err(|e| anyhow!("{name}: garbled result {}: {e}", file.display()))?;
+    if output.kit != job.kit || output.corner.name != job.corner.name || output.worker != job.worker {
+        bail!("{name}: {} is the result of worker {} of {} {}", file.display(), output.worker, output.kit, output.corner.name);
+    }
+    if output.group_error.is_none() {
+        let mut given: Vec<String> = output.cells.iter().map(|c| c.cell.clone()).chain(output.failures.iter().map(|f| f.cell.clone())).collect();
+        let mut expected = planned.cells.clone();
+        given.sort();
+        expected.sort();
+        if given != expected {
+            let list = |cells: &[String]| if cells.is_empty() { "none".to_string() } else { cells.join(" ") };
+            bail!("{name}: {} gives cells {}, but the job ran {}", file.display(), list(&given), list(&expected));
+        }
+    }
+    Ok(output)
+}
+
+/// Merge every corner taken, each on its own. A corner that fails or must run cells again keeps
+/// no library or results.
+pub fn merge(root: &Path, folder: &Path, kits: &[String], corners: &[String]) -> Result<Vec<(String, String, Result<Merge>)>> {
+    let mut merges = Vec::new();
+    for (kit, chosen) in planned_corners(root, folder, kits, corners)? {
+        for corner in chosen {
+            let merge = merge_corner(root, &kit, folder, &corner);
+            if !matches!(merge, Ok(Merge::Written(_))) {
+                run::remove_outputs(root, &kit.name, std::slice::from_ref(&corner));
+            }
+            merges.push((kit.name.clone(), corner, merge));
+        }
+    }
+    Ok(merges)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::characterise::results::CellResult;
+    use crate::characterise::run::{settle, RESTARTS};
+
+    fn cell(name: &str) -> CellJob {
+        CellJob {
+            name: name.into(),
+            subckt: String::new(),
+            used_subckts: Vec::new(),
+            ports: Vec::new(),
+            inputs: Vec::new(),
+            outputs: Vec::new(),
+            supplies: Vec::new(),
+            supplies_from_pg_pin: false,
+            vdd: 1.2,
+            area: 1.0,
+            stored: None,
+            bus_hold: None,
+        }
+    }
+
+    fn result(name: &str) -> CellResult {
+        CellResult {
+            cell: name.into(),
+            area: 1.0,
+            vdd: 1.2,
+            inputs: Vec::new(),
+            outputs: Vec::new(),
+            supplies: Vec::new(),
+            supplies_from_pg_pin: false,
+            states: Vec::new(),
+            capacitance: Vec::new(),
+            functions: Vec::new(),
+            three_state: Vec::new(),
+            log: String::new(),
+            stored: None,
+            split_missing: None,
+            bus_hold: None,
+        }
+    }
+
+    fn failure(name: &str) -> CellFailure {
+        CellFailure { cell: name.into(), reason: "Timestep too small".into(), log: "group.log".into() }
+    }
+
+    fn again(settled: &run::Settled) -> Vec<(Vec<String>, usize)> {
+        settled.again.iter().map(|(cells, attempt)| (names(cells), *attempt)).collect()
+    }
+
+    #[test]
+    fn a_cell_failed_in_a_group_runs_again_alone_in_either_order() {
+        for (failing, passing) in [("antennanp", "inv_1"), ("inv_1", "antennanp")] {
+            let group = vec![cell("antennanp"), cell("inv_1")];
+            let settled = settle(group, 0, vec![result(passing)], vec![failure(failing)], None, "w.log");
+            assert_eq!(settled.done.iter().map(|c| c.cell.as_str()).collect::<Vec<_>>(), [passing]);
+            assert!(settled.failed.is_empty());
+            assert_eq!(again(&settled), [(vec![failing.to_string()], 0)]);
+        }
+    }
+
+    #[test]
+    fn a_cell_failed_alone_is_final() {
+        let settled = settle(vec![cell("antennanp")], 0, Vec::new(), vec![failure("antennanp")], None, "w.log");
+        assert!(settled.again.is_empty());
+        assert_eq!(settled.failed.len(), 1);
+        assert_eq!(settled.failed[0].log, "group.log");
+    }
+
+    #[test]
+    fn a_group_error_splits_every_cell() {
+        let group = vec![cell("nand2_1"), cell("inv_1")];
+        let settled = settle(group, 0, Vec::new(), Vec::new(), Some("ngspice exited".into()), "w.log");
+        assert_eq!(again(&settled), [(vec!["nand2_1".to_string()], 0), (vec!["inv_1".to_string()], 0)]);
+        assert!(settled.failed.is_empty());
+    }
+
+    #[test]
+    fn a_single_cell_restarts_up_to_the_limit() {
+        let error = || Some("ngspice exited".to_string());
+        let last = settle(vec![cell("inv_1")], RESTARTS - 1, Vec::new(), Vec::new(), error(), "w.log");
+        assert_eq!(again(&last), [(vec!["inv_1".to_string()], RESTARTS)]);
+        let past = settle(vec![cell("inv_1")], RESTARTS, Vec::new(), Vec::new(), error(), "w.log");
+        assert!(past.again.is_empty());
+        assert_eq!(past.failed.len(), 1);
+        assert_eq!((past.failed[0].reason.as_str(), past.failed[0].log.as_str()), ("ngspice exited", "w.log"));
+    }
+
+    #[test]
+    fn plain_words_stay_bare_and_others_are_quoted() {
+        assert_eq!(shell_word("/work/build/plan/sg13g2/typ_1p20V_25C/worker-0/job.json"), "/work/build/plan/sg13g2/typ_1p20V_25C/worker-0/job.json");
+        assert_eq!(shell_word("/tmp/my plan/job.json"), "'/tmp/my plan/job.json'");
+        assert_eq!(shell_word("/tmp/it's/job.json"), r"'/tmp/it'\''s/job.json'");
+        assert_eq!(shell_word(""), "''");
+        assert_eq!(command(Path::new("/opt/acleak"), Path::new("/p/job.json")), "/opt/acleak worker /p/job.json");
+    }
+}

@@ -19,6 +19,18 @@ With no arguments this characterises the sample cells of both kits at the corner
 
 `--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), `--all` takes every cell of the shipped library that acleak can characterise and names the others (`--all --combinational` leaves out flip-flops and three-state cells), and `-j` sets the number of worker processes (default: the core count). While it runs, the command shows the cells done, the cells failed and an estimate of the time left, on one line in a terminal and as a line every five seconds in a log. It ends each corner with a summary of the cells written and failed (each with its first reason), the model loads, the largest worker's peak memory and the worker time spent loading, in the states sweep and in capacitance. A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails in simulation is reported with its ngspice log, a cell refused before simulation (a multi-supply cell, a device larger than its cell) with its reason, and either is left out of the library while the rest of the run goes on. The command then exits non-zero.
 
+### Runs across machines
+
+`acleak plan` takes the same selection as `characterise` plus a folder, writes one job file per group below it and prints each job as a shell command, with the refused cells on stderr. `acleak merge FOLDER` gathers the results and writes the results, the library and the audit as `characterise` does (`--kit` and `--corner` narrow it to part of the plan). acleak schedules nothing itself, so the commands go to whatever runs them, for example GNU parallel on machines that share the file system:
+
+    ./target/release/acleak plan --kit sky130hd --corner tt_025C_1v80 --all -j 8 build/plan > jobs.txt
+    parallel -j 8 < jobs.txt
+    ./target/release/acleak merge build/plan > again.txt
+    parallel -j 8 < again.txt
+    ./target/release/acleak merge build/plan
+
+A Slurm array runs line `$SLURM_ARRAY_TASK_ID` of `jobs.txt` in the same way. Cells that failed in a job of several cells are planned again alone, and the merge then prints their commands on stdout, writes nothing and exits non-zero. The second merge takes their results. When nothing had to run again, `again.txt` is empty and the last two steps change nothing. The merge's report and summary go to stderr. A missing or garbled result fails the merge with the job named. The rules are in Method, section Plan and merge.
+
 The audit of the shipped tables runs at the end of `characterise`, and on its own over results already written:
 
     ./target/release/acleak audit --kit sky130hd --corner tt_025C_1v80
