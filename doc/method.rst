@@ -135,9 +135,9 @@ The run is 3.2 ns long. Until the scaling work it was 11 ns, with 4.4 ns after e
 Transients that stall
 ~~~~~~~~~~~~~~~~~~~~~
 
-Every transient is stopped after 1000 time points (ngspice's ``stop after``) and then fails like one that ngspice aborts. Over every capacitance and write transient of ``acleak characterise --all`` for both kits at their three sample corners, the most any took was 251, and most take 160 to 210. The limit is a count, so a run gives the same answer on a busy machine. One transient simulates every cell of its deck, and a single cell that stops it would fail all the others. When a capacitance run with several cells fails, we therefore repeat it once for each of its cells, with only that cell's pin ramped and the inputs of every other cell low, and a cell fails only when its own repeat fails. The failed cell then runs again in a worker of its own (Workers).
+Every transient is stopped after 500 time points (ngspice's ``stop after``) and then fails like one that ngspice aborts. Of the 12376 capacitance and write transients of ``acleak characterise --all`` for both kits at their six sample corners (on ``51e23f1``), none but antennanp's took more than 251 points, and most take 160 to 210. The limit is a count, so a run gives the same answer on a busy machine. One transient simulates every cell of its deck, and a single cell that stops it would fail all the others. When a capacitance run with several cells fails, we therefore repeat it once for each of its cells, with only that cell's pin ramped and the inputs of every other cell low, and a cell fails only when its own repeat fails. The failed cell then runs again in a worker of its own (Workers).
 
-In a deck shared with other cells, the antennanp run below can crawl on at steps near the least that ngspice allows instead of stopping. One such run of twelve cells at typ_1p20V_25C had gone on for ten minutes when it was stopped by hand. With the limit, the whole sg13g2 run at that corner pays about 8 s for it.
+In a deck shared with other cells, the antennanp run below can crawl on at steps near the least that ngspice allows instead of stopping. One such run of twelve cells at typ_1p20V_25C had gone on for ten minutes when it was stopped by hand. With the limit, the whole sg13g2 run at that corner pays a few seconds for it.
 
 sg13g2 ``antennanp`` fails this way at two of its three corners. Its pin A carries two antenna diodes, ``dantenna`` from VSS to A and ``dpantenna`` from A to VDD. Each is a subcircuit of three level 1 diodes (area, perimeter and corners), each with its own series resistance. The trouble is in the area diode of ``dantenna`` (model ``darea``, 0.6084 µm², 360 kΩ in series). Its card gives a transit time ``tt=7.009e-7`` and a soft breakdown (``bv=11.64 ibv=3.458e-7 nbv=48.9``), which sets the reverse leakage.
 
@@ -225,7 +225,7 @@ How the cell ends at each corner, characterised alone with ``acleak characterise
      - "Timestep too small" at 2.272 ns in capacitance run 1
    * - slow_1p08V_125C
      - 921 ps
-     - stopped after 1000 time points in capacitance run 1
+     - stopped after 1000 time points in capacitance run 1 (the limit was 1000 then)
 
 The fast corner is sound as written, because a transient that completes delivers the whole step in its charge wherever the crossing falls. At the other two corners the cell stays failed. The diffusion charge is a sizeable part of the pin's charge there. At 25 °C the rise reads 2.0432 fC (1.703 fF) with the card as given and 1.9838 fC (1.653 fF) with tt = 0, so 2.9 % of it is tt times the breakdown current, and at 125 °C the step alone is 265 aC. The cell can be written at every corner once ngspice joins the two expressions, or once the card's breakdown gives a knee that ngspice places at a positive voltage. The kit's model files are not ours to change.
 

@@ -124,20 +124,20 @@ fn capture_keeps_the_saved_device_quantities_of_an_op() {
 #[test]
 fn transient_is_stopped_just_past_the_point_limit() {
     use acleak::characterise::sweep::{transient, TRANSIENT_POINTS};
-    // a 1 ps maximum step over an RC with no breakpoints: 0.990 ns takes 998 points and
-    // 0.995 ns would take 1003
-    assert_eq!(TRANSIENT_POINTS, 1000);
+    // a 1 ps maximum step over an RC with no breakpoints: 0.490 ns takes 498 points and
+    // 0.495 ns would take 503
+    assert_eq!(TRANSIENT_POINTS, 500);
     let _engine = engine();
     let mut session = Session::start(None).unwrap();
     session.load_circuit(&deck(&["points", "v1 a 0 1", "r1 a b 1k", "c1 b 0 1p", ".end"])).unwrap();
-    transient(&mut session, "tran 1e-12 0.990e-9 0 1e-12").unwrap();
-    assert_eq!(session.vector("time").unwrap().len(), 998);
-    let err = transient(&mut session, "tran 1e-12 0.995e-9 0 1e-12").unwrap_err();
-    assert!(err.contains("more than 1000 time points"), "{err}");
+    transient(&mut session, "tran 1e-12 0.490e-9 0 1e-12").unwrap();
+    assert_eq!(session.vector("time").unwrap().len(), 498);
+    let err = transient(&mut session, "tran 1e-12 0.495e-9 0 1e-12").unwrap_err();
+    assert!(err.contains("more than 500 time points"), "{err}");
     // the stop does not outlive its transient
-    transient(&mut session, "tran 1e-12 0.990e-9 0 1e-12").unwrap();
-    session.command("tran 1e-12 1.2e-9 0 1e-12").unwrap();
-    assert!(session.vector("time").unwrap().len() > 1100);
+    transient(&mut session, "tran 1e-12 0.490e-9 0 1e-12").unwrap();
+    session.command("tran 1e-12 0.7e-9 0 1e-12").unwrap();
+    assert!(session.vector("time").unwrap().len() > 600);
 }
 
 #[test]

@@ -118,12 +118,12 @@ pub fn operating_point(
     Ok(OperatingPoint { cells: points, sent })
 }
 
-/// Most time points that a transient may take. Of the capacitance and write transients of every
-/// cell of both kits at their three sample corners, none took more than 251 (`acleak
-/// characterise --all`); a transient still going after four times that many has stalled on
-/// steps near ngspice's least, as sg13g2_antennanp's does at slow_1p08V_125C and in some shared
-/// decks, and is stopped (Method, Transients that stall).
-pub const TRANSIENT_POINTS: usize = 1000;
+/// Most time points that a transient may take. Of 12376 capacitance and write transients of
+/// every cell of both kits at their six sample corners (`acleak characterise --all` on
+/// 51e23f1), none but sg13g2_antennanp's took more than 251, so a transient still going after
+/// twice that many has stalled on steps near ngspice's least (doc/method.rst, Transients that
+/// stall) and is stopped.
+pub const TRANSIENT_POINTS: usize = 500;
 
 /// Run one transient (`tran ...`), stopped after [`TRANSIENT_POINTS`] time points.
 pub fn transient(session: &mut Session, tran: &str) -> Result<Vec<String>, String> {
