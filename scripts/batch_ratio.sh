@@ -11,15 +11,19 @@ for cell in "${cells[@]}"; do
     args+=(--cell "$cell")
 done
 
-# a non-zero exit (a failed cell or audit) is printed, and the time still stands
-/usr/bin/time -f "acleak characterise: %e s wall" \
+# acleak starts from an empty build folder, as a first run does, so its audit sees no other
+# corner; a non-zero exit (a failed cell or audit) is printed, and the time still stands
+root=$(mktemp -d)
+trap 'rm -rf "$root"' EXIT
+cp -r kits decks "$root"
+ACLEAK_ROOT=$root /usr/bin/time -f "acleak characterise: %e s wall" \
     ./target/release/acleak characterise --kit sky130hd --corner "$corner" -j "$jobs" "${args[@]}" >/dev/null ||
     echo "acleak characterise exited with $?"
 
 # the plain .lib section, so that every deck reads the models as a user's deck would
-folder=build/verify/batch
+folder=$root/build/verify/batch
 mkdir -p "$folder"
 printf '.lib "%s" tt\n.temp 25\n.param vdd=1.8\n' "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" >"$folder/header.sp"
-/usr/bin/time -f "ngspice -b per cell: %e s wall" \
+ACLEAK_ROOT=$root /usr/bin/time -f "ngspice -b per cell: %e s wall" \
     ./target/release/acleak verify states --kit sky130hd --corner "$corner" --header "$folder/header.sp" --dir "$folder" -j "$jobs" "${args[@]}" >/dev/null ||
     echo "acleak verify states exited with $?"

@@ -5,21 +5,28 @@ cd "$(dirname "$0")/.."
 jobs=${1:-8}
 corner=tt_025C_1v80
 
+# Each run starts from an empty build folder of its own, as a first run does, so the audit at
+# its end sees no other corner
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+
 # the summary lines of one run, after its label and GNU time's figures
 run() {
     local label=$1
     shift
     echo "== $label"
-    /usr/bin/time -f "%e s wall, %M KB largest process" ./target/release/acleak characterise "$@" -j "$jobs" 2>/tmp/acleak_scaling_err.$$ |
-        grep -E "cells written|cells failed|workers|model loads|wall time|largest worker|worker time" || true
-    tail -n 1 /tmp/acleak_scaling_err.$$
-    rm -f /tmp/acleak_scaling_err.$$
+    root=$scratch/$RANDOM
+    mkdir -p "$root"
+    cp -r kits decks "$root"
+    ACLEAK_ROOT=$root /usr/bin/time -f "%e s wall, %M KB largest process" ./target/release/acleak characterise "$@" -j "$jobs" \
+        2>"$scratch/stderr" | grep -E "cells written|cells failed|workers|model loads|wall time|largest worker|worker time" || true
+    tail -n 1 "$scratch/stderr"
 }
 
 run "sky130hd, every combinational cell" --kit sky130hd --corner "$corner" --all --combinational
 
 # the first 100 of those cells in library order
-library=build/lib/sky130hd/$corner/acleak_sky130hd_$corner.lib
+library=$root/build/lib/sky130hd/$corner/acleak_sky130hd_$corner.lib
 mapfile -t first < <(grep -o 'cell (sky130_fd_sc_hd__[^)]*)' "$library" | sed 's/cell (sky130_fd_sc_hd__\(.*\))/\1/' | head -n 100)
 args=()
 for cell in "${first[@]}"; do
