@@ -119,7 +119,7 @@ Cases of the review after the first landing
      - The states bench takes the median over every cell CI writes, a set the kit files fix. The audit prints the whole-kit median of a whole-kit run (55.6 % over 4444 sky130 states and 5.4 % over 430 sg13g2 states, doc/results.rst).
    * - 14
      - Capacitance cost at whole-kit scale.
-     - Open on the ``acleak:scaling`` row. Cells are grouped by their devices and work, transients are 3.2 ns, and 322 combinational sky130 cells took 155 s on 8 shared cores against a goal of 60 s.
+     - Met. Cells are grouped by their devices and work, transients are 3.2 ns, every ``.op`` gets the split's device quantities in one pass, and a transient that stalls is stopped after 500 time points. The 322 combinational sky130 cells take 31 s and the 61 sg13g2 cells 8 s on 8 idle cores, against goals of 60 s and 15 s (doc/results.rst, Cost of a whole kit). ``capacitance::tests::schedule_runs_every_measurement_once`` and ``run::tests::every_measurement_exactly_once_in_either_order`` check that every cell gets each of its runs exactly once.
    * - 15
      - The audit-only corner stands on no pending row.
      - Kept as decided. The README's corner table and the audit say that tt_100C_1v80 has no library, and why.

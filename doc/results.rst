@@ -49,43 +49,44 @@ There is one model load per worker and corner, as the command prints. With ``-j 
 
 Cells that share a deck also share ngspice's time steps, so a pin capacitance can move with the grouping. On ``b4b5257``, between ``acleak characterise -j 1`` and ``-j 8`` over the whole sample, the largest pin change was 0.73 % (sg13g2 nor2_1 A at typ_1p20V_25C) and the largest state change 0.00035 % (sky130hd ebufn_2 ``!A&TE_B`` at tt_025C_1v80). States moved by up to 0.22 % with the grouping before P was read from the sources at 0 V (method, Where the sum goes).
 
-Every combinational cell of both kits
--------------------------------------
+Every cell of both kits
+-----------------------
 
-The runs below took every cell of the shipped library at the corner that has no ``ff``, ``latch`` or ``statetable`` group and no three-state pin, which ``--all --combinational`` does today. ``--all`` alone also takes flip-flops and three-state cells. Both runs went on a machine that other jobs were loading at the same time (load average about 18 on 8 cores), so their wall times are upper bounds::
+The runs below took every cell of the shipped library at the corner, each from an empty build folder, with the binary of ``1a63f66`` on 8 otherwise idle cores, and then ran the states bench on the written library::
 
-    /usr/bin/time -v ./target/release/acleak characterise --kit sky130hd --corner tt_025C_1v80 --all -j 6   # on 502d4ef
-    /usr/bin/time -v ./target/release/acleak characterise --kit sg13g2 --corner typ_1p20V_25C --all -j 3    # on c4bacf3
+    /usr/bin/time ./target/release/acleak characterise --kit sky130hd --corner tt_025C_1v80 --all -j 8
+    /usr/bin/time ./target/release/acleak characterise --kit sg13g2 --corner typ_1p20V_25C --all -j 8
+    ./target/release/acleak verify states --kit KIT --corner CORNER --liberty FILE -j 8
 
 .. list-table::
    :header-rows: 1
 
    * - Kit and corner
      - Cells shipped
-     - Left for later (stored or three-state)
      - Written
      - States
      - Refused or failed
+     - Latch or statetable, not built yet
      - Wall time
-     - Peak memory of one process
+     - Largest worker
    * - sky130hd tt_025C_1v80
      - 428
-     - 82
-     - 322
-     - 4445
+     - 380
+     - 6009
      - 24
-     - 11 min 23 s
-     - 1.1 GB
+     - 24
+     - 136.5 s
+     - 255 MB
    * - sg13g2 typ_1p20V_25C
      - 84
-     - 22
-     - 60
-     - 434
-     - 2
-     - 10 min 30 s
-     - 38 MB
+     - 76
+     - 780
+     - 1
+     - 7
+     - 35.5 s
+     - 28 MB
 
-Every cell that was not written is named below with its reason, and each stands on ``signoff/pending`` except sighold, which is written since (Bus holder, below).
+Every cell that was not written is named below with its reason, and each stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -98,27 +99,24 @@ Every cell that was not written is named below with its reason, and each stands 
      - Refused: power pins KAPWR and VPWR belong to separate supply domains, and multi-supply cells come with the lpflow work.
    * - sky130hd lpflow_lsbuf_lh_hl_isowell_tap_1, 2 and 4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1, 2 and 4
      - Refused as multi-supply (LOWLVPWR or a second VPWR domain).
-   * - sg13g2 sighold
-     - Refused in that run: pin SH is ``inout``. Bus holders are characterised since ``a8354c3``.
+   * - sky130hd dl* latches, dlclkp and sdlclkp clock gates, lpflow_inputisolatch_1; sg13g2 dlhq_1, dlhr_1, dlhrq_1, dllr_1, dllrq_1, lgcp_1, slgcp_1
+     - Left out: a ``latch`` or ``statetable`` group, which acleak does not characterise yet.
    * - sg13g2 antennanp
-     - Failed: its two states converge, but its first capacitance transient stops with "Timestep too small" at the internal node of its diode after the falling ramp, where the charge of the diode steps by 24.4 aC at -77.77 mV (method, Transients that stall).
+     - Failed: its first capacitance transient stops at the charge step of its ``darea`` diode (method, Transients that stall). Its two states converge.
 
-Every other cell was written, the 17 large sky130 cells that the source-current sum used to refuse among them. Each decap cell has one state that reads between -2.2e-17 and -3.7e-17 W, which is rounding below the run's resolution of 1 fA times vdd, and is written as simulated. conb_1 and the sg13g2 fill cells read exactly 0 W.
+The 17 flip-flops without a clear and sg13g2 sighold, which earlier runs could not write, are written. The sky130 decap cells, conb_1 and the sg13g2 fill cells read exactly 0 W, and each is written so and kept out of every ratio. The sky130 decap cells read between -2.2e-17 and -3.7e-17 W while P was read from the sources at the supply, which was the rounding of those branches. The sg13g2 decap cells draw 0.40 and 0.80 nW through the gates of their devices.
 
-The states bench then ran on both whole-kit libraries, copied out of the build folder, with ``acleak verify states --kit KIT --corner CORNER --liberty FILE -j 4`` (``-j 2`` for sg13g2). Every written state agreed with its batch ``.op``: the worst ratio was 0.226 over 4445 sky130 states and 0.0001 over 434 sg13g2 states, with none past its bound. The kit median of the shipped tables is 55.5 % over 4438 sky130 states and 5.45 % over 426 sg13g2 states, so a whole sky130 hd library at tt_025C_1v80 misses the 50 % that a signed-off library must meet, as the architecture expected. The bench took 59 s for the sky130 library.
+The states bench agreed with every written state: the worst ratio was 0.0010 over the 6009 sky130 states (einvp_4 ``!A&!TE``) and 0.0009 over the 780 sg13g2 states, with none past its bound, in 73.5 s and 21.2 s. The kit median of the shipped tables is 48.9 % over 6002 sky130 states and 6.26 % over 578 sg13g2 states. The sky130 median is now taken over flip-flops and three-state cells as well, and it is not comparable with the 55.5 % of the combinational set on ``502d4ef``, which was also read before P moved to the sources at 0 V.
 
-The grouping of cells into decks sets most of the time. Every transient of a deck simulates all of its cells, so since 502d4ef the cells are dealt into groups of like work (states and capacitance runs), and a pool of ``-j`` worker processes starts the next group as one finishes. The sg13g2 run above still used the earlier round-robin grouping.
+The other four sample corners ran the same way during the survey of transient lengths (method, Transients that stall) on ``51e23f1``, with the transient limit at 1000 points. sky130hd wrote 379 cells at ss_n40C_1v60, where dlygate4sd3_1 fails because one bin of its pfet_01v8_hvt fails ngspice's BSIM4 parameter check (``signoff/pending``), and 380 at ff_n40C_1v95. sg13g2 wrote 76 cells at slow_1p08V_125C and 77 at fast_1p65V_m40C, where antennanp is written. These runs took 169 s, 170 s, 46 s and 29 s.
 
 Cost of a whole kit
 -------------------
 
-A whole-kit run now costs about the sum of what each cell needs on its own (method, Workers and Pin capacitance). Every run below was made on commit ``44a969c`` with 8 workers, while another job ran ngspice on the same 8 cores. The load average over each run is given, so every wall time is an upper bound. The worker time is the sum over workers that the command prints at its end, and the memory is the peak of the largest worker::
+A whole-kit run costs about the sum of what each cell needs on its own (method, Workers and Pin capacitance). Every run below was made by ``scripts/scaling.sh 8`` with the binary of ``1a63f66``, on 8 cores that nothing else was using. Each run starts from an empty build folder of its own, as a first run does. The worker time is the sum over workers that the command prints at its end, and the last column is the peak memory of the largest worker::
 
-    /usr/bin/time -v ./target/release/acleak characterise --kit sky130hd --corner tt_025C_1v80 --all --combinational -j 8
-    /usr/bin/time -v ./target/release/acleak characterise --kit sg13g2 --corner typ_1p20V_25C --all --combinational -j 8
-    /usr/bin/time -v ./target/release/acleak characterise --kit sky130hd --corner tt_025C_1v80 --all -j 8
-    ./target/release/acleak characterise --kit sky130hd --corner tt_025C_1v80 -j 8 --cell ...   # the first 100 of the 322, in library order
-    scripts/batch_ratio.sh 8
+    scripts/scaling.sh 8
+    PDK_ROOT=/opt/pdk scripts/batch_ratio.sh 8
 
 .. list-table::
    :header-rows: 1
@@ -129,54 +127,38 @@ A whole-kit run now costs about the sum of what each cell needs on its own (meth
      - Wall time
      - Worker time (load, states, capacitance)
      - Largest worker
-     - Load average
-   * - sky130hd, 10 cells of ``scripts/batch_ratio.sh``
+   * - sky130hd, the ten cells of ``scripts/batch_ratio.sh``
      - 10
      - 8
-     - 4.3 s
-     - not printed
-     - not printed
-     - 30
-   * - sky130hd, first 100 combinational cells
+     - 1.1 s
+     - 1.6 s, 0.3 s, 1.8 s
+     - 35 MB
+   * - sky130hd, first 100 combinational cells in library order
      - 100
-     - 30
-     - 53.3 s
-     - 67 s, 24 s, 318 s
-     - 219 MB
-     - 10 to 16
+     - 32
+     - 10.1 s
+     - 10.7 s, 9.7 s, 56.2 s
+     - 222 MB
    * - sky130hd, every combinational cell
      - 322
      - 36
-     - 155.0 s
-     - 171 s, 84 s, 956 s
-     - 245 MB
-     - 10 to 26
+     - 31.4 s
+     - 28.2 s, 41.2 s, 170.6 s
+     - 252 MB
    * - sg13g2, every combinational cell
-     - 60
-     - 37
-     - 19.8 s
-     - 4 s, 16 s, 53 s
-     - 33 MB
-     - 9 to 11
-   * - sky130hd ``--all``
-     - 363
-     - 71
-     - 406.5 s
-     - 163 s, 1436 s, 801 s
-     - 438 MB
-     - 11 to 28
+     - 61
+     - 20
+     - 8.0 s
+     - 0.8 s, 2.7 s, 20.1 s
+     - 22 MB
 
-The goals are 60 s for sky130hd and 15 s for sg13g2, and neither was met on this machine. On sky130hd the 1211 s of worker time over 8 cores is 151 s, so the wall time is set by the total work and not by one late group. Capacitance is 79 % of it. How far the other job slowed us is not known exactly. One sky130hd group of ten cells took 49 s in the shared run and 13.5 s when it was run again alone (``acleak worker`` on its ``job.json``). Before this work, the same combinational sky130hd run took 923 s with 757 MB in one worker, and 11 min 23 s with ``-j 6`` after the first grouping by work. The sg13g2 run is held up by antennanp, whose failed transient fails every cell measured in it, so every cell of its group runs again alone. Memory is held under 300 MB by the device cap.
+A second run of the script gave 1.1 s, 10.4 s, 30.7 s and 7.7 s. Both goals are met, 60 s for the sky130hd set and 15 s for the sg13g2 set, with every worker under 300 MB. From 100 to 322 cells the worker time grows from 76.6 s to 240.0 s, 3.1 times for 3.2 times the cells, so the cost follows the work. The ten cells include a2111o_1, whose 130-odd capacitance runs take most of their 3.7 s.
 
-``--all`` adds the 82 flip-flops and three-state cells, and their stored states make the states sweep the larger part. Of the 41 cells not written, 24 are refused as before and 17 are flip-flops without a clear (dfxtp, dfxbp, edfx, sdfx and sedfx), which fail with "pin CLK: no side state holds the stored value while it ramps". The 438 MB worker held mux2 and ebufn cells, whose two held copies the device cap did not count. A three-state cell now counts three times its devices, which was not measured again.
+On ``12da602`` the sky130hd set took 188 s on an idle machine. The split asked ngspice for each device quantity by name, about 0.2 ms each, and that was 1162 s of the 1456 s of worker time. Each ``.op`` now saves those quantities, and ngspice sends them with the point (method, Splitting the current). The audit at the end of a run also read the shipped Liberty of every other corner in the build folder one after the other, which took 2.8 s after the sg13g2 run, and now reads them side by side. With results of seven corners in the build folder that holds several parsed libraries at once, and the main process then peaked at 531 MB. The workers are not affected. The sg13g2 set is held up by the group that holds antennanp, whose first capacitance run stops after 500 time points (method, Transients that stall), after which the other cells of that run are measured one by one.
 
-Since the capacitance runs of a flop without a clear start from a written state (method, Stored states), those 17 are written too. ``acleak characterise --kit sky130hd --corner tt_025C_1v80 --all -j 2`` on commit ``0d62d42`` wrote 380 cells and refused the same 24. It took 603 s wall on 2 workers, with 38 s loading, 548 s in states and 616 s in capacitance of worker time, and 273 MB in the largest worker. The load of other jobs was not recorded. The 17 flops alone took 138 s wall with ``-j 2``, and most of their capacitance time goes to the 148 runs of each sedfx cell. Their pin capacitances in the two runs agree within 0.005 %.
+``scripts/batch_ratio.sh`` runs the ten cells once through acleak and once through the states bench with a header that holds the kit's plain ``.lib`` section, one ``ngspice -b`` deck per cell with all of its states, on the same 8 cores one after the other. acleak took 1.50 s and 1.41 s in two runs, and measured capacitance as well, against 7.36 s and 7.47 s for the batch decks, a ratio of 4.9 and 5.3.
 
-From 100 to 322 cells the worker time grows from 410 s to 1211 s, 3.0 times for 3.2 times the cells, so the cost follows the work. The ten cells of the ratio run include a2111o_1, whose 130-odd runs set their time.
-
-``scripts/compare_sample.py`` compares a fresh ``build/lib`` with the committed samples under ``liberty/``, state by state within 0.1 % and pin by pin within 1 %. After ``./target/release/acleak characterise -j 3`` on commit ``bc30dad`` it finds one state and one pin past those limits. sky130hd inv_1 ``!A`` at ff_n40C_1v95 moves by 0.12 % (25.624 to 25.594 pW), and the next largest state change is 0.095 %. This is the shared convergence of a deck, since the new grouping put inv_1 with other neighbours, and it was not removed in this work. The pin is sg13g2 nor2_1 A (1.0 %), which comes from the shorter capacitance run (method, Pin capacitance). The samples under ``liberty/`` were then written again from that run, because signoff's ``rebuilt`` check failed on nor2_1 A against the old ones.
-
-``scripts/batch_ratio.sh`` runs the ten cells once through acleak and once through the states bench with a header that holds the kit's plain ``.lib`` section, one ``ngspice -b`` deck per cell with all of its states, on the same 8 cores one after the other. acleak took 4.3 s, and did capacitance as well, against 40.0 s for the batch decks, a ratio of 9.4.
+``scripts/compare_sample.py`` compares a fresh ``build/lib`` with the committed samples under ``liberty/``, state by state within 0.1 % and pin by pin within 1 %. The samples were written again on ``b4b5257`` with ``-j 8``, after P moved to the sources at 0 V, which moved sky130 states by up to 0.74 % and sg13g2 states by at most 0.0007 % (method, Where the sum goes). The pins did not move. A run with ``-j 2``, which deals the cells into other decks, moves sg13g2 nand2_1 A and nor2_1 A at fast_1p65V_m40C by 0.37 % and 0.44 %, because cells that share a deck share its time steps.
 
 Written states against batch ngspice
 ------------------------------------

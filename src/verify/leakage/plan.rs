@@ -265,11 +265,22 @@ impl Storage {
         stored: bool,
     ) -> Result<(Vec<bool>, Vec<bool>), String> {
         let clocks = self.clocked_on.vars();
+        // the edge must take `stored` in whatever the cell held before, as an enable flop's
+        // next_state names the stored variable
         let released = |levels: &[bool]| -> Result<bool, String> {
             let value = lookup(inputs, levels);
             let on =
                 |expr: &Option<Expr>| expr.as_ref().map_or(Ok(false), |expr| expr.eval(&value));
-            Ok(!on(&self.clear)? && !on(&self.preset)? && self.next_state.eval(&value)? == stored)
+            if on(&self.clear)? || on(&self.preset)? {
+                return Ok(false);
+            }
+            for before in [false, true] {
+                let held = |name: &str| value(name).or_else(|| self.value(name, before));
+                if self.next_state.eval(&held)? != stored {
+                    return Ok(false);
+                }
+            }
+            Ok(true)
         };
         let total = 1usize << inputs.len();
         for before in 0..total {
@@ -934,4 +945,47 @@ fn output(
         function,
         three_state,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn flop(next_state: &str) -> Storage {
+        Storage {
+            variables: ("IQ".into(), "IQN".into()),
+            name: "Q".into(),
+            clocked_on: parse_expr("CLK").unwrap(),
+            next_state: parse_expr(next_state).unwrap(),
+            clear: None,
+            preset: None,
+            both: None,
+            outputs: vec![("Q".into(), parse_expr("IQ").unwrap())],
+        }
+    }
+
+    #[test]
+    fn enable_flop_is_written_with_its_enable_on() {
+        let storage = flop("(D&DE) | (IQ&!DE)");
+        let inputs = ["CLK", "D", "DE"];
+        for stored in [false, true] {
+            let (hold, edge) = storage.write_levels(&inputs, stored).unwrap();
+            assert_eq!(hold, [false, stored, true], "{stored}");
+            assert_eq!(edge, [true, stored, true], "{stored}");
+        }
+    }
+
+    #[test]
+    fn toggle_flop_has_no_levels_that_write_a_value() {
+        let storage = flop("IQN");
+        let err = storage.write_levels(&["CLK"], true).unwrap_err();
+        assert!(err.contains("no input levels clock 1 in"), "{err}");
+    }
+
+    #[test]
+    fn next_state_on_an_unknown_pin_fails() {
+        let storage = flop("D & SCE");
+        let err = storage.write_levels(&["CLK", "D"], true).unwrap_err();
+        assert!(err.contains("SCE"), "{err}");
+    }
 }
