@@ -116,7 +116,7 @@ Cost of a whole kit
 A whole-kit run costs about the sum of what each cell needs on its own (method, Workers and Pin capacitance). Every run below was made by ``scripts/scaling.sh 8`` with the binary of ``1a63f66``, on 8 cores that nothing else was using. Each run starts from an empty build folder of its own, as a first run does. The worker time is the sum over workers that the command prints at its end, and the last column is the peak memory of the largest worker::
 
     scripts/scaling.sh 8
-    PDK_ROOT=/opt/pdk scripts/batch_ratio.sh 8
+    scripts/batch_ratio.sh 8   # with PDK_ROOT at the installed kits
 
 .. list-table::
    :header-rows: 1

@@ -64,3 +64,24 @@ pub struct Job {
     #[serde(default)]
     pub switches: Vec<(String, Vec<(String, f64)>)>,
 }
+
+#[cfg(test)]
+impl CellJob {
+    /// A cell with a name and a supply and nothing else, for unit tests.
+    pub fn bare(name: &str, vdd: f64) -> CellJob {
+        CellJob {
+            name: name.into(),
+            subckt: String::new(),
+            used_subckts: Vec::new(),
+            ports: Vec::new(),
+            inputs: Vec::new(),
+            outputs: Vec::new(),
+            supplies: Vec::new(),
+            supplies_from_pg_pin: false,
+            vdd,
+            area: 1.0,
+            stored: None,
+            bus_hold: None,
+        }
+    }
+}

@@ -219,21 +219,10 @@ mod tests {
 
     fn cell(name: &str, states: Vec<StateResult>) -> CellResult {
         CellResult {
-            cell: name.into(),
             area: 5.0,
-            vdd: 1.2,
-            inputs: Vec::new(),
-            outputs: Vec::new(),
             supplies: vec![supply("VDD", SupplyRole::Power, 1.2), supply("VSS", SupplyRole::Ground, 0.0)],
-            supplies_from_pg_pin: false,
             states,
-            capacitance: Vec::new(),
-            functions: Vec::new(),
-            three_state: Vec::new(),
-            log: String::new(),
-            stored: None,
-            split_missing: None,
-            bus_hold: None,
+            ..CellResult::bare(name, 1.2)
         }
     }
 

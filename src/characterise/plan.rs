@@ -330,40 +330,11 @@ mod tests {
     use crate::characterise::run::{settle, RESTARTS};
 
     fn cell(name: &str) -> CellJob {
-        CellJob {
-            name: name.into(),
-            subckt: String::new(),
-            used_subckts: Vec::new(),
-            ports: Vec::new(),
-            inputs: Vec::new(),
-            outputs: Vec::new(),
-            supplies: Vec::new(),
-            supplies_from_pg_pin: false,
-            vdd: 1.2,
-            area: 1.0,
-            stored: None,
-            bus_hold: None,
-        }
+        CellJob::bare(name, 1.2)
     }
 
     fn result(name: &str) -> CellResult {
-        CellResult {
-            cell: name.into(),
-            area: 1.0,
-            vdd: 1.2,
-            inputs: Vec::new(),
-            outputs: Vec::new(),
-            supplies: Vec::new(),
-            supplies_from_pg_pin: false,
-            states: Vec::new(),
-            capacitance: Vec::new(),
-            functions: Vec::new(),
-            three_state: Vec::new(),
-            log: String::new(),
-            stored: None,
-            split_missing: None,
-            bus_hold: None,
-        }
+        CellResult::bare(name, 1.2)
     }
 
     fn failure(name: &str) -> CellFailure {
@@ -414,7 +385,7 @@ mod tests {
 
     #[test]
     fn plain_words_stay_bare_and_others_are_quoted() {
-        assert_eq!(shell_word("/work/build/plan/sg13g2/typ_1p20V_25C/worker-0/job.json"), "/work/build/plan/sg13g2/typ_1p20V_25C/worker-0/job.json");
+        assert_eq!(shell_word("/tmp/plan/sg13g2/typ_1p20V_25C/worker-0/job.json"), "/tmp/plan/sg13g2/typ_1p20V_25C/worker-0/job.json");
         assert_eq!(shell_word("/tmp/my plan/job.json"), "'/tmp/my plan/job.json'");
         assert_eq!(shell_word("/tmp/it's/job.json"), r"'/tmp/it'\''s/job.json'");
         assert_eq!(shell_word(""), "''");

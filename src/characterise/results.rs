@@ -157,3 +157,27 @@ impl std::ops::AddAssign for PhaseSeconds {
         self.capacitance += other.capacitance;
     }
 }
+
+#[cfg(test)]
+impl CellResult {
+    /// A result with a name and a supply and nothing else, for unit tests.
+    pub fn bare(name: &str, vdd: f64) -> CellResult {
+        CellResult {
+            cell: name.into(),
+            area: 1.0,
+            vdd,
+            inputs: Vec::new(),
+            outputs: Vec::new(),
+            supplies: Vec::new(),
+            supplies_from_pg_pin: false,
+            states: Vec::new(),
+            capacitance: Vec::new(),
+            functions: Vec::new(),
+            three_state: Vec::new(),
+            log: String::new(),
+            stored: None,
+            split_missing: None,
+            bus_hold: None,
+        }
+    }
+}

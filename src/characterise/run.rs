@@ -766,20 +766,7 @@ mod tests {
     use crate::characterise::capacitance;
 
     fn cell(name: &str) -> CellJob {
-        CellJob {
-            name: name.into(),
-            subckt: String::new(),
-            used_subckts: Vec::new(),
-            ports: Vec::new(),
-            inputs: Vec::new(),
-            outputs: Vec::new(),
-            supplies: Vec::new(),
-            supplies_from_pg_pin: false,
-            vdd: 1.8,
-            area: 1.0,
-            stored: None,
-            bus_hold: None,
-        }
+        CellJob::bare(name, 1.8)
     }
 
     fn sized(name: &str, states: usize, runs: usize, devices: usize) -> (CellJob, Work) {
