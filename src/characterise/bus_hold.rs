@@ -87,18 +87,10 @@ mod tests {
     fn holder() -> CellJob {
         let supply = |port: &str, role, voltage| Supply { port: port.to_string(), role, voltage };
         CellJob {
-            name: "sighold".into(),
-            subckt: String::new(),
-            used_subckts: Vec::new(),
             ports: ["SH", "VDD", "VSS"].map(String::from).to_vec(),
-            inputs: Vec::new(),
-            outputs: Vec::new(),
             supplies: vec![supply("VDD", SupplyRole::Power, 1.2), supply("VSS", SupplyRole::Ground, 0.0)],
-            supplies_from_pg_pin: false,
-            vdd: 1.2,
-            area: 1.0,
-            stored: None,
             bus_hold: Some("SH".into()),
+            ..CellJob::bare("sighold", 1.2)
         }
     }
 

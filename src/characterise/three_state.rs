@@ -218,18 +218,12 @@ mod tests {
     fn ebufn() -> CellJob {
         let supply = |port: &str, role, voltage| Supply { port: port.to_string(), role, voltage };
         CellJob {
-            name: "ebufn".into(),
-            subckt: String::new(),
-            used_subckts: Vec::new(),
             ports: ["A", "TE_B", "VGND", "VPWR", "Z"].map(String::from).to_vec(),
             inputs: vec!["A".into(), "TE_B".into()],
             outputs: vec![OutputJob { name: "Z".into(), function: "A".into(), three_state: Some("TE_B".into()) }],
             supplies: vec![supply("VGND", SupplyRole::Ground, 0.0), supply("VPWR", SupplyRole::Power, 1.8)],
             supplies_from_pg_pin: true,
-            vdd: 1.8,
-            area: 1.0,
-            stored: None,
-            bus_hold: None,
+            ..CellJob::bare("ebufn", 1.8)
         }
     }
 

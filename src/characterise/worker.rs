@@ -695,18 +695,12 @@ mod tests {
     fn inverter() -> CellJob {
         let supply = |port: &str, role, voltage| Supply { port: port.to_string(), role, voltage };
         CellJob {
-            name: "inv".to_string(),
-            subckt: String::new(),
-            used_subckts: Vec::new(),
             ports: ["A", "VGND", "VPWR", "Y"].map(String::from).to_vec(),
             inputs: vec!["A".to_string()],
             outputs: vec![OutputJob { name: "Y".to_string(), function: "!A".to_string(), three_state: None }],
             supplies: vec![supply("VGND", SupplyRole::Ground, 0.0), supply("VPWR", SupplyRole::Power, 1.8)],
             supplies_from_pg_pin: true,
-            vdd: 1.8,
-            area: 1.0,
-            stored: None,
-            bus_hold: None,
+            ..CellJob::bare("inv", 1.8)
         }
     }
 
