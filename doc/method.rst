@@ -274,6 +274,35 @@ A flop whose ``next_state`` gives no such side for its clock (a toggle) fails wi
      - 20
      - 32 (D, DE, SCD, SCE)
 
+Latches
+~~~~~~~
+
+A latch (a ``latch`` group with ``enable`` and ``data_in``) is handled as a flop whose clock is the enable. With the enable inactive the latch holds either value, so such a level has a state per stored value. With the enable active the latch is transparent and Q follows ``data_in``, so that level has one state, and the state with the other value is listed as unreachable together with those ruled out by the clear. sky130 ``dlrtp_1`` therefore has 10 states and 6 unreachable ones, as its shipped table has:
+
+.. list-table::
+   :header-rows: 1
+
+   * - RESET_B
+     - GATE
+     - States
+   * - low
+     - either
+     - Q low, forced by the clear
+   * - high
+     - low
+     - Q low and Q high for each level of D
+   * - high
+     - high
+     - Q equal to D
+
+The write transient is the flop's, with the enable in place of the clock. The latch is opened at 1 ns with D at the value and the clear released, closed again (or left open for a transparent state) at 3 ns, and the other inputs move at 5 ns. The ``when`` names Q in the variable order of the shipped table where its groups are plain products over the inputs and Q (sky130), and in the order of the input pins followed by Q otherwise (sg13g2 writes ``*`` in mixed orders).
+
+Capacitance runs of a latch start from a written state. A side is used with a stored value when that value holds at both ends of the ramp: the clear forces it, or the latch is closed, or it is open with ``data_in`` at that value. D therefore ramps only with the latch closed or cleared, and the enable only where D already sits in Q (``!D&!Q`` and ``D&Q`` for ``dlxtp_1``). A missing or unreadable ``enable`` or ``data_in`` fails the cell.
+
+The states bench writes a latch in its own way. It opens the latch with D at the value and clear and preset released, closes it, and only then moves the inputs to the state's levels, because an open latch would follow D on the way.
+
+Clock gates (sky130 ``dlclkp`` and ``sdlclkp``, sg13g2 ``lgcp`` and ``slgcp``) are described by a ``statetable`` group and a ``state_function`` on the gated clock, and they are refused.
+
 Every capacitance run of a flip-flop, with or without a clear, is checked from its initial point to its end. At every time point each output must be within 10 % of the supply of the rail that the held value gives it (Q and Q_N). A run where an output leaves its rail fails the cell with the pin and side named, and its charge is not used. Opening the ``dfxtp_1`` CLK run for ``!D&!Q`` from the written state with Q high fails at 0 ns, and running CLK with D high from Q low, a side the plan leaves out, fails once the rising edge loads Q high.
 
 Function
@@ -407,8 +436,8 @@ A cell whose subcircuit instantiates other cells of the kit netlist (``macro_spa
 
 A cell that cannot be characterised is refused on its own, with its reason, before any simulation. The rest of the corner runs, and the command exits non-zero. A cell is refused when
 
-* the shipped Liberty has no such cell, or the cell has a ``latch`` or ``statetable`` group, or an ``inout`` pin other than a bus holder's,
-* it is a flip-flop whose ``clocked_on`` is not a single pin, or with an output whose function is not one of its ``ff`` variables,
+* the shipped Liberty has no such cell, or the cell has a ``statetable`` group (the clock gates), or an ``inout`` pin other than a bus holder's,
+* it is a flip-flop or latch whose ``clocked_on`` or ``enable`` is not a single pin, or with an output whose function is not one of its ``ff`` or ``latch`` variables,
 * it has two power pins (``primary_power`` or ``backup_power``) with different ``voltage_name``, because the input levels and the related power pin then depend on the domain (sky130 level shifters and the KAPWR cells),
 * its subcircuit ports and Liberty pins differ, or
 * a device in it, or in a subcircuit it uses, has an ``area`` larger than the cell's own outline in the LEF.

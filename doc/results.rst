@@ -100,7 +100,7 @@ Every cell that was not written is named below with its reason, and each stands 
    * - sky130hd lpflow_lsbuf_lh_hl_isowell_tap_1, 2 and 4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1, 2 and 4
      - Refused as multi-supply (LOWLVPWR or a second VPWR domain).
    * - sky130hd dl* latches, dlclkp and sdlclkp clock gates, lpflow_inputisolatch_1; sg13g2 dlhq_1, dlhr_1, dlhrq_1, dllr_1, dllrq_1, lgcp_1, slgcp_1
-     - Left out: a ``latch`` or ``statetable`` group, which acleak does not characterise yet.
+     - Left out of these runs: a ``latch`` or ``statetable`` group, which acleak did not characterise at the commit they were made on. The latches are characterised since (method, Latches), and were written with ``--cell`` at tt_025C_1v80 and typ_1p20V_25C only. The clock gates are still refused.
    * - sg13g2 antennanp
      - Failed: its first capacitance transient stops at the charge step of its ``darea`` diode (method, Transients that stall). Its two states converge.
 

@@ -24,22 +24,26 @@ fn short_and_full_names_are_one_cell() {
 }
 
 #[test]
-fn all_takes_logic_three_state_cells_and_flip_flops_and_names_the_rest() {
+fn all_takes_logic_three_state_cells_flip_flops_and_latches_and_names_the_rest() {
     let (cells, skipped) = every_cell(&kit("sg13g2"), "typ_1p20V_25C").expect("shipped library");
     assert!(cells.contains(&"sg13g2_nand3_1".to_string()), "{cells:?}");
     assert!(cells.contains(&"sg13g2_a221oi_1".to_string()), "{cells:?}");
     assert!(cells.contains(&"sg13g2_ebufn_2".to_string()), "{cells:?}");
     assert!(cells.contains(&"sg13g2_dfrbpq_1".to_string()), "{cells:?}");
     let skipped_names: Vec<&str> = skipped.iter().map(|(cell, _)| cell.as_str()).collect();
-    for stored in ["sg13g2_dlhq_1", "sg13g2_dllr_1", "sg13g2_lgcp_1"] {
-        assert!(skipped_names.contains(&stored), "{stored} not named among {skipped_names:?}");
-        assert!(!cells.iter().any(|cell| cell == stored), "{stored} taken");
+    for latch in ["sg13g2_dlhq_1", "sg13g2_dllr_1"] {
+        assert!(cells.iter().any(|cell| cell == latch), "{latch} not taken");
+    }
+    for gate in ["sg13g2_lgcp_1", "sg13g2_slgcp_1"] {
+        assert!(skipped_names.contains(&gate), "{gate} not named among {skipped_names:?}");
+        assert!(!cells.iter().any(|cell| cell == gate), "{gate} taken");
     }
     assert!(skipped.iter().all(|(_, reason)| reason.contains("not characterised yet")));
 
     // sky130 clock gates carry a statetable and no ff or latch group
     let (sky130_cells, sky130_skipped) = every_cell(&kit("sky130hd"), "tt_025C_1v80").expect("shipped library");
     assert!(sky130_skipped.iter().any(|(cell, _)| cell == "sky130_fd_sc_hd__dlclkp_1"));
+    assert!(sky130_cells.contains(&"sky130_fd_sc_hd__lpflow_inputisolatch_1".to_string()));
     assert!(sky130_cells.contains(&"sky130_fd_sc_hd__decap_3".to_string()));
     assert_eq!(sky130_cells.len() + sky130_skipped.len(), 428);
 }
@@ -61,7 +65,8 @@ fn combinational_leaves_out_flip_flops_and_three_state_cells() {
     let (cells, _) = every_cell(&sky130, "tt_025C_1v80").expect("shipped library");
     let taken = cells.iter().filter(|cell| logic.contains(cell)).count();
     assert_eq!(taken, logic.len());
-    assert_eq!(cells.len() - taken, 58);
+    // 58 flip-flops and three-state cells, and 18 latches
+    assert_eq!(cells.len() - taken, 76);
 
     let error = combinational_cells(&kit("sg13g2"), "nocorner_1p20V_25C").expect_err("no such corner");
     assert!(format!("{error:#}").contains("nocorner_1p20V_25C"), "{error:#}");

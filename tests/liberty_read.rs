@@ -165,7 +165,7 @@ fn sky130_typical_corner_facts() {
     assert!(flop.pin("CLK").is_some_and(|pin| pin.clock));
     assert!(library
         .cell("sky130_fd_sc_hd__dlxtp_1")
-        .is_some_and(|cell| cell.latch && cell.ff.is_none()));
+        .is_some_and(|cell| cell.latch.is_some() && cell.ff.is_none()));
 }
 
 #[test]

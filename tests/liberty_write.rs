@@ -96,6 +96,7 @@ fn numbers_survive_the_round_trip() {
             leakage_power: vec![leakage(Some("A"), value), leakage(Some("!A"), value)],
             pins: Vec::new(),
             ff: None,
+            latch: None,
         })
         .collect();
     let text = write::library(&header(cells));
@@ -126,6 +127,7 @@ fn edge_cells() -> Library {
         leakage_power: vec![leakage(None, 0.0)],
         pins: vec![high, low],
         ff: None,
+        latch: None,
     };
 
     let mut input = pin("DIODE", Direction::Input);
@@ -138,6 +140,7 @@ fn edge_cells() -> Library {
         leakage_power: vec![leakage(Some("DIODE"), 9.4), leakage(Some("!DIODE"), 3.3)],
         pins: vec![input],
         ff: None,
+        latch: None,
     };
 
     let mut held = pin("SH", Direction::Inout);
@@ -151,6 +154,7 @@ fn edge_cells() -> Library {
         leakage_power: vec![leakage(Some("!SH"), 178.5), leakage(Some("SH"), 133.1)],
         pins: vec![held],
         ff: None,
+        latch: None,
     };
 
     header(vec![tie, diode, holder])

@@ -303,7 +303,7 @@ fn corner_findings(audit: &CornerAudit) -> Vec<Finding> {
 }
 
 fn cell_class(view: &CellView) -> CellClass {
-    if view.ff.is_some() || view.latch || view.statetable {
+    if view.ff.is_some() || view.latch.is_some() || view.statetable {
         CellClass::Sequential
     } else if view.pins.iter().any(|pin| pin.three_state.is_some()) {
         CellClass::ThreeState
@@ -454,7 +454,7 @@ fn stored_values(result: &CellResult, results_file: &Path) -> Result<Vec<Option<
                 results_file.display(),
                 result.cell,
                 state.when,
-                stored.ff.outputs.0
+                stored.group.variables().0
             )
         })?;
         let high = if volts >= 0.9 * result.vdd {
@@ -490,7 +490,7 @@ fn stored_values(result: &CellResult, results_file: &Path) -> Result<Vec<Option<
 /// Output pin that carries the stored value, and whether it carries it inverted.
 fn stored_pin(result: &CellResult, results_file: &Path) -> Result<(String, bool)> {
     let stored = result.stored.as_ref().expect("a flip-flop");
-    let (variable, inverted) = &stored.ff.outputs;
+    let (variable, inverted) = stored.group.variables();
     let find = |wanted: &String| {
         stored
             .functions

@@ -1,6 +1,7 @@
 use super::results::CellResult;
+use super::stored::StorageGroup;
 use crate::kit::corner::{Corner, SupplyRole};
-use crate::liberty::model::{Cell, Direction, Ff, LeakagePower, Library, OperatingConditions, PgPin, PgType, Pin};
+use crate::liberty::model::{Cell, Direction, Ff, Latch, LeakagePower, Library, OperatingConditions, PgPin, PgType, Pin};
 use crate::liberty::view::Header;
 
 pub fn library(kit: &str, corner: &Corner, header: &Header, cells: &[CellResult]) -> Result<Library, String> {
@@ -123,24 +124,38 @@ fn cell_model(cell: &CellResult, corner: &Corner) -> Result<Cell, String> {
         pins.push(related(pin));
     }
 
-    // a flip-flop keeps the kit's ff group and output functions
-    let mut ff = None;
+    // a flip-flop or latch keeps the kit's group and output functions
+    let (mut ff, mut latch) = (None, None);
     if let Some(stored) = &cell.stored {
         for (name, function) in &stored.functions {
             let mut pin = Pin::new(name, Direction::Output);
             pin.function = Some(function.clone());
             pins.push(related(pin));
         }
-        let group = &stored.ff;
-        ff = Some(Ff {
-            variables: group.outputs.clone(),
-            clocked_on: group.clocked_on.clone(),
-            next_state: group.next_state.clone(),
-            clear: group.clear.clone(),
-            preset: group.preset.clone(),
-            clear_preset_var1: group.clear_preset_var1.clone(),
-            clear_preset_var2: group.clear_preset_var2.clone(),
-        });
+        match &stored.group {
+            StorageGroup::Ff(group) => {
+                ff = Some(Ff {
+                    variables: group.outputs.clone(),
+                    clocked_on: group.clocked_on.clone(),
+                    next_state: group.next_state.clone(),
+                    clear: group.clear.clone(),
+                    preset: group.preset.clone(),
+                    clear_preset_var1: group.clear_preset_var1.clone(),
+                    clear_preset_var2: group.clear_preset_var2.clone(),
+                })
+            }
+            StorageGroup::Latch(group) => {
+                latch = Some(Latch {
+                    variables: group.outputs.clone(),
+                    enable: group.enable.clone(),
+                    data_in: group.data_in.clone(),
+                    clear: group.clear.clone(),
+                    preset: group.preset.clone(),
+                    clear_preset_var1: group.clear_preset_var1.clone(),
+                    clear_preset_var2: group.clear_preset_var2.clone(),
+                })
+            }
+        }
     }
 
     Ok(Cell {
@@ -151,6 +166,7 @@ fn cell_model(cell: &CellResult, corner: &Corner) -> Result<Cell, String> {
         leakage_power,
         pins,
         ff,
+        latch,
     })
 }
 

@@ -166,7 +166,7 @@ pub fn combinational_cells(kit: &Kit, corner_name: &str) -> Result<Vec<String>> 
     Ok(shipped
         .cells
         .iter()
-        .filter(|cell| cell.ff.is_none() && !cell.latch && !cell.statetable && cell.pins.iter().all(|p| p.three_state.is_none()))
+        .filter(|cell| cell.ff.is_none() && cell.latch.is_none() && !cell.statetable && cell.pins.iter().all(|p| p.three_state.is_none()))
         .map(|cell| cell.name.clone())
         .collect())
 }
@@ -590,9 +590,9 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
         .ok_or_else(|| format!("{name}: no primary power pin"))?;
     let area = lef.area(&name).ok_or_else(|| format!("{}: no MACRO {name}", kit.lef.display()))?;
     check_device_areas(&subckts, area)?;
-    let stored = match view.ff {
-        Some(_) => Some(StoredJob::from_view(view, &inputs, subckt).map_err(|e| format!("{}:{}: {e}", shipped.file.display(), view.line))?),
-        None => None,
+    let stored = match view.ff.is_some() || view.latch.is_some() {
+        true => Some(StoredJob::from_view(view, &inputs, subckt).map_err(|e| format!("{}:{}: {e}", shipped.file.display(), view.line))?),
+        false => None,
     };
     Ok(CellJob {
         name,

@@ -1,6 +1,7 @@
-// Flip-flop states: written by a transient, held by .nodeset, read by .op.
+// Flip-flop and latch states: written by a transient, held by .nodeset, read by .op.
 //
-// Each state is first clocked in with a short transient in the worker's own session. The
+// Each state is first clocked in with a short transient in the worker's own session. A latch
+// is opened with D at the value and closed again, the same wave with the enable as the clock. The
 // internal nets of the instance are read at its end and become the values of the instance's
 // `.nodeset` parameters, together with the input levels, through `alterparam` and `reset`. The
 // `.op` ladder then runs as for logic states, and a state counts only if Q and every internal
@@ -16,7 +17,7 @@ use super::results::StateResult;
 use super::split;
 use super::sweep::{self, CellPoint, CHECK_FACTOR, LADDER};
 use crate::liberty::expr::{parse_expr, Expr};
-use crate::liberty::view::{CellView, FfView};
+use crate::liberty::view::{CellView, FfView, LatchView};
 use crate::spice::deck::{options, Instance};
 use crate::spice::netlist::Subckt;
 use crate::spice::session::{error_lines, Session};
@@ -37,9 +38,76 @@ pub const SETTLE: f64 = 1.0;
 /// An internal net must settle within this share of vdd from its written value.
 pub const NODE_SHARE: f64 = 0.10;
 
+/// The kit's `ff` or `latch` group of a cell. Results carry it under the group's own name, so
+/// those of a flop read as before latches were taken.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum StorageGroup {
+    Ff(FfView),
+    Latch(LatchView),
+}
+
+impl StorageGroup {
+    pub fn variables(&self) -> &(String, String) {
+        match self {
+            StorageGroup::Ff(ff) => &ff.outputs,
+            StorageGroup::Latch(latch) => &latch.outputs,
+        }
+    }
+
+    pub fn kind(&self) -> &'static str {
+        match self {
+            StorageGroup::Ff(_) => "ff",
+            StorageGroup::Latch(_) => "latch",
+        }
+    }
+
+    pub fn is_latch(&self) -> bool {
+        matches!(self, StorageGroup::Latch(_))
+    }
+
+    /// `clocked_on` of a flop or `enable` of a latch, by name and text
+    pub fn trigger(&self) -> (&'static str, Option<&str>) {
+        match self {
+            StorageGroup::Ff(ff) => ("clocked_on", ff.clocked_on.as_deref()),
+            StorageGroup::Latch(latch) => ("enable", latch.enable.as_deref()),
+        }
+    }
+
+    /// `next_state` of a flop or `data_in` of a latch, by name and text
+    pub fn data(&self) -> (&'static str, Option<&str>) {
+        match self {
+            StorageGroup::Ff(ff) => ("next_state", ff.next_state.as_deref()),
+            StorageGroup::Latch(latch) => ("data_in", latch.data_in.as_deref()),
+        }
+    }
+
+    fn clear(&self) -> Option<&str> {
+        match self {
+            StorageGroup::Ff(ff) => ff.clear.as_deref(),
+            StorageGroup::Latch(latch) => latch.clear.as_deref(),
+        }
+    }
+
+    fn preset(&self) -> Option<&str> {
+        match self {
+            StorageGroup::Ff(ff) => ff.preset.as_deref(),
+            StorageGroup::Latch(latch) => latch.preset.as_deref(),
+        }
+    }
+
+    fn clear_preset_var1(&self) -> Option<&str> {
+        match self {
+            StorageGroup::Ff(ff) => ff.clear_preset_var1.as_deref(),
+            StorageGroup::Latch(latch) => latch.clear_preset_var1.as_deref(),
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct StoredJob {
-    pub ff: FfView,
+    #[serde(flatten)]
+    pub group: StorageGroup,
     /// output pin holding the stored value, named in every `when`
     pub output: String,
     /// output pins with their shipped function (`IQ` or `IQ_N`)
@@ -59,10 +127,11 @@ pub struct StoredState {
     pub value: bool,
 }
 
-/// What the results keep of a flip-flop beside its states.
+/// What the results keep of a flip-flop or latch beside its states.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct StoredResult {
-    pub ff: FfView,
+    #[serde(flatten)]
+    pub group: StorageGroup,
     pub functions: Vec<(String, String)>,
     pub clocks: Vec<String>,
     pub unreachable: Vec<String>,
@@ -70,15 +139,22 @@ pub struct StoredResult {
 
 impl StoredJob {
     pub fn from_view(view: &CellView, inputs: &[String], subckt: &Subckt) -> Result<StoredJob, String> {
-        let ff = view.ff.clone().ok_or_else(|| format!("{}: no ff group", view.name))?;
-        let (stored, inverted) = &ff.outputs;
+        let group = match (&view.ff, &view.latch) {
+            (Some(ff), None) => StorageGroup::Ff(ff.clone()),
+            (None, Some(latch)) => StorageGroup::Latch(latch.clone()),
+            (Some(_), Some(_)) => return Err(format!("{}: both an ff and a latch group", view.name)),
+            (None, None) => return Err(format!("{}: no ff or latch group", view.name)),
+        };
+        let (stored, inverted) = group.variables();
         let mut functions = Vec::new();
         for pin in view.pins.iter().filter(|p| p.direction == "output") {
             let function = pin.function.clone().unwrap_or_default();
             if &function != stored && &function != inverted {
                 return Err(format!(
-                    "{}: output {} has function `{function}`, and only the ff variables {stored} and {inverted} are characterised",
-                    view.name, pin.name
+                    "{}: output {} has function `{function}`, and only the {} variables {stored} and {inverted} are characterised",
+                    view.name,
+                    pin.name,
+                    group.kind()
                 ));
             }
             functions.push((pin.name.clone(), function));
@@ -104,32 +180,55 @@ impl StoredJob {
             }
         }
 
-        let job = StoredJob { ff, output, functions, order, nodes: subckt.internal_nodes() };
+        let job = StoredJob { group, output, functions, order, nodes: subckt.internal_nodes() };
         job.clock(inputs)?;
         Ok(job)
     }
 
-    /// Clock pin and whether its rising edge is the active one.
+    /// Clock or enable pin, and whether it is active high (a flop's rising edge).
     pub fn clock(&self, inputs: &[String]) -> Result<(String, bool), String> {
-        let text = self.ff.clocked_on.as_deref().ok_or("ff group has no clocked_on")?;
-        let expr = parse_expr(text).map_err(|e| format!("clocked_on: {e}"))?;
+        let (what, text) = self.group.trigger();
+        let text = text.ok_or_else(|| format!("{} group has no {what}", self.group.kind()))?;
+        let expr = parse_expr(text).map_err(|e| format!("{what}: {e}"))?;
         let (pin, rising) = match &expr {
             Expr::Var(name) => (name.clone(), true),
             Expr::Not(inner) => match inner.as_ref() {
                 Expr::Var(name) => (name.clone(), false),
-                _ => return Err(format!("clocked_on `{text}` is not a single pin")),
+                _ => return Err(format!("{what} `{text}` is not a single pin")),
             },
-            _ => return Err(format!("clocked_on `{text}` is not a single pin")),
+            _ => return Err(format!("{what} `{text}` is not a single pin")),
         };
         if !inputs.contains(&pin) {
-            return Err(format!("clocked_on `{text}` names no input pin"));
+            return Err(format!("{what} `{text}` names no input pin"));
         }
         Ok((pin, rising))
     }
 
+    fn data(&self) -> Result<Expr, String> {
+        let (what, text) = self.group.data();
+        let text = text.ok_or_else(|| format!("{} group has no {what}", self.group.kind()))?;
+        parse_expr(text).map_err(|e| format!("{what}: {e}"))
+    }
+
+    /// Whether `value` can sit in the cell at these levels: clear and preset force their value,
+    /// and an open latch holds what data_in gives. A flop holds either value between edges.
+    pub fn holds(&self, inputs: &[String], levels: &BTreeMap<String, bool>, value: bool) -> Result<bool, String> {
+        if let Some(forced) = self.forced(levels)? {
+            return Ok(forced == value);
+        }
+        if !self.group.is_latch() {
+            return Ok(true);
+        }
+        let (enable, active) = self.clock(inputs)?;
+        if levels.get(&enable).copied().ok_or_else(|| format!("no level for input {enable}"))? != active {
+            return Ok(true);
+        }
+        Ok(self.captures(&self.data()?, levels, value)? == value)
+    }
+
     /// The value that clear or preset force at these levels, if either is asserted.
     pub fn forced(&self, levels: &BTreeMap<String, bool>) -> Result<Option<bool>, String> {
-        let asserted = |text: &Option<String>| -> Result<bool, String> {
+        let asserted = |text: Option<&str>| -> Result<bool, String> {
             match text {
                 None => Ok(false),
                 Some(text) => {
@@ -138,11 +237,11 @@ impl StoredJob {
                 }
             }
         };
-        match (asserted(&self.ff.clear)?, asserted(&self.ff.preset)?) {
+        match (asserted(self.group.clear())?, asserted(self.group.preset())?) {
             (false, false) => Ok(None),
             (true, false) => Ok(Some(false)),
             (false, true) => Ok(Some(true)),
-            (true, true) => match self.ff.clear_preset_var1.as_deref() {
+            (true, true) => match self.group.clear_preset_var1() {
                 Some("L") => Ok(Some(false)),
                 Some("H") => Ok(Some(true)),
                 other => Err(format!("clear and preset together give clear_preset_var1 {other:?}, which is not characterised")),
@@ -162,7 +261,7 @@ impl StoredJob {
     }
 
     /// Reachable states in index order (bit i drives `inputs[i]`, the top bit is the stored value),
-    /// and the `when` of the states that clear or preset rule out.
+    /// and the `when` of the states that clear, preset or an open latch rule out.
     pub fn states(&self, inputs: &[String]) -> Result<(Vec<StoredState>, Vec<String>), String> {
         let mut reachable = Vec::new();
         let mut unreachable = Vec::new();
@@ -170,9 +269,10 @@ impl StoredJob {
             let levels = super::states::assignment(inputs, index);
             let value = index >> inputs.len() & 1 == 1;
             let when = self.when(&levels, value);
-            match self.forced(&levels)? {
-                Some(forced) if forced != value => unreachable.push(when),
-                _ => reachable.push(StoredState { index, when, inputs: levels, value }),
+            if self.holds(inputs, &levels, value)? {
+                reachable.push(StoredState { index, when, inputs: levels, value });
+            } else {
+                unreachable.push(when);
             }
         }
         Ok((reachable, unreachable))
@@ -180,15 +280,15 @@ impl StoredJob {
 
     /// Level each output must hold when the stored value is `value`.
     pub fn output_levels(&self, value: bool) -> Vec<(String, bool)> {
-        self.functions.iter().map(|(pin, function)| (pin.clone(), (function == &self.ff.outputs.0) == value)).collect()
+        self.functions.iter().map(|(pin, function)| (pin.clone(), (function == &self.group.variables().0) == value)).collect()
     }
 
-    /// Input levels that load `value` on the active clock edge with clear and preset released,
-    /// the one nearest the state's own levels.
+    /// Input levels that load `value` on the active clock edge, or with the latch open, with
+    /// clear and preset released, the one nearest the state's own levels.
     fn loading_levels(&self, inputs: &[String], state: &StoredState) -> Result<BTreeMap<String, bool>, String> {
         let (clock, rising) = self.clock(inputs)?;
-        let next = parse_expr(self.ff.next_state.as_deref().ok_or("ff group has no next_state")?).map_err(|e| format!("next_state: {e}"))?;
-        let (stored, inverted) = &self.ff.outputs;
+        let next = self.data()?;
+        let (stored, inverted) = self.group.variables();
         let mut best: Option<(usize, BTreeMap<String, bool>)> = None;
         for index in 0..1usize << inputs.len() {
             let levels = super::states::assignment(inputs, index);
@@ -219,8 +319,8 @@ impl StoredJob {
         best.map(|(_, levels)| levels).ok_or_else(|| format!("state {}: no input levels load {}", state.when, state.value as u8))
     }
 
-    /// PWL of every input for the write transient of a state: one active clock edge with the
-    /// loading levels, then the clock and the other pins move to the state's levels.
+    /// PWL of every input for the write transient of a state: one active clock edge (or an open
+    /// latch) with the loading levels, then the clock and the other pins move to the state's levels.
     pub fn write_waves(&self, inputs: &[String], state: &StoredState, vdd: f64) -> Result<BTreeMap<String, String>, String> {
         let (clock, rising) = self.clock(inputs)?;
         let loading = self.loading_levels(inputs, state)?;
@@ -261,11 +361,12 @@ impl StoredJob {
     /// the ramp does can load the other one.
     pub fn plan(&self, inputs: &[String]) -> Result<Vec<Measurement>, String> {
         let (clock, rising) = self.clock(inputs)?;
-        let forcing = self.ff.clear.is_some() || self.ff.preset.is_some();
-        let next = match self.ff.next_state.as_deref() {
-            Some(text) => Some(parse_expr(text).map_err(|e| format!("next_state: {e}"))?),
-            None if forcing => None,
-            None => return Err("ff group has no next_state".into()),
+        let latch = self.group.is_latch();
+        let forcing = !latch && (self.group.clear().is_some() || self.group.preset().is_some());
+        let next = match self.group.data() {
+            (_, Some(_)) => Some(self.data()?),
+            (_, None) if forcing => None,
+            (what, None) => return Err(format!("{} group has no {what}", self.group.kind())),
         };
         let mut plan = Vec::new();
         for pin in inputs {
@@ -280,13 +381,27 @@ impl StoredJob {
                 };
                 let (low, high) = (at(false), at(true));
                 let edge = pin == &clock;
+
+                // a latch side must keep the value at both ends of the ramp, and opens at the written state
+                if latch {
+                    for value in [false, true] {
+                        if self.holds(inputs, &low, value)? && self.holds(inputs, &high, value)? {
+                            plan.push(Measurement {
+                                held: Some((self.output.clone(), value)),
+                                start: Some(self.index(inputs, &low, value)?),
+                                ..Measurement::logic(pin, side.clone(), true)
+                            });
+                        }
+                    }
+                    continue;
+                }
                 if forcing {
                     if let Some(held) = self.forced_side(&low, &high, edge && rising, next.as_ref())? {
                         plan.push(Measurement { held: Some((self.output.clone(), held)), ..Measurement::logic(pin, side, true) });
                     }
                     continue;
                 }
-                let next = next.as_ref().ok_or("ff group has no next_state")?;
+                let next = next.as_ref().ok_or_else(|| format!("{} group has no {}", self.group.kind(), self.group.data().0))?;
                 for value in [false, true] {
                     // any other pin ramps with the clock still, so no edge captures anything
                     if edge && (self.captures(next, &low, value)? != value || self.captures(next, &high, value)? != value) {
@@ -328,7 +443,7 @@ impl StoredJob {
 
     /// The value an active edge loads at these levels while the flop holds `held`.
     fn captures(&self, next: &Expr, levels: &BTreeMap<String, bool>, held: bool) -> Result<bool, String> {
-        let (stored, inverted) = &self.ff.outputs;
+        let (stored, inverted) = self.group.variables();
         next.eval(&|name: &str| {
             if name == stored {
                 Some(held)
@@ -775,7 +890,7 @@ mod tests {
 
     fn flop(clear: Option<&str>, preset: Option<&str>) -> StoredJob {
         StoredJob {
-            ff: FfView {
+            group: StorageGroup::Ff(FfView {
                 outputs: ("IQ".into(), "IQ_N".into()),
                 clocked_on: Some("CLK".into()),
                 next_state: Some("D".into()),
@@ -783,11 +898,18 @@ mod tests {
                 preset: preset.map(String::from),
                 clear_preset_var1: None,
                 clear_preset_var2: None,
-            },
+            }),
             output: "Q".into(),
             functions: vec![("Q".into(), "IQ".into())],
             order: ["RESET_B", "CLK", "D", "Q"].map(String::from).to_vec(),
             nodes: vec!["a".into(), "b".into()],
+        }
+    }
+
+    fn ff(job: &mut StoredJob) -> &mut FfView {
+        match &mut job.group {
+            StorageGroup::Ff(ff) => ff,
+            StorageGroup::Latch(_) => unreachable!(),
         }
     }
 
@@ -829,9 +951,9 @@ mod tests {
         let mut job = flop(Some("!RESET_B"), Some("!SET_B"));
         let levels: BTreeMap<String, bool> = [("RESET_B".to_string(), false), ("SET_B".to_string(), false)].into();
         assert!(job.forced(&levels).is_err());
-        job.ff.clear_preset_var1 = Some("L".into());
+        ff(&mut job).clear_preset_var1 = Some("L".into());
         assert_eq!(job.forced(&levels).unwrap(), Some(false));
-        job.ff.clear_preset_var1 = Some("H".into());
+        ff(&mut job).clear_preset_var1 = Some("H".into());
         assert_eq!(job.forced(&levels).unwrap(), Some(true));
     }
 
@@ -848,7 +970,7 @@ mod tests {
 
     fn plain(next_state: Option<&str>, inputs: &[&str]) -> (StoredJob, Vec<String>) {
         let mut job = flop(None, None);
-        job.ff.next_state = next_state.map(String::from);
+        ff(&mut job).next_state = next_state.map(String::from);
         job.order = inputs.iter().chain(&["Q"]).map(|s| s.to_string()).collect();
         (job, inputs.iter().map(|s| s.to_string()).collect())
     }
@@ -909,7 +1031,7 @@ mod tests {
         let (job, inputs) = plain(Some("D&E"), &["CLK", "D"]);
         assert!(job.plan(&inputs).unwrap_err().contains('E'));
         let (mut job, inputs) = plain(Some("D"), &["CLK", "D"]);
-        job.ff.clocked_on = None;
+        ff(&mut job).clocked_on = None;
         assert!(job.plan(&inputs).unwrap_err().contains("no clocked_on"));
     }
 
@@ -946,10 +1068,117 @@ mod tests {
     #[test]
     fn clocked_on_must_be_one_pin() {
         let mut job = flop(Some("!RESET_B"), None);
-        job.ff.clocked_on = Some("CLK&GATE".into());
+        ff(&mut job).clocked_on = Some("CLK&GATE".into());
         assert!(job.clock(&inputs()).unwrap_err().contains("not a single pin"));
-        job.ff.clocked_on = Some("!CLK_N".into());
+        ff(&mut job).clocked_on = Some("!CLK_N".into());
         assert!(job.clock(&inputs()).unwrap_err().contains("names no input"));
+    }
+
+    fn latch(enable: Option<&str>, data_in: Option<&str>, clear: Option<&str>) -> (StoredJob, Vec<String>) {
+        let mut job = flop(None, None);
+        job.group = StorageGroup::Latch(LatchView {
+            outputs: ("IQ".into(), "IQ_N".into()),
+            enable: enable.map(String::from),
+            data_in: data_in.map(String::from),
+            clear: clear.map(String::from),
+            preset: None,
+            clear_preset_var1: None,
+            clear_preset_var2: None,
+        });
+        let inputs: Vec<String> = match clear {
+            Some(_) => ["RESET_B", "D", "GATE"].map(String::from).to_vec(),
+            None => ["D", "GATE"].map(String::from).to_vec(),
+        };
+        job.order = inputs.iter().cloned().chain(["Q".to_string()]).collect();
+        (job, inputs)
+    }
+
+    #[test]
+    fn an_open_latch_has_one_state_and_a_closed_one_two() {
+        let (job, inputs) = latch(Some("GATE"), Some("D"), None);
+        let (states, unreachable) = job.states(&inputs).unwrap();
+        let whens: Vec<&str> = states.iter().map(|s| s.when.as_str()).collect();
+        assert_eq!(whens, ["!D&!GATE&!Q", "D&!GATE&!Q", "!D&GATE&!Q", "!D&!GATE&Q", "D&!GATE&Q", "D&GATE&Q"]);
+        assert_eq!(unreachable, ["D&GATE&!Q", "!D&GATE&Q"]);
+
+        // an active-low enable opens with GATE_N low
+        let (mut job, _) = latch(Some("!GATE_N"), Some("D"), None);
+        let inputs: Vec<String> = ["D", "GATE_N"].map(String::from).to_vec();
+        job.order = ["D", "GATE_N", "Q"].map(String::from).to_vec();
+        let (_, unreachable) = job.states(&inputs).unwrap();
+        assert_eq!(unreachable, ["D&!GATE_N&!Q", "!D&!GATE_N&Q"]);
+
+        // the clear wins over the open latch
+        let (job, inputs) = latch(Some("GATE"), Some("D"), Some("!RESET_B"));
+        let (states, unreachable) = job.states(&inputs).unwrap();
+        assert_eq!((states.len(), unreachable.len()), (10, 6));
+        assert!(unreachable.contains(&"RESET_B&D&GATE&!Q".to_string()) && unreachable.contains(&"!RESET_B&D&GATE&Q".to_string()));
+        assert!(states.iter().any(|s| s.when == "!RESET_B&D&GATE&!Q"));
+    }
+
+    #[test]
+    fn latch_write_opens_with_d_at_the_value_and_closes() {
+        let (job, inputs) = latch(Some("!GATE_N"), Some("D"), None);
+        let inputs: Vec<String> = inputs.iter().map(|p| if p == "GATE" { "GATE_N".to_string() } else { p.clone() }).collect();
+        let mut job = job;
+        job.order = ["D", "GATE_N", "Q"].map(String::from).to_vec();
+        let (states, _) = job.states(&inputs).unwrap();
+        let state = states.iter().find(|s| s.when == "!D&GATE_N&Q").unwrap();
+        let waves = job.write_waves(&inputs, state, 1.8).unwrap();
+        assert!(waves["GATE_N"].starts_with("[ 0.000e0 1.8 1.000e-9 1.8 1.100e-9 0 3.000e-9 0 3.100e-9 1.8 "), "{}", waves["GATE_N"]);
+        assert!(waves["D"].starts_with("[ 0.000e0 1.8 5.000e-9 1.8 5.100e-9 0 "), "{}", waves["D"]);
+    }
+
+    #[test]
+    fn latch_capacitance_sides_keep_q() {
+        let (job, inputs) = latch(Some("GATE"), Some("D"), None);
+        let plan = job.plan(&inputs).unwrap();
+
+        // D ramps only with the latch closed, GATE only where D already sits in Q
+        assert_eq!(sides(&plan, "D"), ["!GATE&!Q", "!GATE&Q"]);
+        assert_eq!(sides(&plan, "GATE"), ["!D&!Q", "D&Q"]);
+        let (states, _) = job.states(&inputs).unwrap();
+        for m in &plan {
+            let state = states.iter().find(|s| Some(s.index) == m.start).unwrap();
+            assert_eq!(Some(state.value), m.held.as_ref().map(|(_, v)| *v));
+            assert!(!state.inputs[&m.pin]);
+        }
+
+        // with a clear, RESET_B ramps where the released latch keeps 0
+        let (job, inputs) = latch(Some("GATE"), Some("D"), Some("!RESET_B"));
+        let plan = job.plan(&inputs).unwrap();
+        assert_eq!(sides(&plan, "RESET_B"), ["!D&!GATE&!Q", "D&!GATE&!Q", "!D&GATE&!Q"]);
+        assert_eq!(sides(&plan, "D"), ["!GATE&!RESET_B&!Q", "!GATE&RESET_B&!Q", "!GATE&RESET_B&Q", "GATE&!RESET_B&!Q"]);
+    }
+
+    #[test]
+    fn missing_or_garbled_latch_group_fails() {
+        let (job, inputs) = latch(None, Some("D"), None);
+        assert_eq!(job.states(&inputs).unwrap_err(), "latch group has no enable");
+        assert_eq!(job.plan(&inputs).unwrap_err(), "latch group has no enable");
+        let (job, inputs) = latch(Some("GATE"), None, None);
+        assert_eq!(job.plan(&inputs).unwrap_err(), "latch group has no data_in");
+        assert!(job.states(&inputs).unwrap_err().contains("no data_in"));
+        let (job, inputs) = latch(Some("GATE"), Some("D&("), None);
+        assert!(job.states(&inputs).unwrap_err().starts_with("data_in: "));
+        let (job, inputs) = latch(Some("GATE&D"), Some("D"), None);
+        assert!(job.states(&inputs).unwrap_err().contains("enable `GATE&D` is not a single pin"));
+        let (job, inputs) = latch(Some("G"), Some("D"), None);
+        assert!(job.states(&inputs).unwrap_err().contains("names no input"));
+    }
+
+    #[test]
+    fn latch_state_that_does_not_hold_is_refused() {
+        let (job, inputs) = latch(Some("GATE"), Some("D"), None);
+        let (states, _) = job.states(&inputs).unwrap();
+        let state = states.iter().find(|s| s.when == "D&!GATE&Q").unwrap();
+        let outputs = job.output_levels(true);
+        let written: BTreeMap<String, f64> = [("a".to_string(), 1.8), ("b".to_string(), 0.0)].into();
+        assert!(check(state, &outputs, &point(1.8), &written, &written, 1.8).is_ok());
+        let flipped = check(state, &outputs, &point(0.0), &written, &written, 1.8).unwrap_err();
+        assert!(flipped.contains("D&!GATE&Q") && flipped.contains("output Q"), "{flipped}");
+        let moved: BTreeMap<String, f64> = [("a".to_string(), 1.8 - 0.181), ("b".to_string(), 0.0)].into();
+        assert!(check(state, &outputs, &point(1.8), &written, &moved, 1.8).unwrap_err().contains("node a"));
     }
 
     fn point(q: f64) -> CellPoint {

@@ -629,7 +629,7 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
         let (_, unreachable) = stored.states(&cell.job.inputs).map_err(|e| (name.clone(), e))?;
         let (clock, _) = stored.clock(&cell.job.inputs).map_err(|e| (name.clone(), e))?;
         stored_result =
-            Some(StoredResult { ff: stored.ff.clone(), functions: stored.functions.clone(), clocks: vec![clock], unreachable });
+            Some(StoredResult { group: stored.group.clone(), functions: stored.functions.clone(), clocks: vec![clock], unreachable });
     }
     let mut three_states = Vec::new();
     for (output, shipped) in cell.job.outputs.iter().zip(&cell.functions).filter(|_| cell.job.stored.is_none()) {

@@ -52,7 +52,7 @@ impl CellConditions {
         Ok(CellConditions {
             groups,
             outputs,
-            variables: cell.ff.as_ref().map(|ff| ff.outputs.clone()),
+            variables: cell.ff.as_ref().map(|ff| ff.outputs.clone()).or_else(|| cell.latch.as_ref().map(|latch| latch.outputs.clone())),
         })
     }
 

@@ -38,6 +38,7 @@ pub struct Cell {
     pub leakage_power: Vec<LeakagePower>,
     pub pins: Vec<Pin>,
     pub ff: Option<Ff>,
+    pub latch: Option<Latch>,
 }
 
 /// `ff (IQ, IQ_N)` group, attributes as the kit ships them.
@@ -46,6 +47,18 @@ pub struct Ff {
     pub variables: (String, String),
     pub clocked_on: Option<String>,
     pub next_state: Option<String>,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+    pub clear_preset_var1: Option<String>,
+    pub clear_preset_var2: Option<String>,
+}
+
+/// `latch (IQ, IQ_N)` group, attributes as the kit ships them.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Latch {
+    pub variables: (String, String),
+    pub enable: Option<String>,
+    pub data_in: Option<String>,
     pub clear: Option<String>,
     pub preset: Option<String>,
     pub clear_preset_var1: Option<String>,

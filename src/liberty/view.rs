@@ -49,7 +49,8 @@ pub struct CellView {
     pub pg_pins: Vec<PgPin>,
     pub pins: Vec<PinView>,
     pub ff: Option<FfView>,
-    pub latch: bool,
+    #[serde(default)]
+    pub latch: Option<LatchView>,
     #[serde(default)]
     pub statetable: bool,
     pub leakage: Vec<LeakageView>,
@@ -83,6 +84,17 @@ pub struct FfView {
     pub outputs: (String, String),
     pub clocked_on: Option<String>,
     pub next_state: Option<String>,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+    pub clear_preset_var1: Option<String>,
+    pub clear_preset_var2: Option<String>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct LatchView {
+    pub outputs: (String, String),
+    pub enable: Option<String>,
+    pub data_in: Option<String>,
     pub clear: Option<String>,
     pub preset: Option<String>,
     pub clear_preset_var1: Option<String>,
@@ -139,8 +151,8 @@ impl Library {
 impl CellView {
     /// Why the characteriser cannot take this cell yet, if it cannot.
     pub fn not_characterised(&self) -> Option<&'static str> {
-        if self.latch || self.statetable {
-            Some("latches and state tables are not characterised yet")
+        if self.statetable {
+            Some("state tables (the clock gates) are not characterised yet")
         } else {
             None
         }
@@ -149,7 +161,7 @@ impl CellView {
     /// The pin of a bus holder: the cell's one pin, `inout` with `driver_type : bus_hold`.
     pub fn bus_hold_pin(&self) -> Option<&PinView> {
         match self.pins.as_slice() {
-            [pin] if pin.is_bus_hold() && self.ff.is_none() => Some(pin),
+            [pin] if pin.is_bus_hold() && self.ff.is_none() && self.latch.is_none() => Some(pin),
             _ => None,
         }
     }
@@ -359,6 +371,11 @@ impl Reader<'_> {
             .next()
             .map(|group| self.ff(group))
             .transpose()?;
+        let latch = cell
+            .groups_of("latch")
+            .next()
+            .map(|group| self.latch(group))
+            .transpose()?;
         let leakage = cell
             .groups_of("leakage_power")
             .map(|group| {
@@ -377,7 +394,7 @@ impl Reader<'_> {
             pg_pins,
             pins,
             ff,
-            latch: cell.groups_of("latch").next().is_some(),
+            latch,
             statetable: cell.groups_of("statetable").next().is_some(),
             leakage,
             cell_leakage_power: self.optional_number(cell, "cell_leakage_power")?,
@@ -434,6 +451,24 @@ impl Reader<'_> {
             outputs: (stored.clone(), inverted.clone()),
             clocked_on: self.optional_text(group, "clocked_on")?,
             next_state: self.optional_text(group, "next_state")?,
+            clear: self.optional_text(group, "clear")?,
+            preset: self.optional_text(group, "preset")?,
+            clear_preset_var1: self.optional_text(group, "clear_preset_var1")?,
+            clear_preset_var2: self.optional_text(group, "clear_preset_var2")?,
+        })
+    }
+
+    fn latch(&self, group: &Group) -> Result<LatchView, LibertyError> {
+        let [stored, inverted] = group.args.as_slice() else {
+            return Err(self.bad_value(
+                group.line,
+                format!("`latch` names {} variables, expected 2", group.args.len()),
+            ));
+        };
+        Ok(LatchView {
+            outputs: (stored.clone(), inverted.clone()),
+            enable: self.optional_text(group, "enable")?,
+            data_in: self.optional_text(group, "data_in")?,
             clear: self.optional_text(group, "clear")?,
             preset: self.optional_text(group, "preset")?,
             clear_preset_var1: self.optional_text(group, "clear_preset_var1")?,

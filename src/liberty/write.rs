@@ -1,6 +1,6 @@
 use std::fmt::Write as _;
 
-use super::model::{Cell, Ff, LeakagePower, Library, OperatingConditions, PgPin, Pin};
+use super::model::{Cell, Ff, Latch, LeakagePower, Library, OperatingConditions, PgPin, Pin};
 
 pub fn library(library: &Library) -> String {
     let mut out = String::new();
@@ -66,6 +66,9 @@ fn cell(out: &mut String, cell: &Cell) {
     if let Some(group) = &cell.ff {
         ff(out, group);
     }
+    if let Some(group) = &cell.latch {
+        latch(out, group);
+    }
     let _ = writeln!(out, "  }}");
 }
 
@@ -90,16 +93,41 @@ fn leakage_power(out: &mut String, leakage: &LeakagePower) {
 }
 
 fn ff(out: &mut String, ff: &Ff) {
-    let (stored, inverted) = &ff.variables;
-    let _ = writeln!(out, "    ff ({stored}, {inverted}) {{");
-    for (key, value) in [
-        ("clocked_on", &ff.clocked_on),
-        ("next_state", &ff.next_state),
-        ("clear", &ff.clear),
-        ("preset", &ff.preset),
-        ("clear_preset_var1", &ff.clear_preset_var1),
-        ("clear_preset_var2", &ff.clear_preset_var2),
-    ] {
+    storage(
+        out,
+        "ff",
+        &ff.variables,
+        [
+            ("clocked_on", &ff.clocked_on),
+            ("next_state", &ff.next_state),
+            ("clear", &ff.clear),
+            ("preset", &ff.preset),
+            ("clear_preset_var1", &ff.clear_preset_var1),
+            ("clear_preset_var2", &ff.clear_preset_var2),
+        ],
+    );
+}
+
+fn latch(out: &mut String, latch: &Latch) {
+    storage(
+        out,
+        "latch",
+        &latch.variables,
+        [
+            ("enable", &latch.enable),
+            ("data_in", &latch.data_in),
+            ("clear", &latch.clear),
+            ("preset", &latch.preset),
+            ("clear_preset_var1", &latch.clear_preset_var1),
+            ("clear_preset_var2", &latch.clear_preset_var2),
+        ],
+    );
+}
+
+fn storage(out: &mut String, kind: &str, variables: &(String, String), attributes: [(&str, &Option<String>); 6]) {
+    let (stored, inverted) = variables;
+    let _ = writeln!(out, "    {kind} ({stored}, {inverted}) {{");
+    for (key, value) in attributes {
         if let Some(value) = value {
             let _ = writeln!(out, "      {key} : \"{value}\";");
         }

@@ -140,6 +140,8 @@ pub fn subckt_nets(text: &str, cell: &str) -> Result<Vec<String>, String> {
 
 pub(super) struct Storage {
     variables: (String, String),
+    // a latch group: clocked_on holds its enable and next_state its data_in
+    latch: bool,
     // the output pin that carries the stored value, else its variable
     pub(super) name: String,
     clocked_on: Expr,
@@ -154,45 +156,64 @@ pub(super) struct Storage {
 impl Storage {
     fn read(liberty: &Path, cell: &CellView) -> Result<Option<Storage>> {
         let at = format!("{}:{}", liberty.display(), cell.line);
-        if cell.latch || cell.statetable {
+        if cell.statetable {
             bail!(
-                "{at}: {} holds its state in a latch or statetable group, which the bench cannot write",
+                "{at}: {} holds its state in a statetable group, which the bench cannot write",
                 cell.name
             );
         }
-        let Some(ff) = &cell.ff else {
-            return Ok(None);
+        let (kind, stored, inverted, trigger, data, clear, preset, var1) = match (&cell.ff, &cell.latch) {
+            (None, None) => return Ok(None),
+            (Some(_), Some(_)) => bail!("{at}: {} has both an ff and a latch group", cell.name),
+            (Some(ff), None) => (
+                "ff",
+                &ff.outputs.0,
+                &ff.outputs.1,
+                ("clocked_on", &ff.clocked_on),
+                ("next_state", &ff.next_state),
+                &ff.clear,
+                &ff.preset,
+                &ff.clear_preset_var1,
+            ),
+            (None, Some(latch)) => (
+                "latch",
+                &latch.outputs.0,
+                &latch.outputs.1,
+                ("enable", &latch.enable),
+                ("data_in", &latch.data_in),
+                &latch.clear,
+                &latch.preset,
+                &latch.clear_preset_var1,
+            ),
         };
         let parse = |what: &str, text: &str| {
-            parse_expr(text)
-                .map_err(|error| anyhow!("{at}: {what} of the ff group of {}: {error}", cell.name))
+            parse_expr(text).map_err(|error| {
+                anyhow!("{at}: {what} of the {kind} group of {}: {error}", cell.name)
+            })
         };
-        let required = |what: &str, text: &Option<String>| match text {
+        let required = |(what, text): (&str, &Option<String>)| match text {
             Some(text) => parse(what, text),
             None => Err(anyhow!(
-                "{at}: the ff group of {} has no {what}, so the bench cannot write its state",
+                "{at}: the {kind} group of {} has no {what}, so the bench cannot write its state",
                 cell.name
             )),
         };
-        let clocked_on = required("clocked_on", &ff.clocked_on)?;
-        let next_state = required("next_state", &ff.next_state)?;
-        let clear = ff
-            .clear
+        let clocked_on = required(trigger)?;
+        let next_state = required(data)?;
+        let clear = clear
             .as_deref()
             .map(|text| parse("clear", text))
             .transpose()?;
-        let preset = ff
-            .preset
+        let preset = preset
             .as_deref()
             .map(|text| parse("preset", text))
             .transpose()?;
-        let both = match ff.clear_preset_var1.as_deref().map(str::trim) {
+        let both = match var1.as_deref().map(str::trim) {
             Some("L") => Some(false),
             Some("H") => Some(true),
             _ => None,
         };
 
-        let (stored, inverted) = &ff.outputs;
         let mut outputs = Vec::new();
         for pin in cell.pins.iter().filter(|pin| pin.direction == "output") {
             if let Some(function) = &pin.function {
@@ -211,6 +232,7 @@ impl Storage {
             .map_or_else(|| stored.clone(), |(pin, _)| pin.clone());
         Ok(Some(Storage {
             variables: (stored.clone(), inverted.clone()),
+            latch: kind == "latch",
             name,
             clocked_on,
             next_state,
@@ -253,6 +275,11 @@ impl Storage {
             },
             (true, false) => !stored,
             (false, true) => stored,
+            // an open latch holds what data_in gives
+            (false, false) if self.latch && self.clocked_on.eval(input)? => {
+                let held = |name: &str| input(name).or_else(|| self.value(name, stored));
+                self.next_state.eval(&held)? == stored
+            }
             (false, false) => true,
         })
     }
@@ -819,7 +846,8 @@ pub(super) fn plan_cell(
 
 // The stored value is clocked in, the other inputs then move to the state with the clock
 // still active, and the clock inputs move last. A clock that only falls or stays after
-// the edge cannot take in a new value on the way.
+// the edge cannot take in a new value on the way. A latch is closed again before any
+// other input moves, because an open latch would follow D.
 fn write_steps(
     storage: &Storage,
     inputs: &[&str],
@@ -827,6 +855,9 @@ fn write_steps(
     stored: bool,
 ) -> Result<Vec<Vec<bool>>, String> {
     let (hold, edge) = storage.write_levels(inputs, stored)?;
+    if storage.latch {
+        return Ok(vec![hold.clone(), edge, hold, state.to_vec()]);
+    }
     let data: Vec<bool> = inputs
         .iter()
         .enumerate()
@@ -954,6 +985,7 @@ mod tests {
     fn flop(next_state: &str) -> Storage {
         Storage {
             variables: ("IQ".into(), "IQN".into()),
+            latch: false,
             name: "Q".into(),
             clocked_on: parse_expr("CLK").unwrap(),
             next_state: parse_expr(next_state).unwrap(),
@@ -962,6 +994,35 @@ mod tests {
             both: None,
             outputs: vec![("Q".into(), parse_expr("IQ").unwrap())],
         }
+    }
+
+    fn latch() -> Storage {
+        Storage {
+            latch: true,
+            clocked_on: parse_expr("!GATE_N").unwrap(),
+            next_state: parse_expr("D").unwrap(),
+            clear: Some(parse_expr("!RESET_B").unwrap()),
+            ..flop("D")
+        }
+    }
+
+    #[test]
+    fn latch_is_opened_then_closed_before_the_state() {
+        let storage = latch();
+        let inputs = ["D", "GATE_N", "RESET_B"];
+        let steps = write_steps(&storage, &inputs, &[false, true, true], true).unwrap();
+        assert_eq!(steps, [vec![true, true, true], vec![true, false, true], vec![true, true, true], vec![false, true, true]]);
+    }
+
+    #[test]
+    fn open_latch_holds_only_d() {
+        let storage = latch();
+        let inputs = ["D", "GATE_N", "RESET_B"];
+        let reachable = |levels: [bool; 3], stored: bool| storage.reachable(&lookup(&inputs, &levels), stored).unwrap();
+        assert!(reachable([true, false, true], true) && !reachable([true, false, true], false));
+        assert!(reachable([false, false, true], false) && !reachable([false, false, true], true));
+        assert!(reachable([true, true, true], true) && reachable([true, true, true], false));
+        assert!(!reachable([true, false, false], true) && reachable([true, false, false], false));
     }
 
     #[test]

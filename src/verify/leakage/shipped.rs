@@ -65,7 +65,7 @@ impl ShippedCell {
             file,
             groups,
             outputs,
-            variables: cell.ff.as_ref().map(|ff| ff.outputs.clone()),
+            variables: cell.ff.as_ref().map(|ff| ff.outputs.clone()).or_else(|| cell.latch.as_ref().map(|latch| latch.outputs.clone())),
         })
     }
 
