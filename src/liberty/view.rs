@@ -440,15 +440,20 @@ impl Reader<'_> {
         Ok(())
     }
 
-    fn ff(&self, group: &Group) -> Result<FfView, LibertyError> {
-        let [stored, inverted] = group.args.as_slice() else {
-            return Err(self.bad_value(
+    /// The stored and inverted variables of an `ff` or `latch` group.
+    fn variables(&self, group: &Group) -> Result<(String, String), LibertyError> {
+        match group.args.as_slice() {
+            [stored, inverted] => Ok((stored.clone(), inverted.clone())),
+            args => Err(self.bad_value(
                 group.line,
-                format!("`ff` names {} variables, expected 2", group.args.len()),
-            ));
-        };
+                format!("`{}` names {} variables, expected 2", group.kind, args.len()),
+            )),
+        }
+    }
+
+    fn ff(&self, group: &Group) -> Result<FfView, LibertyError> {
         Ok(FfView {
-            outputs: (stored.clone(), inverted.clone()),
+            outputs: self.variables(group)?,
             clocked_on: self.optional_text(group, "clocked_on")?,
             next_state: self.optional_text(group, "next_state")?,
             clear: self.optional_text(group, "clear")?,
@@ -459,14 +464,8 @@ impl Reader<'_> {
     }
 
     fn latch(&self, group: &Group) -> Result<LatchView, LibertyError> {
-        let [stored, inverted] = group.args.as_slice() else {
-            return Err(self.bad_value(
-                group.line,
-                format!("`latch` names {} variables, expected 2", group.args.len()),
-            ));
-        };
         Ok(LatchView {
-            outputs: (stored.clone(), inverted.clone()),
+            outputs: self.variables(group)?,
             enable: self.optional_text(group, "enable")?,
             data_in: self.optional_text(group, "data_in")?,
             clear: self.optional_text(group, "clear")?,
