@@ -19,16 +19,8 @@ fn kit() -> Kit {
 
 fn audit(library: &str) -> CornerAudit {
     let shipped = Library::read(&case(library)).unwrap_or_else(|err| panic!("{err}"));
-    let (results, raw) =
-        read_results(&case("results.json")).unwrap_or_else(|err| panic!("{err:#}"));
-    audit_library(
-        &kit(),
-        "tt_025C_1v80",
-        &shipped,
-        &results,
-        &raw,
-        &case("results.json"),
-    )
+    let results = read_results(&case("results.json")).unwrap_or_else(|err| panic!("{err:#}"));
+    audit_library(&kit(), "tt_025C_1v80", &shipped, &results, &case("results.json"))
     .unwrap_or_else(|err| panic!("{err:#}"))
 }
 
@@ -190,18 +182,17 @@ fn cell_without_pg_pin() {
 #[test]
 fn zero_simulated_state_stays_out_of_the_median() {
     let shipped = Library::read(&case("clean.lib")).unwrap();
-    let (mut results, raw) = read_results(&case("results.json")).unwrap();
+    let mut results = read_results(&case("results.json")).unwrap();
     results.cells[0].states[1].power = 0.0;
     let audit = audit_library(
         &kit(),
         "tt_025C_1v80",
         &shipped,
         &results,
-        &raw,
         &case("results.json"),
     )
     .unwrap();
-    assert_eq!(found(&audit), one(Kind::ZeroSimulated, "ac_inv_1", "A"));
+    assert_eq!(found(&audit), one(Kind::UnderFloor, "ac_inv_1", "A"));
     let errors = audit.errors();
     assert_eq!(errors.errors_pct.len(), 9);
     assert_eq!(errors.zero_states, vec!["inv_1 A".to_string()]);
@@ -210,7 +201,7 @@ fn zero_simulated_state_stays_out_of_the_median() {
 #[test]
 fn minimum_vector_other_than_all_zero() {
     let shipped = Library::read(&case("clean.lib")).unwrap();
-    let (mut results, raw) = read_results(&case("results.json")).unwrap();
+    let mut results = read_results(&case("results.json")).unwrap();
     // nand2 all-zero is 5 pW and its bound 0.25 pW, so !A&B at 4.76 pW is inside and at 4.74 pW outside
     for (least, named) in [(4.76e-12, false), (4.74e-12, true)] {
         results.cells[1].states[2].power = least;
@@ -219,7 +210,6 @@ fn minimum_vector_other_than_all_zero() {
             "tt_025C_1v80",
             &shipped,
             &results,
-            &raw,
             &case("results.json"),
         )
         .unwrap();
@@ -232,12 +222,12 @@ fn minimum_vector_other_than_all_zero() {
         if named {
             assert_eq!(minimum[0].state, "!A&B");
             assert!(
-                minimum[0].detail.contains("not available until the split"),
+                minimum[0].detail.contains("no split in the results"),
                 "{}",
                 minimum[0].detail
             );
             assert!(
-                minimum[0].detail.contains("own minimum is !A&!B"),
+                minimum[0].detail.contains("own minimum is `!A&!B`"),
                 "{}",
                 minimum[0].detail
             );
@@ -310,7 +300,7 @@ fn reports_are_written() {
     let markdown =
         std::fs::read_to_string(folder.path().join("auditcase/tt_025C_1v80/audit.md")).unwrap();
     assert!(
-        markdown.contains("| 1 | value out of bound | ac_nand2_1 | A&B |"),
+        markdown.contains("| 1 | value out of bound | ac_nand2_1 | 4 states: `A&B` (99 nW against 30 pW), `!A&B`"),
         "{markdown}"
     );
     let svg = std::fs::read_to_string(folder.path().join("auditcase/tt_025C_1v80/histogram.svg"))
@@ -328,22 +318,12 @@ fn reports_are_written() {
 
 fn stored_audit(library: &str, results: &acleak::characterise::run::CornerResults) -> CornerAudit {
     let shipped = Library::read(&case(library)).unwrap_or_else(|err| panic!("{err}"));
-    let (_, raw) = read_results(&case("stored.json")).unwrap_or_else(|err| panic!("{err:#}"));
-    audit_library(
-        &kit(),
-        "tt_025C_1v80",
-        &shipped,
-        results,
-        &raw,
-        &case("stored.json"),
-    )
+    audit_library(&kit(), "tt_025C_1v80", &shipped, results, &case("stored.json"))
     .unwrap_or_else(|err| panic!("{err:#}"))
 }
 
 fn stored_results() -> acleak::characterise::run::CornerResults {
-    read_results(&case("stored.json"))
-        .unwrap_or_else(|err| panic!("{err:#}"))
-        .0
+    read_results(&case("stored.json")).unwrap_or_else(|err| panic!("{err:#}"))
 }
 
 #[test]
@@ -386,7 +366,7 @@ fn group_for_a_state_that_clear_rules_out() {
     let audit = stored_audit("stored_unreachable.lib", &stored_results());
     assert_eq!(
         found(&audit),
-        one(Kind::UnreachableState, "ac_dfrtp_1", "!RESET_B&CLK&D&Q")
+        one(Kind::GroupNeverHolds, "ac_dfrtp_1", "!RESET_B&CLK&D&Q")
     );
     assert!(
         audit.findings[0]
@@ -417,7 +397,6 @@ fn floating_outputs_audit_cleanly() {
 #[test]
 fn flip_flop_results_with_a_wrong_state_name_the_file() {
     let shipped = Library::read(&case("stored_clean.lib")).unwrap();
-    let (_, raw) = read_results(&case("stored.json")).unwrap();
     let file = case("stored.json").display().to_string();
     let fails = |results: &acleak::characterise::run::CornerResults| {
         let err = audit_library(
@@ -425,7 +404,6 @@ fn flip_flop_results_with_a_wrong_state_name_the_file() {
             "tt_025C_1v80",
             &shipped,
             results,
-            &raw,
             &case("stored.json"),
         )
         .expect_err("wrong results audited");

@@ -1,6 +1,6 @@
 // cell_leakage_power against the mean of the shipped states
 
-use super::findings::{error_pct, significant, Finding, Kind};
+use super::findings::{pair_decimals, significant, Finding, Kind};
 use super::{CellAudit, CornerAudit};
 
 /// Largest relative distance from the mean that still counts as the mean.
@@ -14,30 +14,34 @@ pub fn off_the_mean(written: f64, mean: f64) -> bool {
     }
 }
 
-/// The mean is taken over states, not groups, so a group that covers several states
-/// counts once for each of them. The states that no single group covers are left out.
+/// The mean is taken over states, not groups, so a group that covers several states counts once
+/// for each of them. `cell_leakage_power` is judged against the mean of the states that one group
+/// covers, which is the file's own table, and the change sets it to the mean over every state,
+/// where a state that no single group covers takes the simulated value proposed for it.
 pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
-    let covered: Vec<(f64, f64)> = cell
-        .states
-        .iter()
-        .filter_map(|state| Some((state.shipped?, state.simulated)))
-        .collect();
+    if cell.states.is_empty() || (cell.inputs.is_empty() && cell.groups.is_empty()) {
+        return Vec::new();
+    }
+    let covered: Vec<f64> = cell.states.iter().filter_map(|state| state.shipped).collect();
     if covered.is_empty() {
         return Vec::new();
     }
-    let count = covered.len() as f64;
-    let shipped_mean = covered.iter().map(|(shipped, _)| shipped).sum::<f64>() / count;
-    let simulated_mean = covered.iter().map(|(_, simulated)| simulated).sum::<f64>() / count;
-    let in_unit = shipped_mean / audit.unit_watts;
+    let covered_mean = covered.iter().sum::<f64>() / covered.len() as f64 / audit.unit_watts;
+    let filled = cell.states.len() - covered.len();
+    let count = cell.states.len() as f64;
+    let proposed = cell.proposed_mean();
+    let simulated_mean = cell.states.iter().map(|state| state.simulated).sum::<f64>() / count;
+    let in_unit = proposed / audit.unit_watts;
 
+    // judged against the file's own states, and set to the mean over all of them
     let (shipped, change) = match cell.cell_leakage_power {
         None => (
             None,
-            format!("add `cell_leakage_power : {}`", significant(in_unit, 4)),
+            format!("add `cell_leakage_power : {}`", significant(in_unit, 6)),
         ),
-        Some(written) if off_the_mean(written, in_unit) => (
+        Some(written) if off_the_mean(written, covered_mean) => (
             Some(written * audit.unit_watts),
-            format!("set `cell_leakage_power` to {}", significant(in_unit, 4)),
+            format!("set `cell_leakage_power` to {}", mean_text(written, in_unit)),
         ),
         Some(_) => return Vec::new(),
     };
@@ -48,17 +52,44 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         .map(|group| group.watts)
         .collect();
     let group_mean = groups.iter().sum::<f64>() / groups.len().max(1) as f64 / audit.unit_watts;
-    let mut detail = format!(
-        "the mean of {} shipped states is {}",
-        covered.len(),
-        significant(in_unit, 6)
-    );
-    if groups.len() != covered.len() && !groups.is_empty() {
-        detail.push_str(&format!(
-            ", and the mean of its {} groups {}",
-            groups.len(),
-            significant(group_mean, 6)
-        ));
+    let written = cell.cell_leakage_power.unwrap_or(in_unit);
+    let mut detail = if filled == 0 {
+        format!("the mean of all {} shipped states is {}", cell.states.len(), mean_text(written, in_unit))
+    } else {
+        format!(
+            "the mean of the {} shipped states is {}, and over all {} states, {filled} of them at the simulated value because no single group covers them, it is {}",
+            covered.len(),
+            mean_text(written, covered_mean),
+            cell.states.len(),
+            mean_text(written, in_unit)
+        )
+    };
+    if let Some(written) = cell.cell_leakage_power {
+        if groups.len() != cell.states.len() && !groups.is_empty() && !off_the_mean(written, group_mean) {
+            detail.push_str(&format!(
+                "; the shipped value is the mean of its {} groups",
+                groups.len()
+            ));
+        }
+    }
+
+    // the timer adds cell_leakage_power where no nonzero group holds
+    let weight: f64 = cell
+        .states
+        .iter()
+        .filter(|state| !state.under_floor)
+        .map(|state| {
+            let nonzero = state
+                .groups
+                .iter()
+                .filter(|&&group| cell.groups[group].watts > 0.0)
+                .count() as f64;
+            (1.0 - nonzero).abs()
+        })
+        .sum::<f64>()
+        * cell.share();
+    if weight == 0.0 {
+        detail.push_str("; report_power uses it in no state, because a group holds in every state");
     }
     vec![Finding {
         kind: Kind::CellLeakagePower,
@@ -68,16 +99,36 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         state: String::new(),
         shipped,
         simulated: Some(simulated_mean),
-        error_pct: shipped.and_then(|shipped| error_pct(shipped, simulated_mean)),
+        proposed: Some(proposed),
+        error_pct: shipped
+            .map(|shipped| (shipped - proposed) / proposed * 100.0)
+            .filter(|error| error.is_finite()),
         change,
         detail,
-        cost: (shipped.unwrap_or(0.0) - shipped_mean).abs(),
+        cost: (shipped.unwrap_or(0.0) - proposed).abs() * weight,
     }]
+}
+
+/// The mean in the library's unit, to the digits that set it apart from the shipped value.
+fn mean_text(written: f64, mean: f64) -> String {
+    let text = format!("{mean:.*}", pair_decimals(written, mean));
+    if text.contains('.') {
+        text.trim_end_matches('0').trim_end_matches('.').to_string()
+    } else {
+        text
+    }
 }
 
 #[cfg(test)]
 mod tests {
     use super::off_the_mean;
+
+    #[test]
+    fn mean_printed_to_the_digits_of_the_difference() {
+        assert_eq!(super::mean_text(157.856, 157.365), "157.365");
+        assert_eq!(super::mean_text(16.0, 16.5), "16.5");
+        assert_eq!(super::mean_text(1200.0, 1157.3651), "1157.4");
+    }
 
     #[test]
     fn mean_edges_on_both_sides() {

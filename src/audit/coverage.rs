@@ -1,10 +1,18 @@
-// Missing and duplicated states
+// Missing and duplicated states, and groups that never hold
 
-use super::findings::{error_pct, library_value, power, Finding, Kind};
+use super::findings::{library_value, power, Finding, Kind};
 use super::{CellAudit, CornerAudit};
 
+/// A timer that meets a group holding in no state still weighs it by its pins, adding its value
+/// and taking the same share from `cell_leakage_power`.
+fn never_holds_cost(value: f64, cell_leakage: Option<f64>, pin_share: f64) -> f64 {
+    let taken = if value > 0.0 { cell_leakage.unwrap_or(0.0) } else { 0.0 };
+    (value - taken).abs() * pin_share
+}
+
 pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
-    let share = 1.0 / cell.states.len().max(1) as f64;
+    let share = cell.share();
+    let cell_leakage = cell.cell_leakage_watts(audit.unit_watts);
     let mut found = Vec::new();
     let base = |kind, state: &str| Finding {
         kind,
@@ -14,6 +22,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         state: state.to_string(),
         shipped: None,
         simulated: None,
+        proposed: None,
         error_pct: None,
         change: String::new(),
         detail: String::new(),
@@ -33,8 +42,19 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             state.when,
             library_value(state.simulated, audit.unit_watts)
         );
-        finding.detail = "no `when` holds in this state".to_string();
-        finding.cost = state.simulated.abs() * share;
+        finding.detail = match cell_leakage {
+            Some(value) => format!("no `when` holds, so a timer takes `cell_leakage_power` ({}) here", power(value)),
+            None => "no `when` holds and the cell has no `cell_leakage_power`, so a timer takes nothing here".to_string(),
+        };
+        finding.detail.push_str(&format!(
+            "; with every missing state added the mean of the states is {}",
+            library_value(cell.proposed_mean(), audit.unit_watts)
+        ));
+        if state.under_floor {
+            finding.detail.push_str("; the simulated value is under the floor, so it carries no cost");
+        } else {
+            finding.cost = (cell.timer_value(state, audit.unit_watts) - state.simulated).abs() * share;
+        }
         found.push(finding);
     }
 
@@ -51,7 +71,6 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         let mut finding = base(Kind::DuplicatedState, &group.when);
         finding.shipped = Some(group.watts);
         finding.simulated = simulated;
-        finding.error_pct = simulated.and_then(|simulated| error_pct(group.watts, simulated));
         finding.change = format!(
             "delete the group `{}` at line {}, which repeats the one at line {}",
             group.when, group.line, original.line
@@ -60,26 +79,24 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             "the two groups hold in the same {} states, so a timer counts them twice",
             group.states.len()
         );
-        finding.cost = group.watts.abs() * group.states.len() as f64 * share;
+        let counted = group
+            .states
+            .iter()
+            .filter(|&&index| !cell.states[index].under_floor)
+            .count();
+        let taken = if group.watts > 0.0 { cell_leakage.unwrap_or(0.0) } else { 0.0 };
+        finding.cost = (group.watts - taken).abs() * counted as f64 * share;
         found.push(finding);
     }
 
-    // groups that hold only where clear or preset rule the state out
-    for group in cell
-        .groups
-        .iter()
-        .filter(|group| group.states.is_empty() && group.copy_of.is_none())
-    {
-        let Some(first) = group.unreachable.first() else {
-            continue;
-        };
-        let mut finding = base(Kind::UnreachableState, &group.when);
+    // groups that hold in no reachable state
+    for group in &cell.groups {
+        let Some(cause) = &group.never_holds else { continue };
+        let mut finding = base(Kind::GroupNeverHolds, &group.when);
         finding.shipped = Some(group.watts);
         finding.change = format!("delete the group `{}` at line {}", group.when, group.line);
-        finding.detail = format!(
-            "the group holds only in `{first}`, which clear or preset rule out, so no state of the cell has this value"
-        );
-        finding.cost = group.watts.abs() * share;
+        finding.detail = format!("{cause}, so no state of the cell has this value");
+        finding.cost = never_holds_cost(group.watts, cell_leakage, group.pin_share);
         found.push(finding);
     }
 
@@ -108,7 +125,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         let mut finding = base(Kind::DuplicatedState, &state.when);
         finding.shipped = Some(summed);
         finding.simulated = Some(state.simulated);
-        finding.error_pct = error_pct(summed, state.simulated);
+        finding.error_pct = cell.error_pct(state).and(super::findings::error_pct(summed, state.simulated));
         finding.change = format!(
             "narrow the `when` of {} so that one group covers `{}`",
             names.join(" and "),
@@ -119,10 +136,26 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             roots.len(),
             power(summed)
         );
-        finding.cost = (summed - state.simulated).abs() * share;
+        if !state.under_floor {
+            finding.cost = (cell.timer_value(state, audit.unit_watts) - state.simulated).abs() * share;
+        }
         found.push(finding);
     }
     found
+}
+
+#[cfg(test)]
+mod tests {
+    use super::never_holds_cost;
+
+    #[test]
+    fn group_that_never_holds_costs_its_distance_from_cell_leakage_power() {
+        // dllr_1 ships 504.473 against 518.326 on a group of five pins
+        let cost = never_holds_cost(504.473e-12, Some(518.326e-12), 1.0 / 32.0);
+        assert!((cost - 13.853e-12 / 32.0).abs() < 1e-18, "{cost}");
+        assert_eq!(never_holds_cost(504.473e-12, None, 0.5), 504.473e-12 * 0.5);
+        assert_eq!(never_holds_cost(0.0, Some(1e-12), 0.5), 0.0);
+    }
 }
 
 fn mean(values: impl Iterator<Item = f64>) -> Option<f64> {

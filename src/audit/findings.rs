@@ -2,53 +2,73 @@
 
 use serde::Serialize;
 
+use crate::verify::leakage::FLOOR_AMPS;
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize)]
 #[serde(rename_all = "snake_case")]
 pub enum Kind {
     MissingState,
     DuplicatedState,
-    UnreachableState,
+    GroupNeverHolds,
     OutOfBound,
     RelatedPgPin,
     UnitMismatch,
     CellLeakagePower,
     MinimumVector,
     NoPgPin,
-    ZeroSimulated,
+    UnderFloor,
 }
 
 impl Kind {
     pub const ALL: [Kind; 10] = [
         Kind::MissingState,
         Kind::DuplicatedState,
-        Kind::UnreachableState,
+        Kind::GroupNeverHolds,
         Kind::OutOfBound,
         Kind::RelatedPgPin,
         Kind::UnitMismatch,
         Kind::CellLeakagePower,
         Kind::MinimumVector,
         Kind::NoPgPin,
-        Kind::ZeroSimulated,
+        Kind::UnderFloor,
     ];
 
     pub fn label(self) -> &'static str {
         match self {
             Kind::MissingState => "missing state",
             Kind::DuplicatedState => "duplicated state",
-            Kind::UnreachableState => "unreachable state",
+            Kind::GroupNeverHolds => "group that never holds",
             Kind::OutOfBound => "value out of bound",
             Kind::RelatedPgPin => "wrong related_pg_pin",
             Kind::UnitMismatch => "unit mismatch",
             Kind::CellLeakagePower => "cell_leakage_power is not the mean",
             Kind::MinimumVector => "minimum vector",
             Kind::NoPgPin => "no pg_pin",
-            Kind::ZeroSimulated => "zero simulated value",
+            Kind::UnderFloor => "simulated under the floor",
         }
+    }
+
+    /// Findings that concern one state each, reported one row per cell when several share a cause.
+    pub fn per_state(self) -> bool {
+        matches!(
+            self,
+            Kind::MissingState
+                | Kind::DuplicatedState
+                | Kind::GroupNeverHolds
+                | Kind::OutOfBound
+                | Kind::RelatedPgPin
+                | Kind::UnderFloor
+        )
     }
 }
 
-/// Powers are in watts. `cost` is the leakage the finding misstates times the share of the
-/// cell's states that it concerns, and sets the order of the report.
+/// A simulated value under 1 fA times vdd is numerical zero (sky130 decap_4 reads 8.8e-47 W).
+pub fn under_floor(watts: f64, vdd: f64) -> bool {
+    watts.abs() < FLOOR_AMPS * vdd
+}
+
+/// Powers are in watts. `cost` is what OpenSTA's `report_power` misstates for one instance of
+/// the cell with its states equally likely, and sets the order of the report.
 #[derive(Debug, Clone, PartialEq, Serialize)]
 pub struct Finding {
     pub kind: Kind,
@@ -58,6 +78,8 @@ pub struct Finding {
     pub state: String,
     pub shipped: Option<f64>,
     pub simulated: Option<f64>,
+    /// the value the change puts in the file, where it is not the simulated one
+    pub proposed: Option<f64>,
     pub error_pct: Option<f64>,
     pub change: String,
     pub detail: String,
@@ -124,6 +146,36 @@ pub fn significant(value: f64, digits: usize) -> String {
     }
 }
 
+/// Two powers printed to the precision that shows their difference. Within 10 % of each other
+/// they take one prefix and the digits that give the difference three (157.856 against 157.365,
+/// not 158 against 157), and further apart three significant digits each show it.
+pub fn power_pair(first: f64, second: f64) -> (String, String) {
+    let largest = first.abs().max(second.abs());
+    if largest == 0.0 || !largest.is_finite() || (first - second).abs() > 0.1 * largest {
+        return (power(first), power(second));
+    }
+    let prefixes = [(1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, "")];
+    let (scale, prefix) = prefixes
+        .iter()
+        .rev()
+        .find(|(scale, _)| largest >= scale * 0.9995)
+        .copied()
+        .unwrap_or(prefixes[0]);
+    let decimals = pair_decimals(first / scale, second / scale);
+    let text = |value: f64| format!("{:.decimals$} {prefix}W", value / scale);
+    (text(first), text(second))
+}
+
+/// Decimals that give two numbers three significant digits each and their difference three.
+pub fn pair_decimals(first: f64, second: f64) -> usize {
+    let exponent = |value: f64| value.abs().log10().floor() as i32;
+    let largest = first.abs().max(second.abs());
+    let value_decimals = if largest > 0.0 { (2 - exponent(largest)).max(0) } else { 0 };
+    let difference = (first - second).abs();
+    let difference_decimals = if difference > 0.0 { (2 - exponent(difference)).max(0) } else { 0 };
+    value_decimals.max(difference_decimals).min(9) as usize
+}
+
 pub fn percent(value: Option<f64>) -> String {
     match value {
         Some(value) => format!("{value:+.1} %"),
@@ -149,6 +201,7 @@ mod tests {
             state: "A".into(),
             shipped: None,
             simulated: None,
+            proposed: None,
             error_pct: None,
             change: String::new(),
             detail: String::new(),
@@ -179,6 +232,34 @@ mod tests {
         assert_eq!(library_value(38.7e-12, 1e-9), "0.0387 (38.7 pW)");
         assert_eq!(percent(Some(100.0)), "+100.0 %");
         assert_eq!(percent(Some(-50.0)), "-50.0 %");
+    }
+
+    #[test]
+    fn pairs_show_their_difference() {
+        // a221oi_1 cell_leakage_power against the mean of its states
+        assert_eq!(
+            power_pair(157.856e-12, 157.365e-12),
+            ("157.856 pW".to_string(), "157.365 pW".to_string())
+        );
+        assert_eq!(
+            power_pair(157.365e-12, 157.856e-12),
+            ("157.365 pW".to_string(), "157.856 pW".to_string())
+        );
+        assert_eq!(power_pair(38.7e-12, 19.0e-12), ("38.7 pW".to_string(), "19 pW".to_string()));
+        assert_eq!(power_pair(1.13e-9, 256e-12), ("1.13 nW".to_string(), "256 pW".to_string()));
+        // 9.5 % apart share a prefix, 10.1 % apart do not
+        assert_eq!(power_pair(100e-12, 90.5e-12), ("100.00 pW".to_string(), "90.50 pW".to_string()));
+        assert_eq!(power_pair(100e-12, 89.9e-12), ("100 pW".to_string(), "89.9 pW".to_string()));
+        assert_eq!(power_pair(5e-12, 5e-12), ("5.00 pW".to_string(), "5.00 pW".to_string()));
+    }
+
+    #[test]
+    fn floor_edges_on_both_sides() {
+        // 1 fA times 1.8 V
+        assert!(under_floor(1.79e-15, 1.8));
+        assert!(under_floor(-1.79e-15, 1.8));
+        assert!(under_floor(8.8e-47, 1.8));
+        assert!(!under_floor(1.81e-15, 1.8));
     }
 
     #[test]

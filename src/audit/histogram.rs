@@ -14,7 +14,7 @@ pub const EDGES: [f64; 12] = [
 #[derive(Debug, Clone, Default, Serialize)]
 pub struct Errors {
     pub errors_pct: Vec<f64>,
-    /// states that simulate to exactly zero
+    /// states whose simulated value is under the floor of 1 fA times vdd
     pub zero_states: Vec<String>,
     pub cells: Vec<String>,
 }
@@ -106,7 +106,7 @@ pub fn summary(errors: &Errors) -> String {
         errors.cells.join(" ")
     );
     line.push_str(&format!(
-        "\nstates left out with a simulated value of exactly zero: {}",
+        "\nstates left out with a simulated value under the floor (1 fA times vdd): {}",
         errors.zero_states.len()
     ));
     if !errors.zero_states.is_empty() {
@@ -209,7 +209,7 @@ mod tests {
         );
         assert_eq!(bin_label(11), "10000 up");
         assert!(
-            text.contains("states left out with a simulated value of exactly zero: 1 (conb_1 1)"),
+            text.contains("states left out with a simulated value under the floor (1 fA times vdd): 1 (conb_1 1)"),
             "{text}"
         );
     }

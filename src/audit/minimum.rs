@@ -4,6 +4,7 @@ use serde::Serialize;
 
 use super::findings::{power, Finding, Kind};
 use super::{CellAudit, CornerAudit};
+use crate::characterise::split::Parts;
 use crate::verify::leakage::{FLOOR_AMPS, RELATIVE_BOUND};
 
 /// The states bound of a reference value: 5 % of it or 1 fA times the supply, whichever is larger.
@@ -11,16 +12,16 @@ pub fn states_bound(reference: f64, vdd: f64) -> f64 {
     (RELATIVE_BOUND * reference.abs()).max(FLOOR_AMPS * vdd)
 }
 
-/// Indices of the least value and of every value within the states bound of it, in the
-/// order given. Ties are decided by the bound, never by the order.
-pub fn tied_least(values: &[f64], vdd: f64) -> Vec<usize> {
-    let Some(least) = values.iter().copied().min_by(f64::total_cmp) else {
-        return Vec::new();
-    };
-    let bound = states_bound(least, vdd);
-    (0..values.len())
-        .filter(|&index| values[index] - least <= bound)
-        .collect()
+/// The least value and every other value within the states bound of it, nearest first. The
+/// least is the smallest value wherever it stands; equal values keep the order given.
+pub fn least_and_tied(values: &[f64], vdd: f64) -> Option<(usize, Vec<usize>)> {
+    let least = (0..values.len()).min_by(|&left, &right| values[left].total_cmp(&values[right]))?;
+    let bound = states_bound(values[least], vdd);
+    let mut tied: Vec<usize> = (0..values.len())
+        .filter(|&index| index != least && values[index] - values[least] <= bound)
+        .collect();
+    tied.sort_by(|&left, &right| values[left].total_cmp(&values[right]).then(left.cmp(&right)));
+    Some((least, tied))
 }
 
 /// True when `candidate` is lower than `all_zero` by more than the bound of all-zero.
@@ -31,42 +32,46 @@ pub fn lower_than_all_zero(candidate: f64, all_zero: f64, vdd: f64) -> bool {
 #[derive(Debug, Clone, Serialize)]
 pub struct MinimumVector {
     pub cell: String,
+    pub short: String,
     pub all_zero: String,
     pub all_zero_watts: f64,
-    /// the least simulated state and those tied with it
-    pub least: Vec<String>,
+    /// the least simulated state, its power and its parts
+    pub least: String,
     pub least_watts: f64,
+    pub least_parts: Option<Parts>,
+    /// states within the states bound of the least, nearest first, with their power
+    pub tied: Vec<(String, f64)>,
     pub lower_than_all_zero: bool,
+    /// share of the all-zero power that the least state saves
+    pub saving: f64,
+    /// the state with the least subthreshold part, with that part and its power
+    pub least_subthreshold: Option<(String, f64, f64)>,
+    /// why there is no split to name it
+    pub split_missing: Option<String>,
     /// the least shipped state and those tied with it
-    pub shipped_least: Vec<String>,
-    /// the state with the least subthreshold part, once the split writes it
-    pub least_subthreshold: Option<String>,
+    pub shipped_least: Option<String>,
+    pub shipped_tied: Vec<String>,
 }
 
 pub fn minimum_vector(cell: &CellAudit) -> Option<MinimumVector> {
     if cell.inputs.is_empty() || cell.states.len() < 2 {
         return None;
     }
-    // a state that simulates to exactly zero is reported on its own and takes no part here
+
+    // states under the floor are numerical zero and take no part here
     let all_zero = cell.states.iter().position(|state| {
         state.inputs.values().all(|level| !level) && state.stored != Some(true)
     })?;
     let candidates: Vec<usize> = (0..cell.states.len())
-        .filter(|&index| cell.states[index].simulated != 0.0)
+        .filter(|&index| !cell.states[index].under_floor)
         .collect();
     if !candidates.contains(&all_zero) {
         return None;
     }
-    let simulated: Vec<f64> = cell.states.iter().map(|state| state.simulated).collect();
-    let candidate_values: Vec<f64> = candidates.iter().map(|&index| simulated[index]).collect();
-    let least: Vec<usize> = tied_least(&candidate_values, cell.vdd)
-        .into_iter()
-        .map(|position| candidates[position])
-        .collect();
-    let least_watts = least
-        .iter()
-        .map(|&index| simulated[index])
-        .fold(f64::INFINITY, f64::min);
+    let simulated: Vec<f64> = candidates.iter().map(|&index| cell.states[index].simulated).collect();
+    let (least, tied) = least_and_tied(&simulated, cell.vdd)?;
+    let least_state = &cell.states[candidates[least]];
+    let all_zero_watts = cell.states[all_zero].simulated;
 
     let shipped: Vec<(usize, f64)> = cell
         .states
@@ -75,44 +80,57 @@ pub fn minimum_vector(cell: &CellAudit) -> Option<MinimumVector> {
         .filter_map(|(index, state)| Some((index, state.shipped?)))
         .collect();
     let shipped_values: Vec<f64> = shipped.iter().map(|(_, value)| *value).collect();
-    let shipped_least = tied_least(&shipped_values, cell.vdd)
-        .into_iter()
-        .map(|position| cell.states[shipped[position].0].when.clone())
-        .collect();
-
-    let subthreshold: Vec<Option<f64>> =
-        cell.states.iter().map(|state| state.subthreshold).collect();
-    let least_subthreshold = if subthreshold.iter().all(Option::is_some) {
-        let values: Vec<f64> = subthreshold
-            .iter()
-            .map(|value| value.unwrap_or(0.0))
-            .collect();
-        let tied = tied_least(&values, cell.vdd);
-        Some(
-            tied.iter()
-                .map(|&index| cell.states[index].when.clone())
-                .collect::<Vec<_>>()
-                .join(", "),
-        )
-    } else {
-        None
+    let (shipped_least, shipped_tied) = match least_and_tied(&shipped_values, cell.vdd) {
+        Some((first, others)) => (
+            Some(cell.states[shipped[first].0].when.clone()),
+            others.iter().map(|&position| cell.states[shipped[position].0].when.clone()).collect(),
+        ),
+        None => (None, Vec::new()),
     };
+
+    let parts: Option<Vec<Parts>> = candidates.iter().map(|&index| cell.states[index].split).collect();
+    let least_subthreshold = parts.and_then(|parts| {
+        let values: Vec<f64> = parts.iter().map(|part| part.subthreshold).collect();
+        let (first, _) = least_and_tied(&values, cell.vdd)?;
+        let state = &cell.states[candidates[first]];
+        Some((state.when.clone(), values[first], state.simulated))
+    });
 
     Some(MinimumVector {
         cell: cell.cell.clone(),
+        short: cell.short.clone(),
         all_zero: cell.states[all_zero].when.clone(),
-        all_zero_watts: simulated[all_zero],
-        least: least
+        all_zero_watts,
+        least: least_state.when.clone(),
+        least_watts: least_state.simulated,
+        least_parts: least_state.split,
+        tied: tied
             .iter()
-            .map(|&index| cell.states[index].when.clone())
+            .map(|&position| {
+                let state = &cell.states[candidates[position]];
+                (state.when.clone(), state.simulated)
+            })
             .collect(),
-        least_watts,
-        lower_than_all_zero: lower_than_all_zero(least_watts, simulated[all_zero], cell.vdd),
-        shipped_least,
+        lower_than_all_zero: lower_than_all_zero(least_state.simulated, all_zero_watts, cell.vdd),
+        saving: if all_zero_watts > 0.0 { 1.0 - least_state.simulated / all_zero_watts } else { 0.0 },
         least_subthreshold,
+        split_missing: cell.split_missing.clone(),
+        shipped_least,
+        shipped_tied,
     })
 }
 
+/// Text of the least-subthreshold state, or why it cannot be named.
+pub fn subthreshold_text(vector: &MinimumVector) -> String {
+    match (&vector.least_subthreshold, &vector.split_missing) {
+        (Some((when, _, _)), _) if *when == vector.least => "the least state".to_string(),
+        (Some((when, part, watts)), _) => format!("`{when}` ({} subthreshold, {} in all)", power(*part), power(*watts)),
+        (None, Some(reason)) => format!("no split: {reason}"),
+        (None, None) => "no split in the results".to_string(),
+    }
+}
+
+/// The least state is advice for the designer, not a fault in the file, so it costs nothing.
 pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     let Some(vector) = minimum_vector(cell) else {
         return Vec::new();
@@ -120,46 +138,44 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     if !vector.lower_than_all_zero {
         return Vec::new();
     }
-    let first = &vector.least[0];
     let state = cell
         .states
         .iter()
-        .find(|state| &state.when == first)
+        .find(|state| state.when == vector.least)
         .expect("least state is a state of the cell");
-    let subthreshold = match &vector.least_subthreshold {
-        Some(states) => format!("the least subthreshold part is at {states}"),
-        None => {
-            "the least subthreshold part is not available until the split of the current exists"
-                .to_string()
-        }
-    };
-    let tied = if vector.least.len() > 1 {
-        format!(
-            ", tied within the states bound with {}",
-            vector.least[1..].join(", ")
-        )
-    } else {
+    let tied = if vector.tied.is_empty() {
         String::new()
+    } else {
+        let names: Vec<String> = vector
+            .tied
+            .iter()
+            .map(|(when, watts)| format!("`{when}` ({})", power(*watts)))
+            .collect();
+        format!(", tied within the states bound with {}", names.join(", "))
     };
     vec![Finding {
         kind: Kind::MinimumVector,
         kit: audit.kit.clone(),
         corner: audit.corner.clone(),
         cell: cell.cell.clone(),
-        state: vector.least.join(", "),
+        state: vector.least.clone(),
         shipped: state.shipped,
         simulated: Some(vector.least_watts),
+        proposed: None,
         error_pct: cell.error_pct(state),
         change: format!(
-            "name `{first}` as the minimum-leakage vector: it leaks {} against {} at all-zero",
+            "name `{}` as the minimum-leakage vector: it leaks {} against {} at all-zero",
+            vector.least,
             power(vector.least_watts),
             power(vector.all_zero_watts)
         ),
         detail: format!(
-            "least state `{first}`{tied}; the shipped table's own minimum is {}; {subthreshold}",
-            vector.shipped_least.join(", ")
+            "least state `{}`{tied}; the shipped table's own minimum is {}; the least subthreshold part is at {}",
+            vector.least,
+            vector.shipped_least.as_deref().map(|when| format!("`{when}`")).unwrap_or_else(|| "not given".to_string()),
+            subthreshold_text(&vector)
         ),
-        cost: (vector.all_zero_watts - vector.least_watts) / cell.states.len() as f64,
+        cost: 0.0,
     }]
 }
 
@@ -169,10 +185,29 @@ mod tests {
 
     const VDD: f64 = 1.8;
 
+    /// The least and its ties, as one sorted set.
+    fn tied_least(values: &[f64], vdd: f64) -> Vec<usize> {
+        let (least, tied) = least_and_tied(values, vdd).expect("a value");
+        let mut all = vec![least];
+        all.extend(tied);
+        all.sort_unstable();
+        all
+    }
+
     #[test]
     fn unequal_values_in_both_orders() {
         assert_eq!(tied_least(&[2e-12, 1e-12], VDD), vec![1]);
         assert_eq!(tied_least(&[1e-12, 2e-12], VDD), vec![0]);
+    }
+
+    #[test]
+    fn least_is_named_whatever_the_order_of_its_ties() {
+        // a221oi_1 at tt_025C_1v80: 277.3 fW listed first, the least 275.8 fW fourth
+        let first_listed = [277.3e-15, 280.0e-15, 276.4e-15, 275.8e-15];
+        assert_eq!(least_and_tied(&first_listed, VDD), Some((3, vec![2, 0, 1])));
+        let reversed = [275.8e-15, 276.4e-15, 280.0e-15, 277.3e-15];
+        assert_eq!(least_and_tied(&reversed, VDD), Some((0, vec![1, 3, 2])));
+        assert_eq!(least_and_tied(&[], VDD), None);
     }
 
     #[test]

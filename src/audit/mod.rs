@@ -9,6 +9,7 @@ pub mod coverage;
 pub mod findings;
 pub mod histogram;
 pub mod minimum;
+pub mod never_holds;
 pub mod pg_pin;
 pub mod report;
 pub mod temperature;
@@ -23,6 +24,7 @@ use serde::Serialize;
 
 use crate::characterise::results::CellResult;
 use crate::characterise::run::CornerResults;
+use crate::characterise::split::Parts;
 use crate::kit::corner::{Supply, SupplyRole};
 use crate::kit::Kit;
 use crate::liberty::cover::CellConditions;
@@ -57,8 +59,12 @@ pub struct GroupAudit {
     /// index of an earlier group that holds in exactly the same states
     pub copy_of: Option<usize>,
     pub states: Vec<usize>,
-    /// states that clear or preset rule out and in which the group holds
+    /// states that the cell cannot reach and in which the group holds
     pub unreachable: Vec<String>,
+    /// why the group holds in no reachable state
+    pub never_holds: Option<String>,
+    /// share of the time a timer gives the `when` with every pin it names at one half
+    pub pin_share: f64,
 }
 
 #[derive(Debug, Clone, Serialize)]
@@ -73,8 +79,10 @@ pub struct StateAudit {
     /// the shipped value, where one group (or copies of one) holds
     pub shipped: Option<f64>,
     pub currents: BTreeMap<String, f64>,
-    /// subthreshold part from the results, once the split writes it
-    pub subthreshold: Option<f64>,
+    /// subthreshold, gate and junction parts of the power, where the results carry the split
+    pub split: Option<Parts>,
+    /// under the floor of 1 fA times vdd, so numerical zero
+    pub under_floor: bool,
 }
 
 #[derive(Debug, Clone, Serialize)]
@@ -91,11 +99,48 @@ pub struct CellAudit {
     pub cell_leakage_power: Option<f64>,
     pub supplies: Vec<Supply>,
     pub inputs: Vec<String>,
+    /// why the states carry no split
+    pub split_missing: Option<String>,
 }
 
 impl CellAudit {
+    /// None for a state under the floor, whose error is undefined.
     pub fn error_pct(&self, state: &StateAudit) -> Option<f64> {
+        if state.under_floor {
+            return None;
+        }
         findings::error_pct(state.shipped?, state.simulated)
+    }
+
+    pub fn share(&self) -> f64 {
+        1.0 / self.states.len().max(1) as f64
+    }
+
+    /// `cell_leakage_power` in watts.
+    pub fn cell_leakage_watts(&self, unit_watts: f64) -> Option<f64> {
+        self.cell_leakage_power.map(|value| value * unit_watts)
+    }
+
+    /// Mean over every state of the value the file would hold once fixed: the shipped value
+    /// where one group covers the state, the simulated one elsewhere. Watts.
+    pub fn proposed_mean(&self) -> f64 {
+        self.states
+            .iter()
+            .map(|state| state.shipped.unwrap_or(state.simulated))
+            .sum::<f64>()
+            / self.states.len().max(1) as f64
+    }
+
+    /// What a timer takes for a state: every group that holds, and `cell_leakage_power` times
+    /// one less the count of nonzero groups that hold, as OpenSTA's `report_power` adds it.
+    pub fn timer_value(&self, state: &StateAudit, unit_watts: f64) -> f64 {
+        let groups: f64 = state.groups.iter().map(|&group| self.groups[group].watts).sum();
+        let nonzero = state
+            .groups
+            .iter()
+            .filter(|&&group| self.groups[group].watts > 0.0)
+            .count() as f64;
+        groups + self.cell_leakage_watts(unit_watts).unwrap_or(0.0) * (1.0 - nonzero)
     }
 
     /// Power that one source delivers in a state, in watts.
@@ -134,6 +179,8 @@ pub struct CornerAudit {
     /// what is wrong with the shipped `leakage_power_unit`, whose values are then read as watts
     pub header_unit: Option<String>,
     pub cells: Vec<CellAudit>,
+    /// no cell of the shipped library has a pg_pin
+    pub no_pg_pin_anywhere: bool,
     pub findings: Vec<Finding>,
 }
 
@@ -166,7 +213,7 @@ pub fn results_file(results_dir: &Path, kit: &str, corner: &str) -> PathBuf {
     results_dir.join(kit).join(format!("{corner}.json"))
 }
 
-pub fn read_results(file: &Path) -> Result<(CornerResults, serde_json::Value)> {
+pub fn read_results(file: &Path) -> Result<CornerResults> {
     if !file.is_file() {
         bail!(
             "{}: no such file (acleak's results of the corner; run acleak characterise first)",
@@ -175,11 +222,8 @@ pub fn read_results(file: &Path) -> Result<(CornerResults, serde_json::Value)> {
     }
     let text = std::fs::read_to_string(file)
         .with_context(|| format!("{}: cannot read results", file.display()))?;
-    let results: CornerResults = serde_json::from_str(&text)
-        .map_err(|error| anyhow!("{}: garbled results: {error}", file.display()))?;
-    let raw: serde_json::Value = serde_json::from_str(&text)
-        .map_err(|error| anyhow!("{}: garbled results: {error}", file.display()))?;
-    Ok((results, raw))
+    serde_json::from_str(&text)
+        .map_err(|error| anyhow!("{}: garbled results: {error}", file.display()))
 }
 
 pub fn read_shipped(file: &Path) -> Result<Library> {
@@ -216,7 +260,7 @@ pub fn read_shipped_unit(file: &Path) -> Result<(Library, Option<String>)> {
 pub fn audit_corner(kit: &Kit, corner: &str, results_file: &Path) -> Result<CornerAudit> {
     let liberty = kit.liberty(corner);
     let (shipped, header_unit) = read_shipped_unit(&liberty)?;
-    let (results, raw) = read_results(results_file)?;
+    let results = read_results(results_file)?;
     if results.kit != kit.name || results.corner.name != corner {
         bail!(
             "{}: results are for {} {}, not {} {corner}",
@@ -226,7 +270,7 @@ pub fn audit_corner(kit: &Kit, corner: &str, results_file: &Path) -> Result<Corn
             kit.name
         );
     }
-    let mut audit = audit_library(kit, corner, &shipped, &results, &raw, results_file)?;
+    let mut audit = audit_library(kit, corner, &shipped, &results, results_file)?;
     if header_unit.is_some() {
         audit.header_unit = header_unit;
         audit.findings = corner_findings(&audit);
@@ -239,12 +283,11 @@ pub fn audit_library(
     corner: &str,
     shipped: &Library,
     results: &CornerResults,
-    raw: &serde_json::Value,
     results_file: &Path,
 ) -> Result<CornerAudit> {
     let unit_watts = shipped.header.leakage_power_unit.watts;
     let mut cells = Vec::new();
-    for (index, result) in results.cells.iter().enumerate() {
+    for result in &results.cells {
         let view = shipped.cell(&result.cell).ok_or_else(|| {
             anyhow!(
                 "{}: no cell {}, which {} holds",
@@ -253,17 +296,7 @@ pub fn audit_library(
                 results_file.display()
             )
         })?;
-        let raw_states = raw
-            .pointer(&format!("/cells/{index}/states"))
-            .and_then(|states| states.as_array());
-        cells.push(audit_cell(
-            kit,
-            shipped,
-            view,
-            result,
-            raw_states,
-            results_file,
-        )?);
+        cells.push(audit_cell(kit, shipped, view, result, results_file)?);
     }
 
     let mut audit = CornerAudit {
@@ -279,6 +312,8 @@ pub fn audit_library(
         unit_watts,
         header_unit: None,
         cells,
+        no_pg_pin_anywhere: !shipped.cells.is_empty()
+            && shipped.cells.iter().all(|cell| cell.pg_pins.is_empty()),
         findings: Vec::new(),
     };
     audit.findings = corner_findings(&audit);
@@ -293,11 +328,12 @@ fn corner_findings(audit: &CornerAudit) -> Vec<Finding> {
         if !scaled.cells.contains(&cell.cell) {
             all.extend(value::findings(audit, cell));
         }
-        all.extend(value::zero_findings(audit, cell));
+        all.extend(value::floor_findings(audit, cell));
         all.extend(pg_pin::findings(audit, cell));
         all.extend(cell_leakage::findings(audit, cell));
         all.extend(minimum::findings(audit, cell));
     }
+    all.extend(pg_pin::library_findings(audit));
     rank(&mut all);
     all
 }
@@ -317,7 +353,6 @@ fn audit_cell(
     shipped: &Library,
     view: &CellView,
     result: &CellResult,
-    raw_states: Option<&Vec<serde_json::Value>>,
     results_file: &Path,
 ) -> Result<CellAudit> {
     let file = shipped.file.display().to_string();
@@ -345,6 +380,8 @@ fn audit_cell(
             copy_of: None,
             states: Vec::new(),
             unreachable: Vec::new(),
+            never_holds: None,
+            pin_share: never_holds::pin_share(&condition.when),
         })
         .collect();
     let mut holding = Vec::new();
@@ -358,10 +395,11 @@ fn audit_cell(
         holding.push(groups_here);
     }
 
-    // groups written for states that the flip-flop cannot reach
-    for (when, inputs, value) in unreachable_states(result, results_file)? {
+    // groups written for states that the flip-flop or latch cannot reach
+    let unreachable = unreachable_states(result, results_file)?;
+    for (when, inputs, value) in &unreachable {
         let groups_here = conditions
-            .holding(&inputs, Some(value))
+            .holding(inputs, Some(*value))
             .map_err(|error| anyhow!("{file}: {} state {when}: {error}", result.cell))?;
         for group in groups_here {
             groups[group].unreachable.push(when.clone());
@@ -376,10 +414,32 @@ fn audit_cell(
         groups[later].copy_of = copy;
     }
 
+    // groups that hold in no reachable state, and why
+    let reachable: Vec<(&BTreeMap<String, bool>, Option<bool>, &str)> = result
+        .states
+        .iter()
+        .zip(&stored)
+        .map(|(state, value)| (&state.inputs, *value, state.when.as_str()))
+        .collect();
+    let storage = result.stored.as_ref().map(|stored| &stored.group);
+    for index in 0..groups.len() {
+        if !groups[index].states.is_empty() || groups[index].copy_of.is_some() {
+            continue;
+        }
+        let cause = never_holds::cause(
+            &conditions,
+            index,
+            storage,
+            &unreachable,
+            &reachable,
+            &view.pins,
+        )
+        .map_err(|error| anyhow!("{file}: {} group at line {}: {error}", result.cell, groups[index].line))?;
+        groups[index].never_holds = Some(cause);
+    }
+
     let mut states = Vec::new();
-    for (index, ((state, groups_here), stored)) in
-        result.states.iter().zip(holding).zip(stored).enumerate()
-    {
+    for ((state, groups_here), stored) in result.states.iter().zip(holding).zip(stored) {
         let mut roots: Vec<usize> = groups_here
             .iter()
             .map(|&group| groups[group].copy_of.unwrap_or(group))
@@ -397,9 +457,6 @@ fn audit_cell(
             }
             (value, _) => value,
         };
-        let subthreshold = raw_states
-            .and_then(|states| states.get(index))
-            .and_then(subthreshold_of);
         states.push(StateAudit {
             when: if state.when.is_empty() {
                 "(no input)".to_string()
@@ -412,7 +469,8 @@ fn audit_cell(
             groups: groups_here,
             shipped: shipped_value,
             currents: state.currents.clone(),
-            subthreshold,
+            split: state.split.as_ref().map(|split| split.power),
+            under_floor: findings::under_floor(state.power, result.vdd),
         });
     }
 
@@ -428,16 +486,8 @@ fn audit_cell(
         cell_leakage_power: view.cell_leakage_power,
         supplies: result.supplies.clone(),
         inputs: result.inputs.clone(),
+        split_missing: result.split_missing.clone(),
     })
-}
-
-/// The split of the current is a later part. Its subthreshold power is read when a state
-/// carries it, as `subthreshold` or `split.subthreshold` in watts.
-fn subthreshold_of(state: &serde_json::Value) -> Option<f64> {
-    state
-        .get("subthreshold")
-        .or_else(|| state.pointer("/split/subthreshold"))
-        .and_then(|value| value.as_f64())
 }
 
 /// Value each state of a flip-flop holds, read from its stored output at a rail.
@@ -659,8 +709,9 @@ pub struct AuditArgs {
     pub report: Option<PathBuf>,
 }
 
-/// Audit the corners asked for, write each corner's report, each kit's histogram over its
-/// written corners and the report of both kits. Returns the files written.
+/// Audit the corners asked for and write their reports. Each kit's histogram and the report
+/// of both kits are then written from every corner whose results are present, so a narrowed
+/// audit never leaves them with one corner. Returns the files written.
 pub fn main(root: &Path, args: &AuditArgs) -> Result<Vec<PathBuf>> {
     let kit_names = if args.kits.is_empty() {
         vec!["sky130hd".to_string(), "sg13g2".to_string()]
@@ -676,7 +727,8 @@ pub fn main(root: &Path, args: &AuditArgs) -> Result<Vec<PathBuf>> {
         .clone()
         .unwrap_or_else(|| root.join("build/report"));
 
-    let mut kits = Vec::new();
+    let mut asked = Vec::new();
+    let mut names = Vec::new();
     for name in &kit_names {
         let kit = Kit::by_name(root, name)?;
         let corners = if args.corners.is_empty() {
@@ -686,92 +738,113 @@ pub fn main(root: &Path, args: &AuditArgs) -> Result<Vec<PathBuf>> {
         };
         let mut audits = Vec::new();
         for corner in &corners {
+            names.push((kit.name.clone(), corner.clone()));
             audits.push(audit_corner(
                 &kit,
                 corner,
                 &results_file(&results_dir, &kit.name, corner),
             )?);
         }
-        kits.push((kit, audits));
+        asked.push((kit, audits));
     }
-    write_all(&report_dir, &kits, &[])
+    let (kits, warnings) = audit_present(root, &results_dir, asked);
+    write_all(&report_dir, &kits, &warnings, Some(&names))
 }
 
-/// The audit at the end of `characterise`: the corner just run, then the kit's histogram and
-/// the report of both kits over every sample corner whose results exist. Only the corner just
-/// run can fail the run. Another corner whose results cannot be audited (an older file, or
-/// one of the other kit) is left out of the reports and named in a warning on stderr and in
-/// the report of both kits.
+/// The audit at the end of `characterise`: the corner just run, then every other corner whose
+/// results are present, of both kits. Only the corner just run can fail the run. Another corner
+/// whose results cannot be audited (an older file, or one of the other kit) is left out of the
+/// reports and named in a warning on stderr and in the report of both kits.
 pub fn after_characterise(root: &Path, kit: &Kit, corner: &str) -> Result<Vec<PathBuf>> {
     let results_dir = root.join("build/results");
+    let own = audit_corner(kit, corner, &results_file(&results_dir, &kit.name, corner))?;
+    let (kits, warnings) = audit_present(root, &results_dir, vec![(kit.clone(), vec![own])]);
+    for warning in &warnings {
+        eprintln!("warning: audit after {} {corner}: {warning}", kit.name);
+    }
+    write_all(&root.join("build/report"), &kits, &warnings, None)
+}
+
+/// Corners of a kit with a results file in the folder, the kit's sample corners first.
+fn present_corners(kit: &Kit, results_dir: &Path) -> Vec<String> {
+    let mut found: Vec<String> = std::fs::read_dir(results_dir.join(&kit.name))
+        .map(|entries| {
+            entries
+                .filter_map(|entry| entry.ok())
+                .filter_map(|entry| {
+                    let name = entry.file_name().to_string_lossy().to_string();
+                    name.strip_suffix(".json").map(str::to_string)
+                })
+                .collect()
+        })
+        .unwrap_or_default();
+    found.sort_by_key(|corner| {
+        (
+            kit.sample_corners.iter().position(|sample| sample == corner).unwrap_or(usize::MAX),
+            corner.clone(),
+        )
+    });
+    found
+}
+
+/// Both kits and any kit already audited, each with the audit of every corner whose results
+/// are present. Audits given are kept as they are, and a corner that cannot be audited is
+/// left out with a warning.
+fn audit_present(
+    root: &Path,
+    results_dir: &Path,
+    done: Vec<(Kit, Vec<CornerAudit>)>,
+) -> (Vec<(Kit, Vec<CornerAudit>)>, Vec<String>) {
     let mut names: Vec<String> = ["sky130hd", "sg13g2"]
         .iter()
-        .filter(|name| {
-            **name == kit.name || root.join("kits").join(format!("{name}.toml")).is_file()
-        })
+        .filter(|name| root.join("kits").join(format!("{name}.toml")).is_file())
         .map(|name| name.to_string())
         .collect();
-    if !names.contains(&kit.name) {
-        names.insert(0, kit.name.clone());
+    for (kit, _) in &done {
+        if !names.contains(&kit.name) {
+            names.insert(0, kit.name.clone());
+        }
     }
-
-    // the corner just run
-    let mut own = Some(audit_corner(
-        kit,
-        corner,
-        &results_file(&results_dir, &kit.name, corner),
-    )?);
-
+    let mut done = done;
     let mut kits = Vec::new();
     let mut warnings = Vec::new();
     for name in names {
-        let this = if name == kit.name {
-            kit.clone()
-        } else {
-            match Kit::by_name(root, &name) {
-                Ok(other) => other,
+        let (this, mut audits) = match done.iter().position(|(kit, _)| kit.name == name) {
+            Some(index) => done.remove(index),
+            None => match Kit::by_name(root, &name) {
+                Ok(other) => (other, Vec::new()),
                 Err(error) => {
                     warnings.push(format!("kit {name} is left out of the report: {error:#}"));
                     continue;
                 }
-            }
+            },
         };
-        let mut corners = this.sample_corners.clone();
-        if this.name == kit.name && !corners.iter().any(|known| known == corner) {
-            corners.push(corner.to_string());
-        }
-        // the other corners read their shipped Liberty each, so they are audited side by side
+        let missing: Vec<String> = present_corners(&this, results_dir)
+            .into_iter()
+            .filter(|corner| !audits.iter().any(|audit| &audit.corner == corner))
+            .collect();
+
+        // each corner reads its own shipped Liberty, so they are audited side by side
         let others: Vec<(&String, Result<CornerAudit>)> = std::thread::scope(|scope| {
-            let handles: Vec<_> = corners
+            let handles: Vec<_> = missing
                 .iter()
-                .filter(|each| !(this.name == kit.name && *each == corner))
-                .map(|each| (each, results_file(&results_dir, &this.name, each)))
-                .filter(|(_, file)| file.is_file())
-                .map(|(each, file)| (each, scope.spawn({
+                .map(|each| {
+                    let file = results_file(results_dir, &this.name, each);
                     let this = &this;
-                    move || audit_corner(this, each, &file)
-                })))
+                    (each, scope.spawn(move || audit_corner(this, each, &file)))
+                })
                 .collect();
             handles
                 .into_iter()
                 .map(|(each, handle)| {
                     let audit = handle
                         .join()
-                        .unwrap_or_else(|_| Err(anyhow::anyhow!("the audit of {each} panicked")));
+                        .unwrap_or_else(|_| Err(anyhow!("the audit of {each} panicked")));
                     (each, audit)
                 })
                 .collect()
         });
-        let mut others = others.into_iter().peekable();
-        let mut audits = Vec::new();
-        for each in &corners {
-            if this.name == kit.name && each == corner {
-                audits.extend(own.take());
-                continue;
-            }
-            let Some((_, audit)) = others.next_if(|(name, _)| *name == each) else {
-                continue;
-            };
+        for (each, audit) in others {
             match audit {
                 Ok(audit) => audits.push(audit),
                 Err(error) => warnings.push(format!(
@@ -780,24 +853,31 @@ pub fn after_characterise(root: &Path, kit: &Kit, corner: &str) -> Result<Vec<Pa
                 )),
             }
         }
+        let order = present_corners(&this, results_dir);
+        audits.sort_by_key(|audit| order.iter().position(|corner| *corner == audit.corner).unwrap_or(usize::MAX));
         kits.push((this, audits));
     }
-    for warning in &warnings {
-        eprintln!("warning: audit after {} {corner}: {warning}", kit.name);
-    }
-    write_all(&root.join("build/report"), &kits, &warnings)
+    (kits, warnings)
 }
 
+/// Reports of the corners named (every corner when none are), each kit's histogram over its
+/// written corners and the report of both kits.
 fn write_all(
     report_dir: &Path,
     kits: &[(Kit, Vec<CornerAudit>)],
     warnings: &[String],
+    corners: Option<&[(String, String)]>,
 ) -> Result<Vec<PathBuf>> {
     let mut written = Vec::new();
     for (kit, audits) in kits {
         for audit in audits {
-            let comparisons = temperature::comparisons(audit, audits);
-            written.extend(report::write_corner(report_dir, audit, &comparisons)?);
+            let asked = corners.is_none_or(|corners| {
+                corners.iter().any(|(name, corner)| *name == kit.name && *corner == audit.corner)
+            });
+            if asked {
+                let comparisons = temperature::comparisons(audit, audits);
+                written.extend(report::write_corner(report_dir, audit, &comparisons)?);
+            }
         }
         if !audits.is_empty() {
             written.extend(report::write_kit(report_dir, kit, audits)?);

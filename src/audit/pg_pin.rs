@@ -37,8 +37,52 @@ pub fn problem(cell: &CellAudit, related: Option<&str>) -> Option<String> {
     }
 }
 
+/// Supplies of a cell as pg_pin groups would name them.
+fn supply_text(cell: &CellAudit) -> Vec<String> {
+    cell.supplies
+        .iter()
+        .map(|supply| {
+            let pg_type = match supply.role {
+                SupplyRole::Power => "primary_power",
+                SupplyRole::Ground => "primary_ground",
+                SupplyRole::Nwell => "nwell",
+                SupplyRole::Pwell => "pwell",
+            };
+            format!("{} ({pg_type})", supply.port)
+        })
+        .collect()
+}
+
+/// One finding for a library in which no cell has a pg_pin.
+pub fn library_findings(audit: &CornerAudit) -> Vec<Finding> {
+    if !audit.no_pg_pin_anywhere {
+        return Vec::new();
+    }
+    let mut supplies: Vec<String> = audit.cells.iter().flat_map(supply_text).collect();
+    supplies.sort();
+    supplies.dedup();
+    vec![Finding {
+        kind: Kind::NoPgPin,
+        kit: audit.kit.clone(),
+        corner: audit.corner.clone(),
+        cell: "(library)".to_string(),
+        state: String::new(),
+        shipped: None,
+        simulated: None,
+        proposed: None,
+        error_pct: None,
+        change: format!("add pg_pin groups to every cell, {}", supplies.join(" and ")),
+        detail: format!(
+            "no cell of the library has a pg_pin, so the supplies of all {} cells audited were taken from the subcircuit ports",
+            audit.cells.len()
+        ),
+        cost: 0.0,
+    }]
+}
+
+/// A wrong related_pg_pin moves no figure of `report_power`, which sums every group whatever
+/// pin it names, so these findings carry no cost.
 pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
-    let share = 1.0 / cell.states.len().max(1) as f64;
     let mut found = Vec::new();
     let base = |kind, state: String| Finding {
         kind,
@@ -48,6 +92,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         state,
         shipped: None,
         simulated: None,
+        proposed: None,
         error_pct: None,
         change: String::new(),
         detail: String::new(),
@@ -55,19 +100,10 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     };
 
     if cell.pg_pins.is_empty() {
-        let supplies: Vec<String> = cell
-            .supplies
-            .iter()
-            .map(|supply| {
-                let pg_type = match supply.role {
-                    SupplyRole::Power => "primary_power",
-                    SupplyRole::Ground => "primary_ground",
-                    SupplyRole::Nwell => "nwell",
-                    SupplyRole::Pwell => "pwell",
-                };
-                format!("{} ({pg_type})", supply.port)
-            })
-            .collect();
+        if audit.no_pg_pin_anywhere {
+            return found;
+        }
+        let supplies = supply_text(cell);
         let mut finding = base(Kind::NoPgPin, String::new());
         finding.change = format!("add pg_pin groups {}", supplies.join(" and "));
         finding.detail = "the supplies were taken from the subcircuit ports".to_string();
@@ -99,7 +135,9 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         let mut finding = base(Kind::RelatedPgPin, group.when.clone());
         finding.shipped = Some(group.watts);
         finding.simulated = simulated;
-        finding.error_pct = simulated.and_then(|simulated| error_pct(group.watts, simulated));
+        finding.error_pct = simulated
+            .filter(|_| group.states.iter().all(|&index| !cell.states[index].under_floor))
+            .and_then(|simulated| error_pct(group.watts, simulated));
         finding.change = match primary {
             Some(pin) => format!(
                 "set `related_pg_pin` of the group at line {} to {}",
@@ -111,7 +149,6 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             ),
         };
         finding.detail = format!("related_pg_pin {problem}");
-        finding.cost = group.watts.abs() * group.states.len() as f64 * share;
         found.push(finding);
     }
     found

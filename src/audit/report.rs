@@ -7,12 +7,13 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, Result};
 use serde::Serialize;
 
-use super::findings::{percent, power, Finding, Kind};
+use super::findings::{percent, power, power_pair, Finding, Kind};
 use super::histogram::{self, Errors};
-use super::minimum::{minimum_vector, MinimumVector};
+use super::minimum::{minimum_vector, subthreshold_text, MinimumVector};
 use super::temperature::{verdict, Comparison};
 use super::CornerAudit;
 use crate::characterise::run::write_atomic;
+use crate::characterise::split::Parts;
 use crate::kit::Kit;
 
 #[derive(Serialize)]
@@ -59,6 +60,123 @@ pub fn counts(findings: &[Finding]) -> BTreeMap<Kind, usize> {
         *counts.entry(finding.kind).or_default() += 1;
     }
     counts
+}
+
+/// One row of the first section: a finding, or the findings of one kind on several states of a cell.
+pub struct Row {
+    pub kind: Kind,
+    pub cell: String,
+    pub states: String,
+    pub shipped: String,
+    pub reference: String,
+    pub error: String,
+    pub change: String,
+    pub note: String,
+    pub cost: f64,
+}
+
+/// Findings as report rows, most costly first. Minimum vectors go to the designer's section.
+pub fn rows(findings: &[Finding]) -> Vec<Row> {
+    let mut groups: Vec<Vec<&Finding>> = Vec::new();
+    for finding in findings.iter().filter(|finding| finding.kind != Kind::MinimumVector) {
+        let known = groups.iter_mut().find(|group| {
+            finding.kind.per_state() && group[0].kind == finding.kind && group[0].cell == finding.cell
+        });
+        match known {
+            Some(group) => group.push(finding),
+            None => groups.push(vec![finding]),
+        }
+    }
+    let mut rows: Vec<Row> = groups.iter().map(|group| row(group)).collect();
+    rows.sort_by(|left, right| {
+        right
+            .cost
+            .total_cmp(&left.cost)
+            .then(left.kind.cmp(&right.kind))
+            .then(left.cell.cmp(&right.cell))
+            .then(left.states.cmp(&right.states))
+    });
+    rows
+}
+
+fn values(finding: &Finding) -> (String, String) {
+    let reference = finding.proposed.or(finding.simulated);
+    match (finding.shipped, reference) {
+        (Some(shipped), Some(reference)) => power_pair(shipped, reference),
+        (shipped, reference) => (optional_power(shipped), optional_power(reference)),
+    }
+}
+
+fn row(group: &[&Finding]) -> Row {
+    let first = group[0];
+    let cost = group.iter().map(|finding| finding.cost).sum();
+    if group.len() == 1 {
+        let (shipped, reference) = values(first);
+        let states = if first.state.is_empty() { String::new() } else { format!("`{}`", first.state) };
+        return Row {
+            kind: first.kind,
+            cell: first.cell.clone(),
+            states,
+            shipped,
+            reference,
+            error: percent(first.error_pct),
+            change: first.change.clone(),
+            note: first.detail.clone(),
+            cost,
+        };
+    }
+
+    // several states of one cell
+    let listed: Vec<String> = group
+        .iter()
+        .map(|finding| {
+            let (shipped, reference) = values(finding);
+            match (finding.shipped.is_some(), finding.simulated.is_some()) {
+                (true, true) => format!("`{}` ({shipped} against {reference})", finding.state),
+                (true, false) => format!("`{}` ({shipped})", finding.state),
+                _ => format!("`{}` ({reference})", finding.state),
+            }
+        })
+        .collect();
+    let change = match first.kind {
+        Kind::MissingState => "add one group per state, with the simulated value given".to_string(),
+        Kind::OutOfBound => "replace each value by the simulated one given".to_string(),
+        Kind::UnderFloor => "none from this run".to_string(),
+        _ => unique(group.iter().map(|finding| finding.change.clone())).join("; "),
+    };
+    let total_shipped: Option<f64> = group.iter().map(|finding| finding.shipped).sum();
+    let total_simulated: Option<f64> = group.iter().map(|finding| finding.simulated).sum();
+    let (shipped, reference) = match (total_shipped, total_simulated) {
+        (Some(shipped), Some(simulated)) => {
+            let (shipped, simulated) = power_pair(shipped, simulated);
+            (format!("{shipped} in all"), format!("{simulated} in all"))
+        }
+        (shipped, simulated) => (
+            shipped.map(|value| format!("{} in all", power(value))).unwrap_or_default(),
+            simulated.map(|value| format!("{} in all", power(value))).unwrap_or_default(),
+        ),
+    };
+    Row {
+        kind: first.kind,
+        cell: first.cell.clone(),
+        states: format!("{} states: {}", group.len(), listed.join(", ")),
+        shipped,
+        reference,
+        error: String::new(),
+        change,
+        note: unique(group.iter().map(|finding| finding.detail.clone())).join("; "),
+        cost,
+    }
+}
+
+fn unique(texts: impl Iterator<Item = String>) -> Vec<String> {
+    let mut kept: Vec<String> = Vec::new();
+    for text in texts {
+        if !text.is_empty() && !kept.contains(&text) {
+            kept.push(text);
+        }
+    }
+    kept
 }
 
 fn cell_text(text: &str) -> String {
@@ -155,31 +273,34 @@ fn corner_markdown(
         );
     }
 
-    let _ = writeln!(out, "\n## Findings\n");
+    let rows = rows(&audit.findings);
+    let _ = writeln!(out, "\n## What is wrong in the shipped file\n");
     let _ = writeln!(
         out,
-        "{} findings, most costly first. The cost is the leakage a finding misstates times the share of the cell's states it concerns.\n",
-        audit.findings.len()
+        "{} {} from {} findings, most costly first. The cost is what OpenSTA's `report_power` misstates for one instance of the cell with its states equally likely. The timer adds the value of every group whose `when` holds, and `cell_leakage_power` times the probability that no nonzero group holds, so a missing state costs the distance between `cell_leakage_power` and its simulated value, times its share of the states. A group that holds in no state still gets the share its `when` covers with each pin at one half. Several states of one cell with one cause make one row with their total, and a finding on the whole library is one row.\n",
+        rows.len(),
+        if rows.len() == 1 { "row" } else { "rows" },
+        audit.findings.iter().filter(|finding| finding.kind != Kind::MinimumVector).count()
     );
     let _ = writeln!(
         out,
-        "| # | Finding | Cell | State | Shipped | Simulated | Error | Change | Note | Cost |"
+        "| # | Finding | Cell | States | Shipped | Simulated or proposed | Error | Change | Note | Cost |"
     );
     let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
-    for (index, finding) in audit.findings.iter().enumerate() {
+    for (index, row) in rows.iter().enumerate() {
         let _ = writeln!(
             out,
             "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
             index + 1,
-            finding.kind.label(),
-            finding.cell,
-            cell_text(&finding.state),
-            optional_power(finding.shipped),
-            optional_power(finding.simulated),
-            percent(finding.error_pct),
-            cell_text(&finding.change),
-            cell_text(&finding.detail),
-            power(finding.cost)
+            row.kind.label(),
+            row.cell,
+            cell_text(&row.states),
+            row.shipped,
+            row.reference,
+            row.error,
+            cell_text(&row.change),
+            cell_text(&row.note),
+            power(row.cost)
         );
     }
 
@@ -187,6 +308,48 @@ fn corner_markdown(
     let _ = writeln!(out, "| Finding | Count |\n|---|---|");
     for (kind, count) in counts(&audit.findings) {
         let _ = writeln!(out, "| {} | {count} |", kind.label());
+    }
+
+    let _ = writeln!(out, "\n## Minimum-leakage vectors\n");
+    let _ = writeln!(
+        out,
+        "For the designer who chooses a sleep vector: each cell's least simulated state with its power and its subthreshold, gate and junction parts, beside the all-zero state, largest saving first. States within the states bound of the least (5 % or 1 fA times the supply) are listed as tied. The least-subthreshold state is the conventional choice and is named where it differs, and the shipped minimum is the least state of the shipped table. A saving within the states bound is no saving.\n"
+    );
+    let _ = writeln!(out, "| Cell | Least state | Power | Subthreshold | Gate | Junction | Tied | All-zero | Saving | Least subthreshold part | Shipped minimum |");
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|");
+    let mut ordered: Vec<&MinimumVector> = vectors.iter().collect();
+    ordered.sort_by(|left, right| {
+        let saving = |vector: &MinimumVector| if vector.lower_than_all_zero { vector.saving } else { 0.0 };
+        saving(right).total_cmp(&saving(left)).then(left.cell.cmp(&right.cell))
+    });
+    for vector in ordered {
+        let part = |pick: fn(&Parts) -> f64| vector.least_parts.as_ref().map(|parts| power(pick(parts))).unwrap_or_else(|| "no split".to_string());
+        let tied: Vec<String> = vector
+            .tied
+            .iter()
+            .map(|(when, watts)| format!("`{when}` {}", power(*watts)))
+            .collect();
+        let shipped = match &vector.shipped_least {
+            Some(when) if vector.shipped_tied.is_empty() => format!("`{when}`"),
+            Some(when) => format!("`{when}`, tied with {}", vector.shipped_tied.iter().map(|other| format!("`{other}`")).collect::<Vec<_>>().join(", ")),
+            None => "none shipped".to_string(),
+        };
+        let _ = writeln!(
+            out,
+            "| {} | `{}` | {} | {} | {} | {} | {} | `{}` {} | {} | {} | {} |",
+            vector.short,
+            vector.least,
+            power(vector.least_watts),
+            part(|parts| parts.subthreshold),
+            part(|parts| parts.gate),
+            part(|parts| parts.junction),
+            cell_text(&tied.join(", ")),
+            vector.all_zero,
+            power(vector.all_zero_watts),
+            if vector.lower_than_all_zero { format!("{:.0} %", vector.saving * 100.0) } else { "none".to_string() },
+            cell_text(&subthreshold_text(vector)),
+            cell_text(&shipped)
+        );
     }
 
     let _ = writeln!(out, "\n## Error of the shipped states\n");
@@ -203,34 +366,6 @@ fn corner_markdown(
         "\n{}",
         histogram::summary(errors).replace('\n', ".\n\n")
     );
-
-    let _ = writeln!(out, "\n## Minimum vectors\n");
-    let _ = writeln!(
-        out,
-        "A state is named only when it leaks less than all-zero by more than the states bound (5 % or 1 fA times the supply). States within that bound of the least are listed together.\n"
-    );
-    let _ = writeln!(out, "| Cell | All-zero | Least | Lower than all-zero | Shipped minimum | Least subthreshold part |");
-    let _ = writeln!(out, "|---|---|---|---|---|---|");
-    for vector in vectors {
-        let _ = writeln!(
-            out,
-            "| {} | {} | {} at {} | {} | {} | {} |",
-            vector.cell,
-            power(vector.all_zero_watts),
-            vector.least.join(", "),
-            power(vector.least_watts),
-            if vector.lower_than_all_zero {
-                "yes"
-            } else {
-                "no"
-            },
-            vector.shipped_least.join(", "),
-            vector
-                .least_subthreshold
-                .clone()
-                .unwrap_or_else(|| "not available until the split exists".to_string())
-        );
-    }
 
     for comparison in comparisons {
         let _ = writeln!(
@@ -366,7 +501,7 @@ pub fn write_summary(
 
     // medians
     let _ = writeln!(out, "\n## Median error\n");
-    let _ = writeln!(out, "| Kit | Corners | Cells | States | Median error magnitude | Zero states left out |\n|---|---|---|---|---|---|");
+    let _ = writeln!(out, "| Kit | Corners | Cells | States | Median error magnitude | States under the floor left out |\n|---|---|---|---|---|---|");
     for (kit, audits) in kits {
         for audit in audits {
             let errors = audit.errors();

@@ -101,7 +101,7 @@ pub fn compare(cold: &CornerAudit, hot: &CornerAudit) -> Comparison {
             else {
                 continue;
             };
-            if cold_state.simulated == 0.0 || shipped_cold == 0.0 {
+            if cold_state.under_floor || hot_state.under_floor || shipped_cold == 0.0 {
                 continue;
             }
             let well_cold = nwell(cold_cell, cold_state);

@@ -44,6 +44,7 @@ pub fn shared_power(pairs: &[(f64, f64)], bound_pct: f64) -> Option<i32> {
 fn pairs(cell: &CellAudit) -> Vec<(f64, f64)> {
     cell.states
         .iter()
+        .filter(|state| !state.under_floor)
         .filter_map(|state| Some((state.shipped?, state.simulated)))
         .filter(|(_, simulated)| *simulated != 0.0)
         .collect()
@@ -65,6 +66,7 @@ fn header_finding(audit: &CornerAudit, change: String, detail: String, cost: f64
         state: String::new(),
         shipped: None,
         simulated: None,
+        proposed: None,
         error_pct: None,
         change,
         detail,
@@ -150,6 +152,7 @@ pub fn findings(audit: &CornerAudit) -> UnitFindings {
             state: "every state".to_string(),
             shipped: Some(shipped),
             simulated: Some(simulated),
+            proposed: None,
             error_pct: super::findings::error_pct(shipped, simulated),
             change: format!(
                 "divide every leakage value of the cell and its `cell_leakage_power` by {}",

@@ -1,6 +1,7 @@
 // Shipped values against the simulated ones
 
 use super::findings::{library_value, power, Finding, Kind};
+use crate::verify::leakage::FLOOR_AMPS;
 use super::{CellAudit, CornerAudit};
 
 /// Past the bound means strictly larger in magnitude, so a bound of 50 % passes -50 % and +50 %.
@@ -9,7 +10,7 @@ pub fn past_bound(error_pct: f64, bound_pct: f64) -> bool {
 }
 
 pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
-    let share = 1.0 / cell.states.len().max(1) as f64;
+    let share = cell.share();
     let mut found = Vec::new();
     for state in &cell.states {
         let (Some(shipped), Some(error)) = (state.shipped, cell.error_pct(state)) else {
@@ -41,39 +42,40 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             state: state.when.clone(),
             shipped: Some(shipped),
             simulated: Some(state.simulated),
+            proposed: None,
             error_pct: Some(error),
             change,
             detail: String::new(),
-            cost: (shipped - state.simulated).abs() * share,
+            cost: (cell.timer_value(state, audit.unit_watts) - state.simulated).abs() * share,
         });
     }
     found
 }
 
-/// A state that simulates to exactly zero has no error, so it is reported alone and kept
-/// out of every ratio.
-pub fn zero_findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
-    let share = 1.0 / cell.states.len().max(1) as f64;
+/// A state under the floor (1 fA times vdd) is numerical zero. It has no error, so it is
+/// reported alone with its shipped value and kept out of every ratio, median and cost.
+pub fn floor_findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     cell.states
         .iter()
-        .filter(|state| {
-            state.simulated == 0.0 && state.shipped.is_some_and(|shipped| shipped != 0.0)
-        })
+        .filter(|state| state.under_floor && state.shipped.is_some_and(|shipped| shipped != 0.0))
         .map(|state| Finding {
-            kind: Kind::ZeroSimulated,
+            kind: Kind::UnderFloor,
             kit: audit.kit.clone(),
             corner: audit.corner.clone(),
             cell: cell.cell.clone(),
             state: state.when.clone(),
             shipped: state.shipped,
-            simulated: Some(0.0),
+            simulated: Some(state.simulated),
+            proposed: None,
             error_pct: None,
-            change: format!(
-                "none from this run: the netlist draws exactly 0 W here, against {} shipped",
+            change: "none from this run".to_string(),
+            detail: format!(
+                "the simulated value {:.2e} W is under the floor of {}, so it is numerical zero against {} shipped, and it is left out of every ratio, median and cost",
+                state.simulated,
+                power(FLOOR_AMPS * cell.vdd),
                 power(state.shipped.unwrap_or(0.0))
             ),
-            detail: "left out of the histogram and the median".to_string(),
-            cost: state.shipped.unwrap_or(0.0).abs() * share,
+            cost: 0.0,
         })
         .collect()
 }

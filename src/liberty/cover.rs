@@ -64,6 +64,16 @@ impl CellConditions {
         inputs: &BTreeMap<String, bool>,
         stored: Option<bool>,
     ) -> Result<Vec<usize>, String> {
+        self.holding_flipped(inputs, stored, None)
+    }
+
+    /// As `holding`, with one output pin at the level opposite to its function.
+    pub fn holding_flipped(
+        &self,
+        inputs: &BTreeMap<String, bool>,
+        stored: Option<bool>,
+        flipped: Option<&str>,
+    ) -> Result<Vec<usize>, String> {
         let input = |name: &str| {
             inputs.get(name).copied().or_else(|| {
                 let (variable, inverted) = self.variables.as_ref()?;
@@ -80,7 +90,7 @@ impl CellConditions {
             let level = function
                 .eval(&input)
                 .map_err(|error| format!("function of {pin}: {error}"))?;
-            levels.push((pin, level));
+            levels.push((pin, level != (flipped == Some(pin.as_str()))));
         }
         let value = |name: &str| {
             input(name).or_else(|| {
@@ -102,5 +112,34 @@ impl CellConditions {
             }
         }
         Ok(holding)
+    }
+
+    /// Output pins that carry a function.
+    pub fn output_pins(&self) -> Vec<&str> {
+        self.outputs.iter().map(|(pin, _)| pin.as_str()).collect()
+    }
+
+    /// Level that an output's function gives in a state.
+    pub fn output_level(
+        &self,
+        pin: &str,
+        inputs: &BTreeMap<String, bool>,
+        stored: Option<bool>,
+    ) -> Result<Option<bool>, String> {
+        let Some((_, function)) = self.outputs.iter().find(|(name, _)| name == pin) else {
+            return Ok(None);
+        };
+        let input = |name: &str| {
+            inputs.get(name).copied().or_else(|| {
+                let (variable, inverted) = self.variables.as_ref()?;
+                let stored = stored?;
+                match name {
+                    _ if name == variable => Some(stored),
+                    _ if name == inverted => Some(!stored),
+                    _ => None,
+                }
+            })
+        };
+        function.eval(&input).map(Some)
     }
 }

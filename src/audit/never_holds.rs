@@ -1,0 +1,154 @@
+// Shipped groups that hold in no reachable state, and why
+
+use std::collections::BTreeMap;
+
+use crate::characterise::stored::StorageGroup;
+use crate::liberty::cover::CellConditions;
+use crate::liberty::expr::{parse_expr, Expr};
+use crate::liberty::view::PinView;
+
+/// Reachable state: input levels, stored value and `when`.
+pub type Reachable<'a> = (&'a BTreeMap<String, bool>, Option<bool>, &'a str);
+
+/// Share of the time a `when` holds with every pin it names at probability one half, which is
+/// how a timer weighs a group on pins it knows nothing about. A group that holds in no state of
+/// the cell still gets this share in OpenSTA, because it evaluates the `when` pin by pin.
+pub fn pin_share(when: &Expr) -> f64 {
+    let names: Vec<String> = when.vars().into_iter().collect();
+    if names.len() > 24 {
+        return 0.0;
+    }
+    let rows = 1usize << names.len();
+    let mut holding = 0usize;
+    for row in 0..rows {
+        let level = |name: &str| {
+            names
+                .iter()
+                .position(|known| known == name)
+                .map(|bit| row >> bit & 1 == 1)
+        };
+        if when.eval(&level).unwrap_or(false) {
+            holding += 1;
+        }
+    }
+    holding as f64 / rows as f64
+}
+
+/// Why group `index` holds in no reachable state: the states it holds in are ruled out by
+/// clear, preset or an open latch, or it names an output at a level its function never gives.
+pub fn cause(
+    conditions: &CellConditions,
+    index: usize,
+    storage: Option<&StorageGroup>,
+    unreachable: &[(String, BTreeMap<String, bool>, bool)],
+    reachable: &[Reachable],
+    pins: &[PinView],
+) -> Result<String, String> {
+    // states the cell cannot reach
+    let mut causes: Vec<(String, Vec<String>)> = Vec::new();
+    for (when, inputs, value) in unreachable {
+        if !conditions.holding(inputs, Some(*value))?.contains(&index) {
+            continue;
+        }
+        let why = match storage {
+            Some(group) => storage_cause(group, inputs)?,
+            None => "the cell cannot hold that value".to_string(),
+        };
+        match causes.iter_mut().find(|(known, _)| *known == why) {
+            Some((_, states)) => states.push(format!("`{when}`")),
+            None => causes.push((why, vec![format!("`{when}`")])),
+        }
+    }
+    if !causes.is_empty() {
+        let parts: Vec<String> = causes
+            .into_iter()
+            .map(|(why, states)| format!("{}, where {why}", states.join(", ")))
+            .collect();
+        return Ok(format!("it holds only in {}", parts.join("; and in ")));
+    }
+
+    // an output named against its function
+    for (inputs, stored, when) in reachable {
+        for pin in conditions.output_pins() {
+            if !conditions.holding_flipped(inputs, *stored, Some(pin))?.contains(&index) {
+                continue;
+            }
+            let level = conditions.output_level(pin, inputs, *stored)?;
+            let function = pins
+                .iter()
+                .find(|known| known.name == pin)
+                .and_then(|known| known.function.clone())
+                .unwrap_or_default();
+            let (wanted, given) = match level {
+                Some(true) => ("low", "high"),
+                _ => ("high", "low"),
+            };
+            return Ok(format!(
+                "the output term contradicts the function: it needs {pin} {wanted} in `{when}`, where its function `{function}` gives {given}"
+            ));
+        }
+    }
+    Ok("no input levels make it hold".to_string())
+}
+
+/// What rules a stored value out at these input levels.
+fn storage_cause(group: &StorageGroup, inputs: &BTreeMap<String, bool>) -> Result<String, String> {
+    let asserted = |text: Option<&str>| -> Result<bool, String> {
+        match text {
+            None => Ok(false),
+            Some(text) => parse_expr(text)
+                .map_err(|error| error.to_string())?
+                .eval(&|name: &str| inputs.get(name).copied()),
+        }
+    };
+    let (clear, preset) = match group {
+        StorageGroup::Ff(ff) => (ff.clear.as_deref(), ff.preset.as_deref()),
+        StorageGroup::Latch(latch) => (latch.clear.as_deref(), latch.preset.as_deref()),
+    };
+    match (asserted(clear)?, asserted(preset)?) {
+        (true, true) => {
+            return Ok(format!(
+                "clear (`{}`) and preset (`{}`) are both asserted",
+                clear.unwrap_or_default(),
+                preset.unwrap_or_default()
+            ))
+        }
+        (true, false) => {
+            return Ok(format!(
+                "clear (`{}`) is asserted and forces the stored value low",
+                clear.unwrap_or_default()
+            ))
+        }
+        (false, true) => {
+            return Ok(format!(
+                "preset (`{}`) is asserted and forces the stored value high",
+                preset.unwrap_or_default()
+            ))
+        }
+        (false, false) => {}
+    }
+    if let StorageGroup::Latch(latch) = group {
+        let enable = latch.enable.as_deref();
+        if asserted(enable)? {
+            return Ok(format!(
+                "the latch is transparent (`{}` asserted), so it holds `{}`",
+                enable.unwrap_or_default(),
+                latch.data_in.as_deref().unwrap_or_default()
+            ));
+        }
+    }
+    Ok("the cell cannot hold that value".to_string())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn pin_share_counts_every_named_pin_at_one_half() {
+        let when = parse_expr("RESET_B*!GATE_N*!D*!Q*!Q_N").unwrap();
+        assert_eq!(pin_share(&when), 1.0 / 32.0);
+        assert_eq!(pin_share(&parse_expr("A+B").unwrap()), 0.75);
+        assert_eq!(pin_share(&parse_expr("A*!A").unwrap()), 0.0);
+    }
+}
