@@ -375,6 +375,13 @@ fn group_for_a_state_that_clear_rules_out() {
         "{}",
         audit.findings[0].change
     );
+    assert!(
+        audit.findings[0]
+            .detail
+            .starts_with("it holds only in `!RESET_B&CLK&D&Q`, where clear (`!RESET_B`) is asserted and forces the stored value low"),
+        "{}",
+        audit.findings[0].detail
+    );
 }
 
 #[test]
