@@ -218,3 +218,48 @@ Cases found while building the three-state and stored states
      - A state is its inputs and the stored value read from Q, the ff variables take that value in every ``when``, and the unreachable states are left out. A group that holds only in unreachable states is its own finding. Only the corner just run can fail its run, and the others are named in a warning.
      - ``tests/audit.rs``: the ``flip_flop_*`` tests, ``group_for_a_state_that_clear_rules_out``, ``floating_outputs_audit_cleanly`` (which passed before the fix too, so it guards rather than proves) and ``other_corner_that_cannot_be_audited_only_warns``.
 
+
+Cases of the audit review
+-------------------------
+
+A second reading of the audit beside an independent reading of the same shipped Liberty and results agreed with it finding by finding, so the facts were right. What the report said about them was not yet safe to hand to a designer. Each case was fixed at its cause, and each test below failed on the code before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The audit read the subthreshold part through an untyped path (``subthreshold`` or ``/split/subthreshold``) while the results hold ``split.power.subthreshold``, so every minimum row said the part was not available. With the real values sg13g2 nand3_1's least-subthreshold state is ``!A&B&!C`` and nand2_1's ``!A&!B``, neither of them the least in total.
+     - medium
+     - The audit reads the results through the worker's own types (``CornerResults``, ``StateResult`` and ``Split``) and nothing else. Each state carries its subthreshold, gate and junction parts, and a cell without a split says why (``split_missing``).
+     - ``tests/audit_verdict.rs``: ``split_reaches_the_minimum_row`` (results with a split in ``tests/cases/audit/split.json``, where the least state and the least-subthreshold state differ).
+   * - 2
+     - Minimum rows named the first of the tied states in table order and printed the least power. sky130 a221oi_1 at tt_025C_1v80 was named ``!A1&!A2&B1&B2&!C1`` at 276 fW, but that state leaks 277.3 fW and the least (275.8 fW) is ``A1&A2&B1&B2&!C1``. Seven rows on the two typical corners were wrong this way.
+     - high
+     - The row names the least simulated state with its own power and parts, and lists the states within the states bound beside it, nearest first. The shipped minimum is picked the same way.
+     - ``minimum::tests::least_is_named_whatever_the_order_of_its_ties`` and ``tests/audit_verdict.rs`` ``least_state_is_named_with_its_own_value_in_either_order`` (3.90 and 4.00 pW given in both orders).
+   * - 3
+     - sg13g2 dllr_1 ships four groups with Q equal to Q_N (``RESET_B*!GATE_N*!D*!Q*!Q_N`` and three more) that hold in no state, and no finding named them. Two more groups hold only where the latch is transparent, and their rows said that clear or preset rule the state out while RESET_B is high.
+     - medium
+     - Every group that holds in no reachable state is a finding (group that never holds) with its cause: clear or preset asserted, the latch transparent, or an output named at a level its function never gives with the other pins of the ``when``. Its cost is the share a timer gives the ``when`` with each pin at one half, times its distance from ``cell_leakage_power``.
+     - ``tests/audit_verdict.rs``: ``groups_that_never_hold_name_their_cause`` (``tests/cases/audit/latch.lib``, a latch written the way sg13g2 writes dllr_1), and ``tests/audit.rs`` ``group_for_a_state_that_clear_rules_out`` for clear. ``never_holds::tests`` and ``coverage::tests`` for the share and the cost.
+   * - 4
+     - sky130 decap_4 simulates 8.8e-47 W, and the audit printed an error of +3.7e36 % and proposed a ``cell_leakage_power`` of 8.758e-38.
+     - medium
+     - A state under the floor (1 fA times vdd) is numerical zero. It is reported with its shipped value as simulated under the floor, and kept out of every ratio, the unit-mismatch rule, the histogram and its median, the minimum vector and every cost.
+     - ``findings::tests::floor_edges_on_both_sides`` and ``tests/audit_verdict.rs`` ``state_under_the_floor_is_numerical_zero`` (8.8e-47 W and 1.79 fW under the floor at 1.8 V, 1.81 fW not).
+   * - 5
+     - On the whole sg13g2 kit the report opened with six minimum-vector rows that change nothing in the file, while einvn_8's two missing disabled states ranked below them. 81 rows said the same "no pg_pin", 196 missing states stood one per row with no total per cell, the proposed ``cell_leakage_power`` was the mean of the covered states only (16 of 48 for sdfrbp_2), and a221oi_1's ``cell_leakage_power`` was printed as 158 against 151 pW where the fault is 157.856 against 157.365.
+     - medium
+     - The report has the two sections of the architecture. The first lists what is wrong in the file, one row per cell and kind with the total of its states, library-wide findings in one row, ranked by what OpenSTA's ``report_power`` misstates. The second gives each cell's least state with its parts beside all-zero for the designer. ``cell_leakage_power`` is judged against the mean of the shipped states, the change sets it to the mean over all states, and a pair of values is printed to the digits that show its difference.
+     - ``tests/audit_verdict.rs``: ``report_has_the_owner_section_then_the_designer_section`` (``tests/cases/audit/two_sections.lib``). ``findings::tests::pairs_show_their_difference`` and ``cell_leakage::tests::mean_printed_to_the_digits_of_the_difference``.
+   * - 6
+     - ``acleak audit --kit sg13g2 --corner typ_1p20V_25C`` rewrote ``build/report/audit.md`` and the kit's histogram with that one corner.
+     - low
+     - The command writes the reports of the corners asked for, and each kit's histogram and the summary from every corner whose results are present, of both kits. A corner asked for still fails on missing or garbled results, and any other is left out with a warning.
+     - ``tests/audit_verdict.rs``: ``narrowed_audit_keeps_every_corner_in_the_summary``.

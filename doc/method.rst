@@ -488,7 +488,9 @@ Audit of the shipped tables
 
 A flip-flop state is its input levels and its stored value. We read the stored value from the output that carries the ff variable (Q at its rail, as the results give it), and while the ``when`` are evaluated the ff variables take that value, so Q follows it through ``function : "IQ"``. The dfrtp_1 results then hold 12 states, each once, and the four states that clear rules out (``!RESET_B&Q``) are listed in the results but not simulated. A shipped group that holds only in such a state is reported as an unreachable state. The disabled states of a three-state buffer are audited like the others. Their output floats, and a ``when`` that names it (Z) still takes the value of the shipped function, so every group can be evaluated in every state.
 
-The audit at the end of ``characterise`` also rebuilds the reports of every other sample corner that has results, of both kits. Only the corner just characterised can fail the run. When another corner's results cannot be audited (an older file, for example), that corner is left out of the reports and a warning naming it is printed on stderr and at the top of ``build/report/audit.md``.
+The audit at the end of ``characterise`` also rebuilds the reports of every other corner whose results are present, of both kits. Only the corner just characterised can fail the run. When another corner's results cannot be audited (an older file, for example), that corner is left out of the reports and a warning naming it is printed on stderr and at the top of ``build/report/audit.md``. ``acleak audit`` with ``--kit`` or ``--corner`` rewrites the reports of the corners asked for, but each kit's histogram and ``build/report/audit.md`` are always written from every corner present, so a narrowed audit never leaves the summary with one kit.
+
+We read the results through the worker's own types (``CornerResults`` and its states with their split), never through paths into the JSON, so the audit sees exactly the schema that the worker writes.
 
 The error of a shipped value is (shipped minus simulated) divided by simulated. A table twice too high is then 100 % off and one half too low 50 % off. The bound of each cell class is set in the ``[audit]`` table of the kit file (``bound_pct``, at most 100), and it is 50 % for every class in both kits.
 
@@ -504,8 +506,8 @@ The error of a shipped value is (shipped minus simulated) divided by simulated. 
    * - duplicated state
      - two different groups hold in one state, or one group is repeated (it holds in exactly the same states as an earlier one)
      - narrow the ``when`` of the overlapping groups, or delete the repeat
-   * - unreachable state
-     - a group holds only in states that clear or preset rule out (``!RESET_B&CLK&D&Q`` in dfrtp_1)
+   * - group that never holds
+     - a group holds in no reachable state. Its cause is named: clear or preset asserted (``!RESET_B&CLK&D&Q`` in dfrtp_1), the latch transparent (``RESET_B*!GATE_N*D*!Q*Q_N`` in sg13g2 dllr_1, where Q follows D), or an output named at a level that its function never gives with the other pins (``RESET_B*!GATE_N*!D*!Q*!Q_N``, where Q_N is the inverse of Q)
      - delete the group
    * - value out of bound
      - the error is larger in magnitude than the class bound (at 50 %, +50.1 % and -50.1 % are out, +49.9 % and -49.9 % are in)
@@ -518,23 +520,50 @@ The error of a shipped value is (shipped minus simulated) divided by simulated. 
      - divide the cell's values by the power, or change ``leakage_power_unit``
    * - cell_leakage_power is not the mean
      - it differs by more than 0.1 % from the mean of the shipped states, counted per state (a group over six states counts six times)
-     - set it to that mean
-   * - minimum vector
-     - a state leaks less than all-zero by more than the states bound (5 % of the all-zero value or 1 fA times the supply, whichever is larger). States within that bound of the least are named together
-     - name the state as the cell's minimum-leakage vector
+     - set it to the mean over every state of the cell, where a state that no single group covers takes its simulated value
    * - no pg_pin
-     - the cell has no ``pg_pin``, so the supplies came from the subcircuit ports
+     - the cell has no ``pg_pin``, so the supplies came from the subcircuit ports. When no cell of the library has one, one library finding says so
      - add the groups for the supplies we used
-   * - zero simulated value
-     - the state simulates to exactly 0 W and ships a nonzero value
+   * - simulated under the floor
+     - the state simulates under 1 fA times vdd and ships a nonzero value
      - none from our run, since no error can be given
+   * - minimum vector
+     - a state leaks less than all-zero by more than the states bound (5 % of the all-zero value or 1 fA times the supply, whichever is larger). It goes to the designer's section, because it changes nothing in the file
+     - name the state as the cell's minimum-leakage vector
 
 A scaled table is a unit mismatch only when one factor explains it. At sky130 ss_100C_1v60 a221oi_1 ships between 121 and 3300 times the simulated values with the right unit, so its states come out as values out of bound.
 
-A finding is ranked by the leakage it misstates times the share of the cell's states it concerns. For a value out of bound that is the difference between the two values over the number of states, for a missing state the simulated value, for overlapping groups the sum that a timer would add up against the simulated value, for an unreachable state the value of the group over the number of states, and for a minimum vector the gap to all-zero. A missing ``pg_pin`` misstates no leakage and comes last.
+A state whose simulated value lies under the floor (1 fA times vdd) is numerical zero. sky130 decap_4 reads 8.8e-47 W at tt_025C_1v80. Such a state is reported with its shipped value, and it is kept out of every ratio, the unit-mismatch rule, the histogram and its median, the minimum vector and every cost.
 
-The histogram bins the error of every state that one group covers, per corner (``build/report/KIT/CORNER/histogram.txt`` and ``.svg``) and per kit over its written corners (``build/report/KIT/``), and prints the median of the error magnitude with the cells it covers. States that simulate to exactly zero are left out and counted. ``build/report/audit.md`` counts the findings by kind per kit and corner and closes with both kits side by side per cell function.
+The report
+~~~~~~~~~~
 
-For the minimum vector the report also names the shipped table's own minimum and the state with the least subthreshold part. The second needs the split of the current, and until the results carry it the report says that it is not available.
+``audit.md`` is written for two readers. Its first section, What is wrong in the shipped file, is for the library's owner. It lists the findings most costly first, with one row per cell and kind where several states share a cause (the row names each state with its values, and its cost is their total) and one row for each library-wide finding. Values in a row are printed to the digits that show the difference, so a ``cell_leakage_power`` of 157.856 pW against a mean of 157.365 pW is printed so, and not as 158 against 157.
+
+The cost of a finding is what OpenSTA's ``report_power`` misstates for one instance of the cell with its states equally likely. For its leakage the timer adds the value of each group times the probability that its ``when`` holds, and ``cell_leakage_power`` times the probability that no group with a nonzero value holds (OpenSTA, ``power/Power.cc``, ``findLeakagePower``). Per state, the timer therefore takes the sum of the groups that hold plus ``cell_leakage_power`` times one less the count of nonzero groups that hold, and the cost is the distance of that from the simulated value, times the state's share of the states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Cost
+   * - missing state
+     - the distance between ``cell_leakage_power`` and the simulated value, times the share (the simulated value alone when the cell has no ``cell_leakage_power``)
+   * - value out of bound, duplicated state
+     - the distance between what the timer takes in the state and the simulated value, times the share
+   * - one group written twice
+     - its value less ``cell_leakage_power``, times the share of the states it holds in
+   * - group that never holds
+     - its value less ``cell_leakage_power``, times the probability of its ``when`` with each pin it names at one half, which is how the timer weighs pins it knows nothing about
+   * - cell_leakage_power is not the mean
+     - its distance from the proposed mean, times the share of the states in which the timer uses it (none when a group holds in every state)
+   * - unit mismatch
+     - the distance between shipped and simulated values over the states of the cells it explains
+   * - wrong related_pg_pin, no pg_pin, simulated under the floor
+     - none, because ``report_power`` sums every group whatever pin it names, and a state under the floor has no measured value
+
+The second section, Minimum-leakage vectors, is for the designer who chooses a sleep vector. For every cell with inputs it gives the least simulated state with its power and its subthreshold, gate and junction parts, the states tied with it within the states bound (nearest first, each with its own power), the all-zero state and the saving against it, the least-subthreshold state where it differs, and the shipped table's own minimum. Cells whose shipped minimum agrees with ours are listed too, and the rows are sorted by saving, largest first. The least state is the least simulated state wherever it stands in the table, and a tied state is never named in its place.
+
+The histogram bins the error of every state that one group covers, per corner (``build/report/KIT/CORNER/histogram.txt`` and ``.svg``) and per kit over its written corners (``build/report/KIT/``), and prints the median of the error magnitude with the cells it covers. States under the floor are left out and counted. ``build/report/audit.md`` counts the findings by kind per kit and corner and closes with both kits side by side per cell function.
 
 Where a kit has a colder corner with the same model section and supply, the audit compares each state's growth with temperature in the shipped tables and in the models, and splits the states by whether the n-well delivers more than half of the cold power.
