@@ -70,8 +70,8 @@ pub fn floor_findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             error_pct: None,
             change: "none from this run".to_string(),
             detail: format!(
-                "the simulated value {:.2e} W is under the floor of {}, so it is numerical zero against {} shipped, and it is left out of every ratio, median and cost",
-                state.simulated,
+                "the simulated value {} is under the floor of {}, so it is numerical zero against {} shipped, and it is left out of every ratio, median and cost",
+                if state.simulated == 0.0 { "0 W".to_string() } else { format!("{:.2e} W", state.simulated) },
                 power(FLOOR_AMPS * cell.vdd),
                 power(state.shipped.unwrap_or(0.0))
             ),
