@@ -105,6 +105,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             .filter(|error| error.is_finite()),
         change,
         detail,
+        cause: String::new(),
         cost: (shipped.unwrap_or(0.0) - proposed).abs() * weight,
     }]
 }

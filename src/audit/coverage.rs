@@ -26,6 +26,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         error_pct: None,
         change: String::new(),
         detail: String::new(),
+        cause: String::new(),
         cost: 0.0,
     };
 
@@ -91,11 +92,12 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
 
     // groups that hold in no reachable state
     for group in &cell.groups {
-        let Some(cause) = &group.never_holds else { continue };
+        let Some(never) = &group.never_holds else { continue };
         let mut finding = base(Kind::GroupNeverHolds, &group.when);
         finding.shipped = Some(group.watts);
         finding.change = format!("delete the group `{}` at line {}", group.when, group.line);
-        finding.detail = format!("{cause}, so no state of the cell has this value");
+        finding.detail = format!("{}, so no state of the cell has this value", never.detail);
+        finding.cause = never.cause.clone();
         finding.cost = never_holds_cost(group.watts, cell_leakage, group.pin_share);
         found.push(finding);
     }

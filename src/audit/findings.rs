@@ -83,6 +83,9 @@ pub struct Finding {
     pub error_pct: Option<f64>,
     pub change: String,
     pub detail: String,
+    /// what several findings of one kind on one cell share, which makes them one row
+    #[serde(skip_serializing_if = "String::is_empty")]
+    pub cause: String,
     pub cost: f64,
 }
 
@@ -205,6 +208,7 @@ mod tests {
             error_pct: None,
             change: String::new(),
             detail: String::new(),
+            cause: String::new(),
             cost,
         }
     }

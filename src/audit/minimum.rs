@@ -175,6 +175,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             vector.shipped_least.as_deref().map(|when| format!("`{when}`")).unwrap_or_else(|| "not given".to_string()),
             subthreshold_text(&vector)
         ),
+        cause: String::new(),
         cost: 0.0,
     }]
 }

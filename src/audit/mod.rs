@@ -62,7 +62,7 @@ pub struct GroupAudit {
     /// states that the cell cannot reach and in which the group holds
     pub unreachable: Vec<String>,
     /// why the group holds in no reachable state
-    pub never_holds: Option<String>,
+    pub never_holds: Option<never_holds::NeverHolds>,
     /// share of the time a timer gives the `when` with every pin it names at one half
     pub pin_share: f64,
 }

@@ -2,10 +2,20 @@
 
 use std::collections::BTreeMap;
 
+use serde::Serialize;
+
 use crate::characterise::stored::StorageGroup;
 use crate::liberty::cover::CellConditions;
 use crate::liberty::expr::{parse_expr, Expr};
 use crate::liberty::view::PinView;
+
+/// Why a group holds in no reachable state: the cause it shares with other groups of its cell,
+/// and the whole reason with the states it names.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct NeverHolds {
+    pub cause: String,
+    pub detail: String,
+}
 
 /// Reachable state: input levels, stored value and `when`.
 pub type Reachable<'a> = (&'a BTreeMap<String, bool>, Option<bool>, &'a str);
@@ -43,7 +53,7 @@ pub fn cause(
     unreachable: &[(String, BTreeMap<String, bool>, bool)],
     reachable: &[Reachable],
     pins: &[PinView],
-) -> Result<String, String> {
+) -> Result<NeverHolds, String> {
     // states the cell cannot reach
     let mut causes: Vec<(String, Vec<String>)> = Vec::new();
     for (when, inputs, value) in unreachable {
@@ -60,11 +70,12 @@ pub fn cause(
         }
     }
     if !causes.is_empty() {
+        let cause = causes.iter().map(|(why, _)| why.clone()).collect::<Vec<_>>().join(", or ");
         let parts: Vec<String> = causes
             .into_iter()
             .map(|(why, states)| format!("{}, where {why}", states.join(", ")))
             .collect();
-        return Ok(format!("it holds only in {}", parts.join("; and in ")));
+        return Ok(NeverHolds { cause, detail: format!("it holds only in {}", parts.join("; and in ")) });
     }
 
     // an output named against its function
@@ -83,12 +94,18 @@ pub fn cause(
                 Some(true) => ("low", "high"),
                 _ => ("high", "low"),
             };
-            return Ok(format!(
-                "the output term contradicts the function: it needs {pin} {wanted} in `{when}`, where its function `{function}` gives {given}"
-            ));
+            return Ok(NeverHolds {
+                cause: "an output is named at a level its function never gives with the other pins".to_string(),
+                detail: format!(
+                    "the output term contradicts the function: it needs {pin} {wanted} in `{when}`, where its function `{function}` gives {given}"
+                ),
+            });
         }
     }
-    Ok("no input levels make it hold".to_string())
+    Ok(NeverHolds {
+        cause: "no input levels make it hold".to_string(),
+        detail: "no input levels make it hold".to_string(),
+    })
 }
 
 /// What rules a stored value out at these input levels.

@@ -76,6 +76,7 @@ pub fn library_findings(audit: &CornerAudit) -> Vec<Finding> {
             "no cell of the library has a pg_pin, so the supplies of all {} cells audited were taken from the subcircuit ports",
             audit.cells.len()
         ),
+        cause: String::new(),
         cost: 0.0,
     }]
 }
@@ -96,6 +97,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         error_pct: None,
         change: String::new(),
         detail: String::new(),
+        cause: String::new(),
         cost: 0.0,
     };
 

@@ -80,7 +80,10 @@ pub fn rows(findings: &[Finding]) -> Vec<Row> {
     let mut groups: Vec<Vec<&Finding>> = Vec::new();
     for finding in findings.iter().filter(|finding| finding.kind != Kind::MinimumVector) {
         let known = groups.iter_mut().find(|group| {
-            finding.kind.per_state() && group[0].kind == finding.kind && group[0].cell == finding.cell
+            finding.kind.per_state()
+                && group[0].kind == finding.kind
+                && group[0].cell == finding.cell
+                && group[0].cause == finding.cause
         });
         match known {
             Some(group) => group.push(finding),
@@ -142,6 +145,13 @@ fn row(group: &[&Finding]) -> Row {
         Kind::MissingState => "add one group per state, with the simulated value given".to_string(),
         Kind::OutOfBound => "replace each value by the simulated one given".to_string(),
         Kind::UnderFloor => "none from this run".to_string(),
+        Kind::GroupNeverHolds => {
+            let lines: Vec<String> = group
+                .iter()
+                .filter_map(|finding| finding.change.rsplit_once(" at line ").map(|(_, line)| line.to_string()))
+                .collect();
+            format!("delete the groups at lines {}", lines.join(", "))
+        }
         _ => unique(group.iter().map(|finding| finding.change.clone())).join("; "),
     };
     let total_shipped: Option<f64> = group.iter().map(|finding| finding.shipped).sum();
@@ -164,7 +174,11 @@ fn row(group: &[&Finding]) -> Row {
         reference,
         error: String::new(),
         change,
-        note: unique(group.iter().map(|finding| finding.detail.clone())).join("; "),
+        note: if first.cause.is_empty() {
+            unique(group.iter().map(|finding| finding.detail.clone())).join("; ")
+        } else {
+            format!("{}, so no state of the cell has these values", first.cause)
+        },
         cost,
     }
 }

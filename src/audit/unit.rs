@@ -70,6 +70,7 @@ fn header_finding(audit: &CornerAudit, change: String, detail: String, cost: f64
         error_pct: None,
         change,
         detail,
+        cause: String::new(),
         cost,
     }
 }
@@ -163,6 +164,7 @@ pub fn findings(audit: &CornerAudit) -> UnitFindings {
                 cell.bound_pct,
                 significant(factor, 3)
             ),
+            cause: String::new(),
             cost: cost(cell),
         });
     }

@@ -46,6 +46,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             error_pct: Some(error),
             change,
             detail: String::new(),
+            cause: String::new(),
             cost: (cell.timer_value(state, audit.unit_watts) - state.simulated).abs() * share,
         });
     }
@@ -75,6 +76,7 @@ pub fn floor_findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
                 power(FLOOR_AMPS * cell.vdd),
                 power(state.shipped.unwrap_or(0.0))
             ),
+            cause: String::new(),
             cost: 0.0,
         })
         .collect()
