@@ -140,7 +140,7 @@ fn groups_that_never_hold_name_their_cause() {
             );
         } else {
             assert!(
-                finding.detail.contains("the latch is transparent (`!GATE_N` asserted), so it holds `D`"),
+                finding.detail.contains("the latch is transparent (`!GATE_N` asserted) and holds `D`"),
                 "{}: {}",
                 finding.state,
                 finding.detail

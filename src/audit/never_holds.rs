@@ -148,7 +148,7 @@ fn storage_cause(group: &StorageGroup, inputs: &BTreeMap<String, bool>) -> Resul
         let enable = latch.enable.as_deref();
         if asserted(enable)? {
             return Ok(format!(
-                "the latch is transparent (`{}` asserted), so it holds `{}`",
+                "the latch is transparent (`{}` asserted) and holds `{}`",
                 enable.unwrap_or_default(),
                 latch.data_in.as_deref().unwrap_or_default()
             ));

@@ -169,7 +169,12 @@ fn row(group: &[&Finding]) -> Row {
     Row {
         kind: first.kind,
         cell: first.cell.clone(),
-        states: format!("{} states: {}", group.len(), listed.join(", ")),
+        states: format!(
+            "{} {}: {}",
+            group.len(),
+            if first.kind == Kind::GroupNeverHolds { "groups" } else { "states" },
+            listed.join(", ")
+        ),
         shipped,
         reference,
         error: String::new(),
