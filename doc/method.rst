@@ -564,6 +564,31 @@ The cost of a finding is what OpenSTA's ``report_power`` misstates for one insta
 
 The second section, Minimum-leakage vectors, is for the designer who chooses a sleep vector. For every cell with inputs it gives the least simulated state with its power and its subthreshold, gate and junction parts, the states tied with it within the states bound (nearest first, each with its own power), the all-zero state and the saving against it, the least-subthreshold state where it differs, and the shipped table's own minimum. Cells whose shipped minimum agrees with ours are listed too, and the rows are sorted by saving, largest first. The least state is the least simulated state wherever it stands in the table, and a tied state is never named in its place.
 
+Examples
+~~~~~~~~
+
+These rows come from the whole typical corners of both kits, characterised on commit 529cb1a with ``acleak characterise --kit sg13g2 --corner typ_1p20V_25C --all -j 2`` and ``acleak characterise --kit sky130hd --corner tt_025C_1v80 --all -j 2``, and audited on commit fa50821 with ``acleak audit --kit KIT --corner CORNER``. Values are shortened to the figures that matter. Neither run has a duplicated state, a wrong ``related_pg_pin`` or a unit mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Row
+   * - missing state
+     - sg13g2 einvn_8, 2 states: ``A&TE_B`` (175 pW) and ``!A&TE_B`` (230 pW). No ``when`` holds, so a timer takes ``cell_leakage_power`` (911 pW) there. Cost 354 pW, the first row of its report.
+   * - group that never holds
+     - sg13g2 dllr_1, 4 groups with Q equal to Q_N (``RESET_B*!GATE_N*!D*!Q*!Q_N`` at line 12983 and three more, 2.13 nW in all): an output is named at a level its function never gives with the other pins. Cost 3.61 pW. The two groups that hold only with the latch open get their own row, with the cause that the latch is transparent and holds D.
+   * - cell_leakage_power is not the mean
+     - sg13g2 a221oi_1, 157.856 pW against 157.365 pW, the mean of all 32 shipped states (157.856 is the mean of its 27 groups). Cost 0 W, because a group holds in every state and ``report_power`` never uses the value. nor3_1 (95.084 against 94.175) and nor3_2 (185.71 against 183.51) are the other two cells with a complete table, and six sequential cells are off the mean of their shipped states through their missing states and groups that never hold.
+   * - no pg_pin
+     - sg13g2, one library row: no cell has a pg_pin, so the supplies of all 81 cells came from the subcircuit ports (VDD, VSS).
+   * - value out of bound
+     - sky130 clkinv_16, 2 states: ``A`` (12.8 pW shipped against 65.4 pW) and ``!A`` (10 pW against 1.16 pW). Cost 30.7 pW.
+   * - simulated under the floor
+     - sky130 decap_4, ``(no input)``: 0 W simulated against 3.24 pW shipped, with no cost.
+
+In the designer's section of the same sg13g2 run, nand3_1 reads ``A&B&!C`` at 37.9 pW (16.4 pW subthreshold, 21.6 pW gate, 3.67 fW junction) against 66.7 pW at all-zero, a saving of 43 %, and its least-subthreshold state is ``!A&B&!C`` (1.2 pW of 49.9 pW). That is the paper's point on this kit. On sky130 a221oi_1 names ``A1&A2&B1&B2&!C1`` at 276 fW, with ``!A1&A2&B1&B2&!C1``, ``!A1&!A2&B1&B2&!C1`` and ``A1&!A2&B1&B2&!C1`` tied at 277 fW beside it.
+
 The histogram bins the error of every state that one group covers, per corner (``build/report/KIT/CORNER/histogram.txt`` and ``.svg``) and per kit over its written corners (``build/report/KIT/``), and prints the median of the error magnitude with the cells it covers. States under the floor are left out and counted. ``build/report/audit.md`` counts the findings by kind per kit and corner and closes with both kits side by side per cell function.
 
 Where a kit has a colder corner with the same model section and supply, the audit compares each state's growth with temperature in the shipped tables and in the models, and splits the states by whether the n-well delivers more than half of the cold power.
