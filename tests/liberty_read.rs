@@ -27,6 +27,7 @@ fn check_library(path: &Path) {
     let library = Library::from_group(&group, path).unwrap_or_else(|err| panic!("{err}"));
 
     let raw_cells: Vec<&Group> = group.groups_of("cell").collect();
+    let types: Vec<&Group> = group.groups_of("type").collect();
     assert!(!raw_cells.is_empty(), "{}: no cells", path.display());
     assert_eq!(raw_cells.len(), library.cells.len(), "{}", path.display());
 
@@ -51,17 +52,39 @@ fn check_library(path: &Path) {
             cell.pg_pins.len(),
             "{context}"
         );
-        let raw_pins: usize = raw
-            .groups
-            .iter()
-            .flat_map(|group| match group.kind.as_str() {
+        // every pin group's pins, and every bit of a bus or member of a bundle
+        let names: Vec<&str> = cell.pins.iter().map(|pin| pin.name.as_str()).collect();
+        for group in &raw.groups {
+            let inside: Vec<&Group> = match group.kind.as_str() {
                 "pin" => vec![group],
                 "bus" | "bundle" => group.groups_of("pin").collect(),
                 _ => Vec::new(),
-            })
-            .map(|pin| pin.args.len())
-            .sum();
-        assert_eq!(raw_pins, cell.pins.len(), "{context}");
+            };
+            for name in inside.iter().flat_map(|pin| &pin.args).filter(|name| !name.contains(':')) {
+                assert!(names.contains(&name.as_str()), "{context}: no view of pin {name}");
+            }
+            if let Some(members) = group.complex("members") {
+                for name in members {
+                    assert!(names.contains(&name.as_str()), "{context}: no view of member {name}");
+                }
+            }
+            if group.kind == "bus" {
+                let bus = group.name().expect("bus name");
+                let bits = names.iter().filter(|name| name.starts_with(&format!("{bus}["))).count();
+                let width = group
+                    .simple("bus_type")
+                    .and_then(|wanted| {
+                        raw.groups_of("type")
+                            .chain(types.iter().copied())
+                            .find(|candidate| candidate.name() == Some(wanted))
+                    })
+                    .and_then(|bus_type| bus_type.simple("bit_width"))
+                    .and_then(|width| width.parse::<usize>().ok());
+                if let Some(width) = width {
+                    assert_eq!(bits, width, "{context}: bits of bus {bus}");
+                }
+            }
+        }
         for pin in &cell.pins {
             assert!(
                 ["input", "output", "inout", "internal"].contains(&pin.direction.as_str()),
@@ -104,6 +127,142 @@ fn ccsnoise_libraries_read() {
         .collect();
     assert_eq!(files.len(), 2, "sky130_fd_sc_hd CCS noise files");
     check_all(&files);
+}
+
+/// Every Liberty in a folder, plain or gzipped, sorted; any other count than `expected` fails.
+fn libraries_in(folder: &Path, expected: usize) -> Vec<PathBuf> {
+    let entries = std::fs::read_dir(folder).unwrap_or_else(|err| panic!("cannot list {}: {err}", folder.display()));
+    let mut files: Vec<PathBuf> = entries
+        .map(|entry| entry.expect("directory entry").path())
+        .filter(|path| {
+            let name = path.to_string_lossy();
+            name.ends_with(".lib") || name.ends_with(".lib.gz")
+        })
+        .collect();
+    files.sort();
+    assert_eq!(files.len(), expected, "Liberty files in {}", folder.display());
+    files
+}
+
+// Every Liberty of the installed kits and the flow's platforms that OpenSTA reads
+// (267 files, each read with `read_liberty` without an error)
+#[test]
+fn every_installed_library_that_opensta_reads() {
+    let pdk = common::pdk_root();
+    let flow = common::flow_root().join("platforms");
+    let mut files = Vec::new();
+    for (folder, count) in [
+        (pdk.join("sky130A/libs.ref/sky130_fd_sc_hd/lib"), 18),
+        (pdk.join("sky130A/libs.ref/sky130_sram_macros/lib"), 10),
+        (pdk.join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"), 6),
+        (pdk.join("ihp-sg13g2/libs.ref/sg13g2_sram/lib"), 84),
+        (flow.join("asap7/lib/NLDM"), 106),
+        (flow.join("ihp-sg13g2/lib"), 43),
+    ] {
+        files.extend(libraries_in(&folder, count));
+    }
+    let gzipped = files.iter().filter(|path| path.to_string_lossy().ends_with(".gz")).count();
+    assert_eq!(gzipped, 49, "gzipped ASAP7 family files");
+    check_all(&files);
+}
+
+// Bus and bundle pins
+
+#[test]
+fn bus_and_bundle_pins_take_the_group_attributes() {
+    let library = Library::read(&case("bus_bundle.lib")).unwrap_or_else(|err| panic!("{err}"));
+    let ram = library.cell("ram").expect("ram");
+    let view = |name: &str| {
+        let pin = ram.pin(name).unwrap_or_else(|| panic!("no pin {name}"));
+        (pin.direction.as_str(), pin.function.as_deref(), pin.capacitance)
+    };
+    let names: Vec<&str> = ram.pins.iter().map(|pin| pin.name.as_str()).collect();
+    assert_eq!(names, ["ADDR[2]", "ADDR[1]", "ADDR[0]", "DOUT[2]", "DOUT[1]", "DOUT[0]", "CLK"]);
+    assert_eq!(view("ADDR[0]"), ("input", None, Some(0.003)));
+    assert_eq!(view("ADDR[2]"), ("input", None, Some(0.002)));
+    assert_eq!(view("DOUT[1]"), ("output", Some("CLK"), None));
+    assert_eq!(ram.pin("ADDR[2]").map(|pin| pin.line), Some(8));
+
+    let bank = library.cell("bank").expect("bank");
+    let view = |name: &str| {
+        let pin = bank.pin(name).unwrap_or_else(|| panic!("no pin {name}"));
+        (pin.direction.as_str(), pin.function.as_deref(), pin.capacitance)
+    };
+    assert_eq!(view("D0"), ("input", None, Some(0.001)));
+    assert_eq!(view("D1"), ("input", None, None));
+    assert_eq!(view("Q0"), ("output", Some("IQ"), None));
+    assert_eq!(view("Q1"), ("output", Some("IQN"), None));
+}
+
+#[test]
+fn bus_bit_without_direction_fails() {
+    let err = expect_error("bus_no_direction.lib", 9, "pin `ADDR[0]` has no `direction`");
+    assert!(matches!(err, LibertyError::MissingAttribute { .. }));
+    expect_error("bus_unknown_type.lib", 7, "bus_type `addr9` names no `type` group");
+}
+
+// Expressions
+
+#[test]
+fn truncated_three_state_names_file_and_line() {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/three_state/tristate_garbled_tt_025C_1v80.lib");
+    let err = Library::read(&path).expect_err("cut three_state");
+    let message = err.to_string();
+    assert!(message.starts_with(&format!("{}:28: ", path.display())), "{message}");
+    assert!(
+        message.contains("`three_state` of pin Z of cell sky130_fd_sc_hd__ebufn_1 does not parse"),
+        "{message}"
+    );
+    assert!(matches!(err, LibertyError::BadExpression { .. }));
+}
+
+#[test]
+fn cut_expressions_fail_where_they_stand() {
+    let good = [
+        r#"pin (Y) { direction : output; function : "A"; three_state : "!A"; }"#,
+        r#"leakage_power () { when : "!A"; value : 1; }"#,
+        r#"ff (IQ, IQN) { clocked_on : "A"; next_state : "!A"; clear : "A"; preset : "A"; }"#,
+        r#"latch (IQ, IQN) { enable : "A"; data_in : "A"; clear : "A"; preset : "A"; }"#,
+    ];
+    let cuts = [
+        (0, r#"function : "A""#, r#"function : "(A""#, "`function` of pin Y"),
+        (0, r#"three_state : "!A""#, r#"three_state : "!A &""#, "`three_state` of pin Y"),
+        (1, r#"when : "!A""#, r#"when : "!A |""#, "`when` of leakage_power"),
+        (1, r#"when : "!A""#, r#"when : """#, "`when` of leakage_power"),
+        (2, r#"clocked_on : "A""#, r#"clocked_on : "A B)""#, "`clocked_on` of ff"),
+        (2, r#"next_state : "!A""#, r#"next_state : "!""#, "`next_state` of ff"),
+        (2, r#"clear : "A""#, r#"clear : "A^""#, "`clear` of ff"),
+        (2, r#"preset : "A""#, r#"preset : "A +""#, "`preset` of ff"),
+        (3, r#"enable : "A""#, r#"enable : "&A""#, "`enable` of latch"),
+        (3, r#"data_in : "A""#, r#"data_in : "A@""#, "`data_in` of latch"),
+    ];
+    let library = |groups: &[String]| {
+        let mut text = String::from(
+            "library (x) {\n  leakage_power_unit : \"1pW\";\n  capacitive_load_unit (1, pf);\n  cell (c) {\n    pin (A) { direction : input; }\n",
+        );
+        for group in groups {
+            text.push_str("    ");
+            text.push_str(group);
+            text.push('\n');
+        }
+        text.push_str("  }\n}\n");
+        text
+    };
+    let file = Path::new("cut.lib");
+    let whole: Vec<String> = good.iter().map(|group| group.to_string()).collect();
+    let parsed = parse_str(&library(&whole), file).expect("good text");
+    Library::from_group(&parsed, file).unwrap_or_else(|err| panic!("{err}"));
+
+    for (index, from, to, words) in cuts {
+        let mut groups = whole.clone();
+        assert!(groups[index].contains(from), "{from}");
+        groups[index] = groups[index].replacen(from, to, 1);
+        let parsed = parse_str(&library(&groups), file).expect("cut text");
+        let err = Library::from_group(&parsed, file).expect_err(to);
+        let message = err.to_string();
+        assert!(message.starts_with(&format!("cut.lib:{}: ", 6 + index)), "{to}: {message}");
+        assert!(message.contains(words) && message.contains("does not parse"), "{to}: {message}");
+    }
 }
 
 fn line_of(path: &Path, needle: &str) -> usize {

@@ -138,11 +138,13 @@ fn inverted_three_state_fails_the_cell() {
 
 #[test]
 fn garbled_three_state_is_refused_with_its_file() {
-    let kit = Kit::load(&root().join("tests/cases/three_state/tristate.toml")).unwrap();
-    let prepared = prepare(&root(), &kit, "tt_025C_1v80", &["ebufn_1".to_string()]).unwrap();
-    let reason = &prepared.refused[0].reason;
-    assert!(reason.contains("tristate_tt_025C_1v80.lib:"), "{reason}");
-    assert!(reason.contains("three_state of Z of sky130_fd_sc_hd__ebufn_1"), "{reason}");
+    let kit = Kit::load(&root().join("tests/cases/three_state/tristate_garbled.toml")).unwrap();
+    let Err(err) = prepare(&root(), &kit, "tt_025C_1v80", &["ebufn_1".to_string()]) else {
+        panic!("a cut three_state was read");
+    };
+    let reason = format!("{err:#}");
+    assert!(reason.contains("tristate_garbled_tt_025C_1v80.lib:28:"), "{reason}");
+    assert!(reason.contains("`three_state` of pin Z of cell sky130_fd_sc_hd__ebufn_1 does not parse"), "{reason}");
 }
 
 // Float criterion

@@ -1,6 +1,7 @@
 // Liberty file syntax, read into a tree of groups and attributes
 
 use std::borrow::Cow;
+use std::io::Read;
 use std::path::{Path, PathBuf};
 
 use nom::branch::alt;
@@ -144,6 +145,15 @@ pub enum LibertyError {
         line: usize,
         message: String,
     },
+
+    #[error("{}:{line}: `{attribute}` of {owner} does not parse: {message}", file.display())]
+    BadExpression {
+        file: PathBuf,
+        line: usize,
+        attribute: String,
+        owner: String,
+        message: String,
+    },
 }
 
 impl LibertyError {
@@ -157,7 +167,8 @@ impl LibertyError {
             | LibertyError::MissingAttribute { file, .. }
             | LibertyError::UnknownUnit { file, .. }
             | LibertyError::BadNumber { file, .. }
-            | LibertyError::BadValue { file, .. } => file,
+            | LibertyError::BadValue { file, .. }
+            | LibertyError::BadExpression { file, .. } => file,
         }
     }
 
@@ -172,16 +183,27 @@ impl LibertyError {
             | LibertyError::MissingAttribute { line, .. }
             | LibertyError::UnknownUnit { line, .. }
             | LibertyError::BadNumber { line, .. }
-            | LibertyError::BadValue { line, .. } => Some(*line),
+            | LibertyError::BadValue { line, .. }
+            | LibertyError::BadExpression { line, .. } => Some(*line),
         }
     }
 }
 
 pub fn read_file(path: &Path) -> Result<Group, LibertyError> {
-    let bytes = std::fs::read(path).map_err(|source| LibertyError::Read {
+    let unreadable = |source| LibertyError::Read {
         file: path.to_path_buf(),
         source,
-    })?;
+    };
+    let mut bytes = std::fs::read(path).map_err(unreadable)?;
+
+    // gzipped libraries (the ASAP7 family files)
+    if path.extension().is_some_and(|ext| ext == "gz") {
+        let mut plain = Vec::new();
+        flate2::read::MultiGzDecoder::new(bytes.as_slice())
+            .read_to_end(&mut plain)
+            .map_err(unreadable)?;
+        bytes = plain;
+    }
 
     // Stray non-ASCII bytes in comments are common enough that we replace them
     // instead of rejecting the file.

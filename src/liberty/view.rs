@@ -4,7 +4,30 @@ use std::path::{Path, PathBuf};
 
 use serde::{Deserialize, Serialize};
 
+use super::expr::parse_expr;
 use super::parse::{read_file, AttrValue, Attribute, Group, LibertyError};
+
+/// Cell attributes that steer synthesis and placement, written back as shipped.
+pub const STEERING: &[&str] = &[
+    "dont_use",
+    "dont_touch",
+    "dont_fault",
+    "is_decap_cell",
+    "is_filler_cell",
+    "is_tap_cell",
+    "is_macro_cell",
+    "is_memory_cell",
+    "is_pad",
+    "is_clock_cell",
+    "is_clock_isolation_cell",
+    "is_isolation_cell",
+    "is_level_shifter",
+    "level_shifter_type",
+    "antenna_diode_type",
+    "switch_cell_type",
+    "retention_cell",
+    "always_on",
+];
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Header {
@@ -55,6 +78,9 @@ pub struct CellView {
     pub statetable: bool,
     pub leakage: Vec<LeakageView>,
     pub cell_leakage_power: Option<f64>,
+    /// the `STEERING` attributes the cell ships, in file order, values as written
+    #[serde(default)]
+    pub steering: Vec<(String, String)>,
     pub line: usize,
 }
 
@@ -134,7 +160,7 @@ impl Library {
         let header = reader.header(group)?;
         let cells = group
             .groups_of("cell")
-            .map(|cell| reader.cell(cell))
+            .map(|cell| reader.cell(cell, group))
             .collect::<Result<Vec<_>, _>>()?;
         Ok(Library {
             file: file.to_path_buf(),
@@ -340,7 +366,8 @@ impl Reader<'_> {
         })
     }
 
-    fn cell(&self, cell: &Group) -> Result<CellView, LibertyError> {
+    fn cell(&self, cell: &Group, library: &Group) -> Result<CellView, LibertyError> {
+        let name = self.group_name(cell)?;
         let pg_pins = cell
             .groups_of("pg_pin")
             .map(|group| {
@@ -356,31 +383,38 @@ impl Reader<'_> {
         let mut pins = Vec::new();
         for group in &cell.groups {
             match group.kind.as_str() {
-                "pin" => self.pins(group, &mut pins)?,
-                "bus" | "bundle" => {
-                    for pin in group.groups_of("pin") {
-                        self.pins(pin, &mut pins)?;
+                "pin" => {
+                    if group.args.is_empty() {
+                        return Err(self.bad_value(group.line, "`pin` group without a name".to_string()));
+                    }
+
+                    // `pin (A, B)` declares two pins
+                    let attributes = self.pin_attributes(group, &format!("cell {name}"))?;
+                    for pin_name in &group.args {
+                        pins.push(self.pin_view(pin_name, group, &attributes, &PinAttributes::default())?);
                     }
                 }
+                "bus" | "bundle" => self.bus(group, &name, cell, library, &mut pins)?,
                 _ => {}
             }
         }
 
+        let owner = format!("cell {name}");
         let ff = cell
             .groups_of("ff")
             .next()
-            .map(|group| self.ff(group))
+            .map(|group| self.ff(group, &owner))
             .transpose()?;
         let latch = cell
             .groups_of("latch")
             .next()
-            .map(|group| self.latch(group))
+            .map(|group| self.latch(group, &owner))
             .transpose()?;
         let leakage = cell
             .groups_of("leakage_power")
             .map(|group| {
                 Ok(LeakageView {
-                    when: self.optional_text(group, "when")?,
+                    when: self.expression(group, "when", &format!("leakage_power of cell {name}"))?,
                     value: self.required_number(group, "value")?,
                     related_pg_pin: self.optional_text(group, "related_pg_pin")?,
                     line: group.line,
@@ -388,8 +422,15 @@ impl Reader<'_> {
             })
             .collect::<Result<Vec<_>, LibertyError>>()?;
 
+        let steering = cell
+            .attributes
+            .iter()
+            .filter(|attribute| STEERING.contains(&attribute.name.as_str()))
+            .map(|attribute| Ok((attribute.name.clone(), self.simple_text(attribute)?.to_string())))
+            .collect::<Result<Vec<_>, LibertyError>>()?;
+
         Ok(CellView {
-            name: self.group_name(cell)?,
+            name,
             area: self.optional_number(cell, "area")?,
             pg_pins,
             pins,
@@ -398,25 +439,22 @@ impl Reader<'_> {
             statetable: cell.groups_of("statetable").next().is_some(),
             leakage,
             cell_leakage_power: self.optional_number(cell, "cell_leakage_power")?,
+            steering,
             line: cell.line,
         })
     }
 
-    /// One view per name, because `pin (A, B)` declares two pins.
-    fn pins(&self, group: &Group, pins: &mut Vec<PinView>) -> Result<(), LibertyError> {
-        if group.args.is_empty() {
-            return Err(self.bad_value(group.line, "`pin` group without a name".to_string()));
-        }
-        let direction = self.required_text(group, "direction")?;
-        let function = self.optional_text(group, "function")?;
-        let three_state = self.optional_text(group, "three_state")?;
-        let capacitance = self.optional_number(group, "capacitance")?;
-        let driver_type = self.optional_text(group, "driver_type")?;
+    /// What a pin group says of itself, each attribute absent where it is not written.
+    fn pin_attributes(&self, group: &Group, owner: &str) -> Result<PinAttributes, LibertyError> {
+        let owner = match group.name() {
+            Some(name) => format!("{} {name} of {owner}", group.kind),
+            None => format!("{} of {owner}", group.kind),
+        };
         let clock = match group.attr("clock") {
-            None => false,
+            None => None,
             Some(attribute) => match self.simple_text(attribute)? {
-                "true" => true,
-                "false" => false,
+                "true" => Some(true),
+                "false" => Some(false),
                 other => {
                     return Err(self.bad_value(
                         attribute.line,
@@ -425,19 +463,136 @@ impl Reader<'_> {
                 }
             },
         };
-        for name in &group.args {
-            pins.push(PinView {
-                name: name.clone(),
-                direction: direction.clone(),
-                function: function.clone(),
-                three_state: three_state.clone(),
-                capacitance,
-                clock,
-                driver_type: driver_type.clone(),
+        Ok(PinAttributes {
+            direction: self.optional_text(group, "direction")?,
+            function: self.expression(group, "function", &owner)?,
+            three_state: self.expression(group, "three_state", &owner)?,
+            capacitance: self.optional_number(group, "capacitance")?,
+            driver_type: self.optional_text(group, "driver_type")?,
+            clock,
+        })
+    }
+
+    /// One pin, its own attributes first and then those of the bus or bundle around it.
+    fn pin_view(
+        &self,
+        name: &str,
+        group: &Group,
+        own: &PinAttributes,
+        outer: &PinAttributes,
+    ) -> Result<PinView, LibertyError> {
+        let direction = own
+            .direction
+            .clone()
+            .or_else(|| outer.direction.clone())
+            .ok_or_else(|| LibertyError::MissingAttribute {
+                file: self.file.to_path_buf(),
                 line: group.line,
-            });
+                group: format!("pin `{name}`"),
+                attribute: "direction".to_string(),
+            })?;
+        Ok(PinView {
+            name: name.to_string(),
+            direction,
+            function: own.function.clone().or_else(|| outer.function.clone()),
+            three_state: own.three_state.clone().or_else(|| outer.three_state.clone()),
+            capacitance: own.capacitance.or(outer.capacitance),
+            clock: own.clock.or(outer.clock).unwrap_or(false),
+            driver_type: own.driver_type.clone().or_else(|| outer.driver_type.clone()),
+            line: group.line,
+        })
+    }
+
+    /// The pins of a bus or bundle: every bit or member, each with the group's
+    /// attributes unless a `pin` group inside writes its own.
+    fn bus(
+        &self,
+        group: &Group,
+        cell_name: &str,
+        cell: &Group,
+        library: &Group,
+        pins: &mut Vec<PinView>,
+    ) -> Result<(), LibertyError> {
+        let bus_name = self.group_name(group)?;
+        let outer = self.pin_attributes(group, &format!("cell {cell_name}"))?;
+
+        // bits of the bus type, or the bundle's members
+        let mut members: Vec<(String, Option<&Group>)> = if group.kind == "bus" {
+            let attribute = self.required(group, "bus_type")?;
+            let type_name = self.simple_text(attribute)?;
+            let bus_type = cell
+                .groups_of("type")
+                .chain(library.groups_of("type"))
+                .find(|candidate| candidate.name() == Some(type_name))
+                .ok_or_else(|| {
+                    self.bad_value(attribute.line, format!("bus_type `{type_name}` names no `type` group"))
+                })?;
+            let from = self.bit_index(bus_type, "bit_from")?;
+            let to = self.bit_index(bus_type, "bit_to")?;
+            bit_range(from, to).map(|bit| (format!("{bus_name}[{bit}]"), None)).collect()
+        } else {
+            let attribute = self.required(group, "members")?;
+            let names = attribute.value.as_complex().ok_or_else(|| {
+                self.bad_value(attribute.line, "`members` must be written as (name, ...)".to_string())
+            })?;
+            names.iter().map(|name| (name.clone(), None)).collect()
+        };
+
+        for pin in group.groups_of("pin") {
+            if pin.args.is_empty() {
+                return Err(self.bad_value(pin.line, "`pin` group without a name".to_string()));
+            }
+            for written in &pin.args {
+                for name in self.bit_names(written, pin.line)? {
+                    match members.iter_mut().find(|(member, _)| *member == name) {
+                        Some(member) => member.1 = Some(pin),
+                        None => members.push((name, Some(pin))),
+                    }
+                }
+            }
+        }
+
+        let owner = format!("{} {bus_name} of cell {cell_name}", group.kind);
+        for (name, pin) in members {
+            let view = match pin {
+                Some(pin) => {
+                    let own = self.pin_attributes(pin, &owner)?;
+                    self.pin_view(&name, pin, &own, &outer)?
+                }
+                None => self.pin_view(&name, group, &PinAttributes::default(), &outer)?,
+            };
+            pins.push(view);
         }
         Ok(())
+    }
+
+    fn bit_index(&self, group: &Group, name: &str) -> Result<i64, LibertyError> {
+        let value = self.required_number(group, name)?;
+        if value.fract() != 0.0 || value.abs() > 1e6 {
+            let line = group.attr(name).map_or(group.line, |attribute| attribute.line);
+            return Err(self.bad_value(line, format!("`{name}` must be a whole number, found {value}")));
+        }
+        Ok(value as i64)
+    }
+
+    /// `D[7:0]` names eight bits, `D[3]` and `D` one pin each.
+    fn bit_names(&self, written: &str, line: usize) -> Result<Vec<String>, LibertyError> {
+        let Some((base, index)) = written.strip_suffix(']').and_then(|rest| rest.split_once('[')) else {
+            return Ok(vec![written.to_string()]);
+        };
+        let Some((first, last)) = index.split_once(':') else {
+            return Ok(vec![written.to_string()]);
+        };
+        let bound = |text: &str| {
+            text.trim()
+                .parse::<i64>()
+                .map_err(|_| self.bad_value(line, format!("pin `{written}` has a bit range that is not two numbers")))
+        };
+        let (first, last) = (bound(first)?, bound(last)?);
+        if (first - last).abs() > 1_000_000 {
+            return Err(self.bad_value(line, format!("pin `{written}` spans too many bits")));
+        }
+        Ok(bit_range(first, last).map(|bit| format!("{base}[{bit}]")).collect())
     }
 
     /// The stored and inverted variables of an `ff` or `latch` group.
@@ -451,25 +606,27 @@ impl Reader<'_> {
         }
     }
 
-    fn ff(&self, group: &Group) -> Result<FfView, LibertyError> {
+    fn ff(&self, group: &Group, owner: &str) -> Result<FfView, LibertyError> {
+        let owner = format!("ff of {owner}");
         Ok(FfView {
             outputs: self.variables(group)?,
-            clocked_on: self.optional_text(group, "clocked_on")?,
-            next_state: self.optional_text(group, "next_state")?,
-            clear: self.optional_text(group, "clear")?,
-            preset: self.optional_text(group, "preset")?,
+            clocked_on: self.expression(group, "clocked_on", &owner)?,
+            next_state: self.expression(group, "next_state", &owner)?,
+            clear: self.expression(group, "clear", &owner)?,
+            preset: self.expression(group, "preset", &owner)?,
             clear_preset_var1: self.optional_text(group, "clear_preset_var1")?,
             clear_preset_var2: self.optional_text(group, "clear_preset_var2")?,
         })
     }
 
-    fn latch(&self, group: &Group) -> Result<LatchView, LibertyError> {
+    fn latch(&self, group: &Group, owner: &str) -> Result<LatchView, LibertyError> {
+        let owner = format!("latch of {owner}");
         Ok(LatchView {
             outputs: self.variables(group)?,
-            enable: self.optional_text(group, "enable")?,
-            data_in: self.optional_text(group, "data_in")?,
-            clear: self.optional_text(group, "clear")?,
-            preset: self.optional_text(group, "preset")?,
+            enable: self.expression(group, "enable", &owner)?,
+            data_in: self.expression(group, "data_in", &owner)?,
+            clear: self.expression(group, "clear", &owner)?,
+            preset: self.expression(group, "preset", &owner)?,
             clear_preset_var1: self.optional_text(group, "clear_preset_var1")?,
             clear_preset_var2: self.optional_text(group, "clear_preset_var2")?,
         })
@@ -512,6 +669,22 @@ impl Reader<'_> {
             .attr(name)
             .map(|attribute| self.simple_text(attribute).map(str::to_string))
             .transpose()
+    }
+
+    /// A boolean expression attribute, kept as written once it parses.
+    fn expression(&self, group: &Group, name: &str, owner: &str) -> Result<Option<String>, LibertyError> {
+        let Some(attribute) = group.attr(name) else {
+            return Ok(None);
+        };
+        let text = self.simple_text(attribute)?;
+        parse_expr(text).map_err(|err| LibertyError::BadExpression {
+            file: self.file.to_path_buf(),
+            line: attribute.line,
+            attribute: name.to_string(),
+            owner: owner.to_string(),
+            message: err.to_string(),
+        })?;
+        Ok(Some(text.to_string()))
     }
 
     fn required_text(&self, group: &Group, name: &str) -> Result<String, LibertyError> {
@@ -559,6 +732,25 @@ impl Reader<'_> {
             line,
             message,
         }
+    }
+}
+
+#[derive(Default)]
+struct PinAttributes {
+    direction: Option<String>,
+    function: Option<String>,
+    three_state: Option<String>,
+    capacitance: Option<f64>,
+    driver_type: Option<String>,
+    clock: Option<bool>,
+}
+
+/// Bits from `first` to `last`, in the order written.
+fn bit_range(first: i64, last: i64) -> Box<dyn Iterator<Item = i64>> {
+    if first <= last {
+        Box::new(first..=last)
+    } else {
+        Box::new((last..=first).rev())
     }
 }
 

@@ -70,3 +70,11 @@ pub fn each_in_parallel(files: &[PathBuf], check: fn(&Path)) {
         }
     });
 }
+
+/// The OpenROAD flow's folder, from FLOW_HOME.
+pub fn flow_root() -> PathBuf {
+    match std::env::var_os("FLOW_HOME") {
+        Some(root) if !root.is_empty() => PathBuf::from(root),
+        _ => panic!("FLOW_HOME is not set, so the flow's platform files cannot be found"),
+    }
+}

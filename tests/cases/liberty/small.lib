@@ -58,6 +58,7 @@ library (small) {
     }
   }
   cell (dff) {
+    type (bus2) { base_type : array; data_type : bit; bit_width : 2; bit_from : 0; bit_to : 1; }
     ff (IQ, IQN) {
       clocked_on : "CLK";
       next_state : "D";

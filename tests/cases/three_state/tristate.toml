@@ -1,4 +1,4 @@
-# sky130_fd_sc_hd three-state buffers against a Liberty with a wrong or garbled three_state
+# sky130_fd_sc_hd three-state buffer against a Liberty with an inverted three_state
 name = "tristate"
 signoff_kit = "sky130hd"
 cell_prefix = "sky130_fd_sc_hd__"

@@ -1,5 +1,4 @@
-/* sky130_fd_sc_hd three-state buffers, header as the kit ships it. ebufn_2 has three_state
-   inverted and ebufn_1 a three_state that does not parse. */
+/* sky130_fd_sc_hd three-state buffer, header as the kit ships it, with three_state inverted */
 library ("tristate_tt_025C_1v80") {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -27,15 +26,5 @@ library ("tristate_tt_025C_1v80") {
     pin ("A") { direction : "input"; capacitance : 0.001818; }
     pin ("TE_B") { direction : "input"; capacitance : 0.004083; }
     pin ("Z") { direction : "output"; function : "(A)"; three_state : "(!TE_B)"; capacitance : 0.002754; }
-  }
-  cell ("sky130_fd_sc_hd__ebufn_1") {
-    area : 10.0096;
-    pg_pin ("VGND") { pg_type : "primary_ground"; voltage_name : "VGND"; }
-    pg_pin ("VNB") { pg_type : "pwell"; physical_connection : "device_layer"; voltage_name : "VNB"; }
-    pg_pin ("VPB") { pg_type : "nwell"; physical_connection : "device_layer"; voltage_name : "VPB"; }
-    pg_pin ("VPWR") { pg_type : "primary_power"; voltage_name : "VPWR"; }
-    pin ("A") { direction : "input"; capacitance : 0.001; }
-    pin ("TE_B") { direction : "input"; capacitance : 0.002; }
-    pin ("Z") { direction : "output"; function : "(A)"; three_state : "(TE_B &"; capacitance : 0.002; }
   }
 }
