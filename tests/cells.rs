@@ -63,7 +63,7 @@ fn cells_without_inputs_have_one_state() {
     let kit = case_kit();
     let prepared = prepared(&kit, &["tie", "hold"]);
     assert!(prepared.refused.is_empty(), "{:?}", prepared.refused);
-    let shipped = prepared.shipped.header.clone();
+    let shipped = prepared.shipped.clone();
     let corner = prepared.corner.clone();
     let scratch = tempfile::tempdir().unwrap();
     let cells = simulate(prepared, scratch.path());
@@ -96,7 +96,7 @@ fn cells_without_inputs_have_one_state() {
 fn zero_draw_is_written_as_zero() {
     let kit = case_kit();
     let prepared = prepared(&kit, &["tie"]);
-    let shipped = prepared.shipped.header.clone();
+    let shipped = prepared.shipped.clone();
     let corner = prepared.corner.clone();
     let scratch = tempfile::tempdir().unwrap();
     let cells = simulate(prepared, scratch.path());
@@ -246,7 +246,7 @@ fn sighold_is_written_with_a_state_per_held_level() {
     let job = &prepared.cells[0];
     assert_eq!(job.bus_hold.as_deref(), Some("SH"));
     assert!(job.inputs.is_empty() && job.outputs.is_empty());
-    let shipped = prepared.shipped.header.clone();
+    let shipped = prepared.shipped.clone();
     let corner = prepared.corner.clone();
     let scratch = tempfile::tempdir().unwrap();
     let cells = simulate(prepared, scratch.path());
@@ -435,4 +435,36 @@ fn a_cell_that_stops_the_capacitance_transient_fails_alone() {
     assert_eq!(merged.failures[0].cell, "sg13g2_antennanp");
     assert!(merged.failures[0].reason.contains("capacitance run 1"), "{}", merged.failures[0].reason);
     assert_eq!(merged.model_loads, 2);
+}
+
+// Attributes that steer synthesis
+
+#[test]
+fn dont_use_cells_are_written_with_their_shipped_attributes() {
+    let kit = Kit::by_name(&root(), "sg13g2").unwrap();
+    // sdfbbp_1, the eighth, takes a minute of stored states and goes through the same writer
+    let chosen = ["decap_4", "decap_8", "fill_1", "fill_2", "fill_4", "fill_8", "sighold"];
+    let prepared = prepare(&root(), &kit, "typ_1p20V_25C", &names(&chosen)).unwrap();
+    assert!(prepared.refused.is_empty(), "{:?}", prepared.refused);
+    let shipped = prepared.shipped.clone();
+    let corner = prepared.corner.clone();
+    let scratch = tempfile::tempdir().unwrap();
+    let cells = simulate(prepared, scratch.path());
+
+    let text = write::library(&liberty::library("sg13g2", &corner, &shipped, &cells).unwrap());
+    let file = scratch.path().join("written.lib");
+    std::fs::write(&file, &text).unwrap();
+    let written = Library::read(&file).unwrap();
+    assert_eq!(written.cells.len(), chosen.len());
+    for cell in &written.cells {
+        let shipped_cell = shipped.cell(&cell.name).unwrap();
+        assert!(shipped_cell.steering.iter().any(|(name, value)| name == "dont_use" && value == "true"), "{}", cell.name);
+        assert_eq!(cell.steering, shipped_cell.steering, "{}", cell.name);
+    }
+    let decap = written.cell("sg13g2_decap_4").unwrap();
+    let expected: Vec<(String, String)> =
+        [("dont_touch", "true"), ("dont_use", "true"), ("is_decap_cell", "true")].iter().map(|(a, b)| (a.to_string(), b.to_string())).collect();
+    let mut steering = decap.steering.clone();
+    steering.sort();
+    assert_eq!(steering, expected);
 }

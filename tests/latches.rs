@@ -37,7 +37,7 @@ fn characterise(kit_name: &str, corner: &str, cell: &str) -> Written {
     base.run_dir = scratch.path().join("characterise");
     let merged = run::run_groups(Path::new(env!("CARGO_BIN_EXE_acleak")), &base, prepared.cells, 1).unwrap();
     assert!(merged.failures.is_empty(), "{:?}", merged.failures);
-    let model = liberty::library(&kit.name, &prepared.corner, &prepared.shipped.header, &merged.cells).unwrap();
+    let model = liberty::library(&kit.name, &prepared.corner, &prepared.shipped, &merged.cells).unwrap();
     let library = scratch.path().join("latch.lib");
     std::fs::write(&library, write::library(&model)).unwrap();
 

@@ -91,6 +91,7 @@ fn numbers_survive_the_round_trip() {
         .map(|(index, &value)| Cell {
             name: format!("cell_{index}"),
             area: 1.0,
+            steering: Vec::new(),
             cell_leakage_power: value,
             pg_pins: supplies(),
             leakage_power: vec![leakage(Some("A"), value), leakage(Some("!A"), value)],
@@ -122,6 +123,7 @@ fn edge_cells() -> Library {
     let tie = Cell {
         name: "tie".into(),
         area: 3.75,
+        steering: Vec::new(),
         cell_leakage_power: 0.0,
         pg_pins: supplies(),
         leakage_power: vec![leakage(None, 0.0)],
@@ -135,6 +137,7 @@ fn edge_cells() -> Library {
     let diode = Cell {
         name: "diode".into(),
         area: 2.5,
+        steering: Vec::new(),
         cell_leakage_power: 6.35,
         pg_pins: supplies(),
         leakage_power: vec![leakage(Some("DIODE"), 9.4), leakage(Some("!DIODE"), 3.3)],
@@ -149,6 +152,7 @@ fn edge_cells() -> Library {
     let holder = Cell {
         name: "sighold".into(),
         area: 9.072,
+        steering: Vec::new(),
         cell_leakage_power: 155.8,
         pg_pins: supplies(),
         leakage_power: vec![leakage(Some("!SH"), 178.5), leakage(Some("SH"), 133.1)],

@@ -55,7 +55,7 @@ fn characterise(kit_name: &str, corner: &str, cell: &str) {
     }
 
     // the written cell keeps the kit's ff group and pin roles
-    let model = liberty::library(&kit.name, &prepared.corner, &prepared.shipped.header, &merged.cells).unwrap();
+    let model = liberty::library(&kit.name, &prepared.corner, &prepared.shipped, &merged.cells).unwrap();
     let text = write::library(&model);
     let file = Path::new("written.lib");
     let written = Library::from_group(&parse_str(&text, file).unwrap(), file).unwrap();

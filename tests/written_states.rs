@@ -59,7 +59,7 @@ fn sg13g2_bus_holder() {
     base.run_dir = scratch.path().join("characterise");
     let merged = run::run_groups(Path::new(env!("CARGO_BIN_EXE_acleak")), &base, prepared.cells, 1).unwrap();
     assert!(merged.failures.is_empty(), "{:?}", merged.failures);
-    let model = liberty::library("sg13g2", &prepared.corner, &prepared.shipped.header, &merged.cells).unwrap();
+    let model = liberty::library("sg13g2", &prepared.corner, &prepared.shipped, &merged.cells).unwrap();
     let written = scratch.path().join("sighold.lib");
     std::fs::write(&written, write::library(&model)).unwrap();
 

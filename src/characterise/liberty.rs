@@ -2,9 +2,11 @@ use super::results::CellResult;
 use super::stored::StorageGroup;
 use crate::kit::corner::{Corner, SupplyRole};
 use crate::liberty::model::{Cell, Direction, Ff, Latch, LeakagePower, Library, OperatingConditions, PgPin, PgType, Pin};
-use crate::liberty::view::Header;
+use crate::liberty::view;
 
-pub fn library(kit: &str, corner: &Corner, header: &Header, cells: &[CellResult]) -> Result<Library, String> {
+/// The library of a corner, with the shipped header's units and each shipped cell's steering attributes.
+pub fn library(kit: &str, corner: &Corner, shipped: &view::Library, cells: &[CellResult]) -> Result<Library, String> {
+    let header = &shipped.header;
     let capacitance_unit = capacitive_unit(corner.capacitance_unit_farads)?;
 
     // voltage_map as shipped, or from the cells where the kit ships none
@@ -42,7 +44,7 @@ pub fn library(kit: &str, corner: &Corner, header: &Header, cells: &[CellResult]
         },
         default_operating_conditions: corner.name.clone(),
         voltage_map,
-        cells: cells.iter().map(|cell| cell_model(cell, corner)).collect::<Result<_, _>>()?,
+        cells: cells.iter().map(|cell| cell_model(cell, corner, shipped)).collect::<Result<_, _>>()?,
     })
 }
 
@@ -55,7 +57,10 @@ fn capacitive_unit(farads: f64) -> Result<&'static str, String> {
         .ok_or_else(|| format!("capacitive_load_unit of {farads:e} F is neither 1pf nor 1ff"))
 }
 
-fn cell_model(cell: &CellResult, corner: &Corner) -> Result<Cell, String> {
+fn cell_model(cell: &CellResult, corner: &Corner, shipped: &view::Library) -> Result<Cell, String> {
+    let shipped_cell = shipped
+        .cell(&cell.cell)
+        .ok_or_else(|| format!("{}: cell {} is not in the shipped library", shipped.file.display(), cell.cell))?;
     let power = cell
         .supplies
         .iter()
@@ -161,6 +166,7 @@ fn cell_model(cell: &CellResult, corner: &Corner) -> Result<Cell, String> {
     Ok(Cell {
         name: cell.cell.clone(),
         area: cell.area,
+        steering: shipped_cell.steering.clone(),
         cell_leakage_power: cell.mean_power() / watts,
         pg_pins,
         leakage_power,
@@ -180,18 +186,25 @@ mod tests {
     use crate::kit::corner::{Corner, Supply, SupplyRole};
     use crate::liberty::model::{Direction, PgType};
     use crate::liberty::parse::parse_str;
-    use crate::liberty::view::{Header, Library};
+    use crate::liberty::view::Library;
     use crate::liberty::write;
 
-    fn header() -> Header {
+    fn shipped() -> Library {
         let text = r#"library (shipped) {
           time_unit : "1ns";
           leakage_power_unit : "1fW";
           capacitive_load_unit (1, ff);
           operating_conditions (typ) { temperature : 25; voltage : 1.2; }
+          cell (tie) { }
+          cell (inv) { }
+          cell (ebufn) { }
+          cell (sighold) { dont_touch : true; dont_use : "true"; }
+          cell (diode) { }
+          cell (grounded) { }
+          cell (decap) { area : 2; is_decap_cell : true; dont_use : true; cell_footprint : decap; }
         }"#;
         let file = Path::new("shipped.lib");
-        Library::from_group(&parse_str(text, file).unwrap(), file).unwrap().header
+        Library::from_group(&parse_str(text, file).unwrap(), file).unwrap()
     }
 
     fn corner(voltage_map: Vec<(String, f64)>) -> Corner {
@@ -258,7 +271,7 @@ mod tests {
         });
         inverter.functions.push(FunctionResult { output: "Y".into(), shipped: "!A".into(), measured: "!A".into(), agrees: true });
 
-        let model = library("kit", &corner(Vec::new()), &header(), &[tie, inverter]).unwrap();
+        let model = library("kit", &corner(Vec::new()), &shipped(), &[tie, inverter]).unwrap();
         assert_eq!(model.name, "acleak_kit_typ");
         assert_eq!(model.capacitive_load_unit, (1.0, "ff".to_string()));
         assert_eq!(model.voltage_map, [("VDD".to_string(), 1.2), ("VSS".to_string(), 0.0), ("VPB".to_string(), 1.2)]);
@@ -309,7 +322,7 @@ mod tests {
             agrees: true,
             capacitance,
         });
-        let model = library("kit", &corner(Vec::new()), &header(), &[ebufn]).unwrap();
+        let model = library("kit", &corner(Vec::new()), &shipped(), &[ebufn]).unwrap();
         let z = &model.cells[0].pins[0];
         assert_eq!(z.direction, Direction::Output);
         assert_eq!(z.function.as_deref(), Some("A"));
@@ -338,7 +351,7 @@ mod tests {
             fall_mean: 4.9e-15,
             capacitance: 7.3e-15,
         });
-        let model = library("kit", &corner(Vec::new()), &header(), &[holder]).unwrap();
+        let model = library("kit", &corner(Vec::new()), &shipped(), &[holder]).unwrap();
         let sh = &model.cells[0].pins[0];
         assert_eq!((sh.direction, sh.driver_type.as_deref()), (Direction::Inout, Some("bus_hold")));
         assert_eq!(sh.function, None);
@@ -355,7 +368,7 @@ mod tests {
         // an input of the same name stays an input
         let mut diode = cell_with_input();
         diode.bus_hold = Some("OTHER".into());
-        let model = library("kit", &corner(Vec::new()), &header(), &[diode]).unwrap();
+        let model = library("kit", &corner(Vec::new()), &shipped(), &[diode]).unwrap();
         assert_eq!((model.cells[0].pins[0].direction, model.cells[0].pins[0].driver_type.as_deref()), (Direction::Input, None));
     }
 
@@ -375,16 +388,37 @@ mod tests {
 
     #[test]
     fn shipped_voltage_map_is_kept() {
-        let shipped = vec![("VPWR".to_string(), 1.8), ("VGND".to_string(), 0.0)];
-        let model = library("kit", &corner(shipped.clone()), &header(), &[cell("inv", vec![state("A", 1e-12)])]).unwrap();
-        assert_eq!(model.voltage_map, shipped);
+        let rails = vec![("VPWR".to_string(), 1.8), ("VGND".to_string(), 0.0)];
+        let model = library("kit", &corner(rails.clone()), &shipped(), &[cell("inv", vec![state("A", 1e-12)])]).unwrap();
+        assert_eq!(model.voltage_map, rails);
+    }
+
+    #[test]
+    fn steering_attributes_are_written_as_shipped() {
+        let cells = [cell("decap", vec![state("", 1e-12)]), cell("sighold", vec![state("", 1e-12)]), cell("inv", vec![state("A", 1e-12)])];
+        let model = library("kit", &corner(Vec::new()), &shipped(), &cells).unwrap();
+        let text = write::library(&model);
+        let file = Path::new("written.lib");
+        let written = Library::from_group(&parse_str(&text, file).unwrap(), file).unwrap();
+        let steering = |name: &str| written.cell(name).unwrap().steering.clone();
+        let pairs = |items: &[(&str, &str)]| items.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect::<Vec<_>>();
+        assert_eq!(steering("decap"), pairs(&[("is_decap_cell", "true"), ("dont_use", "true")]));
+        assert_eq!(steering("sighold"), pairs(&[("dont_touch", "true"), ("dont_use", "true")]));
+        assert_eq!(steering("inv"), pairs(&[]));
+        assert!(!text.contains("cell_footprint"));
+    }
+
+    #[test]
+    fn refuses_a_cell_the_shipped_library_lacks() {
+        let error = library("kit", &corner(Vec::new()), &shipped(), &[cell("nokit_cell", vec![state("A", 1e-12)])]).unwrap_err();
+        assert!(error.contains("shipped.lib: cell nokit_cell is not in the shipped library"), "{error}");
     }
 
     #[test]
     fn refuses_a_cell_without_power_pin() {
         let mut grounded = cell("grounded", vec![state("A", 1e-12)]);
         grounded.supplies.retain(|supply| supply.role != SupplyRole::Power);
-        let error = library("kit", &corner(Vec::new()), &header(), &[grounded]).unwrap_err();
+        let error = library("kit", &corner(Vec::new()), &shipped(), &[grounded]).unwrap_err();
         assert!(error.contains("grounded: no primary power pin"), "{error}");
     }
 
@@ -392,7 +426,7 @@ mod tests {
     fn refuses_a_capacitance_unit_other_than_pf_or_ff() {
         let mut odd = corner(Vec::new());
         odd.capacitance_unit_farads = 1e-13;
-        let error = library("kit", &odd, &header(), &[]).unwrap_err();
+        let error = library("kit", &odd, &shipped(), &[]).unwrap_err();
         assert!(error.contains("neither 1pf nor 1ff"), "{error}");
     }
 }

@@ -504,7 +504,7 @@ pub fn write_corner(root: &Path, kit: &Kit, corner_name: &str, cells: &[String],
         failures: merged.failures.clone(),
     };
     write_atomic(&results_out, &serde_json::to_string_pretty(&results)?)?;
-    let model = liberty::library(&kit.name, &corner, &shipped.header, &results.cells)
+    let model = liberty::library(&kit.name, &corner, &shipped, &results.cells)
         .map_err(|e| anyhow!("{}: {e}", liberty_out.display()))?;
     let text = write::library(&model);
     if !results.cells.is_empty() && kit.writes_library(corner_name) {

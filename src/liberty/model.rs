@@ -33,6 +33,8 @@ pub struct OperatingConditions {
 pub struct Cell {
     pub name: String,
     pub area: f64,
+    /// attributes that steer synthesis and placement (`dont_use`), as shipped
+    pub steering: Vec<(String, String)>,
     pub cell_leakage_power: f64,
     pub pg_pins: Vec<PgPin>,
     pub leakage_power: Vec<LeakagePower>,

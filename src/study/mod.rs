@@ -74,7 +74,7 @@ fn inputs(root: &Path, kit_name: &str, corner_name: &str, bench: bool) -> Result
     let kit = Kit::by_name(root, kit_name)?;
     kit.check_files()?;
     let corner = corner_of(&kit, corner_name)?;
-    let shipped_header = Library::read(&corner.liberty)?.header;
+    let shipped = Library::read(&corner.liberty)?;
 
     let folder = match env_value("SIGNOFF_DIR").filter(|_| bench) {
         Some(folder) => PathBuf::from(folder),
@@ -85,7 +85,7 @@ fn inputs(root: &Path, kit_name: &str, corner_name: &str, bench: bool) -> Result
 
     // acleak's library, or one made from its results where the corner writes none
     let left_out = !kit.writes_library(&corner.name);
-    let liberty = acleak_liberty(root, &kit, &corner, &shipped_header, &folder)?;
+    let liberty = acleak_liberty(root, &kit, &corner, &shipped, &folder)?;
 
     let (header, netlist, vdd) = if bench {
         let header = env_value("SIGNOFF_HEADER").ok_or_else(|| anyhow!("SIGNOFF_HEADER is not set"))?;

@@ -24,7 +24,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::characterise::run::CornerResults;
 use crate::kit::corner::Corner;
 use crate::kit::{project_root, Kit};
-use crate::liberty::view::{CellView, Header, Library};
+use crate::liberty::view::{CellView, Library};
 
 use deck::{run_cell, CellRun, Template, Templates};
 use log::judge;
@@ -345,7 +345,7 @@ fn kit_settings(args: &StatesArgs, name: &str) -> Result<Settings> {
     let left_out = !kit.writes_library(&corner.name);
     let liberty = match &args.liberty {
         Some(file) => file.clone(),
-        None => acleak_liberty(&root, &kit, &corner, &shipped.header, &dir)?,
+        None => acleak_liberty(&root, &kit, &corner, &shipped, &dir)?,
     };
 
     let header = match args.header.clone().or_else(|| env_path("SIGNOFF_HEADER")) {
@@ -388,10 +388,10 @@ fn write_header(kit: &Kit, corner: &Corner, dir: &Path) -> Result<PathBuf> {
 
 /// acleak's Liberty of a corner, or one written into `folder` from the corner's results where
 /// the kit leaves the corner out of the written libraries.
-pub fn acleak_liberty(root: &Path, kit: &Kit, corner: &Corner, header: &Header, folder: &Path) -> Result<PathBuf> {
+pub fn acleak_liberty(root: &Path, kit: &Kit, corner: &Corner, shipped: &Library, folder: &Path) -> Result<PathBuf> {
     if !kit.writes_library(&corner.name) {
         let results = root.join("build/results").join(&kit.name).join(format!("{}.json", corner.name));
-        return liberty_from_results(&results, kit, corner, header, folder);
+        return liberty_from_results(&results, kit, corner, shipped, folder);
     }
     let file = root
         .join("build/lib")
@@ -415,7 +415,7 @@ pub fn liberty_from_results(
     results: &Path,
     kit: &Kit,
     corner: &Corner,
-    header: &Header,
+    shipped: &Library,
     dir: &Path,
 ) -> Result<PathBuf> {
     let text = fs::read_to_string(results).with_context(|| {
@@ -438,7 +438,7 @@ pub fn liberty_from_results(
             corner.name
         );
     }
-    let model = crate::characterise::liberty::library(&kit.name, corner, header, &merged.cells)
+    let model = crate::characterise::liberty::library(&kit.name, corner, shipped, &merged.cells)
         .map_err(|error| anyhow!("{}: {error}", results.display()))?;
     let file = dir.join(format!("acleak_{}_{}.lib", kit.name, corner.name));
     fs::write(&file, crate::liberty::write::library(&model))
