@@ -44,6 +44,10 @@ sections = { tt = "mos_tt", ss = "mos_ss" }
 power = ["VDD"]
 ground = ["VSS"]
 
+[header]
+pvt_name = "library"
+power_rail = "VDD"
+
 [audit]
 bound_pct = { combinational = 50, three_state = 50, sequential = 50 }
 

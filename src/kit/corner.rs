@@ -2,8 +2,8 @@ use std::path::PathBuf;
 
 use serde::{Deserialize, Serialize};
 
-use super::{Kit, KitError};
-use crate::liberty::view::{CellView, Header};
+use super::{Kit, KitError, PvtName};
+use crate::liberty::view::{CellView, Header, OperatingConditions};
 use crate::spice::netlist::Subckt;
 
 /// A corner as a shipped Liberty header defines it.
@@ -72,6 +72,7 @@ impl Corner {
                 _ => return Err(fail("several operating_conditions and no default_operating_conditions".into())),
             },
         };
+        check_header(kit, header, conditions).map_err(fail)?;
         Ok(Corner {
             section: kit.section(&name)?.to_string(),
             name,
@@ -131,5 +132,144 @@ impl Corner {
             return Err(fail("no power pin".into()));
         }
         Ok(Supplies { pins, from_pg_pin })
+    }
+}
+
+// Header agreement
+//
+// A slip in one place of a header (operating_conditions voltage 12 for 1.2) would be
+// simulated as written, so every place that states the corner must agree first.
+
+const VOLTAGE_TOLERANCE: f64 = 1e-3;
+const TEMPERATURE_TOLERANCE: f64 = 0.1;
+
+/// Voltage and temperature as the header states them in every place, refused unless they agree.
+pub fn check_header(kit: &Kit, header: &Header, conditions: &OperatingConditions) -> Result<(), String> {
+    let (label, name) = match kit.header.pvt_name {
+        PvtName::Library => ("library name", header.name.as_str()),
+        PvtName::OperatingConditions => ("operating_conditions name", conditions.name.as_str()),
+    };
+    let pvt = name_pvt(name).map_err(|message| format!("{label} `{name}`: {message}"))?;
+
+    let mut voltages = vec![(format!("operating_conditions `{}` voltage", conditions.name), conditions.voltage)];
+    if let Some(value) = header.nom_voltage {
+        voltages.push(("nom_voltage".to_string(), value));
+    }
+    if !header.voltage_map.is_empty() {
+        let rail = &kit.header.power_rail;
+        let (_, value) = header
+            .voltage_map
+            .iter()
+            .find(|(name, _)| name == rail)
+            .ok_or_else(|| format!("voltage_map has no entry for the power rail {rail}"))?;
+        voltages.push((format!("voltage_map {rail}"), *value));
+    }
+    if let Some((text, value)) = &pvt.voltage {
+        voltages.push((format!("{label} `{text}`"), *value));
+    }
+
+    let mut temperatures = vec![(format!("operating_conditions `{}` temperature", conditions.name), conditions.temperature)];
+    if let Some(value) = header.nom_temperature {
+        temperatures.push(("nom_temperature".to_string(), value));
+    }
+    if let Some((text, value)) = &pvt.temperature {
+        temperatures.push((format!("{label} `{text}`"), *value));
+    }
+
+    agree("supply voltage", "V", &voltages, VOLTAGE_TOLERANCE)?;
+    agree("temperature", "C", &temperatures, TEMPERATURE_TOLERANCE)
+}
+
+fn agree(what: &str, unit: &str, sources: &[(String, f64)], tolerance: f64) -> Result<(), String> {
+    let listed = || {
+        sources
+            .iter()
+            .map(|(source, value)| format!("{source} {value} {unit}"))
+            .collect::<Vec<_>>()
+            .join(", ")
+    };
+    if sources.len() < 2 {
+        return Err(format!("the header states the {what} in one place only ({}), and two must agree", listed()));
+    }
+    let least = sources.iter().map(|(_, value)| *value).fold(f64::INFINITY, f64::min);
+    let greatest = sources.iter().map(|(_, value)| *value).fold(f64::NEG_INFINITY, f64::max);
+
+    // a hair of slack, so that 1.2009 against 1.2 is not lost to rounding
+    if greatest - least > tolerance * (1.0 + 1e-9) {
+        return Err(format!("the header disagrees with itself on the {what} by more than {tolerance} {unit}: {}", listed()));
+    }
+    Ok(())
+}
+
+/// Voltage and temperature written in a corner name: `1v80`, `1p20V` or `0P7V`, and `025C`, `n40C` or `m40C`.
+#[derive(Debug, Default, PartialEq)]
+pub struct NamePvt {
+    pub voltage: Option<(String, f64)>,
+    pub temperature: Option<(String, f64)>,
+}
+
+pub fn name_pvt(name: &str) -> Result<NamePvt, String> {
+    let mut pvt = NamePvt::default();
+    for token in name.split('_') {
+        if let Some(value) = voltage_token(token) {
+            if let Some((first, _)) = &pvt.voltage {
+                return Err(format!("two voltages, `{first}` and `{token}`"));
+            }
+            pvt.voltage = Some((token.to_string(), value));
+        } else if let Some(value) = temperature_token(token) {
+            if let Some((first, _)) = &pvt.temperature {
+                return Err(format!("two temperatures, `{first}` and `{token}`"));
+            }
+            pvt.temperature = Some((token.to_string(), value));
+        }
+    }
+    Ok(pvt)
+}
+
+fn voltage_token(token: &str) -> Option<f64> {
+    let (whole, rest) = token.split_once(['v', 'V', 'p', 'P'])?;
+    let fraction = rest.strip_suffix(['v', 'V']).unwrap_or(rest);
+    let digits = |text: &str| !text.is_empty() && text.bytes().all(|byte| byte.is_ascii_digit());
+    if !digits(whole) || !digits(fraction) {
+        return None;
+    }
+    format!("{whole}.{fraction}").parse().ok()
+}
+
+fn temperature_token(token: &str) -> Option<f64> {
+    let body = token.strip_suffix('C')?;
+    let (sign, digits) = match body.strip_prefix(['n', 'm', '-']) {
+        Some(rest) => (-1.0, rest),
+        None => (1.0, body),
+    };
+    if digits.is_empty() || !digits.bytes().all(|byte| byte.is_ascii_digit()) {
+        return None;
+    }
+    digits.parse::<f64>().ok().map(|value| sign * value)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::name_pvt;
+
+    fn pvt(name: &str) -> (Option<f64>, Option<f64>) {
+        let found = name_pvt(name).unwrap();
+        (found.voltage.map(|(_, value)| value), found.temperature.map(|(_, value)| value))
+    }
+
+    #[test]
+    fn voltage_and_temperature_of_each_naming() {
+        assert_eq!(pvt("sky130_fd_sc_hd__tt_025C_1v80"), (Some(1.8), Some(25.0)));
+        assert_eq!(pvt("sky130_fd_sc_hd__ss_n40C_1v28"), (Some(1.28), Some(-40.0)));
+        assert_eq!(pvt("sg13g2_stdcell_fast_1p65V_m40C"), (Some(1.65), Some(-40.0)));
+        assert_eq!(pvt("sg13g2_stdcell_slow_1p08V_125C"), (Some(1.08), Some(125.0)));
+        assert_eq!(pvt("PVT_0P7V_25C"), (Some(0.7), Some(25.0)));
+        assert_eq!(pvt("sg13g2_stdcell_typ"), (None, None));
+    }
+
+    #[test]
+    fn two_voltages_in_a_name_are_refused() {
+        let error = name_pvt("sg13g2_io_typ_1p2V_3p3V_25C").unwrap_err();
+        assert!(error.contains("`1p2V` and `3p3V`"), "{error}");
     }
 }

@@ -36,6 +36,7 @@ struct KitFile {
     models: ModelsFile,
     #[serde(default)]
     supplies: SuppliesFile,
+    header: HeaderFile,
     sample: SampleFile,
     audit: AuditFile,
     devices: Devices,
@@ -100,6 +101,23 @@ struct SuppliesFile {
     ground: Vec<String>,
 }
 
+/// Where the shipped header writes the corner in a name, and its primary power rail.
+#[derive(Debug, Clone, PartialEq, Deserialize, serde::Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct HeaderFile {
+    pub pvt_name: PvtName,
+    pub power_rail: String,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize, serde::Serialize)]
+#[serde(rename_all = "snake_case")]
+pub enum PvtName {
+    /// the library name (`sky130_fd_sc_hd__tt_025C_1v80`)
+    Library,
+    /// the name of the default operating_conditions (`PVT_0P7V_25C`)
+    OperatingConditions,
+}
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct SampleFile {
@@ -128,6 +146,7 @@ pub struct Kit {
     pub extra_models: Vec<(PathBuf, BTreeMap<String, String>)>,
     pub power_ports: Vec<String>,
     pub ground_ports: Vec<String>,
+    pub header: HeaderFile,
     pub sample_corners: Vec<String>,
     /// corners that are characterised and audited but get no library
     pub left_out_corners: Vec<String>,
@@ -220,6 +239,7 @@ impl Kit {
             extra_models,
             power_ports: raw.supplies.power,
             ground_ports: raw.supplies.ground,
+            header: raw.header,
             sample_corners: raw.sample.corners,
             left_out_corners: raw.sample.left_out,
             sample_cells: raw.sample.cells,

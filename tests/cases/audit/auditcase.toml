@@ -16,6 +16,11 @@ sections = { tt = "tt" }
 [audit]
 bound_pct = { combinational = 50, three_state = 50, sequential = 50 }
 
+# The library name carries the corner's voltage and temperature, and VPWR is the primary power rail
+[header]
+pvt_name = "library"
+power_rail = "VPWR"
+
 [sample]
 corners = ["clean"]
 cells = ["inv_1", "nand2_1", "nor2_1"]

@@ -13,6 +13,11 @@ library = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 osdi = []
 sections = { tt = "tt" }
 
+# The library name carries the corner's voltage and temperature, and VPWR is the primary power rail
+[header]
+pvt_name = "library"
+power_rail = "VPWR"
+
 [sample]
 corners = ["tt_025C_1v80"]
 cells = ["ebufn_1"]

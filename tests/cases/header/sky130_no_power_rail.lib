@@ -1,0 +1,15 @@
+/* voltage_map without the kit's power rail VPWR */
+library (sky130_fd_sc_hd__tt_025C_1v80) {
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  nom_voltage : 1.8;
+  nom_temperature : 25;
+  voltage_map (VDD, 1.8);
+  voltage_map (VGND, 0);
+  operating_conditions (tt_025C_1v80) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.8;
+  }
+  default_operating_conditions : tt_025C_1v80;
+}
