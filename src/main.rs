@@ -250,7 +250,7 @@ fn merge_command(kits: &[String], corners: &[String], folder: &std::path::Path) 
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
-        Commands::Verify { check: VerifyCommands::States(args) } => match acleak::verify::leakage::main(&args) {
+        Commands::Verify { check: VerifyCommands::States(args) } => match acleak::verify::leakage::command(&args) {
             Ok(_) => ExitCode::SUCCESS,
             Err(err) => {
                 eprintln!("acleak verify states: {err:#}");

@@ -99,6 +99,85 @@ fn value_past_its_bound_fails() {
 }
 
 #[test]
+fn value_past_its_bound_fails_without_max_ratio() {
+    let dir = TempDir::new().unwrap();
+    let args = StatesArgs {
+        max_ratio: None,
+        ..sg13g2(&dir, nand3_with(&dir, NAND3_ABC, NAND3_ABC_PAST))
+    };
+    let message = failure(&args);
+    assert!(message.contains("exceeds 1 in 1 states"), "{message}");
+    assert!(message.contains("sg13g2_nand3_1 A&B&C: ratio 1.1"), "{message}");
+}
+
+#[test]
+fn max_ratio_above_the_bound_is_refused() {
+    let dir = TempDir::new().unwrap();
+    for limit in [1.0001, 0.0, -1.0] {
+        let args = StatesArgs {
+            max_ratio: Some(limit),
+            ..sg13g2(&dir, case(NAND3_LIB))
+        };
+        let message = failure(&args);
+        assert!(message.contains(&format!("--max-ratio {limit} must lie above 0 and at most 1")), "{message}");
+    }
+}
+
+// Corners of a kit run
+
+#[test]
+fn kit_run_takes_the_kit_corners() {
+    let kit = acleak::kit::Kit::by_name(Path::new(env!("CARGO_MANIFEST_DIR")), "sg13g2").unwrap();
+    let plain = StatesArgs::kit_mode(Some("sg13g2"), None);
+    assert_eq!(leakage::corner_names(&plain, &kit, None), ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p65V_m40C"]);
+    assert_eq!(leakage::corner_names(&plain, &kit, Some(String::new())), kit.sample_corners);
+    assert_eq!(leakage::corner_names(&plain, &kit, Some("slow_1p08V_125C".into())), ["slow_1p08V_125C"]);
+    let given = StatesArgs::kit_mode(Some("sg13g2"), Some("fast_1p65V_m40C"));
+    assert_eq!(leakage::corner_names(&given, &kit, Some("slow_1p08V_125C".into())), ["fast_1p65V_m40C"]);
+}
+
+/// `verify states --kit sg13g2` with no corner and no signoff variables checks every corner
+/// of the kit file, here on the committed libraries placed where a run leaves them.
+#[test]
+fn kit_run_without_corner_checks_every_corner() {
+    let source = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let project = TempDir::new().unwrap();
+    for folder in ["kits", "decks"] {
+        fs::create_dir_all(project.path().join(folder)).unwrap();
+        for entry in fs::read_dir(source.join(folder)).unwrap() {
+            let path = entry.unwrap().path();
+            fs::copy(&path, project.path().join(folder).join(path.file_name().unwrap())).unwrap();
+        }
+    }
+    let kit = acleak::kit::Kit::by_name(source, "sg13g2").unwrap();
+    for corner in &kit.sample_corners {
+        let name = format!("acleak_sg13g2_{corner}.lib");
+        let folder = project.path().join("build/lib/sg13g2").join(corner);
+        fs::create_dir_all(&folder).unwrap();
+        fs::copy(source.join("liberty").join(&name), folder.join(&name)).unwrap();
+    }
+
+    let mut command = Command::new(env!("CARGO_BIN_EXE_acleak"));
+    command
+        .args(["verify", "states", "--kit", "sg13g2", "--cell", "nand2_1", "-j", "1"])
+        .env("ACLEAK_ROOT", project.path())
+        .current_dir(project.path());
+    for (name, _) in std::env::vars_os() {
+        if name.to_string_lossy().starts_with("SIGNOFF_") {
+            command.env_remove(name);
+        }
+    }
+    let output = command.output().unwrap();
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "{stdout}\n{stderr}");
+    for corner in &kit.sample_corners {
+        assert!(stdout.contains(&format!("== sg13g2 {corner}\n")), "{corner}: {stdout}");
+    }
+    assert_eq!(stdout.matches("past bound: 0 of 4 states").count(), kit.sample_corners.len(), "{stdout}");
+}
+
+#[test]
 fn value_inside_its_bound_passes() {
     let dir = TempDir::new().unwrap();
     let args = sg13g2(&dir, nand3_with(&dir, NAND3_ABC, NAND3_ABC_INSIDE));
@@ -470,18 +549,19 @@ fn garbled_shipped_when_fails_naming_the_file() {
         "shipped.lib",
         &text.replacen("\"A&B&!Y\"", "\"A&&B\"", 1),
     );
-    let library = acleak::liberty::view::Library::read(&file).unwrap();
-    let message = format!(
-        "{:#}",
-        shipped_cover(&library, "nand2", &[("A", true), ("B", true)]).unwrap_err()
+    // the reader refuses the cut `when` with its line
+    let message = acleak::liberty::view::Library::read(&file).unwrap_err().to_string();
+    assert!(
+        message.contains("shipped.lib:18: `when` of leakage_power of cell nand2 does not parse"),
+        "{message}"
     );
-    assert!(message.contains("shipped.lib:"), "{message}");
 
+    let library = acleak::liberty::view::Library::read(&case("shipped_when.lib")).unwrap();
     let message = format!(
         "{:#}",
         shipped_cover(&library, "nand3", &[("A", true)]).unwrap_err()
     );
-    assert!(message.contains("shipped.lib: no cell nand3"), "{message}");
+    assert!(message.contains("shipped_when.lib: no cell nand3"), "{message}");
 }
 
 #[test]
@@ -1083,7 +1163,7 @@ fn garbled_ff_group_fails_naming_the_file() {
     let liberty = dfrbpq_with(&dir, "next_state : \"D\";", "next_state : \"D&\";");
     let message = failure(&sg13g2(&dir, liberty));
     assert!(
-        message.contains("sg13g2_dfrbpq_1.lib:19: next_state of the ff group of sg13g2_dfrbpq_1:"),
+        message.contains("sg13g2_dfrbpq_1.lib:91: `next_state` of ff of cell sg13g2_dfrbpq_1 does not parse"),
         "{message}"
     );
 

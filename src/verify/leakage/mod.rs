@@ -48,7 +48,7 @@ pub struct StatesArgs {
     /// Kit name, a file under kits/; sets every input below that is not given
     #[arg(long)]
     pub kit: Option<String>,
-    /// Corner as the shipped Liberty names it (default: $SIGNOFF_CORNER)
+    /// Corner as the shipped Liberty names it (default: $SIGNOFF_CORNER, else the kit's corners)
     #[arg(long, requires = "kit")]
     pub corner: Option<String>,
     /// Written Liberty file (default with --kit: acleak's library of the corner)
@@ -75,7 +75,8 @@ pub struct StatesArgs {
     /// Cell to check (repeat for several; default: every cell of the Liberty)
     #[arg(long = "cell")]
     pub cells: Vec<String>,
-    /// Exit non-zero when the worst ratio exceeds this
+    /// Exit non-zero when the worst ratio exceeds this, which may only be below 1; a state
+    /// past its bound always fails
     #[arg(long)]
     pub max_ratio: Option<f64>,
     /// ngspice processes at once (default: the core count)
@@ -307,16 +308,56 @@ fn explicit_settings(args: &StatesArgs) -> Result<Settings> {
     })
 }
 
+/// The corners a kit run checks: the one given, signoff's, or else every corner of the kit file.
+pub fn corner_names(args: &StatesArgs, kit: &Kit, signoff_corner: Option<String>) -> Vec<String> {
+    match args.corner.clone().or(signoff_corner.filter(|corner| !corner.is_empty())) {
+        Some(corner) => vec![corner],
+        None => kit.sample_corners.clone(),
+    }
+}
+
+/// The command: one corner as `main` runs it, or each of the kit's corners in turn, every
+/// corner run even when one fails.
+pub fn command(args: &StatesArgs) -> Result<()> {
+    let Some(name) = &args.kit else {
+        return main(args).map(|_| ());
+    };
+    let kit = Kit::by_name(&project_root(), name)?;
+    let corners = corner_names(args, &kit, std::env::var("SIGNOFF_CORNER").ok());
+    if corners.len() == 1 {
+        return main(&StatesArgs { corner: Some(corners[0].clone()), ..args.clone() }).map(|_| ());
+    }
+    if args.liberty.is_some() {
+        bail!("--liberty names one corner's library, so give --corner with it");
+    }
+
+    let mut failed = Vec::new();
+    for corner in &corners {
+        println!("== {} {corner}", kit.name);
+        let each = StatesArgs {
+            corner: Some(corner.clone()),
+            dir: args.dir.as_ref().map(|dir| dir.join(corner)),
+            ..args.clone()
+        };
+        if let Err(err) = main(&each) {
+            eprintln!("acleak verify states: {} {corner}: {err:#}", kit.name);
+            failed.push(corner.as_str());
+        }
+    }
+    if !failed.is_empty() {
+        bail!("{} of {} corners failed: {}", failed.len(), corners.len(), failed.join(", "));
+    }
+    Ok(())
+}
+
 fn kit_settings(args: &StatesArgs, name: &str) -> Result<Settings> {
     let root = project_root();
     let kit = Kit::by_name(&root, name)?;
-    let corner_name = match &args.corner {
-        Some(corner) => corner.clone(),
-        None => std::env::var("SIGNOFF_CORNER")
-            .ok()
-            .filter(|corner| !corner.is_empty())
-            .ok_or_else(|| anyhow!("no corner: give --corner or set SIGNOFF_CORNER"))?,
-    };
+    let corner_name = args
+        .corner
+        .clone()
+        .or_else(|| std::env::var("SIGNOFF_CORNER").ok().filter(|corner| !corner.is_empty()))
+        .ok_or_else(|| anyhow!("no corner: give --corner or set SIGNOFF_CORNER"))?;
 
     // Corner from the shipped header
     let shipped = read_shipped(&kit.liberty(&corner_name))?;
@@ -452,9 +493,16 @@ fn absolute(file: &Path) -> Result<PathBuf> {
 
 /// Prints one line per state, the figures and the states past their bound. Fails on a
 /// library that misses or repeats a state or a cell, on any rejected state, on nothing
-/// compared, and on a worst ratio above `max_ratio`.
+/// compared, and on any state past its bound or above `max_ratio`.
 pub fn main(args: &StatesArgs) -> Result<Summary> {
     let start = Instant::now();
+    let limit = match args.max_ratio {
+        Some(limit) if !(limit > 0.0 && limit <= 1.0) => {
+            bail!("--max-ratio {limit} must lie above 0 and at most 1, the bound itself")
+        }
+        Some(limit) => limit,
+        None => 1.0,
+    };
     let settings = settings(args)?;
     let library = Library::read(&settings.liberty)?;
     let netlist_text = fs::read_to_string(&settings.netlist)
@@ -668,20 +716,18 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     }
     println!("{}", past_bound_line(&compared));
 
-    if let Some(limit) = args.max_ratio {
-        if worst.ratio > limit {
-            let over: Vec<String> = compared
-                .iter()
-                .filter(|row| row.ratio > limit)
-                .map(|row| format!("  {} {}: ratio {:.4}", row.cell, row.when, row.ratio))
-                .collect();
-            bail!(
-                "worst ratio {:.4} exceeds {limit} in {} states:\n{}",
-                worst.ratio,
-                over.len(),
-                over.join("\n")
-            );
-        }
+    if worst.ratio > limit {
+        let over: Vec<String> = compared
+            .iter()
+            .filter(|row| row.ratio > limit)
+            .map(|row| format!("  {} {}: ratio {:.4}", row.cell, row.when, row.ratio))
+            .collect();
+        bail!(
+            "worst ratio {:.4} exceeds {limit} in {} states:\n{}",
+            worst.ratio,
+            over.len(),
+            over.join("\n")
+        );
     }
     Ok(Summary {
         compared,
