@@ -218,3 +218,55 @@ Cases found while building the three-state and stored states
      - A state is its inputs and the stored value read from Q, the ff variables take that value in every ``when``, and the unreachable states are left out. A group that holds only in unreachable states is its own finding. Only the corner just run can fail its run, and the others are named in a warning.
      - ``tests/audit.rs``: the ``flip_flop_*`` tests, ``group_for_a_state_that_clear_rules_out``, ``floating_outputs_audit_cleanly`` (which passed before the fix too, so it guards rather than proves) and ``other_corner_that_cannot_be_audited_only_warns``.
 
+
+Cases of the audit review
+-------------------------
+
+Reader and writer
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Test
+   * - 7
+     - The Liberty reader wanted a ``direction`` on every ``pin`` group, so ``pin `A_ADDR[0]` has no `direction``` stopped 155 files on this machine that OpenSTA reads (the sg13g2 and sky130 SRAM macros, the flow's ihp-sg13g2 files and the ASAP7 ``_FAKE`` multi-bit flip-flops). A cut expression (``three_state : "(TE_B &"``) was read without complaint and only refused later, per cell, by the characteriser.
+     - medium
+     - A pin inside a ``bus`` or ``bundle`` takes what its own group leaves out from the group around it, and every bit of the bus type and every member of the bundle becomes a pin, also where no ``pin`` group names it (``A_DIN[63:0]`` names 64). A ``bus_type`` with no ``type`` group is an error. Every ``function``, ``three_state``, leakage ``when`` and ``ff`` or ``latch`` expression is parsed where it is read, and a cut one stops the read with file and line. Gzipped files are read through flate2.
+     - ``tests/liberty_read.rs``: ``every_installed_library_that_opensta_reads`` (267 files from PDK_ROOT and FLOW_HOME, 49 of them gzipped, each count fixed so a missing file fails), ``bus_and_bundle_pins_take_the_group_attributes``, ``bus_bit_without_direction_fails``, ``truncated_three_state_names_file_and_line`` and ``cut_expressions_fail_where_they_stand``. ``tests/three_state.rs`` ``garbled_three_state_is_refused_with_its_file``.
+   * - 8
+     - The shipped sg13g2 Liberty marks 11 cells ``dont_use : true``, and the written library dropped it on the 8 it writes (decap_4, decap_8, fill_1, 2, 4 and 8, sdfbbp_1, sighold), so a synthesis run on acleak's library was free to place them.
+     - medium
+     - The reader keeps each cell's steering attributes (``dont_use``, ``dont_touch``, ``dont_fault``, ``is_decap_cell``, ``is_filler_cell``, ``is_tap_cell`` and their kin) as written, and the writer takes the shipped library and writes them back as shipped. A written cell that the shipped library lacks is refused.
+     - ``characterise::liberty::tests::steering_attributes_are_written_as_shipped`` and ``refuses_a_cell_the_shipped_library_lacks``. ``tests/cells.rs`` ``dont_use_cells_are_written_with_their_shipped_attributes`` (seven of the eight characterised and written at typ_1p20V_25C and read back).
+
+Cases of the run probes
+-----------------------
+
+Header and bench
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Test
+   * - 4
+     - A shipped sg13g2 header with ``operating_conditions`` voltage 12 (``nom_voltage : 1.2``, name ``1p20V``) was simulated at 12 V with exit 0, and in sky130 ``nom_voltage : 18`` was written into a library simulated at 1.8 V.
+     - high
+     - The kit file names where the header writes the corner (``[header] pvt_name``, the library name on both kits) and the primary power rail of ``voltage_map``. Of the ``operating_conditions`` voltage, ``nom_voltage``, the rail's ``voltage_map`` entry and the voltage in that name, every one the header has must agree to 1 mV, the temperatures likewise to 0.1 °C, and at least two of each must be present. Otherwise the corner is refused with every value it read. sg13g2 has no ``voltage_map`` and still has three voltage sources.
+     - ``tests/corner_header.rs``: ``every_shipped_header_agrees_with_itself``, ``sg13g2_typical_header_passes_without_voltage_map``, ``operating_voltage_of_12_is_refused``, ``sky130_nom_voltage_of_18_is_refused``, ``voltage_just_past_and_just_inside_1_mv`` (1.1 mV past, 0.9 mV inside), ``temperature_just_past_and_just_inside_a_tenth``, ``a_single_voltage_or_temperature_is_refused`` and ``voltage_map_without_the_power_rail_is_refused``, on headers in ``tests/cases/header/``.
+   * - 7
+     - ``acleak verify states`` printed "past bound: 1 of 66" and exited 0 unless ``--max-ratio`` was given, and ``verify states --kit sg13g2`` stopped with "no corner" where every other command takes the kit's corners.
+     - medium
+     - Any state past its bound fails the bench, and ``--max-ratio`` can only tighten the bound (above 0 and at most 1). With ``--kit`` and neither ``--corner`` nor ``SIGNOFF_CORNER``, the bench runs at every corner of the kit file, each in turn, and fails if any corner fails. Under signoff, where ``SIGNOFF_CORNER`` is set, it runs the one corner as before.
+     - ``tests/verify_states.rs``: ``value_past_its_bound_fails_without_max_ratio``, ``max_ratio_above_the_bound_is_refused``, ``kit_run_takes_the_kit_corners`` and ``kit_run_without_corner_checks_every_corner``. The ``[[fault]]`` entries of ``signoff/sg13g2.toml`` and ``signoff/sky130hd.toml``.
