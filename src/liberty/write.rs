@@ -53,13 +53,6 @@ fn operating_conditions(out: &mut String, conditions: &OperatingConditions) {
 fn cell(out: &mut String, cell: &Cell) {
     let _ = writeln!(out, "  cell ({}) {{", cell.name);
     let _ = writeln!(out, "    area : {};", number(cell.area));
-    for (name, value) in &cell.steering {
-        if value.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            let _ = writeln!(out, "    {name} : {value};");
-        } else {
-            let _ = writeln!(out, "    {name} : \"{value}\";");
-        }
-    }
     let _ = writeln!(out, "    cell_leakage_power : {};", number(cell.cell_leakage_power));
     for each in &cell.pg_pins {
         pg_pin(out, each);
@@ -75,6 +68,15 @@ fn cell(out: &mut String, cell: &Cell) {
     }
     if let Some(group) = &cell.latch {
         latch(out, group);
+    }
+
+    // dont_use and its kin, as shipped
+    for (name, value) in &cell.steering {
+        if value.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            let _ = writeln!(out, "    {name} : {value};");
+        } else {
+            let _ = writeln!(out, "    {name} : \"{value}\";");
+        }
     }
     let _ = writeln!(out, "  }}");
 }
