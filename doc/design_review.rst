@@ -268,5 +268,5 @@ Header and bench
    * - 7
      - ``acleak verify states`` printed "past bound: 1 of 66" and exited 0 unless ``--max-ratio`` was given, and ``verify states --kit sg13g2`` stopped with "no corner" where every other command takes the kit's corners.
      - medium
-     - Any state past its bound fails the bench, and ``--max-ratio`` can only tighten the bound (above 0 and at most 1). With ``--kit`` and neither ``--corner`` nor ``SIGNOFF_CORNER``, the bench runs at every corner of the kit file, each in turn, and fails if any corner fails. Under signoff, where ``SIGNOFF_CORNER`` is set, it runs the one corner as before.
-     - ``tests/verify_states.rs``: ``value_past_its_bound_fails_without_max_ratio``, ``max_ratio_above_the_bound_is_refused``, ``kit_run_takes_the_kit_corners`` and ``kit_run_without_corner_checks_every_corner``. The ``[[fault]]`` entries of ``signoff/sg13g2.toml`` and ``signoff/sky130hd.toml``.
+     - Any state past its bound fails the bench, and ``--max-ratio`` can only tighten the bound (above 0 and at most 1). With ``--kit`` and neither ``--corner`` nor ``SIGNOFF_CORNER``, the bench runs at every corner of the kit file, each in turn, and fails if any corner fails. Under signoff, where ``SIGNOFF_CORNER`` is set, it runs the one corner as before, and without ``--max-ratio`` it leaves the worst ratio to the ``states_worst_ratio`` row (at most 1), because a bench that exits non-zero gives that row no value and the ``leakage_x1000_states`` fault could no longer show the row failing.
+     - ``tests/verify_states.rs``: ``value_past_its_bound_fails_without_max_ratio``, ``max_ratio_above_the_bound_is_refused``, ``kit_run_takes_the_kit_corners``, ``kit_run_without_corner_checks_every_corner``, ``kit_mode_takes_every_corner_and_needs_a_known_kit`` and ``past_bound_line_precedes_the_failure``. The ``[[fault]]`` entries of ``signoff/sg13g2.toml`` and ``signoff/sky130hd.toml``.

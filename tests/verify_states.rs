@@ -771,14 +771,19 @@ fn kit_mode_without_a_written_library_fails() {
 }
 
 #[test]
-fn kit_mode_needs_a_corner_and_a_known_kit() {
+fn kit_mode_takes_every_corner_and_needs_a_known_kit() {
+    // no library in the scratch project, so every corner fails and each is named
     let root = project();
-    let (ok, _, stderr) = outcome(&mut acleak(
+    let (ok, stdout, stderr) = outcome(&mut acleak(
         root.path(),
         &["verify", "states", "--kit", "sg13g2"],
     ));
     assert!(!ok);
-    assert!(stderr.contains("SIGNOFF_CORNER"), "{stderr}");
+    for corner in ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p65V_m40C"] {
+        assert!(stdout.contains(&format!("== sg13g2 {corner}")), "{stdout}");
+        assert!(stderr.contains(&format!("acleak_sg13g2_{corner}.lib: no such file")), "{stderr}");
+    }
+    assert!(stderr.contains("3 of 3 corners failed"), "{stderr}");
 
     let (ok, _, stderr) = outcome(&mut acleak(
         root.path(),
@@ -861,7 +866,12 @@ fn past_bound_line_precedes_the_failure() {
     let words: Vec<&str> = line.iter().map(String::as_str).collect();
     let expected = "past bound: 1 of 8 states: sg13g2_nand3_1 A&B&C\n";
 
+    // a state past its bound fails the bench, unless signoff holds the figure to its own row
     let (ok, stdout, stderr) = outcome(&mut acleak(root.path(), &words));
+    assert!(!ok, "{stdout}");
+    assert!(stdout.ends_with(expected), "{stdout}");
+    assert!(stderr.contains("exceeds 1 in 1 states"), "{stderr}");
+    let (ok, stdout, stderr) = outcome(acleak(root.path(), &words).env("SIGNOFF_CORNER", "typ_1p20V_25C"));
     assert!(ok, "{stdout}\n{stderr}");
     assert!(stdout.ends_with(expected), "{stdout}");
     assert!(figure(&stdout, "worst_ratio") > 1.0, "{stdout}");

@@ -493,7 +493,8 @@ fn absolute(file: &Path) -> Result<PathBuf> {
 
 /// Prints one line per state, the figures and the states past their bound. Fails on a
 /// library that misses or repeats a state or a cell, on any rejected state, on nothing
-/// compared, and on any state past its bound or above `max_ratio`.
+/// compared, and on any state past its bound or above `max_ratio`. Run by signoff without
+/// `--max-ratio`, it leaves the worst ratio to signoff's own row.
 pub fn main(args: &StatesArgs) -> Result<Summary> {
     let start = Instant::now();
     let limit = match args.max_ratio {
@@ -716,7 +717,9 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     }
     println!("{}", past_bound_line(&compared));
 
-    if worst.ratio > limit {
+    // Under signoff the spec row holds `worst_ratio`, and a bench that fails leaves it no value
+    let signoff_judges = args.max_ratio.is_none() && env_path("SIGNOFF_CORNER").is_some();
+    if worst.ratio > limit && !signoff_judges {
         let over: Vec<String> = compared
             .iter()
             .filter(|row| row.ratio > limit)
