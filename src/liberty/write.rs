@@ -69,6 +69,15 @@ fn cell(out: &mut String, cell: &Cell) {
     if let Some(group) = &cell.latch {
         latch(out, group);
     }
+
+    // dont_use and its kin, as shipped
+    for (name, value) in &cell.steering {
+        if value.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            let _ = writeln!(out, "    {name} : {value};");
+        } else {
+            let _ = writeln!(out, "    {name} : \"{value}\";");
+        }
+    }
     let _ = writeln!(out, "  }}");
 }
 

@@ -1,4 +1,4 @@
-# sky130_fd_sc_hd three-state buffers against a Liberty with a wrong or garbled three_state
+# sky130_fd_sc_hd three-state buffer against a Liberty with an inverted three_state
 name = "tristate"
 signoff_kit = "sky130hd"
 cell_prefix = "sky130_fd_sc_hd__"
@@ -12,6 +12,11 @@ liberty = "tests/cases/three_state/tristate_{corner}.lib"
 library = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 osdi = []
 sections = { tt = "tt" }
+
+# The library name carries the corner's voltage and temperature, and VPWR is the primary power rail
+[header]
+pvt_name = "library"
+power_rail = "VPWR"
 
 [sample]
 corners = ["tt_025C_1v80"]
