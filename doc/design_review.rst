@@ -143,7 +143,7 @@ The landed tool was run on cells and inputs outside the sample. Its values agree
      - Case
      - Severity
      - Fix
-     - Test
+     - Covered by
    * - 1
      - The Liberty writer formatted a value with exponent 5 without decimals and then trimmed its zeros, so 135020 was written as 13502 and 100000 as 1. With a 1fW header, 8 of the 32 sg13g2 a221oi_1 states and ``cell_leakage_power`` came out ten times too low, and the run exited 0.
      - high
@@ -196,7 +196,7 @@ Cases found while building the three-state and stored states
      - Case
      - Severity
      - Fix
-     - Test
+     - Covered by
    * - 1
      - sg13g2 ebufn_2 at fast_1p65V_m40C floats at 1.106 V in ``!A&TE_B`` and 0.873 V in ``A&TE_B``, both above half the supply. Read like a driven output, that makes Z high with A low, and the function differs from the shipped one. The rail check also refused every floating state.
      - medium
@@ -301,7 +301,7 @@ Header and bench
      - Case
      - Severity
      - Fix
-     - Test
+     - Covered by
    * - 4
      - A shipped sg13g2 header with ``operating_conditions`` voltage 12 (``nom_voltage : 1.2``, name ``1p20V``) was simulated at 12 V with exit 0, and in sky130 ``nom_voltage : 18`` was written into a library simulated at 1.8 V.
      - high
