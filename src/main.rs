@@ -34,6 +34,12 @@ struct Selection {
     /// worker processes, which also size the groups (default: the core count)
     #[arg(short = 'j', long = "jobs")]
     jobs: Option<usize>,
+    /// output tree in place of build/ (the sample) or build/all/ (--all)
+    #[arg(long = "out", value_name = "DIR")]
+    out: Option<PathBuf>,
+    /// start each corner from nothing, dropping the cells its earlier results hold
+    #[arg(long)]
+    fresh: bool,
 }
 
 #[derive(Subcommand)]
@@ -102,7 +108,7 @@ impl Out {
 fn summary(out: Out, kit: &str, outcome: &run::CornerOutcome) {
     let corner = &outcome.corner;
     out.line(format!("{kit} {corner}: summary"));
-    out.line(format!("  cells written      {}", outcome.written));
+    out.line(format!("  cells written      {} ({} simulated in this run)", outcome.written, outcome.simulated));
     out.line(format!("  cells failed       {}", outcome.failures.len()));
     for failure in &outcome.failures {
         let first = failure.reason.split("; ").next().unwrap_or_default();
@@ -111,7 +117,8 @@ fn summary(out: Out, kit: &str, outcome: &run::CornerOutcome) {
     if outcome.not_combinational > 0 {
         out.line(format!("  left out           {} sequential or three-state cells (--combinational)", outcome.not_combinational));
     }
-    out.line(format!("  workers            {}", outcome.workers));
+    out.line(format!("  groups             {}", outcome.groups));
+    out.line(format!("  worker processes   {} ({} at most at a time)", outcome.workers, outcome.parallel));
     out.line(format!("  model loads        {}", outcome.model_loads));
     match outcome.wall {
         Some(wall) => out.line(format!("  wall time          {wall:.1} s")),
@@ -132,7 +139,11 @@ fn report(out: Out, kit: &str, outcome: &run::CornerOutcome) -> bool {
     };
     out.line(format!("{kit} {}: {} cells {target}", outcome.corner, outcome.written));
     match &outcome.audit {
-        Ok(report) => out.line(format!("{kit} {}: audit in {}", outcome.corner, report.display())),
+        Ok(report) => {
+            out.line(format!("{kit} {}: audit in {}", outcome.corner, report.display()));
+            let histogram = outcome.report.join("histogram.txt");
+            out.line(format!("{kit} {}: histogram in {} and {}", outcome.corner, histogram.display(), histogram.with_extension("svg").display()));
+        }
         Err(reason) => {
             failed = true;
             eprintln!("{kit} {}: audit failed: {reason}", outcome.corner);
@@ -156,6 +167,9 @@ fn report(out: Out, kit: &str, outcome: &run::CornerOutcome) -> bool {
 
 fn options(selection: &Selection, kit: &str) -> Result<Options, String> {
     let worker_exe = std::env::current_exe().map_err(|err| format!("cannot find its own executable: {err}"))?;
+    if selection.jobs == Some(0) {
+        return Err("-j 0: a run needs at least one worker".to_string());
+    }
     Ok(Options {
         root: project_root(),
         kit: kit.to_string(),
@@ -165,6 +179,8 @@ fn options(selection: &Selection, kit: &str) -> Result<Options, String> {
         worker_exe,
         all: selection.all,
         combinational: selection.combinational,
+        out: selection.out.clone(),
+        fresh: selection.fresh,
     })
 }
 
@@ -227,15 +243,21 @@ fn merge_command(kits: &[String], corners: &[String], folder: &std::path::Path) 
     for (kit, corner, merge) in merges {
         match merge {
             Ok(Merge::Written(outcome)) => failed |= report(Out::Stderr, &kit, &outcome),
-            Ok(Merge::Again { cells, commands }) => {
+            Ok(Merge::Again { problems, cells, commands }) => {
                 failed = true;
-                for command in commands {
+                for command in &commands {
                     println!("{command}");
                 }
+                for problem in &problems {
+                    eprintln!("{kit} {corner}: {problem}");
+                }
+                if !cells.is_empty() {
+                    eprintln!("{kit} {corner}: {} cells failed in a shared job and are planned again alone: {}", cells.len(), cells.join(" "));
+                }
                 eprintln!(
-                    "{kit} {corner}: {} cells failed in a shared job and are planned again alone: {}; run the commands printed and merge again",
-                    cells.len(),
-                    cells.join(" ")
+                    "{kit} {corner}: nothing written, {} jobs without a usable result; run the {} commands printed and merge again",
+                    problems.len(),
+                    commands.len()
                 );
             }
             Err(err) => {
@@ -296,19 +318,19 @@ fn main() -> ExitCode {
         Commands::Plan { selection, folder } => plan_command(&selection, &folder),
         Commands::Merge { kits, corners, folder } => merge_command(&kits, &corners, &folder),
         Commands::Characterise(selection) => {
+            run::catch_signals();
             let mut failed = false;
             for kit in kits(&selection) {
-                let outcomes = options(&selection, &kit).map_err(anyhow::Error::msg).and_then(|options| run::characterise(&options));
-                match outcomes {
-                    Ok(outcomes) => {
-                        for outcome in outcomes {
-                            failed |= report(Out::Stdout, &kit, &outcome);
-                        }
+                // each corner is reported as soon as it is published
+                let mut published = |outcome: &run::CornerOutcome| failed |= report(Out::Stdout, &kit, outcome);
+                let outcomes = options(&selection, &kit).map_err(anyhow::Error::msg).and_then(|options| run::characterise_each(&options, &mut published));
+                if let Err(err) = outcomes {
+                    if let Some(stop) = err.downcast_ref::<run::Interrupted>() {
+                        eprintln!("acleak: {kit} {stop}");
+                        return ExitCode::from(128 + stop.signal as u8);
                     }
-                    Err(err) => {
-                        eprintln!("acleak: {err:#}");
-                        failed = true;
-                    }
+                    eprintln!("acleak: {err:#}");
+                    failed = true;
                 }
             }
             exit(failed)

@@ -397,21 +397,29 @@ fn refused_cells_leave_the_others_running() {
         root: project.path().to_path_buf(),
         kit: "cellcase".into(),
         corners: vec![CORNER.into()],
-        cells: names(&["nosuch", "inv", "diode_over", "shift", "tie"]),
+        cells: names(&["inv", "diode_over", "shift", "tie"]),
         jobs: 2,
         worker_exe: worker_exe().to_path_buf(),
         all: false,
         combinational: false,
+        out: None,
+        fresh: false,
     };
     let outcomes = run::characterise(&options).unwrap();
     let outcome = &outcomes[0];
     let refused: Vec<&str> = outcome.failures.iter().map(|f| f.cell.as_str()).collect();
-    assert_eq!(refused, ["cc_nosuch", "cc_diode_over", "cc_shift"]);
-    assert!(outcome.failures[0].reason.contains("unknown cell `cc_nosuch`"), "{}", outcome.failures[0].reason);
+    assert_eq!(refused, ["cc_diode_over", "cc_shift"]);
     assert_eq!(outcome.written, 2);
     let written = Library::read(&outcome.liberty).unwrap();
     let cells: Vec<&str> = written.cells.iter().map(|c| c.name.as_str()).collect();
     assert_eq!(cells, ["cc_inv", "cc_tie"]);
+
+    // a name the shipped library lacks is a typo, which stops the run and keeps what was written
+    let before = std::fs::read(&outcome.liberty).unwrap();
+    let typo = Options { cells: names(&["inv", "nosuch"]), ..options };
+    let error = format!("{:#}", run::characterise(&typo).err().expect("an unknown cell stops the run"));
+    assert!(error.contains("unknown cell `nosuch`"), "{error}");
+    assert_eq!(std::fs::read(&outcome.liberty).unwrap(), before);
 }
 
 // A transient that one cell stops

@@ -37,6 +37,8 @@ fn characterise_with(kit: &str, corner: &str, cells: Vec<String>, library: Optio
         worker_exe: Path::new(env!("CARGO_BIN_EXE_acleak")).to_path_buf(),
         all: false,
         combinational: false,
+        out: None,
+        fresh: false,
     };
     let outcome = run::characterise(&options).unwrap().remove(0);
     assert!(outcome.failures.is_empty(), "{:?}", outcome.failures);

@@ -34,6 +34,8 @@ fn characterise(kit: &str, corner: &str) -> (CellResult, Library, f64) {
         worker_exe: worker_exe().to_path_buf(),
         all: false,
         combinational: false,
+        out: None,
+        fresh: false,
     };
     let outcome = run::characterise(&options).unwrap().remove(0);
     assert!(outcome.failures.is_empty(), "{:?}", outcome.failures);

@@ -4,7 +4,7 @@
 
 use std::path::{Path, PathBuf};
 
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use super::job::{CellJob, Job};
@@ -24,6 +24,16 @@ pub struct CornerPlan {
     pub not_combinational: usize,
     pub worker_exe: PathBuf,
     pub jobs: Vec<PlannedJob>,
+    /// the run that every job and result of this plan names
+    #[serde(default)]
+    pub run: String,
+    /// output tree the merge publishes into, and whether it drops the corner's earlier results
+    #[serde(default)]
+    pub tree: PathBuf,
+    #[serde(default)]
+    pub fresh: bool,
+    #[serde(default)]
+    pub fingerprint: String,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -48,8 +58,9 @@ impl CornerPlan {
 /// What merging one corner gave.
 pub enum Merge {
     Written(CornerOutcome),
-    /// cells that failed in a shared job, planned again alone; merge again once the commands have run
-    Again { cells: Vec<String>, commands: Vec<String> },
+    /// jobs without a usable result, each with its reason, and cells that failed in a shared job,
+    /// planned again alone; nothing is written until the commands have run and a merge finds every result
+    Again { problems: Vec<String>, cells: Vec<String>, commands: Vec<String> },
 }
 
 /// The shell command of one job.
@@ -82,6 +93,7 @@ fn check_absolute(kit: &Kit) -> Result<()> {
 }
 
 /// Write the jobs of every corner that `characterise` would run with these options below `folder`.
+/// Every input is read and checked before the folder is touched.
 pub fn plan(options: &Options, folder: &Path) -> Result<Vec<CornerPlan>> {
     let folder = std::path::absolute(folder).with_context(|| folder.display().to_string())?;
     let kit = Kit::by_name(&options.root, &options.kit)?;
@@ -90,10 +102,18 @@ pub fn plan(options: &Options, folder: &Path) -> Result<Vec<CornerPlan>> {
     let sources = KitSources::read(&options.root, &kit)?;
     let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };
 
-    let mut plans = Vec::new();
+    let mut ready = Vec::new();
     for corner_name in &corners {
         let selected = run::select(options, &kit, corner_name)?;
         let prepared = run::prepare_with(&options.root, &kit, corner_name, &selected.cells, &sources)?;
+        if prepared.cells.is_empty() {
+            bail!("{} {corner_name}: no cell to run, {} refused", kit.name, prepared.refused.len());
+        }
+        ready.push((corner_name, selected, prepared));
+    }
+
+    let mut plans = Vec::new();
+    for (corner_name, selected, prepared) in ready {
         let mut base = prepared.base;
         base.run_dir = folder.join(&kit.name).join(corner_name);
 
@@ -118,6 +138,10 @@ pub fn plan(options: &Options, folder: &Path) -> Result<Vec<CornerPlan>> {
             not_combinational: selected.not_combinational,
             worker_exe: options.worker_exe.clone(),
             jobs,
+            run: base.run.clone(),
+            tree: options.tree(),
+            fresh: options.fresh,
+            fingerprint: base.fingerprint.digest(),
         };
         write_plan(&base.run_dir, &plan)?;
         plans.push(plan);
@@ -200,9 +224,9 @@ struct Open {
     base: Job,
 }
 
-/// Gather the results of one planned corner and write them as `characterise` does. Cells that
-/// failed in a job of several cells are planned again alone, and nothing is written until they
-/// have run.
+/// Gather the results of one planned corner and publish them as `characterise` does. Every job
+/// without a usable result is named at once with its command, cells that failed in a job of
+/// several cells are planned again alone, and nothing is written until every job has its result.
 pub fn merge_corner(root: &Path, kit: &Kit, folder: &Path, corner_name: &str) -> Result<Merge> {
     let folder = std::path::absolute(folder).with_context(|| folder.display().to_string())?;
     let corner_dir = folder.join(&kit.name).join(corner_name);
@@ -210,41 +234,73 @@ pub fn merge_corner(root: &Path, kit: &Kit, folder: &Path, corner_name: &str) ->
     if plan.kit != kit.name || plan.corner != corner_name {
         bail!("{}: plan of {} {}, not of {} {corner_name}", corner_dir.join("plan.json").display(), plan.kit, plan.corner, kit.name);
     }
-    let (shipped, corner) = run::shipped_corner(kit, corner_name)?;
+
+    // the inputs as they are now must be those the plan was written from
+    let sources = KitSources::read(root, kit)?;
+    let now = run::prepare_with(root, kit, corner_name, &plan.cells, &sources)?;
+    let digest = now.base.fingerprint.digest();
+    if digest != plan.fingerprint {
+        bail!(
+            "the inputs of {} {corner_name} have changed since the plan was written (model cards, OSDI files, netlist, shipped Liberty, kit file, ngspice or acleak), so plan the corner again",
+            kit.name
+        );
+    }
 
     let mut merged = Merged::empty();
     let mut open: Vec<Open> = Vec::new();
+    let mut problems = Vec::new();
+    let mut commands = Vec::new();
     for planned in &plan.jobs {
-        let job = read_job(&plan, planned)?;
+        let name = format!("job worker-{} ({})", planned.worker, planned.file.display());
+        let job = match read_job(&plan, planned) {
+            Ok(job) => job,
+            Err(err) => {
+                problems.push(format!("{err:#}"));
+                continue;
+            }
+        };
         if let Some(from) = planned.again_of {
             let asked = open.iter().position(|o| o.from == from && o.attempt == planned.attempt && names(&o.cells) == planned.cells);
-            let Some(index) = asked else {
-                bail!(
-                    "job worker-{} ({}) runs {} again, which job worker-{from} did not ask for, so plan the corner again",
-                    planned.worker,
-                    planned.file.display(),
-                    planned.cells.join(" ")
-                );
-            };
-            open.remove(index);
+            match asked {
+                Some(index) => {
+                    open.remove(index);
+                }
+                None => {
+                    problems.push(format!(
+                        "{name} runs {} again, which job worker-{from} did not ask for, so plan the corner again",
+                        planned.cells.join(" ")
+                    ));
+                    continue;
+                }
+            }
         }
 
-        let output = read_result(&plan, planned, &job)?;
+        let output = match read_result(planned, &job, &digest) {
+            Ok(output) => output,
+            Err(reason) => {
+                problems.push(reason);
+                commands.push(command(&plan.worker_exe, &planned.file));
+                continue;
+            }
+        };
         merged.workers += 1;
         merged.model_loads += output.model_loads;
         merged.seconds += output.seconds;
         merged.peak_kb = merged.peak_kb.max(output.peak_kb);
         let log = job.run_dir.join("ngspice.log").display().to_string();
-        let settled = run::settle(job.cells.clone(), planned.attempt, output.cells, output.failures, output.group_error, &log);
+        let mut settled = run::settle(job.cells.clone(), planned.attempt, output.cells, output.failures, output.group_error, &log);
+        for failure in &mut settled.failed {
+            failure.fingerprint = digest.clone();
+        }
         merged.cells.extend(settled.done);
         merged.failures.extend(settled.failed);
         open.extend(settled.again.into_iter().map(|(cells, attempt)| Open { from: planned.worker, cells, attempt, base: job.clone() }));
     }
 
     // cells to run again, each in a job of its own
+    let mut cells = Vec::new();
     if !open.is_empty() {
         let first = plan.jobs.iter().map(|job| job.worker + 1).max().unwrap_or(0);
-        let (mut cells, mut commands) = (Vec::new(), Vec::new());
         for (next, again) in (first..).zip(open) {
             let mut base = again.base;
             base.run_dir = corner_dir.clone();
@@ -255,11 +311,29 @@ pub fn merge_corner(root: &Path, kit: &Kit, folder: &Path, corner_name: &str) ->
             plan.jobs.push(PlannedJob { worker: next, file, cells: names(&job.cells), again_of: Some(again.from), attempt: again.attempt });
         }
         write_plan(&corner_dir, &plan)?;
-        return Ok(Merge::Again { cells, commands });
+    }
+    if !problems.is_empty() || !cells.is_empty() {
+        return Ok(Merge::Again { problems, cells, commands });
     }
 
+    // publish under the corner's lock, merged into the tree's earlier results
+    merged.groups = plan.jobs.iter().filter(|job| job.again_of.is_none()).count();
     merged.failures.extend(plan.refused.clone());
-    let mut outcome = run::write_corner(root, kit, corner_name, &plan.cells, &shipped, corner, merged)?;
+    let tree = if plan.tree.as_os_str().is_empty() { root.join("build") } else { plan.tree.clone() };
+    let _lock = run::Lock::take(&tree, &kit.name, corner_name, &plan.run)?;
+    let earlier = if plan.fresh { None } else { run::read_earlier(&tree, kit, corner_name)? };
+    run::check_earlier(earlier.as_ref(), &plan.cells, kit, &digest, &run::results_path(&tree, kit, corner_name))?;
+    let publish = run::Publish {
+        root,
+        tree: &tree,
+        kit,
+        corner_name,
+        cells: &plan.cells,
+        shipped: &now.shipped,
+        flags: &now.flags,
+        fingerprint: digest.clone(),
+    };
+    let mut outcome = publish.write(now.corner, merged, earlier)?;
     outcome.skipped = plan.skipped;
     outcome.not_combinational = plan.not_combinational;
     Ok(Merge::Written(outcome))
@@ -270,8 +344,18 @@ fn read_job(plan: &CornerPlan, planned: &PlannedJob) -> Result<Job> {
     let name = format!("job worker-{} ({})", planned.worker, file.display());
     let text = std::fs::read_to_string(file).with_context(|| format!("{name}: cannot read the job file"))?;
     let job: Job = serde_json::from_str(&text).with_context(|| format!("{name}: garbled job file"))?;
-    if job.kit != plan.kit || job.corner.name != plan.corner || job.worker != planned.worker {
-        bail!("{name}: holds worker {} of {} {}, not worker {} of {} {}", job.worker, job.kit, job.corner.name, planned.worker, plan.kit, plan.corner);
+    if job.kit != plan.kit || job.corner.name != plan.corner || job.worker != planned.worker || job.run != plan.run {
+        bail!(
+            "{name}: holds worker {} of run `{}` of {} {}, not worker {} of run `{}` of {} {}",
+            job.worker,
+            job.run,
+            job.kit,
+            job.corner.name,
+            planned.worker,
+            plan.run,
+            plan.kit,
+            plan.corner
+        );
     }
     if names(&job.cells) != planned.cells {
         bail!("{name}: holds cells {}, but the plan gives {}", names(&job.cells).join(" "), planned.cells.join(" "));
@@ -282,17 +366,29 @@ fn read_job(plan: &CornerPlan, planned: &PlannedJob) -> Result<Job> {
     Ok(job)
 }
 
-/// The result a job's worker wrote. A missing or garbled result, or one that is not this job's,
-/// fails the merge with the job named.
-fn read_result(plan: &CornerPlan, planned: &PlannedJob, job: &Job) -> Result<WorkerOutput> {
+/// The result a job's worker wrote. A missing or garbled result, one that is not this job's or
+/// one from other inputs is refused with the job named.
+fn read_result(planned: &PlannedJob, job: &Job, digest: &str) -> std::result::Result<WorkerOutput, String> {
     let file = job.run_dir.join("result.json");
     let name = format!("job worker-{} ({})", planned.worker, planned.file.display());
     let Ok(text) = std::fs::read_to_string(&file) else {
-        bail!("{name} wrote no {}; run it with: {}", file.display(), command(&plan.worker_exe, &planned.file));
+        return Err(format!("{name} wrote no {}", file.display()));
     };
-    let output: WorkerOutput = serde_json::from_str(&text).map_err(|e| anyhow!("{name}: garbled result {}: {e}", file.display()))?;
-    if output.kit != job.kit || output.corner.name != job.corner.name || output.worker != job.worker {
-        bail!("{name}: {} is the result of worker {} of {} {}", file.display(), output.worker, output.kit, output.corner.name);
+    let output: WorkerOutput = serde_json::from_str(&text).map_err(|e| format!("{name}: garbled result {}: {e}", file.display()))?;
+    run::check_own(job, &output, &file).map_err(|reason| format!("{name}: {reason}"))?;
+    if !output.inputs_differ.is_empty() {
+        return Err(format!("{name} ran where the inputs differ from the plan's: {}", output.inputs_differ.join("; ")));
+    }
+    let foreign: Vec<&str> = output
+        .cells
+        .iter()
+        .filter(|c| c.fingerprint != digest)
+        .map(|c| c.cell.as_str())
+        .chain(output.failures.iter().filter(|f| f.fingerprint != digest).map(|f| f.cell.as_str()))
+        .collect();
+    if output.fingerprint != digest || !foreign.is_empty() {
+        let list = if foreign.is_empty() { "none".to_string() } else { foreign.join(" ") };
+        return Err(format!("{name}: {} was simulated from other inputs than the plan's (cells {list})", file.display()));
     }
     if output.group_error.is_none() {
         let mut given: Vec<String> = output.cells.iter().map(|c| c.cell.clone()).chain(output.failures.iter().map(|f| f.cell.clone())).collect();
@@ -301,22 +397,19 @@ fn read_result(plan: &CornerPlan, planned: &PlannedJob, job: &Job) -> Result<Wor
         expected.sort();
         if given != expected {
             let list = |cells: &[String]| if cells.is_empty() { "none".to_string() } else { cells.join(" ") };
-            bail!("{name}: {} gives cells {}, but the job ran {}", file.display(), list(&given), list(&expected));
+            return Err(format!("{name}: {} gives cells {}, but the job ran {}", file.display(), list(&given), list(&expected)));
         }
     }
     Ok(output)
 }
 
-/// Merge every corner taken, each on its own. A corner that fails or must run cells again keeps
-/// no library or results.
+/// Merge every corner taken, each on its own. A corner that fails or must run jobs again
+/// leaves its published library, results and report as they were.
 pub fn merge(root: &Path, folder: &Path, kits: &[String], corners: &[String]) -> Result<Vec<(String, String, Result<Merge>)>> {
     let mut merges = Vec::new();
     for (kit, chosen) in planned_corners(root, folder, kits, corners)? {
         for corner in chosen {
             let merge = merge_corner(root, &kit, folder, &corner);
-            if !matches!(merge, Ok(Merge::Written(_))) {
-                run::remove_outputs(root, &kit.name, std::slice::from_ref(&corner));
-            }
             merges.push((kit.name.clone(), corner, merge));
         }
     }
@@ -338,7 +431,7 @@ mod tests {
     }
 
     fn failure(name: &str) -> CellFailure {
-        CellFailure { cell: name.into(), reason: "Timestep too small".into(), log: "group.log".into() }
+        CellFailure { cell: name.into(), reason: "Timestep too small".into(), log: "group.log".into(), fingerprint: String::new() }
     }
 
     fn again(settled: &run::Settled) -> Vec<(Vec<String>, usize)> {

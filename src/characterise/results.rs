@@ -107,6 +107,9 @@ pub struct CellResult {
     /// under `capacitance` and its level under each state's `inputs`
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub bus_hold: Option<String>,
+    /// digest of the inputs the cell was simulated from
+    #[serde(default)]
+    pub fingerprint: String,
 }
 
 impl CellResult {
@@ -120,19 +123,29 @@ pub struct CellFailure {
     pub cell: String,
     pub reason: String,
     pub log: String,
+    #[serde(default)]
+    pub fingerprint: String,
 }
 
 /// What a worker writes, and what the main process merges.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct WorkerOutput {
+    /// run and worker of the job, so that a result is never taken for another job's
+    #[serde(default)]
+    pub run: String,
     pub kit: String,
     pub corner: Corner,
     pub worker: usize,
+    #[serde(default)]
+    pub fingerprint: String,
     pub model_loads: usize,
     pub cells: Vec<CellResult>,
     pub failures: Vec<CellFailure>,
     /// set when the group as a whole could not be simulated (ngspice exited or an `.op` failed for all)
     pub group_error: Option<String>,
+    /// how the worker's inputs differed from the job's fingerprint; it simulated nothing
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub inputs_differ: Vec<String>,
     #[serde(default)]
     pub seconds: PhaseSeconds,
     /// peak resident memory of the worker process, in kB (VmHWM)
@@ -178,6 +191,7 @@ impl CellResult {
             stored: None,
             split_missing: None,
             bus_hold: None,
+            fingerprint: String::new(),
         }
     }
 }

@@ -1,10 +1,13 @@
 use std::collections::BTreeMap;
+use std::io::Write;
+use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::atomic::{AtomicI32, Ordering};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use super::job::{CellJob, Job, OutputJob};
+use super::job::{CellJob, Fingerprint, Job, OutputJob};
 use super::liberty;
 use super::results::{CellFailure, CellResult, PhaseSeconds, WorkerOutput};
 use super::stored::StoredJob;
@@ -30,6 +33,21 @@ pub struct Options {
     pub all: bool,
     /// with `all`, leave out flip-flops and three-state cells
     pub combinational: bool,
+    /// output tree named by `--out`, in place of `build/` or `build/all/`
+    pub out: Option<PathBuf>,
+    /// start each corner from nothing, dropping its earlier results
+    pub fresh: bool,
+}
+
+impl Options {
+    /// The output tree of this selection: the sample under `build/`, `--all` under `build/all/`.
+    pub fn tree(&self) -> PathBuf {
+        match &self.out {
+            Some(out) => std::path::absolute(out).unwrap_or_else(|_| out.clone()),
+            None if self.all => self.root.join("build/all"),
+            None => self.root.join("build"),
+        }
+    }
 }
 
 /// Outcome of one corner: where its files went and which cells failed.
@@ -37,10 +55,17 @@ pub struct CornerOutcome {
     pub corner: String,
     pub liberty: PathBuf,
     pub results: PathBuf,
+    /// cells in the published results, earlier ones kept among them
     pub written: usize,
+    /// cells this run simulated and wrote
+    pub simulated: usize,
     pub failures: Vec<CellFailure>,
     pub model_loads: usize,
+    /// worker processes started, groups and single cells run again alike
     pub workers: usize,
+    /// groups the cells were dealt into, and the most workers run at once
+    pub groups: usize,
+    pub parallel: usize,
     /// worker phase times summed over every worker
     pub seconds: PhaseSeconds,
     /// wall time of the run, unknown where the jobs ran outside acleak
@@ -51,11 +76,13 @@ pub struct CornerOutcome {
     pub skipped: Skipped,
     /// sequential and three-state cells left out by `--combinational`
     pub not_combinational: usize,
+    /// the corner's report folder
+    pub report: PathBuf,
     /// the corner's audit report, or why the audit failed
     pub audit: std::result::Result<PathBuf, String>,
 }
 
-/// Merged results of a corner, as written to `build/results/KIT/CORNER.json`.
+/// Merged results of a corner, as written to `TREE/results/KIT/CORNER.json`.
 #[derive(serde::Serialize, serde::Deserialize)]
 pub struct CornerResults {
     pub kit: String,
@@ -64,44 +91,195 @@ pub struct CornerResults {
     pub workers: usize,
     pub cells: Vec<CellResult>,
     pub failures: Vec<CellFailure>,
+    /// digest of the inputs of the run that published this file
+    #[serde(default)]
+    pub fingerprint: String,
 }
 
+// Signals
+
+static SIGNAL: AtomicI32 = AtomicI32::new(0);
+
+extern "C" fn on_signal(signal: libc::c_int) {
+    SIGNAL.store(signal, Ordering::SeqCst);
+}
+
+/// Take SIGINT and SIGTERM from here on, so that a run can stop its workers and say what it finished.
+pub fn catch_signals() {
+    let handler = on_signal as extern "C" fn(libc::c_int) as libc::sighandler_t;
+    unsafe {
+        libc::signal(libc::SIGINT, handler);
+        libc::signal(libc::SIGTERM, handler);
+    }
+}
+
+fn caught() -> Option<i32> {
+    Some(SIGNAL.load(Ordering::SeqCst)).filter(|signal| *signal != 0)
+}
+
+/// A run stopped by SIGINT or SIGTERM.
+#[derive(Debug)]
+pub struct Interrupted {
+    pub signal: i32,
+    pub what: String,
+}
+
+impl std::fmt::Display for Interrupted {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        let name = if self.signal == libc::SIGINT { "SIGINT" } else { "SIGTERM" };
+        write!(f, "stopped by {name}: {}", self.what)
+    }
+}
+
+impl std::error::Error for Interrupted {}
+
+fn interrupted(what: impl Into<String>) -> Result<()> {
+    match caught() {
+        Some(signal) => Err(Interrupted { signal, what: what.into() }.into()),
+        None => Ok(()),
+    }
+}
+
+// Lock of a corner
+
+/// One run at a time holds a corner of an output tree. The lock is a `flock` on
+/// `TREE/run/KIT/CORNER.lock`, which the kernel drops with the process, and the file holds the
+/// holder's pid and run for the message of the next one.
+pub struct Lock {
+    file: std::fs::File,
+    pub path: PathBuf,
+}
+
+impl Lock {
+    pub fn take(tree: &Path, kit: &str, corner: &str, run: &str) -> Result<Lock> {
+        let path = tree.join("run").join(kit).join(format!("{corner}.lock"));
+        let folder = path.parent().expect("lock folder");
+        std::fs::create_dir_all(folder).with_context(|| folder.display().to_string())?;
+        let mut file = std::fs::OpenOptions::new()
+            .read(true)
+            .write(true)
+            .create(true)
+            .truncate(false)
+            .open(&path)
+            .with_context(|| format!("cannot open lock {}", path.display()))?;
+        let holder = std::fs::read_to_string(&path).unwrap_or_default().trim().to_string();
+        if unsafe { libc::flock(std::os::fd::AsRawFd::as_raw_fd(&file), libc::LOCK_EX | libc::LOCK_NB) } != 0 {
+            let pid = holder.split_whitespace().next().unwrap_or("unknown");
+            bail!("{kit} {corner} is held by process {pid} ({}), and one run at a time may hold a corner", path.display());
+        }
+        if let Some(pid) = holder.split_whitespace().next() {
+            eprintln!("{kit} {corner}: taking over the lock of process {pid}, which ended without releasing it ({})", path.display());
+        }
+        file.set_len(0)?;
+        writeln!(file, "{} {run}", std::process::id()).with_context(|| path.display().to_string())?;
+        Ok(Lock { file, path })
+    }
+}
+
+impl Drop for Lock {
+    fn drop(&mut self) {
+        // an empty file is a lock nobody holds
+        let _ = self.file.set_len(0);
+    }
+}
+
+/// A name for a run, unique on this machine: seconds since the epoch and the pid.
+pub fn new_run() -> String {
+    let seconds = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).map(|d| d.as_secs()).unwrap_or(0);
+    format!("run-{seconds}-{}", std::process::id())
+}
+
+/// Characterise every corner asked for and publish each as it completes.
 pub fn characterise(options: &Options) -> Result<Vec<CornerOutcome>> {
-    let kit = Kit::by_name(&options.root, &options.kit);
-    let corners = match &kit {
-        Ok(kit) if options.corners.is_empty() => kit.sample_corners.clone(),
-        _ => options.corners.clone(),
-    };
-    let outcome = kit.map_err(anyhow::Error::from).and_then(|kit| characterise_kit(options, &kit, &corners));
-    if outcome.is_err() {
-        remove_outputs(&options.root, &options.kit, &corners);
-    }
-    outcome
+    characterise_each(options, &mut |_| {})
 }
 
-/// Remove the library and results of corners, so that a failed run leaves none of those it was asked for.
-pub fn remove_outputs(root: &Path, kit: &str, corners: &[String]) {
-    let lib = root.join("build/lib").join(kit);
-    let results = root.join("build/results").join(kit);
-    for corner in corners {
-        let _ = std::fs::remove_dir_all(lib.join(corner));
-        let _ = std::fs::remove_file(results.join(format!("{corner}.json")));
-    }
-}
-
-fn characterise_kit(options: &Options, kit: &Kit, corners: &[String]) -> Result<Vec<CornerOutcome>> {
+/// As `characterise`, calling `published` with each corner as soon as it is published.
+pub fn characterise_each(options: &Options, published: &mut dyn FnMut(&CornerOutcome)) -> Result<Vec<CornerOutcome>> {
+    let kit = Kit::by_name(&options.root, &options.kit)?;
+    let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };
     kit.check_files()?;
-    let sources = KitSources::read(&options.root, kit)?;
+    let sources = KitSources::read(&options.root, &kit)?;
+    let tree = options.tree();
+
+    // every input of every corner, before anything under the tree is touched
+    let mut ready = Vec::new();
+    for corner_name in &corners {
+        let selected = select(options, &kit, corner_name)?;
+        let mut prepared = prepare_with(&options.root, &kit, corner_name, &selected.cells, &sources)?;
+        prepared.base.run_dir = tree.join("run").join(&kit.name).join(corner_name).join(&prepared.base.run);
+        ready.push((corner_name.clone(), selected, prepared));
+    }
+
+    // the corners are held for the whole run, and their earlier results checked under the lock
+    let mut locks = Vec::new();
+    let mut earlier = Vec::new();
+    for (corner_name, selected, prepared) in &ready {
+        locks.push(Lock::take(&tree, &kit.name, corner_name, &prepared.base.run)?);
+        let kept = if options.fresh { None } else { read_earlier(&tree, &kit, corner_name)? };
+        check_earlier(kept.as_ref(), &selected.cells, &kit, &prepared.base.fingerprint.digest(), &results_path(&tree, &kit, corner_name))?;
+        earlier.push(kept);
+    }
 
     let mut outcomes = Vec::new();
-    for corner_name in corners {
-        let selected = select(options, kit, corner_name)?;
-        let mut outcome = run_corner(options, kit, corner_name, &selected.cells, &sources)?;
+    let total = ready.len();
+    for ((corner_name, selected, prepared), kept) in ready.into_iter().zip(earlier) {
+        let finished = |outcomes: &Vec<CornerOutcome>| {
+            let names: Vec<&str> = outcomes.iter().map(|o| o.corner.as_str()).collect();
+            format!("{} of {total} corners of {} published ({})", names.len(), kit.name, if names.is_empty() { "none".to_string() } else { names.join(" ") })
+        };
+        interrupted(finished(&outcomes))?;
+        let run_dir = prepared.base.run_dir.clone();
+        let mut outcome = match run_corner(options, &tree, &kit, &corner_name, &selected.cells, prepared, kept) {
+            Ok(outcome) => outcome,
+            Err(err) => {
+                // the corner publishes nothing and keeps its run folder with the reason
+                let reason = format!("{err:#}");
+                let _ = std::fs::create_dir_all(&run_dir);
+                let _ = std::fs::write(run_dir.join("failed.txt"), format!("{reason}\n"));
+                let done = finished(&outcomes);
+                return Err(match err.downcast::<Interrupted>() {
+                    Ok(stop) => Interrupted { signal: stop.signal, what: format!("{done}; {corner_name}: {}, nothing published, run folder {}", stop.what, run_dir.display()) }.into(),
+                    Err(err) => err.context(format!("{} {corner_name}: nothing published, run folder {} ({done})", kit.name, run_dir.display())),
+                });
+            }
+        };
         outcome.skipped = selected.skipped;
         outcome.not_combinational = selected.not_combinational;
+        published(&outcome);
         outcomes.push(outcome);
     }
+    drop(locks);
     Ok(outcomes)
+}
+
+/// The results a corner's tree holds, if any.
+pub fn read_earlier(tree: &Path, kit: &Kit, corner_name: &str) -> Result<Option<CornerResults>> {
+    let file = results_path(tree, kit, corner_name);
+    let Ok(text) = std::fs::read_to_string(&file) else { return Ok(None) };
+    let results: CornerResults = serde_json::from_str(&text)
+        .with_context(|| format!("{}: garbled results, so the cells in it cannot be kept (start the corner again with --fresh)", file.display()))?;
+    Ok(Some(results))
+}
+
+/// Earlier results that a run keeps must come from the same inputs. Cells that the run
+/// simulates again are replaced and need no check.
+pub fn check_earlier(earlier: Option<&CornerResults>, cells: &[String], kit: &Kit, digest: &str, file: &Path) -> Result<()> {
+    let Some(earlier) = earlier else { return Ok(()) };
+    let again: Vec<String> = cells.iter().map(|c| kit.cell_name(c)).collect();
+    let kept = earlier.cells.iter().map(|c| (&c.cell, &c.fingerprint)).chain(earlier.failures.iter().map(|f| (&f.cell, &f.fingerprint)));
+    let mut other: Vec<&str> = kept.filter(|(cell, print)| !again.contains(cell) && print.as_str() != digest).map(|(cell, _)| cell.as_str()).collect();
+    other.dedup();
+    if !other.is_empty() {
+        bail!(
+            "{}: {} cells were simulated from other inputs than this run's (model cards, OSDI files, netlist, shipped Liberty, kit file, ngspice or acleak): {}; \
+             run them again or start the corner with --fresh",
+            file.display(),
+            other.len(),
+            other.join(" ")
+        );
+    }
+    Ok(())
 }
 
 /// Cells a run takes at one corner, in the order asked, and those it leaves out.
@@ -179,6 +357,8 @@ pub struct Prepared {
     pub base: Job,
     pub cells: Vec<CellJob>,
     pub refused: Vec<CellFailure>,
+    /// the switches of the model cards, published beside the audit as `flags.md`
+    pub flags: String,
 }
 
 /// What every corner of a kit reads: the worker deck template, the kit's netlist and its LEF.
@@ -218,19 +398,34 @@ pub fn shipped_corner(kit: &Kit, corner_name: &str) -> Result<(Library, Corner)>
 pub fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String], sources: &KitSources) -> Result<Prepared> {
     let (shipped, corner) = shipped_corner(kit, corner_name)?;
     let model_lines = kit.model_lines(corner_name)?;
+
+    // a name the shipped library does not know is a typo, and stops the run
+    let unknown: Vec<&String> = cells.iter().filter(|short| shipped.cell(&kit.cell_name(short)).is_none()).collect();
+    if !unknown.is_empty() {
+        let names: Vec<String> = unknown.iter().map(|short| format!("`{short}`")).collect();
+        bail!("unknown cell {}: {} has no cell of that name", names.join(", "), shipped.file.display());
+    }
+
+    // inputs of every result, checked again by each worker before it loads the models
+    let mut named: Vec<(&str, &Path)> = vec![("kit file", &kit.file), ("netlist", &kit.netlist), ("LEF", &kit.lef), ("shipped Liberty", &shipped.file)];
+    named.extend(kit.osdi.iter().map(|osdi| ("OSDI model", osdi.as_path())));
+    let fingerprint = Fingerprint::of(&named, &model_lines).map_err(anyhow::Error::msg)?;
+    let digest = fingerprint.digest();
+
     let mut jobs = Vec::new();
     let mut refused = Vec::new();
     for short in cells {
         match cell_job(kit, &corner, &shipped, &sources.netlist, &sources.lef, short) {
             Ok(job) => jobs.push(job),
-            Err(reason) => refused.push(CellFailure { cell: kit.cell_name(short), reason, log: String::new() }),
+            Err(reason) => refused.push(CellFailure { cell: kit.cell_name(short), reason, log: String::new(), fingerprint: digest.clone() }),
         }
     }
-    let base = Job {
+    let run = new_run();
+    let mut base = Job {
         kit: kit.name.clone(),
         corner: corner.clone(),
         worker: 0,
-        run_dir: root.join("build").join("run").join(&kit.name).join(corner_name),
+        run_dir: root.join("build").join("run").join(&kit.name).join(corner_name).join(&run),
         template: sources.template.clone(),
         model_lines,
         osdi: kit.osdi.clone(),
@@ -238,18 +433,16 @@ pub fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String],
         devices: Some(kit.devices.clone()),
         gate_off: None,
         switches: Vec::new(),
+        run,
+        fingerprint,
     };
-    let mut base = base;
 
     // switches of the cards, reported beside the audit
     let flags = crate::kit::flags::scan(kit, corner_name).map_err(anyhow::Error::msg)?;
     base.gate_off = flags.gate_off(kit.devices.family);
     base.switches = flags.by_model();
-    let report = root.join("build").join("report").join(&kit.name).join(corner_name);
-    std::fs::create_dir_all(&report).with_context(|| report.display().to_string())?;
-    std::fs::write(report.join("flags.md"), crate::kit::flags::report(&flags, kit.devices.family))
-        .with_context(|| report.display().to_string())?;
-    Ok(Prepared { shipped, corner, base, cells: jobs, refused })
+    let flags = crate::kit::flags::report(&flags, kit.devices.family);
+    Ok(Prepared { shipped, corner, base, cells: jobs, refused, flags })
 }
 
 /// Results of a set of cells, after every retry.
@@ -258,13 +451,25 @@ pub struct Merged {
     pub failures: Vec<CellFailure>,
     pub model_loads: usize,
     pub workers: usize,
+    /// groups planned, and the most workers run at once
+    pub groups: usize,
+    pub parallel: usize,
     pub seconds: PhaseSeconds,
     pub peak_kb: u64,
 }
 
 impl Merged {
     pub fn empty() -> Merged {
-        Merged { cells: Vec::new(), failures: Vec::new(), model_loads: 0, workers: 0, seconds: PhaseSeconds::default(), peak_kb: 0 }
+        Merged {
+            cells: Vec::new(),
+            failures: Vec::new(),
+            model_loads: 0,
+            workers: 0,
+            groups: 0,
+            parallel: 0,
+            seconds: PhaseSeconds::default(),
+            peak_kb: 0,
+        }
     }
 }
 
@@ -392,7 +597,10 @@ pub fn settle(group: Vec<CellJob>, attempt: usize, done: Vec<CellResult>, failed
         } else if attempt < RESTARTS {
             settled.again.push((group, attempt + 1));
         } else {
-            settled.failed = group.into_iter().map(|cell| CellFailure { cell: cell.name, reason: reason.clone(), log: log.to_string() }).collect();
+            settled.failed = group
+                .into_iter()
+                .map(|cell| CellFailure { cell: cell.name, reason: reason.clone(), log: log.to_string(), fingerprint: String::new() })
+                .collect();
         }
     } else if group.len() > 1 {
         let again = group.into_iter().filter(|cell| failed.iter().any(|f| f.cell == cell.name));
@@ -407,33 +615,58 @@ type Running = (std::process::Child, Job, Vec<CellJob>, usize);
 
 /// Run groups as given, at most `workers` at a time.
 pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, workers: usize) -> Result<Merged> {
-    let run_root = base.run_dir.clone();
-    let _ = std::fs::remove_dir_all(&run_root);
     let workers = workers.max(1);
+    let digest = base.fingerprint.digest();
 
     let mut next_worker = 0;
     let mut merged = Merged::empty();
+    merged.groups = groups.len();
     let mut progress = Progress::new(&groups);
     let mut queue: std::collections::VecDeque<(Vec<CellJob>, usize)> = groups.into_iter().map(|g| (g, 0)).collect();
     let mut running: Vec<Running> = Vec::new();
     while !queue.is_empty() || !running.is_empty() {
+        if let Some(signal) = caught() {
+            stop(&mut running);
+            progress.finish();
+            let what = format!("{} of {} cells done, {} failed", merged.cells.len(), progress.cells, merged.failures.len());
+            return Err(Interrupted { signal, what }.into());
+        }
         while running.len() < workers {
             let Some((group, attempt)) = queue.pop_front() else { break };
             let job = group_job(base, next_worker, group.clone());
             next_worker += 1;
             merged.workers += 1;
-            running.push((spawn(worker_exe, &job)?, job, group, attempt));
+            let child = match spawn(worker_exe, &job) {
+                Ok(child) => child,
+                Err(err) => {
+                    stop(&mut running);
+                    return Err(err);
+                }
+            };
+            running.push((child, job, group, attempt));
+            merged.parallel = merged.parallel.max(running.len());
             progress.update(&merged, &queue, &running);
         }
 
         // poll, because groups finish in any order
         let finished = running.iter_mut().position(|(child, ..)| !matches!(child.try_wait(), Ok(None)));
         let Some(index) = finished else {
+            progress.update(&merged, &queue, &running);
             std::thread::sleep(std::time::Duration::from_millis(50));
             continue;
         };
         let (child, job, group, attempt) = running.swap_remove(index);
         let output = wait(child, &job);
+        if caught().is_some() {
+            // a worker that the same signal ended has no result worth settling
+            continue;
+        }
+        if let Ok(out) = &output {
+            if !out.inputs_differ.is_empty() {
+                stop(&mut running);
+                bail!("worker {} found the inputs changed during the run: {}", job.worker, out.inputs_differ.join("; "));
+            }
+        }
         merged.model_loads += output.as_ref().map(|o| o.model_loads).unwrap_or(0);
         if let Ok(out) = &output {
             merged.seconds += out.seconds;
@@ -444,7 +677,10 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
             Err(reason) => (Vec::new(), Vec::new(), Some(reason)),
         };
         let log = job.run_dir.join("ngspice.log").display().to_string();
-        let settled = settle(group, attempt, done, failed, group_error, &log);
+        let mut settled = settle(group, attempt, done, failed, group_error, &log);
+        for failure in &mut settled.failed {
+            failure.fingerprint = digest.clone();
+        }
         merged.cells.extend(settled.done);
         merged.failures.extend(settled.failed);
         queue.extend(settled.again);
@@ -454,88 +690,153 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
     Ok(merged)
 }
 
-/// The library a corner's run writes.
-pub fn liberty_path(root: &Path, kit: &Kit, corner_name: &str) -> PathBuf {
-    root.join("build/lib").join(&kit.name).join(corner_name).join(format!("acleak_{}_{corner_name}.lib", kit.name))
+/// Kill the running workers and wait for each, so that none outlives the run.
+fn stop(running: &mut Vec<Running>) {
+    for (child, ..) in running.iter_mut() {
+        let _ = child.kill();
+    }
+    for (mut child, ..) in running.drain(..) {
+        let _ = child.wait();
+    }
 }
 
-fn run_corner(options: &Options, kit: &Kit, corner_name: &str, cells: &[String], sources: &KitSources) -> Result<CornerOutcome> {
-    // a stale library from an earlier run must not outlive a failed one
-    let _ = std::fs::remove_file(liberty_path(&options.root, kit, corner_name));
+/// The library, results and report folder of a corner in an output tree.
+pub fn liberty_path(tree: &Path, kit: &Kit, corner_name: &str) -> PathBuf {
+    tree.join("lib").join(&kit.name).join(corner_name).join(format!("acleak_{}_{corner_name}.lib", kit.name))
+}
 
-    let prepared = prepare_with(&options.root, kit, corner_name, cells, sources)?;
+pub fn results_path(tree: &Path, kit: &Kit, corner_name: &str) -> PathBuf {
+    tree.join("results").join(&kit.name).join(format!("{corner_name}.json"))
+}
+
+pub fn report_path(tree: &Path, kit: &Kit, corner_name: &str) -> PathBuf {
+    tree.join("report").join(&kit.name).join(corner_name)
+}
+
+fn run_corner(options: &Options, tree: &Path, kit: &Kit, corner_name: &str, cells: &[String], prepared: Prepared, earlier: Option<CornerResults>) -> Result<CornerOutcome> {
     let runnable = prepared.cells.len();
+    let groups = groups(prepared.cells, options.jobs);
     eprintln!(
-        "{} {corner_name}: {runnable} cells on {} workers, {} refused",
+        "{} {corner_name}: {runnable} cells in {} groups, at most {} workers at a time, {} refused",
         kit.name,
-        options.jobs.clamp(1, runnable.max(1)),
+        groups.len(),
+        options.jobs.clamp(1, groups.len().max(1)),
         prepared.refused.len()
     );
     let started = std::time::Instant::now();
-    let mut merged = if runnable == 0 {
-        Merged::empty()
-    } else {
-        run_groups(&options.worker_exe, &prepared.base, prepared.cells, options.jobs)?
-    };
+    let mut merged = if runnable == 0 { Merged::empty() } else { run_planned(&options.worker_exe, &prepared.base, groups, options.jobs)? };
     merged.failures.extend(prepared.refused);
-    let mut outcome = write_corner(&options.root, kit, corner_name, cells, &prepared.shipped, prepared.corner, merged)?;
+    let corner = Publish { root: &options.root, tree, kit, corner_name, cells, shipped: &prepared.shipped, flags: &prepared.flags, fingerprint: prepared.base.fingerprint.digest() };
+    let mut outcome = corner.write(prepared.corner, merged, earlier)?;
     outcome.wall = Some(started.elapsed().as_secs_f64());
     Ok(outcome)
 }
 
-/// Write what a corner's run gathered: the results in the order asked, the library, the split
-/// charts and the audit.
-pub fn write_corner(root: &Path, kit: &Kit, corner_name: &str, cells: &[String], shipped: &Library, corner: Corner, mut merged: Merged) -> Result<CornerOutcome> {
-    let build = root.join("build");
-    let liberty_out = liberty_path(root, kit, corner_name);
-    let results_out = build.join("results").join(&kit.name).join(format!("{corner_name}.json"));
-    let _ = std::fs::remove_file(&liberty_out);
+/// What publishing a corner needs besides the results of its run.
+pub struct Publish<'a> {
+    pub root: &'a Path,
+    pub tree: &'a Path,
+    pub kit: &'a Kit,
+    pub corner_name: &'a str,
+    /// cells of this run in the order asked
+    pub cells: &'a [String],
+    pub shipped: &'a Library,
+    pub flags: &'a str,
+    pub fingerprint: String,
+}
 
-    let order: BTreeMap<String, usize> = cells.iter().enumerate().map(|(i, c)| (kit.cell_name(c), i)).collect();
+/// Cells of a run merged into the earlier results: a cell run again takes its old place, a new
+/// cell goes after the others in the order asked, and every other cell is kept.
+pub fn merge_cells(earlier: Option<CornerResults>, asked: &[String], mut merged: Merged) -> (Vec<CellResult>, Vec<CellFailure>) {
+    let order: BTreeMap<&String, usize> = asked.iter().enumerate().map(|(i, c)| (c, i)).collect();
     merged.cells.sort_by_key(|c| order.get(&c.cell).copied().unwrap_or(usize::MAX));
     merged.failures.sort_by_key(|f| order.get(&f.cell).copied().unwrap_or(usize::MAX));
+    let Some(earlier) = earlier else { return (merged.cells, merged.failures) };
 
-    let results = CornerResults {
-        kit: kit.name.clone(),
-        corner: corner.clone(),
-        model_loads: merged.model_loads,
-        workers: merged.workers,
-        cells: merged.cells,
-        failures: merged.failures.clone(),
-    };
-    write_atomic(&results_out, &serde_json::to_string_pretty(&results)?)?;
-    let model = liberty::library(&kit.name, &corner, &shipped.header, &results.cells)
-        .map_err(|e| anyhow!("{}: {e}", liberty_out.display()))?;
-    let text = write::library(&model);
-    if !results.cells.is_empty() && kit.writes_library(corner_name) {
-        write_atomic(&liberty_out, &text)?;
+    let mut fresh: BTreeMap<String, CellResult> = merged.cells.into_iter().map(|c| (c.cell.clone(), c)).collect();
+    let mut cells = Vec::new();
+    for old in earlier.cells {
+        if !order.contains_key(&old.cell) {
+            cells.push(old);
+        } else if let Some(new) = fresh.remove(&old.cell) {
+            cells.push(new);
+        }
     }
+    let mut rest: Vec<CellResult> = fresh.into_values().collect();
+    rest.sort_by_key(|c| order.get(&c.cell).copied().unwrap_or(usize::MAX));
+    cells.extend(rest);
+    let mut failures: Vec<CellFailure> = earlier.failures.into_iter().filter(|f| !order.contains_key(&f.cell)).collect();
+    failures.extend(merged.failures);
+    (cells, failures)
+}
 
-    // split charts beside the audit
-    let report = build.join("report").join(&kit.name).join(corner_name);
-    for reason in super::plot::write_all(&report, &kit.name, corner_name, &results.cells).map_err(anyhow::Error::msg)? {
-        eprintln!("{} {corner_name}: no split chart for {reason}", kit.name);
+impl Publish<'_> {
+    /// Publish what a corner's run gathered, merged into the earlier results: the results, the
+    /// library, the card switches, the split charts and the audit. Each file is written whole
+    /// beside its place and renamed into it.
+    pub fn write(&self, corner: Corner, merged: Merged, earlier: Option<CornerResults>) -> Result<CornerOutcome> {
+        let (kit, corner_name) = (self.kit, self.corner_name);
+        let liberty_out = liberty_path(self.tree, kit, corner_name);
+        let results_out = results_path(self.tree, kit, corner_name);
+        let report = report_path(self.tree, kit, corner_name);
+        let asked: Vec<String> = self.cells.iter().map(|c| kit.cell_name(c)).collect();
+
+        let simulated = merged.cells.len();
+        let this_run: Vec<CellFailure> = merged.failures.clone();
+        let (model_loads, workers, groups, parallel, seconds, peak_kb) =
+            (merged.model_loads, merged.workers, merged.groups, merged.parallel, merged.seconds, merged.peak_kb);
+        let (cells, failures) = merge_cells(earlier, &asked, merged);
+        let results = CornerResults { kit: kit.name.clone(), corner: corner.clone(), model_loads, workers, cells, failures, fingerprint: self.fingerprint.clone() };
+        let model = liberty::library(&kit.name, &corner, &self.shipped.header, &results.cells).map_err(|e| anyhow!("{}: {e}", liberty_out.display()))?;
+        let text = write::library(&model);
+
+        write_atomic(&results_out, &serde_json::to_string_pretty(&results)?)?;
+        if !results.cells.is_empty() && kit.writes_library(corner_name) {
+            write_atomic(&liberty_out, &text)?;
+        } else if liberty_out.exists() {
+            // the published results hold no library of this corner, so none may stand beside them
+            std::fs::remove_file(&liberty_out).with_context(|| format!("cannot remove {}", liberty_out.display()))?;
+        }
+        write_atomic(&report.join("flags.md"), self.flags)?;
+
+        // split charts beside the audit
+        for reason in super::plot::write_all(&report, &kit.name, corner_name, &results.cells).map_err(anyhow::Error::msg)? {
+            eprintln!("{} {corner_name}: no split chart for {reason}", kit.name);
+        }
+
+        // audit of the shipped tables; its failure leaves the results in place
+        let audited = if self.tree == self.root.join("build") {
+            crate::audit::after_characterise(self.root, kit, corner_name).map(|_| ())
+        } else {
+            let args = crate::audit::AuditArgs {
+                kits: vec![kit.name.clone()],
+                corners: vec![corner_name.to_string()],
+                results: Some(self.tree.join("results")),
+                report: Some(self.tree.join("report")),
+            };
+            crate::audit::main(self.root, &args).map(|_| ())
+        };
+        let audit = audited.map(|_| report.join("audit.md")).map_err(|error| format!("{error:#}"));
+        Ok(CornerOutcome {
+            corner: corner_name.to_string(),
+            liberty: liberty_out,
+            results: results_out,
+            written: results.cells.len(),
+            simulated,
+            failures: this_run,
+            model_loads,
+            workers,
+            groups,
+            parallel,
+            seconds,
+            wall: None,
+            peak_kb,
+            skipped: Vec::new(),
+            not_combinational: 0,
+            report,
+            audit,
+        })
     }
-
-    // audit of the shipped tables; its failure leaves the results in place
-    let audit = crate::audit::after_characterise(root, kit, corner_name)
-        .map(|_| report.join("audit.md"))
-        .map_err(|error| format!("{error:#}"));
-    Ok(CornerOutcome {
-        corner: corner_name.to_string(),
-        liberty: liberty_out,
-        results: results_out,
-        written: results.cells.len(),
-        failures: merged.failures,
-        model_loads: merged.model_loads,
-        workers: merged.workers,
-        seconds: merged.seconds,
-        wall: None,
-        peak_kb: merged.peak_kb,
-        skipped: Vec::new(),
-        not_combinational: 0,
-        audit,
-    })
 }
 
 fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, lef: &Lef, short: &str) -> Result<CellJob, String> {
@@ -658,6 +959,7 @@ struct Progress {
     sizes: BTreeMap<String, usize>,
     started: std::time::Instant,
     printed: Option<std::time::Instant>,
+    shown: Option<std::time::Instant>,
     terminal: bool,
     width: usize,
 }
@@ -672,6 +974,7 @@ impl Progress {
             sizes,
             started: std::time::Instant::now(),
             printed: None,
+            shown: None,
             terminal: std::io::stderr().is_terminal(),
             width: 0,
         }
@@ -691,6 +994,10 @@ impl Progress {
     }
 
     fn update(&mut self, merged: &Merged, queue: &std::collections::VecDeque<(Vec<CellJob>, usize)>, running: &[Running]) {
+        if self.terminal && self.shown.is_some_and(|at| at.elapsed() < std::time::Duration::from_millis(500)) && !running.is_empty() {
+            return;
+        }
+        self.shown = Some(std::time::Instant::now());
         let open = queue.iter().map(|(group, _)| group.len()).sum::<usize>() + running.iter().map(|(.., group, _)| group.len()).sum::<usize>();
         let text = self.line(merged, open);
         if self.terminal {
@@ -699,10 +1006,11 @@ impl Progress {
             return;
         }
 
-        // a log gets a line at most every five seconds, and the last one always
-        if open == 0 || self.printed.is_none_or(|at| at.elapsed().as_secs() >= 5) {
+        // a log gets a line every five seconds, and the last one always
+        let now = std::time::Instant::now();
+        if open == 0 || due(self.printed, now) {
             eprintln!("{text}");
-            self.printed = Some(std::time::Instant::now());
+            self.printed = Some(now);
         }
     }
 
@@ -711,6 +1019,11 @@ impl Progress {
             eprintln!();
         }
     }
+}
+
+/// A log line is due five seconds after the last one, and the first at once.
+pub fn due(last: Option<std::time::Instant>, now: std::time::Instant) -> bool {
+    last.is_none_or(|at| now.saturating_duration_since(at) >= std::time::Duration::from_secs(5))
 }
 
 /// Write `job.json` into the job's run folder.
@@ -725,12 +1038,41 @@ fn spawn(worker_exe: &Path, job: &Job) -> Result<std::process::Child> {
     let file = write_job(job)?;
     // the worker's own phase lines go to its folder, so that the progress line stays one line
     let messages = std::fs::File::create(job.run_dir.join("worker.log"))?;
-    Command::new(worker_exe)
-        .arg("worker")
-        .arg(&file)
-        .stderr(messages)
-        .spawn()
-        .with_context(|| format!("cannot start worker {}", worker_exe.display()))
+    let _ = std::fs::remove_file(job.run_dir.join("result.json"));
+    let parent = std::process::id();
+    let mut command = Command::new(worker_exe);
+    command.arg("worker").arg(&file).stderr(messages);
+
+    // the worker dies with the main process, even by SIGKILL, and stays in its process group
+    unsafe {
+        command.pre_exec(move || {
+            if libc::prctl(libc::PR_SET_PDEATHSIG, libc::SIGKILL) != 0 {
+                return Err(std::io::Error::last_os_error());
+            }
+            if libc::getppid() as u32 != parent {
+                libc::_exit(1);
+            }
+            Ok(())
+        });
+    }
+    command.spawn().with_context(|| format!("cannot start worker {}", worker_exe.display()))
+}
+
+/// A result must name the run and the job that the worker was given.
+pub fn check_own(job: &Job, output: &WorkerOutput, file: &Path) -> std::result::Result<(), String> {
+    if output.run != job.run || output.worker != job.worker || output.kit != job.kit || output.corner.name != job.corner.name {
+        return Err(format!(
+            "{} is the result of worker {} of run `{}` ({} {}), not of worker {} of run `{}`, so it is refused",
+            file.display(),
+            output.worker,
+            output.run,
+            output.kit,
+            output.corner.name,
+            job.worker,
+            job.run
+        ));
+    }
+    Ok(())
 }
 
 fn wait(mut child: std::process::Child, job: &Job) -> std::result::Result<WorkerOutput, String> {
@@ -738,7 +1080,9 @@ fn wait(mut child: std::process::Child, job: &Job) -> std::result::Result<Worker
     let file = job.run_dir.join("result.json");
     let text = std::fs::read_to_string(&file)
         .map_err(|_| format!("worker {} exited with {status} and wrote no {} (messages in {})", job.worker, file.display(), job.run_dir.join("worker.log").display()))?;
-    serde_json::from_str(&text).map_err(|e| format!("{}: {e}", file.display()))
+    let output: WorkerOutput = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", file.display()))?;
+    check_own(job, &output, &file)?;
+    Ok(output)
 }
 
 pub fn write_atomic(path: &Path, text: &str) -> Result<()> {

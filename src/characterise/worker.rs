@@ -49,14 +49,18 @@ struct Reading {
 
 /// Run one worker's share in this process: one deck, one model load, every state of every cell.
 pub fn run(job: &Job) -> WorkerOutput {
+    let fingerprint = job.fingerprint.digest();
     let mut output = WorkerOutput {
+        run: job.run.clone(),
         kit: job.kit.clone(),
         corner: job.corner.clone(),
         worker: job.worker,
+        fingerprint: fingerprint.clone(),
         model_loads: 0,
         cells: Vec::new(),
         failures: Vec::new(),
         group_error: None,
+        inputs_differ: Vec::new(),
         seconds: PhaseSeconds::default(),
         peak_kb: 0,
     };
@@ -67,12 +71,21 @@ pub fn run(job: &Job) -> WorkerOutput {
         return output;
     }
     let _ = std::fs::remove_file(&log);
+
+    // inputs as the job saw them, before any model is loaded
+    let differences = job.fingerprint.differences_here();
+    if !differences.is_empty() {
+        output.inputs_differ = differences;
+        return output;
+    }
     match simulate(job, &log, &mut output) {
         Ok(cells) => {
             for cell in cells {
                 match cell {
-                    Ok(result) => output.cells.push(result),
-                    Err((name, reason)) => output.failures.push(CellFailure { cell: name, reason, log: log_name.clone() }),
+                    Ok(result) => output.cells.push(CellResult { fingerprint: fingerprint.clone(), ..result }),
+                    Err((name, reason)) => {
+                        output.failures.push(CellFailure { cell: name, reason, log: log_name.clone(), fingerprint: fingerprint.clone() })
+                    }
                 }
             }
         }
@@ -683,6 +696,7 @@ fn finish(cell: Live, log: &str) -> CellOutcome {
             (Ok(_), _) => None,
         },
         bus_hold: cell.job.bus_hold.clone(),
+        fingerprint: String::new(),
     })
 }
 
