@@ -418,7 +418,7 @@ fn refused_cells_leave_the_others_running() {
     let before = std::fs::read(&outcome.liberty).unwrap();
     let typo = Options { cells: names(&["inv", "nosuch"]), ..options };
     let error = format!("{:#}", run::characterise(&typo).err().expect("an unknown cell stops the run"));
-    assert!(error.contains("unknown cell `nosuch`"), "{error}");
+    assert!(error.contains("unknown cell `cc_nosuch`"), "{error}");
     assert_eq!(std::fs::read(&outcome.liberty).unwrap(), before);
 }
 

@@ -408,6 +408,8 @@ pub fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String],
 
     // inputs of every result, checked again by each worker before it loads the models
     let mut named: Vec<(&str, &Path)> = vec![("kit file", &kit.file), ("netlist", &kit.netlist), ("LEF", &kit.lef), ("shipped Liberty", &shipped.file)];
+    named.push(("model card", &kit.model_library));
+    named.extend(kit.extra_models.iter().map(|(library, _)| ("model card", library.as_path())));
     named.extend(kit.osdi.iter().map(|osdi| ("OSDI model", osdi.as_path())));
     let fingerprint = Fingerprint::of(&named, &model_lines).map_err(anyhow::Error::msg)?;
     let digest = fingerprint.digest();
