@@ -230,32 +230,24 @@ fn unknown_cell() {
 }
 
 #[test]
-fn failed_run_removes_stale_liberty() {
+fn failed_run_keeps_the_earlier_library() {
     let project = Project::new();
     let good = project.run(&["--kit", "sg13g2", "--corner", "typ_1p20V_25C", "--cell", "inv_1"]);
     assert!(good.status.success(), "good run failed:\n{}", String::from_utf8_lossy(&good.stderr));
     let written = project.liberty_files();
     assert_eq!(written.len(), 1, "good run wrote {written:?}");
+    let before = std::fs::read(&written[0]).expect("library");
 
     let bad = project.run(&["--kit", "sg13g2", "--corner", "typ_1p20V_25C", "--cell", "nosuchcell_1"]);
-    project.assert_fails(&bad, &["nosuchcell_1".into()]);
-    assert!(!written[0].exists(), "{} outlived the failed run", written[0].display());
-}
-
-#[test]
-fn failed_kit_check_removes_stale_liberty() {
-    let project = Project::new();
-    let good = project.run(&["--kit", "sg13g2", "--corner", "typ_1p20V_25C", "--cell", "inv_1"]);
-    assert!(good.status.success(), "good run failed:\n{}", String::from_utf8_lossy(&good.stderr));
-    assert_eq!(project.liberty_files().len(), 1, "good run wrote {:?}", project.liberty_files());
+    assert!(!bad.status.success(), "a run of an unknown cell passed");
+    assert_eq!(std::fs::read(&written[0]).expect("library"), before, "{} changed in the failed run", written[0].display());
 
     let missing = project.path().join("models/missing.lib");
     project.set_kit_line("sg13g2", "library = ", &format!("library = {}", quoted(&missing)));
     let bad = project.run(&["--kit", "sg13g2", "--corner", "typ_1p20V_25C", "--cell", "inv_1"]);
-    project.assert_fails(&bad, &[missing.display().to_string()]);
+    assert!(String::from_utf8_lossy(&bad.stderr).contains(&*missing.display().to_string()));
+    assert_eq!(std::fs::read(&written[0]).expect("library"), before, "{} changed in the failed run", written[0].display());
 }
-
-// Runs that touch only what they were asked for
 
 #[test]
 fn failed_run_keeps_corners_it_was_not_asked_for() {
@@ -267,15 +259,14 @@ fn failed_run_keeps_corners_it_was_not_asked_for() {
     assert!(sample.status.success(), "good run failed:\n{}", String::from_utf8_lossy(&sample.stderr));
     let other_corner = project.path().join("build/lib/sg13g2/typ_1p50V_25C/acleak_sg13g2_typ_1p50V_25C.lib");
     let typical = project.path().join("build/lib/sg13g2/typ_1p20V_25C/acleak_sg13g2_typ_1p20V_25C.lib");
-    assert!(other_corner.is_file() && typical.is_file(), "good runs wrote {:?}", project.liberty_files());
+    let before = [std::fs::read(&other_corner).expect("library"), std::fs::read(&typical).expect("library")];
 
-    // no --corner: the run is asked for the sample corners only
+    // no --corner: the run is asked for the sample corners only, and a failed one keeps them all
     let missing = project.path().join("models/missing.lib");
     project.set_kit_line("sg13g2", "library = ", &format!("library = {}", quoted(&missing)));
     let bad = project.run(&["--kit", "sg13g2", "--cell", "inv_1"]);
     assert!(!bad.status.success(), "a run with a missing model library passed");
-    assert!(!typical.exists(), "{} outlived the failed run", typical.display());
-    assert!(other_corner.is_file(), "the failed run removed {}, a corner it was not asked for", other_corner.display());
+    assert_eq!([std::fs::read(&other_corner).expect("library"), std::fs::read(&typical).expect("library")], before);
     assert!(project.path().join("build/results/sg13g2/typ_1p50V_25C.json").is_file());
 }
 

@@ -271,11 +271,13 @@ fn missing_or_garbled_result_fails_naming_the_job() {
     let result = planned.result_file(1);
     let good = std::fs::read_to_string(&result).expect("result");
 
-    // missing: the job and its command are named, and the stale library goes
+    // missing: the job is named and its command printed, and the published library stays
+    let published = std::fs::read(planned.liberty()).expect("library");
     std::fs::remove_file(&result).expect("result removed");
     let missing = planned.merge();
-    assert_fails(&missing, &["job worker-1", &job_file, "wrote no", &format!("worker {job_file}")]);
-    assert!(!planned.liberty().exists() && !planned.results().exists());
+    assert_fails(&missing, &["job worker-1", &job_file, "wrote no"]);
+    assert!(String::from_utf8_lossy(&missing.stdout).contains(&format!("worker {job_file}")));
+    assert_eq!(std::fs::read(planned.liberty()).expect("library"), published);
 
     // garbled
     std::fs::write(&result, &good[..good.len() / 2]).expect("result cut");

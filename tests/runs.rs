@@ -194,10 +194,15 @@ fn signal(pid: u32, name: &str) {
     assert!(status.success(), "kill -{name} {pid} failed");
 }
 
-/// A sky130 run at -j 2 whose workers load the models for several seconds.
+/// A sky130 run at -j 2 with a flip-flop, a three-state cell and complex gates, so that its
+/// workers run for some seconds.
 fn long_run(project: &Project) -> Child {
+    let mut args = vec!["characterise", "--kit", "sky130hd", "--corner", "tt_025C_1v80", "-j", "2"];
+    for cell in ["dfrtp_1", "ebufn_2", "a221oi_1", "mux2i_1", "inv_1", "nand2_1"] {
+        args.extend(["--cell", cell]);
+    }
     project
-        .command(&["characterise", "--kit", "sky130hd", "--corner", "tt_025C_1v80", "--cell", "inv_1", "--cell", "nand2_1", "-j", "2"])
+        .command(&args)
         .stdout(Stdio::piped())
         .stderr(Stdio::piped())
         .spawn()
@@ -212,10 +217,13 @@ fn second_run_on_a_held_corner_stops_naming_the_holder() {
     let mut first = long_run(&project);
     let workers = wait_for_workers(&mut first, 2);
 
+    // the first run is stopped while the second tries, so that it cannot end in between
+    signal(first.id(), "STOP");
     let second = project.acleak(&["characterise", "--kit", "sky130hd", "--corner", "tt_025C_1v80", "--cell", "nor2_1", "-j", "1"]);
     assert_fails(&second, &[&format!("held by process {}", first.id()), "one run at a time"]);
 
     signal(first.id(), "INT");
+    signal(first.id(), "CONT");
     let first = first.wait_with_output().expect("first run ends");
     assert_eq!(first.status.code(), Some(130), "{}", stderr(&first));
     assert_workers_gone(&workers);

@@ -119,11 +119,12 @@ impl Fingerprint {
         Ok(Fingerprint { files, ngspice: NGSPICE.to_string(), commit: COMMIT.to_string() })
     }
 
-    /// One short hash of the whole fingerprint, stored with every result.
+    /// One short hash of the whole fingerprint, stored with every result. The paths are left
+    /// out, so that equal files in another tree or on another machine give the same digest.
     pub fn digest(&self) -> String {
         let mut text = format!("ngspice {}\ncommit {}\n", self.ngspice, self.commit);
         for file in &self.files {
-            text.push_str(&format!("{} {} {}\n", file.what, file.path.display(), file.hash));
+            text.push_str(&format!("{} {}\n", file.what, file.hash));
         }
         hash_bytes(text.as_bytes())
     }

@@ -1236,6 +1236,143 @@ mod tests {
         assert_eq!(pair(11), 2);
     }
 
+    fn output_of(job: &Job) -> WorkerOutput {
+        WorkerOutput {
+            run: job.run.clone(),
+            kit: job.kit.clone(),
+            corner: job.corner.clone(),
+            worker: job.worker,
+            fingerprint: String::new(),
+            model_loads: 1,
+            cells: Vec::new(),
+            failures: Vec::new(),
+            group_error: None,
+            inputs_differ: Vec::new(),
+            seconds: PhaseSeconds::default(),
+            peak_kb: 0,
+        }
+    }
+
+    fn job(run: &str, worker: usize) -> Job {
+        let corner: Corner = serde_json::from_value(serde_json::json!({
+            "name": "typ_1p20V_25C", "library": "lib", "liberty": "/lib", "section": "mos_tt", "process": 1.0,
+            "temperature": 25.0, "voltage": 1.2, "leakage_unit": "1pW", "leakage_unit_watts": 1e-12,
+            "capacitance_unit": "1pf", "capacitance_unit_farads": 1e-12, "voltage_map": []
+        }))
+        .unwrap();
+        Job {
+            kit: "sg13g2".into(),
+            corner,
+            worker,
+            run_dir: PathBuf::from("/run"),
+            template: String::new(),
+            model_lines: Vec::new(),
+            osdi: Vec::new(),
+            cells: Vec::new(),
+            devices: None,
+            gate_off: None,
+            switches: Vec::new(),
+            run: run.into(),
+            fingerprint: Fingerprint::default(),
+        }
+    }
+
+    #[test]
+    fn a_result_of_another_run_or_worker_is_refused() {
+        let own = job("run-2", 1);
+        let file = Path::new("/run/worker-1/result.json");
+        assert_eq!(check_own(&own, &output_of(&own), file), Ok(()));
+        for other in [job("run-1", 1), job("run-2", 0), job("run-3", 1)] {
+            let error = check_own(&own, &output_of(&other), file).unwrap_err();
+            assert!(error.contains(&format!("worker {} of run `{}`", other.worker, other.run)) && error.contains("refused"), "{error}");
+        }
+        let mut kit = output_of(&own);
+        kit.kit = "nokit".into();
+        assert!(check_own(&own, &kit, file).is_err());
+    }
+
+    #[test]
+    fn a_log_line_is_due_every_five_seconds() {
+        let start = std::time::Instant::now();
+        let at = |millis: u64| start + std::time::Duration::from_millis(millis);
+        assert!(due(None, start));
+        assert!(!due(Some(start), at(4999)));
+        assert!(due(Some(start), at(5000)));
+        assert!(due(Some(at(5000)), at(10000)));
+    }
+
+    fn merged_of(cells: &[&str], failures: &[&str]) -> Merged {
+        let mut merged = Merged::empty();
+        merged.cells = cells.iter().map(|name| CellResult::bare(name, 1.2)).collect();
+        merged.failures = failures.iter().map(|name| CellFailure { cell: name.to_string(), reason: "r".into(), log: String::new(), fingerprint: String::new() }).collect();
+        merged
+    }
+
+    fn earlier_of(cells: &[&str], failures: &[&str]) -> CornerResults {
+        let merged = merged_of(cells, failures);
+        CornerResults { kit: "k".into(), corner: job("r", 0).corner, model_loads: 0, workers: 0, cells: merged.cells, failures: merged.failures, fingerprint: String::new() }
+    }
+
+    fn strings(list: &[&str]) -> Vec<String> {
+        list.iter().map(|s| s.to_string()).collect()
+    }
+
+    #[test]
+    fn cells_run_again_keep_their_place_and_new_ones_follow_in_either_order() {
+        for asked in [["c", "x"], ["x", "c"]] {
+            let earlier = earlier_of(&["a", "b", "c"], &["f"]);
+            let (cells, failures) = merge_cells(Some(earlier), &strings(&asked), merged_of(&["x", "c"], &[]));
+            let names: Vec<&str> = cells.iter().map(|c| c.cell.as_str()).collect();
+            assert_eq!(names, ["a", "b", "c", "x"]);
+            assert_eq!(failures.iter().map(|f| f.cell.as_str()).collect::<Vec<_>>(), ["f"]);
+        }
+
+        // a cell that fails now leaves the cells, and one that passes now leaves the failures
+        let (cells, failures) = merge_cells(Some(earlier_of(&["a", "b"], &["f"])), &strings(&["a", "f"]), merged_of(&["f"], &["a"]));
+        assert_eq!(cells.iter().map(|c| c.cell.as_str()).collect::<Vec<_>>(), ["b", "f"]);
+        assert_eq!(failures.iter().map(|f| f.cell.as_str()).collect::<Vec<_>>(), ["a"]);
+
+        // with nothing earlier, the order asked
+        let (cells, _) = merge_cells(None, &strings(&["b", "a"]), merged_of(&["a", "b"], &[]));
+        assert_eq!(cells.iter().map(|c| c.cell.as_str()).collect::<Vec<_>>(), ["b", "a"]);
+    }
+
+    #[test]
+    fn kept_cells_from_other_inputs_are_named() {
+        let kit = Kit::by_name(Path::new(env!("CARGO_MANIFEST_DIR")), "sg13g2").unwrap();
+        let mut earlier = earlier_of(&["sg13g2_inv_1", "sg13g2_nand2_1"], &["sg13g2_nor2_1"]);
+        for cell in &mut earlier.cells {
+            cell.fingerprint = "new".into();
+        }
+        earlier.cells[1].fingerprint = "old".into();
+        let file = Path::new("/tree/results/sg13g2/typ.json");
+        let error = check_earlier(Some(&earlier), &strings(&["inv_1"]), &kit, "new", file).unwrap_err().to_string();
+        assert!(error.contains("2 cells") && error.contains("sg13g2_nand2_1 sg13g2_nor2_1"), "{error}");
+
+        // run again, they need no check
+        assert!(check_earlier(Some(&earlier), &strings(&["nand2_1", "nor2_1"]), &kit, "new", file).is_ok());
+        assert!(check_earlier(None, &[], &kit, "new", file).is_ok());
+    }
+
+    #[test]
+    fn each_selection_has_its_tree() {
+        let options = |all: bool, out: Option<&str>| Options {
+            root: PathBuf::from("/project"),
+            kit: "sg13g2".into(),
+            corners: Vec::new(),
+            cells: Vec::new(),
+            jobs: 1,
+            worker_exe: PathBuf::new(),
+            all,
+            combinational: false,
+            out: out.map(PathBuf::from),
+            fresh: false,
+        };
+        assert_eq!(options(false, None).tree(), Path::new("/project/build"));
+        assert_eq!(options(true, None).tree(), Path::new("/project/build/all"));
+        assert_eq!(options(true, Some("/elsewhere")).tree(), Path::new("/elsewhere"));
+    }
+
     #[test]
     fn devices_counted_from_the_netlist() {
         let mut job = cell("nand2");
