@@ -218,3 +218,53 @@ Cases found while building the three-state and stored states
      - A state is its inputs and the stored value read from Q, the ff variables take that value in every ``when``, and the unreachable states are left out. A group that holds only in unreachable states is its own finding. Only the corner just run can fail its run, and the others are named in a warning.
      - ``tests/audit.rs``: the ``flip_flop_*`` tests, ``group_for_a_state_that_clear_rules_out``, ``floating_outputs_audit_cleanly`` (which passed before the fix too, so it guards rather than proves) and ``other_corner_that_cannot_be_audited_only_warns``.
 
+
+Cases of the run probes
+-----------------------
+
+Two probes ran acleak as a new user would, then broke it with bad input, signals and concurrent runs. The numbers follow the cases of the probes. Case 4, the header that disagrees with itself, is entered with the corner checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two runs on sky130 tt_025C_1v80 with two cells each, started together, wrote in 5 of 7 trials a library of one cell from each run, and both exited 0. They shared the ``worker-N`` folders, and no result was checked against its job.
+     - high
+     - A run takes a ``flock`` on ``build/run/KIT/CORNER.lock`` for each corner before it simulates, and a second run stops naming the holder's pid. A lock whose holder has ended is taken over with a message. Every run works in its own ``build/run/KIT/CORNER/RUN/`` folder, and a result that names another run, worker, kit or corner is refused.
+     - ``tests/runs.rs``: ``second_run_on_a_held_corner_stops_naming_the_holder`` and ``stale_lock_is_taken_over_and_named``. ``run::tests::a_result_of_another_run_or_worker_is_refused``, and ``merge_names_every_missing_job_and_keeps_the_published_library`` for a foreign result in a merge.
+   * - 2
+     - A check that failed before any simulation deleted earlier output: ``--cell nand3_l`` emptied an 81-cell sg13g2 library, an empty ``PDK_ROOT`` removed 6 libraries and 7 results files, a damaged shipped Liberty removed its corner, and ``--corner bogus_corner`` after tt simulated tt and then removed it.
+     - high
+     - Every input of every corner, the cell names among them, is read and checked before anything under the output tree is touched. A corner is published only when it is complete, each file written beside its place and renamed, and a failed corner keeps its run folder with ``failed.txt``. The step that removed outputs on failure is gone.
+     - ``tests/runs.rs``: ``typo_in_a_cell_keeps_the_earlier_outputs``, ``empty_pdk_root_keeps_the_earlier_outputs``, ``damaged_shipped_liberty_keeps_the_earlier_outputs`` and ``bogus_second_corner_stops_the_run_before_the_first_is_simulated``, each with a planted library, results file and audit left byte-identical and no run folder made. ``tests/bad_input.rs``: ``failed_run_keeps_the_earlier_library``.
+   * - 3
+     - SIGINT during the second corner exited 130 without the summary of the first, and deleted the second corner's library while its results stayed. After SIGKILL of the main process the workers ran on under PID 1, and one wrote its result later.
+     - high
+     - Workers start with ``PR_SET_PDEATHSIG`` (SIGKILL) in the main process's group. SIGINT and SIGTERM kill the workers, print the corners already published and exit with 130 or 143, and each corner's summary is printed as soon as it is published.
+     - ``tests/runs.rs``: ``sigint_stops_the_workers_and_publishes_nothing``, ``sigterm_stops_the_run_too`` and ``sigkill_of_the_main_process_leaves_no_worker``, each checking that no worker process is left.
+   * - 5
+     - After ``--all``, ``--cell nand3_1`` cut the typ library from 81 cells to 1 with exit 0, and a whole-kit run wrote into the sample library that signoff compares.
+     - high
+     - Results are kept per cell and merged, and the library is written from the whole set. ``--fresh`` starts a corner from nothing. The sample writes under ``build/``, ``--all`` under ``build/all/`` and ``--out DIR`` elsewhere. Every job and result carries a fingerprint of its inputs, the worker checks it before loading the models, and a run or merge refuses to keep cells from other inputs, naming them.
+     - ``tests/runs.rs``: ``cell_run_keeps_the_other_cells_and_fresh_drops_them``, ``a_typo_after_a_larger_run_keeps_its_library``, ``every_selection_has_its_own_tree``, ``cell_run_refuses_results_from_a_changed_model_card`` and ``worker_refuses_a_job_whose_inputs_changed``. ``run::tests::cells_run_again_keep_their_place_and_new_ones_follow_in_either_order``, ``kept_cells_from_other_inputs_are_named``, ``each_selection_has_its_tree``, and ``job::tests::nested_model_files_are_hashed_and_a_change_is_named``.
+   * - 6
+     - A merge that wrote nothing still deleted the corner's library and results, and after a killed job it named one missing job per call, so the README's ``merge > again.txt`` loop could not recover. A plan whose only cell was unknown exited 0.
+     - medium
+     - A merge names every missing, garbled, foreign or stale job at once and prints every command to run again, and it touches no published output until it writes. A plan stops on an unknown cell and on a corner with no cell to run.
+     - ``tests/runs.rs``: ``merge_names_every_missing_job_and_keeps_the_published_library`` and ``plan_of_an_unknown_cell_fails``. ``tests/plan_merge.rs``: ``missing_or_garbled_result_fails_naming_the_job``.
+   * - 7
+     - A log got a line only when a group ended, with nothing for 95 to 383 s at the start of an ``--all`` run. The summary said "82 cells on 2 workers" and then "workers 13". ``-j 0`` ran as ``-j 1``, and characterise did not say where the audit and histograms were.
+     - low
+     - The progress line is printed every five seconds while the run waits on its workers. The summary gives the groups and the worker processes with the most run at once, ``-j 0`` is refused, and each corner prints its audit and histogram files.
+     - ``run::tests::a_log_line_is_due_every_five_seconds`` (4.999 s not due, 5 s due). ``tests/runs.rs``: ``zero_workers_is_refused``.
+   * - 8
+     - The README's GNU parallel example had never run.
+     - medium
+     - ``.ci/run`` installs the distribution's ``parallel`` package, and a test runs the example with one job killed.
+     - ``tests/runs.rs``: ``gnu_parallel_with_a_killed_job_writes_what_characterise_writes`` (plan, parallel, a job killed before it writes, merge, parallel of the printed commands, merge, and the library equal to that of characterise for the same four sg13g2 cells). It fails when ``parallel`` is missing.

@@ -13,7 +13,7 @@ The model section is expanded into the deck as the ``.include`` lines it holds, 
 Workers
 -------
 
-The cells of a corner are split into groups, and a pool of ``-j`` worker processes takes the groups one at a time, largest first. Each worker owns one libngspice instance, one run folder (``build/run/KIT/CORNER/worker-N/``) and one deck with every cell of its group, so the models are loaded once per worker. ngspice is told ``set num_threads=1`` before the deck is loaded. Its OpenMP loops default to two threads, and on two cores with two workers they spin against each other: the sky130 sample took 87 s that way and 7 s single-threaded.
+The cells of a corner are split into groups, and a pool of ``-j`` worker processes takes the groups one at a time, largest first. Each worker owns one libngspice instance, one run folder (``build/run/KIT/CORNER/RUN/worker-N/``) and one deck with every cell of its group, so the models are loaded once per worker. ngspice is told ``set num_threads=1`` before the deck is loaded. Its OpenMP loops default to two threads, and on two cores with two workers they spin against each other: the sky130 sample took 87 s that way and 7 s single-threaded.
 
 In the deck every cell instance has its own supply, well and input sources, each holding a ``.param`` value. A state is set by ``alter`` on the input sources, and one ``.op`` then solves every cell of the worker at once.
 
@@ -26,7 +26,7 @@ Plan and merge
 
 A whole kit at every corner is a set of independent jobs, one per (kit, corner, group), and ``acleak plan`` writes them out for a scheduler that acleak does not own (GNU make, GNU parallel, a Slurm array). It takes the cells and corners that ``characterise`` would take and deals them into the same groups for ``-j`` workers. Each job is the ``job.json`` that a local worker reads, in ``FOLDER/KIT/CORNER/worker-N/``, and ``FOLDER/KIT/CORNER/plan.json`` lists the jobs, the cells in the order asked and the cells refused before simulation. Every path in a job is absolute, so any machine that sees the same paths can run it from any folder. Planning a corner again clears its folder first, so results of an earlier plan never reach a merge.
 
-``acleak merge`` reads every job's ``result.json`` and applies the rule above, with the same code as ``characterise``, then writes the results, the library, the split charts and the audit. The same groups give the same decks, so a plan run elsewhere writes the same library as ``characterise -j N`` here, and the results differ only in their log paths. A merge fails with the job and its command named when a result is missing, cannot be read, comes from another job or leaves out a cell of its job. It also fails when a job file is missing or garbled, or when the plan folder has moved since the jobs were written. A failed merge leaves no library or results of that corner.
+``acleak merge`` reads every job's ``result.json`` and applies the rule above, with the same code as ``characterise``, then writes the results, the library, the split charts and the audit. The same groups give the same decks, so a plan run elsewhere writes the same library as ``characterise -j N`` here, and the results differ only in their log paths. A merge names every job whose result is missing, cannot be read, comes from another run or job, was simulated from other inputs or leaves out a cell of its job, all in one call, and prints the command of each. It also fails when a job file is missing or garbled, when the plan folder has moved since the jobs were written, or when the inputs have changed since the plan. A merge that fails writes nothing and leaves the corner's published library, results and report as they were.
 
 A scheduler cannot run the next round of the rule, so the merge does it in two steps. Cells that failed in a job of several cells, and a single cell whose worker reported a group error, are planned again in jobs of their own (``worker-N`` after the last one, recorded in ``plan.json``). The merge prints their commands on stdout, names the cells on stderr, writes nothing and exits non-zero. Once those commands have run, a second merge takes their results, and a cell then counts as failed only if it failed alone, as in ``characterise``. For example, sg13g2_antennanp planned with inv_1, nand2_1 and nor2_1 at ``-j 1`` shares a job with inv_1. Its capacitance transient stops, the first merge plans ``worker-3`` with the antenna cell alone, and the second merge writes the three gates and reports the antenna cell as failed with the log of ``worker-3``. A worker that dies without writing a result is not restarted by the merge, which fails on it until the job has run to the end.
 

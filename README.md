@@ -13,11 +13,20 @@ With no arguments this characterises the sample cells of both kits at the corner
 |---|---|
 | `build/lib/KIT/CORNER/acleak_KIT_CORNER.lib` | the library |
 | `build/results/KIT/CORNER.json` | every state with its power, source currents, accepted gmin and the worker's ngspice log |
-| `build/run/KIT/CORNER/worker-N/` | each worker's job, deck and ngspice log |
+| `build/run/KIT/CORNER/RUN/worker-N/` | each worker's job, deck and ngspice log, one `RUN` folder per run |
+| `build/run/KIT/CORNER.lock` | the lock of the corner, with the pid of the run that holds it |
 | `build/report/KIT/CORNER/` | the audit of the shipped Liberty (`audit.md`, `audit.json`) and the histogram of its error (`histogram.txt`, `histogram.svg`) |
 | `build/report/KIT/`, `build/report/audit.md` | each kit's histogram over its written corners, and the findings and medians of both kits side by side |
 
-`--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), `--all` takes every cell of the shipped library that acleak can characterise and names the others (`--all --combinational` leaves out flip-flops and three-state cells), and `-j` sets the number of worker processes (default: the core count). While it runs, the command shows the cells done, the cells failed and an estimate of the time left, on one line in a terminal and as a line every five seconds in a log. It ends each corner with a summary of the cells written and failed (each with its first reason), the model loads, the largest worker's peak memory and the worker time spent loading, in the states sweep and in capacitance. A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails in simulation is reported with its ngspice log, a cell refused before simulation (a multi-supply cell, a device larger than its cell) with its reason, and either is left out of the library while the rest of the run goes on. The command then exits non-zero.
+`--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), `--all` takes every cell of the shipped library that acleak can characterise and names the others (`--all --combinational` leaves out flip-flops and three-state cells), and `-j` sets the number of worker processes (default: the core count, and at least one). While it runs, the command shows the cells done, the cells failed and an estimate of the time left, on one line in a terminal and as a line every five seconds in a log. It ends each corner with a summary of the cells written and failed (each with its first reason), the model loads, the largest worker's peak memory and the worker time spent loading, in the states sweep and in capacitance. A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails in simulation is reported with its ngspice log, a cell refused before simulation (a multi-supply cell, a device larger than its cell) with its reason, and either is left out of the library while the rest of the run goes on. The command then exits non-zero. Each corner prints where its audit and histograms are.
+
+### Runs and their outputs
+
+A run never loses good output. Every input (kit file, corners, cells, the shipped Liberty, netlists, models and `PDK_ROOT`) is read and checked before anything under `build/` is touched, so a typo such as `--cell nand3_l` stops the run with its reason and leaves every earlier library, results file and report as it was. The workers then run in a run folder of their own, `build/run/KIT/CORNER/RUN/` with one `worker-N/` per worker, and a corner's results, library and report are published only once the corner is complete. Each file is written beside its place and renamed into it. A corner that fails or is interrupted publishes nothing, and its run folder stays with the reason in `failed.txt`.
+
+One run at a time may hold a corner. The run takes the lock `build/run/KIT/CORNER.lock` of every corner it was asked for before it simulates anything, and keeps it to the end. A second run on a held corner stops at once and names the process that holds it. A lock left by a process that has ended is taken over, with a message. Every worker writes the run and job it was given into its `result.json`, and a result that names another run or job is refused. The workers end with the main process, even when it is killed. SIGINT and SIGTERM stop the workers, print the corners already published, and exit with 130 or 143.
+
+Results are kept per cell. `--cell` simulates the named cells and merges them into the corner's results, which keep every other cell, and the library is written from the whole set. A cell run again keeps its place, and a new cell is added after the others. `--fresh` starts each corner from nothing. Each selection has its own tree, so a sample run and a whole-kit run never meet in one library: the sample writes under `build/`, `--all` under `build/all/`, and `--out DIR` names any other tree. Every job and result carries a fingerprint of its inputs (the model cards with every file they include, the OSDI files, the netlist, the LEF, the shipped Liberty, the kit file, the ngspice version and acleak's commit). A worker checks it before it loads the models, and a run refuses to keep earlier cells simulated from other inputs, naming them. For example, after a change to a model card, `--cell nor2_1` stops and names the cells already in the results, and `--fresh` or a run of those cells goes through.
 
 ### Runs across machines
 
@@ -29,7 +38,7 @@ With no arguments this characterises the sample cells of both kits at the corner
     parallel -j 8 < again.txt
     ./target/release/acleak merge build/plan
 
-A Slurm array runs line `$SLURM_ARRAY_TASK_ID` of `jobs.txt` in the same way. Cells that failed in a job of several cells are planned again alone, and the merge then prints their commands on stdout, writes nothing and exits non-zero. The second merge takes their results. When nothing had to run again, `again.txt` is empty and the last two steps change nothing. The merge's report and summary go to stderr. A missing or garbled result fails the merge with the job named. The rules are in Method, section Plan and merge.
+A Slurm array runs line `$SLURM_ARRAY_TASK_ID` of `jobs.txt` in the same way. The merge follows one rule: it writes nothing, and deletes nothing, until every job of the plan has a usable result. Otherwise it names every job that is missing, garbled, from another run or from other inputs, all at once on stderr, prints the command of each on stdout together with the commands of cells that failed in a job of several cells and are planned again alone, and exits non-zero. A job killed halfway thus comes back through `again.txt`, and the next merge takes its result. When nothing had to run again, `again.txt` is empty and the last two steps change nothing. The merge publishes into the tree of the plan's selection under the corner's lock, merged into the corner's earlier results as `characterise` does, and its report and summary go to stderr. A plan fails when a cell is unknown or a corner has no cell to run. The rules are in Method, section Plan and merge.
 
 The audit of the shipped tables runs at the end of `characterise`, and on its own over results already written:
 
