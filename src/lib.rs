@@ -2,6 +2,7 @@ pub mod audit;
 pub mod characterise;
 pub mod kit;
 pub mod liberty;
+pub mod limits;
 pub mod pending;
 pub mod spice;
 pub mod study;

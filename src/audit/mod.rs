@@ -27,6 +27,7 @@ use crate::kit::corner::{Supply, SupplyRole};
 use crate::kit::Kit;
 use crate::liberty::cover::CellConditions;
 use crate::liberty::view::{CellView, Library, PgPin};
+use crate::limits::MAX_INPUTS;
 
 use findings::{rank, Finding};
 
@@ -562,9 +563,9 @@ fn unreachable_states(
 /// input levels and, in a flip-flop, its stored value; the unreachable ones are left out.
 fn complete_states(result: &CellResult, results_file: &Path) -> Result<Vec<Option<bool>>> {
     let count = result.inputs.len();
-    if count > 20 {
+    if count > MAX_INPUTS {
         bail!(
-            "{}: {} has {count} inputs, too many to audit state by state",
+            "{}: {} has {count} inputs, more than the {MAX_INPUTS} that the audit enumerates",
             results_file.display(),
             result.cell
         );

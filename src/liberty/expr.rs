@@ -3,6 +3,8 @@
 use std::collections::BTreeSet;
 use std::fmt;
 
+use crate::limits::{MAX_DEPTH, MAX_TABLE_VARS};
+
 #[derive(Debug, Clone, PartialEq, Eq, Hash)]
 pub enum Expr {
     Const(bool),
@@ -21,12 +23,6 @@ pub struct ExprError {
     pub position: usize,
     pub message: String,
 }
-
-// Trees deeper than this are refused so that the recursive walks below stay
-// well inside a test thread's stack.
-const MAX_DEPTH: usize = 256;
-
-const MAX_TABLE_VARS: usize = 24;
 
 pub fn parse_expr(text: &str) -> Result<Expr, ExprError> {
     let tokens = tokenize(text)?;

@@ -11,6 +11,8 @@ use nom::error::{ErrorKind, ParseError};
 use nom::sequence::preceded;
 use nom::IResult;
 
+use crate::limits::MAX_NESTING;
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Group {
     pub kind: String,
@@ -191,10 +193,6 @@ pub fn read_file(path: &Path) -> Result<Group, LibertyError> {
     };
     parse_str(&text, path)
 }
-
-// Real libraries nest about seven levels. The limit keeps the recursive drop
-// and clone of a hostile tree off the end of the stack.
-const MAX_NESTING: usize = 256;
 
 pub fn parse_str(text: &str, file: &Path) -> Result<Group, LibertyError> {
     let text = text.strip_prefix('\u{feff}').unwrap_or(text);

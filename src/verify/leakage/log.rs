@@ -5,9 +5,7 @@ use std::collections::HashSet;
 use super::deck::CellRun;
 use super::plan::CellPlan;
 use super::{FLOOR_AMPS, RAIL_SHARE};
-
-// ngspice prints 1e38 and the like for a node it could not solve
-const LARGEST_VALUE: f64 = 1e30;
+use crate::limits::LARGEST_VALUE;
 
 // Lines of one state, between its begin and end markers
 #[derive(Debug, Default, Clone)]
@@ -132,7 +130,7 @@ fn state_values(state: &StateLog, vectors: &[String]) -> Result<Vec<f64>, String
             let value = text
                 .parse::<f64>()
                 .map_err(|_| format!("cannot read the value of {vector} in `{}`", line.trim()))?;
-            if !value.is_finite() || value.abs() >= LARGEST_VALUE {
+            if !value.is_finite() || value.abs() > LARGEST_VALUE {
                 return Err(format!("{vector} = {text} is not a solved value"));
             }
             Ok(value)

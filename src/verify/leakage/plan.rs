@@ -8,8 +8,7 @@ use anyhow::{anyhow, bail, Result};
 use super::Settings;
 use crate::liberty::expr::{parse_expr, Expr};
 use crate::liberty::view::{CellView, LeakageView, Library, PgPin, PinView};
-
-const MAX_INPUTS: usize = 16;
+use crate::limits::MAX_INPUTS;
 
 // Subcircuit ports and nets
 
