@@ -153,7 +153,7 @@ The landed tool was run on cells and inputs outside the sample. Its values agree
      - sky130 clkinv_16 ``!A`` at tt_025C_1v80 sums to -3.9 fA of source current (0.6 % of the VPWR current) at every abstol, vntol and gmin. The sum refused 17 of the 334 combinational hd cells on every rung, and only the last rung's reason was shown. The residual is rounding in the VPB branch current: the cards set ``rbodymod=1``, and 72 body resistors of 50 Ω meet the VPB net, each carrying about 36 mA in its row of the matrix (``doc/method.rst``, Where the sum goes).
      - high
      - The sum is recorded with every state and is never a reason to reject it. A failed state lists the reason of every rung. P is read from the sources at 0 V, whose branch currents carry none of that rounding, so the written ``!A`` no longer moves with it and the split closes within 0.1 % on every sample state.
-     - ``sweep::tests::power_reads_the_sources_at_zero_volts`` and ``tests/split.rs`` ``sky130_parts_sum_to_the_power_at_every_sample_corner``. ``tests/residual.rs``: ``clkinv_16_low_input_matches_a_plain_op`` (accepted at 1e-18, within 5 % or 1 fA times vdd of a batch ``.op``) and ``seventeen_large_cells_written_in_one_run`` (16 written, lpflow_clkinvkapwr_16 refused as multi-supply). ``worker::tests::large_current_sum_is_kept_not_refused``.
+     - ``sweep::tests::power_reads_the_sources_at_zero_volts`` and ``tests/split.rs`` ``sky130_parts_sum_to_the_power_at_every_sample_corner``. ``tests/residual.rs``: ``clkinv_16_low_input_matches_a_plain_op`` (accepted at 1e-18, within 5 % or 1 fA times vdd of a batch ``.op``) and ``sixteen_large_cells_written_and_the_multi_supply_one_refused`` (lpflow_clkinvkapwr_16 refused as multi-supply). ``worker::tests::large_current_sum_is_kept_not_refused``.
    * - 3
      - A failed run with no ``--corner`` removed the whole ``build/lib/KIT`` and ``build/results/KIT``, so ``acleak characterise --cell mux2i_1`` deleted an sg13g2 library of a corner that it never ran.
      - medium

@@ -401,13 +401,30 @@ fn group_for_a_state_that_clear_rules_out() {
 fn floating_outputs_audit_cleanly() {
     let mut results = stored_results();
     results.cells.remove(0);
+
+    // Z floats off both rails while TE_B is high, and nothing reads it as a level
+    let result = &results.cells[0];
+    assert!(result.stored.is_none());
+    for (index, state) in result.states.iter().enumerate() {
+        let floats = state.floating.get("Z").is_some_and(|volts| *volts > 0.1 * result.vdd && *volts < 0.9 * result.vdd);
+        assert_eq!(floats, index >= 2, "{}: {:?}", state.when, state.floating);
+    }
+
     let audit = stored_audit("stored_clean.lib", &results);
     let buffer = &audit.cells[0];
     assert_eq!(buffer.class, acleak::audit::CellClass::ThreeState);
-    assert!(buffer.states.iter().all(|state| state.shipped.is_some()));
-    // `A&!TE_B&Z` holds where Z is driven high and nowhere else
+    let expected = [("!A&!TE_B", 5.0, 5.5), ("A&!TE_B", 6.0, 6.6), ("!A&TE_B", 7.0, 7.7), ("A&TE_B", 8.0, 8.8)];
+    assert_eq!(buffer.states.len(), expected.len());
+    let near = |watts: f64, picowatts: f64| (watts / (picowatts * 1e-12) - 1.0).abs() < 1e-9;
+    for (state, (when, simulated, shipped)) in buffer.states.iter().zip(expected) {
+        assert_eq!((state.when.as_str(), state.stored), (when, None));
+        assert!(near(state.simulated, simulated), "{when}: {:e} W simulated", state.simulated);
+        assert!(state.shipped.is_some_and(|watts| near(watts, shipped)), "{when}: {:?} shipped", state.shipped);
+    }
+    // `A&!TE_B&Z` holds where Z is driven high and nowhere else, and each group holds once
     assert_eq!(buffer.groups[1].when, "A&!TE_B&Z");
-    assert_eq!(buffer.groups[1].states, vec![1]);
+    let holds: Vec<&Vec<usize>> = buffer.groups.iter().map(|group| &group.states).collect();
+    assert_eq!(holds, [&vec![0], &vec![1], &vec![2], &vec![3]]);
     assert!(audit
         .findings
         .iter()

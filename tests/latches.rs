@@ -10,6 +10,9 @@ use acleak::liberty::view::Library;
 use acleak::liberty::write;
 use acleak::verify::leakage::{self, StatesArgs};
 
+mod common;
+use common::assert_within_bound;
+
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
@@ -53,11 +56,10 @@ fn characterise(kit_name: &str, corner: &str, cell: &str) -> Written {
     args.vdd = Some(corner.voltage);
     args.dir = Some(scratch.path().join("bench"));
     args.osdi = kit.osdi.clone();
-    args.max_ratio = Some(1.0);
     args.jobs = Some(1);
     let summary = leakage::main(&args).unwrap_or_else(|err| panic!("{err:#}"));
     assert_eq!(summary.compared.len(), merged.cells[0].states.len());
-    assert!(summary.worst_ratio() <= 1.0, "{:?}", summary.worst);
+    assert_within_bound(&summary, corner.voltage);
 
     Written { result: merged.cells[0].clone(), shipped: prepared.shipped, library, _scratch: scratch }
 }

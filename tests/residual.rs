@@ -101,7 +101,7 @@ fn clkinv_16_low_input_matches_a_plain_op() {
 const MULTI_SUPPLY: &str = "lpflow_clkinvkapwr_16";
 
 #[test]
-fn seventeen_large_cells_written_in_one_run() {
+fn sixteen_large_cells_written_and_the_multi_supply_one_refused() {
     let (root, liberty, output) = characterise_run(&CELLS);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "the multi-supply cell was not refused; stderr:\n{stderr}");
@@ -113,7 +113,10 @@ fn seventeen_large_cells_written_in_one_run() {
         let group = format!("cell (sky130_fd_sc_hd__{cell})");
         assert!(text.contains(&group), "{cell} missing from {}; stderr:\n{stderr}", liberty.display());
     }
+    assert_eq!(text.matches("\n  cell (").count(), 16, "{}", liberty.display());
     let results = results(root.path());
-    assert_eq!(results["cells"].as_array().map(Vec::len), Some(CELLS.len() - 1));
-    assert_eq!(results["failures"].as_array().map(Vec::len), Some(1));
+    assert_eq!(results["cells"].as_array().map(Vec::len), Some(16));
+    let failures = results["failures"].as_array().expect("failures");
+    assert_eq!(failures.len(), 1);
+    assert_eq!(failures[0]["cell"], format!("sky130_fd_sc_hd__{MULTI_SUPPLY}"));
 }

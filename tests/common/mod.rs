@@ -70,3 +70,21 @@ pub fn each_in_parallel(files: &[PathBuf], check: fn(&Path)) {
         }
     });
 }
+
+/// Every compared state lies within 5 % of its reference or 1 fA times vdd, worked out here
+/// from the two powers rather than taken from the bench's own ratio.
+pub fn assert_within_bound(summary: &acleak::verify::leakage::Summary, vdd: f64) {
+    assert!(!summary.compared.is_empty(), "the bench compared nothing");
+    for row in &summary.compared {
+        let bound = (0.05 * row.reference_watts.abs()).max(1e-15 * vdd);
+        let error = (row.acleak_watts - row.reference_watts).abs();
+        assert!(
+            error <= bound,
+            "{} {}: {:e} W written against {:e} W, past the bound of {bound:e} W",
+            row.cell,
+            row.when,
+            row.acleak_watts,
+            row.reference_watts
+        );
+    }
+}
