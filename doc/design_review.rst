@@ -216,5 +216,29 @@ Cases found while building the three-state and stored states
      - After the flip-flops joined the sample, every characterise run ended with "sky130_fd_sc_hd__dfrtp_1 holds state ``RESET_B&!CLK&!D&Q`` twice". The audit identified a state by its inputs alone, and its hook after characterise audited every sample corner of both kits again, so one bad file failed every corner.
      - high
      - A state is its inputs and the stored value read from Q, the ff variables take that value in every ``when``, and the unreachable states are left out. A group that holds only in unreachable states is its own finding. Only the corner just run can fail its run, and the others are named in a warning.
-     - ``tests/audit.rs``: the ``flip_flop_*`` tests, ``group_for_a_state_that_clear_rules_out``, ``floating_outputs_audit_cleanly`` (which passed before the fix too, so it guards rather than proves) and ``other_corner_that_cannot_be_audited_only_warns``.
+     - ``tests/audit.rs``: the ``flip_flop_*`` tests, ``group_for_a_state_that_clear_rules_out``, ``floating_outputs_audit_cleanly`` (a guard rather than a proof, because the behaviour it names predates the fix; case 3 of the code reading) and ``other_corner_that_cannot_be_audited_only_warns``.
 
+Cases of the code reading
+-------------------------
+
+A reading of the code found tests that passed whatever the code under them did, and bounds that no case approached from either side. The rows keep the case numbers of that reading. Each test below was run against a scratch change that removed the behaviour it names, and failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3
+     - Tests that could not fail. The latch tests and the typical states tests asserted a worst ratio of at most 1 after giving the bench ``max_ratio = 1``, which already fails inside the bench. The two typical states tests read the committed samples under ``liberty/``, so they passed with the characteriser removed. ``seventeen_large_cells_written_in_one_run`` writes 16 cells. ``floating_outputs_audit_cleanly`` passed before the fix it was written with.
+     - medium
+     - The typical states tests characterise the kit's sample into a scratch project, bench that library and require it to equal the committed sample byte for byte. The bench runs without ``max_ratio`` in these tests, and every state is held to 5 % of its reference or 1 fA times vdd, worked out in the test from the two powers. The large-cell test is named for the 16 cells it writes and the one it refuses, and it checks both counts and the refused cell's name. The floating-output test checks that Z really floats off both rails in its results and that every state keeps its own group and shipped value.
+     - ``tests/written_states.rs`` ``sg13g2_typical`` and ``sky130hd_typical``, and ``tests/latches.rs`` ``sky130_dlrtp_1_at_typical`` and ``sg13g2_dllrq_1_at_typical``: each fails with the ``leakage_x1000`` fault patch applied, naming the first state past its bound. ``tests/residual.rs`` ``sixteen_large_cells_written_and_the_multi_supply_one_refused`` fails when the source-current sum refuses a state above 1 fA. ``tests/audit.rs`` ``floating_outputs_audit_cleanly`` fails when the audit reads a floating output as a level, and when the results put Z on a rail.
+   * - 4
+     - Bounds without a case just past them. Liberty group nesting (256) was tested only at 100 000 levels, the truth table (24 variables) only at 25, the expression depth (256) for negations only, and the largest value the bench reads as solved (1e30) not at all, and it refused 1e30 itself. The states bench stopped at 16 inputs and the audit at 20, so the audit took cells that the bench could not check.
+     - medium
+     - These five bounds live once in ``src/limits.rs`` and are imported where they are used. The audit and the bench share one input bound of 16, because the bench simulates every state that the audit judges. A value of exactly 1e30 is read as solved.
+     - ``tests/limits.rs``: ``group_nesting_at_the_limit_and_one_past``, ``expression_depth_at_the_limit_and_one_past``, ``truth_table_at_the_limit_and_one_past``, ``states_bench_inputs_at_the_limit_and_one_past``, ``audit_inputs_at_the_limit_and_one_past`` and ``largest_solved_value_at_the_limit_and_one_past``. Each passes at the bound and fails one past it with an error that names the bound (the expression depth for negations, chains and parentheses alike), and each failed with its comparison moved by one.

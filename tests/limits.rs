@@ -51,10 +51,15 @@ fn group_nesting_at_the_limit_and_one_past() {
 
 #[test]
 fn expression_depth_at_the_limit_and_one_past() {
-    let at_limit = format!("{}A", "!".repeat(MAX_DEPTH - 1));
-    assert!(parse_expr(&at_limit).is_ok());
-    let err = parse_expr(&format!("{}A", "!".repeat(MAX_DEPTH))).expect_err("one level past");
-    assert!(err.message.contains("nests too deeply"), "{err}");
+    // negations, a chain of operators and parentheses, the variable counted as one level
+    let negated = |levels: usize| format!("{}A", "!".repeat(levels - 1));
+    let chained = |levels: usize| vec!["A"; levels].join("&");
+    let wrapped = |levels: usize| format!("{}A{}", "(".repeat(levels), ")".repeat(levels));
+    for (kind, text) in [("negation", negated as fn(usize) -> String), ("chain", chained), ("parentheses", wrapped)] {
+        assert!(parse_expr(&text(MAX_DEPTH)).is_ok(), "{kind} at the limit");
+        let err = parse_expr(&text(MAX_DEPTH + 1)).expect_err(kind);
+        assert!(err.message.contains("nests too deeply"), "{kind}: {err}");
+    }
 }
 
 #[test]
