@@ -153,7 +153,7 @@ The landed tool was run on cells and inputs outside the sample. Its values agree
      - sky130 clkinv_16 ``!A`` at tt_025C_1v80 sums to -3.9 fA of source current (0.6 % of the VPWR current) at every abstol, vntol and gmin. The sum refused 17 of the 334 combinational hd cells on every rung, and only the last rung's reason was shown. The residual is rounding in the VPB branch current: the cards set ``rbodymod=1``, and 72 body resistors of 50 Ω meet the VPB net, each carrying about 36 mA in its row of the matrix (``doc/method.rst``, Where the sum goes).
      - high
      - The sum is recorded with every state and is never a reason to reject it. A failed state lists the reason of every rung. P is read from the sources at 0 V, whose branch currents carry none of that rounding, so the written ``!A`` no longer moves with it and the split closes within 0.1 % on every sample state.
-     - ``sweep::tests::power_reads_the_sources_at_zero_volts`` and ``tests/split.rs`` ``sky130_parts_sum_to_the_power_at_every_sample_corner``. ``tests/residual.rs``: ``clkinv_16_low_input_matches_a_plain_op`` (accepted at 1e-18, within 5 % or 1 fA times vdd of a batch ``.op``) and ``seventeen_large_cells_written_in_one_run`` (16 written, lpflow_clkinvkapwr_16 refused as multi-supply). ``worker::tests::large_current_sum_is_kept_not_refused``.
+     - ``sweep::tests::power_reads_the_sources_at_zero_volts`` and ``tests/split.rs`` ``sky130_parts_sum_to_the_power_at_every_sample_corner``. ``tests/residual.rs``: ``clkinv_16_low_input_matches_a_plain_op`` (accepted at 1e-18, within 5 % or 1 fA times vdd of a batch ``.op``) and ``sixteen_large_cells_written_and_the_multi_supply_one_refused`` (lpflow_clkinvkapwr_16 refused as multi-supply). ``worker::tests::large_current_sum_is_kept_not_refused``.
    * - 3
      - A failed run with no ``--corner`` removed the whole ``build/lib/KIT`` and ``build/results/KIT``, so ``acleak characterise --cell mux2i_1`` deleted an sg13g2 library of a corner that it never ran.
      - medium
@@ -216,7 +216,7 @@ Cases found while building the three-state and stored states
      - After the flip-flops joined the sample, every characterise run ended with "sky130_fd_sc_hd__dfrtp_1 holds state ``RESET_B&!CLK&!D&Q`` twice". The audit identified a state by its inputs alone, and its hook after characterise audited every sample corner of both kits again, so one bad file failed every corner.
      - high
      - A state is its inputs and the stored value read from Q, the ff variables take that value in every ``when``, and the unreachable states are left out. A group that holds only in unreachable states is its own finding. Only the corner just run can fail its run, and the others are named in a warning.
-     - ``tests/audit.rs``: the ``flip_flop_*`` tests, ``group_for_a_state_that_clear_rules_out``, ``floating_outputs_audit_cleanly`` (which passed before the fix too, so it guards rather than proves) and ``other_corner_that_cannot_be_audited_only_warns``.
+     - ``tests/audit.rs``: the ``flip_flop_*`` tests, ``group_for_a_state_that_clear_rules_out``, ``floating_outputs_audit_cleanly`` (a guard rather than a proof, because the behaviour it names predates the fix; case 3 of the code reading) and ``other_corner_that_cannot_be_audited_only_warns``.
 
 
 Cases of the audit review
@@ -290,7 +290,7 @@ Reader and writer
 Cases of the run probes
 -----------------------
 
-Two probes ran acleak as a new user would, then broke it with bad input, signals and concurrent runs. The numbers follow the cases of the probes. Case 4, the header that disagrees with itself, is entered with the corner checks.
+Two probes ran acleak as a new user would, then broke it with bad input, signals and concurrent runs. The numbers follow the cases of the probes. Cases 4 and 7 of the bench and the header follow in their own table.
 
 .. list-table::
    :header-rows: 1
@@ -360,3 +360,28 @@ Header and bench
      - medium
      - Any state past its bound fails the bench, and ``--max-ratio`` can only tighten the bound (above 0 and at most 1). With ``--kit`` and neither ``--corner`` nor ``SIGNOFF_CORNER``, the bench runs at every corner of the kit file, each in turn, and fails if any corner fails. Under signoff, where ``SIGNOFF_CORNER`` is set, it runs the one corner as before, and without ``--max-ratio`` it leaves the worst ratio to the ``states_worst_ratio`` row (at most 1), because a bench that exits non-zero gives that row no value and the ``leakage_x1000_states`` fault could no longer show the row failing.
      - ``tests/verify_states.rs``: ``value_past_its_bound_fails_without_max_ratio``, ``max_ratio_above_the_bound_is_refused``, ``kit_run_takes_the_kit_corners``, ``kit_run_without_corner_checks_every_corner``, ``kit_mode_takes_every_corner_and_needs_a_known_kit`` and ``past_bound_line_precedes_the_failure``. The ``[[fault]]`` entries of ``signoff/sg13g2.toml`` and ``signoff/sky130hd.toml``.
+
+Cases of the code reading
+-------------------------
+
+A reading of the code found tests that passed whatever the code under them did, and bounds that no case approached from either side. The rows keep the case numbers of that reading. Each test below was run against a scratch change that removed the behaviour it names, and failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3
+     - Tests that could not fail. The latch tests and the typical states tests asserted a worst ratio of at most 1 after giving the bench ``max_ratio = 1``, which already fails inside the bench. The two typical states tests read the committed samples under ``liberty/``, so they passed with the characteriser removed. ``seventeen_large_cells_written_in_one_run`` writes 16 cells. ``floating_outputs_audit_cleanly`` passed before the fix it was written with.
+     - medium
+     - The typical states tests characterise the kit's sample into a scratch project, bench that library and require it to equal the committed sample byte for byte. The bench runs without ``max_ratio`` in these tests, and every state is held to 5 % of its reference or 1 fA times vdd, worked out in the test from the two powers. The large-cell test is named for the 16 cells it writes and the one it refuses, and it checks both counts and the refused cell's name. The floating-output test checks that Z really floats off both rails in its results and that every state keeps its own group and shipped value.
+     - ``tests/written_states.rs`` ``sg13g2_typical`` and ``sky130hd_typical``, and ``tests/latches.rs`` ``sky130_dlrtp_1_at_typical`` and ``sg13g2_dllrq_1_at_typical``: each fails with the ``leakage_x1000`` fault patch applied, naming the first state past its bound. ``tests/residual.rs`` ``sixteen_large_cells_written_and_the_multi_supply_one_refused`` fails when the source-current sum refuses a state above 1 fA. ``tests/audit.rs`` ``floating_outputs_audit_cleanly`` fails when the audit reads a floating output as a level, and when the results put Z on a rail.
+   * - 4
+     - Bounds without a case just past them. Liberty group nesting (256) was tested only at 100 000 levels, the truth table (24 variables) only at 25, the expression depth (256) for negations only, and the largest value the bench reads as solved (1e30) not at all, and it refused 1e30 itself. The states bench stopped at 16 inputs and the audit at 20, so the audit took cells that the bench could not check.
+     - medium
+     - These five bounds live once in ``src/limits.rs`` and are imported where they are used. The audit and the bench share one input bound of 16, because the bench simulates every state that the audit judges. A value of exactly 1e30 is read as solved.
+     - ``tests/limits.rs``: ``group_nesting_at_the_limit_and_one_past``, ``expression_depth_at_the_limit_and_one_past``, ``truth_table_at_the_limit_and_one_past``, ``states_bench_inputs_at_the_limit_and_one_past``, ``audit_inputs_at_the_limit_and_one_past`` and ``largest_solved_value_at_the_limit_and_one_past``. Each passes at the bound and fails one past it with an error that names the bound (the expression depth for negations, chains and parentheses alike), and each failed with its comparison moved by one.
