@@ -148,7 +148,7 @@ fn audit_on_wide_cell(count: usize) -> String {
     let file = Path::new("wide.lib");
     let shipped = Library::from_group(&parse_str(&wide_library(count), file).unwrap(), file).unwrap();
     let results_file = audit_case("stored.json");
-    let (mut results, raw) = read_results(&results_file).unwrap_or_else(|err| panic!("{err:#}"));
+    let mut results = read_results(&results_file).unwrap_or_else(|err| panic!("{err:#}"));
 
     // the buffer's results renamed, with one state of the wide cell
     results.cells.retain(|cell| cell.cell == "ac_ebufn_2");
@@ -165,7 +165,7 @@ fn audit_on_wide_cell(count: usize) -> String {
     result.states = vec![state];
 
     let kit = Kit::load(&audit_case("auditcase.toml")).unwrap_or_else(|err| panic!("{err}"));
-    match audit_library(&kit, "tt_025C_1v80", &shipped, &results, &raw, &results_file) {
+    match audit_library(&kit, "tt_025C_1v80", &shipped, &results, &results_file) {
         Ok(_) => panic!("a cell with one state of {count} inputs was audited"),
         Err(error) => format!("{error:#}"),
     }
