@@ -378,7 +378,7 @@ A reading of the code found tests that passed whatever the code under them did, 
    * - 3
      - Tests that could not fail. The latch tests and the typical states tests asserted a worst ratio of at most 1 after giving the bench ``max_ratio = 1``, which already fails inside the bench. The two typical states tests read the committed samples under ``liberty/``, so they passed with the characteriser removed. ``seventeen_large_cells_written_in_one_run`` writes 16 cells. ``floating_outputs_audit_cleanly`` passed before the fix it was written with.
      - medium
-     - The typical states tests characterise the kit's sample into a scratch project, bench that library and require it to equal the committed sample byte for byte. The bench runs without ``max_ratio`` in these tests, and every state is held to 5 % of its reference or 1 fA times vdd, worked out in the test from the two powers. The large-cell test is named for the 16 cells it writes and the one it refuses, and it checks both counts and the refused cell's name. The floating-output test checks that Z really floats off both rails in its results and that every state keeps its own group and shipped value.
+     - The typical states tests characterise the kit's sample into a scratch project, and bench that library. Whether the committed samples equal a fresh run is signoff's ``rebuilt`` check and is not repeated here. The bench runs without ``max_ratio`` in these tests, and every state is held to 5 % of its reference or 1 fA times vdd, worked out in the test from the two powers. The large-cell test is named for the 16 cells it writes and the one it refuses, and it checks both counts and the refused cell's name. The floating-output test checks that Z really floats off both rails in its results and that every state keeps its own group and shipped value.
      - ``tests/written_states.rs`` ``sg13g2_typical`` and ``sky130hd_typical``, and ``tests/latches.rs`` ``sky130_dlrtp_1_at_typical`` and ``sg13g2_dllrq_1_at_typical``: each fails with the ``leakage_x1000`` fault patch applied, naming the first state past its bound. ``tests/residual.rs`` ``sixteen_large_cells_written_and_the_multi_supply_one_refused`` fails when the source-current sum refuses a state above 1 fA. ``tests/audit.rs`` ``floating_outputs_audit_cleanly`` fails when the audit reads a floating output as a level, and when the results put Z on a rail.
    * - 4
      - Bounds without a case just past them. Liberty group nesting (256) was tested only at 100 000 levels, the truth table (24 variables) only at 25, the expression depth (256) for negations only, and the largest value the bench reads as solved (1e30) not at all, and it refused 1e30 itself. The states bench stopped at 16 inputs and the audit at 20, so the audit took cells that the bench could not check.

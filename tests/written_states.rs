@@ -58,10 +58,6 @@ fn check(kit_name: &str, corner_name: &str) {
     let nand3 = kit.cell_name("nand3_1");
     assert_eq!(summary.compared.iter().filter(|c| c.cell == nand3).count(), 8);
     assert_within_bound(&summary, corner.voltage);
-
-    // the committed sample is this run
-    let committed = std::fs::read_to_string(root.join("liberty").join(&name)).unwrap();
-    assert!(std::fs::read_to_string(&fresh).unwrap() == committed, "liberty/{name} differs from a fresh run");
 }
 
 #[test]
