@@ -90,7 +90,7 @@ The states bench also runs on its own after a corner has been characterised:
 
     ./target/release/acleak verify states --kit sg13g2 --corner typ_1p20V_25C -j 3
 
-It prints one line per state, then `worst_ratio`, `kit_median_pct` and the states past their bound, and exits non-zero when a reference run fails. Under signoff it takes the corner, header, netlist, supply and folder from the `SIGNOFF_*` variables. `.ci/run` builds, tests, characterises the sample afresh, prints `signoff/pending` and runs both sign-offs.
+It prints one line per state, then `worst_ratio`, `kit_median_pct` and the states past their bound. It exits non-zero when a reference run fails or any state lies past its bound, and `--max-ratio` can only tighten that bound. Without `--corner` it checks every corner of the kit file in turn. Under signoff it takes the corner, header, netlist, supply and folder from the `SIGNOFF_*` variables and leaves the worst ratio to the `states_worst_ratio` row, because a bench that exits non-zero gives signoff's row no figure. `.ci/run` builds, tests, characterises the sample afresh, prints `signoff/pending` and runs both sign-offs.
 
 ## Decoder study
 
