@@ -256,8 +256,8 @@ A second reading of the audit beside an independent reading of the same shipped 
    * - 5
      - On the whole sg13g2 kit the report opened with six minimum-vector rows that change nothing in the file, while einvn_8's two missing disabled states ranked below them. 81 rows said the same "no pg_pin", 196 missing states stood one per row with no total per cell, the proposed ``cell_leakage_power`` was the mean of the covered states only (16 of 48 for sdfrbp_2), and a221oi_1's ``cell_leakage_power`` was printed as 158 against 151 pW where the fault is 157.856 against 157.365.
      - medium
-     - The report has the two sections of the architecture. The first lists what is wrong in the file, one row per cell and kind with the total of its states, library-wide findings in one row, ranked by what OpenSTA's ``report_power`` misstates. The second gives each cell's least state with its parts beside all-zero for the designer. ``cell_leakage_power`` is judged against the mean of the shipped states, the change sets it to the mean over all states, and a pair of values is printed to the digits that show its difference.
-     - ``tests/audit_verdict.rs``: ``report_has_the_owner_section_then_the_designer_section`` (``tests/cases/audit/two_sections.lib``). ``findings::tests::pairs_show_their_difference`` and ``cell_leakage::tests::mean_printed_to_the_digits_of_the_difference``.
+     - The report has the two sections of the architecture. The first lists what is wrong in the file, one row per cell and kind with the total of its states, library-wide findings in one row, ranked by what OpenSTA's ``report_power`` misstates. The second gives each cell's least state with its parts beside all-zero for the designer. ``cell_leakage_power`` is judged where one group covers every state (a221oi_1, nor3_1 and nor3_2 on the whole sg13g2 kit at typ_1p20V_25C), and a table with missing states gets the mean over every state in its missing-state rows, and a pair of values is printed to the digits that show its difference.
+     - ``tests/audit_verdict.rs``: ``report_has_the_owner_section_then_the_designer_section`` (``tests/cases/audit/two_sections.lib``). ``findings::tests::pairs_show_their_difference`` and ``cell_leakage::tests::mean_printed_to_the_digits_of_the_difference``. ``tests/audit.rs`` ``cell_leakage_power_off_the_mean`` (a complete table off its mean) and ``cell_leakage_power_of_an_incomplete_table_is_not_judged``.
    * - 6
      - ``acleak audit --kit sg13g2 --corner typ_1p20V_25C`` rewrote ``build/report/audit.md`` and the kit's histogram with that one corner.
      - low

@@ -519,8 +519,8 @@ The error of a shipped value is (shipped minus simulated) divided by simulated. 
      - the median ratio of shipped to simulated is nearest a power of 1000 other than 1, and dividing by that power brings every state of the cell within the bound. When every cell shows the same power, one finding names the header unit instead. A header whose ``leakage_power_unit`` is missing or unknown is read with its values in watts and is always a finding, which names the unit that brings every cell within its bound where one power of 1000 does
      - divide the cell's values by the power, or change ``leakage_power_unit``
    * - cell_leakage_power is not the mean
-     - it differs by more than 0.1 % from the mean of the shipped states, counted per state (a group over six states counts six times)
-     - set it to the mean over every state of the cell, where a state that no single group covers takes its simulated value
+     - one group covers every state, and ``cell_leakage_power`` differs by more than 0.1 % from the mean of the shipped states, counted per state (a group over six states counts six times). A table with missing states has no mean of its own, so its missing-state rows give the mean over every state instead
+     - set it to the mean over every state of the cell
    * - no pg_pin
      - the cell has no ``pg_pin``, so the supplies came from the subcircuit ports. When no cell of the library has one, one library finding says so
      - add the groups for the supplies we used

@@ -62,6 +62,15 @@ fn state_left_out() {
     );
 }
 
+// a table with a missing state has no mean of its own, so the missing row carries the mean
+#[test]
+fn cell_leakage_power_of_an_incomplete_table_is_not_judged() {
+    let audit = audit("missing_state_mean_off.lib");
+    assert_eq!(found(&audit), one(Kind::MissingState, "ac_nand2_1", "A&B"));
+    let detail = &audit.findings[0].detail;
+    assert!(detail.contains("with every missing state added the mean of the states is"), "{detail}");
+}
+
 #[test]
 fn two_groups_on_one_state() {
     let audit = audit("two_groups_one_state.lib");

@@ -15,9 +15,9 @@ pub fn off_the_mean(written: f64, mean: f64) -> bool {
 }
 
 /// The mean is taken over states, not groups, so a group that covers several states counts once
-/// for each of them. `cell_leakage_power` is judged against the mean of the states that one group
-/// covers, which is the file's own table, and the change sets it to the mean over every state,
-/// where a state that no single group covers takes the simulated value proposed for it.
+/// for each of them. `cell_leakage_power` is judged only where one group covers every state,
+/// because a table with missing states has no mean of its own to hold it to. Those cells get
+/// their proposed mean in the rows of the missing states.
 pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     if cell.states.is_empty() || (cell.inputs.is_empty() && cell.groups.is_empty()) {
         return Vec::new();
@@ -28,6 +28,9 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     }
     let covered_mean = covered.iter().sum::<f64>() / covered.len() as f64 / audit.unit_watts;
     let filled = cell.states.len() - covered.len();
+    if filled > 0 && cell.cell_leakage_power.is_some() {
+        return Vec::new();
+    }
     let count = cell.states.len() as f64;
     let proposed = cell.proposed_mean();
     let simulated_mean = cell.states.iter().map(|state| state.simulated).sum::<f64>() / count;
