@@ -1,9 +1,11 @@
 pub mod audit;
 pub mod characterise;
+pub mod commands;
+pub mod files;
 pub mod kit;
 pub mod liberty;
 pub mod limits;
-pub mod pending;
+pub mod results;
 pub mod spice;
 pub mod study;
 pub mod verify;

@@ -316,13 +316,13 @@ fn reports_are_written() {
     assert_eq!(json["counts"]["out_of_bound"], 4);
 }
 
-fn stored_audit(library: &str, results: &acleak::characterise::run::CornerResults) -> CornerAudit {
+fn stored_audit(library: &str, results: &acleak::results::CornerResults) -> CornerAudit {
     let shipped = Library::read(&case(library)).unwrap_or_else(|err| panic!("{err}"));
     audit_library(&kit(), "tt_025C_1v80", &shipped, results, &case("stored.json"))
     .unwrap_or_else(|err| panic!("{err:#}"))
 }
 
-fn stored_results() -> acleak::characterise::run::CornerResults {
+fn stored_results() -> acleak::results::CornerResults {
     read_results(&case("stored.json")).unwrap_or_else(|err| panic!("{err:#}"))
 }
 
@@ -422,7 +422,7 @@ fn floating_outputs_audit_cleanly() {
 fn flip_flop_results_with_a_wrong_state_name_the_file() {
     let shipped = Library::read(&case("stored_clean.lib")).unwrap();
     let file = case("stored.json").display().to_string();
-    let fails = |results: &acleak::characterise::run::CornerResults| {
+    let fails = |results: &acleak::results::CornerResults| {
         let err = audit_library(
             &kit(),
             "tt_025C_1v80",

@@ -2,7 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
-use acleak::characterise::run::{combinational_cells, every_cell, unique_cells};
+use acleak::commands::characterise::{combinational_cells, every_cell, unique_cells};
 use acleak::kit::Kit;
 
 fn kit(name: &str) -> Kit {

@@ -4,8 +4,9 @@ use std::path::{Path, PathBuf};
 use acleak::characterise::bus_hold;
 use acleak::characterise::job::{CellJob, Job};
 use acleak::characterise::liberty;
-use acleak::characterise::results::CellResult;
-use acleak::characterise::run::{self, check_device_areas, multi_supply, prepare, Options, Prepared};
+use acleak::results::CellResult;
+use acleak::characterise::run::{self, check_device_areas, multi_supply, prepare, Prepared};
+use acleak::commands::characterise::{self as command, Options};
 use acleak::characterise::{stored, worker};
 use acleak::kit::Kit;
 use acleak::liberty::view::Library;
@@ -405,7 +406,7 @@ fn refused_cells_leave_the_others_running() {
         out: None,
         fresh: false,
     };
-    let outcomes = run::characterise(&options).unwrap();
+    let outcomes = command::characterise(&options).unwrap();
     let outcome = &outcomes[0];
     let refused: Vec<&str> = outcome.failures.iter().map(|f| f.cell.as_str()).collect();
     assert_eq!(refused, ["cc_diode_over", "cc_shift"]);
@@ -417,7 +418,7 @@ fn refused_cells_leave_the_others_running() {
     // a name the shipped library lacks is a typo, which stops the run and keeps what was written
     let before = std::fs::read(&outcome.liberty).unwrap();
     let typo = Options { cells: names(&["inv", "nosuch"]), ..options };
-    let error = format!("{:#}", run::characterise(&typo).err().expect("an unknown cell stops the run"));
+    let error = format!("{:#}", command::characterise(&typo).err().expect("an unknown cell stops the run"));
     assert!(error.contains("unknown cell `cc_nosuch`"), "{error}");
     assert_eq!(std::fs::read(&outcome.liberty).unwrap(), before);
 }

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use acleak::characterise::job::{CellJob, Job};
 use acleak::characterise::run::{self, prepare};
-use acleak::characterise::sweep::LADDER;
+use acleak::limits::LADDER;
 use acleak::kit::Kit;
 
 fn root() -> PathBuf {
@@ -73,7 +73,7 @@ fn broken_cell_fails_alone_and_spares_its_group() {
     assert_eq!(merged.failures.len(), 1, "{:?}", merged.failures.iter().map(|f| &f.cell).collect::<Vec<_>>());
     assert_eq!(merged.failures[0].cell, "sg13g2_nand2_1");
     // in the shared deck the broken cell took the whole group down, so each cell ran again alone
-    let group: acleak::characterise::results::WorkerOutput =
+    let group: acleak::results::WorkerOutput =
         serde_json::from_str(&std::fs::read_to_string(job.run_dir.join("worker-0/result.json")).unwrap()).unwrap();
     assert_eq!(group.failures.len(), 3);
     assert_eq!(merged.workers, 4);

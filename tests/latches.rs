@@ -1,9 +1,10 @@
 // Latch states of both kits through the workers, and the states bench on the written latch
 use std::path::{Path, PathBuf};
 
-use acleak::characterise::results::CellResult;
+use acleak::results::CellResult;
 use acleak::characterise::run::{self, prepare};
-use acleak::characterise::{liberty, stored::StorageGroup};
+use acleak::characterise::liberty;
+use acleak::results::StorageGroup;
 use acleak::kit::{models, Kit};
 use acleak::liberty::parse::parse_str;
 use acleak::liberty::view::Library;

@@ -2,7 +2,8 @@
 use std::path::PathBuf;
 
 use acleak::characterise::run::prepare;
-use acleak::characterise::sweep::{self, LADDER};
+use acleak::characterise::sweep;
+use acleak::limits::LADDER;
 use acleak::characterise::worker;
 use acleak::kit::Kit;
 use acleak::spice::session::Session;

@@ -1,8 +1,9 @@
 // Split of every sample state into subthreshold, gate and junction parts, on both kits
 use std::path::{Path, PathBuf};
 
-use acleak::characterise::run::{self, CornerResults, Options};
-use acleak::characterise::split::closure_error;
+use acleak::commands::characterise::{self as command, Options};
+use acleak::results::CornerResults;
+use acleak::results::split::closure_error;
 use acleak::kit::Kit;
 
 fn root() -> PathBuf {
@@ -40,7 +41,7 @@ fn characterise_with(kit: &str, corner: &str, cells: Vec<String>, library: Optio
         out: None,
         fresh: false,
     };
-    let outcome = run::characterise(&options).unwrap().remove(0);
+    let outcome = command::characterise(&options).unwrap().remove(0);
     assert!(outcome.failures.is_empty(), "{:?}", outcome.failures);
     serde_json::from_str(&std::fs::read_to_string(&outcome.results).unwrap()).unwrap()
 }
@@ -58,7 +59,9 @@ fn misses(results: &CornerResults, gate_off: bool) -> Vec<String> {
             }
             let supply = split.power.total() / cell.vdd;
             assert!((split.current.total() - supply).abs() <= 1e-9 * supply.abs(), "{} {}", cell.cell, state.when);
-            if let Some(problem) = closure_error(split, state.power) {
+            let problem = closure_error(split, state.power);
+            assert_eq!(split.closure, problem, "{} {}: the run's own closure differs", cell.cell, state.when);
+            if let Some(problem) = problem {
                 missed.push(format!("{} {}: {problem}", cell.cell, state.when));
             }
         }
@@ -150,7 +153,7 @@ fn cards_without_gate_current(folder: &Path) -> PathBuf {
     folder.join("cornerMOSlv.lib")
 }
 
-fn nand3_state(results: &CornerResults, when: &str) -> acleak::characterise::results::StateResult {
+fn nand3_state(results: &CornerResults, when: &str) -> acleak::results::StateResult {
     let cell = results.cells.iter().find(|c| c.cell == "sg13g2_nand3_1").expect("sg13g2_nand3_1 in the results");
     cell.states.iter().find(|s| s.when == when).unwrap_or_else(|| panic!("no state {when}")).clone()
 }

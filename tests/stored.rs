@@ -5,10 +5,11 @@ use std::sync::{Mutex, MutexGuard};
 
 use acleak::characterise::capacitance::{self, Measurement};
 use acleak::characterise::job::CellJob;
-use acleak::characterise::results::StateResult;
+use acleak::results::StateResult;
 use acleak::characterise::run::{self, prepare};
 use acleak::characterise::stored::{self, StoredCell, StoredState};
-use acleak::characterise::sweep::{self, LADDER};
+use acleak::characterise::sweep;
+use acleak::limits::LADDER;
 use acleak::characterise::{liberty, worker};
 use acleak::kit::Kit;
 use acleak::liberty::parse::parse_str;

@@ -2,8 +2,10 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use acleak::characterise::results::CellResult;
-use acleak::characterise::run::{self, prepare, CornerResults, Options};
+use acleak::results::CellResult;
+use acleak::characterise::run::{self, prepare};
+use acleak::commands::characterise::{self as command, Options};
+use acleak::results::CornerResults;
 use acleak::characterise::three_state::{float_limit, floats};
 use acleak::kit::Kit;
 use acleak::liberty::view::Library;
@@ -37,7 +39,7 @@ fn characterise(kit: &str, corner: &str) -> (CellResult, Library, f64) {
         out: None,
         fresh: false,
     };
-    let outcome = run::characterise(&options).unwrap().remove(0);
+    let outcome = command::characterise(&options).unwrap().remove(0);
     assert!(outcome.failures.is_empty(), "{:?}", outcome.failures);
     let text = std::fs::read_to_string(&outcome.results).unwrap();
     let results: CornerResults = serde_json::from_str(&text).unwrap();

@@ -2,8 +2,6 @@
 
 use serde::Serialize;
 
-use crate::verify::leakage::FLOOR_AMPS;
-
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize)]
 #[serde(rename_all = "snake_case")]
 pub enum Kind {
@@ -62,10 +60,7 @@ impl Kind {
     }
 }
 
-/// A simulated value under 1 fA times vdd is numerical zero (sky130 decap_4 reads 8.8e-47 W).
-pub fn under_floor(watts: f64, vdd: f64) -> bool {
-    watts.abs() < FLOOR_AMPS * vdd
-}
+pub use crate::limits::under_floor;
 
 /// Powers are in watts. `cost` is what OpenSTA's `report_power` misstates for one instance of
 /// the cell with its states equally likely, and sets the order of the report.
@@ -102,10 +97,7 @@ pub fn rank(findings: &mut [Finding]) {
     });
 }
 
-/// (shipped minus simulated) over simulated, in percent; none for a zero simulated value.
-pub fn error_pct(shipped: f64, simulated: f64) -> Option<f64> {
-    crate::verify::leakage::error_pct(shipped, simulated)
-}
+pub use crate::limits::error_pct;
 
 /// A power with an SI prefix and three significant digits (`38.7 pW`).
 pub fn power(watts: f64) -> String {

@@ -50,7 +50,7 @@ impl Errors {
     }
 
     pub fn median(&self) -> Option<f64> {
-        crate::verify::leakage::median_magnitude(&self.errors_pct)
+        crate::limits::median_magnitude(&self.errors_pct)
     }
 }
 

@@ -4,13 +4,8 @@ use serde::Serialize;
 
 use super::findings::{power, Finding, Kind};
 use super::{CellAudit, CornerAudit};
-use crate::characterise::split::Parts;
-use crate::verify::leakage::{FLOOR_AMPS, RELATIVE_BOUND};
-
-/// The states bound of a reference value: 5 % of it or 1 fA times the supply, whichever is larger.
-pub fn states_bound(reference: f64, vdd: f64) -> f64 {
-    (RELATIVE_BOUND * reference.abs()).max(FLOOR_AMPS * vdd)
-}
+use crate::results::split::Parts;
+use crate::limits::states_bound;
 
 /// The least value and every other value within the states bound of it, nearest first. The
 /// least is the smallest value wherever it stands; equal values keep the order given.

@@ -22,9 +22,9 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Serialize;
 
-use crate::characterise::results::CellResult;
-use crate::characterise::run::CornerResults;
-use crate::characterise::split::Parts;
+use crate::results::CellResult;
+use crate::results::CornerResults;
+use crate::results::split::Parts;
 use crate::kit::corner::{Supply, SupplyRole};
 use crate::kit::Kit;
 use crate::liberty::cover::CellConditions;

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 
 use serde::Serialize;
 
-use crate::characterise::stored::StorageGroup;
+use crate::results::StorageGroup;
 use crate::liberty::cover::CellConditions;
 use crate::liberty::expr::{parse_expr, Expr};
 use crate::liberty::view::PinView;

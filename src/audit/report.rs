@@ -12,8 +12,8 @@ use super::histogram::{self, Errors};
 use super::minimum::{minimum_vector, subthreshold_text, MinimumVector};
 use super::temperature::{verdict, Comparison};
 use super::CornerAudit;
-use crate::characterise::run::write_atomic;
-use crate::characterise::split::Parts;
+use crate::files::write_atomic;
+use crate::results::split::Parts;
 use crate::kit::Kit;
 
 #[derive(Serialize)]

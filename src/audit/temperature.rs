@@ -59,15 +59,8 @@ fn nwell(cell: &CellAudit, state: &StateAudit) -> Option<(f64, f64)> {
     Some((current, power))
 }
 
-fn median(mut values: Vec<f64>) -> Option<f64> {
-    values.retain(|value| value.is_finite());
-    values.sort_by(f64::total_cmp);
-    let middle = values.len() / 2;
-    match values.len() {
-        0 => None,
-        count if count % 2 == 1 => Some(values[middle]),
-        _ => Some((values[middle - 1] + values[middle]) / 2.0),
-    }
+fn median(values: Vec<f64>) -> Option<f64> {
+    crate::limits::median(&values)
 }
 
 /// Every colder corner of the same model section and supply voltage, with results, against this one.

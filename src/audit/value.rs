@@ -1,8 +1,8 @@
 // Shipped values against the simulated ones
 
 use super::findings::{library_value, power, Finding, Kind};
-use crate::verify::leakage::FLOOR_AMPS;
 use super::{CellAudit, CornerAudit};
+use crate::limits::FLOOR_AMPS;
 
 /// Past the bound means strictly larger in magnitude, so a bound of 50 % passes -50 % and +50 %.
 pub fn past_bound(error_pct: f64, bound_pct: f64) -> bool {

@@ -4,9 +4,10 @@ use std::collections::BTreeMap;
 
 use super::capacitance::Measurement;
 use super::job::CellJob;
-use super::results::HeldState;
-use super::split::Leaf;
+use crate::results::HeldState;
+use crate::results::split::Leaf;
 use super::sweep::{self, CellPoint};
+use crate::limits;
 use super::three_state::{self, Held};
 use crate::spice::deck::Instance;
 
@@ -63,7 +64,7 @@ pub fn check(pin: &str, high: bool, point: &CellPoint, held: &[HeldState], vdd: 
         .iter()
         .find(|copy| copy.rail == rail)
         .ok_or_else(|| format!("no copy with pin {pin} held at {rail} V"))?;
-    if !sweep::gmin_stable(point.power, copy.power, vdd) {
+    if !limits::gmin_stable(point.power, copy.power, vdd) {
         return Err(format!(
             "{:.6e} W with pin {pin} left to the keeper against {:.6e} W with it held at {rail} V",
             point.power, copy.power

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
 use super::job::CellJob;
-use super::results::{PinCapacitance, SideCapacitance};
+use crate::results::{PinCapacitance, SideCapacitance};
 use crate::liberty::expr::{parse_expr, Expr};
 
 /// Edges of a capacitance run, in seconds. The charge has settled 1.3 ns after a 100 ps edge, and a longer

@@ -1,5 +1,5 @@
-use super::results::CellResult;
-use super::stored::StorageGroup;
+use crate::results::CellResult;
+use crate::results::StorageGroup;
 use crate::kit::corner::{Corner, SupplyRole};
 use crate::liberty::model::{Cell, Direction, Ff, Latch, LeakagePower, Library, OperatingConditions, PgPin, PgType, Pin};
 use crate::liberty::view;
@@ -182,7 +182,7 @@ mod tests {
     use std::path::{Path, PathBuf};
 
     use super::library;
-    use crate::characterise::results::{CellResult, FunctionResult, PinCapacitance, StateResult, ThreeStateResult};
+    use crate::results::{CellResult, FunctionResult, PinCapacitance, StateResult, ThreeStateResult};
     use crate::kit::corner::{Corner, Supply, SupplyRole};
     use crate::liberty::model::{Direction, PgType};
     use crate::liberty::parse::parse_str;

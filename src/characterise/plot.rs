@@ -5,8 +5,8 @@ use std::path::{Path, PathBuf};
 use plotters::prelude::*;
 use plotters::style::text_anchor::{HPos, Pos, VPos};
 
-use super::results::CellResult;
-use super::split::Parts;
+use crate::results::CellResult;
+use crate::results::split::Parts;
 
 /// Parts of every state in pW, in the order of the results. A state without a split, or one whose
 /// split lacks a device that another state has, fails the cell, so no bar is ever drawn from a

@@ -1,100 +1,23 @@
 use std::collections::BTreeMap;
-use std::io::Write;
 use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::atomic::{AtomicI32, Ordering};
 
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{bail, Context, Result};
 
 use super::job::{CellJob, Fingerprint, Job, OutputJob};
-use super::liberty;
-use super::results::{CellFailure, CellResult, PhaseSeconds, WorkerOutput};
+use crate::results::{CellFailure, CellResult, PhaseSeconds, WorkerOutput};
 use super::stored::StoredJob;
 use crate::kit::corner::{Corner, SupplyRole};
 use crate::kit::lef::Lef;
 use crate::kit::Kit;
 use crate::liberty::expr::parse_expr;
 use crate::liberty::view::{CellView, Library};
-use crate::liberty::write;
 use crate::spice::netlist::{spice_number, Netlist, Subckt};
 
 /// A crashed single-cell worker is started again at most this often.
 pub const RESTARTS: usize = 2;
-
-pub struct Options {
-    pub root: PathBuf,
-    pub kit: String,
-    pub corners: Vec<String>,
-    pub cells: Vec<String>,
-    pub jobs: usize,
-    pub worker_exe: PathBuf,
-    /// every cell of the shipped library that can be characterised
-    pub all: bool,
-    /// with `all`, leave out flip-flops and three-state cells
-    pub combinational: bool,
-    /// output tree named by `--out`, in place of `build/` or `build/all/`
-    pub out: Option<PathBuf>,
-    /// start each corner from nothing, dropping its earlier results
-    pub fresh: bool,
-}
-
-impl Options {
-    /// The output tree of this selection: the sample under `build/`, `--all` under `build/all/`.
-    pub fn tree(&self) -> PathBuf {
-        match &self.out {
-            Some(out) => std::path::absolute(out).unwrap_or_else(|_| out.clone()),
-            None if self.all => self.root.join("build/all"),
-            None => self.root.join("build"),
-        }
-    }
-}
-
-/// Outcome of one corner: where its files went and which cells failed.
-pub struct CornerOutcome {
-    pub corner: String,
-    pub liberty: PathBuf,
-    pub results: PathBuf,
-    /// cells in the published results, earlier ones kept among them
-    pub written: usize,
-    /// cells this run simulated and wrote
-    pub simulated: usize,
-    pub failures: Vec<CellFailure>,
-    pub model_loads: usize,
-    /// worker processes started, groups and single cells run again alike
-    pub workers: usize,
-    /// groups the cells were dealt into, and the most workers run at once
-    pub groups: usize,
-    pub parallel: usize,
-    /// worker phase times summed over every worker
-    pub seconds: PhaseSeconds,
-    /// wall time of the run, unknown where the jobs ran outside acleak
-    pub wall: Option<f64>,
-    /// largest peak memory of one worker, in kB
-    pub peak_kb: u64,
-    /// cells of an `--all` run left out
-    pub skipped: Skipped,
-    /// sequential and three-state cells left out by `--combinational`
-    pub not_combinational: usize,
-    /// the corner's report folder
-    pub report: PathBuf,
-    /// the corner's audit report, or why the audit failed
-    pub audit: std::result::Result<PathBuf, String>,
-}
-
-/// Merged results of a corner, as written to `TREE/results/KIT/CORNER.json`.
-#[derive(serde::Serialize, serde::Deserialize)]
-pub struct CornerResults {
-    pub kit: String,
-    pub corner: Corner,
-    pub model_loads: usize,
-    pub workers: usize,
-    pub cells: Vec<CellResult>,
-    pub failures: Vec<CellFailure>,
-    /// digest of the inputs of the run that published this file
-    #[serde(default)]
-    pub fingerprint: String,
-}
 
 // Signals
 
@@ -113,7 +36,7 @@ pub fn catch_signals() {
     }
 }
 
-fn caught() -> Option<i32> {
+pub fn caught() -> Option<i32> {
     Some(SIGNAL.load(Ordering::SeqCst)).filter(|signal| *signal != 0)
 }
 
@@ -133,53 +56,10 @@ impl std::fmt::Display for Interrupted {
 
 impl std::error::Error for Interrupted {}
 
-fn interrupted(what: impl Into<String>) -> Result<()> {
+pub fn interrupted(what: impl Into<String>) -> Result<()> {
     match caught() {
         Some(signal) => Err(Interrupted { signal, what: what.into() }.into()),
         None => Ok(()),
-    }
-}
-
-// Lock of a corner
-
-/// One run at a time holds a corner of an output tree. The lock is a `flock` on
-/// `TREE/run/KIT/CORNER.lock`, which the kernel drops with the process, and the file holds the
-/// holder's pid and run for the message of the next one.
-pub struct Lock {
-    file: std::fs::File,
-    pub path: PathBuf,
-}
-
-impl Lock {
-    pub fn take(tree: &Path, kit: &str, corner: &str, run: &str) -> Result<Lock> {
-        let path = tree.join("run").join(kit).join(format!("{corner}.lock"));
-        let folder = path.parent().expect("lock folder");
-        std::fs::create_dir_all(folder).with_context(|| folder.display().to_string())?;
-        let mut file = std::fs::OpenOptions::new()
-            .read(true)
-            .write(true)
-            .create(true)
-            .truncate(false)
-            .open(&path)
-            .with_context(|| format!("cannot open lock {}", path.display()))?;
-        let holder = std::fs::read_to_string(&path).unwrap_or_default().trim().to_string();
-        if unsafe { libc::flock(std::os::fd::AsRawFd::as_raw_fd(&file), libc::LOCK_EX | libc::LOCK_NB) } != 0 {
-            let pid = holder.split_whitespace().next().unwrap_or("unknown");
-            bail!("{kit} {corner} is held by process {pid} ({}), and one run at a time may hold a corner", path.display());
-        }
-        if let Some(pid) = holder.split_whitespace().next() {
-            eprintln!("{kit} {corner}: taking over the lock of process {pid}, which ended without releasing it ({})", path.display());
-        }
-        file.set_len(0)?;
-        writeln!(file, "{} {run}", std::process::id()).with_context(|| path.display().to_string())?;
-        Ok(Lock { file, path })
-    }
-}
-
-impl Drop for Lock {
-    fn drop(&mut self) {
-        // an empty file is a lock nobody holds
-        let _ = self.file.set_len(0);
     }
 }
 
@@ -187,166 +67,6 @@ impl Drop for Lock {
 pub fn new_run() -> String {
     let seconds = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).map(|d| d.as_secs()).unwrap_or(0);
     format!("run-{seconds}-{}", std::process::id())
-}
-
-/// Characterise every corner asked for and publish each as it completes.
-pub fn characterise(options: &Options) -> Result<Vec<CornerOutcome>> {
-    characterise_each(options, &mut |_| {})
-}
-
-/// As `characterise`, calling `published` with each corner as soon as it is published.
-pub fn characterise_each(options: &Options, published: &mut dyn FnMut(&CornerOutcome)) -> Result<Vec<CornerOutcome>> {
-    let kit = Kit::by_name(&options.root, &options.kit)?;
-    let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };
-    kit.check_files()?;
-    let sources = KitSources::read(&options.root, &kit)?;
-    let tree = options.tree();
-
-    // every input of every corner, before anything under the tree is touched
-    let mut ready = Vec::new();
-    for corner_name in &corners {
-        let selected = select(options, &kit, corner_name)?;
-        let mut prepared = prepare_with(&options.root, &kit, corner_name, &selected.cells, &sources)?;
-        prepared.base.run_dir = tree.join("run").join(&kit.name).join(corner_name).join(&prepared.base.run);
-        ready.push((corner_name.clone(), selected, prepared));
-    }
-
-    // the corners are held for the whole run, and their earlier results checked under the lock
-    let mut locks = Vec::new();
-    let mut earlier = Vec::new();
-    for (corner_name, selected, prepared) in &ready {
-        locks.push(Lock::take(&tree, &kit.name, corner_name, &prepared.base.run)?);
-        let kept = if options.fresh { None } else { read_earlier(&tree, &kit, corner_name)? };
-        check_earlier(kept.as_ref(), &selected.cells, &kit, &prepared.base.fingerprint.digest(), &results_path(&tree, &kit, corner_name))?;
-        earlier.push(kept);
-    }
-
-    let mut outcomes = Vec::new();
-    let total = ready.len();
-    for ((corner_name, selected, prepared), kept) in ready.into_iter().zip(earlier) {
-        let finished = |outcomes: &Vec<CornerOutcome>| {
-            let names: Vec<&str> = outcomes.iter().map(|o| o.corner.as_str()).collect();
-            format!("{} of {total} corners of {} published ({})", names.len(), kit.name, if names.is_empty() { "none".to_string() } else { names.join(" ") })
-        };
-        interrupted(finished(&outcomes))?;
-        let run_dir = prepared.base.run_dir.clone();
-        let mut outcome = match run_corner(options, &tree, &kit, &corner_name, &selected.cells, prepared, kept) {
-            Ok(outcome) => outcome,
-            Err(err) => {
-                // the corner publishes nothing and keeps its run folder with the reason
-                let reason = format!("{err:#}");
-                let _ = std::fs::create_dir_all(&run_dir);
-                let _ = std::fs::write(run_dir.join("failed.txt"), format!("{reason}\n"));
-                let done = finished(&outcomes);
-                return Err(match err.downcast::<Interrupted>() {
-                    Ok(stop) => Interrupted { signal: stop.signal, what: format!("{done}; {corner_name}: {}, nothing published, run folder {}", stop.what, run_dir.display()) }.into(),
-                    Err(err) => err.context(format!("{} {corner_name}: nothing published, run folder {} ({done})", kit.name, run_dir.display())),
-                });
-            }
-        };
-        outcome.skipped = selected.skipped;
-        outcome.not_combinational = selected.not_combinational;
-        published(&outcome);
-        outcomes.push(outcome);
-    }
-    drop(locks);
-    Ok(outcomes)
-}
-
-/// The results a corner's tree holds, if any.
-pub fn read_earlier(tree: &Path, kit: &Kit, corner_name: &str) -> Result<Option<CornerResults>> {
-    let file = results_path(tree, kit, corner_name);
-    let Ok(text) = std::fs::read_to_string(&file) else { return Ok(None) };
-    let results: CornerResults = serde_json::from_str(&text)
-        .with_context(|| format!("{}: garbled results, so the cells in it cannot be kept (start the corner again with --fresh)", file.display()))?;
-    Ok(Some(results))
-}
-
-/// Earlier results that a run keeps must come from the same inputs. Cells that the run
-/// simulates again are replaced and need no check.
-pub fn check_earlier(earlier: Option<&CornerResults>, cells: &[String], kit: &Kit, digest: &str, file: &Path) -> Result<()> {
-    let Some(earlier) = earlier else { return Ok(()) };
-    let again: Vec<String> = cells.iter().map(|c| kit.cell_name(c)).collect();
-    let kept = earlier.cells.iter().map(|c| (&c.cell, &c.fingerprint)).chain(earlier.failures.iter().map(|f| (&f.cell, &f.fingerprint)));
-    let mut other: Vec<&str> = kept.filter(|(cell, print)| !again.contains(cell) && print.as_str() != digest).map(|(cell, _)| cell.as_str()).collect();
-    other.dedup();
-    if !other.is_empty() {
-        bail!(
-            "{}: {} cells were simulated from other inputs than this run's (model cards, OSDI files, netlist, shipped Liberty, kit file, ngspice or acleak): {}; \
-             run them again or start the corner with --fresh",
-            file.display(),
-            other.len(),
-            other.join(" ")
-        );
-    }
-    Ok(())
-}
-
-/// Cells a run takes at one corner, in the order asked, and those it leaves out.
-pub struct Selected {
-    pub cells: Vec<String>,
-    pub skipped: Skipped,
-    /// sequential and three-state cells left out by `--combinational`
-    pub not_combinational: usize,
-}
-
-pub fn select(options: &Options, kit: &Kit, corner_name: &str) -> Result<Selected> {
-    if !options.all {
-        let asked = if options.cells.is_empty() { &kit.sample_cells } else { &options.cells };
-        return Ok(Selected { cells: unique_cells(kit, asked), skipped: Vec::new(), not_combinational: 0 });
-    }
-    let (cells, skipped) = every_cell(kit, corner_name)?;
-    if !options.combinational {
-        return Ok(Selected { cells, skipped, not_combinational: 0 });
-    }
-    let logic = combinational_cells(kit, corner_name)?;
-    let kept: Vec<String> = cells.iter().filter(|c| logic.contains(*c)).cloned().collect();
-    let not_combinational = cells.len() - kept.len();
-    Ok(Selected { cells: kept, skipped, not_combinational })
-}
-
-/// Full names in the order given, each once (`nand3_1` and `sg13g2_nand3_1` are one cell).
-pub fn unique_cells(kit: &Kit, asked: &[String]) -> Vec<String> {
-    let mut cells: Vec<String> = Vec::new();
-    for short in asked {
-        let name = kit.cell_name(short);
-        if !cells.contains(&name) {
-            cells.push(name);
-        }
-    }
-    cells
-}
-
-/// Cells left out of a run, each with the reason.
-pub type Skipped = Vec<(String, String)>;
-
-/// Every cell of the shipped library at a corner that acleak can characterise, and the others with the reason.
-pub fn every_cell(kit: &Kit, corner_name: &str) -> Result<(Vec<String>, Skipped)> {
-    let shipped_path = kit.liberty(corner_name);
-    if !shipped_path.is_file() {
-        bail!("corner `{corner_name}` of kit {}: no shipped Liberty {}", kit.name, shipped_path.display());
-    }
-    let shipped = Library::read(&shipped_path)?;
-    let mut cells = Vec::new();
-    let mut skipped = Vec::new();
-    for cell in &shipped.cells {
-        match cell.not_characterised() {
-            Some(reason) => skipped.push((cell.name.clone(), reason.to_string())),
-            None => cells.push(cell.name.clone()),
-        }
-    }
-    Ok((cells, skipped))
-}
-
-/// Cells of the shipped library with neither an `ff` group nor a three-state output.
-pub fn combinational_cells(kit: &Kit, corner_name: &str) -> Result<Vec<String>> {
-    let shipped = Library::read(&kit.liberty(corner_name))?;
-    Ok(shipped
-        .cells
-        .iter()
-        .filter(|cell| cell.ff.is_none() && cell.latch.is_none() && !cell.statetable && cell.pins.iter().all(|p| p.three_state.is_none()))
-        .map(|cell| cell.name.clone())
-        .collect())
 }
 
 /// A corner ready to run: the shipped library, the corner, the job template, one job per cell
@@ -702,145 +422,6 @@ fn stop(running: &mut Vec<Running>) {
     }
 }
 
-/// The library, results and report folder of a corner in an output tree.
-pub fn liberty_path(tree: &Path, kit: &Kit, corner_name: &str) -> PathBuf {
-    tree.join("lib").join(&kit.name).join(corner_name).join(format!("acleak_{}_{corner_name}.lib", kit.name))
-}
-
-pub fn results_path(tree: &Path, kit: &Kit, corner_name: &str) -> PathBuf {
-    tree.join("results").join(&kit.name).join(format!("{corner_name}.json"))
-}
-
-pub fn report_path(tree: &Path, kit: &Kit, corner_name: &str) -> PathBuf {
-    tree.join("report").join(&kit.name).join(corner_name)
-}
-
-fn run_corner(options: &Options, tree: &Path, kit: &Kit, corner_name: &str, cells: &[String], prepared: Prepared, earlier: Option<CornerResults>) -> Result<CornerOutcome> {
-    let runnable = prepared.cells.len();
-    let groups = groups(prepared.cells, options.jobs);
-    eprintln!(
-        "{} {corner_name}: {runnable} cells in {} groups, at most {} workers at a time, {} refused",
-        kit.name,
-        groups.len(),
-        options.jobs.clamp(1, groups.len().max(1)),
-        prepared.refused.len()
-    );
-    let started = std::time::Instant::now();
-    let mut merged = if runnable == 0 { Merged::empty() } else { run_planned(&options.worker_exe, &prepared.base, groups, options.jobs)? };
-    merged.failures.extend(prepared.refused);
-    let corner = Publish { root: &options.root, tree, kit, corner_name, cells, shipped: &prepared.shipped, flags: &prepared.flags, fingerprint: prepared.base.fingerprint.digest() };
-    let mut outcome = corner.write(prepared.corner, merged, earlier)?;
-    outcome.wall = Some(started.elapsed().as_secs_f64());
-    Ok(outcome)
-}
-
-/// What publishing a corner needs besides the results of its run.
-pub struct Publish<'a> {
-    pub root: &'a Path,
-    pub tree: &'a Path,
-    pub kit: &'a Kit,
-    pub corner_name: &'a str,
-    /// cells of this run in the order asked
-    pub cells: &'a [String],
-    pub shipped: &'a Library,
-    pub flags: &'a str,
-    pub fingerprint: String,
-}
-
-/// Cells of a run merged into the earlier results: a cell run again takes its old place, a new
-/// cell goes after the others in the order asked, and every other cell is kept.
-pub fn merge_cells(earlier: Option<CornerResults>, asked: &[String], mut merged: Merged) -> (Vec<CellResult>, Vec<CellFailure>) {
-    let order: BTreeMap<&String, usize> = asked.iter().enumerate().map(|(i, c)| (c, i)).collect();
-    merged.cells.sort_by_key(|c| order.get(&c.cell).copied().unwrap_or(usize::MAX));
-    merged.failures.sort_by_key(|f| order.get(&f.cell).copied().unwrap_or(usize::MAX));
-    let Some(earlier) = earlier else { return (merged.cells, merged.failures) };
-
-    let mut fresh: BTreeMap<String, CellResult> = merged.cells.into_iter().map(|c| (c.cell.clone(), c)).collect();
-    let mut cells = Vec::new();
-    for old in earlier.cells {
-        if !order.contains_key(&old.cell) {
-            cells.push(old);
-        } else if let Some(new) = fresh.remove(&old.cell) {
-            cells.push(new);
-        }
-    }
-    let mut rest: Vec<CellResult> = fresh.into_values().collect();
-    rest.sort_by_key(|c| order.get(&c.cell).copied().unwrap_or(usize::MAX));
-    cells.extend(rest);
-    let mut failures: Vec<CellFailure> = earlier.failures.into_iter().filter(|f| !order.contains_key(&f.cell)).collect();
-    failures.extend(merged.failures);
-    (cells, failures)
-}
-
-impl Publish<'_> {
-    /// Publish what a corner's run gathered, merged into the earlier results: the results, the
-    /// library, the card switches, the split charts and the audit. Each file is written whole
-    /// beside its place and renamed into it.
-    pub fn write(&self, corner: Corner, merged: Merged, earlier: Option<CornerResults>) -> Result<CornerOutcome> {
-        let (kit, corner_name) = (self.kit, self.corner_name);
-        let liberty_out = liberty_path(self.tree, kit, corner_name);
-        let results_out = results_path(self.tree, kit, corner_name);
-        let report = report_path(self.tree, kit, corner_name);
-        let asked: Vec<String> = self.cells.iter().map(|c| kit.cell_name(c)).collect();
-
-        let simulated = merged.cells.len();
-        let this_run: Vec<CellFailure> = merged.failures.clone();
-        let (model_loads, workers, groups, parallel, seconds, peak_kb) =
-            (merged.model_loads, merged.workers, merged.groups, merged.parallel, merged.seconds, merged.peak_kb);
-        let (cells, failures) = merge_cells(earlier, &asked, merged);
-        let results = CornerResults { kit: kit.name.clone(), corner: corner.clone(), model_loads, workers, cells, failures, fingerprint: self.fingerprint.clone() };
-        let model = liberty::library(&kit.name, &corner, self.shipped, &results.cells).map_err(|e| anyhow!("{}: {e}", liberty_out.display()))?;
-        let text = write::library(&model);
-
-        write_atomic(&results_out, &serde_json::to_string_pretty(&results)?)?;
-        if !results.cells.is_empty() && kit.writes_library(corner_name) {
-            write_atomic(&liberty_out, &text)?;
-        } else if liberty_out.exists() {
-            // the published results hold no library of this corner, so none may stand beside them
-            std::fs::remove_file(&liberty_out).with_context(|| format!("cannot remove {}", liberty_out.display()))?;
-        }
-        write_atomic(&report.join("flags.md"), self.flags)?;
-
-        // split charts beside the audit
-        for reason in super::plot::write_all(&report, &kit.name, corner_name, &results.cells).map_err(anyhow::Error::msg)? {
-            eprintln!("{} {corner_name}: no split chart for {reason}", kit.name);
-        }
-
-        // audit of the shipped tables; its failure leaves the results in place
-        let audited = if self.tree == self.root.join("build") {
-            crate::audit::after_characterise(self.root, kit, corner_name).map(|_| ())
-        } else {
-            let args = crate::audit::AuditArgs {
-                kits: vec![kit.name.clone()],
-                corners: vec![corner_name.to_string()],
-                results: Some(self.tree.join("results")),
-                report: Some(self.tree.join("report")),
-            };
-            crate::audit::main(self.root, &args).map(|_| ())
-        };
-        let audit = audited.map(|_| report.join("audit.md")).map_err(|error| format!("{error:#}"));
-        Ok(CornerOutcome {
-            corner: corner_name.to_string(),
-            liberty: liberty_out,
-            results: results_out,
-            written: results.cells.len(),
-            simulated,
-            failures: this_run,
-            model_loads,
-            workers,
-            groups,
-            parallel,
-            seconds,
-            wall: None,
-            peak_kb,
-            skipped: Vec::new(),
-            not_combinational: 0,
-            report,
-            audit,
-        })
-    }
-}
-
 fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, lef: &Lef, short: &str) -> Result<CellJob, String> {
     let name = kit.cell_name(short);
     let view = shipped
@@ -1087,22 +668,12 @@ fn wait(mut child: std::process::Child, job: &Job) -> std::result::Result<Worker
     Ok(output)
 }
 
-pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent)?;
-    }
-    let temporary = path.with_extension("partial");
-    std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
-    std::fs::rename(&temporary, path).with_context(|| format!("cannot write {}", path.display()))?;
-    Ok(())
-}
-
 /// Worker entry: read a job, simulate, write `result.json` beside it.
 pub fn worker_main(job_file: &Path) -> Result<()> {
     let text = std::fs::read_to_string(job_file).with_context(|| format!("{}: cannot read job", job_file.display()))?;
     let job: Job = serde_json::from_str(&text).with_context(|| format!("{}: garbled job", job_file.display()))?;
     let output = super::worker::run(&job);
-    write_atomic(&job.run_dir.join("result.json"), &serde_json::to_string_pretty(&output)?)?;
+    crate::files::write_atomic(&job.run_dir.join("result.json"), &serde_json::to_string_pretty(&output)?)?;
     Ok(())
 }
 
@@ -1301,78 +872,6 @@ mod tests {
         assert!(due(Some(at(5000)), at(10000)));
     }
 
-    fn merged_of(cells: &[&str], failures: &[&str]) -> Merged {
-        let mut merged = Merged::empty();
-        merged.cells = cells.iter().map(|name| CellResult::bare(name, 1.2)).collect();
-        merged.failures = failures.iter().map(|name| CellFailure { cell: name.to_string(), reason: "r".into(), log: String::new(), fingerprint: String::new() }).collect();
-        merged
-    }
-
-    fn earlier_of(cells: &[&str], failures: &[&str]) -> CornerResults {
-        let merged = merged_of(cells, failures);
-        CornerResults { kit: "k".into(), corner: job("r", 0).corner, model_loads: 0, workers: 0, cells: merged.cells, failures: merged.failures, fingerprint: String::new() }
-    }
-
-    fn strings(list: &[&str]) -> Vec<String> {
-        list.iter().map(|s| s.to_string()).collect()
-    }
-
-    #[test]
-    fn cells_run_again_keep_their_place_and_new_ones_follow_in_either_order() {
-        for asked in [["c", "x"], ["x", "c"]] {
-            let earlier = earlier_of(&["a", "b", "c"], &["f"]);
-            let (cells, failures) = merge_cells(Some(earlier), &strings(&asked), merged_of(&["x", "c"], &[]));
-            let names: Vec<&str> = cells.iter().map(|c| c.cell.as_str()).collect();
-            assert_eq!(names, ["a", "b", "c", "x"]);
-            assert_eq!(failures.iter().map(|f| f.cell.as_str()).collect::<Vec<_>>(), ["f"]);
-        }
-
-        // a cell that fails now leaves the cells, and one that passes now leaves the failures
-        let (cells, failures) = merge_cells(Some(earlier_of(&["a", "b"], &["f"])), &strings(&["a", "f"]), merged_of(&["f"], &["a"]));
-        assert_eq!(cells.iter().map(|c| c.cell.as_str()).collect::<Vec<_>>(), ["b", "f"]);
-        assert_eq!(failures.iter().map(|f| f.cell.as_str()).collect::<Vec<_>>(), ["a"]);
-
-        // with nothing earlier, the order asked
-        let (cells, _) = merge_cells(None, &strings(&["b", "a"]), merged_of(&["a", "b"], &[]));
-        assert_eq!(cells.iter().map(|c| c.cell.as_str()).collect::<Vec<_>>(), ["b", "a"]);
-    }
-
-    #[test]
-    fn kept_cells_from_other_inputs_are_named() {
-        let kit = Kit::by_name(Path::new(env!("CARGO_MANIFEST_DIR")), "sg13g2").unwrap();
-        let mut earlier = earlier_of(&["sg13g2_inv_1", "sg13g2_nand2_1"], &["sg13g2_nor2_1"]);
-        for cell in &mut earlier.cells {
-            cell.fingerprint = "new".into();
-        }
-        earlier.cells[1].fingerprint = "old".into();
-        let file = Path::new("/tree/results/sg13g2/typ.json");
-        let error = check_earlier(Some(&earlier), &strings(&["inv_1"]), &kit, "new", file).unwrap_err().to_string();
-        assert!(error.contains("2 cells") && error.contains("sg13g2_nand2_1 sg13g2_nor2_1"), "{error}");
-
-        // run again, they need no check
-        assert!(check_earlier(Some(&earlier), &strings(&["nand2_1", "nor2_1"]), &kit, "new", file).is_ok());
-        assert!(check_earlier(None, &[], &kit, "new", file).is_ok());
-    }
-
-    #[test]
-    fn each_selection_has_its_tree() {
-        let options = |all: bool, out: Option<&str>| Options {
-            root: PathBuf::from("/project"),
-            kit: "sg13g2".into(),
-            corners: Vec::new(),
-            cells: Vec::new(),
-            jobs: 1,
-            worker_exe: PathBuf::new(),
-            all,
-            combinational: false,
-            out: out.map(PathBuf::from),
-            fresh: false,
-        };
-        assert_eq!(options(false, None).tree(), Path::new("/project/build"));
-        assert_eq!(options(true, None).tree(), Path::new("/project/build/all"));
-        assert_eq!(options(true, Some("/elsewhere")).tree(), Path::new("/elsewhere"));
-    }
-
     #[test]
     fn devices_counted_from_the_netlist() {
         let mut job = cell("nand2");
@@ -1383,4 +882,60 @@ mod tests {
         job.outputs.push(OutputJob { name: "Z".into(), function: "A".into(), three_state: Some("B".into()) });
         assert_eq!(work(&job).devices, 9);
     }
+
+    fn result(name: &str) -> CellResult {
+        CellResult::bare(name, 1.2)
+    }
+
+    fn failure(name: &str) -> CellFailure {
+        CellFailure { cell: name.into(), reason: "Timestep too small".into(), log: "group.log".into(), fingerprint: String::new() }
+    }
+
+    fn again(settled: &Settled) -> Vec<(Vec<String>, usize)> {
+        settled.again.iter().map(|(cells, attempt)| (cell_names(cells), *attempt)).collect()
+    }
+
+    #[test]
+    fn a_cell_failed_in_a_group_runs_again_alone_in_either_order() {
+        for (failing, passing) in [("antennanp", "inv_1"), ("inv_1", "antennanp")] {
+            let group = vec![cell("antennanp"), cell("inv_1")];
+            let settled = settle(group, 0, vec![result(passing)], vec![failure(failing)], None, "w.log");
+            assert_eq!(settled.done.iter().map(|c| c.cell.as_str()).collect::<Vec<_>>(), [passing]);
+            assert!(settled.failed.is_empty());
+            assert_eq!(again(&settled), [(vec![failing.to_string()], 0)]);
+        }
+    }
+
+    #[test]
+    fn a_cell_failed_alone_is_final() {
+        let settled = settle(vec![cell("antennanp")], 0, Vec::new(), vec![failure("antennanp")], None, "w.log");
+        assert!(settled.again.is_empty());
+        assert_eq!(settled.failed.len(), 1);
+        assert_eq!(settled.failed[0].log, "group.log");
+    }
+
+    #[test]
+    fn a_group_error_splits_every_cell() {
+        let group = vec![cell("nand2_1"), cell("inv_1")];
+        let settled = settle(group, 0, Vec::new(), Vec::new(), Some("ngspice exited".into()), "w.log");
+        assert_eq!(again(&settled), [(vec!["nand2_1".to_string()], 0), (vec!["inv_1".to_string()], 0)]);
+        assert!(settled.failed.is_empty());
+    }
+
+    #[test]
+    fn a_single_cell_restarts_up_to_the_limit() {
+        let error = || Some("ngspice exited".to_string());
+        let last = settle(vec![cell("inv_1")], RESTARTS - 1, Vec::new(), Vec::new(), error(), "w.log");
+        assert_eq!(again(&last), [(vec!["inv_1".to_string()], RESTARTS)]);
+        let past = settle(vec![cell("inv_1")], RESTARTS, Vec::new(), Vec::new(), error(), "w.log");
+        assert!(past.again.is_empty());
+        assert_eq!(past.failed.len(), 1);
+        assert_eq!((past.failed[0].reason.as_str(), past.failed[0].log.as_str()), ("ngspice exited", "w.log"));
+    }
+
+
+    fn cell_names(cells: &[CellJob]) -> Vec<String> {
+        cells.iter().map(|cell| cell.name.clone()).collect()
+    }
+
 }

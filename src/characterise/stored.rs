@@ -13,11 +13,12 @@ use serde::{Deserialize, Serialize};
 
 use super::capacitance::Measurement;
 use super::job::CellJob;
-use super::results::StateResult;
-use super::split;
-use super::sweep::{self, CellPoint, CHECK_FACTOR, LADDER};
+use crate::results::{StateResult, StorageGroup};
+use crate::results::split;
+use super::sweep::{self, CellPoint};
+use crate::limits::{self, CHECK_FACTOR, LADDER};
 use crate::liberty::expr::{parse_expr, Expr};
-use crate::liberty::view::{CellView, FfView, LatchView};
+use crate::liberty::view::CellView;
 use crate::spice::deck::{options, Instance};
 use crate::spice::netlist::Subckt;
 use crate::spice::session::{error_lines, Session};
@@ -37,72 +38,6 @@ pub const SETTLE: f64 = 1.0;
 
 /// An internal net must settle within this share of vdd from its written value.
 pub const NODE_SHARE: f64 = 0.10;
-
-/// The kit's `ff` or `latch` group of a cell. Results carry it under the group's own name, so
-/// those of a flop read as before latches were taken.
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(rename_all = "lowercase")]
-pub enum StorageGroup {
-    Ff(FfView),
-    Latch(LatchView),
-}
-
-impl StorageGroup {
-    pub fn variables(&self) -> &(String, String) {
-        match self {
-            StorageGroup::Ff(ff) => &ff.outputs,
-            StorageGroup::Latch(latch) => &latch.outputs,
-        }
-    }
-
-    pub fn kind(&self) -> &'static str {
-        match self {
-            StorageGroup::Ff(_) => "ff",
-            StorageGroup::Latch(_) => "latch",
-        }
-    }
-
-    pub fn is_latch(&self) -> bool {
-        matches!(self, StorageGroup::Latch(_))
-    }
-
-    /// `clocked_on` of a flop or `enable` of a latch, by name and text
-    pub fn trigger(&self) -> (&'static str, Option<&str>) {
-        match self {
-            StorageGroup::Ff(ff) => ("clocked_on", ff.clocked_on.as_deref()),
-            StorageGroup::Latch(latch) => ("enable", latch.enable.as_deref()),
-        }
-    }
-
-    /// `next_state` of a flop or `data_in` of a latch, by name and text
-    pub fn data(&self) -> (&'static str, Option<&str>) {
-        match self {
-            StorageGroup::Ff(ff) => ("next_state", ff.next_state.as_deref()),
-            StorageGroup::Latch(latch) => ("data_in", latch.data_in.as_deref()),
-        }
-    }
-
-    fn clear(&self) -> Option<&str> {
-        match self {
-            StorageGroup::Ff(ff) => ff.clear.as_deref(),
-            StorageGroup::Latch(latch) => latch.clear.as_deref(),
-        }
-    }
-
-    fn preset(&self) -> Option<&str> {
-        match self {
-            StorageGroup::Ff(ff) => ff.preset.as_deref(),
-            StorageGroup::Latch(latch) => latch.preset.as_deref(),
-        }
-    }
-
-    fn clear_preset_var1(&self) -> Option<&str> {
-        match self {
-            StorageGroup::Ff(ff) => ff.clear_preset_var1.as_deref(),
-            StorageGroup::Latch(latch) => latch.clear_preset_var1.as_deref(),
-        }
-    }
-}
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct StoredJob {
@@ -125,16 +60,6 @@ pub struct StoredState {
     pub when: String,
     pub inputs: BTreeMap<String, bool>,
     pub value: bool,
-}
-
-/// What the results keep of a flip-flop or latch beside its states.
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-pub struct StoredResult {
-    #[serde(flatten)]
-    pub group: StorageGroup,
-    pub functions: Vec<(String, String)>,
-    pub clocks: Vec<String>,
-    pub unreachable: Vec<String>,
 }
 
 impl StoredJob {
@@ -768,18 +693,9 @@ fn accept(
     check(state, &outputs, &first.0, written, &first.1, vdd)?;
     check(state, &outputs, &again.0, written, &again.1, vdd)?;
     let (point, check_point) = (&first.0, &again.0);
-    if !sweep::gmin_stable(point.power, check_point.power, vdd) {
-        return Err(format!("{:.6e} W against {:.6e} W at ten times the gmin", point.power, check_point.power));
-    }
-    if point.power < -sweep::GMIN_ABSOLUTE_AMPS * vdd {
-        return Err(format!("{:.6e} W is negative beyond the resolution of {:e} W", point.power, sweep::GMIN_ABSOLUTE_AMPS * vdd));
-    }
+    limits::accept_power(point.power, check_point.power, vdd)?;
     let split = match &first.2 {
-        Some(Ok(split)) => {
-            let mut split = split.clone();
-            split.residual = split.power.total() - point.power;
-            Some(split)
-        }
+        Some(Ok(split)) => Some(split.clone().closed(point.power)),
         Some(Err(reason)) => return Err(reason.clone()),
         None => None,
     };
@@ -887,6 +803,7 @@ pub fn sweep(session: &mut Session, cells: &mut [StoredCell], worker: usize) -> 
 mod tests {
     use super::*;
     use crate::characterise::sweep::CellPoint;
+    use crate::liberty::view::{FfView, LatchView};
 
     fn flop(clear: Option<&str>, preset: Option<&str>) -> StoredJob {
         StoredJob {

@@ -4,16 +4,8 @@ use super::job::CellJob;
 use crate::spice::deck::{options, Instance};
 use crate::spice::session::{error_lines, Session};
 
-/// gmin ladder of every leakage run, tightest first; each rung is checked at the next.
-pub const LADDER: [f64; 5] = [1e-18, 1e-17, 1e-16, 1e-15, 1e-14];
-pub const CHECK_FACTOR: f64 = 10.0;
-
 /// An output must sit within this share of the supply from the rail its function gives.
 pub const RAIL_SHARE: f64 = 0.10;
-
-/// gmin sensitivity: 1 % of the state, or 1 fA times the supply voltage.
-pub const GMIN_RELATIVE: f64 = 0.01;
-pub const GMIN_ABSOLUTE_AMPS: f64 = 1e-15;
 
 pub fn rail_error(output: &str, expected: bool, voltage: f64, vdd: f64) -> Option<String> {
     let (rail, ok) = if expected {
@@ -22,11 +14,6 @@ pub fn rail_error(output: &str, expected: bool, voltage: f64, vdd: f64) -> Optio
         (0.0, voltage <= vdd * RAIL_SHARE)
     };
     (!ok).then(|| format!("output {output} at {voltage:.4} V, more than 10 % of {vdd} V from its rail {rail} V"))
-}
-
-pub fn gmin_stable(power: f64, power_check: f64, vdd: f64) -> bool {
-    let bound = (GMIN_RELATIVE * power.abs()).max(GMIN_ABSOLUTE_AMPS * vdd);
-    (power_check - power).abs() < bound
 }
 
 /// Power delivered at DC by the sources, from ngspice branch currents (positive into the source's + node).
@@ -198,18 +185,6 @@ mod tests {
         assert!(rail_error("Y", true, 1.8 * 0.8999, 1.8).is_some());
         assert!(rail_error("Y", false, 1.8 * 0.0999, 1.8).is_none());
         assert!(rail_error("Y", false, 1.8 * 0.1001, 1.8).is_some());
-    }
-
-    #[test]
-    fn gmin_limits() {
-        // relative part: 1 % of 1 nW
-        assert!(gmin_stable(1e-9, 1e-9 * 1.0099, 1.8));
-        assert!(!gmin_stable(1e-9, 1e-9 * 1.0101, 1.8));
-        assert!(!gmin_stable(1e-9, 1e-9 * 0.9899, 1.8));
-        // absolute part: 1 fA at 1.8 V is 1.8 fW
-        assert!(gmin_stable(1e-15, 1e-15 + 1.79e-15, 1.8));
-        assert!(!gmin_stable(1e-15, 1e-15 + 1.81e-15, 1.8));
-        assert!(!gmin_stable(1e-15 + 1.81e-15, 1e-15, 1.8));
     }
 
     #[test]

@@ -5,9 +5,10 @@ use std::collections::BTreeMap;
 use super::capacitance::{flat_pwl, ramp_pwl, Measurement};
 use super::function::minimise;
 use super::job::{CellJob, OutputJob};
-use super::results::{FunctionResult, HeldState, PinCapacitance, StateResult, ThreeStateResult};
+use crate::results::{FunctionResult, HeldState, PinCapacitance, StateResult, ThreeStateResult};
 use super::states;
-use super::sweep::{self, CellPoint};
+use super::sweep::CellPoint;
+use crate::limits;
 use crate::liberty::expr::{parse_expr, Expr};
 use crate::spice::deck::{Instance, SourceSpec};
 
@@ -103,7 +104,7 @@ pub fn floating(held: &Held, points: &[CellPoint], vdd: f64) -> Result<BTreeMap<
 pub fn held_states(held: &Held, points: &[CellPoint], checks: &[CellPoint], vdd: f64) -> Result<Vec<HeldState>, String> {
     let mut states = Vec::new();
     for ((copy, point), check) in held.copies.iter().zip(points).zip(checks) {
-        if !sweep::gmin_stable(point.power, check.power, vdd) {
+        if !limits::gmin_stable(point.power, check.power, vdd) {
             return Err(format!(
                 "with {} held at {} V: {:.6e} W against {:.6e} W at ten times the gmin",
                 held.pins.join(", "),

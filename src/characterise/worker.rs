@@ -5,11 +5,12 @@ use super::bus_hold::{self, Keeper};
 use super::capacitance::{self, Measurement};
 use super::function::minimise;
 use super::job::{CellJob, Job};
-use super::results::{CellFailure, CellResult, FunctionResult, PhaseSeconds, PinCapacitance, StateResult, WorkerOutput};
-use super::split::{self, Leaf, Split};
+use crate::results::{CellFailure, CellResult, FunctionResult, PhaseSeconds, PinCapacitance, StateResult, StoredResult, WorkerOutput};
+use crate::results::split::{self, Leaf, Split};
 use super::states;
-use super::stored::{self, StoredCell, StoredResult};
-use super::sweep::{self, CellPoint, CHECK_FACTOR, LADDER};
+use super::stored::{self, StoredCell};
+use super::sweep::{self, CellPoint};
+use crate::limits::{self, CHECK_FACTOR, LADDER};
 use super::three_state::{self, Held};
 use crate::liberty::expr::{parse_expr, Expr};
 use crate::spice::deck::{self, DeckInput, Instance, SourceSpec};
@@ -166,7 +167,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
             .collect::<Result<Vec<_>, _>>()?;
         let (instance, voltages) = instance(index, cell);
         let leaves_of = |instance: &Instance| match &job.devices {
-            Some(devices) => split::leaves(cell, instance, devices),
+            Some(devices) => split::leaves(&cell.name, &cell.subckt, &cell.used_subckts, instance, devices),
             None => Err("the job names no MOS devices".to_string()),
         };
         let (keeper, held) = match bus_hold::copies(cell, &instance, &mut next_index, leaves_of) {
@@ -413,13 +414,8 @@ fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Rea
             return Err(problem);
         }
     }
-    if !sweep::gmin_stable(point.power, check.power, cell.job.vdd) {
-        return Err(format!("{:.6e} W against {:.6e} W at ten times the gmin", point.power, check.power));
-    }
     // rounding of either sign below the resolution is kept as simulated; a cell never delivers power
-    if point.power < -sweep::GMIN_ABSOLUTE_AMPS * cell.job.vdd {
-        return Err(format!("{:.6e} W is negative beyond the resolution of {:e} W", point.power, sweep::GMIN_ABSOLUTE_AMPS * cell.job.vdd));
-    }
+    limits::accept_power(point.power, check.power, cell.job.vdd)?;
     let held = match &cell.held {
         Some(held) => three_state::held_states(held, &reading.held, &checked.held, cell.job.vdd)?,
         None => Vec::new(),
@@ -428,11 +424,7 @@ fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Rea
         bus_hold::check(&keeper.pin, assignment[&keeper.pin], point, &held, cell.job.vdd)?;
     }
     let split = match &reading.split {
-        Some(Ok(split)) => {
-            let mut split = split.clone();
-            split.residual = split.power.total() - point.power;
-            Some(split)
-        }
+        Some(Ok(split)) => Some(split.clone().closed(point.power)),
         Some(Err(reason)) => return Err(reason.clone()),
         None => None,
     };

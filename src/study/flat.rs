@@ -7,7 +7,7 @@ use std::time::Instant;
 use anyhow::{anyhow, bail, Result};
 
 use super::netlist::{Logic, Mapped};
-use crate::characterise::split::{self, Leaf, Parts};
+use crate::results::split::{self, Leaf, Parts};
 use crate::kit::Devices;
 use crate::spice::netlist::Netlist;
 use crate::spice::session::{error_lines, Session};

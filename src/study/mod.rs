@@ -21,7 +21,6 @@ use crate::kit::corner::Corner;
 use crate::kit::{project_root, Kit};
 use crate::liberty::view::Library;
 use crate::spice::netlist::Netlist;
-use crate::verify::leakage::acleak_liberty;
 
 use netlist::{Logic, Mapped};
 use report::{Study, VectorRow};
@@ -74,7 +73,6 @@ fn inputs(root: &Path, kit_name: &str, corner_name: &str, bench: bool) -> Result
     let kit = Kit::by_name(root, kit_name)?;
     kit.check_files()?;
     let corner = corner_of(&kit, corner_name)?;
-    let shipped = Library::read(&corner.liberty)?;
 
     let folder = match env_value("SIGNOFF_DIR").filter(|_| bench) {
         Some(folder) => PathBuf::from(folder),
@@ -83,9 +81,9 @@ fn inputs(root: &Path, kit_name: &str, corner_name: &str, bench: bool) -> Result
     fs::create_dir_all(&folder).with_context(|| format!("{}: cannot create", folder.display()))?;
     let folder = fs::canonicalize(&folder)?;
 
-    // acleak's library, or one made from its results where the corner writes none
+    // acleak's library, the unpublished one at a corner without a library
     let left_out = !kit.writes_library(&corner.name);
-    let liberty = acleak_liberty(root, &kit, &corner, &shipped, &folder)?;
+    let liberty = crate::results::acleak_liberty(root, &kit, &corner.name)?;
 
     let (header, netlist, vdd) = if bench {
         let header = env_value("SIGNOFF_HEADER").ok_or_else(|| anyhow!("SIGNOFF_HEADER is not set"))?;

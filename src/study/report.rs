@@ -16,7 +16,7 @@ pub struct VectorRow {
     pub flat: f64,
     pub gmin: f64,
     /// subthreshold, gate and junction parts of the flat .op
-    pub parts: Option<crate::characterise::split::Parts>,
+    pub parts: Option<crate::results::split::Parts>,
 }
 
 impl VectorRow {

@@ -21,9 +21,9 @@ use std::time::Instant;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::characterise::run::CornerResults;
 use crate::kit::corner::Corner;
 use crate::kit::{project_root, Kit};
+use crate::results::acleak_liberty;
 use crate::liberty::view::{CellView, Library};
 
 use deck::{run_cell, CellRun, Template, Templates};
@@ -386,7 +386,7 @@ fn kit_settings(args: &StatesArgs, name: &str) -> Result<Settings> {
     let left_out = !kit.writes_library(&corner.name);
     let liberty = match &args.liberty {
         Some(file) => file.clone(),
-        None => acleak_liberty(&root, &kit, &corner, &shipped, &dir)?,
+        None => acleak_liberty(&root, &kit, &corner.name)?,
     };
 
     let header = match args.header.clone().or_else(|| env_path("SIGNOFF_HEADER")) {
@@ -424,66 +424,6 @@ fn write_header(kit: &Kit, corner: &Corner, dir: &Path) -> Result<PathBuf> {
     let file = dir.join("header.sp");
     fs::write(&file, lines.join("\n") + "\n")
         .with_context(|| format!("{}: cannot write the model header", file.display()))?;
-    Ok(file)
-}
-
-/// acleak's Liberty of a corner, or one written into `folder` from the corner's results where
-/// the kit leaves the corner out of the written libraries.
-pub fn acleak_liberty(root: &Path, kit: &Kit, corner: &Corner, shipped: &Library, folder: &Path) -> Result<PathBuf> {
-    if !kit.writes_library(&corner.name) {
-        let results = root.join("build/results").join(&kit.name).join(format!("{}.json", corner.name));
-        return liberty_from_results(&results, kit, corner, shipped, folder);
-    }
-    let file = root
-        .join("build/lib")
-        .join(&kit.name)
-        .join(&corner.name)
-        .join(format!("acleak_{}_{}.lib", kit.name, corner.name));
-    if !file.is_file() {
-        bail!(
-            "{}: no such file (acleak's Liberty; run `acleak characterise --kit {} --corner {}` first)",
-            file.display(),
-            kit.name,
-            corner.name
-        );
-    }
-    Ok(file)
-}
-
-/// A corner that gets no library still has acleak's results, which are written as
-/// Liberty into the bench folder.
-pub fn liberty_from_results(
-    results: &Path,
-    kit: &Kit,
-    corner: &Corner,
-    shipped: &Library,
-    dir: &Path,
-) -> Result<PathBuf> {
-    let text = fs::read_to_string(results).with_context(|| {
-        format!(
-            "{}: cannot read acleak's results (run `acleak characterise --kit {} --corner {}` first)",
-            results.display(),
-            kit.name,
-            corner.name
-        )
-    })?;
-    let merged: CornerResults = serde_json::from_str(&text)
-        .with_context(|| format!("{}: garbled results", results.display()))?;
-    if merged.kit != kit.name || merged.corner.name != corner.name {
-        bail!(
-            "{}: results of {} {}, not {} {}",
-            results.display(),
-            merged.kit,
-            merged.corner.name,
-            kit.name,
-            corner.name
-        );
-    }
-    let model = crate::characterise::liberty::library(&kit.name, corner, shipped, &merged.cells)
-        .map_err(|error| anyhow!("{}: {error}", results.display()))?;
-    let file = dir.join(format!("acleak_{}_{}.lib", kit.name, corner.name));
-    fs::write(&file, crate::liberty::write::library(&model))
-        .with_context(|| format!("{}: cannot write", file.display()))?;
     Ok(file)
 }
 

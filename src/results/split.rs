@@ -1,24 +1,18 @@
-//! Subthreshold, gate and junction parts of a state's leakage, from each device's own currents.
-//!
-//! Every MOS leaf reports its branch currents and its voltages at the operating point. Each
-//! branch current times the voltage across it gives that branch's power, and by Tellegen the
-//! branches of all devices add up to the power the sources deliver. We sum the channel branch
-//! into the subthreshold part, the tunnelling branches into the gate part, and the drain and
-//! source to bulk branches (junctions, GIDL and GISL) into the junction part.
+// Subthreshold, gate and junction parts of a state's leakage, from each device's own currents
+//
+// Every MOS leaf reports its branch currents and its voltages at the operating point. Each
+// branch current times the voltage across it gives that branch's power, and by Tellegen the
+// branches of all devices add up to the power the sources deliver. We sum the channel branch
+// into the subthreshold part, the tunnelling branches into the gate part, and the drain and
+// source to bulk branches (junctions, GIDL and GISL) into the junction part. The reading sits
+// with the types because the characteriser and the decoder study both split through it.
 
 use serde::{Deserialize, Serialize};
 
-use super::job::CellJob;
 use crate::kit::{Devices, Family};
 use crate::spice::deck::Instance;
 use crate::spice::netlist::{Netlist, Subckt};
 use crate::spice::session::Session;
-
-/// The parts must add up to P within this share.
-pub const CLOSURE_SHARE: f64 = 1e-3;
-
-/// Below this the closure is judged in watts (a cell that draws nothing).
-pub const CLOSURE_FLOOR_WATTS: f64 = 1e-21;
 
 /// One MOS leaf of an instance, as ngspice names it.
 #[derive(Debug, Clone, PartialEq)]
@@ -75,20 +69,33 @@ pub struct Split {
     /// sum of the parts minus the power the sources deliver, in watts
     #[serde(default)]
     pub residual: f64,
+    /// the parts miss P by more than 0.1 %, with the figure
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub closure: Option<String>,
+}
+
+impl Split {
+    /// Close the split on the power the sources deliver: its residual, and the closure
+    /// message where the parts miss P by more than 0.1 %.
+    pub fn closed(mut self, power: f64) -> Split {
+        self.residual = self.power.total() - power;
+        self.closure = crate::limits::closure_error(self.power.total(), power);
+        self
+    }
 }
 
 /// Every MOS leaf of a cell's instance, through the kit subcircuits it uses.
-pub fn leaves(cell: &CellJob, instance: &Instance, devices: &Devices) -> Result<Vec<Leaf>, String> {
-    let mut text = cell.subckt.clone();
-    for used in &cell.used_subckts {
+pub fn leaves(cell: &str, subckt: &str, used_subckts: &[String], instance: &Instance, devices: &Devices) -> Result<Vec<Leaf>, String> {
+    let mut text = subckt.to_string();
+    for used in used_subckts {
         text.push_str(used);
     }
-    let netlist = Netlist::parse(&text, std::path::Path::new(&cell.name)).map_err(|e| e.to_string())?;
-    let top = netlist.cell(&cell.name).map_err(|e| e.to_string())?;
+    let netlist = Netlist::parse(&text, std::path::Path::new(cell)).map_err(|e| e.to_string())?;
+    let top = netlist.cell(cell).map_err(|e| e.to_string())?;
     let mut found = Vec::new();
     walk(&netlist, top, &format!("x_c{}", instance.index), "", devices, &mut found)?;
     if found.is_empty() {
-        return Err(format!("{}: no MOS device to split", cell.name));
+        return Err(format!("{cell}: no MOS device to split"));
     }
     Ok(found)
 }
@@ -224,16 +231,12 @@ pub fn finish(power: Parts, devices: Vec<(String, Parts)>, vdd: f64, gate_off: O
         }
     }
     let current = Parts { subthreshold: power.subthreshold / vdd, gate: power.gate / vdd, junction: power.junction / vdd };
-    Ok(Split { power, current, gate_off: gate_off.map(String::from), devices, residual: 0.0 })
+    Ok(Split { power, current, gate_off: gate_off.map(String::from), devices, residual: 0.0, closure: None })
 }
 
 /// The parts must add up to the power the sources deliver.
 pub fn closure_error(split: &Split, power: f64) -> Option<String> {
-    let total = split.power.total();
-    let bound = (CLOSURE_SHARE * power.abs()).max(CLOSURE_FLOOR_WATTS);
-    ((total - power).abs() > bound).then(|| {
-        format!("split parts sum to {total:.6e} W against {power:.6e} W from the sources, more than 0.1 % apart")
-    })
+    crate::limits::closure_error(split.power.total(), power)
 }
 
 #[cfg(test)]
@@ -253,11 +256,21 @@ mod tests {
     }
 
     #[test]
-    fn closure_just_past_the_limit() {
+    fn closure_of_a_split_just_past_the_limit() {
         let split = finish(parts(1e-12, 0.0, 0.0), Vec::new(), 1.2, None).unwrap();
         assert!(closure_error(&split, 1e-12 * 1.000_999).is_none());
         assert!(closure_error(&split, 1e-12 * 1.001_01).is_some());
         assert!(closure_error(&split, 1e-12 * 0.998_99).is_some());
+    }
+
+    #[test]
+    fn a_closed_split_carries_the_figure_past_the_limit() {
+        let split = finish(parts(1e-12, 0.0, 0.0), Vec::new(), 1.2, None).unwrap();
+        let inside = split.clone().closed(1e-12 * 1.000_999);
+        assert!(inside.closure.is_none());
+        assert!((inside.residual + 0.000_999e-12).abs() < 1e-27);
+        let past = split.closed(1e-12 * 1.001_01).closure.unwrap();
+        assert!(past.contains("1.001010e-12 W") && past.contains("0.101 %"), "{past}");
     }
 
     #[test]

@@ -1,163 +1,64 @@
-// `acleak plan` writes a run's jobs for another scheduler to run, and `acleak merge` gathers
-// their results. The groups, the job files, the rule for failed cells and the written outputs
-// are those of `characterise`, so both routes give the same results for the same groups.
+// acleak merge: the results of planned jobs, published as `characterise` publishes them
 
-use std::path::{Path, PathBuf};
+use std::path::Path;
+use std::process::ExitCode;
 
 use anyhow::{bail, Context, Result};
-use serde::{Deserialize, Serialize};
 
-use super::job::{CellJob, Job};
-use super::results::{CellFailure, WorkerOutput};
-use super::run::{self, CornerOutcome, KitSources, Merged, Options, Skipped};
-use crate::kit::Kit;
+use super::characterise::{check_earlier, read_earlier, report, Publish};
+use super::plan::{command, names, read_plan, write_plan, CornerPlan, PlannedJob};
+use super::{exit, Lock, Out};
+use crate::characterise::job::{CellJob, Job};
+use crate::characterise::run::{self, KitSources, Merged};
+use crate::kit::{project_root, Kit};
+use crate::results::{self, CornerResults, WorkerOutput};
 
-/// One corner of a plan, as written to `FOLDER/KIT/CORNER/plan.json`.
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct CornerPlan {
-    pub kit: String,
-    pub corner: String,
-    /// full cell names in the order asked
-    pub cells: Vec<String>,
-    pub refused: Vec<CellFailure>,
-    pub skipped: Skipped,
-    pub not_combinational: usize,
-    pub worker_exe: PathBuf,
-    pub jobs: Vec<PlannedJob>,
-    /// the run that every job and result of this plan names
-    #[serde(default)]
-    pub run: String,
-    /// output tree the merge publishes into, and whether it drops the corner's earlier results
-    #[serde(default)]
-    pub tree: PathBuf,
-    #[serde(default)]
-    pub fresh: bool,
-    #[serde(default)]
-    pub fingerprint: String,
-}
-
-#[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct PlannedJob {
-    pub worker: usize,
-    pub file: PathBuf,
-    pub cells: Vec<String>,
-    /// the job whose outcome sent these cells to run again
-    #[serde(default)]
-    pub again_of: Option<usize>,
-    /// restarts of a single cell whose worker failed as a whole
-    #[serde(default)]
-    pub attempt: usize,
-}
-
-impl CornerPlan {
-    pub fn commands(&self) -> Vec<String> {
-        self.jobs.iter().map(|job| command(&self.worker_exe, &job.file)).collect()
+pub fn main(kits: &[String], corners: &[String], folder: &Path) -> ExitCode {
+    let merges = match merge(&project_root(), folder, kits, corners) {
+        Ok(merges) => merges,
+        Err(err) => {
+            eprintln!("acleak merge: {err:#}");
+            return ExitCode::FAILURE;
+        }
+    };
+    let mut failed = false;
+    for (kit, corner, merge) in merges {
+        match merge {
+            Ok(Merge::Written(outcome)) => failed |= report(Out::Stderr, &kit, &outcome),
+            Ok(Merge::Again { problems, cells, commands }) => {
+                failed = true;
+                for command in &commands {
+                    println!("{command}");
+                }
+                for problem in &problems {
+                    eprintln!("{kit} {corner}: {problem}");
+                }
+                if !cells.is_empty() {
+                    eprintln!("{kit} {corner}: {} cells failed in a shared job and are planned again alone: {}", cells.len(), cells.join(" "));
+                }
+                eprintln!(
+                    "{kit} {corner}: nothing written, {} jobs without a usable result; run the {} commands printed and merge again",
+                    problems.len(),
+                    commands.len()
+                );
+            }
+            Err(err) => {
+                failed = true;
+                eprintln!("acleak merge: {kit} {corner}: {err:#}");
+            }
+        }
     }
+    exit(failed)
 }
 
 /// What merging one corner gave.
 pub enum Merge {
-    Written(CornerOutcome),
+    Written(super::characterise::CornerOutcome),
     /// jobs without a usable result, each with its reason, and cells that failed in a shared job,
     /// planned again alone; nothing is written until the commands have run and a merge finds every result
     Again { problems: Vec<String>, cells: Vec<String>, commands: Vec<String> },
 }
 
-/// The shell command of one job.
-pub fn command(worker_exe: &Path, job_file: &Path) -> String {
-    format!("{} worker {}", shell_word(&worker_exe.display().to_string()), shell_word(&job_file.display().to_string()))
-}
-
-fn shell_word(word: &str) -> String {
-    let plain = |c: char| c.is_ascii_alphanumeric() || "/._-+=:,@%".contains(c);
-    if !word.is_empty() && word.chars().all(plain) {
-        word.to_string()
-    } else {
-        format!("'{}'", word.replace('\'', r"'\''"))
-    }
-}
-
-fn names(cells: &[CellJob]) -> Vec<String> {
-    cells.iter().map(|cell| cell.name.clone()).collect()
-}
-
-/// A job file is read on other machines, so every path it holds must be absolute.
-fn check_absolute(kit: &Kit) -> Result<()> {
-    let models = std::iter::once(&kit.model_library).chain(kit.extra_models.iter().map(|(library, _)| library));
-    for path in models.chain(&kit.osdi) {
-        if !path.is_absolute() {
-            bail!("{}: {} is a relative path, and a job file needs absolute ones (set PDK_ROOT to an absolute path)", kit.file.display(), path.display());
-        }
-    }
-    Ok(())
-}
-
-/// Write the jobs of every corner that `characterise` would run with these options below `folder`.
-/// Every input is read and checked before the folder is touched.
-pub fn plan(options: &Options, folder: &Path) -> Result<Vec<CornerPlan>> {
-    let folder = std::path::absolute(folder).with_context(|| folder.display().to_string())?;
-    let kit = Kit::by_name(&options.root, &options.kit)?;
-    kit.check_files()?;
-    check_absolute(&kit)?;
-    let sources = KitSources::read(&options.root, &kit)?;
-    let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };
-
-    let mut ready = Vec::new();
-    for corner_name in &corners {
-        let selected = run::select(options, &kit, corner_name)?;
-        let prepared = run::prepare_with(&options.root, &kit, corner_name, &selected.cells, &sources)?;
-        if prepared.cells.is_empty() {
-            bail!("{} {corner_name}: no cell to run, {} refused", kit.name, prepared.refused.len());
-        }
-        ready.push((corner_name, selected, prepared));
-    }
-
-    let mut plans = Vec::new();
-    for (corner_name, selected, prepared) in ready {
-        let mut base = prepared.base;
-        base.run_dir = folder.join(&kit.name).join(corner_name);
-
-        // jobs and results of an earlier plan of this corner must not reach the next merge
-        if base.run_dir.exists() {
-            std::fs::remove_dir_all(&base.run_dir).with_context(|| format!("cannot clear {}", base.run_dir.display()))?;
-        }
-        std::fs::create_dir_all(&base.run_dir).with_context(|| base.run_dir.display().to_string())?;
-
-        let mut jobs = Vec::new();
-        for (index, group) in run::groups(prepared.cells, options.jobs).into_iter().enumerate() {
-            let job = run::group_job(&base, index, group);
-            let file = run::write_job(&job)?;
-            jobs.push(PlannedJob { worker: index, file, cells: names(&job.cells), again_of: None, attempt: 0 });
-        }
-        let plan = CornerPlan {
-            kit: kit.name.clone(),
-            corner: corner_name.clone(),
-            cells: selected.cells,
-            refused: prepared.refused,
-            skipped: selected.skipped,
-            not_combinational: selected.not_combinational,
-            worker_exe: options.worker_exe.clone(),
-            jobs,
-            run: base.run.clone(),
-            tree: options.tree(),
-            fresh: options.fresh,
-            fingerprint: base.fingerprint.digest(),
-        };
-        write_plan(&base.run_dir, &plan)?;
-        plans.push(plan);
-    }
-    Ok(plans)
-}
-
-fn write_plan(corner_dir: &Path, plan: &CornerPlan) -> Result<()> {
-    run::write_atomic(&corner_dir.join("plan.json"), &serde_json::to_string_pretty(plan)?)
-}
-
-fn read_plan(corner_dir: &Path) -> Result<CornerPlan> {
-    let file = corner_dir.join("plan.json");
-    let text = std::fs::read_to_string(&file).with_context(|| format!("{}: cannot read plan", file.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("{}: garbled plan", file.display()))
-}
 
 /// Names of the folders in `folder`, sorted; a folder that does not exist has none.
 fn subfolders(folder: &Path) -> Vec<String> {
@@ -320,10 +221,10 @@ pub fn merge_corner(root: &Path, kit: &Kit, folder: &Path, corner_name: &str) ->
     merged.groups = plan.jobs.iter().filter(|job| job.again_of.is_none()).count();
     merged.failures.extend(plan.refused.clone());
     let tree = if plan.tree.as_os_str().is_empty() { root.join("build") } else { plan.tree.clone() };
-    let _lock = run::Lock::take(&tree, &kit.name, corner_name, &plan.run)?;
-    let earlier = if plan.fresh { None } else { run::read_earlier(&tree, kit, corner_name)? };
-    run::check_earlier(earlier.as_ref(), &plan.cells, kit, &digest, &run::results_path(&tree, kit, corner_name))?;
-    let publish = run::Publish {
+    let _lock = Lock::take(&tree, &kit.name, corner_name, &plan.run)?;
+    let earlier: Option<CornerResults> = if plan.fresh { None } else { read_earlier(&tree, kit, corner_name)? };
+    check_earlier(earlier.as_ref(), &plan.cells, kit, &digest, &results::results_path(&tree, &kit.name, corner_name))?;
+    let publish = Publish {
         root,
         tree: &tree,
         kit,
@@ -416,72 +317,3 @@ pub fn merge(root: &Path, folder: &Path, kits: &[String], corners: &[String]) ->
     Ok(merges)
 }
 
-#[cfg(test)]
-mod tests {
-    use super::*;
-    use crate::characterise::results::CellResult;
-    use crate::characterise::run::{settle, RESTARTS};
-
-    fn cell(name: &str) -> CellJob {
-        CellJob::bare(name, 1.2)
-    }
-
-    fn result(name: &str) -> CellResult {
-        CellResult::bare(name, 1.2)
-    }
-
-    fn failure(name: &str) -> CellFailure {
-        CellFailure { cell: name.into(), reason: "Timestep too small".into(), log: "group.log".into(), fingerprint: String::new() }
-    }
-
-    fn again(settled: &run::Settled) -> Vec<(Vec<String>, usize)> {
-        settled.again.iter().map(|(cells, attempt)| (names(cells), *attempt)).collect()
-    }
-
-    #[test]
-    fn a_cell_failed_in_a_group_runs_again_alone_in_either_order() {
-        for (failing, passing) in [("antennanp", "inv_1"), ("inv_1", "antennanp")] {
-            let group = vec![cell("antennanp"), cell("inv_1")];
-            let settled = settle(group, 0, vec![result(passing)], vec![failure(failing)], None, "w.log");
-            assert_eq!(settled.done.iter().map(|c| c.cell.as_str()).collect::<Vec<_>>(), [passing]);
-            assert!(settled.failed.is_empty());
-            assert_eq!(again(&settled), [(vec![failing.to_string()], 0)]);
-        }
-    }
-
-    #[test]
-    fn a_cell_failed_alone_is_final() {
-        let settled = settle(vec![cell("antennanp")], 0, Vec::new(), vec![failure("antennanp")], None, "w.log");
-        assert!(settled.again.is_empty());
-        assert_eq!(settled.failed.len(), 1);
-        assert_eq!(settled.failed[0].log, "group.log");
-    }
-
-    #[test]
-    fn a_group_error_splits_every_cell() {
-        let group = vec![cell("nand2_1"), cell("inv_1")];
-        let settled = settle(group, 0, Vec::new(), Vec::new(), Some("ngspice exited".into()), "w.log");
-        assert_eq!(again(&settled), [(vec!["nand2_1".to_string()], 0), (vec!["inv_1".to_string()], 0)]);
-        assert!(settled.failed.is_empty());
-    }
-
-    #[test]
-    fn a_single_cell_restarts_up_to_the_limit() {
-        let error = || Some("ngspice exited".to_string());
-        let last = settle(vec![cell("inv_1")], RESTARTS - 1, Vec::new(), Vec::new(), error(), "w.log");
-        assert_eq!(again(&last), [(vec!["inv_1".to_string()], RESTARTS)]);
-        let past = settle(vec![cell("inv_1")], RESTARTS, Vec::new(), Vec::new(), error(), "w.log");
-        assert!(past.again.is_empty());
-        assert_eq!(past.failed.len(), 1);
-        assert_eq!((past.failed[0].reason.as_str(), past.failed[0].log.as_str()), ("ngspice exited", "w.log"));
-    }
-
-    #[test]
-    fn plain_words_stay_bare_and_others_are_quoted() {
-        assert_eq!(shell_word("/tmp/plan/sg13g2/typ_1p20V_25C/worker-0/job.json"), "/tmp/plan/sg13g2/typ_1p20V_25C/worker-0/job.json");
-        assert_eq!(shell_word("/tmp/my plan/job.json"), "'/tmp/my plan/job.json'");
-        assert_eq!(shell_word("/tmp/it's/job.json"), r"'/tmp/it'\''s/job.json'");
-        assert_eq!(shell_word(""), "''");
-        assert_eq!(command(Path::new("/opt/acleak"), Path::new("/p/job.json")), "/opt/acleak worker /p/job.json");
-    }
-}

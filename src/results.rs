@@ -1,10 +1,17 @@
-use std::collections::BTreeMap;
+// Typed results, written by the worker and read by the audit, the benches and the study
 
+pub mod split;
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use super::split::Split;
-use super::stored::StoredResult;
 use crate::kit::corner::{Corner, Supply};
+use crate::kit::Kit;
+use crate::liberty::view::{FfView, LatchView};
+use split::Split;
 
 /// The accepted operating point of one state.
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -127,6 +134,66 @@ pub struct CellFailure {
     pub fingerprint: String,
 }
 
+/// Merged results of a corner, as written to `TREE/results/KIT/CORNER.json`.
+#[derive(Serialize, Deserialize)]
+pub struct CornerResults {
+    pub kit: String,
+    pub corner: Corner,
+    pub model_loads: usize,
+    pub workers: usize,
+    pub cells: Vec<CellResult>,
+    pub failures: Vec<CellFailure>,
+    /// digest of the inputs of the run that published this file
+    #[serde(default)]
+    pub fingerprint: String,
+}
+
+impl CornerResults {
+    /// The results of one kit and corner, refused when the file holds another's.
+    pub fn read(file: &Path, kit: &str, corner: &str) -> Result<CornerResults> {
+        let text = std::fs::read_to_string(file).with_context(|| format!("{}: cannot read results", file.display()))?;
+        let results: CornerResults = serde_json::from_str(&text).with_context(|| format!("{}: garbled results", file.display()))?;
+        if results.kit != kit || results.corner.name != corner {
+            bail!("{}: results of {} {}, not {kit} {corner}", file.display(), results.kit, results.corner.name);
+        }
+        Ok(results)
+    }
+}
+
+// Output tree
+
+pub fn liberty_path(tree: &Path, kit: &str, corner: &str) -> PathBuf {
+    tree.join("lib").join(kit).join(corner).join(format!("acleak_{kit}_{corner}.lib"))
+}
+
+pub fn results_path(tree: &Path, kit: &str, corner: &str) -> PathBuf {
+    tree.join("results").join(kit).join(format!("{corner}.json"))
+}
+
+pub fn report_path(tree: &Path, kit: &str, corner: &str) -> PathBuf {
+    tree.join("report").join(kit).join(corner)
+}
+
+/// The library of a corner that writes none, kept beside its report for the benches.
+pub fn unpublished_liberty_path(tree: &Path, kit: &str, corner: &str) -> PathBuf {
+    report_path(tree, kit, corner).join(format!("acleak_{kit}_{corner}.lib"))
+}
+
+/// acleak's Liberty of a corner in the sample tree, the unpublished one where the kit writes
+/// no library at the corner.
+pub fn acleak_liberty(root: &Path, kit: &Kit, corner: &str) -> Result<PathBuf> {
+    let tree = root.join("build");
+    let file = if kit.writes_library(corner) {
+        liberty_path(&tree, &kit.name, corner)
+    } else {
+        unpublished_liberty_path(&tree, &kit.name, corner)
+    };
+    if !file.is_file() {
+        bail!("{}: no such file (acleak's Liberty; run `acleak characterise --kit {} --corner {corner}` first)", file.display(), kit.name);
+    }
+    Ok(file)
+}
+
 /// What a worker writes, and what the main process merges.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct WorkerOutput {
@@ -151,6 +218,84 @@ pub struct WorkerOutput {
     /// peak resident memory of the worker process, in kB (VmHWM)
     #[serde(default)]
     pub peak_kb: u64,
+}
+
+// Flip-flops and latches
+
+/// The kit's `ff` or `latch` group of a cell. Results carry it under the group's own name, so
+/// those of a flop read as before latches were taken.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum StorageGroup {
+    Ff(FfView),
+    Latch(LatchView),
+}
+
+impl StorageGroup {
+    pub fn variables(&self) -> &(String, String) {
+        match self {
+            StorageGroup::Ff(ff) => &ff.outputs,
+            StorageGroup::Latch(latch) => &latch.outputs,
+        }
+    }
+
+    pub fn kind(&self) -> &'static str {
+        match self {
+            StorageGroup::Ff(_) => "ff",
+            StorageGroup::Latch(_) => "latch",
+        }
+    }
+
+    pub fn is_latch(&self) -> bool {
+        matches!(self, StorageGroup::Latch(_))
+    }
+
+    /// `clocked_on` of a flop or `enable` of a latch, by name and text
+    pub fn trigger(&self) -> (&'static str, Option<&str>) {
+        match self {
+            StorageGroup::Ff(ff) => ("clocked_on", ff.clocked_on.as_deref()),
+            StorageGroup::Latch(latch) => ("enable", latch.enable.as_deref()),
+        }
+    }
+
+    /// `next_state` of a flop or `data_in` of a latch, by name and text
+    pub fn data(&self) -> (&'static str, Option<&str>) {
+        match self {
+            StorageGroup::Ff(ff) => ("next_state", ff.next_state.as_deref()),
+            StorageGroup::Latch(latch) => ("data_in", latch.data_in.as_deref()),
+        }
+    }
+
+    pub fn clear(&self) -> Option<&str> {
+        match self {
+            StorageGroup::Ff(ff) => ff.clear.as_deref(),
+            StorageGroup::Latch(latch) => latch.clear.as_deref(),
+        }
+    }
+
+    pub fn preset(&self) -> Option<&str> {
+        match self {
+            StorageGroup::Ff(ff) => ff.preset.as_deref(),
+            StorageGroup::Latch(latch) => latch.preset.as_deref(),
+        }
+    }
+
+    pub fn clear_preset_var1(&self) -> Option<&str> {
+        match self {
+            StorageGroup::Ff(ff) => ff.clear_preset_var1.as_deref(),
+            StorageGroup::Latch(latch) => latch.clear_preset_var1.as_deref(),
+        }
+    }
+}
+
+/// What the results keep of a flip-flop or latch beside its states.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct StoredResult {
+    #[serde(flatten)]
+    pub group: StorageGroup,
+    pub functions: Vec<(String, String)>,
+    pub clocks: Vec<String>,
+    pub unreachable: Vec<String>,
 }
 
 /// Wall time of a worker's phases, in seconds.

@@ -92,3 +92,16 @@ mod tests {
         assert!(check_file(Path::new("no/such/pending")).is_err());
     }
 }
+
+pub fn main(file: &Path) -> std::process::ExitCode {
+    match check_file(file) {
+        Ok(rows) => {
+            println!("{}: {} rows, none holds an accuracy check open", file.display(), rows.len());
+            std::process::ExitCode::SUCCESS
+        }
+        Err(err) => {
+            eprintln!("acleak pending: {err}");
+            std::process::ExitCode::FAILURE
+        }
+    }
+}
