@@ -190,21 +190,22 @@ mod tests {
     }
 
     #[test]
-    fn five_states_by_hand() {
-        // |error| sorted: 10, 20, 40, 150, 300, so the median is 40 %
+    fn six_states_by_hand() {
+        // |error| sorted: 10, 20, 40, 60, 150, 300, so the median is 50 %, between the
+        // understated -40 % and the overstated +60 %
         let errors = Errors {
-            errors_pct: vec![-40.0, 150.0, 10.0, -20.0, 300.0],
+            errors_pct: vec![-40.0, 150.0, 10.0, -20.0, 300.0, 60.0],
             zero_states: vec!["conb_1 1".into()],
             cells: vec!["x".into()],
         };
-        assert_eq!(errors.median(), Some(40.0));
+        assert_eq!(errors.median(), Some(50.0));
         assert_eq!(
             counts(&errors.errors_pct),
-            vec![0, 0, 1, 1, 1, 0, 0, 1, 1, 0, 0, 0]
+            vec![0, 0, 1, 1, 1, 0, 1, 1, 1, 0, 0, 0]
         );
         let text = text("k c", &errors);
         assert!(
-            text.contains("median of the error magnitude: 40.0 % over 5 states"),
+            text.contains("median of the error magnitude: 50.0 % over 6 states"),
             "{text}"
         );
         assert_eq!(bin_label(11), "10000 up");

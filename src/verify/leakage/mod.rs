@@ -4,7 +4,13 @@
 // library holds every state of a cell once, then write one deck per cell with one `.op`
 // per state and run the decks as processes of their own. A flip-flop gets a transient
 // deck first, which writes each state, and its `.op` starts from the nodes the write left.
-// Nothing here is shared with the characteriser, so a bug there cannot also hide here.
+//
+// The bench shares with the characteriser the Liberty reader (liberty::view and
+// liberty::expr, which also evaluate every `when`), the deck templates under decks/, the size
+// bounds of limits.rs and the paths of crate::results. Its bound, ratio, error and median are
+// its own. A fault in the shared reader can pass here, and signoff's own leakage items catch
+// it, because they simulate three states per cell from the written `when` with a reader of
+// their own.
 
 mod deck;
 mod log;
@@ -35,7 +41,7 @@ use shipped::{read_shipped, ShippedCell};
 pub use plan::{subckt_nets, subckt_ports};
 pub use shipped::{error_pct, median_magnitude, shipped_cover, Coverage};
 
-// Bound and rail
+// Bound and rail, our own copy of the states bound
 pub const RELATIVE_BOUND: f64 = 0.05;
 pub const FLOOR_AMPS: f64 = 1e-15;
 pub const RAIL_SHARE: f64 = 0.1;

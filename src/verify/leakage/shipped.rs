@@ -22,8 +22,8 @@ struct Group {
 }
 
 // The shipped cell's groups and output functions, parsed once per cell. The audit matches
-// shipped groups with a reader of its own (liberty::cover), and this one is kept apart so that
-// a fault in either shows as two medians that disagree.
+// shipped groups through liberty::cover and takes its error and median from limits.rs, and
+// the error and median below are the bench's own.
 pub(super) struct ShippedCell {
     file: String,
     groups: Vec<Group>,
