@@ -29,7 +29,7 @@ Faults of the design
      - tt_100C_1v80 nand3_1 ``A&B&C`` ships 68 times the simulated value, which is under a 100 % bound when measured against the shipped value.
      - high
      - Errors are measured against the simulated value.
-     - The states bench's kit median: ``tests/verify_states.rs`` ``shipped_error_is_against_acleak`` (a shipped value twice acleak's scores 100 %, half scores 50 %) and ``kit_median_either_side_of_fifty`` (medians of 50.1 % and 49.9 % from errors of both signs). The audit measures every error against the simulated value too: ``findings::tests::error_is_against_the_simulated_value_with_both_signs``, ``value::tests::bound_edges_on_both_sides`` (±50.1 % flagged, ±49.9 % not) and ``histogram::tests::five_states_by_hand`` (histogram and median exact).
+     - The states bench's kit median: ``tests/verify_states.rs`` ``shipped_error_is_against_acleak`` (a shipped value twice acleak's scores 100 %, half scores 50 %) and ``kit_median_either_side_of_fifty`` (medians of 50.1 % and 49.9 % from errors of both signs). The audit measures every error against the simulated value too: ``findings::tests::error_is_against_the_simulated_value_with_both_signs``, ``value::tests::bound_edges_on_both_sides`` (±50.1 % flagged, ±49.9 % not) and ``histogram::tests::six_states_by_hand`` (histogram and median exact over an even count, the middle two one understated and one overstated).
    * - 4
      - A corner that misses the kit median and is taken out of the configuration is never measured again, and a pending row under a signoff key covers nothing.
      - high
@@ -375,6 +375,16 @@ A reading of the code found tests that passed whatever the code under them did, 
      - Severity
      - Fix
      - Covered by
+   * - 1
+     - The split closure was a test and not a rule. ``closure_error`` was called only from tests, so a run wrote any residual between the parts and P without a word.
+     - medium
+     - The worker and the stored sweep close every split on P as they accept the state. A state whose parts miss P by more than 0.1 % carries the message with both figures and the gap in its results (``split.closure``), and the corner's summary and log name it. The bound lives in ``src/limits.rs``.
+     - ``limits::tests::closure_just_past_the_limit`` (0.0999 % passes, 0.101 % is reported with its figure), ``results::split::tests::a_closed_split_carries_the_figure_past_the_limit``, ``commands::characterise::tests::a_split_past_its_closure_is_named_with_the_figure`` (of two states, just inside and just past, only the second is named), and ``tests/split.rs``, which checks that the run's own closure equals the judgement for every state of both kits.
+   * - 2
+     - Claims that were not true. The states bench said that it shared nothing with the characteriser, while it read through the Liberty reader and wrote the tt_100C_1v80 library through the characteriser's writer. The bench's matcher said that it kept two medians apart, while the audit took the bench's own error and median. The hand-computed histogram table held five states, so a median wrong for even counts passed.
+     - medium
+     - The bench keeps its own bound, ratio, error and median, and its module comment names what it shares: the Liberty reader, the deck templates, the size bounds and the paths of the results. The audit takes its error and median from ``src/limits.rs``. At a corner without a library, ``characterise`` writes the library beside the corner's report, and the bench and the decoder study read that file. The histogram table holds six states, and its middle two are one understated and one overstated.
+     - ``histogram::tests::six_states_by_hand`` (median 50 %, where the upper middle gives 60 % and a signed median 35 %), ``limits::tests::median_of_odd_and_even_counts_in_both_orders``, and the ``reader_unit_arcs`` fault of ``signoff/sg13g2.toml``: ``tests/faults/reader_unit.patch`` makes the shared reader take every leakage unit 1000 times too small, which the bench's worst ratio does not see, and signoff's own leakage items fail on the written library. ``tests/faults.rs`` ``a_fault_in_the_shared_reader_is_judged_by_signoffs_own_items`` keeps the entry on the reader.
    * - 3
      - Tests that could not fail. The latch tests and the typical states tests asserted a worst ratio of at most 1 after giving the bench ``max_ratio = 1``, which already fails inside the bench. The two typical states tests read the committed samples under ``liberty/``, so they passed with the characteriser removed. ``seventeen_large_cells_written_in_one_run`` writes 16 cells. ``floating_outputs_audit_cleanly`` passed before the fix it was written with.
      - medium
@@ -385,3 +395,13 @@ A reading of the code found tests that passed whatever the code under them did, 
      - medium
      - These five bounds live once in ``src/limits.rs`` and are imported where they are used. The audit and the bench share one input bound of 16, because the bench simulates every state that the audit judges. A value of exactly 1e30 is read as solved.
      - ``tests/limits.rs``: ``group_nesting_at_the_limit_and_one_past``, ``expression_depth_at_the_limit_and_one_past``, ``truth_table_at_the_limit_and_one_past``, ``states_bench_inputs_at_the_limit_and_one_past``, ``audit_inputs_at_the_limit_and_one_past`` and ``largest_solved_value_at_the_limit_and_one_past``. Each passes at the bound and fails one past it with an error that names the bound (the expression depth for negations, chains and parentheses alike), and each failed with its comparison moved by one.
+   * - 6
+     - Comments that restated the code. About 6 % of the comments in ``src/`` were bare labels, and about a quarter said again what the line below said.
+     - low
+     - The files that the layout moved carry labels over their steps and a sentence only where something is unexpected. The comments on OpenMP threads, absolute paths in job files, non-ASCII bytes, the alters that ``reset`` drops and a failed run repeated cell by cell stay.
+     - Read in the change that moved the files.
+   * - Layout
+     - One judgement in several places and an import circle. The characterise run called the audit, the audit took the states bound, error and median from the states bench, and the bench wrote Liberty through the characteriser. The gmin ladder and its acceptance were written in the worker and in the stored sweep.
+     - medium
+     - The modules follow the layout table of the method (Layout). ``src/commands/`` orders the steps of each command and calls the audit after a run, ``src/results.rs`` holds the typed results, and ``src/limits.rs`` holds the states bound, one gmin ladder with one acceptance, the split closure, the error and the median. The fresh sample matched the sample before the move in every figure of all 494 states (``scripts/compare_results.py``, 1e-9 relative), and the audit reports and libraries were byte-identical.
+     - ``tests/layout.rs`` ``no_module_imports_one_above_it``, and ``an_import_upward_or_across_is_found``, which holds an import one row up, one across a row, one to a module outside the table and a judgement of ``limits`` in the bench, each found.

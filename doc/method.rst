@@ -592,3 +592,31 @@ In the designer's section of the same sg13g2 run, nand3_1 reads ``A&B&!C`` at 37
 The histogram bins the error of every state that one group covers, per corner (``build/report/KIT/CORNER/histogram.txt`` and ``.svg``) and per kit over its written corners (``build/report/KIT/``), and prints the median of the error magnitude with the cells it covers. States under the floor are left out and counted. ``build/report/audit.md`` counts the findings by kind per kit and corner and closes with both kits side by side per cell function.
 
 Where a kit has a colder corner with the same model section and supply, the audit compares each state's growth with temperature in the shipped tables and in the models, and splits the states by whether the n-well delivers more than half of the cold power.
+
+Layout
+------
+
+Each judgement of the tool lives in one module, and the data types live apart from the code that fills them. A module imports only modules below it in the table, and the modules of one row import none of each other. ``tests/layout.rs`` reads every path of ``src/`` and fails on an import upward or across a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Module
+     - Holds
+   * - ``main``
+     - argument parsing
+   * - ``commands``
+     - one file per command: selection, the order of steps, publishing, the summary, and the audit after a characterise run
+   * - ``characterise``, ``audit``, ``study``, ``verify``
+     - the sweep and the worker, the audit of shipped tables, the decoder study, the states bench
+   * - ``results``
+     - the typed results that the worker writes and the audit, the benches and the study read, the paths of an output tree, and the reading of the split from device currents
+   * - ``kit``
+     - kit files, the corner from a header, the switches of the model cards
+   * - ``liberty``, ``spice``
+     - the Liberty reader and writer, the ngspice session and the netlist reader
+   * - ``limits``, ``files``
+     - every bound and judgement shared by the characteriser and the audit (states bound, gmin ladder and its acceptance, split closure, error and median, input sizes), and files written whole
+
+The states bench in ``verify`` keeps its own bound, ratio, error and median, so one wrong definition in ``limits`` cannot pass both sides. It may take the input sizes from ``limits`` and nothing else there, which the layout test also checks. It shares the Liberty reader and the deck templates with the characteriser, so a fault in the reader can pass the bench, and the ``reader_unit_arcs`` fault of the sg13g2 signoff configuration shows that signoff's own leakage items catch one. At a corner without a library, ``characterise`` writes the corner's Liberty beside its report (``build/report/KIT/CORNER/``), and the bench and the decoder study read it from there.

@@ -110,3 +110,20 @@ fn nand3_length_fault_names_the_state_with_only_the_bottom_device_off() {
     let patch = std::fs::read_to_string(repo("tests/faults/nand3_bottom_length.patch")).expect("patch text");
     assert!(patch.contains("nand3_1") && patch.contains("Some(\"C\")"), "the patch no longer picks the device driven by C");
 }
+
+#[test]
+fn a_fault_in_the_shared_reader_is_judged_by_signoffs_own_items() {
+    let config = repo("signoff/sg13g2.toml");
+    let table: toml::Table = std::fs::read_to_string(&config).expect("config").parse().expect("toml");
+    let faults = table.get("fault").and_then(|f| f.as_array()).expect("[[fault]] entries");
+    let fault = faults
+        .iter()
+        .find(|fault| fault.get("name").and_then(|n| n.as_str()) == Some("reader_unit_arcs"))
+        .expect("reader_unit_arcs");
+    assert_eq!(fault.get("fails").and_then(|f| f.as_str()), Some("arcs"));
+    let patch_file = fault.get("patch").and_then(|p| p.as_str()).expect("patch");
+    let patch = std::fs::read_to_string(repo(patch_file)).expect("patch text");
+    // the patch changes the reader alone, which the states bench shares
+    let changed: Vec<&str> = patch.lines().filter_map(|line| line.strip_prefix("+++ b/")).collect();
+    assert_eq!(changed, ["src/liberty/view.rs"], "{patch}");
+}
