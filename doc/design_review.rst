@@ -399,7 +399,7 @@ A reading of the code found tests that passed whatever the code under them did, 
      - Comments that restated the code. About 6 % of the comments in ``src/`` were bare labels, and about a quarter said again what the line below said.
      - low
      - The files that the layout moved carry labels over their steps and a sentence only where something is unexpected. The comments on OpenMP threads, absolute paths in job files, non-ASCII bytes, the alters that ``reset`` drops and a failed run repeated cell by cell stay.
-     - Read in the change that moved the files.
+     - No test, because style is not checked in CI.
    * - Layout
      - One judgement in several places and an import circle. The characterise run called the audit, the audit took the states bound, error and median from the states bench, and the bench wrote Liberty through the characteriser. The gmin ladder and its acceptance were written in the worker and in the stored sweep.
      - medium

@@ -101,7 +101,6 @@ pub fn prepare(root: &Path, kit: &Kit, corner_name: &str, cells: &[String]) -> R
     prepare_with(root, kit, corner_name, cells, &KitSources::read(root, kit)?)
 }
 
-/// The shipped library of a corner and the corner its header describes.
 pub fn shipped_corner(kit: &Kit, corner_name: &str) -> Result<(Library, Corner)> {
     let shipped_path = kit.liberty(corner_name);
     if !shipped_path.is_file() {
@@ -283,7 +282,6 @@ pub fn run_groups(worker_exe: &Path, base: &Job, cells: Vec<CellJob>, workers: u
     run_planned(worker_exe, base, groups(cells, workers), workers)
 }
 
-/// Cells in groups of like work for `workers` worker processes, each sized by `work`.
 pub fn groups(cells: Vec<CellJob>, workers: usize) -> Vec<Vec<CellJob>> {
     let sized = cells.into_iter().map(|cell| {
         let size = work(&cell);
@@ -292,7 +290,6 @@ pub fn groups(cells: Vec<CellJob>, workers: usize) -> Vec<Vec<CellJob>> {
     plan_groups(sized.collect(), workers.max(1))
 }
 
-/// The job of group `index`, in its own folder below the base job's run folder.
 pub fn group_job(base: &Job, index: usize, cells: Vec<CellJob>) -> Job {
     let mut job = base.clone();
     job.worker = index;
@@ -335,7 +332,6 @@ pub fn settle(group: Vec<CellJob>, attempt: usize, done: Vec<CellResult>, failed
 
 type Running = (std::process::Child, Job, Vec<CellJob>, usize);
 
-/// Run groups as given, at most `workers` at a time.
 pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, workers: usize) -> Result<Merged> {
     let workers = workers.max(1);
     let digest = base.fingerprint.digest();
@@ -609,7 +605,6 @@ pub fn due(last: Option<std::time::Instant>, now: std::time::Instant) -> bool {
     last.is_none_or(|at| now.saturating_duration_since(at) >= std::time::Duration::from_secs(5))
 }
 
-/// Write `job.json` into the job's run folder.
 pub fn write_job(job: &Job) -> Result<PathBuf> {
     std::fs::create_dir_all(&job.run_dir).with_context(|| job.run_dir.display().to_string())?;
     let file = job.run_dir.join("job.json");
@@ -668,7 +663,6 @@ fn wait(mut child: std::process::Child, job: &Job) -> std::result::Result<Worker
     Ok(output)
 }
 
-/// Worker entry: read a job, simulate, write `result.json` beside it.
 pub fn worker_main(job_file: &Path) -> Result<()> {
     let text = std::fs::read_to_string(job_file).with_context(|| format!("{}: cannot read job", job_file.display()))?;
     let job: Job = serde_json::from_str(&text).with_context(|| format!("{}: garbled job", job_file.display()))?;

@@ -223,7 +223,6 @@ pub fn characterise_each(options: &Options, published: &mut dyn FnMut(&CornerOut
 }
 
 
-/// The results a corner's tree holds, if any.
 pub fn read_earlier(tree: &Path, kit: &Kit, corner_name: &str) -> Result<Option<CornerResults>> {
     let file = results::results_path(tree, &kit.name, corner_name);
     let Ok(text) = std::fs::read_to_string(&file) else { return Ok(None) };
