@@ -384,7 +384,7 @@ A reading of the code found tests that passed whatever the code under them did, 
      - Claims that were not true. The states bench said that it shared nothing with the characteriser, while it read through the Liberty reader and wrote the tt_100C_1v80 library through the characteriser's writer. The bench's matcher said that it kept two medians apart, while the audit took the bench's own error and median. The hand-computed histogram table held five states, so a median wrong for even counts passed.
      - medium
      - The bench keeps its own bound, ratio, error and median, and its module comment names what it shares: the Liberty reader, the deck templates, the size bounds and the paths of the results. The audit takes its error and median from ``src/limits.rs``. At a corner without a library, ``characterise`` writes the library beside the corner's report, and the bench and the decoder study read that file. The histogram table holds six states, and its middle two are one understated and one overstated.
-     - ``histogram::tests::six_states_by_hand`` (median 50 %, where the upper middle gives 60 % and a signed median 35 %), ``limits::tests::median_of_odd_and_even_counts_in_both_orders``, and the ``reader_unit_arcs`` fault of ``signoff/sg13g2.toml``: ``tests/faults/reader_unit.patch`` makes the shared reader take every leakage unit 1000 times too small, which the bench's worst ratio does not see, and signoff's own leakage items fail on the written library. ``tests/faults.rs`` ``a_fault_in_the_shared_reader_is_judged_by_signoffs_own_items`` keeps the entry on the reader.
+     - ``histogram::tests::six_states_by_hand`` (median 50 %, where the upper middle gives 60 % and a signed median 35 %), ``limits::tests::median_of_odd_and_even_counts_in_both_orders``, and the ``reader_unit_arcs`` fault of ``signoff/sg13g2.toml``: ``tests/faults/reader_unit.patch`` makes the shared reader take every leakage unit 1000 times too small. At sg13g2 typ_1p20V_25C the written values then stand 1000 times too high in a ``1pW`` file while the bench's worst ratio stays at 0.0009 (its kit median moves to 99.9 %, because it reads the shipped file through the same reader), and signoff's own leakage items fail on the written library. ``tests/faults.rs`` ``a_fault_in_the_shared_reader_is_judged_by_signoffs_own_items`` keeps the entry on the reader.
    * - 3
      - Tests that could not fail. The latch tests and the typical states tests asserted a worst ratio of at most 1 after giving the bench ``max_ratio = 1``, which already fails inside the bench. The two typical states tests read the committed samples under ``liberty/``, so they passed with the characteriser removed. ``seventeen_large_cells_written_in_one_run`` writes 16 cells. ``floating_outputs_audit_cleanly`` passed before the fix it was written with.
      - medium
