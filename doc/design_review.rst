@@ -94,7 +94,7 @@ Cases of the second review
    * - 2
      - The 1 pA floor lets a doubled or zeroed table pass at cold corners, and calls every cold state tied.
      - ``acleak characterise --kit sky130hd --corner ss_n40C_1v60 --cell nand3_1``: the states lie between 16 fW and 1.28 pW, all under the 1.6 pW floor. The case holds.
-     - The gmin check of the sweep and the states bench both use 1 fA times the supply voltage (``sweep::tests::gmin_limits``, ``floor_holds_below_twenty_four_femtowatts``). The minimum-vector rule comes with the audit, and stands in the ``acleak:audit`` row.
+     - The gmin check of the sweep and the states bench both use 1 fA times the supply voltage (``limits::tests::gmin_limits``, ``floor_holds_below_twenty_four_femtowatts``). The minimum-vector rule comes with the audit, and stands in the ``acleak:audit`` row.
    * - 3
      - One cell that fails to converge, or that makes ngspice exit, loses every cell of its worker.
      - ``tests/convergence.rs``: ``broken_cell_fails_alone_and_spares_its_group`` runs sg13g2 inv_1, nand2_1 and nor2_1 in one worker, with nand2_1 given an input that has no operating point. In the shared deck every cell of the group fails, so the case holds for the plan.
@@ -320,7 +320,7 @@ Two probes ran acleak as a new user would, then broke it with bad input, signals
      - After ``--all``, ``--cell nand3_1`` cut the typ library from 81 cells to 1 with exit 0, and a whole-kit run wrote into the sample library that signoff compares.
      - high
      - Results are kept per cell and merged, and the library is written from the whole set. ``--fresh`` starts a corner from nothing. The sample writes under ``build/``, ``--all`` under ``build/all/`` and ``--out DIR`` elsewhere. Every job and result carries a fingerprint of its inputs, the worker checks it before loading the models, and a run or merge refuses to keep cells from other inputs, naming them.
-     - ``tests/runs.rs``: ``cell_run_keeps_the_other_cells_and_fresh_drops_them``, ``a_typo_after_a_larger_run_keeps_its_library``, ``every_selection_has_its_own_tree``, ``cell_run_refuses_results_from_a_changed_model_card`` and ``worker_refuses_a_job_whose_inputs_changed``. ``run::tests::cells_run_again_keep_their_place_and_new_ones_follow_in_either_order``, ``kept_cells_from_other_inputs_are_named``, ``each_selection_has_its_tree``, and ``job::tests::nested_model_files_are_hashed_and_a_change_is_named``.
+     - ``tests/runs.rs``: ``cell_run_keeps_the_other_cells_and_fresh_drops_them``, ``a_typo_after_a_larger_run_keeps_its_library``, ``every_selection_has_its_own_tree``, ``cell_run_refuses_results_from_a_changed_model_card`` and ``worker_refuses_a_job_whose_inputs_changed``. ``commands::characterise::tests::cells_run_again_keep_their_place_and_new_ones_follow_in_either_order``, ``kept_cells_from_other_inputs_are_named``, ``each_selection_has_its_tree``, and ``job::tests::nested_model_files_are_hashed_and_a_change_is_named``.
    * - 6
      - A merge that wrote nothing still deleted the corner's library and results, and after a killed job it named one missing job per call, so the README's ``merge > again.txt`` loop could not recover. A plan whose only cell was unknown exited 0.
      - medium

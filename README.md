@@ -15,10 +15,10 @@ With no arguments this characterises the sample cells of both kits at the corner
 | `build/results/KIT/CORNER.json` | every state with its power, source currents, accepted gmin and the worker's ngspice log |
 | `build/run/KIT/CORNER/RUN/worker-N/` | each worker's job, deck and ngspice log, one `RUN` folder per run |
 | `build/run/KIT/CORNER.lock` | the lock of the corner, with the pid of the run that holds it |
-| `build/report/KIT/CORNER/` | the audit of the shipped Liberty (`audit.md`, `audit.json`) and the histogram of its error (`histogram.txt`, `histogram.svg`) |
+| `build/report/KIT/CORNER/` | the audit of the shipped Liberty (`audit.md`, `audit.json`) and the histogram of its error (`histogram.txt`, `histogram.svg`), and at a corner without a library the corner's Liberty for the benches |
 | `build/report/KIT/`, `build/report/audit.md` | each kit's histogram over its written corners, and the findings and medians of both kits side by side |
 
-`--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), `--all` takes every cell of the shipped library that acleak can characterise and names the others (`--all --combinational` leaves out flip-flops and three-state cells), and `-j` sets the number of worker processes (default: the core count, and at least one). While it runs, the command shows the cells done, the cells failed and an estimate of the time left, on one line in a terminal and as a line every five seconds in a log. It ends each corner with a summary of the cells written and failed (each with its first reason), the model loads, the largest worker's peak memory and the worker time spent loading, in the states sweep and in capacitance. A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails in simulation is reported with its ngspice log, a cell refused before simulation (a multi-supply cell, a device larger than its cell) with its reason, and either is left out of the library while the rest of the run goes on. The command then exits non-zero. Each corner prints where its audit and histograms are.
+`--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), `--all` takes every cell of the shipped library that acleak can characterise and names the others (`--all --combinational` leaves out flip-flops and three-state cells), and `-j` sets the number of worker processes (default: the core count, and at least one). While it runs, the command shows the cells done, the cells failed and an estimate of the time left, on one line in a terminal and as a line every five seconds in a log. It ends each corner with a summary of the cells written and failed (each with its first reason), any state whose split parts miss P by more than 0.1 % (with the figure), the model loads, the largest worker's peak memory and the worker time spent loading, in the states sweep and in capacitance. A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails in simulation is reported with its ngspice log, a cell refused before simulation (a multi-supply cell, a device larger than its cell) with its reason, and either is left out of the library while the rest of the run goes on. The command then exits non-zero. Each corner prints where its audit and histograms are.
 
 ### Runs and their outputs
 
@@ -102,13 +102,18 @@ maps `tests/cases/decoder4to16.v` onto acleak's library of every written corner 
 
 | path | holds |
 |---|---|
-| `src/liberty/` | Liberty grammar, header and cell views, boolean expressions, the model of a written library and its writer |
-| `src/spice/` | libngspice bindings, the session, kit netlist reader, deck rendering |
-| `src/kit/` | kit files, corners from Liberty headers, model sections, LEF areas |
-| `src/characterise/` | states, the gmin ladder and acceptance, pin capacitance, function, worker and scheduling, results into the Liberty model |
+| `src/main.rs` | argument parsing |
+| `src/commands/` | one file per command: selection, the order of steps, publishing and the summary, and the audit after a characterise run |
+| `src/characterise/` | states, the sweep, pin capacitance, function, worker and scheduling, results into the Liberty model |
 | `src/audit/` | the audit of the shipped Liberty, one module per finding, the histogram and the minimum vector |
 | `src/study/` | the decoder study: mapped netlist and table sums, OpenSTA, the flat netlist and the ranking of vectors |
 | `src/verify/` | `acleak verify states`, a batch `ngspice -b` check of written states and the kit median of the shipped Liberty |
+| `src/results.rs` | the typed results, the paths of an output tree, and the split of the current |
+| `src/kit/` | kit files, corners from Liberty headers, model sections, LEF areas |
+| `src/liberty/` | Liberty grammar, header and cell views, boolean expressions, the model of a written library and its writer |
+| `src/spice/` | libngspice bindings, the session, kit netlist reader, deck rendering |
+| `src/limits.rs` | every bound and judgement shared by the characteriser and the audit: states bound, gmin ladder and acceptance, split closure, error and median, input sizes |
+| `src/files.rs` | files written whole |
 | `decks/` | SPICE deck templates |
 | `scripts/` | Yosys and OpenSTA Tcl |
 | `kits/` | kit data files |
