@@ -801,7 +801,8 @@ fn kit_mode_takes_every_corner_and_needs_a_known_kit() {
 }
 
 #[test]
-fn left_out_corner_results_missing_or_garbled_fail() {
+fn left_out_corner_library_missing_or_garbled_fails() {
+    // a corner without a library keeps one beside its report, which the bench reads
     let root = project();
     let args = [
         "verify",
@@ -814,16 +815,16 @@ fn left_out_corner_results_missing_or_garbled_fail() {
     let (ok, _, stderr) = outcome(&mut acleak(root.path(), &args));
     assert!(!ok);
     assert!(
-        stderr.contains("build/results/sky130hd/tt_100C_1v80.json: cannot read"),
+        stderr.contains("build/report/sky130hd/tt_100C_1v80/acleak_sky130hd_tt_100C_1v80.lib: no such file"),
         "{stderr}"
     );
 
-    let results = root.path().join("build/results/sky130hd");
-    fs::create_dir_all(&results).unwrap();
-    fs::write(results.join("tt_100C_1v80.json"), "{\"kit\": \"sky130hd\",").unwrap();
+    let report = root.path().join("build/report/sky130hd/tt_100C_1v80");
+    fs::create_dir_all(&report).unwrap();
+    fs::write(report.join("acleak_sky130hd_tt_100C_1v80.lib"), "library (acleak_sky130hd_tt_100C_1v80) {\n  cell (x) {\n").unwrap();
     let (ok, _, stderr) = outcome(&mut acleak(root.path(), &args));
     assert!(!ok);
-    assert!(stderr.contains("tt_100C_1v80.json: garbled"), "{stderr}");
+    assert!(stderr.contains("acleak_sky130hd_tt_100C_1v80.lib:2: unbalanced braces"), "{stderr}");
 }
 
 #[test]
