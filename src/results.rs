@@ -5,7 +5,7 @@ pub mod split;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::kit::corner::{Corner, Supply};
@@ -146,18 +146,6 @@ pub struct CornerResults {
     /// digest of the inputs of the run that published this file
     #[serde(default)]
     pub fingerprint: String,
-}
-
-impl CornerResults {
-    /// The results of one kit and corner, refused when the file holds another's.
-    pub fn read(file: &Path, kit: &str, corner: &str) -> Result<CornerResults> {
-        let text = std::fs::read_to_string(file).with_context(|| format!("{}: cannot read results", file.display()))?;
-        let results: CornerResults = serde_json::from_str(&text).with_context(|| format!("{}: garbled results", file.display()))?;
-        if results.kit != kit || results.corner.name != corner {
-            bail!("{}: results of {} {}, not {kit} {corner}", file.display(), results.kit, results.corner.name);
-        }
-        Ok(results)
-    }
 }
 
 // Output tree
