@@ -29,7 +29,7 @@ Faults of the design
      - tt_100C_1v80 nand3_1 ``A&B&C`` ships 68 times the simulated value, which is under a 100 % bound when measured against the shipped value.
      - high
      - Errors are measured against the simulated value.
-     - The states bench's kit median: ``tests/verify_states.rs`` ``shipped_error_is_against_acleak`` (a shipped value twice acleak's scores 100 %, half scores 50 %) and ``kit_median_either_side_of_fifty`` (medians of 50.1 % and 49.9 % from errors of both signs). The audit measures every error against the simulated value too: ``findings::tests::error_is_against_the_simulated_value_with_both_signs``, ``value::tests::bound_edges_on_both_sides`` (±50.1 % flagged, ±49.9 % not) and ``histogram::tests::five_states_by_hand`` (histogram and median exact).
+     - The states bench's kit median: ``tests/verify_states.rs`` ``shipped_error_is_against_acleak`` (a shipped value twice acleak's scores 100 %, half scores 50 %) and ``kit_median_either_side_of_fifty`` (medians of 50.1 % and 49.9 % from errors of both signs). The audit measures every error against the simulated value too: ``findings::tests::error_is_against_the_simulated_value_with_both_signs``, ``value::tests::bound_edges_on_both_sides`` (±50.1 % flagged, ±49.9 % not) and ``histogram::tests::six_states_by_hand`` (histogram and median exact over an even count, the middle two one understated and one overstated).
    * - 4
      - A corner that misses the kit median and is taken out of the configuration is never measured again, and a pending row under a signoff key covers nothing.
      - high
@@ -94,7 +94,7 @@ Cases of the second review
    * - 2
      - The 1 pA floor lets a doubled or zeroed table pass at cold corners, and calls every cold state tied.
      - ``acleak characterise --kit sky130hd --corner ss_n40C_1v60 --cell nand3_1``: the states lie between 16 fW and 1.28 pW, all under the 1.6 pW floor. The case holds.
-     - The gmin check of the sweep and the states bench both use 1 fA times the supply voltage (``sweep::tests::gmin_limits``, ``floor_holds_below_twenty_four_femtowatts``). The minimum-vector rule comes with the audit, and stands in the ``acleak:audit`` row.
+     - The gmin check of the sweep and the states bench both use 1 fA times the supply voltage (``limits::tests::gmin_limits``, ``floor_holds_below_twenty_four_femtowatts``). The minimum-vector rule comes with the audit, and stands in the ``acleak:audit`` row.
    * - 3
      - One cell that fails to converge, or that makes ngspice exit, loses every cell of its worker.
      - ``tests/convergence.rs``: ``broken_cell_fails_alone_and_spares_its_group`` runs sg13g2 inv_1, nand2_1 and nor2_1 in one worker, with nand2_1 given an input that has no operating point. In the shared deck every cell of the group fails, so the case holds for the plan.
@@ -320,7 +320,7 @@ Two probes ran acleak as a new user would, then broke it with bad input, signals
      - After ``--all``, ``--cell nand3_1`` cut the typ library from 81 cells to 1 with exit 0, and a whole-kit run wrote into the sample library that signoff compares.
      - high
      - Results are kept per cell and merged, and the library is written from the whole set. ``--fresh`` starts a corner from nothing. The sample writes under ``build/``, ``--all`` under ``build/all/`` and ``--out DIR`` elsewhere. Every job and result carries a fingerprint of its inputs, the worker checks it before loading the models, and a run or merge refuses to keep cells from other inputs, naming them.
-     - ``tests/runs.rs``: ``cell_run_keeps_the_other_cells_and_fresh_drops_them``, ``a_typo_after_a_larger_run_keeps_its_library``, ``every_selection_has_its_own_tree``, ``cell_run_refuses_results_from_a_changed_model_card`` and ``worker_refuses_a_job_whose_inputs_changed``. ``run::tests::cells_run_again_keep_their_place_and_new_ones_follow_in_either_order``, ``kept_cells_from_other_inputs_are_named``, ``each_selection_has_its_tree``, and ``job::tests::nested_model_files_are_hashed_and_a_change_is_named``.
+     - ``tests/runs.rs``: ``cell_run_keeps_the_other_cells_and_fresh_drops_them``, ``a_typo_after_a_larger_run_keeps_its_library``, ``every_selection_has_its_own_tree``, ``cell_run_refuses_results_from_a_changed_model_card`` and ``worker_refuses_a_job_whose_inputs_changed``. ``commands::characterise::tests::cells_run_again_keep_their_place_and_new_ones_follow_in_either_order``, ``kept_cells_from_other_inputs_are_named``, ``each_selection_has_its_tree``, and ``job::tests::nested_model_files_are_hashed_and_a_change_is_named``.
    * - 6
      - A merge that wrote nothing still deleted the corner's library and results, and after a killed job it named one missing job per call, so the README's ``merge > again.txt`` loop could not recover. A plan whose only cell was unknown exited 0.
      - medium
@@ -375,6 +375,16 @@ A reading of the code found tests that passed whatever the code under them did, 
      - Severity
      - Fix
      - Covered by
+   * - 1
+     - The split closure was a test and not a rule. ``closure_error`` was called only from tests, so a run wrote any residual between the parts and P without a word.
+     - medium
+     - The worker and the stored sweep close every split on P as they accept the state. A state whose parts miss P by more than 0.1 % carries the message with both figures and the gap in its results (``split.closure``), and the corner's summary and log name it. The bound lives in ``src/limits.rs``.
+     - ``limits::tests::closure_just_past_the_limit`` (0.0999 % passes, 0.101 % is reported with its figure), ``results::split::tests::a_closed_split_carries_the_figure_past_the_limit``, ``commands::characterise::tests::a_split_past_its_closure_is_named_with_the_figure`` (of two states, just inside and just past, only the second is named), and ``tests/split.rs``, which checks that the run's own closure equals the judgement for every state of both kits.
+   * - 2
+     - Claims that were not true. The states bench said that it shared nothing with the characteriser, while it read through the Liberty reader and wrote the tt_100C_1v80 library through the characteriser's writer. The bench's matcher said that it kept two medians apart, while the audit took the bench's own error and median. The hand-computed histogram table held five states, so a median wrong for even counts passed.
+     - medium
+     - The bench keeps its own bound, ratio, error and median, and its module comment names what it shares: the Liberty reader, the deck templates, the size bounds and the paths of the results. The audit takes its error and median from ``src/limits.rs``. At a corner without a library, ``characterise`` writes the library beside the corner's report, and the bench and the decoder study read that file. The histogram table holds six states, and its middle two are one understated and one overstated.
+     - ``histogram::tests::six_states_by_hand`` (median 50 %, where the upper middle gives 60 % and a signed median 35 %), ``limits::tests::median_of_odd_and_even_counts_in_both_orders``, and the ``reader_unit_arcs`` fault of ``signoff/sg13g2.toml``: ``tests/faults/reader_unit.patch`` makes the shared reader take every leakage unit 1000 times too small. At sg13g2 typ_1p20V_25C the written values then stand 1000 times too high in a ``1pW`` file while the bench's worst ratio stays at 0.0009 (its kit median moves to 99.9 %, because it reads the shipped file through the same reader), and signoff's own leakage items fail on the written library. ``tests/faults.rs`` ``a_fault_in_the_shared_reader_is_judged_by_signoffs_own_items`` keeps the entry on the reader.
    * - 3
      - Tests that could not fail. The latch tests and the typical states tests asserted a worst ratio of at most 1 after giving the bench ``max_ratio = 1``, which already fails inside the bench. The two typical states tests read the committed samples under ``liberty/``, so they passed with the characteriser removed. ``seventeen_large_cells_written_in_one_run`` writes 16 cells. ``floating_outputs_audit_cleanly`` passed before the fix it was written with.
      - medium
@@ -385,3 +395,13 @@ A reading of the code found tests that passed whatever the code under them did, 
      - medium
      - These five bounds live once in ``src/limits.rs`` and are imported where they are used. The audit and the bench share one input bound of 16, because the bench simulates every state that the audit judges. A value of exactly 1e30 is read as solved.
      - ``tests/limits.rs``: ``group_nesting_at_the_limit_and_one_past``, ``expression_depth_at_the_limit_and_one_past``, ``truth_table_at_the_limit_and_one_past``, ``states_bench_inputs_at_the_limit_and_one_past``, ``audit_inputs_at_the_limit_and_one_past`` and ``largest_solved_value_at_the_limit_and_one_past``. Each passes at the bound and fails one past it with an error that names the bound (the expression depth for negations, chains and parentheses alike), and each failed with its comparison moved by one.
+   * - 6
+     - Comments that restated the code. About 6 % of the comments in ``src/`` were bare labels, and about a quarter said again what the line below said.
+     - low
+     - The files that the layout moved carry labels over their steps and a sentence only where something is unexpected. The comments on OpenMP threads, absolute paths in job files, non-ASCII bytes, the alters that ``reset`` drops and a failed run repeated cell by cell stay.
+     - No test, because style is not checked in CI.
+   * - Layout
+     - One judgement in several places and an import circle. The characterise run called the audit, the audit took the states bound, error and median from the states bench, and the bench wrote Liberty through the characteriser. The gmin ladder and its acceptance were written in the worker and in the stored sweep.
+     - medium
+     - The modules follow the layout table of the method (Layout). ``src/commands/`` orders the steps of each command and calls the audit after a run, ``src/results.rs`` holds the typed results, and ``src/limits.rs`` holds the states bound, one gmin ladder with one acceptance, the split closure, the error and the median. The fresh sample matched the sample before the move in every figure of all 494 states (``scripts/compare_results.py``, 1e-9 relative), and the audit reports and libraries were byte-identical.
+     - ``tests/layout.rs`` ``no_module_imports_one_above_it``, and ``an_import_upward_or_across_is_found``, which holds an import one row up, one across a row, one to a module outside the table and a judgement of ``limits`` in the bench, each found.

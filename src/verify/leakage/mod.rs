@@ -4,7 +4,13 @@
 // library holds every state of a cell once, then write one deck per cell with one `.op`
 // per state and run the decks as processes of their own. A flip-flop gets a transient
 // deck first, which writes each state, and its `.op` starts from the nodes the write left.
-// Nothing here is shared with the characteriser, so a bug there cannot also hide here.
+//
+// The bench shares with the characteriser the Liberty reader (liberty::view and
+// liberty::expr, which also evaluate every `when`), the deck templates under decks/, the size
+// bounds of limits.rs and the paths of crate::results. Its bound, ratio, error and median are
+// its own. A fault in the shared reader can pass here, and signoff's own leakage items catch
+// it, because they simulate three states per cell from the written `when` with a reader of
+// their own.
 
 mod deck;
 mod log;
@@ -21,9 +27,9 @@ use std::time::Instant;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::characterise::run::CornerResults;
 use crate::kit::corner::Corner;
 use crate::kit::{project_root, Kit};
+use crate::results::acleak_liberty;
 use crate::liberty::view::{CellView, Library};
 
 use deck::{run_cell, CellRun, Template, Templates};
@@ -35,7 +41,7 @@ use shipped::{read_shipped, ShippedCell};
 pub use plan::{subckt_nets, subckt_ports};
 pub use shipped::{error_pct, median_magnitude, shipped_cover, Coverage};
 
-// Bound and rail
+// Bound and rail, our own copy of the states bound
 pub const RELATIVE_BOUND: f64 = 0.05;
 pub const FLOOR_AMPS: f64 = 1e-15;
 pub const RAIL_SHARE: f64 = 0.1;
@@ -386,7 +392,7 @@ fn kit_settings(args: &StatesArgs, name: &str) -> Result<Settings> {
     let left_out = !kit.writes_library(&corner.name);
     let liberty = match &args.liberty {
         Some(file) => file.clone(),
-        None => acleak_liberty(&root, &kit, &corner, &shipped, &dir)?,
+        None => acleak_liberty(&root, &kit, &corner.name)?,
     };
 
     let header = match args.header.clone().or_else(|| env_path("SIGNOFF_HEADER")) {
@@ -424,66 +430,6 @@ fn write_header(kit: &Kit, corner: &Corner, dir: &Path) -> Result<PathBuf> {
     let file = dir.join("header.sp");
     fs::write(&file, lines.join("\n") + "\n")
         .with_context(|| format!("{}: cannot write the model header", file.display()))?;
-    Ok(file)
-}
-
-/// acleak's Liberty of a corner, or one written into `folder` from the corner's results where
-/// the kit leaves the corner out of the written libraries.
-pub fn acleak_liberty(root: &Path, kit: &Kit, corner: &Corner, shipped: &Library, folder: &Path) -> Result<PathBuf> {
-    if !kit.writes_library(&corner.name) {
-        let results = root.join("build/results").join(&kit.name).join(format!("{}.json", corner.name));
-        return liberty_from_results(&results, kit, corner, shipped, folder);
-    }
-    let file = root
-        .join("build/lib")
-        .join(&kit.name)
-        .join(&corner.name)
-        .join(format!("acleak_{}_{}.lib", kit.name, corner.name));
-    if !file.is_file() {
-        bail!(
-            "{}: no such file (acleak's Liberty; run `acleak characterise --kit {} --corner {}` first)",
-            file.display(),
-            kit.name,
-            corner.name
-        );
-    }
-    Ok(file)
-}
-
-/// A corner that gets no library still has acleak's results, which are written as
-/// Liberty into the bench folder.
-pub fn liberty_from_results(
-    results: &Path,
-    kit: &Kit,
-    corner: &Corner,
-    shipped: &Library,
-    dir: &Path,
-) -> Result<PathBuf> {
-    let text = fs::read_to_string(results).with_context(|| {
-        format!(
-            "{}: cannot read acleak's results (run `acleak characterise --kit {} --corner {}` first)",
-            results.display(),
-            kit.name,
-            corner.name
-        )
-    })?;
-    let merged: CornerResults = serde_json::from_str(&text)
-        .with_context(|| format!("{}: garbled results", results.display()))?;
-    if merged.kit != kit.name || merged.corner.name != corner.name {
-        bail!(
-            "{}: results of {} {}, not {} {}",
-            results.display(),
-            merged.kit,
-            merged.corner.name,
-            kit.name,
-            corner.name
-        );
-    }
-    let model = crate::characterise::liberty::library(&kit.name, corner, shipped, &merged.cells)
-        .map_err(|error| anyhow!("{}: {error}", results.display()))?;
-    let file = dir.join(format!("acleak_{}_{}.lib", kit.name, corner.name));
-    fs::write(&file, crate::liberty::write::library(&model))
-        .with_context(|| format!("{}: cannot write", file.display()))?;
     Ok(file)
 }
 
