@@ -16,7 +16,7 @@ use super::job::CellJob;
 use super::results::StateResult;
 use super::split;
 use super::sweep::{self, CellPoint, CHECK_FACTOR, LADDER};
-use crate::liberty::expr::{parse_expr, Expr};
+use crate::liberty::sequential::Sequential;
 use crate::liberty::view::{CellView, FfView, LatchView};
 use crate::spice::deck::{options, Instance};
 use crate::spice::netlist::Subckt;
@@ -66,40 +66,10 @@ impl StorageGroup {
         matches!(self, StorageGroup::Latch(_))
     }
 
-    /// `clocked_on` of a flop or `enable` of a latch, by name and text
-    pub fn trigger(&self) -> (&'static str, Option<&str>) {
+    pub fn model(&self) -> Result<Sequential, String> {
         match self {
-            StorageGroup::Ff(ff) => ("clocked_on", ff.clocked_on.as_deref()),
-            StorageGroup::Latch(latch) => ("enable", latch.enable.as_deref()),
-        }
-    }
-
-    /// `next_state` of a flop or `data_in` of a latch, by name and text
-    pub fn data(&self) -> (&'static str, Option<&str>) {
-        match self {
-            StorageGroup::Ff(ff) => ("next_state", ff.next_state.as_deref()),
-            StorageGroup::Latch(latch) => ("data_in", latch.data_in.as_deref()),
-        }
-    }
-
-    fn clear(&self) -> Option<&str> {
-        match self {
-            StorageGroup::Ff(ff) => ff.clear.as_deref(),
-            StorageGroup::Latch(latch) => latch.clear.as_deref(),
-        }
-    }
-
-    fn preset(&self) -> Option<&str> {
-        match self {
-            StorageGroup::Ff(ff) => ff.preset.as_deref(),
-            StorageGroup::Latch(latch) => latch.preset.as_deref(),
-        }
-    }
-
-    fn clear_preset_var1(&self) -> Option<&str> {
-        match self {
-            StorageGroup::Ff(ff) => ff.clear_preset_var1.as_deref(),
-            StorageGroup::Latch(latch) => latch.clear_preset_var1.as_deref(),
+            StorageGroup::Ff(ff) => Sequential::from_ff(ff),
+            StorageGroup::Latch(latch) => Sequential::from_latch(latch),
         }
     }
 }
@@ -187,66 +157,17 @@ impl StoredJob {
 
     /// Clock or enable pin, and whether it is active high (a flop's rising edge).
     pub fn clock(&self, inputs: &[String]) -> Result<(String, bool), String> {
-        let (what, text) = self.group.trigger();
-        let text = text.ok_or_else(|| format!("{} group has no {what}", self.group.kind()))?;
-        let expr = parse_expr(text).map_err(|e| format!("{what}: {e}"))?;
-        let (pin, rising) = match &expr {
-            Expr::Var(name) => (name.clone(), true),
-            Expr::Not(inner) => match inner.as_ref() {
-                Expr::Var(name) => (name.clone(), false),
-                _ => return Err(format!("{what} `{text}` is not a single pin")),
-            },
-            _ => return Err(format!("{what} `{text}` is not a single pin")),
-        };
-        if !inputs.contains(&pin) {
-            return Err(format!("{what} `{text}` names no input pin"));
-        }
-        Ok((pin, rising))
+        clock_pin(&self.group.model()?, inputs)
     }
 
-    fn data(&self) -> Result<Expr, String> {
-        let (what, text) = self.group.data();
-        let text = text.ok_or_else(|| format!("{} group has no {what}", self.group.kind()))?;
-        parse_expr(text).map_err(|e| format!("{what}: {e}"))
-    }
-
-    /// Whether `value` can sit in the cell at these levels: clear and preset force their value,
-    /// and an open latch holds what data_in gives. A flop holds either value between edges.
-    pub fn holds(&self, inputs: &[String], levels: &BTreeMap<String, bool>, value: bool) -> Result<bool, String> {
-        if let Some(forced) = self.forced(levels)? {
-            return Ok(forced == value);
-        }
-        if !self.group.is_latch() {
-            return Ok(true);
-        }
-        let (enable, active) = self.clock(inputs)?;
-        if levels.get(&enable).copied().ok_or_else(|| format!("no level for input {enable}"))? != active {
-            return Ok(true);
-        }
-        Ok(self.captures(&self.data()?, levels, value)? == value)
+    /// Whether `value` can sit in the cell at these levels.
+    pub fn holds(&self, levels: &BTreeMap<String, bool>, value: bool) -> Result<bool, String> {
+        self.group.model()?.holds(&lookup(levels), value)
     }
 
     /// The value that clear or preset force at these levels, if either is asserted.
     pub fn forced(&self, levels: &BTreeMap<String, bool>) -> Result<Option<bool>, String> {
-        let asserted = |text: Option<&str>| -> Result<bool, String> {
-            match text {
-                None => Ok(false),
-                Some(text) => {
-                    let expr = parse_expr(text).map_err(|e| e.to_string())?;
-                    expr.eval(&|name: &str| levels.get(name).copied())
-                }
-            }
-        };
-        match (asserted(self.group.clear())?, asserted(self.group.preset())?) {
-            (false, false) => Ok(None),
-            (true, false) => Ok(Some(false)),
-            (false, true) => Ok(Some(true)),
-            (true, true) => match self.group.clear_preset_var1() {
-                Some("L") => Ok(Some(false)),
-                Some("H") => Ok(Some(true)),
-                other => Err(format!("clear and preset together give clear_preset_var1 {other:?}, which is not characterised")),
-            },
-        }
+        self.group.model()?.forced(&lookup(levels))
     }
 
     fn when(&self, inputs: &BTreeMap<String, bool>, value: bool) -> String {
@@ -263,13 +184,15 @@ impl StoredJob {
     /// Reachable states in index order (bit i drives `inputs[i]`, the top bit is the stored value),
     /// and the `when` of the states that clear, preset or an open latch rule out.
     pub fn states(&self, inputs: &[String]) -> Result<(Vec<StoredState>, Vec<String>), String> {
+        let model = self.group.model()?;
+        clock_pin(&model, inputs)?;
         let mut reachable = Vec::new();
         let mut unreachable = Vec::new();
         for index in 0..2usize << inputs.len() {
             let levels = super::states::assignment(inputs, index);
             let value = index >> inputs.len() & 1 == 1;
             let when = self.when(&levels, value);
-            if self.holds(inputs, &levels, value)? {
+            if model.holds(&lookup(&levels), value)? {
                 reachable.push(StoredState { index, when, inputs: levels, value });
             } else {
                 unreachable.push(when);
@@ -278,37 +201,35 @@ impl StoredJob {
         Ok((reachable, unreachable))
     }
 
-    /// Level each output must hold when the stored value is `value`.
-    pub fn output_levels(&self, value: bool) -> Vec<(String, bool)> {
-        self.functions.iter().map(|(pin, function)| (pin.clone(), (function == &self.group.variables().0) == value)).collect()
+    /// Level each output must hold with `value` stored at these input levels.
+    pub fn output_levels(&self, levels: &BTreeMap<String, bool>, value: bool) -> Result<Vec<(String, bool)>, String> {
+        let model = self.group.model()?;
+        let mut outputs = Vec::new();
+        for (pin, function) in &self.functions {
+            let level = model
+                .variable(function, &lookup(levels), value)?
+                .ok_or_else(|| format!("output {pin} has function `{function}`, which is no {} variable", model.group()))?;
+            outputs.push((pin.clone(), level));
+        }
+        Ok(outputs)
     }
 
     /// Input levels that load `value` on the active clock edge, or with the latch open, with
     /// clear and preset released, the one nearest the state's own levels.
     fn loading_levels(&self, inputs: &[String], state: &StoredState) -> Result<BTreeMap<String, bool>, String> {
-        let (clock, rising) = self.clock(inputs)?;
-        let next = self.data()?;
-        let (stored, inverted) = self.group.variables();
+        let model = self.group.model()?;
+        let (clock, rising) = clock_pin(&model, inputs)?;
         let mut best: Option<(usize, BTreeMap<String, bool>)> = None;
         for index in 0..1usize << inputs.len() {
             let levels = super::states::assignment(inputs, index);
             if levels[&clock] != rising {
                 continue;
             }
-            if self.forced(&levels)?.is_some() {
+            if model.asserted(&lookup(&levels))? != (false, false) {
                 continue;
             }
             // a next_state that reads the stored value must load it from the opposite one
-            let loads = next.eval(&|name: &str| {
-                if name == stored {
-                    Some(!state.value)
-                } else if name == inverted {
-                    Some(state.value)
-                } else {
-                    levels.get(name).copied()
-                }
-            })?;
-            if loads != state.value {
+            if model.captures(&lookup(&levels), !state.value)? != state.value {
                 continue;
             }
             let distance = inputs.iter().filter(|pin| **pin != clock && levels[*pin] != state.inputs[*pin]).count();
@@ -360,14 +281,10 @@ impl StoredJob {
     /// level. A flop without either is measured from a written state of each value, where nothing
     /// the ramp does can load the other one.
     pub fn plan(&self, inputs: &[String]) -> Result<Vec<Measurement>, String> {
-        let (clock, rising) = self.clock(inputs)?;
-        let latch = self.group.is_latch();
-        let forcing = !latch && (self.group.clear().is_some() || self.group.preset().is_some());
-        let next = match self.group.data() {
-            (_, Some(_)) => Some(self.data()?),
-            (_, None) if forcing => None,
-            (what, None) => return Err(format!("{} group has no {what}", self.group.kind())),
-        };
+        let model = self.group.model()?;
+        let (clock, rising) = clock_pin(&model, inputs)?;
+        let latch = model.is_latch();
+        let forcing = !latch && model.has_clear_or_preset();
         let mut plan = Vec::new();
         for pin in inputs {
             let others: Vec<&String> = inputs.iter().filter(|p| *p != pin).collect();
@@ -385,7 +302,10 @@ impl StoredJob {
                 // a latch side must keep the value at both ends of the ramp, and opens at the written state
                 if latch {
                     for value in [false, true] {
-                        if self.holds(inputs, &low, value)? && self.holds(inputs, &high, value)? {
+                        if model.holds(&lookup(&low), value)?
+                            && model.holds(&lookup(&high), value)?
+                            && same_outputs(&model, &low, &high, value)?
+                        {
                             plan.push(Measurement {
                                 held: Some((self.output.clone(), value)),
                                 start: Some(self.index(inputs, &low, value)?),
@@ -396,15 +316,14 @@ impl StoredJob {
                     continue;
                 }
                 if forcing {
-                    if let Some(held) = self.forced_side(&low, &high, edge && rising, next.as_ref())? {
+                    if let Some(held) = forced_side(&model, &low, &high, edge && rising)? {
                         plan.push(Measurement { held: Some((self.output.clone(), held)), ..Measurement::logic(pin, side, true) });
                     }
                     continue;
                 }
-                let next = next.as_ref().ok_or_else(|| format!("{} group has no {}", self.group.kind(), self.group.data().0))?;
                 for value in [false, true] {
                     // any other pin ramps with the clock still, so no edge captures anything
-                    if edge && (self.captures(next, &low, value)? != value || self.captures(next, &high, value)? != value) {
+                    if edge && (model.captures(&lookup(&low), value)? != value || model.captures(&lookup(&high), value)? != value) {
                         continue;
                     }
                     plan.push(Measurement {
@@ -420,40 +339,41 @@ impl StoredJob {
         }
         Ok(plan)
     }
+}
 
-    /// The value that clear or preset hold through a ramp from `low` to `high` levels, if they do.
-    fn forced_side(
-        &self,
-        low: &BTreeMap<String, bool>,
-        high: &BTreeMap<String, bool>,
-        rising_clock: bool,
-        next: Option<&Expr>,
-    ) -> Result<Option<bool>, String> {
-        let Some(held) = self.forced(low)? else { return Ok(None) };
-        let still = match self.forced(high)? {
-            Some(value) => value == held,
-            None if rising_clock => match next {
-                Some(next) => self.captures(next, high, held)? == held,
-                None => false,
-            },
-            None => true,
-        };
-        Ok(still.then_some(held))
-    }
+fn lookup(levels: &BTreeMap<String, bool>) -> impl Fn(&str) -> Option<bool> + '_ {
+    |name: &str| levels.get(name).copied()
+}
 
-    /// The value an active edge loads at these levels while the flop holds `held`.
-    fn captures(&self, next: &Expr, levels: &BTreeMap<String, bool>, held: bool) -> Result<bool, String> {
-        let (stored, inverted) = self.group.variables();
-        next.eval(&|name: &str| {
-            if name == stored {
-                Some(held)
-            } else if name == inverted {
-                Some(!held)
-            } else {
-                levels.get(name).copied()
-            }
-        })
+/// The clock or enable pin, which must be one of the cell's inputs.
+fn clock_pin(model: &Sequential, inputs: &[String]) -> Result<(String, bool), String> {
+    let (pin, rising) = model.trigger_pin()?;
+    if !inputs.contains(&pin) {
+        return Err(format!("{} `{}` names no input pin", model.names().0, model.trigger_text));
     }
+    Ok((pin, rising))
+}
+
+/// The value that clear or preset hold through a ramp from `low` to `high` levels, if they do.
+fn forced_side(
+    model: &Sequential,
+    low: &BTreeMap<String, bool>,
+    high: &BTreeMap<String, bool>,
+    rising_clock: bool,
+) -> Result<Option<bool>, String> {
+    let Some(held) = model.forced(&lookup(low))? else { return Ok(None) };
+    let still = match model.forced(&lookup(high))? {
+        Some(value) => value == held,
+        None if rising_clock => model.captures(&lookup(high), held)? == held,
+        None => true,
+    };
+    Ok((still && same_outputs(model, low, high, held)?).then_some(held))
+}
+
+// Clear and preset together may leave both variables at one level, so a ramp into or out of
+// that state moves the inverted output even though the stored value stays.
+fn same_outputs(model: &Sequential, low: &BTreeMap<String, bool>, high: &BTreeMap<String, bool>, value: bool) -> Result<bool, String> {
+    Ok(model.variable_levels(&lookup(low), value)? == model.variable_levels(&lookup(high), value)?)
 }
 
 /// Set the parameters of the written state that opens a capacitance run, if the step names one.
@@ -479,7 +399,9 @@ pub fn open_run(
 /// Outputs of a flop through the capacitance run just finished, checked against its held value.
 pub fn kept(session: &Session, job: &CellJob, stored: &StoredJob, instance: &Instance, step: &Measurement, time: &[f64]) -> Result<(), String> {
     let Some((_, value)) = &step.held else { return Ok(()) };
-    let outputs = stored.output_levels(*value);
+    let mut levels = step.side.clone();
+    levels.insert(step.pin.clone(), false);
+    let outputs = stored.output_levels(&levels, *value)?;
     let mut traces = BTreeMap::new();
     for (pin, _) in &outputs {
         if let Ok(trace) = session.vector(&instance.node(pin)) {
@@ -671,7 +593,7 @@ pub fn write(session: &mut Session, cells: &[(&StoredCell, &StoredState)]) -> Re
             nodes.insert(node.clone(), last(session, &cell.instance.internal(node))?);
         }
         let mut outcome = Ok(nodes);
-        for (pin, high) in cell.stored.output_levels(state.value) {
+        for (pin, high) in cell.stored.output_levels(&state.inputs, state.value)? {
             let voltage = last(session, &cell.instance.node(&pin))?;
             if let Some(problem) = sweep::rail_error(&pin, high, voltage, cell.job.vdd) {
                 outcome = Err(format!("state {}: the write transient left {problem}", state.when));
@@ -764,7 +686,7 @@ fn accept(
     again: &Settled,
 ) -> Result<StateResult, String> {
     let vdd = cell.job.vdd;
-    let outputs = cell.stored.output_levels(state.value);
+    let outputs = cell.stored.output_levels(&state.inputs, state.value)?;
     check(state, &outputs, &first.0, written, &first.1, vdd)?;
     check(state, &outputs, &again.0, written, &again.1, vdd)?;
     let (point, check_point) = (&first.0, &again.0);
@@ -1041,7 +963,7 @@ mod tests {
         job.functions.push(("Q_N".into(), "IQ_N".into()));
         let plan = job.plan(&inputs).unwrap();
         let step = plan.iter().find(|m| m.pin == "CLK" && m.side_when() == "!D&!Q").unwrap();
-        let outputs = job.output_levels(false);
+        let outputs = job.output_levels(&step.side, false).unwrap();
         let time = [0.0, 1e-9, 2e-9];
         let traces = |q: f64, q_n: f64| -> BTreeMap<String, Vec<f64>> {
             [("Q".to_string(), vec![0.0, q, 0.0]), ("Q_N".to_string(), vec![1.8, q_n, 1.8])].into()
@@ -1172,7 +1094,7 @@ mod tests {
         let (job, inputs) = latch(Some("GATE"), Some("D"), None);
         let (states, _) = job.states(&inputs).unwrap();
         let state = states.iter().find(|s| s.when == "D&!GATE&Q").unwrap();
-        let outputs = job.output_levels(true);
+        let outputs = job.output_levels(&state.inputs, true).unwrap();
         let written: BTreeMap<String, f64> = [("a".to_string(), 1.8), ("b".to_string(), 0.0)].into();
         assert!(check(state, &outputs, &point(1.8), &written, &written, 1.8).is_ok());
         let flipped = check(state, &outputs, &point(0.0), &written, &written, 1.8).unwrap_err();
@@ -1190,7 +1112,7 @@ mod tests {
         let job = flop(Some("!RESET_B"), None);
         let (states, _) = job.states(&inputs()).unwrap();
         let state = states.iter().find(|s| s.when == "RESET_B&!CLK&D&Q").unwrap();
-        let outputs = job.output_levels(true);
+        let outputs = job.output_levels(&state.inputs, true).unwrap();
         let written: BTreeMap<String, f64> = [("a".to_string(), 1.8), ("b".to_string(), 0.0)].into();
         let near = |a: f64, b: f64| -> BTreeMap<String, f64> { [("a".to_string(), a), ("b".to_string(), b)].into() };
 

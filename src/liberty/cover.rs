@@ -1,8 +1,9 @@
-// Which leakage groups of a cell hold in a given input state
+// Which leakage groups of a cell hold in a given state
 
 use std::collections::BTreeMap;
 
 use super::expr::{parse_expr, Expr};
+use super::sequential::Sequential;
 use super::view::CellView;
 
 pub struct GroupCondition {
@@ -10,14 +11,15 @@ pub struct GroupCondition {
     /// the `when` as written, empty for a group without one
     pub text: String,
     pub line: usize,
+    /// the group's value in the library's own unit
+    pub value: f64,
 }
 
 /// The `when` of every leakage group and the function of every output, parsed once.
 pub struct CellConditions {
     pub groups: Vec<GroupCondition>,
     outputs: Vec<(String, Expr)>,
-    /// the variables of the cell's ff group (`IQ`, `IQ_N`)
-    variables: Option<(String, String)>,
+    storage: Option<Sequential>,
 }
 
 impl CellConditions {
@@ -47,13 +49,11 @@ impl CellConditions {
                 when,
                 text,
                 line: group.line,
+                value: group.value,
             });
         }
-        Ok(CellConditions {
-            groups,
-            outputs,
-            variables: cell.ff.as_ref().map(|ff| ff.outputs.clone()).or_else(|| cell.latch.as_ref().map(|latch| latch.outputs.clone())),
-        })
+        let storage = Sequential::from_cell(cell).map_err(|error| format!("{file}:{}: {}: {error}", cell.line, cell.name))?;
+        Ok(CellConditions { groups, outputs, storage })
     }
 
     /// Indices of the groups that hold. Output pins named in a `when` take the value of
@@ -64,7 +64,7 @@ impl CellConditions {
         inputs: &BTreeMap<String, bool>,
         stored: Option<bool>,
     ) -> Result<Vec<usize>, String> {
-        self.holding_flipped(inputs, stored, None)
+        self.holding_at(&|name: &str| inputs.get(name).copied(), stored, None)
     }
 
     /// As `holding`, with one output pin at the level opposite to its function.
@@ -74,17 +74,18 @@ impl CellConditions {
         stored: Option<bool>,
         flipped: Option<&str>,
     ) -> Result<Vec<usize>, String> {
-        let input = |name: &str| {
-            inputs.get(name).copied().or_else(|| {
-                let (variable, inverted) = self.variables.as_ref()?;
-                let stored = stored?;
-                match name {
-                    _ if name == variable => Some(stored),
-                    _ if name == inverted => Some(!stored),
-                    _ => None,
-                }
-            })
-        };
+        self.holding_at(&|name: &str| inputs.get(name).copied(), stored, flipped)
+    }
+
+    /// As `holding`, with the input levels given by name.
+    pub fn holding_at(
+        &self,
+        inputs: &dyn Fn(&str) -> Option<bool>,
+        stored: Option<bool>,
+        flipped: Option<&str>,
+    ) -> Result<Vec<usize>, String> {
+        let variables = self.variable_levels(inputs, stored)?;
+        let input = |name: &str| inputs(name).or_else(|| variable(&self.storage, variables, name));
         let mut levels: Vec<(&str, bool)> = Vec::new();
         for (pin, function) in &self.outputs {
             let level = function
@@ -119,6 +120,11 @@ impl CellConditions {
         self.outputs.iter().map(|(pin, _)| pin.as_str()).collect()
     }
 
+    /// The cell's flip-flop or latch.
+    pub fn storage(&self) -> Option<&Sequential> {
+        self.storage.as_ref()
+    }
+
     /// Level that an output's function gives in a state.
     pub fn output_level(
         &self,
@@ -129,17 +135,28 @@ impl CellConditions {
         let Some((_, function)) = self.outputs.iter().find(|(name, _)| name == pin) else {
             return Ok(None);
         };
-        let input = |name: &str| {
-            inputs.get(name).copied().or_else(|| {
-                let (variable, inverted) = self.variables.as_ref()?;
-                let stored = stored?;
-                match name {
-                    _ if name == variable => Some(stored),
-                    _ if name == inverted => Some(!stored),
-                    _ => None,
-                }
-            })
-        };
+        let levels = |name: &str| inputs.get(name).copied();
+        let variables = self.variable_levels(&levels, stored)?;
+        let input = |name: &str| levels(name).or_else(|| variable(&self.storage, variables, name));
         function.eval(&input).map(Some)
+    }
+
+    fn variable_levels(&self, inputs: &dyn Fn(&str) -> Option<bool>, stored: Option<bool>) -> Result<Option<(bool, bool)>, String> {
+        match (&self.storage, stored) {
+            (Some(storage), Some(stored)) => storage.variable_levels(inputs, stored).map(Some),
+            _ => Ok(None),
+        }
+    }
+}
+
+fn variable(storage: &Option<Sequential>, levels: Option<(bool, bool)>, name: &str) -> Option<bool> {
+    let storage = storage.as_ref()?;
+    let (high, inverted) = levels?;
+    if name == storage.variables.0 {
+        Some(high)
+    } else if name == storage.variables.1 {
+        Some(inverted)
+    } else {
+        None
     }
 }

@@ -4,7 +4,7 @@ use std::path::Path;
 
 use anyhow::{anyhow, bail, Result};
 
-use crate::liberty::expr::{parse_expr, Expr};
+use crate::liberty::cover::CellConditions;
 use crate::liberty::view::Library;
 
 /// How the shipped groups of a cell cover one complete input state.
@@ -16,19 +16,12 @@ pub enum Coverage {
     Several(usize),
 }
 
-struct Group {
-    when: Expr,
-    watts: f64,
-}
-
-// The shipped cell's groups and output functions, parsed once per cell. The audit matches
-// shipped groups with a reader of its own (liberty::cover), and this one is kept apart so that
-// a fault in either shows as two medians that disagree.
+// The shipped cell's groups and output functions, parsed once per cell and matched to states
+// by the audit's own matcher
 pub(super) struct ShippedCell {
     file: String,
-    groups: Vec<Group>,
-    outputs: Vec<(String, Expr)>,
-    variables: Option<(String, String)>,
+    conditions: CellConditions,
+    unit: f64,
 }
 
 impl ShippedCell {
@@ -37,85 +30,28 @@ impl ShippedCell {
         let cell = library
             .cell(name)
             .ok_or_else(|| anyhow!("{file}: no cell {name}"))?;
-        let parse = |line: usize, text: &str| {
-            parse_expr(text).map_err(|error| anyhow!("{file}:{line}: {name}: {error}"))
-        };
-
-        let mut outputs = Vec::new();
-        for pin in cell.pins.iter().filter(|pin| pin.direction == "output") {
-            if let Some(function) = &pin.function {
-                outputs.push((pin.name.clone(), parse(pin.line, function)?));
-            }
-        }
-
-        // A group without `when` holds in every state
-        let unit = library.header.leakage_power_unit.watts;
-        let mut groups = Vec::new();
-        for group in &cell.leakage {
-            let when = match group.when.as_deref().filter(|when| !when.trim().is_empty()) {
-                Some(text) => parse(group.line, text)?,
-                None => Expr::Const(true),
-            };
-            groups.push(Group {
-                when,
-                watts: group.value * unit,
-            });
-        }
+        let conditions = CellConditions::new(cell, &file).map_err(|error| anyhow!(error))?;
         Ok(ShippedCell {
             file,
-            groups,
-            outputs,
-            variables: cell.ff.as_ref().map(|ff| ff.outputs.clone()).or_else(|| cell.latch.as_ref().map(|latch| latch.outputs.clone())),
+            conditions,
+            unit: library.header.leakage_power_unit.watts,
         })
     }
 
-    // Output pins in a `when` take the value of their function on the state, and the
-    // variables of the shipped ff group take the stored value
     pub(super) fn cover(&self, state: &[(&str, bool)], stored: Option<bool>) -> Result<Coverage> {
         let input = |name: &str| {
-            let level = state
+            state
                 .iter()
                 .find(|(input, _)| *input == name)
-                .map(|(_, level)| *level);
-            level.or_else(|| {
-                let (variable, inverted) = self.variables.as_ref()?;
-                let stored = stored?;
-                match name {
-                    _ if name == variable => Some(stored),
-                    _ if name == inverted => Some(!stored),
-                    _ => None,
-                }
-            })
+                .map(|(_, level)| *level)
         };
-        let mut levels: Vec<(String, bool)> = Vec::new();
-        for (pin, function) in &self.outputs {
-            let level = function
-                .eval(&input)
-                .map_err(|error| anyhow!("{}: function of {pin}: {error}", self.file))?;
-            levels.push((pin.clone(), level));
-        }
-        let value = |name: &str| {
-            input(name).or_else(|| {
-                levels
-                    .iter()
-                    .find(|(pin, _)| pin == name)
-                    .map(|(_, level)| *level)
-            })
-        };
-
-        let mut holding = Vec::new();
-        for group in &self.groups {
-            let holds = group
-                .when
-                .eval(&value)
-                .map_err(|error| anyhow!("{}: when \"{}\": {error}", self.file, group.when))?;
-            if holds {
-                holding.push(group.watts);
-            }
-        }
+        let holding = self
+            .conditions
+            .holding_at(&input, stored, None)
+            .map_err(|error| anyhow!("{}: {error}", self.file))?;
         Ok(match holding.as_slice() {
             [] => Coverage::Uncovered,
-            [watts] => Coverage::One(*watts),
+            [group] => Coverage::One(self.conditions.groups[*group].value * self.unit),
             several => Coverage::Several(several.len()),
         })
     }
