@@ -1221,7 +1221,7 @@ fn clear_and_preset_together_need_clear_preset_var1() {
     let liberty = dfrbpq_with(&dir, "clear : \"!RESET_B\";", both);
     let message = failure(&sg13g2(&dir, liberty));
     assert!(
-        message.contains("sg13g2_dfrbpq_1 !CLK&!D&!RESET_B&!Q: clear and preset both hold and clear_preset_var1 is not L or H"),
+        message.contains("sg13g2_dfrbpq_1 !CLK&!D&!RESET_B&!Q: clear and preset together give clear_preset_var1 (none), which is not characterised"),
         "{message}"
     );
 

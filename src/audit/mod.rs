@@ -422,7 +422,12 @@ fn audit_cell(
         .zip(&stored)
         .map(|(state, value)| (&state.inputs, *value, state.when.as_str()))
         .collect();
-    let storage = result.stored.as_ref().map(|stored| &stored.group);
+    let storage = result
+        .stored
+        .as_ref()
+        .map(|stored| stored.group.model())
+        .transpose()
+        .map_err(|error| anyhow!("{}: {}: {error}", results_file.display(), result.cell))?;
     for index in 0..groups.len() {
         if !groups[index].states.is_empty() || groups[index].copy_of.is_some() {
             continue;
@@ -430,7 +435,7 @@ fn audit_cell(
         let cause = never_holds::cause(
             &conditions,
             index,
-            storage,
+            storage.as_ref(),
             &unreachable,
             &reachable,
             &view.pins,

@@ -4,9 +4,9 @@ use std::collections::BTreeMap;
 
 use serde::Serialize;
 
-use crate::characterise::stored::StorageGroup;
 use crate::liberty::cover::CellConditions;
-use crate::liberty::expr::{parse_expr, Expr};
+use crate::liberty::expr::Expr;
+use crate::liberty::sequential::Sequential;
 use crate::liberty::view::PinView;
 
 /// Why a group holds in no reachable state: the cause it shares with other groups of its cell,
@@ -49,7 +49,7 @@ pub fn pin_share(when: &Expr) -> f64 {
 pub fn cause(
     conditions: &CellConditions,
     index: usize,
-    storage: Option<&StorageGroup>,
+    storage: Option<&Sequential>,
     unreachable: &[(String, BTreeMap<String, bool>, bool)],
     reachable: &[Reachable],
     pins: &[PinView],
@@ -61,9 +61,10 @@ pub fn cause(
             continue;
         }
         let why = match storage {
-            Some(group) => storage_cause(group, inputs)?,
-            None => "the cell cannot hold that value".to_string(),
+            Some(model) => model.why_not(&|name: &str| inputs.get(name).copied(), *value)?,
+            None => None,
         };
+        let why = why.unwrap_or_else(|| "the cell cannot hold that value".to_string());
         match causes.iter_mut().find(|(known, _)| *known == why) {
             Some((_, states)) => states.push(format!("`{when}`")),
             None => causes.push((why, vec![format!("`{when}`")])),
@@ -108,58 +109,10 @@ pub fn cause(
     })
 }
 
-/// What rules a stored value out at these input levels.
-fn storage_cause(group: &StorageGroup, inputs: &BTreeMap<String, bool>) -> Result<String, String> {
-    let asserted = |text: Option<&str>| -> Result<bool, String> {
-        match text {
-            None => Ok(false),
-            Some(text) => parse_expr(text)
-                .map_err(|error| error.to_string())?
-                .eval(&|name: &str| inputs.get(name).copied()),
-        }
-    };
-    let (clear, preset) = match group {
-        StorageGroup::Ff(ff) => (ff.clear.as_deref(), ff.preset.as_deref()),
-        StorageGroup::Latch(latch) => (latch.clear.as_deref(), latch.preset.as_deref()),
-    };
-    match (asserted(clear)?, asserted(preset)?) {
-        (true, true) => {
-            return Ok(format!(
-                "clear (`{}`) and preset (`{}`) are both asserted",
-                clear.unwrap_or_default(),
-                preset.unwrap_or_default()
-            ))
-        }
-        (true, false) => {
-            return Ok(format!(
-                "clear (`{}`) is asserted and forces the stored value low",
-                clear.unwrap_or_default()
-            ))
-        }
-        (false, true) => {
-            return Ok(format!(
-                "preset (`{}`) is asserted and forces the stored value high",
-                preset.unwrap_or_default()
-            ))
-        }
-        (false, false) => {}
-    }
-    if let StorageGroup::Latch(latch) = group {
-        let enable = latch.enable.as_deref();
-        if asserted(enable)? {
-            return Ok(format!(
-                "the latch is transparent (`{}` asserted) and holds `{}`",
-                enable.unwrap_or_default(),
-                latch.data_in.as_deref().unwrap_or_default()
-            ));
-        }
-    }
-    Ok("the cell cannot hold that value".to_string())
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::expr::parse_expr;
 
     #[test]
     fn pin_share_counts_every_named_pin_at_one_half() {

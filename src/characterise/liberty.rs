@@ -1,7 +1,7 @@
 use super::results::CellResult;
 use super::stored::StorageGroup;
 use crate::kit::corner::{Corner, SupplyRole};
-use crate::liberty::model::{Cell, Direction, Ff, Latch, LeakagePower, Library, OperatingConditions, PgPin, PgType, Pin};
+use crate::liberty::model::{Cell, Direction, LeakagePower, Library, OperatingConditions, PgPin, PgType, Pin};
 use crate::liberty::view;
 
 /// The library of a corner, with the shipped header's units and each shipped cell's steering attributes.
@@ -138,28 +138,8 @@ fn cell_model(cell: &CellResult, corner: &Corner, shipped: &view::Library) -> Re
             pins.push(related(pin));
         }
         match &stored.group {
-            StorageGroup::Ff(group) => {
-                ff = Some(Ff {
-                    variables: group.outputs.clone(),
-                    clocked_on: group.clocked_on.clone(),
-                    next_state: group.next_state.clone(),
-                    clear: group.clear.clone(),
-                    preset: group.preset.clone(),
-                    clear_preset_var1: group.clear_preset_var1.clone(),
-                    clear_preset_var2: group.clear_preset_var2.clone(),
-                })
-            }
-            StorageGroup::Latch(group) => {
-                latch = Some(Latch {
-                    variables: group.outputs.clone(),
-                    enable: group.enable.clone(),
-                    data_in: group.data_in.clone(),
-                    clear: group.clear.clone(),
-                    preset: group.preset.clone(),
-                    clear_preset_var1: group.clear_preset_var1.clone(),
-                    clear_preset_var2: group.clear_preset_var2.clone(),
-                })
-            }
+            StorageGroup::Ff(group) => ff = Some(group.into()),
+            StorageGroup::Latch(group) => latch = Some(group.into()),
         }
     }
 

@@ -127,6 +127,35 @@ pub struct LatchView {
     pub clear_preset_var2: Option<String>,
 }
 
+// The writer keeps the kit's group as written
+impl From<&FfView> for super::model::Ff {
+    fn from(ff: &FfView) -> Self {
+        super::model::Ff {
+            variables: ff.outputs.clone(),
+            clocked_on: ff.clocked_on.clone(),
+            next_state: ff.next_state.clone(),
+            clear: ff.clear.clone(),
+            preset: ff.preset.clone(),
+            clear_preset_var1: ff.clear_preset_var1.clone(),
+            clear_preset_var2: ff.clear_preset_var2.clone(),
+        }
+    }
+}
+
+impl From<&LatchView> for super::model::Latch {
+    fn from(latch: &LatchView) -> Self {
+        super::model::Latch {
+            variables: latch.outputs.clone(),
+            enable: latch.enable.clone(),
+            data_in: latch.data_in.clone(),
+            clear: latch.clear.clone(),
+            preset: latch.preset.clone(),
+            clear_preset_var1: latch.clear_preset_var1.clone(),
+            clear_preset_var2: latch.clear_preset_var2.clone(),
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct LeakageView {
     pub when: Option<String>,

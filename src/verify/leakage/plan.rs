@@ -7,6 +7,7 @@ use anyhow::{anyhow, bail, Result};
 
 use super::Settings;
 use crate::liberty::expr::{parse_expr, Expr};
+use crate::liberty::sequential::Sequential;
 use crate::liberty::view::{CellView, LeakageView, Library, PgPin, PinView};
 use crate::limits::MAX_INPUTS;
 
@@ -138,17 +139,9 @@ pub fn subckt_nets(text: &str, cell: &str) -> Result<Vec<String>, String> {
 // Stored value of a flip-flop
 
 pub(super) struct Storage {
-    variables: (String, String),
-    // a latch group: clocked_on holds its enable and next_state its data_in
-    latch: bool,
+    model: Sequential,
     // the output pin that carries the stored value, else its variable
     pub(super) name: String,
-    clocked_on: Expr,
-    next_state: Expr,
-    clear: Option<Expr>,
-    preset: Option<Expr>,
-    // value of the stored variable where clear and preset both hold
-    both: Option<bool>,
     outputs: Vec<(String, Expr)>,
 }
 
@@ -161,56 +154,10 @@ impl Storage {
                 cell.name
             );
         }
-        let (kind, stored, inverted, trigger, data, clear, preset, var1) = match (&cell.ff, &cell.latch) {
-            (None, None) => return Ok(None),
-            (Some(_), Some(_)) => bail!("{at}: {} has both an ff and a latch group", cell.name),
-            (Some(ff), None) => (
-                "ff",
-                &ff.outputs.0,
-                &ff.outputs.1,
-                ("clocked_on", &ff.clocked_on),
-                ("next_state", &ff.next_state),
-                &ff.clear,
-                &ff.preset,
-                &ff.clear_preset_var1,
-            ),
-            (None, Some(latch)) => (
-                "latch",
-                &latch.outputs.0,
-                &latch.outputs.1,
-                ("enable", &latch.enable),
-                ("data_in", &latch.data_in),
-                &latch.clear,
-                &latch.preset,
-                &latch.clear_preset_var1,
-            ),
-        };
-        let parse = |what: &str, text: &str| {
-            parse_expr(text).map_err(|error| {
-                anyhow!("{at}: {what} of the {kind} group of {}: {error}", cell.name)
-            })
-        };
-        let required = |(what, text): (&str, &Option<String>)| match text {
-            Some(text) => parse(what, text),
-            None => Err(anyhow!(
-                "{at}: the {kind} group of {} has no {what}, so the bench cannot write its state",
-                cell.name
-            )),
-        };
-        let clocked_on = required(trigger)?;
-        let next_state = required(data)?;
-        let clear = clear
-            .as_deref()
-            .map(|text| parse("clear", text))
-            .transpose()?;
-        let preset = preset
-            .as_deref()
-            .map(|text| parse("preset", text))
-            .transpose()?;
-        let both = match var1.as_deref().map(str::trim) {
-            Some("L") => Some(false),
-            Some("H") => Some(true),
-            _ => None,
+        let model = match Sequential::from_cell(cell) {
+            Ok(Some(model)) => model,
+            Ok(None) => return Ok(None),
+            Err(error) => bail!("{at}: {}: {error}, so the bench cannot write its state", cell.name),
         };
 
         let mut outputs = Vec::new();
@@ -225,62 +172,12 @@ impl Storage {
                 outputs.push((pin.name.clone(), expr));
             }
         }
+        let stored = &model.variables.0;
         let name = outputs
             .iter()
             .find(|(_, function)| *function == Expr::Var(stored.clone()))
             .map_or_else(|| stored.clone(), |(pin, _)| pin.clone());
-        Ok(Some(Storage {
-            variables: (stored.clone(), inverted.clone()),
-            latch: kind == "latch",
-            name,
-            clocked_on,
-            next_state,
-            clear,
-            preset,
-            both,
-            outputs,
-        }))
-    }
-
-    fn is_variable(&self, name: &str) -> bool {
-        name == self.variables.0 || name == self.variables.1
-    }
-
-    fn value(&self, name: &str, stored: bool) -> Option<bool> {
-        if name == self.variables.0 {
-            Some(stored)
-        } else if name == self.variables.1 {
-            Some(!stored)
-        } else {
-            None
-        }
-    }
-
-    fn reachable(
-        &self,
-        input: &dyn Fn(&str) -> Option<bool>,
-        stored: bool,
-    ) -> Result<bool, String> {
-        let holds = |expr: &Option<Expr>| expr.as_ref().map_or(Ok(false), |expr| expr.eval(input));
-        Ok(match (holds(&self.clear)?, holds(&self.preset)?) {
-            (true, true) => match self.both {
-                Some(value) => stored == value,
-                None => {
-                    return Err(
-                        "clear and preset both hold and clear_preset_var1 is not L or H, so the stored value is unknown"
-                            .to_string(),
-                    )
-                }
-            },
-            (true, false) => !stored,
-            (false, true) => stored,
-            // an open latch holds what data_in gives
-            (false, false) if self.latch && self.clocked_on.eval(input)? => {
-                let held = |name: &str| input(name).or_else(|| self.value(name, stored));
-                self.next_state.eval(&held)? == stored
-            }
-            (false, false) => true,
-        })
+        Ok(Some(Storage { model, name, outputs }))
     }
 
     /// Input levels before and after a clock edge that takes `stored` in, with clear and
@@ -290,19 +187,17 @@ impl Storage {
         inputs: &[&str],
         stored: bool,
     ) -> Result<(Vec<bool>, Vec<bool>), String> {
-        let clocks = self.clocked_on.vars();
+        let model = &self.model;
+        let clocks = model.trigger.vars();
         // the edge must take `stored` in whatever the cell held before, as an enable flop's
         // next_state names the stored variable
         let released = |levels: &[bool]| -> Result<bool, String> {
             let value = lookup(inputs, levels);
-            let on =
-                |expr: &Option<Expr>| expr.as_ref().map_or(Ok(false), |expr| expr.eval(&value));
-            if on(&self.clear)? || on(&self.preset)? {
+            if model.asserted(&value)? != (false, false) {
                 return Ok(false);
             }
             for before in [false, true] {
-                let held = |name: &str| value(name).or_else(|| self.value(name, before));
-                if self.next_state.eval(&held)? != stored {
+                if model.captures(&value, before)? != stored {
                     return Ok(false);
                 }
             }
@@ -311,7 +206,7 @@ impl Storage {
         let total = 1usize << inputs.len();
         for before in 0..total {
             let hold = levels(inputs.len(), before);
-            if !released(&hold)? || self.clocked_on.eval(&lookup(inputs, &hold))? {
+            if !released(&hold)? || model.triggered(&lookup(inputs, &hold))? {
                 continue;
             }
             for after in 0..total {
@@ -320,10 +215,7 @@ impl Storage {
                     .iter()
                     .zip(hold.iter().zip(&edge))
                     .all(|(input, (from, to))| from == to || clocks.contains(*input));
-                if clocks_only
-                    && released(&edge)?
-                    && self.clocked_on.eval(&lookup(inputs, &edge))?
-                {
+                if clocks_only && released(&edge)? && model.triggered(&lookup(inputs, &edge))? {
                     return Ok((hold, edge));
                 }
             }
@@ -335,7 +227,7 @@ impl Storage {
     }
 
     pub(super) fn is_clock(&self, input: &str) -> bool {
-        self.clocked_on.vars().contains(input)
+        self.model.trigger.vars().contains(input)
     }
 }
 
@@ -380,10 +272,11 @@ impl CellStates<'_> {
     // Inputs, stored variables, and for a `when` the outputs by their function
     fn value(&self, row: usize, name: &str, outputs: bool) -> Option<bool> {
         let levels = levels(self.inputs.len(), row);
+        let input = lookup(&self.inputs, &levels);
         let base = |name: &str| {
-            lookup(&self.inputs, &levels)(name).or_else(|| {
+            input(name).or_else(|| {
                 let storage = self.storage.as_ref()?;
-                storage.value(name, self.stored(row)?)
+                storage.model.variable(name, &input, self.stored(row)?).ok()?
             })
         };
         base(name).or_else(|| {
@@ -395,6 +288,15 @@ impl CellStates<'_> {
             function.eval(&base).ok()
         })
     }
+}
+
+// A state whose variables cannot be named fails here, not as an unknown pin of a `when`
+fn reachable(storage: &Storage, input: &dyn Fn(&str) -> Option<bool>, stored: bool) -> Result<bool, String> {
+    let holds = storage.model.holds(input, stored)?;
+    if holds {
+        storage.model.variable_levels(input, stored)?;
+    }
+    Ok(holds)
 }
 
 /// Evaluates every `when` of the cell on every reachable state: each combination of its
@@ -432,8 +334,7 @@ pub(super) fn cell_states<'a>(liberty: &Path, cell: &'a CellView) -> Result<Cell
     let bits = table.inputs.len() + usize::from(table.storage.is_some());
     for row in 0..1usize << bits {
         let reachable = match (&table.storage, table.stored(row)) {
-            (Some(storage), Some(stored)) => storage
-                .reachable(&|name| table.value(row, name, false), stored)
+            (Some(storage), Some(stored)) => reachable(storage, &|name| table.value(row, name, false), stored)
                 .map_err(|error| {
                     anyhow!(
                         "{}:{}: {} at {}: {error}",
@@ -462,7 +363,7 @@ pub(super) fn cell_states<'a>(liberty: &Path, cell: &'a CellView) -> Result<Cell
             None => table.inputs.contains(&name),
             Some(storage) => {
                 table.inputs.contains(&name)
-                    || storage.is_variable(name)
+                    || storage.model.is_variable(name)
                     || storage.outputs.iter().any(|(pin, _)| pin == name)
             }
         };
@@ -854,7 +755,7 @@ fn write_steps(
     stored: bool,
 ) -> Result<Vec<Vec<bool>>, String> {
     let (hold, edge) = storage.write_levels(inputs, stored)?;
-    if storage.latch {
+    if storage.model.is_latch() {
         return Ok(vec![hold.clone(), edge, hold, state.to_vec()]);
     }
     let data: Vec<bool> = inputs
@@ -955,7 +856,7 @@ fn output(
             || table
                 .storage
                 .as_ref()
-                .is_some_and(|storage| storage.is_variable(name))
+                .is_some_and(|storage| storage.model.is_variable(name))
     };
     for expr in std::iter::once(&function).chain(three_state.as_ref()) {
         if let Some(name) = expr.vars().into_iter().find(|name| !known(name)) {
@@ -980,29 +881,36 @@ fn output(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::view::{FfView, LatchView};
 
     fn flop(next_state: &str) -> Storage {
-        Storage {
-            variables: ("IQ".into(), "IQN".into()),
-            latch: false,
-            name: "Q".into(),
-            clocked_on: parse_expr("CLK").unwrap(),
-            next_state: parse_expr(next_state).unwrap(),
+        let ff = FfView {
+            outputs: ("IQ".into(), "IQN".into()),
+            clocked_on: Some("CLK".into()),
+            next_state: Some(next_state.into()),
             clear: None,
             preset: None,
-            both: None,
+            clear_preset_var1: None,
+            clear_preset_var2: None,
+        };
+        Storage {
+            model: Sequential::from_ff(&ff).unwrap(),
+            name: "Q".into(),
             outputs: vec![("Q".into(), parse_expr("IQ").unwrap())],
         }
     }
 
     fn latch() -> Storage {
-        Storage {
-            latch: true,
-            clocked_on: parse_expr("!GATE_N").unwrap(),
-            next_state: parse_expr("D").unwrap(),
-            clear: Some(parse_expr("!RESET_B").unwrap()),
-            ..flop("D")
-        }
+        let latch = LatchView {
+            outputs: ("IQ".into(), "IQN".into()),
+            enable: Some("!GATE_N".into()),
+            data_in: Some("D".into()),
+            clear: Some("!RESET_B".into()),
+            preset: None,
+            clear_preset_var1: None,
+            clear_preset_var2: None,
+        };
+        Storage { model: Sequential::from_latch(&latch).unwrap(), ..flop("D") }
     }
 
     #[test]
@@ -1017,7 +925,7 @@ mod tests {
     fn open_latch_holds_only_d() {
         let storage = latch();
         let inputs = ["D", "GATE_N", "RESET_B"];
-        let reachable = |levels: [bool; 3], stored: bool| storage.reachable(&lookup(&inputs, &levels), stored).unwrap();
+        let reachable = |levels: [bool; 3], stored: bool| reachable(&storage, &lookup(&inputs, &levels), stored).unwrap();
         assert!(reachable([true, false, true], true) && !reachable([true, false, true], false));
         assert!(reachable([false, false, true], false) && !reachable([false, false, true], true));
         assert!(reachable([true, true, true], true) && reachable([true, true, true], false));
