@@ -877,6 +877,21 @@ mod tests {
         assert_eq!(job.forced(&levels).unwrap(), Some(false));
         ff(&mut job).clear_preset_var1 = Some("H".into());
         assert_eq!(job.forced(&levels).unwrap(), Some(true));
+
+        // both variables low with both asserted, so Q_N is low with Q
+        ff(&mut job).clear_preset_var1 = Some("L".into());
+        ff(&mut job).clear_preset_var2 = Some("L".into());
+        job.functions.push(("Q_N".into(), "IQ_N".into()));
+        assert_eq!(job.output_levels(&levels, false).unwrap(), [("Q".to_string(), false), ("Q_N".to_string(), false)]);
+        let released: BTreeMap<String, bool> = [("RESET_B".to_string(), true), ("SET_B".to_string(), false)].into();
+        assert_eq!(job.output_levels(&released, true).unwrap(), [("Q".to_string(), true), ("Q_N".to_string(), false)]);
+
+        // a ramp of SET_B with RESET_B low moves Q_N, so no side of it holds
+        let inputs: Vec<String> = ["CLK", "D", "RESET_B", "SET_B"].map(String::from).to_vec();
+        job.order = inputs.iter().cloned().chain(["Q".to_string()]).collect();
+        let plan = job.plan(&inputs).unwrap();
+        assert!(plan.iter().filter(|m| m.pin == "SET_B").all(|m| m.side["RESET_B"]), "{:?}", plan.iter().map(Measurement::side_when).collect::<Vec<_>>());
+        assert!(plan.iter().any(|m| m.pin == "SET_B"));
     }
 
     #[test]

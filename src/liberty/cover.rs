@@ -160,3 +160,111 @@ fn variable(storage: &Option<Sequential>, levels: Option<(bool, bool)>, name: &s
         None
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::view::{FfView, LeakageView, PinView};
+
+    fn pin(name: &str, direction: &str, function: Option<&str>) -> PinView {
+        PinView {
+            name: name.into(),
+            direction: direction.into(),
+            function: function.map(String::from),
+            three_state: None,
+            capacitance: None,
+            clock: false,
+            driver_type: None,
+            line: 2,
+        }
+    }
+
+    fn group(when: &str, value: f64, line: usize) -> LeakageView {
+        LeakageView { when: Some(when.into()), value, related_pg_pin: None, line }
+    }
+
+    // a flop with clear and preset whose variables both fall with both asserted
+    fn dfbbp(var2: Option<&str>) -> CellView {
+        CellView {
+            name: "dfbbp".into(),
+            area: None,
+            pg_pins: Vec::new(),
+            pins: vec![
+                pin("RESET_B", "input", None),
+                pin("SET_B", "input", None),
+                pin("Q", "output", Some("IQ")),
+                pin("Q_N", "output", Some("IQ_N")),
+            ],
+            ff: Some(FfView {
+                outputs: ("IQ".into(), "IQ_N".into()),
+                clocked_on: Some("CLK".into()),
+                next_state: Some("D".into()),
+                clear: Some("!RESET_B".into()),
+                preset: Some("!SET_B".into()),
+                clear_preset_var1: Some("L".into()),
+                clear_preset_var2: var2.map(String::from),
+            }),
+            latch: None,
+            statetable: false,
+            leakage: vec![
+                group("!RESET_B&!SET_B&!Q&!Q_N", 1.0, 10),
+                group("!RESET_B&!SET_B&!Q&Q_N", 2.0, 11),
+                group("RESET_B&!SET_B&Q&!Q_N", 3.0, 12),
+            ],
+            cell_leakage_power: None,
+            steering: Vec::new(),
+            line: 1,
+        }
+    }
+
+    fn levels(reset: bool, set: bool) -> BTreeMap<String, bool> {
+        [("RESET_B".to_string(), reset), ("SET_B".to_string(), set)].into()
+    }
+
+    #[test]
+    fn outputs_follow_both_variables_with_clear_and_preset_asserted() {
+        let conditions = CellConditions::new(&dfbbp(Some("L")), "x.lib").unwrap();
+        assert_eq!(conditions.holding(&levels(false, false), Some(false)).unwrap(), [0]);
+        assert_eq!(conditions.output_level("Q_N", &levels(false, false), Some(false)).unwrap(), Some(false));
+
+        let conditions = CellConditions::new(&dfbbp(Some("H")), "x.lib").unwrap();
+        assert_eq!(conditions.holding(&levels(false, false), Some(false)).unwrap(), [1]);
+        assert_eq!(conditions.holding(&levels(true, false), Some(true)).unwrap(), [2]);
+
+        // the inverted output flipped against its function
+        assert_eq!(conditions.holding_flipped(&levels(false, false), Some(false), Some("Q_N")).unwrap(), [0]);
+    }
+
+    #[test]
+    fn a_state_without_its_stored_value_reads_no_variable() {
+        let conditions = CellConditions::new(&dfbbp(Some("L")), "x.lib").unwrap();
+        let error = conditions.holding(&levels(true, true), None).unwrap_err();
+        assert!(error.starts_with("function of Q: "), "{error}");
+    }
+
+    #[test]
+    fn a_garbled_group_fails_with_its_line() {
+        let mut cell = dfbbp(Some("L"));
+        cell.leakage.push(group("A&(", 4.0, 13));
+        let error = CellConditions::new(&cell, "x.lib").err().unwrap();
+        assert!(error.starts_with("x.lib:13: dfbbp: "), "{error}");
+
+        let mut cell = dfbbp(Some("Q"));
+        cell.leakage.clear();
+        let error = CellConditions::new(&cell, "x.lib").err().unwrap();
+        assert_eq!(error, "x.lib:1: dfbbp: clear_preset_var2 `Q` is not L, H, N, T or X");
+
+        let mut cell = dfbbp(None);
+        cell.ff.as_mut().unwrap().next_state = None;
+        let error = CellConditions::new(&cell, "x.lib").err().unwrap();
+        assert_eq!(error, "x.lib:1: dfbbp: ff group has no next_state");
+    }
+
+    #[test]
+    fn a_state_where_the_inverted_variable_is_unknown_fails() {
+        let conditions = CellConditions::new(&dfbbp(Some("X")), "x.lib").unwrap();
+        let error = conditions.holding(&levels(false, false), Some(false)).unwrap_err();
+        assert!(error.contains("clear_preset_var2 X"), "{error}");
+        assert_eq!(conditions.holding(&levels(true, false), Some(true)).unwrap(), [2]);
+    }
+}
