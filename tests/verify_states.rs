@@ -1166,7 +1166,7 @@ fn garbled_ff_group_fails_naming_the_file() {
     let message = failure(&sg13g2(&dir, liberty));
     assert!(
         message
-            .contains("sg13g2_dfrbpq_1.lib:19: the ff group of sg13g2_dfrbpq_1 has no clocked_on"),
+            .contains("sg13g2_dfrbpq_1.lib:19: sg13g2_dfrbpq_1: ff group has no clocked_on"),
         "{message}"
     );
 
