@@ -196,7 +196,7 @@ fn opposite_nodeset_is_rejected() {
     let stored_job = job.stored.clone().unwrap();
     let cell = StoredCell::new(&job, &stored_job, &instance).unwrap();
     let state = state(&cell, "RESET_B&!CLK&D&Q");
-    let outputs = stored_job.output_levels(state.value);
+    let outputs = stored_job.output_levels(&state.inputs, state.value).unwrap();
     let written = written(&mut bench, &cell, &state);
 
     // held as written, the point is the state
