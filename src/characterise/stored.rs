@@ -88,7 +88,7 @@ pub struct StoredJob {
     pub nodes: Vec<String>,
 }
 
-/// One reachable state: input levels and the stored value.
+/// reachable state
 #[derive(Debug, Clone, PartialEq)]
 pub struct StoredState {
     pub index: usize,
@@ -97,7 +97,7 @@ pub struct StoredState {
     pub value: bool,
 }
 
-/// What the results keep of a flip-flop or latch beside its states.
+/// stored part of the results
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct StoredResult {
     #[serde(flatten)]
@@ -155,17 +155,15 @@ impl StoredJob {
         Ok(job)
     }
 
-    /// Clock or enable pin, and whether it is active high (a flop's rising edge).
+    /// clock or enable pin, active level
     pub fn clock(&self, inputs: &[String]) -> Result<(String, bool), String> {
         clock_pin(&self.group.model()?, inputs)
     }
 
-    /// Whether `value` can sit in the cell at these levels.
     pub fn holds(&self, levels: &BTreeMap<String, bool>, value: bool) -> Result<bool, String> {
         self.group.model()?.holds(&lookup(levels), value)
     }
 
-    /// The value that clear or preset force at these levels, if either is asserted.
     pub fn forced(&self, levels: &BTreeMap<String, bool>) -> Result<Option<bool>, String> {
         self.group.model()?.forced(&lookup(levels))
     }
@@ -181,8 +179,8 @@ impl StoredJob {
             .join("&")
     }
 
-    /// Reachable states in index order (bit i drives `inputs[i]`, the top bit is the stored value),
-    /// and the `when` of the states that clear, preset or an open latch rule out.
+    /// Reachable states and the `when` of those ruled out. Bit i of the index drives `inputs[i]`
+    /// and the top bit is the stored value.
     pub fn states(&self, inputs: &[String]) -> Result<(Vec<StoredState>, Vec<String>), String> {
         let model = self.group.model()?;
         clock_pin(&model, inputs)?;
@@ -201,7 +199,7 @@ impl StoredJob {
         Ok((reachable, unreachable))
     }
 
-    /// Level each output must hold with `value` stored at these input levels.
+    /// output levels of a state
     pub fn output_levels(&self, levels: &BTreeMap<String, bool>, value: bool) -> Result<Vec<(String, bool)>, String> {
         let model = self.group.model()?;
         let mut outputs = Vec::new();
@@ -214,8 +212,7 @@ impl StoredJob {
         Ok(outputs)
     }
 
-    /// Input levels that load `value` on the active clock edge, or with the latch open, with
-    /// clear and preset released, the one nearest the state's own levels.
+    /// loading levels nearest the state
     fn loading_levels(&self, inputs: &[String], state: &StoredState) -> Result<BTreeMap<String, bool>, String> {
         let model = self.group.model()?;
         let (clock, rising) = clock_pin(&model, inputs)?;
@@ -266,7 +263,7 @@ impl StoredJob {
         Ok(waves)
     }
 
-    /// Index of the stored state with these input levels and this value.
+    /// index of a stored state
     pub fn index(&self, inputs: &[String], levels: &BTreeMap<String, bool>, value: bool) -> Result<usize, String> {
         let mut index = (value as usize) << inputs.len();
         for (bit, pin) in inputs.iter().enumerate() {
@@ -345,7 +342,7 @@ fn lookup(levels: &BTreeMap<String, bool>) -> impl Fn(&str) -> Option<bool> + '_
     |name: &str| levels.get(name).copied()
 }
 
-/// The clock or enable pin, which must be one of the cell's inputs.
+/// clock pin among the inputs
 fn clock_pin(model: &Sequential, inputs: &[String]) -> Result<(String, bool), String> {
     let (pin, rising) = model.trigger_pin()?;
     if !inputs.contains(&pin) {
@@ -354,7 +351,7 @@ fn clock_pin(model: &Sequential, inputs: &[String]) -> Result<(String, bool), St
     Ok((pin, rising))
 }
 
-/// The value that clear or preset hold through a ramp from `low` to `high` levels, if they do.
+/// value clear or preset hold through a ramp
 fn forced_side(
     model: &Sequential,
     low: &BTreeMap<String, bool>,

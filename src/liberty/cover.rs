@@ -15,7 +15,7 @@ pub struct GroupCondition {
     pub value: f64,
 }
 
-/// The `when` of every leakage group and the function of every output, parsed once.
+/// parsed groups and output functions of one cell
 pub struct CellConditions {
     pub groups: Vec<GroupCondition>,
     outputs: Vec<(String, Expr)>,
@@ -23,7 +23,7 @@ pub struct CellConditions {
 }
 
 impl CellConditions {
-    /// Errors carry `file:line` of the expression that does not parse.
+    /// errors carry `file:line`
     pub fn new(cell: &CellView, file: &str) -> Result<CellConditions, String> {
         let parse = |line: usize, text: &str| {
             parse_expr(text).map_err(|error| format!("{file}:{line}: {}: {error}", cell.name))
@@ -56,9 +56,9 @@ impl CellConditions {
         Ok(CellConditions { groups, outputs, storage })
     }
 
-    /// Indices of the groups that hold. Output pins named in a `when` take the value of
-    /// their function on the state, as the sg13g2 tables need. In a flip-flop the ff
-    /// variables take the stored value, so Q follows it through `function : "IQ"`.
+    /// Indices of the groups that hold. Output pins named in a `when` take the value of their
+    /// function on the state, as the sg13g2 tables need, so Q follows the stored value
+    /// through `function : "IQ"`.
     pub fn holding(
         &self,
         inputs: &BTreeMap<String, bool>,
@@ -67,7 +67,7 @@ impl CellConditions {
         self.holding_at(&|name: &str| inputs.get(name).copied(), stored, None)
     }
 
-    /// As `holding`, with one output pin at the level opposite to its function.
+    /// one output against its function
     pub fn holding_flipped(
         &self,
         inputs: &BTreeMap<String, bool>,
@@ -77,7 +77,7 @@ impl CellConditions {
         self.holding_at(&|name: &str| inputs.get(name).copied(), stored, flipped)
     }
 
-    /// As `holding`, with the input levels given by name.
+    /// inputs by name
     pub fn holding_at(
         &self,
         inputs: &dyn Fn(&str) -> Option<bool>,
@@ -115,17 +115,14 @@ impl CellConditions {
         Ok(holding)
     }
 
-    /// Output pins that carry a function.
     pub fn output_pins(&self) -> Vec<&str> {
         self.outputs.iter().map(|(pin, _)| pin.as_str()).collect()
     }
 
-    /// The cell's flip-flop or latch.
     pub fn storage(&self) -> Option<&Sequential> {
         self.storage.as_ref()
     }
 
-    /// Level that an output's function gives in a state.
     pub fn output_level(
         &self,
         pin: &str,

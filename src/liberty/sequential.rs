@@ -1,9 +1,9 @@
-// Flip-flops and latches as their ff or latch group describes them
+// Flip-flop and latch model
 
 use super::expr::{parse_expr, Expr};
 use super::view::{CellView, FfView, LatchView};
 
-/// Levels of input pins by name, none for a pin the caller does not know.
+/// input levels by name
 pub type Levels<'a> = &'a dyn Fn(&str) -> Option<bool>;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -12,7 +12,7 @@ pub enum Kind {
     Latch,
 }
 
-/// A `clear_preset_var1` or `clear_preset_var2` value.
+/// `clear_preset_var1` or `clear_preset_var2`
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Both {
     Low,
@@ -45,18 +45,19 @@ impl Both {
     }
 }
 
-/// The storage of a cell, every expression parsed. A flop's `clocked_on` and `next_state` and a
-/// latch's `enable` and `data_in` sit in `trigger` and `data`.
+/// ff or latch group, parsed
 #[derive(Debug, Clone, PartialEq)]
 pub struct Sequential {
     pub kind: Kind,
     /// stored and inverted variables (`IQ`, `IQ_N`)
     pub variables: (String, String),
+    /// `clocked_on` or `enable`
     pub trigger: Expr,
+    /// `next_state` or `data_in`
     pub data: Expr,
     pub clear: Option<Expr>,
     pub preset: Option<Expr>,
-    /// texts as the group writes them, for messages
+    /// as written, for messages
     pub clear_text: Option<String>,
     pub preset_text: Option<String>,
     pub data_text: String,
@@ -65,7 +66,7 @@ pub struct Sequential {
     pub var2: Option<Both>,
 }
 
-/// The attributes of either group, as written.
+/// either group as written
 struct Written<'a> {
     kind: Kind,
     variables: &'a (String, String),
@@ -104,7 +105,6 @@ impl Sequential {
         })
     }
 
-    /// The cell's ff or latch group, none for a cell without either.
     pub fn from_cell(cell: &CellView) -> Result<Option<Sequential>, String> {
         match (&cell.ff, &cell.latch) {
             (None, None) => Ok(None),
@@ -163,7 +163,7 @@ impl Sequential {
         self.clear.is_some() || self.preset.is_some()
     }
 
-    /// The clock or enable pin and whether it is active high, where the trigger is one pin.
+    /// clock or enable pin, active high or low
     pub fn trigger_pin(&self) -> Result<(String, bool), String> {
         let what = self.names().0;
         let single = || format!("{what} `{}` is not a single pin", self.trigger_text);
@@ -177,19 +177,17 @@ impl Sequential {
         }
     }
 
-    /// Whether the clock edge or open latch is active at these levels.
     pub fn triggered(&self, levels: Levels) -> Result<bool, String> {
         self.trigger.eval(levels)
     }
 
-    /// Whether clear and preset are asserted at these levels.
     pub fn asserted(&self, levels: Levels) -> Result<(bool, bool), String> {
         let on = |expr: &Option<Expr>| expr.as_ref().map_or(Ok(false), |expr| expr.eval(levels));
         Ok((on(&self.clear)?, on(&self.preset)?))
     }
 
-    /// The stored value that clear or preset force at these levels, none where neither does.
-    /// With both asserted `clear_preset_var1` decides, and N keeps either value.
+    /// Value forced by clear or preset. With both asserted `clear_preset_var1` decides, and N
+    /// forces nothing, so either value can sit in the cell.
     pub fn forced(&self, levels: Levels) -> Result<Option<bool>, String> {
         match self.asserted(levels)? {
             (false, false) => Ok(None),
@@ -207,13 +205,13 @@ impl Sequential {
         }
     }
 
-    /// The value the data expression gives at these levels with `held` stored.
+    /// next value with `held` stored
     pub fn captures(&self, levels: Levels, held: bool) -> Result<bool, String> {
         self.data.eval(&|name: &str| levels(name).or_else(|| self.stored_variable(name, held)))
     }
 
-    /// Whether `value` can sit in the cell at these levels: clear and preset force their value,
-    /// and an open latch holds what data_in gives. A flop holds either value between edges.
+    /// Whether `value` can sit in the cell. A flop holds either value between edges, while an
+    /// open latch holds only what data_in gives.
     pub fn holds(&self, levels: Levels, value: bool) -> Result<bool, String> {
         if let Some(forced) = self.forced(levels)? {
             return Ok(forced == value);
@@ -224,7 +222,6 @@ impl Sequential {
         Ok(self.captures(levels, value)? == value)
     }
 
-    /// Why `value` cannot sit in the cell at these levels, none where it can.
     pub fn why_not(&self, levels: Levels, value: bool) -> Result<Option<String>, String> {
         if self.holds(levels, value)? {
             return Ok(None);
@@ -242,9 +239,8 @@ impl Sequential {
         }))
     }
 
-    /// Levels of the stored and inverted variables with `stored` in the cell. They are not
-    /// complements where clear and preset are both asserted and `clear_preset_var2` says so
-    /// (L and L leaves both low).
+    /// Levels of both variables. They are not complements where clear and preset are both
+    /// asserted and `clear_preset_var2` says so (L and L leaves both low).
     pub fn variable_levels(&self, levels: Levels, stored: bool) -> Result<(bool, bool), String> {
         if self.asserted(levels)? != (true, true) {
             return Ok((stored, !stored));
@@ -263,7 +259,6 @@ impl Sequential {
         Ok((stored, inverted))
     }
 
-    /// Level of a stored or inverted variable by name, none for any other name.
     pub fn variable(&self, name: &str, levels: Levels, stored: bool) -> Result<Option<bool>, String> {
         if name != self.variables.0 && name != self.variables.1 {
             return Ok(None);

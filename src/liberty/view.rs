@@ -127,7 +127,7 @@ pub struct LatchView {
     pub clear_preset_var2: Option<String>,
 }
 
-// The writer keeps the kit's group as written
+// kit's group for the writer
 impl From<&FfView> for super::model::Ff {
     fn from(ff: &FfView) -> Self {
         super::model::Ff {

@@ -16,8 +16,7 @@ pub enum Coverage {
     Several(usize),
 }
 
-// The shipped cell's groups and output functions, parsed once per cell and matched to states
-// by the audit's own matcher
+// shipped groups of one cell, matched as the audit matches them
 pub(super) struct ShippedCell {
     file: String,
     conditions: CellConditions,
