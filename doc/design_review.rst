@@ -388,5 +388,5 @@ A reading of the code found tests that passed whatever the code under them did, 
    * - layout
      - The meaning of a flip-flop or latch group was decoded in four places. The stored plan of the characteriser, the states bench (which kept a latch's enable in a field named ``clocked_on``), the audit's matcher and its never-holds causes, and the bench's shipped matcher each read clear, preset, ``clear_preset_var1`` and the latch's transparency from the strings again. None read ``clear_preset_var2``, so each took the inverted variable as the complement even where clear and preset together leave both low. The matcher of shipped ``when`` groups to states was written twice, once for the audit and once for the bench.
      - medium
-     - ``src/liberty/sequential.rs`` holds one typed model with every expression parsed once. It gives the clock or enable pin, what clear and preset force (``clear_preset_var1`` L, H or N, with T, X or none an error where both are asserted), the level of each variable (``clear_preset_var2`` where both are asserted), whether an open latch holds a value, and the reason a value cannot sit in the cell. A missing ``clocked_on``, ``next_state``, ``enable`` or ``data_in`` and a garbled expression fail when the model is built. ``liberty::cover`` is the one matcher, and the bench's shipped side is a thin layer over it that adds the unit. Because the characteriser and the bench now share this model, a wrong reachable state would pass both. The model's own tests list the states by hand for that reason, and signoff re-simulates the written states. On the sample, the results of every corner agree state by state with those of the commit before (only the log path and fingerprint differ), and the libraries, the audit reports and the bench output are byte-identical.
-     - ``src/liberty/sequential.rs`` tests ``flop_with_clear_holds_only_low_while_cleared``, ``flop_with_preset_holds_only_high_while_preset``, ``clear_and_preset_together_follow_their_variables``, ``open_latch_holds_what_data_in_gives``, ``latch_clear_wins_over_the_open_latch``, ``missing_trigger_or_data_fails``, ``garbled_expression_fails``, ``trigger_must_be_one_pin`` and ``a_cell_with_both_groups_fails``. ``src/liberty/cover.rs`` tests ``outputs_follow_both_variables_with_clear_and_preset_asserted``, ``a_state_where_the_inverted_variable_is_unknown_fails``, ``a_state_without_its_stored_value_reads_no_variable`` and ``a_garbled_group_fails_with_its_line``, and ``src/characterise/stored.rs`` ``clear_and_preset_together_need_their_variable``, which refuses a capacitance side that moves ``Q_N``. Each failed with the model taking the variables as complements, with clear and preset swapped, without the open latch, with a missing expression read as true, with N read as L, or with a garbled expression read as false. A fault in the matcher fails 18 tests of ``tests/audit.rs`` and the shipped tests of ``tests/verify_states.rs`` together.
+     - ``src/liberty/sequential.rs`` holds one typed model with every expression parsed once. It gives the clock or enable pin, what clear and preset force (``clear_preset_var1`` L, H or N, with T, X or none an error where both are asserted), the level of each variable (``clear_preset_var2`` where both are asserted), whether an open latch holds a value, and the reason a value cannot sit in the cell. A missing ``clocked_on``, ``next_state``, ``enable`` or ``data_in`` and a garbled expression fail when the model is built. ``liberty::cover`` is the one matcher, and the bench's shipped side is a thin layer over it that adds the unit. Because the characteriser and the bench now share this model, a wrong reachable state would pass both. The model's own tests list the states by hand for that reason, and signoff re-simulates the written states. On the sample, the results of every corner agree state by state with those of the commit before (only the log path and fingerprint differ), the libraries and the audit reports are byte-identical, and the bench gives the same figures.
+     - ``src/liberty/sequential.rs`` tests ``flop_with_clear_holds_only_low_while_cleared``, ``flop_with_preset_holds_only_high_while_preset``, ``clear_and_preset_together_follow_their_variables``, ``open_latch_holds_what_data_in_gives``, ``latch_clear_wins_over_the_open_latch``, ``missing_trigger_or_data_fails``, ``garbled_expression_fails``, ``trigger_must_be_one_pin`` and ``a_cell_with_both_groups_fails``. ``src/liberty/cover.rs`` tests ``outputs_follow_both_variables_with_clear_and_preset_asserted``, ``a_state_where_the_inverted_variable_is_unknown_fails``, ``a_state_without_its_stored_value_reads_no_variable`` and ``a_garbled_group_fails_with_its_line``, and ``src/characterise/stored.rs`` ``clear_and_preset_together_need_their_variable``, which refuses a capacitance side that moves ``Q_N``. Each failed with one of these scratch changes: the variables taken as complements, clear and preset swapped, no open latch, a missing expression read as true, N read as L, a garbled expression read as false, a trigger of several pins read as its first pin, a cell with both groups read as a flop, or a state without its stored value read as low. A fault in the matcher (output levels inverted) fails 18 tests of ``tests/audit.rs`` and three of ``tests/verify_states.rs`` together.
