@@ -10,6 +10,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::kit::corner::{Corner, Supply};
 use crate::kit::Kit;
+use crate::liberty::sequential::Sequential;
 use crate::liberty::view::{FfView, LatchView};
 use split::Split;
 
@@ -238,40 +239,10 @@ impl StorageGroup {
         matches!(self, StorageGroup::Latch(_))
     }
 
-    /// `clocked_on` of a flop or `enable` of a latch, by name and text
-    pub fn trigger(&self) -> (&'static str, Option<&str>) {
+    pub fn model(&self) -> Result<Sequential, String> {
         match self {
-            StorageGroup::Ff(ff) => ("clocked_on", ff.clocked_on.as_deref()),
-            StorageGroup::Latch(latch) => ("enable", latch.enable.as_deref()),
-        }
-    }
-
-    /// `next_state` of a flop or `data_in` of a latch, by name and text
-    pub fn data(&self) -> (&'static str, Option<&str>) {
-        match self {
-            StorageGroup::Ff(ff) => ("next_state", ff.next_state.as_deref()),
-            StorageGroup::Latch(latch) => ("data_in", latch.data_in.as_deref()),
-        }
-    }
-
-    pub fn clear(&self) -> Option<&str> {
-        match self {
-            StorageGroup::Ff(ff) => ff.clear.as_deref(),
-            StorageGroup::Latch(latch) => latch.clear.as_deref(),
-        }
-    }
-
-    pub fn preset(&self) -> Option<&str> {
-        match self {
-            StorageGroup::Ff(ff) => ff.preset.as_deref(),
-            StorageGroup::Latch(latch) => latch.preset.as_deref(),
-        }
-    }
-
-    pub fn clear_preset_var1(&self) -> Option<&str> {
-        match self {
-            StorageGroup::Ff(ff) => ff.clear_preset_var1.as_deref(),
-            StorageGroup::Latch(latch) => latch.clear_preset_var1.as_deref(),
+            StorageGroup::Ff(ff) => Sequential::from_ff(ff),
+            StorageGroup::Latch(latch) => Sequential::from_latch(latch),
         }
     }
 }
