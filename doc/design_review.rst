@@ -393,7 +393,7 @@ A reading of the code found tests that passed whatever the code under them did, 
    * - 4
      - Bounds without a case just past them. Liberty group nesting (256) was tested only at 100 000 levels, the truth table (24 variables) only at 25, the expression depth (256) for negations only, and the largest value the bench reads as solved (1e30) not at all, and it refused 1e30 itself. The states bench stopped at 16 inputs and the audit at 20, so the audit took cells that the bench could not check.
      - medium
-     - These five bounds live once in ``src/limits.rs`` and are imported where they are used. The audit and the bench share one input bound of 16, because the bench simulates every state that the audit judges. A value of exactly 1e30 is read as solved.
+     - These five bounds live once in ``src/limits.rs`` and are imported where they are used. The audit and the bench share one input bound of 16, because the bench simulates every state that the audit judges, and the characteriser refuses a wider cell before simulation (``run::tests::inputs_at_the_limit_and_one_past``). A value of exactly 1e30 is read as solved.
      - ``tests/limits.rs``: ``group_nesting_at_the_limit_and_one_past``, ``expression_depth_at_the_limit_and_one_past``, ``truth_table_at_the_limit_and_one_past``, ``states_bench_inputs_at_the_limit_and_one_past``, ``audit_inputs_at_the_limit_and_one_past`` and ``largest_solved_value_at_the_limit_and_one_past``. Each passes at the bound and fails one past it with an error that names the bound (the expression depth for negations, chains and parentheses alike), and each failed with its comparison moved by one.
    * - 6
      - Comments that restated the code. About 6 % of the comments in ``src/`` were bare labels, and about a quarter said again what the line below said.

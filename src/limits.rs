@@ -20,6 +20,7 @@ pub const MAX_TABLE_VARS: usize = 24;
 /// Inputs of a cell that the audit and the states bench enumerate state by state. The
 /// bench simulates every state that the audit judges, one `.op` each, so both stop at the
 /// same count, and 2^16 states lie far above the six inputs of the largest cell in either kit.
+/// The characteriser refuses a wider cell before simulation.
 pub const MAX_INPUTS: usize = 16;
 
 /// Largest magnitude the states bench reads as a solved value. ngspice prints 1e38 and the

@@ -12,6 +12,7 @@ use super::stored::StoredJob;
 use crate::kit::corner::{Corner, SupplyRole};
 use crate::kit::lef::Lef;
 use crate::kit::Kit;
+use crate::limits::MAX_INPUTS;
 use crate::liberty::expr::parse_expr;
 use crate::liberty::view::{CellView, Library};
 use crate::spice::netlist::{spice_number, Netlist, Subckt};
@@ -434,6 +435,9 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
     let subckt = *subckts.last().ok_or_else(|| format!("{name}: no subcircuit"))?;
     let supplies = corner.supplies(kit, view, subckt).map_err(|e| e.to_string())?;
     let inputs: Vec<String> = view.pins.iter().filter(|p| p.direction == "input").map(|p| p.name.clone()).collect();
+    if let Some(reason) = too_many_inputs(inputs.len()) {
+        return Err(format!("{}:{}: {name} {reason}", shipped.file.display(), view.line));
+    }
     let mut outputs = Vec::new();
     for pin in view.pins.iter().filter(|p| p.direction == "output") {
         let function = pin
@@ -487,6 +491,13 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
         area,
         stored,
         bus_hold,
+    })
+}
+
+/// A cell is refused before simulation where the audit and the states bench could not judge it.
+pub fn too_many_inputs(count: usize) -> Option<String> {
+    (count > MAX_INPUTS).then(|| {
+        format!("has {count} inputs, more than the {MAX_INPUTS} whose states the audit and the states bench enumerate")
     })
 }
 
@@ -675,6 +686,13 @@ pub fn worker_main(job_file: &Path) -> Result<()> {
 mod tests {
     use super::*;
     use crate::characterise::capacitance;
+
+    #[test]
+    fn inputs_at_the_limit_and_one_past() {
+        assert_eq!(too_many_inputs(MAX_INPUTS), None);
+        let reason = too_many_inputs(MAX_INPUTS + 1).expect("one past the limit is refused");
+        assert!(reason.contains(&format!("has {} inputs, more than the {MAX_INPUTS}", MAX_INPUTS + 1)), "{reason}");
+    }
 
     fn cell(name: &str) -> CellJob {
         CellJob::bare(name, 1.8)
