@@ -40,7 +40,8 @@ note() {
 run() {
     local pattern=$1
     shift
-    local shown=${*#in_project }
+    local shown="$*"
+    shown=${shown#in_project }
     printf '$ %s\n' "${shown/#timed /\/usr\/bin\/time -f \"$format\" }" >>"$report"
     local status=0
     "$@" >"$scratch/output" 2>&1 || status=$?
@@ -100,7 +101,7 @@ done
 section "Audit of the shipped tables"
 mkdir -p "$scratch/audit"
 cp -r build/report "$scratch/audit/before"
-run "audit|error" acleak audit
+run "rror|arning|ail" acleak audit
 if diff -r -q "$scratch/audit/before" build/report >"$scratch/audit/diff"; then
     note "acleak audit wrote the same reports as the audit at the end of characterise"
 else
@@ -126,7 +127,7 @@ section "Decoder study"
 run "mapped onto|least of|flat ngspice|table sum|worst_error_pct|s wall|rror" taskset -c 0,1 /usr/bin/time -f "$format" acleak decoder
 for file in build/report/*/*/decoder.md; do
     note "-- $file"
-    grep -E '^\| 1 \||all-zero|all-one' "$file" | grep -v 'below the mean' >>"$report" || true
+    grep -E '^\| 1 \||all-zero|all-one|^\| EN=0 A=0000 \|' "$file" | grep -v 'below the mean' >>"$report" || true
 done
 
 # Parts of the nand3_1 leakage, the split against a second method
