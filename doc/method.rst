@@ -1,12 +1,12 @@
 Method
 ======
 
-acleak simulates each cell of a kit in every input state and takes the DC power delivered by all of the cell's sources as the leakage of that state. Everything it writes comes from its own ngspice runs, at the corner that the kit's shipped Liberty header defines. A run reads the corner, deals the cells into worker processes that each load the models once, solves every state with ``.op``, measures every pin with a transient, and writes the results, the Liberty and the audit of the shipped tables. Measured figures, each with the run that made it, are in Results.
+acleak simulates each cell of a kit in every input state and takes the DC power delivered by all of the cell's sources as the leakage of that state. Everything it writes comes from its own ngspice runs, at the corner that the kit's shipped Liberty header defines. A run deals the cells of a corner into worker processes that each load the models once, solves every state with ``.op``, measures every pin with a transient, and writes the results, the Liberty and the audit of the shipped tables. Measured figures, each with its run, are in Results.
 
 Corners and supplies
 --------------------
 
-A corner is read from the shipped Liberty of the kit (``kits/KIT.toml`` gives the file pattern). The library name gives the corner name and, by its first word, the model section (``tt_025C_1v80`` selects ``tt``, ``typ_1p20V_25C`` selects ``mos_tt``). ``operating_conditions`` gives the temperature and supply, and ``leakage_power_unit`` and ``capacitive_load_unit`` the units we write in. Every ``pg_pin`` of a cell gets the voltage that ``voltage_map`` gives its ``voltage_name``. sg13g2 ships no ``pg_pin``, so its supplies are the subcircuit ports that the kit file names (VDD at the corner voltage, VSS at 0 V), and the written library adds ``pg_pin`` groups and a ``voltage_map`` for them.
+A corner is read from the shipped Liberty of the kit (``kits/KIT.toml`` gives the file pattern). The library name gives the corner name and, by its first word, the model section (``typ_1p20V_25C`` selects ``mos_tt``), ``operating_conditions`` the temperature and supply, and ``leakage_power_unit`` and ``capacitive_load_unit`` our units. Every ``pg_pin`` of a cell gets the voltage that ``voltage_map`` gives its ``voltage_name``. sg13g2 ships no ``pg_pin``, so its supplies are the subcircuit ports that the kit file names (VDD at the corner voltage, VSS at 0 V), and the written library adds ``pg_pin`` groups and a ``voltage_map`` for them.
 
 The model section is expanded into the deck as the ``.include`` lines it holds, with absolute paths, because ngspice loads sky130's ``tt`` in about 8 s through ``.lib`` and in under 1 s through the same includes.
 
@@ -31,7 +31,7 @@ Every ``.op`` and transient of a deck simulates all of its cells, so the cost of
 
 A cell with 130 capacitance runs (a2111o_1) thus never shares a deck with an inverter, and a whole kit costs about the sum of its cells. A deck holds at most 250 devices, because a sky130 device takes about 0.8 MB once elaborated, and a larger cell runs alone.
 
-A group whose worker dies, or in which a cell fails, is split: each cell that did not finish runs again in a worker of its own. A cell is reported as failed only when it fails alone, and a worker that dies alone is started again at most twice.
+When a worker dies or a cell fails, each cell of the group that did not finish runs again in a worker of its own. A cell fails only when it fails alone, and a lone worker that dies is started again at most twice.
 
 Plan and merge
 ~~~~~~~~~~~~~~
@@ -49,7 +49,7 @@ The leakage power is
 
    P = -\sum_k V_k I_k = -\sum_k (V_k - V_{DD}) I_k
 
-over every source of the cell, with ngspice's branch current :math:`I_k` positive into the source's + node. Supplies, wells and inputs held high all count, so the gate current drawn from a driven input is part of P. The two sums are equal because the currents of a cell's sources add up to zero. We compute the second, which reads only the sources at 0 V (ground, p-well and every input held low). ngspice resolves their branch currents to the size of the cell's own currents, while the branch of a source at the supply can carry femtoamperes of rounding (Where the sum goes).
+over every source of the cell (supplies, wells and inputs, so the gate current drawn from a driven input counts), with ngspice's branch current :math:`I_k` positive into the source's + node. The two sums are equal because the currents of a cell's sources add up to zero. We compute the second, which reads only the sources at 0 V, because the branch of a source at the supply can carry femtoamperes of rounding (Where the sum goes).
 
 ngspice's default gmin of 1e-12 hides leakage, so every state starts at gmin 1e-18 and climbs a ladder of five rungs up to 1e-14, while abstol (1e-15) and reltol (1e-4) stay fixed. Options are written as ``.option`` lines and issued again before every ``.op``, because ``reset`` drops options set by command. A state is accepted at the first rung where all of these hold:
 
@@ -65,9 +65,7 @@ ngspice's default gmin of 1e-12 hides leakage, so every state starts at gmin 1e-
    * - the same state at ten times the gmin
      - within 1 % or 1 fA times the supply voltage
 
-The check point of one rung is the first point of the next, so a climb costs one ``.op`` per rung. A state that fails the last rung makes the cell fail with the reason from every rung and the worker's log, and the cell gets no value.
-
-The sum of the source currents of every state is kept in the results as ``current_sum``, as a record of the rounding and not as a check. On large sky130 cells it reaches several femtoamperes whatever abstol, vntol or gmin is, so as a check it would refuse sound states.
+The check point of one rung is the first point of the next. A state that fails the last rung fails the cell with the reason from every rung and the worker's log. The sum of the source currents is kept as ``current_sum``, a record and not a check, because on large sky130 cells it reaches several femtoamperes whatever the tolerances.
 
 Where the sum goes
 ~~~~~~~~~~~~~~~~~~
@@ -113,9 +111,9 @@ The flags report (``build/report/KIT/CORNER/flags.md``) lists the tunnelling and
 Pin capacitance
 ---------------
 
-Each input is driven through a rise at 0.2 ns and a fall at 1.7 ns, each 100 ps from rail to rail, while the other inputs sit in a side state that keeps every output static (or in every side state, where none does, as in an inverter). The charge that the pin's source delivers is integrated from 0.1 to 1.6 ns for the rise and from 1.6 to 3.1 ns for the fall, and divided by the supply voltage. ``capacitance`` is the larger of the rise mean and the fall mean over the side states. The pulse waveforms are set with ``alter @source[pwl]``. Transient k of a deck carries the k-th run of every cell that has one, and a cell with fewer runs sits with its inputs low for the rest. The maximum time step is 20 ps.
+Each input is driven through a rise at 0.2 ns and a fall at 1.7 ns, each 100 ps from rail to rail, while the other inputs sit in a side state that keeps every output static (or in every side state, where none does, as in an inverter). The charge that the pin's source delivers is integrated from 0.1 to 1.6 ns for the rise and from 1.6 to 3.1 ns for the fall and divided by the supply voltage, and ``capacitance`` is the larger of the rise mean and the fall mean over the side states. Transient k of a deck carries the k-th run of every cell (set with ``alter @source[pwl]``), and a cell with fewer runs sits with its inputs low. The maximum time step is 20 ps.
 
-The run is 3.2 ns long, with 1.3 ns after each edge. Most of the charge has arrived by the end of the edge, and what follows is a slow tail from nets between two off devices and from the pin's own DC current, so a longer window adds tail without reaching a settled value. An 11 ns run moved no pin of the sample by more than about 1 % and made capacitance most of the cost of a whole kit. Cells that share a deck share its time steps, so a pin capacitance moves by a few tenths of a percent with the grouping.
+The run is 3.2 ns long, with 1.3 ns after each edge. What arrives after the edge is a slow tail from nets between two off devices and from the pin's DC current, so a longer window adds tail without settling. An 11 ns run moved no pin of the sample by more than about 1 % and made capacitance most of the cost of a whole kit. Cells that share a deck share its time steps, so a pin capacitance moves by some tenths of a percent with the grouping.
 
 Transients that stall
 ~~~~~~~~~~~~~~~~~~~~~
@@ -217,7 +215,7 @@ The error of a shipped value is (shipped minus simulated) divided by simulated, 
      - no ``when`` holds in a state
      - add a group for the state with the simulated value
    * - duplicated state
-     - two different groups hold in one state, or one group is repeated (it holds in exactly the same states as an earlier one)
+     - two different groups hold in one state, or a group holds in exactly the same states as an earlier one
      - narrow the ``when`` of the overlapping groups, or delete the repeat
    * - group that never holds
      - a group holds in no reachable state, with the cause named: clear or preset asserted (``!RESET_B&CLK&D&Q`` in dfrtp_1), the latch transparent (``RESET_B*!GATE_N*D*!Q*Q_N`` in sg13g2 dllr_1), or an output at a level its function never gives with the other pins (``RESET_B*!GATE_N*!D*!Q*!Q_N``)
@@ -241,7 +239,7 @@ The error of a shipped value is (shipped minus simulated) divided by simulated, 
      - the state simulates under 1 fA times vdd and ships a nonzero value
      - none from our run, since no error can be given
    * - minimum vector
-     - a state leaks less than all-zero by more than the states bound (5 % of the all-zero value or 1 fA times the supply, whichever is larger). It goes to the designer's section, because it changes nothing in the file
+     - a state leaks less than all-zero by more than the states bound (5 % of the all-zero value or 1 fA times the supply, whichever is larger), reported in the designer's section
      - name the state as the cell's minimum-leakage vector
 
 A scaled table is a unit mismatch only when one factor explains it. At sky130 ss_100C_1v60 a221oi_1 ships between 121 and 3300 times the simulated values with the right unit, so its states come out as values out of bound.
@@ -259,19 +257,19 @@ The cost of a finding is what OpenSTA's ``report_power`` misstates for one insta
    * - Finding
      - Cost
    * - missing state
-     - the distance between ``cell_leakage_power`` and the simulated value, times the share (the simulated value alone when the cell has no ``cell_leakage_power``)
+     - the distance between ``cell_leakage_power`` (or zero) and the simulated value, times the state's share
    * - value out of bound, duplicated state
      - the distance between what the timer takes in the state and the simulated value, times the share
    * - one group written twice
      - its value less ``cell_leakage_power``, times the share of the states it holds in
    * - group that never holds
-     - its value less ``cell_leakage_power``, times the probability of its ``when`` with each pin it names at one half, which is how the timer weighs pins it knows nothing about
+     - its value less ``cell_leakage_power``, times the probability of its ``when`` with each pin at one half, as the timer weighs it
    * - cell_leakage_power is not the mean
      - its distance from the proposed mean, times the share of the states in which the timer uses it (none when a group holds in every state)
    * - unit mismatch
      - the distance between shipped and simulated values over the states of the cells it explains
    * - wrong related_pg_pin, no pg_pin, simulated under the floor
-     - none, because ``report_power`` sums every group whatever pin it names, and a state under the floor has no measured value
+     - none, because ``report_power`` sums every group whatever pin it names
 
 The second section, Minimum-leakage vectors, is for the designer who chooses a sleep vector. For every cell with inputs it gives the least simulated state with its power and parts, the states tied with it within the states bound (nearest first), the all-zero state and the saving against it, the least-subthreshold state where it differs, and the shipped table's own minimum, sorted by saving. A tied state is never named in place of the least.
 
