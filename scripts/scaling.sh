@@ -19,14 +19,14 @@ run() {
     mkdir -p "$root"
     cp -r kits decks "$root"
     ACLEAK_ROOT=$root /usr/bin/time -f "%e s wall, %M KB largest process" ./target/release/acleak characterise "$@" -j "$jobs" \
-        2>"$scratch/stderr" | grep -E "cells written|cells failed|workers|model loads|wall time|largest worker|worker time" || true
+        2>"$scratch/stderr" | grep -E "cells written|cells failed|worker processes|model loads|wall time|largest worker|worker time" || true
     tail -n 1 "$scratch/stderr"
 }
 
 run "sky130hd, every combinational cell" --kit sky130hd --corner "$corner" --all --combinational
 
 # the first 100 of those cells in library order
-library=$root/build/lib/sky130hd/$corner/acleak_sky130hd_$corner.lib
+library=$root/build/all/lib/sky130hd/$corner/acleak_sky130hd_$corner.lib
 mapfile -t first < <(grep -o 'cell (sky130_fd_sc_hd__[^)]*)' "$library" | sed 's/cell (sky130_fd_sc_hd__\(.*\))/\1/' | head -n 100)
 args=()
 for cell in "${first[@]}"; do
