@@ -28,6 +28,7 @@ run "sky130hd, every combinational cell" --kit sky130hd --corner "$corner" --all
 # the first 100 of those cells in library order
 library=$root/build/all/lib/sky130hd/$corner/acleak_sky130hd_$corner.lib
 mapfile -t first < <(grep -o 'cell (sky130_fd_sc_hd__[^)]*)' "$library" | sed 's/cell (sky130_fd_sc_hd__\(.*\))/\1/' | head -n 100)
+[ "${#first[@]}" -eq 100 ] || { echo "scaling: $library gave ${#first[@]} cells, not 100" >&2; exit 1; }
 args=()
 for cell in "${first[@]}"; do
     args+=(--cell "$cell")
