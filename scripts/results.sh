@@ -207,7 +207,7 @@ note "-- with tests/faults/nand3_bottom_length.patch, characterised and checked 
 section "Every cell of both kits"
 for pair in sky130hd/tt_025C_1v80 sg13g2/typ_1p20V_25C; do
     IFS=/ read -r kit corner <<<"$pair"
-    run "$summary|refused|failed" timed acleak characterise --kit "$kit" --corner "$corner" --all -j "$jobs"
+    run "$summary" timed acleak characterise --kit "$kit" --corner "$corner" --all -j "$jobs"
     note "cells in the shipped library: $(grep -c -E '^\s*cell\s*\(' "$(jq -r .corner.liberty "build/all/results/$pair.json")")"
     jq -r '"states written: \([.cells[].states | length] | add)",
         "cells that draw exactly 0 W: \([.cells[] | select(all(.states[]; .power == 0)) | .cell] | join(" "))",
