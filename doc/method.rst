@@ -36,9 +36,7 @@ When a worker dies or a cell fails, each cell of the group that did not finish r
 Plan and merge
 ~~~~~~~~~~~~~~
 
-``acleak plan`` writes the groups of ``characterise -j N`` as jobs for a scheduler that acleak does not own, so a plan run elsewhere writes the same library. Each job is the ``job.json`` of a worker, in ``FOLDER/KIT/CORNER/worker-N/``, and ``FOLDER/KIT/CORNER/plan.json`` lists the jobs, the cells in the order asked and the cells refused. Every path in a job is absolute, and planning a corner again clears its folder first, so results of an earlier plan never reach a merge.
-
-``acleak merge`` applies the rule above with the same code as ``characterise``. It writes nothing while any job's result is missing, garbled, from another run or job, from other inputs or short of a cell, while a job file is missing or the plan folder has moved, or when the inputs have changed since the plan, and it names every such job with its command. Cells that failed in a job of several cells are planned again alone (``worker-N`` after the last one, recorded in ``plan.json``), because a scheduler cannot run the next round of the rule, and the next merge takes their results.
+``acleak plan`` writes the groups of ``characterise -j N`` as jobs for a scheduler that acleak does not own, so a plan run elsewhere writes the same library. Each job is a worker's ``job.json`` in ``FOLDER/KIT/CORNER/worker-N/`` with absolute paths, and ``FOLDER/KIT/CORNER/plan.json`` lists the jobs, the cells in the order asked and the cells refused. Planning a corner again clears its folder, so an earlier plan never reaches a merge. ``acleak merge`` applies the rule above with the code of ``characterise``. It writes nothing while a job's result is missing or unusable, a job file is garbled, the plan folder has moved or the inputs have changed since the plan. Cells that failed in a job of several cells are planned again alone (``worker-N`` after the last one, recorded in ``plan.json``), because a scheduler cannot run the next round of the rule.
 
 Leakage of a state
 ------------------
