@@ -44,7 +44,7 @@ The audit of the shipped tables runs at the end of `characterise`, and on its ow
 
     ./target/release/acleak audit --kit sky130hd --corner tt_025C_1v80
 
-It reads the kit's shipped Liberty and `build/results/KIT/CORNER.json` (`--results` and `--report` move the two folders). Its report has two sections: what is wrong in the shipped file, most costly first by what OpenSTA's `report_power` misstates, with the change that would fix each entry, and each cell's minimum-leakage state with its subthreshold, gate and junction parts beside all-zero, for the designer who chooses a sleep vector. The kit histograms and `build/report/audit.md` are written from every corner whose results are present, whatever `--kit` and `--corner` narrow. `doc/method.rst` gives the rules.
+It reads the kit's shipped Liberty and `build/results/KIT/CORNER.json` (`--results` and `--report` move the two folders). Its report has two sections: what is wrong in the shipped file, most costly first by what OpenSTA's `report_power` misstates, with the change that would fix each entry, and each cell's minimum-leakage state with its subthreshold, gate and junction parts beside all-zero, for the designer who chooses a sleep vector. The kit histograms and `build/report/audit.md` are written from every corner whose results are present, whatever `--kit` and `--corner` narrow. The rules are in Method, section Audit.
 
 The test command is
 
