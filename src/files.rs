@@ -1,10 +1,8 @@
-// Files written whole
-
 use std::path::Path;
 
 use anyhow::{Context, Result};
 
-/// Write beside the place and rename into it, so that a reader never sees half a file.
+/// A reader never sees half a file.
 pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
     if let Some(parent) = path.parent() {
         std::fs::create_dir_all(parent)?;

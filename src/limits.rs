@@ -1,63 +1,56 @@
-// Bounds and judgements shared by the characteriser, the audit and the readers
-//
-// The states bench keeps its own copy of the states bound, the error and the median, so that
-// one wrong definition here cannot pass both sides. It shares only the size bounds.
+// Shared bounds and judgements
 
-// Input sizes
+// input sizes
 
-/// Levels of group nesting a Liberty file may reach, the library group counted. Real
-/// libraries nest about seven, and the limit keeps the recursive drop and clone of a
-/// hostile tree off the end of the stack.
+/// The library group counts. Real libraries nest about seven, and the limit keeps the
+/// recursive drop and clone of a hostile tree off the end of the stack.
 pub const MAX_NESTING: usize = 256;
 
-/// Levels an expression tree may reach, so that the recursive walks stay well inside a
-/// test thread's stack.
+/// Keeps the recursive walks inside a test thread's stack.
 pub const MAX_DEPTH: usize = 256;
 
-/// Variables of one truth table, 2^24 rows.
+/// 2^24 rows
 pub const MAX_TABLE_VARS: usize = 24;
 
-/// Inputs of a cell that the audit and the states bench enumerate state by state. The
-/// bench simulates every state that the audit judges, one `.op` each, so both stop at the
-/// same count, and 2^16 states lie far above the six inputs of the largest cell in either kit.
+/// The bench simulates every state the audit judges, so both stop at the same count.
+/// 2^16 states lie far above the six inputs of the largest cell in either kit.
 pub const MAX_INPUTS: usize = 16;
 
-/// Largest magnitude the states bench reads as a solved value. ngspice prints 1e38 and the
-/// like for a node it could not solve.
+/// ngspice prints 1e38 and the like for a node it could not solve.
 pub const LARGEST_VALUE: f64 = 1e30;
 
-// States bound
+// states bound
 
 pub const RELATIVE_BOUND: f64 = 0.05;
 pub const FLOOR_AMPS: f64 = 1e-15;
 
-/// 5 % of the reference, or 1 fA times vdd where that is larger.
+/// 5 % of the reference or 1 fA times vdd. The states bench keeps its own bound, error and
+/// median, so one wrong definition here cannot pass both sides.
 pub fn states_bound(reference_watts: f64, vdd: f64) -> f64 {
     (RELATIVE_BOUND * reference_watts.abs()).max(FLOOR_AMPS * vdd)
 }
 
-/// A simulated value under 1 fA times vdd is numerical zero (sky130 decap_4 reads 8.8e-47 W).
+/// Numerical zero (sky130 decap_4 reads 8.8e-47 W).
 pub fn under_floor(watts: f64, vdd: f64) -> bool {
     watts.abs() < FLOOR_AMPS * vdd
 }
 
 // gmin ladder
 
-/// Tightest first; each rung is checked at CHECK_FACTOR times its gmin.
+/// Tightest first, each rung checked at CHECK_FACTOR times its gmin.
 pub const LADDER: [f64; 5] = [1e-18, 1e-17, 1e-16, 1e-15, 1e-14];
 pub const CHECK_FACTOR: f64 = 10.0;
 
 pub const GMIN_RELATIVE: f64 = 0.01;
 pub const GMIN_ABSOLUTE_AMPS: f64 = 1e-15;
 
-/// A rung holds when the check moves the power by less than 1 % of it or 1 fA times vdd.
+/// within 1 % or 1 fA times vdd
 pub fn gmin_stable(power: f64, power_check: f64, vdd: f64) -> bool {
     let bound = (GMIN_RELATIVE * power.abs()).max(GMIN_ABSOLUTE_AMPS * vdd);
     (power_check - power).abs() < bound
 }
 
-/// The acceptance of one point of the ladder: the rung holds, and the power is not negative
-/// beyond the resolution.
+/// The power may not be negative beyond the resolution.
 pub fn accept_power(power: f64, power_check: f64, vdd: f64) -> Result<(), String> {
     if !gmin_stable(power, power_check, vdd) {
         return Err(format!("{power:.6e} W against {power_check:.6e} W at ten times the gmin"));
@@ -68,14 +61,13 @@ pub fn accept_power(power: f64, power_check: f64, vdd: f64) -> Result<(), String
     Ok(())
 }
 
-// Split closure
+// split closure
 
 pub const CLOSURE_SHARE: f64 = 1e-3;
 
-/// Below this the closure is judged in watts (a cell that draws nothing).
+/// judged in watts below this
 pub const CLOSURE_FLOOR_WATTS: f64 = 1e-21;
 
-/// Why the parts of a split do not add up to the power the sources deliver, if they do not.
 pub fn closure_error(parts_total: f64, power: f64) -> Option<String> {
     let bound = (CLOSURE_SHARE * power.abs()).max(CLOSURE_FLOOR_WATTS);
     ((parts_total - power).abs() > bound).then(|| {
@@ -84,14 +76,14 @@ pub fn closure_error(parts_total: f64, power: f64) -> Option<String> {
     })
 }
 
-// Error and median
+// error and median
 
-/// (shipped minus simulated) over simulated, in percent; none for a zero simulated value.
+/// (shipped - simulated) / simulated in percent, None for zero simulated
 pub fn error_pct(shipped_watts: f64, simulated_watts: f64) -> Option<f64> {
     (simulated_watts != 0.0).then(|| (shipped_watts - simulated_watts) / simulated_watts * 100.0)
 }
 
-/// Median of the finite values, the mean of the middle two for an even count.
+/// even count takes the middle mean
 pub fn median(values: &[f64]) -> Option<f64> {
     let mut sorted: Vec<f64> = values.iter().copied().filter(|value| value.is_finite()).collect();
     sorted.sort_by(f64::total_cmp);
@@ -123,11 +115,11 @@ mod tests {
 
     #[test]
     fn gmin_limits() {
-        // relative part: 1 % of 1 nW
+        // relative part, 1 % of 1 nW
         assert!(gmin_stable(1e-9, 1e-9 * 1.0099, 1.8));
         assert!(!gmin_stable(1e-9, 1e-9 * 1.0101, 1.8));
         assert!(!gmin_stable(1e-9, 1e-9 * 0.9899, 1.8));
-        // absolute part: 1 fA at 1.8 V is 1.8 fW
+        // absolute part, 1.8 fW at 1.8 V
         assert!(gmin_stable(1e-15, 1e-15 + 1.79e-15, 1.8));
         assert!(!gmin_stable(1e-15, 1e-15 + 1.81e-15, 1.8));
         assert!(!gmin_stable(1e-15 + 1.81e-15, 1e-15, 1.8));

@@ -1,4 +1,4 @@
-// Typed results, written by the worker and read by the audit, the benches and the study
+// Typed results of a run
 
 pub mod split;
 
@@ -14,42 +14,41 @@ use crate::liberty::sequential::Sequential;
 use crate::liberty::view::{FfView, LatchView};
 use split::Split;
 
-/// The accepted operating point of one state.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct StateResult {
     pub index: usize,
     pub when: String,
     pub inputs: BTreeMap<String, bool>,
-    /// DC power delivered by every source of the cell, in watts
+    /// in watts, every source summed
     pub power: f64,
-    /// the same state at ten times the gmin
+    /// at ten times the gmin
     pub power_check: f64,
     pub gmin: f64,
-    /// branch current of each source, positive into the cell, in amperes
+    /// amperes, positive into the cell
     pub currents: BTreeMap<String, f64>,
     pub current_sum: f64,
     pub outputs: BTreeMap<String, f64>,
-    /// internal nets of a flip-flop at the accepted point
+    /// internal nets of a flip-flop
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
     pub nodes: BTreeMap<String, f64>,
-    /// voltage of each three-state output that floats in this state
+    /// floating outputs, in volts
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
     pub floating: BTreeMap<String, f64>,
-    /// the same state with the three-state outputs held at 0 V and at vdd
+    /// outputs held at each rail
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub held: Vec<HeldState>,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub split: Option<Split>,
 }
 
-/// A state read on a copy of the cell whose three-state outputs a source holds at one rail.
+/// A state on a copy whose three-state outputs are held at one rail.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct HeldState {
     pub rail: f64,
-    /// DC power of every source of the copy, the holding sources among them
+    /// every source, holders included
     pub power: f64,
     pub power_check: f64,
-    /// positive into the cell; an output's entry is the current its holding source pushes in
+    /// an output's entry is its holder's current
     pub currents: BTreeMap<String, f64>,
 }
 
@@ -63,12 +62,12 @@ pub struct SideCapacitance {
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct PinCapacitance {
     pub pin: String,
-    /// true when every side state kept the output static
+    /// output static in every side state
     pub static_output: bool,
     pub sides: Vec<SideCapacitance>,
     pub rise_mean: f64,
     pub fall_mean: f64,
-    /// the larger of the two means, in farads
+    /// larger mean, in farads
     pub capacitance: f64,
 }
 
@@ -80,7 +79,6 @@ pub struct FunctionResult {
     pub agrees: bool,
 }
 
-/// A three-state output: where it floats, against the shipped `three_state`, and its capacitance with the driver off.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct ThreeStateResult {
     pub output: String,
@@ -95,7 +93,7 @@ pub struct CellResult {
     pub cell: String,
     pub area: f64,
     pub vdd: f64,
-    /// pins whose levels make the states: the input pins, or a bus holder's own pin
+    /// input pins, or the bus holder's pin
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     pub supplies: Vec<Supply>,
@@ -108,14 +106,13 @@ pub struct CellResult {
     pub log: String,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub stored: Option<StoredResult>,
-    /// why the states carry no split (a device the split does not know)
+    /// why the states carry no split
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub split_missing: Option<String>,
-    /// a bus holder's pin, written `inout` with `driver_type : bus_hold`; its capacitance is
-    /// under `capacitance` and its level under each state's `inputs`
+    /// bus holder pin, written `inout` with `driver_type : bus_hold`
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub bus_hold: Option<String>,
-    /// digest of the inputs the cell was simulated from
+    /// digest of the simulated inputs
     #[serde(default)]
     pub fingerprint: String,
 }
@@ -135,7 +132,7 @@ pub struct CellFailure {
     pub fingerprint: String,
 }
 
-/// Merged results of a corner, as written to `TREE/results/KIT/CORNER.json`.
+/// As written to `TREE/results/KIT/CORNER.json`.
 #[derive(Serialize, Deserialize)]
 pub struct CornerResults {
     pub kit: String,
@@ -144,12 +141,12 @@ pub struct CornerResults {
     pub workers: usize,
     pub cells: Vec<CellResult>,
     pub failures: Vec<CellFailure>,
-    /// digest of the inputs of the run that published this file
+    /// digest of the publishing run
     #[serde(default)]
     pub fingerprint: String,
 }
 
-// Output tree
+// output tree
 
 pub fn liberty_path(tree: &Path, kit: &str, corner: &str) -> PathBuf {
     tree.join("lib").join(kit).join(corner).join(format!("acleak_{kit}_{corner}.lib"))
@@ -163,13 +160,12 @@ pub fn report_path(tree: &Path, kit: &str, corner: &str) -> PathBuf {
     tree.join("report").join(kit).join(corner)
 }
 
-/// The library of a corner that writes none, kept beside its report for the benches.
+/// Kept beside the report where a corner publishes no library, for the benches.
 pub fn unpublished_liberty_path(tree: &Path, kit: &str, corner: &str) -> PathBuf {
     report_path(tree, kit, corner).join(format!("acleak_{kit}_{corner}.lib"))
 }
 
-/// acleak's Liberty of a corner in the sample tree, the unpublished one where the kit writes
-/// no library at the corner.
+/// The unpublished library where the kit writes none at the corner.
 pub fn acleak_liberty(root: &Path, kit: &Kit, corner: &str) -> Result<PathBuf> {
     let tree = root.join("build");
     let file = if kit.writes_library(corner) {
@@ -183,10 +179,9 @@ pub fn acleak_liberty(root: &Path, kit: &Kit, corner: &str) -> Result<PathBuf> {
     Ok(file)
 }
 
-/// What a worker writes, and what the main process merges.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct WorkerOutput {
-    /// run and worker of the job, so that a result is never taken for another job's
+    /// so a result is never taken for another job's
     #[serde(default)]
     pub run: String,
     pub kit: String,
@@ -197,22 +192,21 @@ pub struct WorkerOutput {
     pub model_loads: usize,
     pub cells: Vec<CellResult>,
     pub failures: Vec<CellFailure>,
-    /// set when the group as a whole could not be simulated (ngspice exited or an `.op` failed for all)
+    /// ngspice exited or every `.op` failed
     pub group_error: Option<String>,
-    /// how the worker's inputs differed from the job's fingerprint; it simulated nothing
+    /// set when the worker simulated nothing
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub inputs_differ: Vec<String>,
     #[serde(default)]
     pub seconds: PhaseSeconds,
-    /// peak resident memory of the worker process, in kB (VmHWM)
+    /// in kB (VmHWM)
     #[serde(default)]
     pub peak_kb: u64,
 }
 
-// Flip-flops and latches
+// flip-flops and latches
 
-/// The kit's `ff` or `latch` group of a cell. Results carry it under the group's own name, so
-/// those of a flop read as before latches were taken.
+/// Results carry the group under its own name, so those of a flop read as before latches were taken.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
 pub enum StorageGroup {
@@ -247,7 +241,6 @@ impl StorageGroup {
     }
 }
 
-/// What the results keep of a flip-flop or latch beside its states.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct StoredResult {
     #[serde(flatten)]
@@ -257,12 +250,12 @@ pub struct StoredResult {
     pub unreachable: Vec<String>,
 }
 
-/// Wall time of a worker's phases, in seconds.
+/// in seconds
 #[derive(Debug, Clone, Copy, Default, PartialEq, Serialize, Deserialize)]
 pub struct PhaseSeconds {
-    /// deck render and load, the models among it
+    /// deck and models
     pub load: f64,
-    /// combinational and stored states
+    /// combinational and stored
     pub states: f64,
     pub capacitance: f64,
 }
@@ -277,7 +270,7 @@ impl std::ops::AddAssign for PhaseSeconds {
 
 #[cfg(test)]
 impl CellResult {
-    /// A result with a name and a supply and nothing else, for unit tests.
+    /// for unit tests
     pub fn bare(name: &str, vdd: f64) -> CellResult {
         CellResult {
             cell: name.into(),

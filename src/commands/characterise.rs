@@ -1,4 +1,4 @@
-// acleak characterise: selection, the run of each corner, publishing and the summary
+// acleak characterise
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -20,13 +20,13 @@ use crate::results::{self, CellFailure, CellResult, CornerResults, PhaseSeconds}
 
 #[derive(clap::Args, Clone)]
 pub struct Selection {
-    /// kit name, a file under kits/ (repeat for several)
+    /// a file under kits/ (repeat for several)
     #[arg(long = "kit")]
     pub kits: Vec<String>,
-    /// corner name as the shipped Liberty calls it (default: the kit's sample corners)
+    /// as the shipped Liberty calls it (default: the kit's sample corners)
     #[arg(long = "corner")]
     pub corners: Vec<String>,
-    /// cell name, short or full (default: the kit's sample cells)
+    /// short or full (default: the kit's sample cells)
     #[arg(long = "cell", conflicts_with = "all")]
     pub cells: Vec<String>,
     /// every cell of the shipped library that acleak can characterise
@@ -35,13 +35,13 @@ pub struct Selection {
     /// with --all, leave out flip-flops and three-state cells
     #[arg(long, requires = "all")]
     pub combinational: bool,
-    /// worker processes, which also size the groups (default: the core count)
+    /// also sizes the groups (default: the core count)
     #[arg(short = 'j', long = "jobs")]
     pub jobs: Option<usize>,
-    /// output tree in place of build/ (the sample) or build/all/ (--all)
+    /// in place of build/ (the sample) or build/all/ (--all)
     #[arg(long = "out", value_name = "DIR")]
     pub out: Option<PathBuf>,
-    /// start each corner from nothing, dropping the cells its earlier results hold
+    /// start each corner from nothing, dropping earlier results
     #[arg(long)]
     pub fresh: bool,
 }
@@ -79,7 +79,7 @@ pub fn main(selection: &Selection) -> ExitCode {
     run::catch_signals();
     let mut failed = false;
     for kit in selection.kits() {
-        // each corner is reported as soon as it is published
+        // report each corner once published
         let mut published = |outcome: &CornerOutcome| failed |= report(Out::Stdout, &kit, outcome);
         let outcomes = selection.options(&kit).map_err(anyhow::Error::msg).and_then(|options| characterise_each(&options, &mut published));
         if let Err(err) = outcomes {
@@ -101,18 +101,16 @@ pub struct Options {
     pub cells: Vec<String>,
     pub jobs: usize,
     pub worker_exe: PathBuf,
-    /// every cell of the shipped library that can be characterised
     pub all: bool,
-    /// with `all`, leave out flip-flops and three-state cells
+    /// leave out flip-flops and three-state cells
     pub combinational: bool,
-    /// output tree named by `--out`, in place of `build/` or `build/all/`
+    /// in place of `build/` or `build/all/`
     pub out: Option<PathBuf>,
-    /// start each corner from nothing, dropping its earlier results
+    /// drop the corner's earlier results
     pub fresh: bool,
 }
 
 impl Options {
-    /// The output tree of this selection: the sample under `build/`, `--all` under `build/all/`.
     pub fn tree(&self) -> PathBuf {
         match &self.out {
             Some(out) => std::path::absolute(out).unwrap_or_else(|_| out.clone()),
@@ -123,47 +121,43 @@ impl Options {
 }
 
 
-/// Outcome of one corner: where its files went and which cells failed.
 pub struct CornerOutcome {
     pub corner: String,
     pub liberty: PathBuf,
     pub results: PathBuf,
-    /// cells in the published results, earlier ones kept among them
+    /// earlier cells included
     pub written: usize,
-    /// cells this run simulated and wrote
+    /// simulated by this run
     pub simulated: usize,
     pub failures: Vec<CellFailure>,
     pub model_loads: usize,
-    /// worker processes started, groups and single cells run again alike
+    /// reruns included
     pub workers: usize,
-    /// groups the cells were dealt into, and the most workers run at once
+    /// and the most run at once
     pub groups: usize,
     pub parallel: usize,
-    /// worker phase times summed over every worker
+    /// summed over every worker
     pub seconds: PhaseSeconds,
-    /// wall time of the run, unknown where the jobs ran outside acleak
+    /// None where jobs ran outside acleak
     pub wall: Option<f64>,
-    /// largest peak memory of one worker, in kB
+    /// largest of one worker, in kB
     pub peak_kb: u64,
-    /// states of this run whose split parts miss P by more than 0.1 %, with the figure
+    /// parts miss P by over 0.1 %
     pub closure: Vec<String>,
-    /// cells of an `--all` run left out
+    /// `--all` cells left out
     pub skipped: Skipped,
-    /// sequential and three-state cells left out by `--combinational`
+    /// left out by `--combinational`
     pub not_combinational: usize,
-    /// the corner's report folder
     pub report: PathBuf,
-    /// the corner's audit report, or why the audit failed
+    /// or why the audit failed
     pub audit: std::result::Result<PathBuf, String>,
 }
 
 
-/// Characterise every corner asked for and publish each as it completes.
 pub fn characterise(options: &Options) -> Result<Vec<CornerOutcome>> {
     characterise_each(options, &mut |_| {})
 }
 
-/// As `characterise`, calling `published` with each corner as soon as it is published.
 pub fn characterise_each(options: &Options, published: &mut dyn FnMut(&CornerOutcome)) -> Result<Vec<CornerOutcome>> {
     let kit = Kit::by_name(&options.root, &options.kit)?;
     let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };
@@ -171,7 +165,7 @@ pub fn characterise_each(options: &Options, published: &mut dyn FnMut(&CornerOut
     let sources = KitSources::read(&options.root, &kit)?;
     let tree = options.tree();
 
-    // every input of every corner, before anything under the tree is touched
+    // every input before the tree is touched
     let mut ready = Vec::new();
     for corner_name in &corners {
         let selected = select(options, &kit, corner_name)?;
@@ -180,7 +174,7 @@ pub fn characterise_each(options: &Options, published: &mut dyn FnMut(&CornerOut
         ready.push((corner_name.clone(), selected, prepared));
     }
 
-    // the corners are held for the whole run, and their earlier results checked under the lock
+    // lock corners, check earlier results
     let mut locks = Vec::new();
     let mut earlier = Vec::new();
     for (corner_name, selected, prepared) in &ready {
@@ -190,6 +184,7 @@ pub fn characterise_each(options: &Options, published: &mut dyn FnMut(&CornerOut
         earlier.push(kept);
     }
 
+    // run and publish each corner
     let mut outcomes = Vec::new();
     let total = ready.len();
     for ((corner_name, selected, prepared), kept) in ready.into_iter().zip(earlier) {
@@ -202,7 +197,7 @@ pub fn characterise_each(options: &Options, published: &mut dyn FnMut(&CornerOut
         let mut outcome = match run_corner(options, &tree, &kit, &corner_name, &selected.cells, prepared, kept) {
             Ok(outcome) => outcome,
             Err(err) => {
-                // the corner publishes nothing and keeps its run folder with the reason
+                // publish nothing, keep the run folder
                 let reason = format!("{err:#}");
                 let _ = std::fs::create_dir_all(&run_dir);
                 let _ = std::fs::write(run_dir.join("failed.txt"), format!("{reason}\n"));
@@ -231,8 +226,7 @@ pub fn read_earlier(tree: &Path, kit: &Kit, corner_name: &str) -> Result<Option<
     Ok(Some(results))
 }
 
-/// Earlier results that a run keeps must come from the same inputs. Cells that the run
-/// simulates again are replaced and need no check.
+/// Cells the run simulates again are replaced and need no check.
 pub fn check_earlier(earlier: Option<&CornerResults>, cells: &[String], kit: &Kit, digest: &str, file: &Path) -> Result<()> {
     let Some(earlier) = earlier else { return Ok(()) };
     let again: Vec<String> = cells.iter().map(|c| kit.cell_name(c)).collect();
@@ -252,11 +246,10 @@ pub fn check_earlier(earlier: Option<&CornerResults>, cells: &[String], kit: &Ki
 }
 
 
-/// Cells a run takes at one corner, in the order asked, and those it leaves out.
 pub struct Selected {
     pub cells: Vec<String>,
     pub skipped: Skipped,
-    /// sequential and three-state cells left out by `--combinational`
+    /// left out by `--combinational`
     pub not_combinational: usize,
 }
 
@@ -275,7 +268,7 @@ pub fn select(options: &Options, kit: &Kit, corner_name: &str) -> Result<Selecte
     Ok(Selected { cells: kept, skipped, not_combinational })
 }
 
-/// Full names in the order given, each once (`nand3_1` and `sg13g2_nand3_1` are one cell).
+/// Each once (`nand3_1` and `sg13g2_nand3_1` are one cell).
 pub fn unique_cells(kit: &Kit, asked: &[String]) -> Vec<String> {
     let mut cells: Vec<String> = Vec::new();
     for short in asked {
@@ -287,10 +280,8 @@ pub fn unique_cells(kit: &Kit, asked: &[String]) -> Vec<String> {
     cells
 }
 
-/// Cells left out of a run, each with the reason.
 pub type Skipped = Vec<(String, String)>;
 
-/// Every cell of the shipped library at a corner that acleak can characterise, and the others with the reason.
 pub fn every_cell(kit: &Kit, corner_name: &str) -> Result<(Vec<String>, Skipped)> {
     let shipped_path = kit.liberty(corner_name);
     if !shipped_path.is_file() {
@@ -308,7 +299,7 @@ pub fn every_cell(kit: &Kit, corner_name: &str) -> Result<(Vec<String>, Skipped)
     Ok((cells, skipped))
 }
 
-/// Cells of the shipped library with neither an `ff` group nor a three-state output.
+/// Neither an `ff` group nor a three-state output.
 pub fn combinational_cells(kit: &Kit, corner_name: &str) -> Result<Vec<String>> {
     let shipped = Library::read(&kit.liberty(corner_name))?;
     Ok(shipped
@@ -340,21 +331,20 @@ fn run_corner(options: &Options, tree: &Path, kit: &Kit, corner_name: &str, cell
 }
 
 
-/// What publishing a corner needs besides the results of its run.
 pub struct Publish<'a> {
     pub root: &'a Path,
     pub tree: &'a Path,
     pub kit: &'a Kit,
     pub corner_name: &'a str,
-    /// cells of this run in the order asked
+    /// in the order asked
     pub cells: &'a [String],
     pub shipped: &'a Library,
     pub flags: &'a str,
     pub fingerprint: String,
 }
 
-/// Cells of a run merged into the earlier results: a cell run again takes its old place, a new
-/// cell goes after the others in the order asked, and every other cell is kept.
+/// A cell run again takes its old place, a new one goes last in the order asked, and
+/// every other cell is kept.
 pub fn merge_cells(earlier: Option<CornerResults>, asked: &[String], mut merged: Merged) -> (Vec<CellResult>, Vec<CellFailure>) {
     let order: BTreeMap<&String, usize> = asked.iter().enumerate().map(|(i, c)| (c, i)).collect();
     merged.cells.sort_by_key(|c| order.get(&c.cell).copied().unwrap_or(usize::MAX));
@@ -379,9 +369,7 @@ pub fn merge_cells(earlier: Option<CornerResults>, asked: &[String], mut merged:
 }
 
 impl Publish<'_> {
-    /// Publish what a corner's run gathered, merged into the earlier results: the results, the
-    /// library, the card switches, the split charts and the audit. Each file is written whole
-    /// beside its place and renamed into it.
+    /// Each file is written beside its place and renamed into it.
     pub fn write(&self, corner: Corner, merged: Merged, earlier: Option<CornerResults>) -> Result<CornerOutcome> {
         let (kit, corner_name) = (self.kit, self.corner_name);
         let liberty_out = results::liberty_path(self.tree, &kit.name, corner_name);
@@ -390,6 +378,7 @@ impl Publish<'_> {
         let unpublished = results::unpublished_liberty_path(self.tree, &kit.name, corner_name);
         let asked: Vec<String> = self.cells.iter().map(|c| kit.cell_name(c)).collect();
 
+        // merge with earlier results
         let simulated = merged.cells.len();
         let closure = open_closures(&merged.cells);
         let this_run: Vec<CellFailure> = merged.failures.clone();
@@ -400,16 +389,17 @@ impl Publish<'_> {
         let model = liberty::library(&kit.name, &corner, self.shipped, &results.cells).map_err(|e| anyhow!("{}: {e}", liberty_out.display()))?;
         let text = write::library(&model);
 
+        // results and library
         write_atomic(&results_out, &serde_json::to_string_pretty(&results)?)?;
         let publishes = kit.writes_library(corner_name);
         if !results.cells.is_empty() && publishes {
             write_atomic(&liberty_out, &text)?;
         } else if liberty_out.exists() {
-            // the published results hold no library of this corner, so none may stand beside them
+            // the results hold no library here, so none may stand beside them
             std::fs::remove_file(&liberty_out).with_context(|| format!("cannot remove {}", liberty_out.display()))?;
         }
 
-        // a corner without a library keeps one beside its report, for the benches alone
+        // unpublished library for the benches
         if !results.cells.is_empty() && !publishes {
             write_atomic(&unpublished, &text)?;
         } else if unpublished.exists() {
@@ -417,12 +407,12 @@ impl Publish<'_> {
         }
         write_atomic(&report.join("flags.md"), self.flags)?;
 
-        // split charts beside the audit
+        // split charts
         for reason in plot::write_all(&report, &kit.name, corner_name, &results.cells).map_err(anyhow::Error::msg)? {
             eprintln!("{} {corner_name}: no split chart for {reason}", kit.name);
         }
 
-        // audit of the shipped tables; its failure leaves the results in place
+        // audit, which leaves the results on failure
         let audited = if self.tree == self.root.join("build") {
             audit::after_characterise(self.root, kit, corner_name).map(|_| ())
         } else {
@@ -459,7 +449,7 @@ impl Publish<'_> {
 }
 
 
-// Summary
+// summary
 
 pub fn summary(out: Out, kit: &str, outcome: &CornerOutcome) {
     let corner = &outcome.corner;
@@ -491,7 +481,7 @@ pub fn summary(out: Out, kit: &str, outcome: &CornerOutcome) {
     out.line(format!("  worker time        {:.1} s loading, {:.1} s states sweep, {:.1} s capacitance", seconds.load, seconds.states, seconds.capacitance));
 }
 
-/// Print a written corner; true where something failed.
+/// True where something failed.
 pub fn report(out: Out, kit: &str, outcome: &CornerOutcome) -> bool {
     let mut failed = false;
     let target = if outcome.liberty.is_file() {
@@ -530,7 +520,7 @@ pub fn report(out: Out, kit: &str, outcome: &CornerOutcome) -> bool {
     failed
 }
 
-/// States whose split parts miss P by more than 0.1 %, as `cell when: figure`.
+/// As `cell when: figure`.
 pub fn open_closures(cells: &[CellResult]) -> Vec<String> {
     let mut open = Vec::new();
     for cell in cells {
@@ -582,12 +572,12 @@ mod tests {
             assert_eq!(failures.iter().map(|f| f.cell.as_str()).collect::<Vec<_>>(), ["f"]);
         }
 
-        // a cell that fails now leaves the cells, and one that passes now leaves the failures
+        // failures and passes swap places
         let (cells, failures) = merge_cells(Some(earlier_of(&["a", "b"], &["f"])), &strings(&["a", "f"]), merged_of(&["f"], &["a"]));
         assert_eq!(cells.iter().map(|c| c.cell.as_str()).collect::<Vec<_>>(), ["b", "f"]);
         assert_eq!(failures.iter().map(|f| f.cell.as_str()).collect::<Vec<_>>(), ["a"]);
 
-        // with nothing earlier, the order asked
+        // nothing earlier, order asked
         let (cells, _) = merge_cells(None, &strings(&["b", "a"]), merged_of(&["a", "b"], &[]));
         assert_eq!(cells.iter().map(|c| c.cell.as_str()).collect::<Vec<_>>(), ["b", "a"]);
     }
@@ -604,7 +594,7 @@ mod tests {
         let error = check_earlier(Some(&earlier), &strings(&["inv_1"]), &kit, "new", file).unwrap_err().to_string();
         assert!(error.contains("2 cells") && error.contains("sg13g2_nand2_1 sg13g2_nor2_1"), "{error}");
 
-        // run again, they need no check
+        // run again, no check
         assert!(check_earlier(Some(&earlier), &strings(&["nand2_1", "nor2_1"]), &kit, "new", file).is_ok());
         assert!(check_earlier(None, &[], &kit, "new", file).is_ok());
     }

@@ -1,4 +1,4 @@
-// acleak merge: the results of planned jobs, published as `characterise` publishes them
+// acleak merge
 
 use std::path::Path;
 use std::process::ExitCode;
@@ -51,16 +51,14 @@ pub fn main(kits: &[String], corners: &[String], folder: &Path) -> ExitCode {
     exit(failed)
 }
 
-/// What merging one corner gave.
 pub enum Merge {
     Written(super::characterise::CornerOutcome),
-    /// jobs without a usable result, each with its reason, and cells that failed in a shared job,
-    /// planned again alone; nothing is written until the commands have run and a merge finds every result
+    /// Nothing is written until the commands have run and a merge finds every result.
     Again { problems: Vec<String>, cells: Vec<String>, commands: Vec<String> },
 }
 
 
-/// Names of the folders in `folder`, sorted; a folder that does not exist has none.
+/// A missing folder has none.
 fn subfolders(folder: &Path) -> Vec<String> {
     let Ok(entries) = std::fs::read_dir(folder) else { return Vec::new() };
     let mut names: Vec<String> = entries
@@ -72,14 +70,12 @@ fn subfolders(folder: &Path) -> Vec<String> {
     names
 }
 
-/// Corners of a kit planned below `folder`.
 fn planned_corners_of(folder: &Path, kit: &str) -> Vec<String> {
     let kit_folder = folder.join(kit);
     subfolders(&kit_folder).into_iter().filter(|corner| kit_folder.join(corner).join("plan.json").is_file()).collect()
 }
 
-/// Kits and corners a merge takes: those planned below `folder`, narrowed to the kits and corners
-/// named. A kit or corner named but not planned fails when its plan is read.
+/// A kit or corner named but not planned fails when its plan is read.
 pub fn planned_corners(root: &Path, folder: &Path, kits: &[String], corners: &[String]) -> Result<Vec<(Kit, Vec<String>)>> {
     if !folder.is_dir() {
         bail!("{}: no such plan folder", folder.display());
@@ -117,7 +113,6 @@ pub fn planned_corners(root: &Path, folder: &Path, kits: &[String], corners: &[S
     Ok(taken)
 }
 
-/// A group sent to run again that the plan has not met yet.
 struct Open {
     from: usize,
     cells: Vec<CellJob>,
@@ -125,9 +120,9 @@ struct Open {
     base: Job,
 }
 
-/// Gather the results of one planned corner and publish them as `characterise` does. Every job
-/// without a usable result is named at once with its command, cells that failed in a job of
-/// several cells are planned again alone, and nothing is written until every job has its result.
+/// Every job without a usable result is named at once with its command, cells that
+/// failed in a shared job are planned again alone, and nothing is written until every job
+/// has its result.
 pub fn merge_corner(root: &Path, kit: &Kit, folder: &Path, corner_name: &str) -> Result<Merge> {
     let folder = std::path::absolute(folder).with_context(|| folder.display().to_string())?;
     let corner_dir = folder.join(&kit.name).join(corner_name);
@@ -136,7 +131,7 @@ pub fn merge_corner(root: &Path, kit: &Kit, folder: &Path, corner_name: &str) ->
         bail!("{}: plan of {} {}, not of {} {corner_name}", corner_dir.join("plan.json").display(), plan.kit, plan.corner, kit.name);
     }
 
-    // the inputs as they are now must be those the plan was written from
+    // inputs unchanged since the plan
     let sources = KitSources::read(root, kit)?;
     let now = run::prepare_with(root, kit, corner_name, &plan.cells, &sources)?;
     let digest = now.base.fingerprint.digest();
@@ -147,6 +142,7 @@ pub fn merge_corner(root: &Path, kit: &Kit, folder: &Path, corner_name: &str) ->
         );
     }
 
+    // results of each job
     let mut merged = Merged::empty();
     let mut open: Vec<Open> = Vec::new();
     let mut problems = Vec::new();
@@ -198,7 +194,7 @@ pub fn merge_corner(root: &Path, kit: &Kit, folder: &Path, corner_name: &str) ->
         open.extend(settled.again.into_iter().map(|(cells, attempt)| Open { from: planned.worker, cells, attempt, base: job.clone() }));
     }
 
-    // cells to run again, each in a job of its own
+    // cells run again alone
     let mut cells = Vec::new();
     if !open.is_empty() {
         let first = plan.jobs.iter().map(|job| job.worker + 1).max().unwrap_or(0);
@@ -217,7 +213,7 @@ pub fn merge_corner(root: &Path, kit: &Kit, folder: &Path, corner_name: &str) ->
         return Ok(Merge::Again { problems, cells, commands });
     }
 
-    // publish under the corner's lock, merged into the tree's earlier results
+    // publish under the lock
     merged.groups = plan.jobs.iter().filter(|job| job.again_of.is_none()).count();
     merged.failures.extend(plan.refused.clone());
     let tree = if plan.tree.as_os_str().is_empty() { root.join("build") } else { plan.tree.clone() };
@@ -267,8 +263,7 @@ fn read_job(plan: &CornerPlan, planned: &PlannedJob) -> Result<Job> {
     Ok(job)
 }
 
-/// The result a job's worker wrote. A missing or garbled result, one that is not this job's or
-/// one from other inputs is refused with the job named.
+/// A missing or garbled result, another job's, or one from other inputs is refused.
 fn read_result(planned: &PlannedJob, job: &Job, digest: &str) -> std::result::Result<WorkerOutput, String> {
     let file = job.run_dir.join("result.json");
     let name = format!("job worker-{} ({})", planned.worker, planned.file.display());
@@ -304,8 +299,7 @@ fn read_result(planned: &PlannedJob, job: &Job, digest: &str) -> std::result::Re
     Ok(output)
 }
 
-/// Merge every corner taken, each on its own. A corner that fails or must run jobs again
-/// leaves its published library, results and report as they were.
+/// A corner that fails or must run jobs again leaves its published files as they were.
 pub fn merge(root: &Path, folder: &Path, kits: &[String], corners: &[String]) -> Result<Vec<(String, String, Result<Merge>)>> {
     let mut merges = Vec::new();
     for (kit, chosen) in planned_corners(root, folder, kits, corners)? {

@@ -1,4 +1,4 @@
-// The commands: selection, the order of steps, publishing and the summary
+// Steps of the commands
 
 pub mod audit;
 pub mod characterise;
@@ -15,8 +15,7 @@ use std::process::ExitCode;
 
 use anyhow::{bail, Context, Result};
 
-/// Where the report of a written corner goes: stdout for `characterise`, stderr for `merge`,
-/// whose stdout holds only commands for the scheduler.
+/// `merge` prints only commands on stdout, for the scheduler.
 #[derive(Clone, Copy)]
 pub enum Out {
     Stdout,
@@ -40,9 +39,8 @@ pub fn exit(failed: bool) -> ExitCode {
     }
 }
 
-/// One run at a time holds a corner of an output tree. The lock is a `flock` on
-/// `TREE/run/KIT/CORNER.lock`, which the kernel drops with the process, and the file holds the
-/// holder's pid and run for the message of the next one.
+/// A `flock` on `TREE/run/KIT/CORNER.lock`, which the kernel drops with the process. The file
+/// holds the holder's pid and run for the message of the next one.
 pub struct Lock {
     file: std::fs::File,
     pub path: PathBuf,
@@ -76,7 +74,7 @@ impl Lock {
 
 impl Drop for Lock {
     fn drop(&mut self) {
-        // an empty file is a lock nobody holds
+        // an empty file is a free lock
         let _ = self.file.set_len(0);
     }
 }

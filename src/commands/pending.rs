@@ -1,6 +1,6 @@
 use std::path::Path;
 
-/// One row of `signoff/pending`: a key and the plain reason it is open.
+/// `signoff/pending` row
 #[derive(Debug, Clone, PartialEq)]
 pub struct Row {
     pub line: usize,
@@ -8,9 +8,9 @@ pub struct Row {
     pub reason: String,
 }
 
-/// Checks whose miss is an accuracy gate: such a miss leaves the part out, it never waits on the list.
+/// A miss of these leaves the part out and never waits on the list.
 const ACCURACY_CHECKS: [&str; 3] = ["arcs", "reference", "spec"];
-/// Spec rows and figures of the states and decoder benches (`states.worst_ratio`, `decoder.worst_error_pct`).
+/// `states.worst_ratio`, `decoder.worst_error_pct`
 const ACCURACY_SPECS: [&str; 2] = ["states", "decoder"];
 
 pub fn parse(text: &str, file: &Path) -> Result<Vec<Row>, String> {
@@ -33,7 +33,6 @@ pub fn parse(text: &str, file: &Path) -> Result<Vec<Row>, String> {
     Ok(rows)
 }
 
-/// A row that holds an accuracy gate open, if the key names one.
 pub fn accuracy_gate(row: &Row) -> Option<String> {
     let parts: Vec<&str> = row.key.split(':').collect();
     if parts[0] == "acleak" || parts.len() < 2 {

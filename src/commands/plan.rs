@@ -1,7 +1,4 @@
-// acleak plan: a run's jobs written for another scheduler, one shell command each
-//
-// The groups, the job files, the rule for failed cells and the written outputs are those of
-// `characterise`, so both routes give the same results for the same groups.
+// acleak plan, one shell command a job
 
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -48,22 +45,22 @@ pub fn main(selection: &Selection, folder: &Path) -> ExitCode {
     exit(failed)
 }
 
-/// One corner of a plan, as written to `FOLDER/KIT/CORNER/plan.json`.
+/// As written to `FOLDER/KIT/CORNER/plan.json`.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct CornerPlan {
     pub kit: String,
     pub corner: String,
-    /// full cell names in the order asked
+    /// full names in the order asked
     pub cells: Vec<String>,
     pub refused: Vec<CellFailure>,
     pub skipped: Skipped,
     pub not_combinational: usize,
     pub worker_exe: PathBuf,
     pub jobs: Vec<PlannedJob>,
-    /// the run that every job and result of this plan names
+    /// named by every job and result
     #[serde(default)]
     pub run: String,
-    /// output tree the merge publishes into, and whether it drops the corner's earlier results
+    /// and whether it drops earlier results
     #[serde(default)]
     pub tree: PathBuf,
     #[serde(default)]
@@ -77,10 +74,10 @@ pub struct PlannedJob {
     pub worker: usize,
     pub file: PathBuf,
     pub cells: Vec<String>,
-    /// the job whose outcome sent these cells to run again
+    /// the job that sent these cells again
     #[serde(default)]
     pub again_of: Option<usize>,
-    /// restarts of a single cell whose worker failed as a whole
+    /// restarts of a single failed cell
     #[serde(default)]
     pub attempt: usize,
 }
@@ -91,7 +88,6 @@ impl CornerPlan {
     }
 }
 
-/// The shell command of one job.
 pub fn command(worker_exe: &Path, job_file: &Path) -> String {
     format!("{} worker {}", shell_word(&worker_exe.display().to_string()), shell_word(&job_file.display().to_string()))
 }
@@ -120,8 +116,8 @@ fn check_absolute(kit: &Kit) -> Result<()> {
     Ok(())
 }
 
-/// Write the jobs of every corner that `characterise` would run with these options below `folder`.
-/// Every input is read and checked before the folder is touched.
+/// The groups, job files and failed-cell rule are those of `characterise`, so both routes give
+/// the same results. Every input is read and checked before the folder is touched.
 pub fn plan(options: &Options, folder: &Path) -> Result<Vec<CornerPlan>> {
     let folder = std::path::absolute(folder).with_context(|| folder.display().to_string())?;
     let kit = Kit::by_name(&options.root, &options.kit)?;
@@ -130,6 +126,7 @@ pub fn plan(options: &Options, folder: &Path) -> Result<Vec<CornerPlan>> {
     let sources = KitSources::read(&options.root, &kit)?;
     let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };
 
+    // every input first
     let mut ready = Vec::new();
     for corner_name in &corners {
         let selected = select(options, &kit, corner_name)?;
@@ -145,12 +142,13 @@ pub fn plan(options: &Options, folder: &Path) -> Result<Vec<CornerPlan>> {
         let mut base = prepared.base;
         base.run_dir = folder.join(&kit.name).join(corner_name);
 
-        // jobs and results of an earlier plan of this corner must not reach the next merge
+        // clear an earlier plan
         if base.run_dir.exists() {
             std::fs::remove_dir_all(&base.run_dir).with_context(|| format!("cannot clear {}", base.run_dir.display()))?;
         }
         std::fs::create_dir_all(&base.run_dir).with_context(|| base.run_dir.display().to_string())?;
 
+        // one job a group
         let mut jobs = Vec::new();
         for (index, group) in run::groups(prepared.cells, options.jobs).into_iter().enumerate() {
             let job = run::group_job(&base, index, group);

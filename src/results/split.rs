@@ -1,11 +1,4 @@
-// Subthreshold, gate and junction parts of a state's leakage, from each device's own currents
-//
-// Every MOS leaf reports its branch currents and its voltages at the operating point. Each
-// branch current times the voltage across it gives that branch's power, and by Tellegen the
-// branches of all devices add up to the power the sources deliver. We sum the channel branch
-// into the subthreshold part, the tunnelling branches into the gate part, and the drain and
-// source to bulk branches (junctions, GIDL and GISL) into the junction part. The reading sits
-// with the types because the characteriser and the decoder study both split through it.
+// Subthreshold, gate and junction parts of leakage
 
 use serde::{Deserialize, Serialize};
 
@@ -14,12 +7,11 @@ use crate::spice::deck::Instance;
 use crate::spice::netlist::{Netlist, Subckt};
 use crate::spice::session::Session;
 
-/// One MOS leaf of an instance, as ngspice names it.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Leaf {
-    /// device path inside the cell (`XN2`, `X1.X3`)
+    /// `XN2`, `X1.X3`
     pub name: String,
-    /// `n.x_c0.xn2.nsg13_lv_nmos`
+    /// as ngspice names it (`n.x_c0.xn2.nsg13_lv_nmos`)
     pub path: String,
 }
 
@@ -45,7 +37,7 @@ impl Parts {
         [("subthreshold", self.subthreshold), ("gate", self.gate), ("junction", self.junction)]
     }
 
-    /// The largest part by name; ties go to the first in the order subthreshold, gate, junction.
+    /// Ties go to subthreshold, then gate, then junction.
     pub fn largest(&self) -> &'static str {
         let mut best = ("subthreshold", self.subthreshold);
         for (name, value) in self.named() {
@@ -57,26 +49,25 @@ impl Parts {
     }
 }
 
-/// The split of one state: parts as power (W) and as supply current (A), and each device's parts.
+/// Parts as power (W) and as supply current (A), and each device's parts.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Split {
     pub power: Parts,
     pub current: Parts,
-    /// why the gate part is exactly zero, when the cards switch gate current off
+    /// why the gate part is exactly zero
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub gate_off: Option<String>,
     pub devices: Vec<(String, Parts)>,
-    /// sum of the parts minus the power the sources deliver, in watts
+    /// parts minus source power, in watts
     #[serde(default)]
     pub residual: f64,
-    /// the parts miss P by more than 0.1 %, with the figure
+    /// misses P by over 0.1 %
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub closure: Option<String>,
 }
 
 impl Split {
-    /// Close the split on the power the sources deliver: its residual, and the closure
-    /// message where the parts miss P by more than 0.1 %.
+    /// The closure message is set where the parts miss P by more than 0.1 %.
     pub fn closed(mut self, power: f64) -> Split {
         self.residual = self.power.total() - power;
         self.closure = crate::limits::closure_error(self.power.total(), power);
@@ -84,7 +75,6 @@ impl Split {
     }
 }
 
-/// Every MOS leaf of a cell's instance, through the kit subcircuits it uses.
 pub fn leaves(cell: &str, subckt: &str, used_subckts: &[String], instance: &Instance, devices: &Devices) -> Result<Vec<Leaf>, String> {
     let mut text = subckt.to_string();
     for used in used_subckts {
@@ -100,7 +90,7 @@ pub fn leaves(cell: &str, subckt: &str, used_subckts: &[String], instance: &Inst
     Ok(found)
 }
 
-/// Every MOS leaf below one instance of a kit subcircuit, `path` being the instance as ngspice names it.
+/// `path` is the instance as ngspice names it.
 pub fn leaves_below(netlist: &Netlist, subckt: &Subckt, path: &str, label: &str, devices: &Devices) -> Result<Vec<Leaf>, String> {
     let mut found = Vec::new();
     walk(netlist, subckt, path, label, devices, &mut found)?;
@@ -124,7 +114,7 @@ fn walk(netlist: &Netlist, subckt: &Subckt, path: &str, name: &str, devices: &De
     Ok(())
 }
 
-/// Device quantities each family is read for, in the order `branch_parts` takes them.
+/// in the order `branch_parts` takes them
 pub fn quantities(family: Family) -> &'static [&'static str] {
     match family {
         Family::Psp => &["ids", "igs", "igd", "igb", "idb", "isb", "vds", "vgs", "vsb"],
@@ -132,8 +122,7 @@ pub fn quantities(family: Family) -> &'static [&'static str] {
     }
 }
 
-/// Parts of one device from its quantities. Both models report currents and voltages with the
-/// polarity of an NMOS, so a PMOS needs no sign of its own.
+/// Both models report with NMOS polarity, so a PMOS needs no sign of its own.
 pub fn branch_parts(family: Family, q: &[f64]) -> Parts {
     match family {
         Family::Psp => {
@@ -148,7 +137,7 @@ pub fn branch_parts(family: Family, q: &[f64]) -> Parts {
             let [id, igs, igd, igb, igcs, igcd, ibd, ibs, isub, igidl, igisl, vds, vgs, vbs] =
                 q.try_into().expect("fourteen BSIM4 quantities");
             // BSIM4 swaps drain and source when vds is negative and reports the channel and
-            // impact-ionisation currents of the swapped device
+            // impact-ionisation currents of the swapped device.
             let (channel_drop, substrate_drop) = if vds >= 0.0 { (vds, vds - vbs) } else { (-vds, -vbs) };
             Parts {
                 subthreshold: id * channel_drop,
@@ -159,14 +148,12 @@ pub fn branch_parts(family: Family, q: &[f64]) -> Parts {
     }
 }
 
-/// The vector name of one device quantity (`@m.x_c0.x2.msky130_fd_pr__nfet_01v8[id]`).
+/// `@m.x_c0.x2.msky130_fd_pr__nfet_01v8[id]`
 pub fn quantity_name(leaf: &Leaf, quantity: &str) -> String {
     format!("@{}[{quantity}]", leaf.path)
 }
 
-/// `save` commands that make ngspice send every quantity of these leaves with each point, after
-/// `save all`, which keeps the node voltages and branch currents. Each command stays within
-/// ngspice's command length.
+/// Goes after `save all`, and each command stays within ngspice's command length.
 pub fn save_commands(family: Family, leaves: &[Leaf]) -> Vec<String> {
     let mut commands = vec!["save all".to_string()];
     let mut line = String::from("save");
@@ -186,17 +173,19 @@ pub fn save_commands(family: Family, leaves: &[Leaf]) -> Vec<String> {
     commands
 }
 
-/// The quantities of one operating point as ngspice sent them, by name in lower case.
+/// by name in lower case
 pub fn sent(values: &std::collections::HashMap<String, f64>) -> impl Fn(&str) -> Result<f64, String> + '_ {
     move |name| values.get(name).copied().ok_or_else(|| "ngspice did not send it with the operating point".to_string())
 }
 
-/// The quantities asked of the session one at a time, for a deck that saves none.
+/// for a deck that saves none
 pub fn asked(session: &Session) -> impl Fn(&str) -> Result<f64, String> + '_ {
     move |name| session.scalar(name).map_err(|e| e.to_string())
 }
 
-/// Read every leaf at an operating point and split the cell's power.
+/// Each branch current times the voltage across it is that branch's power, and by Tellegen the
+/// branches add up to the power the sources deliver. The channel goes to subthreshold,
+/// tunnelling to gate, and the bulk branches (junctions, GIDL, GISL) to junction.
 pub fn read(
     lookup: impl Fn(&str) -> Result<f64, String>,
     family: Family,
@@ -223,7 +212,7 @@ pub fn read(
     finish(power, devices, vdd, gate_off)
 }
 
-/// Scale to supply current and hold the gate part at zero where the cards switch it off.
+/// The gate part is held at zero where the cards switch it off.
 pub fn finish(power: Parts, devices: Vec<(String, Parts)>, vdd: f64, gate_off: Option<&str>) -> Result<Split, String> {
     if let Some(reason) = gate_off {
         if power.gate != 0.0 {
@@ -234,7 +223,6 @@ pub fn finish(power: Parts, devices: Vec<(String, Parts)>, vdd: f64, gate_off: O
     Ok(Split { power, current, gate_off: gate_off.map(String::from), devices, residual: 0.0, closure: None })
 }
 
-/// The parts must add up to the power the sources deliver.
 pub fn closure_error(split: &Split, power: f64) -> Option<String> {
     crate::limits::closure_error(split.power.total(), power)
 }
@@ -284,7 +272,7 @@ mod tests {
 
     #[test]
     fn bsim4_reversed_channel_dissipates() {
-        // drain on ground, source pulled to 1.46 V, so BSIM4 runs the device swapped
+        // drain grounded, source at 1.46 V
         let mut q = vec![0.0; 14];
         q[0] = 8.25e-14;
         q[11] = -1.46;
