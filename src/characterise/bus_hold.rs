@@ -1,4 +1,4 @@
-// Bus holders: the pin left to the keeper at each rail, beside copies that hold it with a source
+// Bus holders
 
 use std::collections::BTreeMap;
 
@@ -11,7 +11,7 @@ use crate::limits;
 use super::three_state::{self, Held};
 use crate::spice::deck::Instance;
 
-/// The copy of a bus holder whose pin the keeper holds high.
+/// copy with the pin held high
 pub struct Keeper {
     pub pin: String,
     pub high: Instance,
@@ -19,20 +19,19 @@ pub struct Keeper {
 }
 
 impl Keeper {
-    /// The pin is the only pin of the state, so bit 0 of the state index is its level.
+    /// The pin is the only pin of the state, so bit 0 of the index is its level.
     pub fn is_high(state: usize) -> bool {
         state & 1 == 1
     }
 }
 
-/// Guess for the bus holder's own instance: its pin at 0 V.
+/// pin at 0 V
 pub fn low_nodeset(cell: &CellJob) -> Vec<(String, f64)> {
     cell.bus_hold.iter().map(|pin| (pin.clone(), 0.0)).collect()
 }
 
-/// The copy left high and the copies held at 0 V and at vdd, numbered from `next_index` on.
-/// A cold `.op` can land on either stable state or between them, so each copy left to the
-/// keeper carries a `.nodeset` on the pin, and both states are solved in every `.op`.
+/// A cold `.op` can land on either stable state or between them, so each copy left to the keeper
+/// carries a `.nodeset` on the pin, and both states are solved in every `.op`.
 pub fn copies(
     cell: &CellJob,
     main: &Instance,
@@ -52,8 +51,8 @@ pub fn copies(
     Some((Keeper { pin, high, leaves }, held))
 }
 
-/// The keeper must hold the pin within 10 % of the state's rail, and the cell must take the same
-/// power as with the pin held there by a source, within the tolerance of the gmin check.
+/// The pin must sit within 10 % of the rail, and the power must match the held copy within the
+/// gmin check.
 pub fn check(pin: &str, high: bool, point: &CellPoint, held: &[HeldState], vdd: f64) -> Result<(), String> {
     let rail = if high { vdd } else { 0.0 };
     let voltage = *point.outputs.get(pin).ok_or_else(|| format!("no voltage of pin {pin}"))?;
@@ -73,8 +72,7 @@ pub fn check(pin: &str, high: bool, point: &CellPoint, held: &[HeldState], vdd: 
     Ok(())
 }
 
-/// The pin's capacitance run: the copy held at 0 V ramps it, so its source has to overpower
-/// the keeper on both edges.
+/// The copy held at 0 V ramps the pin, so its source has to overpower the keeper on both edges.
 pub fn plan(cell: &CellJob) -> Vec<Measurement> {
     cell.bus_hold.iter().map(|pin| Measurement::logic(pin, BTreeMap::new(), true)).collect()
 }
@@ -140,7 +138,7 @@ mod tests {
 
     #[test]
     fn the_keeper_must_hold_the_rail() {
-        // 10 % of 1.2 V is 0.12 V
+        // 0.12 V at 1.2 V
         let at_rest = held(1.8e-10, 1.3e-10);
         assert!(check("SH", false, &point(1.8e-10, 0.1199), &at_rest, 1.2).is_ok());
         let low = check("SH", false, &point(1.8e-10, 0.1201), &at_rest, 1.2).unwrap_err();
@@ -148,13 +146,13 @@ mod tests {
         assert!(check("SH", true, &point(1.3e-10, 1.0801), &at_rest, 1.2).is_ok());
         let high = check("SH", true, &point(1.3e-10, 1.0799), &at_rest, 1.2).unwrap_err();
         assert!(high.contains("rail 1.2 V"), "{high}");
-        // the metastable point
+        // metastable point
         assert!(check("SH", true, &point(1e-5, 0.6), &at_rest, 1.2).is_err());
     }
 
     #[test]
     fn left_and_held_must_agree_in_either_order() {
-        // 1 % of the value left to the keeper, and the floor of 1 fA at 1.2 V
+        // 1 % and the 1 fA floor
         let point_at = |power| point(power, 1.2);
         assert!(check("SH", true, &point_at(100e-12), &held(0.0, 100.99e-12), 1.2).is_ok());
         assert!(check("SH", true, &point_at(100e-12), &held(0.0, 101.01e-12), 1.2).is_err());
@@ -163,7 +161,7 @@ mod tests {
         assert!(check("SH", true, &point_at(1e-15), &held(0.0, 2.19e-15), 1.2).is_ok());
         assert!(check("SH", true, &point_at(1e-15), &held(0.0, 2.21e-15), 1.2).is_err());
 
-        // the copy held at the other rail does not count
+        // other rail ignored
         let error = check("SH", false, &point(100e-12, 0.0), &held(150e-12, 100e-12), 1.2).unwrap_err();
         assert!(error.contains("held at 0 V"), "{error}");
     }

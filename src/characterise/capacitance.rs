@@ -4,8 +4,8 @@ use super::job::CellJob;
 use crate::results::{PinCapacitance, SideCapacitance};
 use crate::liberty::expr::{parse_expr, Expr};
 
-/// Edges of a capacitance run, in seconds. The charge has settled 1.3 ns after a 100 ps edge, and a longer
-/// window only adds the pin's DC leakage to the charge.
+/// In seconds. The charge has settled 1.3 ns after a 100 ps edge, and a longer window only adds
+/// the pin's DC leakage to the charge.
 pub const RISE_AT: f64 = 0.2e-9;
 pub const FALL_AT: f64 = 1.7e-9;
 pub const RAMP: f64 = 100e-12;
@@ -13,15 +13,14 @@ pub const STOP: f64 = 3.2e-9;
 pub const RISE_WINDOW: (f64, f64) = (0.1e-9, 1.6e-9);
 pub const FALL_WINDOW: (f64, f64) = (1.6e-9, 3.1e-9);
 
-/// One pin driven through both edges with the other inputs held at a side state.
 #[derive(Debug, Clone)]
 pub struct Measurement {
     pub pin: String,
     pub side: BTreeMap<String, bool>,
     pub static_output: bool,
-    /// output of a flip-flop that must hold this value through the run
+    /// flip-flop output held through the run
     pub held: Option<(String, bool)>,
-    /// stored state whose written nets open the run
+    /// stored state that opens the run
     pub start: Option<usize>,
 }
 
@@ -30,7 +29,7 @@ impl Measurement {
         Measurement { pin: pin.to_string(), side, static_output, held: None, start: None }
     }
 
-    /// Side state as a `when`, with the held output last (`!D&!Q`).
+    /// held output last (`!D&!Q`)
     pub fn side_when(&self) -> String {
         let mut terms: Vec<String> = self.side.iter().map(|(n, v)| if *v { n.clone() } else { format!("!{n}") }).collect();
         if let Some((output, high)) = &self.held {
@@ -40,7 +39,7 @@ impl Measurement {
     }
 }
 
-/// Side states of every input that keep all outputs static; where none does, every side state.
+/// Side states that keep every output static, or every side state where none does.
 pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
     let functions = cell
         .outputs
@@ -64,7 +63,7 @@ pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
                 let at = |expr: &Expr, level: bool| {
                     expr.eval(&|name: &str| if name == pin { Some(level) } else { side.get(name).copied() })
                 };
-                // a three-state output disabled at both levels is as good as static
+                // disabled at both levels counts as static
                 let disabled = match three_state {
                     Some(expr) => at(expr, false)? && at(expr, true)?,
                     None => false,
@@ -85,7 +84,7 @@ pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
     Ok(plan)
 }
 
-/// For each transient of a deck, the cells measured in it and the plan entry each one runs.
+/// cells and plan entries of each transient
 pub fn schedule(counts: &[usize]) -> Vec<Vec<(usize, usize)>> {
     let transients = counts.iter().copied().max().unwrap_or(0);
     (0..transients)
@@ -112,7 +111,7 @@ pub fn flat_pwl(level: f64) -> String {
     format!("[ 0 {level} {:e} {level} ]", STOP)
 }
 
-/// Trapezoidal integral of y over [from, to], interpolating at the window's edges.
+/// interpolated at the window's edges
 pub fn integrate(time: &[f64], y: &[f64], from: f64, to: f64) -> Result<f64, String> {
     if time.len() != y.len() || time.len() < 2 {
         return Err(format!("cannot integrate {} points against {} times", y.len(), time.len()));
@@ -134,7 +133,7 @@ pub fn integrate(time: &[f64], y: &[f64], from: f64, to: f64) -> Result<f64, Str
     Ok(total)
 }
 
-/// Capacitance of each edge from the charge the pin's source delivered (branch current positive into the source).
+/// Branch current is positive into the source.
 pub fn edge_capacitance(time: &[f64], branch: &[f64], vdd: f64) -> Result<(f64, f64), String> {
     let delivered: Vec<f64> = branch.iter().map(|i| -i).collect();
     let rise = integrate(time, &delivered, RISE_WINDOW.0, RISE_WINDOW.1)? / vdd;
@@ -142,7 +141,7 @@ pub fn edge_capacitance(time: &[f64], branch: &[f64], vdd: f64) -> Result<(f64, 
     Ok((rise, fall))
 }
 
-/// Mean per edge over the side states, and the larger mean as the pin's capacitance.
+/// The larger mean is the pin's capacitance.
 pub fn summarise(pin: &str, measured: Vec<(Measurement, f64, f64)>) -> Result<PinCapacitance, String> {
     if measured.is_empty() {
         return Err(format!("pin {pin}: no capacitance run"));
@@ -187,7 +186,7 @@ mod tests {
     #[test]
     fn static_side_states() {
         let plan = plan(&cell(&["A", "B", "C"], "!(A&B&C)")).unwrap();
-        // per pin, 3 of 4 side states leave the output high
+        // 3 of 4 sides leave Y high
         assert_eq!(plan.len(), 9);
         assert!(plan.iter().all(|m| m.static_output));
         let inverter = plan_inverter();
@@ -204,11 +203,11 @@ mod tests {
             .iter()
             .map(|m| (m.pin.as_str(), m.side.iter().map(|(n, v)| if *v { n.clone() } else { format!("!{n}") }).collect()))
             .collect();
-        // A only with the driver off, TE_B at either level of A
+        // A only with the driver off
         assert_eq!(sides, [("A", "TE_B".to_string()), ("TE_B", "!A".to_string()), ("TE_B", "A".to_string())]);
         assert!(plan.iter().all(|m| m.static_output));
 
-        // without three_state, A has no static side state
+        // no static side without three_state
         let plain = super::plan(&cell(&["A", "TE_B"], "A")).unwrap();
         assert!(plain.iter().filter(|m| m.pin == "A").all(|m| !m.static_output));
     }
@@ -219,7 +218,7 @@ mod tests {
 
     #[test]
     fn charge_of_a_known_current() {
-        // 1 uA for 1 ns into the pin from the rise, 2 uA out for 1 ns from the fall
+        // 1 uA in, then 2 uA out
         let edge = 1e-15;
         let (rise_end, fall_end) = (RISE_AT + 1e-9, FALL_AT + 1e-9);
         let time = vec![0.0, RISE_AT, RISE_AT + edge, rise_end, rise_end + edge, FALL_AT, FALL_AT + edge, fall_end, fall_end + edge, STOP];

@@ -1,6 +1,6 @@
 use std::collections::BTreeSet;
 
-/// An implicant over n inputs: `care` marks the literals present, `value` their polarity.
+/// `care` marks the literals present, `value` their polarity
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 struct Implicant {
     care: u32,
@@ -13,9 +13,8 @@ impl Implicant {
     }
 }
 
-/// Minimal sum of products of a truth table (`table[i]` is the output for input bits `i`, bit 0 = `inputs[0]`).
-///
-/// Prime implicants by Quine-McCluskey, then essential primes and a smallest-first cover of what remains.
+/// `table[i]` is the output for input bits `i`, bit 0 = `inputs[0]`. Prime implicants by
+/// Quine-McCluskey, then essential primes and a smallest-first cover of what remains.
 pub fn minimise(inputs: &[String], table: &[bool]) -> String {
     let width = inputs.len() as u32;
     let full = if width == 0 { 0 } else { (1u32 << width) - 1 };
@@ -142,7 +141,7 @@ mod tests {
 
     #[test]
     fn mux_needs_no_consensus_term() {
-        // Y = !((A0&!S) | (A1&S)), inputs A0 A1 S
+        // Y = !((A0&!S) | (A1&S))
         let t = table(3, |v| !((v[0] && !v[2]) || (v[1] && v[2])));
         assert_eq!(minimise(&names(&["A0", "A1", "S"]), &t).matches('|').count(), 1);
     }

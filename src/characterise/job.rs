@@ -10,17 +10,16 @@ use crate::kit::Devices;
 pub struct OutputJob {
     pub name: String,
     pub function: String,
-    /// shipped `three_state`, true where the output is disabled
+    /// true where the output is disabled
     #[serde(default)]
     pub three_state: Option<String>,
 }
 
-/// What a worker needs of one cell, prepared by the main process.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct CellJob {
     pub name: String,
     pub subckt: String,
-    /// kit subcircuits that `subckt` instantiates, each before its first user
+    /// each before its first user
     #[serde(default)]
     pub used_subckts: Vec<String>,
     pub ports: Vec<String>,
@@ -32,19 +31,18 @@ pub struct CellJob {
     pub area: f64,
     #[serde(default)]
     pub stored: Option<StoredJob>,
-    /// a bus holder's pin, left to the cell's own keeper
+    /// left to the cell's own keeper
     #[serde(default)]
     pub bus_hold: Option<String>,
 }
 
 impl CellJob {
-    /// Pins whose levels make the states: the inputs, or a bus holder's pin.
+    /// inputs, or a bus holder's pin
     pub fn state_pins(&self) -> Vec<String> {
         self.inputs.iter().chain(&self.bus_hold).cloned().collect()
     }
 }
 
-/// One worker's share of a corner.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Job {
     pub kit: String,
@@ -57,20 +55,19 @@ pub struct Job {
     pub cells: Vec<CellJob>,
     #[serde(default)]
     pub devices: Option<Devices>,
-    /// set where the cards switch gate current off, with the switches that do it
+    /// the switches that turn gate current off
     #[serde(default)]
     pub gate_off: Option<String>,
-    /// tunnelling and GIDL switches of each MOS card as the card text sets them, by model name
+    /// tunnelling and GIDL switches by model name
     #[serde(default)]
     pub switches: Vec<(String, Vec<(String, f64)>)>,
-    /// the run this job belongs to, named again in its result
+    /// named again in the result
     #[serde(default)]
     pub run: String,
     #[serde(default)]
     pub fingerprint: Fingerprint,
 }
 
-/// One input file of a run and the hash of its text.
 #[derive(Debug, Clone, PartialEq, Eq, Serialize, Deserialize)]
 pub struct InputFile {
     pub what: String,
@@ -78,8 +75,7 @@ pub struct InputFile {
     pub hash: String,
 }
 
-/// What a result was computed from: every input file by hash, the ngspice that acleak was built
-/// against and acleak's own commit.
+/// Every input file by hash, the ngspice acleak was built against and acleak's own commit.
 #[derive(Debug, Clone, Default, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Fingerprint {
     pub files: Vec<InputFile>,
@@ -87,18 +83,18 @@ pub struct Fingerprint {
     pub commit: String,
 }
 
-/// Files that model lines pull in, followed through nested `.include` and `.lib` lines.
+/// through nested `.include` and `.lib`
 const MAX_MODEL_FILES: usize = 2000;
 
 impl Fingerprint {
-    /// Hash the inputs named, the model files that `model_lines` include among them.
+    /// model files included
     pub fn of(named: &[(&str, &Path)], model_lines: &[String]) -> Result<Fingerprint, String> {
         let mut files = Vec::new();
         for (what, path) in named {
             files.push(InputFile { what: what.to_string(), path: path.to_path_buf(), hash: hash_file(path)? });
         }
 
-        // model cards, each file once, in the order first met
+        // model cards, each once
         let mut queue: Vec<PathBuf> = model_lines.iter().filter_map(|line| included(line, Path::new("/"))).collect();
         let mut seen: Vec<PathBuf> = Vec::new();
         while let Some(path) = queue.first().cloned() {
@@ -119,8 +115,8 @@ impl Fingerprint {
         Ok(Fingerprint { files, ngspice: NGSPICE.to_string(), commit: COMMIT.to_string() })
     }
 
-    /// One short hash of the whole fingerprint, stored with every result. The paths are left
-    /// out, so that equal files in another tree or on another machine give the same digest.
+    /// The paths are left out, so that equal files in another tree or on another machine give the
+    /// same digest.
     pub fn digest(&self) -> String {
         let mut text = format!("ngspice {}\ncommit {}\n", self.ngspice, self.commit);
         for file in &self.files {
@@ -129,7 +125,7 @@ impl Fingerprint {
         hash_bytes(text.as_bytes())
     }
 
-    /// How this machine's inputs differ from the fingerprint, read again from the same paths.
+    /// read again from the same paths
     pub fn differences_here(&self) -> Vec<String> {
         let mut differences = Vec::new();
         if self.ngspice != NGSPICE {
@@ -149,16 +145,16 @@ impl Fingerprint {
     }
 }
 
-/// libngspice version and commit of this build, set by the build script.
+/// set by the build script
 pub const NGSPICE: &str = env!("ACLEAK_NGSPICE_VERSION");
 pub const COMMIT: &str = env!("ACLEAK_COMMIT");
 
-/// The file that an `.include` or `.lib` line reads, relative to `folder`.
+/// relative to `folder`
 fn included(line: &str, folder: &Path) -> Option<PathBuf> {
     let line = line.trim();
     let lower = line.to_ascii_lowercase();
     let words: Vec<&str> = line.split_whitespace().collect();
-    // `.lib NAME` alone opens a section, and `.lib FILE NAME` reads one
+    // `.lib NAME` opens a section, `.lib FILE NAME` reads one
     let reads = lower.starts_with(".inc") || (lower.starts_with(".lib ") && words.len() >= 3);
     if !reads || words.len() < 2 {
         return None;
@@ -173,8 +169,8 @@ fn hash_file(path: &Path) -> Result<String, String> {
     Ok(hash_bytes(&bytes))
 }
 
-/// FNV-1a over two 64-bit lanes with different offsets. Not a defence against a forged file,
-/// but stable across machines and Rust releases, which the standard hasher is not.
+/// Two lanes with different offsets. Not a defence against a forged file, but stable across
+/// machines and Rust releases, which the standard hasher is not.
 pub fn hash_bytes(bytes: &[u8]) -> String {
     const PRIME: u64 = 0x0000_0100_0000_01b3;
     let mut lanes = [0xcbf2_9ce4_8422_2325_u64, 0x6c62_272e_07bb_0142_u64];
@@ -228,7 +224,7 @@ mod tests {
 
 #[cfg(test)]
 impl CellJob {
-    /// A cell with a name and a supply and nothing else, for unit tests.
+    /// for unit tests
     pub fn bare(name: &str, vdd: f64) -> CellJob {
         CellJob {
             name: name.into(),

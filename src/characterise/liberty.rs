@@ -4,12 +4,12 @@ use crate::kit::corner::{Corner, SupplyRole};
 use crate::liberty::model::{Cell, Direction, LeakagePower, Library, OperatingConditions, PgPin, PgType, Pin};
 use crate::liberty::view;
 
-/// The library of a corner, with the shipped header's units and each shipped cell's steering attributes.
+/// Units from the shipped header, steering attributes from each shipped cell.
 pub fn library(kit: &str, corner: &Corner, shipped: &view::Library, cells: &[CellResult]) -> Result<Library, String> {
     let header = &shipped.header;
     let capacitance_unit = capacitive_unit(corner.capacitance_unit_farads)?;
 
-    // voltage_map as shipped, or from the cells where the kit ships none
+    // voltage_map, shipped or from cells
     let mut voltage_map = corner.voltage_map.clone();
     if voltage_map.is_empty() {
         for cell in cells {
@@ -89,7 +89,7 @@ fn cell_model(cell: &CellResult, corner: &Corner, shipped: &view::Library) -> Re
         })
         .collect();
 
-    // A cell without inputs has one state, written without `when`
+    // no inputs, no `when`
     let leakage_power = cell
         .states
         .iter()
@@ -100,7 +100,7 @@ fn cell_model(cell: &CellResult, corner: &Corner, shipped: &view::Library) -> Re
         })
         .collect();
 
-    // inputs and a bus holder's pin, then outputs
+    // inputs, then outputs
     let related = |mut pin: Pin| {
         pin.related_power_pin = Some(power.port.clone());
         pin.related_ground_pin = ground.map(|ground| ground.port.clone());
@@ -129,7 +129,7 @@ fn cell_model(cell: &CellResult, corner: &Corner, shipped: &view::Library) -> Re
         pins.push(related(pin));
     }
 
-    // a flip-flop or latch keeps the kit's group and output functions
+    // kit group and output functions
     let (mut ff, mut latch) = (None, None);
     if let Some(stored) = &cell.stored {
         for (name, function) in &stored.functions {
@@ -275,7 +275,7 @@ mod tests {
         assert_eq!(inverter.pins[1].function.as_deref(), Some("!A"));
         assert_eq!(inverter.pins[1].related_ground_pin.as_deref(), Some("VSS"));
 
-        // written in fW, so 135.02 pW keeps the zero of 135020
+        // fW keeps the zero of 135020
         let text = write::library(&model);
         let file = Path::new("written.lib");
         let written = Library::from_group(&parse_str(&text, file).unwrap(), file).unwrap();
@@ -345,7 +345,7 @@ mod tests {
         let groups: Vec<_> = cell.leakage.iter().map(|group| (group.when.as_deref(), group.value)).collect();
         assert_eq!(groups, [(Some("!SH"), 178000.0), (Some("SH"), 133000.0)]);
 
-        // an input of the same name stays an input
+        // an input of the same name
         let mut diode = cell_with_input();
         diode.bus_hold = Some("OTHER".into());
         let model = library("kit", &corner(Vec::new()), &shipped(), &[diode]).unwrap();

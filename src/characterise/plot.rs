@@ -1,4 +1,4 @@
-// Stacked split of every state of a cell, as an SVG bar chart
+// Split charts as SVG
 
 use std::path::{Path, PathBuf};
 
@@ -8,9 +8,8 @@ use plotters::style::text_anchor::{HPos, Pos, VPos};
 use crate::results::CellResult;
 use crate::results::split::Parts;
 
-/// Parts of every state in pW, in the order of the results. A state without a split, or one whose
-/// split lacks a device that another state has, fails the cell, so no bar is ever drawn from a
-/// part that was not read.
+/// In pW. A state without a split, or one lacking a device another state has, fails the cell, so
+/// no bar is drawn from a part that was not read.
 pub fn bars(cell: &CellResult) -> Result<Vec<(String, Parts)>, String> {
     if let Some(reason) = &cell.split_missing {
         return Err(format!("{}: no split to plot ({reason})", cell.cell));
@@ -50,11 +49,10 @@ pub fn bars(cell: &CellResult) -> Result<Vec<(String, Parts)>, String> {
     Ok(found)
 }
 
-/// The chart of one cell.
 pub fn svg(title: &str, bars: &[(String, Parts)]) -> Result<String, String> {
     let top = bars.iter().map(|(_, p)| p.subthreshold.max(0.0) + p.gate.max(0.0) + p.junction.max(0.0)).fold(0.0, f64::max);
     let bottom = bars.iter().map(|(_, p)| p.subthreshold.min(0.0) + p.gate.min(0.0) + p.junction.min(0.0)).fold(0.0, f64::min);
-    // headroom for the legend above the tallest bar
+    // legend headroom
     let top = if top > 0.0 { top * 1.35 } else { 1.0 };
     let count = bars.len() as u32;
     let width = (160 + 70 * count).max(640);
@@ -79,7 +77,7 @@ pub fn svg(title: &str, bars: &[(String, Parts)]) -> Result<String, String> {
             .draw()
             .map_err(|e| e.to_string())?;
 
-        // stack upwards from zero, negative parts downwards
+        // positive up, negative down
         let colours = [BLUE.mix(0.7), RED.mix(0.7), GREEN.mix(0.7)];
         for (part, colour) in colours.into_iter().enumerate() {
             let blocks = bars.iter().enumerate().map(|(index, (_, parts))| {
@@ -101,7 +99,7 @@ pub fn svg(title: &str, bars: &[(String, Parts)]) -> Result<String, String> {
                 .label(name)
                 .legend(move |(x, y)| Rectangle::new([(x, y - 5), (x + 12, y + 5)], colour.filled()));
         }
-        // state names run down from under each bar, because centred rotated labels straddle the axis
+        // Names run down from under each bar, because centred rotated labels straddle the axis.
         let label = TextStyle::from(("sans-serif", 12).into_font().transform(FontTransform::Rotate90)).pos(Pos::new(HPos::Left, VPos::Center));
         for (index, (when, _)) in bars.iter().enumerate() {
             let (x, y) = chart.backend_coord(&(SegmentValue::CenterOf(index as u32), bottom * 1.1));
@@ -120,12 +118,11 @@ pub fn svg(title: &str, bars: &[(String, Parts)]) -> Result<String, String> {
     Ok(text)
 }
 
-/// Where the chart of `cell` goes.
 pub fn file(report: &Path, cell: &str) -> PathBuf {
     report.join(format!("split_{cell}.svg"))
 }
 
-/// Write the chart of every cell; the cells that cannot be plotted come back with the reason.
+/// Cells that cannot be plotted come back with the reason.
 pub fn write_all(report: &Path, kit: &str, corner: &str, cells: &[CellResult]) -> Result<Vec<String>, String> {
     std::fs::create_dir_all(report).map_err(|e| format!("{}: {e}", report.display()))?;
     let mut refused = Vec::new();

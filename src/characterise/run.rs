@@ -16,10 +16,10 @@ use crate::liberty::expr::parse_expr;
 use crate::liberty::view::{CellView, Library};
 use crate::spice::netlist::{spice_number, Netlist, Subckt};
 
-/// A crashed single-cell worker is started again at most this often.
+/// restarts of a crashed single-cell worker
 pub const RESTARTS: usize = 2;
 
-// Signals
+// signals
 
 static SIGNAL: AtomicI32 = AtomicI32::new(0);
 
@@ -27,7 +27,7 @@ extern "C" fn on_signal(signal: libc::c_int) {
     SIGNAL.store(signal, Ordering::SeqCst);
 }
 
-/// Take SIGINT and SIGTERM from here on, so that a run can stop its workers and say what it finished.
+/// A run can then stop its workers and say what it finished.
 pub fn catch_signals() {
     let handler = on_signal as extern "C" fn(libc::c_int) as libc::sighandler_t;
     unsafe {
@@ -40,7 +40,6 @@ pub fn caught() -> Option<i32> {
     Some(SIGNAL.load(Ordering::SeqCst)).filter(|signal| *signal != 0)
 }
 
-/// A run stopped by SIGINT or SIGTERM.
 #[derive(Debug)]
 pub struct Interrupted {
     pub signal: i32,
@@ -63,25 +62,24 @@ pub fn interrupted(what: impl Into<String>) -> Result<()> {
     }
 }
 
-/// A name for a run, unique on this machine: seconds since the epoch and the pid.
+/// seconds since the epoch and the pid
 pub fn new_run() -> String {
     let seconds = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).map(|d| d.as_secs()).unwrap_or(0);
     format!("run-{seconds}-{}", std::process::id())
 }
 
-/// A corner ready to run: the shipped library, the corner, the job template, one job per cell
-/// that can run and the cells refused before any simulation.
+/// One job per cell that can run, and the cells refused before any simulation.
 pub struct Prepared {
     pub shipped: Library,
     pub corner: Corner,
     pub base: Job,
     pub cells: Vec<CellJob>,
     pub refused: Vec<CellFailure>,
-    /// the switches of the model cards, published beside the audit as `flags.md`
+    /// published beside the audit as `flags.md`
     pub flags: String,
 }
 
-/// What every corner of a kit reads: the worker deck template, the kit's netlist and its LEF.
+/// worker deck template, netlist and LEF
 pub struct KitSources {
     pub template: String,
     pub netlist: Netlist,
@@ -118,14 +116,14 @@ pub fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String],
     let (shipped, corner) = shipped_corner(kit, corner_name)?;
     let model_lines = kit.model_lines(corner_name)?;
 
-    // a name the shipped library does not know is a typo, and stops the run
+    // an unknown name stops the run
     let unknown: Vec<&String> = cells.iter().filter(|short| shipped.cell(&kit.cell_name(short)).is_none()).collect();
     if !unknown.is_empty() {
         let names: Vec<String> = unknown.iter().map(|short| format!("`{short}`")).collect();
         bail!("unknown cell {}: {} has no cell of that name", names.join(", "), shipped.file.display());
     }
 
-    // inputs of every result, checked again by each worker before it loads the models
+    // inputs checked again by each worker
     let mut named: Vec<(&str, &Path)> = vec![("kit file", &kit.file), ("netlist", &kit.netlist), ("LEF", &kit.lef), ("shipped Liberty", &shipped.file)];
     named.push(("model card", &kit.model_library));
     named.extend(kit.extra_models.iter().map(|(library, _)| ("model card", library.as_path())));
@@ -133,6 +131,7 @@ pub fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String],
     let fingerprint = Fingerprint::of(&named, &model_lines).map_err(anyhow::Error::msg)?;
     let digest = fingerprint.digest();
 
+    // one job per cell
     let mut jobs = Vec::new();
     let mut refused = Vec::new();
     for short in cells {
@@ -158,7 +157,7 @@ pub fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String],
         fingerprint,
     };
 
-    // switches of the cards, reported beside the audit
+    // card switches
     let flags = crate::kit::flags::scan(kit, corner_name).map_err(anyhow::Error::msg)?;
     base.gate_off = flags.gate_off(kit.devices.family);
     base.switches = flags.by_model();
@@ -166,13 +165,13 @@ pub fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String],
     Ok(Prepared { shipped, corner, base, cells: jobs, refused, flags })
 }
 
-/// Results of a set of cells, after every retry.
+/// after every retry
 pub struct Merged {
     pub cells: Vec<CellResult>,
     pub failures: Vec<CellFailure>,
     pub model_loads: usize,
     pub workers: usize,
-    /// groups planned, and the most workers run at once
+    /// and the most run at once
     pub groups: usize,
     pub parallel: usize,
     pub seconds: PhaseSeconds,
@@ -194,14 +193,14 @@ impl Merged {
     }
 }
 
-/// Groups a worker deck may hold per worker process, so that groups of unlike size still share the cores.
+/// Lets groups of unlike size still share the cores.
 pub const GROUPS_PER_WORKER: usize = 3;
 
-/// Devices a deck may hold. A sky130 device takes about 0.8 MB once elaborated, and this keeps a
-/// worker under 300 MB; a larger cell still runs alone.
+/// A sky130 device takes about 0.8 MB once elaborated, and this keeps a worker under 300 MB.
+/// A larger cell still runs alone.
 pub const MAX_DEVICES: usize = 250;
 
-/// Work of a cell in a shared deck: its states, its capacitance runs and its devices.
+/// states, capacitance runs and devices
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Work {
     pub states: usize,
@@ -210,8 +209,8 @@ pub struct Work {
 }
 
 impl Work {
-    /// Cost per device in eighths of a capacitance transient. An `.op` costs about an eighth of a
-    /// transient, and loading a device about four transients.
+    /// In eighths of a capacitance transient. An `.op` costs about an eighth of a transient, and
+    /// loading a device about four transients.
     fn per_device(states: usize, runs: usize) -> usize {
         8 * runs + states + 32
     }
@@ -229,7 +228,7 @@ pub fn work(cell: &CellJob) -> Work {
         .filter(|line| line.starts_with(['X', 'x', 'M', 'm', 'R', 'r', 'C', 'c', 'D', 'd']))
         .count();
 
-    // a three-state cell brings two held copies into the deck, and a bus holder three copies
+    // held copies, two or three
     let copies = if cell.bus_hold.is_some() {
         4
     } else if cell.outputs.iter().any(|o| o.three_state.is_some()) {
@@ -240,17 +239,17 @@ pub fn work(cell: &CellJob) -> Work {
     Work { states: super::states::count(&cell.state_pins()), runs, devices: (devices * copies).max(1) }
 }
 
-/// Cells in groups of like work, largest group first. Every `.op` and every transient of a deck
-/// simulates all of its cells, so a group costs its devices times its largest state and run
-/// counts, and a cell with 130 capacitance runs must not share a deck with cells that need ten.
+/// Every `.op` and transient of a deck simulates all of its cells, so a cell with 130 capacitance
+/// runs must not share a deck with cells that need ten.
 pub fn plan_groups(mut cells: Vec<(CellJob, Work)>, workers: usize) -> Vec<Vec<CellJob>> {
     cells.sort_by(|(a, a_work), (b, b_work)| {
         (b_work.runs, b_work.states).cmp(&(a_work.runs, a_work.states)).then_with(|| a.name.cmp(&b.name))
     });
-    // a cell above the target still runs, alone
+    // a cell above the target runs alone
     let own: usize = cells.iter().map(|(_, work)| work.cost()).sum();
     let target = (own / (workers.max(1) * GROUPS_PER_WORKER)).max(1);
 
+    // fill groups by cost
     let mut groups: Vec<(usize, Vec<CellJob>)> = Vec::new();
     let mut current: Vec<CellJob> = Vec::new();
     let mut cost = 0;
@@ -275,9 +274,8 @@ pub fn plan_groups(mut cells: Vec<(CellJob, Work)>, workers: usize) -> Vec<Vec<C
     groups.into_iter().map(|(_, group)| group).collect()
 }
 
-/// Run cells in groups of worker processes, at most `workers` at a time, largest groups first.
-/// A group with a failed cell, or whose worker died, is split, and each of its open cells runs
-/// again alone; a cell fails only when it fails alone.
+/// A group with a failed cell, or whose worker died, is split and its open cells run again alone.
+/// A cell fails only when it fails alone.
 pub fn run_groups(worker_exe: &Path, base: &Job, cells: Vec<CellJob>, workers: usize) -> Result<Merged> {
     run_planned(worker_exe, base, groups(cells, workers), workers)
 }
@@ -298,16 +296,14 @@ pub fn group_job(base: &Job, index: usize, cells: Vec<CellJob>) -> Job {
     job
 }
 
-/// What a finished group leaves: cells done, cells failed for good, and groups to run again with their attempt.
+/// Cells done, cells failed for good, and groups to run again with their attempt.
 pub struct Settled {
     pub done: Vec<CellResult>,
     pub failed: Vec<CellFailure>,
     pub again: Vec<(Vec<CellJob>, usize)>,
 }
 
-/// Sort out a finished group. A group of several cells with a group error runs every cell again
-/// alone, and one with failed cells runs those again alone. A single cell whose group failed as a
-/// whole starts again up to `RESTARTS` times.
+/// A single cell whose group failed as a whole starts again up to `RESTARTS` times.
 pub fn settle(group: Vec<CellJob>, attempt: usize, done: Vec<CellResult>, failed: Vec<CellFailure>, group_error: Option<String>, log: &str) -> Settled {
     let mut settled = Settled { done, failed: Vec::new(), again: Vec::new() };
     if let Some(reason) = group_error {
@@ -366,7 +362,7 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
             progress.update(&merged, &queue, &running);
         }
 
-        // poll, because groups finish in any order
+        // poll, groups finish in any order
         let finished = running.iter_mut().position(|(child, ..)| !matches!(child.try_wait(), Ok(None)));
         let Some(index) = finished else {
             progress.update(&merged, &queue, &running);
@@ -376,7 +372,7 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
         let (child, job, group, attempt) = running.swap_remove(index);
         let output = wait(child, &job);
         if caught().is_some() {
-            // a worker that the same signal ended has no result worth settling
+            // a signalled worker has no result
             continue;
         }
         if let Ok(out) = &output {
@@ -408,7 +404,7 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
     Ok(merged)
 }
 
-/// Kill the running workers and wait for each, so that none outlives the run.
+/// No worker outlives the run.
 fn stop(running: &mut Vec<Running>) {
     for (child, ..) in running.iter_mut() {
         let _ = child.kill();
@@ -451,7 +447,7 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
         return Err(format!("{}:{}: pin {} of {name} has direction `{}`{only}", shipped.file.display(), pin.line, pin.name, pin.direction));
     }
 
-    // ports and Liberty pins must match both ways
+    // ports and pins match both ways
     for port in &subckt.ports {
         let known = supplies.pins.iter().any(|s| &s.port == port) || view.pins.iter().any(|p| &p.name == port);
         if !known {
@@ -490,8 +486,7 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
     })
 }
 
-/// Why a cell has supplies in more than one domain, if it has: two power pins
-/// (`primary_power` or `backup_power`) with different `voltage_name`.
+/// Two power pins (`primary_power` or `backup_power`) with different `voltage_name`.
 pub fn multi_supply(view: &CellView) -> Option<String> {
     let powers: Vec<(&str, &str)> = view
         .pg_pins
@@ -507,9 +502,9 @@ pub fn multi_supply(view: &CellView) -> Option<String> {
     ))
 }
 
-/// A device drawn larger than its whole cell points at the netlist, not at the cell.
-/// ngspice takes a diode's `area` as written (its `scale` option does not apply), and the
-/// diode models of both kits read it in square microns, the unit of the LEF outline.
+/// A device drawn larger than its whole cell points at the netlist. ngspice takes a diode's `area`
+/// as written (its `scale` option does not apply), and the diode models of both kits read it in
+/// square microns, the unit of the LEF outline.
 pub fn check_device_areas(subckts: &[&Subckt], cell_area: f64) -> Result<(), String> {
     let cell = subckts.last().map(|s| s.name.as_str()).unwrap_or_default();
     for subckt in subckts {
@@ -531,7 +526,7 @@ pub fn check_device_areas(subckts: &[&Subckt], cell_area: f64) -> Result<(), Str
     Ok(())
 }
 
-/// Work left in cells and in states plus capacitance runs, and the time left by the rate so far.
+/// and the time left at the rate so far
 struct Progress {
     cells: usize,
     work: usize,
@@ -585,7 +580,7 @@ impl Progress {
             return;
         }
 
-        // a log gets a line every five seconds, and the last one always
+        // a line every five seconds, and the last
         let now = std::time::Instant::now();
         if open == 0 || due(self.printed, now) {
             eprintln!("{text}");
@@ -600,7 +595,7 @@ impl Progress {
     }
 }
 
-/// A log line is due five seconds after the last one, and the first at once.
+/// The first is due at once.
 pub fn due(last: Option<std::time::Instant>, now: std::time::Instant) -> bool {
     last.is_none_or(|at| now.saturating_duration_since(at) >= std::time::Duration::from_secs(5))
 }
@@ -614,14 +609,14 @@ pub fn write_job(job: &Job) -> Result<PathBuf> {
 
 fn spawn(worker_exe: &Path, job: &Job) -> Result<std::process::Child> {
     let file = write_job(job)?;
-    // the worker's own phase lines go to its folder, so that the progress line stays one line
+    // The worker's phase lines go to its folder, so that the progress line stays one line.
     let messages = std::fs::File::create(job.run_dir.join("worker.log"))?;
     let _ = std::fs::remove_file(job.run_dir.join("result.json"));
     let parent = std::process::id();
     let mut command = Command::new(worker_exe);
     command.arg("worker").arg(&file).stderr(messages);
 
-    // the worker dies with the main process, even by SIGKILL, and stays in its process group
+    // The worker dies with the main process, even by SIGKILL, and stays in its process group.
     unsafe {
         command.pre_exec(move || {
             if libc::prctl(libc::PR_SET_PDEATHSIG, libc::SIGKILL) != 0 {
@@ -636,7 +631,6 @@ fn spawn(worker_exe: &Path, job: &Job) -> Result<std::process::Child> {
     command.spawn().with_context(|| format!("cannot start worker {}", worker_exe.display()))
 }
 
-/// A result must name the run and the job that the worker was given.
 pub fn check_own(job: &Job, output: &WorkerOutput, file: &Path) -> std::result::Result<(), String> {
     if output.run != job.run || output.worker != job.worker || output.kit != job.kit || output.corner.name != job.corner.name {
         return Err(format!(
@@ -792,7 +786,7 @@ mod tests {
             assert!(group.len() == 1 || devices <= MAX_DEVICES, "{devices} devices in {:?}", names(&[group]));
         }
 
-        // exactly at the cap the cells share a deck, one device more and they do not
+        // exactly at the cap, then one over
         let pair = |second: usize| {
             let heavy = sized("heavy", 2, 1000, 4);
             plan_groups(vec![heavy, sized("a", 2, 1, MAX_DEVICES - 10), sized("b", 2, 1, second)], 1).len() - 1

@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-/// Input assignment of state `index`: bit i of the index drives `inputs[i]`.
+/// bit i of the index drives `inputs[i]`
 pub fn assignment(inputs: &[String], index: usize) -> BTreeMap<String, bool> {
     inputs.iter().enumerate().map(|(bit, name)| (name.clone(), index >> bit & 1 == 1)).collect()
 }
@@ -9,7 +9,7 @@ pub fn count(inputs: &[String]) -> usize {
     1usize << inputs.len()
 }
 
-/// Complete `when` of a state in the pin order given (`A&!B&C`), empty for a cell with no input.
+/// `A&!B&C`, empty without inputs
 pub fn when(inputs: &[String], index: usize) -> String {
     inputs
         .iter()

@@ -1,11 +1,4 @@
-// Flip-flop and latch states: written by a transient, held by .nodeset, read by .op.
-//
-// Each state is first clocked in with a short transient in the worker's own session. A latch
-// is opened with D at the value and closed again, the same wave with the enable as the clock. The
-// internal nets of the instance are read at its end and become the values of the instance's
-// `.nodeset` parameters, together with the input levels, through `alterparam` and `reset`. The
-// `.op` ladder then runs as for logic states, and a state counts only if Q and every internal
-// net still hold what the transient wrote.
+// Flip-flop and latch states
 
 use std::collections::BTreeMap;
 
@@ -23,37 +16,35 @@ use crate::spice::deck::{options, Instance};
 use crate::spice::netlist::Subckt;
 use crate::spice::session::{error_lines, Session};
 
-// Write transient, in seconds
+// write transient, in seconds
 pub const EDGE_AT: f64 = 1e-9;
 pub const CLOCK_AT: f64 = 3e-9;
 pub const DATA_AT: f64 = 5e-9;
 pub const STOP: f64 = 10e-9;
 pub const RAMP: f64 = 100e-12;
 
-/// The write holds the state's levels for a whole second. A stack net between two off devices
-/// is kicked by the edges and then moved by leakage alone, so 5 ns after the edges sky130
-/// dfrtp_1 still had a_1462_47# at -0.26 V against 0.026 V at DC. The hold costs few steps,
-/// but a maximum step above SETTLE / 50 made the edges fail with "timestep too small".
+/// The write holds the levels for a whole second. A stack net between two off devices is kicked
+/// by the edges and then moved by leakage alone, so 5 ns after the edges sky130 dfrtp_1 still had
+/// a_1462_47# at -0.26 V against 0.026 V at DC. A maximum step above SETTLE / 50 made the edges
+/// fail with "timestep too small".
 pub const SETTLE: f64 = 1.0;
 
-/// An internal net must settle within this share of vdd from its written value.
+/// share of vdd an internal net may drift
 pub const NODE_SHARE: f64 = 0.10;
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct StoredJob {
     #[serde(flatten)]
     pub group: StorageGroup,
-    /// output pin holding the stored value, named in every `when`
+    /// named in every `when`
     pub output: String,
-    /// output pins with their shipped function (`IQ` or `IQ_N`)
+    /// with the shipped function (`IQ` or `IQ_N`)
     pub functions: Vec<(String, String)>,
-    /// `when` variables in the kit's own order
+    /// `when` variables in kit order
     pub order: Vec<String>,
-    /// internal nets of the cell's subcircuit
     pub nodes: Vec<String>,
 }
 
-/// reachable state
 #[derive(Debug, Clone, PartialEq)]
 pub struct StoredState {
     pub index: usize,
@@ -90,7 +81,7 @@ impl StoredJob {
             .map(|(pin, _)| pin.clone())
             .ok_or_else(|| format!("{}: no output carries {stored}", view.name))?;
 
-        // the kit's variable order, where its `when` are plain products over the same pins
+        // kit variable order, for plain products
         let mut expected: Vec<String> = inputs.to_vec();
         expected.push(output.clone());
         let mut order = expected.clone();
@@ -110,7 +101,7 @@ impl StoredJob {
         Ok(job)
     }
 
-    /// clock or enable pin, active level
+    /// pin and active level
     pub fn clock(&self, inputs: &[String]) -> Result<(String, bool), String> {
         clock_pin(&self.group.model()?, inputs)
     }
@@ -134,8 +125,7 @@ impl StoredJob {
             .join("&")
     }
 
-    /// Reachable states and the `when` of those ruled out. Bit i of the index drives `inputs[i]`
-    /// and the top bit is the stored value.
+    /// Bit i of the index drives `inputs[i]` and the top bit is the stored value.
     pub fn states(&self, inputs: &[String]) -> Result<(Vec<StoredState>, Vec<String>), String> {
         let model = self.group.model()?;
         clock_pin(&model, inputs)?;
@@ -154,7 +144,6 @@ impl StoredJob {
         Ok((reachable, unreachable))
     }
 
-    /// output levels of a state
     pub fn output_levels(&self, levels: &BTreeMap<String, bool>, value: bool) -> Result<Vec<(String, bool)>, String> {
         let model = self.group.model()?;
         let mut outputs = Vec::new();
@@ -167,7 +156,6 @@ impl StoredJob {
         Ok(outputs)
     }
 
-    /// loading levels nearest the state
     fn loading_levels(&self, inputs: &[String], state: &StoredState) -> Result<BTreeMap<String, bool>, String> {
         let model = self.group.model()?;
         let (clock, rising) = clock_pin(&model, inputs)?;
@@ -180,7 +168,7 @@ impl StoredJob {
             if model.asserted(&lookup(&levels))? != (false, false) {
                 continue;
             }
-            // a next_state that reads the stored value must load it from the opposite one
+            // A next_state that reads the stored value must load it from the opposite one.
             if model.captures(&lookup(&levels), !state.value)? != state.value {
                 continue;
             }
@@ -192,8 +180,8 @@ impl StoredJob {
         best.map(|(_, levels)| levels).ok_or_else(|| format!("state {}: no input levels load {}", state.when, state.value as u8))
     }
 
-    /// PWL of every input for the write transient of a state: one active clock edge (or an open
-    /// latch) with the loading levels, then the clock and the other pins move to the state's levels.
+    /// One active clock edge (or an open latch) with the loading levels, then the clock and the
+    /// other pins move to the state's levels.
     pub fn write_waves(&self, inputs: &[String], state: &StoredState, vdd: f64) -> Result<BTreeMap<String, String>, String> {
         let (clock, rising) = self.clock(inputs)?;
         let loading = self.loading_levels(inputs, state)?;
@@ -218,7 +206,6 @@ impl StoredJob {
         Ok(waves)
     }
 
-    /// index of a stored state
     pub fn index(&self, inputs: &[String], levels: &BTreeMap<String, bool>, value: bool) -> Result<usize, String> {
         let mut index = (value as usize) << inputs.len();
         for (bit, pin) in inputs.iter().enumerate() {
@@ -228,10 +215,9 @@ impl StoredJob {
         Ok(index)
     }
 
-    /// Side states for input capacitance that hold the stored value through both edges of the pin.
-    /// A flop with a clear or preset is measured where those force Q, starting at the ramp's low
-    /// level. A flop without either is measured from a written state of each value, where nothing
-    /// the ramp does can load the other one.
+    /// The pin's side states hold the stored value through both edges. A flop with a clear or preset is
+    /// measured where those force Q, from the ramp's low level. A flop without either is measured from a
+    /// written state of each value, where nothing the ramp does can load the other one.
     pub fn plan(&self, inputs: &[String]) -> Result<Vec<Measurement>, String> {
         let model = self.group.model()?;
         let (clock, rising) = clock_pin(&model, inputs)?;
@@ -251,7 +237,7 @@ impl StoredJob {
                 let (low, high) = (at(false), at(true));
                 let edge = pin == &clock;
 
-                // a latch side must keep the value at both ends of the ramp, and opens at the written state
+                // A latch side keeps the value at both ends of the ramp and opens at the written state.
                 if latch {
                     for value in [false, true] {
                         if model.holds(&lookup(&low), value)?
@@ -274,7 +260,7 @@ impl StoredJob {
                     continue;
                 }
                 for value in [false, true] {
-                    // any other pin ramps with the clock still, so no edge captures anything
+                    // other pins ramp with the clock still
                     if edge && (model.captures(&lookup(&low), value)? != value || model.captures(&lookup(&high), value)? != value) {
                         continue;
                     }
@@ -297,7 +283,6 @@ fn lookup(levels: &BTreeMap<String, bool>) -> impl Fn(&str) -> Option<bool> + '_
     |name: &str| levels.get(name).copied()
 }
 
-/// clock pin among the inputs
 fn clock_pin(model: &Sequential, inputs: &[String]) -> Result<(String, bool), String> {
     let (pin, rising) = model.trigger_pin()?;
     if !inputs.contains(&pin) {
@@ -306,7 +291,7 @@ fn clock_pin(model: &Sequential, inputs: &[String]) -> Result<(String, bool), St
     Ok((pin, rising))
 }
 
-/// value clear or preset hold through a ramp
+/// value clear or preset hold
 fn forced_side(
     model: &Sequential,
     low: &BTreeMap<String, bool>,
@@ -323,12 +308,11 @@ fn forced_side(
 }
 
 // Clear and preset together may leave both variables at one level, so a ramp into or out of
-// that state moves the inverted output even though the stored value stays.
+// that state moves the inverted output while the stored value stays.
 fn same_outputs(model: &Sequential, low: &BTreeMap<String, bool>, high: &BTreeMap<String, bool>, value: bool) -> Result<bool, String> {
     Ok(model.variable_levels(&lookup(low), value)? == model.variable_levels(&lookup(high), value)?)
 }
 
-/// Set the parameters of the written state that opens a capacitance run, if the step names one.
 /// The deck takes them at the next `reset`, which the caller issues once for every cell.
 pub fn open_run(
     session: &mut Session,
@@ -348,7 +332,7 @@ pub fn open_run(
     Ok(true)
 }
 
-/// Outputs of a flop through the capacitance run just finished, checked against its held value.
+/// checked against the held value
 pub fn kept(session: &Session, job: &CellJob, stored: &StoredJob, instance: &Instance, step: &Measurement, time: &[f64]) -> Result<(), String> {
     let Some((_, value)) = &step.held else { return Ok(()) };
     let mut levels = step.side.clone();
@@ -363,8 +347,7 @@ pub fn kept(session: &Session, job: &CellJob, stored: &StoredJob, instance: &Ins
     check_run(step, &outputs, time, &traces, job.vdd)
 }
 
-/// Why a capacitance run did not keep the flop at its value, if it did not: any point where an
-/// output left the rail of the held value, from the run's initial point to its end.
+/// Any point where an output left the held rail, from the initial point to the end.
 pub fn check_run(
     measurement: &Measurement,
     outputs: &[(String, bool)],
@@ -387,8 +370,7 @@ pub fn check_run(
     Ok(())
 }
 
-/// Why a settled point is not the written state, if it is not: an output off its rail, or an
-/// internal net more than 10 % of vdd away from its written value.
+/// An output off its rail, or an internal net more than 10 % of vdd from its written value.
 pub fn check(
     state: &StoredState,
     outputs: &[(String, bool)],
@@ -415,9 +397,8 @@ pub fn check(
     Ok(())
 }
 
-/// Every internal net of every flip-flop must carry its `.nodeset` line and a parameter with a
-/// numeric default, and a bus holder's pin its `.nodeset` voltage, or the `.op` would run cold
-/// without a word from ngspice.
+/// Without its `.nodeset` line and a parameter with a numeric default, an internal net
+/// would make the `.op` run cold without a word from ngspice.
 pub fn check_deck(lines: &[String], instances: &[Instance], file: &std::path::Path) -> Result<(), String> {
     let mut params: BTreeMap<String, String> = BTreeMap::new();
     let mut nodesets: BTreeMap<String, String> = BTreeMap::new();
@@ -472,10 +453,9 @@ pub fn check_deck(lines: &[String], instances: &[Instance], file: &std::path::Pa
     Ok(())
 }
 
-/// Voltage of each internal net, by its name in the subcircuit.
+/// by name in the subcircuit
 pub type Nodes = BTreeMap<String, f64>;
 
-/// The MOS leaves of a flip-flop's instance and how to read them.
 #[derive(Clone, Copy)]
 pub struct SplitSource<'a> {
     pub family: crate::kit::Family,
@@ -483,15 +463,14 @@ pub struct SplitSource<'a> {
     pub gate_off: Option<&'a str>,
 }
 
-/// One settled point of a flip-flop: the sources, the internal nets and the split where read.
+/// sources, internal nets and the split where read
 pub type Settled = (CellPoint, Nodes, Option<Result<split::Split, String>>);
 
-/// A flip-flop of a worker deck and its progress through the sweep.
 pub struct StoredCell<'a> {
     pub job: &'a CellJob,
     pub stored: &'a StoredJob,
     pub instance: &'a Instance,
-    /// where the device currents of the split are read, for cells that have one
+    /// None for cells without a split
     pub split: Option<SplitSource<'a>>,
     pub states: Vec<StoredState>,
     pub results: Vec<StateResult>,
@@ -517,8 +496,7 @@ fn run(session: &mut Session, command: &str) -> Result<Vec<String>, String> {
     session.command(command).map_err(|e| e.to_string())
 }
 
-/// Clock the state of every listed cell in with one transient, and read each cell's internal
-/// nets at its end. A cell whose outputs did not take the written value is an error of its own.
+/// One transient for every listed cell. A cell whose outputs did not take the value fails alone.
 pub fn write(session: &mut Session, cells: &[(&StoredCell, &StoredState)]) -> Result<Vec<Result<Nodes, String>>, String> {
     for (cell, state) in cells {
         for (pin, wave) in cell.stored.write_waves(&cell.job.inputs, state, cell.job.vdd)? {
@@ -557,7 +535,6 @@ pub fn write(session: &mut Session, cells: &[(&StoredCell, &StoredState)]) -> Re
     Ok(written)
 }
 
-/// Input levels and written nets of one instance as deck parameters.
 pub fn state_params(
     instance: &Instance,
     stored: &StoredJob,
@@ -574,7 +551,7 @@ pub fn state_params(
     Ok(params)
 }
 
-/// `alterparam` each parameter of a cell; the deck takes them at the next `reset`.
+/// The deck takes them at the next `reset`.
 pub fn alter_params(session: &mut Session, cell: &str, params: &[(String, f64)]) -> Result<(), String> {
     for (name, value) in params {
         let lines = run(session, &format!("alterparam {name}={value:e}"))?;
@@ -586,8 +563,7 @@ pub fn alter_params(session: &mut Session, cell: &str, params: &[(String, f64)])
     Ok(())
 }
 
-/// Set the input levels and the written nets as parameters, then `reset` so the deck takes them.
-/// Options set by command do not survive the `reset`; every `.op` below issues them again.
+/// Options set by command do not survive the `reset`, so every `.op` below issues them again.
 pub fn hold(session: &mut Session, cells: &[(&StoredCell, &StoredState, &BTreeMap<String, f64>)]) -> Result<(), String> {
     for (cell, state, written) in cells {
         let params = state_params(cell.instance, cell.stored, &state.inputs, written, cell.job.vdd, &state.when)?;
@@ -605,7 +581,7 @@ pub fn reset(session: &mut Session) -> Result<(), String> {
     Ok(())
 }
 
-/// One `.op` at `gmin` with every listed cell read, internal nets included.
+/// internal nets included
 pub fn settle(session: &mut Session, gmin: f64, cells: &[(&StoredCell, &StoredState)]) -> Result<Vec<Settled>, String> {
     let voltages: Vec<BTreeMap<String, f64>> = cells.iter().map(|(cell, state)| cell.voltages(state)).collect();
     let list: Vec<_> = cells.iter().zip(&voltages).map(|((cell, _), v)| (cell.job, cell.instance, v)).collect();
@@ -665,7 +641,7 @@ fn accept(
     })
 }
 
-/// Every reachable state of every flip-flop in the deck: write, hold, then the gmin ladder.
+/// write, hold, gmin ladder
 pub fn sweep(session: &mut Session, cells: &mut [StoredCell], worker: usize) -> Result<(), String> {
     let started = std::time::Instant::now();
     let most = cells.iter().map(|c| c.states.len()).max().unwrap_or(0);
@@ -697,7 +673,7 @@ pub fn sweep(session: &mut Session, cells: &mut [StoredCell], worker: usize) -> 
         let triples: Vec<_> = held.iter().map(|(i, nodes)| (&cells[*i], &cells[*i].states[step], nodes)).collect();
         hold(session, &triples)?;
 
-        // gmin ladder, each rung checked at ten times its gmin
+        // gmin ladder, checked at ten times
         let mut pending: Vec<usize> = (0..held.len()).collect();
         let mut reasons: BTreeMap<usize, Vec<String>> = BTreeMap::new();
         let mut carried = None;
@@ -717,7 +693,7 @@ pub fn sweep(session: &mut Session, cells: &mut [StoredCell], worker: usize) -> 
                 accept(cell, &cell.states[step], gmin, &held[k].1, &first[slot], &again[slot])
             });
             accepted.extend(taken.into_iter().map(|(k, result)| (held[k].0, result)));
-            // the rung's check point opens the next rung, for the cells still pending
+            // check point opens the next rung
             carried = match again {
                 Ok(points) if still.len() == pending.len() => Some(Ok(points)),
                 Ok(points) => {
@@ -805,7 +781,7 @@ mod tests {
         assert!(waves["D"].starts_with("[ 0.000e0 1.8 5.000e-9 1.8 5.100e-9 0 "), "{}", waves["D"]);
         assert!(waves["RESET_B"].starts_with("[ 0.000e0 1.8 5.000e-9 1.8"), "{}", waves["RESET_B"]);
 
-        // a state with the clear asserted is loaded with the clear released, then cleared
+        // clear asserted, loaded released
         let cleared = states.iter().find(|s| s.when == "!RESET_B&CLK&D&!Q").unwrap();
         let waves = job.write_waves(&inputs(), cleared, 1.8).unwrap();
         assert!(waves["RESET_B"].starts_with("[ 0.000e0 1.8 5.000e-9 1.8 5.100e-9 0 "), "{}", waves["RESET_B"]);
@@ -822,7 +798,7 @@ mod tests {
         ff(&mut job).clear_preset_var1 = Some("H".into());
         assert_eq!(job.forced(&levels).unwrap(), Some(true));
 
-        // both variables low with both asserted, so Q_N is low with Q
+        // both low with both asserted
         ff(&mut job).clear_preset_var1 = Some("L".into());
         ff(&mut job).clear_preset_var2 = Some("L".into());
         job.functions.push(("Q_N".into(), "IQ_N".into()));
@@ -830,7 +806,7 @@ mod tests {
         let released: BTreeMap<String, bool> = [("RESET_B".to_string(), true), ("SET_B".to_string(), false)].into();
         assert_eq!(job.output_levels(&released, true).unwrap(), [("Q".to_string(), true), ("Q_N".to_string(), false)]);
 
-        // a ramp of SET_B with RESET_B low moves Q_N, so no side of it holds
+        // SET_B ramp with RESET_B low
         let inputs: Vec<String> = ["CLK", "D", "RESET_B", "SET_B"].map(String::from).to_vec();
         job.order = inputs.iter().cloned().chain(["Q".to_string()]).collect();
         let plan = job.plan(&inputs).unwrap();
@@ -842,7 +818,7 @@ mod tests {
     fn capacitance_sides_hold_the_stored_value() {
         let plan = flop(Some("!RESET_B"), None).plan(&inputs()).unwrap();
         let sides = |pin: &str| plan.iter().filter(|m| m.pin == pin).count();
-        // CLK and D ramp with the clear asserted, RESET_B over every level of CLK and D
+        // clear asserted for CLK and D
         assert_eq!((sides("CLK"), sides("D"), sides("RESET_B")), (2, 2, 4));
         assert!(plan.iter().filter(|m| m.pin != "RESET_B").all(|m| !m.side["RESET_B"]));
 
@@ -865,11 +841,11 @@ mod tests {
         let (job, inputs) = plain(Some("D"), &["CLK", "D"]);
         let plan = job.plan(&inputs).unwrap();
 
-        // the clock edge loads D, so D must already be in Q; D ramps under either clock level
+        // edge loads D, so D in Q
         assert_eq!(sides(&plan, "CLK"), ["!D&!Q", "D&Q"]);
         assert_eq!(sides(&plan, "D"), ["!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q"]);
 
-        // each run opens at the state with the ramped pin low, the side's levels and the held value
+        // opens with the ramped pin low
         let (states, unreachable) = job.states(&inputs).unwrap();
         assert!(unreachable.is_empty());
         for m in &plan {
@@ -887,17 +863,17 @@ mod tests {
         let clock = sides(&job.plan(&inputs).unwrap(), "CLK");
         assert!(!clock.contains(&"D&!Q".to_string()) && !clock.contains(&"!D&Q".to_string()), "{clock:?}");
 
-        // an enable flop keeps Q on every edge with DE low, and loads D with DE high
+        // enable flop
         let (job, inputs) = plain(Some("(D&DE) | (IQ&!DE)"), &["CLK", "D", "DE"]);
         assert_eq!(sides(&job.plan(&inputs).unwrap(), "CLK"), ["!D&!DE&!Q", "!D&!DE&Q", "D&!DE&!Q", "D&!DE&Q", "!D&DE&!Q", "D&DE&Q"]);
 
-        // scan with enable, as sky130 sedfxtp: 20 clock sides, 32 for each other pin
+        // scan with enable (sedfxtp)
         let (job, inputs) = plain(Some("(D&DE&!SCE) | (IQ&!DE&!SCE) | (SCD&SCE)"), &["CLK", "D", "DE", "SCD", "SCE"]);
         let plan = job.plan(&inputs).unwrap();
         let counts: Vec<usize> = inputs.iter().map(|pin| sides(&plan, pin).len()).collect();
         assert_eq!(counts, [20, 32, 32, 32, 32]);
 
-        // a toggle keeps nothing through an edge
+        // toggle keeps nothing
         let (job, inputs) = plain(Some("!IQ"), &["CLK"]);
         let error = job.plan(&inputs).unwrap_err();
         assert_eq!(error, "pin CLK: no side state holds the stored value while it ramps");
@@ -928,14 +904,14 @@ mod tests {
             [("Q".to_string(), vec![0.0, q, 0.0]), ("Q_N".to_string(), vec![1.8, q_n, 1.8])].into()
         };
 
-        // 10 % of 1.8 V on either rail, at any point of the run
+        // 10 % of vdd either rail
         assert!(check_run(step, &outputs, &time, &traces(0.179, 1.8 - 0.179), 1.8).is_ok());
         let q = check_run(step, &outputs, &time, &traces(0.181, 1.8), 1.8).unwrap_err();
         assert!(q.starts_with("pin CLK side !D&!Q: output Q at 0.1810 V") && q.contains("at 1.000 ns"), "{q}");
         let q_n = check_run(step, &outputs, &time, &traces(0.0, 1.8 - 0.181), 1.8).unwrap_err();
         assert!(q_n.starts_with("pin CLK side !D&!Q: output Q_N"), "{q_n}");
 
-        // a trace that is missing, empty or off the time axis fails
+        // missing, empty or misaligned trace
         let mut missing = traces(0.0, 1.8);
         missing.remove("Q_N");
         assert!(check_run(step, &outputs, &time, &missing, 1.8).unwrap_err().contains("output Q_N was not read"));
@@ -982,14 +958,14 @@ mod tests {
         assert_eq!(whens, ["!D&!GATE&!Q", "D&!GATE&!Q", "!D&GATE&!Q", "!D&!GATE&Q", "D&!GATE&Q", "D&GATE&Q"]);
         assert_eq!(unreachable, ["D&GATE&!Q", "!D&GATE&Q"]);
 
-        // an active-low enable opens with GATE_N low
+        // active-low enable
         let (mut job, _) = latch(Some("!GATE_N"), Some("D"), None);
         let inputs: Vec<String> = ["D", "GATE_N"].map(String::from).to_vec();
         job.order = ["D", "GATE_N", "Q"].map(String::from).to_vec();
         let (_, unreachable) = job.states(&inputs).unwrap();
         assert_eq!(unreachable, ["D&!GATE_N&!Q", "!D&!GATE_N&Q"]);
 
-        // the clear wins over the open latch
+        // clear beats open latch
         let (job, inputs) = latch(Some("GATE"), Some("D"), Some("!RESET_B"));
         let (states, unreachable) = job.states(&inputs).unwrap();
         assert_eq!((states.len(), unreachable.len()), (10, 6));
@@ -1015,7 +991,7 @@ mod tests {
         let (job, inputs) = latch(Some("GATE"), Some("D"), None);
         let plan = job.plan(&inputs).unwrap();
 
-        // D ramps only with the latch closed, GATE only where D already sits in Q
+        // D ramps with latch closed
         assert_eq!(sides(&plan, "D"), ["!GATE&!Q", "!GATE&Q"]);
         assert_eq!(sides(&plan, "GATE"), ["!D&!Q", "D&Q"]);
         let (states, _) = job.states(&inputs).unwrap();
@@ -1025,7 +1001,7 @@ mod tests {
             assert!(!state.inputs[&m.pin]);
         }
 
-        // with a clear, RESET_B ramps where the released latch keeps 0
+        // RESET_B ramp keeps 0
         let (job, inputs) = latch(Some("GATE"), Some("D"), Some("!RESET_B"));
         let plan = job.plan(&inputs).unwrap();
         assert_eq!(sides(&plan, "RESET_B"), ["!D&!GATE&!Q", "D&!GATE&!Q", "!D&GATE&!Q"]);
@@ -1075,14 +1051,14 @@ mod tests {
         let written: BTreeMap<String, f64> = [("a".to_string(), 1.8), ("b".to_string(), 0.0)].into();
         let near = |a: f64, b: f64| -> BTreeMap<String, f64> { [("a".to_string(), a), ("b".to_string(), b)].into() };
 
-        // 10 % of 1.8 V is 0.18 V, on either side of the written value
+        // 0.18 V either side
         assert!(check(state, &outputs, &point(1.8), &written, &near(1.8 - 0.179, 0.179), 1.8).is_ok());
         let low = check(state, &outputs, &point(1.8), &written, &near(1.8 - 0.181, 0.0), 1.8).unwrap_err();
         assert!(low.contains("RESET_B&!CLK&D&Q") && low.contains("node a"), "{low}");
         let high = check(state, &outputs, &point(1.8), &written, &near(1.8, 0.181), 1.8).unwrap_err();
         assert!(high.contains("node b"), "{high}");
 
-        // Q off its rail names the state and the pin
+        // Q off its rail
         let flipped = check(state, &outputs, &point(0.0), &written, &near(1.8, 0.0), 1.8).unwrap_err();
         assert!(flipped.contains("RESET_B&!CLK&D&Q") && flipped.contains("output Q"), "{flipped}");
         let missing = check(state, &outputs, &point(1.8), &written, &near(1.8, 0.0).into_iter().take(1).collect(), 1.8).unwrap_err();

@@ -4,7 +4,7 @@ use super::job::CellJob;
 use crate::spice::deck::{options, Instance};
 use crate::spice::session::{error_lines, Session};
 
-/// An output must sit within this share of the supply from the rail its function gives.
+/// share of vdd from the rail
 pub const RAIL_SHARE: f64 = 0.10;
 
 pub fn rail_error(output: &str, expected: bool, voltage: f64, vdd: f64) -> Option<String> {
@@ -16,13 +16,11 @@ pub fn rail_error(output: &str, expected: bool, voltage: f64, vdd: f64) -> Optio
     (!ok).then(|| format!("output {output} at {voltage:.4} V, more than 10 % of {vdd} V from its rail {rail} V"))
 }
 
-/// Power delivered at DC by the sources, from ngspice branch currents (positive into the source's + node).
-///
-/// P is the sum of V times I over the sources. Their currents sum to zero, so P is also the sum
-/// of (V - vdd) times I, which reads the current of every source at 0 V and none at vdd. ngspice
-/// resolves the branch current of a source at 0 V to the size of the cell's own currents, while
-/// the branch of a source at vdd carries the rounding of every large conductance on its node
-/// (doc/method.rst, Where the sum goes).
+/// ngspice branch currents are positive into the source's + node.
+/// || P is the sum of V times I over the sources. The currents sum to zero, so P is also the sum of
+/// (V - vdd) times I, which reads every source at 0 V and none at vdd. We do this because ngspice
+/// resolves a source at 0 V to the size of the cell's own currents, while a source at vdd carries
+/// the rounding of every large conductance on its node (Method, Where the sum goes).
 pub fn delivered_power(voltages: &BTreeMap<String, f64>, branch: &BTreeMap<String, f64>, vdd: f64) -> Result<f64, String> {
     let mut power = 0.0;
     for (port, current) in branch {
@@ -41,26 +39,22 @@ fn plain_zero(value: f64) -> f64 {
     }
 }
 
-/// One cell's reading at one operating point.
 #[derive(Debug, Clone)]
 pub struct CellPoint {
     pub power: f64,
-    /// current into the cell from each source
+    /// into the cell from each source
     pub currents: BTreeMap<String, f64>,
     pub outputs: BTreeMap<String, f64>,
 }
 
-/// One `.op`: each listed cell's reading, and every value that ngspice sent with the point, by
-/// name in lower case (the device quantities that the deck saves among them).
+/// Every value ngspice sent with the point is kept by name in lower case.
 pub struct OperatingPoint {
     pub cells: Vec<CellPoint>,
     pub sent: HashMap<String, f64>,
 }
 
-/// Run one `.op` at `gmin` and read every listed cell, or say why the point is not usable.
-/// `saves` are the `save` commands of the device quantities to send with the point; they hold
-/// for this `.op` alone, because a `reset` drops them and a transient would save them at every
-/// time point.
+/// The `saves` hold for this `.op` alone, because a `reset` drops them and a transient would save
+/// them at every time point.
 pub fn operating_point(
     session: &mut Session,
     gmin: f64,
@@ -105,14 +99,11 @@ pub fn operating_point(
     Ok(OperatingPoint { cells: points, sent })
 }
 
-/// Most time points that a transient may take. Of 12376 capacitance and write transients of
-/// every cell of both kits at their six sample corners (`acleak characterise --all` on
-/// 51e23f1), none but sg13g2_antennanp's took more than 251, so a transient still going after
-/// twice that many has stalled on steps near ngspice's least (doc/method.rst, Transients that
-/// stall) and is stopped.
+/// Of 12376 capacitance and write transients of every cell of both kits at the six sample corners,
+/// none but sg13g2_antennanp's took more than 251 points. A transient still going after twice that
+/// has stalled on steps near ngspice's least and is stopped (Method, Transients that stall).
 pub const TRANSIENT_POINTS: usize = 500;
 
-/// Run one transient (`tran ...`), stopped after [`TRANSIENT_POINTS`] time points.
 pub fn transient(session: &mut Session, tran: &str) -> Result<Vec<String>, String> {
     session.command(&format!("stop after {TRANSIENT_POINTS}")).map_err(|e| e.to_string())?;
     let lines = session.command(tran);
@@ -124,8 +115,7 @@ pub fn transient(session: &mut Session, tran: &str) -> Result<Vec<String>, Strin
     Ok(lines)
 }
 
-/// Judge one gmin rung. Each pending state is accepted, or keeps the rung's reason and stays
-/// pending; where either `.op` of the rung failed, every state keeps that failure.
+/// Where either `.op` of the rung failed, every pending state keeps that failure.
 pub fn judge_rung<K: Copy + Ord, A, B, T>(
     gmin: f64,
     pending: &[K],
@@ -190,7 +180,7 @@ mod tests {
     #[test]
     fn power_sign() {
         let voltages: BTreeMap<String, f64> = [("VPWR".to_string(), 1.8), ("A".to_string(), 1.8), ("VGND".to_string(), 0.0)].into();
-        // ngspice reports current leaving the + node of a delivering source as negative
+        // delivering source reads negative
         let branch: BTreeMap<String, f64> =
             [("VPWR".to_string(), -1e-12), ("A".to_string(), -2e-12), ("VGND".to_string(), 3e-12)].into();
         assert!((delivered_power(&voltages, &branch, 1.8).unwrap() - 5.4e-12).abs() < 1e-24);
@@ -198,7 +188,7 @@ mod tests {
 
     #[test]
     fn power_reads_the_sources_at_zero_volts() {
-        // the same state with 4 fA of rounding on the n-well source, which sits at vdd
+        // 4 fA rounding on the n-well source
         let voltages: BTreeMap<String, f64> =
             [("VPWR".to_string(), 1.8), ("VPB".to_string(), 1.8), ("VGND".to_string(), 0.0), ("VNB".to_string(), 0.0)].into();
         let branch: BTreeMap<String, f64> = [
@@ -210,7 +200,7 @@ mod tests {
         .into();
         let power = delivered_power(&voltages, &branch, 1.8).unwrap();
         assert!((power - 1.8 * 643.4e-15).abs() < 1e-27, "{power:e}");
-        // swapping the rounding onto the ground side moves P by it
+        // rounding moved to ground
         let moved: BTreeMap<String, f64> =
             branch.iter().map(|(p, i)| (p.clone(), if p == "VNB" { i + 4.0e-15 } else { *i })).collect();
         assert!((delivered_power(&voltages, &moved, 1.8).unwrap() - 1.8 * 647.4e-15).abs() < 1e-27);

@@ -1,4 +1,4 @@
-// Three-state outputs: held copies, the float criterion and the capacitance with the driver off
+// Three-state outputs
 
 use std::collections::BTreeMap;
 
@@ -12,15 +12,15 @@ use crate::limits;
 use crate::liberty::expr::{parse_expr, Expr};
 use crate::spice::deck::{Instance, SourceSpec};
 
-/// An output is pulled when it conducts more than vdd over this resistance to a held rail.
-/// At the sample corners both ebufn_2 drive through 31 kOhm or less and leak through 0.9 GOhm or more.
+/// Pulled above vdd over this resistance to a held rail. At the sample corners both ebufn_2 drive
+/// through 31 kOhm or less and leak through 0.9 GOhm or more.
 pub const FLOAT_RESISTANCE: f64 = 10e6;
 
 pub fn float_limit(vdd: f64) -> f64 {
     vdd / FLOAT_RESISTANCE
 }
 
-/// True when the output conducts at most the float limit with its source at either rail.
+/// at most the float limit at either rail
 pub fn floats(into_low: f64, into_high: f64, vdd: f64) -> bool {
     let limit = float_limit(vdd);
     into_low.abs() <= limit && into_high.abs() <= limit
@@ -33,10 +33,10 @@ pub struct HeldCopy {
     pub voltages: BTreeMap<String, f64>,
 }
 
-/// The held copies of one cell, low rail first.
+/// low rail first
 #[derive(Debug, Clone)]
 pub struct Held {
-    /// three-state outputs, or a bus holder's pin
+    /// or a bus holder's pin
     pub pins: Vec<String>,
     pub copies: Vec<HeldCopy>,
 }
@@ -51,8 +51,7 @@ pub fn outputs(cell: &CellJob) -> Vec<&OutputJob> {
     cell.outputs.iter().filter(|o| o.three_state.is_some()).collect()
 }
 
-/// Copies of `main` with every three-state output held by a source, at 0 V and at vdd, numbered
-/// from `next_index` on. They share the `.op` of the cell itself, so holding costs no extra run.
+/// Numbered from `next_index` on. They share the `.op` of the cell itself, so holding costs no extra run.
 pub fn held(cell: &CellJob, main: &Instance, next_index: &mut usize) -> Option<Held> {
     let names: Vec<String> = outputs(cell).iter().map(|o| o.name.clone()).collect();
     if names.is_empty() {
@@ -61,7 +60,6 @@ pub fn held(cell: &CellJob, main: &Instance, next_index: &mut usize) -> Option<H
     Some(held_copies(main, names, cell.vdd, next_index))
 }
 
-/// Copies of `main` with each of `pins` held by a source of its own, at 0 V and at vdd.
 pub fn held_copies(main: &Instance, pins: Vec<String>, vdd: f64, next_index: &mut usize) -> Held {
     let copies = [0.0, vdd]
         .into_iter()
@@ -84,7 +82,7 @@ pub fn held_copies(main: &Instance, pins: Vec<String>, vdd: f64, next_index: &mu
     Held { pins, copies }
 }
 
-/// Which three-state outputs float, from the held copies' points (one per copy, in order).
+/// one point per copy, in order
 pub fn floating(held: &Held, points: &[CellPoint], vdd: f64) -> Result<BTreeMap<String, bool>, String> {
     let mut result = BTreeMap::new();
     for output in &held.pins {
@@ -100,7 +98,7 @@ pub fn floating(held: &Held, points: &[CellPoint], vdd: f64) -> Result<BTreeMap<
     Ok(result)
 }
 
-/// The held copies' readings, each passing the same gmin check as the state itself.
+/// each passing the gmin check
 pub fn held_states(held: &Held, points: &[CellPoint], checks: &[CellPoint], vdd: f64) -> Result<Vec<HeldState>, String> {
     let mut states = Vec::new();
     for ((copy, point), check) in held.copies.iter().zip(points).zip(checks) {
@@ -118,8 +116,7 @@ pub fn held_states(held: &Held, points: &[CellPoint], checks: &[CellPoint], vdd:
     Ok(states)
 }
 
-/// The output's capacitance runs: a ramp on the held output in every state where the shipped
-/// three_state holds.
+/// a ramp wherever the shipped three_state holds
 pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
     let mut plan = Vec::new();
     for output in outputs(cell) {
@@ -142,9 +139,9 @@ pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
     Ok(plan)
 }
 
-/// Waves of the held copies' sources for one capacitance run, as (source, pwl) pairs. In a run on
-/// a three-state output the copies take its side state and the low copy ramps the output. In every
-/// other run they sit in the first disabled state of the plan, so no holding source fights a driver.
+/// In a run on a three-state output the copies take its side state and the low copy ramps the
+/// output. In any other run they sit in the first disabled state of the plan, so no holding source
+/// fights a driver.
 pub fn held_waves(cell: &CellJob, held: &Held, plan: &[Measurement], step: Option<&Measurement>) -> Vec<(String, String)> {
     let on_output = step.filter(|m| held.pins.contains(&m.pin));
     let resting = plan.iter().find(|m| held.pins.contains(&m.pin));
@@ -166,11 +163,8 @@ pub fn held_waves(cell: &CellJob, held: &Held, plan: &[Measurement], step: Optio
     waves
 }
 
-/// Function and three_state of an output from the accepted states.
-///
-/// The function is judged on the driven states only. Where the output floats the function is a
-/// don't-care, and we fill those entries from the shipped function so the written one keeps its
-/// simplest form.
+/// The function is judged on the driven states only. Where the output floats it is a don't-care,
+/// filled from the shipped function so the written one keeps its simplest form.
 pub fn output_result(
     cell: &CellJob,
     output: &OutputJob,
@@ -253,7 +247,7 @@ mod tests {
 
     #[test]
     fn float_limit_at_each_rail() {
-        // 1.8 V over 10 MOhm is 180 nA
+        // 180 nA at 1.8 V
         let limit = 180e-9;
         assert!(floats(limit * 0.999, 1e-12, 1.8));
         assert!(floats(-limit * 0.999, -limit * 0.999, 1.8));
@@ -261,7 +255,7 @@ mod tests {
         assert!(!floats(1e-12, limit * 1.001, 1.8));
         assert!(!floats(-limit * 1.001, 1e-12, 1.8));
         assert!(!floats(1e-12, -limit * 1.001, 1.8));
-        // the limit follows the supply: 120 nA at 1.2 V
+        // 120 nA at 1.2 V
         assert!(floats(119.9e-9, 0.0, 1.2));
         assert!(!floats(120.1e-9, 0.0, 1.2));
     }
@@ -335,7 +329,7 @@ mod tests {
         plan.insert(0, Measurement::logic("A", [("TE_B".to_string(), false)].into(), false));
         let waves = |step: usize| -> BTreeMap<String, String> { held_waves(&cell, &held, &plan, plan.get(step)).into_iter().collect() };
 
-        // input run: both copies rest disabled at !A&TE_B
+        // input run, copies disabled
         let input_run = waves(0);
         assert_eq!(input_run["v_c1_te_b"], flat_pwl(1.8));
         assert_eq!(input_run["v_c1_a"], flat_pwl(0.0));
@@ -354,7 +348,7 @@ mod tests {
     fn function_from_driven_states_and_three_state_from_floating_ones() {
         let cell = ebufn();
         let function = parse_expr("A").unwrap();
-        // index bit 0 is A, bit 1 is TE_B; the floating voltages are far from what A would give
+        // bit 0 is A, bit 1 is TE_B
         let found = [state(0, 0.0, false), state(1, 1.8, false), state(2, 1.7, true), state(3, 0.1, true)];
         let (written, three_state) = output_result(&cell, &cell.outputs[0], &function, &found, capacitance()).unwrap();
         assert!(written.agrees);
@@ -362,14 +356,14 @@ mod tests {
         assert!(three_state.agrees);
         assert_eq!(three_state.measured, "TE_B");
 
-        // shipped three_state inverted
+        // inverted three_state
         let mut inverted = ebufn();
         inverted.outputs[0].three_state = Some("!TE_B".into());
         let (_, three_state) = output_result(&inverted, &inverted.outputs[0], &function, &found, capacitance()).unwrap();
         assert!(!three_state.agrees);
         assert_eq!(three_state.shipped, "!TE_B");
 
-        // a driven state against the function
+        // driven state off the function
         let wrong = [state(0, 1.8, false), state(1, 1.8, false), state(2, 1.7, true), state(3, 0.1, true)];
         let (written, _) = output_result(&cell, &cell.outputs[0], &function, &wrong, capacitance()).unwrap();
         assert!(!written.agrees);

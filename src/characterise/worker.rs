@@ -31,8 +31,7 @@ struct Live<'a> {
 }
 
 impl Live<'_> {
-    /// The instance that a state is read on, with its MOS leaves. A bus holder's high state is
-    /// read on the copy that its keeper holds high.
+    /// A bus holder's high state is read on the copy its keeper holds high.
     fn read_on(&self, state: usize) -> (&Instance, &Result<Vec<Leaf>, String>) {
         match &self.keeper {
             Some(keeper) if Keeper::is_high(state) => (&keeper.high, &keeper.leaves),
@@ -41,14 +40,14 @@ impl Live<'_> {
     }
 }
 
-/// One cell at one operating point, with its held copies in copy order.
+/// held copies in copy order
 struct Reading {
     point: CellPoint,
     held: Vec<CellPoint>,
     split: Option<Result<Split, String>>,
 }
 
-/// Run one worker's share in this process: one deck, one model load, every state of every cell.
+/// One deck and one model load for every state of every cell.
 pub fn run(job: &Job) -> WorkerOutput {
     let fingerprint = job.fingerprint.digest();
     let mut output = WorkerOutput {
@@ -73,7 +72,7 @@ pub fn run(job: &Job) -> WorkerOutput {
     }
     let _ = std::fs::remove_file(&log);
 
-    // inputs as the job saw them, before any model is loaded
+    // inputs before any model loads
     let differences = job.fingerprint.differences_here();
     if !differences.is_empty() {
         output.inputs_differ = differences;
@@ -104,7 +103,7 @@ fn peak_memory_kb() -> u64 {
 
 type CellOutcome = Result<CellResult, (String, String)>;
 
-/// A cell's instance in the worker deck, with its sources at their first state (every input low).
+/// Sources start at the first state, every input low.
 pub fn instance(index: usize, cell: &CellJob) -> (Instance, BTreeMap<String, f64>) {
     let mut sources: Vec<SourceSpec> =
         cell.supplies.iter().map(|s| SourceSpec { port: s.port.clone(), voltage: s.voltage, input: false }).collect();
@@ -116,7 +115,7 @@ pub fn instance(index: usize, cell: &CellJob) -> (Instance, BTreeMap<String, f64
 }
 
 pub fn deck_lines(job: &Job, cells: &[CellJob], instances: &[Instance]) -> Result<Vec<String>, String> {
-    // a subcircuit that several cells use goes in once
+    // shared subcircuits go in once
     let mut subckts: Vec<String> = Vec::new();
     for text in cells.iter().flat_map(|c| c.used_subckts.iter().chain(std::iter::once(&c.subckt))) {
         let heading = text.lines().next().unwrap_or_default();
@@ -146,8 +145,8 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
         seconds
     };
     let mut session = Session::start(Some(log)).map_err(|e| format!("cannot start ngspice: {e}"))?;
-    // ngspice's OpenMP device loops default to two threads, which spin against each other when
-    // the workers already fill the cores, so every worker runs single-threaded
+    // ngspice's OpenMP device loops default to two threads, which spin against each other when the
+    // workers already fill the cores, so every worker runs single-threaded.
     session.command("set num_threads=1").map_err(|e| e.to_string())?;
     for osdi in &job.osdi {
         let lines = session.command(&format!("osdi {}", osdi.display())).map_err(|e| e.to_string())?;
@@ -157,6 +156,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
         }
     }
 
+    // live cells and their copies
     let mut live = Vec::new();
     let mut next_index = job.cells.len();
     for (index, cell) in job.cells.iter().enumerate() {
@@ -190,6 +190,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
         });
     }
 
+    // deck
     let mut instances: Vec<Instance> = live.iter().map(|l| l.instance.clone()).collect();
     instances.extend(live.iter().filter_map(|l| l.keeper.as_ref()).map(|k| k.high.clone()));
     for held in live.iter().filter_map(|l| l.held.as_ref()) {
@@ -207,7 +208,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
     output.model_loads += 1;
     output.seconds.load = lap();
 
-    // switches of every instantiated model against the card text
+    // model switches against the cards
     if let Some(devices) = &job.devices {
         if !job.switches.is_empty() {
             let names = crate::kit::flags::showmod_switches(devices.family);
@@ -228,10 +229,12 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
         }
     }
 
+    // states
     sweep_states(&mut session, &mut live, job)?;
     sweep_stored(&mut session, &mut live, job, job.worker)?;
     output.seconds.states = lap();
 
+    // capacitance
     measure_capacitance(&mut session, &mut live, job.worker)?;
     output.seconds.capacitance = lap();
 
@@ -239,7 +242,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
     Ok(live.into_iter().map(|cell| finish(cell, &log_name)).collect())
 }
 
-/// Input states of a logic cell, or a bus holder's two; flip-flops have their own sweep.
+/// A bus holder has two; flip-flops have their own sweep.
 fn logic_states(job: &CellJob) -> usize {
     if job.stored.is_some() {
         0
@@ -277,6 +280,7 @@ fn sweep_states(session: &mut Session, live: &mut [Live], job: &Job) -> Result<(
             }
         }
 
+        // gmin ladder
         let mut pending = active.clone();
         let mut reasons: BTreeMap<usize, Vec<String>> = BTreeMap::new();
         let mut carried: Option<Result<BTreeMap<usize, Reading>, String>> = None;
@@ -299,7 +303,7 @@ fn sweep_states(session: &mut Session, live: &mut [Live], job: &Job) -> Result<(
             if pending.is_empty() {
                 break;
             }
-            // the check point of this rung is the first point of the next
+            // the check point opens the next rung
             carried = Some(check);
         }
         for i in pending {
@@ -343,7 +347,6 @@ fn sweep_stored(session: &mut Session, live: &mut [Live], job: &Job, worker: usi
     Ok(())
 }
 
-/// A progress line at every quarter of a phase.
 fn progress(worker: usize, phase: &str, done: usize, total: usize) {
     let step = total.div_ceil(4).max(1);
     if done == total || done.is_multiple_of(step) {
@@ -366,8 +369,8 @@ fn read_point(
             cells.push((live[i].job, &copy.instance, &copy.voltages));
         }
     }
-    // ngspice sends every device quantity of the split with the point, which reads them all at
-    // once where asking for each by name costs a search of the circuit
+    // ngspice sends every quantity of the split with the point, because asking for each by name
+    // costs a search of the circuit.
     let saves = match &job.devices {
         Some(devices) => {
             let leaves: Vec<split::Leaf> =
@@ -414,7 +417,7 @@ fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Rea
             return Err(problem);
         }
     }
-    // rounding of either sign below the resolution is kept as simulated; a cell never delivers power
+    // Rounding of either sign below the resolution is kept as simulated, and a cell never delivers power.
     limits::accept_power(point.power, check.power, cell.job.vdd)?;
     let held = match &cell.held {
         Some(held) => three_state::held_states(held, &reading.held, &checked.held, cell.job.vdd)?,
@@ -445,7 +448,7 @@ fn accept(cell: &Live, index: usize, gmin: f64, reading: &Reading, checked: &Rea
     })
 }
 
-/// Capacitance runs of a cell: its input pins, and a three-state output with the driver off.
+/// input pins, and a three-state output with the driver off
 pub fn measurements(cell: &CellJob) -> Result<Vec<Measurement>, String> {
     match &cell.stored {
         Some(stored) => stored.plan(&cell.inputs),
@@ -477,7 +480,7 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
         match capacitance_run(session, live, &plans, &steps) {
             Ok(branches) => record(live, &plans, &steps, branches, &mut measured),
             Err(reason) if steps.len() > 1 => {
-                // one cell can stop the transient of all; each measured alone fails only itself
+                // One cell can stop the transient of all, so each step is run again alone and fails only itself.
                 for &step in &steps {
                     match capacitance_run(session, live, &plans, &[step]) {
                         Ok(branches) => record(live, &plans, &[step], branches, &mut measured),
@@ -527,19 +530,17 @@ fn measure_capacitance(session: &mut Session, live: &mut [Live], worker: usize) 
     Ok(())
 }
 
-/// A step's ramped-source current, or why the step cannot be measured.
 type Branch = Result<Vec<f64>, String>;
 
-/// One capacitance transient with the listed (cell, measurement) steps ramped and every other
-/// input of the deck flat; the time points and, for each step, the current of its ramped source.
-/// A flip-flop whose outputs left the held value during the run gets no current.
+/// Returns the time points and each step's ramped-source current. A flip-flop whose outputs
+/// left the held value gets no current.
 fn capacitance_run(
     session: &mut Session,
     live: &[Live],
     plans: &[Vec<Measurement>],
     steps: &[(usize, usize)],
 ) -> Result<(Vec<f64>, Vec<Branch>), String> {
-    // written nets of each flop without a clear; the reset drops every alter, so it goes first
+    // Written nets of each flop without a clear go first, because the reset drops every alter.
     let mut opened = false;
     for &(i, k) in steps {
         let (cell, step) = (&live[i], &plans[i][k]);
@@ -597,7 +598,7 @@ fn capacitance_run(
     Ok((time, branches))
 }
 
-/// Charge over swing of each step's ramped source, or the step's cell fails with the reason.
+/// Charge over swing, or the step's cell fails with the reason.
 fn record(
     live: &mut [Live],
     plans: &[Vec<Measurement>],
@@ -741,13 +742,13 @@ mod tests {
         let job = inverter();
         let cell = live(&job);
 
-        // half of the VPWR current goes nowhere
+        // half the VPWR current lost
         let currents = [("A", 0.0), ("VGND", -0.5e-12), ("VPWR", 1e-12)];
         let state = accept(&cell, 0, 1e-18, &point(1.8e-12, &currents, 1.8), &point(1.8e-12, &currents, 1.8)).unwrap();
         assert!((state.current_sum - 0.5e-12).abs() < 1e-24, "{}", state.current_sum);
         assert_eq!(state.gmin, 1e-18);
 
-        // the other checks still refuse
+        // other checks still refuse
         let low = point(1.8e-12, &currents, 0.9);
         assert!(accept(&cell, 0, 1e-18, &low, &low).unwrap_err().contains("output Y"));
         let moved = point(1.9e-12, &currents, 1.8);
@@ -778,13 +779,13 @@ mod tests {
         let copy = |into: f64| CellPoint { power: 1e-12, currents: [("Y".to_string(), into)].into(), outputs: BTreeMap::new() };
         let reading = |low: f64, high: f64| Reading { point: point(1e-12, &[], 0.9).point, held: vec![copy(low), copy(high)], split: None };
 
-        // Y at mid-rail in A&TE_B (index 3), inside the 180 nA limit at both rails
+        // Y at mid-rail, inside 180 nA
         let floating = reading(-179e-9, 1e-12);
         let state = accept(&cell, 3, 1e-18, &floating, &floating).unwrap();
         assert_eq!(state.floating["Y"], 0.9);
         assert_eq!(state.held.len(), 2);
 
-        // just past the limit at 0 V, so Y is driven and off its rail
+        // just past the limit at 0 V
         let pulled = reading(-181e-9, 1e-12);
         assert!(accept(&cell, 3, 1e-18, &pulled, &pulled).unwrap_err().contains("output Y at 0.9000 V"));
     }
@@ -795,7 +796,7 @@ mod tests {
         let cell = live(&job);
         let currents = [("A", 0.0), ("VGND", 0.0), ("VPWR", 0.0)];
 
-        // resolution at 1.8 V is 1.8 fW
+        // resolution 1.8 fW at 1.8 V
         let inside = point(-1.79e-15, &currents, 1.8);
         assert_eq!(accept(&cell, 0, 1e-18, &inside, &inside).unwrap().power, -1.79e-15);
         let beyond = point(-1.81e-15, &currents, 1.8);
