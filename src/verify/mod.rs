@@ -1,3 +1,3 @@
-// Checks of written Liberty against simulations of their own
+// Checks of written Liberty
 
 pub mod leakage;

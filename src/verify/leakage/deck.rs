@@ -1,4 +1,4 @@
-// One deck per cell, run as its own `ngspice -b` process
+// One `ngspice -b` deck per cell
 
 use std::fmt::Write as _;
 use std::fs;
@@ -12,20 +12,18 @@ use super::log::{error_context, judge_write, split_log, DeckLog};
 use super::plan::{source_name, CellPlan, Level, Source};
 use super::Settings;
 
-// Options of the stored-state decks, written as `.option` and issued again after every
-// `reset`, which drops options set by command
+// Written as `.option` and issued again after every `reset`, which drops options set by command.
 const OPTIONS: &str = "gmin=1e-18 abstol=1e-15 reltol=1e-4";
 
-// Write transient: each input steps at these times with a 100 ps ramp, and the run goes
-// on for a second with large steps. Stack nodes between off devices settle that slowly
-// (a_639_47# of sky130 dfrtp_1 with RESET_B low is still at 0.32 V after 10 ms, against
-// 0 V at DC), and a node that has not settled would reject a good state.
+// Inputs step at these times with a 100 ps ramp, then the run goes on for a second with large
+// steps. Stack nodes between off devices settle that slowly (a_639_47# of sky130 dfrtp_1 with
+// RESET_B low is still at 0.32 V after 10 ms, against 0 V at DC), and an unsettled node would
+// reject a good state.
 const STEP_STARTS: [f64; 4] = [0.0, 2e-9, 4e-9, 6e-9];
 const STEP_RAMP: f64 = 0.1e-9;
 const WRITE_TRAN: &str = "tran 10p 1 0 100m";
 
-// Our own copy of spice::deck::fill. The bench checks the characteriser's decks, and a
-// bug in a shared filler would pass both.
+// Our own copy of spice::deck::fill, because a bug in a shared filler would pass both.
 fn fill(template: &str, template_path: &Path, values: &[(&str, String)]) -> Result<String> {
     let mut out = String::with_capacity(template.len() * 2);
     let mut rest = template;
@@ -74,6 +72,7 @@ fn deck_text(
         .first()
         .ok_or_else(|| anyhow!("{}: no state to simulate", plan.name))?;
 
+    // sources
     let mut sources = String::new();
     for source in &plan.sources {
         let volts = plan.level(source, first, settings.vdd);
@@ -85,6 +84,7 @@ fn deck_text(
         );
     }
 
+    // prints
     let print = plan.vectors().join(" ");
     let mut states = String::new();
     for (index, state) in plan.states.iter().enumerate() {
@@ -121,7 +121,7 @@ fn deck_text(
     )
 }
 
-// Stored states
+// stored states
 
 fn input_sources(plan: &CellPlan) -> impl Iterator<Item = (usize, &Source)> {
     plan.sources.iter().filter_map(|source| match source.level {
@@ -235,8 +235,8 @@ fn write_text(
     )
 }
 
-// A state whose write failed still gets its block, with every nodeset at 0 V, so that
-// the log keeps one block per state
+// A state whose write failed still gets its block, with every nodeset at 0 V, so the log keeps
+// one block per state.
 fn stored_text(
     plan: &CellPlan,
     written: &[Result<Vec<f64>, String>],
@@ -321,7 +321,7 @@ fn stored_text(
     )
 }
 
-// Runs
+// runs
 
 pub(super) struct Template {
     pub(super) text: String,
@@ -347,7 +347,7 @@ pub(super) struct CellRun {
     pub(super) deck_errors: Vec<String>,
     pub(super) log_path: PathBuf,
     pub(super) seconds: f64,
-    // node values at the end of each state's write transient
+    // nodes at the end of each write
     pub(super) written: Vec<Result<Vec<f64>, String>>,
 }
 
@@ -366,7 +366,7 @@ pub(super) fn run_cell(
         return run_deck(&plan.name, deck, plan.states.len(), settings);
     }
 
-    // Write each state, then start every .op from what the write left
+    // write, then .op from what it left
     let write = &templates.write;
     let deck = write_text(plan, &write.text, &write.path, settings)?;
     let write_run = run_deck(
@@ -409,8 +409,8 @@ pub(super) fn run_deck(
     fs::write(&deck_path, deck)
         .with_context(|| format!("{}: cannot write the deck", deck_path.display()))?;
 
-    // -n keeps any .spiceinit out of the reference, and -o keeps the order of the
-    // state markers and ngspice's own messages in one file
+    // -n keeps any .spiceinit out of the reference, and -o keeps the state markers and ngspice's
+    // own messages in order in one file.
     let console = fs::File::create(&console_path)
         .with_context(|| format!("{}: cannot create", console_path.display()))?;
     let console_err = console.try_clone()?;
@@ -429,6 +429,7 @@ pub(super) fn run_deck(
         .context("cannot start ngspice (is it on PATH?)")?;
     let seconds = start.elapsed().as_secs_f64();
 
+    // deck errors
     let console_text = fs::read_to_string(&console_path).unwrap_or_default();
     let console_lines: Vec<String> = console_text.lines().map(str::to_string).collect();
     let log_text = fs::read_to_string(&log_path).unwrap_or_default();

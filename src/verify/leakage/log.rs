@@ -1,4 +1,4 @@
-// Reading a deck's log and judging each state on its own stretch of it
+// Deck logs and the judgement of each state
 
 use std::collections::HashSet;
 
@@ -7,7 +7,7 @@ use super::plan::CellPlan;
 use super::{FLOOR_AMPS, RAIL_SHARE};
 use crate::limits::LARGEST_VALUE;
 
-// Lines of one state, between its begin and end markers
+// lines between a state's markers
 #[derive(Debug, Default, Clone)]
 pub(super) struct StateLog {
     begun: bool,
@@ -19,7 +19,7 @@ pub(super) struct StateLog {
 #[derive(Debug, Default, Clone)]
 pub(super) struct DeckLog {
     states: Vec<StateLog>,
-    // lines outside every state, such as those of the circuit's parse
+    // lines outside every state
     pub(super) outside: Vec<String>,
     pub(super) done: bool,
 }
@@ -68,10 +68,9 @@ pub(super) fn split_log(text: &str, count: usize) -> DeckLog {
     log
 }
 
-// Kept apart from spice::session::error_lines because a bug shared with the
-// characteriser would pass both. Any line here rejects the state, and a failed gmin or
-// source step counts even where a later aid found the point, because the reference has
-// no gmin ladder to fall back on.
+// Kept apart from spice::session::error_lines because a bug shared with the characteriser would
+// pass both. A failed gmin or source step rejects the state even where a later aid found the
+// point, because the reference has no gmin ladder to fall back on.
 fn error_lines(lines: &[String]) -> Vec<String> {
     const MARKS: [&str; 5] = [
         "error:",
@@ -90,8 +89,7 @@ fn error_lines(lines: &[String]) -> Vec<String> {
         .collect()
 }
 
-// The first `Error` line is reported with the two lines after it, which name the
-// deck line and the cause.
+// The two lines after the first `Error` name the deck line and the cause.
 pub(super) fn error_context(lines: &[String]) -> Option<String> {
     let errors = error_lines(lines);
     let anchor = errors
@@ -138,7 +136,7 @@ fn state_values(state: &StateLog, vectors: &[String]) -> Result<Vec<f64>, String
         .collect()
 }
 
-// A state's own stretch of the log, once ngspice ran it cleanly into a new plot
+// once ngspice ran it cleanly into a new plot
 fn clean_state<'a>(
     run: &'a CellRun,
     index: usize,
@@ -187,8 +185,7 @@ fn off_rail(plan: &CellPlan, index: usize, voltages: &[f64], vdd: f64) -> Option
     None
 }
 
-/// Node values at the end of a state's write transient, outputs first. The outputs must
-/// already sit at the rails of the state.
+/// Outputs first, and they must already sit at the rails of the state.
 pub(super) fn judge_write(
     plan: &CellPlan,
     index: usize,
@@ -213,7 +210,7 @@ pub(super) fn judge_write(
 
 pub(super) struct Judged {
     pub(super) watts: f64,
-    // outputs that float in this state, with their voltage
+    // with their voltage
     pub(super) floating: Vec<(String, f64)>,
 }
 
@@ -236,7 +233,7 @@ pub(super) fn judge(
     let (currents, nets) = rest.split_at(plan.sources.len());
     let plan_state = &plan.states[index];
 
-    // Outputs at their rails, and every net of a stored cell where the write left it
+    // outputs at rails, nets as written
     let mut faults: Vec<String> = off_rail(plan, index, voltages, vdd).into_iter().collect();
     if let Some(written) = written {
         let share = RAIL_SHARE * vdd;
@@ -265,16 +262,16 @@ pub(super) fn judge(
         .map(|((output, volts), _)| (output.port.clone(), *volts))
         .collect();
 
-    // ngspice counts a source's current positive into its + node. The currents sum to zero, so
-    // the power reads the sources at 0 V, whose branches ngspice resolves, as characterisation does
+    // The currents sum to zero, so the power reads the sources at 0 V, whose branches ngspice
+    // resolves, as characterisation does.
     let power: f64 = -plan
         .sources
         .iter()
         .zip(currents)
         .map(|(source, amps)| (plan.level(source, plan_state, vdd) - vdd) * amps)
         .sum::<f64>();
-    // A tie cell draws exactly nothing and a decap draws rounding of either sign, so only a
-    // negative power beyond the floor is refused
+    // A tie cell draws exactly nothing and a decap draws rounding of either sign, so only a negative
+    // power beyond the floor is refused.
     if !power.is_finite() || power < -FLOOR_AMPS * vdd {
         return Err(format!(
             "the reference power {power:e} W is negative beyond the floor of {:e} W",

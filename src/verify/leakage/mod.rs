@@ -1,16 +1,4 @@
-// The states bench checks every leakage state of a written Liberty against a batch
-// `ngspice -b` `.op` of the same state on the kit's plain netlist, and scores the shipped
-// Liberty of the corner against the same written states. We first make sure that the
-// library holds every state of a cell once, then write one deck per cell with one `.op`
-// per state and run the decks as processes of their own. A flip-flop gets a transient
-// deck first, which writes each state, and its `.op` starts from the nodes the write left.
-//
-// The bench shares with the characteriser the Liberty reader (liberty::view and
-// liberty::expr, which also evaluate every `when`), the deck templates under decks/, the size
-// bounds of limits.rs and the paths of crate::results. Its bound, ratio, error and median are
-// its own. A fault in the shared reader can pass here, and signoff's own leakage items catch
-// it, because they simulate three states per cell from the written `when` with a reader of
-// their own.
+// States bench
 
 mod deck;
 mod log;
@@ -41,51 +29,50 @@ use shipped::{read_shipped, ShippedCell};
 pub use plan::{subckt_nets, subckt_ports};
 pub use shipped::{error_pct, median_magnitude, shipped_cover, Coverage};
 
-// Bound and rail, our own copy of the states bound
+// bound and rail, our own copy
 pub const RELATIVE_BOUND: f64 = 0.05;
 pub const FLOOR_AMPS: f64 = 1e-15;
 pub const RAIL_SHARE: f64 = 0.1;
 
-// The specification's own floor, which we only count against
+// the specification's floor, counted only
 pub const SPEC_FLOOR_AMPS: f64 = 1e-12;
 
 #[derive(Debug, Clone, clap::Args)]
 pub struct StatesArgs {
-    /// Kit name, a file under kits/; sets every input below that is not given
+    /// a file under kits/, setting every input below not given
     #[arg(long)]
     pub kit: Option<String>,
-    /// Corner as the shipped Liberty names it (default: $SIGNOFF_CORNER, else the kit's corners)
+    /// as the shipped Liberty names it (default: $SIGNOFF_CORNER, else the kit's corners)
     #[arg(long, requires = "kit")]
     pub corner: Option<String>,
-    /// Written Liberty file (default with --kit: acleak's library of the corner)
+    /// default with --kit: acleak's library of the corner
     #[arg(long, required_unless_present = "kit")]
     pub liberty: Option<PathBuf>,
-    /// Shipped Liberty to score against the written one (default with --kit: the kit's)
+    /// scored against the written one (default with --kit: the kit's)
     #[arg(long, conflicts_with = "kit")]
     pub shipped: Option<PathBuf>,
-    /// SPICE lines with the models and `.temp` (default: $SIGNOFF_HEADER)
+    /// models and `.temp` (default: $SIGNOFF_HEADER)
     #[arg(long)]
     pub header: Option<PathBuf>,
-    /// SPICE netlist holding the cells' subcircuits (default: $SIGNOFF_NETLIST)
+    /// holding the cells' subcircuits (default: $SIGNOFF_NETLIST)
     #[arg(long)]
     pub netlist: Option<PathBuf>,
-    /// Supply voltage in volts (default: $SIGNOFF_VDD)
+    /// in volts (default: $SIGNOFF_VDD)
     #[arg(long)]
     pub vdd: Option<f64>,
-    /// Folder for decks and logs (default: $SIGNOFF_DIR, else build/verify/states)
+    /// decks and logs (default: $SIGNOFF_DIR, else build/verify/states)
     #[arg(long)]
     pub dir: Option<PathBuf>,
-    /// Compiled Verilog-A model loaded before the circuit (repeat for several)
+    /// compiled Verilog-A model loaded first (repeat for several)
     #[arg(long = "osdi")]
     pub osdi: Vec<PathBuf>,
-    /// Cell to check (repeat for several; default: every cell of the Liberty)
+    /// repeat for several (default: every cell of the Liberty)
     #[arg(long = "cell")]
     pub cells: Vec<String>,
-    /// Exit non-zero when the worst ratio exceeds this, which may only be below 1; a state
-    /// past its bound always fails
+    /// Exit non-zero above this, which may only be below 1. A state past its bound always fails.
     #[arg(long)]
     pub max_ratio: Option<f64>,
-    /// ngspice processes at once (default: the core count)
+    /// at once (default: the core count)
     #[arg(short = 'j', long)]
     pub jobs: Option<usize>,
 }
@@ -125,7 +112,7 @@ pub struct Compared {
     pub ratio: f64,
     /// None where no shipped Liberty is scored
     pub shipped: Option<Coverage>,
-    /// outputs that three_state lets float, with their voltage
+    /// floating outputs with their voltage
     pub floating: Vec<(String, f64)>,
 }
 
@@ -143,7 +130,7 @@ pub struct Summary {
     pub compared: Vec<Compared>,
     pub worst: Compared,
     pub kit_median_pct: Option<f64>,
-    /// figures carry `left_out_` at a corner without a written library
+    /// figures carry `left_out_` where no library is written
     pub left_out: bool,
     pub decks: usize,
     pub seconds: f64,
@@ -155,7 +142,7 @@ impl Summary {
     }
 }
 
-/// The error a state may reach: 5 % of the reference, or 1 fA times vdd where that is larger.
+/// 5 % of the reference or 1 fA times vdd
 pub fn bound(reference_watts: f64, vdd: f64) -> f64 {
     (RELATIVE_BOUND * reference_watts.abs()).max(FLOOR_AMPS * vdd)
 }
@@ -164,7 +151,7 @@ pub fn ratio(acleak_watts: f64, reference_watts: f64, vdd: f64) -> f64 {
     (acleak_watts - reference_watts).abs() / bound(reference_watts, vdd)
 }
 
-/// The first of equals wins.
+/// first of equals wins
 pub fn worst(rows: &[Compared]) -> Option<&Compared> {
     rows.iter()
         .fold(None, |worst: Option<&Compared>, row| match worst {
@@ -177,7 +164,7 @@ pub fn past_bound(rows: &[Compared]) -> Vec<&Compared> {
     rows.iter().filter(|row| row.ratio > 1.0).collect()
 }
 
-/// The line that the fault entries match, states in library order.
+/// states in library order
 pub fn past_bound_line(rows: &[Compared]) -> String {
     let past = past_bound(rows);
     let mut line = format!("past bound: {} of {} states", past.len(), rows.len());
@@ -191,8 +178,6 @@ pub fn past_bound_line(rows: &[Compared]) -> String {
     }
     line
 }
-
-// Settings
 
 struct Settings {
     liberty: PathBuf,
@@ -247,7 +232,7 @@ fn settings(args: &StatesArgs) -> Result<Settings> {
         }
     }
 
-    // The decks run in the working folder, so every file they name is made absolute
+    // The decks run in the working folder, so every file they name is made absolute.
     fs::create_dir_all(&settings.dir).with_context(|| {
         format!(
             "{}: cannot create the working folder",
@@ -314,7 +299,7 @@ fn explicit_settings(args: &StatesArgs) -> Result<Settings> {
     })
 }
 
-/// The corners a kit run checks: the one given, signoff's, or else every corner of the kit file.
+/// given, signoff's, else every corner
 pub fn corner_names(args: &StatesArgs, kit: &Kit, signoff_corner: Option<String>) -> Vec<String> {
     match args.corner.clone().or(signoff_corner.filter(|corner| !corner.is_empty())) {
         Some(corner) => vec![corner],
@@ -322,8 +307,7 @@ pub fn corner_names(args: &StatesArgs, kit: &Kit, signoff_corner: Option<String>
     }
 }
 
-/// The command: one corner as `main` runs it, or each of the kit's corners in turn, every
-/// corner run even when one fails.
+/// Every corner runs even when one fails.
 pub fn command(args: &StatesArgs) -> Result<()> {
     let Some(name) = &args.kit else {
         return main(args).map(|_| ());
@@ -365,7 +349,7 @@ fn kit_settings(args: &StatesArgs, name: &str) -> Result<Settings> {
         .or_else(|| std::env::var("SIGNOFF_CORNER").ok().filter(|corner| !corner.is_empty()))
         .ok_or_else(|| anyhow!("no corner: give --corner or set SIGNOFF_CORNER"))?;
 
-    // Corner from the shipped header
+    // corner from the shipped header
     let shipped = read_shipped(&kit.liberty(&corner_name))?;
     let corner = Corner::from_header(&kit, shipped.file.clone(), &shipped.header)?;
     if corner.name != corner_name {
@@ -422,7 +406,7 @@ fn kit_settings(args: &StatesArgs, name: &str) -> Result<Settings> {
     })
 }
 
-// Models and temperature of the corner, for runs outside signoff
+// models and temperature, outside signoff
 fn write_header(kit: &Kit, corner: &Corner, dir: &Path) -> Result<PathBuf> {
     let mut lines = kit.model_lines(&corner.name)?;
     lines.push(format!(".temp {}", corner.temperature));
@@ -437,8 +421,13 @@ fn absolute(file: &Path) -> Result<PathBuf> {
     fs::canonicalize(file).with_context(|| format!("{}: cannot resolve the path", file.display()))
 }
 
-/// Prints one line per state, the figures and the states past their bound. Fails on a
-/// library that misses or repeats a state or a cell, on any rejected state, on nothing
+/// The bench writes one deck per cell with one `.op` per state on the kit's plain netlist, and a
+/// flip-flop's `.op` starts from the nodes a write transient left.
+/// || It shares with the characteriser the Liberty reader (which also evaluates every `when`), the
+/// deck templates, the size bounds and the result paths. Its bound, ratio, error and median are
+/// its own. A fault in the shared reader can pass here, and signoff's own leakage items catch it
+/// because they simulate three states per cell from the written `when` with a reader of their own.
+/// || Fails on a library that misses or repeats a state or a cell, on any rejected state, on nothing
 /// compared, and on any state past its bound or above `max_ratio`. Run by signoff without
 /// `--max-ratio`, it leaves the worst ratio to signoff's own row.
 pub fn main(args: &StatesArgs) -> Result<Summary> {
@@ -461,11 +450,11 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
         stored: Template::read(decks.join("states_stored.sp"))?,
     };
 
-    // Cells to check
+    // cells to check
     let cells: Vec<&CellView> = if settings.cells.is_empty() {
         library.cells.iter().collect()
     } else {
-        // a cell named twice would run two decks on the same files
+        // a cell named twice would share files
         let mut names: Vec<&String> = Vec::new();
         for name in &settings.cells {
             if !names.contains(&name) {
@@ -500,7 +489,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
         );
     }
 
-    // Every state once, every cell once
+    // every state and cell once
     let tables = cells
         .iter()
         .map(|cell| cell_states(&settings.liberty, cell))
@@ -517,7 +506,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
         );
     }
 
-    // Plans and the shipped cells
+    // plans and shipped cells
     let mut plans = Vec::new();
     let mut shipped_cells = Vec::new();
     for table in &tables {
@@ -527,7 +516,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
         }
     }
 
-    // One ngspice process per cell, several at once
+    // one ngspice process per cell
     let next = AtomicUsize::new(0);
     let runs: Mutex<Vec<Option<Result<CellRun>>>> =
         Mutex::new((0..plans.len()).map(|_| None).collect());
@@ -545,7 +534,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
         .into_inner()
         .unwrap_or_else(|poisoned| poisoned.into_inner());
 
-    // Judge every state
+    // judge every state
     let mut rows = Vec::new();
     let mut deck_seconds = Vec::new();
     for (number, (plan, run)) in plans.iter().zip(runs).enumerate() {
@@ -585,6 +574,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     }
     print_rows(&rows);
 
+    // rejections
     let (rejected_count, rejected) = rejections(&plans, &rows);
     let compared: Vec<Compared> = rows
         .into_iter()
@@ -605,7 +595,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
         .ok_or_else(|| anyhow!("compared nothing"))?;
     let total = compared.len();
 
-    // Counts
+    // counts
     let under = compared
         .iter()
         .filter(|row| row.reference_watts < SPEC_FLOOR_AMPS * settings.vdd)
@@ -622,7 +612,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
         plans.len()
     );
 
-    // Kit median, over states that one shipped group covers
+    // kit median over covered states
     let kit_median_pct = match &settings.shipped {
         Some(shipped) => {
             let count =
@@ -655,7 +645,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
         }
     };
 
-    // Figures and the states past their bound
+    // figures and states past bound
     let prefix = if settings.left_out { "left_out_" } else { "" };
     println!("{prefix}worst_ratio = {:.4}", worst.ratio);
     if let Some(median) = kit_median_pct {
@@ -663,7 +653,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     }
     println!("{}", past_bound_line(&compared));
 
-    // Under signoff the spec row holds `worst_ratio`, and a bench that fails leaves it no value
+    // Under signoff the spec row holds `worst_ratio`, and a failing bench leaves it no value.
     let signoff_judges = args.max_ratio.is_none() && env_path("SIGNOFF_CORNER").is_some();
     if worst.ratio > limit && !signoff_judges {
         let over: Vec<String> = compared

@@ -1,4 +1,4 @@
-// What each cell's deck drives, prints and expects
+// Cell plans of the states bench
 
 use std::collections::HashSet;
 use std::path::Path;
@@ -11,11 +11,11 @@ use crate::liberty::sequential::Sequential;
 use crate::liberty::view::{CellView, LeakageView, Library, PgPin, PinView};
 use crate::limits::MAX_INPUTS;
 
-// Subcircuit ports and nets
+// subcircuit ports and nets
 
-// The bench reads ports with its own code instead of spice::netlist, because a misread
-// subcircuit shared with the characteriser would pass both. It also takes every device
-// kind (the test cells are made of R and B devices), where the kit reader takes X and M.
+// Read with our own code instead of spice::netlist, because a misread subcircuit shared with the
+// characteriser would pass both. It also takes every device kind (the test cells are made of R and
+// B devices), where the kit reader takes X and M.
 
 struct Subckt {
     line: usize,
@@ -88,12 +88,12 @@ fn find_subckt(text: &str, cell: &str) -> Result<Subckt, String> {
     }
 }
 
-/// Ports of `.subckt NAME` in a SPICE netlist, with the line where it starts.
+/// with the line where it starts
 pub fn subckt_ports(text: &str, cell: &str) -> Result<(usize, Vec<String>), String> {
     find_subckt(text, cell).map(|subckt| (subckt.line, subckt.ports))
 }
 
-/// Nets of `.subckt NAME` that are not its ports, in the order they first appear.
+/// non-port nets in order of appearance
 pub fn subckt_nets(text: &str, cell: &str) -> Result<Vec<String>, String> {
     let subckt = find_subckt(text, cell)?;
     let mut nets: Vec<String> = Vec::new();
@@ -106,7 +106,7 @@ pub fn subckt_nets(text: &str, cell: &str) -> Result<Vec<String>, String> {
             .take_while(|word| !word.contains('=') && !word.eq_ignore_ascii_case("params:"))
             .count();
         let count = match name.chars().next().map(|letter| letter.to_ascii_lowercase()) {
-            // the last field names the subcircuit
+            // last field names the subcircuit
             Some('x') => fields.saturating_sub(1),
             Some('m') | Some('e') | Some('g') => 4,
             Some('q') => 3,
@@ -136,11 +136,11 @@ pub fn subckt_nets(text: &str, cell: &str) -> Result<Vec<String>, String> {
     Ok(nets)
 }
 
-// Stored value of a flip-flop
+// stored value of a flip-flop
 
 pub(super) struct Storage {
     model: Sequential,
-    // the output pin that carries the stored value, else its variable
+    // output pin of the value, else its variable
     pub(super) name: String,
     outputs: Vec<(String, Expr)>,
 }
@@ -180,8 +180,7 @@ impl Storage {
         Ok(Some(Storage { model, name, outputs }))
     }
 
-    /// Input levels before and after a clock edge that takes `stored` in, with clear and
-    /// preset released. The clock inputs alone change between the two.
+    /// Clear and preset are released, and only the clock inputs change between the two.
     pub(super) fn write_levels(
         &self,
         inputs: &[&str],
@@ -189,8 +188,8 @@ impl Storage {
     ) -> Result<(Vec<bool>, Vec<bool>), String> {
         let model = &self.model;
         let clocks = model.trigger.vars();
-        // the edge must take `stored` in whatever the cell held before, as an enable flop's
-        // next_state names the stored variable
+        // The edge must take `stored` in whatever the cell held, as an enable flop's next_state names the
+        // stored variable.
         let released = |levels: &[bool]| -> Result<bool, String> {
             let value = lookup(inputs, levels);
             if model.asserted(&value)? != (false, false) {
@@ -231,20 +230,19 @@ impl Storage {
     }
 }
 
-// States of a cell
+// states of a cell
 
 pub(super) struct CellStates<'a> {
     pub(super) cell: &'a CellView,
     inputs: Vec<&'a str>,
     storage: Option<Storage>,
-    // reachable rows where each group's `when` holds, and how many unreachable ones
+    // reachable rows of each `when`, unreachable count
     holds: Vec<Vec<usize>>,
     unreachable: Vec<usize>,
     reachable: Vec<usize>,
 }
 
-// Row bit k is input k, as acleak numbers its states, and the bit above the inputs is
-// the stored value
+// bit k is input k, the top bit stored
 fn levels(count: usize, row: usize) -> Vec<bool> {
     (0..count).map(|bit| row >> bit & 1 == 1).collect()
 }
@@ -269,7 +267,7 @@ impl CellStates<'_> {
             .map(|_| row >> self.inputs.len() & 1 == 1)
     }
 
-    // Inputs, stored variables, and for a `when` the outputs by their function
+    // outputs by function for a `when`
     fn value(&self, row: usize, name: &str, outputs: bool) -> Option<bool> {
         let levels = levels(self.inputs.len(), row);
         let input = lookup(&self.inputs, &levels);
@@ -290,7 +288,7 @@ impl CellStates<'_> {
     }
 }
 
-// A state whose variables cannot be named fails here, not as an unknown pin of a `when`
+// unnamed variables fail here
 fn reachable(storage: &Storage, input: &dyn Fn(&str) -> Option<bool>, stored: bool) -> Result<bool, String> {
     let holds = storage.model.holds(input, stored)?;
     if holds {
@@ -299,11 +297,10 @@ fn reachable(storage: &Storage, input: &dyn Fn(&str) -> Option<bool>, stored: bo
     Ok(holds)
 }
 
-/// Evaluates every `when` of the cell on every reachable state: each combination of its
-/// input pins, and for a flip-flop each stored value that clear and preset allow. A group
-/// without `when` holds in every row, which is right only for a cell without inputs. A bus
-/// holder's pin counts as an input, so the bench holds it with a source where acleak leaves it
-/// to the keeper.
+/// A state is each combination of the input pins, and for a flip-flop each stored value that clear
+/// and preset allow. A group without `when` holds in every row, which is right only for a cell
+/// without inputs. A bus holder's pin counts as an input, so the bench holds it with a source where
+/// acleak leaves it to the keeper.
 pub(super) fn cell_states<'a>(liberty: &Path, cell: &'a CellView) -> Result<CellStates<'a>> {
     let inputs: Vec<&str> = cell
         .pins
@@ -330,7 +327,7 @@ pub(super) fn cell_states<'a>(liberty: &Path, cell: &'a CellView) -> Result<Cell
         reachable: Vec::new(),
     };
 
-    // Reachable rows
+    // reachable rows
     let bits = table.inputs.len() + usize::from(table.storage.is_some());
     for row in 0..1usize << bits {
         let reachable = match (&table.storage, table.stored(row)) {
@@ -351,6 +348,7 @@ pub(super) fn cell_states<'a>(liberty: &Path, cell: &'a CellView) -> Result<Cell
         }
     }
 
+    // rows of each group
     for group in &cell.leakage {
         let here = format!("{}:{}", liberty.display(), group.line);
         let when = group.when.as_deref().unwrap_or("");
@@ -409,7 +407,7 @@ fn describe(group: &LeakageView) -> String {
 }
 
 impl CellStates<'_> {
-    // The state as acleak writes its `when`, first input first and the stored value last
+    // first input first, stored value last
     fn state_name(&self, row: usize) -> String {
         let name = self.cell.name.as_str();
         let literal = |name: &str, high: bool| {
@@ -434,8 +432,8 @@ impl CellStates<'_> {
         format!("{name} {}", literals.join("&"))
     }
 
-    /// Every group must hold in one reachable state and every reachable state must have
-    /// one group. Each fault is an indented line naming the cell and the state.
+    /// Every group holds in one reachable state and every reachable state has one group. Each fault is
+    /// an indented line naming the cell and the state.
     pub(super) fn faults(&self) -> Vec<String> {
         let groups = &self.cell.leakage;
         let total = self.reachable.len();
@@ -448,7 +446,7 @@ impl CellStates<'_> {
             ),
         };
 
-        // Groups that are not one state
+        // groups not one state
         for ((group, rows), unreachable) in groups.iter().zip(&self.holds).zip(&self.unreachable) {
             if rows.is_empty() && *unreachable > 0 {
                 faults.push(format!(
@@ -466,7 +464,7 @@ impl CellStates<'_> {
             }
         }
 
-        // States with no group or several
+        // states with no group or several
         for row in &self.reachable {
             let holders: Vec<&LeakageView> = groups
                 .iter()
@@ -513,7 +511,7 @@ pub(super) fn repeated_cells(library: &Library) -> Vec<String> {
         .collect()
 }
 
-// Plan of one cell
+// plan of one cell
 
 pub(super) enum Level {
     Fixed(f64),
@@ -532,7 +530,7 @@ pub(super) struct Output {
 }
 
 impl Output {
-    // None where three_state lets the output float
+    // None where the output floats
     pub(super) fn rail(
         &self,
         value: &dyn Fn(&str) -> Option<bool>,
@@ -552,7 +550,7 @@ pub(super) struct StatePlan {
     pub(super) inputs: Vec<bool>,
     pub(super) rails: Vec<Option<bool>>,
     pub(super) stored: Option<bool>,
-    // input levels of each step of the write transient, empty without a stored value
+    // write step levels, empty without storage
     pub(super) write: Vec<Vec<bool>>,
 }
 
@@ -563,7 +561,7 @@ pub(super) struct CellPlan {
     pub(super) sources: Vec<Source>,
     pub(super) outputs: Vec<Output>,
     pub(super) states: Vec<StatePlan>,
-    // internal nets of a cell with a stored value, each set by `.nodeset` and checked
+    // stored-cell nets, set by `.nodeset`
     pub(super) nets: Vec<String>,
 }
 
@@ -584,7 +582,7 @@ impl CellPlan {
         }
     }
 
-    /// Outputs, then the cell's internal nets as instance `xdut` names them.
+    /// outputs, then nets as `xdut` names them
     pub(super) fn nodes(&self) -> Vec<String> {
         let outputs = self
             .outputs
@@ -617,7 +615,7 @@ pub(super) fn source_name(port: &str) -> String {
     format!("v_{port}")
 }
 
-/// Expects a table whose faults are empty, so every group holds in one row.
+/// The table's faults must be empty, so every group holds in one row.
 pub(super) fn plan_cell(
     library: &Library,
     table: &CellStates,
@@ -633,7 +631,7 @@ pub(super) fn plan_cell(
         subckt_ports(netlist_text, &cell.name).map_err(|error| anyhow!("{netlist}: {error}"))?;
     let netlist_at = format!("{netlist}:{netlist_line}");
 
-    // Ports to sources and outputs
+    // ports to sources and outputs
     let mut sources = Vec::new();
     let mut outputs = Vec::new();
     let mut seen = HashSet::new();
@@ -664,7 +662,7 @@ pub(super) fn plan_cell(
         }
     }
 
-    // Every Liberty pin is a port
+    // every pin is a port
     let pins = cell
         .pins
         .iter()
@@ -681,7 +679,7 @@ pub(super) fn plan_cell(
         );
     }
 
-    // Internal nets of a stored cell
+    // internal nets of a stored cell
     let nets = match table.storage {
         Some(_) => {
             let nets = subckt_nets(netlist_text, &cell.name)
@@ -697,7 +695,7 @@ pub(super) fn plan_cell(
         None => Vec::new(),
     };
 
-    // One state per group
+    // one state per group
     let unit = library.header.leakage_power_unit.watts;
     let mut states = Vec::new();
     for (group, rows) in cell.leakage.iter().zip(&table.holds) {
@@ -744,10 +742,9 @@ pub(super) fn plan_cell(
     })
 }
 
-// The stored value is clocked in, the other inputs then move to the state with the clock
-// still active, and the clock inputs move last. A clock that only falls or stays after
-// the edge cannot take in a new value on the way. A latch is closed again before any
-// other input moves, because an open latch would follow D.
+// The stored value is clocked in, the other inputs then move with the clock still active, and the
+// clock inputs move last. A clock that only falls or stays cannot take in a new value on the way.
+// A latch is closed again before any other input moves, because an open latch would follow D.
 fn write_steps(
     storage: &Storage,
     inputs: &[&str],

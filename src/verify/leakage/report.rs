@@ -1,4 +1,4 @@
-// Table of states and the summary of rejections
+// Table of states and rejections
 
 use super::plan::CellPlan;
 use super::{Compared, Coverage};
@@ -77,7 +77,7 @@ pub(super) fn print_rows(rows: &[Row]) {
     }
 }
 
-// A deck that failed as a whole is named once
+// a deck failed whole is named once
 pub(super) fn rejections(plans: &[CellPlan], rows: &[Row]) -> (usize, Vec<String>) {
     let mut count = 0;
     let mut lines = Vec::new();

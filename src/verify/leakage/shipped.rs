@@ -1,4 +1,4 @@
-// The shipped Liberty against acleak's states
+// Shipped Liberty against acleak's states
 
 use std::path::Path;
 
@@ -7,17 +7,17 @@ use anyhow::{anyhow, bail, Result};
 use crate::liberty::cover::CellConditions;
 use crate::liberty::view::Library;
 
-/// How the shipped groups of a cell cover one complete input state.
+/// shipped groups covering one input state
 #[derive(Debug, Clone, PartialEq)]
 pub enum Coverage {
-    /// exactly one group holds, with its value in watts
+    /// exactly one group, in watts
     One(f64),
     Uncovered,
     Several(usize),
 }
 
-// shipped groups of one cell, matched as the audit matches them through liberty::cover;
-// the error and median below are the bench's own
+// Matched as the audit matches them through liberty::cover. The error and median below are the
+// bench's own.
 pub(super) struct ShippedCell {
     file: String,
     conditions: CellConditions,
@@ -61,7 +61,7 @@ pub fn shipped_cover(library: &Library, cell: &str, state: &[(&str, bool)]) -> R
     ShippedCell::new(library, cell)?.cover(state, None)
 }
 
-/// Error of a shipped value against acleak's in percent, none where acleak's is zero.
+/// in percent, None where acleak's is zero
 pub fn error_pct(shipped_watts: f64, acleak_watts: f64) -> Option<f64> {
     (acleak_watts != 0.0).then(|| (shipped_watts - acleak_watts) / acleak_watts * 100.0)
 }
