@@ -20,13 +20,13 @@ use crate::results::{self, CellFailure, CellResult, CornerResults, PhaseSeconds}
 
 #[derive(clap::Args, Clone)]
 pub struct Selection {
-    /// a file under kits/ (repeat for several)
+    /// kit name, a file under kits/ (repeat for several)
     #[arg(long = "kit")]
     pub kits: Vec<String>,
-    /// as the shipped Liberty calls it (default: the kit's sample corners)
+    /// corner name as the shipped Liberty calls it (default: the kit's sample corners)
     #[arg(long = "corner")]
     pub corners: Vec<String>,
-    /// short or full (default: the kit's sample cells)
+    /// cell name, short or full (default: the kit's sample cells)
     #[arg(long = "cell", conflicts_with = "all")]
     pub cells: Vec<String>,
     /// every cell of the shipped library that acleak can characterise
@@ -35,13 +35,13 @@ pub struct Selection {
     /// with --all, leave out flip-flops and three-state cells
     #[arg(long, requires = "all")]
     pub combinational: bool,
-    /// also sizes the groups (default: the core count)
+    /// worker processes, which also size the groups (default: the core count)
     #[arg(short = 'j', long = "jobs")]
     pub jobs: Option<usize>,
-    /// in place of build/ (the sample) or build/all/ (--all)
+    /// output tree in place of build/ (the sample) or build/all/ (--all)
     #[arg(long = "out", value_name = "DIR")]
     pub out: Option<PathBuf>,
-    /// start each corner from nothing, dropping earlier results
+    /// start each corner from nothing, dropping the cells its earlier results hold
     #[arg(long)]
     pub fresh: bool,
 }

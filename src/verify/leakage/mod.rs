@@ -39,40 +39,41 @@ pub const SPEC_FLOOR_AMPS: f64 = 1e-12;
 
 #[derive(Debug, Clone, clap::Args)]
 pub struct StatesArgs {
-    /// a file under kits/, setting every input below not given
+    /// Kit name, a file under kits/; sets every input below that is not given
     #[arg(long)]
     pub kit: Option<String>,
-    /// as the shipped Liberty names it (default: $SIGNOFF_CORNER, else the kit's corners)
+    /// Corner as the shipped Liberty names it (default: $SIGNOFF_CORNER, else the kit's corners)
     #[arg(long, requires = "kit")]
     pub corner: Option<String>,
-    /// default with --kit: acleak's library of the corner
+    /// Written Liberty file (default with --kit: acleak's library of the corner)
     #[arg(long, required_unless_present = "kit")]
     pub liberty: Option<PathBuf>,
-    /// scored against the written one (default with --kit: the kit's)
+    /// Shipped Liberty to score against the written one (default with --kit: the kit's)
     #[arg(long, conflicts_with = "kit")]
     pub shipped: Option<PathBuf>,
-    /// models and `.temp` (default: $SIGNOFF_HEADER)
+    /// SPICE lines with the models and `.temp` (default: $SIGNOFF_HEADER)
     #[arg(long)]
     pub header: Option<PathBuf>,
-    /// holding the cells' subcircuits (default: $SIGNOFF_NETLIST)
+    /// SPICE netlist holding the cells' subcircuits (default: $SIGNOFF_NETLIST)
     #[arg(long)]
     pub netlist: Option<PathBuf>,
-    /// in volts (default: $SIGNOFF_VDD)
+    /// Supply voltage in volts (default: $SIGNOFF_VDD)
     #[arg(long)]
     pub vdd: Option<f64>,
-    /// decks and logs (default: $SIGNOFF_DIR, else build/verify/states)
+    /// Folder for decks and logs (default: $SIGNOFF_DIR, else build/verify/states)
     #[arg(long)]
     pub dir: Option<PathBuf>,
-    /// compiled Verilog-A model loaded first (repeat for several)
+    /// Compiled Verilog-A model loaded before the circuit (repeat for several)
     #[arg(long = "osdi")]
     pub osdi: Vec<PathBuf>,
-    /// repeat for several (default: every cell of the Liberty)
+    /// Cell to check (repeat for several; default: every cell of the Liberty)
     #[arg(long = "cell")]
     pub cells: Vec<String>,
-    /// Exit non-zero above this, which may only be below 1. A state past its bound always fails.
+    /// Exit non-zero when the worst ratio exceeds this, which may only be below 1; a state
+    /// past its bound always fails
     #[arg(long)]
     pub max_ratio: Option<f64>,
-    /// at once (default: the core count)
+    /// ngspice processes at once (default: the core count)
     #[arg(short = 'j', long)]
     pub jobs: Option<usize>,
 }
