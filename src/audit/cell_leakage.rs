@@ -1,9 +1,9 @@
-// cell_leakage_power against the mean of the shipped states
+// cell_leakage_power against the state mean
 
 use super::findings::{pair_decimals, significant, Finding, Kind};
 use super::{CellAudit, CornerAudit};
 
-/// Largest relative distance from the mean that still counts as the mean.
+/// relative distance still counted as the mean
 pub const MEAN_TOLERANCE: f64 = 0.001;
 
 pub fn off_the_mean(written: f64, mean: f64) -> bool {
@@ -14,10 +14,9 @@ pub fn off_the_mean(written: f64, mean: f64) -> bool {
     }
 }
 
-/// The mean is taken over states, not groups, so a group that covers several states counts once
-/// for each of them. `cell_leakage_power` is judged only where one group covers every state,
-/// because a table with missing states has no mean of its own to hold it to. Those cells get
-/// their proposed mean in the rows of the missing states.
+/// The mean is over states, not groups, so a group covering several states counts once for each.
+/// It is judged only where one group covers every state, because a table with missing states has no
+/// mean of its own. Those cells get their proposed mean in the rows of the missing states.
 pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     if cell.states.is_empty() || (cell.inputs.is_empty() && cell.groups.is_empty()) {
         return Vec::new();
@@ -36,7 +35,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     let simulated_mean = cell.states.iter().map(|state| state.simulated).sum::<f64>() / count;
     let in_unit = proposed / audit.unit_watts;
 
-    // judged against the file's own states, and set to the mean over all of them
+    // judged against the file's own states
     let (shipped, change) = match cell.cell_leakage_power {
         None => (
             None,
@@ -76,7 +75,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         }
     }
 
-    // the timer adds cell_leakage_power where no nonzero group holds
+    // The timer adds cell_leakage_power where no nonzero group holds.
     let weight: f64 = cell
         .states
         .iter()
@@ -113,7 +112,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     }]
 }
 
-/// The mean in the library's unit, to the digits that set it apart from the shipped value.
+/// in the library's unit, to the digits that differ
 fn mean_text(written: f64, mean: f64) -> String {
     let text = format!("{mean:.*}", pair_decimals(written, mean));
     if text.contains('.') {

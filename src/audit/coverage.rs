@@ -1,10 +1,10 @@
-// Missing and duplicated states, and groups that never hold
+// Missing and duplicated states
 
 use super::findings::{library_value, power, Finding, Kind};
 use super::{CellAudit, CornerAudit};
 
-/// A timer that meets a group holding in no state still weighs it by its pins, adding its value
-/// and taking the same share from `cell_leakage_power`.
+/// A timer still weighs a group that holds in no state by its pins, adding its value and taking the
+/// same share from `cell_leakage_power`.
 fn never_holds_cost(value: f64, cell_leakage: Option<f64>, pin_share: f64) -> f64 {
     let taken = if value > 0.0 { cell_leakage.unwrap_or(0.0) } else { 0.0 };
     (value - taken).abs() * pin_share
@@ -30,7 +30,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         cost: 0.0,
     };
 
-    // states that no group covers
+    // states no group covers
     for state in cell
         .states
         .iter()
@@ -90,7 +90,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         found.push(finding);
     }
 
-    // groups that hold in no reachable state
+    // groups holding in no reachable state
     for group in &cell.groups {
         let Some(never) = &group.never_holds else { continue };
         let mut finding = base(Kind::GroupNeverHolds, &group.when);
@@ -102,7 +102,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         found.push(finding);
     }
 
-    // states that two or more different groups cover
+    // states covered twice
     for state in &cell.states {
         let mut roots: Vec<usize> = state
             .groups
@@ -152,7 +152,7 @@ mod tests {
 
     #[test]
     fn group_that_never_holds_costs_its_distance_from_cell_leakage_power() {
-        // dllr_1 ships 504.473 against 518.326 on a group of five pins
+        // dllr_1, five pins
         let cost = never_holds_cost(504.473e-12, Some(518.326e-12), 1.0 / 32.0);
         assert!((cost - 13.853e-12 / 32.0).abs() < 1e-18, "{cost}");
         assert_eq!(never_holds_cost(504.473e-12, None, 0.5), 504.473e-12 * 0.5);

@@ -1,4 +1,4 @@
-// Findings, their cost and the numbers they print
+// Findings and their cost
 
 use serde::Serialize;
 
@@ -46,7 +46,7 @@ impl Kind {
         }
     }
 
-    /// Findings that concern one state each, reported one row per cell when several share a cause.
+    /// one row per cell when several share a cause
     pub fn per_state(self) -> bool {
         matches!(
             self,
@@ -62,8 +62,8 @@ impl Kind {
 
 pub use crate::limits::under_floor;
 
-/// Powers are in watts. `cost` is what OpenSTA's `report_power` misstates for one instance of
-/// the cell with its states equally likely, and sets the order of the report.
+/// Powers are in watts. `cost` is what OpenSTA's `report_power` misstates for one instance of the
+/// cell with its states equally likely, and sets the order of the report.
 #[derive(Debug, Clone, PartialEq, Serialize)]
 pub struct Finding {
     pub kind: Kind,
@@ -73,19 +73,19 @@ pub struct Finding {
     pub state: String,
     pub shipped: Option<f64>,
     pub simulated: Option<f64>,
-    /// the value the change puts in the file, where it is not the simulated one
+    /// where it differs from the simulated one
     pub proposed: Option<f64>,
     pub error_pct: Option<f64>,
     pub change: String,
     pub detail: String,
-    /// what several findings of one kind on one cell share, which makes them one row
+    /// shared cause that makes one row
     #[serde(skip_serializing_if = "String::is_empty")]
     pub cause: String,
     pub cost: f64,
 }
 
-/// Most costly first. Equal costs keep the kind order, then cell and state, so that the
-/// report does not depend on the order in which the cells were audited.
+/// Equal costs keep the kind order, then cell and state, so the report does not depend on the order
+/// in which the cells were audited.
 pub fn rank(findings: &mut [Finding]) {
     findings.sort_by(|left, right| {
         right
@@ -99,7 +99,7 @@ pub fn rank(findings: &mut [Finding]) {
 
 pub use crate::limits::error_pct;
 
-/// A power with an SI prefix and three significant digits (`38.7 pW`).
+/// `38.7 pW`
 pub fn power(watts: f64) -> String {
     if watts == 0.0 {
         return "0 W".to_string();
@@ -123,7 +123,7 @@ pub fn power(watts: f64) -> String {
     format!("{} {prefix}W", significant(watts / scale, 3))
 }
 
-/// A number with `digits` significant digits and no trailing zeros.
+/// no trailing zeros
 pub fn significant(value: f64, digits: usize) -> String {
     if value == 0.0 || !value.is_finite() {
         return format!("{value}");
@@ -141,9 +141,8 @@ pub fn significant(value: f64, digits: usize) -> String {
     }
 }
 
-/// Two powers printed to the precision that shows their difference. Within 10 % of each other
-/// they take one prefix and the digits that give the difference three (157.856 against 157.365,
-/// not 158 against 157), and further apart three significant digits each show it.
+/// Within 10 % of each other they take one prefix and the digits that give the difference three
+/// (157.856 against 157.365, not 158 against 157). Further apart, three significant digits each show it.
 pub fn power_pair(first: f64, second: f64) -> (String, String) {
     let largest = first.abs().max(second.abs());
     if largest == 0.0 || !largest.is_finite() || (first - second).abs() > 0.1 * largest {
@@ -161,7 +160,7 @@ pub fn power_pair(first: f64, second: f64) -> (String, String) {
     (text(first), text(second))
 }
 
-/// Decimals that give two numbers three significant digits each and their difference three.
+/// three digits each and of the difference
 pub fn pair_decimals(first: f64, second: f64) -> usize {
     let exponent = |value: f64| value.abs().log10().floor() as i32;
     let largest = first.abs().max(second.abs());
@@ -178,7 +177,7 @@ pub fn percent(value: Option<f64>) -> String {
     }
 }
 
-/// A value in the library's own unit, as an engineer would type it, with the power beside it.
+/// as an engineer would type it, with the power beside it
 pub fn library_value(watts: f64, unit_watts: f64) -> String {
     format!("{} ({})", significant(watts / unit_watts, 4), power(watts))
 }
@@ -232,7 +231,7 @@ mod tests {
 
     #[test]
     fn pairs_show_their_difference() {
-        // a221oi_1 cell_leakage_power against the mean of its states
+        // a221oi_1 against its state mean
         assert_eq!(
             power_pair(157.856e-12, 157.365e-12),
             ("157.856 pW".to_string(), "157.365 pW".to_string())
@@ -243,7 +242,7 @@ mod tests {
         );
         assert_eq!(power_pair(38.7e-12, 19.0e-12), ("38.7 pW".to_string(), "19 pW".to_string()));
         assert_eq!(power_pair(1.13e-9, 256e-12), ("1.13 nW".to_string(), "256 pW".to_string()));
-        // 9.5 % apart share a prefix, 10.1 % apart do not
+        // 9.5 % shares a prefix, 10.1 % not
         assert_eq!(power_pair(100e-12, 90.5e-12), ("100.00 pW".to_string(), "90.50 pW".to_string()));
         assert_eq!(power_pair(100e-12, 89.9e-12), ("100 pW".to_string(), "89.9 pW".to_string()));
         assert_eq!(power_pair(5e-12, 5e-12), ("5.00 pW".to_string(), "5.00 pW".to_string()));

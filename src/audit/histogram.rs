@@ -1,20 +1,20 @@
-// Histogram and median of the shipped error
+// Histogram of the shipped error
 
 use plotters::prelude::*;
 use serde::Serialize;
 
 use super::CornerAudit;
 
-/// Lower edges of the bins in percent. The first bin is open below and the last above.
+/// Lower edges in percent. The first bin is open below and the last above.
 pub const EDGES: [f64; 12] = [
     -100.0, -75.0, -50.0, -25.0, 0.0, 25.0, 50.0, 100.0, 200.0, 500.0, 1000.0, 10000.0,
 ];
 
-/// Errors of every shipped state that one group covers, and the states left out.
+/// states one group covers, and those left out
 #[derive(Debug, Clone, Default, Serialize)]
 pub struct Errors {
     pub errors_pct: Vec<f64>,
-    /// states whose simulated value is under the floor of 1 fA times vdd
+    /// under 1 fA times vdd
     pub zero_states: Vec<String>,
     pub cells: Vec<String>,
 }
@@ -54,7 +54,7 @@ impl Errors {
     }
 }
 
-/// Bin of an error: the last lower edge at or below it, or the first bin below every edge.
+/// last edge at or below, else the first bin
 pub fn bin(error_pct: f64) -> usize {
     EDGES
         .iter()
@@ -78,7 +78,7 @@ pub fn bin_label(index: usize) -> String {
     }
 }
 
-/// The histogram as text, with the median and what it left out.
+/// with the median and what it left out
 pub fn text(title: &str, errors: &Errors) -> String {
     let counts = counts(&errors.errors_pct);
     let widest = counts.iter().copied().max().unwrap_or(0).max(1);
@@ -115,7 +115,7 @@ pub fn summary(errors: &Errors) -> String {
     line
 }
 
-/// The same histogram as an SVG bar chart.
+/// as SVG
 pub fn svg(title: &str, errors: &Errors) -> Result<String, String> {
     let counts = counts(&errors.errors_pct);
     let highest = counts.iter().copied().max().unwrap_or(0).max(1) as u32;
@@ -191,8 +191,8 @@ mod tests {
 
     #[test]
     fn six_states_by_hand() {
-        // |error| sorted: 10, 20, 40, 60, 150, 300, so the median is 50 %, between the
-        // understated -40 % and the overstated +60 %
+        // Sorted |error| is 10, 20, 40, 60, 150, 300, so the median is 50 %, between the understated
+        // -40 % and the overstated +60 %.
         let errors = Errors {
             errors_pct: vec![-40.0, 150.0, 10.0, -20.0, 300.0, 60.0],
             zero_states: vec!["conb_1 1".into()],

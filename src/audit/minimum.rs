@@ -1,4 +1,4 @@
-// Minimum-leakage vector of each cell
+// Minimum-leakage vectors
 
 use serde::Serialize;
 
@@ -7,8 +7,8 @@ use super::{CellAudit, CornerAudit};
 use crate::results::split::Parts;
 use crate::limits::states_bound;
 
-/// The least value and every other value within the states bound of it, nearest first. The
-/// least is the smallest value wherever it stands; equal values keep the order given.
+/// Nearest first. The least is the smallest value wherever it stands, and equal values keep the
+/// order given.
 pub fn least_and_tied(values: &[f64], vdd: f64) -> Option<(usize, Vec<usize>)> {
     let least = (0..values.len()).min_by(|&left, &right| values[left].total_cmp(&values[right]))?;
     let bound = states_bound(values[least], vdd);
@@ -19,7 +19,7 @@ pub fn least_and_tied(values: &[f64], vdd: f64) -> Option<(usize, Vec<usize>)> {
     Some((least, tied))
 }
 
-/// True when `candidate` is lower than `all_zero` by more than the bound of all-zero.
+/// by more than the bound of all-zero
 pub fn lower_than_all_zero(candidate: f64, all_zero: f64, vdd: f64) -> bool {
     all_zero - candidate > states_bound(all_zero, vdd)
 }
@@ -30,20 +30,20 @@ pub struct MinimumVector {
     pub short: String,
     pub all_zero: String,
     pub all_zero_watts: f64,
-    /// the least simulated state, its power and its parts
+    /// least state, power and parts
     pub least: String,
     pub least_watts: f64,
     pub least_parts: Option<Parts>,
-    /// states within the states bound of the least, nearest first, with their power
+    /// within the bound, nearest first
     pub tied: Vec<(String, f64)>,
     pub lower_than_all_zero: bool,
-    /// share of the all-zero power that the least state saves
+    /// share of all-zero power saved
     pub saving: f64,
-    /// the state with the least subthreshold part, with that part and its power
+    /// least subthreshold part, with its power
     pub least_subthreshold: Option<(String, f64, f64)>,
-    /// why there is no split to name it
+    /// why there is no split
     pub split_missing: Option<String>,
-    /// the least shipped state and those tied with it
+    /// least shipped state and ties
     pub shipped_least: Option<String>,
     pub shipped_tied: Vec<String>,
 }
@@ -53,7 +53,7 @@ pub fn minimum_vector(cell: &CellAudit) -> Option<MinimumVector> {
         return None;
     }
 
-    // states under the floor are numerical zero and take no part here
+    // states under the floor take no part
     let all_zero = cell.states.iter().position(|state| {
         state.inputs.values().all(|level| !level) && state.stored != Some(true)
     })?;
@@ -115,7 +115,7 @@ pub fn minimum_vector(cell: &CellAudit) -> Option<MinimumVector> {
     })
 }
 
-/// Text of the least-subthreshold state, or why it cannot be named.
+/// or why it cannot be named
 pub fn subthreshold_text(vector: &MinimumVector) -> String {
     match (&vector.least_subthreshold, &vector.split_missing) {
         (Some((when, _, _)), _) if *when == vector.least => "the least state".to_string(),
@@ -181,7 +181,7 @@ mod tests {
 
     const VDD: f64 = 1.8;
 
-    /// The least and its ties, as one sorted set.
+    /// as one sorted set
     fn tied_least(values: &[f64], vdd: f64) -> Vec<usize> {
         let (least, tied) = least_and_tied(values, vdd).expect("a value");
         let mut all = vec![least];
@@ -198,7 +198,7 @@ mod tests {
 
     #[test]
     fn least_is_named_whatever_the_order_of_its_ties() {
-        // a221oi_1 at tt_025C_1v80: 277.3 fW listed first, the least 275.8 fW fourth
+        // a221oi_1, least listed fourth
         let first_listed = [277.3e-15, 280.0e-15, 276.4e-15, 275.8e-15];
         assert_eq!(least_and_tied(&first_listed, VDD), Some((3, vec![2, 0, 1])));
         let reversed = [275.8e-15, 276.4e-15, 280.0e-15, 277.3e-15];
@@ -214,7 +214,7 @@ mod tests {
 
     #[test]
     fn tie_gap_just_inside_and_outside() {
-        // 5 % of 1 pW is 50 fW, above the 1.8 fW floor
+        // 50 fW bound for 1 pW
         assert_eq!(tied_least(&[1.0499e-12, 1e-12], VDD), vec![0, 1]);
         assert_eq!(tied_least(&[1e-12, 1.0501e-12], VDD), vec![0]);
         assert_eq!(tied_least(&[1.0501e-12, 1e-12], VDD), vec![1]);
@@ -222,7 +222,7 @@ mod tests {
 
     #[test]
     fn floor_decides_ties_of_cold_states() {
-        // 16 fW states: the bound is the 1.6 fW floor, not 5 % (0.8 fW)
+        // 1.6 fW floor beats 5 %
         let vdd = 1.6;
         assert_eq!(tied_least(&[16e-15, 17.5e-15], vdd), vec![0, 1]);
         assert_eq!(tied_least(&[17.7e-15, 16e-15], vdd), vec![1]);
@@ -230,11 +230,11 @@ mod tests {
 
     #[test]
     fn lower_than_all_zero_just_inside_and_outside() {
-        // all-zero 1 pW: the bound is 50 fW
+        // all-zero 1 pW, bound 50 fW
         assert!(lower_than_all_zero(0.9499e-12, 1e-12, VDD));
         assert!(!lower_than_all_zero(0.9501e-12, 1e-12, VDD));
         assert!(!lower_than_all_zero(1e-12, 1e-12, VDD));
-        // ss_n40C_1v28 nand3_1: 12.9385 fW against 12.9452 fW is noise
+        // nand3_1 noise at ss_n40C_1v28
         assert!(!lower_than_all_zero(12.9385e-15, 12.9452e-15, 1.28));
     }
 }

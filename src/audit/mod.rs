@@ -1,8 +1,4 @@
-// The audit reads the shipped Liberty of a corner beside acleak's results for the same
-// corner and says what is wrong in the shipped tables, most costly first. Every state of
-// every characterised cell is matched to the shipped groups by evaluating each `when`
-// (outputs from the shipped function), and each measurement below then works on that
-// matched view. The reports go to `build/report/KIT/CORNER/`, with a histogram per kit.
+// Audit of the shipped Liberty
 
 pub mod cell_leakage;
 pub mod coverage;
@@ -57,14 +53,14 @@ pub struct GroupAudit {
     pub line: usize,
     pub watts: f64,
     pub related_pg_pin: Option<String>,
-    /// index of an earlier group that holds in exactly the same states
+    /// earlier group with the same states
     pub copy_of: Option<usize>,
     pub states: Vec<usize>,
-    /// states that the cell cannot reach and in which the group holds
+    /// unreachable states where it holds
     pub unreachable: Vec<String>,
-    /// why the group holds in no reachable state
+    /// why it holds in no reachable state
     pub never_holds: Option<never_holds::NeverHolds>,
-    /// share of the time a timer gives the `when` with every pin it names at one half
+    /// Share of the time a timer gives the `when`, every pin it names at one half.
     pub pin_share: f64,
 }
 
@@ -72,17 +68,17 @@ pub struct GroupAudit {
 pub struct StateAudit {
     pub when: String,
     pub inputs: BTreeMap<String, bool>,
-    /// the value a flip-flop holds in this state
+    /// flip-flop's stored value
     pub stored: Option<bool>,
     pub simulated: f64,
-    /// every shipped group that holds, copies included
+    /// copies included
     pub groups: Vec<usize>,
-    /// the shipped value, where one group (or copies of one) holds
+    /// where one group (or copies) holds
     pub shipped: Option<f64>,
     pub currents: BTreeMap<String, f64>,
-    /// subthreshold, gate and junction parts of the power, where the results carry the split
+    /// where the results carry the split
     pub split: Option<Parts>,
-    /// under the floor of 1 fA times vdd, so numerical zero
+    /// under 1 fA times vdd
     pub under_floor: bool,
 }
 
@@ -105,7 +101,7 @@ pub struct CellAudit {
 }
 
 impl CellAudit {
-    /// None for a state under the floor, whose error is undefined.
+    /// None under the floor, where the error is undefined.
     pub fn error_pct(&self, state: &StateAudit) -> Option<f64> {
         if state.under_floor {
             return None;
@@ -117,13 +113,12 @@ impl CellAudit {
         1.0 / self.states.len().max(1) as f64
     }
 
-    /// `cell_leakage_power` in watts.
+    /// in watts
     pub fn cell_leakage_watts(&self, unit_watts: f64) -> Option<f64> {
         self.cell_leakage_power.map(|value| value * unit_watts)
     }
 
-    /// Mean over every state of the value the file would hold once fixed: the shipped value
-    /// where one group covers the state, the simulated one elsewhere. Watts.
+    /// The shipped value where one group covers the state, the simulated one elsewhere. Watts.
     pub fn proposed_mean(&self) -> f64 {
         self.states
             .iter()
@@ -132,8 +127,8 @@ impl CellAudit {
             / self.states.len().max(1) as f64
     }
 
-    /// What a timer takes for a state: every group that holds, and `cell_leakage_power` times
-    /// one less the count of nonzero groups that hold, as OpenSTA's `report_power` adds it.
+    /// Every group that holds, plus `cell_leakage_power` times one less the count of nonzero groups
+    /// that hold, as OpenSTA's `report_power` adds it.
     pub fn timer_value(&self, state: &StateAudit, unit_watts: f64) -> f64 {
         let groups: f64 = state.groups.iter().map(|&group| self.groups[group].watts).sum();
         let nonzero = state
@@ -144,7 +139,7 @@ impl CellAudit {
         groups + self.cell_leakage_watts(unit_watts).unwrap_or(0.0) * (1.0 - nonzero)
     }
 
-    /// Power that one source delivers in a state, in watts.
+    /// in watts
     pub fn source_power(&self, state: &StateAudit, source: &str) -> f64 {
         let current = state.currents.get(source).copied().unwrap_or(0.0);
         let volts = match self.supplies.iter().find(|supply| supply.port == source) {
@@ -164,7 +159,6 @@ impl CellAudit {
     }
 }
 
-/// The shipped and simulated view of one corner, and what the audit found there.
 #[derive(Debug, Clone, Serialize)]
 pub struct CornerAudit {
     pub kit: String,
@@ -177,10 +171,9 @@ pub struct CornerAudit {
     pub section: String,
     pub unit: String,
     pub unit_watts: f64,
-    /// what is wrong with the shipped `leakage_power_unit`, whose values are then read as watts
+    /// The shipped values are then read as watts.
     pub header_unit: Option<String>,
     pub cells: Vec<CellAudit>,
-    /// no cell of the shipped library has a pg_pin
     pub no_pg_pin_anywhere: bool,
     pub findings: Vec<Finding>,
 }
@@ -191,7 +184,7 @@ impl CornerAudit {
     }
 }
 
-/// When text of an input state, inputs in the cell's order (`A&!B`).
+/// inputs in the cell's order (`A&!B`)
 pub fn state_text(order: &[String], inputs: &BTreeMap<String, bool>) -> String {
     let terms: Vec<String> = order
         .iter()
@@ -231,8 +224,8 @@ pub fn read_shipped(file: &Path) -> Result<Library> {
     Ok(read_shipped_unit(file)?.0)
 }
 
-/// The shipped Liberty, read with its values in watts where its `leakage_power_unit` is
-/// missing or unknown, and what is wrong with that unit. Every other fault of the file fails.
+/// Values are read in watts where `leakage_power_unit` is missing or unknown. Every other fault of
+/// the file fails.
 pub fn read_shipped_unit(file: &Path) -> Result<(Library, Option<String>)> {
     if !file.is_file() {
         bail!("{}: no such file (the shipped Liberty)", file.display());
@@ -257,7 +250,6 @@ pub fn read_shipped_unit(file: &Path) -> Result<(Library, Option<String>)> {
     Ok((library, Some(format!("leakage_power_unit {problem}"))))
 }
 
-/// Audit one corner of a kit from the shipped Liberty and a results file.
 pub fn audit_corner(kit: &Kit, corner: &str, results_file: &Path) -> Result<CornerAudit> {
     let liberty = kit.liberty(corner);
     let (shipped, header_unit) = read_shipped_unit(&liberty)?;
@@ -367,7 +359,7 @@ fn audit_cell(
     };
     let stored = complete_states(result, results_file)?;
 
-    // groups and the states in which each holds
+    // groups and their states
     let unit = shipped.header.leakage_power_unit.watts;
     let mut groups: Vec<GroupAudit> = view
         .leakage
@@ -396,7 +388,7 @@ fn audit_cell(
         holding.push(groups_here);
     }
 
-    // groups written for states that the flip-flop or latch cannot reach
+    // groups for unreachable states
     let unreachable = unreachable_states(result, results_file)?;
     for (when, inputs, value) in &unreachable {
         let groups_here = conditions
@@ -415,7 +407,7 @@ fn audit_cell(
         groups[later].copy_of = copy;
     }
 
-    // groups that hold in no reachable state, and why
+    // groups holding nowhere, and why
     let reachable: Vec<(&BTreeMap<String, bool>, Option<bool>, &str)> = result
         .states
         .iter()
@@ -456,7 +448,7 @@ fn audit_cell(
             [root] => Some(groups[*root].watts),
             _ => None,
         };
-        // a cell without inputs ships its one state as cell_leakage_power alone
+        // A cell without inputs ships its one state as cell_leakage_power alone.
         let shipped_value = match (shipped_value, view.cell_leakage_power) {
             (None, Some(value)) if result.inputs.is_empty() && groups.is_empty() => {
                 Some(value * unit)
@@ -496,7 +488,7 @@ fn audit_cell(
     })
 }
 
-/// Value each state of a flip-flop holds, read from its stored output at a rail.
+/// read from the stored output at a rail
 fn stored_values(result: &CellResult, results_file: &Path) -> Result<Vec<Option<bool>>> {
     let Some(stored) = &result.stored else {
         return Ok(vec![None; result.states.len()]);
@@ -543,7 +535,7 @@ fn stored_values(result: &CellResult, results_file: &Path) -> Result<Vec<Option<
     Ok(values)
 }
 
-/// Output pin that carries the stored value, and whether it carries it inverted.
+/// and whether it is inverted
 fn stored_pin(result: &CellResult, results_file: &Path) -> Result<(String, bool)> {
     let stored = result.stored.as_ref().expect("a flip-flop");
     let (variable, inverted) = stored.group.variables();
@@ -565,11 +557,10 @@ fn stored_pin(result: &CellResult, results_file: &Path) -> Result<(String, bool)
     }
 }
 
-/// `when`, input levels and stored value
+/// `when`, input levels, stored value
 type UnreachableState = (String, BTreeMap<String, bool>, bool);
 
-/// The states a flip-flop's results list as unreachable, each with its input levels and
-/// stored value. The `when` names the inputs and the stored output pin.
+/// The `when` names the inputs and the stored output pin.
 fn unreachable_states(
     result: &CellResult,
     results_file: &Path,
@@ -614,8 +605,7 @@ fn unreachable_states(
     Ok(states)
 }
 
-/// Every state once, or the results file is named with the state it lacks. A state is its
-/// input levels and, in a flip-flop, its stored value; the unreachable ones are left out.
+/// A state is its input levels and, in a flip-flop, its stored value. Unreachable ones are left out.
 fn complete_states(result: &CellResult, results_file: &Path) -> Result<Vec<Option<bool>>> {
     let count = result.inputs.len();
     if count > MAX_INPUTS {
@@ -642,7 +632,7 @@ fn complete_states(result: &CellResult, results_file: &Path) -> Result<Vec<Optio
         Ok(row)
     };
 
-    // rows of a flip-flop run over both stored values
+    // both stored values for a flip-flop
     let rows = if result.stored.is_some() {
         2 << count
     } else {
@@ -715,9 +705,8 @@ pub struct AuditArgs {
     pub report: Option<PathBuf>,
 }
 
-/// Audit the corners asked for and write their reports. Each kit's histogram and the report
-/// of both kits are then written from every corner whose results are present, so a narrowed
-/// audit never leaves them with one corner. Returns the files written.
+/// Each kit's histogram and the report of both kits are written from every corner whose results are
+/// present, so a narrowed audit never leaves them with one corner.
 pub fn main(root: &Path, args: &AuditArgs) -> Result<Vec<PathBuf>> {
     let kit_names = if args.kits.is_empty() {
         vec!["sky130hd".to_string(), "sg13g2".to_string()]
@@ -757,10 +746,9 @@ pub fn main(root: &Path, args: &AuditArgs) -> Result<Vec<PathBuf>> {
     write_all(&report_dir, &kits, &warnings, Some(&names))
 }
 
-/// The audit at the end of `characterise`: the corner just run, then every other corner whose
-/// results are present, of both kits. Only the corner just run can fail the run. Another corner
-/// whose results cannot be audited (an older file, or one of the other kit) is left out of the
-/// reports and named in a warning on stderr and in the report of both kits.
+/// Every corner with results is audited, of both kits, but only the corner just run can fail the run.
+/// Another corner that cannot be audited (an older file, or one of the other kit) is left out and named
+/// in a warning and in the report of both kits.
 pub fn after_characterise(root: &Path, kit: &Kit, corner: &str) -> Result<Vec<PathBuf>> {
     let results_dir = root.join("build/results");
     let own = audit_corner(kit, corner, &results_file(&results_dir, &kit.name, corner))?;
@@ -771,7 +759,7 @@ pub fn after_characterise(root: &Path, kit: &Kit, corner: &str) -> Result<Vec<Pa
     write_all(&root.join("build/report"), &kits, &warnings, None)
 }
 
-/// Corners of a kit with a results file in the folder, the kit's sample corners first.
+/// sample corners first
 fn present_corners(kit: &Kit, results_dir: &Path) -> Vec<String> {
     let mut found: Vec<String> = std::fs::read_dir(results_dir.join(&kit.name))
         .map(|entries| {
@@ -793,9 +781,7 @@ fn present_corners(kit: &Kit, results_dir: &Path) -> Vec<String> {
     found
 }
 
-/// Both kits and any kit already audited, each with the audit of every corner whose results
-/// are present. Audits given are kept as they are, and a corner that cannot be audited is
-/// left out with a warning.
+/// Audits given are kept, and a corner that cannot be audited is left out with a warning.
 fn audit_present(
     root: &Path,
     results_dir: &Path,
@@ -830,7 +816,7 @@ fn audit_present(
             .filter(|corner| !audits.iter().any(|audit| &audit.corner == corner))
             .collect();
 
-        // each corner reads its own shipped Liberty, so they are audited side by side
+        // Each corner reads its own shipped Liberty, so they are audited side by side.
         let others: Vec<(&String, Result<CornerAudit>)> = std::thread::scope(|scope| {
             let handles: Vec<_> = missing
                 .iter()
@@ -866,8 +852,7 @@ fn audit_present(
     (kits, warnings)
 }
 
-/// Reports of the corners named (every corner when none are), each kit's histogram over its
-/// written corners and the report of both kits.
+/// Every corner when none are named.
 fn write_all(
     report_dir: &Path,
     kits: &[(Kit, Vec<CornerAudit>)],

@@ -1,4 +1,4 @@
-// Shipped groups that hold in no reachable state, and why
+// Groups that never hold
 
 use std::collections::BTreeMap;
 
@@ -9,20 +9,18 @@ use crate::liberty::expr::Expr;
 use crate::liberty::sequential::Sequential;
 use crate::liberty::view::PinView;
 
-/// Why a group holds in no reachable state: the cause it shares with other groups of its cell,
-/// and the whole reason with the states it names.
+/// the shared cause and the whole reason
 #[derive(Debug, Clone, PartialEq, Serialize)]
 pub struct NeverHolds {
     pub cause: String,
     pub detail: String,
 }
 
-/// Reachable state: input levels, stored value and `when`.
+/// input levels, stored value, `when`
 pub type Reachable<'a> = (&'a BTreeMap<String, bool>, Option<bool>, &'a str);
 
-/// Share of the time a `when` holds with every pin it names at probability one half, which is
-/// how a timer weighs a group on pins it knows nothing about. A group that holds in no state of
-/// the cell still gets this share in OpenSTA, because it evaluates the `when` pin by pin.
+/// With every pin it names at one half, as a timer weighs pins it knows nothing about. A group that
+/// holds in no state still gets this share in OpenSTA, because it evaluates the `when` pin by pin.
 pub fn pin_share(when: &Expr) -> f64 {
     let names: Vec<String> = when.vars().into_iter().collect();
     if names.len() > 24 {
@@ -44,8 +42,8 @@ pub fn pin_share(when: &Expr) -> f64 {
     holding as f64 / rows as f64
 }
 
-/// Why group `index` holds in no reachable state: the states it holds in are ruled out by
-/// clear, preset or an open latch, or it names an output at a level its function never gives.
+/// Its states are ruled out by clear, preset or an open latch, or it names an output at a level its
+/// function never gives.
 pub fn cause(
     conditions: &CellConditions,
     index: usize,
@@ -54,7 +52,7 @@ pub fn cause(
     reachable: &[Reachable],
     pins: &[PinView],
 ) -> Result<NeverHolds, String> {
-    // states the cell cannot reach
+    // unreachable states
     let mut causes: Vec<(String, Vec<String>)> = Vec::new();
     for (when, inputs, value) in unreachable {
         if !conditions.holding(inputs, Some(*value))?.contains(&index) {
@@ -79,7 +77,7 @@ pub fn cause(
         return Ok(NeverHolds { cause, detail: format!("it holds only in {}", parts.join("; and in ")) });
     }
 
-    // an output named against its function
+    // output against its function
     for (inputs, stored, when) in reachable {
         for pin in conditions.output_pins() {
             if !conditions.holding_flipped(inputs, *stored, Some(pin))?.contains(&index) {

@@ -1,4 +1,4 @@
-// related_pg_pin of each group, and cells without pg_pin
+// related_pg_pin and cells without pg_pin
 
 use super::findings::{error_pct, Finding, Kind};
 use super::{CellAudit, CornerAudit};
@@ -15,7 +15,6 @@ fn is_supply(pg_type: &str) -> bool {
     )
 }
 
-/// What is wrong with a group's `related_pg_pin`, if anything.
 pub fn problem(cell: &CellAudit, related: Option<&str>) -> Option<String> {
     match related {
         Some(name) => match cell.pg_pins.iter().find(|pin| pin.name == name) {
@@ -37,7 +36,7 @@ pub fn problem(cell: &CellAudit, related: Option<&str>) -> Option<String> {
     }
 }
 
-/// Supplies of a cell as pg_pin groups would name them.
+/// as pg_pin groups would name them
 fn supply_text(cell: &CellAudit) -> Vec<String> {
     cell.supplies
         .iter()
@@ -53,7 +52,7 @@ fn supply_text(cell: &CellAudit) -> Vec<String> {
         .collect()
 }
 
-/// One finding for a library in which no cell has a pg_pin.
+/// no cell has a pg_pin
 pub fn library_findings(audit: &CornerAudit) -> Vec<Finding> {
     if !audit.no_pg_pin_anywhere {
         return Vec::new();
@@ -81,8 +80,8 @@ pub fn library_findings(audit: &CornerAudit) -> Vec<Finding> {
     }]
 }
 
-/// A wrong related_pg_pin moves no figure of `report_power`, which sums every group whatever
-/// pin it names, so these findings carry no cost.
+/// A wrong related_pg_pin moves no figure of `report_power`, which sums every group whatever pin it
+/// names, so these findings carry no cost.
 pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     let mut found = Vec::new();
     let base = |kind, state: String| Finding {

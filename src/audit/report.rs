@@ -1,4 +1,4 @@
-// audit.md, audit.json and the histograms
+// audit.md, audit.json and histograms
 
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -62,7 +62,7 @@ pub fn counts(findings: &[Finding]) -> BTreeMap<Kind, usize> {
     counts
 }
 
-/// One row of the first section: a finding, or the findings of one kind on several states of a cell.
+/// a finding, or one kind on several states
 pub struct Row {
     pub kind: Kind,
     pub cell: String,
@@ -75,7 +75,7 @@ pub struct Row {
     pub cost: f64,
 }
 
-/// Findings as report rows, most costly first. Minimum vectors go to the designer's section.
+/// Minimum vectors go to the designer's section.
 pub fn rows(findings: &[Finding]) -> Vec<Row> {
     let mut groups: Vec<Vec<&Finding>> = Vec::new();
     for finding in findings.iter().filter(|finding| finding.kind != Kind::MinimumVector) {
@@ -423,7 +423,7 @@ fn corner_markdown(
     out
 }
 
-/// The kit's histogram over its written corners.
+/// over its written corners
 pub fn write_kit(report_dir: &Path, kit: &Kit, audits: &[CornerAudit]) -> Result<Vec<PathBuf>> {
     let written: Vec<&CornerAudit> = audits.iter().filter(|audit| audit.writes_library).collect();
     let mut errors = Errors::default();
@@ -458,7 +458,7 @@ pub fn write_kit(report_dir: &Path, kit: &Kit, audits: &[CornerAudit]) -> Result
     Ok(paths)
 }
 
-/// Cell function from a short name: the drive suffix goes (`nand3_1` is nand3).
+/// the drive suffix goes (`nand3_1` is nand3)
 pub fn function_of(short: &str) -> &str {
     match short.rsplit_once('_') {
         Some((function, drive))
@@ -470,12 +470,11 @@ pub fn function_of(short: &str) -> &str {
     }
 }
 
-/// Per cell function: its cells, their errors and their findings.
+/// cells, errors and findings
 type FunctionTable = BTreeMap<String, (Vec<String>, Errors, usize)>;
 
 const FIRST_FUNCTIONS: [&str; 5] = ["nand3", "a221oi", "inv", "nand2", "nor2"];
 
-/// Findings by kind per kit and corner, the median per kit, and both kits side by side per cell function.
 pub fn write_summary(
     report_dir: &Path,
     kits: &[(Kit, Vec<CornerAudit>)],

@@ -1,4 +1,4 @@
-// Growth of each state with temperature, in the shipped tables and in the models
+// Growth of states with temperature
 
 use serde::Serialize;
 
@@ -12,16 +12,15 @@ pub struct GrowthRow {
     pub shipped_hot: f64,
     pub simulated_cold: f64,
     pub simulated_hot: f64,
-    /// current into the cell from its n-well pins, in amperes
+    /// n-well current, in amperes
     pub nwell_cold: Option<f64>,
     pub nwell_hot: Option<f64>,
     pub table_growth: f64,
     pub model_growth: f64,
-    /// growth of the simulated power less the n-well's
+    /// less the n-well's
     pub outside_nwell_growth: Option<f64>,
 }
 
-/// Medians of one group of states.
 #[derive(Debug, Clone, Default, Serialize)]
 pub struct Growth {
     pub states: usize,
@@ -38,7 +37,7 @@ pub struct Comparison {
     pub hot_temperature: f64,
     pub rows: Vec<GrowthRow>,
     pub all: Growth,
-    /// states whose cold power comes mostly from the n-well
+    /// cold power mostly n-well
     pub nwell_led: Growth,
     pub others: Growth,
 }
@@ -63,7 +62,7 @@ fn median(values: Vec<f64>) -> Option<f64> {
     crate::limits::median(&values)
 }
 
-/// Every colder corner of the same model section and supply voltage, with results, against this one.
+/// same model section and supply
 pub fn comparisons(hot: &CornerAudit, audits: &[CornerAudit]) -> Vec<Comparison> {
     audits
         .iter()
@@ -164,7 +163,7 @@ fn times(value: Option<f64>) -> String {
         .unwrap_or_default()
 }
 
-/// Where the gap between the tables and the models lies, in a few sentences.
+/// where the tables and models part
 pub fn verdict(comparison: &Comparison) -> String {
     let Growth {
         states,

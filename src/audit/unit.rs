@@ -6,14 +6,13 @@ use super::{CellAudit, CornerAudit};
 
 pub struct UnitFindings {
     pub findings: Vec<Finding>,
-    /// cells whose state values the unit explains, so they get no value findings
+    /// cells explained by the unit
     pub cells: Vec<String>,
 }
 
-/// The power of 1000 that explains a table, if one does. The median ratio of shipped to
-/// simulated picks the power, and it counts only when dividing by it brings every state
-/// within the bound. Tables scaled by scattered factors (121 to 3300) are wrong values,
-/// not a wrong unit.
+/// The median ratio of shipped to simulated picks the power, and it counts only when dividing by it
+/// brings every state within the bound. Tables scaled by scattered factors (121 to 3300) are wrong
+/// values, not a wrong unit.
 pub fn shared_power(pairs: &[(f64, f64)], bound_pct: f64) -> Option<i32> {
     let mut ratios: Vec<f64> = pairs
         .iter()
@@ -50,13 +49,13 @@ fn pairs(cell: &CellAudit) -> Vec<(f64, f64)> {
         .collect()
 }
 
-/// Unit text for a power in watts (`1pW`, `100nW`).
+/// `1pW`, `100nW`
 pub fn unit_text(watts: f64) -> String {
     let text = power(watts);
     text.replace(' ', "")
 }
 
-// A finding on the library header rather than on one cell
+// on the header, not one cell
 fn header_finding(audit: &CornerAudit, change: String, detail: String, cost: f64) -> Finding {
     Finding {
         kind: Kind::UnitMismatch,
@@ -101,12 +100,12 @@ pub fn findings(audit: &CornerAudit) -> UnitFindings {
         cells: scaled.iter().map(|(cell, _)| cell.cell.clone()).collect(),
     };
 
-    // one factor over every cell of the library points at the header
+    // one factor everywhere points at the header
     let library_wide = measured > 0
         && scaled.len() == measured
         && scaled.iter().all(|(_, power)| *power == scaled[0].1);
 
-    // a header without a known unit is a finding whatever the values show
+    // an unknown header unit is always a finding
     if let Some(problem) = &audit.header_unit {
         let explained = library_wide.then(|| unit_text(audit.unit_watts / 1000f64.powi(scaled[0].1)));
         let (change, detail) = match &explained {
@@ -188,7 +187,7 @@ mod tests {
 
     #[test]
     fn scattered_factors_are_not_a_unit() {
-        // a221oi_1 at sky130 ss_100C_1v60 ships 121 to 3300 times the simulated values
+        // a221oi_1, 121 to 3300 times
         let pairs = [(121e-12, 1e-12), (899e-12, 1e-12), (3300e-12, 1e-12)];
         assert_eq!(shared_power(&pairs, 50.0), None);
     }

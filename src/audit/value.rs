@@ -1,10 +1,10 @@
-// Shipped values against the simulated ones
+// Shipped against simulated values
 
 use super::findings::{library_value, power, Finding, Kind};
 use super::{CellAudit, CornerAudit};
 use crate::limits::FLOOR_AMPS;
 
-/// Past the bound means strictly larger in magnitude, so a bound of 50 % passes -50 % and +50 %.
+/// Strictly larger in magnitude, so a bound of 50 % passes -50 % and +50 %.
 pub fn past_bound(error_pct: f64, bound_pct: f64) -> bool {
     error_pct.abs() > bound_pct
 }
@@ -20,8 +20,8 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
             continue;
         }
 
-        // a cell without inputs ships its one state as cell_leakage_power, and a group over
-        // several states cannot take one state's value
+        // A cell without inputs ships its one state as cell_leakage_power, and a group over several states
+        // cannot take one state's value.
         let value = library_value(state.simulated, audit.unit_watts);
         let change = match state.groups.first() {
             None => format!("set `cell_leakage_power` to {value}"),
@@ -53,8 +53,8 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     found
 }
 
-/// A state under the floor (1 fA times vdd) is numerical zero. It has no error, so it is
-/// reported alone with its shipped value and kept out of every ratio, median and cost.
+/// A state under 1 fA times vdd has no error, so it is reported alone and kept out of every ratio,
+/// median and cost.
 pub fn floor_findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     cell.states
         .iter()
