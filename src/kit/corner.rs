@@ -6,7 +6,7 @@ use super::{Kit, KitError, PvtName};
 use crate::liberty::view::{CellView, Header, OperatingConditions};
 use crate::spice::netlist::Subckt;
 
-/// A corner as a shipped Liberty header defines it.
+/// as a shipped Liberty header defines it
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Corner {
     pub name: String,
@@ -39,7 +39,7 @@ pub struct Supply {
     pub voltage: f64,
 }
 
-/// Supply and well pins of one cell at a corner, and whether they came from `pg_pin`.
+/// and whether they came from `pg_pin`
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Supplies {
     pub pins: Vec<Supply>,
@@ -89,7 +89,7 @@ impl Corner {
         })
     }
 
-    /// Supplies from `pg_pin` and `voltage_map`, or from the subcircuit ports the kit names.
+    /// from `pg_pin` and `voltage_map`, else the kit's ports
     pub fn supplies(&self, kit: &Kit, cell: &CellView, subckt: &Subckt) -> Result<Supplies, KitError> {
         let fail = |message: String| KitError::Other(format!("{}: cell {}: {message}", self.liberty.display(), cell.name));
         let mut pins = Vec::new();
@@ -135,15 +135,13 @@ impl Corner {
     }
 }
 
-// Header agreement
-//
-// A slip in one place of a header (operating_conditions voltage 12 for 1.2) would be
-// simulated as written, so every place that states the corner must agree first.
+// header agreement
 
 const VOLTAGE_TOLERANCE: f64 = 1e-3;
 const TEMPERATURE_TOLERANCE: f64 = 0.1;
 
-/// Voltage and temperature as the header states them in every place, refused unless they agree.
+/// A slip in one place of a header (operating_conditions voltage 12 for 1.2) would be simulated as
+/// written, so every place that states the corner must agree first.
 pub fn check_header(kit: &Kit, header: &Header, conditions: &OperatingConditions) -> Result<(), String> {
     let (label, name) = match kit.header.pvt_name {
         PvtName::Library => ("library name", header.name.as_str()),
@@ -194,14 +192,14 @@ fn agree(what: &str, unit: &str, sources: &[(String, f64)], tolerance: f64) -> R
     let least = sources.iter().map(|(_, value)| *value).fold(f64::INFINITY, f64::min);
     let greatest = sources.iter().map(|(_, value)| *value).fold(f64::NEG_INFINITY, f64::max);
 
-    // a hair of slack, so that 1.2009 against 1.2 is not lost to rounding
+    // slack for 1.2009 against 1.2
     if greatest - least > tolerance * (1.0 + 1e-9) {
         return Err(format!("the header disagrees with itself on the {what} by more than {tolerance} {unit}: {}", listed()));
     }
     Ok(())
 }
 
-/// Voltage and temperature written in a corner name: `1v80`, `1p20V` or `0P7V`, and `025C`, `n40C` or `m40C`.
+/// `1v80`, `1p20V` or `0P7V`, and `025C`, `n40C` or `m40C`
 #[derive(Debug, Default, PartialEq)]
 pub struct NamePvt {
     pub voltage: Option<(String, f64)>,

@@ -1,4 +1,4 @@
-//! Tunnelling and GIDL switches of every MOS card a corner's model section reaches.
+//! Tunnelling and GIDL switches of the MOS cards
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -9,7 +9,7 @@ use super::{Family, Kit};
 use crate::kit::models::section_lines;
 use crate::spice::netlist::spice_number;
 
-/// Switches read per family, each with the model's default where a card leaves it out.
+/// with the model's default where a card leaves it out
 pub fn switches(family: Family) -> &'static [(&'static str, f64)] {
     match family {
         Family::Bsim4 => &[("igcmod", 0.0), ("igbmod", 0.0), ("gidlmod", 0.0)],
@@ -21,7 +21,7 @@ pub fn switches(family: Family) -> &'static [(&'static str, f64)] {
 pub struct Switch {
     pub name: String,
     pub value: f64,
-    /// false where the card does not set it and the model's default stands
+    /// false where the default stands
     pub set: bool,
 }
 
@@ -41,7 +41,7 @@ pub struct Flags {
 }
 
 impl Flags {
-    /// Why the gate part is zero by construction, or None where any card tunnels.
+    /// None where any card tunnels
     pub fn gate_off(&self, family: Family) -> Option<String> {
         let gate: &[&str] = match family {
             Family::Bsim4 => &["igcmod", "igbmod"],
@@ -54,7 +54,7 @@ impl Flags {
 }
 
 impl Flags {
-    /// Switch values of every card, by lower-case model name.
+    /// by lower-case model name
     pub fn by_model(&self) -> Vec<(String, Vec<(String, f64)>)> {
         self.cards
             .iter()
@@ -63,8 +63,8 @@ impl Flags {
     }
 }
 
-/// What `showmod` is asked for: the switches, and for BSIM4 the model version, because a BSIM4
-/// model before version 4.6 (ngspice's BSIM4v5) has no gidlmod and prints `?????????` for it.
+/// A BSIM4 model before version 4.6 (ngspice's BSIM4v5) has no gidlmod and prints `?????????` for
+/// it, so the version is asked for too.
 pub fn showmod_switches(family: Family) -> &'static [&'static str] {
     match family {
         Family::Bsim4 => &["igcmod", "igbmod", "gidlmod", "version"],
@@ -72,10 +72,9 @@ pub fn showmod_switches(family: Family) -> &'static [&'static str] {
     }
 }
 
-/// First BSIM4 version whose model has a gidlmod parameter.
 pub const GIDLMOD_SINCE: f64 = 4.6;
 
-/// Model name and the named values in what `showmod DEVICE : NAMES` printed.
+/// from what `showmod DEVICE : NAMES` printed
 pub fn showmod_values(printed: &[String], names: &[&str]) -> Result<(String, BTreeMap<String, String>), String> {
     let mut model = None;
     let mut values = BTreeMap::new();
@@ -94,11 +93,11 @@ pub fn showmod_values(printed: &[String], names: &[&str]) -> Result<(String, BTr
     Ok((model, values))
 }
 
-/// Compare the instantiated model of `device` with the card text; both must agree exactly.
+/// Both must agree exactly.
 pub fn confirm(device: &str, printed: &[String], family: Family, cards: &[(String, Vec<(String, f64)>)]) -> Result<(), String> {
     let names = showmod_switches(family);
     let (model, shown) = showmod_values(printed, names).map_err(|e| format!("showmod {device}: {e}"))?;
-    // showmod cuts long model names short, so every card the printed name begins must agree
+    // showmod cuts long model names short, so every card the printed name begins must agree.
     let candidates: Vec<&(String, Vec<(String, f64)>)> = cards.iter().filter(|(name, _)| name.starts_with(&model)).collect();
     if candidates.is_empty() {
         return Err(format!("showmod {device}: model {model} is not among the cards the flags scan read"));
@@ -108,7 +107,7 @@ pub fn confirm(device: &str, printed: &[String], family: Family, cards: &[(Strin
         for (name, value) in text.iter().filter(|(name, _)| names.contains(&name.as_str())) {
             let printed = shown.get(name).ok_or_else(|| format!("showmod {device}: no {name} for model {model}"))?;
 
-            // an older BSIM4 has no gidlmod, so the card's value does not act
+            // older BSIM4 ignores gidlmod
             let older = version.is_some_and(|version| version < GIDLMOD_SINCE);
             if family == Family::Bsim4 && name == "gidlmod" && printed == "?????????" && older {
                 continue;
@@ -122,7 +121,7 @@ pub fn confirm(device: &str, printed: &[String], family: Family, cards: &[(Strin
     Ok(())
 }
 
-/// Scan the corner's model section, following every include, for the family's MOS cards.
+/// following every include
 pub fn scan(kit: &Kit, corner: &str) -> Result<Flags, String> {
     let section = kit.section(corner).map_err(|e| e.to_string())?;
     let lines = section_lines(&kit.model_library, section).map_err(|e| e.to_string())?;
@@ -148,7 +147,7 @@ fn scan_file(family: Family, file: &Path, seen: &mut Vec<PathBuf>, cards: &mut V
 fn scan_lines(family: Family, lines: &[String], file: &Path, seen: &mut Vec<PathBuf>, cards: &mut Vec<Card>) -> Result<(), String> {
     let folder = file.parent().unwrap_or(Path::new("."));
 
-    // join continuations, keeping each card's first line
+    // join continuations
     let mut logical: Vec<(usize, String)> = Vec::new();
     for (index, raw) in lines.iter().enumerate() {
         let line = raw.split(['$', ';']).next().unwrap_or("").trim();
@@ -185,7 +184,7 @@ fn scan_lines(family: Family, lines: &[String], file: &Path, seen: &mut Vec<Path
     Ok(())
 }
 
-/// One `.model` card, or None where it is not a MOS card of the family.
+/// None where not a MOS card of the family
 pub fn card(family: Family, text: &str, file: &Path, line: usize) -> Result<Option<Card>, String> {
     let spaced = text.replace('=', " = ").replace(['(', ')'], " ");
     let words: Vec<&str> = spaced.split_whitespace().collect();
@@ -228,7 +227,7 @@ pub fn card(family: Family, text: &str, file: &Path, line: usize) -> Result<Opti
     Ok(Some(Card { model: model.to_string(), file: file.to_path_buf(), line, switches: switches_read }))
 }
 
-/// The report of one kit and corner, one row per distinct setting.
+/// one row per distinct setting
 pub fn report(flags: &Flags, family: Family) -> String {
     let mut rows: BTreeMap<String, Vec<&str>> = BTreeMap::new();
     for card in &flags.cards {
@@ -315,7 +314,7 @@ mod tests {
         let err = confirm(device, &printed(SHOWMOD), Family::Psp, &off).unwrap_err();
         assert!(err.contains("swigate = 1, the card text of sg13g2_lv_nmos_psp gives 0"), "{err}");
 
-        // a cut name reaching two cards that disagree
+        // cut name reaching two cards
         let cut = printed(&SHOWMOD.replace(":sg13g2_lv_nmos_psp", ":sg13g2_lv_nm"));
         let two = vec![
             ("sg13g2_lv_nmos_psp".to_string(), vec![("swigate".to_string(), 1.0)]),
@@ -351,7 +350,7 @@ mod tests {
         let err = confirm("m.x_c0.x0.msky130_fd_pr__pfet_01v8_hvt", &shown, Family::Bsim4, &on).unwrap_err();
         assert!(err.contains("igcmod = 0, the card text of phighvt_model.2 gives 1"), "{err}");
 
-        // a model from 4.6 on has gidlmod, so an unreadable one fails, as does a missing version
+        // gidlmod from 4.6 on
         for newer in ["   version                   4.6", "   version                   4.8"] {
             let shown = printed(&format!("      model x_c0.x0:phighvt_model\n    igcmod                     0\n    igbmod                     0\n   gidlmod             ?????????\n{newer}"));
             let err = confirm("m.x_c0.x0.msky130_fd_pr__pfet_01v8_hvt", &shown, Family::Bsim4, &cards).unwrap_err();
@@ -360,7 +359,7 @@ mod tests {
         let unversioned = printed("      model x_c0.x0:phighvt_model\n    igcmod                     0\n    igbmod                     0\n   gidlmod             ?????????");
         assert!(confirm("m.x_c0.x0.msky130_fd_pr__pfet_01v8_hvt", &unversioned, Family::Bsim4, &cards).is_err());
 
-        // where the model has gidlmod, it must agree with the card
+        // gidlmod must match the card
         let with = printed("      model x_c0.x0:phighvt_model\n    igcmod                     0\n    igbmod                     0\n   gidlmod                     1\n   version                   4.8");
         let err = confirm("m.x_c0.x0.msky130_fd_pr__pfet_01v8_hvt", &with, Family::Bsim4, &cards).unwrap_err();
         assert!(err.contains("gidlmod = 1"), "{err}");

@@ -9,7 +9,7 @@ pub enum LefError {
     Format { file: PathBuf, line: usize, message: String },
 }
 
-/// Cell outlines (width, height in microns) from the MACRO blocks of a LEF file.
+/// width and height in microns
 #[derive(Debug, Clone, Default)]
 pub struct Lef {
     pub sizes: BTreeMap<String, (f64, f64)>,
@@ -28,7 +28,7 @@ impl Lef {
         for (index, line) in text.lines().enumerate() {
             let number = index + 1;
             let words: Vec<&str> = line.split_whitespace().collect();
-            // property definitions name MACRO too, as a statement
+            // property definitions name MACRO too
             match words.as_slice() {
                 ["PROPERTYDEFINITIONS", ..] => in_properties = true,
                 ["END", "PROPERTYDEFINITIONS", ..] => in_properties = false,

@@ -42,13 +42,13 @@ struct KitFile {
     devices: Devices,
 }
 
-/// How the kit's MOS wrappers reach the model: the family of the card and the leaf's letter.
+/// card family and leaf letter
 #[derive(Debug, Clone, PartialEq, Deserialize, serde::Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct Devices {
     pub family: Family,
     pub letter: String,
-    /// subcircuit names of the kit's MOS wrappers, matched as prefixes
+    /// matched as prefixes
     pub models: Vec<String>,
 }
 
@@ -65,7 +65,7 @@ struct AuditFile {
     bound_pct: ClassBounds,
 }
 
-/// Bound of the shipped error of each cell class, in percent of the simulated value.
+/// in percent of the simulated value
 #[derive(Debug, Clone, Copy, PartialEq, Deserialize, serde::Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct ClassBounds {
@@ -101,7 +101,7 @@ struct SuppliesFile {
     ground: Vec<String>,
 }
 
-/// Where the shipped header writes the corner in a name, and its primary power rail.
+/// corner in a name, primary power rail
 #[derive(Debug, Clone, PartialEq, Deserialize, serde::Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct HeaderFile {
@@ -112,9 +112,9 @@ pub struct HeaderFile {
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize, serde::Serialize)]
 #[serde(rename_all = "snake_case")]
 pub enum PvtName {
-    /// the library name (`sky130_fd_sc_hd__tt_025C_1v80`)
+    /// `sky130_fd_sc_hd__tt_025C_1v80`
     Library,
-    /// the name of the default operating_conditions (`PVT_0P7V_25C`)
+    /// default operating_conditions (`PVT_0P7V_25C`)
     OperatingConditions,
 }
 
@@ -127,7 +127,7 @@ struct SampleFile {
     cells: Vec<String>,
 }
 
-/// A process kit as described by its data file under `kits/`.
+/// as its file under `kits/` describes it
 #[derive(Debug, Clone)]
 pub struct Kit {
     pub name: String,
@@ -142,20 +142,20 @@ pub struct Kit {
     pub model_library: PathBuf,
     pub osdi: Vec<PathBuf>,
     pub sections: BTreeMap<String, String>,
-    /// further model libraries whose sections the cells need (sg13g2's antenna diodes)
+    /// further model libraries (sg13g2's antenna diodes)
     pub extra_models: Vec<(PathBuf, BTreeMap<String, String>)>,
     pub power_ports: Vec<String>,
     pub ground_ports: Vec<String>,
     pub header: HeaderFile,
     pub sample_corners: Vec<String>,
-    /// corners that are characterised and audited but get no library
+    /// characterised and audited, no library
     pub left_out_corners: Vec<String>,
     pub sample_cells: Vec<String>,
     pub audit_bounds: ClassBounds,
     pub devices: Devices,
 }
 
-/// Replace `$NAME` and `${NAME}` with the environment's value.
+/// `$NAME` and `${NAME}`
 pub fn expand_env(text: &str, file: &Path) -> Result<String, KitError> {
     let mut out = String::new();
     let mut rest = text;
@@ -189,7 +189,7 @@ pub fn expand_env(text: &str, file: &Path) -> Result<String, KitError> {
 }
 
 impl Kit {
-    /// Load `kits/NAME.toml` below the project root.
+    /// `kits/NAME.toml` below the root
     pub fn by_name(root: &Path, name: &str) -> Result<Kit, KitError> {
         let file = root.join("kits").join(format!("{name}.toml"));
         if !file.exists() {
@@ -248,7 +248,7 @@ impl Kit {
         })
     }
 
-    /// Every file that the kit names must exist before any run starts.
+    /// Every file the kit names must exist before any run starts.
     pub fn check_files(&self) -> Result<(), KitError> {
         let mut wanted: Vec<(&str, &Path)> = vec![
             ("netlist", &self.netlist),
@@ -277,7 +277,7 @@ impl Kit {
         PathBuf::from(self.liberty_pattern.replace("{corner}", corner))
     }
 
-    /// Full cell name from a short one (`nand3_1`); a full name passes through.
+    /// `nand3_1`, a full name passes through
     pub fn cell_name(&self, short: &str) -> String {
         if short.starts_with(&self.cell_prefix) {
             short.to_string()
@@ -290,7 +290,7 @@ impl Kit {
         cell.strip_prefix(self.cell_prefix.as_str()).unwrap_or(cell)
     }
 
-    /// Model lines of a corner: the main section expanded, then each further library's section.
+    /// main section, then each further library's
     pub fn model_lines(&self, corner: &str) -> Result<Vec<String>, KitError> {
         let key = corner.split('_').next().unwrap_or(corner);
         let mut lines = models::section_lines(&self.model_library, self.section(corner)?).map_err(|e| KitError::Other(e.to_string()))?;
@@ -304,7 +304,7 @@ impl Kit {
         Ok(lines)
     }
 
-    /// Model section for a corner name such as `tt_025C_1v80` or `typ_1p20V_25C`.
+    /// `tt_025C_1v80` or `typ_1p20V_25C`
     pub fn section(&self, corner: &str) -> Result<&str, KitError> {
         let key = corner.split('_').next().unwrap_or(corner);
         self.sections.get(key).map(String::as_str).ok_or_else(|| KitError::Format {
@@ -317,7 +317,7 @@ impl Kit {
     }
 }
 
-/// Project root: the folder holding `kits/`, from ACLEAK_ROOT, the working folder or the build's source.
+/// From ACLEAK_ROOT, the working folder or the build's source.
 pub fn project_root() -> PathBuf {
     if let Ok(root) = std::env::var("ACLEAK_ROOT") {
         return PathBuf::from(root);

@@ -10,10 +10,9 @@ pub enum ModelsError {
     Unclosed { file: PathBuf, line: usize, section: String },
 }
 
-/// The body of one `.lib` section with every relative `.include` and `.lib` path made absolute.
-///
-/// ngspice takes about 8 s to load sky130's `tt` through `.lib sky130.lib.spice tt`, and under 1 s
-/// when the same includes stand in the deck, so the section is expanded here.
+/// Every relative path is made absolute. ngspice takes about 8 s to load sky130's `tt` through
+/// `.lib sky130.lib.spice tt`, and under 1 s when the same includes stand in the deck, so the section
+/// is expanded here.
 pub fn section_lines(library: &Path, section: &str) -> Result<Vec<String>, ModelsError> {
     let text = std::fs::read_to_string(library).map_err(|source| ModelsError::Read { file: library.to_path_buf(), source })?;
     let folder = library.parent().unwrap_or(Path::new("."));

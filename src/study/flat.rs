@@ -1,4 +1,4 @@
-// The mapped netlist as kit subcircuits, one .op per vector through libngspice
+// Flat ngspice run of the mapped decoder
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -12,7 +12,7 @@ use crate::kit::Devices;
 use crate::spice::netlist::Netlist;
 use crate::spice::session::{error_lines, Session};
 
-// The characteriser's ladder and acceptance, kept as our own copy
+// our own copy of ladder and acceptance
 pub const LADDER: [f64; 5] = [1e-18, 1e-17, 1e-16, 1e-15, 1e-14];
 pub const CHECK_FACTOR: f64 = 10.0;
 pub const RAIL_SHARE: f64 = 0.10;
@@ -30,11 +30,11 @@ pub struct Setup<'a> {
     pub vdd: f64,
     pub power_ports: &'a [String],
     pub ground_ports: &'a [String],
-    /// the kit's MOS wrappers, whose device currents give the parts of each vector
+    /// device currents give each vector's parts
     pub devices: Option<&'a Devices>,
 }
 
-/// MOS leaves of every instance of the flat deck, for the parts of each vector.
+/// for the parts of each vector
 pub fn leaves(mapped: &Mapped, kit_cells: &Netlist, devices: &Devices) -> Result<Vec<Leaf>> {
     let mut all = Vec::new();
     for instance in &mapped.instances {
@@ -48,7 +48,7 @@ pub fn leaves(mapped: &Mapped, kit_cells: &Netlist, devices: &Devices) -> Result
     Ok(all)
 }
 
-/// SPICE node of a Verilog net: `A[0]` is `n_a_0`, `_07_` is `n__07_`.
+/// `A[0]` is `n_a_0`, `_07_` is `n__07_`
 pub fn node(net: &str) -> String {
     let mut name = String::from("n_");
     for c in net.chars() {
@@ -76,7 +76,7 @@ pub fn gmin_stable(power: f64, check: f64, vdd: f64) -> bool {
     (check - power).abs() < bound
 }
 
-/// Deck lines of the flat netlist, every input source at 0 V
+/// every input source at 0 V
 pub fn deck(mapped: &Mapped, logic: &Logic, kit_cells: &Netlist, setup: &Setup, title: &str) -> Result<Vec<String>> {
     let mut lines = vec![
         format!("* {title}"),
@@ -86,7 +86,7 @@ pub fn deck(mapped: &Mapped, logic: &Logic, kit_cells: &Netlist, setup: &Setup, 
         format!("{SUPPLY} vdd 0 dc {}", setup.vdd),
     ];
 
-    // node names must stay apart after the mapping
+    // node names stay apart
     let mut nodes: BTreeMap<String, String> = BTreeMap::new();
     for net in mapped.nets() {
         if let Some(other) = nodes.insert(node(&net), net.clone()) {
@@ -135,7 +135,7 @@ pub fn deck(mapped: &Mapped, logic: &Logic, kit_cells: &Netlist, setup: &Setup, 
 pub struct Point {
     pub watts: f64,
     pub gmin: f64,
-    /// subthreshold, gate and junction parts, where the kit's devices are known
+    /// where the kit's devices are known
     pub parts: Option<Parts>,
 }
 
@@ -148,7 +148,7 @@ pub struct Flat {
 }
 
 impl Flat {
-    /// Starts the process's ngspice, loads the OSDI models and the deck once.
+    /// OSDI models and the deck load once
     pub fn load(lines: &[String], mapped: &Mapped, setup: &Setup, leaves: Option<Vec<Leaf>>, log: &Path) -> Result<Flat> {
         let start = Instant::now();
         let mut session = Session::start(Some(log)).map_err(|err| anyhow!("cannot start ngspice: {err}"))?;
@@ -188,7 +188,7 @@ impl Flat {
             return Err(format!("op at gmin {gmin:e} made no new plot (current plot {plot})"));
         }
 
-        // every net at the rail that the logic gives it
+        // every net at its logic rail
         for (net, expected) in values {
             let volts = session.scalar(&node(net)).map_err(|err| err.to_string())?;
             if let Some(reason) = rail_error(net, *expected, volts, self.vdd) {
@@ -196,7 +196,7 @@ impl Flat {
             }
         }
 
-        // power delivered by the supply and by every input held high
+        // supply and high inputs
         let supply = session.scalar(&format!("{SUPPLY}#branch")).map_err(|err| err.to_string())?;
         let mut watts = -self.vdd * supply;
         for input in &self.inputs {
@@ -206,7 +206,7 @@ impl Flat {
             }
         }
 
-        // a device current that ngspice does not return fails the vector
+        // a missing device current fails
         let parts = match &self.parts {
             Some((family, leaves)) => Some(split::read(split::asked(session), *family, leaves, self.vdd, None)?.power),
             None => None,
@@ -214,7 +214,7 @@ impl Flat {
         Ok((watts, parts))
     }
 
-    /// Leakage of one vector, accepted at the first rung that the next rung confirms
+    /// accepted at the first rung the next confirms
     pub fn vector(&mut self, name: &str, values: &BTreeMap<String, bool>) -> Result<Point> {
         for input in self.inputs.clone() {
             let volts = if values[&input] { self.vdd } else { 0.0 };

@@ -1,7 +1,4 @@
-// The decoder study maps tests/cases/decoder4to16.v onto acleak's Liberty of a corner
-// and takes its leakage for every input vector three ways: the sum of the table states
-// of every instance, OpenSTA's report_power, and a flat ngspice .op of the kit's
-// subcircuits. The flat run is the reference, and the vectors are ranked by it.
+// Decoder study
 
 pub mod flat;
 pub mod netlist;
@@ -25,7 +22,7 @@ use crate::spice::netlist::Netlist;
 use netlist::{Logic, Mapped};
 use report::{Study, VectorRow};
 
-/// The table sum must equal OpenSTA within this share, in percent.
+/// in percent
 pub const TABLE_TOLERANCE_PCT: f64 = 0.1;
 
 pub const DESIGN: &str = "tests/cases/decoder4to16.v";
@@ -41,7 +38,7 @@ pub struct DecoderArgs {
     pub corners: Vec<String>,
 }
 
-// Settings of one corner
+// settings of one corner
 
 struct Inputs {
     kit: Kit,
@@ -81,7 +78,7 @@ fn inputs(root: &Path, kit_name: &str, corner_name: &str, bench: bool) -> Result
     fs::create_dir_all(&folder).with_context(|| format!("{}: cannot create", folder.display()))?;
     let folder = fs::canonicalize(&folder)?;
 
-    // acleak's library, the unpublished one at a corner without a library
+    // acleak's library, published or not
     let left_out = !kit.writes_library(&corner.name);
     let liberty = crate::results::acleak_liberty(root, &kit, &corner.name)?;
 
@@ -120,9 +117,9 @@ fn inputs(root: &Path, kit_name: &str, corner_name: &str, bench: bool) -> Result
     })
 }
 
-// Mapping
+// mapping
 
-/// Maps `design` onto `liberty` with scripts/map_decoder.tcl into `netlist`.
+/// with scripts/map_decoder.tcl
 pub fn map(root: &Path, liberty: &Path, design: &Path, netlist: &Path, folder: &Path) -> Result<()> {
     let log = folder.join("map_decoder.log");
     let output = Command::new("yosys")
@@ -133,7 +130,7 @@ pub fn map(root: &Path, liberty: &Path, design: &Path, netlist: &Path, folder: &
         .env("ACLEAK_LIBERTY", liberty)
         .env("ACLEAK_VERILOG", design)
         .env("ACLEAK_NETLIST", netlist)
-        // ABC can stall when TERM is unset or dumb, and puts scratch files under TMPDIR
+        // ABC can stall when TERM is unset or dumb, and puts scratch files under TMPDIR.
         .env("TERM", "xterm")
         .env("TMPDIR", folder)
         .output()
@@ -146,7 +143,7 @@ pub fn map(root: &Path, liberty: &Path, design: &Path, netlist: &Path, folder: &
     Ok(())
 }
 
-/// The committed copy of a mapped netlist, with the command that made it on top
+/// with the command that made it on top
 pub fn case_text(mapped_text: &str, kit: &str, corner: &str) -> String {
     format!("// Made by `acleak decoder --kit {kit} --corner {corner}` with scripts/map_decoder.tcl\n{mapped_text}")
 }
@@ -155,7 +152,7 @@ pub fn case_file(root: &Path, kit: &str, corner: &str) -> PathBuf {
     root.join(CASES).join(format!("decoder4to16_{kit}_{corner}.v"))
 }
 
-/// The largest difference of the table sum from OpenSTA, refused past the tolerance
+/// refused past the tolerance
 pub fn table_check(rows: &[VectorRow]) -> Result<f64> {
     let mut worst = 0.0;
     for row in rows {
@@ -173,7 +170,7 @@ pub fn table_check(rows: &[VectorRow]) -> Result<f64> {
     Ok(worst)
 }
 
-// One corner
+// one corner
 
 pub struct Outcome {
     pub worst_error_pct: f64,
@@ -188,7 +185,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
     let corner = &inputs.corner.name;
     let folder = &inputs.folder;
 
-    // Mapping
+    // mapping
     let mapped_file = folder.join("decoder4to16_mapped.v");
     if mapped_file.exists() {
         fs::remove_file(&mapped_file).with_context(|| format!("{}: cannot remove the old netlist", mapped_file.display()))?;
@@ -212,7 +209,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
         fs::write(&case, case_text(&text, &kit.name, corner)).with_context(|| format!("{}: cannot write", case.display()))?;
     }
 
-    // Tables
+    // tables
     let mut nets = Vec::new();
     let mut table = Vec::new();
     for vector in vectors::every() {
@@ -224,7 +221,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
     // OpenSTA
     let power = sta::report_power(&root, &inputs.liberty, &mapped, &logic, &nets, folder)?;
 
-    // Flat ngspice
+    // flat ngspice
     let kit_cells = Netlist::read(&inputs.netlist)?;
     let setup = flat::Setup {
         header: &inputs.header,
@@ -252,7 +249,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
     }
     let flat_seconds = start.elapsed().as_secs_f64();
 
-    // Comparison
+    // comparison
     let rows: Vec<VectorRow> = vectors::every()
         .into_iter()
         .zip(table.iter().zip(&power.totals).zip(&points))
@@ -280,7 +277,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
     let worst_table_pct = table_check(&rows);
     let worst_error_pct = report::worst(&rows).map(VectorRow::error_pct).ok_or_else(|| anyhow!("no vector compared"))?;
 
-    // Ranking
+    // ranking
     let set = vectors::ranking_set();
     let flat_values: Vec<(u32, f64)> = set.iter().map(|vector| (*vector, rows[*vector as usize].flat)).collect();
     let ranked = vectors::rank(&flat_values)?;
@@ -327,8 +324,10 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
     })
 }
 
-/// `acleak decoder`: under signoff one corner in this process, else one child process
-/// per kit and corner, because each needs an ngspice of its own.
+/// The decoder's leakage is taken for every input vector three ways: the table sum of every
+/// instance, OpenSTA's report_power, and a flat ngspice .op of the kit's subcircuits. The flat run
+/// is the reference and ranks the vectors. Under signoff one corner runs in this process, else one
+/// child process runs per kit and corner, because each needs an ngspice of its own.
 pub fn main(args: &DecoderArgs) -> Result<()> {
     let root = project_root();
     let kits = if args.kits.is_empty() { vec!["sky130hd".to_string(), "sg13g2".to_string()] } else { args.kits.clone() };

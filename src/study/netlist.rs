@@ -1,4 +1,4 @@
-// Mapped gate-level netlist, its logic values per vector and its table sum
+// Mapped gate-level netlist
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
@@ -26,7 +26,7 @@ pub struct Mapped {
     pub instances: Vec<Instance>,
 }
 
-/// Bits of a port declaration: `input [3:0] A;` gives A[0] to A[3].
+/// `input [3:0] A;` gives A[0] to A[3]
 fn port_bits(words: &[&str]) -> Option<Vec<String>> {
     let (range, name) = match words {
         [name] => (None, *name),
@@ -60,7 +60,7 @@ impl Mapped {
         Mapped::parse(&text, file)
     }
 
-    /// Reads the flat structural Verilog that Yosys writes with `-noattr -noexpr`.
+    /// as Yosys writes it with `-noattr -noexpr`
     pub fn parse(text: &str, file: &Path) -> Result<Mapped> {
         let fail = |line: usize, message: String| anyhow!("{}:{line}: {message}", file.display());
         let mut module = None;
@@ -162,13 +162,13 @@ impl Mapped {
         })
     }
 
-    /// Cells of the netlist, each once, in name order
+    /// each once, in name order
     pub fn cells(&self) -> Vec<String> {
         let names: BTreeSet<&str> = self.instances.iter().map(|instance| instance.cell.as_str()).collect();
         names.into_iter().map(str::to_string).collect()
     }
 
-    /// Every net that is named anywhere, in name order
+    /// in name order
     pub fn nets(&self) -> Vec<String> {
         let mut nets: BTreeSet<&str> = self.inputs.iter().chain(&self.outputs).map(String::as_str).collect();
         for instance in &self.instances {
@@ -178,7 +178,7 @@ impl Mapped {
     }
 }
 
-// Cells as the evaluation needs them
+// cells for the evaluation
 
 struct CellLogic<'a> {
     view: &'a CellView,
@@ -187,7 +187,7 @@ struct CellLogic<'a> {
     states: Vec<(Expr, f64, String)>,
 }
 
-/// Logic of every cell of a mapped netlist, read from one library
+/// read from one library
 pub struct Logic<'a> {
     library: &'a Library,
     cells: BTreeMap<String, CellLogic<'a>>,
@@ -236,8 +236,8 @@ impl<'a> Logic<'a> {
         Ok(Logic { library, cells })
     }
 
-    /// Every net's value for one vector of the primary inputs. An input without a value
-    /// or an instance fed by a net that nothing drives is an error naming that net.
+    /// An input without a value, or an instance fed by a net that nothing drives, is an error naming
+    /// that net.
     pub fn evaluate(&self, mapped: &Mapped, vector: &BTreeMap<String, bool>) -> Result<BTreeMap<String, bool>> {
         let mut values = BTreeMap::new();
         for input in &mapped.inputs {
@@ -331,7 +331,7 @@ impl<'a> Logic<'a> {
         Ok(Some(pins))
     }
 
-    /// State value of every instance for evaluated nets, in watts, with its `when`
+    /// in watts, with its `when`
     pub fn states(&self, mapped: &Mapped, values: &BTreeMap<String, bool>) -> Result<Vec<(String, String, f64)>> {
         let mut out = Vec::new();
         for instance in &mapped.instances {
@@ -360,7 +360,7 @@ impl<'a> Logic<'a> {
         Ok(out)
     }
 
-    /// Leakage of the design from the tables: the sum of every instance's state value
+    /// sum of every instance's state
     pub fn table_sum(&self, mapped: &Mapped, values: &BTreeMap<String, bool>) -> Result<f64> {
         Ok(self.states(mapped, values)?.iter().map(|(_, _, watts)| watts).sum())
     }

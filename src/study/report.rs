@@ -1,4 +1,4 @@
-// decoder.md and decoder.svg of one kit and corner
+// decoder.md and decoder.svg
 
 use std::fmt::Write as _;
 use std::path::Path;
@@ -15,23 +15,23 @@ pub struct VectorRow {
     pub sta: f64,
     pub flat: f64,
     pub gmin: f64,
-    /// subthreshold, gate and junction parts of the flat .op
+    /// parts of the flat .op
     pub parts: Option<crate::results::split::Parts>,
 }
 
 impl VectorRow {
-    /// OpenSTA against the flat .op, in percent of the flat value
+    /// in percent of the flat value
     pub fn error_pct(&self) -> f64 {
         (self.sta - self.flat).abs() / self.flat.abs() * 100.0
     }
 
-    /// The table sum against OpenSTA, in percent of OpenSTA
+    /// in percent of OpenSTA
     pub fn table_pct(&self) -> f64 {
         (self.table - self.sta).abs() / self.sta.abs() * 100.0
     }
 }
 
-/// The row with the largest error; the first of equals wins.
+/// first of equals wins
 pub fn worst(rows: &[VectorRow]) -> Option<&VectorRow> {
     rows.iter().fold(None, |held: Option<&VectorRow>, row| match held {
         Some(held) if held.error_pct() >= row.error_pct() => Some(held),
@@ -130,7 +130,7 @@ pub fn markdown(study: &Study) -> String {
     text
 }
 
-/// Bars of the ranked vectors, the way the paper draws its decode circuit
+/// as the paper draws its decode circuit
 pub fn svg(study: &Study, file: &Path) -> Result<()> {
     let fail = |err: &dyn std::fmt::Display| anyhow!("{}: cannot draw: {err}", file.display());
     let values: Vec<f64> = study.ranked.iter().map(|(_, watts)| watts * 1e12).collect();

@@ -1,4 +1,4 @@
-// Leakage per vector from OpenSTA's report_power
+// OpenSTA report_power per vector
 
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -11,7 +11,7 @@ use super::netlist::{Logic, Mapped};
 
 pub const MARK: &str = "acleak vector ";
 
-/// One line per vector: its name, then every instance input pin with its static probability.
+/// name, then each input pin's probability
 pub fn pin_lines(mapped: &Mapped, logic: &Logic, vectors: &[(String, BTreeMap<String, bool>)]) -> Result<String> {
     let mut text = String::new();
     for (name, values) in vectors {
@@ -31,7 +31,7 @@ pub fn pin_lines(mapped: &Mapped, logic: &Logic, vectors: &[(String, BTreeMap<St
     Ok(text)
 }
 
-/// The Leakage column of the Total row of every vector's report, in watts
+/// Total row Leakage column, in watts
 pub fn parse_report(text: &str, names: &[String], source: &str) -> Result<Vec<f64>> {
     let mut totals: BTreeMap<&str, Option<f64>> = BTreeMap::new();
     let mut current: Option<&str> = None;
@@ -75,7 +75,7 @@ pub struct Run {
     pub seconds: f64,
 }
 
-/// Runs scripts/decoder_power.tcl once for every vector given.
+/// scripts/decoder_power.tcl once per vector
 pub fn report_power(
     root: &Path,
     liberty: &Path,

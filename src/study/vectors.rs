@@ -1,4 +1,4 @@
-// Input vectors of the decoder, the seeded ranking draw and the ranking
+// Decoder input vectors and ranking
 
 use std::collections::BTreeMap;
 
@@ -7,7 +7,7 @@ use rand::seq::index::sample;
 use rand::SeedableRng;
 use rand_chacha::ChaCha8Rng;
 
-/// Inputs in bit order: bit 0 is A[0], bit 4 is EN.
+/// bit 0 is A[0], bit 4 is EN
 pub const INPUTS: [&str; 5] = ["A[0]", "A[1]", "A[2]", "A[3]", "EN"];
 pub const COUNT: u32 = 1 << INPUTS.len();
 pub const ALL_ZERO: u32 = 0;
@@ -24,14 +24,13 @@ pub fn values(vector: u32) -> BTreeMap<String, bool> {
     INPUTS.iter().enumerate().map(|(bit, name)| (name.to_string(), vector >> bit & 1 == 1)).collect()
 }
 
-/// `EN=1 A=0110`, with A[3] first as the paper writes its patterns
+/// `EN=1 A=0110`, A[3] first as the paper writes it
 pub fn label(vector: u32) -> String {
     format!("EN={} A={:04b}", vector >> 4 & 1, vector & 0xf)
 }
 
-/// All-zero, all-one, then 23 of the other 30 drawn without repeats from a ChaCha8
-/// generator with a fixed seed. ChaCha8 is used directly because StdRng may change
-/// its algorithm between rand releases.
+/// All-zero, all-one, then 23 of the other 30 drawn without repeats. ChaCha8 is used directly
+/// because StdRng may change its algorithm between rand releases.
 pub fn ranking_set() -> Vec<u32> {
     let mut generator = ChaCha8Rng::seed_from_u64(SEED);
     let others: Vec<u32> = (0..COUNT).filter(|vector| *vector != ALL_ZERO && *vector != ALL_ONE).collect();
@@ -40,8 +39,7 @@ pub fn ranking_set() -> Vec<u32> {
     set
 }
 
-/// Least leakage first. Equal values keep the order given, and a value that is not
-/// a number is refused.
+/// Least first. Equal values keep the order given, and a value that is not a number is refused.
 pub fn rank(values: &[(u32, f64)]) -> Result<Vec<(u32, f64)>> {
     if let Some((vector, value)) = values.iter().find(|(_, value)| !value.is_finite()) {
         bail!("vector {} has leakage {value}, which cannot be ranked", label(*vector));
@@ -51,7 +49,7 @@ pub fn rank(values: &[(u32, f64)]) -> Result<Vec<(u32, f64)>> {
     Ok(ranked)
 }
 
-/// How far below the mean of the other vectors of the set one vector lies, in percent
+/// below the mean of the others, in percent
 pub fn below_mean_pct(values: &[(u32, f64)], vector: u32) -> Result<f64> {
     let Some((_, own)) = values.iter().find(|(name, _)| *name == vector) else {
         bail!("vector {} is not in the set", label(vector));
