@@ -1,4 +1,4 @@
-// Which leakage groups of a cell hold in a given state
+// Leakage groups holding in a state
 
 use std::collections::BTreeMap;
 
@@ -8,14 +8,13 @@ use super::view::CellView;
 
 pub struct GroupCondition {
     pub when: Expr,
-    /// the `when` as written, empty for a group without one
+    /// as written, empty without one
     pub text: String,
     pub line: usize,
-    /// the group's value in the library's own unit
+    /// in the library's own unit
     pub value: f64,
 }
 
-/// parsed groups and output functions of one cell
 pub struct CellConditions {
     pub groups: Vec<GroupCondition>,
     outputs: Vec<(String, Expr)>,
@@ -36,7 +35,7 @@ impl CellConditions {
             }
         }
 
-        // a group without `when` holds in every state
+        // no `when` holds everywhere
         let mut groups = Vec::new();
         for group in &cell.leakage {
             let text = group.when.clone().unwrap_or_default();
@@ -56,9 +55,8 @@ impl CellConditions {
         Ok(CellConditions { groups, outputs, storage })
     }
 
-    /// Indices of the groups that hold. Output pins named in a `when` take the value of their
-    /// function on the state, as the sg13g2 tables need, so Q follows the stored value
-    /// through `function : "IQ"`.
+    /// Output pins named in a `when` take their function's value on the state, as the sg13g2 tables
+    /// need, so Q follows the stored value through `function : "IQ"`.
     pub fn holding(
         &self,
         inputs: &BTreeMap<String, bool>,
@@ -180,7 +178,7 @@ mod tests {
         LeakageView { when: Some(when.into()), value, related_pg_pin: None, line }
     }
 
-    // a flop with clear and preset whose variables both fall with both asserted
+    // clear and preset both falling
     fn dfbbp(var2: Option<&str>) -> CellView {
         CellView {
             name: "dfbbp".into(),
@@ -228,7 +226,7 @@ mod tests {
         assert_eq!(conditions.holding(&levels(false, false), Some(false)).unwrap(), [1]);
         assert_eq!(conditions.holding(&levels(true, false), Some(true)).unwrap(), [2]);
 
-        // the inverted output flipped against its function
+        // inverted output flipped
         assert_eq!(conditions.holding_flipped(&levels(false, false), Some(false), Some("Q_N")).unwrap(), [0]);
     }
 

@@ -1,4 +1,4 @@
-// Boolean expressions of Liberty `function` and `when` attributes
+// Liberty boolean expressions
 
 use std::collections::BTreeSet;
 use std::fmt;
@@ -19,7 +19,7 @@ pub enum Expr {
 #[error("{message} at offset {position} of `{text}`")]
 pub struct ExprError {
     pub text: String,
-    /// Byte offset into `text`, from 0
+    /// byte offset into `text`
     pub position: usize,
     pub message: String,
 }
@@ -54,8 +54,7 @@ impl Expr {
             Expr::Var(name) => value(name).ok_or_else(|| format!("no value for variable `{name}`")),
             Expr::Not(inner) => Ok(!inner.eval(value)?),
 
-            // Both sides are evaluated so that an unknown name is reported
-            // whatever the other side holds
+            // Both sides are evaluated so that an unknown name is reported whatever the other side holds.
             Expr::And(left, right) => {
                 let (left, right) = (left.eval(value)?, right.eval(value)?);
                 Ok(left && right)
@@ -103,8 +102,7 @@ impl Expr {
         }
     }
 
-    // Operators are left-associative, so a right operand of the same level
-    // keeps its parentheses
+    // Operators are left-associative, so a right operand of the same level keeps its parentheses.
     fn write(&self, text: &mut String) {
         match self {
             Expr::Const(bit) => text.push(if *bit { '1' } else { '0' }),
@@ -173,7 +171,7 @@ impl fmt::Display for Expr {
     }
 }
 
-// Tokens
+// tokens
 
 #[derive(Debug, Clone, PartialEq)]
 enum Kind {
@@ -293,11 +291,9 @@ fn tokenize(text: &str) -> Result<Vec<Token>, ExprError> {
     Ok(tokens)
 }
 
-// Recursive descent, one function per precedence level, each returning the
-// tree with its depth. Precedence follows OpenSTA, from loosest to tightest:
-// `+` `|`, then `&` `*`, then `^`, then juxtaposition, then `!` and `'`.
-// Juxtaposition binding tighter than `^` is OpenSTA's own reading (`A B^C` is
-// `(A&B)^C`), where the Liberty manual puts it level with `&`.
+// Precedence follows OpenSTA, from loosest to tightest: `+` `|`, then `&` `*`, then `^`, then
+// juxtaposition, then `!` and `'`. Juxtaposition binding tighter than `^` is OpenSTA's own reading
+// (`A B^C` is `(A&B)^C`), where the Liberty manual puts it level with `&`.
 
 struct Parser<'a> {
     text: &'a str,

@@ -1,16 +1,16 @@
-// A library as acleak writes it, in Liberty's own names and in the library's units
+// Library as acleak writes it
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Library {
     pub name: String,
-    /// placed above the library group as a `/* */` comment
+    /// above the library group as `/* */`
     pub comment: Option<String>,
     pub time_unit: Option<String>,
     pub voltage_unit: Option<String>,
     pub current_unit: Option<String>,
     pub pulling_resistance_unit: Option<String>,
     pub leakage_power_unit: String,
-    /// scale and unit, as in `capacitive_load_unit (1, pf)`
+    /// as in `capacitive_load_unit (1, pf)`
     pub capacitive_load_unit: (f64, String),
     pub nom_process: f64,
     pub nom_temperature: f64,
@@ -33,7 +33,7 @@ pub struct OperatingConditions {
 pub struct Cell {
     pub name: String,
     pub area: f64,
-    /// attributes that steer synthesis and placement (`dont_use`), as shipped
+    /// `dont_use` and kin, as shipped
     pub steering: Vec<(String, String)>,
     pub cell_leakage_power: f64,
     pub pg_pins: Vec<PgPin>,
@@ -43,7 +43,7 @@ pub struct Cell {
     pub latch: Option<Latch>,
 }
 
-/// `ff (IQ, IQ_N)` group, attributes as the kit ships them.
+/// attributes as shipped
 #[derive(Debug, Clone, PartialEq)]
 pub struct Ff {
     pub variables: (String, String),
@@ -55,7 +55,7 @@ pub struct Ff {
     pub clear_preset_var2: Option<String>,
 }
 
-/// `latch (IQ, IQ_N)` group, attributes as the kit ships them.
+/// attributes as shipped
 #[derive(Debug, Clone, PartialEq)]
 pub struct Latch {
     pub variables: (String, String),

@@ -1,4 +1,4 @@
-// Liberty file syntax, read into a tree of groups and attributes
+// Liberty syntax
 
 use std::borrow::Cow;
 use std::io::Read;
@@ -75,7 +75,7 @@ impl Group {
         self.groups.iter().filter(move |group| group.kind == kind)
     }
 
-    /// First argument of the group, which names it (`cell ("x")`).
+    /// first argument (`cell ("x")`)
     pub fn name(&self) -> Option<&str> {
         self.args.first().map(String::as_str)
     }
@@ -174,7 +174,7 @@ impl LibertyError {
         }
     }
 
-    /// 1-based line of the fault, absent only when the file could not be read.
+    /// 1-based, None only when unreadable
     pub fn line(&self) -> Option<usize> {
         match self {
             LibertyError::Read { .. } => None,
@@ -198,7 +198,7 @@ pub fn read_file(path: &Path) -> Result<Group, LibertyError> {
     };
     let mut bytes = std::fs::read(path).map_err(unreadable)?;
 
-    // gzipped libraries (the ASAP7 family files)
+    // gzipped libraries (ASAP7 family)
     if path.extension().is_some_and(|ext| ext == "gz") {
         let mut plain = Vec::new();
         flate2::read::MultiGzDecoder::new(bytes.as_slice())
@@ -207,8 +207,7 @@ pub fn read_file(path: &Path) -> Result<Group, LibertyError> {
         bytes = plain;
     }
 
-    // Stray non-ASCII bytes in comments are common enough that we replace them
-    // instead of rejecting the file.
+    // Stray non-ASCII bytes in comments are common enough that we replace them instead of rejecting the file.
     let text = match String::from_utf8(bytes) {
         Ok(text) => text,
         Err(err) => String::from_utf8_lossy(err.as_bytes()).into_owned(),
@@ -225,8 +224,7 @@ pub fn parse_str(text: &str, file: &Path) -> Result<Group, LibertyError> {
         message,
     };
 
-    // Nesting is kept on an explicit stack, so hostile input cannot overflow
-    // the call stack.
+    // Nesting is kept on an explicit stack, so hostile input cannot overflow the call stack.
     let mut open: Vec<Group> = Vec::new();
     let mut library: Option<(Group, usize)> = None;
     let mut rest = text;
@@ -244,8 +242,7 @@ pub fn parse_str(text: &str, file: &Path) -> Result<Group, LibertyError> {
         }
         let line = lines.line_of(offset_in(text, rest));
 
-        // Text after the library closed: either a stray `}` or a `}` further
-        // up that closed the library too early
+        // A stray `}`, or one further up that closed the library too early.
         if let Some((top, closed_at)) = &library {
             let (line, detail) = if rest.starts_with('}') {
                 (line, "`}` closes no open group".to_string())
@@ -352,8 +349,7 @@ fn offset_in(text: &str, at: &str) -> usize {
         .min(text.len())
 }
 
-/// Byte offset to 1-based line. Lookups mostly move forward, so we count
-/// newlines from the previous answer.
+/// Lookups mostly move forward, so we count newlines from the previous answer.
 struct LineCounter<'a> {
     text: &'a str,
     offset: usize,
@@ -382,7 +378,7 @@ impl<'a> LineCounter<'a> {
     }
 }
 
-// Grammar
+// grammar
 
 type Res<'a, T> = IResult<&'a str, T, Fault<'a>>;
 
@@ -520,8 +516,8 @@ fn paren_tail<'a>(input: &'a str, name: &'a str) -> Res<'a, Statement<'a>> {
         }
     }
 
-    // `{` opens a group, possibly on the next line; otherwise this was a
-    // complex attribute whose `;` may be left out at the end of a line
+    // `{` opens a group, possibly on the next line. Otherwise this was a complex attribute whose `;`
+    // may be left out at the end of a line.
     let (rest, ()) = inline_trivia(rest)?;
     match rest.as_bytes().first() {
         Some(b'{') => Ok((&rest[1..], Statement::Open(name, items))),
@@ -544,7 +540,7 @@ fn paren_tail<'a>(input: &'a str, name: &'a str) -> Res<'a, Statement<'a>> {
     }
 }
 
-/// A simple attribute ends with `;`, or with the end of its line.
+/// `;` or the end of its line
 fn terminator<'a>(input: &'a str, name: &str) -> Res<'a, ()> {
     let (rest, ()) = inline_trivia(input)?;
     match rest.as_bytes().first() {
@@ -569,8 +565,7 @@ fn quoted(input: &str) -> Res<'_, Cow<'_, str>> {
         return Ok((&body[end + 1..], Cow::Borrowed(&body[..end])));
     }
 
-    // Slow path for escapes: a backslash before a newline joins the lines,
-    // any other escape is kept as written
+    // A backslash before a newline joins the lines, and any other escape is kept as written.
     let mut text = String::new();
     let mut rest = body;
     loop {
@@ -592,7 +587,7 @@ fn quoted(input: &str) -> Res<'_, Cow<'_, str>> {
     }
 }
 
-/// Unquoted value of a simple attribute, up to `;` or the end of the line.
+/// up to `;` or the end of the line
 fn bare_value<'a>(input: &'a str, name: &str) -> Res<'a, Cow<'a, str>> {
     let mut end = 0;
     let bytes = input.as_bytes();
@@ -628,7 +623,6 @@ fn bare_value<'a>(input: &'a str, name: &str) -> Res<'a, Cow<'a, str>> {
     Ok((&input[end..], value))
 }
 
-/// Unquoted item of an argument list.
 fn bare_item(input: &str) -> (&str, &str) {
     let end = input
         .find(|c: char| {
@@ -638,19 +632,19 @@ fn bare_item(input: &str) -> (&str, &str) {
     (&input[end..], &input[..end])
 }
 
-/// Backslash, optional blanks, newline.
+/// backslash, blanks, newline
 fn continuation(input: &str) -> Option<&str> {
     let after = input.strip_prefix('\\')?;
     let after = after.trim_start_matches([' ', '\t', '\r']);
     after.strip_prefix('\n')
 }
 
-/// Whitespace, comments and line continuations.
+/// whitespace, comments, continuations
 fn trivia(input: &str) -> Res<'_, ()> {
     skip(input, true)
 }
 
-/// Like `trivia`, but stops at a newline.
+/// stops at a newline
 fn inline_trivia(input: &str) -> Res<'_, ()> {
     skip(input, false)
 }

@@ -45,11 +45,10 @@ impl Both {
     }
 }
 
-/// ff or latch group, parsed
 #[derive(Debug, Clone, PartialEq)]
 pub struct Sequential {
     pub kind: Kind,
-    /// stored and inverted variables (`IQ`, `IQ_N`)
+    /// `IQ`, `IQ_N`
     pub variables: (String, String),
     /// `clocked_on` or `enable`
     pub trigger: Expr,
@@ -163,7 +162,7 @@ impl Sequential {
         self.clear.is_some() || self.preset.is_some()
     }
 
-    /// clock or enable pin, active high or low
+    /// pin, active high or low
     pub fn trigger_pin(&self) -> Result<(String, bool), String> {
         let what = self.names().0;
         let single = || format!("{what} `{}` is not a single pin", self.trigger_text);
@@ -186,8 +185,8 @@ impl Sequential {
         Ok((on(&self.clear)?, on(&self.preset)?))
     }
 
-    /// Value forced by clear or preset. With both asserted `clear_preset_var1` decides, and N
-    /// forces nothing, so either value can sit in the cell.
+    /// With both asserted `clear_preset_var1` decides, and N forces nothing, so either value can sit in
+    /// the cell.
     pub fn forced(&self, levels: Levels) -> Result<Option<bool>, String> {
         match self.asserted(levels)? {
             (false, false) => Ok(None),
@@ -210,8 +209,7 @@ impl Sequential {
         self.data.eval(&|name: &str| levels(name).or_else(|| self.stored_variable(name, held)))
     }
 
-    /// Whether `value` can sit in the cell. A flop holds either value between edges, while an
-    /// open latch holds only what data_in gives.
+    /// A flop holds either value between edges, while an open latch holds only what data_in gives.
     pub fn holds(&self, levels: Levels, value: bool) -> Result<bool, String> {
         if let Some(forced) = self.forced(levels)? {
             return Ok(forced == value);
@@ -239,8 +237,8 @@ impl Sequential {
         }))
     }
 
-    /// Levels of both variables. They are not complements where clear and preset are both
-    /// asserted and `clear_preset_var2` says so (L and L leaves both low).
+    /// Not complements where clear and preset are both asserted and `clear_preset_var2` says so (L and L
+    /// leaves both low).
     pub fn variable_levels(&self, levels: Levels, stored: bool) -> Result<(bool, bool), String> {
         if self.asserted(levels)? != (true, true) {
             return Ok((stored, !stored));
@@ -271,8 +269,8 @@ impl Sequential {
         name == self.variables.0 || name == self.variables.1
     }
 
-    // The data expression reads the variables as complements, since it gives the next value
-    // once clear and preset are released.
+    // The data expression reads the variables as complements, since it gives the next value once clear
+    // and preset are released.
     fn stored_variable(&self, name: &str, held: bool) -> Option<bool> {
         if name == self.variables.0 {
             Some(held)
@@ -349,7 +347,7 @@ mod tests {
         assert!(holds(&model, &[("RESET_B", false), ("CLK", true), ("D", true)], false).unwrap());
         assert!(!holds(&model, &[("RESET_B", false), ("CLK", true), ("D", true)], true).unwrap());
 
-        // released, a flop holds either value whatever the clock and D
+        // released flop holds either
         for value in [false, true] {
             assert!(holds(&model, &[("RESET_B", true), ("CLK", true), ("D", !value)], value).unwrap());
         }
@@ -374,7 +372,7 @@ mod tests {
             Sequential::from_ff(&flop(Some("!RESET_B"), Some("!SET_B"), var1, var2)).unwrap()
         };
 
-        // var1 gives the stored value, and N keeps either
+        // var1 gives the value, N either
         assert_eq!((holds(&model(Some("L"), None), &both, false), holds(&model(Some("L"), None), &both, true)), (Ok(true), Ok(false)));
         assert_eq!((holds(&model(Some("H"), None), &both, false), holds(&model(Some("H"), None), &both, true)), (Ok(false), Ok(true)));
         assert_eq!((holds(&model(Some("N"), None), &both, false), holds(&model(Some("N"), None), &both, true)), (Ok(true), Ok(true)));
@@ -383,7 +381,7 @@ mod tests {
             assert!(error.contains("clear_preset_var1"), "{error}");
         }
 
-        // var2 gives the inverted variable, which need not be the complement
+        // var2 need not be the complement
         assert_eq!(variables(&model(Some("L"), Some("H")), &both, false).unwrap(), (false, true));
         assert_eq!(variables(&model(Some("L"), Some("L")), &both, false).unwrap(), (false, false));
         assert_eq!(variables(&model(Some("H"), Some("H")), &both, true).unwrap(), (true, true));
@@ -394,7 +392,7 @@ mod tests {
             assert!(error.contains("clear_preset_var2"), "{error}");
         }
 
-        // one asserted alone ignores both variables
+        // one asserted alone
         assert_eq!(variables(&model(Some("L"), Some("L")), &[("RESET_B", false), ("SET_B", true)], false).unwrap(), (false, true));
 
         let error = Sequential::from_ff(&flop(Some("!RESET_B"), Some("!SET_B"), Some("Q"), None)).unwrap_err();

@@ -1,4 +1,4 @@
-// Typed views of a parsed Liberty library
+// Typed views of a Liberty library
 
 use std::path::{Path, PathBuf};
 
@@ -7,7 +7,7 @@ use serde::{Deserialize, Serialize};
 use super::expr::parse_expr;
 use super::parse::{read_file, AttrValue, Attribute, Group, LibertyError};
 
-/// Cell attributes that steer synthesis and placement, written back as shipped.
+/// written back as shipped
 pub const STEERING: &[&str] = &[
     "dont_use",
     "dont_touch",
@@ -78,7 +78,7 @@ pub struct CellView {
     pub statetable: bool,
     pub leakage: Vec<LeakageView>,
     pub cell_leakage_power: Option<f64>,
-    /// the `STEERING` attributes the cell ships, in file order, values as written
+    /// in file order, as written
     #[serde(default)]
     pub steering: Vec<(String, String)>,
     pub line: usize,
@@ -204,7 +204,7 @@ impl Library {
 }
 
 impl CellView {
-    /// Why the characteriser cannot take this cell yet, if it cannot.
+    /// None where it can
     pub fn not_characterised(&self) -> Option<&'static str> {
         if self.statetable {
             Some("state tables (the clock gates) are not characterised yet")
@@ -213,7 +213,7 @@ impl CellView {
         }
     }
 
-    /// The pin of a bus holder: the cell's one pin, `inout` with `driver_type : bus_hold`.
+    /// the one pin, `inout` with `driver_type : bus_hold`
     pub fn bus_hold_pin(&self) -> Option<&PinView> {
         match self.pins.as_slice() {
             [pin] if pin.is_bus_hold() && self.ff.is_none() && self.latch.is_none() => Some(pin),
@@ -237,7 +237,7 @@ impl PinView {
 }
 
 impl PowerUnit {
-    /// Reads `1nW`, `10uW`, `100pW` and the like.
+    /// `1nW`, `10uW`, `100pW`
     pub fn parse(text: &str) -> Option<PowerUnit> {
         let (scale, unit) = split_unit(text)?;
         let prefix = unit.strip_suffix('W').or_else(|| unit.strip_suffix('w'))?;
@@ -250,7 +250,7 @@ impl PowerUnit {
 }
 
 impl CapUnit {
-    /// Reads the two items of `capacitive_load_unit (1,pf)`.
+    /// `capacitive_load_unit (1,pf)`
     pub fn parse(scale_text: &str, unit: &str) -> Option<CapUnit> {
         let scale = parse_number(scale_text)?;
         if scale <= 0.0 {
@@ -286,8 +286,8 @@ fn split_unit(text: &str) -> Option<(f64, &str)> {
     Some((scale, text[split..].trim_start()))
 }
 
-/// Scales by an SI prefix. Dividing by the exact power of ten keeps `10uW`
-/// equal to the literal 1e-5, where multiplying by 1e-6 would not.
+/// Dividing by the exact power of ten keeps `10uW` equal to the literal 1e-5, where multiplying by 1e-6
+/// would not.
 fn apply_prefix(value: f64, prefix: &str) -> Option<f64> {
     let exponent: i32 = match prefix {
         "" => 0,
@@ -308,7 +308,7 @@ fn apply_prefix(value: f64, prefix: &str) -> Option<f64> {
     })
 }
 
-/// Finite decimal number; `inf` and `nan`, which Rust would accept, are not.
+/// `inf` and `nan`, which Rust accepts, are refused.
 pub fn parse_number(text: &str) -> Option<f64> {
     let text = text.trim();
     let looks_numeric = !text.is_empty()
@@ -329,7 +329,7 @@ impl Reader<'_> {
     fn header(&self, library: &Group) -> Result<Header, LibertyError> {
         let name = self.group_name(library)?;
 
-        // Units
+        // units
         let leakage_power_unit = {
             let attribute = self.required(library, "leakage_power_unit")?;
             let text = self.simple_text(attribute)?;
@@ -351,7 +351,7 @@ impl Reader<'_> {
             }
         };
 
-        // Supplies and corners
+        // supplies and corners
         let voltage_map = library
             .attributes
             .iter()
@@ -408,7 +408,7 @@ impl Reader<'_> {
             })
             .collect::<Result<Vec<_>, LibertyError>>()?;
 
-        // Pins, also those inside bus and bundle groups
+        // pins, bus and bundle members too
         let mut pins = Vec::new();
         for group in &cell.groups {
             match group.kind.as_str() {
@@ -473,7 +473,7 @@ impl Reader<'_> {
         })
     }
 
-    /// What a pin group says of itself, each attribute absent where it is not written.
+    /// absent where not written
     fn pin_attributes(&self, group: &Group, owner: &str) -> Result<PinAttributes, LibertyError> {
         let owner = match group.name() {
             Some(name) => format!("{} {name} of {owner}", group.kind),
@@ -502,7 +502,7 @@ impl Reader<'_> {
         })
     }
 
-    /// One pin, its own attributes first and then those of the bus or bundle around it.
+    /// own attributes, then the group's
     fn pin_view(
         &self,
         name: &str,
@@ -532,8 +532,7 @@ impl Reader<'_> {
         })
     }
 
-    /// The pins of a bus or bundle: every bit or member, each with the group's
-    /// attributes unless a `pin` group inside writes its own.
+    /// Each bit or member takes the group's attributes unless a `pin` group inside writes its own.
     fn bus(
         &self,
         group: &Group,
@@ -545,7 +544,7 @@ impl Reader<'_> {
         let bus_name = self.group_name(group)?;
         let outer = self.pin_attributes(group, &format!("cell {cell_name}"))?;
 
-        // bits of the bus type, or the bundle's members
+        // bus bits or bundle members
         let mut members: Vec<(String, Option<&Group>)> = if group.kind == "bus" {
             let attribute = self.required(group, "bus_type")?;
             let type_name = self.simple_text(attribute)?;
@@ -604,7 +603,7 @@ impl Reader<'_> {
         Ok(value as i64)
     }
 
-    /// `D[7:0]` names eight bits, `D[3]` and `D` one pin each.
+    /// `D[7:0]` is eight bits, `D[3]` and `D` one each
     fn bit_names(&self, written: &str, line: usize) -> Result<Vec<String>, LibertyError> {
         let Some((base, index)) = written.strip_suffix(']').and_then(|rest| rest.split_once('[')) else {
             return Ok(vec![written.to_string()]);
@@ -624,7 +623,7 @@ impl Reader<'_> {
         Ok(bit_range(first, last).map(|bit| format!("{base}[{bit}]")).collect())
     }
 
-    /// The stored and inverted variables of an `ff` or `latch` group.
+    /// stored and inverted variables
     fn variables(&self, group: &Group) -> Result<(String, String), LibertyError> {
         match group.args.as_slice() {
             [stored, inverted] => Ok((stored.clone(), inverted.clone())),
@@ -661,7 +660,7 @@ impl Reader<'_> {
         })
     }
 
-    // Attribute access
+    // attribute access
 
     fn group_name(&self, group: &Group) -> Result<String, LibertyError> {
         match group.name() {
@@ -700,7 +699,7 @@ impl Reader<'_> {
             .transpose()
     }
 
-    /// A boolean expression attribute, kept as written once it parses.
+    /// kept as written once it parses
     fn expression(&self, group: &Group, name: &str, owner: &str) -> Result<Option<String>, LibertyError> {
         let Some(attribute) = group.attr(name) else {
             return Ok(None);
@@ -774,7 +773,7 @@ struct PinAttributes {
     clock: Option<bool>,
 }
 
-/// Bits from `first` to `last`, in the order written.
+/// in the order written
 fn bit_range(first: i64, last: i64) -> Box<dyn Iterator<Item = i64>> {
     if first <= last {
         Box::new(first..=last)

@@ -70,7 +70,7 @@ fn cell(out: &mut String, cell: &Cell) {
         latch(out, group);
     }
 
-    // dont_use and its kin, as shipped
+    // dont_use and kin, as shipped
     for (name, value) in &cell.steering {
         if value.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
             let _ = writeln!(out, "    {name} : {value};");
@@ -171,7 +171,7 @@ fn pin(out: &mut String, pin: &Pin) {
     let _ = writeln!(out, "    }}");
 }
 
-// Plain decimals from 1e-3 to 1e5 with six significant digits, exponent form with seven outside
+// plain decimals 1e-3 to 1e5
 fn number(value: f64) -> String {
     if value == 0.0 {
         return "0".into();
@@ -186,7 +186,7 @@ fn number(value: f64) -> String {
     format!("{}e{exponent}", trim_fraction(mantissa))
 }
 
-// Zeros are trimmed only after a decimal point, because 135020 and 100000 end in zeros of their own
+// Zeros are trimmed only after a decimal point, because 135020 and 100000 end in zeros of their own.
 fn trim_fraction(text: &str) -> &str {
     if text.contains('.') {
         text.trim_end_matches('0').trim_end_matches('.')

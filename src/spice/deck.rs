@@ -4,7 +4,7 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
-/// Fixed tolerances of every leakage run; only gmin moves, on its ladder.
+/// Fixed for every leakage run, only gmin moves on its ladder.
 pub const ABSTOL: f64 = 1e-15;
 pub const RELTOL: f64 = 1e-4;
 
@@ -19,17 +19,16 @@ pub struct SourceSpec {
     pub input: bool,
 }
 
-/// One cell instance in a worker deck.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Instance {
     pub index: usize,
     pub cell: String,
     pub ports: Vec<String>,
     pub sources: Vec<SourceSpec>,
-    /// internal nets of a flip-flop, each with a `.nodeset` parameter
+    /// flip-flop nets, each with a `.nodeset` parameter
     #[serde(default)]
     pub nodesets: Vec<String>,
-    /// ports left to the cell itself, each with a fixed `.nodeset` voltage (a bus holder's pin)
+    /// fixed `.nodeset` ports (a bus holder's pin)
     #[serde(default)]
     pub pin_nodesets: Vec<(String, f64)>,
 }
@@ -47,7 +46,7 @@ impl Instance {
         format!("c{}_{}", self.index, port.to_ascii_lowercase())
     }
 
-    /// An internal net of the instance as ngspice names it (`x_c0.a_1108_47#`).
+    /// as ngspice names it (`x_c0.a_1108_47#`)
     pub fn internal(&self, node: &str) -> String {
         format!("x_c{}.{}", self.index, node.to_ascii_lowercase())
     }
@@ -78,7 +77,7 @@ impl Instance {
         let nodes: Vec<String> = self.ports.iter().map(|p| self.node(p)).collect();
         let _ = writeln!(out, "x_c{} {} {}", self.index, nodes.join(" "), self.cell);
 
-        // stored-state guesses, set per state by alterparam and reset
+        // stored-state guesses, set by alterparam
         if !self.nodesets.is_empty() {
             let params: Vec<String> = (0..self.nodesets.len()).map(|k| format!("{}=0", self.nodeset_param(k))).collect();
             let _ = writeln!(out, ".param {}", params.join(" "));
@@ -102,7 +101,7 @@ pub struct DeckInput<'a> {
     pub instances: &'a [Instance],
 }
 
-/// Fill the deck template; `{name}` fields that the template lacks are an error.
+/// A `{name}` field the template lacks is an error.
 pub fn render(template: &str, input: &DeckInput) -> Result<Vec<String>, String> {
     let mut instances = String::new();
     for instance in input.instances {

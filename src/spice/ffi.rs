@@ -1,9 +1,9 @@
-// Raw bindings to libngspice (sharedspice.h, ngspice 45)
+// libngspice bindings (sharedspice.h, ngspice 45)
 #![allow(non_camel_case_types)]
 
 use std::os::raw::{c_char, c_int, c_short, c_void};
 
-// Data structures
+// data structures
 #[repr(C)]
 #[derive(Debug, Clone, Copy)]
 pub struct ngcomplex {
@@ -61,7 +61,7 @@ pub struct vecinfoall {
     pub vecs: *mut *mut vecinfo,
 }
 
-// Callbacks
+// callbacks
 pub type SendChar = unsafe extern "C" fn(*mut c_char, c_int, *mut c_void) -> c_int;
 pub type SendStat = unsafe extern "C" fn(*mut c_char, c_int, *mut c_void) -> c_int;
 pub type ControlledExit = unsafe extern "C" fn(c_int, bool, bool, c_int, *mut c_void) -> c_int;
@@ -75,7 +75,7 @@ pub type GetISRCData =
 pub type GetSyncData =
     unsafe extern "C" fn(f64, *mut f64, f64, c_int, c_int, c_int, *mut c_void) -> c_int;
 
-// Entry points
+// entry points
 extern "C" {
     pub fn ngSpice_Init(
         printfcn: Option<SendChar>,
@@ -106,8 +106,8 @@ extern "C" {
     pub fn ngSpice_Reset() -> c_int;
     pub fn ngSpice_LockRealloc() -> c_int;
     pub fn ngSpice_UnlockRealloc() -> c_int;
-    // Both segfault in ngspice 45 when called before ngSpice_Init, the order the header
-    // asks for, so the session leaves them unused.
+    // Both segfault in ngspice 45 when called before ngSpice_Init, the order the header asks for, so the
+    // session leaves them unused.
     pub fn ngSpice_nospinit() -> c_int;
     pub fn ngSpice_nospiceinit() -> c_int;
 }
@@ -117,7 +117,7 @@ mod tests {
     use super::*;
     use std::mem::{offset_of, size_of};
 
-    // Offsets as laid out by a C compiler on LP64
+    // LP64 offsets of a C compiler
     #[test]
     fn layouts_match_the_header() {
         assert_eq!(size_of::<ngcomplex>(), 16);

@@ -30,7 +30,6 @@ pub struct Subckt {
     pub line: usize,
 }
 
-/// The subcircuits of a kit's SPICE file.
 #[derive(Debug, Clone, Default)]
 pub struct Netlist {
     pub file: PathBuf,
@@ -46,7 +45,7 @@ impl Netlist {
     pub fn parse(text: &str, file: &Path) -> Result<Netlist, NetlistError> {
         let error = |line: usize, message: String| NetlistError::Format { file: file.to_path_buf(), line, message };
 
-        // join continuation lines, keeping the first line's number
+        // join continuation lines
         let mut logical: Vec<(usize, String)> = Vec::new();
         for (index, raw) in text.lines().enumerate() {
             let line = raw.trim_end();
@@ -118,8 +117,8 @@ impl Netlist {
         self.subckts.get(name).ok_or_else(|| NetlistError::NoCell { file: self.file.clone(), name: name.into() })
     }
 
-    /// The cell and every subcircuit of this file that it instantiates, at any depth, each once
-    /// and before its first user. X devices naming no subcircuit here belong to the models.
+    /// Every subcircuit it instantiates at any depth, each once and before its first user. X devices
+    /// naming no subcircuit here belong to the models.
     pub fn closure(&self, name: &str) -> Result<Vec<&Subckt>, NetlistError> {
         let mut order = Vec::new();
         self.visit(self.cell(name)?, &mut Vec::new(), &mut order)?;
@@ -153,7 +152,7 @@ impl Netlist {
     }
 }
 
-/// A SPICE number with its scale suffix (`870000u`, `1.2meg`), or None for an expression.
+/// `870000u`, `1.2meg`, None for an expression
 pub fn spice_number(text: &str) -> Option<f64> {
     let lower = text.trim().to_ascii_lowercase();
     let end = lower
@@ -213,7 +212,7 @@ fn parse_device(words: &[&str]) -> Result<Device, String> {
 }
 
 impl Subckt {
-    /// Nets that are neither ports nor global ground.
+    /// neither ports nor global ground
     pub fn internal_nodes(&self) -> Vec<String> {
         let mut nodes: Vec<String> = Vec::new();
         for device in &self.devices {

@@ -1,4 +1,4 @@
-// Safe handle on the single libngspice instance of the process
+// Safe handle on libngspice
 
 use std::collections::HashMap;
 use std::ffi::{CStr, CString};
@@ -14,8 +14,8 @@ use thiserror::Error;
 
 use super::ffi;
 
-/// ngSpice_Command copies the command into a 1024-byte buffer with strncpy, so a
-/// longer command loses its terminating NUL.
+/// ngSpice_Command copies the command into a 1024-byte buffer with strncpy, so a longer command loses
+/// its terminating NUL.
 pub const COMMAND_LIMIT: usize = 1023;
 
 #[derive(Debug, Error)]
@@ -61,14 +61,14 @@ pub enum SessionError {
     UnknownPlot(String),
 }
 
-/// One line printed by ngspice, without its stream prefix
+/// without its stream prefix
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Line {
     pub text: String,
     pub stderr: bool,
 }
 
-// Process-wide engine state
+// process-wide engine state
 struct Log {
     path: PathBuf,
     file: File,
@@ -82,7 +82,7 @@ struct Engine {
     lines: Vec<Line>,
     progress: Option<(String, i32)>,
     log: Option<Log>,
-    /// values of the last point that ngspice sent, while a capture is on
+    /// last point sent, while capturing
     capture: Option<HashMap<String, f64>>,
 }
 
@@ -111,21 +111,21 @@ static ENGINE: Mutex<Engine> = Mutex::new(Engine {
     capture: None,
 });
 
-// The callbacks take this lock on the calling thread while ngspice runs, so it must
-// never be held across a call into ngspice.
+// The callbacks take this lock on the calling thread while ngspice runs, so it must never be held
+// across a call into ngspice.
 fn engine() -> MutexGuard<'static, Engine> {
     ENGINE
         .lock()
         .unwrap_or_else(|poisoned| poisoned.into_inner())
 }
 
-// Callbacks
+// callbacks
 unsafe extern "C" fn on_char(text: *mut c_char, _ident: c_int, _user: *mut c_void) -> c_int {
     if text.is_null() {
         return 0;
     }
     let raw = CStr::from_ptr(text).to_string_lossy();
-    // A line ended by a carriage return arrives without its stream prefix
+    // A line ended by a carriage return arrives without its stream prefix.
     let (body, stderr) = match raw.strip_prefix("stderr ") {
         Some(rest) => (rest, true),
         None => (raw.strip_prefix("stdout ").unwrap_or(&raw), false),
@@ -201,7 +201,7 @@ fn status_percent(text: &str) -> i32 {
         .map_or(0, |value| value as i32)
 }
 
-// Error markers, matched in lower case
+// error markers, lower case
 const ERROR_STARTS: [&str; 3] = ["error", "doanalyses:", "dc solution failed"];
 const ERROR_MARKS: [&str; 9] = [
     "error:",
@@ -215,8 +215,7 @@ const ERROR_MARKS: [&str; 9] = [
     "no such command",
 ];
 
-/// Picks the lines that report an error or a failed convergence aid. A failed
-/// gmin or source step is reported even when a later aid rescued the point.
+/// A failed gmin or source step is reported even when a later aid rescued the point.
 pub fn error_lines(lines: &[String]) -> Vec<String> {
     lines
         .iter()
@@ -294,9 +293,8 @@ fn copy_names(mut list: *mut *mut c_char) -> Vec<String> {
     names
 }
 
-/// The process owns one ngspice instance, reached through at most one open session.
-/// A session started after an earlier one was dropped reuses the instance with its
-/// circuits, plots and variables. Once ngspice has exited every call on the session
+/// The process owns one ngspice instance, reached through at most one open session. A later session
+/// reuses the instance with its circuits, plots and variables. Once ngspice has exited every call
 /// returns [`SessionError::Dead`], and no later session can be started.
 #[derive(Debug)]
 pub struct Session {
@@ -361,7 +359,6 @@ impl Session {
         })
     }
 
-    /// Runs one command in the foreground and returns what ngspice printed meanwhile.
     /// Failed analyses mostly return 0, so the caller must read the lines.
     pub fn command(&mut self, command: &str) -> Result<Vec<String>, SessionError> {
         self.alive()?;
@@ -380,8 +377,8 @@ impl Session {
             if words.len() > 1 {
                 return Err(refuse("quit must be sent alone"));
             }
-            // The quit cleanup of ngspice 45 corrupts its heap and aborts the process once
-            // a second circuit has been parsed, so we retire the instance here instead.
+            // The quit cleanup of ngspice 45 corrupts its heap and aborts the process once a second circuit has
+            // been parsed, so we retire the instance here instead.
             engine().exit = Some((0, true));
             return Ok(Vec::new());
         }
@@ -402,8 +399,8 @@ impl Session {
         Ok(printed)
     }
 
-    /// Sends a deck (title line first, `.end` last) through ngSpice_Circ. On error the
-    /// engine can still hold the broken circuit as the current one.
+    /// Title line first, `.end` last. On error the engine can still hold the broken circuit as the
+    /// current one.
     pub fn load_circuit(&mut self, lines: &[String]) -> Result<Vec<String>, SessionError> {
         self.alive()?;
         check_deck(lines)?;
@@ -464,7 +461,7 @@ impl Session {
         }))
     }
 
-    /// Real data of a vector (`name` or `plot.name`), copied out of ngspice
+    /// `name` or `plot.name`, copied out
     pub fn vector(&self, name: &str) -> Result<Vec<f64>, SessionError> {
         self.alive()?;
         let text = CString::new(name).map_err(|_| SessionError::Nul(name.to_string()))?;
@@ -473,7 +470,7 @@ impl Session {
             return Err(SessionError::MissingVector(name.to_string()));
         }
 
-        // ngspice fills one shared vector_info on every call, so copy before anything else runs
+        // ngspice fills one shared vector_info on every call, so copy before anything else runs.
         let info = unsafe { &*info };
         let length = usize::try_from(info.v_length).unwrap_or(0);
         if info.v_realdata.is_null() {
@@ -488,7 +485,7 @@ impl Session {
         Ok(unsafe { std::slice::from_raw_parts(info.v_realdata, length) }.to_vec())
     }
 
-    /// Value of a vector that holds exactly one point
+    /// exactly one point
     pub fn scalar(&self, name: &str) -> Result<f64, SessionError> {
         match self.vector(name)?.as_slice() {
             [value] => Ok(*value),
@@ -499,14 +496,13 @@ impl Session {
         }
     }
 
-    /// From now on keep the values of every point that ngspice sends through its data callback,
-    /// by vector name in lower case; a later point overwrites an earlier one. Only the vectors
-    /// that the circuit saves are sent (`save all` and `save @device[quantity]`).
+    /// By vector name in lower case, a later point overwriting an earlier one. Only the vectors the
+    /// circuit saves are sent (`save all` and `save @device[quantity]`).
     pub fn capture_start(&mut self) {
         engine().capture = Some(HashMap::new());
     }
 
-    /// The values kept since [`Session::capture_start`], which ends the capture.
+    /// ends the capture
     pub fn capture_take(&mut self) -> HashMap<String, f64> {
         engine().capture.take().unwrap_or_default()
     }
@@ -523,7 +519,7 @@ impl Session {
             .collect()
     }
 
-    /// Everything printed so far, with the stream of each line
+    /// with the stream of each line
     pub fn output(&self) -> Vec<Line> {
         engine().lines.clone()
     }
