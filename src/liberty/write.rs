@@ -171,7 +171,7 @@ fn pin(out: &mut String, pin: &Pin) {
     let _ = writeln!(out, "    }}");
 }
 
-// plain decimals 1e-3 to 1e5
+// Plain decimals from 1e-3 to 1e5 with six significant digits, exponent form with seven outside.
 fn number(value: f64) -> String {
     if value == 0.0 {
         return "0".into();
