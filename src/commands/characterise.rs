@@ -36,7 +36,7 @@ pub struct Selection {
     #[arg(long, requires = "all")]
     pub combinational: bool,
     /// worker processes, which also size the groups (default: the core count)
-    #[arg(short = 'j', long = "jobs")]
+    #[arg(short = 'j', long = "jobs", value_parser = worker_count)]
     pub jobs: Option<usize>,
     /// output tree in place of build/ (the sample) or build/all/ (--all)
     #[arg(long = "out", value_name = "DIR")]
@@ -44,6 +44,15 @@ pub struct Selection {
     /// start each corner from nothing, dropping the cells its earlier results hold
     #[arg(long)]
     pub fresh: bool,
+}
+
+/// `-j` of a run, refused at 0 before any kit is read
+pub fn worker_count(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("-j 0: a run needs at least one worker".to_string()),
+        Ok(count) => Ok(count),
+        Err(err) => Err(format!("-j {text}: {err}")),
+    }
 }
 
 impl Selection {
@@ -57,9 +66,6 @@ impl Selection {
 
     pub fn options(&self, kit: &str) -> Result<Options, String> {
         let worker_exe = std::env::current_exe().map_err(|err| format!("cannot find its own executable: {err}"))?;
-        if self.jobs == Some(0) {
-            return Err("-j 0: a run needs at least one worker".to_string());
-        }
         Ok(Options {
             root: project_root(),
             kit: kit.to_string(),

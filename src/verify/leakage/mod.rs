@@ -74,8 +74,16 @@ pub struct StatesArgs {
     #[arg(long)]
     pub max_ratio: Option<f64>,
     /// ngspice processes at once (default: the core count)
-    #[arg(short = 'j', long)]
+    #[arg(short = 'j', long, value_parser = process_count)]
     pub jobs: Option<usize>,
+}
+
+fn process_count(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("-j 0: the bench needs at least one ngspice process".to_string()),
+        Ok(count) => Ok(count),
+        Err(err) => Err(format!("-j {text}: {err}")),
+    }
 }
 
 impl StatesArgs {
