@@ -395,6 +395,11 @@ A reading of the code found tests that passed whatever the code under them did, 
      - medium
      - These five bounds live once in ``src/limits.rs`` and are imported where they are used. The audit and the bench share one input bound of 16, because the bench simulates every state that the audit judges, and the characteriser refuses a wider cell before simulation (``run::tests::inputs_at_the_limit_and_one_past``). A value of exactly 1e30 is read as solved.
      - ``tests/limits.rs``: ``group_nesting_at_the_limit_and_one_past``, ``expression_depth_at_the_limit_and_one_past``, ``truth_table_at_the_limit_and_one_past``, ``states_bench_inputs_at_the_limit_and_one_past``, ``audit_inputs_at_the_limit_and_one_past`` and ``largest_solved_value_at_the_limit_and_one_past``. Each passes at the bound and fails one past it with an error that names the bound (the expression depth for negations, chains and parentheses alike), and each failed with its comparison moved by one.
+   * - 5
+     - Documents that did not name their runs. Results opened with one commit and cited ten others, several sections came from commits older than the change of P that moved states by up to 0.74 %, medians were given from several runs without naming each, and seven sections named no commit. Method and Results told the history of old commits.
+     - medium
+     - ``scripts/results.sh`` runs every figure of Results again on one commit, in a scratch project of its own, and writes a report with one block per section headed by the commit, the core count and the load average. Results names that run once per section, and a figure that changed between runs is given with both. Method keeps the design and today's rules, with a sentence of history only where it is the reason for a choice.
+     - The run of ``scripts/results.sh`` on b1b819d, named in every section of Results. There is no test, because the figures are measurements.
    * - 6
      - Comments that restated the code. About 6 % of the comments in ``src/`` were bare labels, and about a quarter said again what the line below said.
      - low

@@ -59,7 +59,7 @@ With no `--corner`, each kit runs the corners of its kit file, and signoff check
 | kit | corner | library |
 |---|---|---|
 | sky130hd | tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 | written |
-| sky130hd | tt_100C_1v80 | none: characterised, compared and audited, but the shipped tables there miss the kit median bound many times over whatever acleak measures (Results, section Audit of the shipped tables, gives the figures and their run) |
+| sky130hd | tt_100C_1v80 | none: characterised, compared and audited, but the shipped tables there miss the kit median bound whatever acleak measures. The kit median is 4867 % over the 74 sample states (the run of `scripts/results.sh` on b1b819d; Results, section Audit of the shipped tables) |
 | sg13g2 | typ_1p20V_25C, slow_1p08V_125C, fast_1p65V_m40C | written |
 
 ## Cells
