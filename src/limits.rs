@@ -51,7 +51,7 @@ pub fn gmin_stable(power: f64, power_check: f64, vdd: f64) -> bool {
     (power_check - power).abs() < bound
 }
 
-/// The power may not be negative beyond the resolution.
+/// negative only within resolution
 pub fn accept_power(power: f64, power_check: f64, vdd: f64) -> Result<(), String> {
     if !gmin_stable(power, power_check, vdd) {
         return Err(format!("{power:.6e} W against {power_check:.6e} W at ten times the gmin"));
@@ -84,7 +84,7 @@ pub fn error_pct(shipped_watts: f64, simulated_watts: f64) -> Option<f64> {
     (simulated_watts != 0.0).then(|| (shipped_watts - simulated_watts) / simulated_watts * 100.0)
 }
 
-/// even count takes the middle mean
+/// middle mean for even count
 pub fn median(values: &[f64]) -> Option<f64> {
     let mut sorted: Vec<f64> = values.iter().copied().filter(|value| value.is_finite()).collect();
     sorted.sort_by(f64::total_cmp);
@@ -116,11 +116,11 @@ mod tests {
 
     #[test]
     fn gmin_limits() {
-        // relative part, 1 % of 1 nW
+        // 1 % of 1 nW
         assert!(gmin_stable(1e-9, 1e-9 * 1.0099, 1.8));
         assert!(!gmin_stable(1e-9, 1e-9 * 1.0101, 1.8));
         assert!(!gmin_stable(1e-9, 1e-9 * 0.9899, 1.8));
-        // absolute part, 1.8 fW at 1.8 V
+        // absolute floor 1.8 fW
         assert!(gmin_stable(1e-15, 1e-15 + 1.79e-15, 1.8));
         assert!(!gmin_stable(1e-15, 1e-15 + 1.81e-15, 1.8));
         assert!(!gmin_stable(1e-15 + 1.81e-15, 1e-15, 1.8));

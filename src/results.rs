@@ -48,7 +48,7 @@ pub struct HeldState {
     /// every source, holders included
     pub power: f64,
     pub power_check: f64,
-    /// an output's entry is its holder's current
+    /// holder current for outputs
     pub currents: BTreeMap<String, f64>,
 }
 
@@ -62,7 +62,7 @@ pub struct SideCapacitance {
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct PinCapacitance {
     pub pin: String,
-    /// output static in every side state
+    /// static in every side state
     pub static_output: bool,
     pub sides: Vec<SideCapacitance>,
     pub rise_mean: f64,
@@ -93,7 +93,7 @@ pub struct CellResult {
     pub cell: String,
     pub area: f64,
     pub vdd: f64,
-    /// input pins, or the bus holder's pin
+    /// inputs or bus holder pin
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     pub supplies: Vec<Supply>,
@@ -106,7 +106,7 @@ pub struct CellResult {
     pub log: String,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub stored: Option<StoredResult>,
-    /// why the states carry no split
+    /// why no split
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub split_missing: Option<String>,
     /// bus holder pin, written `inout` with `driver_type : bus_hold`
@@ -194,7 +194,7 @@ pub struct WorkerOutput {
     pub failures: Vec<CellFailure>,
     /// ngspice exited or every `.op` failed
     pub group_error: Option<String>,
-    /// set when the worker simulated nothing
+    /// set when nothing was simulated
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub inputs_differ: Vec<String>,
     #[serde(default)]

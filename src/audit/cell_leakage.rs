@@ -35,7 +35,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     let simulated_mean = cell.states.iter().map(|state| state.simulated).sum::<f64>() / count;
     let in_unit = proposed / audit.unit_watts;
 
-    // judged against the file's own states
+    // against the file's own states
     let (shipped, change) = match cell.cell_leakage_power {
         None => (
             None,

@@ -90,7 +90,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
         found.push(finding);
     }
 
-    // groups holding in no reachable state
+    // groups that never hold
     for group in &cell.groups {
         let Some(never) = &group.never_holds else { continue };
         let mut finding = base(Kind::GroupNeverHolds, &group.when);

@@ -73,12 +73,12 @@ pub struct Finding {
     pub state: String,
     pub shipped: Option<f64>,
     pub simulated: Option<f64>,
-    /// where it differs from the simulated one
+    /// when unequal to simulated
     pub proposed: Option<f64>,
     pub error_pct: Option<f64>,
     pub change: String,
     pub detail: String,
-    /// shared cause that makes one row
+    /// shared cause, one row
     #[serde(skip_serializing_if = "String::is_empty")]
     pub cause: String,
     pub cost: f64,

@@ -78,7 +78,7 @@ pub fn bin_label(index: usize) -> String {
     }
 }
 
-/// with the median and what it left out
+/// with median and exclusions
 pub fn text(title: &str, errors: &Errors) -> String {
     let counts = counts(&errors.errors_pct);
     let widest = counts.iter().copied().max().unwrap_or(0).max(1);

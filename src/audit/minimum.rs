@@ -19,7 +19,7 @@ pub fn least_and_tied(values: &[f64], vdd: f64) -> Option<(usize, Vec<usize>)> {
     Some((least, tied))
 }
 
-/// by more than the bound of all-zero
+/// past the all-zero bound
 pub fn lower_than_all_zero(candidate: f64, all_zero: f64, vdd: f64) -> bool {
     all_zero - candidate > states_bound(all_zero, vdd)
 }
@@ -39,7 +39,7 @@ pub struct MinimumVector {
     pub lower_than_all_zero: bool,
     /// share of all-zero power saved
     pub saving: f64,
-    /// least subthreshold part, with its power
+    /// least subthreshold part and power
     pub least_subthreshold: Option<(String, f64, f64)>,
     /// why there is no split
     pub split_missing: Option<String>,
@@ -53,7 +53,7 @@ pub fn minimum_vector(cell: &CellAudit) -> Option<MinimumVector> {
         return None;
     }
 
-    // states under the floor take no part
+    // states under floor left out
     let all_zero = cell.states.iter().position(|state| {
         state.inputs.values().all(|level| !level) && state.stored != Some(true)
     })?;

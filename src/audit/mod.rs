@@ -53,12 +53,12 @@ pub struct GroupAudit {
     pub line: usize,
     pub watts: f64,
     pub related_pg_pin: Option<String>,
-    /// earlier group with the same states
+    /// earlier group, same states
     pub copy_of: Option<usize>,
     pub states: Vec<usize>,
     /// unreachable states where it holds
     pub unreachable: Vec<String>,
-    /// why it holds in no reachable state
+    /// why it never holds
     pub never_holds: Option<never_holds::NeverHolds>,
     /// Share of the time a timer gives the `when`, every pin it names at one half.
     pub pin_share: f64,
@@ -76,7 +76,7 @@ pub struct StateAudit {
     /// where one group (or copies) holds
     pub shipped: Option<f64>,
     pub currents: BTreeMap<String, f64>,
-    /// where the results carry the split
+    /// None without a split
     pub split: Option<Parts>,
     /// under 1 fA times vdd
     pub under_floor: bool,
@@ -96,7 +96,7 @@ pub struct CellAudit {
     pub cell_leakage_power: Option<f64>,
     pub supplies: Vec<Supply>,
     pub inputs: Vec<String>,
-    /// why the states carry no split
+    /// why no split
     pub split_missing: Option<String>,
 }
 
@@ -488,7 +488,7 @@ fn audit_cell(
     })
 }
 
-/// read from the stored output at a rail
+/// stored output at a rail
 fn stored_values(result: &CellResult, results_file: &Path) -> Result<Vec<Option<bool>>> {
     let Some(stored) = &result.stored else {
         return Ok(vec![None; result.states.len()]);
@@ -632,7 +632,7 @@ fn complete_states(result: &CellResult, results_file: &Path) -> Result<Vec<Optio
         Ok(row)
     };
 
-    // both stored values for a flip-flop
+    // both stored values of flops
     let rows = if result.stored.is_some() {
         2 << count
     } else {

@@ -9,7 +9,7 @@ use crate::liberty::expr::Expr;
 use crate::liberty::sequential::Sequential;
 use crate::liberty::view::PinView;
 
-/// the shared cause and the whole reason
+/// shared cause and whole reason
 #[derive(Debug, Clone, PartialEq, Serialize)]
 pub struct NeverHolds {
     pub cause: String,

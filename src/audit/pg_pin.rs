@@ -36,7 +36,7 @@ pub fn problem(cell: &CellAudit, related: Option<&str>) -> Option<String> {
     }
 }
 
-/// as pg_pin groups would name them
+/// as pg_pin groups name them
 fn supply_text(cell: &CellAudit) -> Vec<String> {
     cell.supplies
         .iter()

@@ -517,7 +517,7 @@ pub fn write_summary(
         let _ = writeln!(out, "| {} | {} |", kind.label(), cells.join(" | "));
     }
 
-    // medians
+    // median errors
     let _ = writeln!(out, "\n## Median error\n");
     let _ = writeln!(out, "| Kit | Corners | Cells | States | Median error magnitude | States under the floor left out |\n|---|---|---|---|---|---|");
     for (kit, audits) in kits {

@@ -163,7 +163,7 @@ fn times(value: Option<f64>) -> String {
         .unwrap_or_default()
 }
 
-/// where the tables and models part
+/// where tables and models part
 pub fn verdict(comparison: &Comparison) -> String {
     let Growth {
         states,

@@ -55,7 +55,7 @@ pub fn unit_text(watts: f64) -> String {
     text.replace(' ', "")
 }
 
-// on the header, not one cell
+// header-wide, not one cell
 fn header_finding(audit: &CornerAudit, change: String, detail: String, cost: f64) -> Finding {
     Finding {
         kind: Kind::UnitMismatch,
@@ -105,7 +105,7 @@ pub fn findings(audit: &CornerAudit) -> UnitFindings {
         && scaled.len() == measured
         && scaled.iter().all(|(_, power)| *power == scaled[0].1);
 
-    // an unknown header unit is always a finding
+    // unknown header unit, always reported
     if let Some(problem) = &audit.header_unit {
         let explained = library_wide.then(|| unit_text(audit.unit_watts / 1000f64.powi(scaled[0].1)));
         let (change, detail) = match &explained {

@@ -11,7 +11,7 @@ use crate::limits;
 use super::three_state::{self, Held};
 use crate::spice::deck::Instance;
 
-/// copy with the pin held high
+/// copy holding the pin high
 pub struct Keeper {
     pub pin: String,
     pub high: Instance,
@@ -152,7 +152,7 @@ mod tests {
 
     #[test]
     fn left_and_held_must_agree_in_either_order() {
-        // 1 % and the 1 fA floor
+        // 1 % and 1 fA floor
         let point_at = |power| point(power, 1.2);
         assert!(check("SH", true, &point_at(100e-12), &held(0.0, 100.99e-12), 1.2).is_ok());
         assert!(check("SH", true, &point_at(100e-12), &held(0.0, 101.01e-12), 1.2).is_err());

@@ -18,9 +18,9 @@ pub struct Measurement {
     pub pin: String,
     pub side: BTreeMap<String, bool>,
     pub static_output: bool,
-    /// flip-flop output held through the run
+    /// flop output held throughout
     pub held: Option<(String, bool)>,
-    /// stored state that opens the run
+    /// stored state at the start
     pub start: Option<usize>,
 }
 
@@ -63,7 +63,7 @@ pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
                 let at = |expr: &Expr, level: bool| {
                     expr.eval(&|name: &str| if name == pin { Some(level) } else { side.get(name).copied() })
                 };
-                // disabled at both levels counts as static
+                // disabled both ways is static
                 let disabled = match three_state {
                     Some(expr) => at(expr, false)? && at(expr, true)?,
                     None => false,
@@ -84,7 +84,7 @@ pub fn plan(cell: &CellJob) -> Result<Vec<Measurement>, String> {
     Ok(plan)
 }
 
-/// cells and plan entries of each transient
+/// cell and entry per transient
 pub fn schedule(counts: &[usize]) -> Vec<Vec<(usize, usize)>> {
     let transients = counts.iter().copied().max().unwrap_or(0);
     (0..transients)
@@ -203,7 +203,7 @@ mod tests {
             .iter()
             .map(|m| (m.pin.as_str(), m.side.iter().map(|(n, v)| if *v { n.clone() } else { format!("!{n}") }).collect()))
             .collect();
-        // A only with the driver off
+        // A only with driver off
         assert_eq!(sides, [("A", "TE_B".to_string()), ("TE_B", "!A".to_string()), ("TE_B", "A".to_string())]);
         assert!(plan.iter().all(|m| m.static_output));
 

@@ -10,7 +10,7 @@ use crate::kit::Devices;
 pub struct OutputJob {
     pub name: String,
     pub function: String,
-    /// true where the output is disabled
+    /// expression true when disabled
     #[serde(default)]
     pub three_state: Option<String>,
 }
@@ -31,13 +31,13 @@ pub struct CellJob {
     pub area: f64,
     #[serde(default)]
     pub stored: Option<StoredJob>,
-    /// left to the cell's own keeper
+    /// left to the cell's keeper
     #[serde(default)]
     pub bus_hold: Option<String>,
 }
 
 impl CellJob {
-    /// inputs, or a bus holder's pin
+    /// inputs or bus holder pin
     pub fn state_pins(&self) -> Vec<String> {
         self.inputs.iter().chain(&self.bus_hold).cloned().collect()
     }
@@ -55,10 +55,10 @@ pub struct Job {
     pub cells: Vec<CellJob>,
     #[serde(default)]
     pub devices: Option<Devices>,
-    /// the switches that turn gate current off
+    /// switches turning gate current off
     #[serde(default)]
     pub gate_off: Option<String>,
-    /// tunnelling and GIDL switches by model name
+    /// switches by model name
     #[serde(default)]
     pub switches: Vec<(String, Vec<(String, f64)>)>,
     /// named again in the result
@@ -125,7 +125,7 @@ impl Fingerprint {
         hash_bytes(text.as_bytes())
     }
 
-    /// read again from the same paths
+    /// re-read from the same paths
     pub fn differences_here(&self) -> Vec<String> {
         let mut differences = Vec::new();
         if self.ngspice != NGSPICE {

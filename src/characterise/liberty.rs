@@ -345,7 +345,7 @@ mod tests {
         let groups: Vec<_> = cell.leakage.iter().map(|group| (group.when.as_deref(), group.value)).collect();
         assert_eq!(groups, [(Some("!SH"), 178000.0), (Some("SH"), 133000.0)]);
 
-        // an input of the same name
+        // input of the same name
         let mut diode = cell_with_input();
         diode.bus_hold = Some("OTHER".into());
         let model = library("kit", &corner(Vec::new()), &shipped(), &[diode]).unwrap();

@@ -17,10 +17,10 @@ use crate::liberty::expr::parse_expr;
 use crate::liberty::view::{CellView, Library};
 use crate::spice::netlist::{spice_number, Netlist, Subckt};
 
-/// restarts of a crashed single-cell worker
+/// restarts of a crashed cell
 pub const RESTARTS: usize = 2;
 
-// signals
+// signal handling
 
 static SIGNAL: AtomicI32 = AtomicI32::new(0);
 
@@ -63,7 +63,7 @@ pub fn interrupted(what: impl Into<String>) -> Result<()> {
     }
 }
 
-/// seconds since the epoch and the pid
+/// epoch seconds and pid
 pub fn new_run() -> String {
     let seconds = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).map(|d| d.as_secs()).unwrap_or(0);
     format!("run-{seconds}-{}", std::process::id())
@@ -76,11 +76,11 @@ pub struct Prepared {
     pub base: Job,
     pub cells: Vec<CellJob>,
     pub refused: Vec<CellFailure>,
-    /// published beside the audit as `flags.md`
+    /// as `flags.md` beside the audit
     pub flags: String,
 }
 
-/// worker deck template, netlist and LEF
+/// deck template, netlist and LEF
 pub struct KitSources {
     pub template: String,
     pub netlist: Netlist,
@@ -117,14 +117,14 @@ pub fn prepare_with(root: &Path, kit: &Kit, corner_name: &str, cells: &[String],
     let (shipped, corner) = shipped_corner(kit, corner_name)?;
     let model_lines = kit.model_lines(corner_name)?;
 
-    // an unknown name stops the run
+    // unknown names stop the run
     let unknown: Vec<&String> = cells.iter().filter(|short| shipped.cell(&kit.cell_name(short)).is_none()).collect();
     if !unknown.is_empty() {
         let names: Vec<String> = unknown.iter().map(|short| format!("`{short}`")).collect();
         bail!("unknown cell {}: {} has no cell of that name", names.join(", "), shipped.file.display());
     }
 
-    // inputs checked again by each worker
+    // each worker checks these again
     let mut named: Vec<(&str, &Path)> = vec![("kit file", &kit.file), ("netlist", &kit.netlist), ("LEF", &kit.lef), ("shipped Liberty", &shipped.file)];
     named.push(("model card", &kit.model_library));
     named.extend(kit.extra_models.iter().map(|(library, _)| ("model card", library.as_path())));
@@ -246,7 +246,7 @@ pub fn plan_groups(mut cells: Vec<(CellJob, Work)>, workers: usize) -> Vec<Vec<C
     cells.sort_by(|(a, a_work), (b, b_work)| {
         (b_work.runs, b_work.states).cmp(&(a_work.runs, a_work.states)).then_with(|| a.name.cmp(&b.name))
     });
-    // a cell above the target runs alone
+    // oversized cells run alone
     let own: usize = cells.iter().map(|(_, work)| work.cost()).sum();
     let target = (own / (workers.max(1) * GROUPS_PER_WORKER)).max(1);
 
@@ -373,7 +373,7 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
         let (child, job, group, attempt) = running.swap_remove(index);
         let output = wait(child, &job);
         if caught().is_some() {
-            // a signalled worker has no result
+            // signalled worker, no result
             continue;
         }
         if let Ok(out) = &output {
@@ -451,7 +451,7 @@ fn cell_job(kit: &Kit, corner: &Corner, shipped: &Library, netlist: &Netlist, le
         return Err(format!("{}:{}: pin {} of {name} has direction `{}`{only}", shipped.file.display(), pin.line, pin.name, pin.direction));
     }
 
-    // ports and pins match both ways
+    // ports and pins, both ways
     for port in &subckt.ports {
         let known = supplies.pins.iter().any(|s| &s.port == port) || view.pins.iter().any(|p| &p.name == port);
         if !known {

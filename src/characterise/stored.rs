@@ -260,7 +260,7 @@ impl StoredJob {
                     continue;
                 }
                 for value in [false, true] {
-                    // other pins ramp with the clock still
+                    // other pins ramp, clock still
                     if edge && (model.captures(&lookup(&low), value)? != value || model.captures(&lookup(&high), value)? != value) {
                         continue;
                     }
@@ -470,7 +470,7 @@ pub struct StoredCell<'a> {
     pub job: &'a CellJob,
     pub stored: &'a StoredJob,
     pub instance: &'a Instance,
-    /// None for cells without a split
+    /// None without a split
     pub split: Option<SplitSource<'a>>,
     pub states: Vec<StoredState>,
     pub results: Vec<StateResult>,
@@ -654,7 +654,7 @@ pub fn sweep(session: &mut Session, cells: &mut [StoredCell], worker: usize) -> 
             continue;
         }
 
-        // write
+        // write transient
         let pairs: Vec<(&StoredCell, &StoredState)> = active.iter().map(|&i| (&cells[i], &cells[i].states[step])).collect();
         let written = write(session, &pairs)?;
         if session.is_dead() {
@@ -669,7 +669,7 @@ pub fn sweep(session: &mut Session, cells: &mut [StoredCell], worker: usize) -> 
             }
         }
 
-        // hold
+        // hold `.op`
         let triples: Vec<_> = held.iter().map(|(i, nodes)| (&cells[*i], &cells[*i].states[step], nodes)).collect();
         hold(session, &triples)?;
 
@@ -693,7 +693,7 @@ pub fn sweep(session: &mut Session, cells: &mut [StoredCell], worker: usize) -> 
                 accept(cell, &cell.states[step], gmin, &held[k].1, &first[slot], &again[slot])
             });
             accepted.extend(taken.into_iter().map(|(k, result)| (held[k].0, result)));
-            // check point opens the next rung
+            // check opens the next rung
             carried = match again {
                 Ok(points) if still.len() == pending.len() => Some(Ok(points)),
                 Ok(points) => {
@@ -845,7 +845,7 @@ mod tests {
         assert_eq!(sides(&plan, "CLK"), ["!D&!Q", "D&Q"]);
         assert_eq!(sides(&plan, "D"), ["!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q"]);
 
-        // opens with the ramped pin low
+        // starts with ramped pin low
         let (states, unreachable) = job.states(&inputs).unwrap();
         assert!(unreachable.is_empty());
         for m in &plan {

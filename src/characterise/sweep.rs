@@ -4,7 +4,7 @@ use super::job::CellJob;
 use crate::spice::deck::{options, Instance};
 use crate::spice::session::{error_lines, Session};
 
-/// share of vdd from the rail
+/// share of vdd off rail
 pub const RAIL_SHARE: f64 = 0.10;
 
 pub fn rail_error(output: &str, expected: bool, voltage: f64, vdd: f64) -> Option<String> {
@@ -42,7 +42,7 @@ fn plain_zero(value: f64) -> f64 {
 #[derive(Debug, Clone)]
 pub struct CellPoint {
     pub power: f64,
-    /// into the cell from each source
+    /// into the cell, per source
     pub currents: BTreeMap<String, f64>,
     pub outputs: BTreeMap<String, f64>,
 }

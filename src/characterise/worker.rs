@@ -190,7 +190,7 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
         });
     }
 
-    // deck
+    // shared deck
     let mut instances: Vec<Instance> = live.iter().map(|l| l.instance.clone()).collect();
     instances.extend(live.iter().filter_map(|l| l.keeper.as_ref()).map(|k| k.high.clone()));
     for held in live.iter().filter_map(|l| l.held.as_ref()) {
@@ -229,12 +229,12 @@ fn simulate(job: &Job, log: &Path, output: &mut WorkerOutput) -> Result<Vec<Cell
         }
     }
 
-    // states
+    // leakage states
     sweep_states(&mut session, &mut live, job)?;
     sweep_stored(&mut session, &mut live, job, job.worker)?;
     output.seconds.states = lap();
 
-    // capacitance
+    // pin capacitance
     measure_capacitance(&mut session, &mut live, job.worker)?;
     output.seconds.capacitance = lap();
 
@@ -303,7 +303,7 @@ fn sweep_states(session: &mut Session, live: &mut [Live], job: &Job) -> Result<(
             if pending.is_empty() {
                 break;
             }
-            // the check point opens the next rung
+            // check opens the next rung
             carried = Some(check);
         }
         for i in pending {

@@ -102,9 +102,9 @@ pub struct Options {
     pub jobs: usize,
     pub worker_exe: PathBuf,
     pub all: bool,
-    /// leave out flip-flops and three-state cells
+    /// without flops and three-state cells
     pub combinational: bool,
-    /// in place of `build/` or `build/all/`
+    /// replaces `build/` or `build/all/`
     pub out: Option<PathBuf>,
     /// drop the corner's earlier results
     pub fresh: bool,
@@ -138,9 +138,9 @@ pub struct CornerOutcome {
     pub parallel: usize,
     /// summed over every worker
     pub seconds: PhaseSeconds,
-    /// None where jobs ran outside acleak
+    /// None for outside jobs
     pub wall: Option<f64>,
-    /// largest of one worker, in kB
+    /// largest worker, in kB
     pub peak_kb: u64,
     /// parts miss P by over 0.1 %
     pub closure: Vec<String>,
@@ -197,7 +197,7 @@ pub fn characterise_each(options: &Options, published: &mut dyn FnMut(&CornerOut
         let mut outcome = match run_corner(options, &tree, &kit, &corner_name, &selected.cells, prepared, kept) {
             Ok(outcome) => outcome,
             Err(err) => {
-                // publish nothing, keep the run folder
+                // publish nothing, keep run folder
                 let reason = format!("{err:#}");
                 let _ = std::fs::create_dir_all(&run_dir);
                 let _ = std::fs::write(run_dir.join("failed.txt"), format!("{reason}\n"));
@@ -449,7 +449,7 @@ impl Publish<'_> {
 }
 
 
-// summary
+// run summary
 
 pub fn summary(out: Out, kit: &str, outcome: &CornerOutcome) {
     let corner = &outcome.corner;

@@ -74,7 +74,7 @@ impl Lock {
 
 impl Drop for Lock {
     fn drop(&mut self) {
-        // an empty file is a free lock
+        // empty file means free
         let _ = self.file.set_len(0);
     }
 }

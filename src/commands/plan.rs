@@ -50,7 +50,7 @@ pub fn main(selection: &Selection, folder: &Path) -> ExitCode {
 pub struct CornerPlan {
     pub kit: String,
     pub corner: String,
-    /// full names in the order asked
+    /// full names, order asked
     pub cells: Vec<String>,
     pub refused: Vec<CellFailure>,
     pub skipped: Skipped,
@@ -77,7 +77,7 @@ pub struct PlannedJob {
     /// the job that sent these cells again
     #[serde(default)]
     pub again_of: Option<usize>,
-    /// restarts of a single failed cell
+    /// restarts of a failed cell
     #[serde(default)]
     pub attempt: usize,
 }

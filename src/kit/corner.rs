@@ -6,7 +6,7 @@ use super::{Kit, KitError, PvtName};
 use crate::liberty::view::{CellView, Header, OperatingConditions};
 use crate::spice::netlist::Subckt;
 
-/// as a shipped Liberty header defines it
+/// from a shipped Liberty header
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Corner {
     pub name: String,

@@ -1,4 +1,4 @@
-//! Tunnelling and GIDL switches of the MOS cards
+//! tunnelling and GIDL switches
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -93,7 +93,7 @@ pub fn showmod_values(printed: &[String], names: &[&str]) -> Result<(String, BTr
     Ok((model, values))
 }
 
-/// Both must agree exactly.
+/// must agree exactly
 pub fn confirm(device: &str, printed: &[String], family: Family, cards: &[(String, Vec<(String, f64)>)]) -> Result<(), String> {
     let names = showmod_switches(family);
     let (model, shown) = showmod_values(printed, names).map_err(|e| format!("showmod {device}: {e}"))?;

@@ -65,7 +65,7 @@ struct AuditFile {
     bound_pct: ClassBounds,
 }
 
-/// in percent of the simulated value
+/// percent of simulated value
 #[derive(Debug, Clone, Copy, PartialEq, Deserialize, serde::Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct ClassBounds {
@@ -127,7 +127,7 @@ struct SampleFile {
     cells: Vec<String>,
 }
 
-/// as its file under `kits/` describes it
+/// from its file under `kits/`
 #[derive(Debug, Clone)]
 pub struct Kit {
     pub name: String,
@@ -142,7 +142,7 @@ pub struct Kit {
     pub model_library: PathBuf,
     pub osdi: Vec<PathBuf>,
     pub sections: BTreeMap<String, String>,
-    /// further model libraries (sg13g2's antenna diodes)
+    /// extra libraries (sg13g2 antenna diodes)
     pub extra_models: Vec<(PathBuf, BTreeMap<String, String>)>,
     pub power_ports: Vec<String>,
     pub ground_ports: Vec<String>,
@@ -290,7 +290,7 @@ impl Kit {
         cell.strip_prefix(self.cell_prefix.as_str()).unwrap_or(cell)
     }
 
-    /// main section, then each further library's
+    /// main section, then extra libraries
     pub fn model_lines(&self, corner: &str) -> Result<Vec<String>, KitError> {
         let key = corner.split('_').next().unwrap_or(corner);
         let mut lines = models::section_lines(&self.model_library, self.section(corner)?).map_err(|e| KitError::Other(e.to_string()))?;

@@ -171,7 +171,7 @@ impl fmt::Display for Expr {
     }
 }
 
-// tokens
+// expression tokens
 
 #[derive(Debug, Clone, PartialEq)]
 enum Kind {

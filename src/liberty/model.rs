@@ -3,7 +3,7 @@
 #[derive(Debug, Clone, PartialEq)]
 pub struct Library {
     pub name: String,
-    /// above the library group as `/* */`
+    /// `/* */` above the library
     pub comment: Option<String>,
     pub time_unit: Option<String>,
     pub voltage_unit: Option<String>,
@@ -128,7 +128,7 @@ pub struct Pin {
     pub clock: Option<bool>,
     pub function: Option<String>,
     pub three_state: Option<String>,
-    /// `bus_hold` on a bus holder's pin
+    /// `bus_hold` on holder pins
     pub driver_type: Option<String>,
     pub capacitance: Option<f64>,
     pub related_power_pin: Option<String>,

@@ -378,7 +378,7 @@ impl<'a> LineCounter<'a> {
     }
 }
 
-// grammar
+// Liberty grammar
 
 type Res<'a, T> = IResult<&'a str, T, Fault<'a>>;
 
@@ -540,7 +540,7 @@ fn paren_tail<'a>(input: &'a str, name: &'a str) -> Res<'a, Statement<'a>> {
     }
 }
 
-/// `;` or the end of its line
+/// `;` or end of line
 fn terminator<'a>(input: &'a str, name: &str) -> Res<'a, ()> {
     let (rest, ()) = inline_trivia(input)?;
     match rest.as_bytes().first() {
@@ -587,7 +587,7 @@ fn quoted(input: &str) -> Res<'_, Cow<'_, str>> {
     }
 }
 
-/// up to `;` or the end of the line
+/// until `;` or line end
 fn bare_value<'a>(input: &'a str, name: &str) -> Res<'a, Cow<'a, str>> {
     let mut end = 0;
     let bytes = input.as_bytes();

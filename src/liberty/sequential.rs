@@ -372,7 +372,7 @@ mod tests {
             Sequential::from_ff(&flop(Some("!RESET_B"), Some("!SET_B"), var1, var2)).unwrap()
         };
 
-        // var1 gives the value, N either
+        // var1 decides, N either
         assert_eq!((holds(&model(Some("L"), None), &both, false), holds(&model(Some("L"), None), &both, true)), (Ok(true), Ok(false)));
         assert_eq!((holds(&model(Some("H"), None), &both, false), holds(&model(Some("H"), None), &both, true)), (Ok(false), Ok(true)));
         assert_eq!((holds(&model(Some("N"), None), &both, false), holds(&model(Some("N"), None), &both, true)), (Ok(true), Ok(true)));
@@ -381,7 +381,7 @@ mod tests {
             assert!(error.contains("clear_preset_var1"), "{error}");
         }
 
-        // var2 need not be the complement
+        // var2 need not complement
         assert_eq!(variables(&model(Some("L"), Some("H")), &both, false).unwrap(), (false, true));
         assert_eq!(variables(&model(Some("L"), Some("L")), &both, false).unwrap(), (false, false));
         assert_eq!(variables(&model(Some("H"), Some("H")), &both, true).unwrap(), (true, true));

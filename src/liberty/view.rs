@@ -99,7 +99,7 @@ pub struct PinView {
     pub three_state: Option<String>,
     pub capacitance: Option<f64>,
     pub clock: bool,
-    /// `bus_hold` on a bus holder's pin
+    /// `bus_hold` on holder pins
     #[serde(default)]
     pub driver_type: Option<String>,
     pub line: usize,
@@ -329,7 +329,7 @@ impl Reader<'_> {
     fn header(&self, library: &Group) -> Result<Header, LibertyError> {
         let name = self.group_name(library)?;
 
-        // units
+        // unit attributes
         let leakage_power_unit = {
             let attribute = self.required(library, "leakage_power_unit")?;
             let text = self.simple_text(attribute)?;
@@ -408,7 +408,7 @@ impl Reader<'_> {
             })
             .collect::<Result<Vec<_>, LibertyError>>()?;
 
-        // pins, bus and bundle members too
+        // pins, bus and bundle members
         let mut pins = Vec::new();
         for group in &cell.groups {
             match group.kind.as_str() {
@@ -699,7 +699,7 @@ impl Reader<'_> {
             .transpose()
     }
 
-    /// kept as written once it parses
+    /// kept as written if valid
     fn expression(&self, group: &Group, name: &str, owner: &str) -> Result<Option<String>, LibertyError> {
         let Some(attribute) = group.attr(name) else {
             return Ok(None);

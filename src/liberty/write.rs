@@ -10,7 +10,7 @@ pub fn library(library: &Library) -> String {
     let _ = writeln!(out, "library ({}) {{", library.name);
     let _ = writeln!(out, "  delay_model : table_lookup;");
 
-    // units
+    // unit attributes
     for (key, value) in [
         ("time_unit", &library.time_unit),
         ("voltage_unit", &library.voltage_unit),
@@ -25,7 +25,7 @@ pub fn library(library: &Library) -> String {
     let (scale, unit) = &library.capacitive_load_unit;
     let _ = writeln!(out, "  capacitive_load_unit ({}, {unit});", number(*scale));
 
-    // corner
+    // nominal corner
     let _ = writeln!(out, "  nom_process : {};", number(library.nom_process));
     let _ = writeln!(out, "  nom_temperature : {};", number(library.nom_temperature));
     let _ = writeln!(out, "  nom_voltage : {};", number(library.nom_voltage));

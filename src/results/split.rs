@@ -1,4 +1,4 @@
-// Subthreshold, gate and junction parts of leakage
+// subthreshold, gate and junction parts
 
 use serde::{Deserialize, Serialize};
 
@@ -54,11 +54,11 @@ impl Parts {
 pub struct Split {
     pub power: Parts,
     pub current: Parts,
-    /// why the gate part is exactly zero
+    /// why gate is exactly zero
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub gate_off: Option<String>,
     pub devices: Vec<(String, Parts)>,
-    /// parts minus source power, in watts
+    /// parts minus source power (W)
     #[serde(default)]
     pub residual: f64,
     /// misses P by over 0.1 %
@@ -114,7 +114,7 @@ fn walk(netlist: &Netlist, subckt: &Subckt, path: &str, name: &str, devices: &De
     Ok(())
 }
 
-/// in the order `branch_parts` takes them
+/// in `branch_parts` order
 pub fn quantities(family: Family) -> &'static [&'static str] {
     match family {
         Family::Psp => &["ids", "igs", "igd", "igb", "idb", "isb", "vds", "vgs", "vsb"],
@@ -178,7 +178,7 @@ pub fn sent(values: &std::collections::HashMap<String, f64>) -> impl Fn(&str) ->
     move |name| values.get(name).copied().ok_or_else(|| "ngspice did not send it with the operating point".to_string())
 }
 
-/// for a deck that saves none
+/// for decks saving none
 pub fn asked(session: &Session) -> impl Fn(&str) -> Result<f64, String> + '_ {
     move |name| session.scalar(name).map_err(|e| e.to_string())
 }

@@ -25,10 +25,10 @@ pub struct Instance {
     pub cell: String,
     pub ports: Vec<String>,
     pub sources: Vec<SourceSpec>,
-    /// flip-flop nets, each with a `.nodeset` parameter
+    /// flop nets with `.nodeset` parameters
     #[serde(default)]
     pub nodesets: Vec<String>,
-    /// fixed `.nodeset` ports (a bus holder's pin)
+    /// fixed `.nodeset` ports (bus holder)
     #[serde(default)]
     pub pin_nodesets: Vec<(String, f64)>,
 }

@@ -61,7 +61,7 @@ pub struct vecinfoall {
     pub vecs: *mut *mut vecinfo,
 }
 
-// callbacks
+// callback types
 pub type SendChar = unsafe extern "C" fn(*mut c_char, c_int, *mut c_void) -> c_int;
 pub type SendStat = unsafe extern "C" fn(*mut c_char, c_int, *mut c_void) -> c_int;
 pub type ControlledExit = unsafe extern "C" fn(c_int, bool, bool, c_int, *mut c_void) -> c_int;
@@ -117,7 +117,7 @@ mod tests {
     use super::*;
     use std::mem::{offset_of, size_of};
 
-    // LP64 offsets of a C compiler
+    // C compiler LP64 offsets
     #[test]
     fn layouts_match_the_header() {
         assert_eq!(size_of::<ngcomplex>(), 16);

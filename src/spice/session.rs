@@ -119,7 +119,7 @@ fn engine() -> MutexGuard<'static, Engine> {
         .unwrap_or_else(|poisoned| poisoned.into_inner())
 }
 
-// callbacks
+// ngspice callbacks
 unsafe extern "C" fn on_char(text: *mut c_char, _ident: c_int, _user: *mut c_void) -> c_int {
     if text.is_null() {
         return 0;
@@ -519,7 +519,7 @@ impl Session {
             .collect()
     }
 
-    /// with the stream of each line
+    /// lines with their stream
     pub fn output(&self) -> Vec<Line> {
         engine().lines.clone()
     }

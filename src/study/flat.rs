@@ -1,4 +1,4 @@
-// Flat ngspice run of the mapped decoder
+// flat run of the decoder
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -12,7 +12,7 @@ use crate::kit::Devices;
 use crate::spice::netlist::Netlist;
 use crate::spice::session::{error_lines, Session};
 
-// our own copy of ladder and acceptance
+// own copy, ladder and acceptance
 pub const LADDER: [f64; 5] = [1e-18, 1e-17, 1e-16, 1e-15, 1e-14];
 pub const CHECK_FACTOR: f64 = 10.0;
 pub const RAIL_SHARE: f64 = 0.10;
@@ -34,7 +34,7 @@ pub struct Setup<'a> {
     pub devices: Option<&'a Devices>,
 }
 
-/// for the parts of each vector
+/// for each vector's parts
 pub fn leaves(mapped: &Mapped, kit_cells: &Netlist, devices: &Devices) -> Result<Vec<Leaf>> {
     let mut all = Vec::new();
     for instance in &mapped.instances {
@@ -76,7 +76,7 @@ pub fn gmin_stable(power: f64, check: f64, vdd: f64) -> bool {
     (check - power).abs() < bound
 }
 
-/// every input source at 0 V
+/// input sources at 0 V
 pub fn deck(mapped: &Mapped, logic: &Logic, kit_cells: &Netlist, setup: &Setup, title: &str) -> Result<Vec<String>> {
     let mut lines = vec![
         format!("* {title}"),
@@ -135,7 +135,7 @@ pub fn deck(mapped: &Mapped, logic: &Logic, kit_cells: &Netlist, setup: &Setup, 
 pub struct Point {
     pub watts: f64,
     pub gmin: f64,
-    /// where the kit's devices are known
+    /// where kit devices are known
     pub parts: Option<Parts>,
 }
 
@@ -148,7 +148,7 @@ pub struct Flat {
 }
 
 impl Flat {
-    /// OSDI models and the deck load once
+    /// OSDI and deck load once
     pub fn load(lines: &[String], mapped: &Mapped, setup: &Setup, leaves: Option<Vec<Leaf>>, log: &Path) -> Result<Flat> {
         let start = Instant::now();
         let mut session = Session::start(Some(log)).map_err(|err| anyhow!("cannot start ngspice: {err}"))?;
@@ -188,7 +188,7 @@ impl Flat {
             return Err(format!("op at gmin {gmin:e} made no new plot (current plot {plot})"));
         }
 
-        // every net at its logic rail
+        // nets at their logic rails
         for (net, expected) in values {
             let volts = session.scalar(&node(net)).map_err(|err| err.to_string())?;
             if let Some(reason) = rail_error(net, *expected, volts, self.vdd) {

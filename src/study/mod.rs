@@ -117,7 +117,7 @@ fn inputs(root: &Path, kit_name: &str, corner_name: &str, bench: bool) -> Result
     })
 }
 
-// mapping
+// Yosys mapping
 
 /// with scripts/map_decoder.tcl
 pub fn map(root: &Path, liberty: &Path, design: &Path, netlist: &Path, folder: &Path) -> Result<()> {
@@ -185,7 +185,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
     let corner = &inputs.corner.name;
     let folder = &inputs.folder;
 
-    // mapping
+    // Yosys mapping
     let mapped_file = folder.join("decoder4to16_mapped.v");
     if mapped_file.exists() {
         fs::remove_file(&mapped_file).with_context(|| format!("{}: cannot remove the old netlist", mapped_file.display()))?;
@@ -209,7 +209,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
         fs::write(&case, case_text(&text, &kit.name, corner)).with_context(|| format!("{}: cannot write", case.display()))?;
     }
 
-    // tables
+    // table sums
     let mut nets = Vec::new();
     let mut table = Vec::new();
     for vector in vectors::every() {
@@ -218,7 +218,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
         nets.push((format!("v{vector:02}"), values));
     }
 
-    // OpenSTA
+    // OpenSTA power
     let power = sta::report_power(&root, &inputs.liberty, &mapped, &logic, &nets, folder)?;
 
     // flat ngspice
@@ -249,7 +249,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
     }
     let flat_seconds = start.elapsed().as_secs_f64();
 
-    // comparison
+    // vector comparison
     let rows: Vec<VectorRow> = vectors::every()
         .into_iter()
         .zip(table.iter().zip(&power.totals).zip(&points))
@@ -277,7 +277,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
     let worst_table_pct = table_check(&rows);
     let worst_error_pct = report::worst(&rows).map(VectorRow::error_pct).ok_or_else(|| anyhow!("no vector compared"))?;
 
-    // ranking
+    // vector ranking
     let set = vectors::ranking_set();
     let flat_values: Vec<(u32, f64)> = set.iter().map(|vector| (*vector, rows[*vector as usize].flat)).collect();
     let ranked = vectors::rank(&flat_values)?;

@@ -250,7 +250,7 @@ impl<'a> Logic<'a> {
             }
         }
 
-        // drivers
+        // net drivers
         let mut driven: BTreeMap<&str, &Instance> = BTreeMap::new();
         for instance in &mapped.instances {
             let logic = &self.cells[&instance.cell];

@@ -20,7 +20,7 @@ pub struct VectorRow {
 }
 
 impl VectorRow {
-    /// in percent of the flat value
+    /// percent of flat value
     pub fn error_pct(&self) -> f64 {
         (self.sta - self.flat).abs() / self.flat.abs() * 100.0
     }

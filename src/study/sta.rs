@@ -31,7 +31,7 @@ pub fn pin_lines(mapped: &Mapped, logic: &Logic, vectors: &[(String, BTreeMap<St
     Ok(text)
 }
 
-/// Total row Leakage column, in watts
+/// Total row, Leakage column (W)
 pub fn parse_report(text: &str, names: &[String], source: &str) -> Result<Vec<f64>> {
     let mut totals: BTreeMap<&str, Option<f64>> = BTreeMap::new();
     let mut current: Option<&str> = None;

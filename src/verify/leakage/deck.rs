@@ -1,4 +1,4 @@
-// One `ngspice -b` deck per cell
+// `ngspice -b` deck per cell
 
 use std::fmt::Write as _;
 use std::fs;
@@ -72,7 +72,7 @@ fn deck_text(
         .first()
         .ok_or_else(|| anyhow!("{}: no state to simulate", plan.name))?;
 
-    // sources
+    // source lines
     let mut sources = String::new();
     for source in &plan.sources {
         let volts = plan.level(source, first, settings.vdd);
@@ -84,7 +84,7 @@ fn deck_text(
         );
     }
 
-    // prints
+    // print lines
     let print = plan.vectors().join(" ");
     let mut states = String::new();
     for (index, state) in plan.states.iter().enumerate() {
@@ -321,7 +321,7 @@ fn stored_text(
     )
 }
 
-// runs
+// ngspice runs
 
 pub(super) struct Template {
     pub(super) text: String,
@@ -347,7 +347,7 @@ pub(super) struct CellRun {
     pub(super) deck_errors: Vec<String>,
     pub(super) log_path: PathBuf,
     pub(super) seconds: f64,
-    // nodes at the end of each write
+    // nodes after each write
     pub(super) written: Vec<Result<Vec<f64>, String>>,
 }
 

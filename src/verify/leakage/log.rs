@@ -1,4 +1,4 @@
-// Deck logs and the judgement of each state
+// deck logs and state judgements
 
 use std::collections::HashSet;
 

@@ -111,7 +111,7 @@ pub struct Compared {
     pub acleak_watts: f64,
     pub reference_watts: f64,
     pub ratio: f64,
-    /// None where no shipped Liberty is scored
+    /// None without a shipped Liberty
     pub shipped: Option<Coverage>,
     /// floating outputs with their voltage
     pub floating: Vec<(String, f64)>,
@@ -455,7 +455,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     let cells: Vec<&CellView> = if settings.cells.is_empty() {
         library.cells.iter().collect()
     } else {
-        // a cell named twice would share files
+        // duplicate names would share files
         let mut names: Vec<&String> = Vec::new();
         for name in &settings.cells {
             if !names.contains(&name) {
@@ -575,7 +575,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
     }
     print_rows(&rows);
 
-    // rejections
+    // rejected states
     let (rejected_count, rejected) = rejections(&plans, &rows);
     let compared: Vec<Compared> = rows
         .into_iter()
@@ -596,7 +596,7 @@ pub fn main(args: &StatesArgs) -> Result<Summary> {
         .ok_or_else(|| anyhow!("compared nothing"))?;
     let total = compared.len();
 
-    // counts
+    // state counts
     let under = compared
         .iter()
         .filter(|row| row.reference_watts < SPEC_FLOOR_AMPS * settings.vdd)

@@ -1,4 +1,4 @@
-// Cell plans of the states bench
+// states bench cell plans
 
 use std::collections::HashSet;
 use std::path::Path;
@@ -88,12 +88,12 @@ fn find_subckt(text: &str, cell: &str) -> Result<Subckt, String> {
     }
 }
 
-/// with the line where it starts
+/// with its starting line
 pub fn subckt_ports(text: &str, cell: &str) -> Result<(usize, Vec<String>), String> {
     find_subckt(text, cell).map(|subckt| (subckt.line, subckt.ports))
 }
 
-/// non-port nets in order of appearance
+/// non-port nets, in order
 pub fn subckt_nets(text: &str, cell: &str) -> Result<Vec<String>, String> {
     let subckt = find_subckt(text, cell)?;
     let mut nets: Vec<String> = Vec::new();
@@ -267,7 +267,7 @@ impl CellStates<'_> {
             .map(|_| row >> self.inputs.len() & 1 == 1)
     }
 
-    // outputs by function for a `when`
+    // outputs by function
     fn value(&self, row: usize, name: &str, outputs: bool) -> Option<bool> {
         let levels = levels(self.inputs.len(), row);
         let input = lookup(&self.inputs, &levels);
@@ -679,7 +679,7 @@ pub(super) fn plan_cell(
         );
     }
 
-    // internal nets of a stored cell
+    // stored cell internal nets
     let nets = match table.storage {
         Some(_) => {
             let nets = subckt_nets(netlist_text, &cell.name)

@@ -77,7 +77,7 @@ pub(super) fn print_rows(rows: &[Row]) {
     }
 }
 
-// a deck failed whole is named once
+// whole-deck failures named once
 pub(super) fn rejections(plans: &[CellPlan], rows: &[Row]) -> (usize, Vec<String>) {
     let mut count = 0;
     let mut lines = Vec::new();

@@ -7,7 +7,7 @@ use anyhow::{anyhow, bail, Result};
 use crate::liberty::cover::CellConditions;
 use crate::liberty::view::Library;
 
-/// shipped groups covering one input state
+/// shipped groups per input state
 #[derive(Debug, Clone, PartialEq)]
 pub enum Coverage {
     /// exactly one group, in watts
