@@ -2,7 +2,6 @@ use std::path::Path;
 
 use anyhow::{Context, Result};
 
-/// A reader never sees half a file.
 pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
     if let Some(parent) = path.parent() {
         std::fs::create_dir_all(parent)?;

@@ -132,7 +132,7 @@ pub struct CellFailure {
     pub fingerprint: String,
 }
 
-/// As written to `TREE/results/KIT/CORNER.json`.
+/// stored as `TREE/results/KIT/CORNER.json`
 #[derive(Serialize, Deserialize)]
 pub struct CornerResults {
     pub kit: String,

@@ -133,7 +133,7 @@ pub fn integrate(time: &[f64], y: &[f64], from: f64, to: f64) -> Result<f64, Str
     Ok(total)
 }
 
-/// Branch current is positive into the source.
+/// branch current positive into source
 pub fn edge_capacitance(time: &[f64], branch: &[f64], vdd: f64) -> Result<(f64, f64), String> {
     let delivered: Vec<f64> = branch.iter().map(|i| -i).collect();
     let rise = integrate(time, &delivered, RISE_WINDOW.0, RISE_WINDOW.1)? / vdd;
@@ -141,7 +141,7 @@ pub fn edge_capacitance(time: &[f64], branch: &[f64], vdd: f64) -> Result<(f64, 
     Ok((rise, fall))
 }
 
-/// The larger mean is the pin's capacitance.
+/// larger mean is the capacitance
 pub fn summarise(pin: &str, measured: Vec<(Measurement, f64, f64)>) -> Result<PinCapacitance, String> {
     if measured.is_empty() {
         return Err(format!("pin {pin}: no capacitance run"));

@@ -405,7 +405,7 @@ pub fn run_planned(worker_exe: &Path, base: &Job, groups: Vec<Vec<CellJob>>, wor
     Ok(merged)
 }
 
-/// No worker outlives the run.
+/// no worker outlives the run
 fn stop(running: &mut Vec<Running>) {
     for (child, ..) in running.iter_mut() {
         let _ = child.kill();
@@ -606,7 +606,7 @@ impl Progress {
     }
 }
 
-/// The first is due at once.
+/// first one due at once
 pub fn due(last: Option<std::time::Instant>, now: std::time::Instant) -> bool {
     last.is_none_or(|at| now.saturating_duration_since(at) >= std::time::Duration::from_secs(5))
 }

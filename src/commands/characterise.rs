@@ -481,7 +481,7 @@ pub fn summary(out: Out, kit: &str, outcome: &CornerOutcome) {
     out.line(format!("  worker time        {:.1} s loading, {:.1} s states sweep, {:.1} s capacitance", seconds.load, seconds.states, seconds.capacitance));
 }
 
-/// True where something failed.
+/// true on any failure
 pub fn report(out: Out, kit: &str, outcome: &CornerOutcome) -> bool {
     let mut failed = false;
     let target = if outcome.liberty.is_file() {
@@ -520,7 +520,7 @@ pub fn report(out: Out, kit: &str, outcome: &CornerOutcome) -> bool {
     failed
 }
 
-/// As `cell when: figure`.
+/// as `cell when: figure`
 pub fn open_closures(cells: &[CellResult]) -> Vec<String> {
     let mut open = Vec::new();
     for cell in cells {

@@ -58,7 +58,7 @@ pub enum Merge {
 }
 
 
-/// A missing folder has none.
+/// none for a missing folder
 fn subfolders(folder: &Path) -> Vec<String> {
     let Ok(entries) = std::fs::read_dir(folder) else { return Vec::new() };
     let mut names: Vec<String> = entries

@@ -45,7 +45,7 @@ pub fn main(selection: &Selection, folder: &Path) -> ExitCode {
     exit(failed)
 }
 
-/// As written to `FOLDER/KIT/CORNER/plan.json`.
+/// stored as `FOLDER/KIT/CORNER/plan.json`
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct CornerPlan {
     pub kit: String,

@@ -90,7 +90,7 @@ pub fn leaves(cell: &str, subckt: &str, used_subckts: &[String], instance: &Inst
     Ok(found)
 }
 
-/// `path` is the instance as ngspice names it.
+/// `path` as ngspice names it
 pub fn leaves_below(netlist: &Netlist, subckt: &Subckt, path: &str, label: &str, devices: &Devices) -> Result<Vec<Leaf>, String> {
     let mut found = Vec::new();
     walk(netlist, subckt, path, label, devices, &mut found)?;
