@@ -436,6 +436,7 @@ fn audit_cell(
         groups[index].never_holds = Some(cause);
     }
 
+    // states with their groups
     let mut states = Vec::new();
     for ((state, groups_here), stored) in result.states.iter().zip(holding).zip(stored) {
         let mut roots: Vec<usize> = groups_here

@@ -292,6 +292,7 @@ fn corner_markdown(
         );
     }
 
+    // shipped file faults
     let rows = rows(&audit.findings);
     let _ = writeln!(out, "\n## What is wrong in the shipped file\n");
     let _ = writeln!(
@@ -323,12 +324,14 @@ fn corner_markdown(
         );
     }
 
+    // count per kind
     let _ = writeln!(out, "\n## Findings by kind\n");
     let _ = writeln!(out, "| Finding | Count |\n|---|---|");
     for (kind, count) in counts(&audit.findings) {
         let _ = writeln!(out, "| {} | {count} |", kind.label());
     }
 
+    // minimum-leakage vectors
     let _ = writeln!(out, "\n## Minimum-leakage vectors\n");
     let _ = writeln!(
         out,
@@ -371,6 +374,7 @@ fn corner_markdown(
         );
     }
 
+    // error of shipped states
     let _ = writeln!(out, "\n## Error of the shipped states\n");
     let _ = writeln!(
         out,
@@ -386,6 +390,7 @@ fn corner_markdown(
         histogram::summary(errors).replace('\n', ".\n\n")
     );
 
+    // growth with temperature
     for comparison in comparisons {
         let _ = writeln!(
             out,

@@ -125,6 +125,7 @@ pub fn findings(audit: &CornerAudit) -> UnitFindings {
         return result;
     }
 
+    // one header finding
     if library_wide {
         let power = scaled[0].1;
         let factor = 1000f64.powi(power);
@@ -138,6 +139,7 @@ pub fn findings(audit: &CornerAudit) -> UnitFindings {
         return result;
     }
 
+    // else one per cell
     for (cell, power) in scaled {
         let factor = 1000f64.powi(power);
         let pairs = pairs(cell);

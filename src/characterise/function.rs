@@ -26,6 +26,7 @@ pub fn minimise(inputs: &[String], table: &[bool]) -> String {
         return "1".into();
     }
 
+    // prime implicants
     let mut current: BTreeSet<Implicant> = ones.iter().map(|&m| Implicant { care: full, value: m }).collect();
     let mut primes: BTreeSet<Implicant> = BTreeSet::new();
     while !current.is_empty() {
@@ -53,6 +54,7 @@ pub fn minimise(inputs: &[String], table: &[bool]) -> String {
         current = next;
     }
 
+    // essential primes, then cover
     let mut uncovered: BTreeSet<u32> = ones.iter().copied().collect();
     let mut chosen: Vec<Implicant> = Vec::new();
     for &minterm in &ones {
@@ -75,6 +77,7 @@ pub fn minimise(inputs: &[String], table: &[bool]) -> String {
         chosen.push(best);
     }
 
+    // sum of products
     chosen.sort_by_key(|p| (p.care.count_ones(), std::cmp::Reverse(p.value), p.care));
     let terms: Vec<String> = chosen
         .iter()

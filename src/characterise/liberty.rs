@@ -69,6 +69,7 @@ fn cell_model(cell: &CellResult, corner: &Corner, shipped: &view::Library) -> Re
     let ground = cell.supplies.iter().find(|supply| supply.role == SupplyRole::Ground);
     let watts = corner.leakage_unit_watts;
 
+    // pg_pin groups
     let pg_pins = cell
         .supplies
         .iter()

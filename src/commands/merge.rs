@@ -172,6 +172,7 @@ pub fn merge_corner(root: &Path, kit: &Kit, folder: &Path, corner_name: &str) ->
             }
         }
 
+        // result of the job
         let output = match read_result(planned, &job, &digest) {
             Ok(output) => output,
             Err(reason) => {

@@ -314,6 +314,7 @@ pub fn parse_str(text: &str, file: &Path) -> Result<Group, LibertyError> {
         }
     }
 
+    // unclosed groups
     if let Some(group) = open.last() {
         return Err(LibertyError::Unclosed {
             file: file.to_path_buf(),

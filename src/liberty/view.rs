@@ -428,6 +428,7 @@ impl Reader<'_> {
             }
         }
 
+        // storage groups
         let owner = format!("cell {name}");
         let ff = cell
             .groups_of("ff")
@@ -451,6 +452,7 @@ impl Reader<'_> {
             })
             .collect::<Result<Vec<_>, LibertyError>>()?;
 
+        // steering attributes
         let steering = cell
             .attributes
             .iter()

@@ -202,6 +202,7 @@ pub fn run_corner(kit_name: &str, corner_name: &str, bench: bool) -> Result<Outc
     let cells = cells.join(", ");
     println!("{} {corner}: mapped onto {}: {cells}", kit.name, inputs.liberty.display());
 
+    // test case of the sample corner
     if !bench && kit.sample_corners.first().map(String::as_str) == Some(corner.as_str()) {
         let text = fs::read_to_string(&mapped_file)?;
         let case = case_file(&root, &kit.name, corner);

@@ -143,6 +143,7 @@ impl Mapped {
             }
         }
 
+        // unclosed instance
         if let Some(instance) = open {
             return Err(fail(instance.line, format!("instance {} is not closed", instance.name)));
         }

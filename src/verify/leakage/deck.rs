@@ -165,6 +165,7 @@ fn write_text(
         .first()
         .ok_or_else(|| anyhow!("{}: no state to simulate", plan.name))?;
 
+    // parameters and sources
     let mut params = String::new();
     let mut sources = supplies(plan);
     for (index, source) in input_sources(plan) {
@@ -190,6 +191,7 @@ fn write_text(
         );
     }
 
+    // nodes at the write's end
     let ends: Vec<String> = plan
         .nodes()
         .iter()
@@ -217,6 +219,7 @@ fn write_text(
         let _ = writeln!(states, "echo @state {number} end");
     }
 
+    // filled template
     fill(
         template,
         template_path,
@@ -257,6 +260,7 @@ fn stored_text(
         .first()
         .ok_or_else(|| anyhow!("{}: no state to simulate", plan.name))?;
 
+    // parameters and sources
     let mut params = String::new();
     let mut sources = supplies(plan);
     for (index, source) in input_sources(plan) {
@@ -278,6 +282,7 @@ fn stored_text(
         let _ = writeln!(nodesets, ".nodeset {node}={{ns_{number}}}");
     }
 
+    // print lines
     let print = plan.vectors().join(" ");
     let mut states = String::new();
     for (index, state) in plan.states.iter().enumerate() {
@@ -302,6 +307,7 @@ fn stored_text(
         let _ = writeln!(states, "echo @state {number} end");
     }
 
+    // filled template
     fill(
         template,
         template_path,

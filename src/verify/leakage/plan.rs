@@ -381,6 +381,7 @@ pub(super) fn cell_states<'a>(liberty: &Path, cell: &'a CellView) -> Result<Cell
             );
         }
 
+        // rows where it holds
         let mut rows = Vec::new();
         let mut unreachable = 0;
         for row in 0..1usize << bits {
