@@ -69,6 +69,7 @@ fn cell_model(cell: &CellResult, corner: &Corner, shipped: &view::Library) -> Re
     let ground = cell.supplies.iter().find(|supply| supply.role == SupplyRole::Ground);
     let watts = corner.leakage_unit_watts;
 
+    // pg_pin groups
     let pg_pins = cell
         .supplies
         .iter()
@@ -345,7 +346,7 @@ mod tests {
         let groups: Vec<_> = cell.leakage.iter().map(|group| (group.when.as_deref(), group.value)).collect();
         assert_eq!(groups, [(Some("!SH"), 178000.0), (Some("SH"), 133000.0)]);
 
-        // an input of the same name
+        // input of the same name
         let mut diode = cell_with_input();
         diode.bus_hold = Some("OTHER".into());
         let model = library("kit", &corner(Vec::new()), &shipped(), &[diode]).unwrap();

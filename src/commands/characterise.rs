@@ -108,9 +108,9 @@ pub struct Options {
     pub jobs: usize,
     pub worker_exe: PathBuf,
     pub all: bool,
-    /// leave out flip-flops and three-state cells
+    /// without flops and three-state cells
     pub combinational: bool,
-    /// in place of `build/` or `build/all/`
+    /// replaces `build/` or `build/all/`
     pub out: Option<PathBuf>,
     /// drop the corner's earlier results
     pub fresh: bool,
@@ -144,9 +144,9 @@ pub struct CornerOutcome {
     pub parallel: usize,
     /// summed over every worker
     pub seconds: PhaseSeconds,
-    /// None where jobs ran outside acleak
+    /// None for outside jobs
     pub wall: Option<f64>,
-    /// largest of one worker, in kB
+    /// largest worker, in kB
     pub peak_kb: u64,
     /// parts miss P by over 0.1 %
     pub closure: Vec<String>,
@@ -203,7 +203,7 @@ pub fn characterise_each(options: &Options, published: &mut dyn FnMut(&CornerOut
         let mut outcome = match run_corner(options, &tree, &kit, &corner_name, &selected.cells, prepared, kept) {
             Ok(outcome) => outcome,
             Err(err) => {
-                // publish nothing, keep the run folder
+                // publish nothing, keep run folder
                 let reason = format!("{err:#}");
                 let _ = std::fs::create_dir_all(&run_dir);
                 let _ = std::fs::write(run_dir.join("failed.txt"), format!("{reason}\n"));
@@ -455,7 +455,7 @@ impl Publish<'_> {
 }
 
 
-// summary
+// run summary
 
 pub fn summary(out: Out, kit: &str, outcome: &CornerOutcome) {
     let corner = &outcome.corner;
@@ -487,7 +487,7 @@ pub fn summary(out: Out, kit: &str, outcome: &CornerOutcome) {
     out.line(format!("  worker time        {:.1} s loading, {:.1} s states sweep, {:.1} s capacitance", seconds.load, seconds.states, seconds.capacitance));
 }
 
-/// True where something failed.
+/// true on any failure
 pub fn report(out: Out, kit: &str, outcome: &CornerOutcome) -> bool {
     let mut failed = false;
     let target = if outcome.liberty.is_file() {
@@ -526,7 +526,7 @@ pub fn report(out: Out, kit: &str, outcome: &CornerOutcome) -> bool {
     failed
 }
 
-/// As `cell when: figure`.
+/// as `cell when: figure`
 pub fn open_closures(cells: &[CellResult]) -> Vec<String> {
     let mut open = Vec::new();
     for cell in cells {

@@ -58,7 +58,7 @@ pub enum Merge {
 }
 
 
-/// A missing folder has none.
+/// none for a missing folder
 fn subfolders(folder: &Path) -> Vec<String> {
     let Ok(entries) = std::fs::read_dir(folder) else { return Vec::new() };
     let mut names: Vec<String> = entries
@@ -172,6 +172,7 @@ pub fn merge_corner(root: &Path, kit: &Kit, folder: &Path, corner_name: &str) ->
             }
         }
 
+        // result of the job
         let output = match read_result(planned, &job, &digest) {
             Ok(output) => output,
             Err(reason) => {

@@ -143,6 +143,7 @@ impl Mapped {
             }
         }
 
+        // unclosed instance
         if let Some(instance) = open {
             return Err(fail(instance.line, format!("instance {} is not closed", instance.name)));
         }
@@ -250,7 +251,7 @@ impl<'a> Logic<'a> {
             }
         }
 
-        // drivers
+        // net drivers
         let mut driven: BTreeMap<&str, &Instance> = BTreeMap::new();
         for instance in &mapped.instances {
             let logic = &self.cells[&instance.cell];
