@@ -403,8 +403,8 @@ A reading of the code found tests that passed whatever the code under them did, 
    * - 6
      - Comments that restated the code. About 6 % of the comments in ``src/`` were bare labels, and about a quarter said again what the line below said.
      - low
-     - The files that the layout moved carry labels over their steps and a sentence only where something is unexpected. The comments on OpenMP threads, absolute paths in job files, non-ASCII bytes, the alters that ``reset`` drops and a failed run repeated cell by cell stay.
-     - No test, because style is not checked in CI.
+     - Every file of ``src/`` was read again for its comments alone. Comments that restate their item are gone, labels stand over the steps of long functions, and hazards stay as plain sentences (OpenMP threads, absolute paths in job files, non-ASCII bytes, the alters that ``reset`` drops, a failed run repeated cell by cell). Counted as one line of two to five words with no period, labels went from 16 % to 75 % of the plain comments and from 4 % to 49 % of the doc comments. The doc comments that clap prints as ``--help`` were left as they were, and most of the others give a rule or a unit that a label would lose.
+     - No test, because style is not checked in CI. The change touched comment and blank lines only, which a check of its diff showed line by line.
    * - Layout
      - One judgement in several places and an import circle. The characterise run called the audit, the audit took the states bound, error and median from the states bench, and the bench wrote Liberty through the characteriser. The gmin ladder and its acceptance were written in the worker and in the stored sweep.
      - medium
