@@ -282,6 +282,14 @@ fn damaged_shipped_liberty_keeps_the_earlier_outputs() {
     let folder = project.path().join("damaged");
     std::fs::create_dir_all(&folder).expect("folder");
     std::fs::write(folder.join(format!("sg13g2_stdcell_{CORNER}.lib")), damaged.join("\n") + "\n").expect("damaged copy");
+    // the other shipped corners as they are, for the kit file's list
+    for entry in std::fs::read_dir(shipped.parent().expect("kit folder")).expect("kit folder") {
+        let path = entry.expect("directory entry").path();
+        let name = path.file_name().expect("file name").to_owned();
+        if !folder.join(&name).exists() {
+            std::os::unix::fs::symlink(&path, folder.join(&name)).expect("link");
+        }
+    }
     project.set_kit_line("liberty = ", &format!("liberty = \"{}/sg13g2_stdcell_{{corner}}.lib\"", folder.display()));
 
     let args = ["characterise", "--kit", KIT, "--corner", CORNER, "--cell", "inv_1"];

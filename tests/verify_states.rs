@@ -129,11 +129,11 @@ fn max_ratio_above_the_bound_is_refused() {
 fn kit_run_takes_the_kit_corners() {
     let kit = acleak::kit::Kit::by_name(Path::new(env!("CARGO_MANIFEST_DIR")), "sg13g2").unwrap();
     let plain = StatesArgs::kit_mode(Some("sg13g2"), None);
-    assert_eq!(leakage::corner_names(&plain, &kit, None), ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p65V_m40C"]);
-    assert_eq!(leakage::corner_names(&plain, &kit, Some(String::new())), kit.sample_corners);
-    assert_eq!(leakage::corner_names(&plain, &kit, Some("slow_1p08V_125C".into())), ["slow_1p08V_125C"]);
+    assert_eq!(leakage::corner_names(&plain, &kit, None).unwrap(), ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p65V_m40C"]);
+    assert_eq!(leakage::corner_names(&plain, &kit, Some(String::new())).unwrap(), kit.sample_corners);
+    assert_eq!(leakage::corner_names(&plain, &kit, Some("slow_1p08V_125C".into())).unwrap(), ["slow_1p08V_125C"]);
     let given = StatesArgs::kit_mode(Some("sg13g2"), Some("fast_1p65V_m40C"));
-    assert_eq!(leakage::corner_names(&given, &kit, Some("slow_1p08V_125C".into())), ["fast_1p65V_m40C"]);
+    assert_eq!(leakage::corner_names(&given, &kit, Some("slow_1p08V_125C".into())).unwrap(), ["fast_1p65V_m40C"]);
 }
 
 /// `verify states --kit sg13g2` with no corner and no signoff variables checks every corner

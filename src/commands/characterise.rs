@@ -26,6 +26,9 @@ pub struct Selection {
     /// corner name as the shipped Liberty calls it (default: the kit's sample corners)
     #[arg(long = "corner")]
     pub corners: Vec<String>,
+    /// every corner that the kit file lists as shipped
+    #[arg(long, conflicts_with = "corners")]
+    pub shipped_corners: bool,
     /// cell name, short or full (default: the kit's sample cells)
     #[arg(long = "cell", conflicts_with = "all")]
     pub cells: Vec<String>,
@@ -66,10 +69,16 @@ impl Selection {
 
     pub fn options(&self, kit: &str) -> Result<Options, String> {
         let worker_exe = std::env::current_exe().map_err(|err| format!("cannot find its own executable: {err}"))?;
+        let root = project_root();
+        let corners = if self.shipped_corners {
+            Kit::by_name(&root, kit).and_then(|kit| kit.shipped()).map_err(|err| err.to_string())?
+        } else {
+            self.corners.clone()
+        };
         Ok(Options {
-            root: project_root(),
+            root,
             kit: kit.to_string(),
-            corners: self.corners.clone(),
+            corners,
             cells: self.cells.clone(),
             jobs: self.jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)),
             worker_exe,
@@ -166,7 +175,7 @@ pub fn characterise(options: &Options) -> Result<Vec<CornerOutcome>> {
 
 pub fn characterise_each(options: &Options, published: &mut dyn FnMut(&CornerOutcome)) -> Result<Vec<CornerOutcome>> {
     let kit = Kit::by_name(&options.root, &options.kit)?;
-    let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };
+    let corners = kit.corners(&options.corners)?;
     kit.check_files()?;
     let sources = KitSources::read(&options.root, &kit)?;
     let tree = options.tree();

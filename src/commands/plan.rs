@@ -124,7 +124,7 @@ pub fn plan(options: &Options, folder: &Path) -> Result<Vec<CornerPlan>> {
     kit.check_files()?;
     check_absolute(&kit)?;
     let sources = KitSources::read(&options.root, &kit)?;
-    let corners = if options.corners.is_empty() { kit.sample_corners.clone() } else { options.corners.clone() };
+    let corners = kit.corners(&options.corners)?;
 
     // every input first
     let mut ready = Vec::new();

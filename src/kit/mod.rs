@@ -37,6 +37,8 @@ struct KitFile {
     #[serde(default)]
     supplies: SuppliesFile,
     header: HeaderFile,
+    #[serde(default)]
+    corners: Option<CornersFile>,
     sample: SampleFile,
     audit: AuditFile,
     devices: Devices,
@@ -120,6 +122,12 @@ pub enum PvtName {
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
+struct CornersFile {
+    shipped: Vec<String>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
 struct SampleFile {
     corners: Vec<String>,
     #[serde(default)]
@@ -147,6 +155,8 @@ pub struct Kit {
     pub power_ports: Vec<String>,
     pub ground_ports: Vec<String>,
     pub header: HeaderFile,
+    /// every PVT with a shipped Liberty, None where the kit file has no `[corners]`
+    pub shipped_corners: Option<Vec<String>>,
     pub sample_corners: Vec<String>,
     /// characterised and audited, no library
     pub left_out_corners: Vec<String>,
@@ -223,6 +233,10 @@ impl Kit {
         for extra in &raw.models.extra {
             extra_models.push((path(&extra.library)?, extra.sections.clone()));
         }
+        let liberty_pattern = expand_env(&raw.liberty, file)?;
+        if let Some(corners) = &raw.corners {
+            check_corners(file, &liberty_pattern, &corners.shipped, &raw.sample)?;
+        }
         Ok(Kit {
             name: raw.name,
             file: file.to_path_buf(),
@@ -232,7 +246,7 @@ impl Kit {
             netlist: path(&raw.netlist)?,
             lef: path(&raw.lef)?,
             verilog: path(&raw.verilog)?,
-            liberty_pattern: expand_env(&raw.liberty, file)?,
+            liberty_pattern,
             model_library: path(&raw.models.library)?,
             osdi,
             sections: raw.models.sections,
@@ -240,6 +254,7 @@ impl Kit {
             power_ports: raw.supplies.power,
             ground_ports: raw.supplies.ground,
             header: raw.header,
+            shipped_corners: raw.corners.map(|corners| corners.shipped),
             sample_corners: raw.sample.corners,
             left_out_corners: raw.sample.left_out,
             sample_cells: raw.sample.cells,
@@ -267,6 +282,44 @@ impl Kit {
             }
         }
         Ok(())
+    }
+
+    /// `--corner` names, else the sample corners
+    pub fn corners(&self, asked: &[String]) -> Result<Vec<String>, KitError> {
+        if asked.is_empty() {
+            return Ok(self.sample_corners.clone());
+        }
+        for name in asked {
+            self.check_corner(name)?;
+        }
+        Ok(asked.to_vec())
+    }
+
+    /// every corner of `[corners] shipped`
+    pub fn shipped(&self) -> Result<Vec<String>, KitError> {
+        self.shipped_corners.clone().ok_or_else(|| KitError::Format {
+            file: self.file.clone(),
+            message: "no [corners] table, so the kit file lists no shipped corners".into(),
+        })
+    }
+
+    /// A name outside `[corners] shipped` is refused before anything runs. A kit file without
+    /// the table leaves the check to the shipped Liberty and its header.
+    pub fn check_corner(&self, name: &str) -> Result<(), KitError> {
+        let Some(shipped) = &self.shipped_corners else { return Ok(()) };
+        if shipped.iter().any(|corner| corner == name) {
+            return Ok(());
+        }
+        let file = self.liberty(name);
+        let found = if file.is_file() {
+            format!("{} exists but sets no corner of its own", file.display())
+        } else {
+            format!("no shipped Liberty {}", file.display())
+        };
+        Err(KitError::Format {
+            file: self.file.clone(),
+            message: format!("corner `{name}` is not one that kit {} ships ({found}; shipped: {})", self.name, shipped.join(", ")),
+        })
     }
 
     pub fn writes_library(&self, corner: &str) -> bool {
@@ -315,6 +368,35 @@ impl Kit {
             ),
         })
     }
+}
+
+/// Each shipped corner once, with its file, and the sample among them.
+fn check_corners(file: &Path, liberty_pattern: &str, shipped: &[String], sample: &SampleFile) -> Result<(), KitError> {
+    let fail = |message: String| KitError::Format { file: file.to_path_buf(), message };
+    if shipped.is_empty() {
+        return Err(fail("corners.shipped is empty".into()));
+    }
+    for (index, name) in shipped.iter().enumerate() {
+        if shipped[..index].contains(name) {
+            return Err(fail(format!("corners.shipped lists `{name}` twice")));
+        }
+    }
+    let missing: Vec<String> = shipped
+        .iter()
+        .map(|name| PathBuf::from(liberty_pattern.replace("{corner}", name)))
+        .filter(|path| !path.is_file())
+        .map(|path| path.display().to_string())
+        .collect();
+    if !missing.is_empty() {
+        return Err(fail(format!("{} shipped corners have no shipped Liberty: {}", missing.len(), missing.join(", "))));
+    }
+    for (key, names) in [("sample.corners", &sample.corners), ("sample.left_out", &sample.left_out)] {
+        let outside: Vec<&str> = names.iter().filter(|name| !shipped.contains(name)).map(String::as_str).collect();
+        if !outside.is_empty() {
+            return Err(fail(format!("{key} names corners that corners.shipped does not list: {}", outside.join(", "))));
+        }
+    }
+    Ok(())
 }
 
 /// From ACLEAK_ROOT, the working folder or the build's source.

@@ -45,6 +45,9 @@ pub struct StatesArgs {
     /// Corner as the shipped Liberty names it (default: $SIGNOFF_CORNER, else the kit's corners)
     #[arg(long, requires = "kit")]
     pub corner: Option<String>,
+    /// Every corner that the kit file lists as shipped, in turn
+    #[arg(long, requires = "kit", conflicts_with_all = ["corner", "liberty"])]
+    pub shipped_corners: bool,
     /// Written Liberty file (default with --kit: acleak's library of the corner)
     #[arg(long, required_unless_present = "kit")]
     pub liberty: Option<PathBuf>,
@@ -98,6 +101,7 @@ impl StatesArgs {
         StatesArgs {
             kit: kit.map(str::to_string),
             corner: corner.map(str::to_string),
+            shipped_corners: false,
             liberty: None,
             shipped: None,
             header: None,
@@ -308,12 +312,15 @@ fn explicit_settings(args: &StatesArgs) -> Result<Settings> {
     })
 }
 
-/// given, signoff's, else every corner
-pub fn corner_names(args: &StatesArgs, kit: &Kit, signoff_corner: Option<String>) -> Vec<String> {
-    match args.corner.clone().or(signoff_corner.filter(|corner| !corner.is_empty())) {
+/// every shipped one, given, signoff's, else the sample corners
+pub fn corner_names(args: &StatesArgs, kit: &Kit, signoff_corner: Option<String>) -> Result<Vec<String>> {
+    if args.shipped_corners {
+        return Ok(kit.shipped()?);
+    }
+    Ok(match args.corner.clone().or(signoff_corner.filter(|corner| !corner.is_empty())) {
         Some(corner) => vec![corner],
         None => kit.sample_corners.clone(),
-    }
+    })
 }
 
 /// Every corner runs even when one fails.
@@ -322,9 +329,9 @@ pub fn command(args: &StatesArgs) -> Result<()> {
         return main(args).map(|_| ());
     };
     let kit = Kit::by_name(&project_root(), name)?;
-    let corners = corner_names(args, &kit, std::env::var("SIGNOFF_CORNER").ok());
+    let corners = corner_names(args, &kit, std::env::var("SIGNOFF_CORNER").ok())?;
     if corners.len() == 1 {
-        return main(&StatesArgs { corner: Some(corners[0].clone()), ..args.clone() }).map(|_| ());
+        return main(&StatesArgs { corner: Some(corners[0].clone()), shipped_corners: false, ..args.clone() }).map(|_| ());
     }
     if args.liberty.is_some() {
         bail!("--liberty names one corner's library, so give --corner with it");
@@ -335,6 +342,7 @@ pub fn command(args: &StatesArgs) -> Result<()> {
         println!("== {} {corner}", kit.name);
         let each = StatesArgs {
             corner: Some(corner.clone()),
+            shipped_corners: false,
             dir: args.dir.as_ref().map(|dir| dir.join(corner)),
             ..args.clone()
         };
@@ -357,6 +365,7 @@ fn kit_settings(args: &StatesArgs, name: &str) -> Result<Settings> {
         .clone()
         .or_else(|| std::env::var("SIGNOFF_CORNER").ok().filter(|corner| !corner.is_empty()))
         .ok_or_else(|| anyhow!("no corner: give --corner or set SIGNOFF_CORNER"))?;
+    kit.check_corner(&corner_name)?;
 
     // corner from the shipped header
     let shipped = read_shipped(&kit.liberty(&corner_name))?;
