@@ -18,7 +18,7 @@ With no arguments this characterises the sample cells of both kits at the corner
 | `build/report/KIT/CORNER/` | the audit of the shipped Liberty (`audit.md`, `audit.json`) and the histogram of its error (`histogram.txt`, `histogram.svg`), and at a corner without a library the corner's Liberty for the benches |
 | `build/report/KIT/`, `build/report/audit.md` | each kit's histogram over its written corners, and the findings and medians of both kits side by side |
 
-`--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), `--all` takes every cell of the shipped library that acleak can characterise and names the others (`--all --combinational` leaves out flip-flops and three-state cells), and `-j` sets the number of worker processes (default: the core count, and at least one). While it runs, the command shows the cells done, the cells failed and an estimate of the time left, on one line in a terminal and as a line every five seconds in a log. It ends each corner with a summary of the cells written and failed (each with its first reason), any state whose split parts miss P by more than 0.1 % (with the figure), the model loads, the largest worker's peak memory and the worker time spent loading, in the states sweep and in capacitance. A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails in simulation is reported with its ngspice log, a cell refused before simulation (a multi-supply cell, a device larger than its cell) with its reason, and either is left out of the library while the rest of the run goes on. The command then exits non-zero. Each corner prints where its audit and histograms are.
+`--kit`, `--corner` and `--cell` narrow the run (`--kit sg13g2 --cell nand3_1`), `--shipped-corners` takes every corner the kit ships in place of the sample corners, `--all` takes every cell of the shipped library that acleak can characterise and names the others (`--all --combinational` leaves out flip-flops and three-state cells), and `-j` sets the number of worker processes (default: the core count, and at least one). While it runs, the command shows the cells done, the cells failed and an estimate of the time left, on one line in a terminal and as a line every five seconds in a log. It ends each corner with a summary of the cells written and failed (each with its first reason), any state whose split parts miss P by more than 0.1 % (with the figure), the model loads, the largest worker's peak memory and the worker time spent loading, in the states sweep and in capacitance. A corner is named as the kit's shipped Liberty names it (`tt_025C_1v80`, `typ_1p20V_25C`). A cell that fails in simulation is reported with its ngspice log, a cell refused before simulation (a multi-supply cell, a device larger than its cell) with its reason, and either is left out of the library while the rest of the run goes on. The command then exits non-zero. Each corner prints where its audit and histograms are.
 
 ### Runs and their outputs
 
@@ -54,7 +54,7 @@ It needs `PDK_ROOT` pointing at the kits, ngspice 45 with libngspice and `pkg-co
 
 ## Corners
 
-With no `--corner`, each kit runs the corners of its kit file, and signoff checks every one of them.
+Each kit file lists every PVT that its kit ships a Liberty for under `[corners] shipped`, 16 for sky130hd and 6 for sg13g2 (the two sky130 `_ccsnoise` files repeat ff_n40C_1v95 and ss_n40C_1v60 under the same library names, so they are no corners of their own). A run refuses any other corner name with the list, and the kit file is refused when a listed corner has no shipped Liberty. With no `--corner`, each kit runs the sample corners of its kit file, which are the corners CI runs, and signoff checks every one of them. `--shipped-corners` runs all of them, and `scripts/corners.sh REPORT [JOBS]` characterises the sample at each and runs the states bench there (Results, section Sample at every shipped corner).
 
 | kit | corner | library |
 |---|---|---|
@@ -90,7 +90,7 @@ The states bench also runs on its own after a corner has been characterised:
 
     ./target/release/acleak verify states --kit sg13g2 --corner typ_1p20V_25C -j 3
 
-It prints one line per state, then `worst_ratio`, `kit_median_pct` and the states past their bound. It exits non-zero when a reference run fails or any state lies past its bound, and `--max-ratio` can only tighten that bound. Without `--corner` it checks every corner of the kit file in turn. Under signoff it takes the corner, header, netlist, supply and folder from the `SIGNOFF_*` variables and leaves the worst ratio to the `states_worst_ratio` row, because a bench that exits non-zero gives signoff's row no figure. `.ci/run` builds, tests, characterises the sample afresh, prints `signoff/pending` and runs both sign-offs.
+It prints one line per state, then `worst_ratio`, `kit_median_pct` and the states past their bound. It exits non-zero when a reference run fails or any state lies past its bound, and `--max-ratio` can only tighten that bound. Without `--corner` it checks the sample corners of the kit file in turn, and with `--shipped-corners` every corner the kit ships. Under signoff it takes the corner, header, netlist, supply and folder from the `SIGNOFF_*` variables and leaves the worst ratio to the `states_worst_ratio` row, because a bench that exits non-zero gives signoff's row no figure. `.ci/run` builds, tests, characterises the sample afresh, prints `signoff/pending` and runs both sign-offs.
 
 ## Decoder study
 
