@@ -64,7 +64,7 @@ for kit in sky130hd sg13g2; do
         [ "$status" -eq 0 ] || note "exit status $status"
         written=$(sed -n 's/^  cells written *\([0-9]*\).*/\1/p' "$scratch/characterise")
         failed=$(sed -n 's/^  cells failed *\([0-9]*\).*/\1/p' "$scratch/characterise")
-        first=$(sed -n '/^  cells failed/,/^  [a-z]/s/^    \([^ ]*: .*\)/\1/p' "$scratch/characterise" | head -1)
+        first=$(awk '/^  cells failed/ { on = 1; next } on && /^    [^ ]+: / { sub(/^    /, ""); print; exit } on && /^  [a-z]/ { exit }' "$scratch/characterise")
         if [ -z "$written" ]; then
             first=$(grep -m1 -E '^acleak: ' "$scratch/characterise" || echo "exit status $status, no summary")
         fi
