@@ -87,17 +87,18 @@ for kit in sky130hd sg13g2; do
         [ "$status" -eq 0 ] || bench_error=$(grep -m1 -E '^acleak verify states: ' "$scratch/bench" || echo "exit status $status")
 
         note "characterise $characterise_wall s, bench $bench_wall s"
-        printf '%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\n' "$kit" "$corner" "${written:--}" "${failed:--}" "${first:-}" \
+        printf '%s\037%s\037%s\037%s\037%s\037%s\037%s\037%s\037%s\037%s\037%s\037%s\n' "$kit" "$corner" "${written:--}" "${failed:--}" "${first:-}" \
             "${states:--}" "${ratio:--}" "${median:--}" "${past:--}" "$characterise_wall" "$bench_wall" \
             "$([ "$status" -eq 0 ] || echo "${bench_error:-}")" >>"$rows"
         unset bench_error
     done
 done
 
-# one row a corner
+# One row a corner. The fields are split on the unit separator, because a tab in IFS would
+# merge an empty reason with its neighbour.
 note "" "== Table" "commit $commit, $(nproc) cores, load average $(cut -d' ' -f1-3 /proc/loadavg), -j $jobs"
 note "kit | corner | written | failed | states | worst ratio | kit median % | past bound | characterise s | bench s | first failure"
-while IFS=$'\t' read -r kit corner written failed first states ratio median past characterise_wall bench_wall bench_error; do
+while IFS=$'\037' read -r kit corner written failed first states ratio median past characterise_wall bench_wall bench_error; do
     reason=$first
     [ -z "$bench_error" ] || reason="${reason:+$reason; }$bench_error"
     note "$kit | $corner | $written | $failed | $states | $ratio | $median | $past | $characterise_wall | $bench_wall | ${reason:-none}"
