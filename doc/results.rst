@@ -789,3 +789,178 @@ Sign-off
 ``signoff run signoff/KIT.toml`` is not part of ``scripts/results.sh``. It reads the libraries under the project's own ``build/``, and its faults rebuild acleak in copies of the project, so it runs as the last step of ``.ci/run`` on a clean clone, whose log names its commit and gives the time of each step. Each sign-off runs liberty, logic (against both the Liberty function and the kit's Verilog), arcs (pin capacitance and three leakage states per cell against signoff's own ngspice runs), rebuilt, the spec rows of the states and decoder benches at every corner, and the faults (two on sky130hd and four on sg13g2). The libraries have no timing arcs, so signoff notes them as left out. signoff does not compare an output's capacitance, so the capacitance of a three-state output rests on the test in Three-state buffers.
 
 
+
+
+Sample at every shipped corner
+------------------------------
+
+Each kit file lists every corner its kit ships, 16 for sky130hd and 6 for sg13g2, and ``scripts/corners.sh REPORT 4`` characterises the sample cells of each kit at every one of them into a scratch tree of its own (``acleak characterise --kit KIT --corner CORNER -j 4 --out DIR``) and then runs the states bench on the library of that corner (``acleak verify states --kit KIT --corner CORNER -j 4 --liberty LIBRARY``). Its report is laid out as that of ``scripts/results.sh``. The run on commit ``948551b``, at a load average of 7 to 10, gave the table below. The kit median is the bench's median error of the shipped states against the written ones, over every sample state of the corner, and each corner's wall time is that of the characterisation and of the bench, measured around each command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit and corner
+     - Cells written
+     - Cells failed
+     - States
+     - Worst ratio
+     - Kit median
+     - Wall time
+   * - sky130hd tt_025C_1v80
+     - 8
+     - 0
+     - 74
+     - 0.0001
+     - 32.0 %
+     - 3.3 s and 4.3 s
+   * - sky130hd tt_100C_1v80
+     - 8
+     - 0
+     - 74
+     - 0.0012
+     - 4867.5 %
+     - 3.4 s and 4.4 s
+   * - sky130hd ff_100C_1v65
+     - 8
+     - 0
+     - 74
+     - 0.0001
+     - 1362.4 %
+     - 3.6 s and 4.6 s
+   * - sky130hd ff_100C_1v95
+     - 8
+     - 0
+     - 74
+     - 0.0001
+     - 1287.2 %
+     - 4.9 s and 4.8 s
+   * - sky130hd ff_n40C_1v56
+     - 8
+     - 0
+     - 74
+     - 0.0001
+     - 37.8 %
+     - 4.8 s and 5.7 s
+   * - sky130hd ff_n40C_1v65
+     - 8
+     - 0
+     - 74
+     - 0.0001
+     - 33.4 %
+     - 3.6 s and 5.0 s
+   * - sky130hd ff_n40C_1v76
+     - 8
+     - 0
+     - 74
+     - 0.0001
+     - 38.8 %
+     - 4.1 s and 4.7 s
+   * - sky130hd ff_n40C_1v95
+     - 8
+     - 0
+     - 74
+     - 0.0001
+     - 37.4 %
+     - 5.2 s and 4.8 s
+   * - sky130hd ss_100C_1v40
+     - 8
+     - 0
+     - 74
+     - 0.0003
+     - 131109.1 %
+     - 3.7 s and 4.6 s
+   * - sky130hd ss_100C_1v60
+     - 8
+     - 0
+     - 74
+     - 0.0014
+     - 107397.1 %
+     - 3.8 s and 4.7 s
+   * - sky130hd ss_n40C_1v28
+     - 8
+     - 0
+     - 74
+     - 0.0003
+     - 43.9 %
+     - 4.4 s and 5.4 s
+   * - sky130hd ss_n40C_1v35
+     - 8
+     - 0
+     - 74
+     - 0.0001
+     - 43.2 %
+     - 4.4 s and 5.0 s
+   * - sky130hd ss_n40C_1v40
+     - 8
+     - 0
+     - 74
+     - 0.0002
+     - 40.1 %
+     - 4.4 s and 4.6 s
+   * - sky130hd ss_n40C_1v44
+     - 8
+     - 0
+     - 74
+     - 0.0002
+     - 45.9 %
+     - 5.0 s and 5.7 s
+   * - sky130hd ss_n40C_1v60
+     - 8
+     - 0
+     - 74
+     - 0.0004
+     - 28.6 %
+     - 6.1 s and 6.8 s
+   * - sky130hd ss_n40C_1v76
+     - 8
+     - 0
+     - 74
+     - 0.0002
+     - 31.4 %
+     - 5.7 s and 6.3 s
+   * - sg13g2 typ_1p20V_25C
+     - 7
+     - 0
+     - 66
+     - 0.0009
+     - 4.4 %
+     - 5.6 s and 3.2 s
+   * - sg13g2 typ_1p50V_25C
+     - 7
+     - 0
+     - 66
+     - 0.0001
+     - 2.9 %
+     - 4.9 s and 3.2 s
+   * - sg13g2 fast_1p32V_m40C
+     - 7
+     - 0
+     - 66
+     - 0.0001
+     - 2.7 %
+     - 4.7 s and 3.1 s
+   * - sg13g2 fast_1p65V_m40C
+     - 7
+     - 0
+     - 66
+     - 0.0001
+     - 1.1 %
+     - 5.7 s and 3.5 s
+   * - sg13g2 slow_1p08V_125C
+     - 7
+     - 0
+     - 66
+     - 0.0001
+     - 1.2 %
+     - 5.9 s and 4.4 s
+   * - sg13g2 slow_1p35V_125C
+     - 7
+     - 0
+     - 66
+     - 0.0001
+     - 1.1 %
+     - 6.7 s and 3.5 s
+
+Every cell was written at every corner and no state lies past its bound, the worst ratio being 0.0014 (sky130hd ss_100C_1v60, a state of dfrtp_1). The sg13g2 sample meets the 50 % kit median at all six corners, the largest being 4.4 % at typ_1p20V_25C. The sky130 sample meets it at the eleven corners at -40 °C and 25 °C (28.6 % to 45.9 %) and misses it by far at the five corners at 100 °C, from 1287 % at ff_100C_1v95 to 131109 % at ss_100C_1v40, which is the pattern of tt_100C_1v80 (Audit of the shipped tables) at every process corner. acleak wrote a library at the four of them other than tt_100C_1v80, because the kit file leaves out only that corner, and those libraries stayed in the run's scratch tree.
+
+This covers the sample only. Whole kits at each corner, with the states bench on every written cell, are not run yet, so the decision between a written corner and an audit case, which the corner policy takes over the cells a whole-kit library writes, and the sign-off of whole-kit libraries are still to be made.
