@@ -82,11 +82,8 @@ fn an_unlisted_file_and_a_missing_one_are_found() {
     std::fs::write(folder.path().join("notes.txt"), "").unwrap();
     assert!(against_folder(&strings(&["tt_025C_1v80", "ss_n40C_1v60"]), &pattern).is_empty());
 
-    // listed in either order, one file left unlisted
-    for listed in [["tt_025C_1v80"], ["ss_n40C_1v60"]] {
-        let problems = against_folder(&strings(&listed), &pattern);
-        assert_eq!(problems.len(), if listed[0] == "tt_025C_1v80" { 1 } else { 2 }, "{problems:?}");
-    }
+    // one corner left unlisted, with and without its twin
+    assert_eq!(against_folder(&strings(&["tt_025C_1v80"]), &pattern), ["cells_ss_n40C_1v60.lib is not listed"]);
     assert_eq!(against_folder(&strings(&["ss_n40C_1v60"]), &pattern), ["cells_tt_025C_1v80.lib is not listed", "cells_tt_025C_1v80_ccsnoise.lib is not listed"]);
 
     // a twin of an unlisted corner
