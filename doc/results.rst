@@ -967,6 +967,6 @@ Each kit file lists every corner its kit ships, 16 for sky130hd and 6 for sg13g2
      - 1.1 %
      - 6.7 s and 3.5 s
 
-Every cell was written at every corner and no state lies past its bound, the worst ratio being 0.0014 (sky130hd ss_100C_1v60, a state of dfrtp_1). The sg13g2 sample meets the 50 % kit median at all six corners, the largest being 4.4 % at typ_1p20V_25C. The sky130 sample meets it at the eleven corners at -40 °C and 25 °C (28.6 % to 45.9 %) and misses it by far at the five corners at 100 °C, from 1287 % at ff_100C_1v95 to 131109 % at ss_100C_1v40, which is the pattern of tt_100C_1v80 (Audit of the shipped tables) at every process corner. acleak wrote a library at the four of them other than tt_100C_1v80, because the kit file leaves out only that corner, and those libraries stayed in the run's scratch tree.
+Every cell was written at every corner and no state lies past its bound, the worst ratio being 0.0014 (sky130hd ss_100C_1v60, a state of dfrtp_1). The sg13g2 sample meets the 50 % kit median at all six corners, the largest being 4.4 % at typ_1p20V_25C. The sky130 sample meets it at the eleven corners at -40 °C and 25 °C (28.6 % to 45.9 %) and misses it by far at the five corners at 100 °C, from 1287 % at ff_100C_1v95 to 131109 % at ss_100C_1v40, which is the pattern of tt_100C_1v80 (Audit of the shipped tables) at every process corner. In that run acleak still wrote a library at the four of them other than tt_100C_1v80, because the kit file then left out only that corner, and those libraries stayed in the run's scratch tree. On these medians the kit file now leaves all five out of the written libraries.
 
 This covers the sample only. Whole kits at each corner, with the states bench on every written cell, are not run yet, so the decision between a written corner and an audit case, which the corner policy takes over the cells a whole-kit library writes, and the sign-off of whole-kit libraries are still to be made.
