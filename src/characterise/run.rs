@@ -172,8 +172,8 @@ pub struct Merged {
     pub failures: Vec<CellFailure>,
     pub model_loads: usize,
     pub workers: usize,
-    /// and the most run at once
     pub groups: usize,
+    /// most workers at once
     pub parallel: usize,
     pub seconds: PhaseSeconds,
     pub peak_kb: u64,

@@ -148,8 +148,8 @@ pub struct CornerOutcome {
     pub model_loads: usize,
     /// reruns included
     pub workers: usize,
-    /// and the most run at once
     pub groups: usize,
+    /// most workers at once
     pub parallel: usize,
     /// summed over every worker
     pub seconds: PhaseSeconds,
