@@ -115,7 +115,7 @@ pub fn minimum_vector(cell: &CellAudit) -> Option<MinimumVector> {
     })
 }
 
-/// or why it cannot be named
+/// least-subthreshold state, or why none
 pub fn subthreshold_text(vector: &MinimumVector) -> String {
     match (&vector.least_subthreshold, &vector.split_missing) {
         (Some((when, _, _)), _) if *when == vector.least => "the least state".to_string(),

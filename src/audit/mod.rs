@@ -536,7 +536,7 @@ fn stored_values(result: &CellResult, results_file: &Path) -> Result<Vec<Option<
     Ok(values)
 }
 
-/// and whether it is inverted
+/// stored pin, and whether inverted
 fn stored_pin(result: &CellResult, results_file: &Path) -> Result<(String, bool)> {
     let stored = result.stored.as_ref().expect("a flip-flop");
     let (variable, inverted) = stored.group.variables();

@@ -537,7 +537,7 @@ pub fn check_device_areas(subckts: &[&Subckt], cell_area: f64) -> Result<(), Str
     Ok(())
 }
 
-/// and the time left at the rate so far
+/// work left and time left
 struct Progress {
     cells: usize,
     work: usize,

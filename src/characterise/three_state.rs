@@ -36,7 +36,7 @@ pub struct HeldCopy {
 /// low rail first
 #[derive(Debug, Clone)]
 pub struct Held {
-    /// or a bus holder's pin
+    /// three-state or bus holder pins
     pub pins: Vec<String>,
     pub copies: Vec<HeldCopy>,
 }

@@ -164,7 +164,7 @@ pub struct CornerOutcome {
     /// left out by `--combinational`
     pub not_combinational: usize,
     pub report: PathBuf,
-    /// or why the audit failed
+    /// audit report, or its failure
     pub audit: std::result::Result<PathBuf, String>,
 }
 

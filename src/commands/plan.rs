@@ -60,7 +60,7 @@ pub struct CornerPlan {
     /// named by every job and result
     #[serde(default)]
     pub run: String,
-    /// and whether it drops earlier results
+    /// output tree of the plan
     #[serde(default)]
     pub tree: PathBuf,
     #[serde(default)]

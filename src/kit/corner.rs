@@ -39,7 +39,7 @@ pub struct Supply {
     pub voltage: f64,
 }
 
-/// and whether they came from `pg_pin`
+/// supply pins, from `pg_pin` or not
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Supplies {
     pub pins: Vec<Supply>,
