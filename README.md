@@ -50,7 +50,7 @@ The test command is
 
     cargo test --release
 
-It needs `PDK_ROOT` pointing at the kits, ngspice 45 with libngspice and `pkg-config`, Yosys, Icarus Verilog and OpenSTA (`sta`). The tests run the kits' real cells, so they take a few minutes.
+It needs `PDK_ROOT` pointing at the kits, `FLOW_HOME` pointing at the OpenROAD flow (the reader test reads its platform Liberty), ngspice 45 with libngspice and `pkg-config`, Yosys, Icarus Verilog, OpenSTA (`sta`) and GNU parallel. The tests run the kits' real cells, so they take a few minutes.
 
 ## Corners
 
