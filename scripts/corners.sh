@@ -1,11 +1,22 @@
 #!/usr/bin/env bash
-# The sample of both kits at every shipped corner, into a scratch tree, with a plain-text report
+# The sample (or with --all every cell) of each kit at every shipped corner, into a scratch tree,
+# with a plain-text report
 set -euo pipefail
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:?PDK_ROOT is not set}"
-[ $# -ge 1 ] || { echo "usage: scripts/corners.sh REPORT [JOBS]" >&2; exit 2; }
+usage="usage: scripts/corners.sh REPORT [JOBS [--all [KIT...]]]"
+[ $# -ge 1 ] || { echo "$usage" >&2; exit 2; }
 report=$(realpath -m "$1")
 jobs=${2:-4}
+selection=()
+kits=(sky130hd sg13g2)
+if [ $# -ge 3 ]; then
+    [ "$3" = --all ] || { echo "$usage" >&2; exit 2; }
+    selection=(--all)
+    [ $# -lt 4 ] || kits=("${@:4}")
+fi
+what=${selection[0]:-the sample}
+what=${what/--all/every cell}
 project=$PWD
 commit=$(git rev-parse --short HEAD)
 [ -z "$(git status --porcelain --untracked-files=no)" ] || echo "corners: the work tree differs from $commit" >&2
@@ -47,18 +58,18 @@ seconds() {
 summary='summary|cells written|cells failed|    [^ ]+: |refused|wall time|rror'
 bench='states of .* cells in|worst state|kit median over|worst_ratio|kit_median_pct|past bound|rejected|exceeds|rror'
 
-note "== Sample at every shipped corner"
+note "== ${what^} at every shipped corner"
 note "commit $commit, $(nproc) cores, load average $(cut -d' ' -f1-3 /proc/loadavg), -j $jobs"
 
-for kit in sky130hd sg13g2; do
+for kit in "${kits[@]}"; do
     for corner in $(shipped "$kit"); do
         note "" "-- $kit $corner"
 
         # characterise
-        printf '$ acleak characterise --kit %s --corner %s -j %s --out TREE\n' "$kit" "$corner" "$jobs" >>"$report"
+        printf '$ acleak characterise --kit %s --corner %s %s-j %s --out TREE\n' "$kit" "$corner" "${selection[*]:+${selection[*]} }" "$jobs" >>"$report"
         start=$(now)
         status=0
-        acleak characterise --kit "$kit" --corner "$corner" -j "$jobs" --out "$tree" >"$scratch/characterise" 2>&1 || status=$?
+        acleak characterise --kit "$kit" --corner "$corner" "${selection[@]}" -j "$jobs" --out "$tree" >"$scratch/characterise" 2>&1 || status=$?
         characterise_wall=$(seconds "$start" "$(now)")
         grep -E -- "$summary" "$scratch/characterise" >>"$report" || true
         [ "$status" -eq 0 ] || note "exit status $status"
