@@ -970,3 +970,77 @@ Each kit file lists every corner its kit ships, 16 for sky130hd and 6 for sg13g2
 Every cell was written at every corner and no state lies past its bound, the worst ratio being 0.0014 (sky130hd ss_100C_1v60, a state of dfrtp_1). The sg13g2 sample meets the 50 % kit median at all six corners, the largest being 4.4 % at typ_1p20V_25C. The sky130 sample meets it at the eleven corners at -40 °C and 25 °C (28.6 % to 45.9 %) and misses it by far at the five corners at 100 °C, from 1287 % at ff_100C_1v95 to 131109 % at ss_100C_1v40, which is the pattern of tt_100C_1v80 (Audit of the shipped tables) at every process corner. In that run acleak still wrote a library at the four of them other than tt_100C_1v80, because the kit file then left out only that corner, and those libraries stayed in the run's scratch tree. On these medians the kit file now leaves all five out of the written libraries.
 
 This covers the sample only. Whole kits at each corner, with the states bench on every written cell, are not run yet, so the decision between a written corner and an audit case, which the corner policy takes over the cells a whole-kit library writes, and the sign-off of whole-kit libraries are still to be made.
+
+Whole sg13g2 kit at every shipped corner
+----------------------------------------
+
+``scripts/corners.sh REPORT 8 --all sg13g2`` runs the same loop over every cell of the kit (``acleak characterise --kit sg13g2 --corner CORNER --all -j 8 --out DIR``, then the states bench on the whole library of the corner). The run on commit ``675fda3``, at a load average of 3.5 to 4.9 besides its own work, gave the table below. The clock gates lgcp_1 and slgcp_1 are refused at every corner as state tables, which are not characterised yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cells written
+     - Failed
+     - States
+     - Worst ratio
+     - Kit median
+     - Characterise
+     - Bench
+     - Failure
+   * - typ_1p20V_25C
+     - 81
+     - 1
+     - 826
+     - 0.0009
+     - 6.16 %
+     - 66.2 s
+     - 49.8 s
+     - antennanp: capacitance transient, Timestep too small
+   * - typ_1p50V_25C
+     - 81
+     - 1
+     - 826
+     - 0.0003
+     - 3.28 %
+     - 60.8 s
+     - 48.6 s
+     - antennanp: capacitance transient stopped at 500 time points
+   * - fast_1p32V_m40C
+     - 82
+     - 0
+     - 828
+     - 0.0005
+     - 3.42 %
+     - 67.8 s
+     - 50.5 s
+     - none
+   * - fast_1p65V_m40C
+     - 82
+     - 0
+     - 828
+     - 0.0001
+     - 1.26 %
+     - 63.4 s
+     - 51.8 s
+     - none
+   * - slow_1p08V_125C
+     - 81
+     - 1
+     - 826
+     - 0.0014
+     - 1.05 %
+     - 74.1 s
+     - 46.9 s
+     - antennanp: capacitance transient stopped at 500 time points
+   * - slow_1p35V_125C
+     - 81
+     - 1
+     - 826
+     - 0.0013
+     - 1.03 %
+     - 63.6 s
+     - 52.1 s
+     - antennanp: capacitance transient stopped at 500 time points
+
+Every written state of every corner lies within its bound, and the shipped tables meet the 50 % kit median over the whole written set at all six corners. By the corner policy all six would write a whole-kit library, which the whole-kit sign-off configuration has yet to sign. antennanp is written only at the two fast corners, and its row on ``signoff/pending`` gives the cause.

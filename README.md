@@ -54,7 +54,7 @@ It needs `PDK_ROOT` pointing at the kits, `FLOW_HOME` pointing at the OpenROAD f
 
 ## Corners
 
-Each kit file lists every PVT that its kit ships a Liberty for under `[corners] shipped`, 16 for sky130hd and 6 for sg13g2 (the two sky130 `_ccsnoise` files repeat ff_n40C_1v95 and ss_n40C_1v60 under the same library names, so they are no corners of their own). A run refuses any other corner name with the list, and the kit file is refused when a listed corner has no shipped Liberty. With no `--corner`, each kit runs the sample corners of its kit file, which are the corners CI runs, and signoff checks every one of them. `--shipped-corners` runs all of them, and `scripts/corners.sh REPORT [JOBS]` characterises the sample at each and runs the states bench there (Results, section Sample at every shipped corner).
+Each kit file lists every PVT that its kit ships a Liberty for under `[corners] shipped`, 16 for sky130hd and 6 for sg13g2 (the two sky130 `_ccsnoise` files repeat ff_n40C_1v95 and ss_n40C_1v60 under the same library names, so they are no corners of their own). A run refuses any other corner name with the list, and the kit file is refused when a listed corner has no shipped Liberty. With no `--corner`, each kit runs the sample corners of its kit file, which are the corners CI runs, and signoff checks every one of them. `--shipped-corners` runs all of them, and `scripts/corners.sh REPORT [JOBS]` characterises the sample at each and runs the states bench there (Results, section Sample at every shipped corner). `scripts/corners.sh REPORT JOBS --all KIT` does the same for every cell of a kit.
 
 | kit | corner | library |
 |---|---|---|
@@ -62,7 +62,7 @@ Each kit file lists every PVT that its kit ships a Liberty for under `[corners] 
 | sky130hd | tt_100C_1v80 | none: characterised, compared and audited, but the shipped tables there miss the kit median bound whatever acleak measures. The kit median is 4867 % over the 74 sample states (the run of `scripts/results.sh` on b1b819d; Results, section Audit of the shipped tables) |
 | sky130hd | ff_100C_1v65, ff_100C_1v95, ss_100C_1v40, ss_100C_1v60 | none, for the same reason: sample kit medians of 1362 %, 1287 %, 131109 % and 107397 % (`scripts/corners.sh` on 948551b; Results, section Sample at every shipped corner). They are run only with `--shipped-corners` or `--corner` |
 | sky130hd | the other nine shipped corners | not in CI; the sample passes the states bench and the kit median there (same run), and the whole kits have not been run at them yet |
-| sg13g2 | typ_1p50V_25C, fast_1p32V_m40C, slow_1p35V_125C | not in CI; the sample passes there (same run), and the whole kit has not been run at them yet |
+| sg13g2 | typ_1p50V_25C, fast_1p32V_m40C, slow_1p35V_125C | not in CI; the whole kit passes the states bench and the kit median at all six sg13g2 corners (`scripts/corners.sh REPORT 8 --all sg13g2` on 675fda3; Results, section Whole sg13g2 kit at every shipped corner), and its whole-kit sign-off is not built yet |
 | sg13g2 | typ_1p20V_25C, slow_1p08V_125C, fast_1p65V_m40C | written |
 
 ## Cells
