@@ -269,6 +269,28 @@ impl std::ops::AddAssign for PhaseSeconds {
 }
 
 #[cfg(test)]
+impl StateResult {
+    /// for unit tests
+    pub fn bare(when: &str, power: f64) -> StateResult {
+        StateResult {
+            index: 0,
+            when: when.into(),
+            inputs: BTreeMap::new(),
+            power,
+            power_check: power,
+            gmin: 1e-18,
+            currents: BTreeMap::new(),
+            current_sum: 0.0,
+            outputs: BTreeMap::new(),
+            nodes: BTreeMap::new(),
+            floating: BTreeMap::new(),
+            held: Vec::new(),
+            split: None,
+        }
+    }
+}
+
+#[cfg(test)]
 impl CellResult {
     /// for unit tests
     pub fn bare(name: &str, vdd: f64) -> CellResult {

@@ -159,7 +159,6 @@ fn cell_model(cell: &CellResult, corner: &Corner, shipped: &view::Library) -> Re
 
 #[cfg(test)]
 mod tests {
-    use std::collections::BTreeMap;
     use std::path::{Path, PathBuf};
 
     use super::library;
@@ -210,21 +209,7 @@ mod tests {
     }
 
     fn state(when: &str, power: f64) -> StateResult {
-        StateResult {
-            index: 0,
-            when: when.into(),
-            inputs: BTreeMap::new(),
-            power,
-            power_check: power,
-            gmin: 1e-18,
-            currents: BTreeMap::new(),
-            current_sum: 0.0,
-            outputs: BTreeMap::new(),
-            floating: BTreeMap::new(),
-            held: Vec::new(),
-            split: None,
-            nodes: BTreeMap::new(),
-        }
+        StateResult::bare(when, power)
     }
 
     fn cell(name: &str, states: Vec<StateResult>) -> CellResult {

@@ -226,18 +226,10 @@ mod tests {
         let cell = ebufn();
         StateResult {
             index,
-            when: states::when(&cell.inputs, index),
             inputs: states::assignment(&cell.inputs, index),
-            power: 1e-12,
-            power_check: 1e-12,
-            gmin: 1e-18,
-            currents: BTreeMap::new(),
-            current_sum: 0.0,
             outputs: [("Z".to_string(), output)].into(),
             floating: if floats { [("Z".to_string(), output)].into() } else { BTreeMap::new() },
-            held: Vec::new(),
-            split: None,
-            nodes: BTreeMap::new(),
+            ..StateResult::bare(&states::when(&cell.inputs, index), 1e-12)
         }
     }
 

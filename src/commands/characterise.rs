@@ -637,21 +637,7 @@ mod tests {
     fn split_state(when: &str, parts_total: f64, power: f64) -> crate::results::StateResult {
         let parts = crate::results::split::Parts { subthreshold: parts_total, gate: 0.0, junction: 0.0 };
         let split = crate::results::split::finish(parts, Vec::new(), 1.2, None).unwrap().closed(power);
-        crate::results::StateResult {
-            index: 0,
-            when: when.into(),
-            inputs: BTreeMap::new(),
-            power,
-            power_check: power,
-            gmin: 1e-18,
-            currents: BTreeMap::new(),
-            current_sum: 0.0,
-            outputs: BTreeMap::new(),
-            nodes: BTreeMap::new(),
-            floating: BTreeMap::new(),
-            held: Vec::new(),
-            split: Some(split),
-        }
+        crate::results::StateResult { split: Some(split), ..crate::results::StateResult::bare(when, power) }
     }
 
     #[test]
