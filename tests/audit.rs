@@ -7,11 +7,14 @@ use acleak::audit::{audit_corner, audit_library, read_results, CornerAudit};
 use acleak::kit::Kit;
 use acleak::liberty::view::Library;
 
+mod common;
+
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
         .join("tests/cases/audit")
         .join(name)
 }
+
 
 fn kit() -> Kit {
     Kit::load(&case("auditcase.toml")).unwrap_or_else(|err| panic!("{err}"))
@@ -478,20 +481,7 @@ fn flip_flop_results_with_a_wrong_state_name_the_file() {
 
 #[test]
 fn other_corner_that_cannot_be_audited_only_warns() {
-    let root = tempfile::tempdir().unwrap();
-    let kits = root.path().join("kits");
-    std::fs::create_dir_all(&kits).unwrap();
-    let text = std::fs::read_to_string(case("auditcase.toml"))
-        .unwrap()
-        .replace(
-            "tests/cases/audit/{corner}.lib",
-            &format!("{}/{{corner}}.lib", case("").display()),
-        )
-        .replace(
-            "corners = [\"clean\"]",
-            "corners = [\"clean\", \"mean_off\"]",
-        );
-    std::fs::write(kits.join("auditcase.toml"), text).unwrap();
+    let root = common::two_corner_audit_root();
     let kit = Kit::by_name(root.path(), "auditcase").unwrap();
 
     let results = root.path().join("build/results/auditcase");

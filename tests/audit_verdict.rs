@@ -6,11 +6,14 @@ use acleak::audit::findings::Finding;
 use acleak::audit::{audit_corner, AuditArgs, CornerAudit};
 use acleak::kit::Kit;
 
+mod common;
+
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
         .join("tests/cases/audit")
         .join(name)
 }
+
 
 fn kit() -> Kit {
     Kit::load(&case("auditcase.toml")).unwrap_or_else(|err| panic!("{err}"))
@@ -232,20 +235,7 @@ fn report_has_the_owner_section_then_the_designer_section() {
 
 #[test]
 fn narrowed_audit_keeps_every_corner_in_the_summary() {
-    let root = tempfile::tempdir().unwrap();
-    let kits = root.path().join("kits");
-    std::fs::create_dir_all(&kits).unwrap();
-    let text = std::fs::read_to_string(case("auditcase.toml"))
-        .unwrap()
-        .replace(
-            "tests/cases/audit/{corner}.lib",
-            &format!("{}/{{corner}}.lib", case("").display()),
-        )
-        .replace(
-            "corners = [\"clean\"]",
-            "corners = [\"clean\", \"mean_off\"]",
-        );
-    std::fs::write(kits.join("auditcase.toml"), text).unwrap();
+    let root = common::two_corner_audit_root();
     let folder = root.path().join("build/results/auditcase");
     std::fs::create_dir_all(&folder).unwrap();
     for corner in ["clean", "mean_off"] {

@@ -6,7 +6,7 @@ use std::process::{Command, Output};
 use tempfile::TempDir;
 
 mod common;
-use common::{copy_folder, crate_folder, pdk_root};
+use common::{crate_folder, pdk_root, scratch_project};
 
 fn case(name: &str) -> PathBuf {
     crate_folder().join("tests/cases/bad").join(name)
@@ -42,10 +42,7 @@ struct Project {
 
 impl Project {
     fn new() -> Project {
-        let root = tempfile::tempdir().expect("temporary folder");
-        for folder in ["kits", "decks"] {
-            copy_folder(&crate_folder().join(folder), &root.path().join(folder));
-        }
+        let root = scratch_project();
         Project { root }
     }
 

@@ -7,7 +7,7 @@ use serde_json::Value;
 use tempfile::TempDir;
 
 mod common;
-use common::{copy_folder, crate_folder};
+use common::{assert_fails, scratch_project, stderr};
 
 const CORNER: &str = "typ_1p20V_25C";
 const WITH_ANTENNA: [&str; 4] = ["antennanp", "inv_1", "nand2_1", "nor2_1"];
@@ -25,10 +25,7 @@ impl Project {
     }
 
     fn of(kit: &'static str, corner: &'static str) -> Project {
-        let root = tempfile::tempdir().expect("temporary folder");
-        for folder in ["kits", "decks"] {
-            copy_folder(&crate_folder().join(folder), &root.path().join(folder));
-        }
+        let root = scratch_project();
         Project { root, kit, corner }
     }
 
@@ -119,19 +116,6 @@ fn without_logs(value: &mut Value) {
         }
         Value::Array(list) => list.iter_mut().for_each(without_logs),
         _ => {}
-    }
-}
-
-fn stderr(output: &Output) -> String {
-    String::from_utf8_lossy(&output.stderr).to_string()
-}
-
-fn assert_fails(output: &Output, needles: &[&str]) {
-    let text = stderr(output);
-    assert!(!output.status.success(), "exit status {}; stderr:\n{text}", output.status);
-    assert!(!text.contains("panicked"), "acleak panicked:\n{text}");
-    for needle in needles {
-        assert!(text.contains(needle), "stderr does not name `{needle}`:\n{text}");
     }
 }
 

@@ -6,7 +6,7 @@ use acleak::verify::leakage::{self as states, StatesArgs};
 use tempfile::TempDir;
 
 mod common;
-use common::{copy_folder, crate_folder, pdk_root};
+use common::{pdk_root, scratch_project};
 
 // Every one of these was refused on its source-current sum at every gmin rung
 const CELLS: [&str; 17] = [
@@ -41,10 +41,7 @@ fn characterise(cells: &[&str]) -> (TempDir, PathBuf) {
 }
 
 fn characterise_run(cells: &[&str]) -> (TempDir, PathBuf, std::process::Output) {
-    let root = tempfile::tempdir().expect("temporary folder");
-    for folder in ["kits", "decks"] {
-        copy_folder(&crate_folder().join(folder), &root.path().join(folder));
-    }
+    let root = scratch_project();
     let mut command = Command::new(env!("CARGO_BIN_EXE_acleak"));
     command.args(["characterise", "--kit", "sky130hd", "--corner", CORNER, "-j", "3"]);
     for cell in cells {

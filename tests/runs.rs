@@ -7,7 +7,7 @@ use serde_json::Value;
 use tempfile::TempDir;
 
 mod common;
-use common::{copy_folder, crate_folder, pdk_root};
+use common::{assert_fails, copy_folder, pdk_root, scratch_project, stderr};
 
 const KIT: &str = "sg13g2";
 const CORNER: &str = "typ_1p20V_25C";
@@ -22,10 +22,7 @@ struct Project {
 
 impl Project {
     fn new() -> Project {
-        let root = tempfile::tempdir().expect("temporary folder");
-        for folder in ["kits", "decks"] {
-            copy_folder(&crate_folder().join(folder), &root.path().join(folder));
-        }
+        let root = scratch_project();
         Project { root }
     }
 
@@ -102,19 +99,6 @@ fn files_below(folder: &Path) -> Vec<PathBuf> {
     }
     files.sort();
     files
-}
-
-fn stderr(output: &Output) -> String {
-    String::from_utf8_lossy(&output.stderr).to_string()
-}
-
-fn assert_fails(output: &Output, needles: &[&str]) {
-    let text = stderr(output);
-    assert!(!output.status.success(), "exit status {}; stderr:\n{text}", output.status);
-    assert!(!text.contains("panicked"), "acleak panicked:\n{text}");
-    for needle in needles {
-        assert!(text.contains(needle), "stderr does not name `{needle}`:\n{text}");
-    }
 }
 
 fn assert_passes(output: &Output) {

@@ -96,3 +96,40 @@ pub fn assert_within_bound(summary: &acleak::verify::leakage::Summary, vdd: f64)
         );
     }
 }
+
+/// A throw-away project root with the crate's own kits and decks, for runs with ACLEAK_ROOT.
+pub fn scratch_project() -> tempfile::TempDir {
+    let root = tempfile::tempdir().expect("temporary folder");
+    for folder in ["kits", "decks"] {
+        copy_folder(&crate_folder().join(folder), &root.path().join(folder));
+    }
+    root
+}
+
+pub fn stderr(output: &std::process::Output) -> String {
+    String::from_utf8_lossy(&output.stderr).to_string()
+}
+
+/// The command failed without a panic and its stderr names every needle.
+pub fn assert_fails(output: &std::process::Output, needles: &[&str]) {
+    let text = stderr(output);
+    assert!(!output.status.success(), "exit status {}; stderr:\n{text}", output.status);
+    assert!(!text.contains("panicked"), "acleak panicked:\n{text}");
+    for needle in needles {
+        assert!(text.contains(needle), "stderr does not name `{needle}`:\n{text}");
+    }
+}
+
+/// A project root whose audit kit has two sample corners, clean and mean_off.
+pub fn two_corner_audit_root() -> tempfile::TempDir {
+    let cases = crate_folder().join("tests/cases/audit");
+    let root = tempfile::tempdir().unwrap();
+    let kits = root.path().join("kits");
+    std::fs::create_dir_all(&kits).unwrap();
+    let text = std::fs::read_to_string(cases.join("auditcase.toml"))
+        .unwrap()
+        .replace("tests/cases/audit/{corner}.lib", &format!("{}/{{corner}}.lib", cases.display()))
+        .replace("corners = [\"clean\"]", "corners = [\"clean\", \"mean_off\"]");
+    std::fs::write(kits.join("auditcase.toml"), text).unwrap();
+    root
+}
