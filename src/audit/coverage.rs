@@ -14,21 +14,7 @@ pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     let share = cell.share();
     let cell_leakage = cell.cell_leakage_watts(audit.unit_watts);
     let mut found = Vec::new();
-    let base = |kind, state: &str| Finding {
-        kind,
-        kit: audit.kit.clone(),
-        corner: audit.corner.clone(),
-        cell: cell.cell.clone(),
-        state: state.to_string(),
-        shipped: None,
-        simulated: None,
-        proposed: None,
-        error_pct: None,
-        change: String::new(),
-        detail: String::new(),
-        cause: String::new(),
-        cost: 0.0,
-    };
+    let base = |kind, state: &str| Finding::new(kind, audit, &cell.cell, state);
 
     // states no group covers
     for state in cell

@@ -84,6 +84,27 @@ pub struct Finding {
     pub cost: f64,
 }
 
+impl Finding {
+    /// no figures yet
+    pub fn new(kind: Kind, audit: &super::CornerAudit, cell: &str, state: &str) -> Finding {
+        Finding {
+            kind,
+            kit: audit.kit.clone(),
+            corner: audit.corner.clone(),
+            cell: cell.to_string(),
+            state: state.to_string(),
+            shipped: None,
+            simulated: None,
+            proposed: None,
+            error_pct: None,
+            change: String::new(),
+            detail: String::new(),
+            cause: String::new(),
+            cost: 0.0,
+        }
+    }
+}
+
 /// Equal costs keep the kind order, then cell and state, so the report does not depend on the order
 /// in which the cells were audited.
 pub fn rank(findings: &mut [Finding]) {

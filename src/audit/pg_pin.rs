@@ -61,22 +61,12 @@ pub fn library_findings(audit: &CornerAudit) -> Vec<Finding> {
     supplies.sort();
     supplies.dedup();
     vec![Finding {
-        kind: Kind::NoPgPin,
-        kit: audit.kit.clone(),
-        corner: audit.corner.clone(),
-        cell: "(library)".to_string(),
-        state: String::new(),
-        shipped: None,
-        simulated: None,
-        proposed: None,
-        error_pct: None,
         change: format!("add pg_pin groups to every cell, {}", supplies.join(" and ")),
         detail: format!(
             "no cell of the library has a pg_pin, so the supplies of all {} cells audited were taken from the subcircuit ports",
             audit.cells.len()
         ),
-        cause: String::new(),
-        cost: 0.0,
+        ..Finding::new(Kind::NoPgPin, audit, "(library)", "")
     }]
 }
 
@@ -84,21 +74,7 @@ pub fn library_findings(audit: &CornerAudit) -> Vec<Finding> {
 /// names, so these findings carry no cost.
 pub fn findings(audit: &CornerAudit, cell: &CellAudit) -> Vec<Finding> {
     let mut found = Vec::new();
-    let base = |kind, state: String| Finding {
-        kind,
-        kit: audit.kit.clone(),
-        corner: audit.corner.clone(),
-        cell: cell.cell.clone(),
-        state,
-        shipped: None,
-        simulated: None,
-        proposed: None,
-        error_pct: None,
-        change: String::new(),
-        detail: String::new(),
-        cause: String::new(),
-        cost: 0.0,
-    };
+    let base = |kind, state: String| Finding::new(kind, audit, &cell.cell, &state);
 
     if cell.pg_pins.is_empty() {
         if audit.no_pg_pin_anywhere {

@@ -57,21 +57,7 @@ pub fn unit_text(watts: f64) -> String {
 
 // header-wide, not one cell
 fn header_finding(audit: &CornerAudit, change: String, detail: String, cost: f64) -> Finding {
-    Finding {
-        kind: Kind::UnitMismatch,
-        kit: audit.kit.clone(),
-        corner: audit.corner.clone(),
-        cell: "(library)".to_string(),
-        state: String::new(),
-        shipped: None,
-        simulated: None,
-        proposed: None,
-        error_pct: None,
-        change,
-        detail,
-        cause: String::new(),
-        cost,
-    }
+    Finding { change, detail, cost, ..Finding::new(Kind::UnitMismatch, audit, "(library)", "") }
 }
 
 pub fn findings(audit: &CornerAudit) -> UnitFindings {
