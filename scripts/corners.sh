@@ -17,24 +17,9 @@ if [ $# -ge 3 ]; then
 fi
 what=${selection[0]:-the sample}
 what=${what/--all/every cell}
-project=$PWD
-commit=$(git rev-parse --short HEAD)
-[ -z "$(git status --porcelain --untracked-files=no)" ] || echo "corners: the work tree differs from $commit" >&2
-unset ACLEAK_ROOT
-
-cargo build --release --locked
-
-# Scratch project, as in scripts/results.sh; the libraries go to a tree of their own through --out.
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
-root=$scratch/project
+# the libraries go to a tree of their own through --out
+source scripts/scratch.sh corners
 tree=$scratch/tree
-mkdir -p "$root/tests" "$scratch/bin"
-cp -r kits decks scripts liberty "$root"
-cp -r tests/cases "$root/tests"
-ln -s "$project/target/release/acleak" "$scratch/bin/acleak"
-export PATH=$scratch/bin:$PATH
-cd "$root"
 : >"$report"
 rows=$scratch/rows
 : >"$rows"

@@ -6,24 +6,8 @@ cd "$(dirname "$0")/.."
 [ $# -ge 1 ] || { echo "usage: scripts/results.sh REPORT [JOBS]" >&2; exit 2; }
 report=$(realpath -m "$1")
 jobs=${2:-4}
-project=$PWD
-commit=$(git rev-parse --short HEAD)
-[ -z "$(git status --porcelain --untracked-files=no)" ] || echo "results: the work tree differs from $commit" >&2
-unset ACLEAK_ROOT
-
-cargo build --release --locked
-
-# Scratch project with the kits, decks, scripts and cases, so that every build/ below is its own.
-# acleak takes the working folder as the project when it holds kits/.
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
-root=$scratch/project
-mkdir -p "$root/tests" "$scratch/bin"
-cp -r kits decks scripts liberty "$root"
-cp -r tests/cases "$root/tests"
-ln -s "$project/target/release/acleak" "$scratch/bin/acleak"
-export PATH=$scratch/bin:$PATH
-cd "$root"
+# acleak takes the working folder as the project when it holds kits/
+source scripts/scratch.sh results
 : >"$report"
 
 # report helpers
