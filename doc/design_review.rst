@@ -290,7 +290,7 @@ Reader and writer
 Cases of the run probes
 -----------------------
 
-Two probes ran acleak as a new user would, then broke it with bad input, signals and concurrent runs. The numbers follow the cases of the probes. Cases 4 and 7 of the bench and the header follow in their own table.
+Probes ran acleak as a new user would, then broke it with bad input, signals and concurrent runs. The numbers follow the cases of the probes. Cases 4 and 7 of the bench and the header follow in their own table.
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +336,11 @@ Two probes ran acleak as a new user would, then broke it with bad input, signals
      - medium
      - ``.ci/run`` installs the distribution's ``parallel`` package, and a test runs the example with one job killed.
      - ``tests/runs.rs``: ``gnu_parallel_with_a_killed_job_writes_what_characterise_writes`` (plan, parallel, a job killed before it writes, merge, parallel of the printed commands, merge, and the library equal to that of characterise for the same four sg13g2 cells). It fails when ``parallel`` is missing.
+   * - 9
+     - The kit spinit, copied as ``.spiceinit`` where acleak starts, sets ``ngbehavior=hsa`` and moves sky130 ss and ff states, outside the fingerprint.
+     - low
+     - Method and README name ngspice's default mode for every figure.
+     - No test, because only documents changed.
 
 
 Header and bench

@@ -10,6 +10,8 @@ A corner is read from the shipped Liberty of the kit (``kits/KIT.toml`` gives th
 
 The model section is expanded into the deck as the ``.include`` lines it holds, with absolute paths, because ngspice loads sky130's ``tt`` in about 8 s through ``.lib`` and in under 1 s through the same includes.
 
+acleak and its states bench run ngspice in its default compatibility mode. The bench starts ``ngspice -n``, which reads no start-up file, but acleak's libngspice sessions read a ``.spiceinit`` from the folder where acleak is started, so the mode holds only where that folder has none. The sky130 kit's spinit asks to be copied there as ``.spiceinit`` and sets ``ngbehavior=hsa``. The two modes put a sky130 device exactly 1 µm wide into different BSIM4 bins (the PMOS of inv_1, w = 1 µm and l = 0.15 µm, takes ``phighvt_model.40`` in the default mode and ``phighvt_model.32`` under hsa, as ``showmod`` prints). The two bins give the same current at tt and differ at ss and ff, so there a state held by such an off device reads differently in a deck run with the kit's spinit.
+
 Workers
 -------
 

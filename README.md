@@ -26,7 +26,7 @@ A run never loses good output. Every input (kit file, corners, cells, the shippe
 
 One run at a time may hold a corner. The run takes the lock `build/run/KIT/CORNER.lock` of every corner it was asked for before it simulates anything, and keeps it to the end. A second run on a held corner stops at once and names the process that holds it. A lock left by a process that has ended is taken over, with a message. Every worker writes the run and job it was given into its `result.json`, and a result that names another run or job is refused. The workers end with the main process, even when it is killed. SIGINT and SIGTERM stop the workers, print the corners already published, and exit with 130 or 143.
 
-Results are kept per cell. `--cell` simulates the named cells and merges them into the corner's results, which keep every other cell, and the library is written from the whole set. A cell run again keeps its place, and a new cell is added after the others. `--fresh` starts each corner from nothing. Each selection has its own tree, so a sample run and a whole-kit run never meet in one library: the sample writes under `build/`, `--all` under `build/all/`, and `--out DIR` names any other tree. Every job and result carries a fingerprint of its inputs (the model cards with every file they include, the OSDI files, the netlist, the LEF, the shipped Liberty, the kit file, the ngspice version and acleak's commit). A worker checks it before it loads the models, and a run refuses to keep earlier cells simulated from other inputs, naming them. For example, after a change to a model card, `--cell nor2_1` stops and names the cells already in the results, and `--fresh` or a run of those cells goes through.
+Results are kept per cell. `--cell` simulates the named cells and merges them into the corner's results, which keep every other cell, and the library is written from the whole set. A cell run again keeps its place, and a new cell is added after the others. `--fresh` starts each corner from nothing. Each selection has its own tree, so a sample run and a whole-kit run never meet in one library: the sample writes under `build/`, `--all` under `build/all/`, and `--out DIR` names any other tree. Every job and result carries a fingerprint of its inputs (the model cards with every file they include, the OSDI files, the netlist, the LEF, the shipped Liberty, the kit file, the ngspice version and acleak's commit). ngspice also reads a `.spiceinit` from the folder where acleak is started, and the fingerprint does not cover it. The committed libraries and the figures of these documents hold with none there, in ngspice's default compatibility mode (Method, Corners and supplies). A worker checks it before it loads the models, and a run refuses to keep earlier cells simulated from other inputs, naming them. For example, after a change to a model card, `--cell nor2_1` stops and names the cells already in the results, and `--fresh` or a run of those cells goes through.
 
 ### Runs across machines
 
@@ -59,9 +59,9 @@ Each kit file lists every PVT that its kit ships a Liberty for under `[corners] 
 | kit | corner | library |
 |---|---|---|
 | sky130hd | tt_025C_1v80, ss_n40C_1v60, ff_n40C_1v95 | written |
-| sky130hd | tt_100C_1v80 | none: characterised, compared and audited, but the shipped tables there miss the kit median bound whatever acleak measures. The kit median is 4867 % over the 74 sample states (the run of `scripts/results.sh` on b1b819d; Results, section Audit of the shipped tables) |
-| sky130hd | ff_100C_1v65, ff_100C_1v95, ss_100C_1v40, ss_100C_1v60 | none, for the same reason: sample kit medians of 1362 %, 1287 %, 131109 % and 107397 % (`scripts/corners.sh` on 948551b; Results, section Sample at every shipped corner). They are run only with `--shipped-corners` or `--corner` |
-| sky130hd | the other nine shipped corners | not in CI; the sample passes the states bench and the kit median there (same run), and the whole kits have not been run at them yet |
+| sky130hd | tt_100C_1v80 | none: characterised, compared and audited, but the shipped tables there miss the kit median bound whatever acleak measures. The kit median is 4867 % over the 74 sample states in ngspice's default mode (the run of `scripts/results.sh` on b1b819d; Results, section Audit of the shipped tables; Method, Corners and supplies) |
+| sky130hd | ff_100C_1v65, ff_100C_1v95, ss_100C_1v40, ss_100C_1v60 | none, for the same reason: sample kit medians of 1362 %, 1287 %, 131109 % and 107397 % in ngspice's default mode (`scripts/corners.sh` on 948551b; Results, section Sample at every shipped corner; Method, Corners and supplies). They are run only with `--shipped-corners` or `--corner` |
+| sky130hd | the other eight shipped corners | not in CI; the sample passes the states bench and the kit median there (same run), and the whole kits have not been run at them yet |
 | sg13g2 | typ_1p50V_25C, fast_1p32V_m40C, slow_1p35V_125C | not in CI; the whole kit passes the states bench and the kit median at all six sg13g2 corners (`scripts/corners.sh REPORT 8 --all sg13g2` on 675fda3; Results, section Whole sg13g2 kit at every shipped corner), and its whole-kit sign-off is not built yet |
 | sg13g2 | typ_1p20V_25C, slow_1p08V_125C, fast_1p65V_m40C | written |
 
