@@ -26,7 +26,7 @@ A run never loses good output. Every input (kit file, corners, cells, the shippe
 
 One run at a time may hold a corner. The run takes the lock `build/run/KIT/CORNER.lock` of every corner it was asked for before it simulates anything, and keeps it to the end. A second run on a held corner stops at once and names the process that holds it. A lock left by a process that has ended is taken over, with a message. Every worker writes the run and job it was given into its `result.json`, and a result that names another run or job is refused. The workers end with the main process, even when it is killed. SIGINT and SIGTERM stop the workers, print the corners already published, and exit with 130 or 143.
 
-Results are kept per cell. `--cell` simulates the named cells and merges them into the corner's results, which keep every other cell, and the library is written from the whole set. A cell run again keeps its place, and a new cell is added after the others. `--fresh` starts each corner from nothing. Each selection has its own tree, so a sample run and a whole-kit run never meet in one library: the sample writes under `build/`, `--all` under `build/all/`, and `--out DIR` names any other tree. Every job and result carries a fingerprint of its inputs (the model cards with every file they include, the OSDI files, the netlist, the LEF, the shipped Liberty, the kit file, the ngspice version and acleak's commit). ngspice also reads a `.spiceinit` from the folder where acleak is started, and the fingerprint does not cover it. The committed libraries and the figures of these documents hold with none there, in ngspice's default compatibility mode (Method, Corners and supplies). A worker checks it before it loads the models, and a run refuses to keep earlier cells simulated from other inputs, naming them. For example, after a change to a model card, `--cell nor2_1` stops and names the cells already in the results, and `--fresh` or a run of those cells goes through.
+Results are kept per cell. `--cell` simulates the named cells and merges them into the corner's results, which keep every other cell, and the library is written from the whole set. A cell run again keeps its place, and a new cell is added after the others. `--fresh` starts each corner from nothing. Each selection has its own tree, so a sample run and a whole-kit run never meet in one library: the sample writes under `build/`, `--all` under `build/all/`, and `--out DIR` names any other tree. Every job and result carries a fingerprint of its inputs (the model cards with every file they include, the OSDI files, the netlist, the LEF, the shipped Liberty, the kit file, the ngspice version and acleak's commit). A worker checks it before it loads the models, and a run refuses to keep earlier cells simulated from other inputs, naming them. For example, after a change to a model card, `--cell nor2_1` stops and names the cells already in the results, and `--fresh` or a run of those cells goes through. ngspice also reads a `.spiceinit` from the folder where acleak is started, and the fingerprint does not cover it. The committed libraries and the figures of these documents hold with none there, in ngspice's default compatibility mode (Method, Corners and supplies).
 
 ### Runs across machines
 
